@@ -1,0 +1,162 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jeweleye import measure
+from jeweleye.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+UI = 500e-12
+
+
+# PRBS7
+
+def test_prbs7_period_and_balance():
+    bits = measure.prbs7(3 * 127)
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert np.count_nonzero(bits[:127]) == 64
+    for period in range(1, 127):
+        assert not np.array_equal(bits[:127], bits[period:period + 127])
+
+
+def test_prbs7_recurrence_and_start():
+    bits = measure.prbs7(200)
+    assert np.array_equal(bits[7:], bits[1:-6] ^ bits[:-7])
+    # seven ones in the register give six zeros and then a one
+    assert bits[:8].tolist() == [0, 0, 0, 0, 0, 0, 1, 0]
+
+
+def test_prbs7_zero_seed_fails():
+    with pytest.raises(MeasureError):
+        measure.prbs7(10, seed=0)
+
+
+# BIT COMPARE
+
+def planted():
+    sent = measure.prbs7(300)
+    received = sent[17:17 + 250].copy()
+    for index in (5, 100, 200):
+        received[index] ^= 1
+    return sent, received
+
+
+def test_compare_finds_shift_and_errors():
+    sent, received = planted()
+    assert measure.compare_bits(sent, received, min_overlap=200) == (17, 3, 250)
+
+
+def test_compare_reverse_order():
+    sent, received = planted()
+    assert measure.compare_bits(received, sent, min_overlap=200) == (-17, 3, 250)
+
+
+def test_compare_prefers_the_first_listed_shift_on_a_tie():
+    sent = measure.prbs7(300)
+    received = sent[17:17 + 250]
+    assert measure.compare_bits(sent, received, shifts=[17 + 127, 17], min_overlap=100) == (144, 0, 156)
+    assert measure.compare_bits(sent, received, shifts=[17, 17 + 127], min_overlap=100) == (17, 0, 250)
+
+
+def test_compare_without_overlap_fails():
+    sent, received = planted()
+    with pytest.raises(MeasureError):
+        measure.compare_bits(sent, received, min_overlap=400)
+
+
+# EYE
+
+def one_tap_waveform(bits, main, post, rise):
+    """NRZ with one post-cursor and linear edges that start at every bit boundary."""
+    symbols = 2 * np.asarray(bits, dtype=float) - 1
+    levels = main * symbols + post * np.concatenate(([symbols[0]], symbols[:-1]))
+    times, values = [0.0], [levels[0]]
+    for k in range(1, levels.size):
+        times += [k * UI, k * UI + rise]
+        values += [levels[k - 1], levels[k]]
+    return np.array(times), np.array(values)
+
+
+def test_eye_known_answer():
+    bits = measure.prbs7(200)
+    rise = 0.2 * UI
+    t, y = one_tap_waveform(bits, 0.3, 0.1, rise)
+    result = measure.eye(t, y, bits[2:-2], t_first=2.5 * UI, ui=UI)
+
+    # zero crossings sit between a half and two thirds of the edge
+    assert result["height"] == pytest.approx(0.4, abs=1e-3)
+    assert result["width"] == pytest.approx(UI - rise / 6, abs=0.004 * UI)
+    assert result["centre"] == pytest.approx(7 / 12 * rise, abs=0.004 * UI)
+
+
+def test_eye_follows_scale_and_delay():
+    bits = measure.prbs7(200)
+    t, y = one_tap_waveform(bits, 0.3, 0.1, 0.2 * UI)
+    base = measure.eye(t, y, bits[2:-2], t_first=2.5 * UI, ui=UI)
+    moved = measure.eye(t + 0.1 * UI, 2 * y, bits[2:-2], t_first=2.5 * UI, ui=UI)
+    assert moved["height"] == pytest.approx(2 * base["height"], rel=1e-3)
+    assert moved["width"] == pytest.approx(base["width"], abs=0.004 * UI)
+    assert moved["centre"] - base["centre"] == pytest.approx(0.1 * UI, abs=0.004 * UI)
+
+
+def test_eye_closed_fails():
+    bits = measure.prbs7(200)
+    t, y = one_tap_waveform(bits, 0.1, 0.2, 0.2 * UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t, y, bits[2:-2], t_first=2.5 * UI, ui=UI)
+
+
+def test_eye_inverted_bits_fail():
+    bits = measure.prbs7(200)
+    t, y = one_tap_waveform(bits, 0.3, 0.1, 0.2 * UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t, y, 1 - bits[2:-2], t_first=2.5 * UI, ui=UI)
+
+
+# PULSE RESPONSE
+
+def test_mm_phase_on_asymmetric_triangle():
+    # rises over 1 UI and falls over 2, so h(-1) = h(+1) 1/3 UI after the peak
+    t = np.linspace(-2, 5, 7001) * UI
+    pulse = np.interp(t, [0, UI, 3 * UI], [0, 1, 0])
+    instant, cursor = measure.mm_phase(t, pulse, UI)
+    assert instant == pytest.approx(4 / 3 * UI, abs=1e-3 * UI)
+    assert cursor == pytest.approx(5 / 6, abs=1e-3)
+
+
+def test_step_delay_of_rc():
+    tau = 200e-12
+    t = np.linspace(0, 5e-9, 5001)
+    y = np.where(t > 1e-9, 1 - np.exp(-(t - 1e-9) / tau), 0.0)
+    assert measure.step_delay(t, y, 1e-9, final=1.0) == pytest.approx(tau * math.log(2), rel=1e-3)
+
+
+# LATENCY AND ENERGY
+
+def test_latency_known_delay():
+    flight = 1.3e-9
+    edge = 4e-9 + 32 * UI + flight + 41 * UI
+    assert measure.latency(edge, 32, 4e-9, flight, UI) == pytest.approx(41)
+
+
+def test_mean_power_of_known_current():
+    t = np.linspace(0, 10e-9, 10001)
+    current = 2e-3 + 1e-3 * np.sin(2 * np.pi * 1e9 * t)
+    assert measure.mean_power(t, current, 1.8, 0, 10e-9) == pytest.approx(3.6e-3, rel=1e-4)
+    assert measure.mean_power(t, current, 1.8, 0, 5e-9) == pytest.approx(3.6e-3, rel=1e-4)
+
+
+# WAVEFORM FILES
+
+def test_read_wrdata():
+    wave = measure.read_wrdata(CASES / "wave_good.txt")
+    assert wave["v(a)"].tolist() == [0.0, 0.5, 1.0]
+    assert wave["time"][-1] == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "wave_garbled.txt", "wave_truncated.txt", "wave_backwards.txt"])
+def test_read_wrdata_rejects(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name)
