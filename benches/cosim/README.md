@@ -1,9 +1,9 @@
 # RTL in the lane through d_cosim
 
 The lane runs `rtl/lane_logic.sv` (word_2to1 and pi_decode) inside ngspice with Icarus Verilog.
-`lane_logic.sp` is the subcircuit that the lane instantiates. It bridges the demux outputs, the
-reset and the pi code into the RTL, and brings clk125, the two words and the pi control pins back
-as analog nodes.
+`jeweleye/lane.py` writes the d_cosim instance and its bridges into the lane deck. They carry the
+demux outputs, the reset and the pi code into the RTL, and bring clk125, the two words and the pi
+control pins back as analog nodes.
 
 ## Build
 
@@ -17,15 +17,14 @@ folder ngspice runs in, so a deck run from a signoff folder must give the absolu
 
 ## Ports
 
-| lane_logic port | width | nodes in lane_logic.sp, first to last |
+| lane_logic port | width | signals, first to last |
 |---|---|---|
 | lane_in | 25 | rstn, clk250, code6..code0, err7..err0, d7..d0 |
 | clk125 | 1 | clk125 |
 | words | 32 | err_word15..err_word0, d_word15..d_word0 |
 | ctrl3..ctrl0 | 4 x 32 | c127..c0 |
 
-Word bit 0 is the earliest bit. Unused control bits (fewer than 128 pins) are left unconnected in
-the subcircuit.
+Word bit 0 is the earliest bit.
 
 ## Things that break it
 
