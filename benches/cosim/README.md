@@ -34,5 +34,6 @@ Word bit 0 is the earliest bit.
 - Icarus maps ports in declaration order, inputs first, and each vector most significant bit
   first. Verilator's vlnggen reorders ports, so this file is for Icarus only.
 - The module needs a `timescale`.
-- An asynchronous reset acts on an edge. d_cosim starts every input unknown, so a reset held low
-  from time zero works in the lane, but a plain Icarus testbench must also start it unknown.
+- An asynchronous reset acts on an edge. Under d_cosim an input that starts low shows Icarus no
+  falling edge, so the lane starts rstn high, pulls it low at 0.2 ns and releases it at 1 ns. A
+  plain Icarus testbench must likewise start it unknown or high.
