@@ -44,7 +44,10 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - blocks prbs_long, model_agreement
      - Sampling phase taken from ck0 to the slicer's decision instant, with a data step swept
        against the clock through the loaded ckbuf.
-     - The lane measures the decision instant that way and prints ``sample_offset_ui``.
+     - The lane measures the decision instant that way and prints ``sample_offset_ui``. It reads
+       0.133 UI at tt and 0.207 UI at ss_hot (schematic lane runs), so the 0.05 UI target is not
+       met and stays listed (``lane_sample_offset``). The MM point of the boost-4 pulse leads the
+       eye centre.
    * - DR5
      - A plant that maps the code straight to a phase drops or repeats two bits at every wrap.
      - blocks logic_bench frequency cases
@@ -56,8 +59,8 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - blocks the lane rows
      - Coupling capacitors explicit outside the fit; driver at zero difference through the
        operating point and 8 UI before the pattern.
-     - Channel test (droop under 1 % over 7 UI); the lane prints ``mean_diff_first_mv`` and
-       ``mean_diff_last_mv``.
+     - Channel test (droop under 1 % over 7 UI, 0.03 % measured); the lane prints
+       ``mean_diff_first_mv`` and ``mean_diff_last_mv`` (3.3 mV apart at tt, schematic).
    * - DR7
      - cal at the CTLE output hides the CTLE offset, and trims go stale after a boost or mode
        write.
@@ -106,7 +109,9 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - hang at power-up
      - Asynchronous reset to a legal pi code, released synchronously; the demux rstn comes from
        the external reset.
-     - Icarus reset test of word_2to1 and pi_decode with clk250 stopped during reset.
+     - ``tests/test_rtl.py``: word_2to1 through a reset with clk250 stopped (no unknown output),
+       and pi_decode's reset pattern equal to that of code 0. The lane drives the demux rstn from
+       the bench's reset.
    * - DR14
      - No timing is agreed between the demux outputs and the routed logic, so hold can be missed
        by 0.6 ns at the fast corner.

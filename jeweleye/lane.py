@@ -347,8 +347,10 @@ def deck_text(setup, run):
     lines += ["", "* LANE", wrap(lane)]
 
     # Gear and a 1 Gohm shunt on every node: the pi's idle unit nodes float, and with trapezoidal
-    # integration the lane then needs five times the Newton iterations.
-    lines += ["", ".option method=gear rshunt=1e9"]
+    # integration the lane then needs five times the Newton iterations. The lane keeps ngspice's
+    # default reltol, which the block benches tighten in the header; at 1e-4 the ss_hot lane took
+    # 2.2 times as long and decided the same bits.
+    lines += ["", ".option method=gear rshunt=1e9 reltol=1e-3"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(run.saves + tuple(f"i(vs_{b})" for b in BLOCKS + ("iref",))),
               f"tran 1p {run.stop:.4e} 0 {MAX_STEP:.0e}",
