@@ -45,9 +45,10 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - Sampling phase taken from ck0 to the slicer's decision instant, with a data step swept
        against the clock through the loaded ckbuf.
      - The lane measures the decision instant that way and prints ``sample_offset_ui``. It reads
-       0.133 UI at tt and 0.207 UI at ss_hot (schematic lane runs), so the 0.05 UI target is not
-       met and stays listed (``lane_sample_offset``). The MM point of the boost-4 pulse leads the
-       eye centre.
+       0.133 UI at tt, 0.207 UI at ss_hot and 0.457 UI at ff_cold (schematic lane runs with the
+       typical codes), so the 0.05 UI target is not met and stays listed
+       (``lane_sample_offset``). The MM point of the boost-4 pulse leads the eye centre, and the
+       typical pi code is used at every corner.
    * - DR5
      - A plant that maps the code straight to a phase drops or repeats two bits at every wrap.
      - blocks logic_bench frequency cases

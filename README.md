@@ -23,13 +23,13 @@ as transistors and the RTL in Icarus through d_cosim.
 
 | figure | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 | 0 | not run yet | lane, schematic |
-| bits compared / simulated | at least 254 | 304 / 360 | 288 / 360 | not run yet | lane, schematic |
-| eye height at the slicer input (mV) | at least 60 at ss_hot | 458 | 566 | not run yet | lane, schematic |
-| eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.877 | 0.858 | not run yet | lane, schematic |
-| latency, pad to word register (UI) | at most 56 | 24.3 | 24.9 | not run yet | lane, schematic |
-| energy per bit (pJ) | at most 5 (stretch) | 3.70 | 3.40 | not run yet | lane, schematic |
-| sampling instant from the eye centre (UI) | at most 0.05 (design review) | 0.133 | 0.207 | not run yet | lane, schematic |
+| PRBS7 bit errors, long channel | 0 | 0 | 0 | 7 | lane, schematic |
+| bits compared / simulated | at least 254 | 304 / 360 | 288 / 360 | 304 / 360 | lane, schematic |
+| eye height at the slicer input (mV) | at least 60 at ss_hot | 458 | 566 | 345 | lane, schematic |
+| eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.877 | 0.858 | 0.872 | lane, schematic |
+| latency, pad to word register (UI) | at most 56 | 24.3 | 24.9 | 23.8 | lane, schematic |
+| energy per bit (pJ) | at most 5 (stretch) | 3.70 | 3.40 | 4.02 | lane, schematic |
+| sampling instant from the eye centre (UI) | at most 0.05 (design review) | 0.133 | 0.207 | 0.457 | lane, schematic |
 | CTLE boost at 1 GHz, code 15 (dB) | at least 14 | 17.4 | 17.8 | 16.9 | ctle bench, schematic |
 | CTLE boost at 1 GHz, code 0 (dB) | at most 3 | -0.6 | -0.7 | -0.5 | ctle bench, schematic |
 | slicer offset after trim, 20 samples (mV) | at most 12 | 1.9 | 2.6 | 1.9 | slicer bench, schematic |
@@ -37,10 +37,12 @@ as transistors and the RTL in Icarus through d_cosim.
 | differential return loss to 1 GHz (dB) | at most -10 | -26.0 | -20.7 | -20.8 | input bench, schematic |
 | pi INL / DNL (ps) | INL within 5 (plan) | 2.4 / 1.1 | 3.5 / 1.4 | 7.5 / 1.6 | `make pi`, schematic |
 
-The lane rows at tt and ss_hot above are from the design runs with the codes in
-`benches/lane_codes.json`. CI reruns every row at every corner; its printout of `signoff run` and
-of `signoff/pending` is the current record, and every row still missed is listed in
-`signoff/pending` with its reason.
+The lane columns are from the `lane` bench in one whole `signoff run` on a clean clone
+(2414 s of CI wall time on 8 cores), with the codes in `benches/lane_codes.json`. At ff_cold the
+lane makes 7 bit errors: the typical codes are used at every corner, and the faster clock path puts
+the sampling instant 0.457 UI from the eye centre, at the crossing. Codes found per corner by the
+logic on the model will replace them. Every row still missed is listed in `signoff/pending` with its
+reason.
 
 Power at tt from the same lane run: CTLE 3.42 mW, four slicers 0.76 mW, pi 1.67 mW, ckbuf 0.99 mW,
 demux 0.37 mW, bias 0.19 mW, 7.4 mW in all.

@@ -120,3 +120,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Sampling instant 0.13 UI off the eye centre at tt (open).** The CTLE's pulse at boost 4 rises
   fast and falls slowly, so the point where h(-1) = h(+1) sits about 0.17 UI before the eye centre.
   The eye is wide enough that no error results, but the review target of 0.05 UI is not met.
+- **Lane timed out in sign-off.** The [spice] reltol of 1e-4, which the header carries for the
+  offset benches, made the all-transistor lane take 57 minutes at ss_hot, and tt and ff_cold passed
+  the 60-minute limit. The lane deck now sets ngspice's default reltol of 1e-3 after the header.
+- **Seven bit errors at ff_cold (open).** With the typical codes, the faster ckbuf and slicers move
+  the decision 0.457 UI from the eye centre, onto the crossing. tt and ss_hot are error-free with
+  the same codes. Codes found at each corner by the logic on the model are the fix, and the row
+  stays listed until then.
