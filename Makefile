@@ -21,7 +21,7 @@ build/channel/channel_long.sp: jeweleye/channel.py
 rtl:
 	$(MAKE) -C benches/cosim
 
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 # TYPICAL LANE
@@ -42,10 +42,8 @@ startup demux pi: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-check: setup all
-	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+check:
+	bash .ci/run
 
 clean:
 	rm -rf build

@@ -51,20 +51,20 @@ demux 0.37 mW, bias 0.19 mW, 7.4 mW in all.
 
 ## Using it
 
-Two commands do all the set-up. The first runs the typical lane, the second runs the tests and the
-whole sign-off:
+Two commands do all the set-up. The first runs the typical lane, the second passes the tests:
 
 ```
 make lane
-bash .ci/run
+make test
 ```
 
 `make lane` installs the Python packages, builds the channel's SPICE view and the RTL, and runs the
-lane bench at tt through `signoff sim` (about 30 minutes of one core). `bash .ci/run` installs the
-packages, builds everything from source, runs `make check` (pytest, then `signoff run` on
-`signoff/jeweleye.toml`) and prints `signoff/pending`.
+lane bench at tt through `signoff sim` (about 35 minutes of one core). `make test` installs the
+packages, builds everything from source and runs pytest. CI runs `bash .ci/run` (also
+`make check`), which calls `make test`, then `signoff run` on `signoff/jeweleye.toml` and prints
+`signoff/pending`.
 
-Other targets: `make test` (pytest alone), `make codes` (searches the lane codes at tt, about an
+Other targets: `make codes` (searches the lane codes at tt, about an
 hour), `make eye RUN=folder` (redraws the eye from a lane run), `make pi`, `make demux` and
 `make startup CORNER=ss_hot` (design benches with no row).
 
