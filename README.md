@@ -30,15 +30,17 @@ as transistors and the RTL in Icarus through d_cosim.
 | latency, pad to word register (UI) | at most 56 | 24.3 | 24.9 | 23.8 | lane, schematic |
 | energy per bit (pJ) | at most 5 (stretch) | 3.70 | 3.40 | 4.02 | lane, schematic |
 | sampling instant from the eye centre (UI) | at most 0.05 (design review) | 0.133 | 0.207 | 0.457 | lane, schematic |
-| CTLE boost at 1 GHz, code 15 (dB) | at least 14 | 17.4 | 17.8 | 16.9 | ctle bench, schematic |
-| CTLE boost at 1 GHz, code 0 (dB) | at most 3 | -0.6 | -0.7 | -0.5 | ctle bench, schematic |
+| CTLE boost at 1 GHz, code 15 (dB) | at least 14 | 17.6 | 18.1 | 17.0 | ctle bench, schematic |
+| CTLE boost at 1 GHz, code 0 (dB) | at most 3 | -0.4 | -0.5 | -0.4 | ctle bench, schematic |
 | slicer offset after trim, 20 samples (mV) | at most 12 | 1.9 | 2.6 | 1.9 | slicer bench, schematic |
 | raw offset sigma, CTLE and slicer (mV) | stretch, none | 14.4 | 14.3 | 14.5 | slicer bench, schematic |
 | differential return loss to 1 GHz (dB) | at most -10 | -26.0 | -20.7 | -20.8 | input bench, schematic |
 | pi INL / DNL (ps) | INL within 5 (plan) | 2.4 / 1.1 | 3.5 / 1.4 | 7.5 / 1.6 | `make pi`, schematic |
 
 The lane columns are from the `lane` bench in one whole `signoff run` on a clean clone
-(2414 s of CI wall time on 8 cores), with the codes in `benches/lane_codes.json`. At ff_cold the
+(2414 s of CI wall time on 8 cores), and the ctle, slicer and input rows from those benches in a later whole run on a
+clean clone of the same circuits. The pi row is from `benches/pi.py` (`make pi`) at each corner,
+with the real ckbuf as load. The lane ran with the codes in `benches/lane_codes.json`. At ff_cold the
 lane makes 7 bit errors: the typical codes are used at every corner, and the faster clock path puts
 the sampling instant 0.457 UI from the eye centre, at the crossing. Codes found per corner by the
 logic on the model will replace them. Every row still missed is listed in `signoff/pending` with its
