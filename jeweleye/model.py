@@ -1,0 +1,493 @@
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from jeweleye import channel, jitter, measure, stateye
+from jeweleye.jitter import JitterError
+from jeweleye.lane import CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, UI
+from jeweleye.stateye import EyeError, Pulse
+
+ROOT = Path(__file__).resolve().parent.parent
+MODES = ("long", "short")
+WORD = 16  # UI a word
+PRBS7 = measure.prbs7(measure.PRBS7_PERIOD)
+
+# JITTER OF THE SPECIFICATION'S ROWS
+RJ_RMS = 10e-12
+PJ_PP = 40e-12
+PJ_FREQUENCY = 5e6
+PPM_CASES = (0, 200, -200)
+
+# CLOSED-LOOP RUNS
+ACQUIRE_WORDS = 3000
+TRACK_WORDS = 4000
+SETTLE_WORDS = 200  # dropped after lock before the phase is read
+ACQUIRE_STATE = "acquire"
+PLANT_SEED = 1
+
+# SMALL-SIGNAL PULSES
+PAD_CAPACITANCE = 200e-15  # a side
+PULSE_STEP = 1e-12
+PULSE_POINTS = 32768
+PULSE_LEAD = 1e-9  # grid starts this long before the launch
+
+# LEVER SETTINGS
+CENTRING_LIMIT = 0.04  # UI from the bathtub centre
+DELAYS = np.arange(0, 101, 10) * 1e-12  # data-clock delays weighed
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# CORNER DATA
+
+def entry(data, name):
+    value = getattr(data, name, None)
+    if value is None:
+        raise ModelError(f"corner data lacks {name}")
+    return value
+
+
+def mode_boost(data, mode):
+    boost = entry(data, "mode_boost").get(mode)
+    if not isinstance(boost, int) or not 0 <= boost <= 15:
+        raise ModelError(f"corner data has no boost code 0 to 15 for the {mode} mode")
+    return boost
+
+
+def transient_pulse(data, mode, boost):
+    """The extracted pulse of one channel at one boost code, or None where it was not run."""
+    tables = entry(data, "pulse").get(mode)
+    if not isinstance(tables, dict):
+        raise ModelError(f"corner data has no pulse for the {mode} channel")
+    if "v" in tables:
+        table = tables if boost == mode_boost(data, mode) else None
+    else:
+        table = tables.get(str(boost))
+    return None if table is None else Pulse.from_table(table)
+
+
+def mode_pulse(data, mode):
+    pulse = transient_pulse(data, mode, mode_boost(data, mode))
+    if pulse is None:
+        raise ModelError(f"corner data has no pulse at the {mode} mode's boost code")
+    return pulse
+
+
+def table(data, group, name, size):
+    values = np.asarray(entry(data, group)[name] if group else entry(data, name), float)
+    if values.shape != (size,) or not np.all(np.isfinite(values)):
+        raise ModelError(f"corner data {group + '.' if group else ''}{name} needs {size} finite values")
+    return values
+
+
+def decision_instants(data, code):
+    """Even and odd data slicers' decision instants from ck0's first edge, at one pi code."""
+    delay = entry(data, "decision_delay")
+    clk = table(data, None, "clk_edge", PI_STEPS)[code]
+    clkb = table(data, None, "clkb_edge", PI_STEPS)[code]
+    return CK0_DELAY + EDGE / 2 + clk + delay["ev"], CK0_DELAY + EDGE / 2 + clkb + delay["od"]
+
+
+def sampling_phase(data, pulse, code):
+    """Mean of the even and odd instants in the pulse's own time (launch at zero)."""
+    even, odd = decision_instants(data, code)
+    even = stateye.frame(pulse, even)
+    odd = even + jitter.dcd_from_instants(even, odd, UI)
+    return 0.5 * (even + odd)
+
+
+def lock_code(data, pulse, phase):
+    """The pi code whose mean sampling phase lies nearest a target phase."""
+    error = [abs(wrapped(sampling_phase(data, pulse, code) - phase)) for code in range(PI_STEPS)]
+    return int(np.argmin(error))
+
+
+def wrapped(x, period=UI):
+    return (x + period / 2) % period - period / 2
+
+
+def dcd_width(data, code):
+    even, odd = decision_instants(data, code)
+    return jitter.dcd_from_instants(even, odd, UI)
+
+
+def inl_table(data):
+    return jitter.interpolator_inl(table(data, None, "clk_edge", PI_STEPS), PERIOD)
+
+
+# SMALL-SIGNAL PULSES
+
+def pad_pulse(mode):
+    """Differential pad voltage after the termination for one +1 symbol, from the channel model."""
+    time = -PULSE_LEAD + PULSE_STEP * np.arange(PULSE_POINTS)
+    source = 2 * DRIVE * channel.pulse(time, -EDGE / 2, UI, EDGE)
+    pad = channel.matched_response(source, PULSE_STEP, mode, PAD_CAPACITANCE)
+    return Pulse(dt=PULSE_STEP, t0=-PULSE_LEAD, v=pad)
+
+
+def gain(data, boost, frequency):
+    ac = entry(data, "ac")
+    try:
+        table_frequency = np.asarray(ac["freq"], float)
+        points = np.asarray(ac["gain"][str(boost)], float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"corner data has no ac gain at boost code {boost}: {error}") from None
+    if points.shape != (table_frequency.size, 2) or table_frequency.size < 2 or np.any(np.diff(table_frequency) <= 0):
+        raise ModelError(f"the ac table at boost code {boost} is garbled")
+
+    # Above the table the gain is taken as zero; the channel leaves nothing there.
+    real = np.interp(frequency, table_frequency, points[:, 0], right=0.0)
+    imaginary = np.interp(frequency, table_frequency, points[:, 1], right=0.0)
+    return real + 1j * imaginary
+
+
+def ac_pulse(data, pad, boost):
+    """Slicer-input pulse from the pad pulse and the small-signal gain, with no compression."""
+    frequency = np.fft.rfftfreq(pad.v.size, pad.dt)
+    spectrum = np.fft.rfft(pad.v) * gain(data, boost, frequency)
+    return Pulse(dt=pad.dt, t0=pad.t0, v=np.fft.irfft(spectrum, pad.v.size))
+
+
+def boost_pulses(data, mode, pad):
+    """Every boost code's pulse: the transient one where extracted, else the small-signal one."""
+    found = {}
+    for boost in range(16):
+        pulse = transient_pulse(data, mode, boost)
+        found[boost] = (pulse, "transient") if pulse is not None else (ac_pulse(data, pad, boost), "ac")
+    return found
+
+
+# DLEV SPAN
+
+def data_level(pulse):
+    """Mean slicer input at d = +1 where the loop holds the error slicers (the peak if h1 has no zero)."""
+    try:
+        phase = stateye.mm_zero(pulse)
+    except EyeError:
+        phase = pulse.peak()
+    return stateye.data_levels(pulse, PRBS7, phase)["mean"]
+
+
+def dlev_span(data, levels):
+    """Worst of the top threshold less the largest level and the smallest level less the bottom."""
+    if not levels:
+        raise ModelError("no data levels for the dlev span")
+    tops, bottoms = [], []
+    for phase in ("err_ev", "err_od"):
+        thresholds = table(data, "dac", phase, 64)
+        if thresholds[-1] <= thresholds[0]:
+            raise ModelError(f"the {phase} DAC does not rise from code 0 to code 63")
+        tops.append(thresholds[-1])
+        bottoms.append(thresholds[0])
+    swing = float(entry(data, "limit_swing"))
+    if not swing > 0:
+        raise ModelError("corner data limit_swing must be positive")
+
+    capped = np.minimum(np.asarray(levels, float), swing)
+    top, bottom = min(tops), max(bottoms)
+    largest, smallest = float(capped.max()), float(capped.min())
+    return {"margin": min(top - largest, smallest - bottom), "top": top, "bottom": bottom,
+            "largest": largest, "smallest": smallest}
+
+
+# CLOSED LOOP
+
+@dataclass
+class Loop:
+    """What the CDR leaves, measured on the plant: residual PJ (s pp), phase spread and mean phase (s)."""
+
+    residual_pj: float
+    spread: np.ndarray
+    mean_phase: float
+    ppm: int = 0
+
+
+def column(trace, name):
+    try:
+        values = np.asarray([word[name] for word in trace] if isinstance(trace, list) else trace[name])
+    except (KeyError, TypeError):
+        raise ModelError(f"the logic trace has no {name}") from None
+    if values.ndim != 1 or values.size == 0:
+        raise ModelError(f"the logic trace's {name} is empty")
+    return values
+
+
+def lock_words(trace):
+    """Words from the first word in acquisition to the first word with lock asserted."""
+    state = column(trace, "state")
+    lock = column(trace, "lock").astype(bool)
+    acquiring = np.nonzero(state == ACQUIRE_STATE)[0]
+    if acquiring.size == 0:
+        raise ModelError("the logic never entered acquisition")
+    locked = np.nonzero(lock[acquiring[0]:])[0]
+    if locked.size == 0:
+        raise ModelError(f"the CDR did not lock within {lock.size - acquiring[0]} words")
+    return int(locked[0])
+
+
+def tracking(trace, data, pulse, ppm):
+    """Residual PJ, phase spread and mean phase of the data slicers after lock.
+
+    The plant's true phase is the sampling instant less the launch of the bit sampled, PJ
+    included, so what the CDR leaves of the PJ is the 5 MHz part of it. The pi's INL at each
+    word's code is taken out of the spread because the INL has its own term.
+    """
+    lock = column(trace, "lock").astype(bool)
+    phase = column(trace, "phase").astype(float)
+    code = column(trace, "pi").astype(int)
+    if not lock.size == phase.size == code.size:
+        raise ModelError("the logic trace's columns differ in length")
+    if not lock.any():
+        raise ModelError(f"the CDR did not lock in the {ppm} ppm run")
+    first = int(np.argmax(lock)) + SETTLE_WORDS
+    if phase.size - first < 4 * WORD:
+        raise ModelError(f"the {ppm} ppm run holds too few words after lock")
+    if not np.all(lock[first:]):
+        raise ModelError(f"the CDR lost lock in the {ppm} ppm run")
+    if np.any((code < 0) | (code >= PI_STEPS)) or not np.all(np.isfinite(phase)):
+        raise ModelError(f"the {ppm} ppm run holds a pi code or phase out of range")
+
+    reference = stateye.frame(pulse, float(np.median(phase[first:])))
+    phase = reference + wrapped(phase[first:] - reference)
+    phase_without_inl = phase - inl_table(data)[code[first:]]
+
+    words = np.arange(first, lock.size)
+    angle = 2 * np.pi * PJ_FREQUENCY * words * WORD * UI
+    basis = np.column_stack([np.ones(words.size), np.cos(angle), np.sin(angle)])
+    fit, *_ = np.linalg.lstsq(basis, phase_without_inl, rcond=None)
+    sinusoid = basis[:, 1:] @ fit[1:]
+    return Loop(residual_pj=2 * math.hypot(fit[1], fit[2]), spread=phase_without_inl - sinusoid,
+                mean_phase=float(phase.mean()), ppm=ppm)
+
+
+# TIMING
+
+def edge(data, pulse, code, loop):
+    """Crossing-time distribution of the left edge as the data slicers see it.
+
+    A late sampling instant acts as an early edge, so the measured spread enters mirrored.
+    """
+    patterns, crossings = stateye.edge_crossings(pulse, PRBS7)
+    terms = [jitter.isi(patterns, crossings),
+             jitter.gaussian(RJ_RMS),
+             jitter.dual_dirac(dcd_width(data, code)),
+             jitter.inl(table(data, None, "clk_edge", PI_STEPS), PERIOD),
+             jitter.arcsine(loop.residual_pj),
+             jitter.histogram(loop.spread).mirrored()]
+    return jitter.convolve(*terms)
+
+
+def timing(data, pulse, loops):
+    """Margin at the worst frequency offset, with the lock point and the bathtub centre."""
+    zero = stateye.mm_zero(pulse)
+    worst = None
+    for loop in loops:
+        code = lock_code(data, pulse, loop.mean_phase)
+        distribution = edge(data, pulse, code, loop)
+        left, right = jitter.opening(distribution, UI)
+        margin = min(loop.mean_phase - left, right - loop.mean_phase)
+        if worst is None or margin < worst["margin"]:
+            worst = {"margin": margin, "centre": 0.5 * (left + right), "left": left, "right": right,
+                     "mean_phase": loop.mean_phase, "loop": loop, "code": code, "edge": distribution}
+    worst["mm_zero"] = zero
+    return worst
+
+
+# LEVERS
+
+def levers(data, mode, pulses, loop):
+    """Lock point and margin for each lever, with the loop's own terms kept.
+
+    The boost lever keeps the sampling phase at the zero of h1 of each code's pulse. The
+    delay lever samples the data that long after the error slicers. Training is taken to
+    land within half a pi step of the bathtub centre.
+    """
+    figures = {}
+    for boost, (pulse, source) in pulses.items():
+        key = f"lever_boost_{mode}_{boost}"
+        try:
+            zero = stateye.mm_zero(pulse)
+            distribution = edge(data, pulse, lock_code(data, pulse, zero), loop)
+            centre = jitter.centre(distribution, UI)
+        except (EyeError, JitterError):
+            figures[f"{key}_usable"] = 0
+            continue
+        figures[f"{key}_usable"] = 1
+        figures[f"{key}_small_signal"] = int(source == "ac")
+        figures[f"{key}_offset_ui"] = (zero - centre) / UI
+        figures[f"{key}_margin_ui"] = jitter.timing_margin(distribution, UI, zero) / UI
+
+    pulse = pulses[mode_boost(data, mode)][0]
+    zero = stateye.mm_zero(pulse)
+    distribution = edge(data, pulse, lock_code(data, pulse, zero), loop)
+    left, right = jitter.opening(distribution, UI)
+    centre = 0.5 * (left + right)
+    figures[f"lever_delay_{mode}_needed_ps"] = 1e12 * (centre - zero)
+    for delay in DELAYS:
+        key = f"lever_delay_{mode}_{round(1e12 * delay)}ps"
+        figures[f"{key}_offset_ui"] = (zero + delay - centre) / UI
+        figures[f"{key}_margin_ui"] = min(zero + delay - left, right - zero - delay) / UI
+    figures[f"lever_training_{mode}_margin_ui"] = (0.5 * (right - left) - PI_STEP / 2) / UI
+    return figures
+
+
+# FIGURES
+
+def mode_figures(data, mode, pulse, loops):
+    found = timing(data, pulse, loops)
+    loop, distribution = found["loop"], found["edge"]
+    peak = pulse.peak()
+    patterns, crossings = stateye.edge_crossings(pulse, PRBS7)
+    isi = jitter.isi(patterns, crossings)
+    inl = inl_table(data)
+    figures = {
+        f"timing_margin_{mode}_ui": found["margin"] / UI,
+        f"boost_{mode}": mode_boost(data, mode),
+        f"data_clock_delay_{mode}_ps": 0.0,
+        f"worst_ppm_{mode}": loop.ppm,
+        f"residual_pj_{mode}_ps_pp": 1e12 * loop.residual_pj,
+        f"phase_spread_{mode}_ps_rms": 1e12 * float(np.std(loop.spread)),
+        f"phase_spread_{mode}_ps_pp": 1e12 * float(np.ptp(loop.spread)),
+        f"isi_{mode}_ps_pp": 1e12 * float(np.ptp(isi.times[isi.mass > 0])),
+        f"dcd_{mode}_ps": 1e12 * abs(dcd_width(data, found["code"])),
+        f"dcd_from_duty_ps": 1e12 * abs(jitter.dcd_from_duty(float(entry(data, "duty")), UI)),
+        f"inl_{mode}_ps": 1e12 * float(np.abs(inl).max()),
+        f"lock_code_{mode}": found["code"],
+        f"mm_zero_{mode}_ps_from_peak": 1e12 * (found["mm_zero"] - peak),
+        f"mean_phase_{mode}_ps_from_peak": 1e12 * (found["mean_phase"] - peak),
+        f"bathtub_centre_{mode}_ps_from_peak": 1e12 * (found["centre"] - peak),
+        f"lock_lead_{mode}_ui": (found["centre"] - found["mm_zero"]) / UI,
+        f"sample_offset_{mode}_ui": abs(found["mean_phase"] - found["centre"]) / UI,
+        f"opening_{mode}_ui": (found["right"] - found["left"]) / UI,
+        f"eye_height_{mode}_mv": 1e3 * stateye.inner_height(pulse, PRBS7, found["mean_phase"]),
+    }
+    return figures, loop
+
+
+def assumptions():
+    return {"rj_rms_ps": 1e12 * RJ_RMS, "pj_pp_ps": 1e12 * PJ_PP, "pj_frequency_mhz": 1e-6 * PJ_FREQUENCY,
+            "ber_estimate_target": jitter.BER_TARGET, "transition_density": jitter.TRANSITION_DENSITY,
+            "centring_limit_ui": CENTRING_LIMIT}
+
+
+def dlev_figures(data, pulses):
+    span = dlev_span(data, [data_level(pulse) for pulse in pulses])
+    return {"dlev_span_margin_mv": 1e3 * span["margin"], "dlev_top_mv": 1e3 * span["top"],
+            "dlev_bottom_mv": 1e3 * span["bottom"], "data_level_largest_mv": 1e3 * span["largest"],
+            "data_level_smallest_mv": 1e3 * span["smallest"],
+            "limit_swing_mv": 1e3 * float(entry(data, "limit_swing"))}
+
+
+def corner_figures(data, loops, lock, pads=None):
+    """Every figure of the model at one corner; loops maps each mode to its tracking runs."""
+    figures = assumptions()
+    figures["lock_words"] = lock
+    levels = []
+    for mode in MODES:
+        pulse = mode_pulse(data, mode)
+        found, worst = mode_figures(data, mode, pulse, loops[mode])
+        figures.update(found)
+        pulses = boost_pulses(data, mode, pads[mode] if pads else pad_pulse(mode))
+        figures.update(levers(data, mode, pulses, worst))
+        levels += [pulse] + [each for each, _ in pulses.values()]
+    figures.update(dlev_figures(data, levels))
+    return figures
+
+
+# WIRING TO EXTRACT, PLANT AND THE RTL RUNNER
+
+def environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise ModelError(f"{name} names no file")
+    workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    return workdir
+
+
+def measure_corner(workdir):
+    """Block benches of this corner through jeweleye.extract, which writes corner.json."""
+    from jeweleye import extract
+
+    folder = workdir / "extract"
+    folder.mkdir(exist_ok=True)
+    result = subprocess.run([sys.executable, "-m", "jeweleye.extract"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    if result.returncode != 0:
+        raise ModelError(f"the block benches failed at this corner (exit {result.returncode})")
+    return extract.load(folder / "corner.json")
+
+
+def plant_settings(data, mode, ppm, pj):
+    return {"ui": UI, "pulses": {int(boost): pulse for boost, pulse in plant_pulses(data, mode).items()},
+            "clk_edge": data.clk_edge, "clkb_edge": data.clkb_edge, "decision_delay": data.decision_delay,
+            "dac": data.dac, "offsets": data.cal_offset, "pattern": "prbs7", "ppm": ppm,
+            "rj": RJ_RMS, "pj": pj, "pj_frequency": PJ_FREQUENCY, "noise": 0.0, "seed": PLANT_SEED}
+
+
+def plant_pulses(data, mode):
+    boost = mode_boost(data, mode)
+    return {boost: mode_pulse(data, mode)}
+
+
+def register_writes(data, mode):
+    return {"mode": int(mode == "long"), "boost": mode_boost(data, mode)}
+
+
+def closed_loop(data, mode, words, ppm=0, pj=0.0):
+    """The RTL in Icarus around this corner's plant; returns a trace a word."""
+    from jeweleye import logic_run, plant
+
+    config = plant.PlantConfig(**plant_settings(data, mode, ppm, pj))
+    return logic_run.run(plant.Plant(config), words=words, writes=register_writes(data, mode))
+
+
+def run_model():
+    workdir = environment()
+    started = time.process_time()
+    data = measure_corner(workdir)
+    extracted = time.process_time()
+
+    lock = lock_words(closed_loop(data, "long", ACQUIRE_WORDS))
+    loops = {}
+    for mode in MODES:
+        pulse = mode_pulse(data, mode)
+        loops[mode] = [tracking(closed_loop(data, mode, TRACK_WORDS, ppm, PJ_PP), data, pulse, ppm)
+                       for ppm in PPM_CASES]
+    looped = time.process_time()
+
+    figures = corner_figures(data, loops, lock)
+    figures["extract_cpu_seconds"] = extracted - started
+    figures["logic_cpu_seconds"] = looped - extracted
+    figures["model_cpu_seconds"] = time.process_time() - looped
+    return figures
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m jeweleye.model").parse_args(argv)
+    try:
+        figures = run_model()
+    except (ModelError, EyeError, JitterError, ImportError, OSError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    print(f"figures of the statistical model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}; "
+          "rates are estimates with the RJ and PJ printed", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,328 @@
+import copy
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from jeweleye import jitter, model, stateye
+from jeweleye.model import ModelError
+from jeweleye.stateye import Pulse
+
+UI = 500e-12
+PS = 1e-12
+PI_STEP = 2 * UI / 128
+PEAK = 2e-9
+DT = 1e-12
+CK0 = 250e-12
+
+
+def cursor_table(cursors, delay=0.0):
+    """Straight lines between the given cursors h(-1), h(0), h(+1), ... and zero beyond them."""
+    offsets = np.arange(-2, len(cursors))
+    corners = PEAK + delay + offsets * UI
+    levels = [0.0] + list(cursors) + [0.0]
+    time = DT * np.arange(int(6e-9 / DT))
+    return {"dt": DT, "t0": 0.0, "v": np.interp(time, corners, levels).tolist()}
+
+
+def corner(long=(0.0, 0.3, 0.0), short=(0.0, 0.4, 0.0), clkb_late=0.0, bow=0.0):
+    codes = np.arange(128)
+    clk = (100 * PS + codes * PI_STEP + bow * np.sin(2 * np.pi * codes / 128)) % (2 * UI)
+    dac = np.linspace(-0.05, 0.7, 64)
+    return SimpleNamespace(
+        corner="tt", vdd=1.8, temp=27,
+        pulse={"long": {"4": cursor_table(long)}, "short": {"0": cursor_table(short)}},
+        mode_boost={"long": 4, "short": 0},
+        ac={"freq": [0.0, 1e9, 20e9], "gain": {str(b): [[1.0, 0.0]] * 3 for b in range(16)}},
+        limit_swing=0.59,
+        dac={"err_ev": dac.tolist(), "err_od": dac.tolist(), "trim_ev": dac.tolist(), "trim_od": dac.tolist()},
+        cal_offset={"ev": 0.0, "od": 0.0},
+        clk_edge=clk.tolist(), clkb_edge=((clk + UI + clkb_late) % (2 * UI)).tolist(),
+        decision_delay={"ev": 80 * PS, "od": 80 * PS},
+        duty=0.5)
+
+
+def pad(peak=0.2):
+    time = DT * np.arange(int(6e-9 / DT))
+    return Pulse(dt=DT, t0=0.0, v=np.interp(time, PEAK + np.array([-1, 0, 1]) * UI, [0, peak, 0]))
+
+
+def still_loop(phase=PEAK, residual=0.0, ppm=0):
+    return model.Loop(residual_pj=residual, spread=np.zeros(8), mean_phase=phase, ppm=ppm)
+
+
+def word_trace(phase, code, lock_from=100, state=None):
+    words = phase.size
+    lock = np.arange(words) >= lock_from
+    return {"phase": phase, "pi": code, "lock": lock,
+            "state": np.array(state if state is not None else ["acquire"] * words)}
+
+
+# CLOCK INSTANTS AND DCD
+
+@pytest.mark.parametrize("late, expected", [(20 * PS, 20 * PS), (-20 * PS, -20 * PS)])
+def test_dcd_from_the_two_clock_phases(late, expected):
+    assert model.dcd_width(corner(clkb_late=late), 10) == pytest.approx(expected, abs=1e-3 * PS)
+
+
+def test_sampling_phase_of_a_code():
+    data = corner()
+    pulse = model.mode_pulse(data, "long")
+    # even instant at code c: ck0 edge + 100 ps + c steps + 80 ps, taken modulo one UI near the peak
+    expected = stateye.frame(pulse, CK0 + 180 * PS + 5 * PI_STEP)
+    assert model.sampling_phase(data, pulse, 5) == pytest.approx(expected, abs=1e-3 * PS)
+    odd_late = corner(clkb_late=20 * PS)
+    assert model.sampling_phase(odd_late, pulse, 5) == pytest.approx(expected + 10 * PS, abs=1e-3 * PS)
+
+
+def test_lock_code_lands_on_the_target():
+    data = corner()
+    pulse = model.mode_pulse(data, "long")
+    code = model.lock_code(data, pulse, PEAK + 3 * PS)
+    assert abs(model.sampling_phase(data, pulse, code) - (PEAK + 3 * PS)) <= PI_STEP / 2 + 1e-15
+
+
+# CLOSED-LOOP TRACE
+
+def test_tracking_splits_residual_pj_from_spread():
+    words = 3000
+    index = np.arange(words)
+    sinusoid = 6 * PS * np.sin(2 * np.pi * model.PJ_FREQUENCY * index * 16 * UI + 0.3)
+    dither = np.where(index % 2 == 0, 1.0, -1.0) * PI_STEP / 2
+    phase = PEAK + 7 * UI + 12 * PS + sinusoid + dither
+    loop = model.tracking(word_trace(phase, np.full(words, 40)), corner(), model.mode_pulse(corner(), "long"), 200)
+    assert loop.residual_pj == pytest.approx(12 * PS, rel=0.01)
+    assert np.ptp(loop.spread) == pytest.approx(PI_STEP, rel=0.01)
+    assert loop.mean_phase == pytest.approx(PEAK + 12 * PS, abs=0.1 * PS)
+    assert loop.ppm == 200
+
+
+def test_tracking_takes_the_inl_out_of_the_spread():
+    data = corner(bow=4 * PS)
+    inl = model.inl_table(data)
+    words = 2000
+    code = np.arange(words) % 128
+    phase = PEAK + inl[code]
+    loop = model.tracking(word_trace(phase, code), data, model.mode_pulse(data, "long"), 0)
+    assert np.ptp(loop.spread) < 0.05 * PS
+    assert np.ptp(inl) == pytest.approx(8 * PS, rel=0.02)
+
+
+def test_tracking_near_the_wrap_of_the_frame_keeps_one_cluster():
+    words = 1000
+    phase = PEAK + UI / 2 + np.where(np.arange(words) % 2 == 0, 2, -2) * PS
+    loop = model.tracking(word_trace(phase, np.full(words, 3)), corner(), model.mode_pulse(corner(), "long"), 0)
+    assert np.ptp(loop.spread) == pytest.approx(4 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("change", ["no lock", "lost lock", "short", "no phase", "bad code"])
+def test_tracking_with_a_broken_trace_fails(change):
+    words = 1000
+    trace = word_trace(np.full(words, PEAK), np.full(words, 3))
+    if change == "no lock":
+        trace["lock"][:] = False
+    elif change == "lost lock":
+        trace["lock"][700] = False
+    elif change == "short":
+        trace = {name: values[:320] for name, values in trace.items()}
+    elif change == "no phase":
+        del trace["phase"]
+    else:
+        trace["pi"][500] = 128
+    with pytest.raises(ModelError):
+        model.tracking(trace, corner(), model.mode_pulse(corner(), "long"), 0)
+
+
+def test_lock_words_count_from_acquisition():
+    state = ["wait"] * 30 + ["calibrate"] * 70 + ["acquire"] * 400
+    trace = word_trace(np.zeros(500), np.zeros(500, int), lock_from=350, state=state)
+    assert model.lock_words(trace) == 250
+
+
+def test_lock_words_from_a_list_of_words():
+    trace = [{"state": "acquire", "lock": n >= 17} for n in range(40)]
+    assert model.lock_words(trace) == 17
+
+
+@pytest.mark.parametrize("state, lock_from", [(["calibrate"] * 50, 10), (["acquire"] * 50, 99)])
+def test_lock_words_without_acquisition_or_lock_fails(state, lock_from):
+    with pytest.raises(ModelError):
+        model.lock_words(word_trace(np.zeros(50), np.zeros(50, int), lock_from=lock_from, state=state))
+
+
+# TIMING MARGIN
+
+@pytest.mark.parametrize("offset", [0.0, 20 * PS, -20 * PS])
+def test_margin_of_a_pulse_without_isi(offset):
+    # a triangle two UI wide has every edge at half a UI from its peak, so only RJ is left
+    data = corner()
+    found = model.timing(data, model.mode_pulse(data, "long"), [still_loop(PEAK + offset)])
+    half_opening = UI / 2 - 7.034 * model.RJ_RMS
+    assert found["centre"] == pytest.approx(PEAK, abs=0.2 * PS)
+    assert found["margin"] == pytest.approx(half_opening - abs(offset), abs=0.3 * PS)
+    assert found["mm_zero"] == pytest.approx(PEAK, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_margin_takes_the_worst_frequency_offset(order):
+    data = corner()
+    loops = [still_loop(PEAK, ppm=0), still_loop(PEAK + 30 * PS, residual=20 * PS, ppm=200)]
+    found = model.timing(data, model.mode_pulse(data, "long"), [loops[i] for i in order])
+    assert found["loop"].ppm == 200
+    assert found["margin"] < UI / 2 - 7.034 * model.RJ_RMS - 30 * PS
+
+
+def test_dcd_and_pj_narrow_the_opening():
+    plain = corner()
+    skewed = corner(clkb_late=40 * PS)
+    pulse = model.mode_pulse(plain, "long")
+    base = model.timing(plain, pulse, [still_loop()])
+    wider = model.timing(skewed, pulse, [still_loop(PEAK + 20 * PS, residual=30 * PS)])
+    opening = base["right"] - base["left"]
+    assert wider["right"] - wider["left"] < opening - 40 * PS
+
+
+# DLEV SPAN
+
+def test_dlev_span_of_known_levels():
+    data = corner()
+    found = model.dlev_span(data, [0.15, 0.45, 0.3])
+    assert found["margin"] == pytest.approx(min(0.7 - 0.45, 0.15 + 0.05))
+    assert found["largest"] == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("low_phase", ["err_ev", "err_od"])
+def test_dlev_span_takes_the_weaker_phase(low_phase):
+    data = corner()
+    data.dac[low_phase] = np.linspace(0.0, 0.5, 64).tolist()
+    found = model.dlev_span(data, [0.1, 0.45])
+    assert found["top"] == pytest.approx(0.5)
+    assert found["bottom"] == pytest.approx(0.0)
+    assert found["margin"] == pytest.approx(0.05)
+
+
+def test_data_levels_are_bounded_by_the_limiting_swing():
+    data = corner()
+    data.limit_swing = 0.5
+    assert model.dlev_span(data, [0.2, 0.9])["largest"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("change", ["short table", "falling table", "no levels"])
+def test_dlev_span_with_garbled_tables_fails(change):
+    data = corner()
+    levels = [0.2]
+    if change == "short table":
+        data.dac["err_od"] = data.dac["err_od"][:63]
+    elif change == "falling table":
+        data.dac["err_ev"] = data.dac["err_ev"][::-1]
+    else:
+        levels = []
+    with pytest.raises(ModelError):
+        model.dlev_span(data, levels)
+
+
+def test_data_level_is_the_main_cursor_at_the_mm_point():
+    pulse = Pulse.from_table(cursor_table((0.0, 0.3, 0.05)))
+    assert model.data_level(pulse) == pytest.approx(stateye.data_levels(
+        pulse, model.PRBS7, stateye.mm_zero(pulse))["mean"])
+
+
+# SMALL-SIGNAL PULSES
+
+def test_ac_pulse_scales_with_the_gain():
+    data = corner()
+    data.ac["freq"] = [0.0, 1e9, 1e12]  # past the grid's Nyquist, so the triangle keeps its corner
+    data.ac["gain"]["7"] = [[2.0, 0.0]] * 3
+    pulse = model.ac_pulse(data, pad(0.2), 7)
+    assert pulse.v.max() == pytest.approx(0.4, rel=1e-3)
+    assert pulse.peak() == pytest.approx(PEAK, abs=DT)
+
+
+def test_ac_pulse_with_a_quarter_period_of_phase_delays():
+    # a pure delay of 25 ps, as the phase of the gain table
+    data = corner()
+    frequency = np.linspace(0, 20e9, 2001)
+    phase = -2 * np.pi * frequency * 25 * PS
+    data.ac = {"freq": frequency.tolist(),
+               "gain": {str(b): np.column_stack([np.cos(phase), np.sin(phase)]).tolist() for b in range(16)}}
+    assert model.ac_pulse(data, pad(), 3).peak() == pytest.approx(PEAK + 25 * PS, abs=2 * DT)
+
+
+def test_transient_pulses_stand_before_small_signal_ones():
+    found = model.boost_pulses(corner(), "long", pad())
+    assert found[4][1] == "transient"
+    assert found[5][1] == "ac"
+    assert len(found) == 16
+
+
+@pytest.mark.parametrize("change", ["no gain", "garbled gain", "no pulse", "no clk edges"])
+def test_garbled_corner_data_fails(change):
+    data = corner()
+    if change == "no gain":
+        del data.ac["gain"]["9"]
+        call = lambda: model.ac_pulse(data, pad(), 9)
+    elif change == "garbled gain":
+        data.ac["gain"]["9"] = [[1.0]] * 3
+        call = lambda: model.ac_pulse(data, pad(), 9)
+    elif change == "no pulse":
+        data.pulse["long"] = {"7": data.pulse["long"]["4"]}
+        call = lambda: model.mode_pulse(data, "long")
+    else:
+        data.clk_edge = data.clk_edge[:100]
+        call = lambda: model.dcd_width(data, 3)
+    with pytest.raises(ModelError):
+        call()
+
+
+# LEVERS AND THE WHOLE CORNER
+
+def test_delay_lever_centres_an_early_lock_point():
+    # an undershoot one UI after the peak puts the zero of h1 83 ps ahead of it
+    data = corner(long=(0.0, 0.3, -0.06))
+    pulse = model.mode_pulse(data, "long")
+    figures = model.levers(data, "long", {4: (pulse, "transient")}, still_loop())
+    needed = figures["lever_delay_long_needed_ps"]
+    assert 20 < needed < 83
+    margins = {int(name.split("_")[3][:-2]): value for name, value in figures.items()
+               if name.startswith("lever_delay_long_") and name.endswith("ps_margin_ui")}
+    best = max(margins, key=margins.get)
+    assert abs(best - needed) <= 10
+    assert figures["lever_training_long_margin_ui"] >= max(margins.values()) - PI_STEP / UI
+
+
+def test_corner_figures_hold_every_row_figure():
+    data = corner(long=(0.02, 0.3, 0.08, 0.02))
+    loops = {mode: [still_loop(stateye.mm_zero(model.mode_pulse(data, mode)))] for mode in model.MODES}
+    figures = model.corner_figures(data, loops, 321, pads={"long": pad(0.15), "short": pad(0.35)})
+    for name in ("timing_margin_long_ui", "timing_margin_short_ui", "dlev_span_margin_mv", "lock_words",
+                 "rj_rms_ps", "pj_pp_ps", "residual_pj_long_ps_pp", "sample_offset_long_ui",
+                 "bathtub_centre_short_ps_from_peak", "lever_training_short_margin_ui"):
+        assert math.isfinite(figures[name]), name
+    assert figures["lock_words"] == 321
+    assert figures["rj_rms_ps"] == pytest.approx(10)
+    assert figures["pj_pp_ps"] == pytest.approx(40)
+    assert figures["timing_margin_short_ui"] == pytest.approx((UI / 2 - 7.034 * model.RJ_RMS) / UI, abs=0.002)
+    assert figures["timing_margin_long_ui"] < figures["timing_margin_short_ui"]
+
+
+def test_main_without_the_corner_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 1
+    assert "model failed" in capsys.readouterr().err
+
+
+def test_main_fails_when_extraction_fails(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / name
+        path.write_text("* empty\n")
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+    def broken(workdir):
+        raise ModelError("the block benches failed at this corner (exit 1)")
+
+    monkeypatch.setattr(model, "measure_corner", broken)
+    assert model.main([]) == 1
+    assert "block benches failed" in capsys.readouterr().err
