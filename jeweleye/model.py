@@ -237,9 +237,10 @@ def lock_words(trace):
 def tracking(trace, data, pulse, ppm):
     """Residual PJ, phase spread and mean phase of the data slicers after lock.
 
-    The plant's true phase is the sampling instant less the launch of the bit sampled, PJ
-    included, so what the CDR leaves of the PJ is the 5 MHz part of it. The pi's INL at each
-    word's code is taken out of the spread because the INL has its own term.
+    The plant's true phase is the even data slicer's decision instant less the launch of the
+    bit it samples, PJ included, so what the CDR leaves of the PJ is the 5 MHz part of it.
+    Half the DCD at each word's code moves it to the mean of the two phases. The pi's INL at
+    each code is taken out of the spread because the INL has its own term.
     """
     lock = column(trace, "lock").astype(bool)
     phase = column(trace, "phase").astype(float)
@@ -256,9 +257,11 @@ def tracking(trace, data, pulse, ppm):
     if np.any((code < 0) | (code >= PI_STEPS)) or not np.all(np.isfinite(phase)):
         raise ModelError(f"the {ppm} ppm run holds a pi code or phase out of range")
 
+    code = code[first:]
+    dcd = np.array([dcd_width(data, each) for each in range(PI_STEPS)])
     reference = stateye.frame(pulse, float(np.median(phase[first:])))
-    phase = reference + wrapped(phase[first:] - reference)
-    phase_without_inl = phase - inl_table(data)[code[first:]]
+    phase = reference + wrapped(phase[first:] - reference) + 0.5 * dcd[code]
+    phase_without_inl = phase - inl_table(data)[code]
 
     words = np.arange(first, lock.size)
     angle = 2 * np.pi * PJ_FREQUENCY * words * WORD * UI

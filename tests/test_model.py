@@ -98,6 +98,13 @@ def test_tracking_splits_residual_pj_from_spread():
     assert loop.ppm == 200
 
 
+@pytest.mark.parametrize("late", [20 * PS, -20 * PS])
+def test_tracking_moves_the_even_phase_to_the_mean_of_both(late):
+    data = corner(clkb_late=late)
+    loop = model.tracking(word_trace(np.full(1000, PEAK), np.full(1000, 9)), data, model.mode_pulse(data, "long"), 0)
+    assert loop.mean_phase == pytest.approx(PEAK + late / 2, abs=0.01 * PS)
+
+
 def test_tracking_takes_the_inl_out_of_the_spread():
     data = corner(bow=4 * PS)
     inl = model.inl_table(data)
