@@ -26,10 +26,10 @@ PJ_FREQUENCY = 5e6
 PPM_CASES = (0, 200, -200)
 
 # CLOSED-LOOP RUNS
-ACQUIRE_WORDS = 3000
-TRACK_WORDS = 4000
+ACQUIRE_WORDS = 6000  # longest run to lock, calibration included
+TRACK_WORDS = 4000  # kept after lock
 SETTLE_WORDS = 200  # dropped after lock before the phase is read
-ACQUIRE_STATE = "acquire"
+STARTUP_WAIT = 64  # words; the plant has no coupling capacitors to charge
 PLANT_SEED = 1
 
 # SMALL-SIGNAL PULSES
@@ -221,30 +221,32 @@ def column(trace, name):
     return values
 
 
-def lock_words(trace):
+def lock_words(trace, acquiring):
     """Words from the first word in acquisition to the first word with lock asserted."""
     state = column(trace, "state")
-    lock = column(trace, "lock").astype(bool)
-    acquiring = np.nonzero(state == ACQUIRE_STATE)[0]
-    if acquiring.size == 0:
+    locked = column(trace, "locked").astype(bool)
+    if state.size != locked.size:
+        raise ModelError("the logic trace's columns differ in length")
+    entered = np.nonzero(state == acquiring)[0]
+    if entered.size == 0:
         raise ModelError("the logic never entered acquisition")
-    locked = np.nonzero(lock[acquiring[0]:])[0]
-    if locked.size == 0:
-        raise ModelError(f"the CDR did not lock within {lock.size - acquiring[0]} words")
-    return int(locked[0])
+    found = np.nonzero(locked[entered[0]:])[0]
+    if found.size == 0:
+        raise ModelError(f"the CDR did not lock within {locked.size - entered[0]} words")
+    return int(found[0])
 
 
 def tracking(trace, data, pulse, ppm):
     """Residual PJ, phase spread and mean phase of the data slicers after lock.
 
-    The plant's true phase is the even data slicer's decision instant less the launch of the
-    bit it samples, PJ included, so what the CDR leaves of the PJ is the 5 MHz part of it.
-    Half the DCD at each word's code moves it to the mean of the two phases. The pi's INL at
-    each code is taken out of the spread because the INL has its own term.
+    The plant's true phase is the even data slicer's decision instant from the peak of the
+    pulse of the bit it samples, PJ included, so what the CDR leaves of the PJ is the 5 MHz
+    part of it. Half the DCD at each word's code moves it to the mean of the two phases. The
+    pi's INL at each code is taken out of the spread because the INL has its own term.
     """
-    lock = column(trace, "lock").astype(bool)
-    phase = column(trace, "phase").astype(float)
-    code = column(trace, "pi").astype(int)
+    lock = column(trace, "locked").astype(bool)
+    phase = column(trace, "phase").astype(float) + pulse.peak()
+    code = column(trace, "code").astype(int)
     if not lock.size == phase.size == code.size:
         raise ModelError("the logic trace's columns differ in length")
     if not lock.any():
@@ -390,8 +392,11 @@ def dlev_figures(data, pulses):
             "limit_swing_mv": 1e3 * float(entry(data, "limit_swing"))}
 
 
-def corner_figures(data, loops, lock, pads=None):
-    """Every figure of the model at one corner; loops maps each mode to its tracking runs."""
+def corner_figures(data, loops, lock, pulses):
+    """Every figure of the model at one corner.
+
+    loops maps each mode to its tracking runs, and pulses each mode to boost_pulses().
+    """
     figures = assumptions()
     figures["lock_words"] = lock
     levels = []
@@ -399,9 +404,8 @@ def corner_figures(data, loops, lock, pads=None):
         pulse = mode_pulse(data, mode)
         found, worst = mode_figures(data, mode, pulse, loops[mode])
         figures.update(found)
-        pulses = boost_pulses(data, mode, pads[mode] if pads else pad_pulse(mode))
-        figures.update(levers(data, mode, pulses, worst))
-        levels += [pulse] + [each for each, _ in pulses.values()]
+        figures.update(levers(data, mode, pulses[mode], worst))
+        levels += [pulse] + [each for each, _ in pulses[mode].values()]
     figures.update(dlev_figures(data, levels))
     return figures
 
@@ -433,28 +437,42 @@ def measure_corner(workdir):
     return extract.load(folder / "corner.json")
 
 
-def plant_settings(data, mode, ppm, pj):
-    return {"ui": UI, "pulses": {int(boost): pulse for boost, pulse in plant_pulses(data, mode).items()},
-            "clk_edge": data.clk_edge, "clkb_edge": data.clkb_edge, "decision_delay": data.decision_delay,
-            "dac": data.dac, "offsets": data.cal_offset, "pattern": "prbs7", "ppm": ppm,
-            "rj": RJ_RMS, "pj": pj, "pj_frequency": PJ_FREQUENCY, "noise": 0.0, "seed": PLANT_SEED}
+def plant_config(data, mode, pulses, ppm, pj):
+    """The plant of one mode; it holds every boost code because the logic starts at its reset code."""
+    from jeweleye.plant import PlantConfig
+
+    delay, dac, offset = entry(data, "decision_delay"), entry(data, "dac"), entry(data, "cal_offset")
+    return PlantConfig(pulses={boost: (pulse.dt, pulse.t0, pulse.v) for boost, (pulse, _) in pulses.items()},
+                       clk_edge=table(data, None, "clk_edge", PI_STEPS),
+                       clkb_edge=table(data, None, "clkb_edge", PI_STEPS),
+                       decision_delay=(delay["ev"], delay["od"]),
+                       trim_dac=(dac["trim_ev"], dac["trim_od"]), dlev_dac=(dac["err_ev"], dac["err_od"]),
+                       slicer_offset=(offset["ev"], offset["od"]), ui=UI, pattern="prbs7", ppm=ppm,
+                       rj_rms=RJ_RMS, pj_pp=pj, pj_frequency=PJ_FREQUENCY, seed=PLANT_SEED)
 
 
-def plant_pulses(data, mode):
-    boost = mode_boost(data, mode)
-    return {boost: mode_pulse(data, mode)}
+def register_writes(logic_run, data, mode):
+    """(word, address, data): a short start-up wait, then both boost codes and the mode.
+
+    Writes start at word 1, as the logic bench's do.
+    """
+    boosts = (mode_boost(data, "long") << 4) | mode_boost(data, "short")
+    return [(1, logic_run.WAIT, STARTUP_WAIT), (2, logic_run.BOOST, boosts),
+            (3, logic_run.MODE, int(mode == "long"))]
 
 
-def register_writes(data, mode):
-    return {"mode": int(mode == "long"), "boost": mode_boost(data, mode)}
+def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None):
+    """The RTL in Icarus around this corner's plant; returns the trace, a column a signal.
 
+    With track, the run stops that many words after lock. Returns the trace and the state
+    code of acquisition.
+    """
+    from jeweleye import logic_run
 
-def closed_loop(data, mode, words, ppm=0, pj=0.0):
-    """The RTL in Icarus around this corner's plant; returns a trace a word."""
-    from jeweleye import logic_run, plant
-
-    config = plant.PlantConfig(**plant_settings(data, mode, ppm, pj))
-    return logic_run.run(plant.Plant(config), words=words, writes=register_writes(data, mode))
+    words = ACQUIRE_WORDS + (track or 0)
+    trace = logic_run.run(plant_config(data, mode, pulses, ppm, pj), words,
+                          writes=register_writes(logic_run, data, mode), stop_after_lock=track)
+    return trace, logic_run.ACQUIRING
 
 
 def run_model():
@@ -463,15 +481,16 @@ def run_model():
     data = measure_corner(workdir)
     extracted = time.process_time()
 
-    lock = lock_words(closed_loop(data, "long", ACQUIRE_WORDS))
+    pulses = {mode: boost_pulses(data, mode, pad_pulse(mode)) for mode in MODES}
+    lock = lock_words(*closed_loop(data, "long", pulses["long"]))
     loops = {}
     for mode in MODES:
         pulse = mode_pulse(data, mode)
-        loops[mode] = [tracking(closed_loop(data, mode, TRACK_WORDS, ppm, PJ_PP), data, pulse, ppm)
+        loops[mode] = [tracking(closed_loop(data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS)[0], data, pulse, ppm)
                        for ppm in PPM_CASES]
     looped = time.process_time()
 
-    figures = corner_figures(data, loops, lock)
+    figures = corner_figures(data, loops, lock, pulses)
     figures["extract_cpu_seconds"] = extracted - started
     figures["logic_cpu_seconds"] = looped - extracted
     figures["model_cpu_seconds"] = time.process_time() - looped
@@ -482,7 +501,7 @@ def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m jeweleye.model").parse_args(argv)
     try:
         figures = run_model()
-    except (ModelError, EyeError, JitterError, ImportError, OSError) as error:
+    except (ModelError, EyeError, JitterError, ImportError, OSError, RuntimeError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     print(f"figures of the statistical model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}; "

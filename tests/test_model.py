@@ -29,7 +29,7 @@ def cursor_table(cursors, delay=0.0):
 def corner(long=(0.0, 0.3, 0.0), short=(0.0, 0.4, 0.0), clkb_late=0.0, bow=0.0):
     codes = np.arange(128)
     clk = (100 * PS + codes * PI_STEP + bow * np.sin(2 * np.pi * codes / 128)) % (2 * UI)
-    dac = np.linspace(-0.05, 0.7, 64)
+    dac = (np.arange(64) - 32) * 21e-3  # offset binary, code 32 at zero
     return SimpleNamespace(
         corner="tt", vdd=1.8, temp=27,
         pulse={"long": {"4": cursor_table(long)}, "short": {"0": cursor_table(short)}},
@@ -52,11 +52,15 @@ def still_loop(phase=PEAK, residual=0.0, ppm=0):
     return model.Loop(residual_pj=residual, spread=np.zeros(8), mean_phase=phase, ppm=ppm)
 
 
+ACQUIRING = 3
+
+
 def word_trace(phase, code, lock_from=100, state=None):
+    """Columns as the logic runner returns them; phase is the even instant from the pulse peak."""
     words = phase.size
-    lock = np.arange(words) >= lock_from
-    return {"phase": phase, "pi": code, "lock": lock,
-            "state": np.array(state if state is not None else ["acquire"] * words)}
+    locked = np.arange(words) >= lock_from
+    return {"phase": phase - PEAK, "code": code, "locked": locked,
+            "state": np.array(state if state is not None else [ACQUIRING] * words)}
 
 
 # CLOCK INSTANTS AND DCD
@@ -128,34 +132,36 @@ def test_tracking_with_a_broken_trace_fails(change):
     words = 1000
     trace = word_trace(np.full(words, PEAK), np.full(words, 3))
     if change == "no lock":
-        trace["lock"][:] = False
+        trace["locked"][:] = False
     elif change == "lost lock":
-        trace["lock"][700] = False
+        trace["locked"][700] = False
     elif change == "short":
         trace = {name: values[:320] for name, values in trace.items()}
     elif change == "no phase":
         del trace["phase"]
     else:
-        trace["pi"][500] = 128
+        trace["code"][500] = 128
     with pytest.raises(ModelError):
         model.tracking(trace, corner(), model.mode_pulse(corner(), "long"), 0)
 
 
 def test_lock_words_count_from_acquisition():
-    state = ["wait"] * 30 + ["calibrate"] * 70 + ["acquire"] * 400
+    state = [0] * 30 + [1] * 70 + [ACQUIRING] * 400
     trace = word_trace(np.zeros(500), np.zeros(500, int), lock_from=350, state=state)
-    assert model.lock_words(trace) == 250
+    assert model.lock_words(trace, ACQUIRING) == 250
 
 
 def test_lock_words_from_a_list_of_words():
-    trace = [{"state": "acquire", "lock": n >= 17} for n in range(40)]
-    assert model.lock_words(trace) == 17
+    trace = [{"state": "acquire", "locked": n >= 17} for n in range(40)]
+    assert model.lock_words(trace, "acquire") == 17
 
 
-@pytest.mark.parametrize("state, lock_from", [(["calibrate"] * 50, 10), (["acquire"] * 50, 99)])
+@pytest.mark.parametrize("state, lock_from", [([1] * 50, 10), ([ACQUIRING] * 50, 99), ([ACQUIRING] * 49, 10)])
 def test_lock_words_without_acquisition_or_lock_fails(state, lock_from):
+    trace = word_trace(np.zeros(50), np.zeros(50, int), lock_from=lock_from)
+    trace["state"] = np.array(state)
     with pytest.raises(ModelError):
-        model.lock_words(word_trace(np.zeros(50), np.zeros(50, int), lock_from=lock_from, state=state))
+        model.lock_words(trace, ACQUIRING)
 
 
 # TIMING MARGIN
@@ -195,8 +201,15 @@ def test_dcd_and_pj_narrow_the_opening():
 def test_dlev_span_of_known_levels():
     data = corner()
     found = model.dlev_span(data, [0.15, 0.45, 0.3])
-    assert found["margin"] == pytest.approx(min(0.7 - 0.45, 0.15 + 0.05))
+    assert found["margin"] == pytest.approx(0.651 - 0.45)
     assert found["largest"] == pytest.approx(0.45)
+    assert found["smallest"] == pytest.approx(0.15)
+
+
+def test_dlev_span_bottom_side():
+    data = corner()
+    data.dac["err_ev"] = np.linspace(0.1, 0.7, 64).tolist()
+    assert model.dlev_span(data, [0.12, 0.3])["margin"] == pytest.approx(0.02)
 
 
 @pytest.mark.parametrize("low_phase", ["err_ev", "err_od"])
@@ -301,7 +314,8 @@ def test_delay_lever_centres_an_early_lock_point():
 def test_corner_figures_hold_every_row_figure():
     data = corner(long=(0.02, 0.3, 0.08, 0.02))
     loops = {mode: [still_loop(stateye.mm_zero(model.mode_pulse(data, mode)))] for mode in model.MODES}
-    figures = model.corner_figures(data, loops, 321, pads={"long": pad(0.15), "short": pad(0.35)})
+    pulses = {"long": model.boost_pulses(data, "long", pad(0.15)), "short": model.boost_pulses(data, "short", pad(0.35))}
+    figures = model.corner_figures(data, loops, 321, pulses)
     for name in ("timing_margin_long_ui", "timing_margin_short_ui", "dlev_span_margin_mv", "lock_words",
                  "rj_rms_ps", "pj_pp_ps", "residual_pj_long_ps_pp", "sample_offset_long_ui",
                  "bathtub_centre_short_ps_from_peak", "lever_training_short_margin_ui"):
