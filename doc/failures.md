@@ -127,3 +127,12 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the decision 0.457 UI from the eye centre, onto the crossing. tt and ss_hot are error-free with
   the same codes. Codes found at each corner by the logic on the model are the fix, and the row
   stays listed until then.
+
+## Statistical model
+
+- **INL read back at half its size.** A sine bow of 3 ps over the 128 pi codes came back as 1.6 ps,
+  because the straight line fitted through the codes took up part of the bow. The codes wrap, so the
+  line's slope is now fixed at one clock period over 128 codes and only its offset is fitted.
+- **Gaussian tail 0.12 ps short.** RJ alone reached 1e-12 at 7.02 sigma instead of 7.03, because the
+  bathtub summed the tail from the centres of the 0.25 ps grid cells. It is now read at the cell
+  boundaries.
