@@ -3,7 +3,6 @@ import math
 import os
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,7 +28,7 @@ PPM_CASES = (0, 200, -200)
 ACQUIRE_WORDS = 6000  # longest run to lock, calibration included
 TRACK_WORDS = 4000  # kept after lock
 SETTLE_WORDS = 200  # dropped after lock before the phase is read
-STARTUP_WAIT = 64  # words; the plant has no coupling capacitors to charge
+STARTUP_WAIT = 64  # words, as the plant has no coupling capacitors to charge
 PLANT_SEED = 1
 
 # SMALL-SIGNAL PULSES
@@ -144,7 +143,7 @@ def gain(data, boost, frequency):
     if points.shape != (table_frequency.size, 2) or table_frequency.size < 2 or np.any(np.diff(table_frequency) <= 0):
         raise ModelError(f"the ac table at boost code {boost} is garbled")
 
-    # Above the table the gain is taken as zero; the channel leaves nothing there.
+    # The gain above the table's last frequency is taken as zero, where the channel leaves almost nothing.
     real = np.interp(frequency, table_frequency, points[:, 0], right=0.0)
     imaginary = np.interp(frequency, table_frequency, points[:, 1], right=0.0)
     return real + 1j * imaginary
@@ -349,7 +348,7 @@ def levers(data, mode, pulses, loop):
 
 def mode_figures(data, mode, pulse, loops):
     found = timing(data, pulse, loops)
-    loop, distribution = found["loop"], found["edge"]
+    loop = found["loop"]
     peak = pulse.peak()
     patterns, crossings = stateye.edge_crossings(pulse, PRBS7)
     isi = jitter.isi(patterns, crossings)
@@ -364,7 +363,6 @@ def mode_figures(data, mode, pulse, loops):
         f"phase_spread_{mode}_ps_pp": 1e12 * float(np.ptp(loop.spread)),
         f"isi_{mode}_ps_pp": 1e12 * float(np.ptp(isi.times[isi.mass > 0])),
         f"dcd_{mode}_ps": 1e12 * abs(dcd_width(data, found["code"])),
-        f"dcd_from_duty_ps": 1e12 * abs(jitter.dcd_from_duty(float(entry(data, "duty")), UI)),
         f"inl_{mode}_ps": 1e12 * float(np.abs(inl).max()),
         f"lock_code_{mode}": found["code"],
         f"mm_zero_{mode}_ps_from_peak": 1e12 * (found["mm_zero"] - peak),
@@ -380,7 +378,7 @@ def mode_figures(data, mode, pulse, loops):
 
 def assumptions():
     return {"rj_rms_ps": 1e12 * RJ_RMS, "pj_pp_ps": 1e12 * PJ_PP, "pj_frequency_mhz": 1e-6 * PJ_FREQUENCY,
-            "ber_estimate_target": jitter.BER_TARGET, "transition_density": jitter.TRANSITION_DENSITY,
+            "ber_estimate_log10": math.log10(jitter.BER_TARGET), "transition_density": jitter.TRANSITION_DENSITY,
             "centring_limit_ui": CENTRING_LIMIT}
 
 
@@ -399,6 +397,7 @@ def corner_figures(data, loops, lock, pulses):
     """
     figures = assumptions()
     figures["lock_words"] = lock
+    figures["dcd_from_duty_ps"] = 1e12 * abs(jitter.dcd_from_duty(float(entry(data, "duty")), UI))
     levels = []
     for mode in MODES:
         pulse = mode_pulse(data, mode)
@@ -475,11 +474,16 @@ def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None):
     return trace, logic_run.ACQUIRING
 
 
+def cpu_seconds():
+    """This process and the simulators it started."""
+    return sum(os.times()[:4])
+
+
 def run_model():
     workdir = environment()
-    started = time.process_time()
+    started = cpu_seconds()
     data = measure_corner(workdir)
-    extracted = time.process_time()
+    extracted = cpu_seconds()
 
     pulses = {mode: boost_pulses(data, mode, pad_pulse(mode)) for mode in MODES}
     lock = lock_words(*closed_loop(data, "long", pulses["long"]))
@@ -488,12 +492,12 @@ def run_model():
         pulse = mode_pulse(data, mode)
         loops[mode] = [tracking(closed_loop(data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS)[0], data, pulse, ppm)
                        for ppm in PPM_CASES]
-    looped = time.process_time()
+    looped = cpu_seconds()
 
     figures = corner_figures(data, loops, lock, pulses)
     figures["extract_cpu_seconds"] = extracted - started
     figures["logic_cpu_seconds"] = looped - extracted
-    figures["model_cpu_seconds"] = time.process_time() - looped
+    figures["model_cpu_seconds"] = cpu_seconds() - looped
     return figures
 
 
@@ -507,7 +511,7 @@ def main(argv=None):
     print(f"figures of the statistical model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}; "
           "rates are estimates with the RJ and PJ printed", file=sys.stderr)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {round(value, 4):g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -347,3 +347,26 @@ def test_main_fails_when_extraction_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(model, "measure_corner", broken)
     assert model.main([]) == 1
     assert "block benches failed" in capsys.readouterr().err
+
+
+def test_main_prints_every_row_figure(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / name
+        path.write_text("* empty\n")
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    data = corner(long=(0.0, 0.3, -0.03))
+
+    def locked_trace(data, mode, pulses, ppm=0, pj=0.0, track=None):
+        words = 1000
+        phase = np.full(words, stateye.mm_zero(model.mode_pulse(data, mode)))
+        return word_trace(phase, np.full(words, 7)), ACQUIRING
+
+    monkeypatch.setattr(model, "measure_corner", lambda workdir: data)
+    monkeypatch.setattr(model, "pad_pulse", lambda mode: pad())
+    monkeypatch.setattr(model, "closed_loop", locked_trace)
+    assert model.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("timing_margin_long_ui", "timing_margin_short_ui", "dlev_span_margin_mv", "lock_words"):
+        assert math.isfinite(float(printed[name])), name
+    assert int(printed["lock_words"]) == 100
