@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +12,6 @@ from jeweleye.jitter import JitterError
 from jeweleye.lane import CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, UI
 from jeweleye.stateye import EyeError, Pulse
 
-ROOT = Path(__file__).resolve().parent.parent
 MODES = ("long", "short")
 WORD = 16  # UI a word
 PRBS7 = measure.prbs7(measure.PRBS7_PERIOD)
@@ -424,16 +422,13 @@ def environment():
 
 
 def measure_corner(workdir):
-    """Block benches of this corner through jeweleye.extract, which writes corner.json."""
+    """Block benches of this corner through jeweleye.extract, which also writes corner.json."""
     from jeweleye import extract
 
     folder = workdir / "extract"
     folder.mkdir(exist_ok=True)
-    result = subprocess.run([sys.executable, "-m", "jeweleye.extract"], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    if result.returncode != 0:
-        raise ModelError(f"the block benches failed at this corner (exit {result.returncode})")
-    return extract.load(folder / "corner.json")
+    data, _, _ = extract.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    return data
 
 
 def plant_config(data, mode, pulses, ppm, pj):
