@@ -8,6 +8,9 @@ STEP = 0.25e-12  # time grid of every jitter term
 BER_TARGET = 1e-12
 GAUSSIAN_SPAN = 9.0  # sigmas kept either side
 
+# The terms follow "Jitter Models for the Design and Test of Gbps-Speed Serial Interconnects",
+# section by section as named in each docstring.
+
 # Every bit boundary is taken as a transition, so the bathtub of one edge is the tail
 # probability itself. That is about twice PRBS7's error rate (64 transitions in 127 bits)
 # and gives the customary Q of 7.03 at 1e-12.
@@ -38,9 +41,6 @@ class Distribution:
     def rms(self):
         centred = self.times - self.mean()
         return float(np.sqrt(np.dot(centred**2, self.mass) / self.mass.sum()))
-
-    def shifted(self, bins):
-        return Distribution(self.start + bins, self.mass, self.step)
 
     def mirrored(self):
         return Distribution(-(self.start + self.mass.size - 1), self.mass[::-1].copy(), self.step)
@@ -85,6 +85,7 @@ def trimmed(distribution):
 
 
 def convolve(*terms):
+    """TJ = RJ * DJ, section "Total jitter"."""
     if not terms:
         raise JitterError("nothing to convolve")
     step = terms[0].step
@@ -100,7 +101,10 @@ def convolve(*terms):
 # RANDOM JITTER
 
 def gaussian(sigma, step=STEP):
-    """J(x) = exp(-x^2 / 2 sigma^2) / (sigma sqrt(2 pi)), integrated over each grid cell."""
+    """J(x) = exp(-x^2 / 2 sigma^2) / (sigma sqrt(2 pi)), integrated over each grid cell.
+
+    Section "Modeling random jitter".
+    """
     step = checked_step(step)
     if not sigma >= 0 or not math.isfinite(sigma):
         raise JitterError(f"RJ sigma must be finite and not negative, got {sigma!r}")
@@ -130,7 +134,7 @@ def dcd_from_instants(even, odd, ui):
 
 
 def dual_dirac(width, step=STEP):
-    """J(x) = [d(x - W/2) + d(x + W/2)] / 2."""
+    """J(x) = [d(x - W/2) + d(x + W/2)] / 2, section "Duty-cycle distortion model"."""
     width = abs(width)
     return lines([-width / 2, width / 2], [0.5, 0.5], step)
 
@@ -159,7 +163,10 @@ def edge_patterns(bits, memory):
 
 
 def isi(patterns, crossings, step=STEP):
-    """J(x) = sum_i P_i d(x - x_i), with x_i the mean crossing time of edge pattern i."""
+    """J(x) = sum_i P_i d(x - x_i), with x_i the mean crossing time of edge pattern i.
+
+    Section "Intersymbol interference model".
+    """
     if len(patterns) != len(crossings) or not len(patterns):
         raise JitterError("ISI needs one crossing time for each edge")
     grouped = {}
@@ -173,7 +180,10 @@ def isi(patterns, crossings, step=STEP):
 # PERIODIC JITTER
 
 def arcsine(peak_to_peak, step=STEP):
-    """J(x) = 1 / (pi sqrt(A^2 - x^2)) for |x| < A, integrated over each grid cell."""
+    """J(x) = 1 / (pi sqrt(A^2 - x^2)) for |x| < A, integrated over each grid cell.
+
+    Section "Periodic jitter model", with A half the peak-to-peak.
+    """
     step = checked_step(step)
     if not peak_to_peak >= 0 or not math.isfinite(peak_to_peak):
         raise JitterError(f"PJ must be finite and not negative, got {peak_to_peak!r}")
@@ -225,8 +235,9 @@ def bathtub(edge, ui, density=TRANSITION_DENSITY):
     """BER over the sampling phase for one bit whose left edge is distributed as edge.
 
     The right edge is the same distribution one UI later. An error follows when the left
-    edge comes after the sampling instant or the right edge before it. Phases fall on the
-    boundaries between grid cells.
+    edge comes after the sampling instant or the right edge before it, as in section "Jitter
+    probability density functions and bit error rate". Phases fall on the boundaries between
+    grid cells.
     """
     shift = ui / edge.step
     if abs(shift - round(shift)) > 1e-6:
