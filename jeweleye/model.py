@@ -311,7 +311,8 @@ def levers(data, mode, pulses, loop):
 
     The boost lever keeps the sampling phase at the zero of h1 of each code's pulse. The
     delay lever samples the data that long after the error slicers. Training is taken to
-    land within half a pi step of the bathtub centre.
+    land within half a pi step of the bathtub centre. Sampling phases are printed from the
+    bathtub centre, positive when late.
     """
     figures = {}
     for boost, (pulse, source) in pulses.items():
@@ -325,7 +326,7 @@ def levers(data, mode, pulses, loop):
             continue
         figures[f"{key}_usable"] = 1
         figures[f"{key}_small_signal"] = int(source == "ac")
-        figures[f"{key}_offset_ui"] = (zero - centre) / UI
+        figures[f"{key}_from_centre_ui"] = (zero - centre) / UI
         figures[f"{key}_margin_ui"] = jitter.timing_margin(distribution, UI, zero) / UI
 
     pulse = pulses[mode_boost(data, mode)][0]
@@ -336,7 +337,7 @@ def levers(data, mode, pulses, loop):
     figures[f"lever_delay_{mode}_needed_ps"] = 1e12 * (centre - zero)
     for delay in DELAYS:
         key = f"lever_delay_{mode}_{round(1e12 * delay)}ps"
-        figures[f"{key}_offset_ui"] = (zero + delay - centre) / UI
+        figures[f"{key}_from_centre_ui"] = (zero + delay - centre) / UI
         figures[f"{key}_margin_ui"] = min(zero + delay - left, right - zero - delay) / UI
     figures[f"lever_training_{mode}_margin_ui"] = (0.5 * (right - left) - PI_STEP / 2) / UI
     return figures
