@@ -482,7 +482,7 @@ def run_model():
     extracted = cpu_seconds()
 
     pulses = {mode: boost_pulses(data, mode, pad_pulse(mode)) for mode in MODES}
-    lock = lock_words(*closed_loop(data, "long", pulses["long"]))
+    lock = lock_words(*closed_loop(data, "long", pulses["long"], track=0))
     loops = {}
     for mode in MODES:
         pulse = mode_pulse(data, mode)
