@@ -1,0 +1,122 @@
+import os
+import pickle
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+from jeweleye import logic_run
+from jeweleye.plant import Plant
+
+OUTPUTS = ("clk125", "ctrl", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "status", "reg_read_data")
+
+
+def load_job():
+    with open(os.environ["JEWELEYE_JOB"], "rb") as handle:
+        return pickle.load(handle)
+
+
+def save_result(result):
+    with open(os.environ["JEWELEYE_RESULT"], "wb") as handle:
+        pickle.dump(result, handle)
+
+
+def unknown_bits(dut):
+    count = 0
+    for name in OUTPUTS:
+        value = str(getattr(dut, name).value)
+        count += sum(character not in "01" for character in value)
+    return count
+
+
+def idle_inputs(dut):
+    dut.plant_d.value = 0
+    dut.plant_e.value = 0
+    dut.reg_address.value = logic_run.ERRORS
+    dut.reg_write_data.value = 0
+    dut.reg_write_enable.value = 0
+
+
+# CLOSED LOOP
+
+@cocotb.test()
+async def closed_loop(dut):
+    job = load_job()
+    plant = Plant(job["config"])
+    writes = {}
+    for word, address, data in job["writes"]:
+        writes.setdefault(word, []).append((address, data))
+
+    idle_inputs(dut)
+    dut.rst_n.value = 0
+    dut.clk250.value = 0
+    await Timer(20, unit="ns")
+    Clock(dut.clk250, 4, unit="ns").start(start_high=False)
+    await Timer(10, unit="ns")
+    dut.rst_n.value = 1
+
+    columns = {name: [] for name in logic_run.TRACE}
+    locked_at = None
+    for word in range(job["words"]):
+        await RisingEdge(dut.clk125)
+        controls, row = logic_run.read_outputs(dut)
+        data, error = plant.word(controls)
+        dut.plant_d.value = logic_run.pack(data)
+        dut.plant_e.value = logic_run.pack(error)
+
+        if word in writes:
+            address, value = writes[word].pop(0)
+            dut.reg_address.value = address
+            dut.reg_write_data.value = value
+            dut.reg_write_enable.value = 1
+            if not writes[word]:
+                del writes[word]
+            else:
+                writes[word + 1] = writes.pop(word) + writes.get(word + 1, [])
+        else:
+            dut.reg_address.value = logic_run.ERRORS
+            dut.reg_write_enable.value = 0
+
+        word_index, code, phase, bit_index = plant.history[-1]
+        row.update(word=word, phase=phase, bit_index=bit_index)
+        for name in logic_run.TRACE:
+            columns[name].append(row[name])
+
+        if locked_at is None and row["locked"]:
+            locked_at = word
+        stop = job.get("stop_after_lock")
+        if stop is not None and locked_at is not None and word >= locked_at + stop:
+            break
+
+    save_result({name: np.asarray(values) for name, values in columns.items()})
+
+
+# RESET
+
+@cocotb.test()
+async def reset_test(dut):
+    """Reset with clk250 stopped, release, then run: every output known throughout."""
+    idle_inputs(dut)
+    dut.clk250.value = 0
+    dut.rst_n.value = 1
+    await Timer(5, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(20, unit="ns")
+    during = unknown_bits(dut)
+    reset_ctrl = str(dut.ctrl.value)
+
+    dut.rst_n.value = 1
+    await Timer(20, unit="ns")
+    released = unknown_bits(dut)
+
+    Clock(dut.clk250, 4, unit="ns").start(start_high=False)
+    running = 0
+    for word in range(64):
+        await RisingEdge(dut.clk125)
+        await Timer(1, unit="ns")
+        running = max(running, unknown_bits(dut))
+        dut.plant_d.value = (0x5A3C * (word + 1)) & 0xFFFF
+        dut.plant_e.value = (0x1F2E * (word + 3)) & 0xFFFF
+
+    save_result({"during": during, "released": released, "running": running, "reset_ctrl": reset_ctrl})

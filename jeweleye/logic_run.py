@@ -1,0 +1,126 @@
+import os
+import pickle
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from jeweleye.plant import PI_STEPS, Controls, PlantConfig
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["rtl/rx_logic.sv", "rtl/word_2to1.sv", "rtl/pi_decode.sv", "rtl/cdr_mm.sv", "rtl/seq.sv",
+       "rtl/prbs7_chk.sv", "rtl/regs.sv"]
+BENCH = ROOT / "benches/logic"
+TESTBENCH = BENCH / "logic_tb.sv"
+TOP = "logic_tb"
+UNITS = 32
+
+# REGISTER MAP
+MODE, BOOST, LOCK_POINT, WAIT, ENABLE, DLEV_START, ACQ_LIMIT, STATUS, ERRORS, CODES = range(10)
+
+# STATES
+WAITING, CALIBRATING, SETTLING, ACQUIRING, TRACKING, FAILED = range(6)
+
+TRACE = ("word", "code", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "state", "locked",
+         "status", "errors", "phase", "bit_index")
+
+
+class LogicRunError(RuntimeError):
+    pass
+
+
+# PIN DECODE
+
+def code_from_ctrl(ctrl):
+    """pi code from the 128 interpolator pins, ctrl[32 pair + unit]; raises on an illegal pattern."""
+    units = [[(ctrl >> (UNITS * pair + unit)) & 1 for unit in range(UNITS)] for pair in range(4)]
+    for unit in range(UNITS):
+        if sum(units[pair][unit] for pair in range(4)) != 1:
+            raise LogicRunError(f"interpolator unit {unit} is not on exactly one pair")
+    for trail in range(4):
+        lead = (trail + 1) % 4
+        moved = sum(units[lead])
+        if sum(units[trail]) + moved == UNITS and units[lead][:moved] == [1] * moved:
+            return (UNITS * trail + moved) % PI_STEPS
+    raise LogicRunError("the interpolator pins hold no legal code")
+
+
+def pack(bits):
+    return int(sum(int(bit) << index for index, bit in enumerate(bits)))
+
+
+def read_outputs(dut):
+    """The logic's outputs as plant controls and a trace row, read at a word-clock edge."""
+    try:
+        ctrl = int(dut.ctrl.value)
+        row = {name: int(getattr(dut, name).value) for name in
+               ("boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "status")}
+        errors = int(dut.reg_read_data.value) & 0xFFFF
+    except ValueError as error:
+        raise LogicRunError(f"an output of the logic is unknown: {error}")
+    code = code_from_ctrl(ctrl)
+    row.update(code=code, errors=errors, state=row["status"] & 7, locked=(row["status"] >> 3) & 1)
+    controls = Controls(code=code, boost=row["boost"], cal=bool(row["cal"]), trim_ev=row["trim_ev"],
+                        trim_od=row["trim_od"], dlev_ev=row["dlev_ev"], dlev_od=row["dlev_od"])
+    return controls, row
+
+
+# SIMULATION
+
+def build(folder):
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / path for path in RTL] + [TESTBENCH], hdl_toplevel=TOP,
+                 build_dir=Path(folder), timescale=("1ns", "1ps"), always=True,
+                 log_file=Path(folder) / "build.log")
+    return runner
+
+
+def simulate(runner, folder, testcase, job):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    handle, job_path = tempfile.mkstemp(suffix=".job", dir=folder)
+    os.close(handle)
+    result_path = Path(job_path).with_suffix(".result")
+    with open(job_path, "wb") as stream:
+        pickle.dump(job, stream)
+    environment = {"JEWELEYE_JOB": job_path, "JEWELEYE_RESULT": str(result_path),
+                   "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), str(BENCH), os.environ.get("PYTHONPATH")])),
+                   "COCOTB_LOG_LEVEL": "WARNING"}
+    results = runner.test(test_module="test_logic", hdl_toplevel=TOP, testcase=testcase, test_dir=BENCH,
+                          build_dir=folder, extra_env=environment, seed=1,
+                          results_xml=str(Path(job_path).with_suffix(".xml")),
+                          log_file=Path(job_path).with_suffix(".log"))
+    failures = Path(results).read_text().count("<failure")
+    if failures or not result_path.exists():
+        log = Path(job_path).with_suffix(".log")
+        tail = log.read_text()[-2000:] if log.exists() else ""
+        raise LogicRunError(f"the {testcase} simulation failed\n{tail}")
+    with open(result_path, "rb") as stream:
+        return pickle.load(stream)
+
+
+def run(config, words, writes=(), stop_after_lock=None, folder=None, runner=None):
+    """Run the RTL closed around a plant; returns the trace, one entry a word."""
+    if not isinstance(config, PlantConfig):
+        raise LogicRunError(f"the logic runs around a PlantConfig, got {type(config).__name__}")
+    if not isinstance(words, int) or words <= 0:
+        raise LogicRunError(f"words must be a positive whole number, got {words!r}")
+    for entry in writes:
+        if len(entry) != 3 or not all(isinstance(value, int) for value in entry):
+            raise LogicRunError(f"a register write is (word, address, data), got {entry!r}")
+    folder = Path(folder or tempfile.mkdtemp(prefix="logic_"))
+    runner = runner or build(folder)
+    job = {"config": config, "words": words, "writes": sorted(writes), "stop_after_lock": stop_after_lock}
+    return simulate(runner, folder, "closed_loop", job)
+
+
+def reset_check(folder=None, runner=None):
+    folder = Path(folder or tempfile.mkdtemp(prefix="logic_"))
+    runner = runner or build(folder)
+    return simulate(runner, folder, "reset_test", {})
+
+
+def first_lock(trace):
+    found = np.nonzero(trace["locked"])[0]
+    return int(trace["word"][found[0]]) if found.size else None

@@ -1,0 +1,201 @@
+// Baud-rate Mueller-Muller phase detector, dlev adaptation and loop filter driving the pi code.
+`timescale 1ns / 1ps
+
+// Loop delay D = 5 words from a bit's sampling to the first word sampled with the code it moves:
+// one in the demux, one in word_2to1, one for the vote register, one for the code register and
+// one in pi_decode. The proportional path therefore moves 1/8 of a step a word, below 1/(D + 1).
+module cdr_mm #(
+    parameter int FRACTION   = 16,   // fractional bits of the phase below one pi step
+    parameter int PROP_SHIFT = 3,    // proportional step 1/8 of a pi step a word
+    parameter int INT_STEP   = 16,   // integral step 2^-12 of a pi step a word, per word
+    parameter int INT_LIMIT  = 32768 // integral limit 0.5 step a word, 2.5 times 200 ppm
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] d_word,      // bit 0 is the earliest, even bits from clk
+    input  logic [15:0] err_word,
+    input  logic        hold,
+    input  logic        dlev_adapt,
+    input  logic        dlev_load,
+    input  logic [5:0]  dlev_start,
+    input  logic [4:0]  lock_point,  // signed offset added to every word's vote sum
+
+    output logic [6:0]  code,
+    output logic [5:0]  dlev_ev,
+    output logic [5:0]  dlev_od,
+
+    output logic signed [5:0]  votes,           // registered word statistics for the lock rule
+    output logic [3:0]         informative_ev,
+    output logic [3:0]         informative_od,
+    output logic [3:0]         e_high_ev,
+    output logic [3:0]         e_high_od,
+    output logic [3:0]         e_low_ev,
+    output logic [3:0]         e_low_od,
+    output logic signed [17:0] integral
+);
+
+    localparam int PHASE_BITS = 7 + FRACTION;
+
+    // SAMPLE WINDOW
+    // Bit n needs bit n+1, so the votes cover bit 15 of the previous word and bits 0 to 14 of this
+    // one. Position 0 of the window is then an odd bit.
+    logic [1:0]  last_d;
+    logic        last_e;
+    logic [17:0] data;
+    logic [15:0] error;
+
+    assign data  = {d_word, last_d};
+    assign error = {err_word[14:0], last_e};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            last_d <= '0;
+            last_e <= 1'b0;
+        end else begin
+            last_d <= d_word[15:14];
+            last_e <= err_word[15];
+        end
+    end
+
+    // PHASE VOTES
+    // With e and d taken as +-1, e[n](d[n-1] - d[n+1]) / 2 at d[n] = +1 is +1 when the window
+    // is early, -1 when it is late and 0 when d[n-1] equals d[n+1].
+    logic signed [5:0] vote_sum;
+    logic [3:0] count_informative [2];
+    logic [3:0] count_high [2];
+    logic [3:0] count_low [2];
+
+    always_comb begin
+        vote_sum = '0;
+        for (int phase = 0; phase < 2; phase++) begin
+            count_informative[phase] = '0;
+            count_high[phase]        = '0;
+            count_low[phase]         = '0;
+        end
+        for (int n = 0; n < 16; n++) begin
+            // window position n holds stream bit n+1 of data; odd positions are even bits
+            if (data[n + 1]) begin
+                if (error[n])
+                    count_high[(n + 1) % 2] = count_high[(n + 1) % 2] + 4'd1;
+                else
+                    count_low[(n + 1) % 2] = count_low[(n + 1) % 2] + 4'd1;
+                if (data[n] != data[n + 2]) begin
+                    count_informative[(n + 1) % 2] = count_informative[(n + 1) % 2] + 4'd1;
+                    if (error[n] == data[n])
+                        vote_sum = vote_sum + 6'sd1;
+                    else
+                        vote_sum = vote_sum - 6'sd1;
+                end
+            end
+        end
+    end
+
+    // VOTE REGISTER
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            votes          <= '0;
+            informative_ev <= '0;
+            informative_od <= '0;
+            e_high_ev      <= '0;
+            e_high_od      <= '0;
+            e_low_ev       <= '0;
+            e_low_od       <= '0;
+        end else begin
+            votes          <= vote_sum;
+            informative_ev <= count_informative[0];
+            informative_od <= count_informative[1];
+            e_high_ev      <= count_high[0];
+            e_high_od      <= count_high[1];
+            e_low_ev       <= count_low[0];
+            e_low_od       <= count_low[1];
+        end
+    end
+
+    // LOOP FILTER
+    // Sign of the word's vote sum, moved by the lock-point offset.
+    logic signed [6:0] biased;
+    logic              early;
+    logic              late;
+
+    assign biased = 7'(votes) + 7'(signed'(lock_point));
+    assign early  = biased > 0;
+    assign late   = biased < 0;
+
+    logic signed [17:0] integral_next;
+    logic [PHASE_BITS-1:0] phase;
+    logic [PHASE_BITS-1:0] proportional;
+
+    always_comb begin
+        integral_next = integral;
+        if (early && integral < 18'(INT_LIMIT - INT_STEP))
+            integral_next = integral + 18'(INT_STEP);
+        else if (late && integral > -18'(INT_LIMIT - INT_STEP))
+            integral_next = integral - 18'(INT_STEP);
+    end
+
+    // Proportional and integral terms share one phase accumulator that wraps modulo 128 steps,
+    // so the code is its top seven bits and a signed difference needs no special case.
+    always_comb begin
+        proportional = '0;
+        if (early)
+            proportional = PHASE_BITS'(1) << (FRACTION - PROP_SHIFT);
+        else if (late)
+            proportional = -(PHASE_BITS'(1) << (FRACTION - PROP_SHIFT));
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integral <= '0;
+            phase    <= '0;
+        end else if (!hold) begin
+            integral <= integral_next;
+            phase    <= phase + proportional + PHASE_BITS'(integral_next);
+        end
+    end
+
+    assign code = phase[PHASE_BITS-1 -: 7];
+
+    // DLEV ADAPTATION
+    // Net e votes at d = +1 gather in an accumulator, so dlev dithers by about one code at the
+    // data level instead of stepping every word.
+    logic signed [7:0] level_sum [2];
+    logic signed [7:0] level_next [2];
+    logic [5:0]        level [2];
+
+    always_comb begin
+        for (int phase_index = 0; phase_index < 2; phase_index++)
+            level_next[phase_index] = level_sum[phase_index] + signed'(8'(count_high[phase_index]))
+                                      - signed'(8'(count_low[phase_index]));
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int phase_index = 0; phase_index < 2; phase_index++) begin
+                level_sum[phase_index] <= '0;
+                level[phase_index]     <= 6'd32;
+            end
+        end else if (dlev_load) begin
+            for (int phase_index = 0; phase_index < 2; phase_index++) begin
+                level_sum[phase_index] <= '0;
+                level[phase_index]     <= dlev_start;
+            end
+        end else if (!hold && dlev_adapt) begin
+            for (int phase_index = 0; phase_index < 2; phase_index++) begin
+                if (level_next[phase_index] >= 8'sd32) begin
+                    level_sum[phase_index] <= '0;
+                    if (level[phase_index] != 6'd63)
+                        level[phase_index] <= level[phase_index] + 6'd1;
+                end else if (level_next[phase_index] <= -8'sd32) begin
+                    level_sum[phase_index] <= '0;
+                    if (level[phase_index] != 6'd0)
+                        level[phase_index] <= level[phase_index] - 6'd1;
+                end else
+                    level_sum[phase_index] <= level_next[phase_index];
+            end
+        end
+    end
+
+    assign dlev_ev = level[0];
+    assign dlev_od = level[1];
+
+endmodule

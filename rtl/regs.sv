@@ -1,0 +1,108 @@
+// Register file behind a plain synchronous port on the word clock.
+`timescale 1ns / 1ps
+
+module regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [3:0]  address,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [31:0] write_data,    // bits 31 to 21 are never stored
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic        write_enable,
+    output logic [31:0] read_data,
+
+    output logic [3:0]  boost,
+    output logic [4:0]  lock_point,
+    output logic [20:0] startup_wait,
+    output logic        seq_enable,
+    output logic        cdr_enable,
+    output logic        dlev_enable,
+    output logic        checker_enable,
+    output logic [5:0]  dlev_start,
+    output logic [15:0] acquire_limit,
+    output logic        restart,       // a write to MODE or BOOST
+    output logic        clear_errors,
+
+    input  logic [15:0] status,
+    input  logic [15:0] errors,
+    input  logic [6:0]  pi_code,
+    input  logic [5:0]  dlev_ev,
+    input  logic [5:0]  dlev_od
+);
+
+    // ADDRESS MAP
+    localparam logic [3:0] MODE       = 4'd0;
+    localparam logic [3:0] BOOST      = 4'd1;
+    localparam logic [3:0] LOCK_POINT = 4'd2;
+    localparam logic [3:0] WAIT       = 4'd3;
+    localparam logic [3:0] ENABLE     = 4'd4;
+    localparam logic [3:0] DLEV_START = 4'd5;
+    localparam logic [3:0] ACQ_LIMIT  = 4'd6;
+    localparam logic [3:0] STATUS     = 4'd7;
+    localparam logic [3:0] ERRORS     = 4'd8;
+    localparam logic [3:0] CODES      = 4'd9;
+
+    logic       mode_long;
+    logic [3:0] boost_short;
+    logic [3:0] boost_long;
+    logic [3:0] enables;
+
+    assign boost          = mode_long ? boost_long : boost_short;
+    assign seq_enable     = enables[0];
+    assign cdr_enable     = enables[1];
+    assign dlev_enable    = enables[2];
+    assign checker_enable = enables[3];
+
+    // WRITES
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode_long     <= 1'b1;
+            boost_short   <= 4'd0;
+            boost_long    <= 4'd4;
+            lock_point    <= 5'd0;
+            startup_wait  <= 21'h100000;
+            enables       <= 4'hF;
+            dlev_start    <= 6'd44;
+            acquire_limit <= 16'd16384;
+            restart       <= 1'b0;
+            clear_errors  <= 1'b0;
+        end else begin
+            restart      <= write_enable && (address == MODE || address == BOOST);
+            clear_errors <= write_enable && address == ERRORS;
+            if (write_enable) begin
+                case (address)
+                    MODE:       mode_long <= write_data[0];
+                    BOOST:      {boost_long, boost_short} <= write_data[7:0];
+                    LOCK_POINT: lock_point <= write_data[4:0];
+                    WAIT:       startup_wait <= write_data[20:0];
+                    ENABLE:     enables <= write_data[3:0];
+                    DLEV_START: dlev_start <= write_data[5:0];
+                    ACQ_LIMIT:  acquire_limit <= write_data[15:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // READS
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            read_data <= '0;
+        else begin
+            case (address)
+                MODE:       read_data <= {31'd0, mode_long};
+                BOOST:      read_data <= {24'd0, boost_long, boost_short};
+                LOCK_POINT: read_data <= {27'd0, lock_point};
+                WAIT:       read_data <= {11'd0, startup_wait};
+                ENABLE:     read_data <= {28'd0, enables};
+                DLEV_START: read_data <= {26'd0, dlev_start};
+                ACQ_LIMIT:  read_data <= {16'd0, acquire_limit};
+                STATUS:     read_data <= {16'd0, status};
+                ERRORS:     read_data <= {16'd0, errors};
+                CODES:      read_data <= {10'd0, dlev_od, 2'd0, dlev_ev, 1'd0, pi_code};
+                default:    read_data <= '0;
+            endcase
+        end
+    end
+
+endmodule
