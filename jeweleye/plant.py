@@ -37,6 +37,7 @@ class PlantConfig:
     noise_rms: float = 0.0
     decision_words: int = 1  # words from sampling to the bytes at the logic's input
     code_words: int = 0  # words from the logic's outputs to the slicers
+    data_delay: float = 0.0  # s, moves the whole pattern later
     seed: int = 1
     prbs_seed: int = 0x7F
     extra: dict = field(default_factory=dict)
@@ -94,7 +95,7 @@ def checked(config):
         bits = np.asarray(config.bits)
         if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
             raise PlantError("a given pattern must be a list of zeros and ones")
-    for name in ("ui", "rj_rms", "pj_pp", "pj_frequency", "noise_rms", "ppm"):
+    for name in ("ui", "rj_rms", "pj_pp", "pj_frequency", "noise_rms", "ppm", "data_delay"):
         value = getattr(config, name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
             raise PlantError(f"{name} must be a number, got {value!r}")
@@ -185,7 +186,7 @@ class Plant:
         if boost not in self.pulses:
             raise PlantError(f"the plant has no pulse response for boost code {boost}")
         step, t0, voltage = self.pulses[boost]
-        since_start = times - PATTERN_START - self.jitter(times)
+        since_start = times - PATTERN_START - self.config.data_delay - self.jitter(times)
         newest = np.floor((since_start - t0) / self.sender_ui).astype(int)
         taps = int(np.ceil(voltage.size * step / self.sender_ui)) + 1
         index = newest[:, None] - np.arange(taps)[None, :]
@@ -253,7 +254,7 @@ class Plant:
 
         # true phase of the first even sample against the cursor of the symbol it takes
         cursor = self.cursor_delay.get(int(applied.boost), next(iter(self.cursor_delay.values())))
-        start = ideal[0] - PATTERN_START - self.jitter(ideal[0]) - cursor
+        start = ideal[0] - PATTERN_START - c.data_delay - self.jitter(ideal[0]) - cursor
         phase = start - WORD_BITS * self.word_index * self.sender_ui
         self.history.append((self.word_index, applied.code, phase,
                              WORD_BITS * self.word_index + int(np.floor(phase / self.sender_ui + 0.5))))

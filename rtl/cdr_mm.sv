@@ -1,20 +1,24 @@
 // Baud-rate Mueller-Muller phase detector, dlev adaptation and loop filter driving the pi code.
 `timescale 1ns / 1ps
 
-// Loop delay D = 5 words from a bit's sampling to the first word sampled with the code it moves:
-// one in the demux, one in word_2to1, one for the vote register, one for the code register and
-// one in pi_decode. The proportional path therefore moves 1/8 of a step a word, below 1/(D + 1).
+// Loop delay D = 6 words from a bit's sampling to the first word sampled with the code it moves.
+// A word reaches the word register about three words after its first bit is sampled (the demux,
+// word_2to1 and the wait for the word's last bit), then the vote, code and pi_decode registers
+// take one word each. The proportional path moves at most 1/8 of a step a word, below 1/(D + 1).
 module cdr_mm #(
     parameter int FRACTION   = 16,   // fractional bits of the phase below one pi step
-    parameter int PROP_SHIFT = 3,    // proportional step 1/8 of a pi step a word
-    parameter int INT_STEP   = 16,   // integral step 2^-12 of a pi step a word, per word
-    parameter int INT_LIMIT  = 32768 // integral limit 0.5 step a word, 2.5 times 200 ppm
+    parameter int PROP_SHIFT       = 3,    // proportional step 1/8 of a pi step a word
+    parameter int INT_STEP         = 32,   // integral step 2^-11 of a pi step a word, per word
+    parameter int TRACK_PROP_SHIFT = 3,    // unchanged once locked
+    parameter int TRACK_INT_STEP   = 8,    // 2^-13 of a step a word once locked
+    parameter int INT_LIMIT        = 32768 // integral limit 0.5 step a word, 2.5 times 200 ppm
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [15:0] d_word,      // bit 0 is the earliest, even bits from clk
     input  logic [15:0] err_word,
     input  logic        hold,
+    input  logic        track,       // locked, so the loop takes its narrow gains
     input  logic        dlev_adapt,
     input  logic        dlev_load,
     input  logic [5:0]  dlev_start,
@@ -121,16 +125,24 @@ module cdr_mm #(
     assign early  = biased > 0;
     assign late   = biased < 0;
 
+    // Gains narrow at lock. Each pair keeps Kp^2 / Ki at 32 steps or more, so a phase error of up
+    // to half a UI settles without overshoot, and acquisition reaches 200 ppm within about 2000 words.
+    logic signed [17:0] integral_step;
     logic signed [17:0] integral_next;
     logic [PHASE_BITS-1:0] phase;
     logic [PHASE_BITS-1:0] proportional;
+    logic [PHASE_BITS-1:0] proportional_step;
+
+    assign integral_step     = track ? 18'(TRACK_INT_STEP) : 18'(INT_STEP);
+    assign proportional_step = track ? PHASE_BITS'(1) << (FRACTION - TRACK_PROP_SHIFT)
+                                     : PHASE_BITS'(1) << (FRACTION - PROP_SHIFT);
 
     always_comb begin
         integral_next = integral;
-        if (early && integral < 18'(INT_LIMIT - INT_STEP))
-            integral_next = integral + 18'(INT_STEP);
-        else if (late && integral > -18'(INT_LIMIT - INT_STEP))
-            integral_next = integral - 18'(INT_STEP);
+        if (early && integral < 18'(INT_LIMIT) - integral_step)
+            integral_next = integral + integral_step;
+        else if (late && integral > -18'(INT_LIMIT) + integral_step)
+            integral_next = integral - integral_step;
     end
 
     // Proportional and integral terms share one phase accumulator that wraps modulo 128 steps,
@@ -138,9 +150,9 @@ module cdr_mm #(
     always_comb begin
         proportional = '0;
         if (early)
-            proportional = PHASE_BITS'(1) << (FRACTION - PROP_SHIFT);
+            proportional = proportional_step;
         else if (late)
-            proportional = -(PHASE_BITS'(1) << (FRACTION - PROP_SHIFT));
+            proportional = -proportional_step;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -99,6 +99,7 @@ module rx_logic (
         .d_word         (d_word),
         .err_word       (err_word),
         .hold           (seq_hold || !cdr_enable),
+        .track          (locked),
         .dlev_adapt     (dlev_enable),
         .dlev_load      (dlev_load),
         .dlev_start     (dlev_start),

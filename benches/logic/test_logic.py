@@ -59,7 +59,9 @@ async def closed_loop(dut):
     columns = {name: [] for name in logic_run.TRACE}
     locked_at = None
     for word in range(job["words"]):
+        # Read after the edge's updates, as the slicers see them from this word on.
         await RisingEdge(dut.clk125)
+        await Timer(1, unit="ns")
         controls, row = logic_run.read_outputs(dut)
         data, error = plant.word(controls)
         dut.plant_d.value = logic_run.pack(data)

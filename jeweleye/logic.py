@@ -1,0 +1,418 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from jeweleye import frontend, logic_run
+from jeweleye.logic_run import (ACQ_LIMIT, ACQUIRING, BOOST, CALIBRATING, DLEV_START, ENABLE, FAILED, MODE,
+                                SETTLING, WAIT, WAITING, LogicRunError)
+from jeweleye.plant import PERIOD, PI_STEPS, PlantConfig, PlantError
+
+STEP = PERIOD / PI_STEPS
+WORD_TIME = 8e-9
+
+# BENCH PLANT
+# Pulse responses come from the channel and the CTLE's transfer function alone. The clock and
+# slicer figures below are round values near the first lane's, with a little INL and duty error
+# so that the plant must follow measured steps.
+CLOCK_PHASE = 812e-12  # clk edge after ck0 at code 0
+INL = 2.4e-12  # amplitude of a sine over each quadrant
+DUTY_ERROR = 3e-12  # clkb edge late of half a period
+DECISION_DELAY = 22e-12
+TRIM_STEP = 2.5e-3
+DLEV_STEP = 21e-3
+OFFSETS = (6e-3, -9e-3)  # data slicers, input-referred
+NOISE = 2e-3  # V rms at the slicer input
+RJ = 10e-12
+PJ = 40e-12
+PJ_FREQUENCY = 5e6
+BOOSTS = {"long": 8, "short": 1}  # least ISI of this model's CTLE on each channel
+BAD_OFFSET = 0.12  # beyond the trim range of +-80 mV
+
+# RUN LENGTHS
+WAIT_WORDS = 100
+ACQUIRE_WORDS = 1500  # acquisition time-out written in the cases that must not lock
+SPREAD_WORDS = 10000
+SETTLE_WORDS = 1000  # after lock, before the phase spread is taken
+TRACK_WORDS = SETTLE_WORDS + SPREAD_WORDS
+LOCK_WINDOWS_WORDS = 128  # two 64-word windows
+LATEST_LOCK = 6000
+WRAP_TRIES = 4
+PJ_SETTLE = 1000
+
+# STATUS BITS
+FAIL_EV, FAIL_OD, CAL_TIMEOUT, ACQUIRE_TIMEOUT, LOCK_LOST = (1 << 4, 1 << 5, 1 << 6, 1 << 7, 1 << 8)
+
+
+@dataclass
+class Result:
+    name: str
+    passed: bool
+    notes: list = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+
+
+# PLANT SET-UP
+
+_pulses = {}
+
+
+def pulses(mode):
+    if mode not in _pulses:
+        _pulses[mode] = frontend.pulse_responses(mode)
+    return _pulses[mode]
+
+
+def clock_tables():
+    codes = np.arange(PI_STEPS)
+    clk = CLOCK_PHASE + codes * STEP + INL * np.sin(2 * np.pi * codes / 32)
+    return clk % PERIOD, (clk + PERIOD / 2 + DUTY_ERROR) % PERIOD
+
+
+def bench_plant(mode="long", **changes):
+    codes = np.arange(64)
+    clk, clkb = clock_tables()
+    config = PlantConfig(
+        pulses=pulses(mode), clk_edge=clk, clkb_edge=clkb, decision_delay=(DECISION_DELAY, DECISION_DELAY),
+        trim_dac=((codes - 32) * TRIM_STEP,) * 2, dlev_dac=((codes - 32) * DLEV_STEP,) * 2,
+        slicer_offset=OFFSETS, rj_rms=RJ, noise_rms=NOISE, seed=11)
+    return replace(config, **changes)
+
+
+def setup_writes(mode="long", acquire_limit=None):
+    writes = [(1, BOOST, (BOOSTS["long"] << 4) | BOOSTS["short"]), (2, WAIT, WAIT_WORDS)]
+    if mode == "short":
+        writes.append((3, MODE, 0))
+    if acquire_limit is not None:
+        writes.append((4, ACQ_LIMIT, acquire_limit))
+    return writes
+
+
+# TRACE READING
+
+def first(mask):
+    found = np.nonzero(mask)[0]
+    return int(found[0]) if found.size else None
+
+
+def acquisition_start(trace):
+    return first(trace["state"] == ACQUIRING)
+
+
+def wraps(codes):
+    """Indices of word steps that cross between codes 127 and 0."""
+    step = np.diff(codes.astype(int))
+    return np.nonzero(np.abs(step) > PI_STEPS // 2)[0] + 1
+
+
+def spread_steps(trace, lock):
+    phase = trace["phase"][lock + SETTLE_WORDS:lock + TRACK_WORDS]
+    return float(np.ptp(phase) / STEP)
+
+
+def lock_summary(result, trace):
+    start = acquisition_start(trace)
+    lock = logic_run.first_lock(trace)
+    if start is None or lock is None:
+        result.passed = False
+        result.notes.append("never locked" if start is not None else "never reached acquisition")
+        return None
+    result.figures["lock_words"] = lock - start
+    return lock
+
+
+def held_after(result, trace, lock, words=None):
+    stop = len(trace["word"]) if words is None else lock + words
+    if len(trace["word"]) < stop:
+        result.passed = False
+        result.notes.append(f"ran {len(trace['word']) - lock} words after lock, short of {words}")
+    if not np.all(trace["locked"][lock:stop]):
+        result.passed = False
+        result.notes.append(f"lost lock at word {lock + first(trace['locked'][lock:stop] == 0)}")
+    errors = int(trace["errors"][-1])
+    if errors:
+        result.passed = False
+        result.notes.append(f"{errors} checker errors while locked")
+    status = int(trace["status"][-1])
+    if status & (ACQUIRE_TIMEOUT | LOCK_LOST | CAL_TIMEOUT):
+        result.passed = False
+        result.notes.append(f"status {status:#x} holds a time-out or lost lock")
+
+
+# CASES
+
+def lock_and_track(context, name, mode):
+    result = Result(name, True)
+    trace = context.run(bench_plant(mode), LATEST_LOCK + TRACK_WORDS, setup_writes(mode), stop_after_lock=TRACK_WORDS)
+    lock = lock_summary(result, trace)
+    if lock is not None:
+        held_after(result, trace, lock, TRACK_WORDS)
+        result.figures["phase_spread_steps"] = spread_steps(trace, lock)
+    return result
+
+
+def frequency_offset(context, name, ppm):
+    """Lock lands with a pi wrap inside its two windows and holds over two more wraps."""
+    result = Result(name, True)
+    delay = 0.0
+    for attempt in range(WRAP_TRIES):
+        config = bench_plant("long", ppm=ppm, data_delay=delay)
+        trace = context.run(config, LATEST_LOCK + TRACK_WORDS, setup_writes(), stop_after_lock=TRACK_WORDS)
+        lock = logic_run.first_lock(trace)
+        if lock is None:
+            break
+        crossings = wraps(trace["code"])
+        if np.any((crossings > lock - LOCK_WINDOWS_WORDS) & (crossings <= lock)):
+            result.notes.append(f"lock across the wrap on start {attempt + 1}")
+            break
+        # Move the pattern so that the code halfway through the lock windows sits at the wrap.
+        middle = int(trace["code"][lock - LOCK_WINDOWS_WORDS // 2])
+        delay = (delay + ((PI_STEPS - middle) % PI_STEPS) * STEP) % PERIOD
+    else:
+        result.passed = False
+        result.notes.append(f"lock never landed across the wrap in {WRAP_TRIES} starts")
+
+    lock = lock_summary(result, trace)
+    if lock is not None:
+        held_after(result, trace, lock, TRACK_WORDS)
+        later = wraps(trace["code"])
+        later = later[later > lock]
+        result.figures["wraps_after_lock"] = int(later.size)
+        if later.size < 2:
+            result.passed = False
+            result.notes.append(f"only {later.size} wraps after lock")
+        result.figures["phase_spread_steps"] = spread_steps(trace, lock)
+    return result
+
+
+def calibration_fails(context):
+    result = Result("cal_out_of_range", True)
+    config = bench_plant("long", slicer_offset=(BAD_OFFSET, -BAD_OFFSET))
+    trace = context.run(config, 1500, setup_writes())
+    status = int(trace["status"][-1])
+    if not (status & FAIL_EV and status & FAIL_OD):
+        result.passed = False
+        result.notes.append(f"status {status:#x} lacks the failure of both phases")
+    if trace["state"][-1] != FAILED:
+        result.passed = False
+        result.notes.append(f"seq ended in state {trace['state'][-1]}, not failed")
+    if np.any(trace["locked"]) or np.any(trace["state"] == ACQUIRING):
+        result.passed = False
+        result.notes.append("acquired after a failed calibration")
+    if trace["cal"][-1]:
+        result.passed = False
+        result.notes.append("cal still asserted")
+    result.notes.append(f"trims ended at {trace['trim_ev'][-1]} and {trace['trim_od'][-1]}")
+    return result
+
+
+def never_locks(context, name, config, extra_writes=()):
+    result = Result(name, True)
+    trace = context.run(config, 2 * ACQUIRE_WORDS + 600, setup_writes(acquire_limit=ACQUIRE_WORDS) + list(extra_writes))
+    if np.any(trace["locked"]):
+        result.passed = False
+        result.notes.append(f"declared lock at word {logic_run.first_lock(trace)}")
+    if acquisition_start(trace) is None:
+        result.passed = False
+        result.notes.append("never reached acquisition")
+    if not int(trace["status"][-1]) & ACQUIRE_TIMEOUT:
+        result.passed = False
+        result.notes.append("acquisition time-out status not set")
+    return result
+
+
+def boost_write(context):
+    """A boost write while tracking recalibrates with the CDR held, then locks again."""
+    result = Result("boost_write", True)
+    writes = setup_writes()
+    first_trace = context.run(bench_plant("long"), LATEST_LOCK, writes, stop_after_lock=0)
+    lock = logic_run.first_lock(first_trace)
+    if lock is None:
+        result.passed = False
+        result.notes.append("never locked before the write")
+        return result
+    write_word = lock + 300
+    writes = writes + [(write_word, BOOST, ((BOOSTS["long"] + 1) << 4) | BOOSTS["short"])]
+    trace = context.run(bench_plant("long"), write_word + LATEST_LOCK, writes, stop_after_lock=None)
+    after = trace["word"] > write_word
+    calibrating = first(after & (trace["state"] == CALIBRATING))
+    if calibrating is None or calibrating > write_word + 4:
+        result.passed = False
+        result.notes.append("seq did not return to calibration")
+        return result
+    held = (trace["state"] == CALIBRATING) | (trace["state"] == SETTLING)
+    held &= trace["word"] >= calibrating
+    # the CDR held: code and dlev stand still from the write until acquisition restarts
+    restart = first(after & (trace["word"] > calibrating) & (trace["state"] == ACQUIRING))
+    if restart is None:
+        result.passed = False
+        result.notes.append("never returned to acquisition")
+        return result
+    span = slice(calibrating, restart)
+    for name in ("code", "dlev_ev", "dlev_od"):
+        if np.ptp(trace[name][span]) != 0:
+            result.passed = False
+            result.notes.append(f"{name} moved during calibration")
+    if not np.all(trace["cal"][held]):
+        result.passed = False
+        result.notes.append("cal not asserted during the search")
+    relock = first(after & (trace["word"] > restart) & (trace["locked"] == 1))
+    if relock is None:
+        result.passed = False
+        result.notes.append("no lock after the boost write")
+        return result
+    result.figures["relock_words"] = relock - restart
+    if int(trace["errors"][-1]):
+        result.passed = False
+        result.notes.append(f"{int(trace['errors'][-1])} checker errors while locked")
+    if int(trace["boost"][-1]) != BOOSTS["long"] + 1:
+        result.passed = False
+        result.notes.append("boost output did not follow the write")
+    return result
+
+
+def startup_wait(context):
+    """No calibration before the start-up wait expires, at a written wait and at the reset value."""
+    result = Result("startup_wait", True)
+    wait = 3000
+    trace = context.run(bench_plant("long"), wait + 200, [(1, WAIT, wait)])
+    start = first(trace["cal"] == 1)
+    if start is None or not wait <= start <= wait + 8:
+        result.passed = False
+        result.notes.append(f"calibration started at word {start} with a wait of {wait}")
+    trace = context.run(bench_plant("long"), 3000, [])
+    if np.any(trace["cal"]) or np.any(trace["state"] != WAITING):
+        result.passed = False
+        result.notes.append("calibration started within 3000 words at the reset wait of 2^20 words")
+    return result
+
+
+def residual_pj(context):
+    result = Result("pj_5mhz", True)
+    config = bench_plant("long", pj_pp=PJ, pj_frequency=PJ_FREQUENCY)
+    trace = context.run(config, LATEST_LOCK + PJ_SETTLE + 4000, setup_writes(), stop_after_lock=PJ_SETTLE + 4000)
+    lock = lock_summary(result, trace)
+    if lock is not None:
+        held_after(result, trace, lock, PJ_SETTLE + 4000)
+        phase = trace["phase"][lock + PJ_SETTLE:]
+        result.figures["pj_residual_ps"] = 1e12 * swing_at(phase, PJ_FREQUENCY)
+    return result
+
+
+def swing_at(phase, frequency):
+    """Peak-to-peak of the sine at this frequency in a phase sampled once a word."""
+    time_ = WORD_TIME * np.arange(phase.size)
+    basis = np.column_stack([np.sin(2 * np.pi * frequency * time_), np.cos(2 * np.pi * frequency * time_),
+                             np.ones_like(time_), time_])
+    fit = np.linalg.lstsq(basis, phase, rcond=None)[0]
+    return 2 * float(np.hypot(fit[0], fit[1]))
+
+
+def reset_case(context):
+    result = Result("reset_clock_stopped", True)
+    found = logic_run.reset_check(context.folder, context.runner)
+    unknown = found["during"] + found["released"] + found["running"]
+    result.figures["reset_unknown_outputs"] = unknown
+    if unknown:
+        result.passed = False
+        result.notes.append(f"{found['during']} unknown output bits in reset, {found['released']} after release, "
+                            f"{found['running']} once clocked")
+    ctrl = found["reset_ctrl"]
+    if ctrl != "0" * 96 + "1" * 32:
+        result.passed = False
+        result.notes.append("interpolator pins in reset differ from code 0")
+    return result
+
+
+# BENCH
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+class Context:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.runner = logic_run.build(self.folder)
+        self.words = 0
+
+    def run(self, config, words, writes, stop_after_lock=None):
+        trace = logic_run.run(config, words, writes, stop_after_lock, self.folder, self.runner)
+        self.words += len(trace["word"])
+        return trace
+
+
+def cases(context):
+    silent = bench_plant("long", pattern="silent")
+    clock = bench_plant("long", pattern="clock")
+    far = [(5, DLEV_START, 63), (6, ENABLE, 0b1011)]  # dlev held at the top code
+    return [
+        lambda: lock_and_track(context, "long_0ppm", "long"),
+        lambda: lock_and_track(context, "short_0ppm", "short"),
+        lambda: frequency_offset(context, "long_plus200ppm", 200.0),
+        lambda: frequency_offset(context, "long_minus200ppm", -200.0),
+        lambda: calibration_fails(context),
+        lambda: never_locks(context, "silent_input", silent),
+        lambda: never_locks(context, "clock_pattern", clock),
+        lambda: never_locks(context, "dlev_far", bench_plant("long"), far),
+        lambda: boost_write(context),
+        lambda: startup_wait(context),
+        lambda: residual_pj(context),
+        lambda: reset_case(context),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jeweleye.logic")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
+    args = parser.parse_args(argv)
+    started = cpu_seconds()
+
+    try:
+        context = Context(args.folder)
+    except Exception as error:
+        print(f"logic bench could not build the RTL: {error}", file=sys.stderr)
+        return 1
+
+    results = []
+    for case in cases(context):
+        try:
+            results.append(case())
+        except (LogicRunError, PlantError) as error:
+            print(f"logic bench could not run a case: {error}", file=sys.stderr)
+            return 1
+
+    figures = {}
+    for result in results:
+        verdict = "pass" if result.passed else "MISS"
+        notes = "; ".join(result.notes)
+        details = ", ".join(f"{key} {value:.3g}" if isinstance(value, float) else f"{key} {value}"
+                            for key, value in result.figures.items())
+        print(f"case {result.name}: {verdict}" + (f" ({details})" if details else "") + (f". {notes}" if notes else ""))
+        for key, value in result.figures.items():
+            figures[f"{key}_{result.name}"] = value
+
+    by_name = {result.name: result for result in results}
+    print(f"failures = {sum(not result.passed for result in results)}")
+    print(f"cases = {len(results)}")
+    print(f"reset_unknown_outputs = {by_name['reset_clock_stopped'].figures.get('reset_unknown_outputs', 1)}")
+    print(f"lock_words = {by_name['long_0ppm'].figures.get('lock_words', -1)}")
+    for label, name in (("0ppm", "long_0ppm"), ("plus200ppm", "long_plus200ppm"), ("minus200ppm", "long_minus200ppm")):
+        spread = by_name[name].figures.get("phase_spread_steps")
+        if spread is not None:
+            print(f"phase_spread_{label}_steps = {spread:.2f}")
+    residual = by_name["pj_5mhz"].figures.get("pj_residual_ps")
+    if residual is not None:
+        print(f"pj_residual_ps = {residual:.1f}")
+    print(f"words_simulated = {context.words}")
+    print(f"bench_cpu_seconds = {cpu_seconds() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
