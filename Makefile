@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane codes eye startup pi demux signoff check clean
+.PHONY: all setup channel rtl test lane codes eye startup pi demux logic lint signoff check clean
 
 all: channel rtl
 
@@ -23,6 +23,17 @@ rtl:
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
+
+# LOGIC
+LOGIC_RTL := rtl/rx_logic.sv rtl/word_2to1.sv rtl/pi_decode.sv rtl/cdr_mm.sv rtl/seq.sv rtl/prbs7_chk.sv rtl/regs.sv
+
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic
+
+lint:
+	verilator --lint-only -Wall --top-module rx_logic $(LOGIC_RTL)
+	mkdir -p build/lint
+	cd build/lint && yosys -q -p "read_slang $(addprefix ../../,$(LOGIC_RTL)); synth -top rx_logic"
 
 # TYPICAL LANE
 lane: setup all

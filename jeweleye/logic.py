@@ -8,7 +8,7 @@ import numpy as np
 
 from jeweleye import frontend, logic_run
 from jeweleye.logic_run import (ACQ_LIMIT, ACQUIRING, BOOST, CALIBRATING, DLEV_START, ENABLE, FAILED, MODE,
-                                SETTLING, WAIT, WAITING, LogicRunError)
+                                WAIT, WAITING, LogicRunError)
 from jeweleye.plant import PERIOD, PI_STEPS, PlantConfig, PlantError
 
 STEP = PERIOD / PI_STEPS
@@ -243,20 +243,19 @@ def boost_write(context):
         result.passed = False
         result.notes.append("seq did not return to calibration")
         return result
-    held = (trace["state"] == CALIBRATING) | (trace["state"] == SETTLING)
-    held &= trace["word"] >= calibrating
-    # the CDR held: code and dlev stand still from the write until acquisition restarts
+    searching = (trace["state"] == CALIBRATING) & (trace["word"] >= calibrating)
     restart = first(after & (trace["word"] > calibrating) & (trace["state"] == ACQUIRING))
     if restart is None:
         result.passed = False
         result.notes.append("never returned to acquisition")
         return result
+    # the CDR held: code and dlev stand still from the write until acquisition restarts
     span = slice(calibrating, restart)
     for name in ("code", "dlev_ev", "dlev_od"):
         if np.ptp(trace[name][span]) != 0:
             result.passed = False
             result.notes.append(f"{name} moved during calibration")
-    if not np.all(trace["cal"][held]):
+    if not np.all(trace["cal"][searching]):
         result.passed = False
         result.notes.append("cal not asserted during the search")
     relock = first(after & (trace["word"] > restart) & (trace["locked"] == 1))

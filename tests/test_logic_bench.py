@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+from jeweleye import logic, logic_run
+
+UNITS = 32
+
+
+def decode_pattern(code):
+    """Pins as rtl/pi_decode.sv drives them: units below code % 32 on the leading pair."""
+    trail, moved = divmod(code, UNITS)
+    lead = (trail + 1) % 4
+    pins = 0
+    for unit in range(UNITS):
+        pins |= 1 << (UNITS * (lead if unit < moved else trail) + unit)
+    return pins
+
+
+# PIN DECODE
+
+def test_every_code_decodes_back():
+    assert [logic_run.code_from_ctrl(decode_pattern(code)) for code in range(128)] == list(range(128))
+
+
+@pytest.mark.parametrize("pins", [
+    0,
+    decode_pattern(5) | 1 << (UNITS * 2 + 7),  # a unit on two pairs
+    decode_pattern(5) & ~(1 << 31),  # a unit on none
+    (decode_pattern(40) & ~(1 << (UNITS + 10))) | 1 << (UNITS * 2 + 10),  # units not filled from 0
+])
+def test_illegal_pins_fail(pins):
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.code_from_ctrl(pins)
+
+
+def test_pack_puts_the_earliest_bit_at_zero():
+    assert logic_run.pack([1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1]) == 0x8001
+    assert logic_run.pack([0, 1] + [0] * 14) == 2
+
+
+# BENCH MEASUREMENTS
+
+def test_swing_of_a_known_sine():
+    words = np.arange(2000)
+    phase = 20e-12 * np.sin(2 * np.pi * 5e6 * logic.WORD_TIME * words + 0.4) + 3e-12 + 1e-15 * words
+    assert logic.swing_at(phase, 5e6) == pytest.approx(40e-12, rel=1e-3)
+    assert logic.swing_at(phase, 3e6) < 2e-12
+
+
+def test_wraps_are_found_in_both_directions():
+    codes = np.array([125, 126, 127, 0, 1, 2, 1, 0, 127, 126, 64, 65])
+    assert list(logic.wraps(codes)) == [3, 8]
+
+
+def test_phase_spread_skips_the_settling_words():
+    phase = np.zeros(logic.TRACK_WORDS + 50)
+    phase[:logic.SETTLE_WORDS] = 1e-9
+    phase[logic.SETTLE_WORDS + 10] = 3 * logic.STEP
+    phase[logic.SETTLE_WORDS + 20] = -1 * logic.STEP
+    assert logic.spread_steps({"phase": phase}, 0) == pytest.approx(4.0)

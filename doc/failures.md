@@ -77,6 +77,21 @@ changed. Figures are from the schematic unless an entry says otherwise.
   bridges' defaults. All three are set to 1 ps.
 - **Outputs unknown in the reset test.** The testbench started rst_n at 0, so the asynchronous
   reset never saw an edge. It now starts unknown, as the d_cosim inputs do.
+- **CDR rang after acquisition.** With a proportional step of 1/32 and an integral step of 2^-12
+  of a pi step, the code swung by 15 steps with a period near 1000 words and lock was lost once.
+  The MM vote saturates a few steps from lock and repeats every UI, so the loop acts as a relay and
+  arrives with more frequency error than the proportional path can absorb. The proportional step is
+  now 1/8 and Kp^2 / Ki stays at 32 steps or more, so half a UI of error settles without overshoot.
+- **Slow lock at +200 ppm.** Lock took 6080 words at +200 ppm and 1152 at -200 ppm. The vote is
+  positive over about 38 codes of each UI and negative over 26, so slipped cycles bias the integral
+  against one direction. The acquisition integral step went to 2^-11 (2048 and 768 words).
+- **Phase wandered with narrow tracking gains.** Dropping to 1/32 and 2^-15 at lock let the phase
+  drift 17 steps and lose lock at 0 ppm. The vote's slope near lock is only about 0.04 a step on
+  the long channel, so a small integral error needs a large phase error to cancel it. Only the
+  integral now narrows at lock, to 2^-13.
+- **Phase spread of 6 steps.** Lock is declared while the phase is still a few steps from its
+  final point, and the first 10 000 words after lock included that settling. The spread is taken
+  from 1000 words after lock.
 
 ## Slicers
 
