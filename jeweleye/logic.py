@@ -29,6 +29,8 @@ NOISE = 2e-3  # V rms at the slicer input
 RJ = 10e-12
 PJ = 40e-12
 PJ_FREQUENCY = 5e6
+CROSSOVER_LIMIT = 0.6e6  # Hz
+CROSSOVER_LEFT = 0.707  # fraction of PJ left at the crossover of a loop that tracks below it
 BOOSTS = {"long": 8, "short": 1}  # least ISI of this model's CTLE on each channel
 BAD_OFFSET = 0.12  # beyond the trim range of +-80 mV
 
@@ -301,6 +303,22 @@ def residual_pj(context):
     return result
 
 
+def crossover(context):
+    """PJ at 0.6 MHz is mostly left in place when the loop crosses over at or below 0.6 MHz."""
+    result = Result("crossover", True)
+    config = bench_plant("long", pj_pp=PJ, pj_frequency=CROSSOVER_LIMIT)
+    trace = context.run(config, LATEST_LOCK + PJ_SETTLE + 4000, setup_writes(), stop_after_lock=PJ_SETTLE + 4000)
+    lock = lock_summary(result, trace)
+    if lock is not None:
+        held_after(result, trace, lock, PJ_SETTLE + 4000)
+        left = swing_at(trace["phase"][lock + PJ_SETTLE:], CROSSOVER_LIMIT) / PJ
+        result.figures["pj_left_at_0p6mhz"] = left
+        if left < CROSSOVER_LEFT:
+            result.passed = False
+            result.notes.append(f"the loop removes {1 - left:.0%} of PJ at 0.6 MHz, so it crosses over above it")
+    return result
+
+
 def swing_at(phase, frequency):
     """Peak-to-peak of the sine at this frequency in a phase sampled once a word."""
     time_ = WORD_TIME * np.arange(phase.size)
@@ -362,6 +380,7 @@ def cases(context):
         lambda: boost_write(context),
         lambda: startup_wait(context),
         lambda: residual_pj(context),
+        lambda: crossover(context),
         lambda: reset_case(context),
     ]
 
@@ -408,6 +427,9 @@ def main(argv=None):
     residual = by_name["pj_5mhz"].figures.get("pj_residual_ps")
     if residual is not None:
         print(f"pj_residual_ps = {residual:.1f}")
+    left = by_name["crossover"].figures.get("pj_left_at_0p6mhz")
+    if left is not None:
+        print(f"pj_left_at_0p6mhz = {left:.2f}")
     print(f"words_simulated = {context.words}")
     print(f"bench_cpu_seconds = {cpu_seconds() - started:.1f}")
     return 0

@@ -11,7 +11,8 @@ module cdr_mm #(
     parameter int INT_STEP         = 32,   // integral step 2^-11 of a pi step a word, per word
     parameter int TRACK_PROP_SHIFT = 3,    // unchanged once locked
     parameter int TRACK_INT_STEP   = 8,    // 2^-13 of a step a word once locked
-    parameter int INT_LIMIT        = 32768 // integral limit 0.5 step a word, 2.5 times 200 ppm
+    parameter int INT_LIMIT        = 16384, // integral limit 0.25 step a word, 250 ppm
+    parameter int INT_DEADBAND     = 3     // smallest word vote sum that moves the integral
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -19,6 +20,7 @@ module cdr_mm #(
     input  logic [15:0] err_word,
     input  logic        hold,
     input  logic        track,       // locked, so the loop takes its narrow gains
+    input  logic        integral_clear,
     input  logic        dlev_adapt,
     input  logic        dlev_load,
     input  logic [5:0]  dlev_start,
@@ -120,10 +122,18 @@ module cdr_mm #(
     logic signed [6:0] biased;
     logic              early;
     logic              late;
+    logic              strongly_early;
+    logic              strongly_late;
 
     assign biased = 7'(votes) + 7'(signed'(lock_point));
     assign early  = biased > 0;
     assign late   = biased < 0;
+
+    // The integral moves only on clear votes. The vote is positive over more of each UI than it
+    // is negative, so while cycles slip, weak votes would pull the integral one way and can hold
+    // it at a false frequency near 200 ppm. Clear votes are about even in both directions.
+    assign strongly_early = biased >= 7'(INT_DEADBAND);
+    assign strongly_late  = biased <= -7'(INT_DEADBAND);
 
     // Gains narrow at lock. Each pair keeps Kp^2 / Ki at 32 steps or more, so a phase error of up
     // to half a UI settles without overshoot, and acquisition reaches 200 ppm within about 2000 words.
@@ -139,9 +149,9 @@ module cdr_mm #(
 
     always_comb begin
         integral_next = integral;
-        if (early && integral < 18'(INT_LIMIT) - integral_step)
+        if (strongly_early && integral < 18'(INT_LIMIT) - integral_step)
             integral_next = integral + integral_step;
-        else if (late && integral > -18'(INT_LIMIT) + integral_step)
+        else if (strongly_late && integral > -18'(INT_LIMIT) + integral_step)
             integral_next = integral - integral_step;
     end
 
@@ -159,6 +169,8 @@ module cdr_mm #(
         if (!rst_n) begin
             integral <= '0;
             phase    <= '0;
+        end else if (integral_clear) begin
+            integral <= '0;
         end else if (!hold) begin
             integral <= integral_next;
             phase    <= phase + proportional + PHASE_BITS'(integral_next);

@@ -91,7 +91,7 @@ module rx_logic (
     logic [3:0]         informative_ev, informative_od;
     logic [3:0]         e_high_ev, e_high_od, e_low_ev, e_low_od;
     logic signed [17:0] integral;
-    logic               seq_hold, dlev_load, locked;
+    logic               seq_hold, dlev_load, integral_clear, locked;
 
     cdr_mm cdr (
         .clk            (clk125),
@@ -100,6 +100,7 @@ module rx_logic (
         .err_word       (err_word),
         .hold           (seq_hold || !cdr_enable),
         .track          (locked),
+        .integral_clear (integral_clear),
         .dlev_adapt     (dlev_enable),
         .dlev_load      (dlev_load),
         .dlev_start     (dlev_start),
@@ -141,6 +142,7 @@ module rx_logic (
         .trim_od        (trim_od),
         .hold           (seq_hold),
         .dlev_load      (dlev_load),
+        .integral_clear (integral_clear),
         .locked         (locked),
         .status         (status)
     );

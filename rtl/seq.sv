@@ -11,8 +11,8 @@ module seq #(
     parameter int LOCK_INFORMATIVE = 32,   // fewest informative samples in each phase
     parameter int LOCK_EACH_SIGN   = 8,    // fewest samples of each e sign at d = +1 in each phase
     parameter int DLEV_FLOOR       = 36,   // lowest dlev code that counts as a data level
-    parameter int LOCK_WINDOWS     = 2,    // passing windows in a row to declare lock
-    parameter int LOSS_WINDOWS     = 4     // failing windows in a row to drop lock
+    parameter int LOCK_WINDOWS     = 4,    // passing windows in a row to declare lock
+    parameter int LOSS_WINDOWS     = 8     // failing windows in a row to drop lock
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -38,6 +38,7 @@ module seq #(
     output logic [5:0]  trim_od,
     output logic        hold,
     output logic        dlev_load,
+    output logic        integral_clear,
     output logic        locked,
     output logic [15:0] status
 );
@@ -94,7 +95,7 @@ module seq #(
     logic [9:0]  window_informative_ev, window_informative_od;
     logic [9:0]  window_high_ev, window_high_od, window_low_ev, window_low_od;
     logic signed [17:0] window_integral;
-    logic [2:0]  pass_count, fail_count;
+    logic [3:0]  pass_count, fail_count;
     logic        window_end, window_pass;
     logic signed [18:0] drift;
 
@@ -164,8 +165,10 @@ module seq #(
             pass_count      <= '0;
             fail_count      <= '0;
             dlev_load       <= 1'b0;
+            integral_clear  <= 1'b0;
         end else begin
-            dlev_load <= 1'b0;
+            dlev_load      <= 1'b0;
+            integral_clear <= 1'b0;
             timer     <= timer + 21'd1;
 
             if (restart && state != WAIT) begin
@@ -255,29 +258,32 @@ module seq #(
 
                     ACQUIRE: begin
                         if (window_end) begin
-                            if (window_pass && pass_count == 3'(LOCK_WINDOWS - 1)) begin
+                            if (window_pass && pass_count == 4'(LOCK_WINDOWS - 1)) begin
                                 state      <= TRACK;
                                 timer      <= '0;
                                 fail_count <= '0;
                             end
-                            pass_count <= window_pass ? pass_count + 3'd1 : '0;
+                            pass_count <= window_pass ? pass_count + 4'd1 : '0;
                         end
                         if (timer >= 21'(acquire_limit)) begin
-                            // keep acquiring, and report that the limit went by without lock
+                            // Start the frequency search again from zero, because a loop slipping
+                            // cycles can hold its integral at the wrong end of its range.
                             acquire_timeout <= 1'b1;
+                            integral_clear  <= 1'b1;
                             timer           <= '0;
+                            pass_count      <= '0;
                         end
                     end
 
                     TRACK: begin
                         if (window_end) begin
-                            if (!window_pass && fail_count == 3'(LOSS_WINDOWS - 1)) begin
+                            if (!window_pass && fail_count == 4'(LOSS_WINDOWS - 1)) begin
                                 lock_lost  <= 1'b1;
                                 state      <= ACQUIRE;
                                 timer      <= '0;
                                 pass_count <= '0;
                             end
-                            fail_count <= window_pass ? '0 : fail_count + 3'd1;
+                            fail_count <= window_pass ? '0 : fail_count + 4'd1;
                         end
                     end
 

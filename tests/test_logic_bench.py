@@ -58,3 +58,11 @@ def test_phase_spread_skips_the_settling_words():
     phase[logic.SETTLE_WORDS + 10] = 3 * logic.STEP
     phase[logic.SETTLE_WORDS + 20] = -1 * logic.STEP
     assert logic.spread_steps({"phase": phase}, 0) == pytest.approx(4.0)
+
+
+# RESET IN ICARUS
+
+def test_reset_with_the_clock_stopped_leaves_no_unknown_output(tmp_path):
+    found = logic_run.reset_check(tmp_path)
+    assert (found["during"], found["released"], found["running"]) == (0, 0, 0)
+    assert found["reset_ctrl"] == "0" * 96 + "1" * 32
