@@ -4,12 +4,13 @@
 // Loop delay D = 6 words from a bit's sampling to the first word sampled with the code it moves.
 // A word reaches the word register about three words after its first bit is sampled (the demux,
 // word_2to1 and the wait for the word's last bit), then the vote, code and pi_decode registers
-// take one word each. The proportional path moves at most 1/8 of a step a word, below 1/(D + 1).
+// take one word each. The proportional path moves 1/8 of a step a word, below 1/(D + 1).
+// Near lock the sign of a word's votes changes by only about 0.04 a step on the long channel,
+// which puts the crossover near 0.1 MHz. The logic bench checks it closed-loop at 0.6 MHz.
 module cdr_mm #(
-    parameter int FRACTION   = 16,   // fractional bits of the phase below one pi step
+    parameter int FRACTION         = 16,   // fractional bits of the phase below one pi step
     parameter int PROP_SHIFT       = 3,    // proportional step 1/8 of a pi step a word
     parameter int INT_STEP         = 32,   // integral step 2^-11 of a pi step a word, per word
-    parameter int TRACK_PROP_SHIFT = 3,    // unchanged once locked
     parameter int TRACK_INT_STEP   = 8,    // 2^-13 of a step a word once locked
     parameter int INT_LIMIT        = 16384, // integral limit 0.25 step a word, 250 ppm
     parameter int INT_DEADBAND     = 3     // smallest word vote sum that moves the integral
@@ -135,8 +136,8 @@ module cdr_mm #(
     assign strongly_early = biased >= 7'(INT_DEADBAND);
     assign strongly_late  = biased <= -7'(INT_DEADBAND);
 
-    // Gains narrow at lock. Each pair keeps Kp^2 / Ki at 32 steps or more, so a phase error of up
-    // to half a UI settles without overshoot, and acquisition reaches 200 ppm within about 2000 words.
+    // The integral narrows at lock. Kp^2 / Ki stays at 32 steps or more, so a phase error of up to
+    // half a UI settles without overshoot.
     logic signed [17:0] integral_step;
     logic signed [17:0] integral_next;
     logic [PHASE_BITS-1:0] phase;
@@ -144,8 +145,7 @@ module cdr_mm #(
     logic [PHASE_BITS-1:0] proportional_step;
 
     assign integral_step     = track ? 18'(TRACK_INT_STEP) : 18'(INT_STEP);
-    assign proportional_step = track ? PHASE_BITS'(1) << (FRACTION - TRACK_PROP_SHIFT)
-                                     : PHASE_BITS'(1) << (FRACTION - PROP_SHIFT);
+    assign proportional_step = PHASE_BITS'(1) << (FRACTION - PROP_SHIFT);
 
     always_comb begin
         integral_next = integral;

@@ -7,7 +7,7 @@ module seq #(
     parameter int CAL_LIMIT        = 1024, // words allowed for the whole calibration
     parameter int WINDOW           = 64,   // words in one lock window
     parameter int LOCK_VOTES       = 48,   // largest magnitude of the window's vote sum
-    parameter int LOCK_DRIFT       = 512,  // largest integral change over a window (1/4 of a steady ramp)
+    parameter int LOCK_DRIFT       = 512,  // integral change over a window, half a step over the next
     parameter int LOCK_INFORMATIVE = 32,   // fewest informative samples in each phase
     parameter int LOCK_EACH_SIGN   = 8,    // fewest samples of each e sign at d = +1 in each phase
     parameter int DLEV_FLOOR       = 36,   // lowest dlev code that counts as a data level

@@ -92,6 +92,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Phase spread of 6 steps.** Lock is declared while the phase is still a few steps from its
   final point, and the first 10 000 words after lock included that settling. The spread is taken
   from 1000 words after lock.
+- **False frequency lock near 200 ppm.** A run of three seeds and two pattern delays at each of
+  0 and +-200 ppm found +200 ppm starts that slipped cycles for 8000 words with the integral near
+  zero, and with a limit of 0.5 step a word the integral ran to the wrong end and lock was declared
+  while slipping (622 checker errors). While cycles slip, the weak positive votes outweigh the
+  negative ones and hold the integral at a false frequency. The integral now moves only when a
+  word's vote sum is 3 or more either way, its limit is 0.25 step a word (250 ppm), and an
+  acquisition time-out clears it. Every start of that run then locked within 1792 words.
+- **Lock declared while settling, then lost.** At 0 and -200 ppm, two passing windows were
+  sometimes reached 4 steps from the final phase, and the slow return through the weak-vote region
+  then failed four windows and dropped lock. Lock now needs four passing windows in a row and is
+  dropped after eight failing ones.
 
 ## Slicers
 
