@@ -40,9 +40,9 @@ ACQUIRE_WORDS = 1500  # acquisition time-out written in the cases that must not 
 SPREAD_WORDS = 10000
 SETTLE_WORDS = 1000  # after lock, before the phase spread is taken
 TRACK_WORDS = SETTLE_WORDS + SPREAD_WORDS
-LOCK_WINDOWS_WORDS = 128  # two 64-word windows
+LOCK_WINDOWS_WORDS = 256  # four 64-word windows
 LATEST_LOCK = 6000
-WRAP_TRIES = 4
+WRAP_TRIES = 3
 PJ_SETTLE = 1000
 
 # STATUS BITS
@@ -68,15 +68,16 @@ def pulses(mode):
     return _pulses[mode]
 
 
-def clock_tables():
-    codes = np.arange(PI_STEPS)
+def clock_tables(turn=0):
+    """clk and clkb edges per code, with the clock turned on by a number of codes."""
+    codes = np.arange(PI_STEPS) + turn
     clk = CLOCK_PHASE + codes * STEP + INL * np.sin(2 * np.pi * codes / 32)
     return clk % PERIOD, (clk + PERIOD / 2 + DUTY_ERROR) % PERIOD
 
 
-def bench_plant(mode="long", **changes):
+def bench_plant(mode="long", turn=0, **changes):
     codes = np.arange(64)
-    clk, clkb = clock_tables()
+    clk, clkb = clock_tables(turn)
     config = PlantConfig(
         pulses=pulses(mode), clk_edge=clk, clkb_edge=clkb, decision_delay=(DECISION_DELAY, DECISION_DELAY),
         trim_dac=((codes - 32) * TRIM_STEP,) * 2, dlev_dac=((codes - 32) * DLEV_STEP,) * 2,
@@ -156,37 +157,63 @@ def lock_and_track(context, name, mode):
     return result
 
 
+def relock_word(trace, after):
+    found = first((trace["word"] > after) & (trace["state"] == ACQUIRING))
+    if found is None:
+        return None
+    return first((trace["word"] > found) & (trace["locked"] == 1))
+
+
 def frequency_offset(context, name, ppm):
-    """Lock lands with a pi wrap inside its two windows and holds over two more wraps."""
+    """Relock lands with a pi wrap inside its windows and holds over two more wraps.
+
+    Where the first lock lands follows from the loop's own settling, so the case writes the boost
+    register (with its own value) once locked, and times that write so that the relock, which
+    starts from the held code, lands across the wrap.
+    """
     result = Result(name, True)
-    delay = 0.0
+    config = bench_plant("long", ppm=ppm)
+    boost = (BOOSTS["long"] << 4) | BOOSTS["short"]
+    trace = context.run(config, LATEST_LOCK, setup_writes(), stop_after_lock=0)
+    first_lock = logic_run.first_lock(trace)
+    if first_lock is None:
+        result.passed = False
+        result.notes.append("never locked")
+        return result
+
+    write = first_lock + SETTLE_WORDS
     for attempt in range(WRAP_TRIES):
-        config = bench_plant("long", ppm=ppm, data_delay=delay)
-        trace = context.run(config, LATEST_LOCK + TRACK_WORDS, setup_writes(), stop_after_lock=TRACK_WORDS)
-        lock = logic_run.first_lock(trace)
-        if lock is None:
-            break
+        writes = setup_writes() + [(write, BOOST, boost)]
+        trace = context.run(config, write + LATEST_LOCK + TRACK_WORDS, writes)
+        relock = relock_word(trace, write)
+        if relock is None or relock + TRACK_WORDS > len(trace["word"]):
+            result.passed = False
+            result.notes.append(f"no relock after the write at word {write}")
+            return result
         crossings = wraps(trace["code"])
-        if np.any((crossings > lock - LOCK_WINDOWS_WORDS) & (crossings <= lock)):
-            result.notes.append(f"lock across the wrap on start {attempt + 1}")
+        if np.any((crossings > relock - LOCK_WINDOWS_WORDS) & (crossings <= relock)):
             break
-        # Move the pattern so that the code halfway through the lock windows sits at the wrap.
-        middle = int(trace["code"][lock - LOCK_WINDOWS_WORDS // 2])
-        delay = (delay + ((PI_STEPS - middle) % PI_STEPS) * STEP) % PERIOD
+        # Move the write so that the code halfway through the relock windows sits at the wrap.
+        unwrapped = np.unwrap(trace["code"].astype(float), period=PI_STEPS)
+        rate = (unwrapped[write] - unwrapped[first_lock]) / (write - first_lock)
+        middle = trace["code"][relock - LOCK_WINDOWS_WORDS // 2]
+        distance = (middle + 0.5) if rate < 0 else (PI_STEPS - 0.5 - middle)
+        write += int(round(distance / abs(rate)))
     else:
         result.passed = False
-        result.notes.append(f"lock never landed across the wrap in {WRAP_TRIES} starts")
+        result.notes.append(f"relock never landed across the wrap in {WRAP_TRIES} tries")
 
-    lock = lock_summary(result, trace)
-    if lock is not None:
-        held_after(result, trace, lock, TRACK_WORDS)
-        later = wraps(trace["code"])
-        later = later[later > lock]
-        result.figures["wraps_after_lock"] = int(later.size)
-        if later.size < 2:
-            result.passed = False
-            result.notes.append(f"only {later.size} wraps after lock")
-        result.figures["phase_spread_steps"] = spread_steps(trace, lock)
+    result.notes.append(f"relock across the wrap after a boost write at word {write}")
+    result.figures["lock_words"] = first_lock - acquisition_start(trace)
+    result.figures["relock_words"] = relock - write
+    held_after(result, trace, first_lock, write - first_lock)
+    held_after(result, trace, relock, TRACK_WORDS)
+    later = crossings[crossings > relock]
+    result.figures["wraps_after_relock"] = int(later.size)
+    if later.size < 2:
+        result.passed = False
+        result.notes.append(f"only {later.size} wraps after relock")
+    result.figures["phase_spread_steps"] = spread_steps(trace, relock)
     return result
 
 
