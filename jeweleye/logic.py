@@ -36,6 +36,8 @@ BAD_OFFSET = 0.12  # beyond the trim range of +-80 mV
 
 # RUN LENGTHS
 WAIT_WORDS = 100
+ACQUIRE_LIMIT = 4096  # reset value of the acquisition time-out
+SEARCH_TRACK_WORDS = 3000
 ACQUIRE_WORDS = 1500  # acquisition time-out written in the cases that must not lock
 SPREAD_WORDS = 10000
 SETTLE_WORDS = 1000  # after lock, before the phase spread is taken
@@ -127,7 +129,7 @@ def lock_summary(result, trace):
     return lock
 
 
-def held_after(result, trace, lock, words=None):
+def held_after(result, trace, lock, words=None, searched=False):
     stop = len(trace["word"]) if words is None else lock + words
     if len(trace["word"]) < stop:
         result.passed = False
@@ -140,7 +142,8 @@ def held_after(result, trace, lock, words=None):
         result.passed = False
         result.notes.append(f"{errors} checker errors while locked")
     status = int(trace["status"][-1])
-    if status & (ACQUIRE_TIMEOUT | LOCK_LOST | CAL_TIMEOUT):
+    allowed = ACQUIRE_TIMEOUT if searched else 0
+    if status & (ACQUIRE_TIMEOUT | LOCK_LOST | CAL_TIMEOUT) & ~allowed:
         result.passed = False
         result.notes.append(f"status {status:#x} holds a time-out or lost lock")
 
@@ -214,6 +217,18 @@ def frequency_offset(context, name, ppm):
         result.passed = False
         result.notes.append(f"only {later.size} wraps after relock")
     result.figures["phase_spread_steps"] = spread_steps(trace, relock)
+    return result
+
+
+def frequency_search(context, name, ppm):
+    """Short channel against the vote's bias: lock after the integral's restart below zero."""
+    result = Result(name, True)
+    trace = context.run(bench_plant("short", ppm=ppm), 3 * ACQUIRE_LIMIT, setup_writes("short"),
+                        stop_after_lock=SEARCH_TRACK_WORDS)
+    lock = lock_summary(result, trace)
+    if lock is not None:
+        held_after(result, trace, lock, SEARCH_TRACK_WORDS, searched=True)
+        result.figures["acquire_timeout"] = int(trace["status"][-1]) >> 7 & 1
     return result
 
 
@@ -398,6 +413,7 @@ def cases(context):
     return [
         lambda: lock_and_track(context, "long_0ppm", "long"),
         lambda: lock_and_track(context, "short_0ppm", "short"),
+        lambda: frequency_search(context, "short_plus200ppm", 200.0),
         lambda: frequency_offset(context, "long_plus200ppm", 200.0),
         lambda: frequency_offset(context, "long_minus200ppm", -200.0),
         lambda: calibration_fails(context),

@@ -13,7 +13,8 @@ module cdr_mm #(
     parameter int INT_STEP         = 32,   // integral step 2^-11 of a pi step a word, per word
     parameter int TRACK_INT_STEP   = 8,    // 2^-13 of a step a word once locked
     parameter int INT_LIMIT        = 16384, // integral limit 0.25 step a word, 250 ppm
-    parameter int INT_DEADBAND     = 3     // smallest word vote sum that moves the integral
+    parameter int INT_DEADBAND     = 3,    // smallest word vote sum that moves the integral
+    parameter int INT_SEED         = 9830  // 0.15 step a word, where a frequency search starts
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,7 +22,8 @@ module cdr_mm #(
     input  logic [15:0] err_word,
     input  logic        hold,
     input  logic        track,       // locked, so the loop takes its narrow gains
-    input  logic        integral_clear,
+    input  logic        integral_load,
+    input  logic [1:0]  integral_start, // 0, +INT_SEED or -INT_SEED
     input  logic        dlev_adapt,
     input  logic        dlev_load,
     input  logic [5:0]  dlev_start,
@@ -169,8 +171,12 @@ module cdr_mm #(
         if (!rst_n) begin
             integral <= '0;
             phase    <= '0;
-        end else if (integral_clear) begin
-            integral <= '0;
+        end else if (integral_load) begin
+            case (integral_start)
+                2'd1:    integral <= 18'(INT_SEED);
+                2'd2:    integral <= -18'(INT_SEED);
+                default: integral <= '0;
+            endcase
         end else if (!hold) begin
             integral <= integral_next;
             phase    <= phase + proportional + PHASE_BITS'(integral_next);

@@ -63,7 +63,7 @@ module regs (
             startup_wait  <= 21'h100000;
             enables       <= 4'hF;
             dlev_start    <= 6'd44;
-            acquire_limit <= 16'd16384;
+            acquire_limit <= 16'd4096;
             restart       <= 1'b0;
             clear_errors  <= 1'b0;
         end else begin

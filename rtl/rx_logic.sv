@@ -91,7 +91,8 @@ module rx_logic (
     logic [3:0]         informative_ev, informative_od;
     logic [3:0]         e_high_ev, e_high_od, e_low_ev, e_low_od;
     logic signed [17:0] integral;
-    logic               seq_hold, dlev_load, integral_clear, locked;
+    logic               seq_hold, dlev_load, integral_load, locked;
+    logic [1:0]         integral_start;
 
     cdr_mm cdr (
         .clk            (clk125),
@@ -100,7 +101,8 @@ module rx_logic (
         .err_word       (err_word),
         .hold           (seq_hold || !cdr_enable),
         .track          (locked),
-        .integral_clear (integral_clear),
+        .integral_load  (integral_load),
+        .integral_start (integral_start),
         .dlev_adapt     (dlev_enable),
         .dlev_load      (dlev_load),
         .dlev_start     (dlev_start),
@@ -142,7 +144,8 @@ module rx_logic (
         .trim_od        (trim_od),
         .hold           (seq_hold),
         .dlev_load      (dlev_load),
-        .integral_clear (integral_clear),
+        .integral_load  (integral_load),
+        .integral_start (integral_start),
         .locked         (locked),
         .status         (status)
     );

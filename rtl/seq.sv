@@ -38,7 +38,8 @@ module seq #(
     output logic [5:0]  trim_od,
     output logic        hold,
     output logic        dlev_load,
-    output logic        integral_clear,
+    output logic        integral_load,
+    output logic [1:0]  integral_start,
     output logic        locked,
     output logic [15:0] status
 );
@@ -165,10 +166,11 @@ module seq #(
             pass_count      <= '0;
             fail_count      <= '0;
             dlev_load       <= 1'b0;
-            integral_clear  <= 1'b0;
+            integral_load   <= 1'b0;
+            integral_start  <= 2'd0;
         end else begin
-            dlev_load      <= 1'b0;
-            integral_clear <= 1'b0;
+            dlev_load     <= 1'b0;
+            integral_load <= 1'b0;
             timer     <= timer + 21'd1;
 
             if (restart && state != WAIT) begin
@@ -266,10 +268,14 @@ module seq #(
                             pass_count <= window_pass ? pass_count + 4'd1 : '0;
                         end
                         if (timer >= 21'(acquire_limit)) begin
-                            // Start the frequency search again from zero, because a loop slipping
-                            // cycles can hold its integral at the wrong end of its range.
+                            // Restart the integral at -0.15 step a word, then +0.15, then 0. While
+                            // cycles slip, the vote is positive over more of the UI and can hold
+                            // the integral at a false frequency above the true one, so the start
+                            // below zero comes first. One of the three lies within the proportional
+                            // path's reach of any offset up to 250 ppm.
                             acquire_timeout <= 1'b1;
-                            integral_clear  <= 1'b1;
+                            integral_load   <= 1'b1;
+                            integral_start  <= integral_start == 2'd0 ? 2'd2 : integral_start - 2'd1;
                             timer           <= '0;
                             pass_count      <= '0;
                         end

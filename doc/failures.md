@@ -97,12 +97,18 @@ changed. Figures are from the schematic unless an entry says otherwise.
   zero, and with a limit of 0.5 step a word the integral ran to the wrong end and lock was declared
   while slipping (622 checker errors). While cycles slip, the weak positive votes outweigh the
   negative ones and hold the integral at a false frequency. The integral now moves only when a
-  word's vote sum is 3 or more either way, its limit is 0.25 step a word (250 ppm), and an
-  acquisition time-out clears it. Every start of that run then locked within 1792 words.
+  word's vote sum is 3 or more either way, and its limit is 0.25 step a word (250 ppm). Every
+  long-channel start of that run, and of a second one over two more seeds and four delays, then
+  locked within 1920 words.
 - **Lock declared while settling, then lost.** At 0 and -200 ppm, two passing windows were
   sometimes reached 4 steps from the final phase, and the slow return through the weak-vote region
   then failed four windows and dropped lock. Lock now needs four passing windows in a row and is
   dropped after eight failing ones.
+- **No lock on the short channel at +200 ppm.** The short channel's vote is positive over about
+  48 codes of each UI and negative over 12, so the integral held a false frequency for 8000 words
+  even with the clear-vote rule. An acquisition time-out now restarts the integral at -0.15, then
+  +0.15, then 0 step a word, and the time-out resets to 4096 words. The short channel then locked
+  at +200 ppm after one time-out, in 3392 to 4160 words with the bench's 3000-word limit.
 
 ## Slicers
 
