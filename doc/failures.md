@@ -108,7 +108,8 @@ changed. Figures are from the schematic unless an entry says otherwise.
   48 codes of each UI and negative over 12, so the integral held a false frequency for 8000 words
   even with the clear-vote rule. An acquisition time-out now restarts the integral at -0.15, then
   +0.15, then 0 step a word, and the time-out resets to 4096 words. The short channel then locked
-  at +200 ppm after one time-out, in 3392 to 4160 words with the bench's 3000-word limit.
+  at +200 ppm after one time-out, in 3392 to 4160 words with a 3000-word limit and in 4992 to
+  5056 words with the reset limit.
 
 ## Slicers
 
