@@ -5,7 +5,7 @@
 // A word reaches the word register about three words after its first bit is sampled (the demux,
 // word_2to1 and the wait for the word's last bit), then the vote, code and pi_decode registers
 // take one word each. The proportional path moves 1/8 of a step a word, below 1/(D + 1).
-// Near lock the sign of a word's votes changes by only about 0.04 a step on the long channel,
+// Near lock the mean sign of a word's votes moves by only about 0.04 a step on the long channel,
 // which puts the crossover near 0.1 MHz. The logic bench checks it closed-loop at 0.6 MHz.
 module cdr_mm #(
     parameter int FRACTION         = 16,   // fractional bits of the phase below one pi step
