@@ -1,4 +1,4 @@
-slicer offset: CTLE with cal asserted ahead of the even data slicer, raw offset, trim search, trimmed offset
+slicer offset: CTLE with cal asserted ahead of the even data slicer, clocked through the ckbuf, raw offset, trim search, trimmed offset
 
 * SUPPLIES AND BIAS
 Vdd_bias vdd_bias 0 {vdd}
@@ -25,14 +25,23 @@ cw_ctle_n ctle_n 0 24f  $ 120 um
 Voffset_p slicer_p ctle_p 0
 Voffset_n slicer_n ctle_n 0
 
-* CLOCKS
-* The driver stands in for the ckbuf output stage so that the clock edges are real.
-Vck ck 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
-XMd1p ckn ck vdd_load vdd_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMd1n ckn ck 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2p clk ckn vdd_load vdd_load sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMd2n clk ckn 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* CLOCK PATH
+* The interpolator output is stood in for by a 1 GHz sine behind its own 700 ohm loads and
+* 100 fF across, and the real ckbuf drives the lane's clk load. The odd slicers are left out
+* because they would double the run time, so clkb carries their clock pins as 30 fF.
+Vck_p pi_src_p 0 sin(1.48 0.3 1G 0.2n)
+Vck_n pi_src_n 0 sin(1.48 -0.3 1G 0.2n)
+Rck_p pi_src_p pi_p 700
+Rck_n pi_src_n pi_n 700
+Cpi pi_p pi_n 100f
+cw_pi_p pi_p 0 10f  $ 50 um
+cw_pi_n pi_n 0 10f  $ 50 um
+xckbuf pi_p pi_n clk clkb vdd_load 0 ckbuf
 cw_clk clk 0 30f  $ 150 um
+cw_clkb clkb 0 30f  $ 150 um
+cdemux_clk clk 0 6f  $ demux clock pins, from its 1 GHz input admittance
+cdemux_clkb clkb 0 6f
+codd_clkb clkb 0 30f  $ clock pins of the two odd slicers
 
 * TRIM PINS
 Vtrim0 trim_src0 0 0
@@ -58,11 +67,13 @@ XMlq2p qb_load qb vdd_load vdd_load sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 a
 XMlq2n qb_load qb 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ERROR SLICER ON THE SAME CLOCK
-* It kicks the CTLE output at the same instant as the slicer under test. The two odd slicers
-* are left out because their kickback settles half a cycle before this decision and they
-* would double the run time.
+* It kicks the CTLE output at the same instant as the slicer under test, and its own offset at
+* dlev code 32 is found by a second search that shares the transients of the raw search.
+Verr_p err_p ctle_p 0
+Verr_n err_n ctle_n 0
 Vmid mid 0 {vdd}
-xerr_ev ctle_p ctle_n clk e_ev eq_ev 0 0 0 0 0 mid vbn vdd_load 0 slicer_err
+xerr_ev err_p err_n clk e_ev e_evb 0 0 0 0 0 mid vbn vdd_load 0 slicer_err
+cw_e_ev e_ev 0 8f  $ 40 um
 
 .control
 set num_threads=1
@@ -72,7 +83,9 @@ set num_threads=1
 let low = 0
 let high = 0
 let test = 0
-let ones = 0
+let err_low = 0
+let err_high = 0
+let err_test = 0
 let code = 0
 let weight = 0
 let trial = 0
@@ -82,37 +95,53 @@ let bit = 0
 let level = 0
 let supply = 0
 let raw_mv = 0
+let err_mv = 0
 let trimmed_mv = 0
 
 * TRIM PIN LEVEL
 op
 let supply = v(vdd_dut)
 
-* A decision is the majority of the three clock cycles after the first one, each read about
-* 100 ps ahead of the next rising edge (points 107, 157 and 207 of the 20 ps grid). Every trial
-* is its own transient from a fresh operating point.
+* The ckbuf is AC coupled and skips its first two cycles, so a decision is the one made at the
+* third rising clk edge (about 2.74 ns at tt), read 100 to 200 ps ahead of the next edge at
+* point 175 of the 20 ps grid. Every trial is its own transient from a fresh operating point.
 
-* RAW OFFSET AT TRIM CODE 32
-let low = -0.064
-let high = 0.064
-repeat 7
+* RAW OFFSETS AT TRIM AND DLEV CODE 32
+let low = -0.128
+let high = 0.128
+let err_low = -0.128
+let err_high = 0.128
+repeat 8
   let test = (low + high)/2
+  let err_test = (err_low + err_high)/2
   alter voffset_p = $&test/2
   alter voffset_n = -$&test/2
-  tran 20p 4.2n
-  linearize v(q)
-  let ones = (v(q)[107] gt 0.9) + (v(q)[157] gt 0.9) + (v(q)[207] gt 0.9)
-  if ones > 1.5
+  alter verr_p = $&err_test/2
+  alter verr_n = -$&err_test/2
+  tran 20p 3.52n
+  linearize v(q) v(e_ev)
+  if v(q)[175] > supply/2
     let high = test
   else
     let low = test
   end
+  if v(e_ev)[175] > supply/2
+    let err_high = err_test
+  else
+    let err_low = err_test
+  end
 end
 let raw_mv = (low + high)/2*1000
-if abs(raw_mv) < 63
+let err_mv = (err_low + err_high)/2*1000
+if abs(raw_mv) < 127
   echo "offset_raw_mv = $&raw_mv"
 else
-  echo "raw offset beyond the +-64 mV search range"
+  echo "raw offset beyond the +-128 mV search range"
+end
+if abs(err_mv) < 127
+  echo "err_offset_raw_mv = $&err_mv"
+else
+  echo "error slicer offset beyond the +-128 mV search range"
 end
 
 * TRIM SEARCH
@@ -120,6 +149,8 @@ end
 * still reads ones, because a higher code raises the threshold.
 alter voffset_p = 0
 alter voffset_n = 0
+alter verr_p = 0
+alter verr_n = 0
 let code = 0
 let weight = 32
 repeat 6
@@ -133,10 +164,9 @@ repeat 6
     let rest = half
     let bit = bit + 1
   end
-  tran 20p 4.2n
+  tran 20p 3.52n
   linearize v(q)
-  let ones = (v(q)[107] gt 0.9) + (v(q)[157] gt 0.9) + (v(q)[207] gt 0.9)
-  if ones > 1.5
+  if v(q)[175] > supply/2
     let code = trial
   end
   let weight = weight/2
@@ -159,10 +189,9 @@ repeat 6
   let test = (low + high)/2
   alter voffset_p = $&test/2
   alter voffset_n = -$&test/2
-  tran 20p 4.2n
+  tran 20p 3.52n
   linearize v(q)
-  let ones = (v(q)[107] gt 0.9) + (v(q)[157] gt 0.9) + (v(q)[207] gt 0.9)
-  if ones > 1.5
+  if v(q)[175] > supply/2
     let high = test
   else
     let low = test
