@@ -40,7 +40,7 @@ XMqbp qb hold vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 XMqbn qb hold vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TRIM BIT COMPLEMENTS
-XMi0p cb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMi0p cb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42           $ minimum, the load is one steering gate
 XMi0n cb0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMi1p cb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMi1n cb1 trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -65,22 +65,22 @@ XCrp ref_p vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8                               
 XCrn ref_n vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XMu0 src_u vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42              $ L=16 gives about 0.35 uA a unit at tt
 XMup ref_p vdd src_u vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ fixed unit on ref_p, so code 32 is balanced
-XMs0 src0 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMt0n ref_n trim0 src0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs0 src0 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42               $ one unit
+XMt0n ref_n trim0 src0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ minimum length, the switch only passes its unit currents
 XMt0p ref_p cb0 src0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs1 src1 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=16 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84
+XMs1 src1 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=16 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84          $ 2 unit fingers
 XMt1n ref_n trim1 src1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84
 XMt1p ref_p cb1 src1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84
-XMs2 src2 vbn vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=16 nf=4 ad=0.24 as=0.37 pd=2.84 ps=4.26
+XMs2 src2 vbn vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=16 nf=4 ad=0.24 as=0.37 pd=2.84 ps=4.26          $ 4 unit fingers
 XMt2n ref_n trim2 src2 vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=4 ad=0.24 as=0.37 pd=2.84 ps=4.26
 XMt2p ref_p cb2 src2 vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=4 ad=0.24 as=0.37 pd=2.84 ps=4.26
-XMs3 src3 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=16 nf=8 ad=0.49 as=0.61 pd=5.68 ps=7.1
+XMs3 src3 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=16 nf=8 ad=0.49 as=0.61 pd=5.68 ps=7.1           $ 8 unit fingers
 XMt3n ref_n trim3 src3 vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=8 ad=0.49 as=0.61 pd=5.68 ps=7.1
 XMt3p ref_p cb3 src3 vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=8 ad=0.49 as=0.61 pd=5.68 ps=7.1
-XMs4 src4 vbn vss vss sky130_fd_pr__nfet_01v8 W=6.72 L=16 nf=16 ad=0.97 as=1.1 pd=11.36 ps=12.78
+XMs4 src4 vbn vss vss sky130_fd_pr__nfet_01v8 W=6.72 L=16 nf=16 ad=0.97 as=1.1 pd=11.36 ps=12.78        $ 16 unit fingers
 XMt4n ref_n trim4 src4 vss sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 nf=16 ad=0.97 as=1.1 pd=11.36 ps=12.78
 XMt4p ref_p cb4 src4 vss sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 nf=16 ad=0.97 as=1.1 pd=11.36 ps=12.78
-XMs5 src5 vbn vss vss sky130_fd_pr__nfet_01v8 W=13.44 L=16 nf=32 ad=1.95 as=2.07 pd=22.72 ps=24.14
+XMs5 src5 vbn vss vss sky130_fd_pr__nfet_01v8 W=13.44 L=16 nf=32 ad=1.95 as=2.07 pd=22.72 ps=24.14      $ 32 unit fingers
 XMt5n ref_n trim5 src5 vss sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 nf=32 ad=1.95 as=2.07 pd=22.72 ps=24.14
 XMt5p ref_p cb5 src5 vss sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 nf=32 ad=1.95 as=2.07 pd=22.72 ps=24.14
 

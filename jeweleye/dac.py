@@ -57,6 +57,10 @@ XMl{name}n load_{name} q_{name} 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15
 .include {Path(header).resolve()}
 {includes}
 
+* The header's reltol of 1e-4 serves the offset benches. The tables work in millivolts and run
+* at the default.
+.options reltol=1e-3
+
 * SUPPLIES AND BIAS
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_ctle vdd_ctle 0 {vdd}
@@ -77,9 +81,6 @@ cw_ctle_p ctle_p 0 24f  $ 120 um
 cw_ctle_n ctle_n 0 24f  $ 120 um
 
 * CLOCK PATH
-* The tables need a plain reltol, and 1e-4 tripled the run for no change in the thresholds.
-.options reltol=1e-3
-
 * The interpolator output is stood in for by a 1 GHz sine behind its own 700 ohm loads and
 * 100 fF across. The ckbuf is AC coupled and its first edge comes early, so decisions are
 * read from the second edge on.
@@ -222,7 +223,7 @@ def delay_lines(vdd):
         lines.append(f"meas tran edge_{name} when v({clock})={vdd / 2} rise=1 td={after:g}")
         lines.append(f"meas tran out_{name} when v(q_{name})={vdd / 2} cross=1 td={after:g}")
         lines.append(f"let delay_{name} = out_{name} - edge_{name}")
-    lines.append(f"meas tran supply avg i(vdd_slicer) from={READ_EVEN - 2e-9:g} to={READ_EVEN:g}")
+    lines.append(f"meas tran supply avg i(vdd_slicer) from={DELAY_STOP - 2.02e-9:g} to={DELAY_STOP - 0.02e-9:g}")
     lines.append("let power = -supply*" + f"{vdd}")
     values = " ".join(f"$&delay_{name}" for name in SLICERS)
     lines.append(f'echo "delay {values}"')
@@ -231,7 +232,7 @@ def delay_lines(vdd):
 
 
 def deck_text(header, netlists, vdd, rounds, diffs, delay):
-    control = [".control", "set num_threads=1", "let ones = 0"]
+    control = [".control", "set num_threads=1"]
     for name in SLICERS:
         control.append(f"let test_{name} = 0")
         for kind in ("diff", "low", "high", "first_low", "first_high", "zero", "delay"):

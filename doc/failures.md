@@ -97,6 +97,24 @@ changed. Figures are from the schematic unless an entry says otherwise.
   comes from the CTLE with cal asserted. It is a stretch figure with no limit, and the trim range
   covers about 7 sigma, so the CTLE pair was not enlarged in the first cut.
 
+- **Threshold DACs followed the clock edge.** The first DACs shared charge with the StrongARM's
+  internal nodes when clk rose, so behind the real ckbuf the error slicer reached only 273 mV at tt
+  and the data trim 62 mV. Both slicers now take a static threshold from a second lvt pair, twice
+  the width of the signal pair, whose gates sit on a current DAC loaded by a scaled copy of the
+  CTLE's output load, so its common mode follows the CTLE's.
+- **Decisions scattered near the top code.** Bisection runs with a 50 ps step limit read ones and
+  zeros alternately over about 90 mV around the error slicer's code-63 threshold, while a slow ramp
+  in one long run switched cleanly at 927 mV. The DAC runs now use a 20 ps limit.
+- **First decision off.** The ckbuf is AC coupled and its first edge after the operating point
+  comes about 300 ps early, so every bench reads decisions from a later edge.
+- **Error slicer short of range at ff_cold.** With the same ref difference, the top threshold was
+  891 mV at ss_hot and 576 mV at ff_cold, because the ratio of the two pairs falls from 2.45 to
+  1.83 as the signal pair leaves square law at low threshold voltage. The error DAC's side
+  resistors went up by a quarter, which makes its steps at ss_hot about 50 mV.
+- **Reference sweep took 80 s.** A .dc sweep of the code through the whole bench restarted gmin
+  stepping in the latches at every point. The ref differences now come from one slicer of each
+  kind with clk held low, which have the same DAC.
+
 ## Lane
 
 - **Time step too small at the channel input.** A T line without `rel=10` in the first stand-in
