@@ -111,6 +111,11 @@ changed. Figures are from the schematic unless an entry says otherwise.
   891 mV at ss_hot and 576 mV at ff_cold, because the ratio of the two pairs falls from 2.45 to
   1.83 as the signal pair leaves square law at low threshold voltage. The error DAC's side
   resistors went up by a quarter, which makes its steps at ss_hot about 50 mV.
+- **Raw offset sigma up to 17.6 mV.** The threshold pair adds its own mismatch, scaled by the pair
+  ratio, to the slicer's, so the raw sigma of CTLE and data slicer went from 14.4 to 14.8, 17.6
+  and 13.9 mV at tt, ss_hot and ff_cold (20 samples each). The trim reaches 87 mV each way at
+  ff_cold, and the worst trimmed sample is 7.9 mV. The error slicer's sigma at dlev code 32 is 21
+  to 25 mV, and its top code is held to 650 mV plus three times that.
 - **Reference sweep took 80 s.** A .dc sweep of the code through the whole bench restarted gmin
   stepping in the latches at every point. The ref differences now come from one slicer of each
   kind with clk held low, which have the same DAC.
