@@ -13,7 +13,7 @@ CODES = 64
 ZERO = 32
 # Each round bisects both error slicers at one code and both data slicers at another
 ROUNDS = ((32, 32), (16, 0), (40, 16), (48, 48), (56, 56), (63, 63))
-STEPS = 8
+STEPS = 7
 SLICERS = ("err_ev", "err_od", "trim_ev", "trim_od")
 CELLS = ("bias", "ctle", "slicer_data", "slicer_err", "ckbuf")
 
