@@ -102,9 +102,10 @@ let trimmed_mv = 0
 op
 let supply = v(vdd_dut)
 
-* The ckbuf is AC coupled and skips its first two cycles, so a decision is the one made at the
-* third rising clk edge (about 2.74 ns at tt), read 100 to 200 ps ahead of the next edge at
-* point 175 of the 20 ps grid. Every trial is its own transient from a fresh operating point.
+* The ckbuf is AC coupled and its first edges after the operating point come early, so a
+* decision is the one made at the third rising clk edge (about 2.74 ns at tt). It is read at
+* 3.5 ns (point 175 of the 20 ps grid), after the slowest decision and ahead of the next edge at
+* every corner. Every trial is its own transient from a fresh operating point.
 
 * RAW OFFSETS AT TRIM AND DLEV CODE 32
 let low = -0.128
