@@ -96,7 +96,6 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Raw offset sigma of 14 mV at the slicer input (open).** The slicer alone gives 9.8 mV, the rest
   comes from the CTLE with cal asserted. It is a stretch figure with no limit, and the trim range
   covers about 7 sigma, so the CTLE pair was not enlarged in the first cut.
-
 - **Threshold DACs followed the clock edge.** The first DACs shared charge with the StrongARM's
   internal nodes when clk rose, so behind the real ckbuf the error slicer reached only 273 mV at tt
   and the data trim 62 mV. Both slicers now take a static threshold from a second lvt pair, twice
@@ -107,18 +106,18 @@ changed. Figures are from the schematic unless an entry says otherwise.
   in one long run switched cleanly at 927 mV. The DAC runs now use a 20 ps limit.
 - **First decision off.** The ckbuf is AC coupled and its first edge after the operating point
   comes about 300 ps early, so every bench reads decisions from a later edge.
-- **Error slicer short of range at ff_cold.** With the same ref difference, the top threshold was
-  891 mV at ss_hot and 576 mV at ff_cold, because the ratio of the two pairs falls from 2.45 to
-  1.83 as the signal pair leaves square law at low threshold voltage. The error DAC's side
-  resistors went up by a quarter, which makes its steps at ss_hot about 50 mV.
+- **Error slicer short of range at ff_cold.** The top threshold was 891 mV at ss_hot and 576 mV
+  at ff_cold. The ref difference is only 14 % lower at ff_cold, but the ratio of the two pairs
+  falls from 2.45 to 1.83 as the signal pair leaves square law at low threshold voltage. The error
+  DAC's side resistors went from 47.5 to 64.8 um, which makes its steps at ss_hot about 51 mV.
 - **Raw offset sigma up to 17.6 mV.** The threshold pair adds its own mismatch, scaled by the pair
   ratio, to the slicer's, so the raw sigma of CTLE and data slicer went from 14.4 to 14.8, 17.6
   and 13.9 mV at tt, ss_hot and ff_cold (20 samples each). The trim reaches 87 mV each way at
-  ff_cold, and the worst trimmed sample is 7.9 mV. The error slicer's sigma at dlev code 32 is 21
-  to 25 mV, and its top code is held to 650 mV plus three times that.
-- **Reference sweep took 80 s.** A .dc sweep of the code through the whole bench restarted gmin
-  stepping in the latches at every point. The ref differences now come from one slicer of each
-  kind with clk held low, which have the same DAC.
+  ff_cold, and the worst trimmed sample is 7.9 mV. The error slicer's sigma at dlev code 32 (CTLE
+  included) is 21 to 25 mV, and its top code is held to 650 mV plus three times that.
+- **Reference sweep took 80 s.** A .dc sweep of the code through the whole bench fell back to gmin
+  stepping at almost every point. The ref differences now come from one slicer of each kind with
+  clk held low (13 s at tt), because without mismatch every slicer of a kind has the same DAC.
 
 ## Lane
 
