@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane model codes eye startup pi demux logic lint signoff check clean
+.PHONY: all setup channel rtl test lane model codes eye startup pi demux dac logic lint signoff check clean
 
 all: channel rtl
 
@@ -51,7 +51,7 @@ eye:
 	$(PYTHON) doc/plot_eye.py $(RUN) doc/eye_tt_long.png
 
 # DESIGN BENCHES
-startup demux pi: all
+startup demux pi dac: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: all
