@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane codes eye startup pi demux signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings codes eye startup pi demux signoff check clean
 
 all: channel rtl
 
@@ -27,6 +27,10 @@ test: setup all
 # TYPICAL LANE
 lane: setup all
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+# Short lane under the first and the current simulator settings, clk edges compared.
+lane-settings: all
+	$(SIGNOFF) sim $(CONFIG) lane_settings --corner tt
 
 # Searches trims, dlev and the pi code on the typical lane and rewrites benches/lane_codes.json.
 codes: all

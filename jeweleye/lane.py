@@ -8,7 +8,7 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -45,7 +45,6 @@ LEVEL_AT = 1e-9
 LEVEL_FROM = 5.5e-9
 LEVEL_STOP = 10e-9
 PHASE_STOP = 15e-9
-MAX_STEP = 10e-12
 
 BLOCKS = ("pad", "bias", "ctle", "slicer", "pi", "ckbuf", "demux")
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf", "demux")
@@ -55,6 +54,17 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 
 class LaneError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Settings:
+    solver: str = "klu"
+    xtrtol: int = 7  # XSPICE devices otherwise cut trtol to 1 and reject many steps
+    max_step: float = 10e-12
+
+
+LANE_SETTINGS = Settings()
+FIRST_SETTINGS = Settings(solver="sparse", xtrtol=None, max_step=10e-12)
 
 
 # INPUTS
@@ -71,14 +81,7 @@ class Setup:
     rtl: list
     top: str
     pi_pins: int
-    logic: list = field(default_factory=list)
     vvp: Path = None
-
-    def logic_width(self, name):
-        widths = [width for _, signal, width, _ in self.logic if signal == name]
-        if not widths:
-            raise LaneError(f"the logic has no signal {name}")
-        return sum(widths)
 
 
 def required_file(path, what):
@@ -128,115 +131,41 @@ def subckt_line(text, name):
 
 # RTL
 
-PORT = re.compile(r"\b(input|output)\s+(?:logic|wire|reg)?\s*(\[([^:\]]+):([^\]]+)\])?\s*(\w+)")
-SIGNAL = re.compile(r"\blogic\s*(\[([^:\]]+):([^\]]+)\])?\s*(\w+)\s*;")
-PARAMETER = re.compile(r"\bparameter\s+(?:int\s+)?(\w+)\s*=\s*([^,;)]+)")
+def bus(prefix, width, low=0):
+    """Node names of a bus, most significant first, as d_cosim maps a vector port."""
+    return tuple(f"{prefix}{k}" for k in reversed(range(low, low + width)))
 
 
-def width_of(msb, lsb, parameters):
-    if not msb:
-        return 1
-    value = lambda text: int(eval(text, {"__builtins__": {}}, parameters))
-    return abs(value(msb) - value(lsb)) + 1
+# Ports of rtl/lane_logic.sv in declaration order, with the lane nodes of each bit, most significant
+# first. code_k are fixed sources and ctrl_k reach the pi pin c_k through a resistor.
+LOGIC_PORTS = (
+    ("input", "rst_n", ("rstn",)),
+    ("input", "clk250", ("clk250",)),
+    ("input", "code", bus("code_", 7)),
+    ("input", "d_byte", bus("d", 8)),
+    ("input", "err_byte", bus("err", 8)),
+    ("output", "clk125", ("wclk",)),
+    ("output", "d_word", bus("w", 16)),
+    ("output", "err_word", bus("ew", 16)),
+    ("output", "ctrl3", bus("ctrl_", 32, 96)),
+    ("output", "ctrl2", bus("ctrl_", 32, 64)),
+    ("output", "ctrl1", bus("ctrl_", 32, 32)),
+    ("output", "ctrl0", bus("ctrl_", 32, 0)),
+)
+LOGIC_TOP = "lane_logic"
 
 
-def logic_ports(setup):
-    """Ports of the logic top as (direction, name, width, parts).
-
-    parts lists (signal, width, lowest bit) most significant first.  A port
-    that the top packs from or unpacks into a concatenation is split into its
-    signals, and ports named in SPLIT_PORTS are split by that table.
-    """
-    text = "\n".join(path.read_text() for path in setup.rtl)
-    text = re.sub(r"//.*", "", text)
-    found = re.search(rf"\bmodule\s+{setup.top}\b(.*?)endmodule", text, re.S)
-    if not found:
-        raise LaneError(f"no module {setup.top} in the RTL")
-    body = found.group(1)
-    parameters = {name: int(eval(value, {"__builtins__": {}}, {})) for name, value in PARAMETER.findall(body)}
-    header = body[:body.index(";")]
-    signals = {name: width_of(msb, lsb, parameters) for _, msb, lsb, name in SIGNAL.findall(body)}
-
-    ports = []
-    for direction, _, msb, lsb, name in PORT.findall(header):
-        width = width_of(msb, lsb, parameters)
-        packed = (re.search(rf"assign\s*\{{([^}}]*)\}}\s*=\s*{name}\s*;", body)
-                  or re.search(rf"assign\s+{name}\s*=\s*\{{([^}}]*)\}}\s*;", body))
-        split = next((rule(found) for pattern, rule in SPLIT_PORTS if (found := re.fullmatch(pattern, name))), None)
-        if packed:
-            names = [part.strip() for part in packed.group(1).split(",")]
-            if not all(part in signals for part in names):
-                raise LaneError(f"cannot split port {name} of {setup.top} into its signals")
-            parts = [(part, signals[part], 0) for part in names]
-        elif split:
-            parts = split
-        else:
-            parts = [(name, width, 0)]
-        if sum(part[1] for part in parts) != width:
-            raise LaneError(f"port {name} of {setup.top} is {width} bits, its parts are not")
-        ports.append((direction, name, width, parts))
-    if not ports:
-        raise LaneError(f"module {setup.top} declares no ANSI ports")
-    return ports
-
-
-SPLIT_PORTS = [
-    (r"words", lambda found: [("err_word", 16, 0), ("d_word", 16, 0)]),
-    (r"ctrl(\d+)", lambda found: [("ctrl", 32, 32 * int(found.group(1)))]),
-]
-
-
-def cosim_wrapper(setup, ports):
-    """Top for d_cosim with one port for each signal and none wider than 32 bits.
-
-    ngspice's Icarus bridge keeps only 32 bits of a port, so wider signals are
-    cut into parts.  Returns the text and the wrapper ports as
-    (direction, signal, width, lowest bit).
-    """
-    widths = {}
-    for _, _, _, parts in ports:
-        for signal, width, low in parts:
-            widths[signal] = max(widths.get(signal, 0), low + width)
-
-    wrapper_ports, declared, body, connections = [], set(), [], []
-    for direction, name, width, parts in ports:
-        pieces = []
-        for signal, part_width, part_low in parts:
-            pieces.append(signal if part_width == widths[signal] else f"{signal}[{part_low + part_width - 1}:{part_low}]")
-            for low in reversed(range(part_low, part_low + part_width, COSIM_BITS)):
-                chunk = min(COSIM_BITS, part_low + part_width - low)
-                port = signal if chunk == widths[signal] else f"{signal}_from{low}"
-                wrapper_ports.append((direction, signal, chunk, low, port))
-                if port != signal:
-                    declared.add(signal)
-                    selected = f"{signal}[{low + chunk - 1}:{low}]"
-                    body.append(f"    assign {selected} = {port};" if direction == "input"
-                                else f"    assign {port} = {selected};")
-        if pieces == [name]:
-            connections.append(f".{name}({name})")
-            continue
-        body.insert(0, f"    logic [{width - 1}:0] {name}_port;")
-        concatenation = "{" + ", ".join(pieces) + "}"
-        body.append(f"    assign {name}_port = {concatenation};" if direction == "input"
-                    else f"    assign {concatenation} = {name}_port;")
-        connections.append(f".{name}({name}_port)")
-
-    header = ",\n".join(f"    {direction} logic [{width - 1}:0] {port}"
-                        for direction, _, width, _, port in wrapper_ports)
-    declarations = [f"    logic [{widths[signal] - 1}:0] {signal};" for signal in sorted(declared)]
-    text = "\n".join(["`timescale 1ns / 1ps", "module lane_cosim (", header, ");"] + declarations + body
-                     + [f"    {setup.top} core ({', '.join(connections)});", "endmodule", ""])
-    return text, [entry[:4] for entry in wrapper_ports]
-
+def logic_nodes(direction):
+    nodes = [node for kind, _, names in LOGIC_PORTS if kind == direction for node in names]
+    for kind, port, names in LOGIC_PORTS:
+        if len(names) > COSIM_BITS:
+            raise LaneError(f"logic port {port} is {len(names)} bits, more than the Icarus bridge carries")
+    return nodes
 
 
 def compile_logic(setup):
-    wrapper, setup.logic = cosim_wrapper(setup, logic_ports(setup))
-    source = setup.workdir / "lane_cosim.sv"
-    source.write_text(wrapper)
-    setup.vvp = setup.workdir / "lane_cosim.vvp"
-    command = ["iverilog", "-g2012", "-s", "lane_cosim", "-o", str(setup.vvp), str(source)]
-    command += [str(path) for path in setup.rtl]
+    setup.vvp = setup.workdir / f"{setup.top}.vvp"
+    command = ["iverilog", "-g2012", "-s", setup.top, "-o", str(setup.vvp)] + [str(path) for path in setup.rtl]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise LaneError(f"iverilog failed: {' '.join(result.stderr.strip().splitlines()[:2])}")
@@ -288,6 +217,7 @@ class Run:
     channel: bool = True
     cal: bool = False
     saves: tuple = ()
+    settings: Settings = LANE_SETTINGS
 
 
 def deck_text(setup, run):
@@ -350,10 +280,15 @@ def deck_text(setup, run):
     # integration the lane then needs five times the Newton iterations. The lane keeps ngspice's
     # default reltol, which the block benches tighten in the header; at 1e-4 the ss_hot lane took
     # 2.2 times as long and decided the same bits.
+    settings = run.settings
     lines += ["", ".option method=gear rshunt=1e9 reltol=1e-3"]
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(run.saves + tuple(f"i(vs_{b})" for b in BLOCKS + ("iref",))),
-              f"tran 1p {run.stop:.4e} 0 {MAX_STEP:.0e}",
+    if settings.solver == "klu":
+        lines.append(".options klu")
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if settings.xtrtol is not None:
+        lines.append(f"set xtrtol={settings.xtrtol}")
+    lines += ["save " + " ".join(run.saves + tuple(f"i(vs_{b})" for b in BLOCKS + ("iref",))),
+              f"tran 1p {run.stop:.4e} 0 {settings.max_step:.0e}",
               "let y = v(xlane.ctle_p) - v(xlane.ctle_n)"]
     for block in BLOCKS + ("iref",):
         lines.append(f"let i_{block} = i(vs_{block})")
@@ -372,53 +307,60 @@ def waveform_names(run):
 
 BASE_SAVES = ("v(xlane.ctle_p)", "v(xlane.ctle_n)", "v(xlane.clk)", "v(xlane.clkb)", "v(xlane.d_ev)",
               "v(xlane.d_od)", "v(xlane.e_ev)", "v(xlane.e_od)", "v(pad_p)", "v(pad_n)")
-WORD_SAVES = BASE_SAVES + ("v(wclk)",) + tuple(f"v(w{k})" for k in range(16))
+WORD_SAVES = (BASE_SAVES + ("v(wclk)",) + tuple(f"v(w{k})" for k in range(16))
+              + tuple(f"v(ew{k})" for k in range(16)))
 
 
 def logic_lines(setup, code):
-    """d_cosim instance of the logic with its bridges; signals are matched by name."""
+    """d_cosim instance of the logic with its bridges, wired from LOGIC_PORTS."""
     vdd = setup.vdd
     lines = [f".model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
              f".model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
              f'.model logic d_cosim simulation="ivlng" sim_args=["{setup.vvp}"] delay=1p']
-    sources, digital_in, digital_out, analog_out = [], [], [], []
-    for direction, name, width, low in setup.logic:
-        total = setup.logic_width(name)
-        table = LOGIC_INPUTS if direction == "input" else LOGIC_OUTPUTS
-        role = table.get(name)
-        if role is None:
-            raise LaneError(f"logic {direction} {name} has no place in the lane")
-        for index in reversed(range(low, low + width)):
-            digital = f"dig_{name}_{index}"
-            if direction == "input":
-                if role == "code":
-                    level = vdd if (code >> index) & 1 else 0.0
-                    lines.append(f"vcode_{index} code_{index} 0 {level:g}")
-                    sources.append(f"code_{index}")
-                else:
-                    sources.append(f"{role}{index}" if total > 1 else role)
-                digital_in.append(digital)
-            else:
-                digital_out.append(digital)
-                if role == "ctrl":
-                    analog_out.append(f"ctrl_{index}")
-                    lines.append(f"r_ctrl_{index} ctrl_{index} c{index} 1k")
-                else:
-                    analog_out.append(f"{role}{index}" if total > 1 else role)
-    lines.append(wrap(["a_logic_in", "["] + sources + ["]", "["] + digital_in + ["]", "logic_in"]))
+    inputs, outputs = logic_nodes("input"), logic_nodes("output")
+    for k in range(7):
+        lines.append(f"vcode_{k} code_{k} 0 {vdd if (code >> k) & 1 else 0:g}")
+    for k in range(setup.pi_pins):
+        lines.append(f"r_ctrl_{k} ctrl_{k} c{k} 1k")
+    digital_in = [f"dig_{node}" for node in inputs]
+    digital_out = [f"dig_{node}" for node in outputs]
+    lines.append(wrap(["a_logic_in", "["] + inputs + ["]", "["] + digital_in + ["]", "logic_in"]))
     lines.append(wrap(["a_logic", "["] + digital_in + ["]", "["] + digital_out + ["]", "logic"]))
-    lines.append(wrap(["a_logic_out", "["] + digital_out + ["]", "["] + analog_out + ["]", "logic_out"]))
+    lines.append(wrap(["a_logic_out", "["] + digital_out + ["]", "["] + outputs + ["]", "logic_out"]))
     return lines
-
-
-LOGIC_INPUTS = {"clk250": "clk250", "rst_n": "rstn", "rstn": "rstn", "d": "d", "d_byte": "d",
-                "err": "err", "err_byte": "err", "code": "code"}
-LOGIC_OUTPUTS = {"clk125": "wclk", "word": "w", "d_word": "w", "err_word": "ew", "ctrl": "ctrl"}
 
 
 # SIMULATION
 
 SIMULATION_SLOTS = threading.BoundedSemaphore(2)
+
+
+TROUBLE = re.compile(r"^.*(\berror\b|timestep too small|aborted|can not be reused).*$", re.M | re.I)
+
+
+def ngspice(folder, deck_name):
+    """Run one deck in batch mode. Returns the exit status and the CPU seconds of that process alone."""
+    log = folder / (Path(deck_name).stem + ".log")
+    with SIMULATION_SLOTS, log.open("w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, log
+
+
+def checked_wave(name, status, log, waveform, stop):
+    """Waveform of a finished run, refused on a bad exit, an error in its log or an early stop."""
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    if not text:
+        raise LaneError(f"ngspice {name} left no log")
+    trouble = TROUBLE.search(text)
+    if status != 0 or trouble:
+        reason = trouble.group(0).strip() if trouble else f"exit status {status}"
+        raise LaneError(f"ngspice {name} failed: {reason} (see {log})")
+    wave = measure.read_wrdata(waveform)
+    if wave["time"][-1] < stop * 0.999:
+        raise LaneError(f"ngspice {name} stopped at {wave['time'][-1]:.3e} s of {stop:.3e} s")
+    return wave
 
 
 def simulate(setup, run):
@@ -431,19 +373,11 @@ def simulate(setup, run):
     waveform.unlink(missing_ok=True)
 
     wall = time.time()
-    log = folder / f"{run.name}.log"
-    with SIMULATION_SLOTS, log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    trouble = re.search(r"^.*(\berror\b|timestep too small|aborted|can not be reused).*$", text, re.M | re.I)
-    if result.returncode != 0 or trouble:
-        reason = trouble.group(0).strip() if trouble else f"exit status {result.returncode}"
-        raise LaneError(f"ngspice {run.name} failed: {reason} (see {log})")
-    wave = measure.read_wrdata(waveform)
-    if wave["time"][-1] < run.stop * 0.999:
-        raise LaneError(f"ngspice {run.name} stopped at {wave['time'][-1]:.3e} s of {run.stop:.3e} s")
+    status, cpu, log = ngspice(folder, deck.name)
+    wave = checked_wave(run.name, status, log, waveform, run.stop)
     wave["seconds"] = time.time() - wall
-    print(f"# {run.name}: {wave['seconds']:.0f} s", file=sys.stderr)
+    wave["cpu_seconds"] = cpu
+    print(f"# {run.name}: {wave['seconds']:.0f} s, {cpu:.0f} CPU s", file=sys.stderr)
     return wave
 
 
@@ -461,19 +395,22 @@ def flight_time(setup):
         "rdrv_p drv_p in_p 50", "rdrv_n drv_n in_n 50",
         "xchannel in_p in_n out_p out_n channel_long",
         "rload_p out_p 0 50", "rload_n out_n 0 50",
+        ".options klu",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran 1p {FLIGHT_STOP:.4e} 0 5p", "let out = v(out_p) - v(out_n)",
         "wrdata flight.txt out", "quit", ".endc", ".end", ""])
     (folder / "flight.sp").write_text(deck)
-    with SIMULATION_SLOTS, (folder / "flight.log").open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", "flight.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise LaneError(f"ngspice flight failed (see {folder / 'flight.log'})")
-    wave = measure.read_wrdata(folder / "flight.txt")
+    (folder / "flight.txt").unlink(missing_ok=True)
+    status, _, log = ngspice(folder, "flight.sp")
+    wave = checked_wave("flight", status, log, folder / "flight.txt", FLIGHT_STOP)
     return measure.step_delay(wave["time"], wave["out"], launch)
 
 
 # DECISIONS
+
+DECISION_HOLD = 0.6e-9  # a decision is read this long after its clock edge
+SLICER_OUTPUTS = (("v(xlane.clk)", "v(xlane.d_ev)"), ("v(xlane.clkb)", "v(xlane.d_od)"),
+                  ("v(xlane.clk)", "v(xlane.e_ev)"), ("v(xlane.clkb)", "v(xlane.e_od)"))
 
 def clock_edges(wave, name, vdd, after=0.0):
     edges = measure.crossings(wave["time"], wave[name], vdd / 2, rising=True)
@@ -485,7 +422,7 @@ def decisions(wave, clock, output, vdd, after, before=None):
     before = wave["time"][-1] - 0.7e-9 if before is None else before
     edges = clock_edges(wave, clock, vdd, after)
     edges = edges[edges < before]
-    held = measure.sample(wave["time"], wave[output], edges + 0.6e-9) > vdd / 2
+    held = measure.sample(wave["time"], wave[output], edges + DECISION_HOLD) > vdd / 2
     return edges, held.astype(int)
 
 
@@ -555,13 +492,17 @@ def pulse_crossings(wave, after):
     return rises[rises > after], falls[falls > after]
 
 
-def decision_delay(edges, held, rises, falls, span=300e-12, step=0.25e-12):
+def decision_delay(edges, held, rises, falls, span=300e-12, step=0.25e-12, max_spread=10e-12):
     """Delay from a clock edge to the instant whose sign the slicer decides.
 
     Every decision says whether the slicer input was above zero at edge +
     delay; the delays consistent with all of them form an interval whose
-    middle is returned together with its width.
+    middle is returned together with its width. A sweep whose decisions never
+    change, or whose interval is wider than max_spread, tells nothing and raises.
     """
+    held = np.asarray(held)
+    if held.size == 0 or held.min() == held.max():
+        raise LaneError("no decision of the sweep flips, so the decision instant is unknown")
     candidates = np.arange(-span, span, step)
     misses = np.zeros(candidates.size, dtype=int)
     for edge, bit in zip(edges, held):
@@ -577,7 +518,10 @@ def decision_delay(edges, held, rises, falls, span=300e-12, step=0.25e-12):
         print(f"# decision delay leaves {best} inconsistent decisions", file=sys.stderr)
     runs = np.split(good, np.nonzero(np.diff(good) > 1.5 * step)[0] + 1)
     widest = max(runs, key=len)
-    return float(0.5 * (widest[0] + widest[-1])), float(widest[-1] - widest[0] + step)
+    spread = float(widest[-1] - widest[0] + step)
+    if spread > max_spread:
+        raise LaneError(f"decision instant known only within {1e12 * spread:.1f} ps")
+    return float(0.5 * (widest[0] + widest[-1])), spread
 
 
 def front_end_delay(pads, crossings_out):
@@ -611,7 +555,7 @@ def sweep_offsets(setup, codes):
     rough = {}
     for phase, clock, output in (("ev", "v(xlane.clk)", "v(xlane.d_ev)"), ("od", "v(xlane.clkb)", "v(xlane.d_od)")):
         edges, held = decisions(coarse, clock, output, vdd, first, falls[-1] + 1e-9)
-        rough[phase] = decision_delay(edges, held, out_rises, out_falls)[0]
+        rough[phase] = decision_delay(edges, held, out_rises, out_falls, max_spread=2 * PERIOD / COARSE_CYCLES)[0]
         result[f"clock_phase_{phase}"] = float(np.median(phase_from_ck0(edges)))
 
     # fine: each pulse edge steps across the coarse instant by FINE_STEP
@@ -731,14 +675,82 @@ def prbs_drive(bits):
     return list(zip(times, 2.0 * bits - 1.0))
 
 
-def received_words(wave, vdd):
+def received_words(wave, vdd, prefix="w"):
     edges = clock_edges(wave, "v(wclk)", vdd, RESET_RELEASE)
     edges = edges[edges < wave["time"][-1] - 1e-9]
     if edges.size == 0:
         raise LaneError("the word clock never ran")
-    words = np.array([measure.sample(wave["time"], wave[f"v(w{k})"], edges + 1e-9) > vdd / 2
+    words = np.array([measure.sample(wave["time"], wave[f"v({prefix}{k})"], edges + 1e-9) > vdd / 2
                       for k in range(16)]).T.astype(np.int8)
     return edges, words
+
+
+def slicer_stream(wave, vdd, data, after):
+    """Decisions of the even and odd data (or error) slicers in the order they were taken."""
+    kind = "d" if data else "e"
+    edges, held = [], []
+    for clock, output in SLICER_OUTPUTS:
+        if output.startswith(f"v(xlane.{kind}_"):
+            found = decisions(wave, clock, output, vdd, after)
+            edges.append(found[0])
+            held.append(found[1])
+    edges, held = np.concatenate(edges), np.concatenate(held)
+    order = np.argsort(edges)
+    return edges[order], held[order].astype(np.int8)
+
+
+def word_decision_check(word_edges, d_words, err_words, decision_edges, d_decisions, e_decisions, usable):
+    """Compare the word bits with the slicers' own decisions.
+
+    Bit i of the word stream (bit 0 of the first word first) is aligned with decision i + s. The
+    newest s that lets every word hold only decisions taken before its own edge is tried first, then
+    older ones for one PRBS7 period, and the data bits choose. The error bits are then compared at
+    that same alignment, so a word pipeline that slips between data and error bits is caught.
+    usable marks the word bits that carry the pattern. Returns (shift, data mismatches, error
+    mismatches, bits compared).
+    """
+    d_bits, e_bits = d_words.reshape(-1), err_words.reshape(-1)
+    usable = np.asarray(usable, dtype=bool)
+    if d_bits.size != e_bits.size or usable.size != d_bits.size:
+        raise LaneError("data words, error words and the usable mask differ in length")
+    indices = np.nonzero(usable)[0]
+    if indices.size < 16:
+        raise LaneError("too few word bits carry the pattern")
+    newest = None
+    for k, edge in enumerate(word_edges):
+        last = 16 * k + 15
+        if not usable[16 * k:16 * k + 16].any():
+            continue
+        taken = int(np.searchsorted(decision_edges, edge)) - 1
+        newest = taken - last if newest is None else min(newest, taken - last)
+    if newest is None:
+        raise LaneError("no word carries the pattern")
+
+    best = None
+    for shift in range(newest, newest - measure.PRBS7_PERIOD, -1):
+        aligned = indices + shift
+        if aligned.min() < 0 or aligned.max() >= d_decisions.size:
+            continue
+        misses = int(np.count_nonzero(d_bits[indices] != d_decisions[aligned]))
+        if best is None or misses < best[1]:
+            best = (shift, misses)
+    if best is None:
+        raise LaneError("the slicer decisions do not cover the words")
+    shift, d_misses = best
+    e_misses = int(np.count_nonzero(e_bits[indices] != e_decisions[indices + shift]))
+    return shift, d_misses, e_misses, int(indices.size)
+
+
+def period_means(t, y, start, stop, ui=UI, period=measure.PRBS7_PERIOD):
+    """Mean of y over each whole pattern period that starts at start and ends by stop."""
+    means = []
+    first = start
+    while first + period * ui <= stop:
+        means.append(window_mean(t, y, first, first + period * ui))
+        first += period * ui
+    if not means:
+        raise LaneError("the run holds no whole PRBS7 period")
+    return means
 
 
 def compare_words(sent, edges, words, flight):
@@ -792,10 +804,23 @@ def lane_figures(setup, codes, wave, sent, flight, cursor_delay, sweep, phase_no
         offsets.append(abs(offset) / UI)
     figures["sample_offset_ui"] = max(offsets)
 
-    window = 127 * UI
-    figures["mean_diff_first_mv"] = 1e3 * window_mean(t, y, nominal, nominal + window)
-    end = nominal + (last + 1) * UI
-    figures["mean_diff_last_mv"] = 1e3 * window_mean(t, y, end - window, end)
+    # whole PRBS7 periods of the pattern, bit-aligned at the slicer input
+    for p, value in enumerate(period_means(t, y, nominal - UI / 2, nominal + (last + 0.5) * UI)):
+        figures[f"mean_diff_period{p}_mv"] = 1e3 * value
+
+    # word bits against the slicers' own decisions
+    _, err_words = received_words(wave, vdd, prefix="ew")
+    d_edges, d_decisions = slicer_stream(wave, vdd, True, RESET_RELEASE)
+    e_edges, e_decisions = slicer_stream(wave, vdd, False, RESET_RELEASE)
+    if not np.array_equal(d_edges, e_edges):
+        raise LaneError("the data and error slicers were read at different clock edges")
+    index = np.arange(words.size)
+    usable = (index >= 16 * first_word) & (index + shift >= 0) & (index + shift < sent.size)
+    _, d_misses, e_misses, checked = word_decision_check(edges, words, err_words, d_edges, d_decisions,
+                                                         e_decisions, usable)
+    figures["d_bit_mismatches"] = d_misses
+    figures["err_bit_mismatches"] = e_misses
+    figures["err_bits_compared"] = checked
 
     start = PATTERN_START + flight
     total = 0.0
@@ -822,10 +847,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jeweleye.lane")
     parser.add_argument("--channel", default="build/channel/channel_long.sp")
     parser.add_argument("--rtl", nargs="+", default=["rtl/lane_logic.sv", "rtl/word_2to1.sv", "rtl/pi_decode.sv"])
-    parser.add_argument("--top", default="lane_logic")
+    parser.add_argument("--top", default=LOGIC_TOP)
     parser.add_argument("--boost", type=int, default=BOOST_LONG)
     parser.add_argument("--codes", help="JSON of trim, dlev and pi codes from an earlier search")
     parser.add_argument("--search", metavar="JSON", help="search the codes at this corner, write them here and stop")
+    parser.add_argument("--settings-check", type=int, metavar="BITS",
+                        help="run a short lane under the first and the current simulator settings and compare")
     args = parser.parse_args(argv)
 
     try:
@@ -841,8 +868,9 @@ def main(argv=None):
 def run_lane(args):
     setup = environment(args)
     compile_logic(setup)
-    if setup.logic_width("ctrl") != setup.pi_pins:
-        raise LaneError(f"the logic drives {setup.logic_width('ctrl')} pi pins and rx_lane has {setup.pi_pins}")
+    ctrl_pins = sum(1 for node in logic_nodes("output") if node.startswith("ctrl_"))
+    if ctrl_pins != setup.pi_pins:
+        raise LaneError(f"the logic drives {ctrl_pins} pi pins and rx_lane has {setup.pi_pins}")
     codes = {"boost": args.boost, "trim_ev": TRIM_ZERO, "trim_od": TRIM_ZERO,
              "dlev_ev": TRIM_ZERO, "dlev_od": TRIM_ZERO, "pi": 0}
     started = time.time()
@@ -866,6 +894,8 @@ def run_lane(args):
         found = search_codes(setup, codes)
     (setup.workdir / "codes.json").write_text(json.dumps(found, indent=1))
     codes.update({k: found[k] for k in ("trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi")})
+    if args.settings_check:
+        return settings_check(setup, codes, args.settings_check)
 
     sent = measure.prbs7(PATTERN_BITS)
     stop = PATTERN_START + PATTERN_BITS * UI
@@ -885,7 +915,43 @@ def run_lane(args):
     figures["decision_delay_ev_ps"] = 1e12 * found["decision_delay_ev"]
     figures["decision_delay_od_ps"] = 1e12 * found["decision_delay_od"]
     figures["lane_seconds"] = wave["seconds"]
+    figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / PATTERN_BITS
     figures["bench_seconds"] = time.time() - started
+    return figures
+
+
+def settings_check(setup, codes, bits):
+    """The same short lane under the first lane's simulator settings and under the lane's own."""
+    sent = measure.prbs7(bits)
+    stop = PATTERN_START + bits * UI
+    runs = [Run(name=f"short_{label}", stop=stop, codes=codes, drive=prbs_drive(sent), saves=BASE_SAVES,
+                settings=settings)
+            for label, settings in (("first", FIRST_SETTINGS), ("lane", LANE_SETTINGS))]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first, lane = pool.map(lambda run: simulate(setup, run), runs)
+
+    figures = {"bits_simulated": bits}
+    shifts = []
+    for clock in ("v(xlane.clk)", "v(xlane.clkb)"):
+        before = clock_edges(first, clock, setup.vdd, RESET_RELEASE)
+        after = clock_edges(lane, clock, setup.vdd, RESET_RELEASE)
+        before, after = before[before < stop - UI], after[after < stop - UI]
+        if before.size < bits // 2 or before.size != after.size:
+            raise LaneError(f"{clock} has {before.size} edges under the first settings and {after.size} under the new")
+        shifts.append(np.abs(after - before).max())
+    figures["clk_edge_shift_max_ps"] = 1e12 * max(shifts)
+
+    changed = compared = 0
+    for clock, output in SLICER_OUTPUTS:
+        edges, held_first = decisions(first, clock, output, setup.vdd, PATTERN_START)
+        held_lane = measure.sample(lane["time"], lane[output], edges + DECISION_HOLD) > setup.vdd / 2
+        changed += int(np.count_nonzero(held_first != held_lane))
+        compared += edges.size
+    figures["decisions_changed"] = changed
+    figures["decisions_compared"] = compared
+    for label, wave in (("first", first), ("lane", lane)):
+        figures[f"cpu_seconds_per_bit_{label}"] = wave["cpu_seconds"] / bits
+        figures[f"seconds_{label}"] = wave["seconds"]
     return figures
 
 

@@ -125,7 +125,17 @@ def eye(t, y, bits, t_first, ui, step=None):
     the region where every one lies above 0 and every zero below, and the
     centre of that region as a phase from the nominal instant.
     """
-    bits = np.asarray(bits, dtype=np.int8)
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
+        raise MeasureError("an eye needs times and values of equal length")
+    if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(y)):
+        raise MeasureError("an eye needs increasing times and finite values")
+    if not ui > 0:
+        raise MeasureError("the unit interval must be positive")
+    bits = np.asarray(bits)
+    if not np.isin(bits, (0, 1)).all():
+        raise MeasureError("bits must be 0 or 1")
+    bits = bits.astype(np.int8)
     if bits.size < 8:
         raise MeasureError("too few bits for an eye")
     if bits.min() == bits.max():

@@ -115,6 +115,65 @@ def test_eye_inverted_bits_fail():
         measure.eye(t, y, 1 - bits[2:-2], t_first=2.5 * UI, ui=UI)
 
 
+@pytest.mark.parametrize("offsets", [(0.05, -0.05), (-0.05, 0.05)])
+def test_eye_height_ignores_an_offset_in_either_order(offsets):
+    bits = measure.prbs7(200)
+    t, y = one_tap_waveform(bits, 0.3, 0.1, 0.2 * UI)
+    for offset in offsets:
+        result = measure.eye(t, y + offset, bits[2:-2], t_first=2.5 * UI, ui=UI)
+        assert result["height"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_eye_width_shrinks_with_an_offset_of_either_sign():
+    bits = measure.prbs7(200)
+    rise = 0.2 * UI
+    t, y = one_tap_waveform(bits, 0.3, 0.1, rise)
+    centred = measure.eye(t, y, bits[2:-2], t_first=2.5 * UI, ui=UI)
+    high = measure.eye(t, y + 0.05, bits[2:-2], t_first=2.5 * UI, ui=UI)
+    low = measure.eye(t, y - 0.05, bits[2:-2], t_first=2.5 * UI, ui=UI)
+    # 50 mV off centre the last entry lands at 3/4 of the edge and the first exit at 3/8
+    assert centred["width"] == pytest.approx(UI - rise / 6, abs=0.004 * UI)
+    assert high["width"] == pytest.approx(UI - 3 * rise / 8, abs=0.004 * UI)
+    assert low["width"] == pytest.approx(high["width"], abs=0.004 * UI)
+
+
+def split_levels(ones_spread, zeros_spread):
+    """Ones at 0.3 and zeros at -0.3, each bit moved by its own spread in a fixed pattern."""
+    bits = measure.prbs7(200)
+    wobble = np.where(np.arange(bits.size) % 3 == 0, -1.0, 1.0)
+    levels = np.where(bits == 1, 0.3 + ones_spread * wobble, -0.3 + zeros_spread * wobble)
+    t = np.repeat(np.arange(bits.size + 1) * UI, 2)[1:-1] + np.tile([0.02 * UI, 0], bits.size)
+    return bits, t, np.repeat(levels, 2)
+
+
+@pytest.mark.parametrize("ones_spread, zeros_spread", [(0.1, 0.02), (0.02, 0.1)])
+def test_eye_takes_the_worst_of_ones_and_zeros(ones_spread, zeros_spread):
+    bits, t, y = split_levels(ones_spread, zeros_spread)
+    result = measure.eye(t, y, bits[2:-2], t_first=2.5 * UI, ui=UI)
+    assert result["height"] == pytest.approx(0.6 - ones_spread - zeros_spread, abs=1e-6)
+
+
+def test_eye_inputs_that_must_fail():
+    bits = measure.prbs7(200)
+    t, y = one_tap_waveform(bits, 0.3, 0.1, 0.2 * UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t, y[:-1], bits[2:-2], t_first=2.5 * UI, ui=UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t[::-1], y, bits[2:-2], t_first=2.5 * UI, ui=UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t, np.where(t > 50 * UI, np.nan, y), bits[2:-2], t_first=2.5 * UI, ui=UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t, y, np.ones(100, dtype=int), t_first=2.5 * UI, ui=UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t, y, 2 * bits[2:-2], t_first=2.5 * UI, ui=UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t, y, bits[2:6], t_first=2.5 * UI, ui=UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t, y, bits, t_first=2.5 * UI, ui=UI)  # instants run past the waveform
+    with pytest.raises(MeasureError):
+        measure.eye(t, y, bits[2:-2], t_first=2.5 * UI, ui=0)
+
+
 # PULSE RESPONSE
 
 def test_mm_phase_on_asymmetric_triangle():
@@ -139,6 +198,23 @@ def test_latency_known_delay():
     flight = 1.3e-9
     edge = 4e-9 + 32 * UI + flight + 41 * UI
     assert measure.latency(edge, 32, 4e-9, flight, UI) == pytest.approx(41)
+
+
+@pytest.mark.parametrize("step_at", [1e-9, 9e-9])
+def test_mean_power_ignores_a_step_outside_its_window(step_at):
+    t = np.linspace(0, 10e-9, 10001)
+    window = (2e-9, 8e-9)
+    current = np.where(t < step_at, 1e-3, 5e-3)
+    inside = 1e-3 if step_at > window[1] else 5e-3
+    assert measure.mean_power(t, current, 1.8, *window) == pytest.approx(1.8 * inside, rel=1e-6)
+
+
+def test_mean_power_window_outside_the_waveform_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.mean_power(t, np.ones_like(t), 1.8, 5e-9, 11e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_power(t, np.ones_like(t), 1.8, 6e-9, 5e-9)
 
 
 def test_mean_power_of_known_current():

@@ -66,3 +66,142 @@ def test_decode_puts_every_unit_on_exactly_one_pair(decode_rows):
         bits = decode_rows[str(code)][::-1]
         for unit in range(32):
             assert sum(bits[32 * pair + unit] == "1" for pair in range(4)) == 1, (code, unit)
+
+
+# LANE WRAPPER UNDER D_COSIM'S PORT ORDER
+
+def expected_ctrl(code):
+    """c(32 p + u) high where unit u sits on pair p: code 32 q + k moves units below k to pair q + 1."""
+    pins = [0] * 128
+    trail, moved = code // 32, code % 32
+    for unit in range(32):
+        pair = (trail + 1) % 4 if unit < moved else trail
+        pins[32 * pair + unit] = 1
+    return pins
+
+
+def wrapper_bench(ports):
+    """Icarus bench that joins the wrapper by position, in the order d_cosim uses: inputs, then
+    outputs, each port most significant bit first."""
+    inputs = [node for kind, _, nodes in ports if kind == "input" for node in nodes]
+    outputs = [node for kind, _, nodes in ports if kind == "output" for node in nodes]
+    connections, low = [], {"input": 0, "output": 0}
+    for kind, _, nodes in ports:
+        vector = "stimulus" if kind == "input" else "response"
+        connections.append(f"{vector}[{low[kind]}:{low[kind] + len(nodes) - 1}]")
+        low[kind] += len(nodes)
+    text = f"""`timescale 1ns / 1ps
+module wrapper_tb;
+    logic [0:{len(inputs) - 1}] steps [0:4095];
+    logic [0:{len(inputs) - 1}] stimulus;
+    logic [0:{len(outputs) - 1}] response;
+    int count;
+    lane_logic dut ({", ".join(connections)});
+    initial begin
+        $readmemb("steps.txt", steps);
+        count = $value$plusargs("count=%d", count) ? count : 0;
+        for (int step = 0; step < count; step++) begin
+            stimulus = steps[step];
+            #1;
+            $display("%b", response);
+        end
+        $finish;
+    end
+endmodule
+"""
+    return text, inputs, outputs
+
+
+def run_wrapper(tmp_path, ports, wrapper, steps):
+    text, inputs, outputs = wrapper_bench(ports)
+    (tmp_path / "wrapper_tb.sv").write_text(text)
+    (tmp_path / "steps.txt").write_text("\n".join("".join(str(step[node]) for node in inputs) for step in steps) + "\n")
+    vvp = tmp_path / "wrapper.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tmp_path / "wrapper_tb.sv"), str(wrapper),
+                            str(ROOT / "rtl/word_2to1.sv"), str(ROOT / "rtl/pi_decode.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+count={len(steps)}"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    rows = [line for line in run.stdout.splitlines() if set(line) <= {"0", "1", "x", "z"} and line]
+    assert len(rows) == len(steps)
+    return [dict(zip(outputs, row)) for row in rows]
+
+
+def walking_one_steps(inputs):
+    """Steps of 1 ns, clk250 at 250 MHz. Each code bit, then each data and error bit, is held alone
+    for eight clk250 cycles, and the last step of each hold is checked."""
+    base = {node: 0 for node in inputs}
+    steps, checks = [], []
+
+    def hold(values, cycles, check=None):
+        for n in range(4 * cycles):
+            step = dict(base, **values)
+            step["clk250"] = 1 if n % 4 < 2 else 0
+            steps.append(step)
+        if check is not None:
+            checks.append((len(steps) - 1, check))
+
+    hold({"rstn": 1}, 1)
+    hold({"rstn": 0}, 2, ("reset", 0))
+    for k in range(7):
+        hold({"rstn": 1, f"code_{k}": 1}, 8, ("code", 1 << k))
+    for prefix in ("d", "err"):
+        for k in range(8):
+            hold({"rstn": 1, f"{prefix}{k}": 1}, 8, ("byte", prefix, k))
+    return steps, checks
+
+
+def wrapper_failures(tmp_path, ports, wrapper):
+    inputs = [node for kind, _, nodes in ports if kind == "input" for node in nodes]
+    steps, checks = walking_one_steps(inputs)
+    rows = run_wrapper(tmp_path, ports, wrapper, steps)
+    assert len(checks) == 1 + 7 + 16
+    failures = []
+    for index, check in checks:
+        row = rows[index]
+        ctrl = [int(row[f"ctrl_{k}"]) if row[f"ctrl_{k}"] in "01" else -1 for k in range(128)]
+        d_word = [row[f"w{k}"] for k in range(16)]
+        e_word = [row[f"ew{k}"] for k in range(16)]
+        if check[0] in ("reset", "code"):
+            code = check[1]
+            if ctrl != expected_ctrl(code):
+                failures.append(f"pi pins wrong at code {code}")
+        if check[0] == "byte":
+            _, prefix, k = check
+            ones = {str(k), str(k + 8)}
+            want_d = ["1" if str(j) in ones and prefix == "d" else "0" for j in range(16)]
+            want_e = ["1" if str(j) in ones and prefix == "err" else "0" for j in range(16)]
+            if d_word != want_d or e_word != want_e:
+                failures.append(f"words wrong for {prefix}{k}")
+            if ctrl != expected_ctrl(0):
+                failures.append(f"pi pins moved for {prefix}{k}")
+    return failures
+
+
+def test_lane_wrapper_matches_the_port_table(tmp_path):
+    from jeweleye.lane import LOGIC_PORTS
+    assert all(len(nodes) <= 32 for _, _, nodes in LOGIC_PORTS)
+    assert wrapper_failures(tmp_path, LOGIC_PORTS, ROOT / "rtl/lane_logic.sv") == []
+
+
+def test_swapped_control_group_is_caught(tmp_path):
+    from jeweleye.lane import LOGIC_PORTS
+    text = (ROOT / "rtl/lane_logic.sv").read_text()
+    swapped = (text.replace("assign ctrl2 = ctrl[95:64];", "assign ctrl2 = ctrl[TMP];")
+               .replace("assign ctrl1 = ctrl[63:32];", "assign ctrl1 = ctrl[95:64];")
+               .replace("ctrl[TMP]", "ctrl[63:32]"))
+    assert swapped != text
+    wrapper = tmp_path / "lane_logic_swapped.sv"
+    wrapper.write_text(swapped)
+    assert wrapper_failures(tmp_path, LOGIC_PORTS, wrapper)
+
+
+def test_swapped_bytes_in_the_table_are_caught(tmp_path):
+    from jeweleye.lane import LOGIC_PORTS
+    table = list(LOGIC_PORTS)
+    d = next(i for i, port in enumerate(table) if port[1] == "d_byte")
+    e = next(i for i, port in enumerate(table) if port[1] == "err_byte")
+    table[d], table[e] = (table[d][0], table[d][1], table[e][2]), (table[e][0], table[e][1], table[d][2])
+    assert wrapper_failures(tmp_path, table, ROOT / "rtl/lane_logic.sv")

@@ -1,0 +1,411 @@
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from jeweleye.measure import prbs7  # noqa: E402
+
+STOP = 72e-9
+CLOCK_DELAY = 0.25e-9  # ckbuf delay from the interpolator's rising zero crossing at tt, measured here
+FIRST_BIT = 2  # clk cycle of the first decision driven
+RESET_RELEASE = 5.4e-9
+INPUT_EDGE = 50e-12
+BIG = 0.2  # about the main cursor at the slicer input
+SMALL = (1e-3, 4e-3)  # slow decisions, two sizes so that at least one beats the systematic offset
+CM = 1.15  # CTLE output common mode
+
+SWEEP_FIRST = 4  # clk cycle of the first setup trial
+SWEEP_CYCLES = 64
+LEAD_FIRST = 250e-12
+LEAD_STEP = 5e-12
+
+
+def slicer_levels(cycles):
+    """Differential input for every decision, even and odd alternating, one decision in three slow.
+
+    A slow decision takes the sign opposite to the bit before it, so the slicer output must move.
+    """
+    signs = 2 * prbs7(2 * cycles).astype(float) - 1
+    levels = []
+    for index, sign in enumerate(signs):
+        if index % 3 == 2:
+            levels.append(-levels[-1] / abs(levels[-1]) * SMALL[(index // 3) % 2])
+        else:
+            levels.append(BIG * sign)
+    return levels
+
+
+def input_points(levels):
+    points = [(0.0, 0.0)]
+    for index, level in enumerate(levels):
+        sample = (FIRST_BIT + index / 2) * 1e-9 + CLOCK_DELAY
+        start = sample - 0.25e-9
+        points += [(start - INPUT_EDGE / 2, points[-1][1]), (start + INPUT_EDGE / 2, level)]
+    return points
+
+
+def setup_points(vdd):
+    """Replica data input: one edge a cycle, each 5 ps closer to the next clkb rise, alternating in sign."""
+    points, level = [(0.0, "0")], "0"
+    for trial in range(SWEEP_CYCLES):
+        clkb_rise = (SWEEP_FIRST + trial + 0.5) * 1e-9 + CLOCK_DELAY
+        edge = clkb_rise - (LEAD_FIRST - trial * LEAD_STEP)
+        new = vdd if level == "0" else "0"
+        points += [(edge - INPUT_EDGE / 2, level), (edge + INPUT_EDGE / 2, new)]
+        level = new
+    return points
+
+
+def pwl(name, plus, minus, points):
+    words = [f"{t * 1e9:.4f}n {value}" for t, value in points]
+    lines = [f"{name} {plus} {minus} pwl("]
+    for start in range(0, len(words), 6):
+        lines.append("+ " + " ".join(words[start:start + 6]))
+    lines.append("+ )")
+    return lines
+
+
+def deck():
+    cycles = int(STOP / 1e-9) - FIRST_BIT - 1
+    levels = slicer_levels(cycles)
+    points = input_points(levels)
+    lines = ["demux capture behind the real slicers and ckbuf: setup to spare, bytes against the slicers' "
+             "own decisions, clock-to-output delay, duty and power",
+             "* Written by benches/demux_gen.py. Edit the generator and rerun it.",
+             "",
+             "* SUPPLIES AND BIAS",
+             "Vdd_demux vdd_demux 0 {vdd}",
+             "Vdd_ckbuf vdd_ckbuf 0 {vdd}",
+             "Vdd_slicer vdd_slicer 0 {vdd}",
+             "Vdd_bias vdd_bias 0 {vdd}",
+             "Vdd_load vdd_load 0 {vdd}",
+             "Vss vss 0 0",
+             "Vhalf half 0 {vdd/2}",
+             "Iref vdd_bias iref 100u",
+             "Riref vdd_bias iref 10meg",
+             "xbias iref vbn vbp vcm vdd_bias vss bias",
+             "cw_vbn vbn vss 80f                                      $ 400 um",
+             "cw_vcm vcm vss 40f                                      $ 200 um",
+             "",
+             "* CKBUF FROM THE INTERPOLATOR",
+             "* The interpolator's smallest output, 0.4 Vppd at 1.4 V common mode, through its load resistance.",
+             "Vpi_p pi_p_src vss dc 1.4 sin(1.4 0.1 1g 0 0 0)",
+             "Vpi_n pi_n_src vss dc 1.4 sin(1.4 0.1 1g 0 0 180)",
+             "Rpi_p pi_p_src pi_p 500",
+             "Rpi_n pi_n_src pi_n 500",
+             "cw_pi_p pi_p vss 10f                                    $ 50 um",
+             "cw_pi_n pi_n vss 10f                                    $ 50 um",
+             "Xckbuf pi_p pi_n clk clkb vdd_ckbuf vss ckbuf",
+             "cw_clk clk vss 30f                                      $ 150 um",
+             "cw_clkb clkb vss 30f                                    $ 150 um",
+             "",
+             "* SLICER INPUT",
+             "* The CTLE's output resistance at its output common mode. One decision in three is a few mV",
+             "* from the threshold, which is the slowest the slicers ever decide.",
+             "Vcm_in cm_in vss {CM}".replace("{CM}", f"{CM:g}")]
+    lines += pwl("Vin_p", "src_p", "cm_in", [(t, f"{v / 2:.5g}") for t, v in points])
+    lines += pwl("Vin_n", "src_n", "cm_in", [(t, f"{-v / 2:.5g}") for t, v in points])
+    lines += ["Rin_p src_p ctle_p 480",
+              "Rin_n src_n ctle_n 480",
+              "cw_ctle_p ctle_p vss 24f                                $ 120 um",
+              "cw_ctle_n ctle_n vss 24f                                $ 120 um",
+              "",
+              "* SLICERS",
+              "* Trim and dlev at code 32, so every slicer's threshold is near zero.",
+              "Vcode_hi code_hi_src vss {vdd}",
+              "Rcode_hi code_hi_src code_hi 1k",
+              "Rcode_lo code_lo vss 1k",
+              "xdata_ev ctle_p ctle_n clk d_ev dq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "+ vdd_slicer vss slicer_data",
+              "xdata_od ctle_p ctle_n clkb d_od dq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "+ vdd_slicer vss slicer_data",
+              "xerr_ev ctle_p ctle_n clk e_ev eq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "+ vdd_slicer vss slicer_err",
+              "xerr_od ctle_p ctle_n clkb e_od eq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "+ vdd_slicer vss slicer_err",
+              "cw_d_ev d_ev vss 8f                                     $ 40 um",
+              "cw_d_od d_od vss 8f                                     $ 40 um",
+              "cw_e_ev e_ev vss 8f                                     $ 40 um",
+              "cw_e_od e_od vss 8f                                     $ 40 um",
+              "",
+              "* RESET",
+              f"Vrst rstn_src vss pwl(0 0 {RESET_RELEASE * 1e9 - 0.1:.1f}n 0 {RESET_RELEASE * 1e9:.1f}n {{vdd}})",
+              "Rrst rstn_src rstn 1k",
+              "",
+              "* DEMUX",
+              "Xdemux d_ev d_od e_ev e_od clk clkb rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2 err3 err4 err5 err6",
+              "+ err7 clk250 vdd_demux vss demux",
+              "* Each output sees a d_cosim input bridge (5 fF) and 50 um of wire."]
+    for k in range(8):
+        lines += [f"Cl_d{k} d{k} vss 15f", f"Cl_err{k} err{k} vss 15f"]
+    lines += ["Cl_clk250 clk250 vss 25f                                $ logic input and 100 um of wire",
+              "",
+              "* SETUP REPLICA",
+              "* A copy of the even capture flip-flop on the same clk and clkb, with its data edge stepped 5 ps",
+              "* closer to clkb each cycle. Its clock pins add about 4 fF to the lane's clock load.",
+              "Vcode_vdd su_vdd vss {vdd}"]
+    lines += pwl("Vsu_d", "su_src", "vss", [(t, v if v == "0" else "{vdd}") for t, v in setup_points("vdd")])
+    lines += ["Rsu_d su_src su_d 1k                                    $ slicer latch output resistance",
+              "cw_su_d su_d vss 8f                                     $ 40 um",
+              "Xsu su_d clkb clk su_q vdd_load vss demux_dff",
+              "Xsu_load su_q su_load vdd_load vss demux_inv",
+              "Xsu_load2 su_q su_load2 vdd_load vss demux_inv",
+              "",
+              ".control",
+              "set num_threads=1",
+              f"tran 5p {STOP * 1e9:.0f}n 0 20p",
+              "let vh = v(half)[0]"]
+    lines += control_lines(cycles)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def control_lines(cycles):
+    last_sweep = SWEEP_FIRST + SWEEP_CYCLES
+    return f"""
+* Every variable is made before it is used in a loop.
+let first_cycle = {FIRST_BIT}
+let last_cycle = {FIRST_BIT + cycles - 2}
+let dec_d = vector({2 * cycles + 2 * FIRST_BIT + 4})
+let dec_e = vector({2 * cycles + 2 * FIRST_BIT + 4})
+let tck = 0
+let tcb = 0
+let tph = 0
+let tnext = 0
+let arrive = 0
+let spare = 0
+let spare_ev_min = 1
+let spare_od_min = 1
+let delay_max = 0
+let slow_data = 0
+let slow_error = 0
+let idx = 0
+let clock_delay = 0
+let n = 0
+let m = 0
+let lead = 0
+let q_new = 0
+let d_new = 0
+let tq = 0
+let tcq_ref_r = 0
+let tcq_ref_f = 0
+let tcq_ref = 0
+let parity = 0
+let setup = -1
+let lead_pass_1 = 1
+let lead_pass_2 = 1
+let failed = 0
+
+* FLIP-FLOP SETUP TIME
+* The setup time is the lead of the last trial that captured, of the same edge as the first trial
+* that did not, where a capture must land within 10 % of the clock-to-output delay of the first
+* trial of that edge. Taking the same-edge trial keeps the figure within one 10 ps step above the
+* true value, on the safe side.
+let n = 0
+while n lt {SWEEP_CYCLES}
+  let m = n + 1
+  meas tran tdx when v(su_d)=$&vh cross=$&m
+  let tnext = tdx - 0.1e-9
+  meas tran tcb when v(clkb)=$&vh rise=1 td=$&tnext
+  let lead = tcb - tdx
+  let tq = tcb + 0.45e-9
+  meas tran qv find v(su_q) at=$&tq
+  let parity = n - 2 * floor(n / 2)
+  let q_new = qv gt vh
+  let d_new = 1 - parity
+  let tcq = 1
+  if q_new eq d_new
+    meas tran tqx when v(su_q)=$&vh cross=1 td=$&tcb
+    let tcq = tqx - tcb
+  end
+  if n eq 0
+    let tcq_ref_r = tcq
+  end
+  if n eq 1
+    let tcq_ref_f = tcq
+  end
+  let tcq_ref = parity eq 0 ? tcq_ref_r : tcq_ref_f
+  if failed eq 0
+    if tcq gt 1.1 * tcq_ref
+      let failed = 1
+      let setup = lead_pass_2
+    end
+  end
+  let lead_pass_2 = lead_pass_1
+  let lead_pass_1 = lead
+  let n = n + 1
+end
+if failed eq 0
+  echo "the setup sweep found no failing trial"
+end
+if setup lt -0.5
+  echo "the setup sweep failed on its first trials"
+end
+let flop_setup_ps = setup * 1e12
+print flop_setup_ps
+
+* DECISIONS AND ARRIVALS
+* Every decision is read 0.9 ns after its own clock edge. Where it differs from the one before, the
+* slicer output is timed at vdd/2 (the odd bits at the demux's own buffered copy) against the edge
+* that captures it: clkb for the even bits, and for the odd bits the first phase clock after clkb.
+let n = first_cycle
+while n le last_cycle
+  let tnext = n * 1e-9
+  meas tran tck when v(clk)=$&vh rise=1 td=$&tnext
+  if n eq first_cycle
+    let clock_delay = tck - tnext
+  end
+  meas tran tcb when v(clkb)=$&vh rise=1 td=$&tck
+  let tq = tck + 0.9e-9
+  meas tran vde find v(d_ev) at=$&tq
+  meas tran vee find v(e_ev) at=$&tq
+  let tq = tcb + 0.9e-9
+  meas tran vdo find v(d_od) at=$&tq
+  meas tran veo find v(e_od) at=$&tq
+  let m = 2 * n
+  let dec_d[m] = vde gt vh
+  let dec_e[m] = vee gt vh
+  let dec_d[m + 1] = vdo gt vh
+  let dec_e[m + 1] = veo gt vh
+  meas tran ta0 when v(xdemux.a_n)=$&vh rise=1 td=$&tcb
+  meas tran ta1 when v(xdemux.b_n)=$&vh rise=1 td=$&tcb
+  meas tran ta2 when v(xdemux.a_p)=$&vh rise=1 td=$&tcb
+  meas tran ta3 when v(clk250)=$&vh rise=1 td=$&tcb
+  let tph = ta0
+  let tph = ta1 lt tph ? ta1 : tph
+  let tph = ta2 lt tph ? ta2 : tph
+  let tph = ta3 lt tph ? ta3 : tph
+  if n gt first_cycle
+    if dec_d[m] ne dec_d[m - 1]
+      meas tran arr when v(d_ev)=$&vh cross=1 td=$&tck
+      let spare = tcb - arr - setup
+      let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
+      let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
+      let idx = m - 2 * first_cycle
+      if idx - 3 * floor(idx / 3) eq 2
+        let slow_data = slow_data + 1
+      end
+    end
+    if dec_e[m] ne dec_e[m - 1]
+      meas tran arr when v(e_ev)=$&vh cross=1 td=$&tck
+      let spare = tcb - arr - setup
+      let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
+      let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
+      let idx = m - 2 * first_cycle
+      if idx - 3 * floor(idx / 3) eq 2
+        let slow_error = slow_error + 1
+      end
+    end
+    if dec_d[m + 1] ne dec_d[m]
+      meas tran arr when v(xdemux.d_od_b)=$&vh cross=1 td=$&tcb
+      let spare = tph - arr - setup
+      let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
+      meas tran arr when v(d_od)=$&vh cross=1 td=$&tcb
+      let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
+      let idx = m + 1 - 2 * first_cycle
+      if idx - 3 * floor(idx / 3) eq 2
+        let slow_data = slow_data + 1
+      end
+    end
+    if dec_e[m + 1] ne dec_e[m]
+      meas tran arr when v(xdemux.e_od_b)=$&vh cross=1 td=$&tcb
+      let spare = tph - arr - setup
+      let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
+      meas tran arr when v(e_od)=$&vh cross=1 td=$&tcb
+      let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
+      let idx = m + 1 - 2 * first_cycle
+      if idx - 3 * floor(idx / 3) eq 2
+        let slow_error = slow_error + 1
+      end
+    end
+  end
+  let n = n + 1
+end
+let setup_spare_even_ps = spare_ev_min * 1e12
+let setup_spare_odd_ps = spare_od_min * 1e12
+let setup_spare_ps = spare_ev_min lt spare_od_min ? setup_spare_even_ps : setup_spare_odd_ps
+let slicer_delay_max_ps = delay_max * 1e12
+echo "slow_data_toggles = $&slow_data"
+echo "slow_error_toggles = $&slow_error"
+let clock_delay_ps = clock_delay * 1e12
+print clock_delay_ps
+if setup gt -0.5
+  print setup_spare_even_ps setup_spare_odd_ps setup_spare_ps slicer_delay_max_ps
+end
+
+* BYTES AGAINST THE SLICERS
+* A byte launched by the clk250 edge about 280 ps after clk edge k holds the even and odd decisions of
+* edges k-4 to k-1, earliest in bit 0.
+let checked = 0
+let errors = 0
+let tco_min = 1
+let tco_max = 0
+let tl = 0
+let k = 0
+let base = 0
+let ts = 0
+let got = 0
+let i = 0
+let j = 2
+while j le 16
+  meas tran tl when v(clk250)=$&vh rise=$&j
+  let k = floor((tl - clock_delay - 0.1e-9) / 1e-9)
+  let base = 2 * (k - 4)
+  if base ge 2 * first_cycle + 2
+    let ts = tl + 2e-9
+    let i = 0
+    while i lt 8
+      meas tran vd find v(d$&i) at=$&ts
+      meas tran ve find v(err$&i) at=$&ts
+      let got = vd gt vh
+      if got ne dec_d[base + i]
+        let errors = errors + 1
+      end
+      let got = ve gt vh
+      if got ne dec_e[base + i]
+        let errors = errors + 1
+      end
+      if base - 8 ge 2 * first_cycle and dec_d[base + i] ne dec_d[base + i - 8]
+        meas tran tc when v(d$&i)=$&vh cross=1 td=$&tl
+        let tco_min = tco_min gt tc - tl ? tc - tl : tco_min
+        let tco_max = tco_max lt tc - tl ? tc - tl : tco_max
+      end
+      let i = i + 1
+    end
+    let checked = checked + 1
+  end
+  let j = j + 1
+end
+let demux_tco_min_ns = tco_min * 1e9
+let demux_tco_max_ns = tco_max * 1e9
+meas tran idemux avg i(Vdd_demux) from=20n to={STOP * 1e9:.0f}n
+let demux_power_mw = -idemux * vh * 2 * 1e3
+print demux_tco_min_ns demux_tco_max_ns
+echo "demux_bytes_checked = $&checked"
+echo "demux_byte_errors = $&errors"
+echo "demux_power_mw = $&demux_power_mw"
+
+* CKBUF DUTY, SKEW AND POWER
+meas tran ck_r1 when v(clk)=$&vh rise=30
+meas tran ck_f1 when v(clk)=$&vh fall=30
+meas tran ck_r2 when v(clk)=$&vh rise=31
+meas tran ckb_f when v(clkb)=$&vh fall=1 td=$&ck_r1
+meas tran icbuf avg i(Vdd_ckbuf) from=30n to={STOP * 1e9:.0f}n
+let fall_after = ck_f1 gt ck_r1 ? ck_f1 - ck_r1 : ck_f1 - ck_r1 + (ck_r2 - ck_r1)
+let ckbuf_duty_pct = 100 * fall_after / (ck_r2 - ck_r1)
+let skew = ckb_f - ck_r1
+let ckbuf_skew_ps = skew gt 0.5e-9 ? (skew - (ck_r2 - ck_r1)) * 1e12 : skew * 1e12
+let ckbuf_power_mw = -icbuf * vh * 2 * 1e3
+print ckbuf_duty_pct ckbuf_skew_ps ckbuf_power_mw""".strip("\n").splitlines()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/demux_gen.py")
+    parser.add_argument("output", nargs="?", default=str(Path(__file__).with_name("demux.sp")))
+    args = parser.parse_args(argv)
+    Path(args.output).write_text(deck())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

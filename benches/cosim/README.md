@@ -1,9 +1,10 @@
 # RTL in the lane through d_cosim
 
 The lane runs `rtl/lane_logic.sv` (word_2to1 and pi_decode) inside ngspice with Icarus Verilog.
-`jeweleye/lane.py` writes the d_cosim instance and its bridges into the lane deck. They carry the
-demux outputs, the reset and the pi code into the RTL, and bring clk125, the two words and the pi
-control pins back as analog nodes.
+The wrapper is written by hand, and `jeweleye/lane.py` wires the d_cosim instance and its bridges
+from one port table (`LOGIC_PORTS`) that lists the lane node of every bit. They carry the demux
+outputs, the reset and the pi code into the RTL, and bring clk125, the two words and the pi control
+pins back as analog nodes. The wrapper and the table must change together.
 
 ## Build
 
@@ -17,14 +18,21 @@ folder ngspice runs in, so a deck run from a signoff folder must give the absolu
 
 ## Ports
 
-| lane_logic port | width | signals, first to last |
-|---|---|---|
-| lane_in | 25 | rstn, clk250, code6..code0, err7..err0, d7..d0 |
-| clk125 | 1 | clk125 |
-| words | 32 | err_word15..err_word0, d_word15..d_word0 |
-| ctrl3..ctrl0 | 4 x 32 | c127..c0 |
+| lane_logic port | direction | width | lane nodes, first to last |
+|---|---|---|---|
+| rst_n | in | 1 | rstn |
+| clk250 | in | 1 | clk250 |
+| code | in | 7 | code_6..code_0 |
+| d_byte | in | 8 | d7..d0 |
+| err_byte | in | 8 | err7..err0 |
+| clk125 | out | 1 | wclk |
+| d_word | out | 16 | w15..w0 |
+| err_word | out | 16 | ew15..ew0 |
+| ctrl3..ctrl0 | out | 4 x 32 | ctrl_127..ctrl_0, each through 1 kohm to c127..c0 |
 
-Word bit 0 is the earliest bit.
+Word bit 0 is the earliest bit. `tests/test_rtl.py` joins the wrapper by position in this order,
+walks a one through every code, data and error bit, and checks c0..c127 against the decode rule and
+the words against the bytes. A swapped control group or byte fails it.
 
 ## Things that break it
 
