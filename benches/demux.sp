@@ -32,100 +32,100 @@ cw_clkb clkb vss 30f                                    $ 150 um
 * from the threshold, which is the slowest the slicers ever decide.
 Vcm_in cm_in vss 1.15
 Vin_p src_p cm_in pwl(
-+ 0.0000n 0 1.9750n 0 2.0250n -0.1 2.4750n -0.1 2.5250n -0.1 2.9750n -0.1
-+ 3.0250n 0.0005 3.4750n 0.0005 3.5250n -0.1 3.9750n -0.1 4.0250n -0.1 4.4750n -0.1
-+ 4.5250n 0.002 4.9750n 0.002 5.0250n 0.1 5.4750n 0.1 5.5250n -0.1 5.9750n -0.1
-+ 6.0250n 0.0005 6.4750n 0.0005 6.5250n -0.1 6.9750n -0.1 7.0250n -0.1 7.4750n -0.1
-+ 7.5250n 0.002 7.9750n 0.002 8.0250n 0.1 8.4750n 0.1 8.5250n 0.1 8.9750n 0.1
-+ 9.0250n -0.0005 9.4750n -0.0005 9.5250n -0.1 9.9750n -0.1 10.0250n -0.1 10.4750n -0.1
-+ 10.5250n 0.002 10.9750n 0.002 11.0250n 0.1 11.4750n 0.1 11.5250n -0.1 11.9750n -0.1
-+ 12.0250n 0.0005 12.4750n 0.0005 12.5250n -0.1 12.9750n -0.1 13.0250n -0.1 13.4750n -0.1
-+ 13.5250n 0.002 13.9750n 0.002 14.0250n 0.1 14.4750n 0.1 14.5250n 0.1 14.9750n 0.1
-+ 15.0250n -0.0005 15.4750n -0.0005 15.5250n 0.1 15.9750n 0.1 16.0250n -0.1 16.4750n -0.1
-+ 16.5250n 0.002 16.9750n 0.002 17.0250n 0.1 17.4750n 0.1 17.5250n -0.1 17.9750n -0.1
-+ 18.0250n 0.0005 18.4750n 0.0005 18.5250n -0.1 18.9750n -0.1 19.0250n 0.1 19.4750n 0.1
-+ 19.5250n -0.002 19.9750n -0.002 20.0250n 0.1 20.4750n 0.1 20.5250n 0.1 20.9750n 0.1
-+ 21.0250n -0.0005 21.4750n -0.0005 21.5250n -0.1 21.9750n -0.1 22.0250n 0.1 22.4750n 0.1
-+ 22.5250n -0.002 22.9750n -0.002 23.0250n 0.1 23.4750n 0.1 23.5250n -0.1 23.9750n -0.1
-+ 24.0250n 0.0005 24.4750n 0.0005 24.5250n -0.1 24.9750n -0.1 25.0250n 0.1 25.4750n 0.1
-+ 25.5250n -0.002 25.9750n -0.002 26.0250n -0.1 26.4750n -0.1 26.5250n 0.1 26.9750n 0.1
-+ 27.0250n -0.0005 27.4750n -0.0005 27.5250n 0.1 27.9750n 0.1 28.0250n 0.1 28.4750n 0.1
-+ 28.5250n -0.002 28.9750n -0.002 29.0250n -0.1 29.4750n -0.1 29.5250n 0.1 29.9750n 0.1
-+ 30.0250n -0.0005 30.4750n -0.0005 30.5250n -0.1 30.9750n -0.1 31.0250n -0.1 31.4750n -0.1
-+ 31.5250n 0.002 31.9750n 0.002 32.0250n 0.1 32.4750n 0.1 32.5250n 0.1 32.9750n 0.1
-+ 33.0250n -0.0005 33.4750n -0.0005 33.5250n -0.1 33.9750n -0.1 34.0250n -0.1 34.4750n -0.1
-+ 34.5250n 0.002 34.9750n 0.002 35.0250n 0.1 35.4750n 0.1 35.5250n -0.1 35.9750n -0.1
-+ 36.0250n 0.0005 36.4750n 0.0005 36.5250n 0.1 36.9750n 0.1 37.0250n -0.1 37.4750n -0.1
-+ 37.5250n 0.002 37.9750n 0.002 38.0250n 0.1 38.4750n 0.1 38.5250n 0.1 38.9750n 0.1
-+ 39.0250n -0.0005 39.4750n -0.0005 39.5250n 0.1 39.9750n 0.1 40.0250n 0.1 40.4750n 0.1
-+ 40.5250n -0.002 40.9750n -0.002 41.0250n 0.1 41.4750n 0.1 41.5250n -0.1 41.9750n -0.1
-+ 42.0250n 0.0005 42.4750n 0.0005 42.5250n 0.1 42.9750n 0.1 43.0250n -0.1 43.4750n -0.1
-+ 43.5250n 0.002 43.9750n 0.002 44.0250n 0.1 44.4750n 0.1 44.5250n 0.1 44.9750n 0.1
-+ 45.0250n -0.0005 45.4750n -0.0005 45.5250n -0.1 45.9750n -0.1 46.0250n 0.1 46.4750n 0.1
-+ 46.5250n -0.002 46.9750n -0.002 47.0250n -0.1 47.4750n -0.1 47.5250n -0.1 47.9750n -0.1
-+ 48.0250n 0.0005 48.4750n 0.0005 48.5250n 0.1 48.9750n 0.1 49.0250n 0.1 49.4750n 0.1
-+ 49.5250n -0.002 49.9750n -0.002 50.0250n 0.1 50.4750n 0.1 50.5250n -0.1 50.9750n -0.1
-+ 51.0250n 0.0005 51.4750n 0.0005 51.5250n 0.1 51.9750n 0.1 52.0250n -0.1 52.4750n -0.1
-+ 52.5250n 0.002 52.9750n 0.002 53.0250n 0.1 53.4750n 0.1 53.5250n 0.1 53.9750n 0.1
-+ 54.0250n -0.0005 54.4750n -0.0005 54.5250n 0.1 54.9750n 0.1 55.0250n 0.1 55.4750n 0.1
-+ 55.5250n -0.002 55.9750n -0.002 56.0250n -0.1 56.4750n -0.1 56.5250n -0.1 56.9750n -0.1
-+ 57.0250n 0.0005 57.4750n 0.0005 57.5250n 0.1 57.9750n 0.1 58.0250n -0.1 58.4750n -0.1
-+ 58.5250n 0.002 58.9750n 0.002 59.0250n 0.1 59.4750n 0.1 59.5250n -0.1 59.9750n -0.1
-+ 60.0250n 0.0005 60.4750n 0.0005 60.5250n -0.1 60.9750n -0.1 61.0250n 0.1 61.4750n 0.1
-+ 61.5250n -0.002 61.9750n -0.002 62.0250n 0.1 62.4750n 0.1 62.5250n 0.1 62.9750n 0.1
-+ 63.0250n -0.0005 63.4750n -0.0005 63.5250n 0.1 63.9750n 0.1 64.0250n 0.1 64.4750n 0.1
-+ 64.5250n -0.002 64.9750n -0.002 65.0250n 0.1 65.4750n 0.1 65.5250n -0.1 65.9750n -0.1
-+ 66.0250n 0.0005 66.4750n 0.0005 66.5250n -0.1 66.9750n -0.1 67.0250n -0.1 67.4750n -0.1
-+ 67.5250n 0.002 67.9750n 0.002 68.0250n -0.1 68.4750n -0.1 68.5250n 0.1 68.9750n 0.1
-+ 69.0250n -0.0005 69.4750n -0.0005 69.5250n -0.1
++ 0.0000n 0 2.2750n 0 2.3250n -0.1 2.7750n -0.1 2.8250n -0.1 3.2750n -0.1
++ 3.3250n 0.0005 3.7750n 0.0005 3.8250n -0.1 4.2750n -0.1 4.3250n -0.1 4.7750n -0.1
++ 4.8250n 0.002 5.2750n 0.002 5.3250n 0.1 5.7750n 0.1 5.8250n -0.1 6.2750n -0.1
++ 6.3250n -0.0005 6.7750n -0.0005 6.8250n -0.1 7.2750n -0.1 7.3250n -0.1 7.7750n -0.1
++ 7.8250n 0.002 8.2750n 0.002 8.3250n 0.1 8.7750n 0.1 8.8250n 0.1 9.2750n 0.1
++ 9.3250n -0.0005 9.7750n -0.0005 9.8250n -0.1 10.2750n -0.1 10.3250n -0.1 10.7750n -0.1
++ 10.8250n 0.002 11.2750n 0.002 11.3250n 0.1 11.7750n 0.1 11.8250n -0.1 12.2750n -0.1
++ 12.3250n -0.0005 12.7750n -0.0005 12.8250n -0.1 13.2750n -0.1 13.3250n -0.1 13.7750n -0.1
++ 13.8250n 0.002 14.2750n 0.002 14.3250n 0.1 14.7750n 0.1 14.8250n 0.1 15.2750n 0.1
++ 15.3250n -0.0005 15.7750n -0.0005 15.8250n 0.1 16.2750n 0.1 16.3250n -0.1 16.7750n -0.1
++ 16.8250n -0.002 17.2750n -0.002 17.3250n 0.1 17.7750n 0.1 17.8250n -0.1 18.2750n -0.1
++ 18.3250n -0.0005 18.7750n -0.0005 18.8250n -0.1 19.2750n -0.1 19.3250n 0.1 19.7750n 0.1
++ 19.8250n 0.002 20.2750n 0.002 20.3250n 0.1 20.7750n 0.1 20.8250n 0.1 21.2750n 0.1
++ 21.3250n -0.0005 21.7750n -0.0005 21.8250n -0.1 22.2750n -0.1 22.3250n 0.1 22.7750n 0.1
++ 22.8250n 0.002 23.2750n 0.002 23.3250n 0.1 23.7750n 0.1 23.8250n -0.1 24.2750n -0.1
++ 24.3250n -0.0005 24.7750n -0.0005 24.8250n -0.1 25.2750n -0.1 25.3250n 0.1 25.7750n 0.1
++ 25.8250n 0.002 26.2750n 0.002 26.3250n -0.1 26.7750n -0.1 26.8250n 0.1 27.2750n 0.1
++ 27.3250n 0.0005 27.7750n 0.0005 27.8250n 0.1 28.2750n 0.1 28.3250n 0.1 28.7750n 0.1
++ 28.8250n -0.002 29.2750n -0.002 29.3250n -0.1 29.7750n -0.1 29.8250n 0.1 30.2750n 0.1
++ 30.3250n 0.0005 30.7750n 0.0005 30.8250n -0.1 31.2750n -0.1 31.3250n -0.1 31.7750n -0.1
++ 31.8250n 0.002 32.2750n 0.002 32.3250n 0.1 32.7750n 0.1 32.8250n 0.1 33.2750n 0.1
++ 33.3250n -0.0005 33.7750n -0.0005 33.8250n -0.1 34.2750n -0.1 34.3250n -0.1 34.7750n -0.1
++ 34.8250n 0.002 35.2750n 0.002 35.3250n 0.1 35.7750n 0.1 35.8250n -0.1 36.2750n -0.1
++ 36.3250n -0.0005 36.7750n -0.0005 36.8250n 0.1 37.2750n 0.1 37.3250n -0.1 37.7750n -0.1
++ 37.8250n -0.002 38.2750n -0.002 38.3250n 0.1 38.7750n 0.1 38.8250n 0.1 39.2750n 0.1
++ 39.3250n -0.0005 39.7750n -0.0005 39.8250n 0.1 40.2750n 0.1 40.3250n 0.1 40.7750n 0.1
++ 40.8250n -0.002 41.2750n -0.002 41.3250n 0.1 41.7750n 0.1 41.8250n -0.1 42.2750n -0.1
++ 42.3250n -0.0005 42.7750n -0.0005 42.8250n 0.1 43.2750n 0.1 43.3250n -0.1 43.7750n -0.1
++ 43.8250n -0.002 44.2750n -0.002 44.3250n 0.1 44.7750n 0.1 44.8250n 0.1 45.2750n 0.1
++ 45.3250n -0.0005 45.7750n -0.0005 45.8250n -0.1 46.2750n -0.1 46.3250n 0.1 46.7750n 0.1
++ 46.8250n 0.002 47.2750n 0.002 47.3250n -0.1 47.7750n -0.1 47.8250n -0.1 48.2750n -0.1
++ 48.3250n 0.0005 48.7750n 0.0005 48.8250n 0.1 49.2750n 0.1 49.3250n 0.1 49.7750n 0.1
++ 49.8250n -0.002 50.2750n -0.002 50.3250n 0.1 50.7750n 0.1 50.8250n -0.1 51.2750n -0.1
++ 51.3250n -0.0005 51.7750n -0.0005 51.8250n 0.1 52.2750n 0.1 52.3250n -0.1 52.7750n -0.1
++ 52.8250n -0.002 53.2750n -0.002 53.3250n 0.1 53.7750n 0.1 53.8250n 0.1 54.2750n 0.1
++ 54.3250n -0.0005 54.7750n -0.0005 54.8250n 0.1 55.2750n 0.1 55.3250n 0.1 55.7750n 0.1
++ 55.8250n -0.002 56.2750n -0.002 56.3250n -0.1 56.7750n -0.1 56.8250n -0.1 57.2750n -0.1
++ 57.3250n 0.0005 57.7750n 0.0005 57.8250n 0.1 58.2750n 0.1 58.3250n -0.1 58.7750n -0.1
++ 58.8250n -0.002 59.2750n -0.002 59.3250n 0.1 59.7750n 0.1 59.8250n -0.1 60.2750n -0.1
++ 60.3250n -0.0005 60.7750n -0.0005 60.8250n -0.1 61.2750n -0.1 61.3250n 0.1 61.7750n 0.1
++ 61.8250n 0.002 62.2750n 0.002 62.3250n 0.1 62.7750n 0.1 62.8250n 0.1 63.2750n 0.1
++ 63.3250n -0.0005 63.7750n -0.0005 63.8250n 0.1 64.2750n 0.1 64.3250n 0.1 64.7750n 0.1
++ 64.8250n -0.002 65.2750n -0.002 65.3250n 0.1 65.7750n 0.1 65.8250n -0.1 66.2750n -0.1
++ 66.3250n -0.0005 66.7750n -0.0005 66.8250n -0.1 67.2750n -0.1 67.3250n -0.1 67.7750n -0.1
++ 67.8250n 0.002 68.2750n 0.002 68.3250n -0.1 68.7750n -0.1 68.8250n 0.1 69.2750n 0.1
++ 69.3250n 0.0005 69.7750n 0.0005 69.8250n -0.1
 + )
 Vin_n src_n cm_in pwl(
-+ 0.0000n -0 1.9750n -0 2.0250n 0.1 2.4750n 0.1 2.5250n 0.1 2.9750n 0.1
-+ 3.0250n -0.0005 3.4750n -0.0005 3.5250n 0.1 3.9750n 0.1 4.0250n 0.1 4.4750n 0.1
-+ 4.5250n -0.002 4.9750n -0.002 5.0250n -0.1 5.4750n -0.1 5.5250n 0.1 5.9750n 0.1
-+ 6.0250n -0.0005 6.4750n -0.0005 6.5250n 0.1 6.9750n 0.1 7.0250n 0.1 7.4750n 0.1
-+ 7.5250n -0.002 7.9750n -0.002 8.0250n -0.1 8.4750n -0.1 8.5250n -0.1 8.9750n -0.1
-+ 9.0250n 0.0005 9.4750n 0.0005 9.5250n 0.1 9.9750n 0.1 10.0250n 0.1 10.4750n 0.1
-+ 10.5250n -0.002 10.9750n -0.002 11.0250n -0.1 11.4750n -0.1 11.5250n 0.1 11.9750n 0.1
-+ 12.0250n -0.0005 12.4750n -0.0005 12.5250n 0.1 12.9750n 0.1 13.0250n 0.1 13.4750n 0.1
-+ 13.5250n -0.002 13.9750n -0.002 14.0250n -0.1 14.4750n -0.1 14.5250n -0.1 14.9750n -0.1
-+ 15.0250n 0.0005 15.4750n 0.0005 15.5250n -0.1 15.9750n -0.1 16.0250n 0.1 16.4750n 0.1
-+ 16.5250n -0.002 16.9750n -0.002 17.0250n -0.1 17.4750n -0.1 17.5250n 0.1 17.9750n 0.1
-+ 18.0250n -0.0005 18.4750n -0.0005 18.5250n 0.1 18.9750n 0.1 19.0250n -0.1 19.4750n -0.1
-+ 19.5250n 0.002 19.9750n 0.002 20.0250n -0.1 20.4750n -0.1 20.5250n -0.1 20.9750n -0.1
-+ 21.0250n 0.0005 21.4750n 0.0005 21.5250n 0.1 21.9750n 0.1 22.0250n -0.1 22.4750n -0.1
-+ 22.5250n 0.002 22.9750n 0.002 23.0250n -0.1 23.4750n -0.1 23.5250n 0.1 23.9750n 0.1
-+ 24.0250n -0.0005 24.4750n -0.0005 24.5250n 0.1 24.9750n 0.1 25.0250n -0.1 25.4750n -0.1
-+ 25.5250n 0.002 25.9750n 0.002 26.0250n 0.1 26.4750n 0.1 26.5250n -0.1 26.9750n -0.1
-+ 27.0250n 0.0005 27.4750n 0.0005 27.5250n -0.1 27.9750n -0.1 28.0250n -0.1 28.4750n -0.1
-+ 28.5250n 0.002 28.9750n 0.002 29.0250n 0.1 29.4750n 0.1 29.5250n -0.1 29.9750n -0.1
-+ 30.0250n 0.0005 30.4750n 0.0005 30.5250n 0.1 30.9750n 0.1 31.0250n 0.1 31.4750n 0.1
-+ 31.5250n -0.002 31.9750n -0.002 32.0250n -0.1 32.4750n -0.1 32.5250n -0.1 32.9750n -0.1
-+ 33.0250n 0.0005 33.4750n 0.0005 33.5250n 0.1 33.9750n 0.1 34.0250n 0.1 34.4750n 0.1
-+ 34.5250n -0.002 34.9750n -0.002 35.0250n -0.1 35.4750n -0.1 35.5250n 0.1 35.9750n 0.1
-+ 36.0250n -0.0005 36.4750n -0.0005 36.5250n -0.1 36.9750n -0.1 37.0250n 0.1 37.4750n 0.1
-+ 37.5250n -0.002 37.9750n -0.002 38.0250n -0.1 38.4750n -0.1 38.5250n -0.1 38.9750n -0.1
-+ 39.0250n 0.0005 39.4750n 0.0005 39.5250n -0.1 39.9750n -0.1 40.0250n -0.1 40.4750n -0.1
-+ 40.5250n 0.002 40.9750n 0.002 41.0250n -0.1 41.4750n -0.1 41.5250n 0.1 41.9750n 0.1
-+ 42.0250n -0.0005 42.4750n -0.0005 42.5250n -0.1 42.9750n -0.1 43.0250n 0.1 43.4750n 0.1
-+ 43.5250n -0.002 43.9750n -0.002 44.0250n -0.1 44.4750n -0.1 44.5250n -0.1 44.9750n -0.1
-+ 45.0250n 0.0005 45.4750n 0.0005 45.5250n 0.1 45.9750n 0.1 46.0250n -0.1 46.4750n -0.1
-+ 46.5250n 0.002 46.9750n 0.002 47.0250n 0.1 47.4750n 0.1 47.5250n 0.1 47.9750n 0.1
-+ 48.0250n -0.0005 48.4750n -0.0005 48.5250n -0.1 48.9750n -0.1 49.0250n -0.1 49.4750n -0.1
-+ 49.5250n 0.002 49.9750n 0.002 50.0250n -0.1 50.4750n -0.1 50.5250n 0.1 50.9750n 0.1
-+ 51.0250n -0.0005 51.4750n -0.0005 51.5250n -0.1 51.9750n -0.1 52.0250n 0.1 52.4750n 0.1
-+ 52.5250n -0.002 52.9750n -0.002 53.0250n -0.1 53.4750n -0.1 53.5250n -0.1 53.9750n -0.1
-+ 54.0250n 0.0005 54.4750n 0.0005 54.5250n -0.1 54.9750n -0.1 55.0250n -0.1 55.4750n -0.1
-+ 55.5250n 0.002 55.9750n 0.002 56.0250n 0.1 56.4750n 0.1 56.5250n 0.1 56.9750n 0.1
-+ 57.0250n -0.0005 57.4750n -0.0005 57.5250n -0.1 57.9750n -0.1 58.0250n 0.1 58.4750n 0.1
-+ 58.5250n -0.002 58.9750n -0.002 59.0250n -0.1 59.4750n -0.1 59.5250n 0.1 59.9750n 0.1
-+ 60.0250n -0.0005 60.4750n -0.0005 60.5250n 0.1 60.9750n 0.1 61.0250n -0.1 61.4750n -0.1
-+ 61.5250n 0.002 61.9750n 0.002 62.0250n -0.1 62.4750n -0.1 62.5250n -0.1 62.9750n -0.1
-+ 63.0250n 0.0005 63.4750n 0.0005 63.5250n -0.1 63.9750n -0.1 64.0250n -0.1 64.4750n -0.1
-+ 64.5250n 0.002 64.9750n 0.002 65.0250n -0.1 65.4750n -0.1 65.5250n 0.1 65.9750n 0.1
-+ 66.0250n -0.0005 66.4750n -0.0005 66.5250n 0.1 66.9750n 0.1 67.0250n 0.1 67.4750n 0.1
-+ 67.5250n -0.002 67.9750n -0.002 68.0250n 0.1 68.4750n 0.1 68.5250n -0.1 68.9750n -0.1
-+ 69.0250n 0.0005 69.4750n 0.0005 69.5250n 0.1
++ 0.0000n -0 2.2750n -0 2.3250n 0.1 2.7750n 0.1 2.8250n 0.1 3.2750n 0.1
++ 3.3250n -0.0005 3.7750n -0.0005 3.8250n 0.1 4.2750n 0.1 4.3250n 0.1 4.7750n 0.1
++ 4.8250n -0.002 5.2750n -0.002 5.3250n -0.1 5.7750n -0.1 5.8250n 0.1 6.2750n 0.1
++ 6.3250n 0.0005 6.7750n 0.0005 6.8250n 0.1 7.2750n 0.1 7.3250n 0.1 7.7750n 0.1
++ 7.8250n -0.002 8.2750n -0.002 8.3250n -0.1 8.7750n -0.1 8.8250n -0.1 9.2750n -0.1
++ 9.3250n 0.0005 9.7750n 0.0005 9.8250n 0.1 10.2750n 0.1 10.3250n 0.1 10.7750n 0.1
++ 10.8250n -0.002 11.2750n -0.002 11.3250n -0.1 11.7750n -0.1 11.8250n 0.1 12.2750n 0.1
++ 12.3250n 0.0005 12.7750n 0.0005 12.8250n 0.1 13.2750n 0.1 13.3250n 0.1 13.7750n 0.1
++ 13.8250n -0.002 14.2750n -0.002 14.3250n -0.1 14.7750n -0.1 14.8250n -0.1 15.2750n -0.1
++ 15.3250n 0.0005 15.7750n 0.0005 15.8250n -0.1 16.2750n -0.1 16.3250n 0.1 16.7750n 0.1
++ 16.8250n 0.002 17.2750n 0.002 17.3250n -0.1 17.7750n -0.1 17.8250n 0.1 18.2750n 0.1
++ 18.3250n 0.0005 18.7750n 0.0005 18.8250n 0.1 19.2750n 0.1 19.3250n -0.1 19.7750n -0.1
++ 19.8250n -0.002 20.2750n -0.002 20.3250n -0.1 20.7750n -0.1 20.8250n -0.1 21.2750n -0.1
++ 21.3250n 0.0005 21.7750n 0.0005 21.8250n 0.1 22.2750n 0.1 22.3250n -0.1 22.7750n -0.1
++ 22.8250n -0.002 23.2750n -0.002 23.3250n -0.1 23.7750n -0.1 23.8250n 0.1 24.2750n 0.1
++ 24.3250n 0.0005 24.7750n 0.0005 24.8250n 0.1 25.2750n 0.1 25.3250n -0.1 25.7750n -0.1
++ 25.8250n -0.002 26.2750n -0.002 26.3250n 0.1 26.7750n 0.1 26.8250n -0.1 27.2750n -0.1
++ 27.3250n -0.0005 27.7750n -0.0005 27.8250n -0.1 28.2750n -0.1 28.3250n -0.1 28.7750n -0.1
++ 28.8250n 0.002 29.2750n 0.002 29.3250n 0.1 29.7750n 0.1 29.8250n -0.1 30.2750n -0.1
++ 30.3250n -0.0005 30.7750n -0.0005 30.8250n 0.1 31.2750n 0.1 31.3250n 0.1 31.7750n 0.1
++ 31.8250n -0.002 32.2750n -0.002 32.3250n -0.1 32.7750n -0.1 32.8250n -0.1 33.2750n -0.1
++ 33.3250n 0.0005 33.7750n 0.0005 33.8250n 0.1 34.2750n 0.1 34.3250n 0.1 34.7750n 0.1
++ 34.8250n -0.002 35.2750n -0.002 35.3250n -0.1 35.7750n -0.1 35.8250n 0.1 36.2750n 0.1
++ 36.3250n 0.0005 36.7750n 0.0005 36.8250n -0.1 37.2750n -0.1 37.3250n 0.1 37.7750n 0.1
++ 37.8250n 0.002 38.2750n 0.002 38.3250n -0.1 38.7750n -0.1 38.8250n -0.1 39.2750n -0.1
++ 39.3250n 0.0005 39.7750n 0.0005 39.8250n -0.1 40.2750n -0.1 40.3250n -0.1 40.7750n -0.1
++ 40.8250n 0.002 41.2750n 0.002 41.3250n -0.1 41.7750n -0.1 41.8250n 0.1 42.2750n 0.1
++ 42.3250n 0.0005 42.7750n 0.0005 42.8250n -0.1 43.2750n -0.1 43.3250n 0.1 43.7750n 0.1
++ 43.8250n 0.002 44.2750n 0.002 44.3250n -0.1 44.7750n -0.1 44.8250n -0.1 45.2750n -0.1
++ 45.3250n 0.0005 45.7750n 0.0005 45.8250n 0.1 46.2750n 0.1 46.3250n -0.1 46.7750n -0.1
++ 46.8250n -0.002 47.2750n -0.002 47.3250n 0.1 47.7750n 0.1 47.8250n 0.1 48.2750n 0.1
++ 48.3250n -0.0005 48.7750n -0.0005 48.8250n -0.1 49.2750n -0.1 49.3250n -0.1 49.7750n -0.1
++ 49.8250n 0.002 50.2750n 0.002 50.3250n -0.1 50.7750n -0.1 50.8250n 0.1 51.2750n 0.1
++ 51.3250n 0.0005 51.7750n 0.0005 51.8250n -0.1 52.2750n -0.1 52.3250n 0.1 52.7750n 0.1
++ 52.8250n 0.002 53.2750n 0.002 53.3250n -0.1 53.7750n -0.1 53.8250n -0.1 54.2750n -0.1
++ 54.3250n 0.0005 54.7750n 0.0005 54.8250n -0.1 55.2750n -0.1 55.3250n -0.1 55.7750n -0.1
++ 55.8250n 0.002 56.2750n 0.002 56.3250n 0.1 56.7750n 0.1 56.8250n 0.1 57.2750n 0.1
++ 57.3250n -0.0005 57.7750n -0.0005 57.8250n -0.1 58.2750n -0.1 58.3250n 0.1 58.7750n 0.1
++ 58.8250n 0.002 59.2750n 0.002 59.3250n -0.1 59.7750n -0.1 59.8250n 0.1 60.2750n 0.1
++ 60.3250n 0.0005 60.7750n 0.0005 60.8250n 0.1 61.2750n 0.1 61.3250n -0.1 61.7750n -0.1
++ 61.8250n -0.002 62.2750n -0.002 62.3250n -0.1 62.7750n -0.1 62.8250n -0.1 63.2750n -0.1
++ 63.3250n 0.0005 63.7750n 0.0005 63.8250n -0.1 64.2750n -0.1 64.3250n -0.1 64.7750n -0.1
++ 64.8250n 0.002 65.2750n 0.002 65.3250n -0.1 65.7750n -0.1 65.8250n 0.1 66.2750n 0.1
++ 66.3250n 0.0005 66.7750n 0.0005 66.8250n 0.1 67.2750n 0.1 67.3250n 0.1 67.7750n 0.1
++ 67.8250n -0.002 68.2750n -0.002 68.3250n 0.1 68.7750n 0.1 68.8250n -0.1 69.2750n -0.1
++ 69.3250n -0.0005 69.7750n -0.0005 69.8250n 0.1
 + )
 Rin_p src_p ctle_p 480
 Rin_n src_n ctle_n 480
@@ -181,28 +181,28 @@ Cl_clk250 clk250 vss 25f                                $ logic input and 100 um
 * closer to clkb each cycle. Its clock pins add about 4 fF to the lane's clock load.
 Vcode_vdd su_vdd vss {vdd}
 Vsu_d su_src vss pwl(
-+ 0.0000n 0 4.4750n 0 4.5250n {vdd} 5.4800n {vdd} 5.5300n 0 6.4850n 0
-+ 6.5350n {vdd} 7.4900n {vdd} 7.5400n 0 8.4950n 0 8.5450n {vdd} 9.5000n {vdd}
-+ 9.5500n 0 10.5050n 0 10.5550n {vdd} 11.5100n {vdd} 11.5600n 0 12.5150n 0
-+ 12.5650n {vdd} 13.5200n {vdd} 13.5700n 0 14.5250n 0 14.5750n {vdd} 15.5300n {vdd}
-+ 15.5800n 0 16.5350n 0 16.5850n {vdd} 17.5400n {vdd} 17.5900n 0 18.5450n 0
-+ 18.5950n {vdd} 19.5500n {vdd} 19.6000n 0 20.5550n 0 20.6050n {vdd} 21.5600n {vdd}
-+ 21.6100n 0 22.5650n 0 22.6150n {vdd} 23.5700n {vdd} 23.6200n 0 24.5750n 0
-+ 24.6250n {vdd} 25.5800n {vdd} 25.6300n 0 26.5850n 0 26.6350n {vdd} 27.5900n {vdd}
-+ 27.6400n 0 28.5950n 0 28.6450n {vdd} 29.6000n {vdd} 29.6500n 0 30.6050n 0
-+ 30.6550n {vdd} 31.6100n {vdd} 31.6600n 0 32.6150n 0 32.6650n {vdd} 33.6200n {vdd}
-+ 33.6700n 0 34.6250n 0 34.6750n {vdd} 35.6300n {vdd} 35.6800n 0 36.6350n 0
-+ 36.6850n {vdd} 37.6400n {vdd} 37.6900n 0 38.6450n 0 38.6950n {vdd} 39.6500n {vdd}
-+ 39.7000n 0 40.6550n 0 40.7050n {vdd} 41.6600n {vdd} 41.7100n 0 42.6650n 0
-+ 42.7150n {vdd} 43.6700n {vdd} 43.7200n 0 44.6750n 0 44.7250n {vdd} 45.6800n {vdd}
-+ 45.7300n 0 46.6850n 0 46.7350n {vdd} 47.6900n {vdd} 47.7400n 0 48.6950n 0
-+ 48.7450n {vdd} 49.7000n {vdd} 49.7500n 0 50.7050n 0 50.7550n {vdd} 51.7100n {vdd}
-+ 51.7600n 0 52.7150n 0 52.7650n {vdd} 53.7200n {vdd} 53.7700n 0 54.7250n 0
-+ 54.7750n {vdd} 55.7300n {vdd} 55.7800n 0 56.7350n 0 56.7850n {vdd} 57.7400n {vdd}
-+ 57.7900n 0 58.7450n 0 58.7950n {vdd} 59.7500n {vdd} 59.8000n 0 60.7550n 0
-+ 60.8050n {vdd} 61.7600n {vdd} 61.8100n 0 62.7650n 0 62.8150n {vdd} 63.7700n {vdd}
-+ 63.8200n 0 64.7750n 0 64.8250n {vdd} 65.7800n {vdd} 65.8300n 0 66.7850n 0
-+ 66.8350n {vdd} 67.7900n {vdd} 67.8400n 0
++ 0.0000n 0 4.7750n 0 4.8250n {vdd} 5.7800n {vdd} 5.8300n 0 6.7850n 0
++ 6.8350n {vdd} 7.7900n {vdd} 7.8400n 0 8.7950n 0 8.8450n {vdd} 9.8000n {vdd}
++ 9.8500n 0 10.8050n 0 10.8550n {vdd} 11.8100n {vdd} 11.8600n 0 12.8150n 0
++ 12.8650n {vdd} 13.8200n {vdd} 13.8700n 0 14.8250n 0 14.8750n {vdd} 15.8300n {vdd}
++ 15.8800n 0 16.8350n 0 16.8850n {vdd} 17.8400n {vdd} 17.8900n 0 18.8450n 0
++ 18.8950n {vdd} 19.8500n {vdd} 19.9000n 0 20.8550n 0 20.9050n {vdd} 21.8600n {vdd}
++ 21.9100n 0 22.8650n 0 22.9150n {vdd} 23.8700n {vdd} 23.9200n 0 24.8750n 0
++ 24.9250n {vdd} 25.8800n {vdd} 25.9300n 0 26.8850n 0 26.9350n {vdd} 27.8900n {vdd}
++ 27.9400n 0 28.8950n 0 28.9450n {vdd} 29.9000n {vdd} 29.9500n 0 30.9050n 0
++ 30.9550n {vdd} 31.9100n {vdd} 31.9600n 0 32.9150n 0 32.9650n {vdd} 33.9200n {vdd}
++ 33.9700n 0 34.9250n 0 34.9750n {vdd} 35.9300n {vdd} 35.9800n 0 36.9350n 0
++ 36.9850n {vdd} 37.9400n {vdd} 37.9900n 0 38.9450n 0 38.9950n {vdd} 39.9500n {vdd}
++ 40.0000n 0 40.9550n 0 41.0050n {vdd} 41.9600n {vdd} 42.0100n 0 42.9650n 0
++ 43.0150n {vdd} 43.9700n {vdd} 44.0200n 0 44.9750n 0 45.0250n {vdd} 45.9800n {vdd}
++ 46.0300n 0 46.9850n 0 47.0350n {vdd} 47.9900n {vdd} 48.0400n 0 48.9950n 0
++ 49.0450n {vdd} 50.0000n {vdd} 50.0500n 0 51.0050n 0 51.0550n {vdd} 52.0100n {vdd}
++ 52.0600n 0 53.0150n 0 53.0650n {vdd} 54.0200n {vdd} 54.0700n 0 55.0250n 0
++ 55.0750n {vdd} 56.0300n {vdd} 56.0800n 0 57.0350n 0 57.0850n {vdd} 58.0400n {vdd}
++ 58.0900n 0 59.0450n 0 59.0950n {vdd} 60.0500n {vdd} 60.1000n 0 61.0550n 0
++ 61.1050n {vdd} 62.0600n {vdd} 62.1100n 0 63.0650n 0 63.1150n {vdd} 64.0700n {vdd}
++ 64.1200n 0 65.0750n 0 65.1250n {vdd} 66.0800n {vdd} 66.1300n 0 67.0850n 0
++ 67.1350n {vdd} 68.0900n {vdd} 68.1400n 0
 + )
 Rsu_d su_src su_d 1k                                    $ slicer latch output resistance
 cw_su_d su_d vss 8f                                     $ 40 um
@@ -210,13 +210,19 @@ Xsu su_d clkb clk su_q vdd_load vss demux_dff
 Xsu_load su_q su_load vdd_load vss demux_inv
 Xsu_load2 su_q su_load2 vdd_load vss demux_inv
 
+* The block benches' reltol of 1e-4 is kept for offsets. A timing bench needs no more than
+* ngspice's default, which halves the run.
+.options klu reltol=1e-3
+
 .control
 set num_threads=1
+save v(half) v(clk) v(clkb) v(clk250) v(d_ev) v(d_od) v(e_ev) v(e_od) v(xdemux.d_od_b) v(xdemux.e_od_b) v(xdemux.a_n) v(xdemux.b_n) v(xdemux.a_p) v(su_d) v(su_q) i(vdd_demux) i(vdd_ckbuf) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
 tran 5p 72n 0 20p
 let vh = v(half)[0]
-* Every variable is made before it is used in a loop.
+* Every variable is made before it is used in a loop. The last cycles are left out so that every
+* clock edge measured after them still lies inside the run.
 let first_cycle = 2
-let last_cycle = 68
+let last_cycle = 65
 let dec_d = vector(144)
 let dec_e = vector(144)
 let tck = 0
@@ -327,7 +333,7 @@ while n le last_cycle
   let tph = ta2 lt tph ? ta2 : tph
   let tph = ta3 lt tph ? ta3 : tph
   if n gt first_cycle
-    if dec_d[m] ne dec_d[m - 1]
+    if dec_d[m] ne dec_d[m - 2]
       meas tran arr when v(d_ev)=$&vh cross=1 td=$&tck
       let spare = tcb - arr - setup
       let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
@@ -337,7 +343,7 @@ while n le last_cycle
         let slow_data = slow_data + 1
       end
     end
-    if dec_e[m] ne dec_e[m - 1]
+    if dec_e[m] ne dec_e[m - 2]
       meas tran arr when v(e_ev)=$&vh cross=1 td=$&tck
       let spare = tcb - arr - setup
       let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
@@ -347,7 +353,7 @@ while n le last_cycle
         let slow_error = slow_error + 1
       end
     end
-    if dec_d[m + 1] ne dec_d[m]
+    if dec_d[m + 1] ne dec_d[m - 1]
       meas tran arr when v(xdemux.d_od_b)=$&vh cross=1 td=$&tcb
       let spare = tph - arr - setup
       let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
@@ -358,7 +364,7 @@ while n le last_cycle
         let slow_data = slow_data + 1
       end
     end
-    if dec_e[m + 1] ne dec_e[m]
+    if dec_e[m + 1] ne dec_e[m - 1]
       meas tran arr when v(xdemux.e_od_b)=$&vh cross=1 td=$&tcb
       let spare = tph - arr - setup
       let spare_od_min = spare lt spare_od_min ? spare : spare_od_min

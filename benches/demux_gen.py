@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jeweleye.measure import prbs7  # noqa: E402
 
 STOP = 72e-9
-CLOCK_DELAY = 0.25e-9  # ckbuf delay from the interpolator's rising zero crossing at tt, measured here
+CLOCK_DELAY = 0.55e-9  # clk rise after the interpolator's rising zero crossing at tt, measured here
 FIRST_BIT = 2  # clk cycle of the first decision driven
 RESET_RELEASE = 5.4e-9
 INPUT_EDGE = 50e-12
@@ -20,16 +20,23 @@ LEAD_FIRST = 250e-12
 LEAD_STEP = 5e-12
 
 
+SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk250)", "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
+          "v(xdemux.d_od_b)", "v(xdemux.e_od_b)", "v(xdemux.a_n)", "v(xdemux.b_n)", "v(xdemux.a_p)",
+          "v(su_d)", "v(su_q)", "i(vdd_demux)", "i(vdd_ckbuf)"]
+         + [f"v(d{k})" for k in range(8)] + [f"v(err{k})" for k in range(8)])
+
+
 def slicer_levels(cycles):
     """Differential input for every decision, even and odd alternating, one decision in three slow.
 
-    A slow decision takes the sign opposite to the bit before it, so the slicer output must move.
+    A slow decision takes the sign opposite to the same slicer's decision before it, so that
+    slicer's output must move.
     """
     signs = 2 * prbs7(2 * cycles).astype(float) - 1
     levels = []
     for index, sign in enumerate(signs):
         if index % 3 == 2:
-            levels.append(-levels[-1] / abs(levels[-1]) * SMALL[(index // 3) % 2])
+            levels.append(-levels[-2] / abs(levels[-2]) * SMALL[(index // 3) % 2])
         else:
             levels.append(BIG * sign)
     return levels
@@ -151,8 +158,13 @@ def deck():
               "Xsu_load su_q su_load vdd_load vss demux_inv",
               "Xsu_load2 su_q su_load2 vdd_load vss demux_inv",
               "",
+              "* The block benches' reltol of 1e-4 is kept for offsets. A timing bench needs no more than",
+              "* ngspice's default, which halves the run.",
+              ".options klu reltol=1e-3",
+              "",
               ".control",
               "set num_threads=1",
+              "save " + " ".join(SAVED),
               f"tran 5p {STOP * 1e9:.0f}n 0 20p",
               "let vh = v(half)[0]"]
     lines += control_lines(cycles)
@@ -163,9 +175,10 @@ def deck():
 def control_lines(cycles):
     last_sweep = SWEEP_FIRST + SWEEP_CYCLES
     return f"""
-* Every variable is made before it is used in a loop.
+* Every variable is made before it is used in a loop. The last cycles are left out so that every
+* clock edge measured after them still lies inside the run.
 let first_cycle = {FIRST_BIT}
-let last_cycle = {FIRST_BIT + cycles - 2}
+let last_cycle = {int(STOP / 1e-9) - 6}
 let dec_d = vector({2 * cycles + 2 * FIRST_BIT + 4})
 let dec_e = vector({2 * cycles + 2 * FIRST_BIT + 4})
 let tck = 0
@@ -276,7 +289,7 @@ while n le last_cycle
   let tph = ta2 lt tph ? ta2 : tph
   let tph = ta3 lt tph ? ta3 : tph
   if n gt first_cycle
-    if dec_d[m] ne dec_d[m - 1]
+    if dec_d[m] ne dec_d[m - 2]
       meas tran arr when v(d_ev)=$&vh cross=1 td=$&tck
       let spare = tcb - arr - setup
       let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
@@ -286,7 +299,7 @@ while n le last_cycle
         let slow_data = slow_data + 1
       end
     end
-    if dec_e[m] ne dec_e[m - 1]
+    if dec_e[m] ne dec_e[m - 2]
       meas tran arr when v(e_ev)=$&vh cross=1 td=$&tck
       let spare = tcb - arr - setup
       let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
@@ -296,7 +309,7 @@ while n le last_cycle
         let slow_error = slow_error + 1
       end
     end
-    if dec_d[m + 1] ne dec_d[m]
+    if dec_d[m + 1] ne dec_d[m - 1]
       meas tran arr when v(xdemux.d_od_b)=$&vh cross=1 td=$&tcb
       let spare = tph - arr - setup
       let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
@@ -307,7 +320,7 @@ while n le last_cycle
         let slow_data = slow_data + 1
       end
     end
-    if dec_e[m + 1] ne dec_e[m]
+    if dec_e[m + 1] ne dec_e[m - 1]
       meas tran arr when v(xdemux.e_od_b)=$&vh cross=1 td=$&tcb
       let spare = tph - arr - setup
       let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
