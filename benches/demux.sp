@@ -32,100 +32,106 @@ cw_clkb clkb vss 30f                                    $ 150 um
 * from the threshold, which is the slowest the slicers ever decide.
 Vcm_in cm_in vss 1.15
 Vin_p src_p cm_in pwl(
-+ 0.0000n 0 2.2750n 0 2.3250n -0.1 2.7750n -0.1 2.8250n -0.1 3.2750n -0.1
-+ 3.3250n 0.0005 3.7750n 0.0005 3.8250n -0.1 4.2750n -0.1 4.3250n -0.1 4.7750n -0.1
-+ 4.8250n 0.002 5.2750n 0.002 5.3250n 0.1 5.7750n 0.1 5.8250n -0.1 6.2750n -0.1
-+ 6.3250n -0.0005 6.7750n -0.0005 6.8250n -0.1 7.2750n -0.1 7.3250n -0.1 7.7750n -0.1
-+ 7.8250n 0.002 8.2750n 0.002 8.3250n 0.1 8.7750n 0.1 8.8250n 0.1 9.2750n 0.1
-+ 9.3250n -0.0005 9.7750n -0.0005 9.8250n -0.1 10.2750n -0.1 10.3250n -0.1 10.7750n -0.1
-+ 10.8250n 0.002 11.2750n 0.002 11.3250n 0.1 11.7750n 0.1 11.8250n -0.1 12.2750n -0.1
-+ 12.3250n -0.0005 12.7750n -0.0005 12.8250n -0.1 13.2750n -0.1 13.3250n -0.1 13.7750n -0.1
-+ 13.8250n 0.002 14.2750n 0.002 14.3250n 0.1 14.7750n 0.1 14.8250n 0.1 15.2750n 0.1
-+ 15.3250n -0.0005 15.7750n -0.0005 15.8250n 0.1 16.2750n 0.1 16.3250n -0.1 16.7750n -0.1
-+ 16.8250n -0.002 17.2750n -0.002 17.3250n 0.1 17.7750n 0.1 17.8250n -0.1 18.2750n -0.1
-+ 18.3250n -0.0005 18.7750n -0.0005 18.8250n -0.1 19.2750n -0.1 19.3250n 0.1 19.7750n 0.1
-+ 19.8250n 0.002 20.2750n 0.002 20.3250n 0.1 20.7750n 0.1 20.8250n 0.1 21.2750n 0.1
-+ 21.3250n -0.0005 21.7750n -0.0005 21.8250n -0.1 22.2750n -0.1 22.3250n 0.1 22.7750n 0.1
-+ 22.8250n 0.002 23.2750n 0.002 23.3250n 0.1 23.7750n 0.1 23.8250n -0.1 24.2750n -0.1
-+ 24.3250n -0.0005 24.7750n -0.0005 24.8250n -0.1 25.2750n -0.1 25.3250n 0.1 25.7750n 0.1
-+ 25.8250n 0.002 26.2750n 0.002 26.3250n -0.1 26.7750n -0.1 26.8250n 0.1 27.2750n 0.1
-+ 27.3250n 0.0005 27.7750n 0.0005 27.8250n 0.1 28.2750n 0.1 28.3250n 0.1 28.7750n 0.1
-+ 28.8250n -0.002 29.2750n -0.002 29.3250n -0.1 29.7750n -0.1 29.8250n 0.1 30.2750n 0.1
-+ 30.3250n 0.0005 30.7750n 0.0005 30.8250n -0.1 31.2750n -0.1 31.3250n -0.1 31.7750n -0.1
-+ 31.8250n 0.002 32.2750n 0.002 32.3250n 0.1 32.7750n 0.1 32.8250n 0.1 33.2750n 0.1
-+ 33.3250n -0.0005 33.7750n -0.0005 33.8250n -0.1 34.2750n -0.1 34.3250n -0.1 34.7750n -0.1
-+ 34.8250n 0.002 35.2750n 0.002 35.3250n 0.1 35.7750n 0.1 35.8250n -0.1 36.2750n -0.1
-+ 36.3250n -0.0005 36.7750n -0.0005 36.8250n 0.1 37.2750n 0.1 37.3250n -0.1 37.7750n -0.1
-+ 37.8250n -0.002 38.2750n -0.002 38.3250n 0.1 38.7750n 0.1 38.8250n 0.1 39.2750n 0.1
-+ 39.3250n -0.0005 39.7750n -0.0005 39.8250n 0.1 40.2750n 0.1 40.3250n 0.1 40.7750n 0.1
-+ 40.8250n -0.002 41.2750n -0.002 41.3250n 0.1 41.7750n 0.1 41.8250n -0.1 42.2750n -0.1
-+ 42.3250n -0.0005 42.7750n -0.0005 42.8250n 0.1 43.2750n 0.1 43.3250n -0.1 43.7750n -0.1
-+ 43.8250n -0.002 44.2750n -0.002 44.3250n 0.1 44.7750n 0.1 44.8250n 0.1 45.2750n 0.1
-+ 45.3250n -0.0005 45.7750n -0.0005 45.8250n -0.1 46.2750n -0.1 46.3250n 0.1 46.7750n 0.1
-+ 46.8250n 0.002 47.2750n 0.002 47.3250n -0.1 47.7750n -0.1 47.8250n -0.1 48.2750n -0.1
-+ 48.3250n 0.0005 48.7750n 0.0005 48.8250n 0.1 49.2750n 0.1 49.3250n 0.1 49.7750n 0.1
-+ 49.8250n -0.002 50.2750n -0.002 50.3250n 0.1 50.7750n 0.1 50.8250n -0.1 51.2750n -0.1
-+ 51.3250n -0.0005 51.7750n -0.0005 51.8250n 0.1 52.2750n 0.1 52.3250n -0.1 52.7750n -0.1
-+ 52.8250n -0.002 53.2750n -0.002 53.3250n 0.1 53.7750n 0.1 53.8250n 0.1 54.2750n 0.1
-+ 54.3250n -0.0005 54.7750n -0.0005 54.8250n 0.1 55.2750n 0.1 55.3250n 0.1 55.7750n 0.1
-+ 55.8250n -0.002 56.2750n -0.002 56.3250n -0.1 56.7750n -0.1 56.8250n -0.1 57.2750n -0.1
-+ 57.3250n 0.0005 57.7750n 0.0005 57.8250n 0.1 58.2750n 0.1 58.3250n -0.1 58.7750n -0.1
-+ 58.8250n -0.002 59.2750n -0.002 59.3250n 0.1 59.7750n 0.1 59.8250n -0.1 60.2750n -0.1
-+ 60.3250n -0.0005 60.7750n -0.0005 60.8250n -0.1 61.2750n -0.1 61.3250n 0.1 61.7750n 0.1
-+ 61.8250n 0.002 62.2750n 0.002 62.3250n 0.1 62.7750n 0.1 62.8250n 0.1 63.2750n 0.1
-+ 63.3250n -0.0005 63.7750n -0.0005 63.8250n 0.1 64.2750n 0.1 64.3250n 0.1 64.7750n 0.1
-+ 64.8250n -0.002 65.2750n -0.002 65.3250n 0.1 65.7750n 0.1 65.8250n -0.1 66.2750n -0.1
-+ 66.3250n -0.0005 66.7750n -0.0005 66.8250n -0.1 67.2750n -0.1 67.3250n -0.1 67.7750n -0.1
-+ 67.8250n 0.002 68.2750n 0.002 68.3250n -0.1 68.7750n -0.1 68.8250n 0.1 69.2750n 0.1
-+ 69.3250n 0.0005 69.7750n 0.0005 69.8250n -0.1
++ 0.0000n 0 2.3450n 0 2.3950n -0.1 2.8450n -0.1 2.8950n -0.1 3.3450n -0.1
++ 3.3950n 0.0005 3.8450n 0.0005 3.8950n -0.1 4.3450n -0.1 4.3950n -0.1 4.8450n -0.1
++ 4.8950n 0.002 5.3450n 0.002 5.3950n 0.1 5.8450n 0.1 5.8950n -0.1 6.3450n -0.1
++ 6.3950n -0.0005 6.8450n -0.0005 6.8950n -0.1 7.3450n -0.1 7.3950n -0.1 7.8450n -0.1
++ 7.8950n 0.002 8.3450n 0.002 8.3950n 0.1 8.8450n 0.1 8.8950n 0.1 9.3450n 0.1
++ 9.3950n -0.0005 9.8450n -0.0005 9.8950n -0.1 10.3450n -0.1 10.3950n -0.1 10.8450n -0.1
++ 10.8950n 0.002 11.3450n 0.002 11.3950n 0.1 11.8450n 0.1 11.8950n -0.1 12.3450n -0.1
++ 12.3950n -0.0005 12.8450n -0.0005 12.8950n -0.1 13.3450n -0.1 13.3950n -0.1 13.8450n -0.1
++ 13.8950n 0.002 14.3450n 0.002 14.3950n 0.1 14.8450n 0.1 14.8950n 0.1 15.3450n 0.1
++ 15.3950n -0.0005 15.8450n -0.0005 15.8950n 0.1 16.3450n 0.1 16.3950n -0.1 16.8450n -0.1
++ 16.8950n -0.002 17.3450n -0.002 17.3950n 0.1 17.8450n 0.1 17.8950n -0.1 18.3450n -0.1
++ 18.3950n -0.0005 18.8450n -0.0005 18.8950n -0.1 19.3450n -0.1 19.3950n 0.1 19.8450n 0.1
++ 19.8950n 0.002 20.3450n 0.002 20.3950n 0.1 20.8450n 0.1 20.8950n 0.1 21.3450n 0.1
++ 21.3950n -0.0005 21.8450n -0.0005 21.8950n -0.1 22.3450n -0.1 22.3950n 0.1 22.8450n 0.1
++ 22.8950n 0.002 23.3450n 0.002 23.3950n 0.1 23.8450n 0.1 23.8950n -0.1 24.3450n -0.1
++ 24.3950n -0.0005 24.8450n -0.0005 24.8950n -0.1 25.3450n -0.1 25.3950n 0.1 25.8450n 0.1
++ 25.8950n 0.002 26.3450n 0.002 26.3950n -0.1 26.8450n -0.1 26.8950n 0.1 27.3450n 0.1
++ 27.3950n 0.0005 27.8450n 0.0005 27.8950n 0.1 28.3450n 0.1 28.3950n 0.1 28.8450n 0.1
++ 28.8950n -0.002 29.3450n -0.002 29.3950n -0.1 29.8450n -0.1 29.8950n 0.1 30.3450n 0.1
++ 30.3950n 0.0005 30.8450n 0.0005 30.8950n -0.1 31.3450n -0.1 31.3950n -0.1 31.8450n -0.1
++ 31.8950n 0.002 32.3450n 0.002 32.3950n 0.1 32.8450n 0.1 32.8950n 0.1 33.3450n 0.1
++ 33.3950n -0.0005 33.8450n -0.0005 33.8950n -0.1 34.3450n -0.1 34.3950n -0.1 34.8450n -0.1
++ 34.8950n 0.002 35.3450n 0.002 35.3950n 0.1 35.8450n 0.1 35.8950n -0.1 36.3450n -0.1
++ 36.3950n -0.0005 36.8450n -0.0005 36.8950n 0.1 37.3450n 0.1 37.3950n -0.1 37.8450n -0.1
++ 37.8950n -0.002 38.3450n -0.002 38.3950n 0.1 38.8450n 0.1 38.8950n 0.1 39.3450n 0.1
++ 39.3950n -0.0005 39.8450n -0.0005 39.8950n 0.1 40.3450n 0.1 40.3950n 0.1 40.8450n 0.1
++ 40.8950n -0.002 41.3450n -0.002 41.3950n 0.1 41.8450n 0.1 41.8950n -0.1 42.3450n -0.1
++ 42.3950n -0.0005 42.8450n -0.0005 42.8950n 0.1 43.3450n 0.1 43.3950n -0.1 43.8450n -0.1
++ 43.8950n -0.002 44.3450n -0.002 44.3950n 0.1 44.8450n 0.1 44.8950n 0.1 45.3450n 0.1
++ 45.3950n -0.0005 45.8450n -0.0005 45.8950n -0.1 46.3450n -0.1 46.3950n 0.1 46.8450n 0.1
++ 46.8950n 0.002 47.3450n 0.002 47.3950n -0.1 47.8450n -0.1 47.8950n -0.1 48.3450n -0.1
++ 48.3950n 0.0005 48.8450n 0.0005 48.8950n 0.1 49.3450n 0.1 49.3950n 0.1 49.8450n 0.1
++ 49.8950n -0.002 50.3450n -0.002 50.3950n 0.1 50.8450n 0.1 50.8950n -0.1 51.3450n -0.1
++ 51.3950n -0.0005 51.8450n -0.0005 51.8950n 0.1 52.3450n 0.1 52.3950n -0.1 52.8450n -0.1
++ 52.8950n -0.002 53.3450n -0.002 53.3950n 0.1 53.8450n 0.1 53.8950n 0.1 54.3450n 0.1
++ 54.3950n -0.0005 54.8450n -0.0005 54.8950n 0.1 55.3450n 0.1 55.3950n 0.1 55.8450n 0.1
++ 55.8950n -0.002 56.3450n -0.002 56.3950n -0.1 56.8450n -0.1 56.8950n -0.1 57.3450n -0.1
++ 57.3950n 0.0005 57.8450n 0.0005 57.8950n 0.1 58.3450n 0.1 58.3950n -0.1 58.8450n -0.1
++ 58.8950n -0.002 59.3450n -0.002 59.3950n 0.1 59.8450n 0.1 59.8950n -0.1 60.3450n -0.1
++ 60.3950n -0.0005 60.8450n -0.0005 60.8950n -0.1 61.3450n -0.1 61.3950n 0.1 61.8450n 0.1
++ 61.8950n 0.002 62.3450n 0.002 62.3950n 0.1 62.8450n 0.1 62.8950n 0.1 63.3450n 0.1
++ 63.3950n -0.0005 63.8450n -0.0005 63.8950n 0.1 64.3450n 0.1 64.3950n 0.1 64.8450n 0.1
++ 64.8950n -0.002 65.3450n -0.002 65.3950n 0.1 65.8450n 0.1 65.8950n -0.1 66.3450n -0.1
++ 66.3950n -0.0005 66.8450n -0.0005 66.8950n -0.1 67.3450n -0.1 67.3950n -0.1 67.8450n -0.1
++ 67.8950n 0.002 68.3450n 0.002 68.3950n -0.1 68.8450n -0.1 68.8950n 0.1 69.3450n 0.1
++ 69.3950n 0.0005 69.8450n 0.0005 69.8950n -0.1 70.3450n -0.1 70.3950n -0.1 70.8450n -0.1
++ 70.8950n 0.002 71.3450n 0.002 71.3950n -0.1 71.8450n -0.1 71.8950n 0.1 72.3450n 0.1
++ 72.3950n 0.0005 72.8450n 0.0005 72.8950n -0.1 73.3450n -0.1 73.3950n -0.1 73.8450n -0.1
++ 73.8950n 0.002 74.3450n 0.002 74.3950n -0.1 74.8450n -0.1 74.8950n 0.1
 + )
 Vin_n src_n cm_in pwl(
-+ 0.0000n -0 2.2750n -0 2.3250n 0.1 2.7750n 0.1 2.8250n 0.1 3.2750n 0.1
-+ 3.3250n -0.0005 3.7750n -0.0005 3.8250n 0.1 4.2750n 0.1 4.3250n 0.1 4.7750n 0.1
-+ 4.8250n -0.002 5.2750n -0.002 5.3250n -0.1 5.7750n -0.1 5.8250n 0.1 6.2750n 0.1
-+ 6.3250n 0.0005 6.7750n 0.0005 6.8250n 0.1 7.2750n 0.1 7.3250n 0.1 7.7750n 0.1
-+ 7.8250n -0.002 8.2750n -0.002 8.3250n -0.1 8.7750n -0.1 8.8250n -0.1 9.2750n -0.1
-+ 9.3250n 0.0005 9.7750n 0.0005 9.8250n 0.1 10.2750n 0.1 10.3250n 0.1 10.7750n 0.1
-+ 10.8250n -0.002 11.2750n -0.002 11.3250n -0.1 11.7750n -0.1 11.8250n 0.1 12.2750n 0.1
-+ 12.3250n 0.0005 12.7750n 0.0005 12.8250n 0.1 13.2750n 0.1 13.3250n 0.1 13.7750n 0.1
-+ 13.8250n -0.002 14.2750n -0.002 14.3250n -0.1 14.7750n -0.1 14.8250n -0.1 15.2750n -0.1
-+ 15.3250n 0.0005 15.7750n 0.0005 15.8250n -0.1 16.2750n -0.1 16.3250n 0.1 16.7750n 0.1
-+ 16.8250n 0.002 17.2750n 0.002 17.3250n -0.1 17.7750n -0.1 17.8250n 0.1 18.2750n 0.1
-+ 18.3250n 0.0005 18.7750n 0.0005 18.8250n 0.1 19.2750n 0.1 19.3250n -0.1 19.7750n -0.1
-+ 19.8250n -0.002 20.2750n -0.002 20.3250n -0.1 20.7750n -0.1 20.8250n -0.1 21.2750n -0.1
-+ 21.3250n 0.0005 21.7750n 0.0005 21.8250n 0.1 22.2750n 0.1 22.3250n -0.1 22.7750n -0.1
-+ 22.8250n -0.002 23.2750n -0.002 23.3250n -0.1 23.7750n -0.1 23.8250n 0.1 24.2750n 0.1
-+ 24.3250n 0.0005 24.7750n 0.0005 24.8250n 0.1 25.2750n 0.1 25.3250n -0.1 25.7750n -0.1
-+ 25.8250n -0.002 26.2750n -0.002 26.3250n 0.1 26.7750n 0.1 26.8250n -0.1 27.2750n -0.1
-+ 27.3250n -0.0005 27.7750n -0.0005 27.8250n -0.1 28.2750n -0.1 28.3250n -0.1 28.7750n -0.1
-+ 28.8250n 0.002 29.2750n 0.002 29.3250n 0.1 29.7750n 0.1 29.8250n -0.1 30.2750n -0.1
-+ 30.3250n -0.0005 30.7750n -0.0005 30.8250n 0.1 31.2750n 0.1 31.3250n 0.1 31.7750n 0.1
-+ 31.8250n -0.002 32.2750n -0.002 32.3250n -0.1 32.7750n -0.1 32.8250n -0.1 33.2750n -0.1
-+ 33.3250n 0.0005 33.7750n 0.0005 33.8250n 0.1 34.2750n 0.1 34.3250n 0.1 34.7750n 0.1
-+ 34.8250n -0.002 35.2750n -0.002 35.3250n -0.1 35.7750n -0.1 35.8250n 0.1 36.2750n 0.1
-+ 36.3250n 0.0005 36.7750n 0.0005 36.8250n -0.1 37.2750n -0.1 37.3250n 0.1 37.7750n 0.1
-+ 37.8250n 0.002 38.2750n 0.002 38.3250n -0.1 38.7750n -0.1 38.8250n -0.1 39.2750n -0.1
-+ 39.3250n 0.0005 39.7750n 0.0005 39.8250n -0.1 40.2750n -0.1 40.3250n -0.1 40.7750n -0.1
-+ 40.8250n 0.002 41.2750n 0.002 41.3250n -0.1 41.7750n -0.1 41.8250n 0.1 42.2750n 0.1
-+ 42.3250n 0.0005 42.7750n 0.0005 42.8250n -0.1 43.2750n -0.1 43.3250n 0.1 43.7750n 0.1
-+ 43.8250n 0.002 44.2750n 0.002 44.3250n -0.1 44.7750n -0.1 44.8250n -0.1 45.2750n -0.1
-+ 45.3250n 0.0005 45.7750n 0.0005 45.8250n 0.1 46.2750n 0.1 46.3250n -0.1 46.7750n -0.1
-+ 46.8250n -0.002 47.2750n -0.002 47.3250n 0.1 47.7750n 0.1 47.8250n 0.1 48.2750n 0.1
-+ 48.3250n -0.0005 48.7750n -0.0005 48.8250n -0.1 49.2750n -0.1 49.3250n -0.1 49.7750n -0.1
-+ 49.8250n 0.002 50.2750n 0.002 50.3250n -0.1 50.7750n -0.1 50.8250n 0.1 51.2750n 0.1
-+ 51.3250n 0.0005 51.7750n 0.0005 51.8250n -0.1 52.2750n -0.1 52.3250n 0.1 52.7750n 0.1
-+ 52.8250n 0.002 53.2750n 0.002 53.3250n -0.1 53.7750n -0.1 53.8250n -0.1 54.2750n -0.1
-+ 54.3250n 0.0005 54.7750n 0.0005 54.8250n -0.1 55.2750n -0.1 55.3250n -0.1 55.7750n -0.1
-+ 55.8250n 0.002 56.2750n 0.002 56.3250n 0.1 56.7750n 0.1 56.8250n 0.1 57.2750n 0.1
-+ 57.3250n -0.0005 57.7750n -0.0005 57.8250n -0.1 58.2750n -0.1 58.3250n 0.1 58.7750n 0.1
-+ 58.8250n 0.002 59.2750n 0.002 59.3250n -0.1 59.7750n -0.1 59.8250n 0.1 60.2750n 0.1
-+ 60.3250n 0.0005 60.7750n 0.0005 60.8250n 0.1 61.2750n 0.1 61.3250n -0.1 61.7750n -0.1
-+ 61.8250n -0.002 62.2750n -0.002 62.3250n -0.1 62.7750n -0.1 62.8250n -0.1 63.2750n -0.1
-+ 63.3250n 0.0005 63.7750n 0.0005 63.8250n -0.1 64.2750n -0.1 64.3250n -0.1 64.7750n -0.1
-+ 64.8250n 0.002 65.2750n 0.002 65.3250n -0.1 65.7750n -0.1 65.8250n 0.1 66.2750n 0.1
-+ 66.3250n 0.0005 66.7750n 0.0005 66.8250n 0.1 67.2750n 0.1 67.3250n 0.1 67.7750n 0.1
-+ 67.8250n -0.002 68.2750n -0.002 68.3250n 0.1 68.7750n 0.1 68.8250n -0.1 69.2750n -0.1
-+ 69.3250n -0.0005 69.7750n -0.0005 69.8250n 0.1
++ 0.0000n -0 2.3450n -0 2.3950n 0.1 2.8450n 0.1 2.8950n 0.1 3.3450n 0.1
++ 3.3950n -0.0005 3.8450n -0.0005 3.8950n 0.1 4.3450n 0.1 4.3950n 0.1 4.8450n 0.1
++ 4.8950n -0.002 5.3450n -0.002 5.3950n -0.1 5.8450n -0.1 5.8950n 0.1 6.3450n 0.1
++ 6.3950n 0.0005 6.8450n 0.0005 6.8950n 0.1 7.3450n 0.1 7.3950n 0.1 7.8450n 0.1
++ 7.8950n -0.002 8.3450n -0.002 8.3950n -0.1 8.8450n -0.1 8.8950n -0.1 9.3450n -0.1
++ 9.3950n 0.0005 9.8450n 0.0005 9.8950n 0.1 10.3450n 0.1 10.3950n 0.1 10.8450n 0.1
++ 10.8950n -0.002 11.3450n -0.002 11.3950n -0.1 11.8450n -0.1 11.8950n 0.1 12.3450n 0.1
++ 12.3950n 0.0005 12.8450n 0.0005 12.8950n 0.1 13.3450n 0.1 13.3950n 0.1 13.8450n 0.1
++ 13.8950n -0.002 14.3450n -0.002 14.3950n -0.1 14.8450n -0.1 14.8950n -0.1 15.3450n -0.1
++ 15.3950n 0.0005 15.8450n 0.0005 15.8950n -0.1 16.3450n -0.1 16.3950n 0.1 16.8450n 0.1
++ 16.8950n 0.002 17.3450n 0.002 17.3950n -0.1 17.8450n -0.1 17.8950n 0.1 18.3450n 0.1
++ 18.3950n 0.0005 18.8450n 0.0005 18.8950n 0.1 19.3450n 0.1 19.3950n -0.1 19.8450n -0.1
++ 19.8950n -0.002 20.3450n -0.002 20.3950n -0.1 20.8450n -0.1 20.8950n -0.1 21.3450n -0.1
++ 21.3950n 0.0005 21.8450n 0.0005 21.8950n 0.1 22.3450n 0.1 22.3950n -0.1 22.8450n -0.1
++ 22.8950n -0.002 23.3450n -0.002 23.3950n -0.1 23.8450n -0.1 23.8950n 0.1 24.3450n 0.1
++ 24.3950n 0.0005 24.8450n 0.0005 24.8950n 0.1 25.3450n 0.1 25.3950n -0.1 25.8450n -0.1
++ 25.8950n -0.002 26.3450n -0.002 26.3950n 0.1 26.8450n 0.1 26.8950n -0.1 27.3450n -0.1
++ 27.3950n -0.0005 27.8450n -0.0005 27.8950n -0.1 28.3450n -0.1 28.3950n -0.1 28.8450n -0.1
++ 28.8950n 0.002 29.3450n 0.002 29.3950n 0.1 29.8450n 0.1 29.8950n -0.1 30.3450n -0.1
++ 30.3950n -0.0005 30.8450n -0.0005 30.8950n 0.1 31.3450n 0.1 31.3950n 0.1 31.8450n 0.1
++ 31.8950n -0.002 32.3450n -0.002 32.3950n -0.1 32.8450n -0.1 32.8950n -0.1 33.3450n -0.1
++ 33.3950n 0.0005 33.8450n 0.0005 33.8950n 0.1 34.3450n 0.1 34.3950n 0.1 34.8450n 0.1
++ 34.8950n -0.002 35.3450n -0.002 35.3950n -0.1 35.8450n -0.1 35.8950n 0.1 36.3450n 0.1
++ 36.3950n 0.0005 36.8450n 0.0005 36.8950n -0.1 37.3450n -0.1 37.3950n 0.1 37.8450n 0.1
++ 37.8950n 0.002 38.3450n 0.002 38.3950n -0.1 38.8450n -0.1 38.8950n -0.1 39.3450n -0.1
++ 39.3950n 0.0005 39.8450n 0.0005 39.8950n -0.1 40.3450n -0.1 40.3950n -0.1 40.8450n -0.1
++ 40.8950n 0.002 41.3450n 0.002 41.3950n -0.1 41.8450n -0.1 41.8950n 0.1 42.3450n 0.1
++ 42.3950n 0.0005 42.8450n 0.0005 42.8950n -0.1 43.3450n -0.1 43.3950n 0.1 43.8450n 0.1
++ 43.8950n 0.002 44.3450n 0.002 44.3950n -0.1 44.8450n -0.1 44.8950n -0.1 45.3450n -0.1
++ 45.3950n 0.0005 45.8450n 0.0005 45.8950n 0.1 46.3450n 0.1 46.3950n -0.1 46.8450n -0.1
++ 46.8950n -0.002 47.3450n -0.002 47.3950n 0.1 47.8450n 0.1 47.8950n 0.1 48.3450n 0.1
++ 48.3950n -0.0005 48.8450n -0.0005 48.8950n -0.1 49.3450n -0.1 49.3950n -0.1 49.8450n -0.1
++ 49.8950n 0.002 50.3450n 0.002 50.3950n -0.1 50.8450n -0.1 50.8950n 0.1 51.3450n 0.1
++ 51.3950n 0.0005 51.8450n 0.0005 51.8950n -0.1 52.3450n -0.1 52.3950n 0.1 52.8450n 0.1
++ 52.8950n 0.002 53.3450n 0.002 53.3950n -0.1 53.8450n -0.1 53.8950n -0.1 54.3450n -0.1
++ 54.3950n 0.0005 54.8450n 0.0005 54.8950n -0.1 55.3450n -0.1 55.3950n -0.1 55.8450n -0.1
++ 55.8950n 0.002 56.3450n 0.002 56.3950n 0.1 56.8450n 0.1 56.8950n 0.1 57.3450n 0.1
++ 57.3950n -0.0005 57.8450n -0.0005 57.8950n -0.1 58.3450n -0.1 58.3950n 0.1 58.8450n 0.1
++ 58.8950n 0.002 59.3450n 0.002 59.3950n -0.1 59.8450n -0.1 59.8950n 0.1 60.3450n 0.1
++ 60.3950n 0.0005 60.8450n 0.0005 60.8950n 0.1 61.3450n 0.1 61.3950n -0.1 61.8450n -0.1
++ 61.8950n -0.002 62.3450n -0.002 62.3950n -0.1 62.8450n -0.1 62.8950n -0.1 63.3450n -0.1
++ 63.3950n 0.0005 63.8450n 0.0005 63.8950n -0.1 64.3450n -0.1 64.3950n -0.1 64.8450n -0.1
++ 64.8950n 0.002 65.3450n 0.002 65.3950n -0.1 65.8450n -0.1 65.8950n 0.1 66.3450n 0.1
++ 66.3950n 0.0005 66.8450n 0.0005 66.8950n 0.1 67.3450n 0.1 67.3950n 0.1 67.8450n 0.1
++ 67.8950n -0.002 68.3450n -0.002 68.3950n 0.1 68.8450n 0.1 68.8950n -0.1 69.3450n -0.1
++ 69.3950n -0.0005 69.8450n -0.0005 69.8950n 0.1 70.3450n 0.1 70.3950n 0.1 70.8450n 0.1
++ 70.8950n -0.002 71.3450n -0.002 71.3950n 0.1 71.8450n 0.1 71.8950n -0.1 72.3450n -0.1
++ 72.3950n -0.0005 72.8450n -0.0005 72.8950n 0.1 73.3450n 0.1 73.3950n 0.1 73.8450n 0.1
++ 73.8950n -0.002 74.3450n -0.002 74.3950n 0.1 74.8450n 0.1 74.8950n -0.1
 + )
 Rin_p src_p ctle_p 480
 Rin_n src_n ctle_n 480
@@ -181,28 +187,29 @@ Cl_clk250 clk250 vss 25f                                $ logic input and 100 um
 * closer to clkb each cycle. Its clock pins add about 4 fF to the lane's clock load.
 Vcode_vdd su_vdd vss {vdd}
 Vsu_d su_src vss pwl(
-+ 0.0000n 0 4.7750n 0 4.8250n {vdd} 5.7800n {vdd} 5.8300n 0 6.7850n 0
-+ 6.8350n {vdd} 7.7900n {vdd} 7.8400n 0 8.7950n 0 8.8450n {vdd} 9.8000n {vdd}
-+ 9.8500n 0 10.8050n 0 10.8550n {vdd} 11.8100n {vdd} 11.8600n 0 12.8150n 0
-+ 12.8650n {vdd} 13.8200n {vdd} 13.8700n 0 14.8250n 0 14.8750n {vdd} 15.8300n {vdd}
-+ 15.8800n 0 16.8350n 0 16.8850n {vdd} 17.8400n {vdd} 17.8900n 0 18.8450n 0
-+ 18.8950n {vdd} 19.8500n {vdd} 19.9000n 0 20.8550n 0 20.9050n {vdd} 21.8600n {vdd}
-+ 21.9100n 0 22.8650n 0 22.9150n {vdd} 23.8700n {vdd} 23.9200n 0 24.8750n 0
-+ 24.9250n {vdd} 25.8800n {vdd} 25.9300n 0 26.8850n 0 26.9350n {vdd} 27.8900n {vdd}
-+ 27.9400n 0 28.8950n 0 28.9450n {vdd} 29.9000n {vdd} 29.9500n 0 30.9050n 0
-+ 30.9550n {vdd} 31.9100n {vdd} 31.9600n 0 32.9150n 0 32.9650n {vdd} 33.9200n {vdd}
-+ 33.9700n 0 34.9250n 0 34.9750n {vdd} 35.9300n {vdd} 35.9800n 0 36.9350n 0
-+ 36.9850n {vdd} 37.9400n {vdd} 37.9900n 0 38.9450n 0 38.9950n {vdd} 39.9500n {vdd}
-+ 40.0000n 0 40.9550n 0 41.0050n {vdd} 41.9600n {vdd} 42.0100n 0 42.9650n 0
-+ 43.0150n {vdd} 43.9700n {vdd} 44.0200n 0 44.9750n 0 45.0250n {vdd} 45.9800n {vdd}
-+ 46.0300n 0 46.9850n 0 47.0350n {vdd} 47.9900n {vdd} 48.0400n 0 48.9950n 0
-+ 49.0450n {vdd} 50.0000n {vdd} 50.0500n 0 51.0050n 0 51.0550n {vdd} 52.0100n {vdd}
-+ 52.0600n 0 53.0150n 0 53.0650n {vdd} 54.0200n {vdd} 54.0700n 0 55.0250n 0
-+ 55.0750n {vdd} 56.0300n {vdd} 56.0800n 0 57.0350n 0 57.0850n {vdd} 58.0400n {vdd}
-+ 58.0900n 0 59.0450n 0 59.0950n {vdd} 60.0500n {vdd} 60.1000n 0 61.0550n 0
-+ 61.1050n {vdd} 62.0600n {vdd} 62.1100n 0 63.0650n 0 63.1150n {vdd} 64.0700n {vdd}
-+ 64.1200n 0 65.0750n 0 65.1250n {vdd} 66.0800n {vdd} 66.1300n 0 67.0850n 0
-+ 67.1350n {vdd} 68.0900n {vdd} 68.1400n 0
++ 0.0000n 0 4.7950n 0 4.8450n {vdd} 5.8000n {vdd} 5.8500n 0 6.8050n 0
++ 6.8550n {vdd} 7.8100n {vdd} 7.8600n 0 8.8150n 0 8.8650n {vdd} 9.8200n {vdd}
++ 9.8700n 0 10.8250n 0 10.8750n {vdd} 11.8300n {vdd} 11.8800n 0 12.8350n 0
++ 12.8850n {vdd} 13.8400n {vdd} 13.8900n 0 14.8450n 0 14.8950n {vdd} 15.8500n {vdd}
++ 15.9000n 0 16.8550n 0 16.9050n {vdd} 17.8600n {vdd} 17.9100n 0 18.8650n 0
++ 18.9150n {vdd} 19.8700n {vdd} 19.9200n 0 20.8750n 0 20.9250n {vdd} 21.8800n {vdd}
++ 21.9300n 0 22.8850n 0 22.9350n {vdd} 23.8900n {vdd} 23.9400n 0 24.8950n 0
++ 24.9450n {vdd} 25.9000n {vdd} 25.9500n 0 26.9050n 0 26.9550n {vdd} 27.9100n {vdd}
++ 27.9600n 0 28.9150n 0 28.9650n {vdd} 29.9200n {vdd} 29.9700n 0 30.9250n 0
++ 30.9750n {vdd} 31.9300n {vdd} 31.9800n 0 32.9350n 0 32.9850n {vdd} 33.9400n {vdd}
++ 33.9900n 0 34.9450n 0 34.9950n {vdd} 35.9500n {vdd} 36.0000n 0 36.9550n 0
++ 37.0050n {vdd} 37.9600n {vdd} 38.0100n 0 38.9650n 0 39.0150n {vdd} 39.9700n {vdd}
++ 40.0200n 0 40.9750n 0 41.0250n {vdd} 41.9800n {vdd} 42.0300n 0 42.9850n 0
++ 43.0350n {vdd} 43.9900n {vdd} 44.0400n 0 44.9950n 0 45.0450n {vdd} 46.0000n {vdd}
++ 46.0500n 0 47.0050n 0 47.0550n {vdd} 48.0100n {vdd} 48.0600n 0 49.0150n 0
++ 49.0650n {vdd} 50.0200n {vdd} 50.0700n 0 51.0250n 0 51.0750n {vdd} 52.0300n {vdd}
++ 52.0800n 0 53.0350n 0 53.0850n {vdd} 54.0400n {vdd} 54.0900n 0 55.0450n 0
++ 55.0950n {vdd} 56.0500n {vdd} 56.1000n 0 57.0550n 0 57.1050n {vdd} 58.0600n {vdd}
++ 58.1100n 0 59.0650n 0 59.1150n {vdd} 60.0700n {vdd} 60.1200n 0 61.0750n 0
++ 61.1250n {vdd} 62.0800n {vdd} 62.1300n 0 63.0850n 0 63.1350n {vdd} 64.0900n {vdd}
++ 64.1400n 0 65.0950n 0 65.1450n {vdd} 66.1000n {vdd} 66.1500n 0 67.1050n 0
++ 67.1550n {vdd} 68.1100n {vdd} 68.1600n 0 69.1150n 0 69.1650n {vdd} 70.1200n {vdd}
++ 70.1700n 0 71.1250n 0 71.1750n {vdd} 72.1300n {vdd} 72.1800n 0
 + )
 Rsu_d su_src su_d 1k                                    $ slicer latch output resistance
 cw_su_d su_d vss 8f                                     $ 40 um
@@ -217,16 +224,17 @@ Xsu_load2 su_q su_load2 vdd_load vss demux_inv
 .control
 set num_threads=1
 save v(half) v(clk) v(clkb) v(clk250) v(d_ev) v(d_od) v(e_ev) v(e_od) v(xdemux.d_od_b) v(xdemux.e_od_b) v(xdemux.a_n) v(xdemux.b_n) v(xdemux.a_p) v(su_d) v(su_q) i(vdd_demux) i(vdd_ckbuf) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
-tran 5p 72n 0 20p
+tran 5p 76n 0 20p
 let vh = v(half)[0]
 * Every variable is made before it is used in a loop. The last cycles are left out so that every
 * clock edge measured after them still lies inside the run.
 let first_cycle = 2
-let last_cycle = 65
-let dec_d = vector(144)
-let dec_e = vector(144)
+let last_cycle = 70
+let dec_d = vector(154)
+let dec_e = vector(154)
 let tck = 0
 let tcb = 0
+let tck_next = 0
 let tph = 0
 let tnext = 0
 let arrive = 0
@@ -259,7 +267,7 @@ let failed = 0
 * trial of that edge. Taking the same-edge trial keeps the figure within one 10 ps step above the
 * true value, on the safe side.
 let n = 0
-while n lt 64
+while n lt 68
   let m = n + 1
   meas tran tdx when v(su_d)=$&vh cross=$&m
   let tnext = tdx - 0.1e-9
@@ -304,7 +312,8 @@ print flop_setup_ps
 * DECISIONS AND ARRIVALS
 * Every decision is read 0.9 ns after its own clock edge. Where it differs from the one before, the
 * slicer output is timed at vdd/2 (the odd bits at the demux's own buffered copy) against the edge
-* that captures it: clkb for the even bits, and for the odd bits the first phase clock after clkb.
+* that captures it: clkb for the even bits, and for the odd bits the first phase clock after the
+* next clk edge.
 let n = first_cycle
 while n le last_cycle
   let tnext = n * 1e-9
@@ -324,10 +333,11 @@ while n le last_cycle
   let dec_e[m] = vee gt vh
   let dec_d[m + 1] = vdo gt vh
   let dec_e[m + 1] = veo gt vh
-  meas tran ta0 when v(xdemux.a_n)=$&vh rise=1 td=$&tcb
-  meas tran ta1 when v(xdemux.b_n)=$&vh rise=1 td=$&tcb
-  meas tran ta2 when v(xdemux.a_p)=$&vh rise=1 td=$&tcb
-  meas tran ta3 when v(clk250)=$&vh rise=1 td=$&tcb
+  meas tran tck_next when v(clk)=$&vh rise=1 td=$&tcb
+  meas tran ta0 when v(xdemux.a_n)=$&vh rise=1 td=$&tck_next
+  meas tran ta1 when v(xdemux.b_n)=$&vh rise=1 td=$&tck_next
+  meas tran ta2 when v(xdemux.a_p)=$&vh rise=1 td=$&tck_next
+  meas tran ta3 when v(clk250)=$&vh rise=1 td=$&tck_next
   let tph = ta0
   let tph = ta1 lt tph ? ta1 : tph
   let tph = ta2 lt tph ? ta2 : tph
@@ -395,6 +405,7 @@ end
 * edges k-4 to k-1, earliest in bit 0.
 let checked = 0
 let errors = 0
+let last_d = vector(8)
 let tco_min = 1
 let tco_max = 0
 let tl = 0
@@ -418,14 +429,15 @@ while j le 16
       if got ne dec_d[base + i]
         let errors = errors + 1
       end
-      let got = ve gt vh
-      if got ne dec_e[base + i]
-        let errors = errors + 1
-      end
-      if base - 8 ge 2 * first_cycle and dec_d[base + i] ne dec_d[base + i - 8]
+      if checked gt 0 and got ne last_d[i]
         meas tran tc when v(d$&i)=$&vh cross=1 td=$&tl
         let tco_min = tco_min gt tc - tl ? tc - tl : tco_min
         let tco_max = tco_max lt tc - tl ? tc - tl : tco_max
+      end
+      let last_d[i] = got
+      let got = ve gt vh
+      if got ne dec_e[base + i]
+        let errors = errors + 1
       end
       let i = i + 1
     end
@@ -435,7 +447,7 @@ while j le 16
 end
 let demux_tco_min_ns = tco_min * 1e9
 let demux_tco_max_ns = tco_max * 1e9
-meas tran idemux avg i(Vdd_demux) from=20n to=72n
+meas tran idemux avg i(Vdd_demux) from=20n to=76n
 let demux_power_mw = -idemux * vh * 2 * 1e3
 print demux_tco_min_ns demux_tco_max_ns
 echo "demux_bytes_checked = $&checked"
@@ -447,7 +459,7 @@ meas tran ck_r1 when v(clk)=$&vh rise=30
 meas tran ck_f1 when v(clk)=$&vh fall=30
 meas tran ck_r2 when v(clk)=$&vh rise=31
 meas tran ckb_f when v(clkb)=$&vh fall=1 td=$&ck_r1
-meas tran icbuf avg i(Vdd_ckbuf) from=30n to=72n
+meas tran icbuf avg i(Vdd_ckbuf) from=30n to=76n
 let fall_after = ck_f1 gt ck_r1 ? ck_f1 - ck_r1 : ck_f1 - ck_r1 + (ck_r2 - ck_r1)
 let ckbuf_duty_pct = 100 * fall_after / (ck_r2 - ck_r1)
 let skew = ckb_f - ck_r1

@@ -5,8 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jeweleye.measure import prbs7  # noqa: E402
 
-STOP = 72e-9
-CLOCK_DELAY = 0.55e-9  # clk rise after the interpolator's rising zero crossing at tt, measured here
+STOP = 76e-9
+CLOCK_DELAY = 0.62e-9  # clk rises 0.55 ns after the interpolator's zero crossing at tt and 0.77 ns at ss_hot
 FIRST_BIT = 2  # clk cycle of the first decision driven
 RESET_RELEASE = 5.4e-9
 INPUT_EDGE = 50e-12
@@ -15,8 +15,8 @@ SMALL = (1e-3, 4e-3)  # slow decisions, two sizes so that at least one beats the
 CM = 1.15  # CTLE output common mode
 
 SWEEP_FIRST = 4  # clk cycle of the first setup trial
-SWEEP_CYCLES = 64
-LEAD_FIRST = 250e-12
+SWEEP_CYCLES = 68
+LEAD_FIRST = 300e-12
 LEAD_STEP = 5e-12
 
 
@@ -183,6 +183,7 @@ let dec_d = vector({2 * cycles + 2 * FIRST_BIT + 4})
 let dec_e = vector({2 * cycles + 2 * FIRST_BIT + 4})
 let tck = 0
 let tcb = 0
+let tck_next = 0
 let tph = 0
 let tnext = 0
 let arrive = 0
@@ -260,7 +261,8 @@ print flop_setup_ps
 * DECISIONS AND ARRIVALS
 * Every decision is read 0.9 ns after its own clock edge. Where it differs from the one before, the
 * slicer output is timed at vdd/2 (the odd bits at the demux's own buffered copy) against the edge
-* that captures it: clkb for the even bits, and for the odd bits the first phase clock after clkb.
+* that captures it: clkb for the even bits, and for the odd bits the first phase clock after the
+* next clk edge.
 let n = first_cycle
 while n le last_cycle
   let tnext = n * 1e-9
@@ -280,10 +282,11 @@ while n le last_cycle
   let dec_e[m] = vee gt vh
   let dec_d[m + 1] = vdo gt vh
   let dec_e[m + 1] = veo gt vh
-  meas tran ta0 when v(xdemux.a_n)=$&vh rise=1 td=$&tcb
-  meas tran ta1 when v(xdemux.b_n)=$&vh rise=1 td=$&tcb
-  meas tran ta2 when v(xdemux.a_p)=$&vh rise=1 td=$&tcb
-  meas tran ta3 when v(clk250)=$&vh rise=1 td=$&tcb
+  meas tran tck_next when v(clk)=$&vh rise=1 td=$&tcb
+  meas tran ta0 when v(xdemux.a_n)=$&vh rise=1 td=$&tck_next
+  meas tran ta1 when v(xdemux.b_n)=$&vh rise=1 td=$&tck_next
+  meas tran ta2 when v(xdemux.a_p)=$&vh rise=1 td=$&tck_next
+  meas tran ta3 when v(clk250)=$&vh rise=1 td=$&tck_next
   let tph = ta0
   let tph = ta1 lt tph ? ta1 : tph
   let tph = ta2 lt tph ? ta2 : tph
@@ -351,6 +354,7 @@ end
 * edges k-4 to k-1, earliest in bit 0.
 let checked = 0
 let errors = 0
+let last_d = vector(8)
 let tco_min = 1
 let tco_max = 0
 let tl = 0
@@ -374,14 +378,15 @@ while j le 16
       if got ne dec_d[base + i]
         let errors = errors + 1
       end
-      let got = ve gt vh
-      if got ne dec_e[base + i]
-        let errors = errors + 1
-      end
-      if base - 8 ge 2 * first_cycle and dec_d[base + i] ne dec_d[base + i - 8]
+      if checked gt 0 and got ne last_d[i]
         meas tran tc when v(d$&i)=$&vh cross=1 td=$&tl
         let tco_min = tco_min gt tc - tl ? tc - tl : tco_min
         let tco_max = tco_max lt tc - tl ? tc - tl : tco_max
+      end
+      let last_d[i] = got
+      let got = ve gt vh
+      if got ne dec_e[base + i]
+        let errors = errors + 1
       end
       let i = i + 1
     end

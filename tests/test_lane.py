@@ -201,10 +201,11 @@ def test_driver_holds_zero_difference_until_the_pattern(tmp_path):
 def test_lane_deck_carries_the_simulator_settings(tmp_path):
     deck = lane.deck_text(deck_setup(tmp_path), lane_run())
     assert ".options klu" in deck
+    assert ".options abstol=1e-10 vntol=1e-05" in deck
     assert "set xtrtol=7" in deck
     assert "tran 1p 3.0000e-08 0 1e-11" in deck
     first = lane.deck_text(deck_setup(tmp_path), lane_run(lane.FIRST_SETTINGS))
-    assert "klu" not in first and "xtrtol" not in first
+    assert "klu" not in first and "xtrtol" not in first and "abstol" not in first
     assert "tran 1p 3.0000e-08 0 1e-11" in first
 
 
