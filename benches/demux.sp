@@ -27,129 +27,161 @@ Xckbuf pi_p pi_n clk clkb vdd_ckbuf vss ckbuf
 cw_clk clk vss 30f                                      $ 150 um
 cw_clkb clkb vss 30f                                    $ 150 um
 
-* SLICER INPUT
-* The CTLE's output resistance at its output common mode. One decision in three is a few mV
-* from the threshold, which is the slowest the slicers ever decide.
+* SLICER INPUTS
+* The CTLE's output resistance at its output common mode. Each phase gets its own copy, so
+* that a level can hold for a whole clock period around its edge and the clock can move
+* by 370 ps over the corners. One decision in three is a few mV from the threshold, which
+* is the slowest the slicers ever decide.
 Vcm_in cm_in vss 1.15
-Vin_p src_p cm_in pwl(
-+ 0.0000n 0 2.3450n 0 2.3950n -0.1 2.8450n -0.1 2.8950n -0.1 3.3450n -0.1
-+ 3.3950n 0.0005 3.8450n 0.0005 3.8950n -0.1 4.3450n -0.1 4.3950n -0.1 4.8450n -0.1
-+ 4.8950n 0.002 5.3450n 0.002 5.3950n 0.1 5.8450n 0.1 5.8950n -0.1 6.3450n -0.1
-+ 6.3950n -0.0005 6.8450n -0.0005 6.8950n -0.1 7.3450n -0.1 7.3950n -0.1 7.8450n -0.1
-+ 7.8950n 0.002 8.3450n 0.002 8.3950n 0.1 8.8450n 0.1 8.8950n 0.1 9.3450n 0.1
-+ 9.3950n -0.0005 9.8450n -0.0005 9.8950n -0.1 10.3450n -0.1 10.3950n -0.1 10.8450n -0.1
-+ 10.8950n 0.002 11.3450n 0.002 11.3950n 0.1 11.8450n 0.1 11.8950n -0.1 12.3450n -0.1
-+ 12.3950n -0.0005 12.8450n -0.0005 12.8950n -0.1 13.3450n -0.1 13.3950n -0.1 13.8450n -0.1
-+ 13.8950n 0.002 14.3450n 0.002 14.3950n 0.1 14.8450n 0.1 14.8950n 0.1 15.3450n 0.1
-+ 15.3950n -0.0005 15.8450n -0.0005 15.8950n 0.1 16.3450n 0.1 16.3950n -0.1 16.8450n -0.1
-+ 16.8950n -0.002 17.3450n -0.002 17.3950n 0.1 17.8450n 0.1 17.8950n -0.1 18.3450n -0.1
-+ 18.3950n -0.0005 18.8450n -0.0005 18.8950n -0.1 19.3450n -0.1 19.3950n 0.1 19.8450n 0.1
-+ 19.8950n 0.002 20.3450n 0.002 20.3950n 0.1 20.8450n 0.1 20.8950n 0.1 21.3450n 0.1
-+ 21.3950n -0.0005 21.8450n -0.0005 21.8950n -0.1 22.3450n -0.1 22.3950n 0.1 22.8450n 0.1
-+ 22.8950n 0.002 23.3450n 0.002 23.3950n 0.1 23.8450n 0.1 23.8950n -0.1 24.3450n -0.1
-+ 24.3950n -0.0005 24.8450n -0.0005 24.8950n -0.1 25.3450n -0.1 25.3950n 0.1 25.8450n 0.1
-+ 25.8950n 0.002 26.3450n 0.002 26.3950n -0.1 26.8450n -0.1 26.8950n 0.1 27.3450n 0.1
-+ 27.3950n 0.0005 27.8450n 0.0005 27.8950n 0.1 28.3450n 0.1 28.3950n 0.1 28.8450n 0.1
-+ 28.8950n -0.002 29.3450n -0.002 29.3950n -0.1 29.8450n -0.1 29.8950n 0.1 30.3450n 0.1
-+ 30.3950n 0.0005 30.8450n 0.0005 30.8950n -0.1 31.3450n -0.1 31.3950n -0.1 31.8450n -0.1
-+ 31.8950n 0.002 32.3450n 0.002 32.3950n 0.1 32.8450n 0.1 32.8950n 0.1 33.3450n 0.1
-+ 33.3950n -0.0005 33.8450n -0.0005 33.8950n -0.1 34.3450n -0.1 34.3950n -0.1 34.8450n -0.1
-+ 34.8950n 0.002 35.3450n 0.002 35.3950n 0.1 35.8450n 0.1 35.8950n -0.1 36.3450n -0.1
-+ 36.3950n -0.0005 36.8450n -0.0005 36.8950n 0.1 37.3450n 0.1 37.3950n -0.1 37.8450n -0.1
-+ 37.8950n -0.002 38.3450n -0.002 38.3950n 0.1 38.8450n 0.1 38.8950n 0.1 39.3450n 0.1
-+ 39.3950n -0.0005 39.8450n -0.0005 39.8950n 0.1 40.3450n 0.1 40.3950n 0.1 40.8450n 0.1
-+ 40.8950n -0.002 41.3450n -0.002 41.3950n 0.1 41.8450n 0.1 41.8950n -0.1 42.3450n -0.1
-+ 42.3950n -0.0005 42.8450n -0.0005 42.8950n 0.1 43.3450n 0.1 43.3950n -0.1 43.8450n -0.1
-+ 43.8950n -0.002 44.3450n -0.002 44.3950n 0.1 44.8450n 0.1 44.8950n 0.1 45.3450n 0.1
-+ 45.3950n -0.0005 45.8450n -0.0005 45.8950n -0.1 46.3450n -0.1 46.3950n 0.1 46.8450n 0.1
-+ 46.8950n 0.002 47.3450n 0.002 47.3950n -0.1 47.8450n -0.1 47.8950n -0.1 48.3450n -0.1
-+ 48.3950n 0.0005 48.8450n 0.0005 48.8950n 0.1 49.3450n 0.1 49.3950n 0.1 49.8450n 0.1
-+ 49.8950n -0.002 50.3450n -0.002 50.3950n 0.1 50.8450n 0.1 50.8950n -0.1 51.3450n -0.1
-+ 51.3950n -0.0005 51.8450n -0.0005 51.8950n 0.1 52.3450n 0.1 52.3950n -0.1 52.8450n -0.1
-+ 52.8950n -0.002 53.3450n -0.002 53.3950n 0.1 53.8450n 0.1 53.8950n 0.1 54.3450n 0.1
-+ 54.3950n -0.0005 54.8450n -0.0005 54.8950n 0.1 55.3450n 0.1 55.3950n 0.1 55.8450n 0.1
-+ 55.8950n -0.002 56.3450n -0.002 56.3950n -0.1 56.8450n -0.1 56.8950n -0.1 57.3450n -0.1
-+ 57.3950n 0.0005 57.8450n 0.0005 57.8950n 0.1 58.3450n 0.1 58.3950n -0.1 58.8450n -0.1
-+ 58.8950n -0.002 59.3450n -0.002 59.3950n 0.1 59.8450n 0.1 59.8950n -0.1 60.3450n -0.1
-+ 60.3950n -0.0005 60.8450n -0.0005 60.8950n -0.1 61.3450n -0.1 61.3950n 0.1 61.8450n 0.1
-+ 61.8950n 0.002 62.3450n 0.002 62.3950n 0.1 62.8450n 0.1 62.8950n 0.1 63.3450n 0.1
-+ 63.3950n -0.0005 63.8450n -0.0005 63.8950n 0.1 64.3450n 0.1 64.3950n 0.1 64.8450n 0.1
-+ 64.8950n -0.002 65.3450n -0.002 65.3950n 0.1 65.8450n 0.1 65.8950n -0.1 66.3450n -0.1
-+ 66.3950n -0.0005 66.8450n -0.0005 66.8950n -0.1 67.3450n -0.1 67.3950n -0.1 67.8450n -0.1
-+ 67.8950n 0.002 68.3450n 0.002 68.3950n -0.1 68.8450n -0.1 68.8950n 0.1 69.3450n 0.1
-+ 69.3950n 0.0005 69.8450n 0.0005 69.8950n -0.1 70.3450n -0.1 70.3950n -0.1 70.8450n -0.1
-+ 70.8950n 0.002 71.3450n 0.002 71.3950n -0.1 71.8450n -0.1 71.8950n 0.1 72.3450n 0.1
-+ 72.3950n 0.0005 72.8450n 0.0005 72.8950n -0.1 73.3450n -0.1 73.3950n -0.1 73.8450n -0.1
-+ 73.8950n 0.002 74.3450n 0.002 74.3950n -0.1 74.8450n -0.1 74.8950n 0.1
+Vin_ev_p src_ev_p cm_in pwl(
++ 0.0000n 0 2.0600n 0 2.1100n -0.1 3.0600n -0.1 3.1100n 0.0005 4.0600n 0.0005
++ 4.1100n -0.1 5.0600n -0.1 5.1100n 0.1 6.0600n 0.1 6.1100n -0.0005 7.0600n -0.0005
++ 7.1100n -0.1 8.0600n -0.1 8.1100n 0.1 9.0600n 0.1 9.1100n -0.0005 10.0600n -0.0005
++ 10.1100n -0.1 11.0600n -0.1 11.1100n 0.1 12.0600n 0.1 12.1100n -0.0005 13.0600n -0.0005
++ 13.1100n -0.1 14.0600n -0.1 14.1100n 0.1 15.0600n 0.1 15.1100n -0.0005 16.0600n -0.0005
++ 16.1100n -0.1 17.0600n -0.1 17.1100n 0.1 18.0600n 0.1 18.1100n -0.0005 19.0600n -0.0005
++ 19.1100n 0.1 20.0600n 0.1 20.1100n 0.1 21.0600n 0.1 21.1100n -0.0005 22.0600n -0.0005
++ 22.1100n 0.1 23.0600n 0.1 23.1100n 0.1 24.0600n 0.1 24.1100n -0.0005 25.0600n -0.0005
++ 25.1100n 0.1 26.0600n 0.1 26.1100n -0.1 27.0600n -0.1 27.1100n 0.0005 28.0600n 0.0005
++ 28.1100n 0.1 29.0600n 0.1 29.1100n -0.1 30.0600n -0.1 30.1100n 0.0005 31.0600n 0.0005
++ 31.1100n -0.1 32.0600n -0.1 32.1100n 0.1 33.0600n 0.1 33.1100n -0.0005 34.0600n -0.0005
++ 34.1100n -0.1 35.0600n -0.1 35.1100n 0.1 36.0600n 0.1 36.1100n -0.0005 37.0600n -0.0005
++ 37.1100n -0.1 38.0600n -0.1 38.1100n 0.1 39.0600n 0.1 39.1100n -0.0005 40.0600n -0.0005
++ 40.1100n 0.1 41.0600n 0.1 41.1100n 0.1 42.0600n 0.1 42.1100n -0.0005 43.0600n -0.0005
++ 43.1100n -0.1 44.0600n -0.1 44.1100n 0.1 45.0600n 0.1 45.1100n -0.0005 46.0600n -0.0005
++ 46.1100n 0.1 47.0600n 0.1 47.1100n -0.1 48.0600n -0.1 48.1100n 0.0005 49.0600n 0.0005
++ 49.1100n 0.1 50.0600n 0.1 50.1100n 0.1 51.0600n 0.1 51.1100n -0.0005 52.0600n -0.0005
++ 52.1100n -0.1 53.0600n -0.1 53.1100n 0.1 54.0600n 0.1 54.1100n -0.0005 55.0600n -0.0005
++ 55.1100n 0.1 56.0600n 0.1 56.1100n -0.1 57.0600n -0.1 57.1100n 0.0005 58.0600n 0.0005
++ 58.1100n -0.1 59.0600n -0.1 59.1100n 0.1 60.0600n 0.1 60.1100n -0.0005 61.0600n -0.0005
++ 61.1100n 0.1 62.0600n 0.1 62.1100n 0.1 63.0600n 0.1 63.1100n -0.0005 64.0600n -0.0005
++ 64.1100n 0.1 65.0600n 0.1 65.1100n 0.1 66.0600n 0.1 66.1100n -0.0005 67.0600n -0.0005
++ 67.1100n -0.1 68.0600n -0.1 68.1100n -0.1 69.0600n -0.1 69.1100n 0.0005 70.0600n 0.0005
++ 70.1100n -0.1 71.0600n -0.1 71.1100n -0.1 72.0600n -0.1 72.1100n 0.0005 73.0600n 0.0005
++ 73.1100n -0.1 74.0600n -0.1 74.1100n -0.1 75.0600n -0.1 75.1100n 0.0005 76.0600n 0.0005
++ 76.1100n -0.1 77.0600n -0.1 77.1100n -0.1 78.0600n -0.1 78.1100n 0.0005 79.0600n 0.0005
++ 79.1100n 0.1 80.0600n 0.1 80.1100n -0.1 81.0600n -0.1 81.1100n 0.0005 82.0600n 0.0005
++ 82.1100n -0.1 83.0600n -0.1 83.1100n -0.1 84.0600n -0.1 84.1100n 0.0005 85.0600n 0.0005
++ 85.1100n -0.1 86.0600n -0.1 86.1100n 0.1 87.0600n 0.1 87.1100n -0.0005 88.0600n -0.0005
++ 88.1100n -0.1 89.0600n -0.1 89.1100n -0.1 90.0600n -0.1 90.1100n 0.0005
 + )
-Vin_n src_n cm_in pwl(
-+ 0.0000n -0 2.3450n -0 2.3950n 0.1 2.8450n 0.1 2.8950n 0.1 3.3450n 0.1
-+ 3.3950n -0.0005 3.8450n -0.0005 3.8950n 0.1 4.3450n 0.1 4.3950n 0.1 4.8450n 0.1
-+ 4.8950n -0.002 5.3450n -0.002 5.3950n -0.1 5.8450n -0.1 5.8950n 0.1 6.3450n 0.1
-+ 6.3950n 0.0005 6.8450n 0.0005 6.8950n 0.1 7.3450n 0.1 7.3950n 0.1 7.8450n 0.1
-+ 7.8950n -0.002 8.3450n -0.002 8.3950n -0.1 8.8450n -0.1 8.8950n -0.1 9.3450n -0.1
-+ 9.3950n 0.0005 9.8450n 0.0005 9.8950n 0.1 10.3450n 0.1 10.3950n 0.1 10.8450n 0.1
-+ 10.8950n -0.002 11.3450n -0.002 11.3950n -0.1 11.8450n -0.1 11.8950n 0.1 12.3450n 0.1
-+ 12.3950n 0.0005 12.8450n 0.0005 12.8950n 0.1 13.3450n 0.1 13.3950n 0.1 13.8450n 0.1
-+ 13.8950n -0.002 14.3450n -0.002 14.3950n -0.1 14.8450n -0.1 14.8950n -0.1 15.3450n -0.1
-+ 15.3950n 0.0005 15.8450n 0.0005 15.8950n -0.1 16.3450n -0.1 16.3950n 0.1 16.8450n 0.1
-+ 16.8950n 0.002 17.3450n 0.002 17.3950n -0.1 17.8450n -0.1 17.8950n 0.1 18.3450n 0.1
-+ 18.3950n 0.0005 18.8450n 0.0005 18.8950n 0.1 19.3450n 0.1 19.3950n -0.1 19.8450n -0.1
-+ 19.8950n -0.002 20.3450n -0.002 20.3950n -0.1 20.8450n -0.1 20.8950n -0.1 21.3450n -0.1
-+ 21.3950n 0.0005 21.8450n 0.0005 21.8950n 0.1 22.3450n 0.1 22.3950n -0.1 22.8450n -0.1
-+ 22.8950n -0.002 23.3450n -0.002 23.3950n -0.1 23.8450n -0.1 23.8950n 0.1 24.3450n 0.1
-+ 24.3950n 0.0005 24.8450n 0.0005 24.8950n 0.1 25.3450n 0.1 25.3950n -0.1 25.8450n -0.1
-+ 25.8950n -0.002 26.3450n -0.002 26.3950n 0.1 26.8450n 0.1 26.8950n -0.1 27.3450n -0.1
-+ 27.3950n -0.0005 27.8450n -0.0005 27.8950n -0.1 28.3450n -0.1 28.3950n -0.1 28.8450n -0.1
-+ 28.8950n 0.002 29.3450n 0.002 29.3950n 0.1 29.8450n 0.1 29.8950n -0.1 30.3450n -0.1
-+ 30.3950n -0.0005 30.8450n -0.0005 30.8950n 0.1 31.3450n 0.1 31.3950n 0.1 31.8450n 0.1
-+ 31.8950n -0.002 32.3450n -0.002 32.3950n -0.1 32.8450n -0.1 32.8950n -0.1 33.3450n -0.1
-+ 33.3950n 0.0005 33.8450n 0.0005 33.8950n 0.1 34.3450n 0.1 34.3950n 0.1 34.8450n 0.1
-+ 34.8950n -0.002 35.3450n -0.002 35.3950n -0.1 35.8450n -0.1 35.8950n 0.1 36.3450n 0.1
-+ 36.3950n 0.0005 36.8450n 0.0005 36.8950n -0.1 37.3450n -0.1 37.3950n 0.1 37.8450n 0.1
-+ 37.8950n 0.002 38.3450n 0.002 38.3950n -0.1 38.8450n -0.1 38.8950n -0.1 39.3450n -0.1
-+ 39.3950n 0.0005 39.8450n 0.0005 39.8950n -0.1 40.3450n -0.1 40.3950n -0.1 40.8450n -0.1
-+ 40.8950n 0.002 41.3450n 0.002 41.3950n -0.1 41.8450n -0.1 41.8950n 0.1 42.3450n 0.1
-+ 42.3950n 0.0005 42.8450n 0.0005 42.8950n -0.1 43.3450n -0.1 43.3950n 0.1 43.8450n 0.1
-+ 43.8950n 0.002 44.3450n 0.002 44.3950n -0.1 44.8450n -0.1 44.8950n -0.1 45.3450n -0.1
-+ 45.3950n 0.0005 45.8450n 0.0005 45.8950n 0.1 46.3450n 0.1 46.3950n -0.1 46.8450n -0.1
-+ 46.8950n -0.002 47.3450n -0.002 47.3950n 0.1 47.8450n 0.1 47.8950n 0.1 48.3450n 0.1
-+ 48.3950n -0.0005 48.8450n -0.0005 48.8950n -0.1 49.3450n -0.1 49.3950n -0.1 49.8450n -0.1
-+ 49.8950n 0.002 50.3450n 0.002 50.3950n -0.1 50.8450n -0.1 50.8950n 0.1 51.3450n 0.1
-+ 51.3950n 0.0005 51.8450n 0.0005 51.8950n -0.1 52.3450n -0.1 52.3950n 0.1 52.8450n 0.1
-+ 52.8950n 0.002 53.3450n 0.002 53.3950n -0.1 53.8450n -0.1 53.8950n -0.1 54.3450n -0.1
-+ 54.3950n 0.0005 54.8450n 0.0005 54.8950n -0.1 55.3450n -0.1 55.3950n -0.1 55.8450n -0.1
-+ 55.8950n 0.002 56.3450n 0.002 56.3950n 0.1 56.8450n 0.1 56.8950n 0.1 57.3450n 0.1
-+ 57.3950n -0.0005 57.8450n -0.0005 57.8950n -0.1 58.3450n -0.1 58.3950n 0.1 58.8450n 0.1
-+ 58.8950n 0.002 59.3450n 0.002 59.3950n -0.1 59.8450n -0.1 59.8950n 0.1 60.3450n 0.1
-+ 60.3950n 0.0005 60.8450n 0.0005 60.8950n 0.1 61.3450n 0.1 61.3950n -0.1 61.8450n -0.1
-+ 61.8950n -0.002 62.3450n -0.002 62.3950n -0.1 62.8450n -0.1 62.8950n -0.1 63.3450n -0.1
-+ 63.3950n 0.0005 63.8450n 0.0005 63.8950n -0.1 64.3450n -0.1 64.3950n -0.1 64.8450n -0.1
-+ 64.8950n 0.002 65.3450n 0.002 65.3950n -0.1 65.8450n -0.1 65.8950n 0.1 66.3450n 0.1
-+ 66.3950n 0.0005 66.8450n 0.0005 66.8950n 0.1 67.3450n 0.1 67.3950n 0.1 67.8450n 0.1
-+ 67.8950n -0.002 68.3450n -0.002 68.3950n 0.1 68.8450n 0.1 68.8950n -0.1 69.3450n -0.1
-+ 69.3950n -0.0005 69.8450n -0.0005 69.8950n 0.1 70.3450n 0.1 70.3950n 0.1 70.8450n 0.1
-+ 70.8950n -0.002 71.3450n -0.002 71.3950n 0.1 71.8450n 0.1 71.8950n -0.1 72.3450n -0.1
-+ 72.3950n -0.0005 72.8450n -0.0005 72.8950n 0.1 73.3450n 0.1 73.3950n 0.1 73.8450n 0.1
-+ 73.8950n -0.002 74.3450n -0.002 74.3950n 0.1 74.8450n 0.1 74.8950n -0.1
+Vin_ev_n src_ev_n cm_in pwl(
++ 0.0000n -0 2.0600n -0 2.1100n 0.1 3.0600n 0.1 3.1100n -0.0005 4.0600n -0.0005
++ 4.1100n 0.1 5.0600n 0.1 5.1100n -0.1 6.0600n -0.1 6.1100n 0.0005 7.0600n 0.0005
++ 7.1100n 0.1 8.0600n 0.1 8.1100n -0.1 9.0600n -0.1 9.1100n 0.0005 10.0600n 0.0005
++ 10.1100n 0.1 11.0600n 0.1 11.1100n -0.1 12.0600n -0.1 12.1100n 0.0005 13.0600n 0.0005
++ 13.1100n 0.1 14.0600n 0.1 14.1100n -0.1 15.0600n -0.1 15.1100n 0.0005 16.0600n 0.0005
++ 16.1100n 0.1 17.0600n 0.1 17.1100n -0.1 18.0600n -0.1 18.1100n 0.0005 19.0600n 0.0005
++ 19.1100n -0.1 20.0600n -0.1 20.1100n -0.1 21.0600n -0.1 21.1100n 0.0005 22.0600n 0.0005
++ 22.1100n -0.1 23.0600n -0.1 23.1100n -0.1 24.0600n -0.1 24.1100n 0.0005 25.0600n 0.0005
++ 25.1100n -0.1 26.0600n -0.1 26.1100n 0.1 27.0600n 0.1 27.1100n -0.0005 28.0600n -0.0005
++ 28.1100n -0.1 29.0600n -0.1 29.1100n 0.1 30.0600n 0.1 30.1100n -0.0005 31.0600n -0.0005
++ 31.1100n 0.1 32.0600n 0.1 32.1100n -0.1 33.0600n -0.1 33.1100n 0.0005 34.0600n 0.0005
++ 34.1100n 0.1 35.0600n 0.1 35.1100n -0.1 36.0600n -0.1 36.1100n 0.0005 37.0600n 0.0005
++ 37.1100n 0.1 38.0600n 0.1 38.1100n -0.1 39.0600n -0.1 39.1100n 0.0005 40.0600n 0.0005
++ 40.1100n -0.1 41.0600n -0.1 41.1100n -0.1 42.0600n -0.1 42.1100n 0.0005 43.0600n 0.0005
++ 43.1100n 0.1 44.0600n 0.1 44.1100n -0.1 45.0600n -0.1 45.1100n 0.0005 46.0600n 0.0005
++ 46.1100n -0.1 47.0600n -0.1 47.1100n 0.1 48.0600n 0.1 48.1100n -0.0005 49.0600n -0.0005
++ 49.1100n -0.1 50.0600n -0.1 50.1100n -0.1 51.0600n -0.1 51.1100n 0.0005 52.0600n 0.0005
++ 52.1100n 0.1 53.0600n 0.1 53.1100n -0.1 54.0600n -0.1 54.1100n 0.0005 55.0600n 0.0005
++ 55.1100n -0.1 56.0600n -0.1 56.1100n 0.1 57.0600n 0.1 57.1100n -0.0005 58.0600n -0.0005
++ 58.1100n 0.1 59.0600n 0.1 59.1100n -0.1 60.0600n -0.1 60.1100n 0.0005 61.0600n 0.0005
++ 61.1100n -0.1 62.0600n -0.1 62.1100n -0.1 63.0600n -0.1 63.1100n 0.0005 64.0600n 0.0005
++ 64.1100n -0.1 65.0600n -0.1 65.1100n -0.1 66.0600n -0.1 66.1100n 0.0005 67.0600n 0.0005
++ 67.1100n 0.1 68.0600n 0.1 68.1100n 0.1 69.0600n 0.1 69.1100n -0.0005 70.0600n -0.0005
++ 70.1100n 0.1 71.0600n 0.1 71.1100n 0.1 72.0600n 0.1 72.1100n -0.0005 73.0600n -0.0005
++ 73.1100n 0.1 74.0600n 0.1 74.1100n 0.1 75.0600n 0.1 75.1100n -0.0005 76.0600n -0.0005
++ 76.1100n 0.1 77.0600n 0.1 77.1100n 0.1 78.0600n 0.1 78.1100n -0.0005 79.0600n -0.0005
++ 79.1100n -0.1 80.0600n -0.1 80.1100n 0.1 81.0600n 0.1 81.1100n -0.0005 82.0600n -0.0005
++ 82.1100n 0.1 83.0600n 0.1 83.1100n 0.1 84.0600n 0.1 84.1100n -0.0005 85.0600n -0.0005
++ 85.1100n 0.1 86.0600n 0.1 86.1100n -0.1 87.0600n -0.1 87.1100n 0.0005 88.0600n 0.0005
++ 88.1100n 0.1 89.0600n 0.1 89.1100n 0.1 90.0600n 0.1 90.1100n -0.0005
 + )
-Rin_p src_p ctle_p 480
-Rin_n src_n ctle_n 480
-cw_ctle_p ctle_p vss 24f                                $ 120 um
-cw_ctle_n ctle_n vss 24f                                $ 120 um
+Rin_ev_p src_ev_p in_ev_p 480
+Rin_ev_n src_ev_n in_ev_n 480
+cw_in_ev_p in_ev_p vss 24f                              $ 120 um
+cw_in_ev_n in_ev_n vss 24f                              $ 120 um
+Vin_od_p src_od_p cm_in pwl(
++ 0.0000n 0 2.5600n 0 2.6100n -0.1 3.5600n -0.1 3.6100n -0.1 4.5600n -0.1
++ 4.6100n 0.002 5.5600n 0.002 5.6100n -0.1 6.5600n -0.1 6.6100n -0.1 7.5600n -0.1
++ 7.6100n 0.002 8.5600n 0.002 8.6100n 0.1 9.5600n 0.1 9.6100n -0.1 10.5600n -0.1
++ 10.6100n 0.002 11.5600n 0.002 11.6100n -0.1 12.5600n -0.1 12.6100n -0.1 13.5600n -0.1
++ 13.6100n 0.002 14.5600n 0.002 14.6100n 0.1 15.5600n 0.1 15.6100n 0.1 16.5600n 0.1
++ 16.6100n -0.002 17.5600n -0.002 17.6100n -0.1 18.5600n -0.1 18.6100n -0.1 19.5600n -0.1
++ 19.6100n 0.002 20.5600n 0.002 20.6100n 0.1 21.5600n 0.1 21.6100n -0.1 22.5600n -0.1
++ 22.6100n 0.002 23.5600n 0.002 23.6100n -0.1 24.5600n -0.1 24.6100n -0.1 25.5600n -0.1
++ 25.6100n 0.002 26.5600n 0.002 26.6100n 0.1 27.5600n 0.1 27.6100n 0.1 28.5600n 0.1
++ 28.6100n -0.002 29.5600n -0.002 29.6100n 0.1 30.5600n 0.1 30.6100n -0.1 31.5600n -0.1
++ 31.6100n 0.002 32.5600n 0.002 32.6100n 0.1 33.5600n 0.1 33.6100n -0.1 34.5600n -0.1
++ 34.6100n 0.002 35.5600n 0.002 35.6100n -0.1 36.5600n -0.1 36.6100n 0.1 37.5600n 0.1
++ 37.6100n -0.002 38.5600n -0.002 38.6100n 0.1 39.5600n 0.1 39.6100n 0.1 40.5600n 0.1
++ 40.6100n -0.002 41.5600n -0.002 41.6100n -0.1 42.5600n -0.1 42.6100n 0.1 43.5600n 0.1
++ 43.6100n -0.002 44.5600n -0.002 44.6100n 0.1 45.5600n 0.1 45.6100n -0.1 46.5600n -0.1
++ 46.6100n 0.002 47.5600n 0.002 47.6100n -0.1 48.5600n -0.1 48.6100n 0.1 49.5600n 0.1
++ 49.6100n -0.002 50.5600n -0.002 50.6100n -0.1 51.5600n -0.1 51.6100n 0.1 52.5600n 0.1
++ 52.6100n -0.002 53.5600n -0.002 53.6100n 0.1 54.5600n 0.1 54.6100n 0.1 55.5600n 0.1
++ 55.6100n -0.002 56.5600n -0.002 56.6100n -0.1 57.5600n -0.1 57.6100n 0.1 58.5600n 0.1
++ 58.6100n -0.002 59.5600n -0.002 59.6100n -0.1 60.5600n -0.1 60.6100n -0.1 61.5600n -0.1
++ 61.6100n 0.002 62.5600n 0.002 62.6100n 0.1 63.5600n 0.1 63.6100n 0.1 64.5600n 0.1
++ 64.6100n -0.002 65.5600n -0.002 65.6100n -0.1 66.5600n -0.1 66.6100n -0.1 67.5600n -0.1
++ 67.6100n 0.002 68.5600n 0.002 68.6100n 0.1 69.5600n 0.1 69.6100n -0.1 70.5600n -0.1
++ 70.6100n 0.002 71.5600n 0.002 71.6100n 0.1 72.5600n 0.1 72.6100n -0.1 73.5600n -0.1
++ 73.6100n 0.002 74.5600n 0.002 74.6100n 0.1 75.5600n 0.1 75.6100n 0.1 76.5600n 0.1
++ 76.6100n -0.002 77.5600n -0.002 77.6100n 0.1 78.5600n 0.1 78.6100n 0.1 79.5600n 0.1
++ 79.6100n -0.002 80.5600n -0.002 80.6100n 0.1 81.5600n 0.1 81.6100n -0.1 82.5600n -0.1
++ 82.6100n 0.002 83.5600n 0.002 83.6100n 0.1 84.5600n 0.1 84.6100n -0.1 85.5600n -0.1
++ 85.6100n 0.002 86.5600n 0.002 86.6100n 0.1 87.5600n 0.1 87.6100n 0.1 88.5600n 0.1
++ 88.6100n -0.002 89.5600n -0.002 89.6100n -0.1 90.5600n -0.1 90.6100n 0.1
++ )
+Vin_od_n src_od_n cm_in pwl(
++ 0.0000n -0 2.5600n -0 2.6100n 0.1 3.5600n 0.1 3.6100n 0.1 4.5600n 0.1
++ 4.6100n -0.002 5.5600n -0.002 5.6100n 0.1 6.5600n 0.1 6.6100n 0.1 7.5600n 0.1
++ 7.6100n -0.002 8.5600n -0.002 8.6100n -0.1 9.5600n -0.1 9.6100n 0.1 10.5600n 0.1
++ 10.6100n -0.002 11.5600n -0.002 11.6100n 0.1 12.5600n 0.1 12.6100n 0.1 13.5600n 0.1
++ 13.6100n -0.002 14.5600n -0.002 14.6100n -0.1 15.5600n -0.1 15.6100n -0.1 16.5600n -0.1
++ 16.6100n 0.002 17.5600n 0.002 17.6100n 0.1 18.5600n 0.1 18.6100n 0.1 19.5600n 0.1
++ 19.6100n -0.002 20.5600n -0.002 20.6100n -0.1 21.5600n -0.1 21.6100n 0.1 22.5600n 0.1
++ 22.6100n -0.002 23.5600n -0.002 23.6100n 0.1 24.5600n 0.1 24.6100n 0.1 25.5600n 0.1
++ 25.6100n -0.002 26.5600n -0.002 26.6100n -0.1 27.5600n -0.1 27.6100n -0.1 28.5600n -0.1
++ 28.6100n 0.002 29.5600n 0.002 29.6100n -0.1 30.5600n -0.1 30.6100n 0.1 31.5600n 0.1
++ 31.6100n -0.002 32.5600n -0.002 32.6100n -0.1 33.5600n -0.1 33.6100n 0.1 34.5600n 0.1
++ 34.6100n -0.002 35.5600n -0.002 35.6100n 0.1 36.5600n 0.1 36.6100n -0.1 37.5600n -0.1
++ 37.6100n 0.002 38.5600n 0.002 38.6100n -0.1 39.5600n -0.1 39.6100n -0.1 40.5600n -0.1
++ 40.6100n 0.002 41.5600n 0.002 41.6100n 0.1 42.5600n 0.1 42.6100n -0.1 43.5600n -0.1
++ 43.6100n 0.002 44.5600n 0.002 44.6100n -0.1 45.5600n -0.1 45.6100n 0.1 46.5600n 0.1
++ 46.6100n -0.002 47.5600n -0.002 47.6100n 0.1 48.5600n 0.1 48.6100n -0.1 49.5600n -0.1
++ 49.6100n 0.002 50.5600n 0.002 50.6100n 0.1 51.5600n 0.1 51.6100n -0.1 52.5600n -0.1
++ 52.6100n 0.002 53.5600n 0.002 53.6100n -0.1 54.5600n -0.1 54.6100n -0.1 55.5600n -0.1
++ 55.6100n 0.002 56.5600n 0.002 56.6100n 0.1 57.5600n 0.1 57.6100n -0.1 58.5600n -0.1
++ 58.6100n 0.002 59.5600n 0.002 59.6100n 0.1 60.5600n 0.1 60.6100n 0.1 61.5600n 0.1
++ 61.6100n -0.002 62.5600n -0.002 62.6100n -0.1 63.5600n -0.1 63.6100n -0.1 64.5600n -0.1
++ 64.6100n 0.002 65.5600n 0.002 65.6100n 0.1 66.5600n 0.1 66.6100n 0.1 67.5600n 0.1
++ 67.6100n -0.002 68.5600n -0.002 68.6100n -0.1 69.5600n -0.1 69.6100n 0.1 70.5600n 0.1
++ 70.6100n -0.002 71.5600n -0.002 71.6100n -0.1 72.5600n -0.1 72.6100n 0.1 73.5600n 0.1
++ 73.6100n -0.002 74.5600n -0.002 74.6100n -0.1 75.5600n -0.1 75.6100n -0.1 76.5600n -0.1
++ 76.6100n 0.002 77.5600n 0.002 77.6100n -0.1 78.5600n -0.1 78.6100n -0.1 79.5600n -0.1
++ 79.6100n 0.002 80.5600n 0.002 80.6100n -0.1 81.5600n -0.1 81.6100n 0.1 82.5600n 0.1
++ 82.6100n -0.002 83.5600n -0.002 83.6100n -0.1 84.5600n -0.1 84.6100n 0.1 85.5600n 0.1
++ 85.6100n -0.002 86.5600n -0.002 86.6100n -0.1 87.5600n -0.1 87.6100n -0.1 88.5600n -0.1
++ 88.6100n 0.002 89.5600n 0.002 89.6100n 0.1 90.5600n 0.1 90.6100n -0.1
++ )
+Rin_od_p src_od_p in_od_p 480
+Rin_od_n src_od_n in_od_n 480
+cw_in_od_p in_od_p vss 24f                              $ 120 um
+cw_in_od_n in_od_n vss 24f                              $ 120 um
 
 * SLICERS
 * Trim and dlev at code 32, so every slicer's threshold is near zero.
 Vcode_hi code_hi_src vss {vdd}
 Rcode_hi code_hi_src code_hi 1k
 Rcode_lo code_lo vss 1k
-xdata_ev ctle_p ctle_n clk d_ev dq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn
+xdata_ev in_ev_p in_ev_n clk d_ev dq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn
 + vdd_slicer vss slicer_data
-xdata_od ctle_p ctle_n clkb d_od dq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn
+xdata_od in_od_p in_od_n clkb d_od dq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn
 + vdd_slicer vss slicer_data
-xerr_ev ctle_p ctle_n clk e_ev eq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn
+xerr_ev in_ev_p in_ev_n clk e_ev eq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn
 + vdd_slicer vss slicer_err
-xerr_od ctle_p ctle_n clkb e_od eq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn
+xerr_od in_od_p in_od_n clkb e_od eq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn
 + vdd_slicer vss slicer_err
 cw_d_ev d_ev vss 8f                                     $ 40 um
 cw_d_od d_od vss 8f                                     $ 40 um
@@ -185,31 +217,36 @@ Cl_clk250 clk250 vss 25f                                $ logic input and 100 um
 * SETUP REPLICA
 * A copy of the even capture flip-flop on the same clk and clkb, with its data edge stepped 5 ps
 * closer to clkb each cycle. Its clock pins add about 4 fF to the lane's clock load.
-Vcode_vdd su_vdd vss {vdd}
 Vsu_d su_src vss pwl(
-+ 0.0000n 0 4.7950n 0 4.8450n {vdd} 5.8000n {vdd} 5.8500n 0 6.8050n 0
-+ 6.8550n {vdd} 7.8100n {vdd} 7.8600n 0 8.8150n 0 8.8650n {vdd} 9.8200n {vdd}
-+ 9.8700n 0 10.8250n 0 10.8750n {vdd} 11.8300n {vdd} 11.8800n 0 12.8350n 0
-+ 12.8850n {vdd} 13.8400n {vdd} 13.8900n 0 14.8450n 0 14.8950n {vdd} 15.8500n {vdd}
-+ 15.9000n 0 16.8550n 0 16.9050n {vdd} 17.8600n {vdd} 17.9100n 0 18.8650n 0
-+ 18.9150n {vdd} 19.8700n {vdd} 19.9200n 0 20.8750n 0 20.9250n {vdd} 21.8800n {vdd}
-+ 21.9300n 0 22.8850n 0 22.9350n {vdd} 23.8900n {vdd} 23.9400n 0 24.8950n 0
-+ 24.9450n {vdd} 25.9000n {vdd} 25.9500n 0 26.9050n 0 26.9550n {vdd} 27.9100n {vdd}
-+ 27.9600n 0 28.9150n 0 28.9650n {vdd} 29.9200n {vdd} 29.9700n 0 30.9250n 0
-+ 30.9750n {vdd} 31.9300n {vdd} 31.9800n 0 32.9350n 0 32.9850n {vdd} 33.9400n {vdd}
-+ 33.9900n 0 34.9450n 0 34.9950n {vdd} 35.9500n {vdd} 36.0000n 0 36.9550n 0
-+ 37.0050n {vdd} 37.9600n {vdd} 38.0100n 0 38.9650n 0 39.0150n {vdd} 39.9700n {vdd}
-+ 40.0200n 0 40.9750n 0 41.0250n {vdd} 41.9800n {vdd} 42.0300n 0 42.9850n 0
-+ 43.0350n {vdd} 43.9900n {vdd} 44.0400n 0 44.9950n 0 45.0450n {vdd} 46.0000n {vdd}
-+ 46.0500n 0 47.0050n 0 47.0550n {vdd} 48.0100n {vdd} 48.0600n 0 49.0150n 0
-+ 49.0650n {vdd} 50.0200n {vdd} 50.0700n 0 51.0250n 0 51.0750n {vdd} 52.0300n {vdd}
-+ 52.0800n 0 53.0350n 0 53.0850n {vdd} 54.0400n {vdd} 54.0900n 0 55.0450n 0
-+ 55.0950n {vdd} 56.0500n {vdd} 56.1000n 0 57.0550n 0 57.1050n {vdd} 58.0600n {vdd}
-+ 58.1100n 0 59.0650n 0 59.1150n {vdd} 60.0700n {vdd} 60.1200n 0 61.0750n 0
-+ 61.1250n {vdd} 62.0800n {vdd} 62.1300n 0 63.0850n 0 63.1350n {vdd} 64.0900n {vdd}
-+ 64.1400n 0 65.0950n 0 65.1450n {vdd} 66.1000n {vdd} 66.1500n 0 67.1050n 0
-+ 67.1550n {vdd} 68.1100n {vdd} 68.1600n 0 69.1150n 0 69.1650n {vdd} 70.1200n {vdd}
-+ 70.1700n 0 71.1250n 0 71.1750n {vdd} 72.1300n {vdd} 72.1800n 0
++ 0.0000n 0 4.7300n 0 4.7800n {vdd} 5.7350n {vdd} 5.7850n 0 6.7400n 0
++ 6.7900n {vdd} 7.7450n {vdd} 7.7950n 0 8.7500n 0 8.8000n {vdd} 9.7550n {vdd}
++ 9.8050n 0 10.7600n 0 10.8100n {vdd} 11.7650n {vdd} 11.8150n 0 12.7700n 0
++ 12.8200n {vdd} 13.7750n {vdd} 13.8250n 0 14.7800n 0 14.8300n {vdd} 15.7850n {vdd}
++ 15.8350n 0 16.7900n 0 16.8400n {vdd} 17.7950n {vdd} 17.8450n 0 18.8000n 0
++ 18.8500n {vdd} 19.8050n {vdd} 19.8550n 0 20.8100n 0 20.8600n {vdd} 21.8150n {vdd}
++ 21.8650n 0 22.8200n 0 22.8700n {vdd} 23.8250n {vdd} 23.8750n 0 24.8300n 0
++ 24.8800n {vdd} 25.8350n {vdd} 25.8850n 0 26.8400n 0 26.8900n {vdd} 27.8450n {vdd}
++ 27.8950n 0 28.8500n 0 28.9000n {vdd} 29.8550n {vdd} 29.9050n 0 30.8600n 0
++ 30.9100n {vdd} 31.8650n {vdd} 31.9150n 0 32.8700n 0 32.9200n {vdd} 33.8750n {vdd}
++ 33.9250n 0 34.8800n 0 34.9300n {vdd} 35.8850n {vdd} 35.9350n 0 36.8900n 0
++ 36.9400n {vdd} 37.8950n {vdd} 37.9450n 0 38.9000n 0 38.9500n {vdd} 39.9050n {vdd}
++ 39.9550n 0 40.9100n 0 40.9600n {vdd} 41.9150n {vdd} 41.9650n 0 42.9200n 0
++ 42.9700n {vdd} 43.9250n {vdd} 43.9750n 0 44.9300n 0 44.9800n {vdd} 45.9350n {vdd}
++ 45.9850n 0 46.9400n 0 46.9900n {vdd} 47.9450n {vdd} 47.9950n 0 48.9500n 0
++ 49.0000n {vdd} 49.9550n {vdd} 50.0050n 0 50.9600n 0 51.0100n {vdd} 51.9650n {vdd}
++ 52.0150n 0 52.9700n 0 53.0200n {vdd} 53.9750n {vdd} 54.0250n 0 54.9800n 0
++ 55.0300n {vdd} 55.9850n {vdd} 56.0350n 0 56.9900n 0 57.0400n {vdd} 57.9950n {vdd}
++ 58.0450n 0 59.0000n 0 59.0500n {vdd} 60.0050n {vdd} 60.0550n 0 61.0100n 0
++ 61.0600n {vdd} 62.0150n {vdd} 62.0650n 0 63.0200n 0 63.0700n {vdd} 64.0250n {vdd}
++ 64.0750n 0 65.0300n 0 65.0800n {vdd} 66.0350n {vdd} 66.0850n 0 67.0400n 0
++ 67.0900n {vdd} 68.0450n {vdd} 68.0950n 0 69.0500n 0 69.1000n {vdd} 70.0550n {vdd}
++ 70.1050n 0 71.0600n 0 71.1100n {vdd} 72.0650n {vdd} 72.1150n 0 73.0700n 0
++ 73.1200n {vdd} 74.0750n {vdd} 74.1250n 0 75.0800n 0 75.1300n {vdd} 76.0850n {vdd}
++ 76.1350n 0 77.0900n 0 77.1400n {vdd} 78.0950n {vdd} 78.1450n 0 79.1000n 0
++ 79.1500n {vdd} 80.1050n {vdd} 80.1550n 0 81.1100n 0 81.1600n {vdd} 82.1150n {vdd}
++ 82.1650n 0 83.1200n 0 83.1700n {vdd} 84.1250n {vdd} 84.1750n 0 85.1300n 0
++ 85.1800n {vdd} 86.1350n {vdd} 86.1850n 0 87.1400n 0 87.1900n {vdd} 88.1450n {vdd}
++ 88.1950n 0
 + )
 Rsu_d su_src su_d 1k                                    $ slicer latch output resistance
 cw_su_d su_d vss 8f                                     $ 40 um
@@ -224,14 +261,14 @@ Xsu_load2 su_q su_load2 vdd_load vss demux_inv
 .control
 set num_threads=1
 save v(half) v(clk) v(clkb) v(clk250) v(d_ev) v(d_od) v(e_ev) v(e_od) v(xdemux.d_od_b) v(xdemux.e_od_b) v(xdemux.a_n) v(xdemux.b_n) v(xdemux.a_p) v(su_d) v(su_q) i(vdd_demux) i(vdd_ckbuf) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
-tran 5p 76n 0 20p
+tran 5p 92n 0 20p
 let vh = v(half)[0]
 * Every variable is made before it is used in a loop. The last cycles are left out so that every
 * clock edge measured after them still lies inside the run.
 let first_cycle = 2
-let last_cycle = 70
-let dec_d = vector(154)
-let dec_e = vector(154)
+let last_cycle = 86
+let dec_d = vector(186)
+let dec_e = vector(186)
 let tck = 0
 let tcb = 0
 let tck_next = 0
@@ -267,7 +304,7 @@ let failed = 0
 * trial of that edge. Taking the same-edge trial keeps the figure within one 10 ps step above the
 * true value, on the safe side.
 let n = 0
-while n lt 68
+while n lt 84
   let m = n + 1
   meas tran tdx when v(su_d)=$&vh cross=$&m
   let tnext = tdx - 0.1e-9
@@ -415,7 +452,7 @@ let ts = 0
 let got = 0
 let i = 0
 let j = 2
-while j le 16
+while j le 20
   meas tran tl when v(clk250)=$&vh rise=$&j
   let k = floor((tl - clock_delay - 0.1e-9) / 1e-9)
   let base = 2 * (k - 4)
@@ -447,7 +484,7 @@ while j le 16
 end
 let demux_tco_min_ns = tco_min * 1e9
 let demux_tco_max_ns = tco_max * 1e9
-meas tran idemux avg i(Vdd_demux) from=20n to=76n
+meas tran idemux avg i(Vdd_demux) from=20n to=92n
 let demux_power_mw = -idemux * vh * 2 * 1e3
 print demux_tco_min_ns demux_tco_max_ns
 echo "demux_bytes_checked = $&checked"
@@ -459,7 +496,7 @@ meas tran ck_r1 when v(clk)=$&vh rise=30
 meas tran ck_f1 when v(clk)=$&vh fall=30
 meas tran ck_r2 when v(clk)=$&vh rise=31
 meas tran ckb_f when v(clkb)=$&vh fall=1 td=$&ck_r1
-meas tran icbuf avg i(Vdd_ckbuf) from=30n to=76n
+meas tran icbuf avg i(Vdd_ckbuf) from=30n to=92n
 let fall_after = ck_f1 gt ck_r1 ? ck_f1 - ck_r1 : ck_f1 - ck_r1 + (ck_r2 - ck_r1)
 let ckbuf_duty_pct = 100 * fall_after / (ck_r2 - ck_r1)
 let skew = ckb_f - ck_r1

@@ -5,8 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jeweleye.measure import prbs7  # noqa: E402
 
-STOP = 76e-9
-CLOCK_DELAY = 0.62e-9  # clk rises 0.55 ns after the interpolator's zero crossing at tt and 0.77 ns at ss_hot
+STOP = 92e-9
+CLOCK_DELAY = 0.585e-9  # midway between clk at ff_cold (0.40 ns) and ss_hot (0.77 ns)
 FIRST_BIT = 2  # clk cycle of the first decision driven
 RESET_RELEASE = 5.4e-9
 INPUT_EDGE = 50e-12
@@ -15,8 +15,8 @@ SMALL = (1e-3, 4e-3)  # slow decisions, two sizes so that at least one beats the
 CM = 1.15  # CTLE output common mode
 
 SWEEP_FIRST = 4  # clk cycle of the first setup trial
-SWEEP_CYCLES = 68
-LEAD_FIRST = 300e-12
+SWEEP_CYCLES = 84
+LEAD_FIRST = 330e-12
 LEAD_STEP = 5e-12
 
 
@@ -42,24 +42,24 @@ def slicer_levels(cycles):
     return levels
 
 
-def input_points(levels):
+def input_points(levels, phase):
+    """One phase's input, each level held for a whole clock period centred on its sampling edge."""
     points = [(0.0, 0.0)]
-    for index, level in enumerate(levels):
-        sample = (FIRST_BIT + index / 2) * 1e-9 + CLOCK_DELAY
-        start = sample - 0.25e-9
+    for cycle, level in enumerate(levels[phase::2]):
+        sample = (FIRST_BIT + cycle + phase / 2) * 1e-9 + CLOCK_DELAY
+        start = sample - 0.5e-9
         points += [(start - INPUT_EDGE / 2, points[-1][1]), (start + INPUT_EDGE / 2, level)]
     return points
 
 
-def setup_points(vdd):
+def setup_points():
     """Replica data input: one edge a cycle, each 5 ps closer to the next clkb rise, alternating in sign."""
-    points, level = [(0.0, "0")], "0"
+    points, level = [(0.0, 0)], 0
     for trial in range(SWEEP_CYCLES):
         clkb_rise = (SWEEP_FIRST + trial + 0.5) * 1e-9 + CLOCK_DELAY
         edge = clkb_rise - (LEAD_FIRST - trial * LEAD_STEP)
-        new = vdd if level == "0" else "0"
-        points += [(edge - INPUT_EDGE / 2, level), (edge + INPUT_EDGE / 2, new)]
-        level = new
+        points += [(edge - INPUT_EDGE / 2, level), (edge + INPUT_EDGE / 2, 1 - level)]
+        level = 1 - level
     return points
 
 
@@ -75,7 +75,6 @@ def pwl(name, plus, minus, points):
 def deck():
     cycles = int(STOP / 1e-9) - FIRST_BIT - 1
     levels = slicer_levels(cycles)
-    points = input_points(levels)
     lines = ["demux capture behind the real slicers and ckbuf: setup to spare, bytes against the slicers' "
              "own decisions, clock-to-output delay, duty and power",
              "* Written by benches/demux_gen.py. Edit the generator and rerun it.",
@@ -106,29 +105,33 @@ def deck():
              "cw_clk clk vss 30f                                      $ 150 um",
              "cw_clkb clkb vss 30f                                    $ 150 um",
              "",
-             "* SLICER INPUT",
-             "* The CTLE's output resistance at its output common mode. One decision in three is a few mV",
-             "* from the threshold, which is the slowest the slicers ever decide.",
-             "Vcm_in cm_in vss {CM}".replace("{CM}", f"{CM:g}")]
-    lines += pwl("Vin_p", "src_p", "cm_in", [(t, f"{v / 2:.5g}") for t, v in points])
-    lines += pwl("Vin_n", "src_n", "cm_in", [(t, f"{-v / 2:.5g}") for t, v in points])
-    lines += ["Rin_p src_p ctle_p 480",
-              "Rin_n src_n ctle_n 480",
-              "cw_ctle_p ctle_p vss 24f                                $ 120 um",
-              "cw_ctle_n ctle_n vss 24f                                $ 120 um",
-              "",
+             "* SLICER INPUTS",
+             "* The CTLE's output resistance at its output common mode. Each phase gets its own copy, so",
+             "* that a level can hold for a whole clock period around its edge and the clock can move",
+             "* by 370 ps over the corners. One decision in three is a few mV from the threshold, which",
+             "* is the slowest the slicers ever decide.",
+             f"Vcm_in cm_in vss {CM:g}"]
+    for phase, name in enumerate(("ev", "od")):
+        points = input_points(levels, phase)
+        lines += pwl(f"Vin_{name}_p", f"src_{name}_p", "cm_in", [(t, f"{v / 2:.5g}") for t, v in points])
+        lines += pwl(f"Vin_{name}_n", f"src_{name}_n", "cm_in", [(t, f"{-v / 2:.5g}") for t, v in points])
+        lines += [f"Rin_{name}_p src_{name}_p in_{name}_p 480",
+                  f"Rin_{name}_n src_{name}_n in_{name}_n 480",
+                  f"cw_in_{name}_p in_{name}_p vss 24f                              $ 120 um",
+                  f"cw_in_{name}_n in_{name}_n vss 24f                              $ 120 um"]
+    lines += ["",
               "* SLICERS",
               "* Trim and dlev at code 32, so every slicer's threshold is near zero.",
               "Vcode_hi code_hi_src vss {vdd}",
               "Rcode_hi code_hi_src code_hi 1k",
               "Rcode_lo code_lo vss 1k",
-              "xdata_ev ctle_p ctle_n clk d_ev dq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xdata_ev in_ev_p in_ev_n clk d_ev dq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_data",
-              "xdata_od ctle_p ctle_n clkb d_od dq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xdata_od in_od_p in_od_n clkb d_od dq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_data",
-              "xerr_ev ctle_p ctle_n clk e_ev eq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xerr_ev in_ev_p in_ev_n clk e_ev eq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_err",
-              "xerr_od ctle_p ctle_n clkb e_od eq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xerr_od in_od_p in_od_n clkb e_od eq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_err",
               "cw_d_ev d_ev vss 8f                                     $ 40 um",
               "cw_d_od d_od vss 8f                                     $ 40 um",
@@ -149,9 +152,8 @@ def deck():
               "",
               "* SETUP REPLICA",
               "* A copy of the even capture flip-flop on the same clk and clkb, with its data edge stepped 5 ps",
-              "* closer to clkb each cycle. Its clock pins add about 4 fF to the lane's clock load.",
-              "Vcode_vdd su_vdd vss {vdd}"]
-    lines += pwl("Vsu_d", "su_src", "vss", [(t, v if v == "0" else "{vdd}") for t, v in setup_points("vdd")])
+              "* closer to clkb each cycle. Its clock pins add about 4 fF to the lane's clock load."]
+    lines += pwl("Vsu_d", "su_src", "vss", [(t, "{vdd}" if level else "0") for t, level in setup_points()])
     lines += ["Rsu_d su_src su_d 1k                                    $ slicer latch output resistance",
               "cw_su_d su_d vss 8f                                     $ 40 um",
               "Xsu su_d clkb clk su_q vdd_load vss demux_dff",
@@ -364,7 +366,7 @@ let ts = 0
 let got = 0
 let i = 0
 let j = 2
-while j le 16
+while j le 20
   meas tran tl when v(clk250)=$&vh rise=$&j
   let k = floor((tl - clock_delay - 0.1e-9) / 1e-9)
   let base = 2 * (k - 4)

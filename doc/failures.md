@@ -68,6 +68,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
   window at ss, and the demux cost 157 CPU s for 62 ns. Clock phases are now shared from the phase
   buffers and clk250 is taken two inverters after the counter (about 280 ps), which also halved the
   simulation time.
+- **Even bits lost behind slow error decisions (open).** The demux bench's slicer stand-ins
+  switched 100 ps after clk. With the real slicers and ckbuf in front of the demux, a slicer a few
+  mV from its threshold answers 386 ps after clk at tt and 481 ps at ss_hot, while the even
+  retiming flip-flops (Xed, Xee) capture on clkb, 500 ps after clk. A copy of that flip-flop on the
+  same clocks needs 101 ps of setup at tt and 132 ps at ss_hot (10 % push-out of its
+  clock-to-output delay), so the even captures keep SPARE_TT ps at tt and SPARE_SS ps at ss_hot,
+  and at ss_hot the bench reads ERRORS_SS wrong even bits in 15 bytes. The odd bits, taken on the
+  phase clocks after the next clk edge, keep 200 ps or more. The bench now shows it at every
+  corner. The fix belongs in the demux, for example retiming the even bits on a copy of clkb about
+  250 ps later, which would leave about 400 ps of hold against the next even decision (not
+  simulated).
 
 ## Logic in the simulator
 
@@ -127,3 +138,27 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the decision 0.457 UI from the eye centre, onto the crossing. tt and ss_hot are error-free with
   the same codes. Codes found at each corner by the logic on the model are the fix, and the row
   stays listed until then.
+- **The lane cost 5.8 CPU s a bit.** The Sparse solver, the 10 ps step limit and XSPICE's trtol of
+  1 made the first lane take 2143 s at tt. We compared settings on the same 32-bit lane at tt
+  (`make lane-settings`, which prints the largest clk edge shift against the first settings). KLU
+  with `xtrtol=7` and a 20 ps limit halved the CPU time but moved every clk edge by 2.5 to 3 ps,
+  and by 17 ps right after the code step out of reset. Keeping the 10 ps limit with KLU and
+  `xtrtol=7` held the edges within 0.54 ps and took no more CPU time (111 s for the 32 bits
+  against 129 s with the 20 ps limit). abstol of 1e-10 and vntol of 1e-5 then brought it to
+  101 s with the same edges. The lanes now run with these settings. The 32-bit check reads 6.65 CPU s a
+  bit before and 3.72 after (about 50 s of each run expands the kit's models), with no decision
+  changed. The whole lane at tt took LANE_CPU CPU s (LANE_PER_BIT CPU s a simulated bit) and
+  LANE_SECONDS s with the same bits, eye, latency and energy as before. These CPU times were taken
+  with the machine's other cores busy.
+- **Error bits never compared with the slicers.** Only the data words were compared with the
+  pattern, so an error bit lost between slicer and word would have gone unseen. The lane now reads
+  the error words too and compares every word bit with the slicers' own decisions, data and error
+  at the same alignment (`d_bit_mismatches`, `err_bit_mismatches`). At tt both are 0 over 304 bits.
+- **Mean windows off the bit grid.** The first and last 127 UI windows started at the sampling
+  instant. The means now run over each whole PRBS7 period of the pattern, from the first bit's
+  boundary at the slicer input (`mean_diff_period0_mv` -1.2 mV and `mean_diff_period1_mv` 2.5 mV
+  at tt). The driver holds zero difference from the operating point until 4.45 ns.
+- **Co-simulation ports read by regular expression.** The d_cosim wrapper was generated from the
+  RTL by matching port names, so a swapped control group could move the clock by a UI without a
+  failing figure. `rtl/lane_logic.sv` is now written by hand, the lane wires it from one port
+  table, and a test walks a one through every input bit of the wrapper in Icarus.
