@@ -68,17 +68,16 @@ changed. Figures are from the schematic unless an entry says otherwise.
   window at ss, and the demux cost 157 CPU s for 62 ns. Clock phases are now shared from the phase
   buffers and clk250 is taken two inverters after the counter (about 280 ps), which also halved the
   simulation time.
-- **Even bits lost behind slow error decisions (open).** The demux bench's slicer stand-ins
-  switched 100 ps after clk. With the real slicers and ckbuf in front of the demux, a slicer a few
-  mV from its threshold answers 386 ps after clk at tt and 481 ps at ss_hot, while the even
-  retiming flip-flops (Xed, Xee) capture on clkb, 500 ps after clk. A copy of that flip-flop on the
-  same clocks needs 101 ps of setup at tt and 132 ps at ss_hot (10 % push-out of its
-  clock-to-output delay), so the even captures keep SPARE_TT ps at tt and SPARE_SS ps at ss_hot,
-  and at ss_hot the bench reads ERRORS_SS wrong even bits in 15 bytes. The odd bits, taken on the
-  phase clocks after the next clk edge, keep 200 ps or more. The bench now shows it at every
-  corner. The fix belongs in the demux, for example retiming the even bits on a copy of clkb about
-  250 ps later, which would leave about 400 ps of hold against the next even decision (not
-  simulated).
+- **Even bits lost behind slow decisions (open).** The demux bench's slicer stand-ins switched
+  100 ps after clk. With the real slicers and ckbuf in front of the demux, a slicer 1 to 4 mV from
+  its threshold answers 389 ps after clk at tt and 481 ps at ss_hot, while the even retiming
+  flip-flops (Xed, Xee) capture on clkb, 500 ps after clk. A copy of that flip-flop on the same
+  clocks needs 107 ps of setup at tt and 126 ps at ss_hot (10 % push-out of its clock-to-output
+  delay). The even captures therefore keep 4 ps at tt and -107 ps at ss_hot, and at ss_hot the
+  bench reads 46 wrong bits in 19 data and error bytes. Only ff_cold meets the 100 ps (112 ps). The
+  odd bits, taken on the phase clocks after the next clk edge, keep 137 ps or more at every corner.
+  The fix belongs in the demux, for example retiming the even bits on a copy of clkb about 250 ps
+  later, which would leave about 400 ps of hold against the next even decision (not simulated).
 
 ## Logic in the simulator
 
@@ -147,9 +146,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   against 129 s with the 20 ps limit). abstol of 1e-10 and vntol of 1e-5 then brought it to
   101 s with the same edges. The lanes now run with these settings. The 32-bit check reads 6.65 CPU s a
   bit before and 3.72 after (about 50 s of each run expands the kit's models), with no decision
-  changed. The whole lane at tt took LANE_CPU CPU s (LANE_PER_BIT CPU s a simulated bit) and
-  LANE_SECONDS s with the same bits, eye, latency and energy as before. These CPU times were taken
-  with the machine's other cores busy.
+  changed. The whole lane at tt took 928 CPU s (2.58 CPU s a simulated bit) and 1071 s with the
+  same bits, eye, latency and energy as before. These CPU times were taken with the machine's
+  other cores busy (load average 8 to 9 on 8 cores), and the 2.5 CPU s a bit that the CI budget
+  assumes is not yet shown, so the lane has no row on its CPU time.
 - **Error bits never compared with the slicers.** Only the data words were compared with the
   pattern, so an error bit lost between slicer and word would have gone unseen. The lane now reads
   the error words too and compares every word bit with the slicers' own decisions, data and error
