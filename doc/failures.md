@@ -137,27 +137,32 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the decision 0.457 UI from the eye centre, onto the crossing. tt and ss_hot are error-free with
   the same codes. Codes found at each corner by the logic on the model are the fix, and the row
   stays listed until then.
-- **The lane cost 5.8 CPU s a bit.** The Sparse solver, the 10 ps step limit and XSPICE's trtol of
-  1 made the first lane take 2143 s at tt. We compared settings on the same 32-bit lane at tt
+- **The lane cost 5.8 CPU s a bit.** The Sparse solver, the 10 ps step limit and XSPICE's trtol of 1
+  made the first lane take 2143 s at tt. We compared settings on the same 32-bit lane at tt
   (`make lane-settings`, which prints the largest clk edge shift against the first settings). KLU
-  with `xtrtol=7` and a 20 ps limit halved the CPU time but moved every clk edge by 2.5 to 3 ps,
-  and by 17 ps right after the code step out of reset. Keeping the 10 ps limit with KLU and
-  `xtrtol=7` held the edges within 0.54 ps and took no more CPU time (111 s for the 32 bits
-  against 129 s with the 20 ps limit). abstol of 1e-10 and vntol of 1e-5 then brought it to
-  101 s with the same edges. The lanes now run with these settings. The 32-bit check reads 6.65 CPU s a
-  bit before and 3.72 after (about 50 s of each run expands the kit's models), with no decision
-  changed. The whole lane at tt took 928 CPU s (2.58 CPU s a simulated bit) and 1071 s with the
-  same bits, eye, latency and energy as before. These CPU times were taken with the machine's
-  other cores busy (load average 8 to 9 on 8 cores), and the 2.5 CPU s a bit that the CI budget
-  assumes is not yet shown, so the lane has no row on its CPU time.
+  with `xtrtol=7` and a 20 ps limit halved the CPU time but moved every clk edge by 2.5 to 3 ps, and
+  by 17 ps right after the code step out of reset. Keeping the 10 ps limit with KLU and `xtrtol=7`
+  held the edges within 0.54 ps and took no more CPU time (111 s for the 32 bits against 129 s with
+  the 20 ps limit). abstol of 1e-10 and vntol of 1e-5 then brought it to 101 s with the same edges.
+  The lanes now run with these settings. The 32-bit check reads 6.65 CPU s a bit before and 3.72
+  after (about 50 s of each run expands the kit's models), with no decision changed. The whole lane
+  at tt took 928 CPU s (2.58 CPU s a simulated bit) and 1071 s with the same bits, eye, latency and
+  energy as before, and ss_hot and ff_cold repeated their earlier figures too (2.73 and 2.96 CPU s a
+  bit, run side by side). These CPU times were taken with the machine's other cores busy (load
+  average 8 to 9 on 8 cores), and the 2.5 CPU s a bit that the CI budget assumes is not yet shown,
+  so the lane has no row on its CPU time.
 - **Error bits never compared with the slicers.** Only the data words were compared with the
   pattern, so an error bit lost between slicer and word would have gone unseen. The lane now reads
-  the error words too and compares every word bit with the slicers' own decisions, data and error
-  at the same alignment (`d_bit_mismatches`, `err_bit_mismatches`). At tt both are 0 over 304 bits.
+  the error words too and compares every word bit with the slicers' own decisions, data and error at
+  the same alignment (`d_bit_mismatches`, `err_bit_mismatches`). Both are 0 at every corner (304,
+  288 and 304 bits at tt, ss_hot and ff_cold). A clean lane does not clear the demux, because the
+  demux bench (above) loses even bits at ss_hot when a slicer input is held 1 to 4 mV from its
+  threshold.
 - **Mean windows off the bit grid.** The first and last 127 UI windows started at the sampling
   instant. The means now run over each whole PRBS7 period of the pattern, from the first bit's
-  boundary at the slicer input (`mean_diff_period0_mv` -1.2 mV and `mean_diff_period1_mv` 2.5 mV
-  at tt). The driver holds zero difference from the operating point until 4.45 ns.
+  boundary at the slicer input (`mean_diff_period0_mv` and `mean_diff_period1_mv`: -1.2 and 2.5 mV
+  at tt, -0.8 and 2.9 mV at ss_hot, -1.4 and 2.2 mV at ff_cold). The driver holds zero difference
+  from the operating point until 4.45 ns.
 - **Co-simulation ports read by regular expression.** The d_cosim wrapper was generated from the
   RTL by matching port names, so a swapped control group could move the clock by a UI without a
   failing figure. `rtl/lane_logic.sv` is now written by hand, the lane wires it from one port
