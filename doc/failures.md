@@ -146,11 +146,11 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the 20 ps limit). abstol of 1e-10 and vntol of 1e-5 then brought it to 101 s with the same edges.
   The lanes now run with these settings. The 32-bit check reads 6.65 CPU s a bit before and 3.72
   after (about 50 s of each run expands the kit's models), with no decision changed. The whole lane
-  at tt took 928 CPU s (2.58 CPU s a simulated bit) and 1071 s with the same bits, eye, latency and
-  energy as before, and ss_hot and ff_cold repeated their earlier figures too (2.73 and 2.96 CPU s a
-  bit, run side by side). These CPU times were taken with the machine's other cores busy (load
-  average 8 to 9 on 8 cores), and the 2.5 CPU s a bit that the CI budget assumes is not yet shown,
-  so the lane has no row on its CPU time.
+  at tt took 928 and 993 CPU s in two runs (2.58 and 2.76 CPU s a simulated bit, 1071 and 996 s)
+  with the same bits, eye, latency and energy as before, and ss_hot and ff_cold repeated their
+  earlier figures too (2.73 and 2.96 CPU s a bit, run side by side). These CPU times were taken with
+  the machine's other cores busy (load average 5 to 9 on 8 cores), and the 2.5 CPU s a bit that the
+  CI budget assumes is not yet shown, so the lane has no row on its CPU time.
 - **Error bits never compared with the slicers.** Only the data words were compared with the
   pattern, so an error bit lost between slicer and word would have gone unseen. The lane now reads
   the error words too and compares every word bit with the slicers' own decisions, data and error at
