@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane model codes eye startup pi demux dac logic lint signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi demux dac logic lint signoff check clean
 
 all: channel rtl
 
@@ -42,6 +42,10 @@ lane: setup all
 # STATISTICAL MODEL AT ONE CORNER
 model: setup all
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# Short lane under the first and the current simulator settings, clk edges compared.
+lane-settings: all
+	$(SIGNOFF) sim $(CONFIG) lane_settings --corner tt
 
 # Searches trims, dlev and the pi code on the typical lane and rewrites benches/lane_codes.json.
 codes: all
