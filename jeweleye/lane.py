@@ -911,14 +911,11 @@ def run_lane(args):
         edges = clock_edges(wave, clock, setup.vdd, PATTERN_START)
         phase_now[phase] = float(np.median(phase_from_ck0(edges)))
 
+    # Flight time, cursor delay and decision delays still come from the typical code search, so
+    # they shape the compare window and sample_offset_ui but are not printed as this run's figures.
     figures = lane_figures(setup, codes, wave, sent, found["flight"], found["cursor_delay"], found, phase_now)
-    figures["main_cursor_mv"] = 1e3 * found["main_cursor"]
-    figures["flight_ps"] = 1e12 * found["flight"]
     for name in ("boost", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi"):
         figures[f"code_{name}"] = int(codes[name])
-    figures["dlev_step_mv"] = 1e3 * found["dlev_step"]
-    figures["decision_delay_ev_ps"] = 1e12 * found["decision_delay_ev"]
-    figures["decision_delay_od_ps"] = 1e12 * found["decision_delay_od"]
     figures["lane_seconds"] = wave["seconds"]
     figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / PATTERN_BITS
     figures["bench_seconds"] = time.time() - started
