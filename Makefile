@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane codes eye startup pi demux signoff check clean
+.PHONY: all setup channel rtl test lane codes eye startup pi demux extract signoff check clean
 
 all: channel rtl
 
@@ -36,7 +36,7 @@ eye:
 	$(PYTHON) doc/plot_eye.py $(RUN) doc/eye_tt_long.png
 
 # DESIGN BENCHES
-startup demux pi: all
+startup demux pi extract: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: all

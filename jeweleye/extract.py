@@ -1,0 +1,778 @@
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+from jeweleye import lane, measure
+from jeweleye.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = lane.UI
+PERIOD = lane.PERIOD
+EDGE = lane.EDGE
+DRIVE = lane.DRIVE
+PI_STEPS = lane.PI_STEPS
+CODES = 64
+BOOST_CODES = 16
+TRIM_ZERO = lane.TRIM_ZERO
+
+CHANNELS = ("long", "short")
+MODE_BOOST = {"long": lane.BOOST_LONG, "short": 1}
+SWEEP_BOOST = {"long": range(2, 9), "short": range(0, 5)}
+
+# PULSE RUNS
+LAUNCH = 1e-9
+PULSE_STOP = {"long": 20e-9, "short": 13e-9}  # the long trace alone delays the pulse by about 9.1 ns
+PULSE_DT = 5e-12
+PULSE_BEFORE = 1.5e-9  # window kept ahead of the peak
+PULSE_AFTER = 8e-9  # and after it, 16 UI of tail
+PULSE_MAX_STEP = 10e-12
+
+# SMALL-SIGNAL AND LIMITING RUNS
+AC_SWEEP = "dec 20 1e6 2e10"
+OVERDRIVE = 2.5 * DRIVE  # a side, so 2 Vppd at the pads, enough to steer both CTLE stages fully
+LIMIT_HALF_PERIOD = 2e-9
+LIMIT_STOP = 9e-9
+LIMIT_BOOST = 15
+
+# SWEEP RUN
+SWEEP_PI_CODE = 0
+CAL_UNTIL = 3e-9
+CAL_FROM = 1.5e-9
+SWEEP_HOLD = 3.5e-9  # driver steps to -1 here, two cycles ahead of the first swept pulse
+SWEEP_FIRST_CYCLE = 5
+FRONT_END_GUESS = 60e-12  # pad edge to slicer-input crossing without a channel, for placing the sweep
+DECISION_GUESS = 35e-12
+SWEEP_OFFSETS = np.arange(-30, 31, 3) * 1e-12
+SWEEP_TOLERANCE = 5e-12  # widest interval of consistent delays that counts as found
+SWEEP_MAX_STEP = 20e-12
+DUTY_FROM = 10e-9
+
+SPICEINIT = lane.SPICEINIT
+CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf")
+FRONT_END = ("xpad_p", "xpad_n", "xterm", "xbias", "xctle", "xdata_ev", "xdata_od", "xerr_ev", "xerr_od")
+CLOCKED = FRONT_END + ("xpi", "xckbuf")
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+# CORNER DATA
+
+@dataclass
+class CornerData:
+    corner: str
+    vdd: float
+    temp: float
+    pulse: dict
+    mode_boost: dict
+    ac: dict
+    limit_swing: float
+    dac: dict
+    cal_offset: dict
+    clk_edge: list
+    clkb_edge: list
+    decision_delay: dict
+    duty: float
+    err_decision_delay: dict = field(default=None)
+
+    def pulse_of(self, channel, boost=None):
+        """(t, v) of a pulse response, t from the launch of the symbol."""
+        entry = self.pulse[channel][str(self.mode_boost[channel] if boost is None else boost)]
+        v = np.asarray(entry["v"], dtype=float)
+        return entry["t0"] + entry["dt"] * np.arange(v.size), v
+
+    def gain(self, boost):
+        return np.array([complex(re, im) for re, im in self.ac["gain"][str(boost)]])
+
+
+def number(value, where, low=-math.inf, high=math.inf):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ExtractError(f"{where} is not a finite number")
+    if not low <= value <= high:
+        raise ExtractError(f"{where} = {value:g} lies outside {low:g} to {high:g}")
+    return float(value)
+
+
+def numbers(values, where, count=None, low=-math.inf, high=math.inf):
+    if not isinstance(values, list) or not values:
+        raise ExtractError(f"{where} is not a list of numbers")
+    if count is not None and len(values) != count:
+        raise ExtractError(f"{where} holds {len(values)} values, not {count}")
+    return [number(value, f"{where}[{k}]", low, high) for k, value in enumerate(values)]
+
+
+def entry(table, key, where):
+    if not isinstance(table, dict):
+        raise ExtractError(f"{where} is not an object")
+    if key not in table:
+        raise ExtractError(f"{where} lacks {key}")
+    return table[key]
+
+
+def phase_pair(table, where):
+    return {phase: number(entry(table, phase, where), f"{where}.{phase}") for phase in ("ev", "od")}
+
+
+def checked_pulse(table):
+    pulse = {}
+    for channel in CHANNELS:
+        codes = entry(table, channel, "pulse")
+        if not isinstance(codes, dict) or not codes:
+            raise ExtractError(f"pulse.{channel} holds no boost code")
+        pulse[channel] = {}
+        for code, response in codes.items():
+            where = f"pulse.{channel}.{code}"
+            if not code.isdigit() or int(code) >= BOOST_CODES:
+                raise ExtractError(f"{where} is not a boost code")
+            pulse[channel][code] = {"dt": number(entry(response, "dt", where), f"{where}.dt", 1e-15, UI),
+                                    "t0": number(entry(response, "t0", where), f"{where}.t0", -1e-6, 1e-6),
+                                    "v": numbers(entry(response, "v", where), f"{where}.v")}
+    return pulse
+
+
+def checked_ac(table):
+    freq = numbers(entry(table, "freq", "ac"), "ac.freq", low=0.0)
+    if any(b <= a for a, b in zip(freq, freq[1:])):
+        raise ExtractError("ac.freq does not rise")
+    gains = entry(table, "gain", "ac")
+    ac = {"freq": freq, "gain": {}}
+    for code in range(BOOST_CODES):
+        points = entry(gains, str(code), "ac.gain")
+        where = f"ac.gain.{code}"
+        if not isinstance(points, list) or len(points) != len(freq):
+            raise ExtractError(f"{where} does not hold one point a frequency")
+        ac["gain"][str(code)] = [numbers(point, f"{where}[{k}]", count=2) for k, point in enumerate(points)]
+    return ac
+
+
+def load(path):
+    """Read a corner.json; any missing or malformed field raises ExtractError."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"corner data {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ExtractError(f"corner data {path} is not valid JSON: {error}") from None
+    return from_dict(data)
+
+
+def from_dict(data):
+    if not isinstance(data, dict):
+        raise ExtractError("corner data is not an object")
+    known = {item.name for item in fields(CornerData)}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise ExtractError(f"corner data has unknown fields {', '.join(unknown)}")
+
+    corner = entry(data, "corner", "corner data")
+    if not isinstance(corner, str) or not corner:
+        raise ExtractError("corner is not a name")
+    pulse = checked_pulse(entry(data, "pulse", "corner data"))
+    mode_boost = {}
+    for channel in CHANNELS:
+        code = entry(entry(data, "mode_boost", "corner data"), channel, "mode_boost")
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < BOOST_CODES:
+            raise ExtractError(f"mode_boost.{channel} is not a boost code")
+        if str(code) not in pulse[channel]:
+            raise ExtractError(f"pulse.{channel} lacks the mode's boost code {code}")
+        mode_boost[channel] = code
+
+    dac_table = entry(data, "dac", "corner data")
+    dac = {name: numbers(entry(dac_table, name, "dac"), f"dac.{name}", count=CODES)
+           for name in ("err_ev", "err_od", "trim_ev", "trim_od")}
+    err_delay = data.get("err_decision_delay")
+    return CornerData(
+        corner=corner,
+        vdd=number(entry(data, "vdd", "corner data"), "vdd", 0.5, 5.0),
+        temp=number(entry(data, "temp", "corner data"), "temp", -273.0, 200.0),
+        pulse=pulse,
+        mode_boost=mode_boost,
+        ac=checked_ac(entry(data, "ac", "corner data")),
+        limit_swing=number(entry(data, "limit_swing", "corner data"), "limit_swing", 0.0, 5.0),
+        dac=dac,
+        cal_offset=phase_pair(entry(data, "cal_offset", "corner data"), "cal_offset"),
+        clk_edge=numbers(entry(data, "clk_edge", "corner data"), "clk_edge", PI_STEPS, 0.0, PERIOD),
+        clkb_edge=numbers(entry(data, "clkb_edge", "corner data"), "clkb_edge", PI_STEPS, 0.0, PERIOD),
+        decision_delay=phase_pair(entry(data, "decision_delay", "corner data"), "decision_delay"),
+        duty=number(entry(data, "duty", "corner data"), "duty", 0.0, 1.0),
+        err_decision_delay=None if err_delay is None else phase_pair(err_delay, "err_decision_delay"))
+
+
+def save(data, path):
+    table = {item.name: getattr(data, item.name) for item in fields(CornerData)}
+    if table["err_decision_delay"] is None:
+        del table["err_decision_delay"]
+    Path(path).write_text(json.dumps(table, indent=1) + "\n")
+
+
+# PULSE FIGURES
+
+def pulse_window(t, y, launch, peak_before, peak_after, dt):
+    """Window of a pulse response on a grid of dt counted from the launch.
+
+    The baseline is the mean before the launch, when nothing has reached the
+    slicer yet.  Returns (t0, v) with t0 the time of v[0] after the launch.
+    """
+    before = t < launch
+    if np.count_nonzero(before) < 2:
+        raise ExtractError("the run holds no baseline ahead of the launch")
+    baseline = float(np.mean(y[before]))
+    peak = float(t[np.argmax(y - baseline)])
+    first = math.floor((peak - peak_before - launch) / dt + 1e-6)
+    count = math.ceil((peak_before + peak_after) / dt) + 1
+    grid = launch + (first + np.arange(count)) * dt
+    if grid[0] < launch or grid[-1] > t[-1]:
+        raise ExtractError(f"pulse peak at {1e9 * (peak - launch):.3f} ns after launch leaves no room for its window")
+    return first * dt, np.interp(grid, t, y) - baseline
+
+
+def cursors(t, v, ui=UI):
+    """Main cursor, h(-1) and h(+1) at the peak, and the zero of h(+1) from the peak."""
+    peak = float(t[np.argmax(v)])
+    main, before, after = np.interp([peak, peak - ui, peak + ui], t, v)
+    grid = np.linspace(peak - ui, peak + ui / 2, 1501)
+    post = np.interp(grid + ui, t, v)
+    zeros = measure.crossings(grid, post, 0.0)
+    zero = float(zeros[np.argmin(np.abs(zeros - peak))] - peak) if zeros.size else math.nan
+    return {"main": float(main), "pre": float(before), "post": float(after), "h1_zero": zero, "peak": peak}
+
+
+def limit_swing(y):
+    return float(np.max(np.abs(y)))
+
+
+def duty_cycle(t, clock, level, after=0.0):
+    """Share of each period that clock spends above level, mean over whole periods."""
+    rises = measure.crossings(t, clock, level, rising=True)
+    falls = measure.crossings(t, clock, level, rising=False)
+    rises = rises[rises > after]
+    highs = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > start) & (falls < stop)]
+        if fall.size != 1:
+            raise ExtractError("the clock does not fall exactly once a period")
+        highs.append((fall[0] - start) / (stop - start))
+    if len(highs) < 3:
+        raise ExtractError("too few clock periods for a duty cycle")
+    return float(np.mean(highs))
+
+
+# DECK PIECES
+
+def pi_pins(code):
+    """Pins c0..c127 of a pi code: units below code mod 32 on the leading pair, the others on the trailing one."""
+    if not 0 <= code < PI_STEPS:
+        raise ExtractError(f"pi code {code} out of range")
+    trail, moved = code // 32, code % 32
+    pins = [0] * PI_STEPS
+    for unit in range(32):
+        pins[32 * ((trail + 1) % 4 if unit < moved else trail) + unit] = 1
+    return pins
+
+
+def code_levels(prefix, code, width, vdd):
+    return {f"{prefix}{k}": vdd if (code >> k) & 1 else 0.0 for k in range(width)}
+
+
+def elements(text):
+    """Element lines of a netlist body, continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def lane_part(text, keep, name, extra=()):
+    """A subcircuit of the instances named in keep, taken from rx_lane with their wire capacitors.
+
+    Ports are those of rx_lane that the kept instances use, in rx_lane's
+    order, then the nets in extra.  Returns (text, ports).
+    """
+    found = re.search(r"^\.subckt\s+rx_lane\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise ExtractError("no .subckt rx_lane in the lane wiring")
+    lines = elements(found.group(1))
+    header = lines[0].split()
+    body = lines[1:]
+
+    kept, nets = [], set()
+    wanted = {instance.lower() for instance in keep}
+    for line in body:
+        words = line.split()
+        if words[0].lower() in wanted:
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+            nets.update(node.lower() for node in nodes)
+            kept.append(line)
+            wanted.discard(words[0].lower())
+    if wanted:
+        raise ExtractError(f"rx_lane has no instance {', '.join(sorted(wanted))}")
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() in "cr" and all(node.lower() in nets for node in words[1:3]):
+            kept.append(line)
+
+    ports = [port for port in header if port.lower() in nets]
+    ports += [net for net in extra if net.lower() in nets and net not in ports]
+    subckt = [lane.wrap([".subckt", name] + ports)] + kept + [f".ends {name}"]
+    return "\n".join(subckt) + "\n", ports
+
+
+@dataclass
+class Setup:
+    header: Path
+    netlist: Path
+    workdir: Path
+    corner: str
+    vdd: float
+    temp: float
+    rx_lane: Path
+    channels: dict
+
+
+def environment(channels):
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise ExtractError(f"{', '.join(missing)} not set")
+    return setup_for(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], channels)
+
+
+def setup_for(header, netlist, workdir, channels):
+    header = lane.required_file(header, "corner header").resolve()
+    netlist = lane.required_file(netlist, "cell netlist").resolve()
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = header.read_text()
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
+    temp = re.search(r"^\.temp\s+([0-9.eE+-]+)", text, re.M | re.I)
+    if not vdd or not temp:
+        raise ExtractError(f"corner header {header} gives no vdd or no .temp")
+    cells = netlist.read_text().lower()
+    absent = [cell for cell in CELLS if not re.search(rf"^\s*\.subckt\s+{cell}\s", cells, re.M)]
+    if absent:
+        raise ExtractError(f"cell netlist lacks {', '.join(absent)}")
+    paths = {channel: lane.required_file(ROOT / path, f"{channel} channel model").resolve()
+             for channel, path in channels.items()}
+    corner = os.environ.get("SIGNOFF_CORNER") or header.read_text().splitlines()[0].lstrip("* ").strip() or "unnamed"
+    return Setup(header=header, netlist=netlist, workdir=workdir, corner=corner, vdd=float(vdd.group(1)),
+                 temp=float(temp.group(1)), rx_lane=lane.required_file(ROOT / "circuits/rx_lane.sp", "lane wiring").resolve(),
+                 channels=paths)
+
+
+def tie_ports(setup, ports, codes, held_low=()):
+    """Sources for every port of a lane part; codes maps pin names to levels."""
+    lines = ["vdd vdd 0 {vdd}", "vs_iref vdd vdd_iref 0"]
+    for port in ports:
+        low = port.lower()
+        if low in ("in_p", "in_n", "vss"):
+            continue
+        if low.startswith("vdd_"):
+            lines.append(f"vs_{low[4:]} vdd {low} 0")
+        elif low == "iref":
+            lines += ["iref vdd_iref iref 100u", "riref vdd_iref iref 10meg"]
+        elif re.fullmatch(r"ck(0|90|180|270)", low):
+            delay = lane.CK0_DELAY + int(low[2:]) / 360 * PERIOD
+            lines.append(f"vsrc_{low} src_{low} 0 pulse(0.9 1.5 {delay:.4e} {EDGE:.4e} {EDGE:.4e} "
+                         f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})")
+            lines.append(f"r_{low} src_{low} {low} 50")
+        elif low in codes:
+            level = codes[low] if isinstance(codes[low], str) else f"{codes[low]:g}"
+            lines += [f"vsrc_{low} src_{low} 0 {level}", f"r_{low} src_{low} {low} 1k"]
+        elif low in held_low:
+            lines += [f"vsrc_{low} src_{low} 0 0", f"r_{low} src_{low} {low} 1k"]
+        else:
+            raise ExtractError(f"the extraction decks have no source for lane port {port}")
+    return lines
+
+
+def part_call(name, ports):
+    nodes = ["pad_p" if p.lower() == "in_p" else "pad_n" if p.lower() == "in_n" else "0" if p.lower() == "vss" else p
+             for p in ports]
+    return lane.wrap(["xfe"] + nodes + [name])
+
+
+def control_codes(setup, boost=None, trim=TRIM_ZERO, dlev=TRIM_ZERO, pi=None, cal=False):
+    vdd = setup.vdd
+    codes = {"cal": vdd if cal else 0.0}
+    if boost is not None:
+        codes.update(code_levels("boost", boost, 4, vdd))
+    for prefix, value in (("trim_ev", trim), ("trim_od", trim), ("dlev_ev", dlev), ("dlev_od", dlev)):
+        codes.update(code_levels(prefix, value, 6, vdd))
+    if pi is not None:
+        codes.update({f"c{k}": vdd * bit for k, bit in enumerate(pi_pins(pi))})
+    return codes
+
+
+def boost_lines(code, vdd):
+    return [f"alter vsrc_boost{k} dc = {level:g}" for k, level in enumerate(code_levels("", code, 4, vdd).values())]
+
+
+def driver_lines(points, ac=False):
+    lines = []
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        source = [f"vdrv_{side}", f"drv_{side}", "0", "dc 0"] + ([f"ac {0.5 * sign:g}"] if ac else [])
+        lines.append(lane.wrap(source + lane.pwl([(t, sign * DRIVE * level) for t, level in points])))
+    return lines
+
+
+# FRONT-END DECKS
+
+def overdrive_points():
+    """A square wave from zero, one half period at each sign, through the limiting run."""
+    points, level, t = [(0.0, 0.0)], 0.0, LAUNCH
+    while t + LIMIT_HALF_PERIOD < LIMIT_STOP:
+        new = 1.0 if level <= 0 else -1.0
+        points += [(t - EDGE / 2, level), (t + EDGE / 2, new)]
+        level, t = new, t + LIMIT_HALF_PERIOD
+    return points
+
+
+def pulse_deck(setup, channel, boosts, with_ac):
+    """Pulse responses of one channel at each boost code; the short deck also carries the ac and limiting runs."""
+    part, ports = lane_part(setup.rx_lane.read_text(), FRONT_END, "extract_front", extra=("clk", "clkb"))
+    stop = PULSE_STOP[channel]
+    drive = lane.symbol_points([1.0, 0.0], [LAUNCH, LAUNCH + UI])
+    lines = [f"jeweleye extraction, front end through the {channel} channel at {setup.corner}",
+             f".include {setup.header}", f".include {setup.netlist}", f".include {setup.channels[channel]}",
+             "", part, "* SUPPLIES, CODES AND HELD CLOCKS"]
+    lines += tie_ports(setup, ports, control_codes(setup, boost=boosts[0]), held_low=("clk", "clkb"))
+
+    lines += ["", "* DRIVER, AC COUPLING AND CHANNEL"] + driver_lines(drive, ac=with_ac)
+    if with_ac:
+        # The overdrive source sits idle in series with the driver until the limiting run alters
+        # it. It starts from zero so that the coupling capacitors hold no charge from it.
+        idle = " ".join(f"{t:.4e} 0" for t, _ in overdrive_points())
+        lines += [f"vover_p drv_p ovr_p pwl({idle})", f"vover_n ovr_n drv_n pwl({idle})",
+                  "rdrv_p ovr_p src_p 50", "rdrv_n ovr_n src_n 50"]
+    else:
+        lines += ["rdrv_p drv_p src_p 50", "rdrv_n drv_n src_n 50"]
+    lines += ["cac_p src_p line_p 100n", "cac_n src_n line_n 100n",
+              f"xchannel line_p line_n pad_p pad_n channel_{channel}",
+              "", "* FRONT END", part_call("extract_front", ports),
+              "", ".options klu", ".option method=gear",
+              "", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save v(xfe.ctle_p) v(xfe.ctle_n) v(pad_p) v(pad_n)"]
+
+    outputs = []
+    for code in boosts:
+        name = f"pulse_{channel}_{code}"
+        lines += boost_lines(code, setup.vdd)
+        lines += [f"tran 1p {stop:.4e} 0 {PULSE_MAX_STEP:.0e}",
+                  "let y = v(xfe.ctle_p) - v(xfe.ctle_n)", f"wrdata {name}.txt y", "destroy all"]
+        outputs.append((name, stop))
+
+    if with_ac:
+        for code in range(BOOST_CODES):
+            lines += boost_lines(code, setup.vdd)
+            lines += [f"ac {AC_SWEEP}",
+                      "let gain = (v(xfe.ctle_p) - v(xfe.ctle_n)) / (v(pad_p) - v(pad_n))",
+                      f"wrdata ac_{code}.txt gain", "destroy all"]
+        square = " ".join(f"{t:.4e} {OVERDRIVE * level:g}" for t, level in overdrive_points())
+        lines += boost_lines(LIMIT_BOOST, setup.vdd)
+        lines += [f"alter @vover_p[pwl] = [ {square} ]", f"alter @vover_n[pwl] = [ {square} ]",
+                  f"tran 1p {LIMIT_STOP:.4e} 0 {PULSE_MAX_STEP:.0e}",
+                  "let y = v(xfe.ctle_p) - v(xfe.ctle_n)", "wrdata limit.txt y"]
+        outputs.append(("limit", LIMIT_STOP))
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), outputs
+
+
+# SWEEP DECK
+
+def sweep_instants(clk_phase, clkb_phase):
+    """Pad drive instants of the swept pulses: rises aimed at the even sample, falls at the odd one."""
+    lead = DECISION_GUESS - FRONT_END_GUESS
+    odd_after = (clkb_phase - clk_phase) % PERIOD
+    rises, falls = [], []
+    for k, offset in enumerate(SWEEP_OFFSETS):
+        instant = lane.ck0_edge(SWEEP_FIRST_CYCLE + k) + clk_phase + lead + offset
+        rises.append(instant)
+        falls.append(instant + odd_after)
+    return rises, falls
+
+
+def sweep_deck(setup, boost, clk_phase, clkb_phase):
+    part, ports = lane_part(setup.rx_lane.read_text(), CLOCKED, "extract_clocked")
+    rises, falls = sweep_instants(clk_phase, clkb_phase)
+    events = sorted([(SWEEP_HOLD, -1.0)] + [(t, 1.0) for t in rises] + [(t, -1.0) for t in falls])
+    points = lane.symbol_points([s for _, s in events], [t for t, _ in events])
+    stop = falls[-1] + 1.5e-9
+    vdd = setup.vdd
+    # cal is held for the first few cycles, so the same run also gives what the trim search reads
+    codes = control_codes(setup, boost=boost, pi=SWEEP_PI_CODE)
+    codes["cal"] = f"pwl(0 {vdd:g} {CAL_UNTIL:.4e} {vdd:g} {CAL_UNTIL + EDGE:.4e} 0)"
+    lines = [f"jeweleye extraction, decision instants against the clock at {setup.corner}",
+             f".include {setup.header}", f".include {setup.netlist}", "", part,
+             "* SUPPLIES, CODES AND CLOCKS"] + tie_ports(setup, ports, codes)
+    lines += ["", "* DRIVER AND AC COUPLING"] + driver_lines(points)
+    lines += ["rdrv_p drv_p src_p 50", "rdrv_n drv_n src_n 50", "cac_p src_p pad_p 100n", "cac_n src_n pad_n 100n",
+              "", "* LANE PART", part_call("extract_clocked", ports),
+              "", "* Gear and a 1 Gohm shunt, as in the lane, because the idle pi units leave floating nodes.",
+              ".options klu", ".option method=gear rshunt=1e9 reltol=1e-3",
+              "", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save v(xfe.ctle_p) v(xfe.ctle_n) v(xfe.clk) v(xfe.clkb) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
+              f"tran 1p {stop:.4e} 0 {SWEEP_MAX_STEP:.0e}",
+              "let y = v(xfe.ctle_p) - v(xfe.ctle_n)",
+              "wrdata sweep.txt y v(xfe.clk) v(xfe.clkb) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), [("sweep", stop)], rises, falls
+
+
+# SIMULATION
+
+def simulate(setup, name, text, outputs):
+    """Run one deck in its own folder; returns the CPU seconds of its ngspice."""
+    folder = setup.workdir / name
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    for output, _ in outputs:
+        (folder / f"{output}.txt").unlink(missing_ok=True)
+
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    trouble = re.search(r"^.*(\berror\b|timestep too small|aborted|can not be reused|singular matrix).*$",
+                        text, re.M | re.I)
+    if process.returncode != 0 or trouble:
+        reason = trouble.group(0).strip() if trouble else f"exit status {process.returncode}"
+        raise ExtractError(f"ngspice {name} failed: {reason} (see {log})")
+    for output, stop in outputs:
+        path = folder / f"{output}.txt"
+        if stop is None:
+            continue
+        try:
+            last = float(path.read_text().rstrip().splitlines()[-1].split()[0])
+        except (OSError, IndexError, ValueError):
+            raise ExtractError(f"ngspice {name} wrote no {output}.txt (see {log})") from None
+        if last < stop * 0.999:
+            raise ExtractError(f"ngspice {name} stopped {output} at {last:.3e} s of {stop:.3e} s")
+    return usage.ru_utime + usage.ru_stime
+
+
+def read_ac(path):
+    """Frequency and complex gain from a wrdata file of one complex vector."""
+    rows = [line.split() for line in Path(path).read_text().splitlines()[1:] if line.strip()]
+    try:
+        table = np.array([[float(x) for x in row] for row in rows])
+    except ValueError:
+        raise ExtractError(f"{path} is garbled") from None
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise ExtractError(f"{path} does not hold frequency, real and imaginary columns")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+# PARTS
+
+def front_end(setup, channel, boosts, with_ac):
+    text, outputs = pulse_deck(setup, channel, boosts, with_ac)
+    name = f"front_{channel}"
+    seconds = simulate(setup, name, text, outputs)
+    folder = setup.workdir / name
+    result = {"pulse": {}, "seconds": seconds}
+    for code in boosts:
+        wave = measure.read_wrdata(folder / f"pulse_{channel}_{code}.txt")
+        t0, v = pulse_window(wave["time"], wave["y"], LAUNCH, PULSE_BEFORE, PULSE_AFTER, PULSE_DT)
+        result["pulse"][str(code)] = {"dt": PULSE_DT, "t0": t0, "v": [round(float(x), 7) for x in v]}
+    if with_ac:
+        freq, gains = None, {}
+        for code in range(BOOST_CODES):
+            f, gain = read_ac(folder / f"ac_{code}.txt")
+            if freq is not None and not np.allclose(f, freq):
+                raise ExtractError(f"ac run of boost code {code} has other frequencies")
+            freq = f
+            gains[str(code)] = [[float(x.real), float(x.imag)] for x in gain]
+        result["ac"] = {"freq": [float(x) for x in freq], "gain": gains}
+        wave = measure.read_wrdata(folder / "limit.txt")
+        result["limit_swing"] = limit_swing(wave["y"][wave["time"] > LAUNCH])
+    return result
+
+
+def decision_sweep(setup, boost, clk_phase, clkb_phase):
+    text, outputs, rises, falls = sweep_deck(setup, boost, clk_phase, clkb_phase)
+    seconds = simulate(setup, "sweep", text, outputs)
+    result = sweep_figures(measure.read_wrdata(setup.workdir / "sweep" / "sweep.txt"), rises, falls, setup.vdd)
+    result["seconds"] = seconds
+    return result
+
+
+def sweep_figures(wave, rises, falls, vdd):
+    """Decision delays, the cal reading and the duty cycle from the sweep run."""
+    t, y = wave["time"], wave["y"]
+    start, stop = rises[0] - UI, falls[-1] + UI
+    out_rises, out_falls = lane.pulse_crossings(wave, start - UI)
+    result = {"decision_delay": {}, "err_decision_delay": {}, "spread": {}, "cal_offset": {}}
+    for phase, clock, data, error in (("ev", "v(xfe.clk)", "v(xfe.d_ev)", "v(xfe.e_ev)"),
+                                      ("od", "v(xfe.clkb)", "v(xfe.d_od)", "v(xfe.e_od)")):
+        edges, held = lane.decisions(wave, clock, data, vdd, start, stop)
+        if edges.size < len(rises) - 1:
+            raise ExtractError(f"sweep: too few {phase} decisions")
+        delay, spread = lane.decision_delay(edges, held, out_rises, out_falls)
+        if spread > SWEEP_TOLERANCE:
+            raise ExtractError(f"sweep: the {phase} decision instant is known only within {1e12 * spread:.1f} ps")
+        result["decision_delay"][phase] = delay
+        result["spread"][phase] = spread
+        edges, held = lane.decisions(wave, clock, error, vdd, start, stop)
+        result["err_decision_delay"][phase] = lane.decision_delay(edges, held, out_rises, out_falls)[0]
+
+        cal_edges = lane.clock_edges(wave, clock, vdd, CAL_FROM)
+        cal_edges = cal_edges[cal_edges + delay < CAL_UNTIL]
+        if cal_edges.size < 2:
+            raise ExtractError("sweep: too few clock edges while cal is asserted")
+        result["cal_offset"][phase] = float(np.mean(measure.sample(t, y, cal_edges + delay)))
+    result["duty"] = duty_cycle(t, wave["v(xfe.clk)"], vdd / 2, DUTY_FROM)
+    return result
+
+
+def interpolator_edges(setup):
+    """clk and clkb edges from ck0 at every pi code, from the interpolator's stepped transient."""
+    from jeweleye import pi_phase
+    found = pi_phase.measure_edges(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=2)
+    edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
+             for name in ("clk_edge", "clkb_edge")}
+    return edges["clk_edge"], edges["clkb_edge"], float(np.mean(found["clk_duty"]))
+
+
+def dac_tables(setup):
+    """Thresholds of both DACs at every code, referred to the slicer input."""
+    from jeweleye import dac
+    found = dac.tabulate(setup.header, [setup.netlist], setup.workdir / "dac", jobs=1)
+    return {name: numbers([float(x) for x in found[name]], f"dac.{name}", CODES)
+            for name in ("err_ev", "err_od", "trim_ev", "trim_od")}
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None):
+    """Every measurement of one corner; writes corner.json in workdir and returns its CornerData."""
+    channels = channels or {channel: f"build/channel/channel_{channel}.sp" for channel in CHANNELS}
+    mode_boost = dict(mode_boost or MODE_BOOST)
+    boosts = {channel: sorted(set(boosts[channel] if boosts else SWEEP_BOOST[channel]) | {mode_boost[channel]})
+              for channel in CHANNELS}
+    setup = setup_for(header, netlist, workdir, channels)
+    seconds = {}
+    self_start = time.process_time()
+
+    # The two pulse decks run together; the interpolator's edges and the DAC tables follow in
+    # turn, so that no more than two simulators run at once.
+    started = children_seconds()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        long_run = pool.submit(front_end, setup, "long", boosts["long"], False)
+        short_run = pool.submit(front_end, setup, "short", boosts["short"], True)
+        fronts = {"long": long_run.result(), "short": short_run.result()}
+    seconds["front_end"] = children_seconds() - started
+
+    started = children_seconds()
+    clk_edge, clkb_edge, stepped_duty = interpolator_edges(setup)
+    seconds["pi_phase"] = children_seconds() - started
+
+    started = children_seconds()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tables = pool.submit(dac_tables, setup)
+        sweep = decision_sweep(setup, mode_boost["long"], clk_edge[SWEEP_PI_CODE], clkb_edge[SWEEP_PI_CODE])
+        dac = tables.result()
+    both = children_seconds() - started
+    seconds["sweep"] = sweep["seconds"]
+    seconds["dac"] = both - sweep["seconds"]
+    seconds["python"] = time.process_time() - self_start
+
+    data = CornerData(
+        corner=setup.corner, vdd=setup.vdd, temp=setup.temp,
+        pulse={channel: fronts[channel]["pulse"] for channel in CHANNELS},
+        mode_boost=mode_boost, ac=fronts["short"]["ac"], limit_swing=fronts["short"]["limit_swing"],
+        dac=dac, cal_offset=sweep["cal_offset"], clk_edge=clk_edge, clkb_edge=clkb_edge,
+        decision_delay=sweep["decision_delay"], duty=sweep["duty"],
+        err_decision_delay=sweep["err_decision_delay"])
+    save(data, setup.workdir / "corner.json")
+    data = load(setup.workdir / "corner.json")
+    return data, seconds, {"spread": sweep["spread"], "stepped_duty": stepped_duty}
+
+
+# REPORT
+
+def figures(data, seconds, extra):
+    rows = {}
+    for channel in CHANNELS:
+        t, v = data.pulse_of(channel)
+        found = cursors(t, v)
+        rows[f"{channel}_main_cursor_mv"] = 1e3 * found["main"]
+        rows[f"{channel}_pre_cursor_mv"] = 1e3 * found["pre"]
+        rows[f"{channel}_post_cursor_mv"] = 1e3 * found["post"]
+        if math.isfinite(found["h1_zero"]):
+            rows[f"{channel}_h1_zero_from_peak_ps"] = 1e12 * found["h1_zero"]
+        rows[f"{channel}_peak_after_launch_ps"] = 1e12 * found["peak"]
+        rows[f"{channel}_boost"] = data.mode_boost[channel]
+    freq = np.array(data.ac["freq"])
+    for code in (0, 15):
+        gain = np.abs(data.gain(code))
+        rows[f"boost_db_c{code}"] = 20 * math.log10(np.interp(1e9, freq, gain) / gain[0])
+    rows["limit_swing_mv"] = 1e3 * data.limit_swing
+    for phase in ("ev", "od"):
+        rows[f"decision_delay_{phase}_ps"] = 1e12 * data.decision_delay[phase]
+        rows[f"decision_spread_{phase}_ps"] = 1e12 * extra["spread"][phase]
+        rows[f"err_decision_delay_{phase}_ps"] = 1e12 * data.err_decision_delay[phase]
+        rows[f"cal_offset_{phase}_mv"] = 1e3 * data.cal_offset[phase]
+    rows["clk_edge_code0_ps"] = 1e12 * data.clk_edge[0]
+    rows["duty_percent"] = 100 * data.duty
+    rows["stepped_duty_percent"] = 100 * extra["stepped_duty"]
+    for name in ("err_ev", "trim_ev"):
+        rows[f"dac_{name}_code0_mv"] = 1e3 * data.dac[name][0]
+        rows[f"dac_{name}_code63_mv"] = 1e3 * data.dac[name][63]
+    for part, value in seconds.items():
+        rows[f"cpu_{part}_seconds"] = value
+    rows["extract_cpu_seconds"] = sum(seconds.values())
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jeweleye.extract")
+    parser.add_argument("--long", default="build/channel/channel_long.sp")
+    parser.add_argument("--short", default="build/channel/channel_short.sp")
+    parser.add_argument("--boost-long", type=int, default=MODE_BOOST["long"])
+    parser.add_argument("--boost-short", type=int, default=MODE_BOOST["short"])
+    parser.add_argument("--sweep-long", type=int, nargs="+", default=list(SWEEP_BOOST["long"]))
+    parser.add_argument("--sweep-short", type=int, nargs="+", default=list(SWEEP_BOOST["short"]))
+    args = parser.parse_args(argv)
+
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(name):
+                raise ExtractError(f"{name} not set")
+        data, seconds, extra = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                                    channels={"long": args.long, "short": args.short},
+                                    boosts={"long": args.sweep_long, "short": args.sweep_short},
+                                    mode_boost={"long": args.boost_long, "short": args.boost_short})
+    except (RuntimeError, ImportError) as error:
+        print(f"extract failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(data, seconds, extra).items():
+        print(f"{name} = {round(value, 4):g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

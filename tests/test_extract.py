@@ -1,0 +1,232 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jeweleye import extract, lane
+from jeweleye.extract import ExtractError
+
+CASES = Path(__file__).parent / "cases"
+UI = 500e-12
+
+
+# CORNER DATA
+
+def test_load_good_corner():
+    data = extract.load(CASES / "corner_good.json")
+    assert data.corner == "tt"
+    assert data.mode_boost == {"long": 4, "short": 1}
+    assert len(data.clk_edge) == 128 and len(data.dac["trim_od"]) == 64
+    assert data.decision_delay["od"] == pytest.approx(33e-12)
+    t, v = data.pulse_of("long")
+    assert t[0] == pytest.approx(8.39e-9) and t[3] - t[0] == pytest.approx(15e-12)
+    assert v[3] == pytest.approx(0.29)
+    assert data.pulse_of("long", 6)[1][5] == pytest.approx(-0.087)
+    assert data.gain(15)[1] == pytest.approx(6.98 - 0.5j)
+
+
+def test_load_missing_field_fails():
+    with pytest.raises(ExtractError, match="clk_edge"):
+        extract.load(CASES / "corner_missing.json")
+
+
+def test_load_garbled_file_fails():
+    with pytest.raises(ExtractError, match="not valid JSON"):
+        extract.load(CASES / "corner_garbled.json")
+
+
+def test_load_absent_file_fails(tmp_path):
+    with pytest.raises(ExtractError, match="missing"):
+        extract.load(tmp_path / "corner.json")
+
+
+def altered(tmp_path, change):
+    table = json.loads((CASES / "corner_good.json").read_text())
+    change(table)
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t["clk_edge"].pop(), "clk_edge holds 127"),
+    (lambda t: t["dac"]["err_od"].__setitem__(5, "n/a"), r"dac.err_od\[5\]"),
+    (lambda t: t["clkb_edge"].__setitem__(0, 1.2e-9), r"clkb_edge\[0\]"),
+    (lambda t: t["pulse"]["short"]["1"].pop("t0"), "t0"),
+    (lambda t: t["mode_boost"].__setitem__("short", 3), "mode's boost code 3"),
+    (lambda t: t["ac"]["gain"].pop("15"), "ac.gain lacks 15"),
+    (lambda t: t["ac"]["gain"]["2"][1].pop(), r"ac.gain.2\[1\]"),
+    (lambda t: t["cal_offset"].__setitem__("ev", None), "cal_offset.ev"),
+    (lambda t: t.__setitem__("duty", math.nan), "duty"),
+    (lambda t: t.__setitem__("limit_gain", 3.0), "unknown fields limit_gain"),
+])
+def test_load_rejects_a_bad_field(tmp_path, change, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.load(altered(tmp_path, change))
+
+
+def test_save_and_load_agree(tmp_path):
+    data = extract.load(CASES / "corner_good.json")
+    extract.save(data, tmp_path / "corner.json")
+    assert extract.load(tmp_path / "corner.json") == data
+
+
+# PULSE ALIGNMENT
+
+def triangle_run(launch, peak_after_launch, height=0.3, baseline=0.012, stop=12e-9):
+    t = np.arange(0.0, stop, 1e-12)
+    peak = launch + peak_after_launch
+    y = baseline + height * np.clip(1 - np.abs(t - peak) / 200e-12, 0, None)
+    return t, y
+
+
+@pytest.mark.parametrize("launch", [1e-9, 2.3e-9])
+def test_pulse_window_counts_from_the_launch(launch):
+    t, y = triangle_run(launch, 3.0e-9)
+    t0, v = extract.pulse_window(t, y, launch, 1.5e-9, 2e-9, 5e-12)
+    assert t0 == pytest.approx(1.5e-9)
+    assert v.size == 701
+    assert t0 + 5e-12 * np.argmax(v) == pytest.approx(3.0e-9)
+    assert v.max() == pytest.approx(0.3, abs=1e-6)
+    assert v[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pulse_window_keeps_a_late_grid_on_the_launch():
+    t, y = triangle_run(1e-9, 3.0023e-9)
+    t0, v = extract.pulse_window(t, y, 1e-9, 1.5e-9, 2e-9, 5e-12)
+    assert t0 == pytest.approx(1.5e-9)
+    assert t0 + 5e-12 * np.argmax(v) == pytest.approx(3.0e-9)
+
+
+def test_pulse_window_without_room_fails():
+    t, y = triangle_run(1e-9, 1.0e-9)
+    with pytest.raises(ExtractError, match="no room"):
+        extract.pulse_window(t, y, 1e-9, 1.5e-9, 2e-9, 5e-12)
+    t, y = triangle_run(1e-9, 9.0e-9)
+    with pytest.raises(ExtractError, match="no room"):
+        extract.pulse_window(t, y, 1e-9, 1.5e-9, 4e-9, 5e-12)
+
+
+def test_pulse_window_without_baseline_fails():
+    t, y = triangle_run(1e-9, 3e-9)
+    with pytest.raises(ExtractError, match="baseline"):
+        extract.pulse_window(t[2000:], y[2000:], 1e-9, 1.5e-9, 2e-9, 5e-12)
+
+
+# CURSORS
+
+def falling_pulse(zero, pre=0.004, main=0.3):
+    """A pulse whose tail after the peak is a straight line through zero at peak + UI + zero."""
+    peak = 5e-9
+    slope = main / (UI + zero)
+    knots = [peak - 2 * UI, peak - UI, peak, peak + 1.6 * UI]
+    values = [0.0, pre, main, main - slope * 1.6 * UI]
+    t = np.arange(3e-9, 7e-9, 1e-12)
+    return t, np.interp(t, knots, values), main * zero / (UI + zero)
+
+
+@pytest.mark.parametrize("zero", [-87e-12, 40e-12])
+def test_cursors_known_pulse(zero):
+    t, v, post = falling_pulse(zero)
+    found = extract.cursors(t, v)
+    assert found["peak"] == pytest.approx(5e-9)
+    assert found["main"] == pytest.approx(0.3)
+    assert found["pre"] == pytest.approx(0.004)
+    assert found["post"] == pytest.approx(post, abs=1e-6)
+    assert found["h1_zero"] == pytest.approx(zero, abs=0.5e-12)
+
+
+# CLOCK AND SWING
+
+def square(duty, period=1e-9, cycles=12):
+    t = np.arange(0.0, cycles * period, 1e-12)
+    return t, np.where((t % period) < duty * period, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("duty", [0.6, 0.4])
+def test_duty_cycle(duty):
+    t, clock = square(duty)
+    assert extract.duty_cycle(t, clock, 0.9, 0.5e-9) == pytest.approx(duty, abs=2e-3)
+
+
+def test_duty_cycle_of_a_stopped_clock_fails():
+    t = np.arange(0.0, 5e-9, 1e-12)
+    with pytest.raises(ExtractError):
+        extract.duty_cycle(t, np.full(t.size, 1.8), 0.9)
+
+
+def test_limit_swing_takes_either_sign():
+    assert extract.limit_swing(np.array([-0.71, 0.2, 0.65])) == pytest.approx(0.71)
+    assert extract.limit_swing(np.array([0.71, 0.2, -0.65])) == pytest.approx(0.71)
+
+
+def test_sweep_instants_follow_the_clock():
+    rises, falls = extract.sweep_instants(0.8e-9, 0.3e-9)
+    offsets = [rise - lane.ck0_edge(extract.SWEEP_FIRST_CYCLE + k) - 0.8e-9 for k, rise in enumerate(rises)]
+    lead = extract.DECISION_GUESS - extract.FRONT_END_GUESS
+    assert np.allclose(np.array(offsets) - lead, extract.SWEEP_OFFSETS)
+    assert np.allclose(np.array(falls) - np.array(rises), 0.5e-9)
+    later = extract.sweep_instants(0.3e-9, 0.8e-9)
+    assert np.allclose(np.array(later[1]) - np.array(later[0]), 0.5e-9)
+    assert later[0][0] == pytest.approx(rises[0] - 0.5e-9)
+
+
+# CODES AND DECKS
+
+def test_pi_pins():
+    assert [k for k, bit in enumerate(extract.pi_pins(0)) if bit] == list(range(32))
+    assert [k for k, bit in enumerate(extract.pi_pins(33)) if bit] == list(range(33, 64)) + [64]
+    assert [k for k, bit in enumerate(extract.pi_pins(127)) if bit] == list(range(31)) + [127]
+    with pytest.raises(ExtractError):
+        extract.pi_pins(128)
+
+
+def test_code_levels():
+    assert extract.code_levels("boost", 5, 4, 1.8) == {"boost0": 1.8, "boost1": 0.0, "boost2": 1.8, "boost3": 0.0}
+
+
+WIRING = """\
+.subckt rx_lane in_p in_n clk_in boost0 vdd_a vdd_b
++ vss
+* BLOCKS
+xa in_p in_n mid boost0 vdd_a vss block_a
+xb mid clk_in out vdd_b vss block_b gain=2
+cw_mid mid vss 20f  $ 100 um
+cw_out out vss 8f  $ 40 um
+.ends
+"""
+
+
+def test_lane_part_keeps_named_instances_and_their_wires():
+    text, ports = extract.lane_part(WIRING, ["xa"], "part", extra=("mid", "clk"))
+    assert ports == ["in_p", "in_n", "boost0", "vdd_a", "vss", "mid"]
+    assert "xb " not in text and "cw_out" not in text
+    assert "cw_mid mid vss 20f" in text and "$" not in text
+    text, ports = extract.lane_part(WIRING, ["xa", "xb"], "part")
+    assert ports == ["in_p", "in_n", "clk_in", "boost0", "vdd_a", "vdd_b", "vss"]
+    assert "cw_out out vss 8f" in text
+    text, ports = extract.lane_part(WIRING, ["xb"], "part", extra=("block_b", "mid"))
+    assert ports == ["clk_in", "vdd_b", "vss", "mid"]
+
+
+def test_lane_part_of_a_missing_instance_fails():
+    with pytest.raises(ExtractError, match="xc"):
+        extract.lane_part(WIRING, ["xa", "xc"], "part")
+    with pytest.raises(ExtractError, match="rx_lane"):
+        extract.lane_part(WIRING.replace("rx_lane", "other"), ["xa"], "part")
+
+
+def test_read_ac(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency gain gain\n 1e6 1.0 -0.01\n 1e9 4.0 -2.0\n")
+    freq, gain = extract.read_ac(path)
+    assert freq.tolist() == [1e6, 1e9]
+    assert gain[1] == 4.0 - 2.0j
+    path.write_text(" frequency gain\n 1e6 1.0\n 1e9 4.0\n")
+    with pytest.raises(ExtractError):
+        extract.read_ac(path)
+    path.write_text(" frequency gain gain\n 1e6 1.0 -0.01\n 1e9 4.0 nan(x)\n")
+    with pytest.raises(ExtractError):
+        extract.read_ac(path)
