@@ -127,3 +127,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the decision 0.457 UI from the eye centre, onto the crossing. tt and ss_hot are error-free with
   the same codes. Codes found at each corner by the logic on the model are the fix, and the row
   stays listed until then.
+
+## Model extraction
+
+- **Limiting run decayed on one side.** The first overdrive started at its negative level, so the
+  operating point charged the coupling capacitors to it and the pads swung between zero and twice
+  the drive. The positive half fell from 600 to 100 mV within 1.5 ns at boost 15. The overdrive
+  now starts from zero and alternates, and the swing is 650 mV on both sides at tt.
+- **Sweep deck took 343 CPU s at tt.** The header's reltol of 1e-4 and a 10 ps step limit, with
+  the interpolator and the clock buffer in the deck. The deck now sets reltol 1e-3 and a 20 ps
+  limit, as the lane does, and took 112 s. The decision delay moved from 32.3 to 33.5 ps, inside
+  the sweep's 3 ps step.
+- **reltol 1e-3 moved a pulse by 6.5 mV.** The same change in the pulse decks left boost 2 and 4
+  within 0.8 mV but moved the long channel's pulse at boost 6 by 6.5 mV, and saved no time. The
+  pulse decks keep the header's reltol.
