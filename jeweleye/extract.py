@@ -80,7 +80,7 @@ class CornerData:
     ac: dict
     limit_swing: float
     dac: dict
-    cal_offset: dict
+    cal_offset: dict  # slicer-input difference with cal asserted, at each phase's decision instant
     clk_edge: list
     clkb_edge: list
     decision_delay: dict
