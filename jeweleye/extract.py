@@ -58,6 +58,8 @@ SWEEP_TOLERANCE = 5e-12  # widest interval of consistent delays that counts as f
 SWEEP_MAX_STEP = 20e-12
 DUTY_FROM = 10e-9
 
+# No deck here uses KLU. With it the sweep deck stopped at its first step at tt (time step too
+# small), and the long pulse deck aborted on exit at ss_hot, both with the static-threshold slicers.
 SPICEINIT = lane.SPICEINIT
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf")
 FRONT_END = ("xpad_p", "xpad_n", "xterm", "xbias", "xctle", "xdata_ev", "xdata_od", "xerr_ev", "xerr_od")
@@ -467,7 +469,7 @@ def pulse_deck(setup, channel, boosts, with_ac):
     lines += ["cac_p src_p line_p 100n", "cac_n src_n line_n 100n",
               f"xchannel line_p line_n pad_p pad_n channel_{channel}",
               "", "* FRONT END", part_call("extract_front", ports),
-              "", ".options klu", ".option method=gear",
+              "", ".option method=gear",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(xfe.ctle_p) v(xfe.ctle_n) v(pad_p) v(pad_n)"]
 
@@ -526,7 +528,7 @@ def sweep_deck(setup, boost, clk_phase, clkb_phase):
     lines += ["rdrv_p drv_p src_p 50", "rdrv_n drv_n src_n 50", "cac_p src_p pad_p 100n", "cac_n src_n pad_n 100n",
               "", "* LANE PART", part_call("extract_clocked", ports),
               "", "* Gear and a 1 Gohm shunt, as in the lane, because the idle pi units leave floating nodes.",
-              ".options klu", ".option method=gear rshunt=1e9 reltol=1e-3",
+              ".option method=gear rshunt=1e9 reltol=1e-3",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(xfe.ctle_p) v(xfe.ctle_n) v(xfe.clk) v(xfe.clkb) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
               f"tran 1p {stop:.4e} 0 {SWEEP_MAX_STEP:.0e}",
