@@ -47,10 +47,10 @@ LIMIT_BOOST = 15
 
 # SWEEP RUN
 SWEEP_PI_CODE = 0
-CAL_UNTIL = 3e-9
-CAL_FROM = 1.5e-9
-SWEEP_HOLD = 3.5e-9  # driver steps to -1 here, two cycles ahead of the first swept pulse
-SWEEP_FIRST_CYCLE = 5
+CAL_UNTIL = 4e-9
+CAL_FROM = 2e-9  # the clock buffer is AC coupled and its first edges come early
+SWEEP_HOLD = 4.5e-9  # driver steps to -1 here, two cycles ahead of the first swept pulse
+SWEEP_FIRST_CYCLE = 6
 FRONT_END_GUESS = 60e-12  # pad edge to slicer-input crossing without a channel, for placing the sweep
 DECISION_GUESS = 35e-12
 SWEEP_OFFSETS = np.arange(-30, 31, 3) * 1e-12
