@@ -47,16 +47,16 @@ LIMIT_BOOST = 15
 
 # SWEEP RUN
 SWEEP_PI_CODE = 0
-CAL_UNTIL = 4e-9
-CAL_FROM = 2e-9  # the clock buffer is AC coupled and its first edges come early
-SWEEP_HOLD = 4.5e-9  # driver steps to -1 here, two cycles ahead of the first swept pulse
-SWEEP_FIRST_CYCLE = 6
+CAL_UNTIL = 8e-9
+CAL_FROM = 6e-9  # the AC-coupled clock buffer first toggles after about 5.4 ns at ss_hot
+SWEEP_HOLD = 8.5e-9  # driver steps to -1 here, two cycles ahead of the first swept pulse
+SWEEP_FIRST_CYCLE = 10
 FRONT_END_GUESS = 60e-12  # pad edge to slicer-input crossing without a channel, for placing the sweep
 DECISION_GUESS = 35e-12
 SWEEP_OFFSETS = np.arange(-30, 31, 3) * 1e-12
 SWEEP_TOLERANCE = 5e-12  # widest interval of consistent delays that counts as found
 SWEEP_MAX_STEP = 20e-12
-DUTY_FROM = 10e-9
+DUTY_FROM = 12e-9
 
 # No deck here uses KLU. With it the sweep deck stopped at its first step at tt (time step too
 # small), and the long pulse deck aborted on exit at ss_hot, both with the static-threshold slicers.
