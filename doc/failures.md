@@ -141,3 +141,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **reltol 1e-3 moved a pulse by 6.5 mV.** The same change in the pulse decks left boost 2 and 4
   within 0.8 mV but moved the long channel's pulse at boost 6 by 6.5 mV, and saved no time. The
   pulse decks keep the header's reltol.
+- **KLU failed with the static-threshold slicers.** The sweep deck stopped at its first step at tt
+  (time step too small at the cal node), and the long pulse deck aborted on exit at ss_hot with a
+  corrupted heap after writing its pulses. The pulses matched a run without KLU exactly. The
+  extraction decks no longer use KLU, and the long deck takes 85 s instead of 66 s at ss_hot.
+- **No clock while cal was read at ss_hot.** The AC-coupled clock buffer first toggles about
+  5.4 ns into the run at ss_hot, so a cal window over the first 4 ns held no clock edge. cal is
+  now held to 8 ns and read from 6 ns.
