@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi demux dac logic lint signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi demux dac extract logic lint signoff check clean
 
 all: channel rtl
 
@@ -55,7 +55,7 @@ eye:
 	$(PYTHON) doc/plot_eye.py $(RUN) doc/eye_tt_long.png
 
 # DESIGN BENCHES
-startup demux pi dac: all
+startup demux pi dac extract: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: all

@@ -231,3 +231,25 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Gaussian tail 0.12 ps short.** RJ alone reached 1e-12 at 7.02 sigma instead of 7.03, because the
   bathtub summed the tail from the centres of the 0.25 ps grid cells. It is now read at the cell
   boundaries.
+
+
+## Model extraction
+
+- **Limiting run decayed on one side.** The first overdrive started at its negative level, so the
+  operating point charged the coupling capacitors to it and the pads swung between zero and twice
+  the drive. The positive half fell from 600 to 100 mV within 1.5 ns at boost 15. The overdrive
+  now starts from zero and alternates, and the swing is 650 mV on both sides at tt.
+- **Sweep deck took 343 CPU s at tt.** The header's reltol of 1e-4 and a 10 ps step limit, with
+  the interpolator and the clock buffer in the deck. The deck now sets reltol 1e-3 and a 20 ps
+  limit, as the lane does, and took 112 s. The decision delay moved from 32.3 to 33.5 ps, inside
+  the sweep's 3 ps step.
+- **reltol 1e-3 moved a pulse by 6.5 mV.** The same change in the pulse decks left boost 2 and 4
+  within 0.8 mV but moved the long channel's pulse at boost 6 by 6.5 mV, and saved no time. The
+  pulse decks keep the header's reltol.
+- **KLU failed with the static-threshold slicers.** The sweep deck stopped at its first step at tt
+  (time step too small at the cal node), and the long pulse deck aborted on exit at ss_hot with a
+  corrupted heap after writing its pulses. The pulses matched a run without KLU exactly. The
+  extraction decks no longer use KLU, and the long deck takes 85 s instead of 66 s at ss_hot.
+- **No clock while cal was read at ss_hot.** The AC-coupled clock buffer first toggles about
+  5.4 ns into the run at ss_hot, so a cal window over the first 4 ns held no clock edge. cal is
+  now held to 8 ns and read from 6 ns.
