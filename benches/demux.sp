@@ -63,7 +63,15 @@ Vin_ev_p src_ev_p cm_in pwl(
 + 79.1100n 0.1 80.0600n 0.1 80.1100n -0.1 81.0600n -0.1 81.1100n 0.0005 82.0600n 0.0005
 + 82.1100n -0.1 83.0600n -0.1 83.1100n -0.1 84.0600n -0.1 84.1100n 0.0005 85.0600n 0.0005
 + 85.1100n -0.1 86.0600n -0.1 86.1100n 0.1 87.0600n 0.1 87.1100n -0.0005 88.0600n -0.0005
-+ 88.1100n -0.1 89.0600n -0.1 89.1100n -0.1 90.0600n -0.1 90.1100n 0.0005
++ 88.1100n -0.1 89.0600n -0.1 89.1100n -0.1 90.0600n -0.1 90.1100n 0.0005 91.0600n 0.0005
++ 91.1100n 0.1 92.0600n 0.1 92.1100n 0.1 93.0600n 0.1 93.1100n -0.0005 94.0600n -0.0005
++ 94.1100n -0.1 95.0600n -0.1 95.1100n -0.1 96.0600n -0.1 96.1100n 0.0005 97.0600n 0.0005
++ 97.1100n -0.1 98.0600n -0.1 98.1100n -0.1 99.0600n -0.1 99.1100n 0.0005 100.0600n 0.0005
++ 100.1100n 0.1 101.0600n 0.1 101.1100n -0.1 102.0600n -0.1 102.1100n 0.0005 103.0600n 0.0005
++ 103.1100n 0.1 104.0600n 0.1 104.1100n -0.1 105.0600n -0.1 105.1100n 0.0005 106.0600n 0.0005
++ 106.1100n 0.1 107.0600n 0.1 107.1100n 0.1 108.0600n 0.1 108.1100n -0.0005 109.0600n -0.0005
++ 109.1100n -0.1 110.0600n -0.1 110.1100n 0.1 111.0600n 0.1 111.1100n -0.0005 112.0600n -0.0005
++ 112.1100n 0.1
 + )
 Vin_ev_n src_ev_n cm_in pwl(
 + 0.0000n -0 2.0600n -0 2.1100n 0.1 3.0600n 0.1 3.1100n -0.0005 4.0600n -0.0005
@@ -95,7 +103,15 @@ Vin_ev_n src_ev_n cm_in pwl(
 + 79.1100n -0.1 80.0600n -0.1 80.1100n 0.1 81.0600n 0.1 81.1100n -0.0005 82.0600n -0.0005
 + 82.1100n 0.1 83.0600n 0.1 83.1100n 0.1 84.0600n 0.1 84.1100n -0.0005 85.0600n -0.0005
 + 85.1100n 0.1 86.0600n 0.1 86.1100n -0.1 87.0600n -0.1 87.1100n 0.0005 88.0600n 0.0005
-+ 88.1100n 0.1 89.0600n 0.1 89.1100n 0.1 90.0600n 0.1 90.1100n -0.0005
++ 88.1100n 0.1 89.0600n 0.1 89.1100n 0.1 90.0600n 0.1 90.1100n -0.0005 91.0600n -0.0005
++ 91.1100n -0.1 92.0600n -0.1 92.1100n -0.1 93.0600n -0.1 93.1100n 0.0005 94.0600n 0.0005
++ 94.1100n 0.1 95.0600n 0.1 95.1100n 0.1 96.0600n 0.1 96.1100n -0.0005 97.0600n -0.0005
++ 97.1100n 0.1 98.0600n 0.1 98.1100n 0.1 99.0600n 0.1 99.1100n -0.0005 100.0600n -0.0005
++ 100.1100n -0.1 101.0600n -0.1 101.1100n 0.1 102.0600n 0.1 102.1100n -0.0005 103.0600n -0.0005
++ 103.1100n -0.1 104.0600n -0.1 104.1100n 0.1 105.0600n 0.1 105.1100n -0.0005 106.0600n -0.0005
++ 106.1100n -0.1 107.0600n -0.1 107.1100n -0.1 108.0600n -0.1 108.1100n 0.0005 109.0600n 0.0005
++ 109.1100n 0.1 110.0600n 0.1 110.1100n -0.1 111.0600n -0.1 111.1100n 0.0005 112.0600n 0.0005
++ 112.1100n -0.1
 + )
 Rin_ev_p src_ev_p in_ev_p 480
 Rin_ev_n src_ev_n in_ev_n 480
@@ -131,7 +147,15 @@ Vin_od_p src_od_p cm_in pwl(
 + 79.6100n -0.002 80.5600n -0.002 80.6100n 0.1 81.5600n 0.1 81.6100n -0.1 82.5600n -0.1
 + 82.6100n 0.002 83.5600n 0.002 83.6100n 0.1 84.5600n 0.1 84.6100n -0.1 85.5600n -0.1
 + 85.6100n 0.002 86.5600n 0.002 86.6100n 0.1 87.5600n 0.1 87.6100n 0.1 88.5600n 0.1
-+ 88.6100n -0.002 89.5600n -0.002 89.6100n -0.1 90.5600n -0.1 90.6100n 0.1
++ 88.6100n -0.002 89.5600n -0.002 89.6100n -0.1 90.5600n -0.1 90.6100n 0.1 91.5600n 0.1
++ 91.6100n -0.002 92.5600n -0.002 92.6100n -0.1 93.5600n -0.1 93.6100n -0.1 94.5600n -0.1
++ 94.6100n 0.002 95.5600n 0.002 95.6100n 0.1 96.5600n 0.1 96.6100n 0.1 97.5600n 0.1
++ 97.6100n -0.002 98.5600n -0.002 98.6100n 0.1 99.5600n 0.1 99.6100n -0.1 100.5600n -0.1
++ 100.6100n 0.002 101.5600n 0.002 101.6100n 0.1 102.5600n 0.1 102.6100n -0.1 103.5600n -0.1
++ 103.6100n 0.002 104.5600n 0.002 104.6100n 0.1 105.5600n 0.1 105.6100n 0.1 106.5600n 0.1
++ 106.6100n -0.002 107.5600n -0.002 107.6100n 0.1 108.5600n 0.1 108.6100n 0.1 109.5600n 0.1
++ 109.6100n -0.002 110.5600n -0.002 110.6100n -0.1 111.5600n -0.1 111.6100n -0.1 112.5600n -0.1
++ 112.6100n 0.002
 + )
 Vin_od_n src_od_n cm_in pwl(
 + 0.0000n -0 2.5600n -0 2.6100n 0.1 3.5600n 0.1 3.6100n 0.1 4.5600n 0.1
@@ -163,7 +187,15 @@ Vin_od_n src_od_n cm_in pwl(
 + 79.6100n 0.002 80.5600n 0.002 80.6100n -0.1 81.5600n -0.1 81.6100n 0.1 82.5600n 0.1
 + 82.6100n -0.002 83.5600n -0.002 83.6100n -0.1 84.5600n -0.1 84.6100n 0.1 85.5600n 0.1
 + 85.6100n -0.002 86.5600n -0.002 86.6100n -0.1 87.5600n -0.1 87.6100n -0.1 88.5600n -0.1
-+ 88.6100n 0.002 89.5600n 0.002 89.6100n 0.1 90.5600n 0.1 90.6100n -0.1
++ 88.6100n 0.002 89.5600n 0.002 89.6100n 0.1 90.5600n 0.1 90.6100n -0.1 91.5600n -0.1
++ 91.6100n 0.002 92.5600n 0.002 92.6100n 0.1 93.5600n 0.1 93.6100n 0.1 94.5600n 0.1
++ 94.6100n -0.002 95.5600n -0.002 95.6100n -0.1 96.5600n -0.1 96.6100n -0.1 97.5600n -0.1
++ 97.6100n 0.002 98.5600n 0.002 98.6100n -0.1 99.5600n -0.1 99.6100n 0.1 100.5600n 0.1
++ 100.6100n -0.002 101.5600n -0.002 101.6100n -0.1 102.5600n -0.1 102.6100n 0.1 103.5600n 0.1
++ 103.6100n -0.002 104.5600n -0.002 104.6100n -0.1 105.5600n -0.1 105.6100n -0.1 106.5600n -0.1
++ 106.6100n 0.002 107.5600n 0.002 107.6100n -0.1 108.5600n -0.1 108.6100n -0.1 109.5600n -0.1
++ 109.6100n 0.002 110.5600n 0.002 110.6100n 0.1 111.5600n 0.1 111.6100n 0.1 112.5600n 0.1
++ 112.6100n -0.002
 + )
 Rin_od_p src_od_p in_od_p 480
 Rin_od_n src_od_n in_od_n 480
@@ -215,42 +247,54 @@ Cl_err7 err7 vss 15f
 Cl_clk250 clk250 vss 25f                                $ logic input and 100 um of wire
 
 * SETUP REPLICA
-* A copy of the even capture flip-flop on the same clk and clkb, with its data edge stepped 5 ps
-* closer to clkb each cycle. Its clock pins add about 4 fF to the lane's clock load.
+* A copy of the even capture flip-flop behind its own copy of the demux's late clock chain, with
+* its data edge stepped 5 ps closer to the late clkb each cycle. A second flip-flop and the wire
+* give the chain the demux's load. The chain adds one inverter input to clk and clkb.
 Vsu_d su_src vss pwl(
-+ 0.0000n 0 4.7300n 0 4.7800n {vdd} 5.7350n {vdd} 5.7850n 0 6.7400n 0
-+ 6.7900n {vdd} 7.7450n {vdd} 7.7950n 0 8.7500n 0 8.8000n {vdd} 9.7550n {vdd}
-+ 9.8050n 0 10.7600n 0 10.8100n {vdd} 11.7650n {vdd} 11.8150n 0 12.7700n 0
-+ 12.8200n {vdd} 13.7750n {vdd} 13.8250n 0 14.7800n 0 14.8300n {vdd} 15.7850n {vdd}
-+ 15.8350n 0 16.7900n 0 16.8400n {vdd} 17.7950n {vdd} 17.8450n 0 18.8000n 0
-+ 18.8500n {vdd} 19.8050n {vdd} 19.8550n 0 20.8100n 0 20.8600n {vdd} 21.8150n {vdd}
-+ 21.8650n 0 22.8200n 0 22.8700n {vdd} 23.8250n {vdd} 23.8750n 0 24.8300n 0
-+ 24.8800n {vdd} 25.8350n {vdd} 25.8850n 0 26.8400n 0 26.8900n {vdd} 27.8450n {vdd}
-+ 27.8950n 0 28.8500n 0 28.9000n {vdd} 29.8550n {vdd} 29.9050n 0 30.8600n 0
-+ 30.9100n {vdd} 31.8650n {vdd} 31.9150n 0 32.8700n 0 32.9200n {vdd} 33.8750n {vdd}
-+ 33.9250n 0 34.8800n 0 34.9300n {vdd} 35.8850n {vdd} 35.9350n 0 36.8900n 0
-+ 36.9400n {vdd} 37.8950n {vdd} 37.9450n 0 38.9000n 0 38.9500n {vdd} 39.9050n {vdd}
-+ 39.9550n 0 40.9100n 0 40.9600n {vdd} 41.9150n {vdd} 41.9650n 0 42.9200n 0
-+ 42.9700n {vdd} 43.9250n {vdd} 43.9750n 0 44.9300n 0 44.9800n {vdd} 45.9350n {vdd}
-+ 45.9850n 0 46.9400n 0 46.9900n {vdd} 47.9450n {vdd} 47.9950n 0 48.9500n 0
-+ 49.0000n {vdd} 49.9550n {vdd} 50.0050n 0 50.9600n 0 51.0100n {vdd} 51.9650n {vdd}
-+ 52.0150n 0 52.9700n 0 53.0200n {vdd} 53.9750n {vdd} 54.0250n 0 54.9800n 0
-+ 55.0300n {vdd} 55.9850n {vdd} 56.0350n 0 56.9900n 0 57.0400n {vdd} 57.9950n {vdd}
-+ 58.0450n 0 59.0000n 0 59.0500n {vdd} 60.0050n {vdd} 60.0550n 0 61.0100n 0
-+ 61.0600n {vdd} 62.0150n {vdd} 62.0650n 0 63.0200n 0 63.0700n {vdd} 64.0250n {vdd}
-+ 64.0750n 0 65.0300n 0 65.0800n {vdd} 66.0350n {vdd} 66.0850n 0 67.0400n 0
-+ 67.0900n {vdd} 68.0450n {vdd} 68.0950n 0 69.0500n 0 69.1000n {vdd} 70.0550n {vdd}
-+ 70.1050n 0 71.0600n 0 71.1100n {vdd} 72.0650n {vdd} 72.1150n 0 73.0700n 0
-+ 73.1200n {vdd} 74.0750n {vdd} 74.1250n 0 75.0800n 0 75.1300n {vdd} 76.0850n {vdd}
-+ 76.1350n 0 77.0900n 0 77.1400n {vdd} 78.0950n {vdd} 78.1450n 0 79.1000n 0
-+ 79.1500n {vdd} 80.1050n {vdd} 80.1550n 0 81.1100n 0 81.1600n {vdd} 82.1150n {vdd}
-+ 82.1650n 0 83.1200n 0 83.1700n {vdd} 84.1250n {vdd} 84.1750n 0 85.1300n 0
-+ 85.1800n {vdd} 86.1350n {vdd} 86.1850n 0 87.1400n 0 87.1900n {vdd} 88.1450n {vdd}
-+ 88.1950n 0
++ 0.0000n 0 4.9600n 0 5.0100n {vdd} 5.9650n {vdd} 6.0150n 0 6.9700n 0
++ 7.0200n {vdd} 7.9750n {vdd} 8.0250n 0 8.9800n 0 9.0300n {vdd} 9.9850n {vdd}
++ 10.0350n 0 10.9900n 0 11.0400n {vdd} 11.9950n {vdd} 12.0450n 0 13.0000n 0
++ 13.0500n {vdd} 14.0050n {vdd} 14.0550n 0 15.0100n 0 15.0600n {vdd} 16.0150n {vdd}
++ 16.0650n 0 17.0200n 0 17.0700n {vdd} 18.0250n {vdd} 18.0750n 0 19.0300n 0
++ 19.0800n {vdd} 20.0350n {vdd} 20.0850n 0 21.0400n 0 21.0900n {vdd} 22.0450n {vdd}
++ 22.0950n 0 23.0500n 0 23.1000n {vdd} 24.0550n {vdd} 24.1050n 0 25.0600n 0
++ 25.1100n {vdd} 26.0650n {vdd} 26.1150n 0 27.0700n 0 27.1200n {vdd} 28.0750n {vdd}
++ 28.1250n 0 29.0800n 0 29.1300n {vdd} 30.0850n {vdd} 30.1350n 0 31.0900n 0
++ 31.1400n {vdd} 32.0950n {vdd} 32.1450n 0 33.1000n 0 33.1500n {vdd} 34.1050n {vdd}
++ 34.1550n 0 35.1100n 0 35.1600n {vdd} 36.1150n {vdd} 36.1650n 0 37.1200n 0
++ 37.1700n {vdd} 38.1250n {vdd} 38.1750n 0 39.1300n 0 39.1800n {vdd} 40.1350n {vdd}
++ 40.1850n 0 41.1400n 0 41.1900n {vdd} 42.1450n {vdd} 42.1950n 0 43.1500n 0
++ 43.2000n {vdd} 44.1550n {vdd} 44.2050n 0 45.1600n 0 45.2100n {vdd} 46.1650n {vdd}
++ 46.2150n 0 47.1700n 0 47.2200n {vdd} 48.1750n {vdd} 48.2250n 0 49.1800n 0
++ 49.2300n {vdd} 50.1850n {vdd} 50.2350n 0 51.1900n 0 51.2400n {vdd} 52.1950n {vdd}
++ 52.2450n 0 53.2000n 0 53.2500n {vdd} 54.2050n {vdd} 54.2550n 0 55.2100n 0
++ 55.2600n {vdd} 56.2150n {vdd} 56.2650n 0 57.2200n 0 57.2700n {vdd} 58.2250n {vdd}
++ 58.2750n 0 59.2300n 0 59.2800n {vdd} 60.2350n {vdd} 60.2850n 0 61.2400n 0
++ 61.2900n {vdd} 62.2450n {vdd} 62.2950n 0 63.2500n 0 63.3000n {vdd} 64.2550n {vdd}
++ 64.3050n 0 65.2600n 0 65.3100n {vdd} 66.2650n {vdd} 66.3150n 0 67.2700n 0
++ 67.3200n {vdd} 68.2750n {vdd} 68.3250n 0 69.2800n 0 69.3300n {vdd} 70.2850n {vdd}
++ 70.3350n 0 71.2900n 0 71.3400n {vdd} 72.2950n {vdd} 72.3450n 0 73.3000n 0
++ 73.3500n {vdd} 74.3050n {vdd} 74.3550n 0 75.3100n 0 75.3600n {vdd} 76.3150n {vdd}
++ 76.3650n 0 77.3200n 0 77.3700n {vdd} 78.3250n {vdd} 78.3750n 0 79.3300n 0
++ 79.3800n {vdd} 80.3350n {vdd} 80.3850n 0 81.3400n 0 81.3900n {vdd} 82.3450n {vdd}
++ 82.3950n 0 83.3500n 0 83.4000n {vdd} 84.3550n {vdd} 84.4050n 0 85.3600n 0
++ 85.4100n {vdd} 86.3650n {vdd} 86.4150n 0 87.3700n 0 87.4200n {vdd} 88.3750n {vdd}
++ 88.4250n 0 89.3800n 0 89.4300n {vdd} 90.3850n {vdd} 90.4350n 0 91.3900n 0
++ 91.4400n {vdd} 92.3950n {vdd} 92.4450n 0 93.4000n 0 93.4500n {vdd} 94.4050n {vdd}
++ 94.4550n 0 95.4100n 0 95.4600n {vdd} 96.4150n {vdd} 96.4650n 0 97.4200n 0
++ 97.4700n {vdd} 98.4250n {vdd} 98.4750n 0 99.4300n 0 99.4800n {vdd} 100.4350n {vdd}
++ 100.4850n 0 101.4400n 0 101.4900n {vdd} 102.4450n {vdd} 102.4950n 0 103.4500n 0
++ 103.5000n {vdd} 104.4550n {vdd} 104.5050n 0 105.4600n 0 105.5100n {vdd} 106.4650n {vdd}
++ 106.5150n 0 107.4700n 0 107.5200n {vdd} 108.4750n {vdd} 108.5250n 0 109.4800n 0
++ 109.5300n {vdd} 110.4850n {vdd} 110.5350n 0
 + )
 Rsu_d su_src su_d 1k                                    $ slicer latch output resistance
 cw_su_d su_d vss 8f                                     $ 40 um
-Xsu su_d clkb clk su_q vdd_load vss demux_dff
+Xsu_late clk clkb su_ckn su_ckp vdd_load vss demux_late
+cw_su_ckn su_ckn vss 4f                                 $ 20 um
+cw_su_ckp su_ckp vss 4f                                 $ 20 um
+Xsu su_d su_ckp su_ckn su_q vdd_load vss demux_dff
+Xsu_twin vss su_ckp su_ckn su_twin vdd_load vss demux_dff
 Xsu_load su_q su_load vdd_load vss demux_inv
 Xsu_load2 su_q su_load2 vdd_load vss demux_inv
 
@@ -260,24 +304,33 @@ Xsu_load2 su_q su_load2 vdd_load vss demux_inv
 
 .control
 set num_threads=1
-save v(half) v(clk) v(clkb) v(clk250) v(d_ev) v(d_od) v(e_ev) v(e_od) v(xdemux.d_od_b) v(xdemux.e_od_b) v(xdemux.a_n) v(xdemux.b_n) v(xdemux.a_p) v(su_d) v(su_q) i(vdd_demux) i(vdd_ckbuf) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
-tran 5p 92n 0 20p
+save v(half) v(clk) v(clkb) v(clk250) v(d_ev) v(d_od) v(e_ev) v(e_od) v(xdemux.d_od_b) v(xdemux.e_od_b) v(xdemux.a_n) v(xdemux.b_n) v(xdemux.a_p) v(xdemux.clkb_late) v(xdemux.ed) v(xdemux.ee) v(su_d) v(su_ckp) v(su_q) i(vdd_demux) i(vdd_ckbuf) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
+tran 5p 114n 0 20p
 let vh = v(half)[0]
 * Every variable is made before it is used in a loop. The last cycles are left out so that every
 * clock edge measured after them still lies inside the run.
 let first_cycle = 2
-let last_cycle = 86
-let dec_d = vector(186)
-let dec_e = vector(186)
+let hold_first = 8
+let last_cycle = 108
+let dec_d = vector(230)
+let dec_e = vector(230)
 let tck = 0
 let tcb = 0
+let tcl = 0
+let tcl_prev = 0
 let tck_next = 0
 let tph = 0
+let tph_prev = 0
 let tnext = 0
 let arrive = 0
 let spare = 0
 let spare_ev_min = 1
 let spare_od_min = 1
+let spare_rt_min = 1
+let hold = 0
+let hold_ev_min = 1
+let hold_od_min = 1
+let hold_rt_min = 1
 let delay_max = 0
 let slow_data = 0
 let slow_error = 0
@@ -304,11 +357,11 @@ let failed = 0
 * trial of that edge. Taking the same-edge trial keeps the figure within one 10 ps step above the
 * true value, on the safe side.
 let n = 0
-while n lt 84
+while n lt 106
   let m = n + 1
   meas tran tdx when v(su_d)=$&vh cross=$&m
   let tnext = tdx - 0.1e-9
-  meas tran tcb when v(clkb)=$&vh rise=1 td=$&tnext
+  meas tran tcb when v(su_ckp)=$&vh rise=1 td=$&tnext
   let lead = tcb - tdx
   let tq = tcb + 0.45e-9
   meas tran qv find v(su_q) at=$&tq
@@ -349,8 +402,10 @@ print flop_setup_ps
 * DECISIONS AND ARRIVALS
 * Every decision is read 0.9 ns after its own clock edge. Where it differs from the one before, the
 * slicer output is timed at vdd/2 (the odd bits at the demux's own buffered copy) against the edge
-* that captures it: clkb for the even bits, and for the odd bits the first phase clock after the
-* next clk edge.
+* that captures it: the late clkb for the even bits, and for the odd bits and the retimed even bits
+* the first phase clock after the next clk edge. Hold is the time from the edge that captured the
+* previous bit to the change, before the flip-flop's own hold time. It is taken from hold_first on,
+* because the phase clocks stand still until the counter leaves reset.
 let n = first_cycle
 while n le last_cycle
   let tnext = n * 1e-9
@@ -359,6 +414,7 @@ while n le last_cycle
     let clock_delay = tck - tnext
   end
   meas tran tcb when v(clkb)=$&vh rise=1 td=$&tck
+  meas tran tcl when v(xdemux.clkb_late)=$&vh rise=1 td=$&tck
   let tq = tck + 0.9e-9
   meas tran vde find v(d_ev) at=$&tq
   meas tran vee find v(e_ev) at=$&tq
@@ -382,9 +438,20 @@ while n le last_cycle
   if n gt first_cycle
     if dec_d[m] ne dec_d[m - 2]
       meas tran arr when v(d_ev)=$&vh cross=1 td=$&tck
-      let spare = tcb - arr - setup
+      let spare = tcl - arr - setup
       let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
+      let hold = arr - tcl_prev
+      if n ge hold_first
+        let hold_ev_min = hold lt hold_ev_min ? hold : hold_ev_min
+      end
       let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
+      meas tran arr when v(xdemux.ed)=$&vh cross=1 td=$&tcl
+      let spare = tph - arr - setup
+      let spare_rt_min = spare lt spare_rt_min ? spare : spare_rt_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_rt_min = hold lt hold_rt_min ? hold : hold_rt_min
+      end
       let idx = m - 2 * first_cycle
       if idx - 3 * floor(idx / 3) eq 2
         let slow_data = slow_data + 1
@@ -392,9 +459,20 @@ while n le last_cycle
     end
     if dec_e[m] ne dec_e[m - 2]
       meas tran arr when v(e_ev)=$&vh cross=1 td=$&tck
-      let spare = tcb - arr - setup
+      let spare = tcl - arr - setup
       let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
+      let hold = arr - tcl_prev
+      if n ge hold_first
+        let hold_ev_min = hold lt hold_ev_min ? hold : hold_ev_min
+      end
       let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
+      meas tran arr when v(xdemux.ee)=$&vh cross=1 td=$&tcl
+      let spare = tph - arr - setup
+      let spare_rt_min = spare lt spare_rt_min ? spare : spare_rt_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_rt_min = hold lt hold_rt_min ? hold : hold_rt_min
+      end
       let idx = m - 2 * first_cycle
       if idx - 3 * floor(idx / 3) eq 2
         let slow_error = slow_error + 1
@@ -404,6 +482,10 @@ while n le last_cycle
       meas tran arr when v(xdemux.d_od_b)=$&vh cross=1 td=$&tcb
       let spare = tph - arr - setup
       let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_od_min = hold lt hold_od_min ? hold : hold_od_min
+      end
       meas tran arr when v(d_od)=$&vh cross=1 td=$&tcb
       let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
       let idx = m + 1 - 2 * first_cycle
@@ -415,6 +497,10 @@ while n le last_cycle
       meas tran arr when v(xdemux.e_od_b)=$&vh cross=1 td=$&tcb
       let spare = tph - arr - setup
       let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_od_min = hold lt hold_od_min ? hold : hold_od_min
+      end
       meas tran arr when v(e_od)=$&vh cross=1 td=$&tcb
       let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
       let idx = m + 1 - 2 * first_cycle
@@ -423,18 +509,27 @@ while n le last_cycle
       end
     end
   end
+  let tcl_prev = tcl
+  let tph_prev = tph
   let n = n + 1
 end
 let setup_spare_even_ps = spare_ev_min * 1e12
 let setup_spare_odd_ps = spare_od_min * 1e12
-let setup_spare_ps = spare_ev_min lt spare_od_min ? setup_spare_even_ps : setup_spare_odd_ps
+let setup_spare_retimed_ps = spare_rt_min * 1e12
+let spare = spare_ev_min lt spare_od_min ? spare_ev_min : spare_od_min
+let spare = spare_rt_min lt spare ? spare_rt_min : spare
+let setup_spare_ps = spare * 1e12
+let hold_margin_even_ps = hold_ev_min * 1e12
+let hold_margin_odd_ps = hold_od_min * 1e12
+let hold_margin_retimed_ps = hold_rt_min * 1e12
 let slicer_delay_max_ps = delay_max * 1e12
 echo "slow_data_toggles = $&slow_data"
 echo "slow_error_toggles = $&slow_error"
 let clock_delay_ps = clock_delay * 1e12
 print clock_delay_ps
 if setup gt -0.5
-  print setup_spare_even_ps setup_spare_odd_ps setup_spare_ps slicer_delay_max_ps
+  print setup_spare_even_ps setup_spare_odd_ps setup_spare_retimed_ps setup_spare_ps slicer_delay_max_ps
+  print hold_margin_even_ps hold_margin_odd_ps hold_margin_retimed_ps
 end
 
 * BYTES AGAINST THE SLICERS
@@ -484,7 +579,7 @@ while j le 20
 end
 let demux_tco_min_ns = tco_min * 1e9
 let demux_tco_max_ns = tco_max * 1e9
-meas tran idemux avg i(Vdd_demux) from=20n to=92n
+meas tran idemux avg i(Vdd_demux) from=20n to=114n
 let demux_power_mw = -idemux * vh * 2 * 1e3
 print demux_tco_min_ns demux_tco_max_ns
 echo "demux_bytes_checked = $&checked"
@@ -496,7 +591,7 @@ meas tran ck_r1 when v(clk)=$&vh rise=30
 meas tran ck_f1 when v(clk)=$&vh fall=30
 meas tran ck_r2 when v(clk)=$&vh rise=31
 meas tran ckb_f when v(clkb)=$&vh fall=1 td=$&ck_r1
-meas tran icbuf avg i(Vdd_ckbuf) from=30n to=92n
+meas tran icbuf avg i(Vdd_ckbuf) from=30n to=114n
 let fall_after = ck_f1 gt ck_r1 ? ck_f1 - ck_r1 : ck_f1 - ck_r1 + (ck_r2 - ck_r1)
 let ckbuf_duty_pct = 100 * fall_after / (ck_r2 - ck_r1)
 let skew = ckb_f - ck_r1

@@ -5,8 +5,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jeweleye.measure import prbs7  # noqa: E402
 
-STOP = 92e-9
+STOP = 114e-9
 CLOCK_DELAY = 0.585e-9  # midway between clk at ff_cold (0.40 ns) and ss_hot (0.77 ns)
+LATE_DELAY = 0.27e-9  # midway between the late clkb at ff_cold (0.20 ns) and ss_hot (0.34 ns)
 FIRST_BIT = 2  # clk cycle of the first decision driven
 RESET_RELEASE = 5.4e-9
 INPUT_EDGE = 50e-12
@@ -15,14 +16,15 @@ SMALL = (1e-3, 4e-3)  # slow decisions, two sizes so that at least one beats the
 CM = 1.15  # CTLE output common mode
 
 SWEEP_FIRST = 4  # clk cycle of the first setup trial
-SWEEP_CYCLES = 84
-LEAD_FIRST = 330e-12
+SWEEP_CYCLES = 106
+LEAD_FIRST = 370e-12
 LEAD_STEP = 5e-12
 
 
 SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk250)", "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
           "v(xdemux.d_od_b)", "v(xdemux.e_od_b)", "v(xdemux.a_n)", "v(xdemux.b_n)", "v(xdemux.a_p)",
-          "v(su_d)", "v(su_q)", "i(vdd_demux)", "i(vdd_ckbuf)"]
+          "v(xdemux.clkb_late)", "v(xdemux.ed)", "v(xdemux.ee)", "v(su_d)", "v(su_ckp)", "v(su_q)",
+          "i(vdd_demux)", "i(vdd_ckbuf)"]
          + [f"v(d{k})" for k in range(8)] + [f"v(err{k})" for k in range(8)])
 
 
@@ -53,11 +55,11 @@ def input_points(levels, phase):
 
 
 def setup_points():
-    """Replica data input: one edge a cycle, each 5 ps closer to the next clkb rise, alternating in sign."""
+    """Replica data input: one edge a cycle, each 5 ps closer to the next late clkb rise, alternating in sign."""
     points, level = [(0.0, 0)], 0
     for trial in range(SWEEP_CYCLES):
-        clkb_rise = (SWEEP_FIRST + trial + 0.5) * 1e-9 + CLOCK_DELAY
-        edge = clkb_rise - (LEAD_FIRST - trial * LEAD_STEP)
+        late_rise = (SWEEP_FIRST + trial + 0.5) * 1e-9 + CLOCK_DELAY + LATE_DELAY
+        edge = late_rise - (LEAD_FIRST - trial * LEAD_STEP)
         points += [(edge - INPUT_EDGE / 2, level), (edge + INPUT_EDGE / 2, 1 - level)]
         level = 1 - level
     return points
@@ -151,12 +153,17 @@ def deck():
     lines += ["Cl_clk250 clk250 vss 25f                                $ logic input and 100 um of wire",
               "",
               "* SETUP REPLICA",
-              "* A copy of the even capture flip-flop on the same clk and clkb, with its data edge stepped 5 ps",
-              "* closer to clkb each cycle. Its clock pins add about 4 fF to the lane's clock load."]
+              "* A copy of the even capture flip-flop behind its own copy of the demux's late clock chain, with",
+              "* its data edge stepped 5 ps closer to the late clkb each cycle. A second flip-flop and the wire",
+              "* give the chain the demux's load. The chain adds one inverter input to clk and clkb."]
     lines += pwl("Vsu_d", "su_src", "vss", [(t, "{vdd}" if level else "0") for t, level in setup_points()])
     lines += ["Rsu_d su_src su_d 1k                                    $ slicer latch output resistance",
               "cw_su_d su_d vss 8f                                     $ 40 um",
-              "Xsu su_d clkb clk su_q vdd_load vss demux_dff",
+              "Xsu_late clk clkb su_ckn su_ckp vdd_load vss demux_late",
+              "cw_su_ckn su_ckn vss 4f                                 $ 20 um",
+              "cw_su_ckp su_ckp vss 4f                                 $ 20 um",
+              "Xsu su_d su_ckp su_ckn su_q vdd_load vss demux_dff",
+              "Xsu_twin vss su_ckp su_ckn su_twin vdd_load vss demux_dff",
               "Xsu_load su_q su_load vdd_load vss demux_inv",
               "Xsu_load2 su_q su_load2 vdd_load vss demux_inv",
               "",
@@ -180,18 +187,27 @@ def control_lines(cycles):
 * Every variable is made before it is used in a loop. The last cycles are left out so that every
 * clock edge measured after them still lies inside the run.
 let first_cycle = {FIRST_BIT}
+let hold_first = {int(RESET_RELEASE / 1e-9) + 3}
 let last_cycle = {int(STOP / 1e-9) - 6}
 let dec_d = vector({2 * cycles + 2 * FIRST_BIT + 4})
 let dec_e = vector({2 * cycles + 2 * FIRST_BIT + 4})
 let tck = 0
 let tcb = 0
+let tcl = 0
+let tcl_prev = 0
 let tck_next = 0
 let tph = 0
+let tph_prev = 0
 let tnext = 0
 let arrive = 0
 let spare = 0
 let spare_ev_min = 1
 let spare_od_min = 1
+let spare_rt_min = 1
+let hold = 0
+let hold_ev_min = 1
+let hold_od_min = 1
+let hold_rt_min = 1
 let delay_max = 0
 let slow_data = 0
 let slow_error = 0
@@ -222,7 +238,7 @@ while n lt {SWEEP_CYCLES}
   let m = n + 1
   meas tran tdx when v(su_d)=$&vh cross=$&m
   let tnext = tdx - 0.1e-9
-  meas tran tcb when v(clkb)=$&vh rise=1 td=$&tnext
+  meas tran tcb when v(su_ckp)=$&vh rise=1 td=$&tnext
   let lead = tcb - tdx
   let tq = tcb + 0.45e-9
   meas tran qv find v(su_q) at=$&tq
@@ -263,8 +279,10 @@ print flop_setup_ps
 * DECISIONS AND ARRIVALS
 * Every decision is read 0.9 ns after its own clock edge. Where it differs from the one before, the
 * slicer output is timed at vdd/2 (the odd bits at the demux's own buffered copy) against the edge
-* that captures it: clkb for the even bits, and for the odd bits the first phase clock after the
-* next clk edge.
+* that captures it: the late clkb for the even bits, and for the odd bits and the retimed even bits
+* the first phase clock after the next clk edge. Hold is the time from the edge that captured the
+* previous bit to the change, before the flip-flop's own hold time. It is taken from hold_first on,
+* because the phase clocks stand still until the counter leaves reset.
 let n = first_cycle
 while n le last_cycle
   let tnext = n * 1e-9
@@ -273,6 +291,7 @@ while n le last_cycle
     let clock_delay = tck - tnext
   end
   meas tran tcb when v(clkb)=$&vh rise=1 td=$&tck
+  meas tran tcl when v(xdemux.clkb_late)=$&vh rise=1 td=$&tck
   let tq = tck + 0.9e-9
   meas tran vde find v(d_ev) at=$&tq
   meas tran vee find v(e_ev) at=$&tq
@@ -296,9 +315,20 @@ while n le last_cycle
   if n gt first_cycle
     if dec_d[m] ne dec_d[m - 2]
       meas tran arr when v(d_ev)=$&vh cross=1 td=$&tck
-      let spare = tcb - arr - setup
+      let spare = tcl - arr - setup
       let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
+      let hold = arr - tcl_prev
+      if n ge hold_first
+        let hold_ev_min = hold lt hold_ev_min ? hold : hold_ev_min
+      end
       let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
+      meas tran arr when v(xdemux.ed)=$&vh cross=1 td=$&tcl
+      let spare = tph - arr - setup
+      let spare_rt_min = spare lt spare_rt_min ? spare : spare_rt_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_rt_min = hold lt hold_rt_min ? hold : hold_rt_min
+      end
       let idx = m - 2 * first_cycle
       if idx - 3 * floor(idx / 3) eq 2
         let slow_data = slow_data + 1
@@ -306,9 +336,20 @@ while n le last_cycle
     end
     if dec_e[m] ne dec_e[m - 2]
       meas tran arr when v(e_ev)=$&vh cross=1 td=$&tck
-      let spare = tcb - arr - setup
+      let spare = tcl - arr - setup
       let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
+      let hold = arr - tcl_prev
+      if n ge hold_first
+        let hold_ev_min = hold lt hold_ev_min ? hold : hold_ev_min
+      end
       let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
+      meas tran arr when v(xdemux.ee)=$&vh cross=1 td=$&tcl
+      let spare = tph - arr - setup
+      let spare_rt_min = spare lt spare_rt_min ? spare : spare_rt_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_rt_min = hold lt hold_rt_min ? hold : hold_rt_min
+      end
       let idx = m - 2 * first_cycle
       if idx - 3 * floor(idx / 3) eq 2
         let slow_error = slow_error + 1
@@ -318,6 +359,10 @@ while n le last_cycle
       meas tran arr when v(xdemux.d_od_b)=$&vh cross=1 td=$&tcb
       let spare = tph - arr - setup
       let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_od_min = hold lt hold_od_min ? hold : hold_od_min
+      end
       meas tran arr when v(d_od)=$&vh cross=1 td=$&tcb
       let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
       let idx = m + 1 - 2 * first_cycle
@@ -329,6 +374,10 @@ while n le last_cycle
       meas tran arr when v(xdemux.e_od_b)=$&vh cross=1 td=$&tcb
       let spare = tph - arr - setup
       let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_od_min = hold lt hold_od_min ? hold : hold_od_min
+      end
       meas tran arr when v(e_od)=$&vh cross=1 td=$&tcb
       let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
       let idx = m + 1 - 2 * first_cycle
@@ -337,18 +386,27 @@ while n le last_cycle
       end
     end
   end
+  let tcl_prev = tcl
+  let tph_prev = tph
   let n = n + 1
 end
 let setup_spare_even_ps = spare_ev_min * 1e12
 let setup_spare_odd_ps = spare_od_min * 1e12
-let setup_spare_ps = spare_ev_min lt spare_od_min ? setup_spare_even_ps : setup_spare_odd_ps
+let setup_spare_retimed_ps = spare_rt_min * 1e12
+let spare = spare_ev_min lt spare_od_min ? spare_ev_min : spare_od_min
+let spare = spare_rt_min lt spare ? spare_rt_min : spare
+let setup_spare_ps = spare * 1e12
+let hold_margin_even_ps = hold_ev_min * 1e12
+let hold_margin_odd_ps = hold_od_min * 1e12
+let hold_margin_retimed_ps = hold_rt_min * 1e12
 let slicer_delay_max_ps = delay_max * 1e12
 echo "slow_data_toggles = $&slow_data"
 echo "slow_error_toggles = $&slow_error"
 let clock_delay_ps = clock_delay * 1e12
 print clock_delay_ps
 if setup gt -0.5
-  print setup_spare_even_ps setup_spare_odd_ps setup_spare_ps slicer_delay_max_ps
+  print setup_spare_even_ps setup_spare_odd_ps setup_spare_retimed_ps setup_spare_ps slicer_delay_max_ps
+  print hold_margin_even_ps hold_margin_odd_ps hold_margin_retimed_ps
 end
 
 * BYTES AGAINST THE SLICERS

@@ -1,9 +1,9 @@
 * Demux: 1:8 for the data and error slicers, 1 GHz in, bytes out on clk250.
 
 * INVERTER
-.subckt demux_inv a y vdd vss wn=0.42 wp=0.84
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMn y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.subckt demux_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMn y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends demux_inv
 
 * TRANSMISSION GATE
@@ -33,6 +33,20 @@ Xiq s1 q vdd vss demux_inv wn={wn} wp={wp}
 Xks q s3 vdd vss demux_inv
 Xfs s3 s1 ckn ckp vdd vss demux_tg
 .ends demux_dff
+
+* LATE CLOCK
+* Two equal inverter chains give clkb and clk about 250 ps later at tt. The inverters share the
+* process and supply of the slicers, so the delay grows at ss_hot with the slowest decision.
+.subckt demux_late clk clkb clk_late clkb_late vdd vss
+Xp1 clkb clkb_1 vdd vss demux_inv                                       $ minimum, small load on the ckbuf
+Xp2 clkb_1 clkb_2 vdd vss demux_inv l=0.35                              $ long channel sets the delay
+Xp3 clkb_2 clkb_3 vdd vss demux_inv l=0.35
+Xp4 clkb_3 clkb_late vdd vss demux_inv wn=0.84 wp=1.68                  $ two flip-flops and 20 um, sharp edge
+Xn1 clk clk_1 vdd vss demux_inv
+Xn2 clk_1 clk_2 vdd vss demux_inv l=0.35
+Xn3 clk_2 clk_3 vdd vss demux_inv l=0.35
+Xn4 clk_3 clk_late vdd vss demux_inv wn=0.84 wp=1.68
+.ends demux_late
 
 * FLIP-FLOP WITH RESET
 * NANDs replace the master inverter and the slave keeper, so rn low forces q low with the
@@ -79,10 +93,14 @@ Xeb1 e_od e_od_n vdd vss demux_inv
 Xeb2 e_od_n e_od_b vdd vss demux_inv wn=0.84 wp=1.68
 
 * EVEN RETIMING
-* The even slicers change just after clk rises, so their bits are taken on clkb, half a
-* cycle later, and then held for the clk-side phases.
-Xed d_ev clkb clk ed vdd vss demux_dff
-Xee e_ev clkb clk ee vdd vss demux_dff
+* A slicer near its threshold answers up to about 480 ps after clk at ss_hot, which leaves too
+* little setup before clkb. The even bits are therefore taken on a copy of clkb about 250 ps
+* later, still about 400 ps ahead of the next even decision, and held for the clk-side phases.
+Xlate clk clkb clk_late clkb_late vdd vss demux_late
+Cw_clk_late clk_late vss 4f                                             $ 20 um
+Cw_clkb_late clkb_late vss 4f                                           $ 20 um
+Xed d_ev clkb_late clk_late ed vdd vss demux_dff
+Xee e_ev clkb_late clk_late ee vdd vss demux_dff
 
 * CAPTURE
 * The odd bits go straight into the phase flip-flops, whose edges fall in the middle of the
