@@ -35,8 +35,8 @@ Xfs s3 s1 ckn ckp vdd vss demux_tg
 .ends demux_dff
 
 * LATE CLOCK
-* Two equal inverter chains give clkb and clk about 250 ps later at tt. The inverters share the
-* process and supply of the slicers, so the delay grows at ss_hot with the slowest decision.
+* Two equal inverter chains give clkb and clk about 260 ps later at tt (340 ps at ss_hot,
+* 200 ps at ff_cold). The delay follows the slicers' own delay over the corners.
 .subckt demux_late clk clkb clk_late clkb_late vdd vss
 Xp1 clkb clkb_1 vdd vss demux_inv                                       $ minimum, small load on the ckbuf
 Xp2 clkb_1 clkb_2 vdd vss demux_inv l=0.35                              $ long channel sets the delay
@@ -94,8 +94,8 @@ Xeb2 e_od_n e_od_b vdd vss demux_inv wn=0.84 wp=1.68
 
 * EVEN RETIMING
 * A slicer near its threshold answers up to about 480 ps after clk at ss_hot, which leaves too
-* little setup before clkb. The even bits are therefore taken on a copy of clkb about 250 ps
-* later, still about 400 ps ahead of the next even decision, and held for the clk-side phases.
+* little setup before clkb. The even bits are therefore taken on the late copy of clkb, still
+* 340 ps or more ahead of the next even decision, and held for the clk-side phases.
 Xlate clk clkb clk_late clkb_late vdd vss demux_late
 Cw_clk_late clk_late vss 4f                                             $ 20 um
 Cw_clkb_late clkb_late vss 4f                                           $ 20 um

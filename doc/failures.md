@@ -68,16 +68,24 @@ changed. Figures are from the schematic unless an entry says otherwise.
   window at ss, and the demux cost 157 CPU s for 62 ns. Clock phases are now shared from the phase
   buffers and clk250 is taken two inverters after the counter (about 280 ps), which also halved the
   simulation time.
-- **Even bits lost behind slow decisions (open).** The demux bench's slicer stand-ins switched
-  100 ps after clk. With the real slicers and ckbuf in front of the demux, a slicer 1 to 4 mV from
-  its threshold answers 389 ps after clk at tt and 481 ps at ss_hot, while the even retiming
-  flip-flops (Xed, Xee) capture on clkb, 500 ps after clk. A copy of that flip-flop on the same
-  clocks needs 107 ps of setup at tt and 126 ps at ss_hot (10 % push-out of its clock-to-output
-  delay). The even captures therefore keep 4 ps at tt and -107 ps at ss_hot, and at ss_hot the
-  bench reads 46 wrong bits in 19 data and error bytes. Only ff_cold meets the 100 ps (112 ps). The
-  odd bits, taken on the phase clocks after the next clk edge, keep 137 ps or more at every corner.
-  The fix belongs in the demux, for example retiming the even bits on a copy of clkb about 250 ps
-  later, which would leave about 400 ps of hold against the next even decision (not simulated).
+- **Even bits lost behind slow decisions.** With the real slicers and ckbuf in front of the demux,
+  a slicer 1 to 4 mV from its threshold answers 389 ps after clk at tt and 481 ps at ss_hot. The
+  even retiming flip-flops (Xed, Xee) captured on clkb, 500 ps after clk, and kept 4 ps of setup at
+  tt and -107 ps at ss_hot, where the bench read 46 wrong bits in 19 data and error bytes. They now
+  capture on a late copy of clkb from two equal inverter chains with long-channel middle stages,
+  about 260 ps after clkb at tt, 340 ps at ss_hot and 200 ps at ff_cold. The chain slows with the
+  slicers at ss_hot. The bench's setup replica sits behind its own copy of the chain, and the bench
+  now also times the retimed bits into the phase flip-flops and reports hold.
+
+  | corner | setup (ps) | even spare (ps) | retimed spare (ps) | odd spare (ps) | least hold (ps) | wrong bits |
+  |---|---|---|---|---|---|---|
+  | tt | 86 | 313 | 240 | 214 | 320 | 0 |
+  | ss_hot | 124 | 281 | 135 | 142 | 265 | 0 |
+  | ff_cold | 64 | 342 | 310 | 285 | 362 | 0 |
+
+  Hold is counted from the edge that took the previous bit to the next change. A separate run of
+  the flip-flop alone on the late clock captured correctly with data moving 1 ps after the edge at
+  all three corners, so its own hold time takes almost none of that margin.
 
 ## Logic in the simulator
 
