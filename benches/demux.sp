@@ -71,7 +71,10 @@ Vin_ev_p src_ev_p cm_in pwl(
 + 103.1100n 0.1 104.0600n 0.1 104.1100n -0.1 105.0600n -0.1 105.1100n 0.0005 106.0600n 0.0005
 + 106.1100n 0.1 107.0600n 0.1 107.1100n 0.1 108.0600n 0.1 108.1100n -0.0005 109.0600n -0.0005
 + 109.1100n -0.1 110.0600n -0.1 110.1100n 0.1 111.0600n 0.1 111.1100n -0.0005 112.0600n -0.0005
-+ 112.1100n 0.1
++ 112.1100n 0.1 113.0600n 0.1 113.1100n -0.1 114.0600n -0.1 114.1100n 0.0005 115.0600n 0.0005
++ 115.1100n 0.1 116.0600n 0.1 116.1100n 0.1 117.0600n 0.1 117.1100n -0.0005 118.0600n -0.0005
++ 118.1100n 0.1 119.0600n 0.1 119.1100n 0.1 120.0600n 0.1 120.1100n -0.0005 121.0600n -0.0005
++ 121.1100n 0.1
 + )
 Vin_ev_n src_ev_n cm_in pwl(
 + 0.0000n -0 2.0600n -0 2.1100n 0.1 3.0600n 0.1 3.1100n -0.0005 4.0600n -0.0005
@@ -111,7 +114,10 @@ Vin_ev_n src_ev_n cm_in pwl(
 + 103.1100n -0.1 104.0600n -0.1 104.1100n 0.1 105.0600n 0.1 105.1100n -0.0005 106.0600n -0.0005
 + 106.1100n -0.1 107.0600n -0.1 107.1100n -0.1 108.0600n -0.1 108.1100n 0.0005 109.0600n 0.0005
 + 109.1100n 0.1 110.0600n 0.1 110.1100n -0.1 111.0600n -0.1 111.1100n 0.0005 112.0600n 0.0005
-+ 112.1100n -0.1
++ 112.1100n -0.1 113.0600n -0.1 113.1100n 0.1 114.0600n 0.1 114.1100n -0.0005 115.0600n -0.0005
++ 115.1100n -0.1 116.0600n -0.1 116.1100n -0.1 117.0600n -0.1 117.1100n 0.0005 118.0600n 0.0005
++ 118.1100n -0.1 119.0600n -0.1 119.1100n -0.1 120.0600n -0.1 120.1100n 0.0005 121.0600n 0.0005
++ 121.1100n -0.1
 + )
 Rin_ev_p src_ev_p in_ev_p 480
 Rin_ev_n src_ev_n in_ev_n 480
@@ -155,7 +161,10 @@ Vin_od_p src_od_p cm_in pwl(
 + 103.6100n 0.002 104.5600n 0.002 104.6100n 0.1 105.5600n 0.1 105.6100n 0.1 106.5600n 0.1
 + 106.6100n -0.002 107.5600n -0.002 107.6100n 0.1 108.5600n 0.1 108.6100n 0.1 109.5600n 0.1
 + 109.6100n -0.002 110.5600n -0.002 110.6100n -0.1 111.5600n -0.1 111.6100n -0.1 112.5600n -0.1
-+ 112.6100n 0.002
++ 112.6100n 0.002 113.5600n 0.002 113.6100n 0.1 114.5600n 0.1 114.6100n -0.1 115.5600n -0.1
++ 115.6100n 0.002 116.5600n 0.002 116.6100n 0.1 117.5600n 0.1 117.6100n -0.1 118.5600n -0.1
++ 118.6100n 0.002 119.5600n 0.002 119.6100n -0.1 120.5600n -0.1 120.6100n 0.1 121.5600n 0.1
++ 121.6100n -0.002
 + )
 Vin_od_n src_od_n cm_in pwl(
 + 0.0000n -0 2.5600n -0 2.6100n 0.1 3.5600n 0.1 3.6100n 0.1 4.5600n 0.1
@@ -195,7 +204,10 @@ Vin_od_n src_od_n cm_in pwl(
 + 103.6100n -0.002 104.5600n -0.002 104.6100n -0.1 105.5600n -0.1 105.6100n -0.1 106.5600n -0.1
 + 106.6100n 0.002 107.5600n 0.002 107.6100n -0.1 108.5600n -0.1 108.6100n -0.1 109.5600n -0.1
 + 109.6100n 0.002 110.5600n 0.002 110.6100n 0.1 111.5600n 0.1 111.6100n 0.1 112.5600n 0.1
-+ 112.6100n -0.002
++ 112.6100n -0.002 113.5600n -0.002 113.6100n -0.1 114.5600n -0.1 114.6100n 0.1 115.5600n 0.1
++ 115.6100n -0.002 116.5600n -0.002 116.6100n -0.1 117.5600n -0.1 117.6100n 0.1 118.5600n 0.1
++ 118.6100n -0.002 119.5600n -0.002 119.6100n 0.1 120.5600n 0.1 120.6100n -0.1 121.5600n -0.1
++ 121.6100n 0.002
 + )
 Rin_od_p src_od_p in_od_p 480
 Rin_od_n src_od_n in_od_n 480
@@ -286,7 +298,10 @@ Vsu_d su_src vss pwl(
 + 100.4850n 0 101.4400n 0 101.4900n {vdd} 102.4450n {vdd} 102.4950n 0 103.4500n 0
 + 103.5000n {vdd} 104.4550n {vdd} 104.5050n 0 105.4600n 0 105.5100n {vdd} 106.4650n {vdd}
 + 106.5150n 0 107.4700n 0 107.5200n {vdd} 108.4750n {vdd} 108.5250n 0 109.4800n 0
-+ 109.5300n {vdd} 110.4850n {vdd} 110.5350n 0
++ 109.5300n {vdd} 110.4850n {vdd} 110.5350n 0 111.4900n 0 111.5400n {vdd} 112.4950n {vdd}
++ 112.5450n 0 113.5000n 0 113.5500n {vdd} 114.5050n {vdd} 114.5550n 0 115.5100n 0
++ 115.5600n {vdd} 116.5150n {vdd} 116.5650n 0 117.5200n 0 117.5700n {vdd} 118.5250n {vdd}
++ 118.5750n 0 119.5300n 0 119.5800n {vdd} 120.5350n {vdd} 120.5850n 0
 + )
 Rsu_d su_src su_d 1k                                    $ slicer latch output resistance
 cw_su_d su_d vss 8f                                     $ 40 um
@@ -305,15 +320,15 @@ Xsu_load2 su_q su_load2 vdd_load vss demux_inv
 .control
 set num_threads=1
 save v(half) v(clk) v(clkb) v(clk250) v(d_ev) v(d_od) v(e_ev) v(e_od) v(xdemux.d_od_b) v(xdemux.e_od_b) v(xdemux.a_n) v(xdemux.b_n) v(xdemux.a_p) v(xdemux.clkb_late) v(xdemux.ed) v(xdemux.ee) v(su_d) v(su_ckp) v(su_q) i(vdd_demux) i(vdd_ckbuf) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
-tran 5p 114n 0 20p
+tran 5p 124n 0 20p
 let vh = v(half)[0]
 * Every variable is made before it is used in a loop. The last cycles are left out so that every
 * clock edge measured after them still lies inside the run.
 let first_cycle = 2
 let hold_first = 8
-let last_cycle = 108
-let dec_d = vector(230)
-let dec_e = vector(230)
+let last_cycle = 117
+let dec_d = vector(248)
+let dec_e = vector(248)
 let tck = 0
 let tcb = 0
 let tcl = 0
@@ -357,7 +372,7 @@ let failed = 0
 * trial of that edge. Taking the same-edge trial keeps the figure within one 10 ps step above the
 * true value, on the safe side.
 let n = 0
-while n lt 106
+while n lt 116
   let m = n + 1
   meas tran tdx when v(su_d)=$&vh cross=$&m
   let tnext = tdx - 0.1e-9
@@ -579,7 +594,7 @@ while j le 20
 end
 let demux_tco_min_ns = tco_min * 1e9
 let demux_tco_max_ns = tco_max * 1e9
-meas tran idemux avg i(Vdd_demux) from=20n to=114n
+meas tran idemux avg i(Vdd_demux) from=20n to=124n
 let demux_power_mw = -idemux * vh * 2 * 1e3
 print demux_tco_min_ns demux_tco_max_ns
 echo "demux_bytes_checked = $&checked"
@@ -591,7 +606,7 @@ meas tran ck_r1 when v(clk)=$&vh rise=30
 meas tran ck_f1 when v(clk)=$&vh fall=30
 meas tran ck_r2 when v(clk)=$&vh rise=31
 meas tran ckb_f when v(clkb)=$&vh fall=1 td=$&ck_r1
-meas tran icbuf avg i(Vdd_ckbuf) from=30n to=114n
+meas tran icbuf avg i(Vdd_ckbuf) from=30n to=124n
 let fall_after = ck_f1 gt ck_r1 ? ck_f1 - ck_r1 : ck_f1 - ck_r1 + (ck_r2 - ck_r1)
 let ckbuf_duty_pct = 100 * fall_after / (ck_r2 - ck_r1)
 let skew = ckb_f - ck_r1

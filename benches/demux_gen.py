@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jeweleye.measure import prbs7  # noqa: E402
 
-STOP = 114e-9
+STOP = 124e-9
 CLOCK_DELAY = 0.585e-9  # midway between clk at ff_cold (0.40 ns) and ss_hot (0.77 ns)
 LATE_DELAY = 0.27e-9  # midway between the late clkb at ff_cold (0.20 ns) and ss_hot (0.34 ns)
 FIRST_BIT = 2  # clk cycle of the first decision driven
@@ -16,7 +16,7 @@ SMALL = (1e-3, 4e-3)  # slow decisions, two sizes so that at least one beats the
 CM = 1.15  # CTLE output common mode
 
 SWEEP_FIRST = 4  # clk cycle of the first setup trial
-SWEEP_CYCLES = 106
+SWEEP_CYCLES = 116
 LEAD_FIRST = 370e-12
 LEAD_STEP = 5e-12
 
