@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane codes eye startup pi demux signoff check clean
+.PHONY: all setup channel rtl test lane codes eye startup pi pi-fit demux signoff check clean
 
 all: channel rtl
 
@@ -38,6 +38,19 @@ eye:
 # DESIGN BENCHES
 startup demux pi: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# Refits the pi unit weights at clk over the three corners and writes them into circuits/pi.sp.
+# The input bench is the quickest signoff run at a corner, and the lines above the cell include
+# of its deck are that corner's model header.
+PI_CORNERS := tt ss_hot ff_cold
+pi-fit: all
+	mkdir -p build/pi_fit
+	for corner in $(PI_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) input --corner $$corner --samples 0 > /dev/null && \
+		sed '/^\.include cells\.spice/,$$d' build/signoff/jeweleye.sim.input/spec/input/$$corner/run.sp \
+			> build/pi_fit/$$corner.spice || exit 1; \
+	done
+	$(PYTHON) benches/pi_fit.py --rounds 3 --write $(foreach corner,$(PI_CORNERS),--header $(corner)=build/pi_fit/$(corner).spice)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -1,9 +1,10 @@
-jeweleye pi: output phase at every code
+jeweleye pi: clk phase at every code with the lane's clock load
 
 * SUPPLIES
 Vpi vdd_pi 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Vckbuf vdd_ckbuf 0 {vdd}
+Vload vdd_load 0 {vdd}
 
 * BIAS
 Iref vdd_bias iref 100u
@@ -20,10 +21,7 @@ R90 src90 ck90 50
 R180 src180 ck180 50
 R270 src270 ck270 50
 
-* CONTROL PINS
-.include pi_pins.inc
-
-* INTERPOLATOR AND LOAD
+* INTERPOLATOR AND CLOCK BUFFER
 Xpi ck0 ck90 ck180 ck270
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
@@ -37,12 +35,67 @@ Xpi ck0 ck90 ck180 ck270
 cw_out_p out_p 0 10f  $ 50 um, pi to ckbuf
 cw_out_n out_n 0 10f  $ 50 um
 Xckbuf out_p out_n clk clkb vdd_ckbuf 0 ckbuf
+cw_clk clk 0 30f  $ 150 um, ckbuf to four slicers and demux
+cw_clkb clkb 0 30f  $ 150 um
 
-* Sixty-four codes of 2 ns each follow a 10 ns start, which lets vbn and its decoupling settle
-* after the operating point.
-.control
-tran 2p 138n 0 5p
-wrdata pi_wave.txt v(out_p) v(out_n) v(src0) v(src180) i(vpi) v(vdd_pi)
-.endc
+* SLICER INPUTS
+* The CTLE output is held at its common mode with a fixed 100 mV difference behind its 480 ohm
+* loads, so every slicer decides the same way at each edge and never sits at metastability.
+Vin_p hold_p 0 1.2
+Vin_n hold_n 0 1.1
+Rin_p hold_p ctle_p 480
+Rin_n hold_n ctle_n 480
+cw_ctle_p ctle_p 0 24f  $ 120 um
+cw_ctle_n ctle_n 0 24f  $ 120 um
 
-.end
+* DAC CODES
+* Trim and dlev pins at code 32 (offset binary zero), each through 1 kohm as in the lane.
+Vcode_one code_one 0 {vdd}
+Rtrim_ev0 0 trim_ev0 1k
+Rtrim_ev1 0 trim_ev1 1k
+Rtrim_ev2 0 trim_ev2 1k
+Rtrim_ev3 0 trim_ev3 1k
+Rtrim_ev4 0 trim_ev4 1k
+Rtrim_ev5 code_one trim_ev5 1k
+Rtrim_od0 0 trim_od0 1k
+Rtrim_od1 0 trim_od1 1k
+Rtrim_od2 0 trim_od2 1k
+Rtrim_od3 0 trim_od3 1k
+Rtrim_od4 0 trim_od4 1k
+Rtrim_od5 code_one trim_od5 1k
+Rdlev_ev0 0 dlev_ev0 1k
+Rdlev_ev1 0 dlev_ev1 1k
+Rdlev_ev2 0 dlev_ev2 1k
+Rdlev_ev3 0 dlev_ev3 1k
+Rdlev_ev4 0 dlev_ev4 1k
+Rdlev_ev5 code_one dlev_ev5 1k
+Rdlev_od0 0 dlev_od0 1k
+Rdlev_od1 0 dlev_od1 1k
+Rdlev_od2 0 dlev_od2 1k
+Rdlev_od3 0 dlev_od3 1k
+Rdlev_od4 0 dlev_od4 1k
+Rdlev_od5 code_one dlev_od5 1k
+
+* SLICERS
+Xdata_ev ctle_p ctle_n clk d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn vdd_load 0 slicer_data
+Xdata_od ctle_p ctle_n clkb d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn vdd_load 0 slicer_data
+Xerr_ev ctle_p ctle_n clk e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn vdd_load 0 slicer_err
+Xerr_od ctle_p ctle_n clkb e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn vdd_load 0 slicer_err
+cw_d_ev d_ev 0 8f  $ 40 um, slicer to demux
+cw_d_od d_od 0 8f  $ 40 um
+cw_e_ev e_ev 0 8f  $ 40 um
+cw_e_od e_od 0 8f  $ 40 um
+
+* DEMUX
+* rstn falls and is released at the start, as the lane's reset pin does.
+Vrstn src_rstn 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
+Rrstn src_rstn rstn 1k
+Xdemux d_ev d_od e_ev e_od clk clkb rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2 err3 err4 err5 err6
++ err7 clk250 vdd_load 0 demux
+
+* Trapezoidal integration, because Gear's damping moved the clk edge by 3.6 to 4.5 ps against
+* trapezoidal steps over fifteen codes. reltol goes back to ngspice's default of 1e-3 after the
+* header's 1e-4, and KLU is used, which cut 40 ns of this deck from over 500 s to 304 s.
+.option reltol=1e-3 klu
+
+* CONTROL PINS

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from jeweleye.pi_phase import CELLS, CODES, PERIOD, STEP, PhaseError, measure_edges  # noqa: E402
+
+UNITS = 32
+CORNERS = ("tt", "ss_hot", "ff_cold")
+MIN_WEIGHT = 0.3  # no unit below this, to keep its devices drawable
+UNIT_LINE = re.compile(r"^(Xu(\d+) .* weight=)([0-9.]+)$", re.M)
+
+
+# WEIGHTS
+
+def read_weights(text):
+    found = {int(unit): float(weight) for _, unit, weight in UNIT_LINE.findall(text)}
+    if sorted(found) != list(range(UNITS)):
+        raise SystemExit(f"pi netlist holds units {sorted(found)}, not 0 to {UNITS - 1}")
+    return np.array([found[unit] for unit in range(UNITS)])
+
+
+def write_weights(text, weights):
+    return UNIT_LINE.sub(lambda match: f"{match.group(1)}{weights[int(match.group(2))]:.3f}", text)
+
+
+def cumulative(weights):
+    """Share of the current on the leading pair at k units moved, for k = 0 to 32."""
+    return np.concatenate([[0.0], np.cumsum(weights)]) / np.sum(weights)
+
+
+# UPDATE
+
+def quadrant_curves(edges):
+    """Phase of code 32 q + k against k = 0 to 32 for each quadrant measured whole, the first code
+    of the next quadrant closing each curve."""
+    curves = []
+    for quadrant in range(4):
+        codes = np.arange(UNITS * quadrant, UNITS * (quadrant + 1) + 1)
+        phases = edges[codes % CODES]
+        if np.any(np.isnan(phases)):
+            continue
+        offsets = phases - codes * STEP
+        offsets = (offsets - offsets[0] + PERIOD / 2) % PERIOD - PERIOD / 2 + offsets[0]
+        curves.append(offsets + np.arange(UNITS + 1) * STEP)
+    if not curves:
+        raise SystemExit("no quadrant was measured whole")
+    return np.array(curves)
+
+
+def residuals(curves):
+    """Distance of each quadrant's codes from the line, its offset the mean over every code."""
+    offsets = curves[:, :UNITS] - np.arange(UNITS) * STEP
+    return offsets - offsets.mean()
+
+
+def refit(weights, corner_curves, inner=40):
+    """New weights from the phase at clk of every corner, by a local linear model of phase against
+    the cumulative share.
+
+    The share at each k moves until the corners and quadrants spread evenly about the line, the
+    offset of each corner following as the mean of its codes. k = 0 holds all current on one pair
+    and stays fixed.
+    """
+    share = cumulative(weights)
+    slopes = np.mean([np.gradient(curve, share) for curves in corner_curves for curve in curves], axis=0)
+    moved = np.zeros(UNITS + 1)
+    for _ in range(inner):
+        shift = slopes[:UNITS] * moved[:UNITS]
+        predicted = [residuals(curves) + shift - shift.mean() for curves in corner_curves]
+        high = np.max([residual.max(axis=0) for residual in predicted], axis=0)
+        low = np.min([residual.min(axis=0) for residual in predicted], axis=0)
+        moved[1:UNITS] -= (high + low)[1:] / 2 / slopes[1:UNITS]
+    shift = slopes[:UNITS] * moved[:UNITS]
+    predicted = max(np.abs(residuals(curves) + shift - shift.mean()).max() for curves in corner_curves)
+
+    new_weights = np.maximum(np.diff(share + moved) * np.sum(weights), MIN_WEIGHT)
+    return new_weights * np.sum(weights) / np.sum(new_weights), float(predicted)
+
+
+# RUNS
+
+def netlists_with(folder, weights):
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for cell in CELLS:
+        text = (ROOT / f"circuits/{cell}.sp").read_text()
+        if cell == "pi":
+            text = write_weights(text, weights)
+        (folder / f"{cell}.sp").write_text(text)
+        paths.append(folder / f"{cell}.sp")
+    return paths
+
+
+def measure(headers, weights, folder, codes):
+    netlists = netlists_with(folder / "cells", weights)
+    found = {}
+    for corner in CORNERS:
+        try:
+            found[corner] = measure_edges(headers[corner], netlists, folder / corner, codes=codes)
+        except PhaseError as error:
+            raise SystemExit(f"{folder.name} at {corner}: {error}")
+    return found
+
+
+def report(name, weights, found):
+    for corner, figures in found.items():
+        text = f"{name} {corner}: "
+        if "clk_inl" in figures:
+            text += (f"inl_ps = {np.abs(figures['clk_inl']).max() * 1e12:.2f}, "
+                     f"dnl_ps = {np.abs(figures['clk_dnl']).max() * 1e12:.2f}, "
+                     f"mean_step_ps = {figures['mean_step'] * 1e12:.4f}, ")
+        else:
+            text += f"quadrant_inl_ps = {np.abs(residuals(quadrant_curves(figures['clk_edge']))).max() * 1e12:.2f}, "
+        text += (f"clk_code0_ps = {figures['clk_edge'][0] * 1e12:.2f}, power_mw = {figures['power'] * 1e3:.3f}, "
+                 f"cpu_s = {figures['cpu_seconds']:.0f}")
+        print(text, flush=True)
+    print(f"{name} weights " + " ".join(f"{weight:.3f}" for weight in weights), flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", action="append", required=True, metavar="CORNER=PATH",
+                        help="signoff's model header of each corner")
+    parser.add_argument("--rounds", type=int, default=3, help="refits measured on the first quadrant")
+    parser.add_argument("--out", default="build/pi_fit")
+    parser.add_argument("--write", action="store_true", help="put the best weights into circuits/pi.sp")
+    args = parser.parse_args()
+    headers = dict(item.split("=", 1) for item in args.header)
+    if sorted(headers) != sorted(CORNERS):
+        raise SystemExit(f"give a header for each of {', '.join(CORNERS)}")
+    for corner, path in headers.items():
+        if not Path(path).is_file() or not re.search(r"^\.param vdd=", Path(path).read_text(), re.M):
+            raise SystemExit(f"the {corner} header {path} is missing or sets no vdd")
+    work = Path(args.out).resolve()
+    source = (ROOT / "circuits/pi.sp").read_text()
+    weights = read_weights(source)
+
+    # START, ALL CODES
+    found = measure(headers, weights, work / "start", None)
+    report("start", weights, found)
+    best = (max(np.abs(figures["clk_inl"]).max() for figures in found.values()), weights)
+
+    # REFITS
+    # Every quadrant holds the same units in the same order, so the refits measure the first
+    # quadrant alone (codes 0 to 32), a quarter of the simulation.
+    for round_number in range(1, args.rounds + 1):
+        weights, predicted = refit(weights, [quadrant_curves(figures["clk_edge"]) for figures in found.values()])
+        print(f"round {round_number}: predicted inl_ps = {predicted * 1e12:.2f}", flush=True)
+        found = measure(headers, weights, work / f"round{round_number}", (0, UNITS))
+        report(f"round {round_number}", weights, found)
+        worst = max(np.abs(residuals(quadrant_curves(figures["clk_edge"]))).max() for figures in found.values())
+        if worst < best[0]:
+            best = (worst, weights)
+
+    # CHECK, ALL CODES
+    worst, weights = best
+    found = measure(headers, weights, work / "check", None)
+    report("check", weights, found)
+    if args.write:
+        (ROOT / "circuits/pi.sp").write_text(write_weights(source, weights))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,295 @@
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = 128
+PERIOD = 1e-9
+STEP = PERIOD / CODES
+CODE_TIME = 2e-9
+START = 10e-9  # vbn and its decoupling settle from the operating point first
+CK0_CROSS = 0.25e-9  # ck0 rises from 0.9 V at 0.2 ns with a 100 ps edge, so it crosses 1.2 V here
+PIN_EDGE = 100e-12
+MAX_STEP = 10e-12  # edges within 0.22 ps of 5 ps steps over fifteen codes, in 57 % of the time
+CELLS = ("pi", "bias", "ckbuf", "slicer_data", "slicer_err", "demux")
+COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd_pi)",
+           "i(vckbuf)", "v(vdd_ckbuf)")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+class PhaseError(RuntimeError):
+    pass
+
+
+# CODE SEQUENCE
+
+def code_runs(parts, first=0, last=CODES):
+    """Consecutive code ranges from first to last, each ending on the next one's first code.
+
+    With the default range the last run ends on code 0, so every code step, the wrap from 127 to 0
+    included, is taken inside one transient.
+    """
+    if parts < 1 or parts > (last - first) // 2:
+        raise PhaseError(f"cannot split codes {first} to {last} into {parts} runs")
+    bounds = [first + round(part * (last - first) / parts) for part in range(parts + 1)]
+    return [[code % CODES for code in range(bounds[part], bounds[part + 1] + 1)]
+            for part in range(parts)]
+
+
+def decode_table(workdir):
+    """Control pattern of every code from pi_decode, through Icarus."""
+    vvp = workdir / "pi_decode_table.vvp"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(vvp),
+         str(ROOT / "rtl/pi_decode.sv"), str(ROOT / "benches/pi_decode_table.sv")],
+        capture_output=True, text=True)
+    if build.returncode != 0:
+        raise PhaseError("iverilog: " + build.stderr.strip())
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise PhaseError("vvp: " + run.stderr.strip())
+
+    table = {}
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if len(words) == 2 and set(words[1]) <= {"0", "1"}:
+            table[words[0]] = [int(bit) for bit in reversed(words[1])]
+    if any(str(code) not in table for code in range(CODES)) or "reset" not in table:
+        raise PhaseError("the decode table is incomplete or holds unknown bits")
+    if table["reset"] != table["0"]:
+        raise PhaseError("reset does not give the pattern of code 0")
+    return [table[str(code)] for code in range(CODES)]
+
+
+# DECK
+
+def pin_sources(rows):
+    # Each pin is a PWL that moves only when its bit changes, through 1 kohm like the lane's drivers.
+    lines = []
+    for pin in range(len(rows[0])):
+        points = [f"0 {{vdd*{rows[0][pin]}}}"]
+        for index in range(1, len(rows)):
+            if rows[index][pin] != rows[index - 1][pin]:
+                t = START + index * CODE_TIME
+                points.append(f"{t:.4e} {{vdd*{rows[index - 1][pin]}}}")
+                points.append(f"{t + PIN_EDGE:.4e} {{vdd*{rows[index][pin]}}}")
+        lines.append(f"Vc{pin} drive{pin} 0 PWL({' '.join(points)})")
+        lines.append(f"Rc{pin} drive{pin} c{pin} 1k")
+    return lines
+
+
+def write_deck(folder, header, netlists, rows):
+    body = (ROOT / "benches/pi.sp").read_text().splitlines()
+    stop = START + len(rows) * CODE_TIME
+    deck = [body[0], f".include {header}"]
+    deck += [f".include {netlist}" for netlist in netlists]
+    deck += body[1:]
+    deck += pin_sources(rows)
+    deck += [".control",
+             "save " + " ".join(COLUMNS[1:]),
+             f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "wrdata pi_wave.txt " + " ".join(COLUMNS[1:]),
+             ".endc", ".end"]
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return stop
+
+
+# WAVEFORMS
+
+def read_waveform(path, stop):
+    """Columns of a wrdata file by name; a missing, garbled or short file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise PhaseError(f"no waveform {path}")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != COLUMNS:
+        raise PhaseError(f"{path}: the columns are not {' '.join(COLUMNS)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise PhaseError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
+        raise PhaseError(f"{path}: rows do not hold {len(COLUMNS)} numbers")
+    if not np.all(np.isfinite(data)):
+        raise PhaseError(f"{path}: values that are not finite")
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise PhaseError(f"{path}: time does not increase")
+    if t[-1] < stop * (1 - 1e-6):
+        raise PhaseError(f"{path}: ends at {t[-1]:.4e} s before {stop:.4e} s")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def crossings(t, v, level, rising=True):
+    """Interpolated instants where v passes level in one direction."""
+    above = v >= level
+    index = np.where(~above[:-1] & above[1:])[0] if rising else np.where(above[:-1] & ~above[1:])[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def window_edges(edges, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD):
+    """The one edge in the last period of each code's window, in seconds from ck0, modulo the period."""
+    found = []
+    for index in range(count):
+        begin = start + index * code_time + settle
+        inside = edges[(edges >= begin) & (edges < begin + period)]
+        if len(inside) != 1:
+            raise PhaseError(f"code window {index}: {len(inside)} edges instead of one")
+        found.append((inside[0] - CK0_CROSS) % period)
+    return np.array(found)
+
+
+def window_stats(t, v, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD):
+    """Peak-to-peak and mean of v over the same windows."""
+    spans, means = [], []
+    for index in range(count):
+        begin = start + index * code_time + settle
+        inside = (t >= begin) & (t < begin + period)
+        spans.append(np.ptp(v[inside]))
+        means.append(np.trapezoid(v[inside], t[inside]) / np.ptp(t[inside]))
+    return np.array(spans), np.array(means)
+
+
+def mean_power(t, current, supply, after=START):
+    settled = t >= after
+    return -np.trapezoid(current[settled] * supply[settled], t[settled]) / np.ptp(t[settled])
+
+
+# LINEARITY
+
+def linearity(edges, step=STEP, period=PERIOD):
+    """INL against a line of one step a code with its offset fitted, and DNL of every step.
+
+    The edges are taken modulo the period, so each offset from the line is brought next to the
+    first before the fit. DNL at code n is the step from code n - 1, and at code 0 the wrap from
+    the last code.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise PhaseError("linearity needs a finite edge for every code")
+    offsets = edges - np.arange(edges.size) * step
+    offsets = (offsets - offsets[0] + period / 2) % period - period / 2 + offsets[0]
+    inl = offsets - offsets.mean()
+    dnl = inl - np.roll(inl, 1)
+    return inl, dnl
+
+
+# SIMULATION
+
+def run_part(folder, header, netlists, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in ("pi_wave.txt", "run.log"):
+        (folder / old).unlink(missing_ok=True)
+    stop = write_deck(folder, header, netlists, rows)
+    log = open(folder / "run.log", "w")
+    job = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return job, log, stop
+
+
+def check_part(folder, job, log, stop):
+    job.wait()
+    log.close()
+    text = (folder / "run.log").read_text()
+    if job.returncode != 0:
+        raise PhaseError(f"ngspice exited with {job.returncode} in {folder}")
+    if re.search(r"\berror\b|aborted|timestep too small", text, re.I):
+        raise PhaseError(f"ngspice reported a failure in {folder}")
+    return read_waveform(folder / "pi_wave.txt", stop)
+
+
+def measure_edges(header, netlists, workdir, jobs=2, codes=None):
+    """clk and clkb edges from ck0 at every pi code, with the lane's load, at one corner.
+
+    jobs transients run at once, each stepping one run of consecutive codes every 2 ns. codes
+    (first, last) limits the runs to that range, last included, and then no linearity is given.
+    """
+    header = Path(header).resolve()
+    netlists = [Path(netlist).resolve() for netlist in netlists]
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    for path in [header] + netlists:
+        if not path.is_file():
+            raise PhaseError(f"missing {path}")
+    cells = "\n".join(path.read_text().lower() for path in netlists)
+    absent = [cell for cell in CELLS if not re.search(rf"^\s*\.subckt\s+{cell}\s", cells, re.M)]
+    if absent:
+        raise PhaseError(f"the netlists lack {', '.join(absent)}")
+
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = decode_table(workdir)
+    runs = code_runs(jobs) if codes is None else code_runs(jobs, codes[0], codes[1])
+    started = [(workdir / f"codes{part}", run,
+                *run_part(workdir / f"codes{part}", header, netlists, [table[code] for code in run]))
+               for part, run in enumerate(runs)]
+    try:
+        waves = [(run, check_part(folder, job, log, stop)) for folder, run, job, log, stop in started]
+    finally:
+        for _, _, job, log, _ in started:
+            if job.poll() is None:
+                job.kill()
+                job.wait()
+            log.close()
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # PER CODE
+    measured = sorted({code for run in runs for code in run[1:]} | ({runs[0][0]} if codes else set()))
+    names = ("clk_edge", "clkb_edge", "clk_fall", "out_edge", "swing", "common")
+    figures = {name: np.full(CODES, np.nan) for name in names}
+    first_seen = {}
+    powers, ckbuf_powers = [], []
+    for run, wave in waves:
+        t = wave["time"]
+        level = np.mean(wave["v(vdd_ckbuf)"]) / 2
+        differential = wave["v(out_p)"] - wave["v(out_n)"]
+        count = len(run)
+        part = {
+            "clk_edge": window_edges(crossings(t, wave["v(clk)"], level), count),
+            "clkb_edge": window_edges(crossings(t, wave["v(clkb)"], level), count),
+            "clk_fall": window_edges(crossings(t, wave["v(clk)"], level, rising=False), count),
+            "out_edge": window_edges(crossings(t, differential, 0.0), count),
+        }
+        part["swing"], _ = window_stats(t, differential, count)
+        _, part["common"] = window_stats(t, (wave["v(out_p)"] + wave["v(out_n)"]) / 2, count)
+        powers.append(mean_power(t, wave["i(vpi)"], wave["v(vdd_pi)"]))
+        ckbuf_powers.append(mean_power(t, wave["i(vckbuf)"], wave["v(vdd_ckbuf)"]))
+
+        # The first code of a run comes from the operating point. A code is kept from the run that
+        # steps into it where there is one, and the two readings are compared.
+        for index, code in enumerate(run):
+            if index == 0:
+                first_seen[code] = {name: part[name][0] for name in names}
+                continue
+            for name in names:
+                figures[name][code] = part[name][index]
+    repeat = []
+    for code, seen in first_seen.items():
+        if np.isnan(figures["clk_edge"][code]):
+            for name in names:
+                figures[name][code] = seen[name]
+        else:
+            difference = (figures["clk_edge"][code] - seen["clk_edge"] + PERIOD / 2) % PERIOD - PERIOD / 2
+            repeat.append(abs(difference))
+    if np.any(np.isnan(figures["clk_edge"][measured])):
+        raise PhaseError("a code was not measured")
+
+    figures.update(
+        codes=np.array(measured),
+        power=float(np.mean(powers)), ckbuf_power=float(np.mean(ckbuf_powers)),
+        repeat=float(max(repeat)) if repeat else 0.0,
+        cpu_seconds=(cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime))
+    figures["clk_duty"] = ((figures["clk_fall"] - figures["clk_edge"]) % PERIOD) / PERIOD
+    if codes is not None:
+        return figures
+
+    inl, dnl = linearity(figures["clk_edge"])
+    out_inl, out_dnl = linearity(figures["out_edge"])
+    unwrapped = inl + np.arange(CODES) * STEP
+    figures.update(clk_inl=inl, clk_dnl=dnl, out_inl=out_inl, out_dnl=out_dnl,
+                   mean_step=float(np.polyfit(np.arange(CODES), unwrapped, 1)[0]))
+    return figures

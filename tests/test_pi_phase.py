@@ -1,0 +1,157 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jeweleye.pi_phase import (CK0_CROSS, CODE_TIME, CODES, PERIOD, START, STEP, PhaseError, code_runs,
+                               crossings, linearity, read_waveform, window_edges)
+
+CASES = Path(__file__).parent / "cases"
+RAMP = 40e-12
+VDD = 1.8
+
+
+def clock_wave(phases, high=0.5, resolution=1e-12):
+    """A clock whose rising edges sit at each code's phase after ck0, one code every 2 ns."""
+    stop = START + len(phases) * CODE_TIME
+    corners_t, corners_v = [0.0], [0.0]
+    first = int(np.floor((START - CK0_CROSS) / PERIOD))
+    for period in range(first, int(stop / PERIOD) + 1):
+        begin = CK0_CROSS + period * PERIOD
+        index = min(max(int((begin - START) // CODE_TIME), 0), len(phases) - 1)
+        rise = begin + phases[index]
+        fall = rise + high * PERIOD
+        corners_t += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    t = np.arange(0.0, stop, resolution)
+    keep = np.diff(corners_t, prepend=-1.0) > 0
+    return t, np.interp(t, np.array(corners_t)[keep], np.array(corners_v)[keep])
+
+
+def measured(phases, **options):
+    t, v = clock_wave(phases, **options)
+    return window_edges(crossings(t, v, VDD / 2), len(phases))
+
+
+# EDGES
+
+def test_edges_follow_the_code_steps():
+    phases = 120e-12 + np.arange(CODES) * STEP
+    edges = measured(phases)
+    assert np.max(np.abs(edges - phases % PERIOD)) < 0.05e-12
+
+
+def test_rising_edge_is_taken_not_the_falling_one():
+    phases = np.full(8, 300e-12)
+    edges = measured(phases, high=0.3)
+    assert np.allclose(edges, 300e-12, atol=0.05e-12)
+    falls = window_edges(crossings(*clock_wave(phases, high=0.3), VDD / 2, rising=False), 8)
+    assert np.allclose(falls, 600e-12, atol=0.05e-12)
+
+
+def test_edges_across_the_period_wrap():
+    phases = (990e-12 + np.arange(CODES) * STEP) % PERIOD
+    edges = measured(phases)
+    inl, dnl = linearity(edges)
+    assert np.max(np.abs(inl)) < 0.05e-12
+    assert np.max(np.abs(dnl)) < 0.05e-12
+
+
+def test_window_without_an_edge_fails():
+    t, v = clock_wave(np.full(4, 300e-12))
+    # low from the window's start until after the next falling edge, so no edge is made at its ends
+    v[(t > START + CODE_TIME + PERIOD) & (t < START + 2 * CODE_TIME + 100e-12)] = 0.0
+    with pytest.raises(PhaseError, match="window 1: 0 edges"):
+        window_edges(crossings(t, v, VDD / 2), 4)
+
+
+def test_window_with_a_glitch_fails():
+    t, v = clock_wave(np.full(4, 300e-12))
+    low = START + 2 * CODE_TIME + PERIOD + 100e-12
+    glitch = (t > low) & (t < low + 20e-12)
+    v[glitch] = VDD
+    with pytest.raises(PhaseError, match="window 2: 2 edges"):
+        window_edges(crossings(t, v, VDD / 2), 4)
+
+
+# LINEARITY
+
+def test_planted_step_shows_as_dnl_at_its_code():
+    phases = 200e-12 + np.arange(CODES) * STEP
+    phases[50:] += 2e-12
+    inl, dnl = linearity(measured(phases))
+    assert dnl[50] == pytest.approx(2e-12, abs=0.05e-12)
+    assert dnl[0] == pytest.approx(-2e-12, abs=0.05e-12)
+    others = np.delete(dnl, [0, 50])
+    assert np.max(np.abs(others)) < 0.05e-12
+    # 50 codes at -78/64 ps and 78 at +50/64 ps about the mean
+    assert inl[0] == pytest.approx(-2e-12 * 78 / 128, abs=0.05e-12)
+    assert inl[100] == pytest.approx(2e-12 * 50 / 128, abs=0.05e-12)
+
+
+def test_planted_steps_of_both_signs_in_either_order():
+    base = 200e-12 + np.arange(CODES) * STEP
+    for first, second in ((3e-12, -1e-12), (-1e-12, 3e-12)):
+        phases = base.copy()
+        phases[40:] += first
+        phases[90:] += second
+        inl, dnl = linearity(phases)
+        assert dnl[40] == pytest.approx(first, abs=1e-15)
+        assert dnl[90] == pytest.approx(second, abs=1e-15)
+        assert np.argmax(np.abs(dnl)) == (40 if abs(first) > abs(second) else 90)
+
+
+def test_inl_of_a_bow_against_its_own_mean():
+    codes = np.arange(CODES)
+    bow = 4e-12 * np.sin(2 * np.pi * codes / CODES)
+    inl, _ = linearity(100e-12 + codes * STEP + bow)
+    assert np.max(np.abs(inl)) == pytest.approx(4e-12, rel=1e-3)
+    assert inl[32] > 0 and inl[96] < 0
+
+
+def test_half_the_step_is_not_linear():
+    inl, dnl = linearity(100e-12 + np.arange(CODES) * STEP / 2)
+    assert np.allclose(dnl[1:], -STEP / 2, rtol=1e-6)
+    assert np.max(np.abs(inl)) > 200e-12
+
+
+def test_linearity_refuses_missing_edges():
+    edges = 100e-12 + np.arange(CODES) * STEP
+    edges[7] = np.nan
+    with pytest.raises(PhaseError):
+        linearity(edges)
+    with pytest.raises(PhaseError):
+        linearity([])
+
+
+# CODE SEQUENCE
+
+def test_runs_cover_every_step_and_the_wrap():
+    for parts in (1, 2, 3):
+        runs = code_runs(parts)
+        steps = {(run[index], run[index + 1]) for run in runs for index in range(len(run) - 1)}
+        assert steps == {(code, (code + 1) % CODES) for code in range(CODES)}
+        assert runs[-1][-1] == 0
+    assert code_runs(2) == [list(range(0, 65)), list(range(64, 128)) + [0]]
+    with pytest.raises(PhaseError):
+        code_runs(0)
+
+
+# WAVEFORM FILES
+
+def test_good_waveform_reads_by_name():
+    wave = read_waveform(CASES / "pi_wave_good.txt", 5e-12)
+    assert wave["v(clk)"][1] == pytest.approx(0.9)
+    assert wave["i(vpi)"][0] == pytest.approx(-9e-4)
+
+
+@pytest.mark.parametrize("name", ["pi_wave_garbled.txt", "pi_wave_short_row.txt", "pi_wave_renamed.txt",
+                                  "pi_wave_missing.txt"])
+def test_bad_waveform_fails(name):
+    with pytest.raises(PhaseError):
+        read_waveform(CASES / name, 5e-12)
+
+
+def test_waveform_that_stops_early_fails():
+    with pytest.raises(PhaseError, match="ends at"):
+        read_waveform(CASES / "pi_wave_good.txt", 1e-9)
