@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import linprog
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -13,7 +14,7 @@ from jeweleye.pi_phase import CELLS, CODES, PERIOD, STEP, PhaseError, measure_ed
 
 UNITS = 32
 CORNERS = ("tt", "ss_hot", "ff_cold")
-MIN_WEIGHT = 0.3  # no unit below this, to keep its devices drawable
+MIN_WEIGHT = 0.42  # the switches are 1 um a unit weight, so this keeps them at the minimum width
 UNIT_LINE = re.compile(r"^(Xu(\d+) .* weight=)([0-9.]+)$", re.M)
 
 
@@ -40,14 +41,16 @@ def cumulative(weights):
 def quadrant_curves(edges):
     """Phase of code 32 q + k against k = 0 to 32 for each quadrant measured whole, the first code
     of the next quadrant closing each curve."""
-    curves = []
+    curves, reference = [], None
     for quadrant in range(4):
         codes = np.arange(UNITS * quadrant, UNITS * (quadrant + 1) + 1)
         phases = edges[codes % CODES]
         if np.any(np.isnan(phases)):
             continue
         offsets = phases - codes * STEP
-        offsets = (offsets - offsets[0] + PERIOD / 2) % PERIOD - PERIOD / 2 + offsets[0]
+        if reference is None:
+            reference = offsets[0]
+        offsets = (offsets - reference + PERIOD / 2) % PERIOD - PERIOD / 2 + reference
         curves.append(offsets + np.arange(UNITS + 1) * STEP)
     if not curves:
         raise SystemExit("no quadrant was measured whole")
@@ -60,28 +63,51 @@ def residuals(curves):
     return offsets - offsets.mean()
 
 
-def refit(weights, corner_curves, inner=40):
+def refit(weights, corner_curves):
     """New weights from the phase at clk of every corner, by a local linear model of phase against
     the cumulative share.
 
-    The share at each k moves until the corners and quadrants spread evenly about the line, the
-    offset of each corner following as the mean of its codes. k = 0 holds all current on one pair
-    and stays fixed.
+    Moving the share at k by dW moves the phase there by its slope times dW, and the line's
+    offset by the mean of those moves, so the INL becomes r + v(k) with v summing to zero over k.
+    A linear program picks v to minimise the worst |r + v| over corners, quadrants and codes.
+    k = 0 holds all current on one pair and cannot move, so its v is the offset change alone.
     """
     share = cumulative(weights)
     slopes = np.mean([np.gradient(curve, share) for curves in corner_curves for curve in curves], axis=0)
-    moved = np.zeros(UNITS + 1)
-    for _ in range(inner):
-        shift = slopes[:UNITS] * moved[:UNITS]
-        predicted = [residuals(curves) + shift - shift.mean() for curves in corner_curves]
-        high = np.max([residual.max(axis=0) for residual in predicted], axis=0)
-        low = np.min([residual.min(axis=0) for residual in predicted], axis=0)
-        moved[1:UNITS] -= (high + low)[1:] / 2 / slopes[1:UNITS]
-    shift = slopes[:UNITS] * moved[:UNITS]
-    predicted = max(np.abs(residuals(curves) + shift - shift.mean()).max() for curves in corner_curves)
+    rows = np.concatenate([residuals(curves) for curves in corner_curves]) * 1e12  # in ps for the solver's tolerances
 
+    # variables v(0) to v(31) and the bound b; minimise b
+    count = len(rows)
+    eye = np.tile(np.eye(UNITS), (count, 1))
+    ones = np.ones((count * UNITS, 1))
+    bounds_matrix = np.block([[eye, -ones], [-eye, -ones]])
+    bounds_vector = np.concatenate([-rows.ravel(), rows.ravel()])
+    result = linprog(np.r_[np.zeros(UNITS), 1.0], A_ub=bounds_matrix, b_ub=bounds_vector,
+                     A_eq=np.r_[np.ones(UNITS), 0.0][None, :], b_eq=[0.0],
+                     bounds=[(None, None)] * UNITS + [(0, None)], method="highs")
+    if not result.success:
+        raise SystemExit(f"the weight fit failed: {result.message}")
+    bound = result.x[-1] + 0.1
+
+    # The worst case leaves most v free within a band, and the solver returns a corner of it, so
+    # v is then drawn as close as that band allows to the mean of the rows, which is smooth in k.
+    # variables v(0) to v(31) and the distances d(0) to d(31) from the mean; minimise their sum
+    mean = -rows.mean(axis=0)
+    zero = np.zeros((count * UNITS, UNITS))
+    unit = np.eye(UNITS)
+    band_matrix = np.block([[eye, zero], [-eye, zero], [unit, -unit], [-unit, -unit]])
+    band_vector = np.concatenate([bound - rows.ravel(), bound + rows.ravel(), mean, -mean])
+    result = linprog(np.r_[np.zeros(UNITS), np.ones(UNITS)], A_ub=band_matrix, b_ub=band_vector,
+                     A_eq=np.r_[np.ones(UNITS), np.zeros(UNITS)][None, :], b_eq=[0.0],
+                     bounds=[(None, None)] * UNITS + [(0, None)] * UNITS, method="highs")
+    if not result.success:
+        raise SystemExit(f"the weight fit failed: {result.message}")
+    v = result.x[:UNITS] * 1e-12
+
+    moved = np.zeros(UNITS + 1)
+    moved[1:UNITS] = (v[1:] - v[0]) / slopes[1:UNITS]
     new_weights = np.maximum(np.diff(share + moved) * np.sum(weights), MIN_WEIGHT)
-    return new_weights * np.sum(weights) / np.sum(new_weights), float(predicted)
+    return new_weights * np.sum(weights) / np.sum(new_weights), bound * 1e-12
 
 
 # RUNS
@@ -128,7 +154,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--header", action="append", required=True, metavar="CORNER=PATH",
                         help="signoff's model header of each corner")
-    parser.add_argument("--rounds", type=int, default=3, help="refits measured on the first quadrant")
+    parser.add_argument("--rounds", type=int, default=2, help="refits after the first measurement")
     parser.add_argument("--out", default="build/pi_fit")
     parser.add_argument("--write", action="store_true", help="put the best weights into circuits/pi.sp")
     args = parser.parse_args()
@@ -142,22 +168,21 @@ def main():
     source = (ROOT / "circuits/pi.sp").read_text()
     weights = read_weights(source)
 
-    # START, ALL CODES
-    found = measure(headers, weights, work / "start", None)
-    report("start", weights, found)
-    best = (max(np.abs(figures["clk_inl"]).max() for figures in found.values()), weights)
-
-    # REFITS
-    # Every quadrant holds the same units in the same order, so the refits measure the first
+    # ROUNDS
+    # Every quadrant holds the same units in the same order, so the rounds measure the first
     # quadrant alone (codes 0 to 32), a quarter of the simulation.
-    for round_number in range(1, args.rounds + 1):
-        weights, predicted = refit(weights, [quadrant_curves(figures["clk_edge"]) for figures in found.values()])
-        print(f"round {round_number}: predicted inl_ps = {predicted * 1e12:.2f}", flush=True)
+    best = None
+    for round_number in range(args.rounds + 1):
         found = measure(headers, weights, work / f"round{round_number}", (0, UNITS))
         report(f"round {round_number}", weights, found)
-        worst = max(np.abs(residuals(quadrant_curves(figures["clk_edge"]))).max() for figures in found.values())
-        if worst < best[0]:
+        curves = [quadrant_curves(figures["clk_edge"]) for figures in found.values()]
+        worst = max(np.abs(residuals(corner)).max() for corner in curves)
+        if best is None or worst < best[0]:
             best = (worst, weights)
+        if round_number == args.rounds:
+            break
+        weights, predicted = refit(weights, curves)
+        print(f"round {round_number + 1}: predicted quadrant_inl_ps = {predicted * 1e12:.2f}", flush=True)
 
     # CHECK, ALL CODES
     worst, weights = best
