@@ -50,7 +50,7 @@ pi-fit: all
 		sed '/^\.include cells\.spice/,$$d' build/signoff/jeweleye.sim.input/spec/input/$$corner/run.sp \
 			> build/pi_fit/$$corner.spice || exit 1; \
 	done
-	$(PYTHON) benches/pi_fit.py --rounds 2 --write $(foreach corner,$(PI_CORNERS),--header $(corner)=build/pi_fit/$(corner).spice)
+	$(PYTHON) benches/pi_fit.py --rounds 1 --write $(foreach corner,$(PI_CORNERS),--header $(corner)=build/pi_fit/$(corner).spice)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -154,7 +154,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--header", action="append", required=True, metavar="CORNER=PATH",
                         help="signoff's model header of each corner")
-    parser.add_argument("--rounds", type=int, default=2, help="refits after the first measurement")
+    parser.add_argument("--rounds", type=int, default=1, help="refits after the first measurement")
     parser.add_argument("--out", default="build/pi_fit")
     parser.add_argument("--write", action="store_true", help="put the best weights into circuits/pi.sp")
     args = parser.parse_args()

@@ -51,8 +51,28 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Hard-switched pairs gave 13 to 27 ps of INL that moved with corner.** Their exponential edges
   follow the resistor and capacitor corners. Long lvt pairs, an input RC and about 100 fF across
   the output now give a near-sine output.
-- **INL of 7.5 ps at ff_cold (open).** The weights are fitted at tt only, and the faster output is
-  less sine-like. It stays listed until the weights or the filtering are reworked.
+- **Phase read at the pi output with clk unloaded.** The bench took the zero crossing of
+  out_p - out_n, so the clock buffer's part in the nonlinearity was never seen. It now reads the
+  rising clk and clkb edges with two data slicers, two error slicers and the demux on the clock
+  wires, as in the lane. With the weights fitted at tt, the INL at clk was 18.4 ps at tt and
+  36.5 ps at ss_hot, against 2.3 and 3.6 ps at the pi output in the same runs.
+- **Clock buffer delay follows the pi swing.** The differential swing of the pi falls from 0.62 to
+  0.48 V in the middle of each quadrant at ss_hot (0.80 to 0.59 V at tt), and the buffer's
+  AC-coupled first stage is slower on the smaller swing. clk therefore lags in mid-quadrant, by
+  about 27 ps at ss_hot and 15 ps at tt against the quadrant ends, while ff_cold shows under
+  5 ps. The arch repeats in every quadrant, so weights can cancel it at one corner, but not at
+  three corners whose arches differ by a factor of six.
+- **Gear integration moved the clk edge.** With the heavier load the bench first used Gear
+  integration, which put the clk edge 3.6 to 4.5 ps later than trapezoidal steps over fifteen
+  codes, by an amount that drifted with the code. The bench is back on trapezoidal integration.
+- **Bench too slow with the load.** The slicers and demux triple the device count, and 40 ns of
+  the deck took over 500 s. KLU, ngspice's default reltol of 1e-3 and a 10 ps step limit bring it
+  to 173 s, and the 10 ps limit moves the clk edges by 0.15 to 0.37 ps against 5 ps steps. The
+  reltol change alone was not compared against 1e-4.
+- **Phase depends on how a code was reached.** A code read 1 ns after a step and the same code
+  read 10 ns after the operating point differ by up to 5.0 ps (code 16 at ss_hot, code 0 at tt by
+  4.7 ps). The cause is not found yet. Until it is, an INL figure from this bench carries that much
+  uncertainty, and the weights fitted to it do too.
 
 ## Clock buffer and demux
 
