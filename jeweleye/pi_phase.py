@@ -134,11 +134,21 @@ def crossings(t, v, level, rising=True):
 
 
 def window_edges(edges, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD):
-    """The one edge in the last period of each code's window, in seconds from ck0, modulo the period."""
+    """The one edge of each code's window, in seconds from ck0, modulo the period.
+
+    A code's edge is expected one settle time after its step, at the phase of the code before,
+    and its window spans half a period either side of that instant. A window fixed in time would
+    hold two edges or none whenever an edge sits on its boundary and the phase still drifts.
+    """
     found = []
     for index in range(count):
         begin = start + index * code_time + settle
-        inside = edges[(edges >= begin) & (edges < begin + period)]
+        if found:
+            centre = begin + (found[-1] + CK0_CROSS - begin) % period
+        else:
+            later = edges[edges >= begin]
+            centre = later[0] if len(later) else begin
+        inside = edges[(edges >= centre - period / 2) & (edges < centre + period / 2)]
         if len(inside) != 1:
             raise PhaseError(f"code window {index}: {len(inside)} edges instead of one")
         found.append((inside[0] - CK0_CROSS) % period)
