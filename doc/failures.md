@@ -61,18 +61,31 @@ changed. Figures are from the schematic unless an entry says otherwise.
   AC-coupled first stage is slower on the smaller swing. clk therefore lags in mid-quadrant, by
   about 27 ps at ss_hot and 15 ps at tt against the quadrant ends, while ff_cold shows under
   5 ps. The arch repeats in every quadrant, so weights can cancel it at one corner, but not at
-  three corners whose arches differ by a factor of six.
+  all three at once.
 - **Gear integration moved the clk edge.** With the heavier load the bench first used Gear
   integration, which put the clk edge 3.6 to 4.5 ps later than trapezoidal steps over fifteen
   codes, by an amount that drifted with the code. The bench is back on trapezoidal integration.
-- **Bench too slow with the load.** The slicers and demux triple the device count, and 40 ns of
-  the deck took over 500 s. KLU, ngspice's default reltol of 1e-3 and a 10 ps step limit bring it
+- **Bench too slow with the load.** With the slicers and demux added, 40 ns of the deck took over
+  500 s. KLU, ngspice's default reltol of 1e-3 and a 10 ps step limit bring it
   to 173 s, and the 10 ps limit moves the clk edges by 0.15 to 0.37 ps against 5 ps steps. The
   reltol change alone was not compared against 1e-4.
 - **Phase depends on how a code was reached.** A code read 1 ns after a step and the same code
-  read 10 ns after the operating point differ by up to 5.0 ps (code 16 at ss_hot, code 0 at tt by
-  4.7 ps). The cause is not found yet. Until it is, an INL figure from this bench carries that much
-  uncertainty, and the weights fitted to it do too.
+  read 10 ns after the operating point differ by up to 5.0 ps with the tt weights (code 16 at
+  ss_hot, code 0 at tt by 4.7 ps), and by 8.2 ps at tt with the refitted weights. The cause is not
+  found yet. Until it is, an INL figure from this bench carries that much uncertainty, and the
+  weights fitted to it do too.
+- **Two edges in one code window at ss_hot.** Each code's edge was taken from a window fixed one
+  period long after 1 ns of settling. With the refitted weights an edge sat on that boundary while
+  the phase still drifted, we think, and the window held two edges. The window is now centred on the
+  instant where the previous code's phase puts the edge.
+- **INL of 7.5 ps at ff_cold (open).** The weights were fitted at tt only, at the pi output. They
+  are now refitted to the clk edge with the lane's load over the three corners. The INL at clk is
+  8.6 ps at tt, SSHOT ps at ss_hot and 20.5 ps at ff_cold, against 18.4 ps at tt and 36.5 ps at
+  ss_hot with the old weights (ff_cold was 4.7 ps over the first quadrant). Weights alone cannot
+  reach 5 ps at every corner, because the ckbuf's extra delay on the mid-quadrant swing differs
+  between corners, and a second refit was predicted to gain only 0.05 ps. A pi swing that stays
+  constant over the codes, or a ckbuf input stage that limits the smaller swing, is the next step.
+  The entry stays open.
 
 ## Clock buffer and demux
 
