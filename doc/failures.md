@@ -80,7 +80,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   instant where the previous code's phase puts the edge.
 - **INL of 7.5 ps at ff_cold (open).** The weights were fitted at tt only, at the pi output. They
   are now refitted to the clk edge with the lane's load over the three corners. The INL at clk is
-  8.6 ps at tt, SSHOT ps at ss_hot and 20.5 ps at ff_cold, against 18.4 ps at tt and 36.5 ps at
+  8.6 ps at tt, 18.5 ps at ss_hot and 20.5 ps at ff_cold, against 18.4 ps at tt and 36.5 ps at
   ss_hot with the old weights (ff_cold was 4.7 ps over the first quadrant). Weights alone cannot
   reach 5 ps at every corner, because the ckbuf's extra delay on the mid-quadrant swing differs
   between corners, and a second refit was predicted to gain only 0.05 ps. A pi swing that stays
