@@ -23,21 +23,28 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - blocks logic_bench, cdr_lock
      - Lock from the loop (votes over 64 words within a threshold, integral moving at most one
        step), code differences signed modulo 128.
-     - Logic bench cases at 0 and +-200 ppm across the wrap. Not built yet (pending ``logic``).
+     - Logic bench cases ``long_plus200ppm`` and ``long_minus200ppm``: relock across the wrap,
+       held over 26 more wraps with no checker error. The first lock is not steered across the
+       wrap; a boost write starts the relock that lands there. The short channel at +200 ppm
+       locks only after one acquisition time-out (5056 words, pending ``cdr_short_ppm``).
    * - DR2
      - One-step bang-bang dither with a loop delay of 3 to 5 words, plus 5 MHz PJ peaking, takes
        the margin from 0.163 to about 0.08 UI.
      - blocks timing_margin_long, timing_margin_short
      - State D; proportional path of at most 1/(D+1) step a word through an accumulator;
        crossover at most 0.6 MHz; phase spread and residual PJ measured on the plant.
-     - Logic bench phase spread and residual PJ, model bench, a fault adding a word of delay.
-       Not built yet (pending ``logic``, ``model``, ``fault_cdr_delay``).
+     - D = 6 words stated in ``rtl/cdr_mm.sv``, proportional step 1/8 a word. The logic bench
+       prints the phase spread (3.0 steps peak to peak at 0 ppm, 4.3 at +-200 ppm, over the
+       budget's 0.023 UI, pending ``cdr_phase_spread``) and the residual 5 MHz PJ (41 ps of
+       40 ps). The model bench and the delay fault are not built yet (pending ``model``,
+       ``fault_cdr_delay``).
    * - DR3
      - Linear weights on near-sine quadrature phases leave 11 ps of INL.
      - eats the timing slack
      - 128 steps a period; unit weights predistorted and fitted to the measured phase.
-     - ``make pi`` prints INL and DNL at every code (schematic). The linear-decode fault and the
-       extracted run are not built yet (pending ``fault_pi_linear``, ``pi_layout``).
+     - ``make pi`` prints INL and DNL at clk at every code (schematic, 8.6, 18.5 and 20.5 ps at
+       tt, ss_hot and ff_cold, pending ``pi_inl``). The model-row fault and the extracted run are
+       not built yet (pending ``fault_model_row``, ``pi_layout``).
    * - DR4
      - Codes found on the pi output phase sample 100 ps or more late, because ckbuf and slicer
        delays come after it.
@@ -53,15 +60,18 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - A plant that maps the code straight to a phase drops or repeats two bits at every wrap.
      - blocks logic_bench frequency cases
      - Unwrapped sampling time moved one signed step per code step, same pipeline as the RTL.
-     - Plant test over codes 126, 127, 0, 1 and back. Not built yet (pending ``model``).
+     - ``tests/test_plant.py``: codes 126, 127, 0, 1 and back, the bit index advances exactly
+       16 a word and the sampling time one measured step a code; the +-200 ppm logic cases.
    * - DR6
      - The operating point charges the 100 nF coupling capacitors to the first bit's level, so
        ones land near 0 V in a 0.2 us lane.
      - blocks the lane rows
      - Coupling capacitors explicit outside the fit; driver at zero difference through the
        operating point and 8 UI before the pattern.
-     - Channel test (droop under 1 % over 7 UI, 0.03 % measured); the lane prints
-       ``mean_diff_first_mv`` and ``mean_diff_last_mv`` (3.3 mV apart at tt, schematic).
+     - Channel test (droop under 1 % over 7 UI, 0.03 % measured); the lane prints the mean
+       slicer-input difference over each whole PRBS7 period (``mean_diff_period0_mv`` and
+       ``mean_diff_period1_mv``, -1.2 and 2.5 mV at tt, schematic). The comparison with the
+       model's value is DR29.
    * - DR7
      - cal at the CTLE output hides the CTLE offset, and trims go stale after a boost or mode
        write.
@@ -69,8 +79,9 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - cal ties the CTLE inputs to vcm behind the termination; trim covers CTLE and slicer
        together; seq recalibrates on any mode or boost write.
      - ``slicer`` bench (CTLE with cal asserted ahead of the data slicer, mismatch in both,
-       20 samples). The boost 0 to 15 stale-trim run and the logic case are not built yet
-       (pending ``slicer_stale_trim``, ``logic``).
+       20 samples); logic bench case ``boost_write`` (recalibration with the CDR held, relock
+       in 320 words). The boost 0 to 15 stale-trim run is not built yet (pending
+       ``slicer_stale_trim``).
    * - DR8
      - 300 UI cannot compare 254 bits once the first word, pipeline and flight time are counted.
      - blocks prbs_bits
@@ -86,8 +97,8 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
        kept.
      - wrong trims at power-up
      - seq waits for vcm to settle before it calibrates (timer sized from the start-up bench).
-     - ``make startup`` prints the settling time (5.1 ms at tt, 5.8 ms at ss_hot). The seq rule
-       is not built yet (pending ``seq_startup_wait``).
+     - ``make startup`` prints the settling time (5.1 ms at tt, 5.8 ms at ss_hot); the WAIT
+       register resets to 2^20 words (8.4 ms); logic bench case ``startup_wait``.
    * - DR11
      - pi code changes are never simulated on transistors; binary weights with quadrant selects
        can glitch the clock by half a UI or add an edge.
@@ -103,21 +114,150 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - false lock
      - Also require a minimum number of transitions and both signs of e at d = +1 in each
        64-word window.
-     - Logic cases for a silent input and a distant starting dlev. Not built yet (pending
-       ``logic``).
+     - Logic bench cases ``silent_input`` and ``dlev_far``: no lock, and the acquisition
+       time-out status.
    * - DR13
      - The logic needs a clock to reset, but a held divider or illegal pi controls stop it.
      - hang at power-up
      - Asynchronous reset to a legal pi code, released synchronously; the demux rstn comes from
        the external reset.
      - ``tests/test_rtl.py``: word_2to1 through a reset with clk250 stopped (no unknown output),
-       and pi_decode's reset pattern equal to that of code 0. The lane drives the demux rstn from
-       the bench's reset.
+       and pi_decode's reset pattern equal to that of code 0; the logic bench's
+       ``reset_clock_stopped`` case and row ``logic_reset`` for the whole logic top. The lane
+       drives the demux rstn from the bench's reset.
    * - DR14
      - No timing is agreed between the demux outputs and the routed logic, so hold can be missed
        by 0.6 ns at the fast corner.
      - corrupted words
      - The demux launches on the rising edge of clk250 and the logic captures on the falling edge;
        the measured clock-to-output delays become the flow's input delays.
-     - ``make demux`` prints the minimum and maximum clock-to-output delay at a corner. The flow
-       constraints are not built yet (pending ``flow``).
+     - The ``demux`` bench prints the minimum and maximum clock-to-output delay at a corner
+       (0.141 ns at ff_cold to 0.391 ns at ss_hot). The flow constraints are not built yet
+       (pending ``flow``).
+
+Review of the first lane
+------------------------
+
+The first lane was read as a review reads it (netlists, benches, measurement code and one whole CI
+run), short block runs confirmed the circuit findings, and the changed plan was read again for
+faults. Each finding below keeps its failing case and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR15
+     - The MM lock point, where h1 crosses zero, leads the eye centre by 0.18, 0.19 and 0.07 UI at
+       tt, ss_hot and ff_cold with boost 4, leaving about 0.03 UI of timing margin at tt.
+     - blocks timing_margin_long and _short
+     - The data slicers' mean sampling phase within 0.04 UI of the bathtub centre, by the boost
+       of each mode, a fixed data-clock delay or a training step, weighed on the model.
+     - The model bench prints the lock point, the bathtub centre and the margin of each lever at
+       its corner, and the lane prints ``sample_offset_ui``. No lever is built yet (pending
+       ``lock_point_lever``).
+   * - DR16
+     - The error slicer's threshold reached 273 mV at tt and 230 mV at ff_cold behind the real
+       ckbuf, against data levels up to 417 mV and CTLE limiting near 590 mV.
+     - blocks dlev_span
+     - Static threshold from a second input pair, twice the signal pair, on a current DAC whose
+       common mode follows a copy of the CTLE's output load.
+     - ``dac`` bench rows ``dac_err_low`` and ``dac_err_top`` at every corner (1008, 1081 and
+       785 mV at code 63 against 725 mV); ``dlev_span`` on the model bench.
+   * - DR17
+     - The DAC ranges followed the clock edge, and the slicer bench clocked the slicer harder
+       than the lane (data trim 108 mV with the bench's driver, 62 mV behind the ckbuf).
+     - undermines slicer_offset_trimmed
+     - Static thresholds, and every slicer bench clocked through the real ckbuf with the lane's
+       load.
+     - ``slicer`` bench through the ckbuf, 20 samples at each corner; ``dac`` rows
+       ``dac_trim_reach_neg``, ``dac_trim_reach_pos`` and ``dac_trim_step``.
+   * - DR18
+     - dlev was set from one held level as a straight line, so code 44 gave 114 mV where the line
+       said 262 mV.
+     - corrupts dlev_span and the codes
+     - Both DACs tabulated at every code for each corner by clocked bisection at six codes with
+       ref differences between them.
+     - ``jeweleye/dac.py`` (tests in ``tests/test_dac.py``), called by ``jeweleye/extract.py``.
+   * - DR19
+     - The demux bench's slicer stand-ins switched 100 ps after clk, while the slowest error
+       decision comes about 480 ps after clk at ss_hot; the lane never compared err bits.
+     - corrupts the MM votes unseen
+     - Real slicers and ckbuf in front of the demux bench, even bits retimed on a clock about
+       260 ps after clkb, err bits compared in the lane.
+     - ``demux`` bench row ``demux_setup_spare`` (at least 100 ps at every corner) and the lane
+       row ``lane_err_bits`` (``err_bit_mismatches`` 0).
+   * - DR20
+     - The interpolator's phase was read at its output with the ckbuf unloaded, and its weights
+       were fitted at tt only.
+     - eats the INL term
+     - Phase read at clk with the lane's slicers and demux as load; weights fitted over the three
+       corners (``benches/pi_fit.py``).
+     - ``make pi`` prints ``inl_ps`` and ``dnl_ps`` at each corner. The schematic aim of 5 ps is
+       not met (pending ``pi_inl``), and the drawn block's row comes with its layout.
+   * - DR21
+     - The lane cost 5.8 CPU s a bit.
+     - CI over its time
+     - KLU, ``xtrtol=7``, a 10 ps step limit, abstol 1e-10 and vntol 1e-5 (the 20 ps limit moved
+       clk edges by 3 ps).
+     - ``make lane-settings`` compares clk edges on a short lane (within 0.54 ps); the lane prints
+       ``lane_seconds`` and ``cpu_seconds_per_bit``; CI prints each bench's time.
+   * - DR22
+     - The lane printed stored tt values (flight time, decision delay, main cursor, dlev step) as
+       measured at every corner.
+     - figures not from the corner's simulation
+     - The lane measures what it prints at its corner.
+     - Stored values are no longer printed, but flight time and decision delay still come from
+       the typical search (pending ``lane_model_codes``).
+   * - DR23
+     - The co-simulation wrapper was generated by splitting ports by name, so a swapped control
+       group passed.
+     - a wrong lane could pass
+     - Hand-written wrapper ``rtl/lane_logic.sv`` and one port table in the lane.
+     - ``tests/test_rtl.py`` walks a one through every input and checks c0..c127 and the words.
+   * - DR24
+     - Measurement tests could not catch window or worst-case bugs.
+     - a wrong figure could pass
+     - Known-answer tests with unequal cases in both orders and inputs that must fail.
+     - ``tests/test_lane.py`` and ``tests/test_measure.py``.
+   * - DR25
+     - A matched threshold pair cannot reach beyond the CTLE's swing.
+     - blocks dlev_span
+     - Threshold pair twice the width of the input pair, biased from a copy of the CTLE's output
+       load.
+     - As DR16.
+   * - DR26
+     - A weighted vote cannot move the lock point, because h-1 is zero where h1 crosses zero.
+     - the planned fix would have failed
+     - Levers weighed on the model instead (boost, data-clock delay, training step).
+     - The model bench prints each lever's lock point and margin. The logic's ``LOCK_POINT``
+       vote offset lost lock on the logic bench's plant and is not a lever.
+   * - DR27
+     - A decision instant searched at every code costs 52 CPU minutes a corner.
+     - CI over its limit
+     - clk edges at every code from one stepped transient, decision delay from one swept run.
+     - ``jeweleye/pi_phase.py`` and ``jeweleye/extract.py``. The 5 CPU minutes a corner are not
+       met yet (pending ``model_cpu``).
+   * - DR28
+     - The CI budget did not close on 2 cores.
+     - CI refused on a 2-core machine
+     - A CPU table per bench, and the lane's model part only acquires.
+     - CI prints each bench's time; the wall time is recorded in the README.
+   * - DR29
+     - A first-and-last window check cannot fail while the bits pass, since a start error decays
+       alike in both windows.
+     - eye and agreement rows rest on an unchecked start
+     - Mean over whole PRBS7 periods against the model's value within 5 mV, driver at zero
+       difference through the operating point.
+     - The lane prints the mean over each whole period; the model's value is not compared yet
+       (pending ``lane_model_codes``).
+   * - DR30
+     - A 1010 clock pattern satisfies a lock rule that counts only votes and transitions.
+     - false lock
+     - Lock also needs informative samples (d[n-1] differs from d[n+1] at d[n] = +1) in each
+       window.
+     - Logic bench case ``clock_pattern``: no lock and the acquisition time-out status.
