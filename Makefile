@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi demux dac logic lint signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi demux dac crossed logic lint signoff check clean
 
 all: channel rtl
 
@@ -57,6 +57,13 @@ eye:
 # DESIGN BENCHES
 startup demux pi dac: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# CROSSED CORNERS
+# One block bench at one crossed corner, outside CI (BENCH and CORNER must be given, SAMPLES is
+# optional and set to 5 for the slicer in the recorded runs).
+crossed: all
+	$(if $(BENCH),,$(error BENCH is not set))
+	$(SIGNOFF) sim corners/crossed.toml $(BENCH) --corner $(CORNER) -j 1 $(if $(SAMPLES),--samples $(SAMPLES))
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
