@@ -59,8 +59,7 @@ startup demux pi dac: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # CROSSED CORNERS
-# One block bench at one crossed corner, outside CI (BENCH and CORNER must be given, SAMPLES is
-# optional and set to 5 for the slicer in the recorded runs).
+# CI never runs these. The recorded slicer runs used SAMPLES=5.
 crossed: all
 	$(if $(BENCH),,$(error BENCH is not set))
 	$(SIGNOFF) sim corners/crossed.toml $(BENCH) --corner $(CORNER) -j 1 $(if $(SAMPLES),--samples $(SAMPLES))

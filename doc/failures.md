@@ -162,6 +162,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
   stepping at almost every point. The ref differences now come from one slicer of each kind with
   clk held low (13 s at tt), because without mismatch every slicer of a kind has the same DAC.
 
+- **DAC bench stops at ff_rc_high and fs_cold_high (open).** At these crossed corners (fast
+  nfets at 0 C with high res) the dac bench exits with its threshold at the end of the bracket, so
+  its rows get no value. The bracket spans 1.8 to 2.9 times the ref difference, and the top error
+  code's ratio falls to 1.70 and 1.73 as the signal pair leaves square law at 0.54 to 0.57 V of ref
+  difference. A run with the lower bound at 1.2 meets every row (924 and 981 mV at code 63). The
+  bracket in the bench is to be widened. The slicers were not changed.
+- **Slowest decisions at ss_cold, not ss_hot (open).** With 5 mV of overdrive the error slicer
+  decides 506.6 ps after clk at ss_cold against 478.0 ps at ss_hot, and the data slicer 460.0 ps
+  against 451.3 ps. The slicer rows are met there, but the demux's even captures, already short of
+  setup at ss_hot, lose another 29 ps. The demux timing must also be checked at ss_cold.
+
 ## Lane
 
 - **Time step too small at the channel input.** A T line without `rel=10` in the first stand-in

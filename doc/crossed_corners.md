@@ -1,0 +1,159 @@
+# Crossed corners
+
+The locked corners move process, supply, temperature and the kit's passives in step (tt, ss_hot
+and ff_cold). The specification allows 1.71 to 1.89 V and 0 to 85 C with any process, and the kit
+moves res and cap together but independently of the transistors. We ran the short block benches
+once at corners that cross those ranges, to find a block that only works because its worst cases
+are tied together. CI does not run these corners. Every figure here is from the schematic in
+ngspice 45 with the kit's models.
+
+## Corners
+
+The first six are the planned crossings. The other seven were added to bracket the CTLE's boost,
+which has the least margin, and to skew the n and p devices against each other.
+
+| corner | process | vdd (V) | temp (C) | res and cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | 0 | high |
+| ff_hot_low | ff | 1.71 | 85 | low |
+| ss_rc_low | ss | 1.71 | 85 | low |
+| ff_rc_high | ff | 1.89 | 0 | high |
+| tt_rc_low | tt | 1.80 | 27 | low |
+| tt_rc_high | tt | 1.80 | 27 | high |
+| ff_hot_hv_low | ff | 1.89 | 85 | low |
+| tt_hot_low | tt | 1.71 | 85 | low |
+| ff_cold_lv_low | ff | 1.71 | 0 | low |
+| sf_hot_low | sf | 1.71 | 85 | low |
+| fs_hot_low | fs | 1.71 | 85 | low |
+| sf_cold_high | sf | 1.71 | 0 | high |
+| fs_cold_high | fs | 1.71 | 0 | high |
+
+## How the runs were made
+
+The configuration is `corners/crossed.toml`. It holds the same cells, [spice] options and benches
+as the sign-off configuration, and its rows carry the same limits as the project's and the
+specification's rows for these benches. One run is
+
+```
+make crossed BENCH=ctle CORNER=ss_cold
+make crossed BENCH=slicer CORNER=ss_cold SAMPLES=5
+```
+
+which calls `signoff sim corners/crossed.toml BENCH --corner CORNER -j 1`. The slicer bench ran
+5 fixed-seed mismatch samples at each corner (the locked rows use 20). The other benches ran
+without mismatch. At most two simulations ran at once.
+
+What was run:
+
+- input, ctle and startup at all 13 corners;
+- slicer and dac at the first six, at ff_cold_lv_low and at the four skewed corners;
+- the dac bench at tt, ss_hot and ff_cold from the sign-off configuration, for comparison.
+
+The slicer and dac benches were not run at ff_hot_hv_low and tt_hot_low. The lane, the demux bench,
+the interpolator bench and the statistical model were not run at any crossed corner.
+
+## Results: input, CTLE and start-up
+
+| corner | return loss (dB) | boost, code 15 (dB) | boost, code 0 (dB) | vcm settling (ms) |
+|---|---|---|---|---|
+| limit | at most -10 | at least 14 | at most 3 | none |
+| ss_cold | -22.1 | 19.16 | -0.47 | 5.40 |
+| ff_hot_low | -22.1 | 14.69 | -0.39 | 4.83 |
+| ss_rc_low | -21.6 | 15.40 | -0.33 | 4.93 |
+| ff_rc_high | -22.4 | 19.44 | -0.58 | 5.32 |
+| tt_rc_low | -20.9 | 15.99 | -0.38 | 4.66 |
+| tt_rc_high | -21.8 | 18.68 | -0.52 | 5.48 |
+| ff_hot_hv_low | -22.2 | 15.05 | -0.39 | 4.82 |
+| tt_hot_low | -21.8 | 15.21 | -0.35 | 4.88 |
+| ff_cold_lv_low | -20.8 | 16.77 | -0.40 | 4.51 |
+| sf_hot_low | -21.9 | 15.15 | -0.46 | 4.81 |
+| fs_hot_low | -21.8 | 15.19 | -0.28 | 4.94 |
+| sf_cold_high | -22.6 | 18.63 | -0.70 | 5.30 |
+| fs_cold_high | -22.0 | 18.87 | -0.42 | 5.43 |
+
+Every row is met. The return loss lies between -20.8 and -22.6 dB, close to its figures at ss_hot
+and ff_cold (-20.7 and -20.8 dB). The longest vcm settling is 5.48 ms at tt_rc_high, inside the
+5.8 ms measured at ss_hot, from which the sequencer's start-up wait of about 6 ms is taken.
+
+The maximum boost follows the passives more than the transistors. Both degeneration resistors are
+res_high_po, and the boost is roughly the bypassed gain over the degenerated one, so the low
+resistor corner takes 1.6 dB from it at tt (15.99 against 17.6 dB). It is lowest at ff_hot_low
+(14.69 dB), where low res, a hot die and a low supply coincide, and that is 0.69 dB above the
+limit against 3.0 dB at ff_cold. No change was made, but the CTLE has no margin left for a
+resistor that lands low, and a redesign of its degeneration should be checked at ff_hot_low first.
+
+## Results: slicer, 5 samples
+
+| corner | offset after trim, worst (mV) | raw offset sigma, data (mV) | raw offset sigma, error (mV) |
+|---|---|---|---|
+| limit | at most 12 | none | none |
+| ss_cold | 5.63 | 11.6 | 25.8 |
+| ff_hot_low | 4.88 | 5.4 | 21.5 |
+| ss_rc_low | 1.13 | 8.6 | 24.0 |
+| ff_rc_high | 1.88 | 6.8 | 21.7 |
+| tt_rc_low | 3.38 | 6.6 | 23.5 |
+| tt_rc_high | 2.63 | 10.0 | 22.5 |
+| ff_cold_lv_low | 2.63 | 4.0 | 21.1 |
+| sf_hot_low | 1.88 | 6.9 | 23.2 |
+| fs_hot_low | 4.13 | 10.2 | 21.6 |
+| sf_cold_high | 4.13 | 8.6 | 22.8 |
+| fs_cold_high | 6.38 | 6.9 | 22.4 |
+
+The trimmed offset is met at every corner. Five samples give a rough sigma only, so the raw
+figures are not comparable with the 20-sample figures of the locked corners. Every corner drew the
+same five seeds, and all five have a negative raw offset, so the trim codes sit between 32 and 40.
+
+## Results: threshold DACs
+
+| corner | error, code 32 (mV) | error, code 63 (mV) | trim, code 0 (mV) | trim, code 63 (mV) | largest trim step (mV) | error decision (ps) | data decision (ps) |
+|---|---|---|---|---|---|---|---|
+| limit | at most 20 | at least 725 | at least 70 | at least 70 | at most 8 | none | none |
+| ss_cold | 4.39 | 1000.9 | 123.5 | 118.4 | 4.67 | 506.6 | 460.0 |
+| ff_hot_low | 3.41 | 852.1 | 88.8 | 86.9 | 3.06 | 314.4 | 315.4 |
+| ss_rc_low | 2.71 | 915.0 | 102.0 | 99.0 | 3.86 | 444.7 | 438.5 |
+| ff_rc_high | no value | no value | no value | no value | no value | no value | no value |
+| tt_rc_low | 0.12 | 902.8 | 92.7 | 91.5 | 3.20 | 325.3 | 324.7 |
+| tt_rc_high | 0.12 | 1065.7 | 117.4 | 115.0 | 4.07 | 340.1 | 332.5 |
+| ff_cold_lv_low | 3.93 | 814.8 | 80.0 | 78.9 | 2.85 | 308.4 | 310.4 |
+| sf_hot_low | 4.84 | 873.7 | 97.4 | 95.3 | 3.45 | 364.7 | 358.7 |
+| fs_hot_low | 5.61 | 909.1 | 89.6 | 88.0 | 3.69 | 379.5 | 373.3 |
+| sf_cold_high | 7.75 | 943.4 | 112.0 | 108.7 | 3.89 | 398.3 | 381.2 |
+| fs_cold_high | no value | no value | no value | no value | no value | no value | no value |
+| tt (locked) | TT_ERR_LOW | TT_ERR_TOP | TT_NEG | TT_POS | TT_STEP | TT_ERR_DELAY | TT_DATA_DELAY |
+| ss_hot (locked) | 4.40 | 1081.0 | 135.2 | 131.2 | 4.90 | 478.0 | 451.3 |
+| ff_cold (locked) | 3.19 | 784.8 | 88.4 | 87.2 | 3.08 | 248.7 | 255.6 |
+
+The decision columns are the time from the clock's mid-rail crossing to the output's, with 5 mV
+of overdrive, as the dac bench prints them.
+
+### DAC bench stops at ff_rc_high and fs_cold_high
+
+At both corners the bench exits with "threshold at the end of its bracket", so none of its five
+rows gets a value there, and those rows fail. The bench bisects each threshold inside 1.8 to 2.9
+times the code's ref difference. At these corners the top error code has a large ref difference
+(0.54 to 0.57 V) with fast nfets at 0 C, the signal pair leaves square law further, and the ratio
+at code 63 falls to 1.73 (ff_rc_high, odd phase) and 1.70 (fs_cold_high). The slicer itself still
+reaches the row. We ran the same bench with the lower bound of the bracket at 1.2 (a scratch
+wrapper outside the project, not committed) and got:
+
+| corner | error, code 32 (mV) | error, code 63 (mV) | trim, code 0 (mV) | trim, code 63 (mV) | largest trim step (mV) | error decision (ps) | data decision (ps) |
+|---|---|---|---|---|---|---|---|
+| ff_rc_high, wider bracket | 4.59 | 981.1 | 109.7 | 108.0 | 3.87 | 254.9 | 253.6 |
+| fs_cold_high, wider bracket | 7.22 | 924.2 | 93.6 | 91.7 | 3.99 | 420.7 | 387.1 |
+
+The mend belongs in the dac bench (its lower ratio bound), which is not a block file, so it was not
+made here and the two corners stay listed. A wider bracket also coarsens the bisection by about a
+third unless a step is added.
+
+At ff_rc_high the two phases also differ more than elsewhere at code 63 (1121 mV even, 981 mV
+odd, against 785 and 832 mV at ff_cold). Both are well above the row.
+
+### Slowest decisions at ss_cold
+
+The slicers decide latest at ss_cold, not at ss_hot. The likely cause is that at 1.71 V the
+threshold voltage of a cold slow die rises by more than its mobility gain makes up, but this was
+not isolated. The error slicer takes 506.6 ps
+against 478.0 ps at ss_hot (29 ps later), and the data slicer 460.0 ps against 451.3 ps. The
+offset and DAC rows are met there. The cost falls on the demux, whose even captures already lack
+setup at ss_hot. Its capture margin and the lane's timing must be checked at ss_cold as well as
+at ss_hot. The demux is being reworked elsewhere, so nothing was changed here.
