@@ -32,7 +32,7 @@ which has the least margin, and to skew the n and p devices against each other.
 
 The configuration is `corners/crossed.toml`. It holds the same cells, [spice] options and benches
 as the sign-off configuration, and its rows carry the same limits as the project's and the
-specification's rows for these benches. One run is
+specification's rows for these benches. A run is started with, for example,
 
 ```
 make crossed BENCH=ctle CORNER=ss_cold
@@ -45,12 +45,11 @@ without mismatch. At most two simulations ran at once.
 
 What was run:
 
-- input, ctle and startup at all 13 corners;
-- slicer and dac at the first six, at ff_cold_lv_low and at the four skewed corners;
+- input, ctle, slicer, dac and startup at all 13 corners;
 - the dac bench at tt, ss_hot and ff_cold from the sign-off configuration, for comparison.
 
-The slicer and dac benches were not run at ff_hot_hv_low and tt_hot_low. The lane, the demux bench,
-the interpolator bench and the statistical model were not run at any crossed corner.
+The lane, the demux bench, the interpolator bench and the statistical model were not run at any
+crossed corner.
 
 ## Results: input, CTLE and start-up
 
@@ -78,8 +77,8 @@ and ff_cold (-20.7 and -20.8 dB). The longest vcm settling is 5.48 ms at tt_rc_h
 The maximum boost follows the passives more than the transistors. Both degeneration resistors are
 res_high_po, and the boost is roughly the bypassed gain over the degenerated one, so the low
 resistor corner takes 1.6 dB from it at tt (15.99 against 17.6 dB). It is lowest at ff_hot_low
-(14.69 dB), where low res, a hot die and a low supply coincide, and that is 0.69 dB above the
-limit against 3.0 dB at ff_cold. No change was made, but the CTLE has no margin left for a
+(14.69 dB), where low res, a hot die and a low supply coincide. That is 0.69 dB above the limit,
+where ff_cold keeps 3.0 dB. No change was made, but the CTLE has no margin left for a
 resistor that lands low, and a redesign of its degeneration should be checked at ff_hot_low first.
 
 ## Results: slicer, 5 samples
@@ -93,6 +92,8 @@ resistor that lands low, and a redesign of its degeneration should be checked at
 | ff_rc_high | 1.88 | 6.8 | 21.7 |
 | tt_rc_low | 3.38 | 6.6 | 23.5 |
 | tt_rc_high | 2.63 | 10.0 | 22.5 |
+| ff_hot_hv_low | 3.38 | 5.5 | 22.1 |
+| tt_hot_low | 5.63 | 6.6 | 22.8 |
 | ff_cold_lv_low | 2.63 | 4.0 | 21.1 |
 | sf_hot_low | 1.88 | 6.9 | 23.2 |
 | fs_hot_low | 4.13 | 10.2 | 21.6 |
@@ -114,12 +115,14 @@ same five seeds, and all five have a negative raw offset, so the trim codes sit 
 | ff_rc_high | no value | no value | no value | no value | no value | no value | no value |
 | tt_rc_low | 0.12 | 902.8 | 92.7 | 91.5 | 3.20 | 325.3 | 324.7 |
 | tt_rc_high | 0.12 | 1065.7 | 117.4 | 115.0 | 4.07 | 340.1 | 332.5 |
+| ff_hot_hv_low | 3.66 | 857.1 | 97.2 | 95.1 | 3.36 | 257.9 | 260.0 |
+| tt_hot_low | 0.12 | 894.9 | 93.8 | 92.0 | 3.13 | 365.1 | 361.3 |
 | ff_cold_lv_low | 3.93 | 814.8 | 80.0 | 78.9 | 2.85 | 308.4 | 310.4 |
 | sf_hot_low | 4.84 | 873.7 | 97.4 | 95.3 | 3.45 | 364.7 | 358.7 |
 | fs_hot_low | 5.61 | 909.1 | 89.6 | 88.0 | 3.69 | 379.5 | 373.3 |
 | sf_cold_high | 7.75 | 943.4 | 112.0 | 108.7 | 3.89 | 398.3 | 381.2 |
 | fs_cold_high | no value | no value | no value | no value | no value | no value | no value |
-| tt (locked) | TT_ERR_LOW | TT_ERR_TOP | TT_NEG | TT_POS | TT_STEP | TT_ERR_DELAY | TT_DATA_DELAY |
+| tt (locked) | 0.12 | 1008.0 | 105.8 | 103.7 | 3.53 | 332.7 | 326.5 |
 | ss_hot (locked) | 4.40 | 1081.0 | 135.2 | 131.2 | 4.90 | 478.0 | 451.3 |
 | ff_cold (locked) | 3.19 | 784.8 | 88.4 | 87.2 | 3.08 | 248.7 | 255.6 |
 
@@ -141,19 +144,18 @@ wrapper outside the project, not committed) and got:
 | ff_rc_high, wider bracket | 4.59 | 981.1 | 109.7 | 108.0 | 3.87 | 254.9 | 253.6 |
 | fs_cold_high, wider bracket | 7.22 | 924.2 | 93.6 | 91.7 | 3.99 | 420.7 | 387.1 |
 
-The mend belongs in the dac bench (its lower ratio bound), which is not a block file, so it was not
-made here and the two corners stay listed. A wider bracket also coarsens the bisection by about a
-third unless a step is added.
+The mend belongs in the dac bench (its lower ratio bound). It was not made, and the two corners
+stay listed as open. Note that a wider bracket also coarsens the bisection by about half unless a
+step is added.
 
 At ff_rc_high the two phases also differ more than elsewhere at code 63 (1121 mV even, 981 mV
 odd, against 785 and 832 mV at ff_cold). Both are well above the row.
 
 ### Slowest decisions at ss_cold
 
-The slicers decide latest at ss_cold, not at ss_hot. The likely cause is that at 1.71 V the
-threshold voltage of a cold slow die rises by more than its mobility gain makes up, but this was
-not isolated. The error slicer takes 506.6 ps
-against 478.0 ps at ss_hot (29 ps later), and the data slicer 460.0 ps against 451.3 ps. The
-offset and DAC rows are met there. The cost falls on the demux, whose even captures already lack
+The slicers decide latest at ss_cold, not at ss_hot. The error slicer takes 506.6 ps against
+478.0 ps at ss_hot (29 ps later), and the data slicer 460.0 ps against 451.3 ps. The likely cause
+is that at 1.71 V the threshold voltage of a cold slow die rises by more than its mobility gain
+makes up, but this was not isolated. The offset and DAC rows are met there. The cost falls on the demux, whose even captures already lack
 setup at ss_hot. Its capture margin and the lane's timing must be checked at ss_cold as well as
 at ss_hot. The demux is being reworked elsewhere, so nothing was changed here.
