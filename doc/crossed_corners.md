@@ -156,6 +156,8 @@ odd, against 785 and 832 mV at ff_cold). Both are well above the row.
 The slicers decide latest at ss_cold, not at ss_hot. The error slicer takes 506.6 ps against
 478.0 ps at ss_hot (29 ps later), and the data slicer 460.0 ps against 451.3 ps. The likely cause
 is that at 1.71 V the threshold voltage of a cold slow die rises by more than its mobility gain
-makes up, but this was not isolated. The offset and DAC rows are met there. The cost falls on the demux, whose even captures already lack
-setup at ss_hot. Its capture margin and the lane's timing must be checked at ss_cold as well as
-at ss_hot. The demux is being reworked elsewhere, so nothing was changed here.
+makes up, but this was not isolated. The offset and DAC rows are met there.
+
+The cost falls on the demux, whose even captures already lack setup at ss_hot. Its capture margin
+and the lane's timing must be checked at ss_cold as well as at ss_hot. The slicers and the demux
+were not changed for this.
