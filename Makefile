@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi pi-fit demux dac extract logic lint signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi pi-fit demux dac extract crossed logic lint signoff check clean
 
 all: channel rtl
 
@@ -70,6 +70,12 @@ pi-fit: all
 			> build/pi_fit/$$corner.spice || exit 1; \
 	done
 	$(PYTHON) benches/pi_fit.py --rounds 1 --write $(foreach corner,$(PI_CORNERS),--header $(corner)=build/pi_fit/$(corner).spice)
+
+# CROSSED CORNERS
+# CI never runs these. The recorded slicer runs used SAMPLES=5.
+crossed: all
+	$(if $(BENCH),,$(error BENCH is not set))
+	$(SIGNOFF) sim corners/crossed.toml $(BENCH) --corner $(CORNER) -j 1 $(if $(SAMPLES),--samples $(SAMPLES))
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
