@@ -13,12 +13,12 @@ CODES = 64
 ZERO = 32
 # Each round bisects both error slicers at one code and both data slicers at another
 ROUNDS = ((32, 32), (16, 0), (40, 16), (48, 48), (56, 56), (63, 63))
-STEPS = 7
+STEPS = 8
 SLICERS = ("err_ev", "err_od", "trim_ev", "trim_od")
 CELLS = ("bias", "ctle", "slicer_data", "slicer_err", "ckbuf")
 
 # Bisection brackets around the pair ratio, as a multiple of the ref difference
-RATIO_LOW = 1.8
+RATIO_LOW = 1.2
 RATIO_HIGH = 2.9
 BRACKET_MARGIN = 0.015  # V, covers the offset where the ref difference is near zero
 
