@@ -1,7 +1,11 @@
 import argparse
 import math
 import os
+import re
+import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,10 +28,21 @@ PPM_CASES = (0, 200, -200)
 
 # CLOSED-LOOP RUNS
 ACQUIRE_WORDS = 6000  # longest run to lock, calibration included
-TRACK_WORDS = 4000  # kept after lock
+TRACK_WORDS = 2200  # kept after lock, 80 periods of the PJ after settling
 SETTLE_WORDS = 200  # dropped after lock before the phase is read
 STARTUP_WAIT = 64  # words, as the plant has no coupling capacitors to charge
 PLANT_SEED = 1
+SIMULATORS = 3  # Icarus runs at once
+
+# PLANT PIPELINE
+# The bench writes each word to the logic as two bytes, and the first bit of a word reaches the pi
+# pins four words later (LOGIC_WORDS, timed in Icarus by the tests). Two words of decision delay
+# make the loop delay the D that cdr_mm states. The pi settles within the word that its pins
+# change, so codes reach the slicers at once.
+LOOP_DELAY = 6  # D of cdr_mm, words
+LOGIC_WORDS = 4
+DECISION_WORDS = LOOP_DELAY - LOGIC_WORDS
+CODE_WORDS = 0
 
 # SMALL-SIGNAL PULSES
 PAD_CAPACITANCE = 200e-15  # a side
@@ -423,13 +438,23 @@ def environment():
 
 
 def measure_corner(workdir):
-    """Block benches of this corner through jeweleye.extract, which also writes corner.json."""
+    """Block benches of this corner through jeweleye.extract, which also writes corner.json.
+
+    Returns the corner data and the CPU seconds of each part.
+    """
     from jeweleye import extract
 
     folder = workdir / "extract"
     folder.mkdir(exist_ok=True)
-    data, _, _ = extract.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
-    return data
+    data, seconds, _ = extract.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    return data, seconds
+
+
+def stated_loop_delay(path=Path(__file__).resolve().parent.parent / "rtl/cdr_mm.sv"):
+    found = re.search(r"\bD = (\d+) words", Path(path).read_text())
+    if not found:
+        raise ModelError(f"{path} states no loop delay D")
+    return int(found.group(1))
 
 
 def plant_config(data, mode, pulses, ppm, pj):
@@ -443,7 +468,8 @@ def plant_config(data, mode, pulses, ppm, pj):
                        decision_delay=(delay["ev"], delay["od"]),
                        trim_dac=(dac["trim_ev"], dac["trim_od"]), dlev_dac=(dac["err_ev"], dac["err_od"]),
                        slicer_offset=(offset["ev"], offset["od"]), ui=UI, pattern="prbs7", ppm=ppm,
-                       rj_rms=RJ_RMS, pj_pp=pj, pj_frequency=PJ_FREQUENCY, seed=PLANT_SEED)
+                       rj_rms=RJ_RMS, pj_pp=pj, pj_frequency=PJ_FREQUENCY, seed=PLANT_SEED,
+                       decision_words=DECISION_WORDS, code_words=CODE_WORDS, data_delay=0.0)
 
 
 def register_writes(logic_run, data, mode):
@@ -456,7 +482,29 @@ def register_writes(logic_run, data, mode):
             (3, logic_run.MODE, int(mode == "long"))]
 
 
-def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None):
+class Simulators:
+    """One Icarus build for each thread, because a cocotb runner keeps the state of its last run."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.local = threading.local()
+        self.lock = threading.Lock()
+        self.count = 0
+
+    def runner(self):
+        from jeweleye import logic_run
+
+        if not hasattr(self.local, "runner"):
+            with self.lock:
+                self.count += 1
+                folder = self.folder / f"icarus{self.count}"
+            folder.mkdir(parents=True, exist_ok=True)
+            self.local.folder = folder
+            self.local.runner = logic_run.build(folder)
+        return self.local.runner, self.local.folder
+
+
+def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
     """The RTL in Icarus around this corner's plant; returns the trace, a column a signal.
 
     With track, the run stops that many words after lock. Returns the trace and the state
@@ -464,36 +512,56 @@ def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None):
     """
     from jeweleye import logic_run
 
+    runner, folder = simulators.runner() if simulators else (None, None)
     words = ACQUIRE_WORDS + (track or 0)
     trace = logic_run.run(plant_config(data, mode, pulses, ppm, pj), words,
-                          writes=register_writes(logic_run, data, mode), stop_after_lock=track)
+                          writes=register_writes(logic_run, data, mode), stop_after_lock=track,
+                          folder=folder, runner=runner)
     return trace, logic_run.ACQUIRING
 
 
 def cpu_seconds():
-    """This process and the simulators it started."""
-    return sum(os.times()[:4])
+    """This process and every simulator it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_loops(data, pulses, workdir):
+    """The lock run and the tracking runs of both modes, SIMULATORS at a time."""
+    simulators = Simulators(workdir / "logic")
+    with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
+        lock_run = pool.submit(closed_loop, data, "long", pulses["long"], track=0, simulators=simulators)
+        runs = {(mode, ppm): pool.submit(closed_loop, data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS,
+                                         simulators)
+                for mode in MODES for ppm in PPM_CASES}
+        lock = lock_words(*lock_run.result())
+        traces = {key: run.result()[0] for key, run in runs.items()}
+    loops = {mode: [tracking(traces[mode, ppm], data, mode_pulse(data, mode), ppm) for ppm in PPM_CASES]
+             for mode in MODES}
+    return lock, loops
 
 
 def run_model():
     workdir = environment()
+    if stated_loop_delay() != LOOP_DELAY:
+        raise ModelError(f"cdr_mm states D = {stated_loop_delay()} words, the plant's pipeline {LOOP_DELAY}")
     started = cpu_seconds()
-    data = measure_corner(workdir)
+    data, parts = measure_corner(workdir)
     extracted = cpu_seconds()
 
     pulses = {mode: boost_pulses(data, mode, pad_pulse(mode)) for mode in MODES}
-    lock = lock_words(*closed_loop(data, "long", pulses["long"], track=0))
-    loops = {}
-    for mode in MODES:
-        pulse = mode_pulse(data, mode)
-        loops[mode] = [tracking(closed_loop(data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS)[0], data, pulse, ppm)
-                       for ppm in PPM_CASES]
+    lock, loops = run_loops(data, pulses, workdir)
     looped = cpu_seconds()
 
     figures = corner_figures(data, loops, lock, pulses)
+    figures["loop_delay_words"] = DECISION_WORDS + LOGIC_WORDS + CODE_WORDS
+    for part, seconds in parts.items():
+        figures[f"cpu_extract_{part}_seconds"] = seconds
     figures["extract_cpu_seconds"] = extracted - started
     figures["logic_cpu_seconds"] = looped - extracted
     figures["model_cpu_seconds"] = cpu_seconds() - looped
+    figures["total_cpu_seconds"] = cpu_seconds() - started
     return figures
 
 

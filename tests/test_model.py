@@ -1,5 +1,8 @@
 import copy
 import math
+import re
+import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -9,6 +12,7 @@ from jeweleye import jitter, model, stateye
 from jeweleye.model import ModelError
 from jeweleye.stateye import Pulse
 
+ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 PS = 1e-12
 PI_STEP = 2 * UI / 128
@@ -357,12 +361,12 @@ def test_main_prints_every_row_figure(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     data = corner(long=(0.0, 0.3, -0.03))
 
-    def locked_trace(data, mode, pulses, ppm=0, pj=0.0, track=None):
+    def locked_trace(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
         words = 1000
         phase = np.full(words, stateye.mm_zero(model.mode_pulse(data, mode)))
         return word_trace(phase, np.full(words, 7)), ACQUIRING
 
-    monkeypatch.setattr(model, "measure_corner", lambda workdir: data)
+    monkeypatch.setattr(model, "measure_corner", lambda workdir: (data, {"front_end": 1.0}))
     monkeypatch.setattr(model, "pad_pulse", lambda mode: pad())
     monkeypatch.setattr(model, "closed_loop", locked_trace)
     assert model.main([]) == 0
@@ -370,3 +374,60 @@ def test_main_prints_every_row_figure(monkeypatch, tmp_path, capsys):
     for name in ("timing_margin_long_ui", "timing_margin_short_ui", "dlev_span_margin_mv", "lock_words"):
         assert math.isfinite(float(printed[name])), name
     assert int(printed["lock_words"]) == 100
+    assert int(printed["loop_delay_words"]) == 6
+    assert float(printed["cpu_extract_front_end_seconds"]) == 1.0
+
+
+# LOOP DELAY
+
+LOGIC_SOURCES = ["tests/cases/loop_delay_tb.sv", "benches/logic/logic_tb.sv", "rtl/rx_logic.sv", "rtl/word_2to1.sv",
+                 "rtl/pi_decode.sv", "rtl/cdr_mm.sv", "rtl/seq.sv", "rtl/prbs7_chk.sv", "rtl/regs.sv"]
+
+
+def logic_delay_rows(tmp_path):
+    vvp = tmp_path / "loop_delay.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / path) for path in LOGIC_SOURCES],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    pattern = r"^word (\d+) wrote (\d+) (\d+) words (\d+) (\d+) phase (\d+) code (\d+) ctrl_changed (\d)$"
+    rows = [tuple(map(int, found)) for found in re.findall(pattern, run.stdout, re.M)]
+    assert len(rows) == 80, run.stdout[-500:]
+    return rows
+
+
+def logic_words(rows):
+    """Words from the plant word written with the first votes to the pi pins that follow them."""
+    written = next(word for word, d, *_ in rows if d) - 1
+    moved = next(word for word, *_, phase, code, changed in rows if phase)
+    coded = next(word for word, *_, code, changed in rows if code)
+    pinned = next(word for word, *_, changed in rows if word > coded and changed)
+    return moved - written + pinned - coded
+
+
+def test_logic_takes_the_words_that_the_plant_assumes(tmp_path):
+    assert logic_words(logic_delay_rows(tmp_path)) == model.LOGIC_WORDS
+
+
+def test_plant_pipeline_makes_the_stated_loop_delay():
+    assert model.stated_loop_delay() == 6
+    assert model.DECISION_WORDS + model.LOGIC_WORDS + model.CODE_WORDS == model.stated_loop_delay()
+    config = model.plant_config(corner(), "long", {4: (pad(), "transient")}, 0, 0.0)
+    assert (config.decision_words, config.code_words) == (2, 0)
+
+
+def test_logic_words_counts_from_the_vote_to_the_pins():
+    # votes written at word 40, phase moves at 43, code at 50 and the pins at 51
+    rows = [(word, 1 if word > 40 else 0, 0, 0, 0, 1 if word >= 43 else 0, 1 if word >= 50 else 0,
+             1 if word in (51, 59) else 0) for word in range(80)]
+    assert logic_words(rows) == 4
+    late_pins = [row[:7] + (1 if row[0] in (53, 59) else 0,) for row in rows]
+    assert logic_words(late_pins) == 6
+
+
+def test_stated_loop_delay_must_be_found(tmp_path):
+    path = tmp_path / "cdr_mm.sv"
+    path.write_text("// Loop delay of a few words.\n")
+    with pytest.raises(ModelError):
+        model.stated_loop_delay(path)
