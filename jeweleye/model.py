@@ -27,7 +27,10 @@ PJ_FREQUENCY = 5e6
 PPM_CASES = (0, 200, -200)
 
 # CLOSED-LOOP RUNS
-ACQUIRE_WORDS = 6000  # longest run to lock, calibration included
+# The acquisition time-out resets to 4096 words and each time-out starts a frequency search. At tt
+# the short channel at -200 ppm slipped at a false frequency until its first search and locked after
+# about 9600 words, so a run allows three time-outs, as the logic bench does.
+ACQUIRE_WORDS = 3 * 4096
 TRACK_WORDS = 2200  # kept after lock, 80 periods of the PJ after settling
 SETTLE_WORDS = 200  # dropped after lock before the phase is read
 STARTUP_WAIT = 64  # words, as the plant has no coupling capacitors to charge
@@ -248,7 +251,7 @@ def lock_words(trace, acquiring):
     return int(found[0])
 
 
-def tracking(trace, data, pulse, ppm):
+def tracking(trace, data, pulse, ppm, mode=""):
     """Residual PJ, phase spread and mean phase of the data slicers after lock.
 
     The plant's true phase is the even data slicer's decision instant from the peak of the
@@ -262,12 +265,12 @@ def tracking(trace, data, pulse, ppm):
     if not lock.size == phase.size == code.size:
         raise ModelError("the logic trace's columns differ in length")
     if not lock.any():
-        raise ModelError(f"the CDR did not lock in the {ppm} ppm run")
+        raise ModelError(f"the CDR did not lock in the {mode} {ppm} ppm run within {lock.size} words")
     first = int(np.argmax(lock)) + SETTLE_WORDS
     if phase.size - first < 4 * WORD:
         raise ModelError(f"the {ppm} ppm run holds too few words after lock")
     if not np.all(lock[first:]):
-        raise ModelError(f"the CDR lost lock in the {ppm} ppm run")
+        raise ModelError(f"the CDR lost lock in the {mode} {ppm} ppm run")
     if np.any((code < 0) | (code >= PI_STEPS)) or not np.all(np.isfinite(phase)):
         raise ModelError(f"the {ppm} ppm run holds a pi code or phase out of range")
 
@@ -536,10 +539,15 @@ def run_loops(data, pulses, workdir):
                                          simulators)
                 for mode in MODES for ppm in PPM_CASES}
         lock = lock_words(*lock_run.result())
-        traces = {key: run.result()[0] for key, run in runs.items()}
-    loops = {mode: [tracking(traces[mode, ppm], data, mode_pulse(data, mode), ppm) for ppm in PPM_CASES]
+        traces = {key: run.result() for key, run in runs.items()}
+    loops = {mode: [tracking(traces[mode, ppm][0], data, mode_pulse(data, mode), ppm, mode) for ppm in PPM_CASES]
              for mode in MODES}
-    return lock, loops
+    searches = {f"lock_words_{mode}_{ppm_name(ppm)}": lock_words(*traces[mode, ppm]) for mode, ppm in traces}
+    return lock, loops, searches
+
+
+def ppm_name(ppm):
+    return f"{'minus' if ppm < 0 else 'plus'}{abs(ppm)}ppm" if ppm else "0ppm"
 
 
 def run_model():
@@ -551,10 +559,11 @@ def run_model():
     extracted = cpu_seconds()
 
     pulses = {mode: boost_pulses(data, mode, pad_pulse(mode)) for mode in MODES}
-    lock, loops = run_loops(data, pulses, workdir)
+    lock, loops, searches = run_loops(data, pulses, workdir)
     looped = cpu_seconds()
 
     figures = corner_figures(data, loops, lock, pulses)
+    figures.update(searches)
     figures["loop_delay_words"] = DECISION_WORDS + LOGIC_WORDS + CODE_WORDS
     for part, seconds in parts.items():
         figures[f"cpu_extract_{part}_seconds"] = seconds
