@@ -28,7 +28,9 @@ TRIM_ZERO = lane.TRIM_ZERO
 
 CHANNELS = ("long", "short")
 MODE_BOOST = {"long": lane.BOOST_LONG, "short": 1}
-SWEEP_BOOST = {"long": range(2, 9), "short": range(0, 5)}
+# Transient pulses at the codes where the zero of h1 crosses the pulse peak. Above them the lock
+# point only moves further ahead, and the model takes the small-signal pulse there.
+SWEEP_BOOST = {"long": range(2, 6), "short": range(0, 3)}
 
 # PULSE RUNS
 LAUNCH = 1e-9

@@ -55,7 +55,7 @@ PULSE_LEAD = 1e-9  # grid starts this long before the launch
 
 # LEVER SETTINGS
 CENTRING_LIMIT = 0.04  # UI from the bathtub centre
-DELAYS = np.arange(0, 101, 10) * 1e-12  # data-clock delays weighed
+DELAYS = np.arange(0, 251, 10) * 1e-12  # data-clock delays weighed
 
 
 class ModelError(RuntimeError):
