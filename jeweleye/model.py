@@ -396,6 +396,7 @@ def mode_figures(data, mode, pulse, loops):
 def assumptions():
     return {"rj_rms_ps": 1e12 * RJ_RMS, "pj_pp_ps": 1e12 * PJ_PP, "pj_frequency_mhz": 1e-6 * PJ_FREQUENCY,
             "ber_estimate_log10": math.log10(jitter.BER_TARGET), "transition_density": jitter.TRANSITION_DENSITY,
+            "frequency_offset_ppm": max(abs(ppm) for ppm in PPM_CASES), "loop_delay_words": LOOP_DELAY,
             "centring_limit_ui": CENTRING_LIMIT}
 
 
@@ -564,7 +565,6 @@ def run_model():
 
     figures = corner_figures(data, loops, lock, pulses)
     figures.update(searches)
-    figures["loop_delay_words"] = DECISION_WORDS + LOGIC_WORDS + CODE_WORDS
     for part, seconds in parts.items():
         figures[f"cpu_extract_{part}_seconds"] = seconds
     figures["extract_cpu_seconds"] = extracted - started
@@ -581,8 +581,9 @@ def main(argv=None):
     except (ModelError, EyeError, JitterError, ImportError, OSError, RuntimeError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
-    print(f"figures of the statistical model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}; "
-          "rates are estimates with the RJ and PJ printed", file=sys.stderr)
+    print(f"figures of the statistical model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, built from "
+          "schematic block benches at that corner and the RTL in Icarus on its plant; the 1e-12 rate is an "
+          "estimate with the RJ, PJ and frequency offsets printed", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {round(value, 4):g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

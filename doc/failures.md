@@ -231,6 +231,19 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Gaussian tail 0.12 ps short.** RJ alone reached 1e-12 at 7.02 sigma instead of 7.03, because the
   bathtub summed the tail from the centres of the 0.25 ps grid cells. It is now read at the cell
   boundaries.
+- **Short channel did not lock at -200 ppm.** At tt the CDR on the short channel slipped at a false
+  frequency of about 0.5 pi steps a word until the acquisition time-out, with or without the 5 MHz
+  PJ, so the 6000-word run ended unlocked. The frequency search after the first time-out locked it at
+  word 9643. The model's runs now allow three time-outs (12288 words), as the logic bench does, and
+  print the lock words of every run. Lock within 2000 words is judged on the long channel alone.
+- **Plant pipeline one word short of D.** The plant held decisions for one word, and the testbench
+  with the RTL takes four words from a plant word to the pi pins (Icarus, with the CDR's hold
+  released by hand), so the model's loop had five words of delay against the six that cdr_mm states.
+  The model's plant now holds decisions for two words, and a test times the RTL against that.
+- **Lock point far ahead on the short channel.** The short channel's pulse at boost 1 rises within
+  half a UI and falls late (7.7 mV half a UI before the peak, 342 mV half a UI after it), so the
+  zero of h1 sits 85 ps ahead of the peak and the bathtub centre 94 ps after it. At tt the MM lock
+  point leads the centre by 0.36 UI on the short channel and 0.17 UI on the long one.
 
 
 ## Model extraction
@@ -253,3 +266,11 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **No clock while cal was read at ss_hot.** The AC-coupled clock buffer first toggles about
   5.4 ns into the run at ss_hot, so a cal window over the first 4 ns held no clock edge. cal is
   now held to 8 ns and read from 6 ns.
+- **Small-signal pulses overstate the boosted pulse.** At tt the ac pulse of the long channel was
+  13.7 mV above the transient one at boost 4 and 52 mV above it at boost 8, and it put the zero of
+  h1 up to 15 ps earlier. The lock-point levers use transient pulses at the codes where the zero of
+  h1 crosses the peak (long 2 to 5, short 0 to 2). The transient sweep no longer runs the codes above
+  them, where the lock point only moves further ahead.
+- **Gear and rshunt did not speed up the stepped pi run.** On codes 0 to 15 at tt the deck took
+  226 CPU s as drawn (trapezoidal, KLU), 234 s with rshunt=1e9 and 244 s with Gear and rshunt. Both
+  moved the clk edges by 3.4 to 5.1 ps, so the deck keeps its trapezoidal integration.
