@@ -344,8 +344,16 @@ def levers(data, mode, pulses, loop):
             continue
         figures[f"{key}_usable"] = 1
         figures[f"{key}_small_signal"] = int(source == "ac")
+        figures[f"{key}_lock_ps_from_peak"] = 1e12 * (zero - pulse.peak())
+        figures[f"{key}_centre_ps_from_peak"] = 1e12 * (centre - pulse.peak())
         figures[f"{key}_from_centre_ui"] = (zero - centre) / UI
         figures[f"{key}_margin_ui"] = jitter.timing_margin(distribution, UI, zero) / UI
+    usable = [boost for boost in pulses if figures.get(f"lever_boost_{mode}_{boost}_usable")]
+    if usable:
+        best = max(usable, key=lambda boost: figures[f"lever_boost_{mode}_{boost}_margin_ui"])
+        figures[f"lever_boost_{mode}_best"] = best
+        figures[f"lever_boost_{mode}_best_margin_ui"] = figures[f"lever_boost_{mode}_{best}_margin_ui"]
+        figures[f"lever_boost_{mode}_best_from_centre_ui"] = figures[f"lever_boost_{mode}_{best}_from_centre_ui"]
 
     pulse = pulses[mode_boost(data, mode)][0]
     zero = stateye.mm_zero(pulse)

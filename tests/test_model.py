@@ -315,6 +315,18 @@ def test_delay_lever_centres_an_early_lock_point():
     assert figures["lever_training_long_margin_ui"] >= max(margins.values()) - PI_STEP / UI
 
 
+@pytest.mark.parametrize("order", [(0.02, 0.08), (0.08, 0.02)])
+def test_boost_lever_picks_the_code_nearest_the_centre(order):
+    pulses = {boost: (model.mode_pulse(corner(long=(0.0, 0.3, -undershoot)), "long"), "transient")
+              for boost, undershoot in zip((4, 5), order)}
+    figures = model.levers(corner(), "long", pulses, still_loop())
+    best = 4 if order[0] < order[1] else 5
+    other = 9 - best
+    assert figures["lever_boost_long_best"] == best
+    assert figures["lever_boost_long_best_margin_ui"] > figures[f"lever_boost_long_{other}_margin_ui"]
+    assert figures[f"lever_boost_long_{best}_lock_ps_from_peak"] > figures[f"lever_boost_long_{other}_lock_ps_from_peak"]
+
+
 def test_corner_figures_hold_every_row_figure():
     data = corner(long=(0.02, 0.3, 0.08, 0.02))
     loops = {mode: [still_loop(stateye.mm_zero(model.mode_pulse(data, mode)))] for mode in model.MODES}
