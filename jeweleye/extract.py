@@ -47,6 +47,11 @@ LIMIT_HALF_PERIOD = 2e-9
 LIMIT_STOP = 9e-9
 LIMIT_BOOST = 15
 
+# INTERPOLATOR RUN
+# A 20 ps step limit put the clk edges of codes 1 to 15 at ss_hot 0.5 to 1.0 ps later than the pi
+# bench's 10 ps, and took 117 CPU s against about 166 s pro rata from the whole 10 ps run.
+PI_MAX_STEP = 20e-12
+
 # SWEEP RUN
 SWEEP_PI_CODE = 0
 CAL_UNTIL = 8e-9
@@ -652,7 +657,8 @@ def sweep_figures(wave, rises, falls, vdd):
 def interpolator_edges(setup):
     """clk and clkb edges from ck0 at every pi code, from the interpolator's stepped transient."""
     from jeweleye import pi_phase
-    found = pi_phase.measure_edges(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=2)
+    found = pi_phase.measure_edges(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=2,
+                                   max_step=PI_MAX_STEP)
     edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
              for name in ("clk_edge", "clkb_edge")}
     return edges["clk_edge"], edges["clkb_edge"], float(np.mean(found["clk_duty"]))

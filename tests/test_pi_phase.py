@@ -155,3 +155,19 @@ def test_bad_waveform_fails(name):
 def test_waveform_that_stops_early_fails():
     with pytest.raises(PhaseError, match="ends at"):
         read_waveform(CASES / "pi_wave_good.txt", 1e-9)
+
+
+def test_edge_on_the_old_window_boundary_is_found():
+    # Code 19 stands for code 119 at tt with the slicers as load: its clk edges fell 1 ps ahead of
+    # its last whole nanosecond and 0.6 ps after the next one.
+    phases = 999e-12 + (np.arange(32) - 19) * STEP
+    edges = []
+    for index, phase in enumerate(phases):
+        slot = START + index * CODE_TIME
+        late = 1.6e-12 if index == 19 else 0.0
+        edges += [slot + phase, slot + PERIOD + phase + late]
+    found = window_edges(np.sort(edges), 32)
+    assert found[19] == pytest.approx((START + 19 * CODE_TIME + PERIOD + 999e-12 + 1.6e-12 - CK0_CROSS) % PERIOD,
+                                      abs=1e-15)
+    expected = (START + np.arange(32) * CODE_TIME + PERIOD + phases - CK0_CROSS) % PERIOD
+    assert np.allclose(np.delete(found, 19), np.delete(expected, 19), atol=1e-15)
