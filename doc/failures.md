@@ -306,4 +306,6 @@ changed. Figures are from the schematic unless an entry says otherwise.
   them, where the lock point only moves further ahead.
 - **Gear and rshunt did not speed up the stepped pi run.** On codes 0 to 15 at tt the deck took
   226 CPU s as drawn (trapezoidal, KLU), 234 s with rshunt=1e9 and 244 s with Gear and rshunt. Both
-  moved the clk edges by 3.4 to 5.1 ps, so the deck keeps its trapezoidal integration.
+  moved the clk edges by 3.4 to 5.1 ps, so the deck keeps its trapezoidal integration. A 20 ps step
+  limit instead of 10 ps took 117 CPU s on the same codes at ss_hot and put the edges 0.5 to 1.0 ps
+  later, and the extraction now runs the deck with it. The pi bench keeps 10 ps.
