@@ -1,4 +1,4 @@
-// Drives logic_tb as the cocotb plant loop does and prints, at each word, what the plant wrote and where it has got to.
+// Times the logic from a plant word to the pi pins, driven as the cocotb plant loop drives it.
 `timescale 1ns / 1ps
 
 module loop_delay_tb;
@@ -45,7 +45,7 @@ module loop_delay_tb;
         #29 rst_n = 1'b1;
     end
 
-    // The sequencer holds the CDR until it acquires, so the loop is opened by hand to time it.
+    // The sequencer holds the CDR until it acquires, so the hold is released by hand to time the path.
     initial force bench.dut.cdr.hold = 1'b0;
 
     // WORDS
