@@ -278,7 +278,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   zero of h1 sits 85 ps ahead of the peak and the bathtub centre 94 ps after it. At tt the MM lock
   point leads the centre by 0.36 UI on the short channel and 0.17 UI on the long one.
 - **Timing rows missed with the lock point as built.** With boost 4 (long) and 1 (short) and no
-  data-clock delay, the model gave timing_margin_long_ui of 0.076, 0.043 and 0.145 and
+  data-clock delay, the model gave timing_margin_long_ui of 0.076, 0.047 and 0.145 and
   timing_margin_short_ui of -0.083, -0.088 and -0.057 at tt, ss_hot and ff_cold. Nothing in the
   circuits or the logic was changed. The model prints every lever's lock point and margin instead.
 
