@@ -1,7 +1,11 @@
 import argparse
 import math
 import os
+import re
+import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,11 +27,25 @@ PJ_FREQUENCY = 5e6
 PPM_CASES = (0, 200, -200)
 
 # CLOSED-LOOP RUNS
-ACQUIRE_WORDS = 6000  # longest run to lock, calibration included
-TRACK_WORDS = 4000  # kept after lock
+# The acquisition time-out resets to 4096 words and each time-out starts a frequency search. At tt
+# the short channel at -200 ppm slipped at a false frequency until its first search and locked after
+# about 9600 words, so a run allows three time-outs, as the logic bench does.
+ACQUIRE_WORDS = 3 * 4096
+TRACK_WORDS = 2200  # kept after lock, 80 periods of the PJ after settling
 SETTLE_WORDS = 200  # dropped after lock before the phase is read
 STARTUP_WAIT = 64  # words, as the plant has no coupling capacitors to charge
 PLANT_SEED = 1
+SIMULATORS = 3  # Icarus runs at once
+
+# PLANT PIPELINE
+# The bench writes each word to the logic as two bytes, and the first bit of a word reaches the pi
+# pins four words later (LOGIC_WORDS, timed in Icarus by the tests). Two words of decision delay
+# make the loop delay the D that cdr_mm states. The pi settles within the word that its pins
+# change, so codes reach the slicers at once.
+LOOP_DELAY = 6  # D of cdr_mm, words
+LOGIC_WORDS = 4
+DECISION_WORDS = LOOP_DELAY - LOGIC_WORDS
+CODE_WORDS = 0
 
 # SMALL-SIGNAL PULSES
 PAD_CAPACITANCE = 200e-15  # a side
@@ -37,7 +55,7 @@ PULSE_LEAD = 1e-9  # grid starts this long before the launch
 
 # LEVER SETTINGS
 CENTRING_LIMIT = 0.04  # UI from the bathtub centre
-DELAYS = np.arange(0, 101, 10) * 1e-12  # data-clock delays weighed
+DELAYS = np.arange(0, 251, 10) * 1e-12  # data-clock delays weighed
 
 
 class ModelError(RuntimeError):
@@ -233,7 +251,7 @@ def lock_words(trace, acquiring):
     return int(found[0])
 
 
-def tracking(trace, data, pulse, ppm):
+def tracking(trace, data, pulse, ppm, mode=""):
     """Residual PJ, phase spread and mean phase of the data slicers after lock.
 
     The plant's true phase is the even data slicer's decision instant from the peak of the
@@ -247,12 +265,12 @@ def tracking(trace, data, pulse, ppm):
     if not lock.size == phase.size == code.size:
         raise ModelError("the logic trace's columns differ in length")
     if not lock.any():
-        raise ModelError(f"the CDR did not lock in the {ppm} ppm run")
+        raise ModelError(f"the CDR did not lock in the {mode} {ppm} ppm run within {lock.size} words")
     first = int(np.argmax(lock)) + SETTLE_WORDS
     if phase.size - first < 4 * WORD:
         raise ModelError(f"the {ppm} ppm run holds too few words after lock")
     if not np.all(lock[first:]):
-        raise ModelError(f"the CDR lost lock in the {ppm} ppm run")
+        raise ModelError(f"the CDR lost lock in the {mode} {ppm} ppm run")
     if np.any((code < 0) | (code >= PI_STEPS)) or not np.all(np.isfinite(phase)):
         raise ModelError(f"the {ppm} ppm run holds a pi code or phase out of range")
 
@@ -326,8 +344,16 @@ def levers(data, mode, pulses, loop):
             continue
         figures[f"{key}_usable"] = 1
         figures[f"{key}_small_signal"] = int(source == "ac")
+        figures[f"{key}_lock_ps_from_peak"] = 1e12 * (zero - pulse.peak())
+        figures[f"{key}_centre_ps_from_peak"] = 1e12 * (centre - pulse.peak())
         figures[f"{key}_from_centre_ui"] = (zero - centre) / UI
         figures[f"{key}_margin_ui"] = jitter.timing_margin(distribution, UI, zero) / UI
+    usable = [boost for boost in pulses if figures.get(f"lever_boost_{mode}_{boost}_usable")]
+    if usable:
+        best = max(usable, key=lambda boost: figures[f"lever_boost_{mode}_{boost}_margin_ui"])
+        figures[f"lever_boost_{mode}_best"] = best
+        figures[f"lever_boost_{mode}_best_margin_ui"] = figures[f"lever_boost_{mode}_{best}_margin_ui"]
+        figures[f"lever_boost_{mode}_best_from_centre_ui"] = figures[f"lever_boost_{mode}_{best}_from_centre_ui"]
 
     pulse = pulses[mode_boost(data, mode)][0]
     zero = stateye.mm_zero(pulse)
@@ -378,6 +404,7 @@ def mode_figures(data, mode, pulse, loops):
 def assumptions():
     return {"rj_rms_ps": 1e12 * RJ_RMS, "pj_pp_ps": 1e12 * PJ_PP, "pj_frequency_mhz": 1e-6 * PJ_FREQUENCY,
             "ber_estimate_log10": math.log10(jitter.BER_TARGET), "transition_density": jitter.TRANSITION_DENSITY,
+            "frequency_offset_ppm": max(abs(ppm) for ppm in PPM_CASES), "loop_delay_words": LOOP_DELAY,
             "centring_limit_ui": CENTRING_LIMIT}
 
 
@@ -423,13 +450,23 @@ def environment():
 
 
 def measure_corner(workdir):
-    """Block benches of this corner through jeweleye.extract, which also writes corner.json."""
+    """Block benches of this corner through jeweleye.extract, which also writes corner.json.
+
+    Returns the corner data and the CPU seconds of each part.
+    """
     from jeweleye import extract
 
     folder = workdir / "extract"
     folder.mkdir(exist_ok=True)
-    data, _, _ = extract.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
-    return data
+    data, seconds, _ = extract.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    return data, seconds
+
+
+def stated_loop_delay(path=Path(__file__).resolve().parent.parent / "rtl/cdr_mm.sv"):
+    found = re.search(r"\bD = (\d+) words", Path(path).read_text())
+    if not found:
+        raise ModelError(f"{path} states no loop delay D")
+    return int(found.group(1))
 
 
 def plant_config(data, mode, pulses, ppm, pj):
@@ -443,7 +480,8 @@ def plant_config(data, mode, pulses, ppm, pj):
                        decision_delay=(delay["ev"], delay["od"]),
                        trim_dac=(dac["trim_ev"], dac["trim_od"]), dlev_dac=(dac["err_ev"], dac["err_od"]),
                        slicer_offset=(offset["ev"], offset["od"]), ui=UI, pattern="prbs7", ppm=ppm,
-                       rj_rms=RJ_RMS, pj_pp=pj, pj_frequency=PJ_FREQUENCY, seed=PLANT_SEED)
+                       rj_rms=RJ_RMS, pj_pp=pj, pj_frequency=PJ_FREQUENCY, seed=PLANT_SEED,
+                       decision_words=DECISION_WORDS, code_words=CODE_WORDS, data_delay=0.0)
 
 
 def register_writes(logic_run, data, mode):
@@ -456,7 +494,29 @@ def register_writes(logic_run, data, mode):
             (3, logic_run.MODE, int(mode == "long"))]
 
 
-def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None):
+class Simulators:
+    """One Icarus build for each thread, because a cocotb runner keeps the state of its last run."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.local = threading.local()
+        self.lock = threading.Lock()
+        self.count = 0
+
+    def runner(self):
+        from jeweleye import logic_run
+
+        if not hasattr(self.local, "runner"):
+            with self.lock:
+                self.count += 1
+                folder = self.folder / f"icarus{self.count}"
+            folder.mkdir(parents=True, exist_ok=True)
+            self.local.folder = folder
+            self.local.runner = logic_run.build(folder)
+        return self.local.runner, self.local.folder
+
+
+def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
     """The RTL in Icarus around this corner's plant; returns the trace, a column a signal.
 
     With track, the run stops that many words after lock. Returns the trace and the state
@@ -464,36 +524,61 @@ def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None):
     """
     from jeweleye import logic_run
 
+    runner, folder = simulators.runner() if simulators else (None, None)
     words = ACQUIRE_WORDS + (track or 0)
     trace = logic_run.run(plant_config(data, mode, pulses, ppm, pj), words,
-                          writes=register_writes(logic_run, data, mode), stop_after_lock=track)
+                          writes=register_writes(logic_run, data, mode), stop_after_lock=track,
+                          folder=folder, runner=runner)
     return trace, logic_run.ACQUIRING
 
 
 def cpu_seconds():
-    """This process and the simulators it started."""
-    return sum(os.times()[:4])
+    """This process and every simulator it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_loops(data, pulses, workdir):
+    """The lock run and the tracking runs of both modes, SIMULATORS at a time."""
+    simulators = Simulators(workdir / "logic")
+    with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
+        lock_run = pool.submit(closed_loop, data, "long", pulses["long"], track=0, simulators=simulators)
+        runs = {(mode, ppm): pool.submit(closed_loop, data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS,
+                                         simulators)
+                for mode in MODES for ppm in PPM_CASES}
+        lock = lock_words(*lock_run.result())
+        traces = {key: run.result() for key, run in runs.items()}
+    loops = {mode: [tracking(traces[mode, ppm][0], data, mode_pulse(data, mode), ppm, mode) for ppm in PPM_CASES]
+             for mode in MODES}
+    searches = {f"lock_words_{mode}_{ppm_name(ppm)}": lock_words(*traces[mode, ppm]) for mode, ppm in traces}
+    return lock, loops, searches
+
+
+def ppm_name(ppm):
+    return f"{'minus' if ppm < 0 else 'plus'}{abs(ppm)}ppm" if ppm else "0ppm"
 
 
 def run_model():
     workdir = environment()
+    if stated_loop_delay() != LOOP_DELAY:
+        raise ModelError(f"cdr_mm states D = {stated_loop_delay()} words, the plant's pipeline {LOOP_DELAY}")
     started = cpu_seconds()
-    data = measure_corner(workdir)
+    data, parts = measure_corner(workdir)
     extracted = cpu_seconds()
 
     pulses = {mode: boost_pulses(data, mode, pad_pulse(mode)) for mode in MODES}
-    lock = lock_words(*closed_loop(data, "long", pulses["long"], track=0))
-    loops = {}
-    for mode in MODES:
-        pulse = mode_pulse(data, mode)
-        loops[mode] = [tracking(closed_loop(data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS)[0], data, pulse, ppm)
-                       for ppm in PPM_CASES]
+    lock, loops, searches = run_loops(data, pulses, workdir)
     looped = cpu_seconds()
 
     figures = corner_figures(data, loops, lock, pulses)
+    figures.update(searches)
+    for part, seconds in parts.items():
+        figures[f"cpu_extract_{part}_seconds"] = seconds
     figures["extract_cpu_seconds"] = extracted - started
     figures["logic_cpu_seconds"] = looped - extracted
     figures["model_cpu_seconds"] = cpu_seconds() - looped
+    figures["total_cpu_seconds"] = cpu_seconds() - started
     return figures
 
 
@@ -504,8 +589,9 @@ def main(argv=None):
     except (ModelError, EyeError, JitterError, ImportError, OSError, RuntimeError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
-    print(f"figures of the statistical model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}; "
-          "rates are estimates with the RJ and PJ printed", file=sys.stderr)
+    print(f"figures of the statistical model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, built from "
+          "schematic block benches at that corner and the RTL in Icarus on its plant; the 1e-12 rate is an "
+          "estimate with the RJ, PJ and frequency offsets printed", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {round(value, 4):g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
