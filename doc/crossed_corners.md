@@ -48,8 +48,8 @@ What was run:
 - input, ctle, slicer, dac and startup at all 13 corners;
 - the dac bench at tt, ss_hot and ff_cold from the sign-off configuration, for comparison.
 
-The lane, the demux bench, the interpolator bench and the statistical model were not run at any
-crossed corner.
+The demux bench ran at ss_cold, and the interpolator bench's measurement on codes 12 to 20 at
+ss_cold. The lane and the statistical model were not run at any crossed corner.
 
 ## Results: input, CTLE and start-up
 
@@ -144,9 +144,10 @@ wrapper outside the project, not committed) and got:
 | ff_rc_high, wider bracket | 4.59 | 981.1 | 109.7 | 108.0 | 3.87 | 254.9 | 253.6 |
 | fs_cold_high, wider bracket | 7.22 | 924.2 | 93.6 | 91.7 | 3.99 | 420.7 | 387.1 |
 
-The mend belongs in the dac bench (its lower ratio bound). It was not made, and the two corners
-stay listed as open. Note that a wider bracket also coarsens the bisection by about half unless a
-step is added.
+The bracket now starts at 1.2 times the ref difference, with one more bisection step so its
+resolution stays finer than before. The dac bench at ff_rc_high then gave 4.66 mV at code 32,
+979.1 mV at code 63, a trim reach of 110.0 and 107.8 mV and a largest trim step of 3.88 mV, and at
+tt the same figures as before (0.06 mV, 1011.3 mV, 105.9 and 103.9 mV, 3.64 mV). FS_COLD_LINE
 
 At ff_rc_high the two phases also differ more than elsewhere at code 63 (1121 mV even, 981 mV
 odd, against 785 and 832 mV at ff_cold). Both are well above the row.
@@ -158,6 +159,37 @@ The slicers decide latest at ss_cold, not at ss_hot. The error slicer takes 506.
 is that at 1.71 V the threshold voltage of a cold slow die rises by more than its mobility gain
 makes up, but this was not isolated. The offset and DAC rows are met there.
 
-The cost falls on the demux, whose even captures already lack setup at ss_hot. Its capture margin
-and the lane's timing must be checked at ss_cold as well as at ss_hot. The slicers and the demux
-were not changed for this.
+The demux now retimes its even bits on a late copy of clkb and keeps 135 ps of setup at ss_hot.
+Its bench at ss_cold is described below.
+
+## Clock buffer at ss_cold
+
+The demux bench at ss_cold gave no figure, because the clock buffer stopped toggling: clk sat at
+the supply and clkb at ground behind the bench's 1 GHz stand-in of 0.4 Vppd for the interpolator.
+At ss, 1.71 V and 0 C the n and p thresholds of the buffer's self-biased class-A stages add up to
+nearly the supply, so the stages carry almost no current at their trip point and have too little
+gain at 1 GHz, and the coupling pairs then hold the two halves latched. The smallest input at which
+the buffer still toggled every cycle was 0.16 Vppd at tt, 0.26 Vppd at ss_hot and 0.48 Vppd at
+ss_cold (a sine behind 500 ohm and 10 fF into 75 fF a side, 0.02 Vppd steps). The real
+interpolator swings 0.51 to 0.54 Vppd at ss_cold, and with it (codes 12 to 20 only, through the pi
+bench's own measurement) the buffer did toggle, but with about 7 % of margin, a duty of 45.4 to
+48.3 % and clk steps from -2.4 to 31.2 ps a code.
+
+Low-Vt class-A stages (pfet W=2.4 L=0.35, nfet W=0.6 L=0.15, coupling and driver unchanged) mend
+it: the smallest swing fell to 0.08, 0.12 and 0.10 Vppd at tt, ss_hot and ss_cold, the buffer
+toggled at all 16 locked and crossed corners from 0.20 Vppd up with a duty of 48.4 to 50.6 %, and
+the demux bench at ss_cold then gave 144.8 ps of setup to spare. That mend also shortens the clock
+delay by 65 ps at tt and 146 ps at ss_hot and adds about 0.15 mW at tt, which moves the lane's
+sampling instant with the typical codes by up to 0.29 UI. It is therefore not in the design yet: it
+goes in together with codes found at each corner by the logic on the model, and the failure stays
+listed (``ckbuf_ss_cold``).
+
+## Summary of what failed
+
+- The clock buffer stops toggling at ss_cold below 0.48 Vppd, about 7 % under the interpolator's
+  smallest swing there (open, mend above).
+- The dac bench's bracket gave no value at ff_rc_high and fs_cold_high (mended).
+- The slicers decide latest at ss_cold (506.6 ps for the error slicer), which the demux's late
+  even retiming covers at ss_hot; the demux could not be timed at ss_cold behind the latched
+  buffer.
+- The CTLE's boost at code 15 falls to 14.69 dB at ff_hot_low, 0.69 dB above its row.

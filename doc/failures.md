@@ -120,6 +120,14 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the flip-flop alone on the late clock captured correctly with data moving 1 ps after the edge at
   all three corners, so its own hold time takes almost none of that margin.
 
+- **Clock buffer stops toggling at ss_cold (open).** At ss, 1.71 V and 0 C the thresholds of the
+  self-biased class-A stages add up to nearly the supply, so the stages have too little gain at
+  1 GHz, and below 0.48 Vppd at the input the coupling pairs hold the two halves latched (0.16 Vppd
+  at tt, 0.26 at ss_hot). The interpolator swings 0.51 Vppd there, about 7 % above the edge.
+  Low-Vt class-A stages (pfet W=2.4 L=0.35, nfet W=0.6) bring the edge to 0.10 Vppd, but they also
+  shorten the clock delay by 65 ps at tt and 146 ps at ss_hot, which the lane's typical codes
+  cannot absorb. They go in with the codes found per corner on the model (doc/crossed_corners.md).
+
 ## Logic in the simulator
 
 - **Co-simulation hang.** ngspice spun forever at the first change of a 161-bit output port,
