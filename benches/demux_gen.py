@@ -229,7 +229,7 @@ let lead_pass_2 = 1
 let failed = 0
 
 * FLIP-FLOP SETUP TIME
-* The setup time is the lead of the last trial that captured, of the same edge as the first trial
+* The setup time is how far the data led the clock in the last trial that captured, of the same edge as the first trial
 * that did not, where a capture must land within 10 % of the clock-to-output delay of the first
 * trial of that edge. Taking the same-edge trial keeps the figure within one 10 ps step above the
 * true value, on the safe side.
