@@ -205,7 +205,8 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - KLU, ``xtrtol=7``, a 10 ps step limit, abstol 1e-10 and vntol 1e-5 (the 20 ps limit moved
        clk edges by 3 ps).
      - ``make lane-settings`` compares clk edges on a short lane (within 0.54 ps); the lane prints
-       ``lane_seconds`` and ``cpu_seconds_per_bit``; CI prints each bench's time.
+       ``lane_seconds`` and ``cpu_seconds_per_bit`` (2.74 at tt in a whole CI run with every core
+       busy, against 2.5, pending ``lane_cpu_per_bit``); CI prints each bench's time.
    * - DR22
      - The lane printed stored tt values (flight time, decision delay, main cursor, dlev step) as
        measured at every corner.
@@ -246,7 +247,8 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - The CI budget did not close on 2 cores.
      - CI refused on a 2-core machine
      - A CPU table per bench, and the lane's model part only acquires.
-     - CI prints each bench's time; the wall time is recorded in the README.
+     - CI prints each bench's time; a whole CI run took 1529 s on 8 cores (README). Its run on 2
+       cores is not measured.
    * - DR29
      - A first-and-last window check cannot fail while the bits pass, since a start error decays
        alike in both windows.

@@ -25,36 +25,42 @@ Every figure is from schematic simulation in ngspice 45 with the kit's models, o
 statistical model built from those simulations; nothing is extracted yet. The last column names the
 run.
 
-| figure | limit | tt | ss_hot | ff_cold | run |
+| figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 | 0 | 40 | lane bench, schematic |
-| bits compared / simulated | at least 254 | 304 / 360 | 288 / 360 | 304 / 360 | lane bench, schematic |
-| word bits unlike the slicers' own decisions, error / data | 0 | 0 / 0 | 0 / 0 | 0 / 0 | lane bench, schematic |
-| eye height at the slicer input (mV) | at least 60 at ss_hot | 457.9 | 561.4 | 338.2 | lane bench, schematic |
-| eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.876 | 0.855 | 0.867 | lane bench, schematic |
-| latency, pad to word register (UI) | at most 56 | 24.2 | 24.8 | 24.7 | lane bench, schematic |
-| energy per bit (pJ) | at most 5 (stretch) | 3.84 | 3.55 | 4.13 | lane bench, schematic |
-| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.209 | 0.149 | 0.461 | lane bench, schematic |
-| CTLE boost at 1 GHz, code 15 / code 0 (dB) | at least 14 / at most 3 | 17.55 / -0.44 | 18.04 / -0.47 | 17.05 / -0.41 | ctle bench (tt), model extraction's ac run (ss_hot, ff_cold), schematic |
+| PRBS7 bit errors, long channel | 0 | 0 | 0 | 40 | lane, schematic |
+| bits compared / simulated | at least 254 | 304 / 360 | 288 / 360 | 304 / 360 | lane, schematic |
+| word bits unlike the slicers' own decisions, error / data | 0 | 0 / 0 | 0 / 0 | 0 / 0 | lane, schematic |
+| eye height at the slicer input (mV) | at least 60 at ss_hot | 457.9 | 561.4 | 338.2 | lane, schematic |
+| eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.876 | 0.855 | 0.867 | lane, schematic |
+| latency, pad to word register (UI) | at most 56 | 24.2 | 24.8 | 24.7 | lane, schematic |
+| energy per bit (pJ) | at most 5 (stretch) | 3.84 | 3.55 | 4.13 | lane, schematic |
+| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.209 | 0.149 | 0.461 | lane, schematic |
+| lane CPU time (CPU s a simulated bit) | 2.5 at tt (design review) | 2.74 | 2.59 | 2.85 | lane |
+| CTLE boost at 1 GHz, code 15 / code 0 (dB) | at least 14 / at most 3 | 17.55 / -0.44 | 18.04 / -0.47 | 17.04 / -0.41 | ctle bench, schematic |
 | slicer offset after trim, worst of 20 samples (mV) | at most 12 | 7.9 | 6.4 | 4.1 | slicer bench, schematic |
 | raw offset sigma, CTLE and data slicer / error slicer (mV) | stretch, none | 14.8 / 21.4 | 17.6 / 24.8 | 13.9 / 21.4 | slicer bench, schematic |
-| error slicer threshold, code 32 / code 63 (mV) | at most 20 / at least 725 | 0.06 / 1011 | 4.4 / 1081 | 3.2 / 785 | dac bench, schematic |
-| data trim reach below / above zero, largest step (mV) | at least 70 each way, step at most 8 | 106 / 104, 3.6 | 135 / 131, 4.9 | 88 / 87, 3.1 | dac bench, schematic |
-| demux setup to spare, every capture (ps) | at least 100 | 213.6 | 134.9 | 285.5 | demux bench, schematic |
+| error slicer threshold, code 32 / code 63 (mV) | at most 20 / at least 725 | 0.06 / 1011 | 4.39 / 1081 | 3.60 / 786 | dac bench, schematic |
+| data trim reach below / above zero, largest step (mV) | at least 70 each way, step at most 8 | 106 / 104, 3.6 | 135 / 131, 5.0 | 88 / 87, 3.1 | dac bench, schematic |
+| demux setup to spare, every capture (ps) | at least 100 | 233.9 | 133.3 | 301.3 | demux bench, schematic |
 | differential return loss to 1 GHz (dB) | at most -10 | -26.0 | -20.7 | -20.8 | input bench, schematic |
-| pi INL / DNL at clk with the lane's load (ps) | INL within 5 (plan) | 8.6 / 4.7 | 18.5 / 8.7 | 20.5 / 8.1 | pi bench (`make pi`), schematic |
-| lane CPU time (CPU s a simulated bit) | 2.5 at tt (design review) | 2.58 to 2.76 | | | lane bench, loaded machine |
+| timing margin, long / short channel (UI) | at least 0.15 each | 0.077 / -0.079 | 0.039 / -0.092 | 0.142 / -0.058 | model bench, model |
+| dlev span margin (mV) | at least 0 | 379.9 | 380.0 | 230.4 | model bench, model |
+| lock words, long channel | at most 2000 (stretch) | 960 | 256 | 384 | model bench, model |
+| pi INL / DNL at clk with the lane's load (ps) | INL within 5 (plan) | 8.6 / 4.7 | 18.5 / 8.7 | 20.5 / 8.1 | `make pi`, schematic |
 
-The lane columns are from `signoff sim signoff/jeweleye.toml lane --corner X` on the circuits of
-commit 1fddff0 (2026-12-21), with every block of the data path as transistors and the RTL in Icarus
-through d_cosim. The block rows are from each bench's own `signoff sim` run at that corner on the
-same circuits (2026-12-21), and the pi row from `make pi` at each corner. The lane runs the typical
-codes at every corner (see below). At ff_cold it makes 40 bit errors, because the faster clock path
-puts the sampling instant 0.461 UI from the eye centre, at the crossing. The lane compares every
-bit of the received data and error words with the slicers' own decisions, and the demux bench times
-every capture behind the real slicers and clock buffer, with one decision in three 1 to 4 mV from
-its threshold. The lane's simulator settings (KLU, `xtrtol=7`, a 10 ps step limit, abstol 1e-10,
-vntol 1e-5) keep clk edges within 0.54 ps of the first lane's settings on a 32-bit lane.
+Every row but the pi's is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of
+commit 668cfcb (2026-12-21), which took 1529 s of wall time on 8 cores and ended SIGNOFF OPEN. The
+pi row is from `make pi CORNER=x` on the same circuits. The lane runs every block of the data path
+as transistors and the RTL in Icarus through d_cosim, with the typical codes at every corner (see
+below). At ff_cold it makes 40 bit errors, because the faster clock path puts the sampling instant
+0.461 UI from the eye centre, at the crossing. The lane compares every bit of the received data and
+error words with the slicers' own decisions, and the demux bench times every capture behind the
+real slicers and clock buffer, with one decision in three 1 to 4 mV from its threshold. The lane's
+simulator settings (KLU, `xtrtol=7`, a 10 ps step limit, abstol 1e-10, vntol 1e-5) keep clk edges
+within 0.54 ps of the first lane's settings on a 32-bit lane (`make lane-settings`). The two
+planted faults (a CTLE degeneration resistor at a tenth of its length, caught by ctle_boost_max,
+and a pi code accumulator that clamps instead of wrapping, caught by logic_bench) were both caught
+in that run.
 
 Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.05 mW, pi 1.68 mW,
 ckbuf 0.87 mW, demux 0.48 mW, bias 0.19 mW, 7.69 mW in all.
@@ -69,30 +75,34 @@ both DACs at every code, the clk edge at every pi code and the slicers' decision
 RTL in Icarus on that corner's plant, and builds the bathtub from RJ, DCD, ISI, the residual PJ,
 the pi INL and the CDR's own phase spread. The rate of 1e-12 is an estimate with 10 ps rms RJ and
 40 ps pp of PJ at 5 MHz, at 0 and +-200 ppm. Figures from `signoff sim signoff/jeweleye.toml model
---corner X` on the model bench as merged in commit 5053948 (2026-12-21):
+--corner X`, here as part of the same CI run:
 
 | figure (model) | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| timing margin, long channel (UI) | at least 0.15 | 0.076 | 0.047 | 0.145 |
-| timing margin, short channel (UI) | at least 0.15 | -0.083 | -0.087 | -0.057 |
-| dlev span margin (mV) | at least 0 | 377 | 380 | 229 |
-| lock words, long channel | at most 2000 (stretch) | 1088 | 256 | 384 |
-| MM lock point / bathtub centre, long (ps from the pulse peak) | | -108.8 / -26.2 | -111.2 / -27.2 | -49.5 / -15.2 |
-| MM lock point / bathtub centre, short (ps from the pulse peak) | | -85.4 / +94.2 | -110.2 / +67.5 | -71.3 / +94.7 |
-| residual PJ long / short (ps pp) | | 44.6 / 46.8 | 42.8 / 48.1 | 43.2 / 45.6 |
-| CDR phase spread long / short (ps rms) | | 4.2 / 4.7 | 4.8 / 5.2 | 4.6 / 6.7 |
+| timing margin, long channel (UI) | at least 0.15 | 0.077 | 0.039 | 0.142 |
+| timing margin, short channel (UI) | at least 0.15 | -0.079 | -0.092 | -0.058 |
+| dlev span margin (mV) | at least 0 | 379.9 | 380.0 | 230.4 |
+| lock words, long channel, 0 ppm | at most 2000 (stretch) | 960 | 256 | 384 |
+| MM lock point / bathtub centre, long (ps from the pulse peak) | | -108.8 / -26.3 | -111.2 / -26.6 | -49.5 / -15.1 |
+| MM lock point / bathtub centre, short (ps from the pulse peak) | | -85.4 / +94.0 | -110.2 / +67.2 | -71.3 / +95.1 |
+| residual PJ long / short (ps pp) | | 44.4 / 47.0 | 42.9 / 48.2 | 42.7 / 45.8 |
+| CDR phase spread long / short (ps rms) | | 4.3 / 4.1 | 5.0 / 5.6 | 4.5 / 6.6 |
 | ISI long / short (ps pp) | | 63 / 7.8 | 78 / 5.0 | 55 / 9.3 |
-| pi INL (ps) | | 9.3 | 18.8 | 20.6 |
-| model part (CPU s) | 300 (plan) | 1251 | 1168 | 1191 |
+| pi INL (ps) | | 9.3 | 18.9 | 20.5 |
+| model part (CPU s), of which the stepped pi run | 300 (plan) | 1317, 903 | 1292, 861 | 1355, 949 |
 
 Both margin rows are missed because the MM loop settles where h1 crosses zero, well ahead of the
 bathtub centre, and no lock-point lever is built yet. The model bench weighs the levers at every
-corner. Boost alone fails in both modes. A fixed data-clock delay of 60 ps meets the long channel's
-margin (0.208, 0.176 and 0.195 UI) but misses the 0.04 UI centring by a few thousandths, and the
-short channel needs about 170 ps at every corner. A trained delay of the data slicers' clock behind
-the error slicers' (at least 180 ps of range in steps of 8 ps or less, found by a training state in
-seq with the error slicer as an eye monitor) meets both rows at every corner on the model (long
-0.245, 0.216 and 0.239 UI, short 0.288, 0.274 and 0.268 UI).
+corner and prints each one's lock point and margin. Boost alone fails in both modes, because the
+best code differs by corner. A fixed delay of the data slicers' clock behind the error slicers'
+needs 83, 85 and 34 ps on the long channel at tt, ss_hot and ff_cold and 179, 177 and 166 ps on
+the short one. At 60 ps it gives the long channel 0.210, 0.175 and 0.196 UI of margin but misses
+the 0.04 UI centring (0.045 to 0.051 UI off), and 170 ps suits the short channel only if the delay
+stays near 170 ps at every corner, which an inverter chain does not. A trained delay (at least
+180 ps of range in steps of 8 ps or less, found by a training state in seq with the error slicer
+as an eye monitor) meets both rows at every corner on the model (long 0.247, 0.216 and 0.240 UI,
+short 0.287, 0.270 and 0.269 UI), assuming that training lands within half a pi step of the
+centre.
 
 ## Logic
 
