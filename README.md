@@ -49,7 +49,9 @@ run.
 | pi INL / DNL at clk with the lane's load (ps) | INL within 5 (plan) | 8.6 / 4.7 | 18.5 / 8.7 | 20.5 / 8.1 | `make pi`, schematic |
 
 Every row but the pi's is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of
-commit 668cfcb (2026-12-21), which took 1529 s of wall time on 8 cores and ended SIGNOFF OPEN. The
+commit 668cfcb (2026-12-21), which took 1529 s of wall time on 8 cores and ended SIGNOFF OPEN; a
+second whole run on a clean clone of e03a682, whose changes were to documents only, gave the same
+figures in 1378 s. The
 pi row is from `make pi CORNER=x` on the same circuits. The lane runs every block of the data path
 as transistors and the RTL in Icarus through d_cosim, with the typical codes at every corner (see
 below). At ff_cold it makes 40 bit errors, because the faster clock path puts the sampling instant
