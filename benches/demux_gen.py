@@ -181,6 +181,50 @@ def deck():
     return "\n".join(lines)
 
 
+def even_check(bit, node, retimed, counter):
+    """Setup and hold of one even decision at its retiming flip-flop and of the retimed bit."""
+    return f"""    if dec_{bit}[m] ne dec_{bit}[m - 2]
+      meas tran arr when v({node})=$&vh cross=1 td=$&tck
+      let spare = tcl - arr - setup
+      let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
+      let hold = arr - tcl_prev
+      if n ge hold_first
+        let hold_ev_min = hold lt hold_ev_min ? hold : hold_ev_min
+      end
+      let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
+      meas tran arr when v({retimed})=$&vh cross=1 td=$&tcl
+      let spare = tph - arr - setup
+      let spare_rt_min = spare lt spare_rt_min ? spare : spare_rt_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_rt_min = hold lt hold_rt_min ? hold : hold_rt_min
+      end
+      let idx = m - 2 * first_cycle
+      if idx - 3 * floor(idx / 3) eq 2
+        let {counter} = {counter} + 1
+      end
+    end"""
+
+
+def odd_check(bit, buffered, node, counter):
+    """Setup and hold of one odd decision at the phase flip-flops, and the slicer's own delay."""
+    return f"""    if dec_{bit}[m + 1] ne dec_{bit}[m - 1]
+      meas tran arr when v({buffered})=$&vh cross=1 td=$&tcb
+      let spare = tph - arr - setup
+      let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
+      let hold = arr - tph_prev
+      if n ge hold_first
+        let hold_od_min = hold lt hold_od_min ? hold : hold_od_min
+      end
+      meas tran arr when v({node})=$&vh cross=1 td=$&tcb
+      let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
+      let idx = m + 1 - 2 * first_cycle
+      if idx - 3 * floor(idx / 3) eq 2
+        let {counter} = {counter} + 1
+      end
+    end"""
+
+
 def control_lines(cycles):
     last_sweep = SWEEP_FIRST + SWEEP_CYCLES
     return f"""
@@ -313,78 +357,10 @@ while n le last_cycle
   let tph = ta2 lt tph ? ta2 : tph
   let tph = ta3 lt tph ? ta3 : tph
   if n gt first_cycle
-    if dec_d[m] ne dec_d[m - 2]
-      meas tran arr when v(d_ev)=$&vh cross=1 td=$&tck
-      let spare = tcl - arr - setup
-      let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
-      let hold = arr - tcl_prev
-      if n ge hold_first
-        let hold_ev_min = hold lt hold_ev_min ? hold : hold_ev_min
-      end
-      let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
-      meas tran arr when v(xdemux.ed)=$&vh cross=1 td=$&tcl
-      let spare = tph - arr - setup
-      let spare_rt_min = spare lt spare_rt_min ? spare : spare_rt_min
-      let hold = arr - tph_prev
-      if n ge hold_first
-        let hold_rt_min = hold lt hold_rt_min ? hold : hold_rt_min
-      end
-      let idx = m - 2 * first_cycle
-      if idx - 3 * floor(idx / 3) eq 2
-        let slow_data = slow_data + 1
-      end
-    end
-    if dec_e[m] ne dec_e[m - 2]
-      meas tran arr when v(e_ev)=$&vh cross=1 td=$&tck
-      let spare = tcl - arr - setup
-      let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
-      let hold = arr - tcl_prev
-      if n ge hold_first
-        let hold_ev_min = hold lt hold_ev_min ? hold : hold_ev_min
-      end
-      let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
-      meas tran arr when v(xdemux.ee)=$&vh cross=1 td=$&tcl
-      let spare = tph - arr - setup
-      let spare_rt_min = spare lt spare_rt_min ? spare : spare_rt_min
-      let hold = arr - tph_prev
-      if n ge hold_first
-        let hold_rt_min = hold lt hold_rt_min ? hold : hold_rt_min
-      end
-      let idx = m - 2 * first_cycle
-      if idx - 3 * floor(idx / 3) eq 2
-        let slow_error = slow_error + 1
-      end
-    end
-    if dec_d[m + 1] ne dec_d[m - 1]
-      meas tran arr when v(xdemux.d_od_b)=$&vh cross=1 td=$&tcb
-      let spare = tph - arr - setup
-      let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
-      let hold = arr - tph_prev
-      if n ge hold_first
-        let hold_od_min = hold lt hold_od_min ? hold : hold_od_min
-      end
-      meas tran arr when v(d_od)=$&vh cross=1 td=$&tcb
-      let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
-      let idx = m + 1 - 2 * first_cycle
-      if idx - 3 * floor(idx / 3) eq 2
-        let slow_data = slow_data + 1
-      end
-    end
-    if dec_e[m + 1] ne dec_e[m - 1]
-      meas tran arr when v(xdemux.e_od_b)=$&vh cross=1 td=$&tcb
-      let spare = tph - arr - setup
-      let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
-      let hold = arr - tph_prev
-      if n ge hold_first
-        let hold_od_min = hold lt hold_od_min ? hold : hold_od_min
-      end
-      meas tran arr when v(e_od)=$&vh cross=1 td=$&tcb
-      let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
-      let idx = m + 1 - 2 * first_cycle
-      if idx - 3 * floor(idx / 3) eq 2
-        let slow_error = slow_error + 1
-      end
-    end
+{even_check("d", "d_ev", "xdemux.ed", "slow_data")}
+{even_check("e", "e_ev", "xdemux.ee", "slow_error")}
+{odd_check("d", "xdemux.d_od_b", "d_od", "slow_data")}
+{odd_check("e", "xdemux.e_od_b", "e_od", "slow_error")}
   end
   let tcl_prev = tcl
   let tph_prev = tph
