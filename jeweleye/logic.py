@@ -333,27 +333,31 @@ def startup_wait(context):
     return result
 
 
-def residual_pj(context):
-    result = Result("pj_5mhz", True)
-    config = bench_plant("long", pj_pp=PJ, pj_frequency=PJ_FREQUENCY)
+def swing_left(context, result, frequency):
+    """Phase swing at the PJ frequency after lock, on the long channel with 40 ps pp of PJ there."""
+    config = bench_plant("long", pj_pp=PJ, pj_frequency=frequency)
     trace = context.run(config, LATEST_LOCK + PJ_SETTLE + 4000, setup_writes(), stop_after_lock=PJ_SETTLE + 4000)
     lock = lock_summary(result, trace)
-    if lock is not None:
-        held_after(result, trace, lock, PJ_SETTLE + 4000)
-        phase = trace["phase"][lock + PJ_SETTLE:]
-        result.figures["pj_residual_ps"] = 1e12 * swing_at(phase, PJ_FREQUENCY)
+    if lock is None:
+        return None
+    held_after(result, trace, lock, PJ_SETTLE + 4000)
+    return swing_at(trace["phase"][lock + PJ_SETTLE:], frequency)
+
+
+def residual_pj(context):
+    result = Result("pj_5mhz", True)
+    swing = swing_left(context, result, PJ_FREQUENCY)
+    if swing is not None:
+        result.figures["pj_residual_ps"] = 1e12 * swing
     return result
 
 
 def crossover(context):
     """PJ at 0.6 MHz is mostly left in place when the loop crosses over at or below 0.6 MHz."""
     result = Result("crossover", True)
-    config = bench_plant("long", pj_pp=PJ, pj_frequency=CROSSOVER_LIMIT)
-    trace = context.run(config, LATEST_LOCK + PJ_SETTLE + 4000, setup_writes(), stop_after_lock=PJ_SETTLE + 4000)
-    lock = lock_summary(result, trace)
-    if lock is not None:
-        held_after(result, trace, lock, PJ_SETTLE + 4000)
-        left = swing_at(trace["phase"][lock + PJ_SETTLE:], CROSSOVER_LIMIT) / PJ
+    swing = swing_left(context, result, CROSSOVER_LIMIT)
+    if swing is not None:
+        left = swing / PJ
         result.figures["pj_left_at_0p6mhz"] = left
         if left < CROSSOVER_LEFT:
             result.passed = False
