@@ -9,11 +9,14 @@ XMfn x vdd a vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1
 XMfp x vss a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * GAIN STAGES
-XM1p a x vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98     $ class A at its own trip point
-XM1n a x vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XM2p y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98     $ same ratio as the first stage, so it slices near the bias
-XM2n y a vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XM3p z y vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The two class-A stages are low-Vt. With standard devices at ss, 1.71 V and 0 C the thresholds
+* add up to nearly the supply, the stage at its trip point carries almost no current, and the
+* buffer stopped toggling below 0.48 Vppd and latched behind the 0.4 Vppd stand-in.
+XM1p a x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.35 ad=0.70 as=0.70 pd=5.38 ps=5.38   $ class A at its own trip point, L at the low-Vt pfet's minimum
+XM1n a x vss vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78   $ low-Vt, sets the bias current with the pfet
+XM2p y a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.35 ad=0.70 as=0.70 pd=5.38 ps=5.38   $ same devices as the first stage, so it slices at the bias
+XM2n y a vss vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XM3p z y vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ standard Vt, y already swings most of the rail
 XM3n z y vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * EDGE AVERAGING
