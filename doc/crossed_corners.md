@@ -46,10 +46,14 @@ without mismatch. At most two simulations ran at once.
 What was run:
 
 - input, ctle, slicer, dac and startup at all 13 corners;
-- the dac bench at tt, ss_hot and ff_cold from the sign-off configuration, for comparison.
+- the dac bench at tt, ss_hot and ff_cold from the sign-off configuration, for comparison;
+- the demux bench at ss_cold, before and after the clock buffer was changed;
+- the interpolator with its clock buffer and the lane's clock load at ss_cold, codes 12 to 20
+  only (the pi bench's own measurement, called for that range from a scratch script outside the
+  project, not committed).
 
-The lane, the demux bench, the interpolator bench and the statistical model were not run at any
-crossed corner.
+The lane, the whole interpolator bench and the statistical model were not run at any crossed
+corner. The configuration holds a pi bench entry for that run.
 
 ## Results: input, CTLE and start-up
 
@@ -161,3 +165,29 @@ makes up, but this was not isolated. The offset and DAC rows are met there.
 The cost falls on the demux, whose even captures already lack setup at ss_hot. Its capture margin
 and the lane's timing must be checked at ss_cold as well as at ss_hot. The slicers and the demux
 were not changed for this.
+
+## Results: clock buffer and demux at ss_cold
+
+With the first clock buffer the demux bench found no clock edge at ss_cold, and its row got no
+value. The bench feeds the buffer a 1 GHz sine of 0.4 Vppd at 1.4 V behind 500 ohm, and the buffer
+latched with clk at the supply and clkb at ground. Its class-A stages had too little gain there,
+and from the same sine it stopped toggling below 0.48 Vppd (0.26 Vppd at ss_hot). The real
+interpolator still drove it at ss_cold, with the swings below at the codes of least swing, so it
+kept less than 10 % of margin:
+
+| pi code | 12 | 14 | 16 | 18 | 20 |
+|---|---|---|---|---|---|
+| swing (Vppd) | 0.541 | 0.529 | 0.519 | 0.515 | 0.513 |
+| clk duty (%) | 48.3 | 46.7 | 46.4 | 47.7 | 46.7 |
+
+The buffer's class-A stages are now low-Vt devices, as the design failures notes describe under "Clock buffer and demux". It then
+toggled down to 0.10 Vppd at ss_cold. The demux bench after the change:
+
+| corner | setup to spare (ps) | even (ps) | odd (ps) | retimed (ps) | least hold (ps) | ckbuf duty (%) | ckbuf power (mW) |
+|---|---|---|---|---|---|---|---|
+| limit | at least 100 | none | none | none | none | none | none |
+| ss_cold | 144.8 | 253.5 | 144.8 | 152.2 | 296.3 | 49.09 | 0.79 |
+| ss_hot (locked) | 133.9 | 282.1 | 164.9 | 133.9 | 288.3 | 49.79 | 0.85 |
+
+The slower decisions at ss_cold (497 ps at most in this bench) are covered, and the least setup to
+spare is still found at ss_hot. The interpolator bench was not rerun at ss_cold with the new buffer.

@@ -119,6 +119,28 @@ changed. Figures are from the schematic unless an entry says otherwise.
   Hold is counted from the edge that took the previous bit to the next change. A separate run of
   the flip-flop alone on the late clock captured correctly with data moving 1 ps after the edge at
   all three corners, so its own hold time takes almost none of that margin.
+- **Clock buffer latched at ss_cold.** At the crossed corner ss_cold (ss, 1.71 V, 0 C) the demux
+  bench found no clock edge. clk sat at the supply, clkb at ground and z near ground, while the
+  first stage swung only 0.66 to 1.10 V behind the bench's 0.4 Vppd stand-in. The class-A stages
+  of standard devices carry almost no current at their trip point there, because the two
+  thresholds add up to nearly the supply, so the stages had too little gain at 1 GHz and the pairs
+  at z held the halves latched. Taking out the z pair, or both pairs, still left the buffer dead
+  below 0.48 Vppd, so a weaker coupling alone would not have mended it. The two class-A stages are
+  now low-Vt devices (pfet W=2.4 L=0.35, nfet W=0.6) and the coupling is unchanged. The smallest
+  swing at which the buffer still toggled every cycle, from a 1 GHz sine behind 500 ohm and 10 fF
+  into 75 fF a side, in steps of 0.02 Vppd:
+
+  | corner | before (Vppd) | after (Vppd) |
+  |---|---|---|
+  | tt | 0.16 | 0.08 |
+  | ss_hot | 0.26 | 0.12 |
+  | ss_cold | 0.48 | 0.10 |
+  | ss_rc_low | not run | 0.14 |
+
+  Within 0.02 Vppd of that edge the duty falls to about 41 %. From 0.20 Vppd up the buffer toggled
+  at all 16 locked and crossed corners with a duty of 48.6 to 50.6 %. The interpolator's smallest
+  swing is about 0.48 Vppd at ss_hot and 0.51 Vppd at ss_cold, so the margin is more than a factor
+  of 2 everywhere.
 
 ## Logic in the simulator
 
