@@ -138,9 +138,24 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ss_rc_low | not run | 0.14 |
 
   Within 0.02 Vppd of that edge the duty falls to about 41 %. From 0.20 Vppd up the buffer toggled
-  at all 16 locked and crossed corners with a duty of 48.6 to 50.6 %. The interpolator's smallest
+  at all 16 locked and crossed corners with a duty of 48.4 to 50.6 %. The interpolator's smallest
   swing is about 0.48 Vppd at ss_hot and 0.51 Vppd at ss_cold, so the margin is more than a factor
   of 2 everywhere.
+
+  The low-Vt stages are faster and draw more. The demux bench before and after the change:
+
+  | corner | ckbuf power (mW) | clock_delay_ps | setup to spare (ps) | ckbuf duty (%) |
+  |---|---|---|---|---|
+  | tt | 0.88 to 1.03 | 538.7 to 473.6 | 233.9 to 239.4 | 49.65 to 49.75 |
+  | ss_hot | 0.78 to 0.85 | 756.6 to 610.8 | 133.3 to 133.9 | 49.26 to 49.79 |
+  | ff_cold | 1.05 to 1.32 | 389.8 to 380.0 | 301.3 to 297.5 | 49.96 to 49.99 |
+
+  The phase at clk for every pi code moves with that delay, so the interpolator's fitted weights
+  and the lane codes must be checked against the new buffer. The pi bench at tt now stops with
+  "code window 64: 0 edges instead of one". The clk edge of the last code lands 4 ps after that
+  code's window begins, and the window, which is centred on the phase of the code before taken
+  modulo one period, wraps to the far side of that instant and runs past the end of the transient.
+  The measurement's window needs mending before the bench can give an INL with this buffer.
 
 ## Logic in the simulator
 
