@@ -49,7 +49,7 @@ What was run:
 - the dac bench at tt, ss_hot and ff_cold from the sign-off configuration, for comparison;
 - the demux bench at ss_cold, before and after the clock buffer was changed;
 - the interpolator with its clock buffer and the lane's clock load at ss_cold, codes 12 to 20
-  only (the pi bench's own measurement, called for that range from a scratch script outside the
+  only, before and after the change (the pi bench's own measurement, called for that range from a scratch script outside the
   project, not committed).
 
 The lane, the whole interpolator bench and the statistical model were not run at any crossed
@@ -179,6 +179,7 @@ kept less than 10 % of margin:
 |---|---|---|---|---|---|
 | swing (Vppd) | 0.541 | 0.529 | 0.519 | 0.515 | 0.513 |
 | clk duty (%) | 48.3 | 46.7 | 46.4 | 47.7 | 46.7 |
+| clk duty after the change (%) | 49.1 | 49.2 | 49.1 | 49.2 | 49.2 |
 
 The buffer's class-A stages are now low-Vt devices, as the design failures notes describe under "Clock buffer and demux". It then
 toggled down to 0.10 Vppd at ss_cold. The demux bench after the change:
@@ -190,4 +191,6 @@ toggled down to 0.10 Vppd at ss_cold. The demux bench after the change:
 | ss_hot (locked) | 133.9 | 282.1 | 164.9 | 133.9 | 288.3 | 49.79 | 0.85 |
 
 The slower decisions at ss_cold (497 ps at most in this bench) are covered, and the least setup to
-spare is still found at ss_hot. The interpolator bench was not rerun at ss_cold with the new buffer.
+spare is still found at ss_hot. With the interpolator at codes 12 to 20 the new buffer's clk steps
+by 3.9 to 11.3 ps a code, where the first buffer's stepped by -2.4 to 31.2 ps (7.8 ps is ideal). It drew 0.77 mW there. The
+whole interpolator bench was not run at ss_cold.
