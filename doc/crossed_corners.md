@@ -46,7 +46,11 @@ without mismatch. At most two simulations ran at once.
 What was run:
 
 - input, ctle, slicer, dac and startup at all 13 corners;
-- the dac bench at tt, ss_hot and ff_cold from the sign-off configuration, for comparison.
+- the dac bench at tt, ss_hot and ff_cold from the sign-off configuration, for comparison;
+- the demux bench at ss_cold, before and after the clock buffer was changed;
+- the interpolator with its clock buffer and the lane's clock load at ss_cold, codes 12 to 20
+  only, before and after the change (the pi bench's own measurement, called for that range from a scratch script outside the
+  project, not committed).
 
 The demux bench ran at ss_cold, and the interpolator bench's measurement on codes 12 to 20 at
 ss_cold. The lane and the statistical model were not run at any crossed corner.
@@ -179,15 +183,23 @@ Low-Vt class-A stages (pfet W=2.4 L=0.35, nfet W=0.6 L=0.15, coupling and driver
 it: the smallest swing fell to 0.08, 0.12 and 0.10 Vppd at tt, ss_hot and ss_cold, the buffer
 toggled at all 16 locked and crossed corners from 0.20 Vppd up with a duty of 48.4 to 50.6 %, and
 the demux bench at ss_cold then gave 144.8 ps of setup to spare. That mend also shortens the clock
-delay by 65 ps at tt and 146 ps at ss_hot and adds about 0.15 mW at tt, which moves the lane's
-sampling instant with the typical codes by up to 0.29 UI. It is therefore not in the design yet: it
-goes in together with codes found at each corner by the logic on the model, and the failure stays
-listed (``ckbuf_ss_cold``).
+delay by 65 ps at tt and 146 ps at ss_hot and adds about 0.15 mW at tt, which would move the lane's
+sampling instant with the typical codes by up to 0.29 UI. It is in the design now, because the lane
+takes its codes from the logic on each corner's model. The demux bench after the change:
+
+| corner | setup to spare (ps) | even (ps) | odd (ps) | retimed (ps) | least hold (ps) | ckbuf duty (%) | ckbuf power (mW) |
+|---|---|---|---|---|---|---|---|
+| limit | at least 100 | none | none | none | none | none | none |
+| ss_cold | 144.8 | 253.5 | 144.8 | 152.2 | 296.3 | 49.09 | 0.79 |
+| ss_hot (locked) | 133.9 | 282.1 | 164.9 | 133.9 | 288.3 | 49.79 | 0.85 |
+
+With the interpolator at codes 12 to 20 at ss_cold the new buffer's clk steps by 3.9 to 11.3 ps a
+code, where the first buffer's stepped by -2.4 to 31.2 ps (7.8 ps is ideal).
 
 ## Summary of what failed
 
 - The clock buffer stops toggling at ss_cold below 0.48 Vppd, about 7 % under the interpolator's
-  smallest swing there (open, mend above).
+  smallest swing there (mended with low-Vt class-A stages).
 - The dac bench's bracket gave no value at ff_rc_high and fs_cold_high (mended).
 - The slicers decide latest at ss_cold (506.6 ps for the error slicer), which the demux's late
   even retiming covers at ss_hot; the demux could not be timed at ss_cold behind the latched
