@@ -25,6 +25,8 @@ DECISION_DELAY = 22e-12
 TRIM_STEP = 2.5e-3
 DLEV_STEP = 21e-3
 OFFSETS = (6e-3, -9e-3)  # data slicers, input-referred
+DATA_CLOCK_BASE = 40e-12  # data slicers' clock behind the error slicers' at delay code 0
+DATA_CLOCK_STEP = 4e-12  # a delay code
 NOISE = 2e-3  # V rms at the slicer input
 RJ = 10e-12
 PJ = 40e-12
@@ -83,7 +85,8 @@ def bench_plant(mode="long", turn=0, **changes):
     config = PlantConfig(
         pulses=pulses(mode), clk_edge=clk, clkb_edge=clkb, decision_delay=(DECISION_DELAY, DECISION_DELAY),
         trim_dac=((codes - 32) * TRIM_STEP,) * 2, dlev_dac=((codes - 32) * DLEV_STEP,) * 2,
-        slicer_offset=OFFSETS, rj_rms=RJ, noise_rms=NOISE, seed=11)
+        slicer_offset=OFFSETS, data_clock_delay=((DATA_CLOCK_BASE + codes * DATA_CLOCK_STEP),) * 2,
+        rj_rms=RJ, noise_rms=NOISE, seed=11)
     return replace(config, **changes)
 
 

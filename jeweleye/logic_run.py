@@ -21,8 +21,8 @@ MODE, BOOST, LOCK_POINT, WAIT, ENABLE, DLEV_START, ACQ_LIMIT, STATUS, ERRORS, CO
 # STATES
 WAITING, CALIBRATING, SETTLING, ACQUIRING, TRACKING, FAILED = range(6)
 
-TRACE = ("word", "code", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "state", "locked",
-         "status", "errors", "phase", "bit_index")
+TRACE = ("word", "code", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "data_delay", "state",
+         "locked", "status", "errors", "phase", "bit_index")
 
 
 class LogicRunError(RuntimeError):
@@ -54,14 +54,15 @@ def read_outputs(dut):
     try:
         ctrl = int(dut.ctrl.value)
         row = {name: int(getattr(dut, name).value) for name in
-               ("boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "status")}
+               ("boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "data_delay", "status")}
         errors = int(dut.reg_read_data.value) & 0xFFFF
     except ValueError as error:
         raise LogicRunError(f"an output of the logic is unknown: {error}")
     code = code_from_ctrl(ctrl)
     row.update(code=code, errors=errors, state=row["status"] & 7, locked=(row["status"] >> 3) & 1)
     controls = Controls(code=code, boost=row["boost"], cal=bool(row["cal"]), trim_ev=row["trim_ev"],
-                        trim_od=row["trim_od"], dlev_ev=row["dlev_ev"], dlev_od=row["dlev_od"])
+                        trim_od=row["trim_od"], dlev_ev=row["dlev_ev"], dlev_od=row["dlev_od"],
+                        delay=row["data_delay"])
     return controls, row
 
 

@@ -104,25 +104,39 @@ def table(data, group, name, size):
     return values
 
 
-def decision_instants(data, code):
-    """Even and odd data slicers' decision instants from ck0's first edge, at one pi code."""
+def data_clock_delay(data, delay_code):
+    """The data slicers' clock behind the error slicers' (even, odd) at one delay code."""
+    tables = entry(data, "data_clock_delay")
+    try:
+        return tuple(float(np.asarray(tables[phase], float)[delay_code]) for phase in ("ev", "od"))
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise ModelError(f"corner data has no data-clock delay at code {delay_code}") from None
+
+
+def decision_instants(data, code, delay_code=None):
+    """Even and odd decision instants from ck0's first edge at one pi code.
+
+    Without a delay code they are the error slicers' instants, with one the data slicers'.
+    """
     delay = entry(data, "decision_delay")
     clk = table(data, None, "clk_edge", PI_STEPS)[code]
     clkb = table(data, None, "clkb_edge", PI_STEPS)[code]
-    return CK0_DELAY + EDGE / 2 + clk + delay["ev"], CK0_DELAY + EDGE / 2 + clkb + delay["od"]
+    lag = (0.0, 0.0) if delay_code is None else data_clock_delay(data, delay_code)
+    return (CK0_DELAY + EDGE / 2 + clk + delay["ev"] + lag[0],
+            CK0_DELAY + EDGE / 2 + clkb + delay["od"] + lag[1])
 
 
-def sampling_phase(data, pulse, code):
+def sampling_phase(data, pulse, code, delay_code=None):
     """Mean of the even and odd instants in the pulse's own time (launch at zero)."""
-    even, odd = decision_instants(data, code)
+    even, odd = decision_instants(data, code, delay_code)
     even = stateye.frame(pulse, even)
     odd = even + jitter.dcd_from_instants(even, odd, UI)
     return 0.5 * (even + odd)
 
 
-def lock_code(data, pulse, phase):
+def lock_code(data, pulse, phase, delay_code=None):
     """The pi code whose mean sampling phase lies nearest a target phase."""
-    error = [abs(wrapped(sampling_phase(data, pulse, code) - phase)) for code in range(PI_STEPS)]
+    error = [abs(wrapped(sampling_phase(data, pulse, code, delay_code) - phase)) for code in range(PI_STEPS)]
     return int(np.argmin(error))
 
 
@@ -130,8 +144,8 @@ def wrapped(x, period=UI):
     return (x + period / 2) % period - period / 2
 
 
-def dcd_width(data, code):
-    even, odd = decision_instants(data, code)
+def dcd_width(data, code, delay_code=None):
+    even, odd = decision_instants(data, code, delay_code)
     return jitter.dcd_from_instants(even, odd, UI)
 
 
@@ -224,6 +238,7 @@ class Loop:
     spread: np.ndarray
     mean_phase: float
     ppm: int = 0
+    delay_code: int = 0  # data-clock delay code the logic held
 
 
 def column(trace, name):
@@ -275,7 +290,11 @@ def tracking(trace, data, pulse, ppm, mode=""):
         raise ModelError(f"the {ppm} ppm run holds a pi code or phase out of range")
 
     code = code[first:]
-    dcd = np.array([dcd_width(data, each) for each in range(PI_STEPS)])
+    delays = column(trace, "data_delay").astype(int)[first:]
+    if np.any(delays != delays[0]):
+        raise ModelError(f"the data-clock delay code moved in the {mode} {ppm} ppm run after lock")
+    delay_code = int(delays[0])
+    dcd = np.array([dcd_width(data, each, delay_code) for each in range(PI_STEPS)])
     reference = stateye.frame(pulse, float(np.median(phase[first:])))
     phase = reference + wrapped(phase[first:] - reference) + 0.5 * dcd[code]
     phase_without_inl = phase - inl_table(data)[code]
@@ -286,7 +305,7 @@ def tracking(trace, data, pulse, ppm, mode=""):
     fit, *_ = np.linalg.lstsq(basis, phase_without_inl, rcond=None)
     sinusoid = basis[:, 1:] @ fit[1:]
     return Loop(residual_pj=2 * math.hypot(fit[1], fit[2]), spread=phase_without_inl - sinusoid,
-                mean_phase=float(phase.mean()), ppm=ppm)
+                mean_phase=float(phase.mean()), ppm=ppm, delay_code=delay_code)
 
 
 # TIMING
@@ -299,7 +318,7 @@ def edge(data, pulse, code, loop):
     patterns, crossings = stateye.edge_crossings(pulse, PRBS7)
     terms = [jitter.isi(patterns, crossings),
              jitter.gaussian(RJ_RMS),
-             jitter.dual_dirac(dcd_width(data, code)),
+             jitter.dual_dirac(dcd_width(data, code, loop.delay_code)),
              jitter.inl(table(data, None, "clk_edge", PI_STEPS), PERIOD),
              jitter.arcsine(loop.residual_pj),
              jitter.histogram(loop.spread).mirrored()]
@@ -311,7 +330,7 @@ def timing(data, pulse, loops):
     zero = stateye.mm_zero(pulse)
     worst = None
     for loop in loops:
-        code = lock_code(data, pulse, loop.mean_phase)
+        code = lock_code(data, pulse, loop.mean_phase, loop.delay_code)
         distribution = edge(data, pulse, code, loop)
         left, right = jitter.opening(distribution, UI)
         margin = min(loop.mean_phase - left, right - loop.mean_phase)
@@ -381,13 +400,14 @@ def mode_figures(data, mode, pulse, loops):
     figures = {
         f"timing_margin_{mode}_ui": found["margin"] / UI,
         f"boost_{mode}": mode_boost(data, mode),
-        f"data_clock_delay_{mode}_ps": 0.0,
+        f"data_delay_code_{mode}": loop.delay_code,
+        f"data_clock_delay_{mode}_ps": 1e12 * float(np.mean(data_clock_delay(data, loop.delay_code))),
         f"worst_ppm_{mode}": loop.ppm,
         f"residual_pj_{mode}_ps_pp": 1e12 * loop.residual_pj,
         f"phase_spread_{mode}_ps_rms": 1e12 * float(np.std(loop.spread)),
         f"phase_spread_{mode}_ps_pp": 1e12 * float(np.ptp(loop.spread)),
         f"isi_{mode}_ps_pp": 1e12 * float(np.ptp(isi.times[isi.mass > 0])),
-        f"dcd_{mode}_ps": 1e12 * abs(dcd_width(data, found["code"])),
+        f"dcd_{mode}_ps": 1e12 * abs(dcd_width(data, found["code"], loop.delay_code)),
         f"inl_{mode}_ps": 1e12 * float(np.abs(inl).max()),
         f"lock_code_{mode}": found["code"],
         f"mm_zero_{mode}_ps_from_peak": 1e12 * (found["mm_zero"] - peak),
@@ -479,7 +499,9 @@ def plant_config(data, mode, pulses, ppm, pj):
                        clkb_edge=table(data, None, "clkb_edge", PI_STEPS),
                        decision_delay=(delay["ev"], delay["od"]),
                        trim_dac=(dac["trim_ev"], dac["trim_od"]), dlev_dac=(dac["err_ev"], dac["err_od"]),
-                       slicer_offset=(offset["ev"], offset["od"]), ui=UI, pattern="prbs7", ppm=ppm,
+                       slicer_offset=(offset["ev"], offset["od"]),
+                       data_clock_delay=tuple(entry(data, "data_clock_delay")[phase] for phase in ("ev", "od")),
+                       ui=UI, pattern="prbs7", ppm=ppm,
                        rj_rms=RJ_RMS, pj_pp=pj, pj_frequency=PJ_FREQUENCY, seed=PLANT_SEED,
                        decision_words=DECISION_WORDS, code_words=CODE_WORDS, data_delay=0.0)
 

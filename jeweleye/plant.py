@@ -7,6 +7,7 @@ UI = 500e-12
 PERIOD = 2 * UI
 PI_STEPS = 128
 DAC_CODES = 64
+DELAY_CODES = 64
 WORD_BITS = 16
 CK0_FIRST_EDGE = 250e-12  # ck0 through 1.2 V, then every PERIOD
 PATTERN_START = 4.5e-9
@@ -38,6 +39,7 @@ class PlantConfig:
     decision_words: int = 1  # words from sampling to the bytes at the logic's input
     code_words: int = 0  # words from the logic's outputs to the slicers
     data_delay: float = 0.0  # s, moves the whole pattern later
+    data_clock_delay: tuple = ((0.0,) * DELAY_CODES, (0.0,) * DELAY_CODES)  # (even, odd) data slicers' clock behind the error slicers', per code
     seed: int = 1
     prbs_seed: int = 0x7F
     extra: dict = field(default_factory=dict)
@@ -52,6 +54,7 @@ class Controls:
     trim_od: int = 32
     dlev_ev: int = 32
     dlev_od: int = 32
+    delay: int = 0
 
 
 # CHECKS
@@ -89,6 +92,8 @@ def checked(config):
     pair(config.trim_dac, DAC_CODES, "trim_dac")
     pair(config.dlev_dac, DAC_CODES, "dlev_dac")
     table(config.slicer_offset, 2, "slicer_offset")
+    if any(np.any(delay < 0) for delay in pair(config.data_clock_delay, DELAY_CODES, "data_clock_delay")):
+        raise PlantError("the data-clock delay cannot be negative")
     if config.pattern not in PATTERNS:
         raise PlantError(f"pattern must be one of {', '.join(PATTERNS)}, got {config.pattern!r}")
     if config.pattern == "bits":
@@ -224,7 +229,7 @@ class Plant:
         c = self.config
         if not isinstance(controls, Controls):
             raise PlantError(f"plant controls must be Controls, got {type(controls).__name__}")
-        for name in ("trim_ev", "trim_od", "dlev_ev", "dlev_od"):
+        for name in ("trim_ev", "trim_od", "dlev_ev", "dlev_od", "delay"):
             value = getattr(controls, name)
             if not (isinstance(value, (int, np.integer)) and 0 <= value < DAC_CODES):
                 raise PlantError(f"{name} must be 0 to 63, got {value!r}")
@@ -235,13 +240,20 @@ class Plant:
         applied = self.pending_controls.popleft()
         self.move_code(applied.code)
 
+        # The data slicers share the error slicers' clock jitter and sample later by the delay.
+        lag = np.empty(WORD_BITS)
+        lag[0::2] = c.data_clock_delay[0][applied.delay]
+        lag[1::2] = c.data_clock_delay[1][applied.delay]
         ideal = self.sample_times(self.word_index)
         times = ideal + c.rj_rms * self.rng.standard_normal(WORD_BITS)
         if applied.cal:
-            signal = np.zeros(WORD_BITS)
+            signal = data_signal = np.zeros(WORD_BITS)
         else:
             signal = self.slicer_input(times, int(applied.boost))
-        signal = signal + c.noise_rms * self.rng.standard_normal(WORD_BITS)
+            data_signal = self.slicer_input(times + lag, int(applied.boost))
+        noise = c.noise_rms * self.rng.standard_normal(WORD_BITS)
+        signal = signal + noise
+        data_signal = data_signal + noise
 
         data_threshold = np.empty(WORD_BITS)
         data_threshold[0::2] = c.trim_dac[0][applied.trim_ev] + c.slicer_offset[0]
@@ -249,12 +261,12 @@ class Plant:
         error_threshold = np.empty(WORD_BITS)
         error_threshold[0::2] = c.dlev_dac[0][applied.dlev_ev]
         error_threshold[1::2] = c.dlev_dac[1][applied.dlev_od]
-        data = (signal > data_threshold).astype(np.int8)
+        data = (data_signal > data_threshold).astype(np.int8)
         error = (signal > error_threshold).astype(np.int8)
 
-        # true phase of the first even sample against the cursor of the symbol it takes
+        # true phase of the first even data sample against the cursor of the symbol it takes
         cursor = self.cursor_delay.get(int(applied.boost), next(iter(self.cursor_delay.values())))
-        start = ideal[0] - PATTERN_START - c.data_delay - self.jitter(ideal[0]) - cursor
+        start = ideal[0] + lag[0] - PATTERN_START - c.data_delay - self.jitter(ideal[0]) - cursor
         phase = start - WORD_BITS * self.word_index * self.sender_ui
         self.history.append((self.word_index, applied.code, phase,
                              WORD_BITS * self.word_index + int(np.floor(phase / self.sender_ui + 0.5))))

@@ -27,7 +27,6 @@ module cdr_mm #(
     input  logic        dlev_adapt,
     input  logic        dlev_load,
     input  logic [5:0]  dlev_start,
-    input  logic [4:0]  lock_point,  // signed offset added to every word's vote sum
 
     output logic [6:0]  code,
     output logic [5:0]  dlev_ev,
@@ -121,14 +120,14 @@ module cdr_mm #(
     end
 
     // LOOP FILTER
-    // Sign of the word's vote sum, moved by the lock-point offset.
+    // Sign of the word's vote sum.
     logic signed [6:0] biased;
     logic              early;
     logic              late;
     logic              strongly_early;
     logic              strongly_late;
 
-    assign biased = 7'(votes) + 7'(signed'(lock_point));
+    assign biased = 7'(votes);
     assign early  = biased > 0;
     assign late   = biased < 0;
 

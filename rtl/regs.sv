@@ -12,7 +12,7 @@ module regs (
     output logic [31:0] read_data,
 
     output logic [3:0]  boost,
-    output logic [4:0]  lock_point,
+    output logic [5:0]  data_delay,    // data-clock delay code of the mode in use
     output logic [20:0] startup_wait,
     output logic        seq_enable,
     output logic        cdr_enable,
@@ -42,12 +42,22 @@ module regs (
     localparam logic [3:0] ERRORS     = 4'd8;
     localparam logic [3:0] CODES      = 4'd9;
 
+    // LOCK POINT
+    // The MM loop holds the error slicers where h1 crosses zero, ahead of the eye centre, so the
+    // data slicers' clock runs this many delay codes behind theirs. The codes were chosen on the
+    // statistical model at the three sign-off corners.
+    localparam logic [5:0] DELAY_LONG  = 6'd12;
+    localparam logic [5:0] DELAY_SHORT = 6'd40;
+
     logic       mode_long;
     logic [3:0] boost_short;
     logic [3:0] boost_long;
+    logic [5:0] delay_short;
+    logic [5:0] delay_long;
     logic [3:0] enables;
 
     assign boost          = mode_long ? boost_long : boost_short;
+    assign data_delay     = mode_long ? delay_long : delay_short;
     assign seq_enable     = enables[0];
     assign cdr_enable     = enables[1];
     assign dlev_enable    = enables[2];
@@ -59,7 +69,8 @@ module regs (
             mode_long     <= 1'b1;
             boost_short   <= 4'd0;
             boost_long    <= 4'd4;
-            lock_point    <= 5'd0;
+            delay_long    <= DELAY_LONG;
+            delay_short   <= DELAY_SHORT;
             startup_wait  <= 21'h100000;
             enables       <= 4'hF;
             dlev_start    <= 6'd44;
@@ -73,7 +84,7 @@ module regs (
                 case (address)
                     MODE:       mode_long <= write_data[0];
                     BOOST:      {boost_long, boost_short} <= write_data[7:0];
-                    LOCK_POINT: lock_point <= write_data[4:0];
+                    LOCK_POINT: {delay_short, delay_long} <= {write_data[13:8], write_data[5:0]};
                     WAIT:       startup_wait <= write_data[20:0];
                     ENABLE:     enables <= write_data[3:0];
                     DLEV_START: dlev_start <= write_data[5:0];
@@ -92,7 +103,7 @@ module regs (
             case (address)
                 MODE:       read_data <= {31'd0, mode_long};
                 BOOST:      read_data <= {24'd0, boost_long, boost_short};
-                LOCK_POINT: read_data <= {27'd0, lock_point};
+                LOCK_POINT: read_data <= {18'd0, delay_short, 2'd0, delay_long};
                 WAIT:       read_data <= {11'd0, startup_wait};
                 ENABLE:     read_data <= {28'd0, enables};
                 DLEV_START: read_data <= {26'd0, dlev_start};

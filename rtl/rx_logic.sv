@@ -20,6 +20,7 @@ module rx_logic (
     output logic [5:0]   trim_od,
     output logic [5:0]   dlev_ev,
     output logic [5:0]   dlev_od,
+    output logic [5:0]   data_delay,
     output logic [15:0]  status
 );
 
@@ -52,7 +53,6 @@ module rx_logic (
     assign rst_word_n = rst_sync[1];
 
     // REGISTERS
-    logic [4:0]  lock_point;
     logic [20:0] startup_wait;
     logic        seq_enable, cdr_enable, dlev_enable, checker_enable;
     logic [5:0]  dlev_start;
@@ -69,7 +69,7 @@ module rx_logic (
         .write_enable   (reg_write_enable),
         .read_data      (reg_read_data),
         .boost          (boost),
-        .lock_point     (lock_point),
+        .data_delay     (data_delay),
         .startup_wait   (startup_wait),
         .seq_enable     (seq_enable),
         .cdr_enable     (cdr_enable),
@@ -106,7 +106,6 @@ module rx_logic (
         .dlev_adapt     (dlev_enable),
         .dlev_load      (dlev_load),
         .dlev_start     (dlev_start),
-        .lock_point     (lock_point),
         .code           (pi_code),
         .dlev_ev        (dlev_ev),
         .dlev_od        (dlev_od),

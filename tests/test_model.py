@@ -30,8 +30,9 @@ def cursor_table(cursors, delay=0.0):
     return {"dt": DT, "t0": 0.0, "v": np.interp(time, corners, levels).tolist()}
 
 
-def corner(long=(0.0, 0.3, 0.0), short=(0.0, 0.4, 0.0), clkb_late=0.0, bow=0.0):
+def corner(long=(0.0, 0.3, 0.0), short=(0.0, 0.4, 0.0), clkb_late=0.0, bow=0.0, delay_skew=0.0):
     codes = np.arange(128)
+    delay = 40 * PS + np.arange(64) * 4 * PS
     clk = (100 * PS + codes * PI_STEP + bow * np.sin(2 * np.pi * codes / 128)) % (2 * UI)
     dac = (np.arange(64) - 32) * 21e-3  # offset binary, code 32 at zero
     return SimpleNamespace(
@@ -44,6 +45,7 @@ def corner(long=(0.0, 0.3, 0.0), short=(0.0, 0.4, 0.0), clkb_late=0.0, bow=0.0):
         cal_offset={"ev": 0.0, "od": 0.0},
         clk_edge=clk.tolist(), clkb_edge=((clk + UI + clkb_late) % (2 * UI)).tolist(),
         decision_delay={"ev": 80 * PS, "od": 80 * PS},
+        data_clock_delay={"ev": delay.tolist(), "od": (delay + delay_skew).tolist()},
         duty=0.5)
 
 
@@ -59,11 +61,11 @@ def still_loop(phase=PEAK, residual=0.0, ppm=0):
 ACQUIRING = 3
 
 
-def word_trace(phase, code, lock_from=100, state=None):
+def word_trace(phase, code, lock_from=100, state=None, delay=0):
     """Columns as the logic runner returns them; phase is the even instant from the pulse peak."""
     words = phase.size
     locked = np.arange(words) >= lock_from
-    return {"phase": phase - PEAK, "code": code, "locked": locked,
+    return {"phase": phase - PEAK, "code": code, "locked": locked, "data_delay": np.full(words, delay),
             "state": np.array(state if state is not None else [ACQUIRING] * words)}
 
 
@@ -111,6 +113,37 @@ def test_tracking_moves_the_even_phase_to_the_mean_of_both(late):
     data = corner(clkb_late=late)
     loop = model.tracking(word_trace(np.full(1000, PEAK), np.full(1000, 9)), data, model.mode_pulse(data, "long"), 0)
     assert loop.mean_phase == pytest.approx(PEAK + late / 2, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("skew", [6 * PS, -6 * PS])
+def test_tracking_keeps_the_delay_code_and_its_skew(skew):
+    data = corner(delay_skew=skew)
+    trace = word_trace(np.full(1000, PEAK), np.full(1000, 9), delay=17)
+    loop = model.tracking(trace, data, model.mode_pulse(data, "long"), 0)
+    assert loop.delay_code == 17
+    assert loop.mean_phase == pytest.approx(PEAK + skew / 2, abs=0.01 * PS)
+
+
+def test_tracking_fails_when_the_delay_code_moves_after_lock():
+    trace = word_trace(np.full(1000, PEAK), np.full(1000, 9), delay=17)
+    trace["data_delay"][600] = 18
+    with pytest.raises(ModelError):
+        model.tracking(trace, corner(), model.mode_pulse(corner(), "long"), 0)
+
+
+@pytest.mark.parametrize("delay_code", [0, 25])
+def test_lock_code_counts_the_data_clock_delay(delay_code):
+    data = corner()
+    pulse = model.mode_pulse(data, "long")
+    target = model.sampling_phase(data, pulse, 70, delay_code)
+    assert model.lock_code(data, pulse, target, delay_code) % 64 == 70 % 64  # 64 codes make one UI
+    moved = model.sampling_phase(data, pulse, 70, delay_code) - model.sampling_phase(data, pulse, 70)
+    assert moved == pytest.approx((40 + 4 * delay_code) * PS, abs=0.01 * PS)
+
+
+def test_data_clock_delay_beyond_the_table_fails():
+    with pytest.raises(ModelError):
+        model.data_clock_delay(corner(), 64)
 
 
 def test_tracking_takes_the_inl_out_of_the_spread():

@@ -92,6 +92,19 @@ def test_calibration_sees_only_the_offset():
         assert list(data[0::2]) == [even] * 8 and list(data[1::2]) == [odd] * 8, (trim_ev, trim_od)
 
 
+def test_data_clock_delay_moves_only_the_data_slicers():
+    later = tuple(np.where(CODES == 9, UI, 0.0) for _ in range(2))
+    below = 32 + round(0.8 * LEVEL / 20e-3)
+    plant = Plant(config(data_clock_delay=later))
+    (data, error), = walk(plant, [126], dlev_ev=below, dlev_od=below)[0]
+    same = Plant(config(data_clock_delay=later))
+    (data_late, error_late), = walk(same, [126], dlev_ev=below, dlev_od=below, delay=9)[0]
+    assert np.array_equal(error_late, error) and np.array_equal(data, error)
+    assert np.array_equal(data_late[:-1], data[1:])
+    assert same.sampling_phase - plant.sampling_phase == pytest.approx(UI, abs=1e-15)
+    assert same.bit_index == plant.bit_index + 1
+
+
 # FREQUENCY AND JITTER
 
 def test_sender_ahead_moves_the_phase_later_by_its_ppm():
@@ -127,6 +140,8 @@ def test_prbs7_repeats_after_127_bits():
     {"decision_words": -1},
     {"rj_rms": -1e-12},
     {"ppm": "200"},
+    {"data_clock_delay": (np.zeros(63), np.zeros(63))},
+    {"data_clock_delay": (np.zeros(64), np.full(64, -1e-12))},
 ])
 def test_garbled_configuration_fails(changes):
     with pytest.raises(PlantError):
@@ -144,6 +159,7 @@ def test_configuration_of_another_type_fails():
     Controls(code=5, boost=4, trim_ev=64),
     Controls(code=5, boost=4, dlev_od=-1),
     Controls(code=5, boost=9),
+    Controls(code=5, boost=4, delay=64),
 ])
 def test_illegal_controls_fail(controls):
     with pytest.raises(PlantError):

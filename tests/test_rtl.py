@@ -205,3 +205,20 @@ def test_swapped_bytes_in_the_table_are_caught(tmp_path):
     e = next(i for i, port in enumerate(table) if port[1] == "err_byte")
     table[d], table[e] = (table[d][0], table[d][1], table[e][2]), (table[e][0], table[e][1], table[d][2])
     assert wrapper_failures(tmp_path, table, ROOT / "rtl/lane_logic.sv")
+
+
+# DATA-CLOCK DELAY REGISTER
+
+def test_delay_code_follows_mode_and_register(tmp_path):
+    out = run_icarus(tmp_path, [ROOT / "tests/cases/regs_delay_tb.sv", ROOT / "rtl/regs.sv"], "regs")
+    found = figures(out)
+    text = (ROOT / "rtl/regs.sv").read_text()
+    long_reset = int(re.search(r"DELAY_LONG\s*=\s*6'd(\d+)", text).group(1))
+    short_reset = int(re.search(r"DELAY_SHORT\s*=\s*6'd(\d+)", text).group(1))
+    assert long_reset != short_reset
+    assert found["reset_long"] == long_reset
+    assert found["reset_short"] == short_reset
+    assert found["reset_register"] == (short_reset << 8) | long_reset
+    assert found["written_short"] == 5
+    assert found["written_long"] == 33
+    assert found["written_register"] == (5 << 8) | 33

@@ -20,6 +20,7 @@ module logic_tb (
     output logic [5:0]   trim_od,
     output logic [5:0]   dlev_ev,
     output logic [5:0]   dlev_od,
+    output logic [5:0]   data_delay,
     output logic [15:0]  status
 );
 
@@ -59,6 +60,7 @@ module logic_tb (
         .trim_od          (trim_od),
         .dlev_ev          (dlev_ev),
         .dlev_od          (dlev_od),
+        .data_delay       (data_delay),
         .status           (status)
     );
 

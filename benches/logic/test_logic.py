@@ -9,7 +9,7 @@ from cocotb.triggers import RisingEdge, Timer
 from jeweleye import logic_run
 from jeweleye.plant import Plant
 
-OUTPUTS = ("clk125", "ctrl", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "status", "reg_read_data")
+OUTPUTS = ("clk125", "ctrl", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "data_delay", "status", "reg_read_data")
 
 
 def load_job():

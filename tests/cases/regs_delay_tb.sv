@@ -1,0 +1,63 @@
+// Register test: the data-clock delay code follows the mode and the LOCK_POINT register.
+`timescale 1ns / 1ps
+
+module regs_delay_tb;
+
+    logic        clk = 0;
+    logic        rst_n = 0;
+    logic [3:0]  address = 0;
+    logic [31:0] write_data = 0;
+    logic        write_enable = 0;
+    logic [31:0] read_data;
+    logic [5:0]  data_delay;
+
+    regs dut (
+        .clk (clk), .rst_n (rst_n), .address (address), .write_data (write_data),
+        .write_enable (write_enable), .read_data (read_data),
+        .boost (), .data_delay (data_delay), .startup_wait (), .seq_enable (), .cdr_enable (),
+        .dlev_enable (), .checker_enable (), .dlev_start (), .acquire_limit (), .restart (),
+        .clear_errors (), .status (16'd0), .errors (16'd0), .pi_code (7'd0), .dlev_ev (6'd0),
+        .dlev_od (6'd0)
+    );
+
+    always #4 clk = ~clk;
+
+    task automatic write(input logic [3:0] where, input logic [31:0] value);
+        @(negedge clk);
+        address = where;
+        write_data = value;
+        write_enable = 1;
+        @(negedge clk);
+        write_enable = 0;
+    endtask
+
+    task automatic read(input logic [3:0] where, output logic [31:0] value);
+        @(negedge clk);
+        address = where;
+        @(negedge clk);
+        value = read_data;
+    endtask
+
+    logic [31:0] value;
+
+    initial begin
+        #10 rst_n = 1;
+        @(negedge clk);
+        $display("reset_long = %0d", data_delay);
+        read(4'd2, value);
+        $display("reset_register = %0d", value);
+        write(4'd0, 0);
+        @(negedge clk);
+        $display("reset_short = %0d", data_delay);
+        write(4'd2, {18'd0, 6'd5, 2'd3, 6'd33});
+        @(negedge clk);
+        $display("written_short = %0d", data_delay);
+        write(4'd0, 1);
+        @(negedge clk);
+        $display("written_long = %0d", data_delay);
+        read(4'd2, value);
+        $display("written_register = %0d", value);
+        $finish;
+    end
+
+endmodule
