@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi pi-fit demux dac extract crossed logic lint signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings model codes eye model-plots startup pi pi-fit demux dac extract crossed logic lint signoff check clean
 
 all: channel rtl
 
@@ -53,6 +53,10 @@ codes: all
 
 eye:
 	$(PYTHON) doc/plot_eye.py $(RUN) doc/eye_tt_long.png
+
+# Bathtubs and the acquisition trace from a model bench run.
+model-plots:
+	$(PYTHON) doc/plot_model.py $(RUN) doc
 
 # DESIGN BENCHES
 startup demux pi dac extract: all

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from jeweleye import frontend, logic_run
-from jeweleye.logic_run import (ACQ_LIMIT, ACQUIRING, BOOST, CALIBRATING, DLEV_START, ENABLE, FAILED, MODE,
+from jeweleye.logic_run import (ACQ_LIMIT, ACQUIRING, BOOST, CALIBRATING, DLEV_START, ENABLE, FAILED, LOCK_POINT, MODE,
                                 WAIT, WAITING, LogicRunError)
 from jeweleye.plant import PERIOD, PI_STEPS, PlantConfig, PlantError
 
@@ -25,8 +25,7 @@ DECISION_DELAY = 22e-12
 TRIM_STEP = 2.5e-3
 DLEV_STEP = 21e-3
 OFFSETS = (6e-3, -9e-3)  # data slicers, input-referred
-DATA_CLOCK_BASE = 40e-12  # data slicers' clock behind the error slicers' at delay code 0
-DATA_CLOCK_STEP = 4e-12  # a delay code
+DATA_CLOCK_STEP = 4e-12  # data slicers' clock behind the error slicers', a delay code
 NOISE = 2e-3  # V rms at the slicer input
 RJ = 10e-12
 PJ = 40e-12
@@ -85,13 +84,15 @@ def bench_plant(mode="long", turn=0, **changes):
     config = PlantConfig(
         pulses=pulses(mode), clk_edge=clk, clkb_edge=clkb, decision_delay=(DECISION_DELAY, DECISION_DELAY),
         trim_dac=((codes - 32) * TRIM_STEP,) * 2, dlev_dac=((codes - 32) * DLEV_STEP,) * 2,
-        slicer_offset=OFFSETS, data_clock_delay=((DATA_CLOCK_BASE + codes * DATA_CLOCK_STEP),) * 2,
+        slicer_offset=OFFSETS, data_clock_delay=(codes * DATA_CLOCK_STEP,) * 2,
         rj_rms=RJ, noise_rms=NOISE, seed=11)
     return replace(config, **changes)
 
 
 def setup_writes(mode="long", acquire_limit=None):
-    writes = [(1, BOOST, (BOOSTS["long"] << 4) | BOOSTS["short"]), (2, WAIT, WAIT_WORDS)]
+    # This plant's MM point lies after its eye centre on both channels, unlike the transistor
+    # lane's, so the data-clock delay of both modes is written to code 0.
+    writes = [(1, BOOST, (BOOSTS["long"] << 4) | BOOSTS["short"]), (2, WAIT, WAIT_WORDS), (5, LOCK_POINT, 0)]
     if mode == "short":
         writes.append((3, MODE, 0))
     if acquire_limit is not None:

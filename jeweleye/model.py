@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -390,8 +391,10 @@ def levers(data, mode, pulses, loop):
 
 # FIGURES
 
-def mode_figures(data, mode, pulse, loops):
+def mode_figures(data, mode, pulse, loops, plots=None):
     found = timing(data, pulse, loops)
+    if plots is not None:
+        plots[mode] = bathtub_plot(found)
     loop = found["loop"]
     peak = pulse.peak()
     patterns, crossings = stateye.edge_crossings(pulse, PRBS7)
@@ -436,7 +439,16 @@ def dlev_figures(data, pulses):
             "limit_swing_mv": 1e3 * float(entry(data, "limit_swing"))}
 
 
-def corner_figures(data, loops, lock, pulses):
+def bathtub_plot(found):
+    """The bathtub of the worst frequency offset, phases in UI from the mean sampling phase."""
+    phases, ber = jitter.bathtub(found["edge"], UI)
+    keep = ber > 1e-18
+    return {"phase_ui": ((phases[keep] - found["mean_phase"]) / UI).tolist(), "ber": ber[keep].tolist(),
+            "left_ui": (found["left"] - found["mean_phase"]) / UI, "right_ui": (found["right"] - found["mean_phase"]) / UI,
+            "centre_ui": (found["centre"] - found["mean_phase"]) / UI, "ppm": found["loop"].ppm}
+
+
+def corner_figures(data, loops, lock, pulses, plots=None):
     """Every figure of the model at one corner.
 
     loops maps each mode to its tracking runs, and pulses each mode to boost_pulses().
@@ -447,7 +459,7 @@ def corner_figures(data, loops, lock, pulses):
     levels = []
     for mode in MODES:
         pulse = mode_pulse(data, mode)
-        found, worst = mode_figures(data, mode, pulse, loops[mode])
+        found, worst = mode_figures(data, mode, pulse, loops[mode], plots)
         figures.update(found)
         figures.update(levers(data, mode, pulses[mode], worst))
         levels += [pulse] + [each for each, _ in pulses[mode].values()]
@@ -569,12 +581,13 @@ def run_loops(data, pulses, workdir):
         runs = {(mode, ppm): pool.submit(closed_loop, data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS,
                                          simulators)
                 for mode in MODES for ppm in PPM_CASES}
-        lock = lock_words(*lock_run.result())
+        lock_trace, acquiring = lock_run.result()
+        lock = lock_words(lock_trace, acquiring)
         traces = {key: run.result() for key, run in runs.items()}
     loops = {mode: [tracking(traces[mode, ppm][0], data, mode_pulse(data, mode), ppm, mode) for ppm in PPM_CASES]
              for mode in MODES}
     searches = {f"lock_words_{mode}_{ppm_name(ppm)}": lock_words(*traces[mode, ppm]) for mode, ppm in traces}
-    return lock, loops, searches
+    return lock, loops, searches, lock_trace
 
 
 def ppm_name(ppm):
@@ -590,10 +603,14 @@ def run_model():
     extracted = cpu_seconds()
 
     pulses = {mode: boost_pulses(data, mode, pad_pulse(mode)) for mode in MODES}
-    lock, loops, searches = run_loops(data, pulses, workdir)
+    lock, loops, searches, lock_trace = run_loops(data, pulses, workdir)
     looped = cpu_seconds()
 
-    figures = corner_figures(data, loops, lock, pulses)
+    plots = {}
+    figures = corner_figures(data, loops, lock, pulses, plots)
+    plots["training"] = {name: column(lock_trace, name).astype(float).tolist()
+                         for name in ("word", "code", "dlev_ev", "dlev_od", "state", "locked")}
+    (workdir / "plots.json").write_text(json.dumps(plots))
     figures.update(searches)
     for part, seconds in parts.items():
         figures[f"cpu_extract_{part}_seconds"] = seconds

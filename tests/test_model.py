@@ -1,4 +1,5 @@
 import copy
+import json
 import math
 import re
 import subprocess
@@ -65,7 +66,8 @@ def word_trace(phase, code, lock_from=100, state=None, delay=0):
     """Columns as the logic runner returns them; phase is the even instant from the pulse peak."""
     words = phase.size
     locked = np.arange(words) >= lock_from
-    return {"phase": phase - PEAK, "code": code, "locked": locked, "data_delay": np.full(words, delay),
+    return {"word": np.arange(words), "phase": phase - PEAK, "code": code, "locked": locked,
+            "dlev_ev": np.full(words, 40), "dlev_od": np.full(words, 40), "data_delay": np.full(words, delay),
             "state": np.array(state if state is not None else [ACQUIRING] * words)}
 
 
@@ -421,6 +423,10 @@ def test_main_prints_every_row_figure(monkeypatch, tmp_path, capsys):
     assert int(printed["lock_words"]) == 100
     assert int(printed["loop_delay_words"]) == 6
     assert float(printed["cpu_extract_front_end_seconds"]) == 1.0
+    plots = json.loads((tmp_path / "run" / "plots.json").read_text())
+    assert set(plots) == {"long", "short", "training"}
+    assert plots["long"]["left_ui"] < 0 < plots["long"]["right_ui"]
+    assert len(plots["training"]["code"]) == 1000
 
 
 # LOOP DELAY

@@ -132,7 +132,7 @@ pattern and is released on the second word clock. The demux's rstn comes from th
 |---|---|---|---|---|
 | 0 | MODE | [0] | 1 | 1 long, 0 short channel; a write recalibrates |
 | 1 | BOOST | [3:0] short, [7:4] long | 0x40 | boost code of each mode; a write recalibrates |
-| 2 | LOCK_POINT | [4:0] signed | 0 | offset added to each word's vote sum |
+| 2 | LOCK_POINT | [5:0] long, [13:8] short | 0x280C | data-clock delay code of each mode; the data slicers and the demux are clocked this far behind the error slicers |
 | 3 | WAIT | [20:0] | 0x100000 | start-up wait in words |
 | 4 | ENABLE | [0] seq, [1] CDR, [2] dlev adaptation, [3] checker | 0xF | enables |
 | 5 | DLEV_START | [5:0] | 44 | dlev of both phases when the wait ends |
