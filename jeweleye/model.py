@@ -15,6 +15,7 @@ import numpy as np
 from jeweleye import channel, jitter, measure, stateye
 from jeweleye.jitter import JitterError
 from jeweleye.lane import CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, UI
+from jeweleye.plant import DELAY_CODES
 from jeweleye.stateye import EyeError, Pulse
 
 MODES = ("long", "short")
@@ -106,10 +107,16 @@ def table(data, group, name, size):
 
 
 def data_clock_delay(data, delay_code):
-    """The data slicers' clock behind the error slicers' (even, odd) at one delay code."""
-    tables = entry(data, "data_clock_delay")
+    """How much later the data slicers sample than the error slicers (even, odd) at one delay code.
+
+    The sweep measured the data slicers' instants with the delay at code 0, so the table's step
+    from code 0 is added to the difference between the two slicers' instants.
+    """
+    tables, data_delay, error_delay = (entry(data, name) for name in
+                                       ("data_clock_delay", "decision_delay", "err_decision_delay"))
     try:
-        return tuple(float(np.asarray(tables[phase], float)[delay_code]) for phase in ("ev", "od"))
+        return tuple(float(data_delay[phase] - error_delay[phase] + np.asarray(tables[phase], float)[delay_code]
+                           - np.asarray(tables[phase], float)[0]) for phase in ("ev", "od"))
     except (KeyError, IndexError, TypeError, ValueError):
         raise ModelError(f"corner data has no data-clock delay at code {delay_code}") from None
 
@@ -119,7 +126,7 @@ def decision_instants(data, code, delay_code=None):
 
     Without a delay code they are the error slicers' instants, with one the data slicers'.
     """
-    delay = entry(data, "decision_delay")
+    delay = entry(data, "err_decision_delay")
     clk = table(data, None, "clk_edge", PI_STEPS)[code]
     clkb = table(data, None, "clkb_edge", PI_STEPS)[code]
     lag = (0.0, 0.0) if delay_code is None else data_clock_delay(data, delay_code)
@@ -505,14 +512,15 @@ def plant_config(data, mode, pulses, ppm, pj):
     """The plant of one mode; it holds every boost code because the logic starts at its reset code."""
     from jeweleye.plant import PlantConfig
 
-    delay, dac, offset = entry(data, "decision_delay"), entry(data, "dac"), entry(data, "cal_offset")
+    delay, dac, offset = entry(data, "err_decision_delay"), entry(data, "dac"), entry(data, "cal_offset")
+    lags = [data_clock_delay(data, code) for code in range(DELAY_CODES)]
     return PlantConfig(pulses={boost: (pulse.dt, pulse.t0, pulse.v) for boost, (pulse, _) in pulses.items()},
                        clk_edge=table(data, None, "clk_edge", PI_STEPS),
                        clkb_edge=table(data, None, "clkb_edge", PI_STEPS),
                        decision_delay=(delay["ev"], delay["od"]),
                        trim_dac=(dac["trim_ev"], dac["trim_od"]), dlev_dac=(dac["err_ev"], dac["err_od"]),
                        slicer_offset=(offset["ev"], offset["od"]),
-                       data_clock_delay=tuple(entry(data, "data_clock_delay")[phase] for phase in ("ev", "od")),
+                       data_clock_delay=tuple(np.array(column) for column in zip(*lags)),
                        ui=UI, pattern="prbs7", ppm=ppm,
                        rj_rms=RJ_RMS, pj_pp=pj, pj_frequency=PJ_FREQUENCY, seed=PLANT_SEED,
                        decision_words=DECISION_WORDS, code_words=CODE_WORDS, data_delay=0.0)

@@ -24,7 +24,7 @@ class PlantConfig:
     pulses: dict  # boost code: (dt, t0, v), the slicer input for one +1 symbol launched at t = 0
     clk_edge: np.ndarray  # [128] clk rising edge after ck0's, modulo PERIOD, per pi code
     clkb_edge: np.ndarray
-    decision_delay: tuple  # (even, odd) from the clock edge to the sampling instant
+    decision_delay: tuple  # (even, odd) from the clock edge to the error slicers' sampling instant
     trim_dac: tuple  # (even, odd) [64] data-slicer threshold per trim code
     dlev_dac: tuple  # (even, odd) [64] error-slicer threshold per dlev code
     slicer_offset: tuple  # (even, odd) input-referred, what cal sees at trim code 32
@@ -39,7 +39,7 @@ class PlantConfig:
     decision_words: int = 1  # words from sampling to the bytes at the logic's input
     code_words: int = 0  # words from the logic's outputs to the slicers
     data_delay: float = 0.0  # s, moves the whole pattern later
-    data_clock_delay: tuple = ((0.0,) * DELAY_CODES, (0.0,) * DELAY_CODES)  # (even, odd) data slicers' clock behind the error slicers', per code
+    data_clock_delay: tuple = ((0.0,) * DELAY_CODES, (0.0,) * DELAY_CODES)  # (even, odd) data slicers' instant behind the error slicers', per code
     seed: int = 1
     prbs_seed: int = 0x7F
     extra: dict = field(default_factory=dict)
@@ -92,8 +92,7 @@ def checked(config):
     pair(config.trim_dac, DAC_CODES, "trim_dac")
     pair(config.dlev_dac, DAC_CODES, "dlev_dac")
     table(config.slicer_offset, 2, "slicer_offset")
-    if any(np.any(delay < 0) for delay in pair(config.data_clock_delay, DELAY_CODES, "data_clock_delay")):
-        raise PlantError("the data-clock delay cannot be negative")
+    pair(config.data_clock_delay, DELAY_CODES, "data_clock_delay")
     if config.pattern not in PATTERNS:
         raise PlantError(f"pattern must be one of {', '.join(PATTERNS)}, got {config.pattern!r}")
     if config.pattern == "bits":

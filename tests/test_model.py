@@ -46,7 +46,8 @@ def corner(long=(0.0, 0.3, 0.0), short=(0.0, 0.4, 0.0), clkb_late=0.0, bow=0.0, 
         cal_offset={"ev": 0.0, "od": 0.0},
         clk_edge=clk.tolist(), clkb_edge=((clk + UI + clkb_late) % (2 * UI)).tolist(),
         decision_delay={"ev": 80 * PS, "od": 80 * PS},
-        data_clock_delay={"ev": delay.tolist(), "od": (delay + delay_skew).tolist()},
+        err_decision_delay={"ev": 70 * PS, "od": 70 * PS},
+        data_clock_delay={"ev": delay.tolist(), "od": (delay + delay_skew * (np.arange(64) > 0)).tolist()},
         duty=0.5)
 
 
@@ -81,8 +82,8 @@ def test_dcd_from_the_two_clock_phases(late, expected):
 def test_sampling_phase_of_a_code():
     data = corner()
     pulse = model.mode_pulse(data, "long")
-    # even instant at code c: ck0 edge + 100 ps + c steps + 80 ps, taken modulo one UI near the peak
-    expected = stateye.frame(pulse, CK0 + 180 * PS + 5 * PI_STEP)
+    # error slicers' even instant at code c: ck0 edge + 100 ps + c steps + 70 ps, modulo one UI near the peak
+    expected = stateye.frame(pulse, CK0 + 170 * PS + 5 * PI_STEP)
     assert model.sampling_phase(data, pulse, 5) == pytest.approx(expected, abs=1e-3 * PS)
     odd_late = corner(clkb_late=20 * PS)
     assert model.sampling_phase(odd_late, pulse, 5) == pytest.approx(expected + 10 * PS, abs=1e-3 * PS)
@@ -140,7 +141,7 @@ def test_lock_code_counts_the_data_clock_delay(delay_code):
     target = model.sampling_phase(data, pulse, 70, delay_code)
     assert model.lock_code(data, pulse, target, delay_code) % 64 == 70 % 64  # 64 codes make one UI
     moved = model.sampling_phase(data, pulse, 70, delay_code) - model.sampling_phase(data, pulse, 70)
-    assert moved == pytest.approx((40 + 4 * delay_code) * PS, abs=0.01 * PS)
+    assert moved == pytest.approx((10 + 4 * delay_code) * PS, abs=0.01 * PS)
 
 
 def test_data_clock_delay_beyond_the_table_fails():

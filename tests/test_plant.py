@@ -141,7 +141,7 @@ def test_prbs7_repeats_after_127_bits():
     {"rj_rms": -1e-12},
     {"ppm": "200"},
     {"data_clock_delay": (np.zeros(63), np.zeros(63))},
-    {"data_clock_delay": (np.zeros(64), np.full(64, -1e-12))},
+    {"data_clock_delay": (np.zeros(64), np.full(64, np.nan))},
 ])
 def test_garbled_configuration_fails(changes):
     with pytest.raises(PlantError):
