@@ -12,10 +12,14 @@ Xbias iref vbn vbp vcm vdd_bias 0 bias
 cw_vbn vbn 0 80f  $ 400 um, bias to CTLE, slicers and pi
 
 * QUADRATURE CLOCKS
-V0 src0 0 PULSE(0.9 1.5 0.2n 100p 100p 400p 1n)
-V90 src90 0 PULSE(0.9 1.5 0.45n 100p 100p 400p 1n)
-V180 src180 0 PULSE(0.9 1.5 0.7n 100p 100p 400p 1n)
-V270 src270 0 PULSE(0.9 1.5 0.95n 100p 100p 400p 1n)
+* Trapezoids from 0.9 to 1.5 V with 100 ps edges and 400 ps flat tops, the shape of a PULSE
+* source, written as behavioural sources. A PULSE source sets a breakpoint at each corner and
+* ngspice restarts its step after every one, which took 30 % of the time points here. At a 10 ps
+* step limit the clk edges agree with the PULSE sources' within 0.22 ps.
+B0 src0 0 V = time < 2e-10 ? 0.9 : 0.9 + 0.6*max(0, min(1, min((time-2e-10-floor((time-2e-10)/1e-9)*1e-9)/1e-10, (6e-10-(time-2e-10-floor((time-2e-10)/1e-9)*1e-9))/1e-10)))
+B90 src90 0 V = time < 4.5e-10 ? 0.9 : 0.9 + 0.6*max(0, min(1, min((time-4.5e-10-floor((time-4.5e-10)/1e-9)*1e-9)/1e-10, (6e-10-(time-4.5e-10-floor((time-4.5e-10)/1e-9)*1e-9))/1e-10)))
+B180 src180 0 V = time < 7e-10 ? 0.9 : 0.9 + 0.6*max(0, min(1, min((time-7e-10-floor((time-7e-10)/1e-9)*1e-9)/1e-10, (6e-10-(time-7e-10-floor((time-7e-10)/1e-9)*1e-9))/1e-10)))
+B270 src270 0 V = time < 9.5e-10 ? 0.9 : 0.9 + 0.6*max(0, min(1, min((time-9.5e-10-floor((time-9.5e-10)/1e-9)*1e-9)/1e-10, (6e-10-(time-9.5e-10-floor((time-9.5e-10)/1e-9)*1e-9))/1e-10)))
 R0 src0 ck0 50
 R90 src90 ck90 50
 R180 src180 ck180 50

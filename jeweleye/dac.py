@@ -375,21 +375,26 @@ def header_vdd(header):
 
 
 def run_deck(workdir, name, text):
+    """Run one deck; returns its log and the CPU seconds of its ngspice."""
     folder = Path(workdir) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    path = folder / f"{name}.log"
+    with path.open("w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = path.read_text(errors="replace")
     trouble = re.search(r"^.*(\berror\b|timestep too small|aborted|failed).*$", log, re.M | re.I)
-    if result.returncode != 0 or trouble:
-        reason = trouble.group(0).strip() if trouble else f"exit status {result.returncode}"
-        raise DacError(f"ngspice {name} failed: {reason} (see {folder / name}.log)")
-    return log
+    if process.returncode != 0 or trouble:
+        reason = trouble.group(0).strip() if trouble else f"exit status {process.returncode}"
+        raise DacError(f"ngspice {name} failed: {reason} (see {path})")
+    return log, usage.ru_utime + usage.ru_stime
 
 
-def tabulate(header, netlists, workdir, jobs=1, extras=None):
+def tabulate(header, netlists, workdir, jobs=1, extras=None, usage=None):
+    """Both DAC tables of every slicer; usage, a dict, receives the CPU seconds of the runs."""
     if isinstance(netlists, (str, Path)):
         netlists = [netlists]
     for path in [header, *netlists]:
@@ -398,7 +403,8 @@ def tabulate(header, netlists, workdir, jobs=1, extras=None):
     vdd = header_vdd(header)
 
     # REF DIFFERENCES
-    ref, _, _, _ = parse_log(run_deck(workdir, "dac_sweep", sweep_text(header, netlists, vdd)))
+    log, seconds = run_deck(workdir, "dac_sweep", sweep_text(header, netlists, vdd))
+    ref, _, _, _ = parse_log(log)
     if sorted(ref) != list(range(CODES)):
         raise DacError("ref differences missing for some codes")
     diffs = {name: [ref[code][index] for code in range(CODES)] for index, name in enumerate(SLICERS)}
@@ -409,9 +415,10 @@ def tabulate(header, netlists, workdir, jobs=1, extras=None):
     texts = [deck_text(header, netlists, vdd, share, diffs, delay=extras is not None and (ZERO, ZERO) in share)
              for share in shares]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        logs = list(pool.map(lambda item: run_deck(workdir, f"dac{item[0]}", item[1]), enumerate(texts)))
+        runs = list(pool.map(lambda item: run_deck(workdir, f"dac{item[0]}", item[1]), enumerate(texts)))
+    seconds += sum(cpu for _, cpu in runs)
     bisected, delay, power = {}, None, None
-    for log in logs:
+    for log, _ in runs:
         part = parse_log(log)
         bisected.update(part[1])
         delay = part[2] if part[2] is not None else delay
@@ -426,6 +433,8 @@ def tabulate(header, netlists, workdir, jobs=1, extras=None):
         table = interpolate(diffs[name], list(found[name]), list(found[name].values()))
         check_monotonic(table, name)
         tables[name] = [float(value) for value in table]
+    if usage is not None:
+        usage["seconds"] = seconds
     if extras is not None:
         extras["bisected"] = found
         extras["delay"] = dict(zip(SLICERS, delay)) if delay else None

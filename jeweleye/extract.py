@@ -27,6 +27,7 @@ BOOST_CODES = 16
 TRIM_ZERO = lane.TRIM_ZERO
 
 CHANNELS = ("long", "short")
+SCOPES = {"full": CHANNELS, "lane": ("long",)}  # channels whose pulses each scope measures
 MODE_BOOST = {"long": lane.BOOST_LONG, "short": 1}
 # Transient pulses at the codes where the zero of h1 crosses the pulse peak. Above them the lock
 # point only moves further ahead, and the model takes the small-signal pulse there.
@@ -38,7 +39,7 @@ PULSE_STOP = {"long": 20e-9, "short": 13e-9}  # the long trace alone delays the 
 PULSE_DT = 5e-12
 PULSE_BEFORE = 1.5e-9  # window kept ahead of the peak
 PULSE_AFTER = 8e-9  # and after it, 16 UI of tail
-PULSE_MAX_STEP = 10e-12
+PULSE_MAX_STEP = 15e-12  # pulses within 0.55 mV of a 10 ps limit at tt, in 67 % of the time
 
 # SMALL-SIGNAL AND LIMITING RUNS
 AC_SWEEP = "dec 20 1e6 2e10"
@@ -48,9 +49,10 @@ LIMIT_STOP = 9e-9
 LIMIT_BOOST = 15
 
 # INTERPOLATOR RUN
-# A 20 ps step limit put the clk edges of codes 1 to 15 at ss_hot 0.5 to 1.0 ps later than the pi
-# bench's 10 ps, and took 117 CPU s against about 166 s pro rata from the whole 10 ps run.
-PI_MAX_STEP = 20e-12
+# All 128 codes go in one run, because each run pays about 30 CPU s to expand the kit's models
+# and 10 ns to settle. With the trapezoidal clocks a 16 ps limit kept clk edges within 0.75 ps of
+# the earlier 20 ps limit with pulse clocks and within 0.97 ps of a 10 ps limit, in 77 % of the time.
+PI_MAX_STEP = 16e-12
 
 # SWEEP RUN
 SWEEP_PI_CODE = 0
@@ -67,7 +69,9 @@ DUTY_FROM = 12e-9
 
 # No deck here uses KLU. With it the sweep deck stopped at its first step at tt (time step too
 # small), and the long pulse deck aborted on exit at ss_hot, both with the static-threshold slicers.
+# Every deck takes the lane's abstol and vntol.
 SPICEINIT = lane.SPICEINIT
+TOLERANCES = f"abstol={lane.LANE_SETTINGS.abstol:g} vntol={lane.LANE_SETTINGS.vntol:g}"
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf")
 FRONT_END = ("xpad_p", "xpad_n", "xterm", "xbias", "xctle", "xdata_ev", "xdata_od", "xerr_ev", "xerr_od")
 CLOCKED = FRONT_END + ("xpi", "xckbuf")
@@ -95,14 +99,20 @@ class CornerData:
     decision_delay: dict
     duty: float
     err_decision_delay: dict = field(default=None)
+    scope: str = "full"  # "lane" holds the long channel at its mode's code and no ac or limiting run
 
     def pulse_of(self, channel, boost=None):
         """(t, v) of a pulse response, t from the launch of the symbol."""
-        entry = self.pulse[channel][str(self.mode_boost[channel] if boost is None else boost)]
+        code = str(self.mode_boost[channel] if boost is None else boost)
+        if code not in self.pulse.get(channel, {}):
+            raise ExtractError(f"the {self.scope} corner data holds no {channel} pulse at boost code {code}")
+        entry = self.pulse[channel][code]
         v = np.asarray(entry["v"], dtype=float)
         return entry["t0"] + entry["dt"] * np.arange(v.size), v
 
     def gain(self, boost):
+        if self.ac is None:
+            raise ExtractError(f"the {self.scope} corner data holds no ac table")
         return np.array([complex(re, im) for re, im in self.ac["gain"][str(boost)]])
 
 
@@ -134,9 +144,11 @@ def phase_pair(table, where):
     return {phase: number(entry(table, phase, where), f"{where}.{phase}") for phase in ("ev", "od")}
 
 
-def checked_pulse(table):
+def checked_pulse(table, channels=CHANNELS):
     pulse = {}
-    for channel in CHANNELS:
+    if isinstance(table, dict) and set(table) - set(channels):
+        raise ExtractError(f"pulse holds channels other than {', '.join(channels)}")
+    for channel in channels:
         codes = entry(table, channel, "pulse")
         if not isinstance(codes, dict) or not codes:
             raise ExtractError(f"pulse.{channel} holds no boost code")
@@ -189,15 +201,29 @@ def from_dict(data):
     corner = entry(data, "corner", "corner data")
     if not isinstance(corner, str) or not corner:
         raise ExtractError("corner is not a name")
-    pulse = checked_pulse(entry(data, "pulse", "corner data"))
+    scope = data.get("scope", "full")
+    if scope not in SCOPES:
+        raise ExtractError(f"scope {scope!r} is not one of {', '.join(SCOPES)}")
+    measured = SCOPES[scope]
+    pulse = checked_pulse(entry(data, "pulse", "corner data"), measured)
     mode_boost = {}
     for channel in CHANNELS:
         code = entry(entry(data, "mode_boost", "corner data"), channel, "mode_boost")
         if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < BOOST_CODES:
             raise ExtractError(f"mode_boost.{channel} is not a boost code")
-        if str(code) not in pulse[channel]:
+        if channel in measured and str(code) not in pulse[channel]:
             raise ExtractError(f"pulse.{channel} lacks the mode's boost code {code}")
         mode_boost[channel] = code
+    if scope == "full":
+        ac = checked_ac(entry(data, "ac", "corner data"))
+        swing = number(entry(data, "limit_swing", "corner data"), "limit_swing", 0.0, 5.0)
+    else:
+        extra = [name for name in ("ac", "limit_swing") if data.get(name) is not None]
+        if extra:
+            raise ExtractError(f"lane corner data holds {', '.join(extra)}")
+        if set(pulse["long"]) != {str(mode_boost["long"])}:
+            raise ExtractError("lane corner data holds long pulses at other boost codes than the mode's")
+        ac, swing = None, None
 
     dac_table = entry(data, "dac", "corner data")
     dac = {name: numbers(entry(dac_table, name, "dac"), f"dac.{name}", count=CODES)
@@ -209,21 +235,25 @@ def from_dict(data):
         temp=number(entry(data, "temp", "corner data"), "temp", -273.0, 200.0),
         pulse=pulse,
         mode_boost=mode_boost,
-        ac=checked_ac(entry(data, "ac", "corner data")),
-        limit_swing=number(entry(data, "limit_swing", "corner data"), "limit_swing", 0.0, 5.0),
+        ac=ac,
+        limit_swing=swing,
         dac=dac,
         cal_offset=phase_pair(entry(data, "cal_offset", "corner data"), "cal_offset"),
         clk_edge=numbers(entry(data, "clk_edge", "corner data"), "clk_edge", PI_STEPS, 0.0, PERIOD),
         clkb_edge=numbers(entry(data, "clkb_edge", "corner data"), "clkb_edge", PI_STEPS, 0.0, PERIOD),
         decision_delay=phase_pair(entry(data, "decision_delay", "corner data"), "decision_delay"),
         duty=number(entry(data, "duty", "corner data"), "duty", 0.0, 1.0),
-        err_decision_delay=None if err_delay is None else phase_pair(err_delay, "err_decision_delay"))
+        err_decision_delay=None if err_delay is None else phase_pair(err_delay, "err_decision_delay"),
+        scope=scope)
 
 
 def save(data, path):
     table = {item.name: getattr(data, item.name) for item in fields(CornerData)}
-    if table["err_decision_delay"] is None:
-        del table["err_decision_delay"]
+    for name in ("err_decision_delay", "ac", "limit_swing"):
+        if table[name] is None:
+            del table[name]
+    if table["scope"] == "full":
+        del table["scope"]
     Path(path).write_text(json.dumps(table, indent=1) + "\n")
 
 
@@ -476,7 +506,7 @@ def pulse_deck(setup, channel, boosts, with_ac):
     lines += ["cac_p src_p line_p 100n", "cac_n src_n line_n 100n",
               f"xchannel line_p line_n pad_p pad_n channel_{channel}",
               "", "* FRONT END", part_call("extract_front", ports),
-              "", ".option method=gear",
+              "", f".option method=gear {TOLERANCES}",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(xfe.ctle_p) v(xfe.ctle_n) v(pad_p) v(pad_n)"]
 
@@ -484,7 +514,7 @@ def pulse_deck(setup, channel, boosts, with_ac):
     for code in boosts:
         name = f"pulse_{channel}_{code}"
         lines += boost_lines(code, setup.vdd)
-        lines += [f"tran 1p {stop:.4e} 0 {PULSE_MAX_STEP:.0e}",
+        lines += [f"tran 1p {stop:.4e} 0 {PULSE_MAX_STEP:.3g}",
                   "let y = v(xfe.ctle_p) - v(xfe.ctle_n)", f"wrdata {name}.txt y", "destroy all"]
         outputs.append((name, stop))
 
@@ -497,7 +527,7 @@ def pulse_deck(setup, channel, boosts, with_ac):
         square = " ".join(f"{t:.4e} {OVERDRIVE * level:g}" for t, level in overdrive_points())
         lines += boost_lines(LIMIT_BOOST, setup.vdd)
         lines += [f"alter @vover_p[pwl] = [ {square} ]", f"alter @vover_n[pwl] = [ {square} ]",
-                  f"tran 1p {LIMIT_STOP:.4e} 0 {PULSE_MAX_STEP:.0e}",
+                  f"tran 1p {LIMIT_STOP:.4e} 0 {PULSE_MAX_STEP:.3g}",
                   "let y = v(xfe.ctle_p) - v(xfe.ctle_n)", "wrdata limit.txt y"]
         outputs.append(("limit", LIMIT_STOP))
     lines += ["quit", ".endc", ".end", ""]
@@ -535,10 +565,12 @@ def sweep_deck(setup, boost, clk_phase, clkb_phase):
     lines += ["rdrv_p drv_p src_p 50", "rdrv_n drv_n src_n 50", "cac_p src_p pad_p 100n", "cac_n src_n pad_n 100n",
               "", "* LANE PART", part_call("extract_clocked", ports),
               "", "* Gear and a 1 Gohm shunt, as in the lane, because the idle pi units leave floating nodes.",
-              ".option method=gear rshunt=1e9 reltol=1e-3",
+              "* With the default abstol and vntol the run crept through its first 0.2 ns in 0.1 ps steps",
+              "* of 24 Newton iterations each, which cost 650 of its 790 CPU s at tt.",
+              f".option method=gear rshunt=1e9 reltol=1e-3 {TOLERANCES}",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(xfe.ctle_p) v(xfe.ctle_n) v(xfe.clk) v(xfe.clkb) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
-              f"tran 1p {stop:.4e} 0 {SWEEP_MAX_STEP:.0e}",
+              f"tran 1p {stop:.4e} 0 {SWEEP_MAX_STEP:.3g}",
               "let y = v(xfe.ctle_p) - v(xfe.ctle_n)",
               "wrdata sweep.txt y v(xfe.clk) v(xfe.clkb) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
               "quit", ".endc", ".end", ""]
@@ -657,19 +689,21 @@ def sweep_figures(wave, rises, falls, vdd):
 def interpolator_edges(setup):
     """clk and clkb edges from ck0 at every pi code, from the interpolator's stepped transient."""
     from jeweleye import pi_phase
-    found = pi_phase.measure_edges(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=2,
+    found = pi_phase.measure_edges(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=1,
                                    max_step=PI_MAX_STEP)
     edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
              for name in ("clk_edge", "clkb_edge")}
-    return edges["clk_edge"], edges["clkb_edge"], float(np.mean(found["clk_duty"]))
+    return {**edges, "stepped_duty": float(np.mean(found["clk_duty"])), "seconds": found["cpu_seconds"]}
 
 
 def dac_tables(setup):
     """Thresholds of both DACs at every code, referred to the slicer input."""
     from jeweleye import dac
-    found = dac.tabulate(setup.header, [setup.netlist], setup.workdir / "dac", jobs=1)
-    return {name: numbers([float(x) for x in found[name]], f"dac.{name}", CODES)
-            for name in ("err_ev", "err_od", "trim_ev", "trim_od")}
+    usage = {}
+    found = dac.tabulate(setup.header, [setup.netlist], setup.workdir / "dac", jobs=1, usage=usage)
+    tables = {name: numbers([float(x) for x in found[name]], f"dac.{name}", CODES)
+              for name in ("err_ev", "err_od", "trim_ev", "trim_od")}
+    return {"tables": tables, "seconds": usage["seconds"]}
 
 
 def children_seconds():
@@ -677,56 +711,63 @@ def children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None):
-    """Every measurement of one corner; writes corner.json in workdir and returns its CornerData."""
-    channels = channels or {channel: f"build/channel/channel_{channel}.sp" for channel in CHANNELS}
+def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, lane=False):
+    """Every measurement of one corner; writes corner.json in workdir.
+
+    With lane set, only what the lane's codes need is measured: the long channel's pulse at its
+    mode's boost code, the clk edges at every pi code, the decision sweep and both DAC tables.
+    Returns the CornerData, the CPU seconds of each part and the sweep's own figures.
+    """
+    scope = "lane" if lane else "full"
+    measured = SCOPES[scope]
+    channels = channels or {channel: f"build/channel/channel_{channel}.sp" for channel in measured}
     mode_boost = dict(mode_boost or MODE_BOOST)
-    boosts = {channel: sorted(set(boosts[channel] if boosts else SWEEP_BOOST[channel]) | {mode_boost[channel]})
-              for channel in CHANNELS}
-    setup = setup_for(header, netlist, workdir, channels)
-    seconds = {}
+    if lane:
+        boosts = {"long": [mode_boost["long"]]}
+    else:
+        boosts = {channel: sorted(set(boosts[channel] if boosts else SWEEP_BOOST[channel]) | {mode_boost[channel]})
+                  for channel in CHANNELS}
+    setup = setup_for(header, netlist, workdir, {channel: channels[channel] for channel in measured})
     self_start = time.process_time()
+    children_start = children_seconds()
 
-    # The two pulse decks run together; the interpolator's edges and the DAC tables follow in
-    # turn, so that no more than two simulators run at once.
-    started = children_seconds()
+    # The interpolator's run is by far the longest, so the pulse decks and the DAC tables run
+    # beside it, one at a time. The sweep needs the clk phase of its code and follows the
+    # interpolator, so no more than two simulators run at once.
+    def others():
+        fronts = {channel: front_end(setup, channel, boosts[channel], channel == "short") for channel in measured}
+        return fronts, dac_tables(setup)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        long_run = pool.submit(front_end, setup, "long", boosts["long"], False)
-        short_run = pool.submit(front_end, setup, "short", boosts["short"], True)
-        fronts = {"long": long_run.result(), "short": short_run.result()}
-    seconds["front_end"] = children_seconds() - started
+        beside = pool.submit(others)
+        edges = interpolator_edges(setup)
+        sweep = decision_sweep(setup, mode_boost["long"], edges["clk_edge"][SWEEP_PI_CODE],
+                               edges["clkb_edge"][SWEEP_PI_CODE])
+        fronts, dac = beside.result()
 
-    started = children_seconds()
-    clk_edge, clkb_edge, stepped_duty = interpolator_edges(setup)
-    seconds["pi_phase"] = children_seconds() - started
-
-    started = children_seconds()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        tables = pool.submit(dac_tables, setup)
-        sweep = decision_sweep(setup, mode_boost["long"], clk_edge[SWEEP_PI_CODE], clkb_edge[SWEEP_PI_CODE])
-        dac = tables.result()
-    both = children_seconds() - started
-    seconds["sweep"] = sweep["seconds"]
-    seconds["dac"] = both - sweep["seconds"]
+    seconds = {"front_end": sum(fronts[channel]["seconds"] for channel in measured), "pi_phase": edges["seconds"],
+               "sweep": sweep["seconds"], "dac": dac["seconds"]}
+    seconds["other"] = children_seconds() - children_start - sum(seconds.values())
     seconds["python"] = time.process_time() - self_start
 
+    short = fronts.get("short", {})
     data = CornerData(
         corner=setup.corner, vdd=setup.vdd, temp=setup.temp,
-        pulse={channel: fronts[channel]["pulse"] for channel in CHANNELS},
-        mode_boost=mode_boost, ac=fronts["short"]["ac"], limit_swing=fronts["short"]["limit_swing"],
-        dac=dac, cal_offset=sweep["cal_offset"], clk_edge=clk_edge, clkb_edge=clkb_edge,
+        pulse={channel: fronts[channel]["pulse"] for channel in measured},
+        mode_boost=mode_boost, ac=short.get("ac"), limit_swing=short.get("limit_swing"),
+        dac=dac["tables"], cal_offset=sweep["cal_offset"], clk_edge=edges["clk_edge"], clkb_edge=edges["clkb_edge"],
         decision_delay=sweep["decision_delay"], duty=sweep["duty"],
-        err_decision_delay=sweep["err_decision_delay"])
+        err_decision_delay=sweep["err_decision_delay"], scope=scope)
     save(data, setup.workdir / "corner.json")
     data = load(setup.workdir / "corner.json")
-    return data, seconds, {"spread": sweep["spread"], "stepped_duty": stepped_duty}
+    return data, seconds, {"spread": sweep["spread"], "stepped_duty": edges["stepped_duty"]}
 
 
 # REPORT
 
 def figures(data, seconds, extra):
     rows = {}
-    for channel in CHANNELS:
+    for channel in SCOPES[data.scope]:
         t, v = data.pulse_of(channel)
         found = cursors(t, v)
         rows[f"{channel}_main_cursor_mv"] = 1e3 * found["main"]
@@ -736,11 +777,12 @@ def figures(data, seconds, extra):
             rows[f"{channel}_h1_zero_from_peak_ps"] = 1e12 * found["h1_zero"]
         rows[f"{channel}_peak_after_launch_ps"] = 1e12 * found["peak"]
         rows[f"{channel}_boost"] = data.mode_boost[channel]
-    freq = np.array(data.ac["freq"])
-    for code in (0, 15):
-        gain = np.abs(data.gain(code))
-        rows[f"boost_db_c{code}"] = 20 * math.log10(np.interp(1e9, freq, gain) / gain[0])
-    rows["limit_swing_mv"] = 1e3 * data.limit_swing
+    if data.ac is not None:
+        freq = np.array(data.ac["freq"])
+        for code in (0, 15):
+            gain = np.abs(data.gain(code))
+            rows[f"boost_db_c{code}"] = 20 * math.log10(np.interp(1e9, freq, gain) / gain[0])
+        rows["limit_swing_mv"] = 1e3 * data.limit_swing
     for phase in ("ev", "od"):
         rows[f"decision_delay_{phase}_ps"] = 1e12 * data.decision_delay[phase]
         rows[f"decision_spread_{phase}_ps"] = 1e12 * extra["spread"][phase]
@@ -766,6 +808,7 @@ def main(argv=None):
     parser.add_argument("--boost-short", type=int, default=MODE_BOOST["short"])
     parser.add_argument("--sweep-long", type=int, nargs="+", default=list(SWEEP_BOOST["long"]))
     parser.add_argument("--sweep-short", type=int, nargs="+", default=list(SWEEP_BOOST["short"]))
+    parser.add_argument("--lane", action="store_true", help="only what the lane's codes need")
     args = parser.parse_args(argv)
 
     try:
@@ -775,7 +818,7 @@ def main(argv=None):
         data, seconds, extra = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
                                     channels={"long": args.long, "short": args.short},
                                     boosts={"long": args.sweep_long, "short": args.sweep_short},
-                                    mode_boost={"long": args.boost_long, "short": args.boost_short})
+                                    mode_boost={"long": args.boost_long, "short": args.boost_short}, lane=args.lane)
     except (RuntimeError, ImportError) as error:
         print(f"extract failed: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
+import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -13,6 +13,10 @@ CODE_TIME = 2e-9
 START = 10e-9  # vbn and its decoupling settle from the operating point first
 CK0_CROSS = 0.25e-9  # ck0 rises from 0.9 V at 0.2 ns with a 100 ps edge, so it crosses 1.2 V here
 PIN_EDGE = 100e-12
+# A code's window can reach half a period past the end of its slot, so the run goes on for one
+# period after the last code. Earlier codes need no tail. Their windows may reach into the next
+# slot, but the edge taken lies within a step of the window centre, before the next code arrives.
+TAIL = PERIOD
 MAX_STEP = 10e-12  # edges within 0.22 ps of 5 ps steps over fifteen codes, in 57 % of the time
 CELLS = ("pi", "bias", "ckbuf", "slicer_data", "slicer_err", "demux")
 COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd_pi)",
@@ -81,19 +85,21 @@ def pin_sources(rows):
     return lines
 
 
-def write_deck(folder, header, netlists, rows, max_step=MAX_STEP):
+def write_deck(folder, header, netlists, rows, max_step=MAX_STEP, options=()):
     body = (ROOT / "benches/pi.sp").read_text().splitlines()
-    stop = START + len(rows) * CODE_TIME
+    stop = START + len(rows) * CODE_TIME + TAIL
     deck = [body[0], f".include {header}"]
     deck += [f".include {netlist}" for netlist in netlists]
     deck += body[1:]
     deck += pin_sources(rows)
+    deck += list(options)
     deck += [".control",
              "save " + " ".join(COLUMNS[1:]),
-             f"tran 2p {stop:.4e} 0 {max_step:.0e}",
+             f"tran 2p {stop:.4e} 0 {max_step:.3g}",
              "set wr_singlescale",
              "set wr_vecnames",
              "wrdata pi_wave.txt " + " ".join(COLUMNS[1:]),
+             "rusage everything",
              ".endc", ".end"]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -133,13 +139,14 @@ def crossings(t, v, level, rising=True):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def window_edges(edges, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD):
+def window_edges(edges, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD, stop=None):
     """The one edge of each code's window, in seconds from ck0, modulo the period.
 
     A code's edge is expected one settle time after its step, at the phase of the code before,
     and its window spans half a period either side of that instant. A window fixed in time would
     hold two edges or none whenever an edge sits on its boundary and the phase still drifts.
     """
+    stop = start + count * code_time + TAIL if stop is None else stop
     found = []
     for index in range(count):
         begin = start + index * code_time + settle
@@ -148,6 +155,8 @@ def window_edges(edges, count, start=START, code_time=CODE_TIME, settle=PERIOD, 
         else:
             later = edges[edges >= begin]
             centre = later[0] if len(later) else begin
+        if centre + period / 2 > stop:
+            raise PhaseError(f"code window {index} runs {1e12 * (centre + period / 2 - stop):.1f} ps past the run")
         inside = edges[(edges >= centre - period / 2) & (edges < centre + period / 2)]
         if len(inside) != 1:
             raise PhaseError(f"code window {index}: {len(inside)} edges instead of one")
@@ -192,28 +201,30 @@ def linearity(edges, step=STEP, period=PERIOD):
 
 # SIMULATION
 
-def run_part(folder, header, netlists, rows, max_step=MAX_STEP):
+def run_part(folder, header, netlists, rows, max_step=MAX_STEP, options=()):
     folder.mkdir(parents=True, exist_ok=True)
     for old in ("pi_wave.txt", "run.log"):
         (folder / old).unlink(missing_ok=True)
-    stop = write_deck(folder, header, netlists, rows, max_step)
+    stop = write_deck(folder, header, netlists, rows, max_step, options)
     log = open(folder / "run.log", "w")
     job = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return job, log, stop
 
 
 def check_part(folder, job, log, stop):
-    job.wait()
+    """The run's waveform and the CPU seconds of its ngspice."""
+    _, status, usage = os.wait4(job.pid, 0)
+    job.returncode = os.waitstatus_to_exitcode(status)
     log.close()
     text = (folder / "run.log").read_text()
     if job.returncode != 0:
         raise PhaseError(f"ngspice exited with {job.returncode} in {folder}")
     if re.search(r"\berror\b|aborted|timestep too small", text, re.I):
         raise PhaseError(f"ngspice reported a failure in {folder}")
-    return read_waveform(folder / "pi_wave.txt", stop)
+    return read_waveform(folder / "pi_wave.txt", stop), usage.ru_utime + usage.ru_stime
 
 
-def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP):
+def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP, options=()):
     """clk and clkb edges from ck0 at every pi code, with the lane's load, at one corner.
 
     jobs transients run at once, each stepping one run of consecutive codes every 2 ns. codes
@@ -231,21 +242,20 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
     if absent:
         raise PhaseError(f"the netlists lack {', '.join(absent)}")
 
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = decode_table(workdir)
     runs = code_runs(jobs) if codes is None else code_runs(jobs, codes[0], codes[1])
     started = [(workdir / f"codes{part}", run,
-                *run_part(workdir / f"codes{part}", header, netlists, [table[code] for code in run], max_step))
+                *run_part(workdir / f"codes{part}", header, netlists, [table[code] for code in run], max_step, options))
                for part, run in enumerate(runs)]
     try:
-        waves = [(run, check_part(folder, job, log, stop)) for folder, run, job, log, stop in started]
+        checked = [(run, *check_part(folder, job, log, stop)) for folder, run, job, log, stop in started]
     finally:
         for _, _, job, log, _ in started:
             if job.poll() is None:
                 job.kill()
                 job.wait()
             log.close()
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    waves = [(run, wave) for run, wave, _ in checked]
 
     # PER CODE
     measured = sorted({code for run in runs for code in run[1:]} | ({runs[0][0]} if codes else set()))
@@ -259,10 +269,10 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
         differential = wave["v(out_p)"] - wave["v(out_n)"]
         count = len(run)
         part = {
-            "clk_edge": window_edges(crossings(t, wave["v(clk)"], level), count),
-            "clkb_edge": window_edges(crossings(t, wave["v(clkb)"], level), count),
-            "clk_fall": window_edges(crossings(t, wave["v(clk)"], level, rising=False), count),
-            "out_edge": window_edges(crossings(t, differential, 0.0), count),
+            "clk_edge": window_edges(crossings(t, wave["v(clk)"], level), count, stop=t[-1]),
+            "clkb_edge": window_edges(crossings(t, wave["v(clkb)"], level), count, stop=t[-1]),
+            "clk_fall": window_edges(crossings(t, wave["v(clk)"], level, rising=False), count, stop=t[-1]),
+            "out_edge": window_edges(crossings(t, differential, 0.0), count, stop=t[-1]),
         }
         part["swing"], _ = window_stats(t, differential, count)
         _, part["common"] = window_stats(t, (wave["v(out_p)"] + wave["v(out_n)"]) / 2, count)
@@ -292,7 +302,7 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
         codes=np.array(measured),
         power=float(np.mean(powers)), ckbuf_power=float(np.mean(ckbuf_powers)),
         repeat=float(max(repeat)) if repeat else 0.0,
-        cpu_seconds=(cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime))
+        cpu_seconds=sum(seconds for _, _, seconds in checked))
     figures["clk_duty"] = ((figures["clk_fall"] - figures["clk_edge"]) % PERIOD) / PERIOD
     if codes is not None:
         return figures

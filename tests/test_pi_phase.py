@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jeweleye.pi_phase import (CK0_CROSS, CODE_TIME, CODES, PERIOD, START, STEP, PhaseError, code_runs,
+from jeweleye.pi_phase import (CK0_CROSS, CODE_TIME, CODES, PERIOD, START, STEP, TAIL, PhaseError, code_runs,
                                crossings, linearity, read_waveform, window_edges)
 
 CASES = Path(__file__).parent / "cases"
@@ -13,7 +13,7 @@ VDD = 1.8
 
 def clock_wave(phases, high=0.5, resolution=1e-12):
     """A clock whose rising edges sit at each code's phase after ck0, one code every 2 ns."""
-    stop = START + len(phases) * CODE_TIME
+    stop = START + len(phases) * CODE_TIME + TAIL
     corners_t, corners_v = [0.0], [0.0]
     first = int(np.floor((START - CK0_CROSS) / PERIOD))
     for period in range(first, int(stop / PERIOD) + 1):
@@ -171,3 +171,54 @@ def test_edge_on_the_old_window_boundary_is_found():
                                       abs=1e-15)
     expected = (START + np.arange(32) * CODE_TIME + PERIOD + phases - CK0_CROSS) % PERIOD
     assert np.allclose(np.delete(found, 19), np.delete(expected, 19), atol=1e-15)
+
+
+def edge_train(phases):
+    """One rising edge a period at its code's phase after ck0, through the run's tail."""
+    stop = START + len(phases) * CODE_TIME + TAIL
+    edges = []
+    for period in range(int(START / PERIOD) - 2, int(stop / PERIOD)):
+        base = period * PERIOD
+        index = min(max(int(round((base - START) / PERIOD)) // 2, 0), len(phases) - 1)
+        edges.append(base + CK0_CROSS + phases[index])
+    edges = np.array(edges)
+    return edges[edges < stop]
+
+
+def settle_phase(offset):
+    """Phase whose edge falls offset after a whole nanosecond."""
+    return (offset - CK0_CROSS) % PERIOD
+
+
+@pytest.mark.parametrize("side", [-1e-12, 1e-12])
+def test_last_code_one_ps_from_its_settle_point(side):
+    # The clock buffer's change put the last code's edge 4 ps after its settle point, with the
+    # code before 3.8 ps ahead of it, and the window then ran past the end of the run.
+    phases = [settle_phase(side - STEP / 2), settle_phase(side)]
+    found = window_edges(edge_train(phases), 2)
+    assert found == pytest.approx(phases, abs=1e-15)
+
+
+@pytest.mark.parametrize("before, after", [(-1e-12, 1e-12), (1e-12, -1e-12), (-1e-12, -1e-12), (1e-12, 1e-12)])
+def test_codes_either_side_of_the_settle_point(before, after):
+    phases = [300e-12, settle_phase(before), settle_phase(after), 300e-12]
+    found = window_edges(edge_train(phases), 4)
+    assert found == pytest.approx(phases, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset", [-1e-12, 1e-12])
+def test_every_code_with_the_wrap_one_ps_from_a_whole_period(offset):
+    # Code 127 steps to code 0 at the end of the run, and the edge of code 0 lies 1 ps from a
+    # whole period after ck0.
+    phases = (offset - CODES * STEP + np.arange(CODES + 1) * STEP) % PERIOD
+    found = window_edges(edge_train(phases), CODES + 1)
+    assert found == pytest.approx(phases, abs=1e-15)
+    assert found[-1] == pytest.approx(offset % PERIOD, abs=1e-15)
+    inl, dnl = linearity(found[1:])
+    assert np.max(np.abs(dnl)) < 0.01e-12
+
+
+def test_window_past_the_end_of_the_run_fails():
+    phases = [settle_phase(-STEP / 2), settle_phase(1e-12)]
+    with pytest.raises(PhaseError, match="window 1 runs"):
+        window_edges(edge_train(phases), 2, stop=START + 2 * CODE_TIME)
