@@ -39,7 +39,9 @@ PULSE_STOP = {"long": 20e-9, "short": 13e-9}  # the long trace alone delays the 
 PULSE_DT = 5e-12
 PULSE_BEFORE = 1.5e-9  # window kept ahead of the peak
 PULSE_AFTER = 8e-9  # and after it, 16 UI of tail
-PULSE_MAX_STEP = 15e-12  # pulses within 0.55 mV of a 10 ps limit at tt, in 67 % of the time
+# A 15 ps limit kept the long channel's pulses within 0.55 mV of 10 ps at tt in 67 % of the time,
+# but moved the short channel's faster pulse at boost 2 by 2.0 mV.
+PULSE_MAX_STEP = {"long": 15e-12, "short": 10e-12}
 
 # SMALL-SIGNAL AND LIMITING RUNS
 AC_SWEEP = "dec 20 1e6 2e10"
@@ -514,7 +516,7 @@ def pulse_deck(setup, channel, boosts, with_ac):
     for code in boosts:
         name = f"pulse_{channel}_{code}"
         lines += boost_lines(code, setup.vdd)
-        lines += [f"tran 1p {stop:.4e} 0 {PULSE_MAX_STEP:.3g}",
+        lines += [f"tran 1p {stop:.4e} 0 {PULSE_MAX_STEP[channel]:.3g}",
                   "let y = v(xfe.ctle_p) - v(xfe.ctle_n)", f"wrdata {name}.txt y", "destroy all"]
         outputs.append((name, stop))
 
@@ -527,7 +529,7 @@ def pulse_deck(setup, channel, boosts, with_ac):
         square = " ".join(f"{t:.4e} {OVERDRIVE * level:g}" for t, level in overdrive_points())
         lines += boost_lines(LIMIT_BOOST, setup.vdd)
         lines += [f"alter @vover_p[pwl] = [ {square} ]", f"alter @vover_n[pwl] = [ {square} ]",
-                  f"tran 1p {LIMIT_STOP:.4e} 0 {PULSE_MAX_STEP:.3g}",
+                  f"tran 1p {LIMIT_STOP:.4e} 0 {PULSE_MAX_STEP[channel]:.3g}",
                   "let y = v(xfe.ctle_p) - v(xfe.ctle_n)", "wrdata limit.txt y"]
         outputs.append(("limit", LIMIT_STOP))
     lines += ["quit", ".endc", ".end", ""]

@@ -134,3 +134,31 @@ def test_missing_inputs_fail(tmp_path):
     header.write_text(".param vdd=1.8\n")
     with pytest.raises(DacError):
         dac.tabulate(header, [tmp_path / "cells.spice"], tmp_path)
+
+
+# RUNS
+
+DIVIDER = """divider
+V1 a 0 1.8
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+echo "ref 0 $&v(b) $&v(b) $&v(b) $&v(b)"
+echo "done"
+.endc
+.end
+"""
+
+
+def test_run_deck_returns_its_log_and_cpu(tmp_path):
+    log, seconds = dac.run_deck(tmp_path, "divider", DIVIDER)
+    ref, _, _, _ = dac.parse_log(log)
+    assert ref[0] == pytest.approx([0.9] * 4)
+    assert 0.0 <= seconds < 10.0
+    assert (tmp_path / "divider" / "divider.log").read_text() == log
+
+
+def test_run_deck_that_fails_raises(tmp_path):
+    with pytest.raises(DacError, match="failed"):
+        dac.run_deck(tmp_path, "broken", DIVIDER.replace("R2 b 0 1k", "R2 b 0 1k\nXbad b 0 nosuch"))

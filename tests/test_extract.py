@@ -230,3 +230,74 @@ def test_read_ac(tmp_path):
     path.write_text(" frequency gain gain\n 1e6 1.0 -0.01\n 1e9 4.0 nan(x)\n")
     with pytest.raises(ExtractError):
         extract.read_ac(path)
+
+
+# LANE SUBSET
+
+def lane_table():
+    table = json.loads((CASES / "corner_good.json").read_text())
+    table["scope"] = "lane"
+    table["pulse"] = {"long": {"4": table["pulse"]["long"]["4"]}}
+    del table["ac"], table["limit_swing"]
+    return table
+
+
+def written(tmp_path, table):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+def test_lane_subset_loads_and_saves(tmp_path):
+    data = extract.load(written(tmp_path, lane_table()))
+    assert data.scope == "lane" and data.ac is None and data.limit_swing is None
+    assert data.pulse_of("long")[1][3] == pytest.approx(0.29)
+    with pytest.raises(ExtractError, match="no short pulse"):
+        data.pulse_of("short")
+    with pytest.raises(ExtractError, match="no ac table"):
+        data.gain(15)
+    extract.save(data, tmp_path / "again.json")
+    assert extract.load(tmp_path / "again.json") == data
+    assert json.loads((tmp_path / "again.json").read_text())["scope"] == "lane"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.__setitem__("ac", {"freq": [1e6], "gain": {}}), "holds ac"),
+    (lambda t: t.__setitem__("limit_swing", 0.6), "holds limit_swing"),
+    (lambda t: t["pulse"].__setitem__("short", {"1": t["pulse"]["long"]["4"]}), "other than long"),
+    (lambda t: t["pulse"]["long"].__setitem__("6", t["pulse"]["long"]["4"]), "other boost codes"),
+    (lambda t: t["mode_boost"].__setitem__("long", 5), "mode's boost code 5"),
+    (lambda t: t.__setitem__("scope", "partial"), "scope 'partial'"),
+    (lambda t: t.__setitem__("scope", "full"), "pulse lacks short"),
+])
+def test_lane_subset_rejects_a_bad_field(tmp_path, change, message):
+    table = lane_table()
+    change(table)
+    with pytest.raises(ExtractError, match=message):
+        extract.load(written(tmp_path, table))
+
+
+def test_full_data_without_ac_fails(tmp_path):
+    with pytest.raises(ExtractError, match="lacks ac"):
+        extract.load(altered(tmp_path, lambda t: t.pop("ac")))
+
+
+def test_lane_figures_leave_out_what_was_not_run(tmp_path):
+    data = extract.load(written(tmp_path, lane_table()))
+    seconds = {"front_end": 10.0, "pi_phase": 200.0, "sweep": 30.0, "dac": 50.0, "other": 1.0, "python": 2.0}
+    rows = extract.figures(data, seconds, {"spread": {"ev": 3e-12, "od": 3e-12}, "stepped_duty": 0.5})
+    assert "long_main_cursor_mv" in rows and "short_main_cursor_mv" not in rows
+    assert "boost_db_c15" not in rows and "limit_swing_mv" not in rows
+    assert rows["decision_delay_od_ps"] == pytest.approx(33.0)
+    assert rows["extract_cpu_seconds"] == pytest.approx(293.0)
+
+
+def test_run_without_its_inputs_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="missing"):
+        extract.run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "work", lane=True)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n.temp 27\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pad_esd a b c\n.ends\n")
+    with pytest.raises(ExtractError, match="lacks term"):
+        extract.run(header, cells, tmp_path / "work", lane=True)

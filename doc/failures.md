@@ -78,6 +78,15 @@ changed. Figures are from the schematic unless an entry says otherwise.
   period long after 1 ns of settling. With the refitted weights an edge sat on that boundary while
   the phase still drifted, we think, and the window held two edges. The window is now centred on the
   instant where the previous code's phase puts the edge.
+- **Last code's window ran past the end of the run.** With the low-Vt clock buffer the pi bench
+  stopped at tt with "code window 64: 0 edges instead of one". Code 64 ends the first run. Its clk
+  edge fell 4 ps after its settle point and the edge of code 63 fell 3.8 ps before it, so the
+  window, centred where the previous code's phase puts an edge, was centred almost a period
+  later. Its second half lay beyond the end of the transient, and the edge it needed was never
+  simulated. Each run now goes on for one period after its last code, and a window that would
+  reach past the end of the waveform is refused with its own message. The tests put edges 1 ps
+  either side of the settle point, 1 ps either side of a whole period after ck0, and through the
+  step from code 127 to code 0.
 - **INL of 7.5 ps at ff_cold (open).** The weights were fitted at tt only, at the pi output. They
   are now refitted to the clk edge with the lane's load over the three corners. The INL at clk is
   8.6 ps at tt, 18.5 ps at ss_hot and 20.5 ps at ff_cold, against 18.4 ps at tt and 36.5 ps at
