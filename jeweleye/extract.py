@@ -52,8 +52,9 @@ LIMIT_BOOST = 15
 
 # INTERPOLATOR RUN
 # All 128 codes go in one run, because each run pays about 30 CPU s to expand the kit's models
-# and 10 ns to settle. With the trapezoidal clocks a 16 ps limit kept clk edges within 0.75 ps of
-# the earlier 20 ps limit with pulse clocks and within 0.97 ps of a 10 ps limit, in 77 % of the time.
+# and 10 ns to settle. On codes 0 to 8 at tt, trapezoidal clocks with a 16 ps limit put the clk
+# edges within 0.75 ps of pulse clocks with a 20 ps limit and within 0.97 ps of a 10 ps limit, in
+# 77 % of the time of the former.
 PI_MAX_STEP = 16e-12
 
 # SWEEP RUN
