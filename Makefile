@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi pi-fit demux dac extract crossed logic lint signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi pi-fit demux demux-deck ckdelay dac extract crossed logic lint signoff check clean
 
 all: channel rtl
 
@@ -55,8 +55,12 @@ eye:
 	$(PYTHON) doc/plot_eye.py $(RUN) doc/eye_tt_long.png
 
 # DESIGN BENCHES
-startup demux pi dac extract: all
+startup demux pi dac extract ckdelay: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# Rewrites benches/demux.sp from its generator.
+demux-deck:
+	$(PYTHON) benches/demux_gen.py
 
 # Refits the pi unit weights at clk over the three corners and writes them into circuits/pi.sp.
 # The input bench is the quickest signoff run at a corner, and the lines above the cell include

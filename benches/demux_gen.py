@@ -5,8 +5,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jeweleye.measure import prbs7  # noqa: E402
 
-STOP = 124e-9
+SWITCH = 124e-9  # the delay code steps from 0 to the top code here
+STOP = 188e-9
+SETTLE_CYCLES = 4  # cycles after the code step that no check uses
+TOP_CODE = 63
 CLOCK_DELAY = 0.585e-9  # midway between clk at ff_cold (0.40 ns) and ss_hot (0.77 ns)
+DATA_DELAY = {0: 0.305e-9, TOP_CODE: 0.585e-9}  # clk_d behind clk, midway between ff_cold and ss_hot
 LATE_DELAY = 0.27e-9  # midway between the late clkb at ff_cold (0.20 ns) and ss_hot (0.34 ns)
 FIRST_BIT = 2  # clk cycle of the first decision driven
 RESET_RELEASE = 5.4e-9
@@ -21,10 +25,10 @@ LEAD_FIRST = 370e-12
 LEAD_STEP = 5e-12
 
 
-SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk250)", "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
+SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk_d)", "v(clkb_d)", "v(clk250)", "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
           "v(xdemux.d_od_b)", "v(xdemux.e_od_b)", "v(xdemux.a_n)", "v(xdemux.b_n)", "v(xdemux.a_p)",
           "v(xdemux.clkb_late)", "v(xdemux.ed)", "v(xdemux.ee)", "v(su_d)", "v(su_ckp)", "v(su_q)",
-          "i(vdd_demux)", "i(vdd_ckbuf)"]
+          "i(vdd_demux)", "i(vdd_ckbuf)", "i(vdd_ckdelay)"]
          + [f"v(d{k})" for k in range(8)] + [f"v(err{k})" for k in range(8)])
 
 
@@ -44,11 +48,20 @@ def slicer_levels(cycles):
     return levels
 
 
-def input_points(levels, phase):
-    """One phase's input, each level held for a whole clock period centred on its sampling edge."""
+def code_at(t):
+    return 0 if t < SWITCH else TOP_CODE
+
+
+def input_points(levels, phase, delayed):
+    """One slicer's input, each level held for a whole clock period centred on its sampling edge.
+
+    The data slicers sample on clk_d, whose delay behind clk follows the code.
+    """
     points = [(0.0, 0.0)]
     for cycle, level in enumerate(levels[phase::2]):
         sample = (FIRST_BIT + cycle + phase / 2) * 1e-9 + CLOCK_DELAY
+        if delayed:
+            sample += DATA_DELAY[code_at(sample)]
         start = sample - 0.5e-9
         points += [(start - INPUT_EDGE / 2, points[-1][1]), (start + INPUT_EDGE / 2, level)]
     return points
@@ -58,7 +71,7 @@ def setup_points():
     """Replica data input: one edge a cycle, each 5 ps closer to the next late clkb rise, alternating in sign."""
     points, level = [(0.0, 0)], 0
     for trial in range(SWEEP_CYCLES):
-        late_rise = (SWEEP_FIRST + trial + 0.5) * 1e-9 + CLOCK_DELAY + LATE_DELAY
+        late_rise = (SWEEP_FIRST + trial + 0.5) * 1e-9 + CLOCK_DELAY + DATA_DELAY[0] + LATE_DELAY
         edge = late_rise - (LEAD_FIRST - trial * LEAD_STEP)
         points += [(edge - INPUT_EDGE / 2, level), (edge + INPUT_EDGE / 2, 1 - level)]
         level = 1 - level
@@ -77,13 +90,14 @@ def pwl(name, plus, minus, points):
 def deck():
     cycles = int(STOP / 1e-9) - FIRST_BIT - 1
     levels = slicer_levels(cycles)
-    lines = ["demux capture behind the real slicers and ckbuf: setup to spare, bytes against the slicers' "
-             "own decisions, clock-to-output delay, duty and power",
+    lines = ["demux capture behind the real slicers, ckbuf and ckdelay at delay codes 0 and 63: setup to spare, "
+             "hold, bytes against the slicers' own decisions, clock-to-output delay, duty and power",
              "* Written by benches/demux_gen.py. Edit the generator and rerun it.",
              "",
              "* SUPPLIES AND BIAS",
              "Vdd_demux vdd_demux 0 {vdd}",
              "Vdd_ckbuf vdd_ckbuf 0 {vdd}",
+             "Vdd_ckdelay vdd_ckdelay 0 {vdd}",
              "Vdd_slicer vdd_slicer 0 {vdd}",
              "Vdd_bias vdd_bias 0 {vdd}",
              "Vdd_load vdd_load 0 {vdd}",
@@ -104,36 +118,46 @@ def deck():
              "cw_pi_p pi_p vss 10f                                    $ 50 um",
              "cw_pi_n pi_n vss 10f                                    $ 50 um",
              "Xckbuf pi_p pi_n clk clkb vdd_ckbuf vss ckbuf",
-             "cw_clk clk vss 30f                                      $ 150 um",
-             "cw_clkb clkb vss 30f                                    $ 150 um",
+             "cw_clk clk vss 24f                                      $ 120 um",
+             "cw_clkb clkb vss 24f                                    $ 120 um",
              "",
-             "* SLICER INPUTS",
-             "* The CTLE's output resistance at its output common mode. Each phase gets its own copy, so",
-             "* that a level can hold for a whole clock period around its edge and the clock can move",
-             "* by 370 ps over the corners. One decision in three is a few mV from the threshold, which",
-             "* is the slowest the slicers ever decide.",
-             f"Vcm_in cm_in vss {CM:g}"]
-    for phase, name in enumerate(("ev", "od")):
-        points = input_points(levels, phase)
-        lines += pwl(f"Vin_{name}_p", f"src_{name}_p", "cm_in", [(t, f"{v / 2:.5g}") for t, v in points])
-        lines += pwl(f"Vin_{name}_n", f"src_{name}_n", "cm_in", [(t, f"{-v / 2:.5g}") for t, v in points])
-        lines += [f"Rin_{name}_p src_{name}_p in_{name}_p 480",
-                  f"Rin_{name}_n src_{name}_n in_{name}_n 480",
-                  f"cw_in_{name}_p in_{name}_p vss 24f                              $ 120 um",
-                  f"cw_in_{name}_n in_{name}_n vss 24f                              $ 120 um"]
+             "* DATA CLOCK DELAY",
+             f"* Code 0 up to {SWITCH * 1e9:.0f} ns, then code {TOP_CODE}, each pin through 1 kohm as in the lane.",
+             f"Vdelay delay_src vss pwl(0 0 {SWITCH * 1e9:.1f}n 0 {SWITCH * 1e9 + 0.1:.1f}n {{vdd}})"]
+    lines += [f"Rdelay{bit} delay_src delay{bit} 1k" for bit in range(6)]
+    lines += ["Xckdelay clk clkb clk_d clkb_d delay0 delay1 delay2 delay3 delay4 delay5 vdd_ckdelay vss ckdelay",
+              "cw_clk_d clk_d vss 20f                                  $ 100 um",
+              "cw_clkb_d clkb_d vss 20f                                $ 100 um",
+              "",
+              "* SLICER INPUTS",
+              "* The CTLE's output resistance at its output common mode. Each slicer gets its own copy, so",
+              "* that a level can hold for a whole clock period around its own edge while clk moves by",
+              "* 370 ps over the corners and clk_d by as much again with the code. One decision in three is",
+              "* a few mV from the threshold, which is the slowest the slicers ever decide.",
+              f"Vcm_in cm_in vss {CM:g}"]
+    for kind, delayed in (("data", True), ("err", False)):
+        for phase, name in enumerate(("ev", "od")):
+            node = f"{kind}_{name}"
+            points = input_points(levels, phase, delayed)
+            lines += pwl(f"Vin_{node}_p", f"src_{node}_p", "cm_in", [(t, f"{v / 2:.5g}") for t, v in points])
+            lines += pwl(f"Vin_{node}_n", f"src_{node}_n", "cm_in", [(t, f"{-v / 2:.5g}") for t, v in points])
+            lines += [f"Rin_{node}_p src_{node}_p in_{node}_p 480",
+                      f"Rin_{node}_n src_{node}_n in_{node}_n 480",
+                      f"cw_in_{node}_p in_{node}_p vss 24f                        $ 120 um",
+                      f"cw_in_{node}_n in_{node}_n vss 24f                        $ 120 um"]
     lines += ["",
               "* SLICERS",
               "* Trim and dlev at code 32, so every slicer's threshold is near zero.",
               "Vcode_hi code_hi_src vss {vdd}",
               "Rcode_hi code_hi_src code_hi 1k",
               "Rcode_lo code_lo vss 1k",
-              "xdata_ev in_ev_p in_ev_n clk d_ev dq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xdata_ev in_data_ev_p in_data_ev_n clk_d d_ev dq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_data",
-              "xdata_od in_od_p in_od_n clkb d_od dq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xdata_od in_data_od_p in_data_od_n clkb_d d_od dq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_data",
-              "xerr_ev in_ev_p in_ev_n clk e_ev eq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xerr_ev in_err_ev_p in_err_ev_n clk e_ev eq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_err",
-              "xerr_od in_od_p in_od_n clkb e_od eq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xerr_od in_err_od_p in_err_od_n clkb e_od eq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_err",
               "cw_d_ev d_ev vss 8f                                     $ 40 um",
               "cw_d_od d_od vss 8f                                     $ 40 um",
@@ -145,7 +169,7 @@ def deck():
               "Rrst rstn_src rstn 1k",
               "",
               "* DEMUX",
-              "Xdemux d_ev d_od e_ev e_od clk clkb rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2 err3 err4 err5 err6",
+              "Xdemux d_ev d_od e_ev e_od clk_d clkb_d rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2 err3 err4 err5 err6",
               "+ err7 clk250 vdd_demux vss demux",
               "* Each output sees a d_cosim input bridge (5 fF) and 50 um of wire."]
     for k in range(8):
@@ -154,12 +178,13 @@ def deck():
               "",
               "* SETUP REPLICA",
               "* A copy of the even capture flip-flop behind its own copy of the demux's late clock chain, with",
-              "* its data edge stepped 5 ps closer to the late clkb each cycle. A second flip-flop and the wire",
-              "* give the chain the demux's load. The chain adds one inverter input to clk and clkb."]
+              "* its data edge stepped 5 ps closer to the late clkb each cycle at delay code 0. A second",
+              "* flip-flop and the wire give the chain the demux's load. The chain adds one inverter input to",
+              "* clk_d and clkb_d."]
     lines += pwl("Vsu_d", "su_src", "vss", [(t, "{vdd}" if level else "0") for t, level in setup_points()])
     lines += ["Rsu_d su_src su_d 1k                                    $ slicer latch output resistance",
               "cw_su_d su_d vss 8f                                     $ 40 um",
-              "Xsu_late clk clkb su_ckn su_ckp vdd_load vss demux_late",
+              "Xsu_late clk_d clkb_d su_ckn su_ckp vdd_load vss demux_late",
               "cw_su_ckn su_ckn vss 4f                                 $ 20 um",
               "cw_su_ckp su_ckp vss 4f                                 $ 20 um",
               "Xsu su_d su_ckp su_ckn su_q vdd_load vss demux_dff",
@@ -181,82 +206,163 @@ def deck():
     return "\n".join(lines)
 
 
-def even_check(bit, node, retimed, counter):
-    """Setup and hold of one even decision at its retiming flip-flop and of the retimed bit."""
-    return f"""    if dec_{bit}[m] ne dec_{bit}[m - 2]
-      meas tran arr when v({node})=$&vh cross=1 td=$&tck
-      let spare = tcl - arr - setup
-      let spare_ev_min = spare lt spare_ev_min ? spare : spare_ev_min
-      let hold = arr - tcl_prev
+def capture_check(bit, index, node, launch, edge, edge_prev, group, counter, delay_node=None, retimed=None):
+    """Setup and hold of one decision at the flip-flop that first takes it, and of its retimed copy.
+
+    index is the decision's place in the decision vector (m for even, m + 1 for odd). The arrival is
+    timed at node, which may be the demux's own buffered copy; the slicer's delay is timed at
+    delay_node. A retimed copy, where there is one, is timed into the phase flip-flops.
+    """
+    delay_node = delay_node or node
+    lines = f"""    if dec_{bit}[{index}] ne dec_{bit}[{index} - 2]
+      meas tran arr when v({node})=$&vh cross=1 td=$&{launch}
+      let spare = {edge} - arr - setup
+      let spare_{group}_min = spare lt spare_{group}_min ? spare : spare_{group}_min
+      let hold = arr - {edge_prev}
       if n ge hold_first
-        let hold_ev_min = hold lt hold_ev_min ? hold : hold_ev_min
-      end
-      let delay_max = arr - tck gt delay_max ? arr - tck : delay_max
-      meas tran arr when v({retimed})=$&vh cross=1 td=$&tcl
-      let spare = tph - arr - setup
+        let hold_{group}_min = hold lt hold_{group}_min ? hold : hold_{group}_min
+      end"""
+    if delay_node != node:
+        lines += f"""
+      meas tran arr when v({delay_node})=$&vh cross=1 td=$&{launch}"""
+    lines += f"""
+      let delay_max = arr - {launch} gt delay_max ? arr - {launch} : delay_max"""
+    if retimed:
+        lines += f"""
+      meas tran arr when v({retimed})=$&vh cross=1 td=$&{edge}
+      let spare = tps - arr - setup
       let spare_rt_min = spare lt spare_rt_min ? spare : spare_rt_min
       let hold = arr - tph_prev
       if n ge hold_first
         let hold_rt_min = hold lt hold_rt_min ? hold : hold_rt_min
-      end
-      let idx = m - 2 * first_cycle
+      end"""
+    lines += f"""
+      let idx = {index} - 2 * first_cycle
       if idx - 3 * floor(idx / 3) eq 2
         let {counter} = {counter} + 1
       end
     end"""
+    return lines
 
 
-def odd_check(bit, buffered, node, counter):
-    """Setup and hold of one odd decision at the phase flip-flops, and the slicer's own delay."""
-    return f"""    if dec_{bit}[m + 1] ne dec_{bit}[m - 1]
-      meas tran arr when v({buffered})=$&vh cross=1 td=$&tcb
-      let spare = tph - arr - setup
-      let spare_od_min = spare lt spare_od_min ? spare : spare_od_min
-      let hold = arr - tph_prev
-      if n ge hold_first
-        let hold_od_min = hold lt hold_od_min ? hold : hold_od_min
-      end
-      meas tran arr when v({node})=$&vh cross=1 td=$&tcb
-      let delay_max = arr - tcb gt delay_max ? arr - tcb : delay_max
-      let idx = m + 1 - 2 * first_cycle
-      if idx - 3 * floor(idx / 3) eq 2
-        let {counter} = {counter} + 1
-      end
-    end"""
+def segments():
+    """First and last clk cycle checked at each delay code."""
+    switch = int(round(SWITCH / 1e-9))
+    return [(0, FIRST_BIT, switch - 2, int(RESET_RELEASE / 1e-9) + 3),
+            (TOP_CODE, switch + SETTLE_CYCLES, int(STOP / 1e-9) - 6, switch + SETTLE_CYCLES + 1)]
+
+
+def capture_loop(code, first, last, hold_first):
+    """Every decision of one code's cycles, timed at the flip-flop that captures it."""
+    name = f"code{code}"
+    return f"""
+* CAPTURES AT CODE {code}
+let seg_first = {first}
+let hold_first = {hold_first}
+let spare_ev_min = 1
+let spare_od_min = 1
+let spare_rt_min = 1
+let hold_ev_min = 1
+let hold_od_min = 1
+let hold_rt_min = 1
+let slow_data = 0
+let slow_error = 0
+let clock_delay_sum = 0
+let n = seg_first
+while n le {last}
+  let tnext = n * 1e-9
+  meas tran tck when v(clk)=$&vh rise=1 td=$&tnext
+  meas tran tckd when v(clk_d)=$&vh rise=1 td=$&tck
+  meas tran tcb when v(clkb)=$&vh rise=1 td=$&tck
+  meas tran tcbd when v(clkb_d)=$&vh rise=1 td=$&tckd
+  meas tran tcl when v(xdemux.clkb_late)=$&vh rise=1 td=$&tckd
+  let clock_delay_sum = clock_delay_sum + tckd - tck
+  let tq = tckd + 0.9e-9
+  meas tran vde find v(d_ev) at=$&tq
+  let tq = tck + 0.9e-9
+  meas tran vee find v(e_ev) at=$&tq
+  let tq = tcbd + 0.9e-9
+  meas tran vdo find v(d_od) at=$&tq
+  let tq = tcb + 0.9e-9
+  meas tran veo find v(e_od) at=$&tq
+  let m = 2 * n
+  let dec_d[m] = vde gt vh
+  let dec_e[m] = vee gt vh
+  let dec_d[m + 1] = vdo gt vh
+  let dec_e[m + 1] = veo gt vh
+  meas tran tck_next when v(clk_d)=$&vh rise=1 td=$&tcbd
+  meas tran ta0 when v(xdemux.a_n)=$&vh rise=1 td=$&tck_next
+  meas tran ta1 when v(xdemux.b_n)=$&vh rise=1 td=$&tck_next
+  meas tran ta2 when v(xdemux.a_p)=$&vh rise=1 td=$&tck_next
+  meas tran ta3 when v(clk250)=$&vh rise=1 td=$&tck_next
+  meas tran tf0 when v(xdemux.a_n)=$&vh fall=1 td=$&tck_next
+  meas tran tf3 when v(clk250)=$&vh fall=1 td=$&tck_next
+  let tph = ta0
+  let tph = ta1 lt tph ? ta1 : tph
+  let tph = ta2 lt tph ? ta2 : tph
+  let tph = ta3 lt tph ? ta3 : tph
+  let tps = tf0 lt tph ? tf0 : tph
+  let tps = tf3 lt tps ? tf3 : tps
+  if n gt seg_first
+{capture_check("d", "m", "d_ev", "tckd", "tcl", "tcl_prev", "ev", "slow_data", retimed="xdemux.ed")}
+{capture_check("e", "m", "e_ev", "tck", "tcl", "tcl_prev", "ev", "slow_error", retimed="xdemux.ee")}
+{capture_check("d", "m + 1", "xdemux.d_od_b", "tcbd", "tps", "tph_prev", "od", "slow_data", delay_node="d_od")}
+{capture_check("e", "m + 1", "xdemux.e_od_b", "tcb", "tps", "tph_prev", "od", "slow_error", delay_node="e_od")}
+  end
+  let tcl_prev = tcl
+  let tph_prev = tph
+  let n = n + 1
+end
+let clk_d_delay_{name}_ps = clock_delay_sum / ({last} - seg_first + 1) * 1e12
+let setup_spare_even_{name}_ps = spare_ev_min * 1e12
+let setup_spare_odd_{name}_ps = spare_od_min * 1e12
+let setup_spare_retimed_{name}_ps = spare_rt_min * 1e12
+let spare = spare_ev_min lt spare_od_min ? spare_ev_min : spare_od_min
+let spare = spare_rt_min lt spare ? spare_rt_min : spare
+let setup_spare_{name}_ps = spare * 1e12
+let hold_margin_even_{name}_ps = hold_ev_min * 1e12
+let hold_margin_odd_{name}_ps = hold_od_min * 1e12
+let hold_margin_retimed_{name}_ps = hold_rt_min * 1e12
+let hold = hold_ev_min lt hold_od_min ? hold_ev_min : hold_od_min
+let hold = hold_rt_min lt hold ? hold_rt_min : hold
+let least_hold_{name}_ps = hold * 1e12
+set spare_{name} = "$&setup_spare_{name}_ps"
+set hold_{name} = "$&least_hold_{name}_ps"
+echo "slow_data_toggles_{name} = $&slow_data"
+echo "slow_error_toggles_{name} = $&slow_error"
+print clk_d_delay_{name}_ps
+if setup gt -0.5
+  print setup_spare_even_{name}_ps setup_spare_odd_{name}_ps setup_spare_retimed_{name}_ps setup_spare_{name}_ps
+  print hold_margin_even_{name}_ps hold_margin_odd_{name}_ps hold_margin_retimed_{name}_ps least_hold_{name}_ps
+end""".strip("\n").splitlines()
 
 
 def control_lines(cycles):
-    last_sweep = SWEEP_FIRST + SWEEP_CYCLES
-    return f"""
+    (_, first_a, last_a, _), (_, first_b, last_b, _) = segments()
+    head = f"""
 * Every variable is made before it is used in a loop. The last cycles are left out so that every
 * clock edge measured after them still lies inside the run.
 let first_cycle = {FIRST_BIT}
-let hold_first = {int(RESET_RELEASE / 1e-9) + 3}
-let last_cycle = {int(STOP / 1e-9) - 6}
 let dec_d = vector({2 * cycles + 2 * FIRST_BIT + 4})
 let dec_e = vector({2 * cycles + 2 * FIRST_BIT + 4})
 let tck = 0
+let tckd = 0
 let tcb = 0
+let tcbd = 0
 let tcl = 0
 let tcl_prev = 0
 let tck_next = 0
 let tph = 0
 let tph_prev = 0
+let tps = 0
 let tnext = 0
 let arrive = 0
 let spare = 0
-let spare_ev_min = 1
-let spare_od_min = 1
-let spare_rt_min = 1
 let hold = 0
-let hold_ev_min = 1
-let hold_od_min = 1
-let hold_rt_min = 1
 let delay_max = 0
-let slow_data = 0
-let slow_error = 0
 let idx = 0
 let clock_delay = 0
+let clock_delay_sum = 0
 let n = 0
 let m = 0
 let lead = 0
@@ -276,7 +382,8 @@ let failed = 0
 * The setup time is how far the data led the clock in the last trial that captured, of the same edge as the first trial
 * that did not, where a capture must land within 10 % of the clock-to-output delay of the first
 * trial of that edge. Taking the same-edge trial keeps the figure within one 10 ps step above the
-* true value, on the safe side.
+* true value, on the safe side. The sweep runs at delay code 0, and the same setup time serves
+* both codes, because the driver stage that shapes the clk_d edge is the same at every code.
 let n = 0
 while n lt {SWEEP_CYCLES}
   let m = n + 1
@@ -321,73 +428,41 @@ let flop_setup_ps = setup * 1e12
 print flop_setup_ps
 
 * DECISIONS AND ARRIVALS
-* Every decision is read 0.9 ns after its own clock edge. Where it differs from the one before, the
-* slicer output is timed at vdd/2 (the odd bits at the demux's own buffered copy) against the edge
-* that captures it: the late clkb for the even bits, and for the odd bits and the retimed even bits
-* the first phase clock after the next clk edge. Hold is the time from the edge that captured the
-* previous bit to the change, before the flip-flop's own hold time. It is taken from hold_first on,
-* because the phase clocks stand still until the counter leaves reset.
-let n = first_cycle
-while n le last_cycle
-  let tnext = n * 1e-9
-  meas tran tck when v(clk)=$&vh rise=1 td=$&tnext
-  if n eq first_cycle
-    let clock_delay = tck - tnext
-  end
-  meas tran tcb when v(clkb)=$&vh rise=1 td=$&tck
-  meas tran tcl when v(xdemux.clkb_late)=$&vh rise=1 td=$&tck
-  let tq = tck + 0.9e-9
-  meas tran vde find v(d_ev) at=$&tq
-  meas tran vee find v(e_ev) at=$&tq
-  let tq = tcb + 0.9e-9
-  meas tran vdo find v(d_od) at=$&tq
-  meas tran veo find v(e_od) at=$&tq
-  let m = 2 * n
-  let dec_d[m] = vde gt vh
-  let dec_e[m] = vee gt vh
-  let dec_d[m + 1] = vdo gt vh
-  let dec_e[m + 1] = veo gt vh
-  meas tran tck_next when v(clk)=$&vh rise=1 td=$&tcb
-  meas tran ta0 when v(xdemux.a_n)=$&vh rise=1 td=$&tck_next
-  meas tran ta1 when v(xdemux.b_n)=$&vh rise=1 td=$&tck_next
-  meas tran ta2 when v(xdemux.a_p)=$&vh rise=1 td=$&tck_next
-  meas tran ta3 when v(clk250)=$&vh rise=1 td=$&tck_next
-  let tph = ta0
-  let tph = ta1 lt tph ? ta1 : tph
-  let tph = ta2 lt tph ? ta2 : tph
-  let tph = ta3 lt tph ? ta3 : tph
-  if n gt first_cycle
-{even_check("d", "d_ev", "xdemux.ed", "slow_data")}
-{even_check("e", "e_ev", "xdemux.ee", "slow_error")}
-{odd_check("d", "xdemux.d_od_b", "d_od", "slow_data")}
-{odd_check("e", "xdemux.e_od_b", "e_od", "slow_error")}
-  end
-  let tcl_prev = tcl
-  let tph_prev = tph
-  let n = n + 1
-end
-let setup_spare_even_ps = spare_ev_min * 1e12
-let setup_spare_odd_ps = spare_od_min * 1e12
-let setup_spare_retimed_ps = spare_rt_min * 1e12
-let spare = spare_ev_min lt spare_od_min ? spare_ev_min : spare_od_min
-let spare = spare_rt_min lt spare ? spare_rt_min : spare
-let setup_spare_ps = spare * 1e12
-let hold_margin_even_ps = hold_ev_min * 1e12
-let hold_margin_odd_ps = hold_od_min * 1e12
-let hold_margin_retimed_ps = hold_rt_min * 1e12
-let slicer_delay_max_ps = delay_max * 1e12
-echo "slow_data_toggles = $&slow_data"
-echo "slow_error_toggles = $&slow_error"
+* Every decision is read 0.9 ns after its own clock edge, clk for the error slicers and clk_d for
+* the data slicers. Where it differs from the one before, the slicer output is timed at vdd/2
+* (the odd bits at the demux's own buffered copy) against the edge that captures it: the late
+* clkb for the even bits, and for the odd bits and the retimed even bits the first phase clock
+* after the next clk_d edge. A flip-flop on a_p or b_n passes a falling bit only through its
+* master's nfet, which a_n or clk250 turns off one loaded inverter before its own clock rises, so
+* setup into the phase flip-flops is taken to the earlier of the two edges. Hold is the time from
+* the rising edge that captured the previous bit to the change, before the flip-flop's own hold
+* time. It is taken from hold_first on, because the phase
+* clocks stand still until the counter leaves reset. The error bits leave on clk, ahead of the
+* demux's clocks by the whole delay, so they set the least hold.
+let tnext = {FIRST_BIT} * 1e-9
+meas tran tck when v(clk)=$&vh rise=1 td=$&tnext
+let clock_delay = tck - tnext
 let clock_delay_ps = clock_delay * 1e12
 print clock_delay_ps
+""".strip("\n").splitlines()
+    loops = []
+    for segment in segments():
+        loops += capture_loop(*segment)
+    tail = f"""
+let slicer_delay_max_ps = delay_max * 1e12
 if setup gt -0.5
-  print setup_spare_even_ps setup_spare_odd_ps setup_spare_retimed_ps setup_spare_ps slicer_delay_max_ps
-  print hold_margin_even_ps hold_margin_odd_ps hold_margin_retimed_ps
+  let spare_a = $spare_code0
+  let spare_b = $spare_code{TOP_CODE}
+  let hold_a = $hold_code0
+  let hold_b = $hold_code{TOP_CODE}
+  let setup_spare_ps = spare_a lt spare_b ? spare_a : spare_b
+  let least_hold_ps = hold_a lt hold_b ? hold_a : hold_b
+  print setup_spare_ps least_hold_ps slicer_delay_max_ps
 end
 
 * BYTES AGAINST THE SLICERS
-* A byte launched by the clk250 edge about 280 ps after clk edge k holds the even and odd decisions of
-* edges k-4 to k-1, earliest in bit 0.
+* A byte launched by the clk250 edge about 280 ps after clk_d edge k holds the even and odd
+* decisions of edges k-4 to k-1, earliest in bit 0. Bytes with a bit near the code step are left out.
 let checked = 0
 let errors = 0
 let last_d = vector(8)
@@ -399,12 +474,20 @@ let base = 0
 let ts = 0
 let got = 0
 let i = 0
+let keep = 0
 let j = 2
-while j le 20
+while j le {int(STOP / 4e-9) - 1}
   meas tran tl when v(clk250)=$&vh rise=$&j
   let k = floor((tl - clock_delay - 0.1e-9) / 1e-9)
   let base = 2 * (k - 4)
-  if base ge 2 * first_cycle + 2
+  let keep = 0
+  if k - 4 ge {first_a + 1} and k - 1 le {last_a}
+    let keep = 1
+  end
+  if k - 4 ge {first_b + 1} and k - 1 le {last_b}
+    let keep = 1
+  end
+  if keep gt 0
     let ts = tl + 2e-9
     let i = 0
     while i lt 8
@@ -432,7 +515,7 @@ while j le 20
 end
 let demux_tco_min_ns = tco_min * 1e9
 let demux_tco_max_ns = tco_max * 1e9
-meas tran idemux avg i(Vdd_demux) from=20n to={STOP * 1e9:.0f}n
+meas tran idemux avg i(Vdd_demux) from=20n to={SWITCH * 1e9:.0f}n
 let demux_power_mw = -idemux * vh * 2 * 1e3
 print demux_tco_min_ns demux_tco_max_ns
 echo "demux_bytes_checked = $&checked"
@@ -444,13 +527,29 @@ meas tran ck_r1 when v(clk)=$&vh rise=30
 meas tran ck_f1 when v(clk)=$&vh fall=30
 meas tran ck_r2 when v(clk)=$&vh rise=31
 meas tran ckb_f when v(clkb)=$&vh fall=1 td=$&ck_r1
-meas tran icbuf avg i(Vdd_ckbuf) from=30n to={STOP * 1e9:.0f}n
+meas tran icbuf avg i(Vdd_ckbuf) from=30n to={SWITCH * 1e9:.0f}n
 let fall_after = ck_f1 gt ck_r1 ? ck_f1 - ck_r1 : ck_f1 - ck_r1 + (ck_r2 - ck_r1)
 let ckbuf_duty_pct = 100 * fall_after / (ck_r2 - ck_r1)
 let skew = ckb_f - ck_r1
 let ckbuf_skew_ps = skew gt 0.5e-9 ? (skew - (ck_r2 - ck_r1)) * 1e12 : skew * 1e12
 let ckbuf_power_mw = -icbuf * vh * 2 * 1e3
-print ckbuf_duty_pct ckbuf_skew_ps ckbuf_power_mw""".strip("\n").splitlines()
+print ckbuf_duty_pct ckbuf_skew_ps ckbuf_power_mw
+
+* CKDELAY DUTY AND POWER AT EACH CODE
+meas tran ckd_r1 when v(clk_d)=$&vh rise=1 td=100n
+meas tran ckd_f1 when v(clk_d)=$&vh fall=1 td=$&ckd_r1
+meas tran ckd_r2 when v(clk_d)=$&vh rise=1 td=$&ckd_f1
+meas tran ickd avg i(Vdd_ckdelay) from=30n to={SWITCH * 1e9:.0f}n
+let ckdelay_duty_code0_pct = 100 * (ckd_f1 - ckd_r1) / (ckd_r2 - ckd_r1)
+let ckdelay_power_code0_mw = -ickd * vh * 2 * 1e3
+meas tran ckd_r1 when v(clk_d)=$&vh rise=1 td={STOP * 1e9 - 10:.0f}n
+meas tran ckd_f1 when v(clk_d)=$&vh fall=1 td=$&ckd_r1
+meas tran ckd_r2 when v(clk_d)=$&vh rise=1 td=$&ckd_f1
+meas tran ickd avg i(Vdd_ckdelay) from={SWITCH * 1e9 + SETTLE_CYCLES:.0f}n to={STOP * 1e9:.0f}n
+let ckdelay_duty_code{TOP_CODE}_pct = 100 * (ckd_f1 - ckd_r1) / (ckd_r2 - ckd_r1)
+let ckdelay_power_code{TOP_CODE}_mw = -ickd * vh * 2 * 1e3
+print ckdelay_duty_code0_pct ckdelay_duty_code{TOP_CODE}_pct ckdelay_power_code0_mw ckdelay_power_code{TOP_CODE}_mw""".strip("\n").splitlines()
+    return head + loops + tail
 
 
 def main(argv=None):

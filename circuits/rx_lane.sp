@@ -8,7 +8,7 @@
 + c97 c98 c99 c100 c101 c102 c103 c104 c105 c106 c107 c108 c109 c110 c111 c112 c113 c114 c115 c116
 + c117 c118 c119 c120 c121 c122 c123 c124 c125 c126 c127 rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2
 + err3 err4 err5 err6 err7 clk250 vdd_pad vdd_bias vdd_ctle vdd_slicer vdd_pi vdd_ckbuf vdd_demux
-+ vss
++ vss delay0 delay1 delay2 delay3 delay4 delay5
 
 * PADS AND TERMINATION
 xpad_p in_p vdd_pad vss pad_esd
@@ -28,9 +28,9 @@ cw_ctle_p ctle_p vss 24f  $ 120 um, CTLE to four slicers
 cw_ctle_n ctle_n vss 24f  $ 120 um
 
 * SLICERS
-xdata_ev ctle_p ctle_n clk d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn
+xdata_ev ctle_p ctle_n clk_d d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn
 + vdd_slicer vss slicer_data
-xdata_od ctle_p ctle_n clkb d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn
+xdata_od ctle_p ctle_n clkb_d d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn
 + vdd_slicer vss slicer_data
 xerr_ev ctle_p ctle_n clk e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn
 + vdd_slicer vss slicer_err
@@ -51,10 +51,17 @@ xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c
 cw_pi_p pi_p vss 10f  $ 50 um, pi to ckbuf
 cw_pi_n pi_n vss 10f  $ 50 um
 xckbuf pi_p pi_n clk clkb vdd_ckbuf vss ckbuf
-cw_clk clk vss 30f  $ 150 um, ckbuf to four slicers and demux
-cw_clkb clkb vss 30f  $ 150 um
+cw_clk clk vss 24f  $ 120 um, ckbuf to error slicers and ckdelay
+cw_clkb clkb vss 24f  $ 120 um
+
+* DATA CLOCK DELAY
+* The data slicers and the demux sample on a delayed copy of the clock, because the MM loop holds
+* the error slicers ahead of the eye centre. The block shares the ckbuf's supply.
+xckdelay clk clkb clk_d clkb_d delay0 delay1 delay2 delay3 delay4 delay5 vdd_ckbuf vss ckdelay
+cw_clk_d clk_d vss 20f  $ 100 um, ckdelay to data slicers and demux
+cw_clkb_d clkb_d vss 20f  $ 100 um
 
 * DEMUX
-xdemux d_ev d_od e_ev e_od clk clkb rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2 err3 err4 err5 err6
+xdemux d_ev d_od e_ev e_od clk_d clkb_d rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2 err3 err4 err5 err6
 + err7 clk250 vdd_demux vss demux
 .ends

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from jeweleye.ckdelay import CELLS, DelayError, figures, tabulate  # noqa: E402
+
+
+def fail(message):
+    print(f"ckdelay bench failed: {message}")
+    sys.exit(1)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/ckdelay/bench"))
+    args = parser.parse_args()
+    if not args.header or not Path(args.header).is_file():
+        fail("no corner header (give --header or set SIGNOFF_HEADER)")
+    if os.environ.get("SIGNOFF_NETLIST"):
+        netlists = [Path(os.environ["SIGNOFF_NETLIST"])]
+    else:
+        netlists = [ROOT / f"circuits/{cell}.sp" for cell in CELLS]
+
+    try:
+        table = tabulate(args.header, netlists, args.out)
+        found = figures(table)
+    except DelayError as error:
+        fail(str(error))
+
+    # PER CODE
+    rows = [f"{'code':>4} {'even_ps':>8} {'odd_ps':>8} {'duty_ev':>7} {'duty_od':>7} {'power_mw':>8}"]
+    for code in range(len(table["ev"])):
+        rows.append(f"{code:4d} {table['ev'][code] * 1e12:8.2f} {table['od'][code] * 1e12:8.2f} "
+                    f"{table['duty_ev'][code] * 100:7.2f} {table['duty_od'][code] * 100:7.2f} "
+                    f"{table['power'][code] * 1e3:8.3f}")
+    Path(args.out, "ckdelay_table.txt").write_text("\n".join(rows) + "\n")
+    print("\n".join(rows))
+
+    # FIGURES
+    # Every figure is from the schematic: pi at a fixed code, bias, ckbuf and ckdelay as
+    # transistors, loaded by two error slicers on clk and clkb, and by two data slicers and the
+    # demux on clk_d and clkb_d.
+    print(f"delay_code0_ps = {found['delay_code0'] * 1e12:.2f}")
+    print(f"range_ps = {found['range'] * 1e12:.2f}")
+    print(f"step_max_ps = {found['step_max'] * 1e12:.2f}")
+    print(f"step_min_ps = {found['step_min'] * 1e12:.2f}")
+    print(f"reversed_steps = {found['reversed_steps']}")
+    print(f"even_odd_ps = {found['even_odd'] * 1e12:.2f}")
+    print(f"duty_min_pct = {found['duty_min'] * 100:.2f}")
+    print(f"duty_max_pct = {found['duty_max'] * 100:.2f}")
+    print(f"power_mw = {found['power_mean'] * 1e3:.3f}")
+    print(f"power_max_mw = {found['power_max'] * 1e3:.3f}")
+    print(f"cpu_s = {table['cpu_seconds']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

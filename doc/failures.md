@@ -165,6 +165,54 @@ changed. Figures are from the schematic unless an entry says otherwise.
   shorten the clock delay by 65 ps at tt and 146 ps at ss_hot, which the lane's typical codes
   cannot absorb. They go in with the codes found per corner on the model (doc/crossed_corners.md).
 
+## Data clock delay
+
+- **Capacitors switched from their source and drain.** The first bank hung MOS capacitors on each
+  node by their gates and took them out of circuit by raising source and drain. An open unit kept
+  its depletion capacitance, code 0 took about 650 ps at tt and clk_d stopped toggling after a few
+  cycles. Every unit is now a minimum switch in series with a MOS capacitor.
+- **Range on two nodes ran out of half period at ss_hot.** A three-stage chain with switched
+  capacitors on its two inner nodes gave 251 ps of range at tt and 226 ps at ff_cold, but at
+  ss_hot the node edges at the top codes ran past half a period, the swing stopped short of the
+  rails, the last step fell to 0.4 ps and the duty reached 55 %. The range is now spread over four
+  nodes of a five-stage chain.
+- **Upper bits weak at ff_cold.** The wide switches of bits 3 to 5 shared their source diffusions,
+  so each of their units carried less junction capacitance on the capacitor side than a bit 0 unit.
+  The step from code 31 to 32 was 0.3 ps at ff_cold in a short bench with a fixed load. Sources are
+  now drawn unshared.
+- **Bit 0 heavier than half of bit 1.** The last node's driver is 1.5 times wider than the others,
+  so its units moved the delay less, and bit 0 sits only on the first two nodes. At ff_cold the
+  steps that set bit 0 were 4.8 ps and those that cleared it 2.9 ps. The last node's units are now
+  1.5 times wide.
+- **Step of 9.8 ps after a carry (bench).** At ss_hot the code buffers of bits 4 and 5 were still
+  charging the switch gates when the bench timed the first edge 0.3 ns after a step, which read
+  9.8 ps followed by 0.7 ps. The buffers were widened.
+- **Step of 8.35 ps at ss_hot.** The carries into bits 3 to 5 are larger than the other steps at
+  ss_hot (up to 1.7 times the median) and smaller at ff_cold. The unit capacitor was shortened from
+  0.4 to 0.25 um, which brings the largest step to 7.45 ps at ss_hot.
+- **Alternate steps differ by about 1 ps.** The demux's divider loads clk_d and clkb_d differently
+  on alternate cycles, and with the code stepped every 2 ns consecutive codes are timed in
+  alternate divider phases. The pattern is real in the lane too, so the bench keeps it.
+- **Code-0 delay far above the aim (open).** Code 0 is 358 ps at ss_hot against an aim of 60 ps
+  at tt. A bare three-inverter chain driving two data slicers, the demux and 100 um already takes
+  about 130 ps at tt in this kit, and every open switch adds its drain to a node. With the error
+  slicers on clk this is the least lock-point shift the design can have, and it exceeds what the
+  model asks for in both modes at every corner (83, 85 and 34 ps long, 179, 177 and 166 ps short).
+  A copy of the block held at code 0 in front of the error slicers would cancel it to first order.
+- **Duty rises with the code at ss_hot (open).** clk_d's duty goes from 49.2 % at code 0 to 54.4 %
+  at the top code at ss_hot, above the 52 % aim from about code 32 on.
+- **Demux hold on the error bits (open).** The error bits leave on clk and the demux captures on
+  clk_d, so they arrive early by the whole delay. With the first demux at tt the least hold was
+  54 ps at code 0 and -158 ps at code 63, and 22 of 42 bytes were wrong. Retiming the even error
+  bits on the next clk edge inside the demux mended them at both codes, but no edge of clk or of a
+  late copy of it served the odd error bits at both codes: retimed on a 270 ps late clk they missed
+  the a_p capture at code 0 by about 130 ps and 9 bytes were wrong. The demux is unchanged.
+- **The demux bench timed falling bits on a_p and b_n late.** A flip-flop clocked by a_p passes a
+  falling bit only through its master's nfet, which a_n turns off one loaded inverter (about
+  130 ps at tt) before a_p rises, and b_n has the same relation to clk250. The bench timed every
+  capture at the rising edge of its phase clock, so its setup figures for those captures read high
+  by that much. Setup into the phase flip-flops is now taken to the earlier edge.
+
 ## Logic in the simulator
 
 - **Co-simulation hang.** ngspice spun forever at the first change of a 161-bit output port,
