@@ -39,8 +39,15 @@ Xpi ck0 ck90 ck180 ck270
 cw_out_p out_p 0 10f  $ 50 um, pi to ckbuf
 cw_out_n out_n 0 10f  $ 50 um
 Xckbuf out_p out_n clk clkb vdd_ckbuf 0 ckbuf
-cw_clk clk 0 30f  $ 150 um, ckbuf to four slicers and demux
-cw_clkb clkb 0 30f  $ 150 um
+cw_clk clk 0 24f  $ 120 um, ckbuf to error slicers and ckdelay
+cw_clkb clkb 0 24f  $ 120 um
+
+* DATA CLOCK DELAY
+* Its code steps with the pi code (delay0 to delay5 through 1 kohm), so the same run gives the
+* delay at every code.
+Xckdelay clk clkb clk_d clkb_d delay0 delay1 delay2 delay3 delay4 delay5 vdd_ckbuf 0 ckdelay
+cw_clk_d clk_d 0 20f  $ 100 um, ckdelay to data slicers and demux
+cw_clkb_d clkb_d 0 20f  $ 100 um
 
 * SLICER INPUTS
 * The CTLE output is held at its common mode with a fixed 100 mV difference behind its 480 ohm
@@ -81,8 +88,8 @@ Rdlev_od4 0 dlev_od4 1k
 Rdlev_od5 code_one dlev_od5 1k
 
 * SLICERS
-Xdata_ev ctle_p ctle_n clk d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn vdd_load 0 slicer_data
-Xdata_od ctle_p ctle_n clkb d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn vdd_load 0 slicer_data
+Xdata_ev ctle_p ctle_n clk_d d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn vdd_load 0 slicer_data
+Xdata_od ctle_p ctle_n clkb_d d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn vdd_load 0 slicer_data
 Xerr_ev ctle_p ctle_n clk e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn vdd_load 0 slicer_err
 Xerr_od ctle_p ctle_n clkb e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn vdd_load 0 slicer_err
 cw_d_ev d_ev 0 8f  $ 40 um, slicer to demux
@@ -94,7 +101,7 @@ cw_e_od e_od 0 8f  $ 40 um
 * rstn falls and is released at the start, as the lane's reset pin does.
 Vrstn src_rstn 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
 Rrstn src_rstn rstn 1k
-Xdemux d_ev d_od e_ev e_od clk clkb rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2 err3 err4 err5 err6
+Xdemux d_ev d_od e_ev e_od clk_d clkb_d rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2 err3 err4 err5 err6
 + err7 clk250 vdd_load 0 demux
 
 * Trapezoidal integration, because Gear's damping moved the clk edge by 3.6 to 4.5 ps against

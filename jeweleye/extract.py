@@ -23,6 +23,7 @@ EDGE = lane.EDGE
 DRIVE = lane.DRIVE
 PI_STEPS = lane.PI_STEPS
 CODES = 64
+DELAY_CODES = 64
 BOOST_CODES = 16
 TRIM_ZERO = lane.TRIM_ZERO
 
@@ -75,9 +76,9 @@ DUTY_FROM = 12e-9
 # Every deck takes the lane's abstol and vntol.
 SPICEINIT = lane.SPICEINIT
 TOLERANCES = f"abstol={lane.LANE_SETTINGS.abstol:g} vntol={lane.LANE_SETTINGS.vntol:g}"
-CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf")
+CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf", "ckdelay")
 FRONT_END = ("xpad_p", "xpad_n", "xterm", "xbias", "xctle", "xdata_ev", "xdata_od", "xerr_ev", "xerr_od")
-CLOCKED = FRONT_END + ("xpi", "xckbuf")
+CLOCKED = FRONT_END + ("xpi", "xckbuf", "xckdelay")
 
 
 class ExtractError(RuntimeError):
@@ -102,6 +103,7 @@ class CornerData:
     decision_delay: dict
     duty: float
     err_decision_delay: dict = field(default=None)
+    data_clock_delay: dict = field(default=None)  # ev, od: clk_d behind clk at every delay code
     scope: str = "full"  # "lane" holds the long channel at its mode's code and no ac or limiting run
 
     def pulse_of(self, channel, boost=None):
@@ -232,6 +234,12 @@ def from_dict(data):
     dac = {name: numbers(entry(dac_table, name, "dac"), f"dac.{name}", count=CODES)
            for name in ("err_ev", "err_od", "trim_ev", "trim_od")}
     err_delay = data.get("err_decision_delay")
+    lags = data.get("data_clock_delay")
+    if lags is not None:
+        if not isinstance(lags, dict) or set(lags) != {"ev", "od"}:
+            raise ExtractError("data_clock_delay needs an ev and an od table")
+        lags = {phase: numbers(lags[phase], f"data_clock_delay.{phase}", DELAY_CODES, 0.0, PERIOD)
+                for phase in ("ev", "od")}
     return CornerData(
         corner=corner,
         vdd=number(entry(data, "vdd", "corner data"), "vdd", 0.5, 5.0),
@@ -247,12 +255,12 @@ def from_dict(data):
         decision_delay=phase_pair(entry(data, "decision_delay", "corner data"), "decision_delay"),
         duty=number(entry(data, "duty", "corner data"), "duty", 0.0, 1.0),
         err_decision_delay=None if err_delay is None else phase_pair(err_delay, "err_decision_delay"),
-        scope=scope)
+        data_clock_delay=lags, scope=scope)
 
 
 def save(data, path):
     table = {item.name: getattr(data, item.name) for item in fields(CornerData)}
-    for name in ("err_decision_delay", "ac", "limit_swing"):
+    for name in ("err_decision_delay", "data_clock_delay", "ac", "limit_swing"):
         if table[name] is None:
             del table[name]
     if table["scope"] == "full":
@@ -460,6 +468,8 @@ def control_codes(setup, boost=None, trim=TRIM_ZERO, dlev=TRIM_ZERO, pi=None, ca
         codes.update(code_levels(prefix, value, 6, vdd))
     if pi is not None:
         codes.update({f"c{k}": vdd * bit for k, bit in enumerate(pi_pins(pi))})
+    # The sweep times the data slicers at delay code 0, and the model adds the table's step from there.
+    codes.update(code_levels("delay", 0, 6, vdd))
     return codes
 
 
@@ -489,13 +499,14 @@ def overdrive_points():
 
 def pulse_deck(setup, channel, boosts, with_ac):
     """Pulse responses of one channel at each boost code; the short deck also carries the ac and limiting runs."""
-    part, ports = lane_part(setup.rx_lane.read_text(), FRONT_END, "extract_front", extra=("clk", "clkb"))
+    held = ("clk", "clkb", "clk_d", "clkb_d")
+    part, ports = lane_part(setup.rx_lane.read_text(), FRONT_END, "extract_front", extra=held)
     stop = PULSE_STOP[channel]
     drive = lane.symbol_points([1.0, 0.0], [LAUNCH, LAUNCH + UI])
     lines = [f"jeweleye extraction, front end through the {channel} channel at {setup.corner}",
              f".include {setup.header}", f".include {setup.netlist}", f".include {setup.channels[channel]}",
              "", part, "* SUPPLIES, CODES AND HELD CLOCKS"]
-    lines += tie_ports(setup, ports, control_codes(setup, boost=boosts[0]), held_low=("clk", "clkb"))
+    lines += tie_ports(setup, ports, control_codes(setup, boost=boosts[0]), held_low=held)
 
     lines += ["", "* DRIVER, AC COUPLING AND CHANNEL"] + driver_lines(drive, ac=with_ac)
     if with_ac:
@@ -572,10 +583,11 @@ def sweep_deck(setup, boost, clk_phase, clkb_phase):
               "* of 24 Newton iterations each, which cost 650 of its 790 CPU s at tt.",
               f".option method=gear rshunt=1e9 reltol=1e-3 {TOLERANCES}",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(xfe.ctle_p) v(xfe.ctle_n) v(xfe.clk) v(xfe.clkb) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
+              "save v(xfe.ctle_p) v(xfe.ctle_n) v(xfe.clk) v(xfe.clkb) v(xfe.clk_d) v(xfe.clkb_d)",
+              "save v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
               f"tran 1p {stop:.4e} 0 {SWEEP_MAX_STEP:.3g}",
               "let y = v(xfe.ctle_p) - v(xfe.ctle_n)",
-              "wrdata sweep.txt y v(xfe.clk) v(xfe.clkb) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
+              "wrdata sweep.txt y v(xfe.clk) v(xfe.clkb) v(xfe.clk_d) v(xfe.clkb_d) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines), [("sweep", stop)], rises, falls
 
@@ -661,6 +673,17 @@ def decision_sweep(setup, boost, clk_phase, clkb_phase):
     return result
 
 
+def source_edges(edges, delayed, period=PERIOD):
+    """The edge of clk that each delayed edge follows, the last one within a period before it."""
+    found = []
+    for instant in delayed:
+        before = edges[(edges <= instant) & (edges > instant - period)]
+        if before.size != 1:
+            raise ExtractError(f"sweep: {before.size} clock edges in the period before a delayed edge")
+        found.append(before[0])
+    return np.array(found)
+
+
 def sweep_figures(wave, rises, falls, vdd):
     """Decision delays, the cal reading and the duty cycle from the sweep run."""
     t, y = wave["time"], wave["y"]
@@ -669,7 +692,9 @@ def sweep_figures(wave, rises, falls, vdd):
     result = {"decision_delay": {}, "err_decision_delay": {}, "spread": {}, "cal_offset": {}}
     for phase, clock, data, error in (("ev", "v(xfe.clk)", "v(xfe.d_ev)", "v(xfe.e_ev)"),
                                       ("od", "v(xfe.clkb)", "v(xfe.d_od)", "v(xfe.e_od)")):
-        edges, held = lane.decisions(wave, clock, data, vdd, start, stop)
+        # The data slicers are read after their own delayed clock and timed from clk, as the error slicers are.
+        delayed, held = lane.decisions(wave, clock.replace(")", "_d)"), data, vdd, start, stop)
+        edges = source_edges(lane.clock_edges(wave, clock, vdd, start - PERIOD), delayed)
         if edges.size < len(rises) - 1:
             raise ExtractError(f"sweep: too few {phase} decisions")
         delay, spread = lane.decision_delay(edges, held, out_rises, out_falls)
@@ -696,7 +721,13 @@ def interpolator_edges(setup):
                                    max_step=PI_MAX_STEP)
     edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
              for name in ("clk_edge", "clkb_edge")}
-    return {**edges, "stepped_duty": float(np.mean(found["clk_duty"])), "seconds": found["cpu_seconds"]}
+    for phase in ("ev", "od"):
+        if f"data_clock_delay_{phase}" not in found:
+            raise ExtractError("the interpolator's run gave no data-clock delay table")
+    lags = {phase: numbers([float(x) for x in found[f"data_clock_delay_{phase}"]], f"data_clock_delay.{phase}",
+                           DELAY_CODES, 0.0, PERIOD) for phase in ("ev", "od")}
+    return {**edges, "data_clock_delay": lags, "stepped_duty": float(np.mean(found["clk_duty"])),
+            "seconds": found["cpu_seconds"]}
 
 
 def dac_tables(setup):
@@ -760,7 +791,7 @@ def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, l
         mode_boost=mode_boost, ac=short.get("ac"), limit_swing=short.get("limit_swing"),
         dac=dac["tables"], cal_offset=sweep["cal_offset"], clk_edge=edges["clk_edge"], clkb_edge=edges["clkb_edge"],
         decision_delay=sweep["decision_delay"], duty=sweep["duty"],
-        err_decision_delay=sweep["err_decision_delay"], scope=scope)
+        err_decision_delay=sweep["err_decision_delay"], data_clock_delay=edges["data_clock_delay"], scope=scope)
     save(data, setup.workdir / "corner.json")
     data = load(setup.workdir / "corner.json")
     return data, seconds, {"spread": sweep["spread"], "stepped_duty": edges["stepped_duty"]}

@@ -18,9 +18,12 @@ PIN_EDGE = 100e-12
 # slot, but the edge taken lies within a step of the window centre, before the next code arrives.
 TAIL = PERIOD
 MAX_STEP = 10e-12  # edges within 0.22 ps of 5 ps steps over fifteen codes, in 57 % of the time
-CELLS = ("pi", "bias", "ckbuf", "slicer_data", "slicer_err", "demux")
+CELLS = ("pi", "bias", "ckbuf", "ckdelay", "slicer_data", "slicer_err", "demux")
 COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd_pi)",
            "i(vckbuf)", "v(vdd_ckbuf)")
+DELAY_COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_d)", "v(clkb_d)", "v(vdd_ckbuf)")
+DELAY_CODES = 64
+DELAY_BITS = 6
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -85,6 +88,22 @@ def pin_sources(rows):
     return lines
 
 
+def delay_sources(count):
+    """The data-clock delay code steps with the pi code, so window i holds delay code i modulo 64."""
+    rows = [[(index % DELAY_CODES) >> bit & 1 for bit in range(DELAY_BITS)] for index in range(count)]
+    lines = []
+    for bit in range(DELAY_BITS):
+        points = [f"0 {{vdd*{rows[0][bit]}}}"]
+        for index in range(1, count):
+            if rows[index][bit] != rows[index - 1][bit]:
+                t = START + index * CODE_TIME
+                points.append(f"{t:.4e} {{vdd*{rows[index - 1][bit]}}}")
+                points.append(f"{t + PIN_EDGE:.4e} {{vdd*{rows[index][bit]}}}")
+        lines.append(f"Vdelay{bit} drive_delay{bit} 0 PWL({' '.join(points)})")
+        lines.append(f"Rdelay{bit} drive_delay{bit} delay{bit} 1k")
+    return lines
+
+
 def write_deck(folder, header, netlists, rows, max_step=MAX_STEP, options=()):
     body = (ROOT / "benches/pi.sp").read_text().splitlines()
     stop = START + len(rows) * CODE_TIME + TAIL
@@ -92,13 +111,16 @@ def write_deck(folder, header, netlists, rows, max_step=MAX_STEP, options=()):
     deck += [f".include {netlist}" for netlist in netlists]
     deck += body[1:]
     deck += pin_sources(rows)
+    deck += delay_sources(len(rows))
     deck += list(options)
+    saved = list(dict.fromkeys(COLUMNS[1:] + DELAY_COLUMNS[1:]))
     deck += [".control",
-             "save " + " ".join(COLUMNS[1:]),
+             "save " + " ".join(saved),
              f"tran 2p {stop:.4e} 0 {max_step:.3g}",
              "set wr_singlescale",
              "set wr_vecnames",
              "wrdata pi_wave.txt " + " ".join(COLUMNS[1:]),
+             "wrdata delay_wave.txt " + " ".join(DELAY_COLUMNS[1:]),
              "rusage everything",
              ".endc", ".end"]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
@@ -108,20 +130,20 @@ def write_deck(folder, header, netlists, rows, max_step=MAX_STEP, options=()):
 
 # WAVEFORMS
 
-def read_waveform(path, stop):
+def read_waveform(path, stop, columns=COLUMNS):
     """Columns of a wrdata file by name; a missing, garbled or short file raises."""
     path = Path(path)
     if not path.is_file():
         raise PhaseError(f"no waveform {path}")
     lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise PhaseError(f"{path}: the columns are not {' '.join(COLUMNS)}")
+    if not lines or tuple(lines[0].split()) != columns:
+        raise PhaseError(f"{path}: the columns are not {' '.join(columns)}")
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise PhaseError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
-        raise PhaseError(f"{path}: rows do not hold {len(COLUMNS)} numbers")
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(columns):
+        raise PhaseError(f"{path}: rows do not hold {len(columns)} numbers")
     if not np.all(np.isfinite(data)):
         raise PhaseError(f"{path}: values that are not finite")
     t = data[:, 0]
@@ -129,7 +151,7 @@ def read_waveform(path, stop):
         raise PhaseError(f"{path}: time does not increase")
     if t[-1] < stop * (1 - 1e-6):
         raise PhaseError(f"{path}: ends at {t[-1]:.4e} s before {stop:.4e} s")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 def crossings(t, v, level, rising=True):
@@ -162,6 +184,33 @@ def window_edges(edges, count, start=START, code_time=CODE_TIME, settle=PERIOD, 
             raise PhaseError(f"code window {index}: {len(inside)} edges instead of one")
         found.append((inside[0] - CK0_CROSS) % period)
     return np.array(found)
+
+
+def window_delays(edges, delayed, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD):
+    """Delay of each window's first delayed edge after its settle time behind the input edge it follows.
+
+    That edge comes at least one settle time after the code changed and before the next change,
+    and the delay line holds under one period, so the input edge just before it is its own.
+    """
+    found = []
+    for index in range(count):
+        begin = start + index * code_time + settle
+        after = delayed[delayed >= begin]
+        if not len(after):
+            raise PhaseError(f"code window {index}: no delayed edge")
+        before = edges[edges <= after[0]]
+        if not len(before) or not 0 < after[0] - before[-1] < period:
+            raise PhaseError(f"code window {index}: no input edge within one period before the delayed edge")
+        found.append(after[0] - before[-1])
+    return np.array(found)
+
+
+def delay_table(delays, count):
+    """Mean delay of each delay code over the windows that held it (window i holds code i modulo 64)."""
+    codes = np.arange(count) % DELAY_CODES
+    if count < DELAY_CODES:
+        raise PhaseError(f"{count} windows cannot hold every one of the {DELAY_CODES} delay codes")
+    return np.array([np.mean(delays[codes == code]) for code in range(DELAY_CODES)])
 
 
 def window_stats(t, v, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD):
@@ -221,7 +270,9 @@ def check_part(folder, job, log, stop):
         raise PhaseError(f"ngspice exited with {job.returncode} in {folder}")
     if re.search(r"\berror\b|aborted|timestep too small", text, re.I):
         raise PhaseError(f"ngspice reported a failure in {folder}")
-    return read_waveform(folder / "pi_wave.txt", stop), usage.ru_utime + usage.ru_stime
+    wave = read_waveform(folder / "pi_wave.txt", stop)
+    wave["delay"] = read_waveform(folder / "delay_wave.txt", stop, DELAY_COLUMNS)
+    return wave, usage.ru_utime + usage.ru_stime
 
 
 def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP, options=()):
@@ -262,7 +313,7 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
     names = ("clk_edge", "clkb_edge", "clk_fall", "out_edge", "swing", "common")
     figures = {name: np.full(CODES, np.nan) for name in names}
     first_seen = {}
-    powers, ckbuf_powers = [], []
+    powers, ckbuf_powers, delays = [], [], []
     for run, wave in waves:
         t = wave["time"]
         level = np.mean(wave["v(vdd_ckbuf)"]) / 2
@@ -274,6 +325,11 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
             "clk_fall": window_edges(crossings(t, wave["v(clk)"], level, rising=False), count, stop=t[-1]),
             "out_edge": window_edges(crossings(t, differential, 0.0), count, stop=t[-1]),
         }
+        delay_wave = wave["delay"]
+        for name, clock in (("data_clock_delay_ev", "clk"), ("data_clock_delay_od", "clkb")):
+            edges = crossings(delay_wave["time"], delay_wave[f"v({clock})"], level)
+            delayed = crossings(delay_wave["time"], delay_wave[f"v({clock}_d)"], level)
+            delays.append((name, window_delays(edges, delayed, count)))
         part["swing"], _ = window_stats(t, differential, count)
         _, part["common"] = window_stats(t, (wave["v(out_p)"] + wave["v(out_n)"]) / 2, count)
         powers.append(mean_power(t, wave["i(vpi)"], wave["v(vdd_pi)"]))
@@ -304,6 +360,10 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
         repeat=float(max(repeat)) if repeat else 0.0,
         cpu_seconds=sum(seconds for _, _, seconds in checked))
     figures["clk_duty"] = ((figures["clk_fall"] - figures["clk_edge"]) % PERIOD) / PERIOD
+    for name in ("data_clock_delay_ev", "data_clock_delay_od"):
+        found = [values for each, values in delays if each == name]
+        if len(found) == 1 and found[0].size >= DELAY_CODES:
+            figures[name] = delay_table(found[0], found[0].size)
     if codes is not None:
         return figures
 

@@ -61,6 +61,9 @@ def altered(tmp_path, change):
     (lambda t: t["cal_offset"].__setitem__("ev", None), "cal_offset.ev"),
     (lambda t: t.__setitem__("duty", math.nan), "duty"),
     (lambda t: t.__setitem__("limit_gain", 3.0), "unknown fields limit_gain"),
+    (lambda t: t.__setitem__("data_clock_delay", {"ev": [1e-10] * 64}), "an ev and an od table"),
+    (lambda t: t.__setitem__("data_clock_delay", {"ev": [1e-10] * 64, "od": [1e-10] * 63}),
+     "data_clock_delay.od holds 63"),
 ])
 def test_load_rejects_a_bad_field(tmp_path, change, message):
     with pytest.raises(ExtractError, match=message):
@@ -301,3 +304,25 @@ def test_run_without_its_inputs_fails(tmp_path):
     cells.write_text(".subckt pad_esd a b c\n.ends\n")
     with pytest.raises(ExtractError, match="lacks term"):
         extract.run(header, cells, tmp_path / "work", lane=True)
+
+
+# DELAYED CLOCK
+
+def test_source_edges_pair_each_delayed_edge_with_its_own():
+    edges = np.arange(10) * 1e-9 + 0.2e-9
+    delayed = edges[2:6] + 0.35e-9
+    assert extract.source_edges(edges, delayed) == pytest.approx(edges[2:6], abs=1e-18)
+
+
+def test_source_edges_without_an_edge_before_fails():
+    edges = np.arange(5, 10) * 1e-9
+    with pytest.raises(ExtractError):
+        extract.source_edges(edges, np.array([2.5e-9]))
+
+
+def test_data_clock_delay_round_trips(tmp_path):
+    lags = {"ev": list(np.linspace(50e-12, 400e-12, 64)), "od": list(np.linspace(52e-12, 402e-12, 64))}
+    data = extract.load(altered(tmp_path, lambda t: t.__setitem__("data_clock_delay", lags)))
+    extract.save(data, tmp_path / "again.json")
+    again = extract.load(tmp_path / "again.json")
+    assert again.data_clock_delay["od"][63] == pytest.approx(402e-12)

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from jeweleye import pi_phase
 from jeweleye.pi_phase import (CK0_CROSS, CODE_TIME, CODES, PERIOD, START, STEP, TAIL, PhaseError, code_runs,
                                crossings, linearity, read_waveform, window_edges)
 
@@ -222,3 +223,35 @@ def test_window_past_the_end_of_the_run_fails():
     phases = [settle_phase(-STEP / 2), settle_phase(1e-12)]
     with pytest.raises(PhaseError, match="window 1 runs"):
         window_edges(edge_train(phases), 2, stop=START + 2 * CODE_TIME)
+
+
+# DATA-CLOCK DELAY
+
+def delay_train(count, delay_of_code, phase=0.3e-9):
+    """Input edges every period and delayed ones behind them, the delay code stepping with each window."""
+    stop = pi_phase.START + count * pi_phase.CODE_TIME + pi_phase.PERIOD
+    edges = np.arange(phase, stop, pi_phase.PERIOD)
+    window = np.clip(((edges - pi_phase.START) // pi_phase.CODE_TIME).astype(int), 0, count - 1)
+    delayed = edges + np.array([delay_of_code(index % pi_phase.DELAY_CODES) for index in window])
+    return edges, delayed
+
+
+@pytest.mark.parametrize("base", [40e-12, 700e-12])
+def test_delay_table_of_a_known_line(base):
+    count = 129
+    edges, delayed = delay_train(count, lambda code: base + 4e-12 * code)
+    delays = pi_phase.window_delays(edges, delayed, count)
+    table = pi_phase.delay_table(delays, count)
+    assert table == pytest.approx(base + 4e-12 * np.arange(64), abs=1e-15)
+
+
+def test_delay_without_delayed_edges_fails():
+    count = 129
+    edges, delayed = delay_train(count, lambda code: 50e-12)
+    with pytest.raises(pi_phase.PhaseError):
+        pi_phase.window_delays(edges, delayed[delayed < 100e-9], count)
+
+
+def test_delay_table_needs_every_code():
+    with pytest.raises(pi_phase.PhaseError):
+        pi_phase.delay_table(np.zeros(40), 40)
