@@ -39,8 +39,13 @@ Xpi ck0 ck90 ck180 ck270
 cw_out_p out_p 0 10f  $ 50 um, pi to ckbuf
 cw_out_n out_n 0 10f  $ 50 um
 Xckbuf out_p out_n clk clkb vdd_ckbuf 0 ckbuf
-cw_clk clk 0 24f  $ 120 um, ckbuf to error slicers and ckdelay
+cw_clk clk 0 24f  $ 120 um, ckbuf to both delay lines
 cw_clkb clkb 0 24f  $ 120 um
+
+* ERROR CLOCK
+Xckdelay_e clk clkb clk_e clkb_e 0 0 0 0 0 0 vdd_ckbuf 0 ckdelay
+cw_clk_e clk_e 0 10f  $ 50 um, ckdelay copy to error slicers
+cw_clkb_e clkb_e 0 10f  $ 50 um
 
 * DATA CLOCK DELAY
 * Its code steps with the pi code (delay0 to delay5 through 1 kohm), so the same run gives the
@@ -90,8 +95,8 @@ Rdlev_od5 code_one dlev_od5 1k
 * SLICERS
 Xdata_ev ctle_p ctle_n clk_d d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn vdd_load 0 slicer_data
 Xdata_od ctle_p ctle_n clkb_d d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn vdd_load 0 slicer_data
-Xerr_ev ctle_p ctle_n clk e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn vdd_load 0 slicer_err
-Xerr_od ctle_p ctle_n clkb e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn vdd_load 0 slicer_err
+Xerr_ev ctle_p ctle_n clk_e e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn vdd_load 0 slicer_err
+Xerr_od ctle_p ctle_n clkb_e e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn vdd_load 0 slicer_err
 cw_d_ev d_ev 0 8f  $ 40 um, slicer to demux
 cw_d_od d_od 0 8f  $ 40 um
 cw_e_ev e_ev 0 8f  $ 40 um

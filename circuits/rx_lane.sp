@@ -32,9 +32,9 @@ xdata_ev ctle_p ctle_n clk_d d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim
 + vdd_slicer vss slicer_data
 xdata_od ctle_p ctle_n clkb_d d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn
 + vdd_slicer vss slicer_data
-xerr_ev ctle_p ctle_n clk e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn
+xerr_ev ctle_p ctle_n clk_e e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn
 + vdd_slicer vss slicer_err
-xerr_od ctle_p ctle_n clkb e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn
+xerr_od ctle_p ctle_n clkb_e e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn
 + vdd_slicer vss slicer_err
 cw_d_ev d_ev vss 8f  $ 40 um, slicer to demux
 cw_d_od d_od vss 8f  $ 40 um
@@ -51,8 +51,16 @@ xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c
 cw_pi_p pi_p vss 10f  $ 50 um, pi to ckbuf
 cw_pi_n pi_n vss 10f  $ 50 um
 xckbuf pi_p pi_n clk clkb vdd_ckbuf vss ckbuf
-cw_clk clk vss 24f  $ 120 um, ckbuf to error slicers and ckdelay
+cw_clk clk vss 24f  $ 120 um, ckbuf to both delay lines
 cw_clkb clkb vss 24f  $ 120 um
+
+* ERROR CLOCK
+* A copy of the delay line with its code tied to 0 clocks the error slicers, so the data slicers
+* trail them by the line's step from code 0 alone, not by its whole delay (130 ps at tt, 358 ps
+* at ss_hot).
+xckdelay_e clk clkb clk_e clkb_e vss vss vss vss vss vss vdd_ckbuf vss ckdelay
+cw_clk_e clk_e vss 10f  $ 50 um, ckdelay copy to error slicers
+cw_clkb_e clkb_e vss 10f  $ 50 um
 
 * DATA CLOCK DELAY
 * The data slicers and the demux sample on a delayed copy of the clock, because the MM loop holds

@@ -66,7 +66,8 @@ SWEEP_HOLD = 8.5e-9  # driver steps to -1 here, two cycles ahead of the first sw
 SWEEP_FIRST_CYCLE = 10
 FRONT_END_GUESS = 60e-12  # pad edge to slicer-input crossing without a channel, for placing the sweep
 DECISION_GUESS = 35e-12
-SWEEP_OFFSETS = np.arange(-30, 31, 3) * 1e-12
+SWEEP_OFFSETS = np.arange(-45, 46, 3) * 1e-12
+SWEEP_EARLY = 10e-12  # aim this far ahead of the data clock, because the error clock's lighter load leads it
 SWEEP_TOLERANCE = 5e-12  # widest interval of consistent delays that counts as found
 SWEEP_MAX_STEP = 20e-12
 DUTY_FROM = 12e-9
@@ -78,7 +79,7 @@ SPICEINIT = lane.SPICEINIT
 TOLERANCES = f"abstol={lane.LANE_SETTINGS.abstol:g} vntol={lane.LANE_SETTINGS.vntol:g}"
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf", "ckdelay")
 FRONT_END = ("xpad_p", "xpad_n", "xterm", "xbias", "xctle", "xdata_ev", "xdata_od", "xerr_ev", "xerr_od")
-CLOCKED = FRONT_END + ("xpi", "xckbuf", "xckdelay")
+CLOCKED = FRONT_END + ("xpi", "xckbuf", "xckdelay_e", "xckdelay")
 
 
 class ExtractError(RuntimeError):
@@ -499,7 +500,7 @@ def overdrive_points():
 
 def pulse_deck(setup, channel, boosts, with_ac):
     """Pulse responses of one channel at each boost code; the short deck also carries the ac and limiting runs."""
-    held = ("clk", "clkb", "clk_d", "clkb_d")
+    held = ("clk_e", "clkb_e", "clk_d", "clkb_d")
     part, ports = lane_part(setup.rx_lane.read_text(), FRONT_END, "extract_front", extra=held)
     stop = PULSE_STOP[channel]
     drive = lane.symbol_points([1.0, 0.0], [LAUNCH, LAUNCH + UI])
@@ -583,11 +584,11 @@ def sweep_deck(setup, boost, clk_phase, clkb_phase):
               "* of 24 Newton iterations each, which cost 650 of its 790 CPU s at tt.",
               f".option method=gear rshunt=1e9 reltol=1e-3 {TOLERANCES}",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(xfe.ctle_p) v(xfe.ctle_n) v(xfe.clk) v(xfe.clkb) v(xfe.clk_d) v(xfe.clkb_d)",
+              "save v(xfe.ctle_p) v(xfe.ctle_n) v(xfe.clk) v(xfe.clkb) v(xfe.clk_d) v(xfe.clkb_d) v(xfe.clk_e) v(xfe.clkb_e)",
               "save v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
               f"tran 1p {stop:.4e} 0 {SWEEP_MAX_STEP:.3g}",
               "let y = v(xfe.ctle_p) - v(xfe.ctle_n)",
-              "wrdata sweep.txt y v(xfe.clk) v(xfe.clkb) v(xfe.clk_d) v(xfe.clkb_d) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
+              "wrdata sweep.txt y v(xfe.clk) v(xfe.clkb) v(xfe.clk_d) v(xfe.clkb_d) v(xfe.clk_e) v(xfe.clkb_e) v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines), [("sweep", stop)], rises, falls
 
@@ -692,9 +693,10 @@ def sweep_figures(wave, rises, falls, vdd):
     result = {"decision_delay": {}, "err_decision_delay": {}, "spread": {}, "cal_offset": {}}
     for phase, clock, data, error in (("ev", "v(xfe.clk)", "v(xfe.d_ev)", "v(xfe.e_ev)"),
                                       ("od", "v(xfe.clkb)", "v(xfe.d_od)", "v(xfe.e_od)")):
-        # The data slicers are read after their own delayed clock and timed from clk, as the error slicers are.
+        # Each slicer is read after its own delay line's clock and timed from clk.
+        clk_edges = lane.clock_edges(wave, clock, vdd, start - PERIOD)
         delayed, held = lane.decisions(wave, clock.replace(")", "_d)"), data, vdd, start, stop)
-        edges = source_edges(lane.clock_edges(wave, clock, vdd, start - PERIOD), delayed)
+        edges = source_edges(clk_edges, delayed)
         if edges.size < len(rises) - 1:
             raise ExtractError(f"sweep: too few {phase} decisions")
         delay, spread = lane.decision_delay(edges, held, out_rises, out_falls)
@@ -702,7 +704,8 @@ def sweep_figures(wave, rises, falls, vdd):
             raise ExtractError(f"sweep: the {phase} decision instant is known only within {1e12 * spread:.1f} ps")
         result["decision_delay"][phase] = delay
         result["spread"][phase] = spread
-        edges, held = lane.decisions(wave, clock, error, vdd, start, stop)
+        delayed, held = lane.decisions(wave, clock.replace(")", "_e)"), error, vdd, start, stop)
+        edges = source_edges(clk_edges, delayed)
         result["err_decision_delay"][phase] = lane.decision_delay(edges, held, out_rises, out_falls)[0]
 
         cal_edges = lane.clock_edges(wave, clock, vdd, CAL_FROM)
@@ -775,8 +778,10 @@ def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, l
     with ThreadPoolExecutor(max_workers=2) as pool:
         beside = pool.submit(others)
         edges = interpolator_edges(setup)
-        sweep = decision_sweep(setup, mode_boost["long"], edges["clk_edge"][SWEEP_PI_CODE],
-                               edges["clkb_edge"][SWEEP_PI_CODE])
+        # Both slicers sample about one delay line behind clk, so the sweep is aimed there.
+        line = {phase: edges["data_clock_delay"][phase][0] - SWEEP_EARLY for phase in ("ev", "od")}
+        sweep = decision_sweep(setup, mode_boost["long"], edges["clk_edge"][SWEEP_PI_CODE] + line["ev"],
+                               edges["clkb_edge"][SWEEP_PI_CODE] + line["od"])
         fronts, dac = beside.result()
 
     seconds = {"front_end": sum(fronts[channel]["seconds"] for channel in measured), "pi_phase": edges["seconds"],
