@@ -72,7 +72,7 @@ DUTY_FROM = 12e-9
 
 # No deck here uses KLU. With it the sweep deck stopped at its first step at tt (time step too
 # small), and the long pulse deck aborted on exit at ss_hot, both with the static-threshold slicers.
-# Every deck takes the lane's abstol and vntol.
+# The sweep and pulse decks take the lane's abstol and vntol.
 SPICEINIT = lane.SPICEINIT
 TOLERANCES = f"abstol={lane.LANE_SETTINGS.abstol:g} vntol={lane.LANE_SETTINGS.vntol:g}"
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf")

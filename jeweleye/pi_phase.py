@@ -85,14 +85,13 @@ def pin_sources(rows):
     return lines
 
 
-def write_deck(folder, header, netlists, rows, max_step=MAX_STEP, options=()):
+def write_deck(folder, header, netlists, rows, max_step=MAX_STEP):
     body = (ROOT / "benches/pi.sp").read_text().splitlines()
     stop = START + len(rows) * CODE_TIME + TAIL
     deck = [body[0], f".include {header}"]
     deck += [f".include {netlist}" for netlist in netlists]
     deck += body[1:]
     deck += pin_sources(rows)
-    deck += list(options)
     deck += [".control",
              "save " + " ".join(COLUMNS[1:]),
              f"tran 2p {stop:.4e} 0 {max_step:.3g}",
@@ -201,11 +200,11 @@ def linearity(edges, step=STEP, period=PERIOD):
 
 # SIMULATION
 
-def run_part(folder, header, netlists, rows, max_step=MAX_STEP, options=()):
+def run_part(folder, header, netlists, rows, max_step=MAX_STEP):
     folder.mkdir(parents=True, exist_ok=True)
     for old in ("pi_wave.txt", "run.log"):
         (folder / old).unlink(missing_ok=True)
-    stop = write_deck(folder, header, netlists, rows, max_step, options)
+    stop = write_deck(folder, header, netlists, rows, max_step)
     log = open(folder / "run.log", "w")
     job = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return job, log, stop
@@ -224,7 +223,7 @@ def check_part(folder, job, log, stop):
     return read_waveform(folder / "pi_wave.txt", stop), usage.ru_utime + usage.ru_stime
 
 
-def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP, options=()):
+def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP):
     """clk and clkb edges from ck0 at every pi code, with the lane's load, at one corner.
 
     jobs transients run at once, each stepping one run of consecutive codes every 2 ns. codes
@@ -245,7 +244,7 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
     table = decode_table(workdir)
     runs = code_runs(jobs) if codes is None else code_runs(jobs, codes[0], codes[1])
     started = [(workdir / f"codes{part}", run,
-                *run_part(workdir / f"codes{part}", header, netlists, [table[code] for code in run], max_step, options))
+                *run_part(workdir / f"codes{part}", header, netlists, [table[code] for code in run], max_step))
                for part, run in enumerate(runs)]
     try:
         checked = [(run, *check_part(folder, job, log, stop)) for folder, run, job, log, stop in started]
