@@ -403,16 +403,18 @@ changed. Figures are from the schematic unless an entry says otherwise.
     in every period and ngspice restarts its step after each. With them the run takes a 16 ps step
     limit instead of 20 ps.
 
-  CPU seconds per part, from `signoff sim signoff/jeweleye.toml extract --corner X` (the first tt
-  run still stepped the short channel at 15 ps):
+  CPU seconds per part. The tt figures after the change are from the model bench
+  (`signoff sim signoff/jeweleye.toml model --corner tt`), the others from the extract bench at
+  each corner. The same DAC deck took 73 to 105 s in different runs, so a figure can move by about
+  a quarter with the machine's load.
 
   | part | tt before | tt after | ss_hot after | ff_cold after |
   |---|---|---|---|---|
-  | front end | 65 | 76 | 47 | 55 |
-  | interpolator | 945 | 686 | 634 | 679 |
-  | sweep | 790 | 82 | 70 | 84 |
-  | DAC tables | 105 | 105 | 101 | 97 |
-  | whole extraction | 1906 | 950 | 852 | 915 |
+  | front end | 65 | 53 | 47 | 55 |
+  | interpolator | 945 | 654 | 634 | 679 |
+  | sweep | 790 | 85 | 70 | 84 |
+  | DAC tables | 105 | 73 | 101 | 97 |
+  | whole extraction | 1906 | 866 | 852 | 915 |
 
   Before the buffer change the CI run gave 1290 to 1360 s a corner. Against a one-run, 10 ps
   reference at all 128 codes at tt the new clk edges lie within 1.17 ps (mean 0.64 ps late), the
