@@ -301,3 +301,13 @@ def test_run_without_its_inputs_fails(tmp_path):
     cells.write_text(".subckt pad_esd a b c\n.ends\n")
     with pytest.raises(ExtractError, match="lacks term"):
         extract.run(header, cells, tmp_path / "work", lane=True)
+
+
+def test_lane_subset_feeds_the_plant(tmp_path):
+    from jeweleye import model
+    data = extract.load(written(tmp_path, lane_table()))
+    pulse = model.mode_pulse(data, "long")
+    config = model.plant_config(data, "long", {4: (pulse, "transient")}, 0, 0.0)
+    assert sorted(config.pulses) == [4]
+    assert config.decision_delay == pytest.approx((32e-12, 33e-12))
+    assert len(config.clk_edge) == 128
