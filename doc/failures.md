@@ -389,14 +389,15 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Extraction over its CPU budget (open).** With the low-Vt clock buffer the extraction took
   1906 CPU s at tt against the 300 s a corner of the architecture's budgets. The sweep deck alone
   took 790 s, because with ngspice's default abstol and vntol it crept through its first 0.2 ns in
-  0.1 ps steps of 24 Newton iterations each (at ss_hot the same deck took 113 s). We changed the
+  0.1 ps steps of 24 Newton iterations each (at ss_hot the same deck took 108 s). We changed the
   numerics, not the decks' circuits or loads:
   - The sweep and pulse decks take the lane's abstol (1e-10) and vntol (1e-5). On the same decks
     the decision delays, cal offsets and short-channel pulses came out within 0.13 ps, 0.01 mV and
     0.03 mV of the old settings, at tt and, for the sweep, at ss_hot. The DAC deck gained nothing
     from them (89.9 against 89.6 s) and is unchanged.
   - The long channel's pulse deck steps at most 15 ps instead of 10 ps (pulses within 0.55 mV at
-    tt). The short channel keeps 10 ps, because 15 ps moved its boost 2 pulse by 2.0 mV.
+    tt and 0.93 mV at ss_hot). The short channel keeps 10 ps, because 15 ps moved its boost 2 pulse
+    by 2.0 mV.
   - The interpolator's 128 codes run in one transient instead of two, which saves one expansion of
     the kit's models (about 30 s) and one 10 ns settle. Its quadrature clocks are behavioural
     trapezoids of the same shape, because the four PULSE sources put breakpoints at eight instants
@@ -408,13 +409,13 @@ changed. Figures are from the schematic unless an entry says otherwise.
   each corner. The same DAC deck took 73 to 105 s in different runs, so a figure can move by about
   a quarter with the machine's load.
 
-  | part | tt before | tt after | ss_hot after | ff_cold after |
-  |---|---|---|---|---|
-  | front end | 65 | 53 | 47 | 55 |
-  | interpolator | 945 | 654 | 634 | 679 |
-  | sweep | 790 | 85 | 70 | 84 |
-  | DAC tables | 105 | 73 | 101 | 97 |
-  | whole extraction | 1906 | 866 | 852 | 915 |
+  | part | tt before | tt after | ss_hot before | ss_hot after | ff_cold after |
+  |---|---|---|---|---|---|
+  | front end | 65 | 53 | 69 | 47 | 55 |
+  | interpolator | 945 | 654 | 714 | 634 | 679 |
+  | sweep | 790 | 85 | 108 | 70 | 84 |
+  | DAC tables | 105 | 73 | 80 | 101 | 97 |
+  | whole extraction | 1906 | 866 | 971 | 852 | 915 |
 
   Before the buffer change the CI run gave 1290 to 1360 s a corner. Against a one-run, 10 ps
   reference at all 128 codes at tt the new clk edges lie within 1.17 ps (mean 0.64 ps late), the
@@ -424,6 +425,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   103 s with the demux as load and 42 s without it, and the demux moves the clk edges by 3.8 ps,
   so it stays.
 
-  In the whole runs the decision delays moved by up to 2.75 ps at tt and 2.5 ps at ss_hot. The
-  sweep places its pulses from the clk phase of code 0, which moved by 0.9 ps at tt and 5.8 ps at
-  ss_hot, and with 3 ps between its offsets the sweep resolves the decision instant to about 3 ps.
+  In the whole runs the decision delays moved by up to 2.75 ps at tt and 3.1 ps at ss_hot. The
+  sweep places its pulses from the clk phase of code 0, which moved by 0.9 and 0.5 ps, and with
+  3 ps between its offsets it resolves the decision instant only to about 3 ps. With the old
+  settings alone, two placements 5.4 ps apart at ss_hot gave delays 1.5 and 2.75 ps apart.
