@@ -306,6 +306,18 @@ def test_run_without_its_inputs_fails(tmp_path):
         extract.run(header, cells, tmp_path / "work", lane=True)
 
 
+def test_lane_subset_feeds_the_plant(tmp_path):
+    from jeweleye import model
+    data = extract.load(written(tmp_path, lane_table()))
+    pulse = model.mode_pulse(data, "long")
+    config = model.plant_config(data, "long", {4: (pulse, "transient")}, 0, 0.0)
+    assert sorted(config.pulses) == [4]
+    assert config.decision_delay == pytest.approx((34e-12, 35e-12))
+    assert config.data_clock_delay[0][10] == pytest.approx(-2e-12 + 40e-12)
+    assert config.data_clock_delay[1][0] == pytest.approx(-2e-12)
+    assert len(config.clk_edge) == 128
+
+
 # DELAYED CLOCK
 
 def test_source_edges_pair_each_delayed_edge_with_its_own():
