@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane lane-settings model codes eye startup pi pi-fit demux dac extract crossed logic lint signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings model eye startup pi pi-fit demux dac extract crossed logic lint signoff check clean
 
 all: channel rtl
 
@@ -43,13 +43,9 @@ lane: setup all
 model: setup all
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-# Short lane under the first and the current simulator settings, clk edges compared.
+# Short lane with fixed mid codes under the first and the current simulator settings, clk edges compared.
 lane-settings: all
 	$(SIGNOFF) sim $(CONFIG) lane_settings --corner tt
-
-# Searches trims, dlev and the pi code on the typical lane and rewrites benches/lane_codes.json.
-codes: all
-	$(SIGNOFF) sim $(CONFIG) codes --corner tt
 
 eye:
 	$(PYTHON) doc/plot_eye.py $(RUN) doc/eye_tt_long.png

@@ -31,20 +31,7 @@ BOOST_LONG = 4  # least ISI on the long channel at tt; code 15 over-equalizes it
 
 PATTERN_START = 4.5e-9
 PATTERN_BITS = 360
-CAL_STOP = 7.5e-9
-CAL_FROM = 2e-9
-PULSE_AT = 6e-9
-PULSE_STOP = 26e-9
 FLIGHT_STOP = 40e-9
-SWEEP_FROM = 4e-9
-COARSE_CYCLES = 20
-FINE_CYCLES = 17
-FINE_STEP = 2e-12
-LEVEL = 0.25  # held drive for the error-slicer step, as a fraction of the full swing
-LEVEL_AT = 1e-9
-LEVEL_FROM = 5.5e-9
-LEVEL_STOP = 10e-9
-PHASE_STOP = 15e-9
 
 BLOCKS = ("pad", "bias", "ctle", "slicer", "pi", "ckbuf", "demux")
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf", "demux")
@@ -85,6 +72,7 @@ class Setup:
     rtl: list
     top: str
     pi_pins: int
+    ports: tuple  # of rx_lane, in order
     vvp: Path = None
 
 
@@ -111,12 +99,13 @@ def environment(args):
         raise LaneError(f"cell netlist lacks {', '.join(absent)}")
 
     rx_lane = required_file(ROOT / "circuits" / "rx_lane.sp", "lane wiring")
-    pi_pins = len(re.findall(r"\bc\d+\b", subckt_line(rx_lane.read_text(), "rx_lane")))
+    ports = tuple(subckt_line(rx_lane.read_text(), "rx_lane").split())
+    pi_pins = sum(1 for port in ports if re.fullmatch(r"c\d+", port))
     rtl = [required_file(Path(path) if Path(path).is_absolute() else ROOT / path, "RTL source") for path in args.rtl]
     return Setup(header=header.resolve(), netlist=netlist.resolve(), workdir=workdir,
                  corner=os.environ.get("SIGNOFF_CORNER", "unnamed"), vdd=float(vdd_text),
                  channel=required_file(ROOT / args.channel, "channel model").resolve(),
-                 rx_lane=rx_lane.resolve(), rtl=rtl, top=args.top, pi_pins=pi_pins)
+                 rx_lane=rx_lane.resolve(), rtl=rtl, top=args.top, pi_pins=pi_pins, ports=ports)
 
 
 def header_vdd(header):
@@ -209,17 +198,41 @@ def symbol_points(symbols, times):
 
 
 def bits_code(name, value, width, vdd):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 1 << width:
+        raise LaneError(f"code {name} = {value!r} does not fit in {width} bits")
     return [(f"{name}{k}", vdd if (value >> k) & 1 else 0.0) for k in range(width)]
+
+
+# CODE BUSES
+CODE_PINS = (("boost", 4), ("trim_ev", 6), ("trim_od", 6), ("dlev_ev", 6), ("dlev_od", 6))
+FIXED_NODES = ("ck0", "ck90", "ck180", "ck270", "iref", "cal", "rstn", "clk250")
+
+
+def lane_nodes(setup):
+    """Nodes of the xlane instance in rx_lane's port order; every port must have its driver or load in the deck."""
+    known = set(FIXED_NODES) | {f"vdd_{block}" for block in BLOCKS}
+    known |= {f"c{k}" for k in range(setup.pi_pins)}
+    known |= {f"{kind}{k}" for kind in ("d", "err") for k in range(8)}
+    known |= {f"{prefix}{k}" for prefix, width in CODE_PINS for k in range(width)}
+    renamed = {"in_p": "pad_p", "in_n": "pad_n", "vss": "0"}
+    nodes = []
+    for port in setup.ports:
+        port = port.lower()
+        if port not in known and port not in renamed:
+            raise LaneError(f"the lane deck has nothing on rx_lane port {port}")
+        nodes.append(renamed.get(port, port))
+    unused = sorted(known - set(nodes))
+    if unused:
+        raise LaneError(f"rx_lane has no port {', '.join(unused)}")
+    return nodes
 
 
 @dataclass
 class Run:
     name: str
     stop: float
-    codes: dict
+    codes: dict  # a value for each CODE_PINS bus, and pi
     drive: list  # (instant, symbol) changes of the differential drive
-    channel: bool = True
-    cal: bool = False
     saves: tuple = ()
     settings: Settings = LANE_SETTINGS
 
@@ -229,9 +242,8 @@ def deck_text(setup, run):
     lines = [f"jeweleye lane {run.name} at {setup.corner}",
              f".include {setup.header}",
              f".include {setup.netlist}",
-             f".include {setup.rx_lane}"]
-    if run.channel:
-        lines.append(f".include {setup.channel}")
+             f".include {setup.rx_lane}",
+             f".include {setup.channel}"]
 
     lines += ["", "* SUPPLIES", "vdd vdd 0 {vdd}"]
     for block in BLOCKS:
@@ -242,12 +254,9 @@ def deck_text(setup, run):
     points = symbol_points([s for _, s in run.drive], [t for t, _ in run.drive])
     lines.append(wrap(["vdrv_p", "drv_p", "0"] + pwl([(t, DRIVE * s) for t, s in points])))
     lines.append(wrap(["vdrv_n", "drv_n", "0"] + pwl([(t, -DRIVE * s) for t, s in points])))
-    lines += ["rdrv_p drv_p src_p 50", "rdrv_n drv_n src_n 50"]
-    if run.channel:
-        lines += ["cac_p src_p line_p 100n", "cac_n src_n line_n 100n",
-                  "xchannel line_p line_n pad_p pad_n channel_long"]
-    else:
-        lines += ["cac_p src_p pad_p 100n", "cac_n src_n pad_n 100n"]
+    lines += ["rdrv_p drv_p src_p 50", "rdrv_n drv_n src_n 50",
+              "cac_p src_p line_p 100n", "cac_n src_n line_n 100n",
+              "xchannel line_p line_n pad_p pad_n channel_long"]
 
     lines += ["", "* CLOCKS AND REFERENCE"]
     for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
@@ -258,13 +267,13 @@ def deck_text(setup, run):
     lines += ["iref vdd_iref iref 100u", "riref vdd_iref iref 10meg"]
 
     lines += ["", "* CONTROL PINS"]
-    pins = [("boost", run.codes["boost"], 4), ("trim_ev", run.codes["trim_ev"], 6),
-            ("trim_od", run.codes["trim_od"], 6), ("dlev_ev", run.codes["dlev_ev"], 6),
-            ("dlev_od", run.codes["dlev_od"], 6)]
-    for prefix, value, width in pins:
-        for name, level in bits_code(prefix, value, width, vdd):
+    missing = [prefix for prefix, _ in CODE_PINS + (("pi", 7),) if prefix not in run.codes]
+    if missing:
+        raise LaneError(f"the lane run has no code for {', '.join(missing)}")
+    for prefix, width in CODE_PINS:
+        for name, level in bits_code(prefix, run.codes[prefix], width, vdd):
             lines += [f"vsrc_{name} src_{name} 0 {level:g}", f"r_{name} src_{name} {name} 1k"]
-    lines += [f"vsrc_cal src_cal 0 {vdd if run.cal else 0:g}", "r_cal src_cal cal 1k"]
+    lines += ["vsrc_cal src_cal 0 0", "r_cal src_cal cal 1k"]
     # Icarus sees no edge on an input that starts low, so rstn falls once before it is released
     lines.append(f"vsrc_rstn src_rstn 0 pwl(0 {vdd:g} {RESET_FALL:.4e} {vdd:g} {RESET_FALL + EDGE:.4e} 0 "
                  f"{RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {vdd:g})")
@@ -272,13 +281,7 @@ def deck_text(setup, run):
 
     lines += ["", "* LOGIC"] + logic_lines(setup, run.codes["pi"])
 
-    data = [f"d{k}" for k in range(8)] + [f"err{k}" for k in range(8)]
-    lane = (["xlane", "pad_p", "pad_n", "ck0", "ck90", "ck180", "ck270", "iref"]
-            + [f"boost{k}" for k in range(4)] + ["cal"]
-            + [f"{p}{k}" for p in ("trim_ev", "trim_od", "dlev_ev", "dlev_od") for k in range(6)]
-            + [f"c{k}" for k in range(setup.pi_pins)] + ["rstn"] + data + ["clk250"]
-            + [f"vdd_{block}" for block in BLOCKS] + ["0", "rx_lane"])
-    lines += ["", "* LANE", wrap(lane)]
+    lines += ["", "* LANE", wrap(["xlane"] + lane_nodes(setup) + ["rx_lane"])]
 
     # Gear and a 1 Gohm shunt on every node: the pi's idle unit nodes float, and with trapezoidal
     # integration the lane then needs five times the Newton iterations. The lane keeps ngspice's
@@ -324,8 +327,8 @@ def logic_lines(setup, code):
              f".model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
              f'.model logic d_cosim simulation="ivlng" sim_args=["{setup.vvp}"] delay=1p']
     inputs, outputs = logic_nodes("input"), logic_nodes("output")
-    for k in range(7):
-        lines.append(f"vcode_{k} code_{k} 0 {vdd if (code >> k) & 1 else 0:g}")
+    for name, level in bits_code("code_", code, 7, vdd):
+        lines.append(f"v{name} {name} 0 {level:g}")
     for k in range(setup.pi_pins):
         lines.append(f"r_ctrl_{k} ctrl_{k} c{k} 1k")
     digital_in = [f"dig_{node}" for node in inputs]
@@ -440,57 +443,11 @@ def phase_from_ck0(t):
     return (t - ck0_edge(0)) % PERIOD
 
 
-# TRIM SEARCH
-
-def calibration_run(setup, name, trims, codes):
-    run = Run(name=name, stop=CAL_STOP, codes=dict(codes, trim_ev=trims[0], trim_od=trims[1]),
-              drive=[], cal=True, saves=BASE_SAVES)
-    wave = simulate(setup, run)
-    fractions = []
-    for clock, output in (("v(xlane.clk)", "v(xlane.d_ev)"), ("v(xlane.clkb)", "v(xlane.d_od)")):
-        _, held = decisions(wave, clock, output, setup.vdd, CAL_FROM)
-        if held.size < 4:
-            raise LaneError(f"{name}: too few decisions of {output}")
-        fractions.append(float(held.mean()))
-    return fractions
-
-
-def trim_search(setup, codes):
-    """Bisection on each data slicer with cal asserted; both phases share every run."""
-    low, high = 0, 63
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        ends = list(pool.map(lambda code: calibration_run(setup, f"cal_{code}", (code, code), codes), (low, high)))
-    bounds = []
-    for phase in range(2):
-        at_low, at_high = ends[0][phase] > 0.5, ends[1][phase] > 0.5
-        if at_low == at_high:
-            raise LaneError(f"trim range does not cover the offset of the {('even', 'odd')[phase]} data slicer")
-        bounds.append([low, high, at_low])
-
-    step = 0
-    while any(b[1] - b[0] > 1 for b in bounds):
-        trial = [(b[0] + b[1]) // 2 for b in bounds]
-        fractions = calibration_run(setup, f"cal_step{step}", trial, codes)
-        step += 1
-        for phase, b in enumerate(bounds):
-            if b[1] - b[0] <= 1:
-                continue
-            if (fractions[phase] > 0.5) == b[2]:
-                b[0] = trial[phase]
-            else:
-                b[1] = trial[phase]
-    # the code whose decisions flip is the upper bound; either neighbour leaves under one step
-    return [b[1] for b in bounds]
+def wrap_phase(x, period=PERIOD):
+    return (x + period / 2) % period - period / 2
 
 
 # DECISION INSTANT
-
-def sweep_run(setup, name, codes, rises, falls, stop):
-    events = sorted([(t, 1.0) for t in rises] + [(t, -1.0) for t in falls])
-    drive = [(SWEEP_FROM - 2e-9, -1.0)] + events
-    run = Run(name=name, stop=stop, codes=codes, drive=drive, channel=False, saves=BASE_SAVES)
-    return simulate(setup, run)
-
 
 def pulse_crossings(wave, after):
     rises = measure.crossings(wave["time"], wave["y"], 0.0, rising=True)
@@ -528,150 +485,6 @@ def decision_delay(edges, held, rises, falls, span=300e-12, step=0.25e-12, max_s
     if spread > max_spread:
         raise LaneError(f"decision instant known only within {1e12 * spread:.1f} ps")
     return float(0.5 * (widest[0] + widest[-1])), spread
-
-
-def front_end_delay(pads, crossings_out):
-    """Median delay from the pad drive instants to the nearest slicer-input crossings.
-
-    The CTLE boost can make the crossing lead the pad edge, so the delay may be negative.
-    """
-    delays = []
-    for t in pads:
-        nearest = crossings_out[np.argmin(np.abs(crossings_out - t))] if crossings_out.size else np.inf
-        if abs(nearest - t) < UI / 2:
-            delays.append(nearest - t)
-    if not delays:
-        raise LaneError("no slicer-input crossing follows the sweep drive")
-    return float(np.median(delays))
-
-
-def sweep_offsets(setup, codes):
-    """Decision instant of every slicer from ck0, by pulses swept against the clock (code 0)."""
-    vdd = setup.vdd
-    probe = dict(codes, pi=0)
-
-    # coarse: a 1 UI pulse every cycle, sliding by a twentieth of a period
-    first = SWEEP_FROM
-    rises = [first + k * (PERIOD + PERIOD / COARSE_CYCLES) for k in range(COARSE_CYCLES)]
-    falls = [t + UI for t in rises]
-    coarse = sweep_run(setup, "sweep_coarse", probe, rises, falls, falls[-1] + 3e-9)
-    out_rises, out_falls = pulse_crossings(coarse, first - UI)
-    fe_delay = front_end_delay(np.array(rises), out_rises)
-    result = {"front_end_delay": fe_delay}
-    rough = {}
-    for phase, clock, output in (("ev", "v(xlane.clk)", "v(xlane.d_ev)"), ("od", "v(xlane.clkb)", "v(xlane.d_od)")):
-        edges, held = decisions(coarse, clock, output, vdd, first, falls[-1] + 1e-9)
-        rough[phase] = decision_delay(edges, held, out_rises, out_falls, max_spread=2 * PERIOD / COARSE_CYCLES)[0]
-        result[f"clock_phase_{phase}"] = float(np.median(phase_from_ck0(edges)))
-
-    # fine: each pulse edge steps across the coarse instant by FINE_STEP
-    rises, falls = [], []
-    for k in range(FINE_CYCLES):
-        shift = (k - FINE_CYCLES // 2) * FINE_STEP
-        base = ck0_edge(int(first / PERIOD) + 1 + k)
-        rises.append(base + result["clock_phase_ev"] + rough["ev"] + shift - fe_delay)
-        falls.append(base + result["clock_phase_od"] + rough["od"] - shift - fe_delay)
-    if result["clock_phase_od"] < result["clock_phase_ev"]:
-        falls = [t + PERIOD for t in falls]
-    fine = sweep_run(setup, "sweep_fine", probe, rises, falls, falls[-1] + 3e-9)
-    out_rises, out_falls = pulse_crossings(fine, first - UI)
-    for phase, clock, data in (("ev", "v(xlane.clk)", "v(xlane.d_ev)"), ("od", "v(xlane.clkb)", "v(xlane.d_od)")):
-        edges, held = decisions(fine, clock, data, vdd, first, falls[-1] + 1e-9)
-        delay, spread = decision_delay(edges, held, out_rises, out_falls)
-        result[f"decision_delay_{phase}"] = delay
-        result[f"decision_spread_{phase}"] = spread
-        result[f"clock_phase_{phase}"] = float(np.median(phase_from_ck0(edges)))
-    return result
-
-
-# ERROR-SLICER STEP
-
-def level_run(setup, name, dlevs, codes):
-    run = Run(name=name, stop=LEVEL_STOP, codes=dict(codes, dlev_ev=dlevs[0], dlev_od=dlevs[1]),
-              drive=[(LEVEL_AT, LEVEL)], channel=False, saves=BASE_SAVES)
-    wave = simulate(setup, run)
-    fractions, levels = [], []
-    for clock, output in (("v(xlane.clk)", "v(xlane.e_ev)"), ("v(xlane.clkb)", "v(xlane.e_od)")):
-        edges, held = decisions(wave, clock, output, setup.vdd, LEVEL_FROM)
-        if held.size < 4:
-            raise LaneError(f"{name}: too few decisions of {output}")
-        fractions.append(float(held.mean()))
-        levels.append(measure.sample(wave["time"], wave["y"], edges))
-    levels = np.concatenate(levels)
-    if levels.max() - levels.min() > 0.1 * abs(levels.mean()):
-        raise LaneError(f"{name}: slicer input not settled for the error-slicer step")
-    return fractions, float(levels.mean())
-
-
-def dlev_step(setup, codes):
-    """Error-slicer DAC step from the code whose threshold meets a held input level.
-
-    The threshold rises with the code by contract, so a plain bisection from
-    both ends needs no run at the ends themselves.
-    """
-    bounds = [[0, 63], [0, 63]]
-    levels = []
-    step = 0
-    while any(b[1] - b[0] > 1 for b in bounds):
-        trial = [(b[0] + b[1]) // 2 for b in bounds]
-        fractions, level = level_run(setup, f"level_step{step}", trial, codes)
-        levels.append(level)
-        step += 1
-        for phase, b in enumerate(bounds):
-            if b[1] - b[0] > 1:
-                b[0 if fractions[phase] > 0.5 else 1] = trial[phase]
-    codes_found = [b[1] for b in bounds]
-    if any(code in (1, 63) for code in codes_found):
-        raise LaneError("the held level lies outside the error-slicer range")
-    level = float(np.mean(levels))
-    steps = [level / (code - 0.5 - TRIM_ZERO) for code in codes_found]
-    return float(np.mean(steps)), level, codes_found
-
-
-# PULSE RESPONSE AND CODES
-
-def pulse_response(setup, codes):
-    drive = [(PULSE_AT, 1.0), (PULSE_AT + UI, 0.0)]
-    run = Run(name="pulse", stop=PULSE_STOP, codes=dict(codes, pi=0), drive=drive, saves=BASE_SAVES)
-    wave = simulate(setup, run)
-    t, y = wave["time"], wave["y"]
-    peak = float(t[np.argmax(np.abs(y - np.median(y)))])
-    if peak - 5e-9 < PULSE_AT or peak + 4e-9 > PULSE_STOP:
-        raise LaneError(f"pulse response peaks at {1e9 * peak:.2f} ns, too close to the ends of the run")
-    baseline = float(np.mean(measure.sample(t, y, np.linspace(peak - 5e-9, peak - 2e-9, 61))))
-    return t, y - baseline
-
-
-def phase_run(setup, codes, code):
-    run = Run(name=f"phase_{code}", stop=PHASE_STOP, codes=dict(codes, pi=code), drive=[],
-              saves=BASE_SAVES)
-    wave = simulate(setup, run)
-    edges = clock_edges(wave, "v(xlane.clk)", setup.vdd, PHASE_STOP - 3.5e-9)
-    phases = phase_from_ck0(edges)
-    if edges.size < 2 or np.ptp(phases) > 2e-12:
-        raise LaneError(f"clock phase at pi code {code} has not settled by the end of its run")
-    return float(np.median(phases))
-
-
-def wrap_phase(x, period=PERIOD):
-    return (x + period / 2) % period - period / 2
-
-
-def choose_pi_code(setup, codes, instant, sweep):
-    """Code whose even decision instant lands on the MM instant modulo one UI, checked by measurement."""
-    target = (instant - ck0_edge(0)) % UI
-    decision_ev = sweep["decision_delay_ev"]
-    phase_zero = sweep["clock_phase_ev"]
-    code = round(((target - phase_zero - decision_ev) % UI) / PI_STEP) % PI_STEPS
-    tried = {}
-    for _ in range(4):
-        if code in tried:
-            break
-        tried[code] = phase_run(setup, codes, code)
-        error = wrap_phase(target - (tried[code] + decision_ev), UI)
-        code = (code + round(error / PI_STEP)) % PI_STEPS
-    best = min(tried, key=lambda c: abs(wrap_phase(target - (tried[c] + decision_ev), UI)))
-    return best, tried[best]
 
 
 # MAIN RUN
@@ -746,16 +559,17 @@ def word_decision_check(word_edges, d_words, err_words, decision_edges, d_decisi
     return shift, d_misses, e_misses, int(indices.size)
 
 
+def period_windows(start, stop, ui=UI, period=measure.PRBS7_PERIOD):
+    """(start, stop) of each whole pattern period that starts at start and ends by stop."""
+    count = int(np.floor((stop - start) / (period * ui) + 1e-9))
+    if count < 1:
+        raise LaneError("the run holds no whole PRBS7 period")
+    return [(start + k * period * ui, start + (k + 1) * period * ui) for k in range(count)]
+
+
 def period_means(t, y, start, stop, ui=UI, period=measure.PRBS7_PERIOD):
     """Mean of y over each whole pattern period that starts at start and ends by stop."""
-    means = []
-    first = start
-    while first + period * ui <= stop:
-        means.append(window_mean(t, y, first, first + period * ui))
-        first += period * ui
-    if not means:
-        raise LaneError("the run holds no whole PRBS7 period")
-    return means
+    return [window_mean(t, y, first, last) for first, last in period_windows(start, stop, ui, period)]
 
 
 def compare_words(sent, edges, words, flight):
@@ -781,9 +595,11 @@ def compare_words(sent, edges, words, flight):
 
 
 
-def lane_figures(setup, codes, wave, sent, flight, cursor_delay, sweep, phase_now):
+def lane_figures(setup, wave, sent, flight, found, phase_now):
+    """Figures of one lane run; found is the model part's Acquisition of the same corner."""
     vdd = setup.vdd
     t, y = wave["time"], wave["y"]
+    pulse = found.pulse
     figures = {}
 
     edges, words = received_words(wave, vdd)
@@ -794,24 +610,41 @@ def lane_figures(setup, codes, wave, sent, flight, cursor_delay, sweep, phase_no
     figures["latency_ui"] = measure.latency(edges[first_word], 16 * first_word + shift, PATTERN_START, flight, UI)
 
     # eye at the slicer input over every bit that has fully arrived
-    nominal = PATTERN_START + cursor_delay
+    nominal = PATTERN_START + pulse.peak()
     last = int((t[-1] - nominal) / UI) - 2
     first = 16
     result = measure.eye(t, y, sent[first:last], nominal + first * UI, UI)
     figures["eye_height_mv"] = 1e3 * result["height"]
     figures["eye_width_ui"] = result["width"] / UI
 
-    offsets = []
-    for phase in ("ev", "od"):
-        instant = ck0_edge(0) + phase_now[phase] + sweep[f"decision_delay_{phase}"]
+    instants = {phase: ck0_edge(0) + phase_now[phase] + found.data.decision_delay[phase] for phase in ("ev", "od")}
+    for phase, instant in instants.items():
         offset = wrap_phase(instant - nominal - result["centre"], UI)
         figures[f"sample_offset_{phase}_ui"] = abs(offset) / UI
-        offsets.append(abs(offset) / UI)
-    figures["sample_offset_ui"] = max(offsets)
+    figures["sample_offset_ui"] = max(figures["sample_offset_ev_ui"], figures["sample_offset_od_ui"])
 
-    # whole PRBS7 periods of the pattern, bit-aligned at the slicer input
-    for p, value in enumerate(period_means(t, y, nominal - UI / 2, nominal + (last + 0.5) * UI)):
-        figures[f"mean_diff_period{p}_mv"] = 1e3 * value
+    # whole PRBS7 periods of the pattern, bit-aligned at the slicer input, against the model
+    from jeweleye import acquire
+
+    windows = period_windows(nominal - UI / 2, nominal + (last + 0.5) * UI)
+    model_means = acquire.window_means(pulse, 2.0 * sent - 1.0, PATTERN_START, windows, acquire.rest_level(found.data))
+    lane_means = [window_mean(t, y, start, stop) for start, stop in windows]
+    for p, (lane_mean, model_mean) in enumerate(zip(lane_means, model_means)):
+        figures[f"mean_diff_period{p}_mv"] = 1e3 * lane_mean
+        figures[f"mean_diff_model_period{p}_mv"] = 1e3 * model_mean
+    figures["mean_diff_error_mv"] = 1e3 * worst_gap(lane_means, model_means)
+
+    # model eye against the lane's own at the data slicers' mean phase
+    phase = acquire.pulse_phase(pulse, instants["ev"], instants["od"], PATTERN_START)
+    model_height = acquire.eye_height(pulse, phase)
+    lane_height = height_at_phase(t, y, sent[first:last], PATTERN_START + phase + first * UI, UI)
+    figures["eye_phase_ps_from_peak"] = 1e12 * (phase - pulse.peak())
+    figures["eye_height_model_mv"] = 1e3 * model_height
+    figures["eye_height_at_phase_mv"] = 1e3 * lane_height
+    try:
+        figures["eye_height_error_pct"] = height_error_pct(model_height, lane_height)
+    except MeasureError as error:
+        print(f"# no eye_height_error_pct: {error}", file=sys.stderr)
 
     # word bits against the slicers' own decisions
     _, err_words = received_words(wave, vdd, prefix="ew")
@@ -846,23 +679,46 @@ def window_mean(t, y, start, stop):
     return float(np.trapezoid(np.interp(times, t, y), times) / (stop - start))
 
 
+def worst_gap(lane_values, model_values):
+    if len(lane_values) != len(model_values) or not lane_values:
+        raise LaneError("the lane and the model give different numbers of period means")
+    return max(abs(a - b) for a, b in zip(lane_values, model_values))
+
+
+def height_at_phase(t, y, bits, first_instant, ui=UI):
+    """Lowest one less highest zero, every bit read at first_instant + k ui; negative when closed."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.isin(bits, (0, 1)).all() or bits.min() == bits.max():
+        raise MeasureError("an eye needs a list of both ones and zeros")
+    values = measure.sample(t, y, first_instant + ui * np.arange(bits.size))
+    return float(values[bits == 1].min() - values[bits == 0].max())
+
+
+def height_error_pct(model, lane):
+    if not lane > 0:
+        raise MeasureError(f"the lane's eye is closed at the slicers' phase ({1e3 * lane:.1f} mV)")
+    return 100 * abs(model - lane) / lane
+
+
 # FLOW
+
+MID_CODES = {"boost": BOOST_LONG, "trim_ev": TRIM_ZERO, "trim_od": TRIM_ZERO, "dlev_ev": TRIM_ZERO,
+             "dlev_od": TRIM_ZERO, "pi": PI_STEPS // 2}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jeweleye.lane")
     parser.add_argument("--channel", default="build/channel/channel_long.sp")
     parser.add_argument("--rtl", nargs="+", default=["rtl/lane_logic.sv", "rtl/word_2to1.sv", "rtl/pi_decode.sv"])
     parser.add_argument("--top", default=LOGIC_TOP)
-    parser.add_argument("--boost", type=int, default=BOOST_LONG)
-    parser.add_argument("--codes", help="JSON of trim, dlev and pi codes from an earlier search")
-    parser.add_argument("--search", metavar="JSON", help="search the codes at this corner, write them here and stop")
     parser.add_argument("--settings-check", type=int, metavar="BITS",
-                        help="run a short lane under the first and the current simulator settings and compare")
+                        help="run a short lane with fixed mid codes under the first and the current simulator "
+                             "settings and compare")
     args = parser.parse_args(argv)
 
     try:
         figures = run_lane(args)
-    except (LaneError, MeasureError) as error:
+    except (RuntimeError, ValueError, OSError, ImportError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
@@ -876,31 +732,21 @@ def run_lane(args):
     ctrl_pins = sum(1 for node in logic_nodes("output") if node.startswith("ctrl_"))
     if ctrl_pins != setup.pi_pins:
         raise LaneError(f"the logic drives {ctrl_pins} pi pins and rx_lane has {setup.pi_pins}")
-    codes = {"boost": args.boost, "trim_ev": TRIM_ZERO, "trim_od": TRIM_ZERO,
-             "dlev_ev": TRIM_ZERO, "dlev_od": TRIM_ZERO, "pi": 0}
-    started = time.time()
-
-    if args.search:
-        found = search_codes(setup, codes)
-        found.update(boost=args.boost, corner=setup.corner)
-        Path(args.search).write_text(json.dumps(found, indent=1) + "\n")
-        return {f"code_{name}": int(found[name]) for name in ("trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi")}
-    if args.codes:
-        codes_file = required_file(Path(args.codes), "lane codes")
-        try:
-            found = json.loads(codes_file.read_text())
-        except json.JSONDecodeError as error:
-            raise LaneError(f"{codes_file} is not valid JSON: {error}")
-        missing = [key for key in ("trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi", "flight", "cursor_delay",
-                                   "main_cursor", "dlev_step", "decision_delay_ev", "decision_delay_od") if key not in found]
-        if missing:
-            raise LaneError(f"{codes_file} lacks {', '.join(missing)}")
-    else:
-        found = search_codes(setup, codes)
-    (setup.workdir / "codes.json").write_text(json.dumps(found, indent=1))
-    codes.update({k: found[k] for k in ("trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi")})
     if args.settings_check:
-        return settings_check(setup, codes, args.settings_check)
+        print("lane_settings runs fixed mid codes, not codes found by the logic: "
+              + ", ".join(f"{name} {value}" for name, value in MID_CODES.items()), file=sys.stderr)
+        return settings_check(setup, dict(MID_CODES), args.settings_check)
+
+    # The model part goes first because the codes and the decision delays come from it.
+    from jeweleye import acquire
+
+    started = time.time()
+    found = acquire.acquire(setup.header, setup.netlist, setup.workdir / "model")
+    flight = flight_time(setup)
+    codes = found.codes
+    (setup.workdir / "codes.json").write_text(json.dumps(
+        dict(codes, lock_words=found.lock_words, flight=flight, cursor_delay=found.pulse.peak(),
+             decision_delay=found.data.decision_delay), indent=1) + "\n")
 
     sent = measure.prbs7(PATTERN_BITS)
     stop = PATTERN_START + PATTERN_BITS * UI
@@ -911,11 +757,17 @@ def run_lane(args):
         edges = clock_edges(wave, clock, setup.vdd, PATTERN_START)
         phase_now[phase] = float(np.median(phase_from_ck0(edges)))
 
-    # Flight time, cursor delay and decision delays still come from the typical code search, so
-    # they shape the compare window and sample_offset_ui but are not printed as this run's figures.
-    figures = lane_figures(setup, codes, wave, sent, found["flight"], found["cursor_delay"], found, phase_now)
-    for name in ("boost", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi"):
-        figures[f"code_{name}"] = int(codes[name])
+    figures = {f"code_{name}": int(codes[name]) for name in ("trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi", "boost")}
+    figures["lock_words"] = found.lock_words
+    figures["flight_ps"] = 1e12 * flight
+    figures["cursor_delay_ps"] = 1e12 * found.pulse.peak()
+    for phase in ("ev", "od"):
+        figures[f"decision_delay_{phase}_ps"] = 1e12 * found.data.decision_delay[phase]
+    figures.update(lane_figures(setup, wave, sent, flight, found, phase_now))
+    for part, seconds in found.extract_seconds.items():
+        figures[f"model_extract_{part}_cpu_seconds"] = seconds
+    figures["model_cpu_seconds"] = found.cpu_seconds
+    figures["lane_cpu_seconds"] = wave["cpu_seconds"]
     figures["lane_seconds"] = wave["seconds"]
     figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / PATTERN_BITS
     figures["bench_seconds"] = time.time() - started
@@ -955,31 +807,6 @@ def settings_check(setup, codes, bits):
         figures[f"cpu_seconds_per_bit_{label}"] = wave["cpu_seconds"] / bits
         figures[f"seconds_{label}"] = wave["seconds"]
     return figures
-
-
-def search_codes(setup, codes):
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        flight = pool.submit(flight_time, setup)
-        pulse = pool.submit(pulse_response, setup, codes)
-        level = pool.submit(dlev_step, setup, codes)
-        trims = trim_search(setup, codes)
-        codes = dict(codes, trim_ev=trims[0], trim_od=trims[1])
-        sweep = sweep_offsets(setup, codes)
-
-        t, response = pulse.result()
-        instant, cursor = measure.mm_phase(t, response, UI)
-        pi_code, phase = choose_pi_code(setup, codes, instant, sweep)
-        step, held_level, held_codes = level.result()
-        dlev = TRIM_ZERO + round(cursor / step)
-        if not 0 < dlev < 63:
-            raise LaneError(f"main cursor {1e3 * cursor:.0f} mV lies outside the error-slicer range")
-
-    found = dict(sweep)
-    found.update(trim_ev=trims[0], trim_od=trims[1], dlev_ev=dlev, dlev_od=dlev, pi=pi_code,
-                 main_cursor=cursor, cursor_delay=instant - PULSE_AT, mm_instant=instant,
-                 flight=flight.result(), clock_phase_at_code=phase, dlev_step=step,
-                 dlev_held_level=held_level, dlev_held_codes=held_codes)
-    return found
 
 
 if __name__ == "__main__":

@@ -3,8 +3,11 @@ import re
 import numpy as np
 import pytest
 
-from jeweleye import lane, measure
+from jeweleye import acquire, lane, logic_run, measure
 from jeweleye.lane import LaneError, UI
+from jeweleye.measure import MeasureError
+from jeweleye.model import ModelError
+from jeweleye.stateye import Pulse
 
 FLIGHT = 10e-9
 
@@ -171,10 +174,13 @@ def test_period_means_needs_a_whole_period():
 
 # DECK
 
-def deck_setup(tmp_path):
+LANE_PORTS = tuple(lane.subckt_line((lane.ROOT / "circuits/rx_lane.sp").read_text(), "rx_lane").split())
+
+
+def deck_setup(tmp_path, ports=LANE_PORTS):
     return lane.Setup(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", workdir=tmp_path,
                       corner="tt", vdd=1.8, channel=tmp_path / "channel.sp", rx_lane=tmp_path / "rx_lane.sp",
-                      rtl=[], top=lane.LOGIC_TOP, pi_pins=128, vvp=tmp_path / "lane_logic.vvp")
+                      rtl=[], top=lane.LOGIC_TOP, pi_pins=128, ports=ports, vvp=tmp_path / "lane_logic.vvp")
 
 
 def lane_run(settings=lane.LANE_SETTINGS):
@@ -223,6 +229,142 @@ def test_logic_instance_follows_the_port_table(tmp_path):
     assert outputs[0] == "dig_wclk" and outputs[-1] == "dig_ctrl_0" and len(outputs) == 161
     assert "vcode_0 code_0 0 1.8" in deck and "vcode_2 code_2 0 0" in deck  # code 27
     assert "r_ctrl_127 ctrl_127 c127 1k" in deck
+
+
+def lane_instance(deck):
+    rows = deck.split("\nxlane ")[1].split("\n")
+    text = rows[0]
+    for row in rows[1:]:
+        if not row.startswith("+"):
+            break
+        text += row[1:]
+    return text.split()
+
+
+def test_lane_instance_follows_the_rx_lane_ports(tmp_path):
+    nodes = lane_instance(lane.deck_text(deck_setup(tmp_path), lane_run()))
+    assert nodes[:8] == ["pad_p", "pad_n", "ck0", "ck90", "ck180", "ck270", "iref", "boost0"]
+    assert nodes[10:13] == ["boost3", "cal", "trim_ev0"]
+    assert nodes[-3:] == ["vdd_demux", "0", "rx_lane"]
+    assert len(nodes) == len(LANE_PORTS) + 1
+
+
+def test_code_pins_drive_each_bit(tmp_path):
+    deck = lane.deck_text(deck_setup(tmp_path), lane_run())
+    # trim 31 is 011111, dlev 44 is 101100
+    assert "vsrc_trim_ev5 src_trim_ev5 0 0\n" in deck and "vsrc_trim_ev0 src_trim_ev0 0 1.8\n" in deck
+    assert "vsrc_dlev_od5 src_dlev_od5 0 1.8\n" in deck and "vsrc_dlev_od0 src_dlev_od0 0 0\n" in deck
+    assert "vsrc_boost2 src_boost2 0 1.8\n" in deck and "vsrc_boost0 src_boost0 0 0\n" in deck
+
+
+def test_one_more_code_bus_is_one_table_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "CODE_PINS", lane.CODE_PINS + (("delay", 3),))
+    ports = LANE_PORTS[:-1] + ("delay0", "delay1", "delay2", "vss")
+    run = lane_run()
+    run.codes["delay"] = 5
+    deck = lane.deck_text(deck_setup(tmp_path, ports), run)
+    assert "vsrc_delay2 src_delay2 0 1.8\n" in deck and "vsrc_delay1 src_delay1 0 0\n" in deck
+    assert lane_instance(deck)[-5:] == ["delay0", "delay1", "delay2", "0", "rx_lane"]
+
+
+def test_a_port_without_a_driver_fails(tmp_path):
+    with pytest.raises(LaneError):
+        lane.deck_text(deck_setup(tmp_path, LANE_PORTS[:-1] + ("delay0", "vss")), lane_run())
+
+
+def test_a_code_bus_without_a_port_fails(tmp_path):
+    ports = tuple(port for port in LANE_PORTS if port != "dlev_od5")
+    with pytest.raises(LaneError):
+        lane.deck_text(deck_setup(tmp_path, ports), lane_run())
+
+
+@pytest.mark.parametrize("name, value", [("dlev_ev", 64), ("trim_od", -1), ("pi", 128), ("boost", 16),
+                                         ("trim_ev", 3.0)])
+def test_a_code_out_of_range_fails(tmp_path, name, value):
+    run = lane_run()
+    run.codes[name] = value
+    with pytest.raises(LaneError):
+        lane.deck_text(deck_setup(tmp_path), run)
+
+
+def test_a_missing_code_fails(tmp_path):
+    run = lane_run()
+    del run.codes["dlev_od"]
+    with pytest.raises(LaneError):
+        lane.deck_text(deck_setup(tmp_path), run)
+
+
+def test_settings_check_codes_are_mid_codes():
+    assert lane.MID_CODES == {"boost": lane.BOOST_LONG, "trim_ev": 32, "trim_od": 32, "dlev_ev": 32, "dlev_od": 32,
+                              "pi": 64}
+
+
+# EYE AT THE SLICERS' PHASE
+
+def nrz_wave(bits, level, first, ui=UI, edge=100e-12):
+    """Slicer input that holds +-level around each bit's instant first + k ui and ramps between bits."""
+    times, values = [], []
+    for k, bit in enumerate(bits):
+        centre = first + k * ui
+        value = level if bit else -level
+        times += [centre - ui / 2 + edge / 2, centre + ui / 2 - edge / 2]
+        values += [value, value]
+    return np.array(times), np.array(values)
+
+
+def test_height_at_phase_known_answer():
+    bits = measure.prbs7(60)
+    t, y = nrz_wave(bits, 0.3, 20e-9)
+    assert lane.height_at_phase(t, y, bits[2:50], 20e-9 + 2 * UI) == pytest.approx(0.6)
+    # half a UI late every bit lands on an edge between unlike bits
+    assert lane.height_at_phase(t, y, bits[2:50], 20e-9 + 2.5 * UI) < 0.1
+
+
+def test_height_at_phase_with_bits_one_off_is_closed():
+    bits = measure.prbs7(60)
+    t, y = nrz_wave(bits, 0.3, 20e-9)
+    assert lane.height_at_phase(t, y, bits[3:51], 20e-9 + 2 * UI) == pytest.approx(-0.6)
+
+
+@pytest.mark.parametrize("bits", [np.ones(20, dtype=int), np.array([0, 1, 2, 1])])
+def test_height_at_phase_refuses_bad_bits(bits):
+    t, y = nrz_wave(measure.prbs7(30), 0.3, 20e-9)
+    with pytest.raises(MeasureError):
+        lane.height_at_phase(t, y, bits, 20e-9)
+
+
+def test_height_at_phase_outside_the_run_fails():
+    bits = measure.prbs7(30)
+    t, y = nrz_wave(bits, 0.3, 20e-9)
+    with pytest.raises(MeasureError):
+        lane.height_at_phase(t, y, bits, 20e-9 + 5 * UI)
+
+
+def test_height_error_is_taken_against_the_lane():
+    assert lane.height_error_pct(0.4, 0.5) == pytest.approx(20)
+    assert lane.height_error_pct(0.5, 0.4) == pytest.approx(25)
+    with pytest.raises(MeasureError):
+        lane.height_error_pct(0.1, -0.05)
+
+
+def test_worst_gap_in_either_order():
+    assert lane.worst_gap([1e-3, -4e-3], [0.0, 0.0]) == pytest.approx(4e-3)
+    assert lane.worst_gap([-4e-3, 1e-3], [0.0, 0.0]) == pytest.approx(4e-3)
+    assert lane.worst_gap([2e-3, 0.0], [-1e-3, 0.5e-3]) == pytest.approx(3e-3)
+    with pytest.raises(LaneError):
+        lane.worst_gap([1e-3], [1e-3, 2e-3])
+    with pytest.raises(LaneError):
+        lane.worst_gap([], [])
+
+
+def test_period_windows_cover_whole_periods_only():
+    period = 127 * UI
+    windows = lane.period_windows(1e-9, 1e-9 + 2 * period + 100 * UI)
+    assert windows == [(pytest.approx(1e-9), pytest.approx(1e-9 + period)),
+                       (pytest.approx(1e-9 + period), pytest.approx(1e-9 + 2 * period))]
+    assert len(lane.period_windows(0.0, 2 * period)) == 2
+    with pytest.raises(LaneError):
+        lane.period_windows(0.0, period - UI)
 
 
 # RUN CHECKS
@@ -276,3 +418,139 @@ def test_flight_time_measures_a_clean_step(tmp_path, monkeypatch):
 
     monkeypatch.setattr(lane, "ngspice", step_run)
     assert lane.flight_time(deck_setup(tmp_path)) == pytest.approx(10e-9 + np.log(2) * 1e-9, abs=20e-12)
+
+
+# MODEL PART: CODES AFTER LOCK
+
+def acquisition_trace(dlev_before=50, dlev_after=(40, 40, 44, 39, 41), codes_after=(126, 127, 0, 1, 2),
+                      lost=False):
+    """Ten words of calibration, acquisition from word 10 and lock from word 30."""
+    after = max(len(dlev_after), len(codes_after))
+    words = 30 + after
+    state = [acquire_state(word) for word in range(words)]
+    locked = [int(word >= 30) for word in range(words)]
+    if lost:
+        locked[-1] = 0
+    dlev = [dlev_before] * 30 + list(dlev_after) + [dlev_after[-1]] * (after - len(dlev_after))
+    code = [60] * 30 + list(codes_after) + [codes_after[-1]] * (after - len(codes_after))
+    return {"word": list(range(words)), "state": state, "locked": locked, "code": code,
+            "trim_ev": [20] * 10 + [29] * (words - 10), "trim_od": [20] * 10 + [35] * (words - 10),
+            "dlev_ev": dlev, "dlev_od": [dlev_before + 1] * 30 + [45] * after}
+
+
+def acquire_state(word):
+    return logic_run.CALIBRATING if word < 10 else logic_run.ACQUIRING if word < 30 else logic_run.TRACKING
+
+
+def test_codes_after_lock_known_answer():
+    codes, lock = acquire.codes_after_lock(acquisition_trace(), logic_run.ACQUIRING)
+    assert lock == 20
+    assert codes == {"trim_ev": 29, "trim_od": 35, "dlev_ev": 40, "dlev_od": 45, "pi": 0}
+
+
+def test_codes_after_lock_start_at_the_lock_word():
+    # one word early would add 50 and give 42, one word late would drop a 40 and give 42
+    trace = acquisition_trace(dlev_after=(40, 40, 44, 44, 39))
+    assert acquire.codes_after_lock(trace, logic_run.ACQUIRING)[0]["dlev_ev"] == 40
+
+
+def test_codes_after_lock_refuse_a_trim_that_moves():
+    trace = acquisition_trace()
+    trace["trim_od"][-1] = 36
+    with pytest.raises(ModelError):
+        acquire.codes_after_lock(trace, logic_run.ACQUIRING)
+
+
+def test_codes_after_lock_refuse_a_lost_lock():
+    with pytest.raises(ModelError):
+        acquire.codes_after_lock(acquisition_trace(lost=True), logic_run.ACQUIRING)
+
+
+def test_codes_after_lock_refuse_a_run_that_never_locks():
+    trace = acquisition_trace()
+    trace["locked"] = [0] * len(trace["locked"])
+    with pytest.raises(ModelError):
+        acquire.codes_after_lock(trace, logic_run.ACQUIRING)
+
+
+def test_codes_after_lock_refuse_a_missing_column():
+    trace = acquisition_trace()
+    del trace["dlev_od"]
+    with pytest.raises(ModelError):
+        acquire.codes_after_lock(trace, logic_run.ACQUIRING)
+
+
+@pytest.mark.parametrize("codes, median", [
+    ([126, 127, 0, 1, 2], 0),
+    ([2, 1, 0, 127, 126], 0),
+    ([10, 11, 11, 12], 11),
+    ([127, 0, 0], 0),
+    ([0, 127, 127], 127),
+    ([64, 63, 66], 64),
+])
+def test_circular_median(codes, median):
+    assert acquire.circular_median(codes) == median
+
+
+@pytest.mark.parametrize("codes", [[], [128, 1], [-1, 3], [1.5, 2]])
+def test_circular_median_refuses_bad_codes(codes):
+    with pytest.raises(ModelError):
+        acquire.circular_median(codes)
+
+
+# MODEL PART: MEAN AND EYE FROM THE PULSE
+
+def square_pulse(height=0.2, width=UI, start=0.0, dt=1e-12):
+    """A pulse of one height from start for width, zero around it."""
+    time = np.arange(-50e-12, start + width + 50e-12, dt)
+    v = np.where((time >= start - dt / 2) & (time < start + width - dt / 2), height, 0.0)
+    return Pulse(dt=dt, t0=float(time[0]), v=v)
+
+
+def test_window_means_known_answer():
+    pulse = square_pulse(0.2)
+    means = acquire.window_means(pulse, [1, 1, -1], 0.0, [(0.0, 3 * UI), (0.5 * UI, 1.5 * UI), (2 * UI, 3 * UI),
+                                                          (-UI, 0.0)])
+    assert means == pytest.approx([0.2 / 3, 0.2, -0.2, 0.0], abs=2e-3)
+
+
+def test_window_means_follow_the_launch_and_the_rest_level():
+    pulse = square_pulse(0.2)
+    means = acquire.window_means(pulse, [-1, 1], 10e-9, [(10e-9, 10e-9 + UI), (10e-9 + UI, 10e-9 + 2 * UI)],
+                                 rest=3e-3)
+    assert means == pytest.approx([-0.197, 0.203], abs=2e-3)
+
+
+def test_window_means_of_prbs7_periods():
+    # PRBS7 holds one more one than zeros, so a whole period averages 1/127 of the cursor
+    pulse = square_pulse(0.254, start=200e-12)
+    symbols = 2.0 * measure.prbs7(300) - 1.0
+    windows = lane.period_windows(200e-12, 200e-12 + 254 * UI)
+    assert acquire.window_means(pulse, symbols, 0.0, windows) == pytest.approx([2e-3, 2e-3], abs=1e-4)
+
+
+def test_window_means_refuse_bad_input():
+    pulse = square_pulse()
+    with pytest.raises(ModelError):
+        acquire.window_means(pulse, [], 0.0, [(0.0, UI)])
+    with pytest.raises(ModelError):
+        acquire.window_means(pulse, [1, -1], 0.0, [(UI, UI)])
+
+
+def test_rest_level_is_the_mean_of_both_readings():
+    data = type("Data", (), {"cal_offset": {"ev": 1e-3, "od": 4e-3}})()
+    assert acquire.rest_level(data) == pytest.approx(2.5e-3)
+
+
+def test_pulse_phase_takes_the_mean_of_both_slicers():
+    pulse = square_pulse(0.3, width=UI, start=9.6e-9)
+    peak = pulse.peak()
+    even = 4.5e-9 + peak + 7 * UI + 10e-12
+    assert acquire.pulse_phase(pulse, even, even + UI + 4e-12, 4.5e-9) == pytest.approx(peak + 12e-12, abs=1e-14)
+    assert acquire.pulse_phase(pulse, even, even - UI + 4e-12, 4.5e-9) == pytest.approx(peak + 12e-12, abs=1e-14)
+    assert acquire.pulse_phase(pulse, even, even + 3 * UI - 30e-12, 4.5e-9) == pytest.approx(peak - 5e-12, abs=1e-14)
+
+
+def test_eye_height_of_a_clean_pulse():
+    pulse = square_pulse(0.25, start=1e-9)
+    assert acquire.eye_height(pulse, 1e-9 + UI / 2) == pytest.approx(0.5)

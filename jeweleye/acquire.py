@@ -1,0 +1,147 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from jeweleye import model, stateye
+from jeweleye.lane import PI_STEPS, UI
+from jeweleye.model import ModelError
+
+MODE = "long"
+TRACK_WORDS = 256  # kept after lock; the codes are read from these words
+CODE_NAMES = ("boost", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi")
+
+
+@dataclass
+class Acquisition:
+    codes: dict  # CODE_NAMES
+    lock_words: int
+    data: object  # the corner's CornerData
+    pulse: stateye.Pulse  # slicer input for one +1 symbol at the mode's boost code, launched at t = 0
+    cpu_seconds: float
+    extract_seconds: dict
+
+
+# CODES AFTER LOCK
+
+def circular_median(codes, steps=PI_STEPS):
+    """Median of pi codes measured from the first one, so that a wrap from 127 to 0 is one step."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0:
+        raise ModelError("no pi codes to take a median of")
+    if np.any((codes < 0) | (codes >= steps)) or np.any(codes != np.round(codes)):
+        raise ModelError("a pi code lies outside 0 to 127")
+    codes = codes.astype(int)
+    moves = (codes - codes[0] + steps // 2) % steps - steps // 2
+    return (int(codes[0]) + math.floor(np.median(moves) + 0.5)) % steps
+
+
+def codes_after_lock(trace, acquiring):
+    """Both trims, each phase's dlev and the pi code, from the words from lock to the end of the trace.
+
+    dlev and the pi code are medians over those words. The trims are set by calibration and must
+    not move once the loop has locked. Returns the codes and the lock time in words.
+    """
+    lock = model.lock_words(trace, acquiring)
+    state = model.column(trace, "state")
+    locked = model.column(trace, "locked").astype(bool)
+    first = int(np.nonzero(state == acquiring)[0][0]) + lock
+    if locked.size - first < 2:
+        raise ModelError("the trace holds no words after lock")
+    if not np.all(locked[first:]):
+        raise ModelError("the CDR lost lock after acquisition")
+
+    codes = {}
+    for name in ("trim_ev", "trim_od"):
+        values = model.column(trace, name)[first:]
+        if values.size != locked.size - first:
+            raise ModelError("the logic trace's columns differ in length")
+        if np.any(values != values[0]):
+            raise ModelError(f"{name} moved after lock")
+        codes[name] = int(values[0])
+    for name in ("dlev_ev", "dlev_od"):
+        codes[name] = math.floor(np.median(model.column(trace, name)[first:]) + 0.5)
+    codes["pi"] = circular_median(model.column(trace, "code")[first:])
+    return codes, lock
+
+
+# MODEL VALUES AT THE LANE'S PHASE
+
+def rest_level(data):
+    """Slicer-input difference with no signal, from the reading with cal asserted."""
+    offset = model.entry(data, "cal_offset")
+    return 0.5 * (offset["ev"] + offset["od"])
+
+
+def window_means(pulse, symbols, first_launch, windows, rest=0.0, ui=UI):
+    """Mean slicer input over each (start, stop) window, one pulse for each symbol sent.
+
+    Symbol n is launched at first_launch + n ui, and nothing was sent before the first. The
+    pulse is taken as zero beyond its own run.
+    """
+    symbols = np.asarray(symbols, float)
+    if symbols.ndim != 1 or symbols.size == 0:
+        raise ModelError("no symbols for the window means")
+    launches = first_launch + ui * np.arange(symbols.size)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (pulse.v[1:] + pulse.v[:-1]) * pulse.dt)))
+
+    def integral(until):
+        return np.interp(until, pulse.time, area, left=0.0, right=area[-1])
+
+    means = []
+    for start, stop in windows:
+        if not stop > start:
+            raise ModelError("a window must end after it starts")
+        inside = integral(stop - launches) - integral(start - launches)
+        means.append(rest + float(symbols @ inside) / (stop - start))
+    return means
+
+
+def pulse_phase(pulse, even, odd, first_launch, ui=UI):
+    """Mean of the even and odd data slicers' instants, in the pulse's own time near its peak."""
+    even = stateye.frame(pulse, even - first_launch, ui)
+    odd = even + model.wrapped(odd - first_launch - even, ui)
+    return 0.5 * (even + odd)
+
+
+def eye_height(pulse, phase):
+    """PRBS7 inner eye at one phase of the pulse, as the model builds it."""
+    return stateye.inner_height(pulse, model.PRBS7, phase)
+
+
+# FLOW
+
+def measure_corner(header, netlist, workdir):
+    """Extraction at this corner restricted to the long mode's boost code."""
+    from jeweleye import extract
+
+    folder = Path(workdir) / "extract"
+    folder.mkdir(parents=True, exist_ok=True)
+    boosts = {channel: [code] for channel, code in extract.MODE_BOOST.items()}
+    data, seconds, _ = extract.run(header, netlist, folder, boosts=boosts)
+    return data, seconds
+
+
+def acquire_codes(data, workdir):
+    """The long mode's plant and the RTL's acquisition on it; returns the codes and the lock time."""
+    boost = model.mode_boost(data, MODE)
+    pulse = model.mode_pulse(data, MODE)
+    simulators = model.Simulators(Path(workdir) / "logic")
+    trace, acquiring = model.closed_loop(data, MODE, {boost: (pulse, "transient")}, ppm=0, pj=0.0,
+                                         track=TRACK_WORDS, simulators=simulators)
+    codes, lock = codes_after_lock(trace, acquiring)
+    codes["boost"] = boost
+    return codes, lock
+
+
+def acquire(header, netlist, workdir):
+    """The corner's blocks, then the acquisition on its plant."""
+    if model.stated_loop_delay() != model.LOOP_DELAY:
+        raise ModelError(f"cdr_mm states D = {model.stated_loop_delay()} words, the plant's pipeline "
+                         f"{model.LOOP_DELAY}")
+    started = model.cpu_seconds()
+    data, seconds = measure_corner(header, netlist, workdir)
+    codes, lock = acquire_codes(data, workdir)
+    return Acquisition(codes=codes, lock_words=lock, data=data, pulse=model.mode_pulse(data, MODE),
+                       cpu_seconds=model.cpu_seconds() - started, extract_seconds=seconds)
