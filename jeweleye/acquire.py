@@ -10,12 +10,11 @@ from jeweleye.model import ModelError
 
 MODE = "long"
 TRACK_WORDS = 256  # kept after lock; the codes are read from these words
-CODE_NAMES = ("boost", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi")
 
 
 @dataclass
 class Acquisition:
-    codes: dict  # CODE_NAMES
+    codes: dict  # boost, trim_ev, trim_od, dlev_ev, dlev_od and pi
     lock_words: int
     data: object  # the corner's CornerData
     pulse: stateye.Pulse  # slicer input for one +1 symbol at the mode's boost code, launched at t = 0
@@ -66,19 +65,14 @@ def codes_after_lock(trace, acquiring):
     return codes, lock
 
 
-# MODEL VALUES AT THE LANE'S PHASE
+# MODEL SIDE OF THE COMPARISON
 
-def rest_level(data):
-    """Slicer-input difference with no signal, from the reading with cal asserted."""
-    offset = model.entry(data, "cal_offset")
-    return 0.5 * (offset["ev"] + offset["od"])
-
-
-def window_means(pulse, symbols, first_launch, windows, rest=0.0, ui=UI):
+def window_means(pulse, symbols, first_launch, windows, ui=UI):
     """Mean slicer input over each (start, stop) window, one pulse for each symbol sent.
 
     Symbol n is launched at first_launch + n ui, and nothing was sent before the first. The
-    pulse is taken as zero beyond its own run.
+    extracted pulse is measured from the front end's own level before its launch, so the level at
+    rest is zero, and the pulse is taken as zero beyond its run.
     """
     symbols = np.asarray(symbols, float)
     if symbols.ndim != 1 or symbols.size == 0:
@@ -94,7 +88,7 @@ def window_means(pulse, symbols, first_launch, windows, rest=0.0, ui=UI):
         if not stop > start:
             raise ModelError("a window must end after it starts")
         inside = integral(stop - launches) - integral(start - launches)
-        means.append(rest + float(symbols @ inside) / (stop - start))
+        means.append(float(symbols @ inside) / (stop - start))
     return means
 
 

@@ -32,6 +32,7 @@ BOOST_LONG = 4  # least ISI on the long channel at tt; code 15 over-equalizes it
 PATTERN_START = 4.5e-9
 PATTERN_BITS = 360
 FLIGHT_STOP = 40e-9
+REST_WINDOW = 2e-9  # slicer input read before the first bit's pulse begins
 
 BLOCKS = ("pad", "bias", "ctle", "slicer", "pi", "ckbuf", "demux")
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf", "demux")
@@ -626,8 +627,11 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     # whole PRBS7 periods of the pattern, bit-aligned at the slicer input, against the model
     from jeweleye import acquire
 
+    arrival = PATTERN_START + pulse.t0
+    figures["pad_diff_at_start_mv"] = 1e3 * float(wave["v(pad_p)"][0] - wave["v(pad_n)"][0])
+    figures["rest_diff_mv"] = 1e3 * window_mean(t, y, arrival - REST_WINDOW, arrival)
     windows = period_windows(nominal - UI / 2, nominal + (last + 0.5) * UI)
-    model_means = acquire.window_means(pulse, 2.0 * sent - 1.0, PATTERN_START, windows, acquire.rest_level(found.data))
+    model_means = acquire.window_means(pulse, 2.0 * sent - 1.0, PATTERN_START, windows)
     lane_means = [window_mean(t, y, start, stop) for start, stop in windows]
     for p, (lane_mean, model_mean) in enumerate(zip(lane_means, model_means)):
         figures[f"mean_diff_period{p}_mv"] = 1e3 * lane_mean

@@ -514,11 +514,11 @@ def test_window_means_known_answer():
     assert means == pytest.approx([0.2 / 3, 0.2, -0.2, 0.0], abs=2e-3)
 
 
-def test_window_means_follow_the_launch_and_the_rest_level():
+def test_window_means_follow_the_launch():
     pulse = square_pulse(0.2)
-    means = acquire.window_means(pulse, [-1, 1], 10e-9, [(10e-9, 10e-9 + UI), (10e-9 + UI, 10e-9 + 2 * UI)],
-                                 rest=3e-3)
-    assert means == pytest.approx([-0.197, 0.203], abs=2e-3)
+    means = acquire.window_means(pulse, [-1, 1], 10e-9, [(10e-9, 10e-9 + UI), (10e-9 + UI, 10e-9 + 2 * UI),
+                                                         (9.5e-9, 10e-9)])
+    assert means == pytest.approx([-0.2, 0.2, 0.0], abs=2e-3)
 
 
 def test_window_means_of_prbs7_periods():
@@ -535,11 +535,6 @@ def test_window_means_refuse_bad_input():
         acquire.window_means(pulse, [], 0.0, [(0.0, UI)])
     with pytest.raises(ModelError):
         acquire.window_means(pulse, [1, -1], 0.0, [(UI, UI)])
-
-
-def test_rest_level_is_the_mean_of_both_readings():
-    data = type("Data", (), {"cal_offset": {"ev": 1e-3, "od": 4e-3}})()
-    assert acquire.rest_level(data) == pytest.approx(2.5e-3)
 
 
 def test_pulse_phase_takes_the_mean_of_both_slicers():
