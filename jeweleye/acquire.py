@@ -107,13 +107,12 @@ def eye_height(pulse, phase):
 # FLOW
 
 def measure_corner(header, netlist, workdir):
-    """Extraction at this corner restricted to the long mode's boost code."""
+    """The extraction's lane subset at this corner."""
     from jeweleye import extract
 
     folder = Path(workdir) / "extract"
     folder.mkdir(parents=True, exist_ok=True)
-    boosts = {channel: [code] for channel, code in extract.MODE_BOOST.items()}
-    data, seconds, _ = extract.run(header, netlist, folder, boosts=boosts)
+    data, seconds, _ = extract.run(header, netlist, folder, lane=True)
     return data, seconds
 
 

@@ -549,3 +549,24 @@ def test_pulse_phase_takes_the_mean_of_both_slicers():
 def test_eye_height_of_a_clean_pulse():
     pulse = square_pulse(0.25, start=1e-9)
     assert acquire.eye_height(pulse, 1e-9 + UI / 2) == pytest.approx(0.5)
+
+
+def test_model_part_asks_for_the_lane_subset(tmp_path, monkeypatch):
+    from jeweleye import extract
+
+    asked = {}
+
+    def run(header, netlist, workdir, **options):
+        asked.update(options, workdir=workdir)
+        return "data", {"pi_phase": 1.0}, {}
+
+    monkeypatch.setattr(extract, "run", run)
+    assert acquire.measure_corner("header.spice", "cells.spice", tmp_path) == ("data", {"pi_phase": 1.0})
+    assert asked == {"lane": True, "workdir": tmp_path / "extract"}
+
+
+def test_model_part_fails_without_its_inputs(tmp_path):
+    from jeweleye.extract import ExtractError
+
+    with pytest.raises((ExtractError, LaneError)):
+        acquire.measure_corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
