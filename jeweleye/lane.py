@@ -625,6 +625,7 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     figures["sample_offset_ui"] = max(figures["sample_offset_ev_ui"], figures["sample_offset_od_ui"])
 
     # whole PRBS7 periods of the pattern, bit-aligned at the slicer input, against the model
+    # acquire imports the model, which imports this module, so it is imported here.
     from jeweleye import acquire
 
     arrival = PATTERN_START + pulse.t0
@@ -725,6 +726,11 @@ def main(argv=None):
     except (RuntimeError, ValueError, OSError, ImportError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
+    if not args.settings_check:
+        print(f"lane at {os.environ.get('SIGNOFF_CORNER', 'this corner')}: schematic transistors and the RTL in "
+              "Icarus, with the codes, decision delays and pulse that the model part extracted and found by the "
+              "logic on its plant at the same corner; the model's eye and period means come from that pulse, "
+              "the eye at the mean of the two data slicers' decision instants", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {round(value, 4):g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
@@ -741,7 +747,6 @@ def run_lane(args):
               + ", ".join(f"{name} {value}" for name, value in MID_CODES.items()), file=sys.stderr)
         return settings_check(setup, dict(MID_CODES), args.settings_check)
 
-    # The model part goes first because the codes and the decision delays come from it.
     from jeweleye import acquire
 
     started = time.time()
