@@ -328,6 +328,29 @@ changed. Figures are from the schematic unless an entry says otherwise.
   RTL by matching port names, so a swapped control group could move the clock by a UI without a
   failing figure. `rtl/lane_logic.sv` is now written by hand, the lane wires it from one port
   table, and a test walks a one through every input bit of the wrapper in Icarus.
+- **Typical codes and timings at every corner.** The lane read its trims, dlev, pi code, flight
+  time, cursor delay and decision delays from a file that a search on the typical lane had written.
+  At ff_cold those codes sampled 0.46 UI from the eye centre, and the low-Vt clock buffer then moved
+  the clock at every corner. The lane bench now runs its own model part first, at its own corner:
+  the extraction's lane subset, the long mode's plant, and the RTL's acquisition on it (0 ppm,
+  10 ps rms RJ, no PJ, seed 1) to lock and 256 words beyond. The trims are read at lock. dlev and
+  the pi code are the medians over the words after lock, the pi code counted from the first of
+  them so that a wrap is one step. The flight time comes from a channel deck in the same run and
+  the decision delays from the extraction's sweep. At tt the logic locked in 1024 words and chose
+  trims 31, dlev 40 and pi code 95, and the lane made no bit errors in 304 bits. The code file,
+  the typical search and its bench are gone, and lane_settings runs fixed mid codes.
+- **Period means compared with nothing.** The means over whole PRBS7 periods were printed, but a
+  start error decays with the 10 us coupling time constant and moves every period alike, so the lane
+  could not fail against itself. The model now gives the same means by superposing the extracted
+  pulse over the bits sent, in the same windows, and the lane prints the worst difference
+  (`mean_diff_error_mv`). At tt the lane reads -0.86 and 2.51 mV and the model 0.38 and 2.49 mV,
+  1.24 mV apart. The pads hold zero difference at the operating point, and the slicer input rests
+  within 0.01 mV of zero before the first pulse arrives, so the model takes no rest level. The gap
+  is in the first period, and the second agrees within 0.02 mV.
+- **No model eye beside the lane's.** The model's eye is now the PRBS7 inner eye of the extracted
+  pulse at the mean phase of the two data slicers' decision instants in the lane, and the lane's
+  own eye is read from its waveform at that phase. At tt the phase lies 112 ps ahead of the pulse
+  peak, and the heights are 442 mV (model) and 420 mV (lane), 5.2 % apart.
 
 ## Statistical model
 
