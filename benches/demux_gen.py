@@ -9,8 +9,8 @@ SWITCH = 124e-9  # the delay code steps from 0 to the top code here
 STOP = 188e-9
 SETTLE_CYCLES = 4  # cycles after the code step that no check uses
 TOP_CODE = 63
-CLOCK_DELAY = 0.585e-9  # midway between clk at ff_cold (0.40 ns) and ss_hot (0.77 ns)
-DATA_DELAY = {0: 0.305e-9, TOP_CODE: 0.585e-9}  # clk_d behind clk, midway between ff_cold and ss_hot
+CLOCK_DELAY = 0.476e-9  # midway between clk at ff_cold (0.36 ns) and ss_hot (0.59 ns)
+DATA_DELAY = {0: 0.287e-9, TOP_CODE: 0.535e-9}  # clk_d behind clk, midway between ff_cold and ss_hot
 LATE_DELAY = 0.27e-9  # midway between the late clkb at ff_cold (0.20 ns) and ss_hot (0.34 ns)
 FIRST_BIT = 2  # clk cycle of the first decision driven
 RESET_RELEASE = 5.4e-9
@@ -132,8 +132,8 @@ def deck():
               "* SLICER INPUTS",
               "* The CTLE's output resistance at its output common mode. Each slicer gets its own copy, so",
               "* that a level can hold for a whole clock period around its own edge while clk moves by",
-              "* 370 ps over the corners and clk_d by as much again with the code. One decision in three is",
-              "* a few mV from the threshold, which is the slowest the slicers ever decide.",
+              "* 230 ps over the corners and clk_d by another 140 to 430 ps with the code and corner. One",
+              "* decision in three is a few mV from the threshold, which is the slowest the slicers ever decide.",
               f"Vcm_in cm_in vss {CM:g}"]
     for kind, delayed in (("data", True), ("err", False)):
         for phase, name in enumerate(("ev", "od")):
