@@ -23,41 +23,41 @@ R180 src180 ck180 50
 R270 src270 ck270 50
 
 * INTERPOLATOR AT CODE 16
-* Half the units on each of the first two pairs, where the swing and so the clk edge are at
-* their smallest. Every pin is tied through 1 kohm as in the lane.
+* Units 0 to 15 on the second pair and 16 to 31 on the first, where the swing and so the clk edge
+* are at their smallest. Every pin is tied through 1 kohm as in the lane.
 Vcode_one code_one 0 {vdd}
-Rc0 code_one c0 1k
-Rc1 code_one c1 1k
-Rc2 code_one c2 1k
-Rc3 code_one c3 1k
-Rc4 code_one c4 1k
-Rc5 code_one c5 1k
-Rc6 code_one c6 1k
-Rc7 code_one c7 1k
-Rc8 code_one c8 1k
-Rc9 code_one c9 1k
-Rc10 code_one c10 1k
-Rc11 code_one c11 1k
-Rc12 code_one c12 1k
-Rc13 code_one c13 1k
-Rc14 code_one c14 1k
-Rc15 code_one c15 1k
-Rc16 0 c16 1k
-Rc17 0 c17 1k
-Rc18 0 c18 1k
-Rc19 0 c19 1k
-Rc20 0 c20 1k
-Rc21 0 c21 1k
-Rc22 0 c22 1k
-Rc23 0 c23 1k
-Rc24 0 c24 1k
-Rc25 0 c25 1k
-Rc26 0 c26 1k
-Rc27 0 c27 1k
-Rc28 0 c28 1k
-Rc29 0 c29 1k
-Rc30 0 c30 1k
-Rc31 0 c31 1k
+Rc0 0 c0 1k
+Rc1 0 c1 1k
+Rc2 0 c2 1k
+Rc3 0 c3 1k
+Rc4 0 c4 1k
+Rc5 0 c5 1k
+Rc6 0 c6 1k
+Rc7 0 c7 1k
+Rc8 0 c8 1k
+Rc9 0 c9 1k
+Rc10 0 c10 1k
+Rc11 0 c11 1k
+Rc12 0 c12 1k
+Rc13 0 c13 1k
+Rc14 0 c14 1k
+Rc15 0 c15 1k
+Rc16 code_one c16 1k
+Rc17 code_one c17 1k
+Rc18 code_one c18 1k
+Rc19 code_one c19 1k
+Rc20 code_one c20 1k
+Rc21 code_one c21 1k
+Rc22 code_one c22 1k
+Rc23 code_one c23 1k
+Rc24 code_one c24 1k
+Rc25 code_one c25 1k
+Rc26 code_one c26 1k
+Rc27 code_one c27 1k
+Rc28 code_one c28 1k
+Rc29 code_one c29 1k
+Rc30 code_one c30 1k
+Rc31 code_one c31 1k
 Rc32 code_one c32 1k
 Rc33 code_one c33 1k
 Rc34 code_one c34 1k

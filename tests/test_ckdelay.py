@@ -207,3 +207,18 @@ def test_bad_waveform_fails(name):
 def test_waveform_that_stops_early_fails():
     with pytest.raises(DelayError, match="ends at"):
         read_waveform(CASES / "ckdelay_wave_good.txt", 1e-9)
+
+
+# BENCH DECK
+
+def test_bench_holds_the_interpolator_at_code_16():
+    # code 32q + k puts units 0 to k-1 on pair q+1 and the others on pair q
+    expected = [0] * 128
+    for unit in range(32):
+        expected[32 * (1 if unit < 16 else 0) + unit] = 1
+    tied = [None] * 128
+    for line in (Path(__file__).parent.parent / "benches/ckdelay.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("Rc") and words[2] == f"c{words[0][2:]}":
+            tied[int(words[0][2:])] = 1 if words[1] == "code_one" else 0
+    assert tied == expected
