@@ -337,20 +337,23 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the pi code are the medians over the words after lock, the pi code counted from the first of
   them so that a wrap is one step. The flight time comes from a channel deck in the same run and
   the decision delays from the extraction's sweep. At tt the logic locked in 1024 words and chose
-  trims 31, dlev 40 and pi code 95, and the lane made no bit errors in 304 bits. The code file,
-  the typical search and its bench are gone, and lane_settings runs fixed mid codes.
+  trims 31, dlev 40 and pi code 95, and the lane made no bit errors in 304 bits. ss_hot (pi code
+  12) and ff_cold (pi code 119) made none in 288 and 304 bits, and ff_cold now samples 0.10 UI
+  from its eye centre. The code file, the typical search and its bench are gone, and lane_settings
+  runs fixed mid codes.
 - **Period means compared with nothing.** The means over whole PRBS7 periods were printed, but a
   start error decays with the 10 us coupling time constant and moves every period alike, so the lane
   could not fail against itself. The model now gives the same means by superposing the extracted
   pulse over the bits sent, in the same windows, and the lane prints the worst difference
   (`mean_diff_error_mv`). At tt the lane reads -0.86 and 2.51 mV and the model 0.38 and 2.49 mV,
-  1.24 mV apart. The pads hold zero difference at the operating point, and the slicer input rests
+  1.24 mV apart (1.43 mV at ss_hot, 1.05 mV at ff_cold). The pads hold zero difference at the operating point, and the slicer input rests
   within 0.01 mV of zero before the first pulse arrives, so the model takes no rest level. The gap
   is in the first period, and the second agrees within 0.02 mV.
 - **No model eye beside the lane's.** The model's eye is now the PRBS7 inner eye of the extracted
   pulse at the mean phase of the two data slicers' decision instants in the lane, and the lane's
   own eye is read from its waveform at that phase. At tt the phase lies 112 ps ahead of the pulse
-  peak, and the heights are 442 mV (model) and 420 mV (lane), 5.2 % apart.
+  peak, and the heights are 442 mV (model) and 420 mV (lane), 5.2 % apart (1.2 % at ss_hot and
+  2.3 % at ff_cold).
 
 ## Statistical model
 
