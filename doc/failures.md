@@ -346,9 +346,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   could not fail against itself. The model now gives the same means by superposing the extracted
   pulse over the bits sent, in the same windows, and the lane prints the worst difference
   (`mean_diff_error_mv`). At tt the lane reads -0.86 and 2.51 mV and the model 0.38 and 2.49 mV,
-  1.24 mV apart (1.43 mV at ss_hot, 1.05 mV at ff_cold). The pads hold zero difference at the operating point, and the slicer input rests
-  within 0.01 mV of zero before the first pulse arrives, so the model takes no rest level. The gap
-  is in the first period, and the second agrees within 0.06 mV at every corner.
+  1.24 mV apart (1.43 mV at ss_hot, 1.05 mV at ff_cold). The pads hold zero difference at the
+  operating point, and the slicer input rests within 0.02 mV of zero before the first pulse
+  arrives, so the model takes no rest level. The gap is in the first period, and the second agrees
+  within 0.06 mV at every corner.
 - **No model eye beside the lane's.** The model's eye is now the PRBS7 inner eye of the extracted
   pulse at the mean phase of the two data slicers' decision instants in the lane, and the lane's
   own eye is read from its waveform at that phase. At tt the phase lies 112 ps ahead of the pulse
