@@ -60,10 +60,10 @@ PI_MAX_STEP = 16e-12
 
 # SWEEP RUN
 SWEEP_PI_CODE = 0
-CAL_UNTIL = 8e-9
+CAL_UNTIL = 9.5e-9  # the delay lines put the slicers' instants about 0.27 ns after clk at tt
 CAL_FROM = 6e-9  # the AC-coupled clock buffer first toggles after about 5.4 ns at ss_hot
-SWEEP_HOLD = 8.5e-9  # driver steps to -1 here, two cycles ahead of the first swept pulse
-SWEEP_FIRST_CYCLE = 10
+SWEEP_HOLD = 10e-9  # driver steps to -1 here, two cycles ahead of the first swept pulse
+SWEEP_FIRST_CYCLE = 12
 FRONT_END_GUESS = 60e-12  # pad edge to slicer-input crossing without a channel, for placing the sweep
 DECISION_GUESS = 35e-12
 SWEEP_OFFSETS = np.arange(-45, 46, 3) * 1e-12
