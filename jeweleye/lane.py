@@ -309,14 +309,16 @@ def deck_text(setup, run):
 
 def waveform_names(run):
     names = ["y", "v(xlane.clk)", "v(xlane.clkb)", "v(xlane.d_ev)", "v(xlane.d_od)",
-             "v(xlane.e_ev)", "v(xlane.e_od)", "v(pad_p)", "v(pad_n)"]
+             "v(xlane.e_ev)", "v(xlane.e_od)", "v(pad_p)", "v(pad_n)", "v(xlane.clk_d)", "v(xlane.clkb_d)",
+             "v(xlane.clk_e)", "v(xlane.clkb_e)"]
     names += list(run.saves[len(BASE_SAVES):])
     names += [f"i_{block}" for block in BLOCKS + ("iref",)]
     return names
 
 
 BASE_SAVES = ("v(xlane.ctle_p)", "v(xlane.ctle_n)", "v(xlane.clk)", "v(xlane.clkb)", "v(xlane.d_ev)",
-              "v(xlane.d_od)", "v(xlane.e_ev)", "v(xlane.e_od)", "v(pad_p)", "v(pad_n)")
+              "v(xlane.d_od)", "v(xlane.e_ev)", "v(xlane.e_od)", "v(pad_p)", "v(pad_n)", "v(xlane.clk_d)",
+              "v(xlane.clkb_d)", "v(xlane.clk_e)", "v(xlane.clkb_e)")
 WORD_SAVES = (BASE_SAVES + ("v(wclk)",) + tuple(f"v(w{k})" for k in range(16))
               + tuple(f"v(ew{k})" for k in range(16)))
 
@@ -419,8 +421,9 @@ def flight_time(setup):
 # DECISIONS
 
 DECISION_HOLD = 0.6e-9  # a decision is read this long after its clock edge
-SLICER_OUTPUTS = (("v(xlane.clk)", "v(xlane.d_ev)"), ("v(xlane.clkb)", "v(xlane.d_od)"),
-                  ("v(xlane.clk)", "v(xlane.e_ev)"), ("v(xlane.clkb)", "v(xlane.e_od)"))
+# Each slicer is read after its own clock: the data slicers' delayed one and the error slicers' copy at code 0.
+SLICER_OUTPUTS = (("v(xlane.clk_d)", "v(xlane.d_ev)"), ("v(xlane.clkb_d)", "v(xlane.d_od)"),
+                  ("v(xlane.clk_e)", "v(xlane.e_ev)"), ("v(xlane.clkb_e)", "v(xlane.e_od)"))
 
 def clock_edges(wave, name, vdd, after=0.0):
     edges = measure.crossings(wave["time"], wave[name], vdd / 2, rising=True)
@@ -658,7 +661,7 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     _, err_words = received_words(wave, vdd, prefix="ew")
     d_edges, d_decisions = slicer_stream(wave, vdd, "d", RESET_RELEASE)
     e_edges, e_decisions = slicer_stream(wave, vdd, "e", RESET_RELEASE)
-    if not np.array_equal(d_edges, e_edges):
+    if d_edges.size != e_edges.size or np.any(np.abs(d_edges - e_edges) >= UI):
         raise LaneError("the data and error slicers were read at different clock edges")
     index = np.arange(words.size)
     usable = (index >= 16 * first_word) & (index + shift >= 0) & (index + shift < sent.size)
