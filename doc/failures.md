@@ -409,18 +409,21 @@ changed. Figures are from the schematic unless an entry says otherwise.
   each corner. The same DAC deck took 73 to 105 s in different runs, so a figure can move by about
   a quarter with the machine's load.
 
-  | part | tt before | tt after | ss_hot before | ss_hot after | ff_cold after |
-  |---|---|---|---|---|---|
-  | front end | 65 | 53 | 69 | 47 | 55 |
-  | interpolator | 945 | 654 | 714 | 634 | 679 |
-  | sweep | 790 | 85 | 108 | 70 | 84 |
-  | DAC tables | 105 | 73 | 80 | 101 | 97 |
-  | whole extraction | 1906 | 866 | 971 | 852 | 915 |
+  | part | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+  |---|---|---|---|---|---|---|
+  | front end | 65 | 53 | 69 | 47 | 60 | 55 |
+  | interpolator | 945 | 654 | 714 | 634 | 839 | 679 |
+  | sweep | 790 | 85 | 108 | 70 | 102 | 84 |
+  | DAC tables | 105 | 73 | 80 | 101 | 97 | 97 |
+  | whole extraction | 1906 | 866 | 971 | 852 | 1099 | 915 |
 
-  Before the buffer change the CI run gave 1290 to 1360 s a corner. Against a one-run, 10 ps
-  reference at all 128 codes at tt the new clk edges lie within 1.17 ps (mean 0.64 ps late), the
-  old ones within 3.79 ps (mean 1.23 ps late). The old figure is worst on codes 64 to 95, which the
-  second of the two runs read soon after its operating point. The interpolator run is still over
+  Before the buffer change the CI run gave 1290 to 1360 s a corner. On codes 0 to 63, which both
+  versions read in a run started at code 0, the new clk and clkb edges lie within 1.13, 1.23 and
+  1.39 ps of the old ones at tt, ss_hot and ff_cold, and 1 to 7 codes a corner differ by more than
+  1 ps. On codes 64 to 95 they differ by up to 3.1, 6.4 and 3.1 ps, because the old second run
+  read them soon after its operating point. Against a one-run, 10 ps reference at all 128 codes at
+  tt the new edges lie within 1.17 ps (mean 0.64 ps late) and the old ones within 3.79 ps (mean
+  1.23 ps late). The interpolator run is still over
   the whole budget by itself, and the demux is most of it. On codes 0 to 8 at tt the run took
   103 s with the demux as load and 42 s without it, and the demux moves the clk edges by 3.8 ps,
   so it stays.
