@@ -222,3 +222,12 @@ def test_window_past_the_end_of_the_run_fails():
     phases = [settle_phase(-STEP / 2), settle_phase(1e-12)]
     with pytest.raises(PhaseError, match="window 1 runs"):
         window_edges(edge_train(phases), 2, stop=START + 2 * CODE_TIME)
+
+
+@pytest.mark.parametrize("jump", [PERIOD / 2 - 1e-12, PERIOD / 2 + 1e-12, -PERIOD / 2 + 1e-12])
+def test_edge_one_ps_from_a_window_end_is_found_once(jump):
+    # A window is one period wide and half open, so a step that puts the edge 1 ps inside or
+    # outside either end still leaves exactly one edge in it.
+    phases = [300e-12, (300e-12 + jump) % PERIOD, (300e-12 + jump) % PERIOD]
+    found = window_edges(edge_train(phases), 3)
+    assert found == pytest.approx(phases, abs=1e-15)
