@@ -105,6 +105,7 @@ class CornerData:
     duty: float
     err_decision_delay: dict = field(default=None)
     data_clock_delay: dict = field(default=None)  # ev, od: clk_d behind clk at every delay code
+    sweep_clock_delay: dict = field(default=None)  # ev, od: clk_d behind clk in the sweep, at code 0
     scope: str = "full"  # "lane" holds the long channel at its mode's code and no ac or limiting run
 
     def pulse_of(self, channel, boost=None):
@@ -256,12 +257,15 @@ def from_dict(data):
         decision_delay=phase_pair(entry(data, "decision_delay", "corner data"), "decision_delay"),
         duty=number(entry(data, "duty", "corner data"), "duty", 0.0, 1.0),
         err_decision_delay=None if err_delay is None else phase_pair(err_delay, "err_decision_delay"),
-        data_clock_delay=lags, scope=scope)
+        data_clock_delay=lags,
+        sweep_clock_delay=None if data.get("sweep_clock_delay") is None
+        else phase_pair(data["sweep_clock_delay"], "sweep_clock_delay"),
+        scope=scope)
 
 
 def save(data, path):
     table = {item.name: getattr(data, item.name) for item in fields(CornerData)}
-    for name in ("err_decision_delay", "data_clock_delay", "ac", "limit_swing"):
+    for name in ("err_decision_delay", "data_clock_delay", "sweep_clock_delay", "ac", "limit_swing"):
         if table[name] is None:
             del table[name]
     if table["scope"] == "full":
@@ -690,7 +694,7 @@ def sweep_figures(wave, rises, falls, vdd):
     t, y = wave["time"], wave["y"]
     start, stop = rises[0] - UI, falls[-1] + UI
     out_rises, out_falls = lane.pulse_crossings(wave, start - UI)
-    result = {"decision_delay": {}, "err_decision_delay": {}, "spread": {}, "cal_offset": {}}
+    result = {"decision_delay": {}, "err_decision_delay": {}, "sweep_clock_delay": {}, "spread": {}, "cal_offset": {}}
     for phase, clock, data, error in (("ev", "v(xfe.clk)", "v(xfe.d_ev)", "v(xfe.e_ev)"),
                                       ("od", "v(xfe.clkb)", "v(xfe.d_od)", "v(xfe.e_od)")):
         # Each slicer is read after its own delay line's clock and timed from clk.
@@ -699,6 +703,7 @@ def sweep_figures(wave, rises, falls, vdd):
         edges = source_edges(clk_edges, delayed)
         if edges.size < len(rises) - 1:
             raise ExtractError(f"sweep: too few {phase} decisions")
+        result["sweep_clock_delay"][phase] = float(np.mean(delayed - edges))
         delay, spread = lane.decision_delay(edges, held, out_rises, out_falls)
         if spread > SWEEP_TOLERANCE:
             raise ExtractError(f"sweep: the {phase} decision instant is known only within {1e12 * spread:.1f} ps")
@@ -796,7 +801,8 @@ def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, l
         mode_boost=mode_boost, ac=short.get("ac"), limit_swing=short.get("limit_swing"),
         dac=dac["tables"], cal_offset=sweep["cal_offset"], clk_edge=edges["clk_edge"], clkb_edge=edges["clkb_edge"],
         decision_delay=sweep["decision_delay"], duty=sweep["duty"],
-        err_decision_delay=sweep["err_decision_delay"], data_clock_delay=edges["data_clock_delay"], scope=scope)
+        err_decision_delay=sweep["err_decision_delay"], data_clock_delay=edges["data_clock_delay"],
+        sweep_clock_delay=sweep["sweep_clock_delay"], scope=scope)
     save(data, setup.workdir / "corner.json")
     data = load(setup.workdir / "corner.json")
     return data, seconds, {"spread": sweep["spread"], "stepped_duty": edges["stepped_duty"]}

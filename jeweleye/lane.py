@@ -621,10 +621,10 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     figures["eye_height_mv"] = 1e3 * result["height"]
     figures["eye_width_ui"] = result["width"] / UI
 
-    # The sweep timed the data slicers from clk at delay code 0, so the table's step from there is added.
-    table = found.data.data_clock_delay
+    # The sweep timed the data slicers from clk with its own clk_d delay, which is exchanged for the table's.
+    table, swept = found.data.data_clock_delay, found.data.sweep_clock_delay
     instants = {phase: ck0_edge(0) + phase_now[phase] + found.data.decision_delay[phase]
-                + table[phase][found.codes["delay"]] - table[phase][0] for phase in ("ev", "od")}
+                + table[phase][found.codes["delay"]] - swept[phase] for phase in ("ev", "od")}
     for phase, instant in instants.items():
         offset = wrap_phase(instant - nominal - result["centre"], UI)
         figures[f"sample_offset_{phase}_ui"] = abs(offset) / UI

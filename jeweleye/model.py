@@ -109,14 +109,16 @@ def table(data, group, name, size):
 def data_clock_delay(data, delay_code):
     """How much later the data slicers sample than the error slicers (even, odd) at one delay code.
 
-    The sweep measured the data slicers' instants with the delay at code 0, so the table's step
-    from code 0 is added to the difference between the two slicers' instants.
+    The sweep timed the data slicers from clk at delay code 0, with no demux on their clock. Its
+    own clk_d delay is taken out and the interpolator run's delay at the code, with the demux as
+    load, put in.
     """
-    tables, data_delay, error_delay = (entry(data, name) for name in
-                                       ("data_clock_delay", "decision_delay", "err_decision_delay"))
+    tables, data_delay, error_delay, swept = (entry(data, name) for name in
+                                              ("data_clock_delay", "decision_delay", "err_decision_delay",
+                                               "sweep_clock_delay"))
     try:
-        return tuple(float(data_delay[phase] - error_delay[phase] + np.asarray(tables[phase], float)[delay_code]
-                           - np.asarray(tables[phase], float)[0]) for phase in ("ev", "od"))
+        return tuple(float(data_delay[phase] - swept[phase] + np.asarray(tables[phase], float)[delay_code]
+                           - error_delay[phase]) for phase in ("ev", "od"))
     except (KeyError, IndexError, TypeError, ValueError):
         raise ModelError(f"corner data has no data-clock delay at code {delay_code}") from None
 

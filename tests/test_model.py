@@ -48,6 +48,7 @@ def corner(long=(0.0, 0.3, 0.0), short=(0.0, 0.4, 0.0), clkb_late=0.0, bow=0.0, 
         decision_delay={"ev": 80 * PS, "od": 80 * PS},
         err_decision_delay={"ev": 70 * PS, "od": 70 * PS},
         data_clock_delay={"ev": delay.tolist(), "od": (delay + delay_skew * (np.arange(64) > 0)).tolist()},
+        sweep_clock_delay={"ev": 40 * PS, "od": 40 * PS},
         duty=0.5)
 
 
@@ -483,3 +484,10 @@ def test_stated_loop_delay_must_be_found(tmp_path):
     path.write_text("// Loop delay of a few words.\n")
     with pytest.raises(ModelError):
         model.stated_loop_delay(path)
+
+
+def test_data_clock_delay_exchanges_the_sweeps_own_delay():
+    data = corner()
+    data.sweep_clock_delay = {"ev": 25 * PS, "od": 40 * PS}
+    # decision delays 80 and 70 ps, table 40 ps + 4 ps a code
+    assert model.data_clock_delay(data, 3) == pytest.approx((37 * PS, 22 * PS), abs=1e-3 * PS)
