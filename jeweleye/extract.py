@@ -66,8 +66,9 @@ SWEEP_HOLD = 10e-9  # driver steps to -1 here, two cycles ahead of the first swe
 SWEEP_FIRST_CYCLE = 12
 FRONT_END_GUESS = 60e-12  # pad edge to slicer-input crossing without a channel, for placing the sweep
 DECISION_GUESS = 35e-12
-SWEEP_OFFSETS = np.arange(-45, 46, 3) * 1e-12
-SWEEP_EARLY = 10e-12  # aim this far ahead of the data clock, because the error clock's lighter load leads it
+SWEEP_STEP = 3e-12
+SWEEP_HALF = 15  # steps either side of the aim
+SWEEP_OFFSETS = SWEEP_STEP * np.arange(-SWEEP_HALF, SWEEP_HALF + 1)
 SWEEP_TOLERANCE = 5e-12  # widest interval of consistent delays that counts as found
 SWEEP_MAX_STEP = 20e-12
 DUTY_FROM = 12e-9
@@ -555,21 +556,21 @@ def pulse_deck(setup, channel, boosts, with_ac):
 
 # SWEEP DECK
 
-def sweep_instants(clk_phase, clkb_phase):
+def sweep_instants(clk_phase, clkb_phase, offsets=SWEEP_OFFSETS):
     """Pad drive instants of the swept pulses: rises aimed at the even sample, falls at the odd one."""
     lead = DECISION_GUESS - FRONT_END_GUESS
     odd_after = (clkb_phase - clk_phase) % PERIOD
     rises, falls = [], []
-    for k, offset in enumerate(SWEEP_OFFSETS):
+    for k, offset in enumerate(offsets):
         instant = lane.ck0_edge(SWEEP_FIRST_CYCLE + k) + clk_phase + lead + offset
         rises.append(instant)
         falls.append(instant + odd_after)
     return rises, falls
 
 
-def sweep_deck(setup, boost, clk_phase, clkb_phase):
+def sweep_deck(setup, boost, clk_phase, clkb_phase, offsets=SWEEP_OFFSETS):
     part, ports = lane_part(setup.rx_lane.read_text(), CLOCKED, "extract_clocked")
-    rises, falls = sweep_instants(clk_phase, clkb_phase)
+    rises, falls = sweep_instants(clk_phase, clkb_phase, offsets)
     events = sorted([(SWEEP_HOLD, -1.0)] + [(t, 1.0) for t in rises] + [(t, -1.0) for t in falls])
     points = lane.symbol_points([s for _, s in events], [t for t, _ in events])
     stop = falls[-1] + 1.5e-9
@@ -670,8 +671,8 @@ def front_end(setup, channel, boosts, with_ac):
     return result
 
 
-def decision_sweep(setup, boost, clk_phase, clkb_phase):
-    text, outputs, rises, falls = sweep_deck(setup, boost, clk_phase, clkb_phase)
+def decision_sweep(setup, boost, clk_phase, clkb_phase, offsets=SWEEP_OFFSETS):
+    text, outputs, rises, falls = sweep_deck(setup, boost, clk_phase, clkb_phase, offsets)
     seconds = simulate(setup, "sweep", text, outputs)
     result = sweep_figures(measure.read_wrdata(setup.workdir / "sweep" / "sweep.txt"), rises, falls, setup.vdd)
     result["seconds"] = seconds
@@ -734,8 +735,12 @@ def interpolator_edges(setup):
             raise ExtractError("the interpolator's run gave no data-clock delay table")
     lags = {phase: numbers([float(x) for x in found[f"data_clock_delay_{phase}"]], f"data_clock_delay.{phase}",
                            DELAY_CODES, 0.0, PERIOD) for phase in ("ev", "od")}
-    return {**edges, "data_clock_delay": lags, "stepped_duty": float(np.mean(found["clk_duty"])),
-            "seconds": found["cpu_seconds"]}
+    if any(f"error_clock_delay_{phase}" not in found for phase in ("ev", "od")):
+        raise ExtractError("the interpolator's run gave no error-clock delay")
+    copy = {phase: number(found[f"error_clock_delay_{phase}"], f"error_clock_delay.{phase}", 0.0, PERIOD)
+            for phase in ("ev", "od")}
+    return {**edges, "data_clock_delay": lags, "error_clock_delay": copy,
+            "stepped_duty": float(np.mean(found["clk_duty"])), "seconds": found["cpu_seconds"]}
 
 
 def dac_tables(setup):
@@ -783,10 +788,16 @@ def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, l
     with ThreadPoolExecutor(max_workers=2) as pool:
         beside = pool.submit(others)
         edges = interpolator_edges(setup)
-        # Both slicers sample about one delay line behind clk, so the sweep is aimed there.
-        line = {phase: edges["data_clock_delay"][phase][0] - SWEEP_EARLY for phase in ("ev", "od")}
-        sweep = decision_sweep(setup, mode_boost["long"], edges["clk_edge"][SWEEP_PI_CODE] + line["ev"],
-                               edges["clkb_edge"][SWEEP_PI_CODE] + line["od"])
+        # Both slicers sample about one delay line behind clk, the error slicers' line lighter loaded,
+        # so the sweep is aimed between the two and widened by half their difference.
+        lines = {phase: (edges["data_clock_delay"][phase][0], edges["error_clock_delay"][phase])
+                 for phase in ("ev", "od")}
+        apart = max(abs(data - error) for data, error in lines.values())
+        widen = SWEEP_STEP * math.ceil(apart / 2 / SWEEP_STEP)
+        offsets = SWEEP_STEP * np.arange(-SWEEP_HALF - widen / SWEEP_STEP, SWEEP_HALF + widen / SWEEP_STEP + 0.5)
+        aim = {phase: 0.5 * sum(pair) for phase, pair in lines.items()}
+        sweep = decision_sweep(setup, mode_boost["long"], edges["clk_edge"][SWEEP_PI_CODE] + aim["ev"],
+                               edges["clkb_edge"][SWEEP_PI_CODE] + aim["od"], offsets)
         fronts, dac = beside.result()
 
     seconds = {"front_end": sum(fronts[channel]["seconds"] for channel in measured), "pi_phase": edges["seconds"],

@@ -21,7 +21,7 @@ MAX_STEP = 10e-12  # edges within 0.22 ps of 5 ps steps over fifteen codes, in 5
 CELLS = ("pi", "bias", "ckbuf", "ckdelay", "slicer_data", "slicer_err", "demux")
 COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd_pi)",
            "i(vckbuf)", "v(vdd_ckbuf)")
-DELAY_COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_d)", "v(clkb_d)", "v(vdd_ckbuf)")
+DELAY_COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_d)", "v(clkb_d)", "v(clk_e)", "v(clkb_e)", "v(vdd_ckbuf)")
 DELAY_CODES = 64
 DELAY_BITS = 6
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
@@ -329,6 +329,8 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
             edges = crossings(delay_wave["time"], delay_wave[f"v({clock})"], level)
             delayed = crossings(delay_wave["time"], delay_wave[f"v({clock}_d)"], level)
             delays.append((name, window_delays(edges, delayed, count)))
+            copy = crossings(delay_wave["time"], delay_wave[f"v({clock}_e)"], level)
+            delays.append((name.replace("data", "error"), window_delays(edges, copy, count)))
         part["swing"], _ = window_stats(t, differential, count)
         _, part["common"] = window_stats(t, (wave["v(out_p)"] + wave["v(out_n)"]) / 2, count)
         powers.append(mean_power(t, wave["i(vpi)"], wave["v(vdd_pi)"]))
@@ -363,6 +365,10 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
         found = [values for each, values in delays if each == name]
         if len(found) == 1 and found[0].size >= DELAY_CODES:
             figures[name] = delay_table(found[0], found[0].size)
+    for name in ("error_clock_delay_ev", "error_clock_delay_od"):
+        found = [values for each, values in delays if each == name]
+        if len(found) == 1:
+            figures[name] = float(np.mean(found[0]))
     if codes is not None:
         return figures
 
