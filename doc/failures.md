@@ -189,27 +189,30 @@ changed. Figures are from the schematic unless an entry says otherwise.
   9.8 ps followed by 0.7 ps. The buffers were widened.
 - **Step of 8.35 ps at ss_hot.** The carries into bits 3 to 5 are larger than the other steps at
   ss_hot (up to 1.7 times the median) and smaller at ff_cold. The unit capacitor was shortened from
-  0.4 to 0.25 um, which brings the largest step to 7.45 ps at ss_hot.
+  0.4 to 0.25 um, which brings the largest step to 7.4 ps at ss_hot.
 - **Alternate steps differ by about 1 ps.** The demux's divider loads clk_d and clkb_d differently
   on alternate cycles, and with the code stepped every 2 ns consecutive codes are timed in
   alternate divider phases. The pattern is real in the lane too, so the bench keeps it.
-- **Code-0 delay far above the aim (open).** Code 0 is 274, 358 and 217 ps at tt, ss_hot and
+- **Code-0 delay far above the aim (open).** Code 0 is 275, 358 and 217 ps at tt, ss_hot and
   ff_cold against an aim of 60 ps at tt. A bare three-inverter chain driving two data slicers, the
   demux and 100 um already takes about 130 ps at tt in this kit, and every open switch adds its
   drain to a node. With the error slicers on clk this is the least lock-point shift the design can
   have, and it exceeds what the model asks for in both modes at every corner (83, 85 and 34 ps
   long, 179, 177 and 166 ps short). A copy of the block held at code 0 in front of the error
   slicers would cancel it to first order.
-- **Duty rises with the code at ss_hot (open).** clk_d's duty goes from 51 % near code 0 to 54.4 %
-  at the top code at ss_hot, above 52 % from code 36 on. At tt it stays within 50.0 and 51.6 %
-  apart from one reading of 52.4 % at code 32, and at ff_cold within 49.4 and 50.4 %.
+- **Duty rises with the code at ss_hot (open).** clk_d's duty goes from 49 to 52 % near code 0 to
+  54.0 % at the top code at ss_hot, above 52 % from code 39 on. At tt it stays within 49.9 and
+  51.5 % apart from one reading of 54.3 % at code 32, and at ff_cold within 49.4 and 50.4 %.
 - **Demux hold on the error bits (open).** The error bits leave on clk and the demux captures on
-  clk_d, so they arrive early by the whole delay. The demux bench gives a least hold of 54 ps at
-  code 0 and -124 ps at code 63 at tt (11 of 42 bytes wrong), and -78 and -279 ps at ss_hot
-  (38 wrong). Retiming the even error bits on the next clk edge inside the demux mended them at
-  both codes, but no edge of clk or of a late copy of it served the odd error bits at both codes:
-  retimed on a 270 ps late clk they missed the a_p capture at code 0 at tt by about 130 ps and
-  9 bytes were wrong. That trial was taken out and the demux is unchanged.
+  clk_d, so they arrive early by the whole delay. The demux bench gives a least hold of 58 ps at
+  code 0 and -123 ps at code 63 at tt (11 of 42 bytes wrong), -78 and -280 ps at ss_hot (40
+  wrong), and 161 and 6 ps at ff_cold (none wrong). At ss_hot the setup to spare at code 0 is
+  also short (78 ps, a retimed even bit). A failed hold leaves the setup figure of that code
+  meaningless, because the bench then times the next bit. Retiming the even error bits on the
+  next clk edge inside the demux mended them at both codes, but no edge of clk or of a late copy
+  of it served the odd error bits at both codes: retimed on a 270 ps late clk they missed the a_p
+  capture at code 0 at tt by about 130 ps and 9 bytes were wrong. That trial was taken out and
+  the demux is unchanged.
 - **The demux bench timed falling bits on a_p and b_n late.** A flip-flop clocked by a_p passes a
   falling bit only through its master's nfet, which a_n turns off one loaded inverter (about
   130 ps at tt) before a_p rises, and b_n has the same relation to clk250. The bench timed every
