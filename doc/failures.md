@@ -172,10 +172,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   its depletion capacitance, code 0 took about 650 ps at tt and clk_d stopped toggling after a few
   cycles. Every unit is now a minimum switch in series with a MOS capacitor.
 - **Range on two nodes ran out of half period at ss_hot.** A three-stage chain with switched
-  capacitors on its two inner nodes gave 251 ps of range at tt and 226 ps at ff_cold, but at
-  ss_hot the node edges at the top codes ran past half a period, the swing stopped short of the
-  rails, the last step fell to 0.4 ps and the duty reached 55 %. The range is now spread over four
-  nodes of a five-stage chain.
+  capacitors on its two inner nodes gave 251 ps of range at tt and 226 ps at ff_cold in a short
+  bench with a fixed load, but at ss_hot the node edges at the top codes ran past half a period,
+  the swing stopped short of the rails, the last step fell to 0.4 ps and the duty reached 55 %.
+  The range is now spread over four nodes of a five-stage chain.
 - **Upper bits weak at ff_cold.** The wide switches of bits 3 to 5 shared their source diffusions,
   so each of their units carried less junction capacitance on the capacitor side than a bit 0 unit.
   The step from code 31 to 32 was 0.3 ps at ff_cold in a short bench with a fixed load. Sources are
