@@ -95,6 +95,12 @@ changed. Figures are from the schematic unless an entry says otherwise.
   between corners, and a second refit was predicted to gain only 0.05 ps. A pi swing that stays
   constant over the codes, or a ckbuf input stage that limits the smaller swing, is the next step.
   The entry stays open.
+- **Weights stale after the clock buffer change.** With the low-Vt clock buffer and both delay
+  lines as load, the old weights left 17.2, 4.9 and 27.1 ps of INL over the first quadrant at tt,
+  ss_hot and ff_cold, with steps up to 18 ps near the end of each quadrant at ff_cold. One refit
+  over the first quadrant (benches/pi_fit.py's fit, the three corners run side by side) gave 3.3,
+  14.8 and 10.8 ps, and those weights are in circuits/pi.sp. A second refit was predicted at
+  12.9 ps and was not run.
 
 ## Clock buffer and demux
 
@@ -207,8 +213,11 @@ changed. Figures are from the schematic unless an entry says otherwise.
   demux and 100 um already takes about 130 ps at tt in this kit, and every open switch adds its
   drain to a node. With the error slicers on clk this is the least lock-point shift the design can
   have, and it exceeds what the model asks for in both modes at every corner (83, 85 and 34 ps
-  long, 179, 177 and 166 ps short). A copy of the block held at code 0 in front of the error
-  slicers would cancel it to first order.
+  long, 179, 177 and 166 ps short). The error slicers are now clocked by a copy of the block with
+  its code tied to 0 (clk_e, clkb_e), so the data slicers trail them by the table's step from
+  code 0 and the two slicers' own instants. In the extract bench at tt the data slicers then
+  sampled 14.9 ps after the error slicers at code 0, and the step was 3.9 ps a code (range
+  248.4 ps).
 - **Duty rises with the code at ss_hot (open).** clk_d's duty goes from 49 to 52 % near code 0 to
   54.0 % at the top code at ss_hot, above 52 % from code 39 on. At tt it stays within 49.9 and
   51.5 % apart from one reading of 54.3 % at code 32, and at ff_cold within 49.4 and 50.4 %.
@@ -435,6 +444,14 @@ changed. Figures are from the schematic unless an entry says otherwise.
   data-clock delay, the model gave timing_margin_long_ui of 0.076, 0.047 and 0.145 and
   timing_margin_short_ui of -0.083, -0.088 and -0.057 at tt, ss_hot and ff_cold. Nothing in the
   circuits or the logic was changed. The model prints every lever's lock point and margin instead.
+- **Lock flag lost at the pi wrap at ff_cold.** With the low-Vt clock buffer and the old pi
+  weights the short channel at -200 ppm locked at word 3819 and dropped lock at word 4650, while
+  the CDR kept tracking with no checker error. The code was passing 122 to 3, where the clk step
+  reached 18 ps (INL 26.6 ps at ff_cold), and the burst of votes failed eight lock windows. The
+  model bench stopped there. The pi weights were refitted (see "Phase interpolator").
+- **Data slicers on the MM point.** The plant sampled data and error slicers at the same instant,
+  the data slicers' decision delay. The error slicers now sample at their own measured instant,
+  and the data slicers later by the data-clock delay of the code that the logic holds.
 
 
 ## Model extraction
@@ -467,6 +484,13 @@ changed. Figures are from the schematic unless an entry says otherwise.
   moved the clk edges by 3.4 to 5.1 ps, so the deck keeps its trapezoidal integration. A 20 ps step
   limit instead of 10 ps took 117 CPU s on the same codes at ss_hot and put the edges 0.5 to 1.0 ps
   later, and the extraction now runs the deck with it. The pi bench keeps 10 ps.
+- **Sweep missed the slicers behind the delay lines.** With the data slicers on clk_d the sweep,
+  aimed at clk, found no decision that flipped, and with both slicers behind a delay line it read
+  too few clock edges while cal was asserted. The sweep is now aimed at the mean of the data and
+  error clocks' delays behind clk, which the interpolator run measures, and is widened by half
+  their difference. Each slicer is read after its own clock and timed from clk, and cal is held
+  and the sweep started two cycles later. The sweep also gives its own clk_d delay, which the
+  model exchanges for the interpolator run's table, because the sweep has no demux on clk_d.
 - **Extraction over its CPU budget (open).** With the low-Vt clock buffer the extraction took
   1906 CPU s at tt against the 300 s a corner of the architecture's budgets. The sweep deck alone
   took 790 s, because with ngspice's default abstol and vntol it crept through its first 0.2 ns in
