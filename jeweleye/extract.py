@@ -69,6 +69,7 @@ DECISION_GUESS = 35e-12
 SWEEP_STEP = 3e-12
 SWEEP_HALF = 15  # steps either side of the aim
 SWEEP_OFFSETS = SWEEP_STEP * np.arange(-SWEEP_HALF, SWEEP_HALF + 1)
+SWEEP_SPAN = 600e-12  # instants searched either side of clk, past the delay lines' 360 ps at ss_hot
 SWEEP_TOLERANCE = 5e-12  # widest interval of consistent delays that counts as found
 SWEEP_MAX_STEP = 20e-12
 DUTY_FROM = 12e-9
@@ -705,14 +706,14 @@ def sweep_figures(wave, rises, falls, vdd):
         if edges.size < len(rises) - 1:
             raise ExtractError(f"sweep: too few {phase} decisions")
         result["sweep_clock_delay"][phase] = float(np.mean(delayed - edges))
-        delay, spread = lane.decision_delay(edges, held, out_rises, out_falls)
+        delay, spread = lane.decision_delay(edges, held, out_rises, out_falls, span=SWEEP_SPAN)
         if spread > SWEEP_TOLERANCE:
             raise ExtractError(f"sweep: the {phase} decision instant is known only within {1e12 * spread:.1f} ps")
         result["decision_delay"][phase] = delay
         result["spread"][phase] = spread
         delayed, held = lane.decisions(wave, clock.replace(")", "_e)"), error, vdd, start, stop)
         edges = source_edges(clk_edges, delayed)
-        result["err_decision_delay"][phase] = lane.decision_delay(edges, held, out_rises, out_falls)[0]
+        result["err_decision_delay"][phase] = lane.decision_delay(edges, held, out_rises, out_falls, span=SWEEP_SPAN)[0]
 
         cal_edges = lane.clock_edges(wave, clock, vdd, CAL_FROM)
         cal_edges = cal_edges[cal_edges + delay < CAL_UNTIL]
