@@ -34,19 +34,30 @@ def main():
         fail(str(error))
 
     # PER CODE
-    rows = [f"{'code':>4} {'even_ps':>8} {'odd_ps':>8} {'duty_ev':>7} {'duty_od':>7} {'power_mw':>8}"]
+    rows = [f"{'code':>4} {'even_ps':>8} {'odd_ps':>8} {'ev_e_ps':>8} {'od_e_ps':>8} {'duty_ev':>7} {'duty_od':>7} "
+            f"{'power_mw':>8}"]
     for code in range(len(table["ev"])):
+        behind_ev = table["ev"][code] - table["copy_ev"][code]
+        behind_od = table["od"][code] - table["copy_od"][code]
         rows.append(f"{code:4d} {table['ev'][code] * 1e12:8.2f} {table['od'][code] * 1e12:8.2f} "
+                    f"{behind_ev * 1e12:8.2f} {behind_od * 1e12:8.2f} "
                     f"{table['duty_ev'][code] * 100:7.2f} {table['duty_od'][code] * 100:7.2f} "
                     f"{table['power'][code] * 1e3:8.3f}")
     Path(args.out, "ckdelay_table.txt").write_text("\n".join(rows) + "\n")
     print("\n".join(rows))
 
     # FIGURES
-    # Every figure is from the schematic: pi at a fixed code, bias, ckbuf and ckdelay as
-    # transistors, loaded by two error slicers on clk and clkb, and by two data slicers and the
-    # demux on clk_d and clkb_d.
+    # Every figure is from the schematic: pi at a fixed code, bias, ckbuf, ckdelay and its copy at
+    # code 0 as transistors, loaded by two error slicers on clk_e and clkb_e, and by two data
+    # slicers and the demux on clk_d and clkb_d. The range and steps are taken behind clk and clkb.
     print(f"delay_code0_ps = {found['delay_code0'] * 1e12:.2f}")
+    print(f"copy_delay_ps = {found['copy_delay'] * 1e12:.2f}")
+    print(f"copy_spread_ps = {found['copy_spread'] * 1e12:.2f}")
+    print(f"behind_clk_e_code0_ps = {found['behind_copy_code0'] * 1e12:.2f}")
+    print(f"behind_clk_e_least_ps = {found['behind_copy_least'] * 1e12:.2f}")
+    print(f"behind_clk_e_top_ps = {found['behind_copy_top'] * 1e12:.2f}")
+    print(f"range_behind_clk_e_ps = {found['range_behind_copy'] * 1e12:.2f}")
+    print(f"step_max_behind_clk_e_ps = {found['step_max_behind_copy'] * 1e12:.2f}")
     print(f"range_ps = {found['range'] * 1e12:.2f}")
     print(f"step_max_ps = {found['step_max'] * 1e12:.2f}")
     print(f"step_min_ps = {found['step_min'] * 1e12:.2f}")

@@ -1,10 +1,11 @@
-jeweleye ckdelay: data-clock delay at every code behind the interpolator and ckbuf, with the lane's load
+jeweleye ckdelay: data-clock delay at every code behind the interpolator, ckbuf and the error clock copy, with the lane's load
 
 * SUPPLIES
 Vpi vdd_pi 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Vckbuf vdd_ckbuf 0 {vdd}
 Vckdelay vdd_ckdelay 0 {vdd}
+Vckdelay_e vdd_ckdelay_e 0 {vdd}
 Vload vdd_load 0 {vdd}
 
 * BIAS
@@ -169,8 +170,13 @@ Xpi ck0 ck90 ck180 ck270
 cw_pi_p pi_p 0 10f  $ 50 um, pi to ckbuf
 cw_pi_n pi_n 0 10f  $ 50 um
 Xckbuf pi_p pi_n clk clkb vdd_ckbuf 0 ckbuf
-cw_clk clk 0 24f  $ 120 um, ckbuf to error slicers and ckdelay
+cw_clk clk 0 24f  $ 120 um, ckbuf to both delay lines
 cw_clkb clkb 0 24f  $ 120 um
+
+* ERROR CLOCK
+Xckdelay_e clk clkb clk_e clkb_e 0 0 0 0 0 0 vdd_ckdelay_e 0 ckdelay
+cw_clk_e clk_e 0 10f  $ 50 um, ckdelay copy to error slicers
+cw_clkb_e clkb_e 0 10f  $ 50 um
 
 * DELAY
 Xckdelay clk clkb clk_d clkb_d delay0 delay1 delay2 delay3 delay4 delay5 vdd_ckdelay 0 ckdelay
@@ -217,8 +223,8 @@ Rdlev_od5 code_one dlev_od5 1k
 * SLICERS
 Xdata_ev ctle_p ctle_n clk_d d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn vdd_load 0 slicer_data
 Xdata_od ctle_p ctle_n clkb_d d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn vdd_load 0 slicer_data
-Xerr_ev ctle_p ctle_n clk e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn vdd_load 0 slicer_err
-Xerr_od ctle_p ctle_n clkb e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn vdd_load 0 slicer_err
+Xerr_ev ctle_p ctle_n clk_e e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn vdd_load 0 slicer_err
+Xerr_od ctle_p ctle_n clkb_e e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn vdd_load 0 slicer_err
 cw_d_ev d_ev 0 8f  $ 40 um, slicer to demux
 cw_d_od d_od 0 8f  $ 40 um
 cw_e_ev e_ev 0 8f  $ 40 um

@@ -11,6 +11,7 @@ SETTLE_CYCLES = 4  # cycles after the code step that no check uses
 TOP_CODE = 63
 CLOCK_DELAY = 0.476e-9  # midway between clk at ff_cold (0.36 ns) and ss_hot (0.59 ns)
 DATA_DELAY = {0: 0.287e-9, TOP_CODE: 0.535e-9}  # clk_d behind clk, midway between ff_cold and ss_hot
+ERROR_DELAY = 0.28e-9  # clk_e behind clk, the copy at code 0 under its lighter load
 LATE_DELAY = 0.27e-9  # midway between the late clkb at ff_cold (0.20 ns) and ss_hot (0.34 ns)
 FIRST_BIT = 2  # clk cycle of the first decision driven
 RESET_RELEASE = 5.4e-9
@@ -25,10 +26,11 @@ LEAD_FIRST = 370e-12
 LEAD_STEP = 5e-12
 
 
-SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk_d)", "v(clkb_d)", "v(clk250)", "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
+SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(clkb_d)", "v(clk250)", "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
           "v(xdemux.d_od_b)", "v(xdemux.e_od_b)", "v(xdemux.a_n)", "v(xdemux.b_n)", "v(xdemux.a_p)",
           "v(xdemux.clkb_late)", "v(xdemux.ed)", "v(xdemux.ee)", "v(su_d)", "v(su_ckp)", "v(su_q)",
-          "i(vdd_demux)", "i(vdd_ckbuf)", "i(vdd_ckdelay)"]
+          "i(vdd_demux)", "i(vdd_ckbuf)", "i(vdd_ckdelay)",
+          "i(vdd_ckdelay_e)"]
          + [f"v(d{k})" for k in range(8)] + [f"v(err{k})" for k in range(8)])
 
 
@@ -55,13 +57,13 @@ def code_at(t):
 def input_points(levels, phase, delayed):
     """One slicer's input, each level held for a whole clock period centred on its sampling edge.
 
-    The data slicers sample on clk_d, whose delay behind clk follows the code.
+    The data slicers sample on clk_d, whose delay behind clk follows the code, and the error
+    slicers on clk_e.
     """
     points = [(0.0, 0.0)]
     for cycle, level in enumerate(levels[phase::2]):
         sample = (FIRST_BIT + cycle + phase / 2) * 1e-9 + CLOCK_DELAY
-        if delayed:
-            sample += DATA_DELAY[code_at(sample)]
+        sample += DATA_DELAY[code_at(sample)] if delayed else ERROR_DELAY
         start = sample - 0.5e-9
         points += [(start - INPUT_EDGE / 2, points[-1][1]), (start + INPUT_EDGE / 2, level)]
     return points
@@ -90,14 +92,15 @@ def pwl(name, plus, minus, points):
 def deck():
     cycles = int(STOP / 1e-9) - FIRST_BIT - 1
     levels = slicer_levels(cycles)
-    lines = ["demux capture behind the real slicers, ckbuf and ckdelay at delay codes 0 and 63: setup to spare, "
-             "hold, bytes against the slicers' own decisions, clock-to-output delay, duty and power",
+    lines = ["demux capture behind the real slicers, ckbuf, ckdelay at delay codes 0 and 63 and its copy at code 0: "
+             "setup to spare, hold, bytes against the slicers' own decisions, clock-to-output delay, duty and power",
              "* Written by benches/demux_gen.py. Edit the generator and rerun it.",
              "",
              "* SUPPLIES AND BIAS",
              "Vdd_demux vdd_demux 0 {vdd}",
              "Vdd_ckbuf vdd_ckbuf 0 {vdd}",
              "Vdd_ckdelay vdd_ckdelay 0 {vdd}",
+             "Vdd_ckdelay_e vdd_ckdelay_e 0 {vdd}",
              "Vdd_slicer vdd_slicer 0 {vdd}",
              "Vdd_bias vdd_bias 0 {vdd}",
              "Vdd_load vdd_load 0 {vdd}",
@@ -121,6 +124,11 @@ def deck():
              "cw_clk clk vss 24f                                      $ 120 um",
              "cw_clkb clkb vss 24f                                    $ 120 um",
              "",
+             "* ERROR CLOCK",
+             "Xckdelay_e clk clkb clk_e clkb_e vss vss vss vss vss vss vdd_ckdelay_e vss ckdelay",
+             "cw_clk_e clk_e vss 10f                                  $ 50 um",
+             "cw_clkb_e clkb_e vss 10f                                $ 50 um",
+             "",
              "* DATA CLOCK DELAY",
              f"* Code 0 up to {SWITCH * 1e9:.0f} ns, then code {TOP_CODE}, each pin through 1 kohm as in the lane.",
              f"Vdelay delay_src vss pwl(0 0 {SWITCH * 1e9:.1f}n 0 {SWITCH * 1e9 + 0.1:.1f}n {{vdd}})"]
@@ -132,7 +140,7 @@ def deck():
               "* SLICER INPUTS",
               "* The CTLE's output resistance at its output common mode. Each slicer gets its own copy, so",
               "* that a level can hold for a whole clock period around its own edge while clk moves by",
-              "* 230 ps over the corners and clk_d by another 140 to 430 ps with the code and corner. One",
+              "* 230 ps over the corners, clk_e by another 140 ps and clk_d by 140 to 430 ps. One",
               "* decision in three is a few mV from the threshold, which is the slowest the slicers ever decide.",
               f"Vcm_in cm_in vss {CM:g}"]
     for kind, delayed in (("data", True), ("err", False)):
@@ -155,9 +163,9 @@ def deck():
               "+ vdd_slicer vss slicer_data",
               "xdata_od in_data_od_p in_data_od_n clkb_d d_od dq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_data",
-              "xerr_ev in_err_ev_p in_err_ev_n clk e_ev eq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xerr_ev in_err_ev_p in_err_ev_n clk_e e_ev eq_ev code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_err",
-              "xerr_od in_err_od_p in_err_od_n clkb e_od eq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
+              "xerr_od in_err_od_p in_err_od_n clkb_e e_od eq_od code_lo code_lo code_lo code_lo code_lo code_hi vbn",
               "+ vdd_slicer vss slicer_err",
               "cw_d_ev d_ev vss 8f                                     $ 40 um",
               "cw_d_od d_od vss 8f                                     $ 40 um",
@@ -221,6 +229,7 @@ def capture_check(bit, index, node, launch, edge, edge_prev, group, counter, del
       let hold = arr - {edge_prev}
       if n ge hold_first
         let hold_{group}_min = hold lt hold_{group}_min ? hold : hold_{group}_min
+        let hold_{bit}_min = hold lt hold_{bit}_min ? hold : hold_{bit}_min
       end"""
     if delay_node != node:
         lines += f"""
@@ -235,6 +244,7 @@ def capture_check(bit, index, node, launch, edge, edge_prev, group, counter, del
       let hold = arr - tph_prev
       if n ge hold_first
         let hold_rt_min = hold lt hold_rt_min ? hold : hold_rt_min
+        let hold_{bit}_min = hold lt hold_{bit}_min ? hold : hold_{bit}_min
       end"""
     lines += f"""
       let idx = {index} - 2 * first_cycle
@@ -265,9 +275,12 @@ let spare_rt_min = 1
 let hold_ev_min = 1
 let hold_od_min = 1
 let hold_rt_min = 1
+let hold_d_min = 1
+let hold_e_min = 1
 let slow_data = 0
 let slow_error = 0
 let clock_delay_sum = 0
+let error_delay_sum = 0
 let n = seg_first
 while n le {last}
   let tnext = n * 1e-9
@@ -275,15 +288,18 @@ while n le {last}
   meas tran tckd when v(clk_d)=$&vh rise=1 td=$&tck
   meas tran tcb when v(clkb)=$&vh rise=1 td=$&tck
   meas tran tcbd when v(clkb_d)=$&vh rise=1 td=$&tckd
+  meas tran tcke when v(clk_e)=$&vh rise=1 td=$&tck
+  meas tran tcbe when v(clkb_e)=$&vh rise=1 td=$&tcb
   meas tran tcl when v(xdemux.clkb_late)=$&vh rise=1 td=$&tckd
   let clock_delay_sum = clock_delay_sum + tckd - tck
+  let error_delay_sum = error_delay_sum + tcke - tck
   let tq = tckd + 0.9e-9
   meas tran vde find v(d_ev) at=$&tq
-  let tq = tck + 0.9e-9
+  let tq = tcke + 0.9e-9
   meas tran vee find v(e_ev) at=$&tq
   let tq = tcbd + 0.9e-9
   meas tran vdo find v(d_od) at=$&tq
-  let tq = tcb + 0.9e-9
+  let tq = tcbe + 0.9e-9
   meas tran veo find v(e_od) at=$&tq
   let m = 2 * n
   let dec_d[m] = vde gt vh
@@ -305,15 +321,17 @@ while n le {last}
   let tps = tf3 lt tps ? tf3 : tps
   if n gt seg_first
 {capture_check("d", "m", "d_ev", "tckd", "tcl", "tcl_prev", "ev", "slow_data", retimed="xdemux.ed")}
-{capture_check("e", "m", "e_ev", "tck", "tcl", "tcl_prev", "ev", "slow_error", retimed="xdemux.ee")}
+{capture_check("e", "m", "e_ev", "tcke", "tcl", "tcl_prev", "ev", "slow_error", retimed="xdemux.ee")}
 {capture_check("d", "m + 1", "xdemux.d_od_b", "tcbd", "tps", "tph_prev", "od", "slow_data", delay_node="d_od")}
-{capture_check("e", "m + 1", "xdemux.e_od_b", "tcb", "tps", "tph_prev", "od", "slow_error", delay_node="e_od")}
+{capture_check("e", "m + 1", "xdemux.e_od_b", "tcbe", "tps", "tph_prev", "od", "slow_error", delay_node="e_od")}
   end
   let tcl_prev = tcl
   let tph_prev = tph
   let n = n + 1
 end
 let clk_d_delay_{name}_ps = clock_delay_sum / ({last} - seg_first + 1) * 1e12
+let clk_e_delay_{name}_ps = error_delay_sum / ({last} - seg_first + 1) * 1e12
+let clk_d_behind_clk_e_{name}_ps = clk_d_delay_{name}_ps - clk_e_delay_{name}_ps
 let setup_spare_even_{name}_ps = spare_ev_min * 1e12
 let setup_spare_odd_{name}_ps = spare_od_min * 1e12
 let setup_spare_retimed_{name}_ps = spare_rt_min * 1e12
@@ -326,14 +344,17 @@ let hold_margin_retimed_{name}_ps = hold_rt_min * 1e12
 let hold = hold_ev_min lt hold_od_min ? hold_ev_min : hold_od_min
 let hold = hold_rt_min lt hold ? hold_rt_min : hold
 let least_hold_{name}_ps = hold * 1e12
+let least_hold_data_{name}_ps = hold_d_min * 1e12
+let least_hold_error_{name}_ps = hold_e_min * 1e12
 set spare_{name} = "$&setup_spare_{name}_ps"
 set hold_{name} = "$&least_hold_{name}_ps"
 echo "slow_data_toggles_{name} = $&slow_data"
 echo "slow_error_toggles_{name} = $&slow_error"
-print clk_d_delay_{name}_ps
+print clk_d_delay_{name}_ps clk_e_delay_{name}_ps clk_d_behind_clk_e_{name}_ps
 if setup gt -0.5
   print setup_spare_even_{name}_ps setup_spare_odd_{name}_ps setup_spare_retimed_{name}_ps setup_spare_{name}_ps
   print hold_margin_even_{name}_ps hold_margin_odd_{name}_ps hold_margin_retimed_{name}_ps least_hold_{name}_ps
+  print least_hold_data_{name}_ps least_hold_error_{name}_ps
 end""".strip("\n").splitlines()
 
 
@@ -349,6 +370,8 @@ let tck = 0
 let tckd = 0
 let tcb = 0
 let tcbd = 0
+let tcke = 0
+let tcbe = 0
 let tcl = 0
 let tcl_prev = 0
 let tck_next = 0
@@ -363,6 +386,9 @@ let delay_max = 0
 let idx = 0
 let clock_delay = 0
 let clock_delay_sum = 0
+let error_delay_sum = 0
+let hold_d_min = 0
+let hold_e_min = 0
 let n = 0
 let m = 0
 let lead = 0
@@ -428,7 +454,7 @@ let flop_setup_ps = setup * 1e12
 print flop_setup_ps
 
 * DECISIONS AND ARRIVALS
-* Every decision is read 0.9 ns after its own clock edge, clk for the error slicers and clk_d for
+* Every decision is read 0.9 ns after its own clock edge, clk_e for the error slicers and clk_d for
 * the data slicers. Where it differs from the one before, the slicer output is timed at vdd/2
 * (the odd bits at the demux's own buffered copy) against the edge that captures it: the late
 * clkb for the even bits, and for the odd bits and the retimed even bits the first phase clock
@@ -436,9 +462,9 @@ print flop_setup_ps
 * master's nfet, which a_n or clk250 turns off one loaded inverter before its own clock rises, so
 * setup into the phase flip-flops is taken to the earlier of the two edges. Hold is the time from
 * the rising edge that captured the previous bit to the change, before the flip-flop's own hold
-* time. It is taken from hold_first on, because the phase
-* clocks stand still until the counter leaves reset. The error bits leave on clk, ahead of the
-* demux's clocks by the whole delay, so they set the least hold.
+* time. It is taken from hold_first on, because the phase clocks stand still until the counter
+* leaves reset. The error bits leave on clk_e, which stays at code 0 while the demux's clocks
+* follow the code, so at the top code they arrive early by the whole range.
 let tnext = {FIRST_BIT} * 1e-9
 meas tran tck when v(clk)=$&vh rise=1 td=$&tnext
 let clock_delay = tck - tnext
@@ -548,7 +574,16 @@ meas tran ckd_r2 when v(clk_d)=$&vh rise=1 td=$&ckd_f1
 meas tran ickd avg i(Vdd_ckdelay) from={SWITCH * 1e9 + SETTLE_CYCLES:.0f}n to={STOP * 1e9:.0f}n
 let ckdelay_duty_code{TOP_CODE}_pct = 100 * (ckd_f1 - ckd_r1) / (ckd_r2 - ckd_r1)
 let ckdelay_power_code{TOP_CODE}_mw = -ickd * vh * 2 * 1e3
-print ckdelay_duty_code0_pct ckdelay_duty_code{TOP_CODE}_pct ckdelay_power_code0_mw ckdelay_power_code{TOP_CODE}_mw""".strip("\n").splitlines()
+print ckdelay_duty_code0_pct ckdelay_duty_code{TOP_CODE}_pct ckdelay_power_code0_mw ckdelay_power_code{TOP_CODE}_mw
+
+* ERROR CLOCK COPY DUTY AND POWER
+meas tran cke_r1 when v(clk_e)=$&vh rise=1 td=100n
+meas tran cke_f1 when v(clk_e)=$&vh fall=1 td=$&cke_r1
+meas tran cke_r2 when v(clk_e)=$&vh rise=1 td=$&cke_f1
+meas tran icke avg i(Vdd_ckdelay_e) from=30n to={STOP * 1e9:.0f}n
+let ckdelay_copy_duty_pct = 100 * (cke_f1 - cke_r1) / (cke_r2 - cke_r1)
+let ckdelay_copy_power_mw = -icke * vh * 2 * 1e3
+print ckdelay_copy_duty_pct ckdelay_copy_power_mw""".strip("\n").splitlines()
     return head + loops + tail
 
 

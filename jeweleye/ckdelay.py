@@ -17,7 +17,7 @@ MAX_STEP = 10e-12
 TAIL = 1.5e-9  # the last code is held past its window, so its timed edge has a period to pair in
 DECK = ROOT / "benches/ckdelay.sp"
 CELLS = ("ckdelay", "pi", "bias", "ckbuf", "slicer_data", "slicer_err", "demux")
-COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_d)", "v(clkb_d)", "i(vckdelay)", "v(vdd_ckdelay)")
+COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(clkb_d)", "i(vckdelay)", "v(vdd_ckdelay)")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -170,14 +170,20 @@ def code_power(t, current, supply, count, start=START, code_time=CODE_TIME, sett
 
 
 def measure(wave, count=CODES):
-    """Delays, duty and power of every code from one stepped waveform."""
+    """Delays, duty and power of every code from one stepped waveform.
+
+    clk_e and clkb_e are timed behind clk and clkb like the delayed clocks, so a data clock that
+    lands a few ps before its error clock still pairs with the right cycle.
+    """
     t = wave["time"]
     level = np.mean(wave["v(vdd_ckdelay)"]) / 2
     edges = {name: (crossings(t, wave[f"v({name})"], level), crossings(t, wave[f"v({name})"], level, False))
-             for name in ("clk", "clkb", "clk_d", "clkb_d")}
+             for name in ("clk", "clkb", "clk_e", "clkb_e", "clk_d", "clkb_d")}
     return {
         "ev": code_delays(edges["clk"][0], edges["clk_d"][0], count),
         "od": code_delays(edges["clkb"][0], edges["clkb_d"][0], count),
+        "copy_ev": code_delays(edges["clk"][0], edges["clk_e"][0], count),
+        "copy_od": code_delays(edges["clkb"][0], edges["clkb_e"][0], count),
         "duty_ev": code_duty(*edges["clk_d"], count),
         "duty_od": code_duty(*edges["clkb_d"], count),
         "power": code_power(t, wave["i(vckdelay)"], wave["v(vdd_ckdelay)"], count),
@@ -190,8 +196,9 @@ def tabulate(header, netlists, workdir, max_step=MAX_STEP):
     """Delay of clk_d behind clk (ev) and of clkb_d behind clkb (od) at every code, in seconds.
 
     One transient steps the code every 2 ns with the ckbuf driven by the interpolator at a fixed
-    code and the lane's load on both clocks. Also gives the duty of clk_d and clkb_d, the block's
-    power at every code and the CPU time of the run.
+    code and the lane's load on every clock. Also gives the delay of the copy at code 0 (clk_e
+    behind clk, clkb_e behind clkb), the duty of clk_d and clkb_d, the block's power at every code
+    and the CPU time of the run.
     """
     header = Path(header).resolve()
     netlists = [Path(netlist).resolve() for netlist in netlists]
@@ -228,24 +235,38 @@ def tabulate(header, netlists, workdir, max_step=MAX_STEP):
 def figures(table):
     """Code-0 delay, range, steps, even-odd difference, duty and power from a tabulated delay.
 
-    Where a figure has a worse side, the worse of the two clocks is taken: the smaller range, the
-    larger step and the larger code-0 delay.
+    Every delay is given behind clk and clkb, and behind the copy's clk_e and clkb_e. Where a
+    figure has a worse side, the worse of the two clocks is taken: the smaller range, the larger
+    step and the larger code-0 delay.
     """
     try:
         ev = np.asarray(table["ev"], dtype=float)
         od = np.asarray(table["od"], dtype=float)
+        copy_ev = np.asarray(table["copy_ev"], dtype=float)
+        copy_od = np.asarray(table["copy_od"], dtype=float)
         duty = np.concatenate([np.asarray(table["duty_ev"], dtype=float), np.asarray(table["duty_od"], dtype=float)])
         power = np.asarray(table["power"], dtype=float)
     except (KeyError, TypeError, ValueError) as error:
         raise DelayError(f"the table is incomplete: {error}") from None
-    if ev.ndim != 1 or ev.size < 2 or ev.shape != od.shape or duty.size != 2 * ev.size or power.shape != ev.shape:
+    if (ev.ndim != 1 or ev.size < 2 or any(column.shape != ev.shape for column in (od, copy_ev, copy_od, power))
+            or duty.size != 2 * ev.size):
         raise DelayError("the table needs equal columns of at least two codes")
-    if not all(np.all(np.isfinite(column)) for column in (ev, od, duty, power)):
+    if not all(np.all(np.isfinite(column)) for column in (ev, od, copy_ev, copy_od, duty, power)):
         raise DelayError("the table holds values that are not finite")
     steps = np.concatenate([np.diff(ev), np.diff(od)])
+    behind_ev = ev - copy_ev
+    behind_od = od - copy_od
+    steps_behind = np.concatenate([np.diff(behind_ev), np.diff(behind_od)])
     return {
         "delay_code0": float(max(ev[0], od[0])),
+        "copy_delay": float(max(copy_ev.max(), copy_od.max())),
+        "copy_spread": float(max(np.ptp(copy_ev), np.ptp(copy_od))),
+        "behind_copy_code0": float(max(behind_ev[0], behind_od[0])),
+        "behind_copy_least": float(min(behind_ev.min(), behind_od.min())),
         "range": float(min(ev[-1] - ev[0], od[-1] - od[0])),
+        "range_behind_copy": float(min(behind_ev[-1] - behind_ev[0], behind_od[-1] - behind_od[0])),
+        "behind_copy_top": float(max(behind_ev[-1], behind_od[-1])),
+        "step_max_behind_copy": float(np.max(np.abs(steps_behind))),
         "step_max": float(np.max(np.abs(steps))),
         "step_min": float(np.min(steps)),
         "reversed_steps": int(np.sum(steps < 0)),

@@ -21,8 +21,9 @@ def clock(t, rises, high):
     return np.interp(t, corners_t, corners_v)
 
 
-def stepped_wave(delay_ev, delay_od, duty_ev=0.5, duty_od=0.5, power=None, resolution=1e-12, drop=None):
-    """clk, clkb and their delayed copies, the code stepping every 2 ns from START.
+def stepped_wave(delay_ev, delay_od, duty_ev=0.5, duty_od=0.5, power=None, resolution=1e-12, drop=None,
+                 copy_ev=40e-12, copy_od=40e-12):
+    """clk, clkb, the error clocks and the delayed clocks, the code stepping every 2 ns from START.
 
     A delayed edge takes the delay of the code in force when its source edge rises. drop removes
     the clk_d pulse that follows the clk edge nearest that instant.
@@ -45,6 +46,8 @@ def stepped_wave(delay_ev, delay_od, duty_ev=0.5, duty_od=0.5, power=None, resol
         "time": t,
         "v(clk)": clock(t, rises, np.full(len(rises), PERIOD / 2)),
         "v(clkb)": clock(t, falls, np.full(len(falls), PERIOD / 2)),
+        "v(clk_e)": clock(t, rises + copy_ev, np.full(len(rises), PERIOD / 2)),
+        "v(clkb_e)": clock(t, falls + copy_od, np.full(len(falls), PERIOD / 2)),
         "v(clk_d)": clock(t, rises_d[keep], np.full(keep.sum(), duty_ev * PERIOD)),
         "v(clkb_d)": clock(t, falls_d, np.full(len(falls), duty_od * PERIOD)),
         "v(vdd_ckdelay)": np.full(len(t), VDD),
@@ -89,6 +92,23 @@ def test_even_and_odd_are_not_swapped():
     assert np.allclose(found["od"] - found["ev"], 20e-12, atol=0.05e-12)
 
 
+def test_copy_delay_and_data_clock_behind_it():
+    found = measure(stepped_wave(LINE, LINE + 1.5e-12, copy_ev=45e-12, copy_od=61e-12), count=8)
+    assert np.allclose(found["copy_ev"], 45e-12, atol=0.05e-12)
+    assert np.allclose(found["copy_od"], 61e-12, atol=0.05e-12)
+    assert np.allclose(found["ev"] - found["copy_ev"], LINE - 45e-12, atol=0.05e-12)
+    assert np.allclose(found["od"] - found["copy_od"], LINE + 1.5e-12 - 61e-12, atol=0.05e-12)
+
+
+def test_data_clock_ahead_of_its_copy_pairs_with_the_same_cycle():
+    # clk_d leads clk_e by 6 ps at code 0, which a pairing of clk_d against clk_e would read as 994 ps
+    found = measure(stepped_wave(LINE, LINE, copy_ev=56e-12, copy_od=56e-12), count=8)
+    figure = figures({name: found[name] for name in ("ev", "od", "copy_ev", "copy_od", "duty_ev", "duty_od",
+                                                     "power")})
+    assert figure["behind_copy_code0"] == pytest.approx(-6e-12, abs=0.05e-12)
+    assert figure["behind_copy_least"] == pytest.approx(-6e-12, abs=0.05e-12)
+
+
 def test_power_of_each_code():
     power = 1e-3 + np.arange(8) * 0.1e-3
     found = measure(stepped_wave(LINE, LINE, power=power), count=8)
@@ -123,9 +143,9 @@ def test_crossings_interpolate():
 
 # FIGURES
 
-def table(ev, od, duty=0.5, power=1e-3):
+def table(ev, od, duty=0.5, power=1e-3, copy_ev=40e-12, copy_od=40e-12):
     return {"ev": list(ev), "od": list(od), "duty_ev": [duty] * len(ev), "duty_od": [duty] * len(od),
-            "power": [power] * len(ev)}
+            "power": [power] * len(ev), "copy_ev": [copy_ev] * len(ev), "copy_od": [copy_od] * len(od)}
 
 
 def test_figures_of_a_line():
@@ -136,6 +156,32 @@ def test_figures_of_a_line():
     assert found["step_max"] == pytest.approx(4e-12)
     assert found["reversed_steps"] == 0
     assert found["even_odd"] == pytest.approx(1e-12)
+    assert found["copy_delay"] == pytest.approx(40e-12)
+    assert found["behind_copy_code0"] == pytest.approx(11e-12)
+    assert found["behind_copy_top"] == pytest.approx(51e-12 + 252e-12 - 40e-12)
+    assert found["range_behind_copy"] == pytest.approx(252e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_later_copy_is_taken_in_either_order(swap):
+    ev = 50e-12 + np.arange(64) * 4e-12
+    early, late = (30e-12, 70e-12)
+    first, second = (late, early) if swap else (early, late)
+    found = figures(table(ev, ev, copy_ev=first, copy_od=second))
+    assert found["copy_delay"] == pytest.approx(70e-12)
+    assert found["behind_copy_code0"] == pytest.approx(20e-12)
+    assert found["behind_copy_least"] == pytest.approx(-20e-12)
+
+
+def test_copy_that_moves_with_the_code_shrinks_the_range_behind_it():
+    ev = 50e-12 + np.arange(64) * 4e-12
+    moving = table(ev, ev)
+    moving["copy_ev"] = list(40e-12 + np.arange(64) * 0.5e-12)
+    found = figures(moving)
+    assert found["range"] == pytest.approx(252e-12)
+    assert found["range_behind_copy"] == pytest.approx(252e-12 - 31.5e-12)
+    assert found["copy_spread"] == pytest.approx(31.5e-12)
+    assert found["step_max_behind_copy"] == pytest.approx(4e-12)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -174,6 +220,14 @@ def test_incomplete_table_fails():
     with pytest.raises(DelayError):
         figures(broken)
     broken = table(ev, ev)
+    del broken["copy_od"]
+    with pytest.raises(DelayError):
+        figures(broken)
+    broken = table(ev, ev)
+    broken["copy_ev"] = broken["copy_ev"][:-1]
+    with pytest.raises(DelayError):
+        figures(broken)
+    broken = table(ev, ev)
     broken["ev"][5] = float("nan")
     with pytest.raises(DelayError):
         figures(broken)
@@ -195,6 +249,8 @@ def test_pins_step_through_every_code_in_binary():
 def test_good_waveform_reads_by_name():
     wave = read_waveform(CASES / "ckdelay_wave_good.txt", 5e-12)
     assert wave["v(clk_d)"][1] == pytest.approx(0.2)
+    assert wave["v(clk_e)"][1] == pytest.approx(0.1)
+    assert wave["v(clkb_e)"][1] == pytest.approx(1.7)
     assert wave["i(vckdelay)"][0] == pytest.approx(-3e-4)
 
 
