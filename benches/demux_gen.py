@@ -489,7 +489,10 @@ end
 * BYTES AGAINST THE SLICERS
 * A byte launched by the clk250 edge about 280 ps after clk_d edge k holds the even and odd
 * decisions of edges k-4 to k-1, earliest in bit 0. Bytes with a bit near the code step are left out.
+* Clock-to-output is timed only against the byte just before, because an output that changed in a
+* byte left out has no edge after the next clk250 edge.
 let checked = 0
+let kept_run = 0
 let errors = 0
 let last_d = vector(8)
 let tco_min = 1
@@ -523,7 +526,7 @@ while j le {int(STOP / 4e-9) - 1}
       if got ne dec_d[base + i]
         let errors = errors + 1
       end
-      if checked gt 0 and got ne last_d[i]
+      if kept_run gt 0 and got ne last_d[i]
         meas tran tc when v(d$&i)=$&vh cross=1 td=$&tl
         let tco_min = tco_min gt tc - tl ? tc - tl : tco_min
         let tco_max = tco_max lt tc - tl ? tc - tl : tco_max
@@ -536,6 +539,9 @@ while j le {int(STOP / 4e-9) - 1}
       let i = i + 1
     end
     let checked = checked + 1
+    let kept_run = kept_run + 1
+  else
+    let kept_run = 0
   end
   let j = j + 1
 end
