@@ -1,4 +1,4 @@
-jeweleye ckdelay: data-clock delay at every code behind the interpolator, ckbuf and the error clock copy, with the lane's load
+jeweleye ckdelay: data-clock delay at every code behind the interpolator, ckbuf and a copy of the line at code 0, with the lane's load
 
 * SUPPLIES
 Vpi vdd_pi 0 {vdd}
