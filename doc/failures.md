@@ -224,6 +224,37 @@ changed. Figures are from the schematic unless an entry says otherwise.
   130 ps at tt) before a_p rises, and b_n has the same relation to clk250. The bench timed every
   capture at the rising edge of its phase clock, so its setup figures for those captures read high
   by that much. Setup into the phase flip-flops is now taken to the earlier edge.
+- **Error slicers on a copy of the line at code 0.** The error slicers now take clk_e and clkb_e
+  from a second ckdelay with its code pins tied low, so the data slicers trail them by the line's
+  own step from code 0 plus the small difference of the two loads, and the error bits reach the
+  demux early only by that step. The demux bench (schematic, no mismatch samples) at codes 0 and
+  63 gave:
+
+  | corner | code | clk_d behind clk_e (ps) | setup to spare (ps) | least hold, data (ps) | least hold, error (ps) | wrong bits |
+  |---|---|---|---|---|---|---|
+  | tt | 0 | 14.3 | 203.9 | 348.0 | 324.6 | 0 |
+  | tt | 63 | 263.0 | 201.5 | 406.1 | 130.0 | 0 |
+  | ss_hot | 0 | 17.5 | 73.5 | 293.0 | 269.4 | 0 |
+  | ss_hot | 63 | 305.9 | 63.3 | 372.4 | 51.9 | 0 |
+  | ff_cold | 0 | 12.0 | 259.8 | 387.8 | 364.6 | 0 |
+  | ff_cold | 63 | 218.5 | 256.4 | 440.1 | 204.9 | 0 |
+
+  The error bits still set the least hold at the top code, 51.9 ps at ss_hot. The delay bench
+  (schematic, every code) times clk_d behind clk_e as well as behind clk. The copy's own delay
+  moves by less than 0.3 ps over the run, so the range and steps are the same either way:
+
+  | corner | clk_e behind clk (ps) | clk_d behind clk_e, code 0 (ps) | code 63 (ps) | range (ps) | largest step (ps) | duty (%) | power (mW) |
+  |---|---|---|---|---|---|---|---|
+  | tt | 258.3 | 13.5 | 261.3 | 247.2 | 4.62 | 49.6 to 51.2 | 1.25 |
+  | ss_hot | 337.1 | 16.3 | 303.7 | 287.1 | 7.42 | 49.2 to 53.6 | 1.13 |
+  | ff_cold | 203.8 | 11.5 | 216.1 | 204.2 | 4.08 | 49.1 to 50.0 | 1.38 |
+
+  The copy draws 0.77, 0.72 and 0.83 mW at tt, ss_hot and ff_cold in the demux bench.
+- **Retimed even bits short of setup at ss_hot (open).** The even bits retimed on the late clkb
+  keep only 73.5 ps (code 0) and 63.3 ps (code 63) of setup to spare into the phase flip-flops at
+  ss_hot, against 100 ps. That path runs wholly on clk_d inside the demux, so the copy does not
+  move it. The older 133 ps at ss_hot was taken before setup into the phase flip-flops was timed
+  to the earlier edge.
 
 ## Logic in the simulator
 
