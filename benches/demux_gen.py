@@ -11,7 +11,7 @@ SETTLE_CYCLES = 4  # cycles after the code step that no check uses
 TOP_CODE = 63
 CLOCK_DELAY = 0.476e-9  # midway between clk at ff_cold (0.36 ns) and ss_hot (0.59 ns)
 DATA_DELAY = {0: 0.287e-9, TOP_CODE: 0.535e-9}  # clk_d behind clk, midway between ff_cold and ss_hot
-ERROR_DELAY = 0.28e-9  # clk_e behind clk, the copy at code 0 under its lighter load
+ERROR_DELAY = 0.28e-9  # clk_e behind clk, near the middle of ff_cold (0.20 ns) and ss_hot (0.34 ns)
 LATE_DELAY = 0.27e-9  # midway between the late clkb at ff_cold (0.20 ns) and ss_hot (0.34 ns)
 FIRST_BIT = 2  # clk cycle of the first decision driven
 RESET_RELEASE = 5.4e-9
@@ -26,11 +26,11 @@ LEAD_FIRST = 370e-12
 LEAD_STEP = 5e-12
 
 
-SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(clkb_d)", "v(clk250)", "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
+SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(clkb_d)", "v(clk250)",
+          "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
           "v(xdemux.d_od_b)", "v(xdemux.e_od_b)", "v(xdemux.a_n)", "v(xdemux.b_n)", "v(xdemux.a_p)",
           "v(xdemux.clkb_late)", "v(xdemux.ed)", "v(xdemux.ee)", "v(su_d)", "v(su_ckp)", "v(su_q)",
-          "i(vdd_demux)", "i(vdd_ckbuf)", "i(vdd_ckdelay)",
-          "i(vdd_ckdelay_e)"]
+          "i(vdd_demux)", "i(vdd_ckbuf)", "i(vdd_ckdelay)", "i(vdd_ckdelay_e)"]
          + [f"v(d{k})" for k in range(8)] + [f"v(err{k})" for k in range(8)])
 
 

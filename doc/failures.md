@@ -243,7 +243,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   (schematic, every code) times clk_d behind clk_e as well as behind clk. The copy's own delay
   moves by less than 0.3 ps over the run, so the range and steps are the same either way:
 
-  | corner | clk_e behind clk (ps) | clk_d behind clk_e, code 0 (ps) | code 63 (ps) | range (ps) | largest step (ps) | duty (%) | power (mW) |
+  | corner | clk_e behind clk (ps) | clk_d behind clk_e, code 0 (ps) | code 63 (ps) | range (ps) | largest step (ps) | duty (%) | mean power (mW) |
   |---|---|---|---|---|---|---|---|
   | tt | 258.3 | 13.5 | 261.3 | 247.2 | 4.62 | 49.6 to 51.2 | 1.25 |
   | ss_hot | 337.1 | 16.3 | 303.7 | 287.1 | 7.42 | 49.2 to 53.6 | 1.13 |
