@@ -253,8 +253,9 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Retimed even bits short of setup at ss_hot (open).** The even bits retimed on the late clkb
   keep only 73.5 ps (code 0) and 63.3 ps (code 63) of setup to spare into the phase flip-flops at
   ss_hot, against 100 ps. That path runs wholly on clk_d inside the demux, so the copy does not
-  move it. The older 133 ps at ss_hot was taken before setup into the phase flip-flops was timed
-  to the earlier edge.
+  move it. The deck from before the copy, run at ss_hot with the same cells, gave 77.9 ps there at
+  code 0 (its code 63 failed on hold, with 40 wrong bits). The 133 ps in the clock buffer table
+  above was taken before setup into the phase flip-flops was timed to the earlier edge.
 
 ## Logic in the simulator
 
