@@ -521,6 +521,20 @@ def slicer_stream(wave, vdd, kind, after):
     return edges[order], held[order].astype(np.int8)
 
 
+def paired_decisions(d_edges, d_decisions, e_edges, e_decisions, window=UI):
+    """Data and error decisions of the same bits: each error edge with the data edge that follows
+    it within one UI, because the data slicers' clock trails the error slicers'. An edge at either
+    end of the run without its partner is dropped; a gap inside the run raises."""
+    index = np.searchsorted(d_edges, e_edges)
+    found = (index < d_edges.size) & (d_edges[np.minimum(index, d_edges.size - 1)] - e_edges < window)
+    pairs = np.nonzero(found)[0]
+    if pairs.size < 2 or np.any(np.diff(pairs) != 1) or np.any(np.diff(index[pairs]) != 1):
+        raise LaneError("the data and error slicers were read at different clock edges")
+    if pairs.size < min(d_edges.size, e_edges.size) - 1:
+        raise LaneError("the data and error slicers were read at different clock edges")
+    return d_edges[index[pairs]], d_decisions[index[pairs]], e_decisions[pairs]
+
+
 def word_decision_check(word_edges, d_words, err_words, decision_edges, d_decisions, e_decisions, usable):
     """Compare the word bits with the slicers' own decisions.
 
@@ -661,8 +675,7 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     _, err_words = received_words(wave, vdd, prefix="ew")
     d_edges, d_decisions = slicer_stream(wave, vdd, "d", RESET_RELEASE)
     e_edges, e_decisions = slicer_stream(wave, vdd, "e", RESET_RELEASE)
-    if d_edges.size != e_edges.size or np.any(np.abs(d_edges - e_edges) >= UI):
-        raise LaneError("the data and error slicers were read at different clock edges")
+    d_edges, d_decisions, e_decisions = paired_decisions(d_edges, d_decisions, e_edges, e_decisions)
     index = np.arange(words.size)
     usable = (index >= 16 * first_word) & (index + shift >= 0) & (index + shift < sent.size)
     _, d_misses, e_misses, checked = word_decision_check(edges, words, err_words, d_edges, d_decisions,

@@ -583,3 +583,19 @@ def test_model_part_fails_without_its_inputs(tmp_path):
 
     with pytest.raises((ExtractError, LaneError)):
         acquire.measure_corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+# DATA AND ERROR DECISIONS OF THE SAME BITS
+
+def test_paired_decisions_drop_an_unpartnered_edge_at_the_end():
+    errors = np.arange(10) * UI + 1e-9
+    data = errors[:-1] + 60e-12
+    d, d_bits, e_bits = lane.paired_decisions(data, np.arange(9) % 2, errors, np.arange(10) % 3)
+    assert d.size == 9 and np.array_equal(d_bits, np.arange(9) % 2) and np.array_equal(e_bits, np.arange(9) % 3)
+
+
+def test_paired_decisions_with_a_gap_fail():
+    errors = np.arange(10) * UI + 1e-9
+    data = np.delete(errors + 60e-12, 4)
+    with pytest.raises(LaneError):
+        lane.paired_decisions(data, np.zeros(9, int), errors, np.zeros(10, int))
