@@ -41,8 +41,8 @@ def main():
         instants = nominal + k * ui + phases
         axes.plot(phases / ui, 1e3 * np.interp(instants, t, y), color="tab:blue", lw=0.4, alpha=0.25)
     axes.axvline(eye["centre"] / ui, color="tab:green", lw=1, label="eye centre")
-    axes.axvline(0, color="tab:red", lw=1, ls="--", label="MM instant")
-    axes.set_xlabel("phase from the MM instant (UI)")
+    axes.axvline(0, color="tab:red", lw=1, ls="--", label="pulse peak")
+    axes.set_xlabel("phase from the extracted pulse peak (UI)")
     axes.set_ylabel("slicer input (mV, differential)")
     axes.set_title(f"PRBS7, long channel, {corner}: {1e3 * eye['height']:.0f} mV, {eye['width'] / ui:.2f} UI",
                    fontsize=9)
