@@ -256,8 +256,8 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - The CI budget did not close on 2 cores.
      - CI refused on a 2-core machine
      - A CPU table per bench, and the lane's model part only acquires.
-     - CI prints each bench's time; a whole CI run took 1529 s on 8 cores (README). Its run on 2
-       cores is not measured.
+     - CI prints each bench's time; the whole CI run on a clean clone of 686a5ff took 3211 s on 8
+       cores, over the 35 minutes (pending ``ci_wall_time``). Its run on 2 cores is not measured.
    * - DR29
      - A first-and-last window check cannot fail while the bits pass, since a start error decays
        alike in both windows.

@@ -9,8 +9,9 @@ trace (3 dB at 1 GHz) and a long one (15 dB at 1 GHz).
 ```
  driver PRBS7 --> channel --> pad_esd x2 --> term --> ctle ---+--> slicer_data even, odd --+
  800 mVppd        (AC-coupled)                  boost[3:0]     +--> slicer_err  even, odd --+--> demux 1:8 --> d[7:0], err[7:0], clk250
- ck0/90/180/270 ----------------> pi --> ckbuf --> clk, clkb ---------------------------------^          |
- iref --> bias --> vbn, vbp, vcm (every block)                                                           v
+ ck0/90/180/270 --> pi --> ckbuf --> clk, clkb --+--> ckdelay, delay[5:0] --> clk_d, clkb_d (data slicers, demux)
+                                                  +--> ckdelay, code 0 -----> clk_e, clkb_e (error slicers)
+ iref --> bias --> vbn, vbp, vcm (every block)
                             logic at 125 MHz (rx_logic): word_2to1, cdr_mm, seq, prbs7_chk, regs, pi_decode
 ```
 
@@ -18,6 +19,14 @@ Both slicers take a static threshold from a second input pair, twice the width o
 whose gates sit on a current DAC loaded by a copy of the CTLE's output load, so the threshold
 reaches beyond the CTLE's own swing. The demux retimes the even bits on a clock about 260 ps after
 clkb, which leaves room for the slowest error decision.
+
+The MM loop holds the error slicers where h1 crosses zero, which is 0.07 to 0.36 UI ahead of the
+bathtub centre depending on channel and corner. The data slicers and the demux are therefore
+clocked by a 6-bit switched-capacitor delay line (`circuits/ckdelay.sp`, 3 to 5 ps a code, 204 to
+287 ps of range), and the error slicers by a copy of it with its code tied to 0, so the data
+slicers trail the error slicers by the line's step from code 0 alone. The LOCK_POINT register
+holds one code per mode (12 for the long channel, 40 for the short one), chosen on the model at the
+three corners, and mode selects between them.
 
 ## Results
 
@@ -27,45 +36,45 @@ run.
 
 | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 | 0 | 40 | lane, schematic |
+| PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | lane, schematic |
 | bits compared / simulated | at least 254 | 304 / 360 | 288 / 360 | 304 / 360 | lane, schematic |
 | word bits unlike the slicers' own decisions, error / data | 0 | 0 / 0 | 0 / 0 | 0 / 0 | lane, schematic |
-| eye height at the slicer input (mV) | at least 60 at ss_hot | 457.9 | 561.4 | 338.2 | lane, schematic |
-| eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.876 | 0.855 | 0.867 | lane, schematic |
-| latency, pad to word register (UI) | at most 56 | 24.2 | 24.8 | 24.7 | lane, schematic |
-| energy per bit (pJ) | at most 5 (stretch) | 3.84 | 3.55 | 4.13 | lane, schematic |
-| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.209 | 0.149 | 0.461 | lane, schematic |
-| lane CPU time (CPU s a simulated bit) | 2.5 at tt (design review) | 2.74 | 2.59 | 2.85 | lane |
-| CTLE boost at 1 GHz, code 15 / code 0 (dB) | at least 14 / at most 3 | 17.55 / -0.44 | 18.04 / -0.47 | 17.04 / -0.41 | ctle bench, schematic |
-| slicer offset after trim, worst of 20 samples (mV) | at most 12 | 7.9 | 6.4 | 4.1 | slicer bench, schematic |
-| raw offset sigma, CTLE and data slicer / error slicer (mV) | stretch, none | 14.8 / 21.4 | 17.6 / 24.8 | 13.9 / 21.4 | slicer bench, schematic |
-| error slicer threshold, code 32 / code 63 (mV) | at most 20 / at least 725 | 0.06 / 1011 | 4.39 / 1081 | 3.60 / 786 | dac bench, schematic |
-| data trim reach below / above zero, largest step (mV) | at least 70 each way, step at most 8 | 106 / 104, 3.6 | 135 / 131, 5.0 | 88 / 87, 3.1 | dac bench, schematic |
-| demux setup to spare, every capture (ps) | at least 100 | 233.9 | 133.3 | 301.3 | demux bench, schematic |
-| differential return loss to 1 GHz (dB) | at most -10 | -26.0 | -20.7 | -20.8 | input bench, schematic |
-| timing margin, long / short channel (UI) | at least 0.15 each | 0.077 / -0.079 | 0.039 / -0.092 | 0.142 / -0.058 | model bench, model |
-| dlev span margin (mV) | at least 0 | 379.9 | 380.0 | 230.4 | model bench, model |
-| lock words, long channel | at most 2000 (stretch) | 960 | 256 | 384 | model bench, model |
-| pi INL / DNL at clk with the lane's load (ps) | INL within 5 (plan) | 8.6 / 4.7 | 18.5 / 8.7 | 20.5 / 8.1 | `make pi`, schematic |
+| eye height at the slicer input (mV) | at least 60 at ss_hot | 451.2 | 566.9 | 337.2 | lane, schematic |
+| eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.876 | 0.855 | 0.871 | lane, schematic |
+| model against lane eye height at the data slicers' phase (%) | at most 20 | 0.55 | 2.05 | 0.13 | lane, model and schematic |
+| mean slicer input over each PRBS7 period against the model (mV) | at most 5 | 1.25 | 1.43 | 1.05 | lane, model and schematic |
+| latency, pad to word register (UI) | at most 56 | 24.3 | 24.5 | 24.3 | lane, schematic |
+| energy per bit (pJ) | at most 5 (stretch) | 4.69 | 4.32 | 5.15 | lane, schematic |
+| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.044 | 0.043 | 0.033 | lane, schematic |
+| codes found: trims, dlev, pi, delay | | 31/31, 41/40, 3, 12 | 31/31, 40/40, 100, 12 | 32/32, 40/40, 30, 12 | lane's model part, model |
+| lane CPU time (CPU s a simulated bit) | 2.5 at tt (design review) | 3.88 | 3.56 | 3.85 | lane |
+| data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.4, 4.61 | 286.6, 7.40 | 205.0, 4.08 | ckdelay bench, schematic |
+| data clock behind the error clock at code 0 (ps) | | 13.5 | 16.4 | 11.3 | ckdelay bench, schematic |
+| demux setup to spare, every capture, codes 0 and 63 (ps) | at least 100 | 201.5 | 63.3 | 256.4 | demux bench, schematic |
+| demux least hold, codes 0 and 63 (ps) | at least 0 | 130.0 | 51.9 | 204.9 | demux bench, schematic |
+| error slicer threshold, code 32 / code 63 (mV) | at most 20 / at least 725 | 0.06 / 1002 | 4.39 / 1081 | 3.60 / 786 | dac bench, schematic |
+| data trim reach below / above zero, largest step (mV) | at least 70 each way, step at most 8 | 106 / 105, 3.5 | 137 / 133, 5.1 | 90 / 88, 3.1 | dac bench, schematic |
+| timing margin, long / short channel (UI) | at least 0.15 each | 0.215 / 0.296 | 0.195 / 0.209 | 0.221 / 0.262 | model bench, model |
+| dlev span margin (mV) | at least 0 | 370.3 | 380.0 | 230.4 | model bench, model |
+| lock words, long channel | at most 2000 (stretch) | 256 | 896 | 896 | model bench, model |
 
-Every row but the pi's is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of
-commit 668cfcb (2026-12-21), which took 1529 s of wall time on 8 cores and ended SIGNOFF OPEN; a
-second whole run on a clean clone of e03a682, whose changes were to documents only, gave the same
-figures in 1378 s. The
-pi row is from `make pi CORNER=x` on the same circuits. The lane runs every block of the data path
-as transistors and the RTL in Icarus through d_cosim, with the typical codes at every corner (see
-below). At ff_cold it makes 40 bit errors, because the faster clock path puts the sampling instant
-0.461 UI from the eye centre, at the crossing. The lane compares every bit of the received data and
-error words with the slicers' own decisions, and the demux bench times every capture behind the
-real slicers and clock buffer, with one decision in three 1 to 4 mV from its threshold. The lane's
-simulator settings (KLU, `xtrtol=7`, a 10 ps step limit, abstol 1e-10, vntol 1e-5) keep clk edges
-within 0.54 ps of the first lane's settings on a 32-bit lane (`make lane-settings`). The two
-planted faults (a CTLE degeneration resistor at a tenth of its length, caught by ctle_boost_max,
-and a pi code accumulator that clamps instead of wrapping, caught by logic_bench) were both caught
-in that run.
+The CTLE, input and slicer circuits did not change in this step; their rows (boost, return loss,
+trimmed offset) are printed by the same CI run and are in its log, not repeated here.
 
-Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.05 mW, pi 1.68 mW,
-ckbuf 0.87 mW, demux 0.48 mW, bias 0.19 mW, 7.69 mW in all.
+Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit 686a5ff
+(2026-12-21): 425 tests passed, SIGNOFF OPEN with exit 0, in 3211 s of wall time on 8 cores,
+against the 35 minutes of the architecture's budget. The lane runs every block of the data path as transistors and the RTL in
+Icarus through d_cosim, with the codes that the logic found on its own corner's model (see "Lane
+codes"). It compares every bit of the received data and error words with the slicers' own
+decisions, and the demux bench times every capture behind the real slicers, clock buffer and both
+delay lines at delay codes 0 and 63, with one decision in three 1 to 4 mV from its threshold. The
+two planted faults (a CTLE degeneration resistor at a tenth of its length, caught by
+ctle_boost_max, and a pi code accumulator that clamps instead of wrapping, caught by logic_bench)
+were both caught in that run. The pi bench (`make pi`) was not run with the refitted weights; its
+INL figures in `signoff/pending` come from the model bench's stepped run.
+
+Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.05 mW, pi 1.67 mW,
+ckbuf and both delay lines 2.57 mW, demux 0.47 mW, bias 0.19 mW, 9.38 mW in all.
 
 ![channel loss](doc/channel_loss.png) ![eye](doc/eye_tt_long.png)
 
@@ -73,38 +82,32 @@ ckbuf 0.87 mW, demux 0.48 mW, bias 0.19 mW, 7.69 mW in all.
 
 The model bench (`make model CORNER=x`, `python3 -m jeweleye.model`) measures the blocks at its
 corner (front-end pulses for both channels, the ac gain at every boost code, the limiting swing,
-both DACs at every code, the clk edge at every pi code and the slicers' decision delay), runs the
-RTL in Icarus on that corner's plant, and builds the bathtub from RJ, DCD, ISI, the residual PJ,
-the pi INL and the CDR's own phase spread. The rate of 1e-12 is an estimate with 10 ps rms RJ and
-40 ps pp of PJ at 5 MHz, at 0 and +-200 ppm. Figures from `signoff sim signoff/jeweleye.toml model
---corner X`, here as part of the same CI run:
+both DACs at every code, the clk edge at every pi code and the data-clock delay at every delay
+code from one stepped run, and the slicers' decision delays), runs the RTL in Icarus on that
+corner's plant, and builds the bathtub from RJ, DCD, ISI, the residual PJ, the pi INL and the CDR's
+own phase spread. The plant samples the error slicers at their own instant and the data slicers
+later by the delay of the code that LOCK_POINT holds. The rate of 1e-12 is an estimate with 10 ps
+rms RJ and 40 ps pp of PJ at 5 MHz, at 0 and +-200 ppm. Figures from `signoff sim
+signoff/jeweleye.toml model --corner X` as part of the same CI run:
 
 | figure (model) | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| timing margin, long channel (UI) | at least 0.15 | 0.077 | 0.039 | 0.142 |
-| timing margin, short channel (UI) | at least 0.15 | -0.079 | -0.092 | -0.058 |
-| dlev span margin (mV) | at least 0 | 379.9 | 380.0 | 230.4 |
-| lock words, long channel, 0 ppm | at most 2000 (stretch) | 960 | 256 | 384 |
-| MM lock point / bathtub centre, long (ps from the pulse peak) | | -108.8 / -26.3 | -111.2 / -26.6 | -49.5 / -15.1 |
-| MM lock point / bathtub centre, short (ps from the pulse peak) | | -85.4 / +94.0 | -110.2 / +67.2 | -71.3 / +95.1 |
-| residual PJ long / short (ps pp) | | 44.4 / 47.0 | 42.9 / 48.2 | 42.7 / 45.8 |
-| CDR phase spread long / short (ps rms) | | 4.3 / 4.1 | 5.0 / 5.6 | 4.5 / 6.6 |
-| ISI long / short (ps pp) | | 63 / 7.8 | 78 / 5.0 | 55 / 9.3 |
-| pi INL (ps) | | 9.3 | 18.9 | 20.5 |
-| model part (CPU s), of which the stepped pi run | 300 (plan) | 1317, 903 | 1292, 861 | 1355, 949 |
+| timing margin, long channel (UI) | at least 0.15 | 0.215 | 0.195 | 0.221 |
+| timing margin, short channel (UI) | at least 0.15 (0.3 stretch) | 0.296 | 0.209 | 0.262 |
+| dlev span margin (mV) | at least 0 | 370.3 | 380.0 | 230.4 |
+| lock words, long channel, 0 ppm | at most 2000 (stretch) | 256 | 896 | 896 |
+| data slicers behind the error slicers, long / short (ps) | | 68.5 / 179.8 | 77.9 / 212.1 | 56.7 / 147.3 |
+| mean sampling phase from the bathtub centre, long / short (UI) | 0.04 (design review) | 0.041 / 0.004 | 0.026 / 0.068 | 0.037 / 0.034 |
+| pi INL (ps) | | 5.9 | 18.1 | 10.1 |
+| model part (CPU s) | 300 (plan) | 1596 | 1456 | 1684 |
 
-Both margin rows are missed because the MM loop settles where h1 crosses zero, well ahead of the
-bathtub centre, and no lock-point lever is built yet. The model bench weighs the levers at every
-corner and prints each one's lock point and margin. Boost alone fails in both modes, because the
-best code differs by corner. A fixed delay of the data slicers' clock behind the error slicers'
-needs 83, 85 and 34 ps on the long channel at tt, ss_hot and ff_cold and 179, 177 and 166 ps on
-the short one. At 60 ps it gives the long channel 0.210, 0.175 and 0.196 UI of margin but misses
-the 0.04 UI centring (0.045 to 0.051 UI off), and 170 ps suits the short channel only if the delay
-stays near 170 ps at every corner, which an inverter chain does not. A trained delay (at least
-180 ps of range in steps of 8 ps or less, found by a training state in seq with the error slicer
-as an eye monitor) meets both rows at every corner on the model (long 0.247, 0.216 and 0.240 UI,
-short 0.287, 0.270 and 0.269 UI), assuming that training lands within half a pi step of the
-centre.
+Both margin rows are met with one delay code per mode. The centring of 0.04 UI is missed on the long
+channel at tt (0.041 UI) and on the short one at ss_hot (0.068 UI), because the delay line's step
+grows about 1.4 times from ff_cold to ss_hot while the short channel's lead stays near 175 ps. A
+training step in seq would find the code at each corner and is not built. The bench still weighs
+the other levers and prints each one's lock point and margin.
+
+![bathtubs](doc/bathtub_tt.png) ![training](doc/training_tt.png)
 
 ## Logic
 
@@ -173,17 +176,19 @@ make test
 ```
 
 `make lane` installs the Python packages, builds the channel's SPICE view and the RTL, and runs the
-lane bench at tt through `signoff sim` (about 17 minutes of one core). `make test` installs the
+lane bench at tt through `signoff sim` (its model part and then the transistor lane, about 45 minutes on two cores). `make test` installs the
 packages, builds everything from source and runs pytest. CI runs `bash .ci/run` (also
 `make check`), which calls `make test`, then `signoff run` on `signoff/jeweleye.toml`, prints each
 bench run's time and then `signoff/pending`.
 
 Other targets, each at `CORNER=tt` unless given: `make model`, `make logic`, `make pi`, `make dac`,
-`make demux`, `make extract`, `make startup`, `make lane-settings` (clk edges of a short lane under
-the first and the current simulator settings), `make pi-fit` (refits the pi unit weights over the
-three corners), `make crossed BENCH=x CORNER=y` (block benches at crossed corners, see
-doc/crossed_corners.md), `make codes` (the typical code search), `make lint` (Verilator and Yosys
-on the logic) and `make eye RUN=folder` (redraws the eye from a lane run).
+`make demux`, `make ckdelay`, `make extract`, `make startup`, `make lane-settings` (clk edges of a
+short lane under the first and the current simulator settings, with fixed mid codes), `make
+pi-fit` (refits the pi unit weights over the three corners), `make demux-deck` (rewrites
+`benches/demux.sp` from its generator), `make crossed BENCH=x CORNER=y` (block benches at crossed
+corners, see doc/crossed_corners.md), `make lint` (Verilator and Yosys on the logic), `make eye
+RUN=folder` (redraws the eye from a lane run) and `make model-plots RUN=folder` (the bathtubs and
+the acquisition trace from a model run).
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim and Icarus bridge,
 Icarus Verilog 13, Python 3.11 with the packages in `requirements.txt` (cocotb among them), and
@@ -196,9 +201,9 @@ sign-off.
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit a block, and `rx_lane.sp`, which only wires them |
-| `benches/` | ngspice decks (`input`, `ctle`, `slicer`, `startup`, `demux` and its generator, `pi`), the logic's cocotb bench, the lane codes and the RTL co-simulation notes |
+| `benches/` | ngspice decks (`input`, `ctle`, `slicer`, `startup`, `demux` and its generator, `pi`, `ckdelay`), the pi weight fit, the logic's cocotb bench and the RTL co-simulation notes |
 | `rtl/` | the logic (`rx_logic` and its modules) and the lane's d_cosim wrapper `lane_logic` |
-| `jeweleye/` | `channel.py`, `lane.py`, `measure.py`; the model: `extract.py`, `dac.py`, `pi_phase.py`, `frontend.py`, `plant.py`, `jitter.py`, `stateye.py`, `model.py`; the logic's runner and bench (`logic_run.py`, `logic.py`) |
+| `jeweleye/` | `channel.py`, `lane.py` and its model part `acquire.py`, `measure.py`; the model: `extract.py`, `dac.py`, `pi_phase.py`, `ckdelay.py`, `frontend.py`, `plant.py`, `jitter.py`, `stateye.py`, `model.py`; the logic's runner and bench (`logic_run.py`, `logic.py`) |
 | `tests/` | pytest, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `corners/` | the crossed-corner configuration, which CI does not run |
@@ -206,17 +211,18 @@ sign-off.
 
 ## Lane codes
 
-The lane still runs with fixed codes from `benches/lane_codes.json`: boost code 4 for the long
-channel, trims 32 (the code that calibration finds with nominal devices at tt on the slicer bench),
-dlev 40 (the code nearest the 262 mV main cursor in the tt DAC table) and pi code 27, the
-Mueller-Muller point from the first typical search. The lane uses the same codes at every corner,
-and its compare window and `sample_offset_ui` still use the flight time and decision delay stored
-by that search. Codes found at each corner by the logic on the model will replace the file.
+The lane bench finds its own codes at its corner before the transistor run. It runs the
+extraction's lane subset (the long channel's pulse at boost 4, the clk edge and the data-clock
+delay at every code, the decision sweep and both DAC tables), builds the long mode's plant and runs
+the RTL's acquisition on it in Icarus (0 ppm, 10 ps rms RJ, no PJ, seed 1) to lock and 256 words
+beyond. It takes both trims, the dlev of each phase and the pi code (medians after lock) and the
+delay code that LOCK_POINT holds, ties them to the lane's pins, and prints them with the flight
+time, which it measures in its own small deck. `make lane-settings` alone runs fixed mid codes.
 
 ## What is not built yet
 
-The lane's model part (codes from the logic on each corner's model), a lock-point lever, the
-OpenROAD flow, the interpolator's layout, and two of the four planted faults (a circuit slip that
-moves a row of the model, and the layout fault). Their rows and parts are listed in
-`signoff/pending`, with every figure still missed. The design review and what covers each finding
-are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
+The training step in seq that would find the delay code at each corner, the OpenROAD flow, the
+interpolator's layout, and two of the four planted faults (a circuit slip that moves a row of the
+model, and the layout fault). These parts, every figure still missed and the reason for each are
+listed in `signoff/pending`. The design review and what covers each finding are in
+`doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.

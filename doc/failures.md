@@ -208,7 +208,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Alternate steps differ by about 1 ps.** The demux's divider loads clk_d and clkb_d differently
   on alternate cycles, and with the code stepped every 2 ns consecutive codes are timed in
   alternate divider phases. The pattern is real in the lane too, so the bench keeps it.
-- **Code-0 delay far above the aim (open).** Code 0 is 275, 358 and 217 ps at tt, ss_hot and
+- **Code-0 delay far above the aim.** Code 0 is 275, 358 and 217 ps at tt, ss_hot and
   ff_cold against an aim of 60 ps at tt. A bare three-inverter chain driving two data slicers, the
   demux and 100 um already takes about 130 ps at tt in this kit, and every open switch adds its
   drain to a node. With the error slicers on clk this is the least lock-point shift the design can
@@ -221,7 +221,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Duty rises with the code at ss_hot (open).** clk_d's duty goes from 49 to 52 % near code 0 to
   54.0 % at the top code at ss_hot, above 52 % from code 39 on. At tt it stays within 49.9 and
   51.5 % apart from one reading of 54.3 % at code 32, and at ff_cold within 49.4 and 50.4 %.
-- **Demux hold on the error bits (open).** The error bits leave on clk and the demux captures on
+- **Demux hold on the error bits.** The error bits leave on clk and the demux captures on
   clk_d, so they arrive early by the whole delay. The demux bench gives a least hold of 58 ps at
   code 0 and -123 ps at code 63 at tt (11 of 42 bytes wrong), -78 and -280 ps at ss_hot (40
   wrong), and 161 and 6 ps at ff_cold (none wrong). At ss_hot the setup to spare at code 0 is
