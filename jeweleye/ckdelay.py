@@ -5,6 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+from jeweleye import pi_phase
+from jeweleye.pi_phase import crossings
+
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 6
 CODES = 2 ** BITS
@@ -67,33 +70,10 @@ def write_deck(folder, header, netlists, max_step=MAX_STEP):
 
 def read_waveform(path, stop):
     """Columns of a wrdata file by name; a missing, garbled or short file raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise DelayError(f"no waveform {path}")
-    lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise DelayError(f"{path}: the columns are not {' '.join(COLUMNS)}")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise DelayError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
-        raise DelayError(f"{path}: rows do not hold {len(COLUMNS)} numbers")
-    if not np.all(np.isfinite(data)):
-        raise DelayError(f"{path}: values that are not finite")
-    t = data[:, 0]
-    if np.any(np.diff(t) <= 0):
-        raise DelayError(f"{path}: time does not increase")
-    if t[-1] < stop * (1 - 1e-6):
-        raise DelayError(f"{path}: ends at {t[-1]:.4e} s before {stop:.4e} s")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
-
-
-def crossings(t, v, level, rising=True):
-    """Interpolated instants where v passes level in one direction."""
-    above = v >= level
-    index = np.where(~above[:-1] & above[1:])[0] if rising else np.where(above[:-1] & ~above[1:])[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+        return pi_phase.read_waveform(path, stop, COLUMNS)
+    except pi_phase.PhaseError as error:
+        raise DelayError(str(error)) from None
 
 
 # EDGES

@@ -73,35 +73,32 @@ def decode_table(workdir):
 
 # DECK
 
-def pin_sources(rows):
-    # Each pin is a PWL that moves only when its bit changes, through 1 kohm like the lane's drivers.
+def step_sources(rows, source, drive, pin):
+    """A PWL for each pin that moves only when its bit changes, through 1 kohm like the lane's drivers.
+
+    rows[i] holds every pin's bit from window i; source, drive and pin name a pin's parts by index.
+    """
     lines = []
-    for pin in range(len(rows[0])):
-        points = [f"0 {{vdd*{rows[0][pin]}}}"]
+    for bit in range(len(rows[0])):
+        points = [f"0 {{vdd*{rows[0][bit]}}}"]
         for index in range(1, len(rows)):
-            if rows[index][pin] != rows[index - 1][pin]:
+            if rows[index][bit] != rows[index - 1][bit]:
                 t = START + index * CODE_TIME
-                points.append(f"{t:.4e} {{vdd*{rows[index - 1][pin]}}}")
-                points.append(f"{t + PIN_EDGE:.4e} {{vdd*{rows[index][pin]}}}")
-        lines.append(f"Vc{pin} drive{pin} 0 PWL({' '.join(points)})")
-        lines.append(f"Rc{pin} drive{pin} c{pin} 1k")
+                points.append(f"{t:.4e} {{vdd*{rows[index - 1][bit]}}}")
+                points.append(f"{t + PIN_EDGE:.4e} {{vdd*{rows[index][bit]}}}")
+        lines.append(f"V{source}{bit} {drive}{bit} 0 PWL({' '.join(points)})")
+        lines.append(f"R{source}{bit} {drive}{bit} {pin}{bit} 1k")
     return lines
+
+
+def pin_sources(rows):
+    return step_sources(rows, "c", "drive", "c")
 
 
 def delay_sources(count):
     """The data-clock delay code steps with the pi code, so window i holds delay code i modulo 64."""
     rows = [[(index % DELAY_CODES) >> bit & 1 for bit in range(DELAY_BITS)] for index in range(count)]
-    lines = []
-    for bit in range(DELAY_BITS):
-        points = [f"0 {{vdd*{rows[0][bit]}}}"]
-        for index in range(1, count):
-            if rows[index][bit] != rows[index - 1][bit]:
-                t = START + index * CODE_TIME
-                points.append(f"{t:.4e} {{vdd*{rows[index - 1][bit]}}}")
-                points.append(f"{t + PIN_EDGE:.4e} {{vdd*{rows[index][bit]}}}")
-        lines.append(f"Vdelay{bit} drive_delay{bit} 0 PWL({' '.join(points)})")
-        lines.append(f"Rdelay{bit} drive_delay{bit} delay{bit} 1k")
-    return lines
+    return step_sources(rows, "delay", "drive_delay", "delay")
 
 
 def write_deck(folder, header, netlists, rows, max_step=MAX_STEP):
