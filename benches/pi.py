@@ -46,7 +46,7 @@ def main():
 
     # FIGURES
     # Every figure is from the schematic: pi, bias and ckbuf as transistors, loaded by two data
-    # slicers, two error slicers and the demux.
+    # slicers, two error slicers and the demux cells on the data clock.
     clkb_offset = (found["clkb_edge"] - found["clk_edge"]) % PERIOD
     print(f"inl_ps = {np.abs(found['clk_inl']).max() * 1e12:.2f}")
     print(f"dnl_ps = {np.abs(found['clk_dnl']).max() * 1e12:.2f}")

@@ -102,12 +102,24 @@ cw_d_od d_od 0 8f  $ 40 um
 cw_e_ev e_ev 0 8f  $ 40 um
 cw_e_od e_od 0 8f  $ 40 um
 
-* DEMUX
+* DEMUX CLOCK LOAD
+* Only the demux cells whose gates sit on clk_d and clkb_d are placed: the Johnson counter and the
+* first inverters of the late clock, each with its own next stage as load. The clock pins see the
+* same gates as in the whole demux, and the rest of it hangs behind them and only costs time.
+* The slicer outputs leave the slicers through their output latch and buffers, so the capture
+* flip-flops behind them add nothing to the slicers' clock load and are left out with them.
 * rstn falls and is released at the start, as the lane's reset pin does.
 Vrstn src_rstn 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
 Rrstn src_rstn rstn 1k
-Xdemux d_ev d_od e_ev e_od clk_d clkb_d rstn d0 d1 d2 d3 d4 d5 d6 d7 err0 err1 err2 err3 err4 err5 err6
-+ err7 clk250 vdd_load 0 demux
+Xca bn clk_d clkb_d rstn qa vdd_load 0 demux_dffr
+Xcb qa clk_d clkb_d rstn qb vdd_load 0 demux_dffr
+Xnb qb bn vdd_load 0 demux_inv
+Xa1 qa a_n vdd_load 0 demux_inv wn=0.84 wp=1.68
+Xb1 qb b_x vdd_load 0 demux_inv wn=0.84 wp=1.68
+Xp1 clkb_d clkb_1 vdd_load 0 demux_inv
+Xp2 clkb_1 clkb_2 vdd_load 0 demux_inv l=0.35
+Xn1 clk_d clk_1 vdd_load 0 demux_inv
+Xn2 clk_1 clk_2 vdd_load 0 demux_inv l=0.35
 
 * Trapezoidal integration, because Gear's damping moved the clk edge by 3.6 to 4.5 ps against
 * trapezoidal steps over fifteen codes. reltol goes back to ngspice's default of 1e-3 after the

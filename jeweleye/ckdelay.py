@@ -114,29 +114,11 @@ def code_delays(source, delayed, count, start=START, code_time=CODE_TIME, settle
 
 
 def code_duty(rises, falls, count, start=START, code_time=CODE_TIME, settle=SETTLE, period=PERIOD):
-    """High time over the period, from the last whole high pulse in each code's window.
-
-    Where the window holds no whole high pulse it holds a whole low one, and the duty is the rest
-    of the period.
-    """
-    duty = []
-    for index in range(count):
-        begin = start + index * code_time + settle
-        end = start + (index + 1) * code_time
-        rise = rises[(rises >= begin) & (rises < end)]
-        fall = falls[(falls >= begin) & (falls < end)]
-        highs = [after - before for before in rise for after in fall[fall > before][:1]]
-        lows = [after - before for before in fall for after in rise[rise > before][:1]]
-        if highs:
-            high = highs[-1]
-        elif lows:
-            high = period - lows[-1]
-        else:
-            raise DelayError(f"code {index}: no whole pulse between its settling and the next step")
-        if not 0 < high < period:
-            raise DelayError(f"code {index}: a pulse of {high:.4e} s in a period of {period:.4e} s")
-        duty.append(high / period)
-    return np.array(duty)
+    """High time over the period, from the last whole pulse in each code's window."""
+    try:
+        return pi_phase.window_duty(rises, falls, count, start, code_time, settle, period)
+    except pi_phase.PhaseError as error:
+        raise DelayError(str(error)) from None
 
 
 def code_power(t, current, supply, count, start=START, code_time=CODE_TIME, settle=SETTLE, period=PERIOD):

@@ -52,10 +52,13 @@ LIMIT_STOP = 9e-9
 LIMIT_BOOST = 15
 
 # INTERPOLATOR RUN
-# All 128 codes go in one run, because each run pays about 30 CPU s to expand the kit's models
-# and 10 ns to settle. On codes 0 to 8 at tt, trapezoidal clocks with a 16 ps limit put the clk
-# edges within 0.75 ps of pulse clocks with a 20 ps limit and within 0.97 ps of a 10 ps limit, in
-# 77 % of the time of the former.
+# All 128 codes go in one run. Split in two at once, the run took 346 s of wall time instead of
+# 591 s at tt, but the second half starts from its operating point at code 64, and its clk and
+# clkb edges stayed up to 2.4 and 4.3 ps off the one-run edges over the next 30 codes, because the
+# clock buffer's input coupling takes some 80 ns to settle. On codes 0 to 8 at tt, trapezoidal clocks
+# with a 16 ps limit put the clk edges within 0.75 ps of pulse clocks with a 20 ps limit and within
+# 0.97 ps of a 10 ps limit, in 77 % of the time of the former.
+PI_PARTS = 1
 PI_MAX_STEP = 16e-12
 
 # SWEEP RUN
@@ -727,7 +730,7 @@ def sweep_figures(wave, rises, falls, vdd):
 def interpolator_edges(setup):
     """clk and clkb edges from ck0 at every pi code, from the interpolator's stepped transient."""
     from jeweleye import pi_phase
-    found = pi_phase.measure_edges(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=1,
+    found = pi_phase.measure_edges(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=PI_PARTS,
                                    max_step=PI_MAX_STEP)
     edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
              for name in ("clk_edge", "clkb_edge")}
@@ -740,8 +743,49 @@ def interpolator_edges(setup):
         raise ExtractError("the interpolator's run gave no error-clock delay")
     copy = {phase: number(found[f"error_clock_delay_{phase}"], f"error_clock_delay.{phase}", 0.0, PERIOD)
             for phase in ("ev", "od")}
-    return {**edges, "data_clock_delay": lags, "error_clock_delay": copy,
-            "stepped_duty": float(np.mean(found["clk_duty"])), "seconds": found["cpu_seconds"]}
+    for name in ("data_clock_runs", "data_clock_duty_runs"):
+        if any(f"{name}_{phase}" not in found for phase in ("ev", "od")):
+            raise ExtractError(f"the interpolator's run gave no {name.replace('_', ' ')} by window")
+    passes = {phase: [numbers([float(x) for x in run], f"data_clock_runs.{phase}", low=0.0, high=PERIOD)
+                      for run in found[f"data_clock_runs_{phase}"]] for phase in ("ev", "od")}
+    duty = {phase: [numbers([float(x) for x in run], f"data_clock_duty_runs.{phase}", low=0.0, high=1.0)
+                    for run in found[f"data_clock_duty_runs_{phase}"]] for phase in ("ev", "od")}
+    return {**edges, "data_clock_delay": lags, "error_clock_delay": copy, "data_clock_runs": passes,
+            "data_clock_duty": duty, "stepped_duty": float(np.mean(found["clk_duty"])),
+            "seconds": found["cpu_seconds"]}
+
+
+def delay_line_figures(edges):
+    """The data-clock delay line's figures from the interpolator's run, worse clock where there is one.
+
+    Window i of a run holds delay code i modulo 64. The range is read in every pass from code 0 to
+    code 63 and the steps between every two windows of adjacent codes, each reading on its own,
+    and the worst is taken. The table's own range and largest step are given beside them, and the
+    code-0 lag behind the error clock of the same phase comes from the table.
+    """
+    ranges, steps, duty = [], [], []
+    for phase in ("ev", "od"):
+        for run in edges["data_clock_runs"][phase]:
+            run = np.asarray(run, dtype=float)
+            ranges += [run[first + DELAY_CODES - 1] - run[first]
+                       for first in range(0, run.size - DELAY_CODES + 1, DELAY_CODES)]
+            adjacent = np.arange(run.size - 1) % DELAY_CODES != DELAY_CODES - 1
+            steps += list(np.diff(run)[adjacent])
+        duty += [value for run in edges["data_clock_duty"][phase] for value in run]
+    if not ranges:
+        raise ExtractError("no run of the interpolator held every delay code in order")
+    steps = np.array(steps)
+    table = edges["data_clock_delay"]
+    return {"ckdelay_range_ps": 1e12 * float(min(ranges)),
+            "ckdelay_step_max_ps": 1e12 * float(np.max(np.abs(steps))),
+            "ckdelay_step_min_ps": 1e12 * float(np.min(steps)),
+            "ckdelay_reversed_steps": int(np.sum(steps < 0)),
+            "ckdelay_table_range_ps": 1e12 * float(min(table[phase][-1] - table[phase][0] for phase in ("ev", "od"))),
+            "ckdelay_table_step_max_ps": 1e12 * float(max(np.max(np.abs(np.diff(table[phase]))) for phase in ("ev", "od"))),
+            "ckdelay_behind_clk_e_code0_ps": 1e12 * float(max(table[phase][0] - edges["error_clock_delay"][phase]
+                                                                for phase in ("ev", "od"))),
+            "ckdelay_duty_min_pct": 100 * min(duty),
+            "ckdelay_duty_max_pct": 100 * max(duty)}
 
 
 def dac_tables(setup):
@@ -781,7 +825,9 @@ def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, l
 
     # The interpolator's run is by far the longest, so the pulse decks and the DAC tables run
     # beside it, one at a time. The sweep needs the clk phase of its code and follows the
-    # interpolator, so no more than two simulators run at once.
+    # interpolator, so no more than two simulators run at once. Keep it at three or less with
+    # PI_PARTS above one, because CI runs every corner's model and lane benches side by side on
+    # eight cores, and more would only wait for a core.
     def others():
         fronts = {channel: front_end(setup, channel, boosts[channel], channel == "short") for channel in measured}
         return fronts, dac_tables(setup)
@@ -817,7 +863,8 @@ def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, l
         sweep_clock_delay=sweep["sweep_clock_delay"], scope=scope)
     save(data, setup.workdir / "corner.json")
     data = load(setup.workdir / "corner.json")
-    return data, seconds, {"spread": sweep["spread"], "stepped_duty": edges["stepped_duty"]}
+    return data, seconds, {"spread": sweep["spread"], "stepped_duty": edges["stepped_duty"],
+                           "delay_line": delay_line_figures(edges)}
 
 
 # REPORT
@@ -848,6 +895,7 @@ def figures(data, seconds, extra):
     rows["clk_edge_code0_ps"] = 1e12 * data.clk_edge[0]
     rows["duty_percent"] = 100 * data.duty
     rows["stepped_duty_percent"] = 100 * extra["stepped_duty"]
+    rows.update(extra["delay_line"])
     for name in ("err_ev", "trim_ev"):
         rows[f"dac_{name}_code0_mv"] = 1e3 * data.dac[name][0]
         rows[f"dac_{name}_code63_mv"] = 1e3 * data.dac[name][63]

@@ -493,14 +493,14 @@ def environment():
 def measure_corner(workdir):
     """Block benches of this corner through jeweleye.extract, which also writes corner.json.
 
-    Returns the corner data and the CPU seconds of each part.
+    Returns the corner data, the CPU seconds of each part and the delay line's figures.
     """
     from jeweleye import extract
 
     folder = workdir / "extract"
     folder.mkdir(exist_ok=True)
-    data, seconds, _ = extract.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
-    return data, seconds
+    data, seconds, extra = extract.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    return data, seconds, extra["delay_line"]
 
 
 def stated_loop_delay(path=Path(__file__).resolve().parent.parent / "rtl/cdr_mm.sv"):
@@ -609,7 +609,7 @@ def run_model():
     if stated_loop_delay() != LOOP_DELAY:
         raise ModelError(f"cdr_mm states D = {stated_loop_delay()} words, the plant's pipeline {LOOP_DELAY}")
     started = cpu_seconds()
-    data, parts = measure_corner(workdir)
+    data, parts, delay_line = measure_corner(workdir)
     extracted = cpu_seconds()
 
     pulses = {mode: boost_pulses(data, mode, pad_pulse(mode)) for mode in MODES}
@@ -622,6 +622,7 @@ def run_model():
                          for name in ("word", "code", "dlev_ev", "dlev_od", "state", "locked")}
     (workdir / "plots.json").write_text(json.dumps(plots))
     figures.update(searches)
+    figures.update(delay_line)
     for part, seconds in parts.items():
         figures[f"cpu_extract_{part}_seconds"] = seconds
     figures["extract_cpu_seconds"] = extracted - started

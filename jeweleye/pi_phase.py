@@ -23,6 +23,11 @@ COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd
            "i(vckbuf)", "v(vdd_ckbuf)")
 DELAY_COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_d)", "v(clkb_d)", "v(clk_e)", "v(clkb_e)", "v(vdd_ckbuf)")
 DELAY_CODES = 64
+# A settled window is one period long, so a pulse that ends on the next step is whole on neither
+# side. The duty's span runs 50 ps past the step. The delayed edges there still hold the window's
+# codes, because the pins take 100 ps to move and reach the delay line's switches through two
+# inverters. At tt the clk_d pulse of code 127 ended 12 ps past the step.
+DUTY_SLACK = 50e-12
 DELAY_BITS = 6
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -201,12 +206,40 @@ def window_delays(edges, delayed, count, start=START, code_time=CODE_TIME, settl
     return np.array(found)
 
 
-def delay_table(delays, count):
-    """Mean delay of each delay code over the windows that held it (window i holds code i modulo 64)."""
-    codes = np.arange(count) % DELAY_CODES
-    if count < DELAY_CODES:
-        raise PhaseError(f"{count} windows cannot hold every one of the {DELAY_CODES} delay codes")
-    return np.array([np.mean(delays[codes == code]) for code in range(DELAY_CODES)])
+def delay_table(values, windows):
+    """Mean of each delay code over the windows that held it; window i of a run holds code i modulo 64."""
+    values = np.asarray(values, dtype=float)
+    codes = np.asarray(windows) % DELAY_CODES
+    missing = sorted(set(range(DELAY_CODES)) - set(codes.tolist()))
+    if missing:
+        raise PhaseError(f"the windows hold no delay code {missing[0]}, so there is no table of all {DELAY_CODES}")
+    return np.array([np.mean(values[codes == code]) for code in range(DELAY_CODES)])
+
+
+def window_duty(rises, falls, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD, slack=0.0):
+    """High time over the period, from the last whole high pulse between each window's settling and the next step.
+
+    Where that span holds no whole high pulse it holds a whole low one, and the duty is the rest
+    of the period. slack widens the span past the next step.
+    """
+    duty = []
+    for index in range(count):
+        begin = start + index * code_time + settle
+        end = start + (index + 1) * code_time + slack
+        rise = rises[(rises >= begin) & (rises < end)]
+        fall = falls[(falls >= begin) & (falls < end)]
+        highs = [after - before for before in rise for after in fall[fall > before][:1]]
+        lows = [after - before for before in fall for after in rise[rise > before][:1]]
+        if highs:
+            high = highs[-1]
+        elif lows:
+            high = period - lows[-1]
+        else:
+            raise PhaseError(f"code window {index}: no whole pulse between its settling and the next step")
+        if not 0 < high < period:
+            raise PhaseError(f"code window {index}: a pulse of {high:.4e} s in a period of {period:.4e} s")
+        duty.append(high / period)
+    return np.array(duty)
 
 
 def window_stats(t, v, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD):
@@ -302,71 +335,99 @@ def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_ST
                 job.kill()
                 job.wait()
             log.close()
-    waves = [(run, wave) for run, wave, _ in checked]
+    figures = edge_figures([(run, wave) for run, wave, _ in checked], limited=codes is not None)
+    figures["cpu_seconds"] = sum(seconds for _, _, seconds in checked)
+    return figures
+
+
+# FIGURES
+
+def part_figures(wave, count):
+    """Figures of every window of one run, in window order."""
+    t = wave["time"]
+    level = np.mean(wave["v(vdd_ckbuf)"]) / 2
+    differential = wave["v(out_p)"] - wave["v(out_n)"]
+    part = {
+        "clk_edge": window_edges(crossings(t, wave["v(clk)"], level), count, stop=t[-1]),
+        "clkb_edge": window_edges(crossings(t, wave["v(clkb)"], level), count, stop=t[-1]),
+        "clk_fall": window_edges(crossings(t, wave["v(clk)"], level, rising=False), count, stop=t[-1]),
+        "out_edge": window_edges(crossings(t, differential, 0.0), count, stop=t[-1]),
+    }
+    part["swing"], _ = window_stats(t, differential, count)
+    _, part["common"] = window_stats(t, (wave["v(out_p)"] + wave["v(out_n)"]) / 2, count)
+
+    delay_wave = wave["delay"]
+    for phase, clock in (("ev", "clk"), ("od", "clkb")):
+        edges = crossings(delay_wave["time"], delay_wave[f"v({clock})"], level)
+        delayed = crossings(delay_wave["time"], delay_wave[f"v({clock}_d)"], level)
+        falls = crossings(delay_wave["time"], delay_wave[f"v({clock}_d)"], level, rising=False)
+        copy = crossings(delay_wave["time"], delay_wave[f"v({clock}_e)"], level)
+        part[f"data_clock_delay_{phase}"] = window_delays(edges, delayed, count)
+        part[f"error_clock_delay_{phase}"] = window_delays(edges, copy, count)
+        part[f"data_clock_duty_{phase}"] = window_duty(delayed, falls, count, slack=DUTY_SLACK)
+    return part, mean_power(t, wave["i(vpi)"], wave["v(vdd_pi)"]), mean_power(t, wave["i(vckbuf)"], wave["v(vdd_ckbuf)"])
+
+
+def edge_figures(waves, limited=False):
+    """Every figure of the stepped runs; waves holds (codes, waveform) of each run.
+
+    The first code of a run comes from the operating point. A code is read in the window of the
+    run that steps into it where there is one, and the two readings of its clk edge are compared.
+    The delay tables are taken over the same windows, each by the delay code it held, so a split
+    into runs of 64 codes reads every pair of pi and delay code as one run does. Every window's
+    data-clock delay and duty are also given run by run, in window order. limited marks runs over
+    part of the codes, whose first code counts as measured and which get no linearity.
+    """
+    names = ("clk_edge", "clkb_edge", "clk_fall", "out_edge", "swing", "common")
+    delays = tuple(f"{kind}_clock_{figure}_{phase}" for kind, figure in (("data", "delay"), ("error", "delay"),
+                                                                         ("data", "duty"))
+                   for phase in ("ev", "od"))
+    parts, powers, ckbuf_powers = [], [], []
+    for run, wave in waves:
+        part, power, ckbuf_power = part_figures(wave, len(run))
+        parts.append(part)
+        powers.append(power)
+        ckbuf_powers.append(ckbuf_power)
 
     # PER CODE
-    measured = sorted({code for run in runs for code in run[1:]} | ({runs[0][0]} if codes else set()))
-    names = ("clk_edge", "clkb_edge", "clk_fall", "out_edge", "swing", "common")
+    stepped = {code: (number, index) for number, (run, _) in enumerate(waves)
+               for index, code in enumerate(run) if index > 0}
+    first = {run[0]: (number, 0) for number, (run, _) in enumerate(waves)}
+    read = {**first, **stepped}
+    measured = sorted(set(stepped) | ({waves[0][0][0]} if limited else set()))
     figures = {name: np.full(CODES, np.nan) for name in names}
-    first_seen = {}
-    powers, ckbuf_powers, delays = [], [], []
-    for run, wave in waves:
-        t = wave["time"]
-        level = np.mean(wave["v(vdd_ckbuf)"]) / 2
-        differential = wave["v(out_p)"] - wave["v(out_n)"]
-        count = len(run)
-        part = {
-            "clk_edge": window_edges(crossings(t, wave["v(clk)"], level), count, stop=t[-1]),
-            "clkb_edge": window_edges(crossings(t, wave["v(clkb)"], level), count, stop=t[-1]),
-            "clk_fall": window_edges(crossings(t, wave["v(clk)"], level, rising=False), count, stop=t[-1]),
-            "out_edge": window_edges(crossings(t, differential, 0.0), count, stop=t[-1]),
-        }
-        delay_wave = wave["delay"]
-        for name, clock in (("data_clock_delay_ev", "clk"), ("data_clock_delay_od", "clkb")):
-            edges = crossings(delay_wave["time"], delay_wave[f"v({clock})"], level)
-            delayed = crossings(delay_wave["time"], delay_wave[f"v({clock}_d)"], level)
-            delays.append((name, window_delays(edges, delayed, count)))
-            copy = crossings(delay_wave["time"], delay_wave[f"v({clock}_e)"], level)
-            delays.append((name.replace("data", "error"), window_delays(edges, copy, count)))
-        part["swing"], _ = window_stats(t, differential, count)
-        _, part["common"] = window_stats(t, (wave["v(out_p)"] + wave["v(out_n)"]) / 2, count)
-        powers.append(mean_power(t, wave["i(vpi)"], wave["v(vdd_pi)"]))
-        ckbuf_powers.append(mean_power(t, wave["i(vckbuf)"], wave["v(vdd_ckbuf)"]))
-
-        # The first code of a run comes from the operating point. A code is kept from the run that
-        # steps into it where there is one, and the two readings are compared.
-        for index, code in enumerate(run):
-            if index == 0:
-                first_seen[code] = {name: part[name][0] for name in names}
-                continue
-            for name in names:
-                figures[name][code] = part[name][index]
+    for code, (number, index) in read.items():
+        for name in names:
+            figures[name][code] = parts[number][name][index]
     repeat = []
-    for code, seen in first_seen.items():
-        if np.isnan(figures["clk_edge"][code]):
-            for name in names:
-                figures[name][code] = seen[name]
-        else:
-            difference = (figures["clk_edge"][code] - seen["clk_edge"] + PERIOD / 2) % PERIOD - PERIOD / 2
-            repeat.append(abs(difference))
+    for code, (number, index) in first.items():
+        if code in stepped:
+            other, at = stepped[code]
+            difference = parts[other]["clk_edge"][at] - parts[number]["clk_edge"][index]
+            repeat.append(abs((difference + PERIOD / 2) % PERIOD - PERIOD / 2))
     if np.any(np.isnan(figures["clk_edge"][measured])):
         raise PhaseError("a code was not measured")
+
+    # DELAY LINES
+    windows = [read[code] for code in measured]
+    readings = {name: np.array([parts[number][name][index] for number, index in windows]) for name in delays}
+    held = [index for _, index in windows]
+    if set(np.array(held) % DELAY_CODES) == set(range(DELAY_CODES)):
+        for name in delays:
+            if not name.startswith("error"):
+                figures[name] = delay_table(readings[name], held)
+    for phase in ("ev", "od"):
+        figures[f"error_clock_delay_{phase}"] = float(np.mean(readings[f"error_clock_delay_{phase}"]))
+        figures[f"data_clock_runs_{phase}"] = [parts[number][f"data_clock_delay_{phase}"] for number in range(len(parts))]
+        figures[f"data_clock_duty_runs_{phase}"] = [parts[number][f"data_clock_duty_{phase}"]
+                                                    for number in range(len(parts))]
 
     figures.update(
         codes=np.array(measured),
         power=float(np.mean(powers)), ckbuf_power=float(np.mean(ckbuf_powers)),
-        repeat=float(max(repeat)) if repeat else 0.0,
-        cpu_seconds=sum(seconds for _, _, seconds in checked))
+        repeat=float(max(repeat)) if repeat else 0.0)
     figures["clk_duty"] = ((figures["clk_fall"] - figures["clk_edge"]) % PERIOD) / PERIOD
-    for name in ("data_clock_delay_ev", "data_clock_delay_od"):
-        found = [values for each, values in delays if each == name]
-        if len(found) == 1 and found[0].size >= DELAY_CODES:
-            figures[name] = delay_table(found[0], found[0].size)
-    for name in ("error_clock_delay_ev", "error_clock_delay_od"):
-        found = [values for each, values in delays if each == name]
-        if len(found) == 1:
-            figures[name] = float(np.mean(found[0]))
-    if codes is not None:
+    if limited:
         return figures
 
     inl, dnl = linearity(figures["clk_edge"])

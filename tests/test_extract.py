@@ -1,6 +1,7 @@
 import json
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -288,11 +289,13 @@ def test_full_data_without_ac_fails(tmp_path):
 def test_lane_figures_leave_out_what_was_not_run(tmp_path):
     data = extract.load(written(tmp_path, lane_table()))
     seconds = {"front_end": 10.0, "pi_phase": 200.0, "sweep": 30.0, "dac": 50.0, "other": 1.0, "python": 2.0}
-    rows = extract.figures(data, seconds, {"spread": {"ev": 3e-12, "od": 3e-12}, "stepped_duty": 0.5})
+    rows = extract.figures(data, seconds, {"spread": {"ev": 3e-12, "od": 3e-12}, "stepped_duty": 0.5,
+                                           "delay_line": {"ckdelay_range_ps": 250.0}})
     assert "long_main_cursor_mv" in rows and "short_main_cursor_mv" not in rows
     assert "boost_db_c15" not in rows and "limit_swing_mv" not in rows
     assert rows["decision_delay_od_ps"] == pytest.approx(33.0)
     assert rows["extract_cpu_seconds"] == pytest.approx(293.0)
+    assert rows["ckdelay_range_ps"] == pytest.approx(250.0)
 
 
 def test_run_without_its_inputs_fails(tmp_path):
@@ -338,3 +341,83 @@ def test_data_clock_delay_round_trips(tmp_path):
     extract.save(data, tmp_path / "again.json")
     again = extract.load(tmp_path / "again.json")
     assert again.data_clock_delay["od"][63] == pytest.approx(402e-12)
+
+
+# DELAY LINE FROM THE INTERPOLATOR'S RUN
+
+def stepped_found(ev=None, od=None):
+    codes = np.arange(64)
+    return {"clk_edge": np.full(128, 1e-10), "clkb_edge": np.full(128, 6e-10), "clk_duty": np.full(128, 0.5),
+            "data_clock_delay_ev": 100e-12 + 4e-12 * codes if ev is None else ev,
+            "data_clock_delay_od": 102e-12 + 4e-12 * codes if od is None else od,
+            "error_clock_delay_ev": 90e-12, "error_clock_delay_od": 91e-12,
+            "data_clock_runs_ev": [100e-12 + 4e-12 * (np.arange(65) % 64), 100e-12 + 4e-12 * (np.arange(65) % 64)],
+            "data_clock_runs_od": [102e-12 + 4e-12 * (np.arange(65) % 64), 102e-12 + 4e-12 * (np.arange(65) % 64)],
+            "data_clock_duty_runs_ev": [0.5 + 0.0005 * (np.arange(65) % 64)] * 2,
+            "data_clock_duty_runs_od": [np.full(65, 0.49)] * 2,
+            "cpu_seconds": 400.0}
+
+
+def test_interpolator_run_gives_the_delay_line(monkeypatch, tmp_path):
+    from jeweleye import pi_phase
+
+    asked = {}
+
+    def measure_edges(header, netlists, workdir, **options):
+        asked.update(options)
+        return stepped_found()
+
+    monkeypatch.setattr(pi_phase, "measure_edges", measure_edges)
+    setup = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", workdir=tmp_path)
+    edges = extract.interpolator_edges(setup)
+    assert asked["jobs"] == extract.PI_PARTS == 1
+    found = extract.delay_line_figures(edges)
+    assert found["ckdelay_range_ps"] == pytest.approx(252.0)
+    assert found["ckdelay_step_max_ps"] == pytest.approx(4.0)
+    assert found["ckdelay_reversed_steps"] == 0
+    assert found["ckdelay_behind_clk_e_code0_ps"] == pytest.approx(11.0)
+    assert found["ckdelay_duty_min_pct"] == pytest.approx(49.0)
+    assert found["ckdelay_duty_max_pct"] == pytest.approx(50.0 + 0.05 * 63)
+    assert found["ckdelay_table_range_ps"] == pytest.approx(252.0)
+
+
+def test_delay_line_counts_a_reversed_step_as_a_magnitude():
+    ev = 100e-12 + 4e-12 * np.arange(64)
+    ev[31:] -= 9e-12
+    edges = {"data_clock_delay": {"ev": ev, "od": 100e-12 + 4e-12 * np.arange(64)},
+             "data_clock_runs": {"ev": [np.concatenate([ev, ev, ev[:1]])], "od": [100e-12 + 4e-12 * (np.arange(129) % 64)]},
+             "error_clock_delay": {"ev": 90e-12, "od": 90e-12},
+             "data_clock_duty": {"ev": [np.full(129, 0.5)], "od": [np.full(129, 0.5)]}}
+    found = extract.delay_line_figures(edges)
+    assert found["ckdelay_reversed_steps"] == 2
+    assert found["ckdelay_step_max_ps"] == pytest.approx(5.0)
+    assert found["ckdelay_step_min_ps"] == pytest.approx(-5.0)
+    assert found["ckdelay_range_ps"] == pytest.approx(243.0)
+
+
+def test_delay_line_takes_the_worse_pass_not_the_mean():
+    # Two passes read code 40 1.5 ps apart: the table's mean halves the step into it, the row takes it whole.
+    runs = [100e-12 + 4e-12 * (np.arange(65) % 64) for _ in range(2)]
+    runs[1][40] += 1.5e-12
+    runs[1][63] -= 1e-12
+    table = np.mean([run[:64] for run in runs], axis=0)
+    edges = {"data_clock_delay": {"ev": table, "od": table}, "data_clock_runs": {"ev": runs, "od": runs},
+             "error_clock_delay": {"ev": 90e-12, "od": 90e-12},
+             "data_clock_duty": {"ev": [np.full(65, 0.5)] * 2, "od": [np.full(65, 0.5)] * 2}}
+    found = extract.delay_line_figures(edges)
+    assert found["ckdelay_step_max_ps"] == pytest.approx(5.5)
+    assert found["ckdelay_table_step_max_ps"] == pytest.approx(4.75)
+    assert found["ckdelay_range_ps"] == pytest.approx(251.0)
+    assert found["ckdelay_table_range_ps"] == pytest.approx(251.5)
+    assert found["ckdelay_behind_clk_e_code0_ps"] == pytest.approx(10.0)
+
+
+def test_interpolator_run_without_the_duty_table_fails(monkeypatch, tmp_path):
+    from jeweleye import pi_phase
+
+    found = stepped_found()
+    del found["data_clock_duty_runs_od"]
+    monkeypatch.setattr(pi_phase, "measure_edges", lambda *args, **options: found)
+    setup = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", workdir=tmp_path)
+    with pytest.raises(ExtractError, match="duty"):
+        extract.interpolator_edges(setup)

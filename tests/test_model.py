@@ -415,7 +415,8 @@ def test_main_prints_every_row_figure(monkeypatch, tmp_path, capsys):
         phase = np.full(words, stateye.mm_zero(model.mode_pulse(data, mode)))
         return word_trace(phase, np.full(words, 7)), ACQUIRING
 
-    monkeypatch.setattr(model, "measure_corner", lambda workdir: (data, {"front_end": 1.0}))
+    delay_line = {"ckdelay_range_ps": 248.0, "ckdelay_step_max_ps": 4.6, "ckdelay_reversed_steps": 0}
+    monkeypatch.setattr(model, "measure_corner", lambda workdir: (data, {"front_end": 1.0}, delay_line))
     monkeypatch.setattr(model, "pad_pulse", lambda mode: pad())
     monkeypatch.setattr(model, "closed_loop", locked_trace)
     assert model.main([]) == 0
@@ -423,6 +424,8 @@ def test_main_prints_every_row_figure(monkeypatch, tmp_path, capsys):
     for name in ("timing_margin_long_ui", "timing_margin_short_ui", "dlev_span_margin_mv", "lock_words"):
         assert math.isfinite(float(printed[name])), name
     assert int(printed["lock_words"]) == 100
+    assert float(printed["ckdelay_range_ps"]) == pytest.approx(248.0)
+    assert int(printed["ckdelay_reversed_steps"]) == 0
     assert int(printed["loop_delay_words"]) == 6
     assert float(printed["cpu_extract_front_end_seconds"]) == 1.0
     plots = json.loads((tmp_path / "run" / "plots.json").read_text())
