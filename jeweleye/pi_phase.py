@@ -23,12 +23,12 @@ COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd
            "i(vckbuf)", "v(vdd_ckbuf)")
 DELAY_COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_d)", "v(clkb_d)", "v(clk_e)", "v(clkb_e)", "v(vdd_ckbuf)")
 DELAY_CODES = 64
+DELAY_BITS = 6
 # A settled window is one period long, so a pulse that ends on the next step is whole on neither
 # side. The duty's span runs 50 ps past the step. The delayed edges there still hold the window's
 # codes, because the pins take 100 ps to move and reach the delay line's switches through two
 # inverters. At tt the clk_d pulse of code 127 ended 12 ps past the step.
 DUTY_SLACK = 50e-12
-DELAY_BITS = 6
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -379,9 +379,8 @@ def edge_figures(waves, limited=False):
     part of the codes, whose first code counts as measured and which get no linearity.
     """
     names = ("clk_edge", "clkb_edge", "clk_fall", "out_edge", "swing", "common")
-    delays = tuple(f"{kind}_clock_{figure}_{phase}" for kind, figure in (("data", "delay"), ("error", "delay"),
-                                                                         ("data", "duty"))
-                   for phase in ("ev", "od"))
+    delays = ("data_clock_delay_ev", "data_clock_delay_od", "error_clock_delay_ev", "error_clock_delay_od",
+              "data_clock_duty_ev", "data_clock_duty_od")
     parts, powers, ckbuf_powers = [], [], []
     for run, wave in waves:
         part, power, ckbuf_power = part_figures(wave, len(run))

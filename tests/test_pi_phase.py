@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ from jeweleye.pi_phase import (CK0_CROSS, CODE_TIME, CODES, PERIOD, START, STEP,
                                crossings, linearity, read_waveform, window_edges)
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 RAMP = 40e-12
 VDD = 1.8
 
@@ -363,3 +365,35 @@ def test_runs_that_miss_a_delay_code_give_no_table():
     assert "data_clock_delay_ev" not in found and "data_clock_duty_od" not in found
     assert found["error_clock_delay_ev"] == pytest.approx(30e-12, abs=0.01e-12)
     assert list(found["codes"]) == list(range(41))
+
+
+# DECK
+
+def clock_cells(text, cell, clocks):
+    """Instances of a subcircuit with a pin on one of the clocks: name, cell, and each clock pin's place."""
+    from jeweleye.extract import elements
+
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I).group(0)
+    found = {}
+    for line in elements(body)[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0].lower() != "x":
+            continue
+        nodes, model = [word.lower() for word in words[1:-1]], words[-1].lower()
+        places = {place: clocks[node] for place, node in enumerate(nodes) if node in clocks}
+        if places:
+            found[words[0].lower()] = (model, places)
+    return found
+
+
+def test_deck_places_every_demux_cell_on_the_data_clock():
+    demux = (ROOT / "circuits/demux.sp").read_text()
+    expected = clock_cells(demux, "demux", {"clk": "clk", "clkb": "clkb"})
+    late = expected.pop("xlate")
+    assert late[0] == "demux_late"
+    expected.update(clock_cells(demux, "demux_late", {"clk": "clk", "clkb": "clkb"}))
+    deck = ".subckt deck\n" + (ROOT / "benches/pi.sp").read_text().split("\n", 1)[1] + "\n.ends\n"
+    placed = {name: cell for name, cell in clock_cells(deck, "deck", {"clk_d": "clk", "clkb_d": "clkb"}).items()
+              if cell[0].startswith("demux")}
+    assert placed == expected
+    assert set(placed) == {"xca", "xcb", "xp1", "xn1"}

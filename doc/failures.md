@@ -569,3 +569,28 @@ changed. Figures are from the schematic unless an entry says otherwise.
   sweep places its pulses from the clk phase of code 0, which moved by 0.9 and 0.5 ps, and with
   3 ps between its offsets it resolves the decision instant only to about 3 ps. With the old
   settings alone, two placements 5.4 ps apart at ss_hot gave delays 1.5 and 2.75 ps apart.
+- **The whole demux loaded the stepped pi run.** The deck carried all 556 transistors of the demux
+  only as the load of clk_d and clkb_d. It now places just the cells whose gates sit on those
+  clocks (the Johnson counter with its inverter and its phase buffers' first stages, and the first
+  two inverters of each late-clock chain). The slicers' outputs leave through their output latch
+  and buffers, so the capture flip-flops behind them were dropped too. Against the whole demux, on
+  the same 17603 time points:
+
+  | corner | CPU s before | CPU s after | clk, clkb, clk fall | delay tables | clk and clk_d duty |
+  |---|---|---|---|---|---|
+  | tt | 893 | 580 | within 0.001 ps | within 0.003 ps | within 0.001 % |
+  | ss_hot | 791 | 557 | within 0.005 ps | within 0.002 ps | within 0.001 % |
+  | ff_cold | 935 | 678 | within 0.002 ps | within 0.002 ps | within 0.001 % |
+
+  The CPU figures before are from the model bench's extraction and after from the stepped run
+  alone on the same corner files, both with other runs on the machine. Most of the rest is still
+  matrix loading (431 of 547 s of analysis at tt). In a whole model bench run at tt the stepped
+  run took 632 s and the extraction 1090 s instead of 1328 s. Every margin row and lock word came
+  out as before to the fourth digit, the centring moved by 0.0001 UI and the sweep's odd decision
+  delay by 0.13 ps.
+- **A split pi run moved the edges again.** Run as two halves at once, the stepped run took 346 s
+  of wall time at tt instead of 591 s (676 CPU s instead of 580). The second half starts from its
+  operating point at code 64, and its clk and clkb edges stayed up to 2.4 and 4.3 ps off the
+  one-run edges over the next 30 codes before they settled to within 0.3 ps, because the clock
+  buffer's input coupling takes some 80 ns to settle. The extraction keeps one run. The delay
+  tables are now taken over the windows of every run, so a split would still give them.
