@@ -751,7 +751,7 @@ def interpolator_edges(setup):
     duty = {phase: [numbers([float(x) for x in run], f"data_clock_duty_runs.{phase}", low=0.0, high=1.0)
                     for run in found[f"data_clock_duty_runs_{phase}"]] for phase in ("ev", "od")}
     return {**edges, "data_clock_delay": lags, "error_clock_delay": copy, "data_clock_runs": passes,
-            "data_clock_duty": duty, "stepped_duty": float(np.mean(found["clk_duty"])),
+            "data_clock_duty": duty, "stepped_duty": float(np.mean(found["clk_duty"])), "repeat": found["repeat"],
             "seconds": found["cpu_seconds"]}
 
 
@@ -863,7 +863,7 @@ def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, l
         sweep_clock_delay=sweep["sweep_clock_delay"], scope=scope)
     save(data, setup.workdir / "corner.json")
     data = load(setup.workdir / "corner.json")
-    return data, seconds, {"spread": sweep["spread"], "stepped_duty": edges["stepped_duty"],
+    return data, seconds, {"spread": sweep["spread"], "stepped_duty": edges["stepped_duty"], "repeat": edges["repeat"],
                            "delay_line": delay_line_figures(edges)}
 
 
@@ -895,6 +895,7 @@ def figures(data, seconds, extra):
     rows["clk_edge_code0_ps"] = 1e12 * data.clk_edge[0]
     rows["duty_percent"] = 100 * data.duty
     rows["stepped_duty_percent"] = 100 * extra["stepped_duty"]
+    rows["clk_code0_repeat_ps"] = 1e12 * extra["repeat"]
     rows.update(extra["delay_line"])
     for name in ("err_ev", "trim_ev"):
         rows[f"dac_{name}_code0_mv"] = 1e3 * data.dac[name][0]

@@ -289,7 +289,7 @@ def test_full_data_without_ac_fails(tmp_path):
 def test_lane_figures_leave_out_what_was_not_run(tmp_path):
     data = extract.load(written(tmp_path, lane_table()))
     seconds = {"front_end": 10.0, "pi_phase": 200.0, "sweep": 30.0, "dac": 50.0, "other": 1.0, "python": 2.0}
-    rows = extract.figures(data, seconds, {"spread": {"ev": 3e-12, "od": 3e-12}, "stepped_duty": 0.5,
+    rows = extract.figures(data, seconds, {"spread": {"ev": 3e-12, "od": 3e-12}, "stepped_duty": 0.5, "repeat": 1e-12,
                                            "delay_line": {"ckdelay_range_ps": 250.0}})
     assert "long_main_cursor_mv" in rows and "short_main_cursor_mv" not in rows
     assert "boost_db_c15" not in rows and "limit_swing_mv" not in rows
@@ -347,7 +347,7 @@ def test_data_clock_delay_round_trips(tmp_path):
 
 def stepped_found(ev=None, od=None):
     codes = np.arange(64)
-    return {"clk_edge": np.full(128, 1e-10), "clkb_edge": np.full(128, 6e-10), "clk_duty": np.full(128, 0.5),
+    return {"clk_edge": np.full(128, 1e-10), "clkb_edge": np.full(128, 6e-10), "clk_duty": np.full(128, 0.5), "repeat": 0.0,
             "data_clock_delay_ev": 100e-12 + 4e-12 * codes if ev is None else ev,
             "data_clock_delay_od": 102e-12 + 4e-12 * codes if od is None else od,
             "error_clock_delay_ev": 90e-12, "error_clock_delay_od": 91e-12,
