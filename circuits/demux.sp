@@ -35,16 +35,16 @@ Xfs s3 s1 ckn ckp vdd vss demux_tg
 .ends demux_dff
 
 * LATE CLOCK
-* Two equal inverter chains give clkb and clk about 260 ps later at tt (340 ps at ss_hot,
-* 200 ps at ff_cold). The delay follows the slicers' own delay over the corners.
+* Two equal inverter chains give clkb and clk about 205 ps later at tt (275 ps at ss_hot,
+* 160 ps at ff_cold). The delay follows the slicers' own delay over the corners.
 .subckt demux_late clk clkb clk_late clkb_late vdd vss
 Xp1 clkb clkb_1 vdd vss demux_inv                                       $ minimum, small load on the ckbuf
-Xp2 clkb_1 clkb_2 vdd vss demux_inv l=0.35                              $ long channel sets the delay
-Xp3 clkb_2 clkb_3 vdd vss demux_inv l=0.35
+Xp2 clkb_1 clkb_2 vdd vss demux_inv l=0.25                              $ long channel sets the delay, setup shared by the two captures
+Xp3 clkb_2 clkb_3 vdd vss demux_inv l=0.25
 Xp4 clkb_3 clkb_late vdd vss demux_inv wn=0.84 wp=1.68                  $ two flip-flops and 20 um, sharp edge
 Xn1 clk clk_1 vdd vss demux_inv
-Xn2 clk_1 clk_2 vdd vss demux_inv l=0.35
-Xn3 clk_2 clk_3 vdd vss demux_inv l=0.35
+Xn2 clk_1 clk_2 vdd vss demux_inv l=0.25
+Xn3 clk_2 clk_3 vdd vss demux_inv l=0.25
 Xn4 clk_3 clk_late vdd vss demux_inv wn=0.84 wp=1.68
 .ends demux_late
 
@@ -94,8 +94,9 @@ Xeb2 e_od_n e_od_b vdd vss demux_inv wn=0.84 wp=1.68
 
 * EVEN RETIMING
 * A slicer near its threshold answers up to about 480 ps after clk at ss_hot, which leaves too
-* little setup before clkb. The even bits are therefore taken on the late copy of clkb, still
-* 340 ps or more ahead of the next even decision, and held for the clk-side phases.
+* little setup before clkb. The even bits are therefore taken on the late copy of clkb and held
+* for the clk-side phases. The late edge leaves about 190 ps of setup here at ss_hot and 165 ps
+* into the phase flip-flops, whose earliest edge is a_n falling ahead of a_p.
 Xlate clk clkb clk_late clkb_late vdd vss demux_late
 Cw_clk_late clk_late vss 4f                                             $ 20 um
 Cw_clkb_late clkb_late vss 4f                                           $ 20 um

@@ -262,12 +262,31 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ff_cold | 203.8 | 11.5 | 216.1 | 204.2 | 4.08 | 49.1 to 50.0 | 1.38 |
 
   The copy draws 0.77, 0.72 and 0.83 mW at tt, ss_hot and ff_cold in the demux bench.
-- **Retimed even bits short of setup at ss_hot (open).** The even bits retimed on the late clkb
-  keep only 73.5 ps (code 0) and 63.3 ps (code 63) of setup to spare into the phase flip-flops at
-  ss_hot, against 100 ps. That path runs wholly on clk_d inside the demux, so the copy does not
-  move it. The deck from before the copy, run at ss_hot with the same cells, gave 77.9 ps there at
-  code 0 (its code 63 failed on hold, with 40 wrong bits). The 133 ps in the clock buffer table
-  above was taken before setup into the phase flip-flops was timed to the earlier edge.
+- **Retimed even bits short of setup at ss_hot.** The even bits retimed on the late clkb kept
+  only 73.5 ps (code 0) and 63.3 ps (code 63) of setup to spare into the phase flip-flops at
+  ss_hot, against 100 ps. That path runs wholly on clk_d inside the demux, so the error-clock copy
+  did not move it. The bench's own timing at ss_hot shows the path. clkb_late rose 862 to 871 ps
+  after clk_d, ed and ee followed 207 to 221 ps later, and the first capturing edge after the next
+  clk_d rise was a_n falling, which closes the masters of Xd4 and Xe4 ahead of a_p, 265 to 280 ps
+  after that rise. With 124 ps of flip-flop setup that left 73.5 and 63.3 ps, while the same bits
+  kept about 280 ps of setup into Xed and Xee. The middle stages of both late chains are now
+  L=0.25 instead of 0.35, which moves the late clkb from 364 to 272 ps behind clkb at ss_hot (274
+  to 204 ps at tt, 214 to 159 ps at ff_cold) and shares the slack between the two captures. The
+  loads on clk and clkb are unchanged. The bench's estimate of the late clock for its setup
+  replica went from 0.27 to 0.215 ns with it, so the first trial at ff_cold still leads by 111 ps.
+  The demux bench (schematic, codes 0 and 63, each pair given as code 0 / code 63) now gives:
+
+  | corner | flip-flop setup (ps) | even spare (ps) | retimed spare (ps) | odd spare (ps) | least hold (ps) | wrong bits |
+  |---|---|---|---|---|---|---|
+  | tt | 87.7 | 260.4 / 270.8 | 267.4 / 266.5 | 200.4 / 210.9 | 324.3 / 141.6 | 0 |
+  | ss_hot | 116.7 | 192.7 / 195.1 | 174.3 / 164.7 | 114.5 / 124.3 | 270.4 / 51.9 | 0 |
+  | ff_cold | 65.9 | 369.9 / 371.3 | 330.3 / 329.9 | 263.1 / 260.9 | 364.1 / 214.4 | 0 |
+
+  The odd captures did not change. Their spare at ss_hot rose from 107.2 to 114.5 ps only because
+  the replica's setup figure fell from 123.7 to 116.7 ps. Its trials now fall at other leads, and
+  the figure is the last passing trial of its edge, up to 10 ps above the true setup. The earlier
+  late clock also raised the hold of the even error bits at Xee at code 63 from 52.5 to 145.2 ps at
+  ss_hot. The least hold is still that of the odd error bits at code 63.
 
 ## Logic in the simulator
 
