@@ -287,6 +287,12 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the figure is the last passing trial of its edge, up to 10 ps above the true setup. The earlier
   late clock also raised the hold of the even error bits at Xee at code 63 from 52.5 to 145.2 ps at
   ss_hot. The least hold is still that of the odd error bits at code 63.
+- **Demux bench step limit.** We tried a 40 ps step limit in place of 20 ps to cut the bench's
+  cost. It took 17 % fewer time points at ss_hot and 16 % at tt (508 against 598 CPU s and 535
+  against 603 CPU s on a shared machine), but it moved the setup and hold figures by up to 16.7 ps
+  and the flip-flop setup by 6.4 ps, so the limit stays at 20 ps. The step is mostly set by the
+  truncation error, not by the limit. The run's length is set by the setup sweep, whose 116 trials
+  must reach the failing lead from ff_cold to ss_hot at code 0, and by the 54 cycles at code 63.
 
 ## Logic in the simulator
 
