@@ -518,7 +518,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   starts its first code 10 ns after the operating point. At ss_hot code 0 read 5.45 ps apart at
   the start and at the end of the run. With a 60 ns wait it read 2.85 ps apart, codes 1 to 50
   moved 1.0 to 1.3 ps earlier and codes above 96 less than 0.05 ps, for 19 % more CPU time
-  (636 CPU s, /work/runs/lead/pi_ss_hot_start60, schematic). Settling to 0.3 ps would need about
+  (636 CPU s, the stepped run alone with the wait changed, schematic). Settling to 0.3 ps would need about
   230 ns, so the run keeps its 10 ns wait and the model prints the code-0 repeat
   (`clk_code0_repeat_ps`). The bias is part of the INL figures until the run starts settled.
 - **Limiting run decayed on one side.** The first overdrive started at its negative level, so the
