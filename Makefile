@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane lane-settings model eye model-plots startup pi pi-fit demux demux-deck ckdelay dac extract crossed logic lint signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings model eye model-plots startup pi pi-fit demux demux-deck ckdelay dac extract crossed logic lint cdr-delay-fault signoff check clean
 
 all: channel rtl
 
@@ -80,6 +80,16 @@ pi-fit: all
 crossed: all
 	$(if $(BENCH),,$(error BENCH is not set))
 	$(SIGNOFF) sim corners/crossed.toml $(BENCH) --corner $(CORNER) -j 1 $(if $(SAMPLES),--samples $(SAMPLES))
+
+# LOOP DELAY FAULT
+# The model bench on a copy with one more word of loop delay in cdr_mm. It moves timing_margin_long
+# without failing it, so it is a recorded run and not a [[fault]] of the configuration.
+FAULT_COPY := build/faults/cdr_loop_delay
+cdr-delay-fault:
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/cdr_loop_delay.patch
+	$(MAKE) -C $(FAULT_COPY) model CORNER=$(CORNER)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
