@@ -21,6 +21,8 @@ CELLS = ("bias", "ctle", "slicer_data", "slicer_err", "ckbuf")
 RATIO_LOW = 1.2
 RATIO_HIGH = 2.9
 BRACKET_MARGIN = 0.015  # V, covers the offset where the ref difference is near zero
+MOVES = 4  # searches past an end before a threshold counts as missing
+OVERLAP_STEPS = 4
 
 # The decision of the second clock edge of each phase is read just before its next edge
 READ_EVEN = 2.5e-9
@@ -176,10 +178,25 @@ def bracket(diff):
     return center - half, center + half
 
 
-def bisection_lines(err, trim, diffs, vdd):
+def moved(first_low, first_high, side):
+    # The next bracket has the same width, so the same resolution, and overlaps the end reached
+    # by a few steps, so a threshold just past that end still lies inside it.
+    width = first_high - first_low
+    overlap = OVERLAP_STEPS * width / 2 ** STEPS
+    if side < 0:
+        return first_low + overlap - width, first_low + overlap
+    return first_high - overlap, first_high - overlap + width
+
+
+def first_brackets(diffs):
+    return {pair: {name: bracket(diffs[name][pair[0] if name.startswith("err") else pair[1]]) for name in SLICERS}
+            for pair in ROUNDS}
+
+
+def bisection_lines(err, trim, brackets, vdd):
     lines = [f"* ERROR CODE {err}, TRIM CODE {trim}", set_code(err, trim)]
     for name in SLICERS:
-        low, high = bracket(diffs[name][err if name.startswith("err") else trim])
+        low, high = brackets[name]
         lines.append(f"let low_{name} = {low:.6f}")
         lines.append(f"let high_{name} = {high:.6f}")
         lines.append(f"let first_low_{name} = low_{name}")
@@ -231,7 +248,7 @@ def delay_lines(vdd):
     return lines
 
 
-def deck_text(header, netlists, vdd, rounds, diffs, delay):
+def deck_text(header, netlists, vdd, rounds, brackets, delay):
     control = [".control", "set num_threads=1"]
     for name in SLICERS:
         control.append(f"let test_{name} = 0")
@@ -239,7 +256,7 @@ def deck_text(header, netlists, vdd, rounds, diffs, delay):
             control.append(f"let {kind}_{name} = 0")
     control.append("let power = 0")
     for err, trim in rounds:
-        control += bisection_lines(err, trim, diffs, vdd)
+        control += bisection_lines(err, trim, brackets[(err, trim)], vdd)
     if delay:
         control += delay_lines(vdd)
     control += ['echo "done"', ".endc", ".end", ""]
@@ -283,14 +300,42 @@ def parse_log(text):
     return ref, bisected, delay, power
 
 
-def bisected_threshold(low, high, first_low, first_high):
-    # A search that never left an end of its bracket has no threshold inside it.
+def bracket_end(low, high, first_low, first_high):
+    """-1 or 1 for a search that never left the low or the high end of its bracket, else 0."""
     resolution = (first_high - first_low) / 2 ** STEPS
     if not first_low < first_high:
         raise DacError(f"empty bracket {first_low} to {first_high}")
-    if low - first_low < resolution / 2 or first_high - high < resolution / 2:
+    if low - first_low < resolution / 2:
+        return -1
+    if first_high - high < resolution / 2:
+        return 1
+    return 0
+
+
+def bisected_threshold(low, high, first_low, first_high):
+    # A search that never left an end of its bracket has no threshold inside it.
+    if bracket_end(low, high, first_low, first_high):
         raise DacError(f"threshold at the end of its bracket {first_low:.4f} to {first_high:.4f} V")
     return (low + high) / 2
+
+
+def settle(results, search, moves=MOVES):
+    """Thresholds from bisection results (low, high, first low, first high), moving the bracket of
+    any search that ended at an end. search takes {key: (low, high)} and returns the results of
+    those keys. Returns the thresholds and the number of searches moved."""
+    results = dict(results)
+    count = 0
+    for _ in range(moves):
+        pending = {key: moved(result[2], result[3], side) for key, result in results.items()
+                   if (side := bracket_end(*result))}
+        if not pending:
+            break
+        found = search(pending)
+        if set(found) != set(pending):
+            raise DacError("moved bisections missing for some codes")
+        results.update(found)
+        count += len(pending)
+    return {key: bisected_threshold(*result) for key, result in results.items()}, count
 
 
 def interpolate(diff, codes, thresholds):
@@ -410,26 +455,46 @@ def tabulate(header, netlists, workdir, jobs=1, extras=None, usage=None):
     diffs = {name: [ref[code][index] for code in range(CODES)] for index, name in enumerate(SLICERS)}
 
     # BISECTIONS
-    jobs = max(1, min(jobs, len(ROUNDS)))
-    shares = [ROUNDS[index::jobs] for index in range(jobs)]
-    texts = [deck_text(header, netlists, vdd, share, diffs, delay=extras is not None and (ZERO, ZERO) in share)
-             for share in shares]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(lambda item: run_deck(workdir, f"dac{item[0]}", item[1]), enumerate(texts)))
-    seconds += sum(cpu for _, cpu in runs)
-    bisected, delay, power = {}, None, None
-    for log, _ in runs:
-        part = parse_log(log)
-        bisected.update(part[1])
-        delay = part[2] if part[2] is not None else delay
-        power = part[3] if part[3] is not None else power
-    if sorted(bisected) != sorted(ROUNDS):
-        raise DacError("bisections missing for some codes")
+    # A search that ends at an end of its bracket is run again with its bracket moved past that
+    # end. Only those rounds are rerun, and the other slicers of a round keep their first bracket.
+    first = first_brackets(diffs)
+    measured = {"seconds": seconds, "delay": None, "power": None, "decks": 0}
+
+    def search(pending):
+        rounds = [pair for pair in ROUNDS if any(key[0] == pair for key in pending)]
+        count = max(1, min(jobs, len(rounds)))
+        shares = [rounds[index::count] for index in range(count)]
+        label = "dac" if measured["decks"] == 0 else f"dac_move{measured['decks']}_"
+        measured["decks"] += 1
+        texts = []
+        for share in shares:
+            brackets = {pair: {name: pending.get((pair, name), first[pair][name]) for name in SLICERS} for pair in share}
+            texts.append(deck_text(header, netlists, vdd, share, brackets,
+                                   delay=extras is not None and (ZERO, ZERO) in share))
+        with ThreadPoolExecutor(max_workers=count) as pool:
+            runs = list(pool.map(lambda item: run_deck(workdir, f"{label}{item[0]}", item[1]), enumerate(texts)))
+        measured["seconds"] += sum(cpu for _, cpu in runs)
+        results = {}
+        for log, _ in runs:
+            _, bisected, delay, power = parse_log(log)
+            measured["delay"] = delay if delay is not None else measured["delay"]
+            measured["power"] = power if power is not None else measured["power"]
+            for pair, values in bisected.items():
+                for index, name in enumerate(SLICERS):
+                    if (pair, name) in pending:
+                        results[(pair, name)] = values[index]
+        if set(results) != set(pending):
+            raise DacError("bisections missing for some codes")
+        return results
+
+    everything = {(pair, name): first[pair][name] for pair in ROUNDS for name in SLICERS}
+    thresholds, moves = settle(search(everything), search)
+    seconds, delay, power = measured["seconds"], measured["delay"], measured["power"]
     tables = {}
     found = {}
-    for index, name in enumerate(SLICERS):
+    for name in SLICERS:
         group = 0 if name.startswith("err") else 1
-        found[name] = {pair[group]: bisected_threshold(*bisected[pair][index]) for pair in ROUNDS}
+        found[name] = {pair[group]: thresholds[(pair, name)] for pair in ROUNDS}
         table = interpolate(diffs[name], list(found[name]), list(found[name].values()))
         check_monotonic(table, name)
         tables[name] = [float(value) for value in table]
@@ -439,6 +504,7 @@ def tabulate(header, netlists, workdir, jobs=1, extras=None, usage=None):
         extras["bisected"] = found
         extras["delay"] = dict(zip(SLICERS, delay)) if delay else None
         extras["power"] = power
+        extras["moves"] = moves
     return tables
 
 
@@ -472,6 +538,8 @@ def main():
         print(f"# {code:4d} " + " ".join(f"{tables[name][code] * 1e3:8.2f}" for name in SLICERS))
     print("# bisected: " + ", ".join(f"{name} " + " ".join(f"{code}:{value * 1e3:.1f}" for code, value in extras["bisected"][name].items())
                                      for name in SLICERS))
+    if extras["moves"]:
+        print(f"# bisections rerun with a moved bracket: {extras['moves']}")
 
     # FIGURES
     for name, value in figures(tables).items():

@@ -86,6 +86,74 @@ def test_bisected_threshold_inside_and_at_the_ends():
         dac.bisected_threshold(0.1, 0.1, 0.2, 0.2)
 
 
+def bisect(threshold, calls):
+    # Bisects like the deck, whose slicer reads high once the test offset passes its threshold.
+    def search(brackets):
+        calls.append(dict(brackets))
+        results = {}
+        for key, (first_low, first_high) in brackets.items():
+            low, high = first_low, first_high
+            for _ in range(dac.STEPS):
+                test = (low + high) / 2
+                if test > threshold[key]:
+                    high = test
+                else:
+                    low = test
+            results[key] = (low, high, first_low, first_high)
+        return results
+    return search
+
+
+def test_settle_leaves_a_threshold_inside_its_bracket_alone():
+    calls = []
+    search = bisect({"a": 0.1234}, calls)
+    found, moves = dac.settle(search({"a": (0.0, 0.256)}), search)
+    assert found["a"] == pytest.approx(0.1234, abs=0.256 / 2 ** dac.STEPS)
+    assert moves == 0 and len(calls) == 1
+
+
+def test_settle_moves_past_either_end():
+    width = 0.256
+    resolution = width / 2 ** dac.STEPS
+    threshold = {"top": 0.60, "bottom": -0.30, "edge": width + resolution / 4}
+    calls = []
+    search = bisect(threshold, calls)
+    found, moves = dac.settle(search({key: (0.0, width) for key in threshold}), search)
+    for key, value in threshold.items():
+        assert found[key] == pytest.approx(value, abs=resolution)
+    # top needs two moves up, bottom two down and edge one up
+    assert moves == 5 and len(calls) == 3
+    assert set(calls[2]) == {"top", "bottom"}
+    low, high = calls[1]["edge"]
+    assert high - low == pytest.approx(width)
+    assert low == pytest.approx(width - dac.OVERLAP_STEPS * resolution)
+
+
+def test_settle_raises_when_no_bracket_holds_the_threshold():
+    calls = []
+    search = bisect({"far": 2.0}, calls)
+    with pytest.raises(DacError, match="end of its bracket"):
+        dac.settle(search({"far": (0.0, 0.256)}), search)
+    assert len(calls) == 1 + dac.MOVES
+
+
+def test_settle_raises_on_a_missing_result():
+    calls = []
+    search = bisect({"a": 0.5, "b": 0.1}, calls)
+    first = search({"a": (0.0, 0.256), "b": (0.0, 0.256)})
+    with pytest.raises(DacError, match="missing"):
+        dac.settle(first, lambda brackets: {})
+
+
+def test_first_decks_keep_their_brackets():
+    diffs = {name: list((CODES - 32) * 0.0114) for name in dac.SLICERS}
+    first = dac.first_brackets(diffs)
+    lines = dac.bisection_lines(63, 63, first[(63, 63)], 1.8)
+    low, high = dac.bracket(diffs["err_ev"][63])
+    assert f"let low_err_ev = {low:.6f}" in lines
+    assert f"let high_err_ev = {high:.6f}" in lines
+
+
 # FIGURES
 
 def test_figures_pick_the_worst_slicer_in_either_order():

@@ -70,8 +70,10 @@ decisions, and the demux bench times every capture behind the real slicers, cloc
 delay lines at delay codes 0 and 63, with one decision in three 1 to 4 mV from its threshold. The
 two planted faults (a CTLE degeneration resistor at a tenth of its length, caught by
 ctle_boost_max, and a pi code accumulator that clamps instead of wrapping, caught by logic_bench)
-were both caught in that run. The pi bench (`make pi`) was not run with the refitted weights; its
-INL figures in `signoff/pending` come from the model bench's stepped run.
+were both caught in that run. A third, the error DAC's side resistors drawn at 22 um instead of
+64.8 um, is aimed at dlev_span and was not part of that run. On its own model bench run at tt it
+gave a dlev_span margin of -127.8 mV. The pi bench (`make pi`) was not run with the refitted
+weights; its INL figures in `signoff/pending` come from the model bench's stepped run.
 
 Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.05 mW, pi 1.67 mW,
 ckbuf and both delay lines 2.57 mW, demux 0.47 mW, bias 0.19 mW, 9.38 mW in all.
@@ -222,7 +224,6 @@ time, which it measures in its own small deck. `make lane-settings` alone runs f
 ## What is not built yet
 
 The training step in seq that would find the delay code at each corner, the OpenROAD flow, the
-interpolator's layout, and two of the four planted faults (a circuit slip that moves a row of the
-model, and the layout fault). These parts, every figure still missed and the reason for each are
-listed in `signoff/pending`. The design review and what covers each finding are in
+interpolator's layout, and the layout fault. These parts, every figure still missed and the reason
+for each are listed in `signoff/pending`. The design review and what covers each finding are in
 `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.

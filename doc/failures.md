@@ -569,3 +569,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
   sweep places its pulses from the clk phase of code 0, which moved by 0.9 and 0.5 ps, and with
   3 ps between its offsets it resolves the decision instant only to about 3 ps. With the old
   settings alone, two placements 5.4 ps apart at ss_hot gave delays 1.5 and 2.75 ps apart.
+- **Planted DAC slip stopped the model bench.** For a fault against dlev_span we drew the error
+  DAC's side resistors at 22 um instead of 64.8 um (the 22 kohm typed as the length). At ss_hot
+  the ref difference at code 63 fell from 493 to 173 mV, but the threshold only from 1081 to
+  726 mV, because its ratio to the ref difference rose from 2.2 to 4.2. Every error bisection away
+  from code 32 ended at an end of its bracket (1.2 to 2.9 times the ref difference), so the DAC
+  tables raised an error and the model printed no dlev_span. A search that ends at an end of its
+  bracket is now run again with a bracket of the same width moved past that end, overlapping it by
+  four steps. After four moves the tables still raise. The first decks are unchanged, so nothing
+  is rerun on the clean circuit, and the dac bench at tt gave the same bisections as the model
+  bench's extraction and tables within 0.005 mV of its corner data. With the slip the model bench
+  gave a top threshold of 503.6 mV against a limiting swing of 631.4 mV at tt (dlev_span margin
+  -127.8 mV). At ss_hot the top stays at 725.8 mV in the dac bench, above the 700.8 mV swing, so
+  the row is still met there. A short run bisecting codes 16 and 63 at ff_cold gave 392 mV against
+  555.9 mV.
