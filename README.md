@@ -71,9 +71,10 @@ delay lines at delay codes 0 and 63, with one decision in three 1 to 4 mV from i
 two planted faults (a CTLE degeneration resistor at a tenth of its length, caught by
 ctle_boost_max, and a pi code accumulator that clamps instead of wrapping, caught by logic_bench)
 were both caught in that run. A third, the error DAC's side resistors drawn at 22 um instead of
-64.8 um, is aimed at dlev_span and was not part of that run. On its own model bench run at tt it
-gave a dlev_span margin of -127.8 mV. The pi bench (`make pi`) was not run with the refitted
-weights; its INL figures in `signoff/pending` come from the model bench's stepped run.
+64.8 um, is aimed at dlev_span and was not part of that run. Model bench runs with it gave
+dlev_span margins of -127.8, 24.9 and -163.8 mV at tt, ss_hot and ff_cold. The pi bench
+(`make pi`) was not run with the refitted weights; its INL figures in `signoff/pending` come from
+the model bench's stepped run.
 
 Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.05 mW, pi 1.67 mW,
 ckbuf and both delay lines 2.57 mW, demux 0.47 mW, bias 0.19 mW, 9.38 mW in all.
