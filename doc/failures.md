@@ -627,3 +627,20 @@ changed. Figures are from the schematic unless an entry says otherwise.
   one-run edges over the next 30 codes before they settled to within 0.3 ps, because the clock
   buffer's input coupling takes some 80 ns to settle. The extraction keeps one run. The delay
   tables are now taken over the windows of every run, so a split would still give them.
+- **Planted DAC slip stopped the model bench.** For a fault against dlev_span we drew the error
+  DAC's side resistors at 22 um instead of 64.8 um (the 22 kohm typed as the length). At ss_hot
+  the ref difference at code 63 fell from 493 to 173 mV, but the threshold only from 1081 to
+  726 mV, because its ratio to the ref difference rose from 2.2 to 4.2. Every error bisection away
+  from code 32 ended at an end of its bracket (1.2 to 2.9 times the ref difference), so the DAC
+  tables raised an error and the model printed no dlev_span. A search that ends at an end of its
+  bracket is now run again with a bracket of the same width moved past that end, overlapping it by
+  four steps. After four moves the tables still raise. The first decks are unchanged, so nothing
+  is rerun on the clean circuit, and the dac bench at tt gave the same bisections as the model
+  bench's extraction and tables within 0.005 mV of its corner data. With the slip the model bench
+  ran to the end at every corner:
+
+  | corner | top threshold (mV) | limiting swing (mV) | dlev_span margin (mV) | moved searches |
+  |---|---|---|---|---|
+  | tt | 503.6 | 631.4 | -127.8 | 3 |
+  | ss_hot | 725.7 | 700.9 | 24.9 | 10 |
+  | ff_cold | 392.1 | 555.9 | -163.8 | 0 |
