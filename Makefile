@@ -43,7 +43,7 @@ lane: setup all
 model: setup all
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-# Short lane with fixed mid codes under the first and the current simulator settings, clk edges compared.
+# Short lane with fixed mid codes under the first and the current simulator settings, clock edges and decisions compared.
 lane-settings: all
 	$(SIGNOFF) sim $(CONFIG) lane_settings --corner tt
 

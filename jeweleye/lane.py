@@ -54,7 +54,8 @@ class Settings:
 
 
 # A 20 ps step limit moved clk edges by 3 ps against the first lane's settings, and 10 ps with the
-# looser abstol and vntol kept them within 0.6 ps at less CPU time.
+# looser abstol and vntol kept them within 0.6 ps at less CPU time. Behind the delay lines clk_d and
+# clk_e move by up to 1.8 ps, and only xtrtol=1 holds them within 1 ps, at 37 % more iterations.
 LANE_SETTINGS = Settings()
 FIRST_SETTINGS = Settings(solver="sparse", xtrtol=None, max_step=10e-12, abstol=None, vntol=None)
 
@@ -298,7 +299,7 @@ def deck_text(setup, run):
     if settings.xtrtol is not None:
         lines.append(f"set xtrtol={settings.xtrtol}")
     lines += ["save " + " ".join(run.saves + tuple(f"i(vs_{b})" for b in BLOCKS + ("iref",))),
-              f"tran 1p {run.stop:.4e} 0 {settings.max_step:.0e}",
+              f"tran 1p {run.stop:.4e} 0 {settings.max_step:.0e}", "rusage everything",
               "let y = v(xlane.ctle_p) - v(xlane.ctle_n)"]
     for block in BLOCKS + ("iref",):
         lines.append(f"let i_{block} = i(vs_{block})")
@@ -389,8 +390,28 @@ def simulate(setup, run):
     wave = checked_wave(run.name, status, log, waveform, run.stop)
     wave["seconds"] = time.time() - wall
     wave["cpu_seconds"] = cpu
+    wave["effort"] = simulator_effort(log)
     print(f"# {run.name}: {wave['seconds']:.0f} s, {cpu:.0f} CPU s", file=sys.stderr)
     return wave
+
+
+# Counters of ngspice's rusage report, by the name they are printed under.
+EFFORT = (("timepoints", "Transient timepoints"), ("rejected_timepoints", "Rejected timepoints"),
+          ("newton_iterations", "Transient iterations"), ("expansion_seconds", "Subckt and Param expansion time"),
+          ("parse_seconds", "Netlist parsing time"), ("transient_seconds", "Transient analysis time"),
+          ("load_seconds", "Transient load time"))
+
+
+def simulator_effort(log):
+    text = Path(log).read_text(errors="replace")
+    effort = {}
+    for name, printed in EFFORT:
+        found = re.findall(rf"^{re.escape(printed)} = ([0-9.eE+-]+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise LaneError(f"{log} has {len(found)} lines of '{printed}' in its rusage report")
+        value = float(found[0])
+        effort[name] = int(value) if name.endswith(("points", "iterations")) else value
+    return effort
 
 
 def flight_time(setup):
@@ -799,6 +820,8 @@ def run_lane(args):
         figures[f"model_extract_{part}_cpu_seconds"] = seconds
     figures["model_cpu_seconds"] = found.cpu_seconds
     figures["lane_cpu_seconds"] = wave["cpu_seconds"]
+    for name, value in wave["effort"].items():
+        figures[f"lane_{name}"] = value
     figures["lane_seconds"] = wave["seconds"]
     figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / PATTERN_BITS
     figures["bench_seconds"] = time.time() - started
@@ -816,28 +839,61 @@ def settings_check(setup, codes, bits):
         first, lane = pool.map(lambda run: simulate(setup, run), runs)
 
     figures = {"bits_simulated": bits}
-    shifts = []
-    for clock in ("v(xlane.clk)", "v(xlane.clkb)"):
-        before = clock_edges(first, clock, setup.vdd, RESET_RELEASE)
-        after = clock_edges(lane, clock, setup.vdd, RESET_RELEASE)
-        before, after = before[before < stop - UI], after[after < stop - UI]
-        if before.size < bits // 2 or before.size != after.size:
-            raise LaneError(f"{clock} has {before.size} edges under the first settings and {after.size} under the new")
-        shifts.append(np.abs(after - before).max())
-    figures["clk_edge_shift_max_ps"] = 1e12 * max(shifts)
-
-    changed = compared = 0
-    for clock, output in SLICER_OUTPUTS:
-        edges, held_first = decisions(first, clock, output, setup.vdd, PATTERN_START)
-        held_lane = measure.sample(lane["time"], lane[output], edges + DECISION_HOLD) > setup.vdd / 2
-        changed += int(np.count_nonzero(held_first != held_lane))
-        compared += edges.size
-    figures["decisions_changed"] = changed
-    figures["decisions_compared"] = compared
+    figures.update(edge_shifts(first, lane, setup.vdd, bits))
+    figures.update(changed_decisions(first, lane, setup.vdd))
     for label, wave in (("first", first), ("lane", lane)):
         figures[f"cpu_seconds_per_bit_{label}"] = wave["cpu_seconds"] / bits
         figures[f"seconds_{label}"] = wave["seconds"]
+        for name, value in wave["effort"].items():
+            figures[f"{name}_{label}"] = value
     return figures
+
+
+SETTINGS_CLOCKS = (("clk", ("v(xlane.clk)", "v(xlane.clkb)")), ("clk_d", ("v(xlane.clk_d)", "v(xlane.clkb_d)")),
+                   ("clk_e", ("v(xlane.clk_e)", "v(xlane.clkb_e)")))
+ARRIVAL_LEVEL = 0.05  # slicer input that marks the first pulse at the slicers
+
+
+def edge_shifts(first, other, vdd, bits):
+    """Largest rising-edge shift of each slicer clock pair after the reset, against the first settings."""
+    stop = PATTERN_START + bits * UI
+    figures = {}
+    for label, clocks in SETTINGS_CLOCKS:
+        shifts = []
+        for clock in clocks:
+            before = clock_edges(first, clock, vdd, RESET_RELEASE)
+            after = clock_edges(other, clock, vdd, RESET_RELEASE)
+            before, after = before[before < stop - UI], after[after < stop - UI]
+            if before.size < bits // 2 or before.size != after.size:
+                raise LaneError(f"{clock} has {before.size} edges under the first settings and {after.size} "
+                                "under the new")
+            shifts.append(np.abs(after - before).max())
+        figures[f"{label}_edge_shift_max_ps"] = 1e12 * max(shifts)
+    return figures
+
+
+def changed_decisions(first, other, vdd):
+    """Decisions that differ from the first settings', and those of them taken before the first pulse.
+
+    Until the first pulse reaches the slicers they sample a resting input within a fraction of a
+    millivolt of their threshold, so those decisions are also counted on their own."""
+    loud = np.nonzero((first["time"] > PATTERN_START) & (np.abs(first["y"]) > ARRIVAL_LEVEL))[0]
+    if loud.size == 0:
+        raise LaneError(f"the slicer input never leaves {1e3 * ARRIVAL_LEVEL:g} mV in the short lane")
+    arrival = first["time"][loud[0]]
+    counts = {"decisions_changed": 0, "decisions_compared": 0, "resting_decisions_changed": 0,
+              "resting_decisions_compared": 0}
+    for clock, output in SLICER_OUTPUTS:
+        edges, held_first = decisions(first, clock, output, vdd, PATTERN_START)
+        held_other = measure.sample(other["time"], other[output], edges + DECISION_HOLD) > vdd / 2
+        changed = held_first != held_other
+        resting = edges < arrival
+        counts["decisions_changed"] += int(np.count_nonzero(changed))
+        counts["decisions_compared"] += edges.size
+        counts["resting_decisions_changed"] += int(np.count_nonzero(changed & resting))
+        counts["resting_decisions_compared"] += int(np.count_nonzero(resting))
+    counts["pulse_arrival_ns"] = 1e9 * arrival
+    return counts
 
 
 if __name__ == "__main__":

@@ -426,6 +426,89 @@ def test_flight_time_measures_a_clean_step(tmp_path, monkeypatch):
     assert lane.flight_time(deck_setup(tmp_path)) == pytest.approx(10e-9 + np.log(2) * 1e-9, abs=20e-12)
 
 
+RUSAGE = """No. of Data Rows : 2100
+Total elapsed time (seconds) = 150.2
+Subckt and Param expansion time = 40.1
+Netlist parsing time = 17.5
+Transient iterations = 8000
+Transient timepoints = 2111
+Accepted timepoints = 2100
+Rejected timepoints = 8
+Transient analysis time = 90.5
+Transient load time = 70.25
+"""
+
+
+def test_simulator_effort_reads_the_rusage_report(tmp_path):
+    (tmp_path / "run.log").write_text(RUSAGE)
+    effort = lane.simulator_effort(tmp_path / "run.log")
+    assert effort == {"timepoints": 2111, "rejected_timepoints": 8, "newton_iterations": 8000,
+                      "expansion_seconds": 40.1, "parse_seconds": 17.5, "transient_seconds": 90.5,
+                      "load_seconds": 70.25}
+
+
+def test_simulator_effort_refuses_a_missing_counter(tmp_path):
+    (tmp_path / "run.log").write_text(RUSAGE.replace("Rejected timepoints = 8\n", ""))
+    with pytest.raises(LaneError):
+        lane.simulator_effort(tmp_path / "run.log")
+
+
+def test_lane_deck_reports_its_effort(tmp_path):
+    deck = lane.deck_text(deck_setup(tmp_path), lane_run())
+    assert "tran 1p 3.0000e-08 0 1e-11\nrusage everything\n" in deck
+
+
+# SETTINGS CHECK
+
+def settings_wave(bits, shift=0.0, flipped=()):
+    """Short lane with square slicer clocks, a slicer input that wakes at ARRIVAL and decisions that follow it."""
+    t = np.arange(0, lane.PATTERN_START + bits * UI, 1e-12)
+    wave = {"time": t}
+    y = np.where(t > ARRIVAL, 0.2 * np.sign(np.sin(2 * np.pi * t / (4 * UI)) + 1e-9), 1e-5)
+    wave["y"] = y
+    for k, (clock, output) in enumerate(lane.SLICER_OUTPUTS):
+        delay = shift if "clk_d" in clock or "clkb_d" in clock else 0.0
+        wave[clock] = 0.9 + 0.9 * np.clip(10 * np.sin(2 * np.pi * (t - 0.3e-9 - k % 2 * UI - delay) / lane.PERIOD), -1, 1)
+        edges = lane.clock_edges(wave, clock, 1.8)
+        held = np.zeros_like(t)
+        for n, edge in enumerate(edges):
+            level = 1.8 if np.interp(edge, t, y) > 0 else 0.0
+            if n in flipped:
+                level = 1.8 - level
+            held[t >= edge + 20e-12] = level
+        wave[output] = held
+    wave["v(xlane.clk)"] = wave["v(xlane.clk_e)"]
+    wave["v(xlane.clkb)"] = wave["v(xlane.clkb_e)"]
+    return wave
+
+
+ARRIVAL = 10e-9
+
+
+def test_edge_shifts_cover_every_slicer_clock():
+    first, other = settings_wave(32), settings_wave(32, shift=2e-12)
+    shifts = lane.edge_shifts(first, other, 1.8, 32)
+    assert shifts["clk_edge_shift_max_ps"] == pytest.approx(0, abs=0.01)
+    assert shifts["clk_e_edge_shift_max_ps"] == pytest.approx(0, abs=0.01)
+    assert shifts["clk_d_edge_shift_max_ps"] == pytest.approx(2, abs=0.01)
+
+
+def test_changed_decisions_count_resting_ones_apart():
+    first = settings_wave(32)
+    counts = lane.changed_decisions(first, settings_wave(32, flipped=(7, 12)), 1.8)
+    assert counts["pulse_arrival_ns"] == pytest.approx(1e9 * ARRIVAL, abs=0.01)
+    assert counts["resting_decisions_changed"] == 4 and counts["decisions_changed"] == 8
+    assert counts["decisions_compared"] == 60 and counts["resting_decisions_compared"] == 22
+    assert lane.changed_decisions(first, first, 1.8)["decisions_changed"] == 0
+
+
+def test_changed_decisions_need_a_pulse():
+    first = settings_wave(32)
+    first["y"] = np.zeros_like(first["y"])
+    with pytest.raises(LaneError):
+        lane.changed_decisions(first, first, 1.8)
+
+
 # MODEL PART: CODES AFTER LOCK
 
 def acquisition_trace(dlev_before=50, dlev_after=(40, 40, 44, 39, 41), codes_after=(126, 127, 0, 1, 2),

@@ -182,9 +182,10 @@ packages, builds everything from source and runs pytest. CI runs `bash .ci/run` 
 bench run's time and then `signoff/pending`.
 
 Other targets, each at `CORNER=tt` unless given: `make model`, `make logic`, `make pi`, `make dac`,
-`make demux`, `make ckdelay`, `make extract`, `make startup`, `make lane-settings` (clk edges of a
-short lane under the first and the current simulator settings, with fixed mid codes), `make
-pi-fit` (refits the pi unit weights over the three corners), `make demux-deck` (rewrites
+`make demux`, `make ckdelay`, `make extract`, `make startup`, `make lane-settings` (clk, clk_d
+and clk_e edges and the decisions of a short lane under the first and the current simulator
+settings, with fixed mid codes), `make pi-fit` (refits the pi unit weights over the three
+corners), `make demux-deck` (rewrites
 `benches/demux.sp` from its generator), `make crossed BENCH=x CORNER=y` (block benches at crossed
 corners, see doc/crossed_corners.md), `make lint` (Verilator and Yosys on the logic), `make eye
 RUN=folder` (redraws the eye from a lane run) and `make model-plots RUN=folder` (the bathtubs and
