@@ -875,8 +875,8 @@ def edge_shifts(first, other, vdd, bits):
 def changed_decisions(first, other, vdd):
     """Decisions that differ from the first settings', and those of them taken before the first pulse.
 
-    Until the first pulse reaches the slicers they sample a resting input within a fraction of a
-    millivolt of their threshold, so those decisions are also counted on their own."""
+    Until the first pulse reaches the slicers they sample an input within a fraction of a millivolt
+    of zero, so those decisions are also counted on their own."""
     loud = np.nonzero((first["time"] > PATTERN_START) & (np.abs(first["y"]) > ARRIVAL_LEVEL))[0]
     if loud.size == 0:
         raise LaneError(f"the slicer input never leaves {1e3 * ARRIVAL_LEVEL:g} mV in the short lane")

@@ -453,23 +453,25 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Settings check blind to the delay lines.** The 32-bit check compared only clk and clkb with
   the first settings, and counted every decision alike, although the first pulse reaches the
   slicers about 9.5 ns after the pattern starts, so 38 of its 60 decisions sample a slicer input
-  within 0.6 mV of zero. It now also compares clk_d, clkb_d, clk_e and clkb_e, and prints
-  the resting decisions on their own (`resting_decisions_changed`) beside the total. It also prints
-  the time points, rejected steps, Newton iterations and parse, load and transient times of each
+  within 0.6 mV of zero. It now also compares clk_d, clkb_d, clk_e and clkb_e, and prints the
+  resting decisions on their own (`resting_decisions_changed`) beside the total. It also prints the
+  time points, rejected steps, Newton iterations and parse, load and transient times of each
   run from ngspice's rusage report, and the lane prints the same for its own run.
 - **Lane settings put the data and error clocks 1.8 ps late (open).** On the extended check at tt
   (schematic) the lane's settings keep clk within 1.04 ps of the first settings, but clk_d and
   clk_e sit 1.4 ps late on average and 1.81 ps at worst. The shift grows through the delay lines
   (clk moves 0.28 ps on average), whose edges xtrtol=7 crosses mostly in steps at the 10 ps limit.
-  One resting decision changed and none of the 22 after the first pulse.
-  Only xtrtol=1, the first settings' own step control, brings every edge within 1 ps, and it takes
-  37 % more Newton iterations (below).
+  One resting decision changed and none of the 22 after the first pulse. Only xtrtol=1, the first
+  settings' own step control, brings every edge within 1 ps, and it takes 37 % more Newton
+  iterations (below).
 - **No cheaper lane settings found (open).** On the same check the lane's run took 163 CPU s, of
   which 57 s expand and parse the netlist and 122 s is the transient (94 s device load, 10 s
   factor, 3 s solve, 4 s truncation error). It takes 2593 time points (126 a ns), 9306 Newton
   iterations and 6 rejected steps. After 4.5 ns two steps in three sit at the 10 ps limit, and
   the points above the limit's 100 a ns follow the breakpoints of the PULSE clocks (16 % of the
-  points) and of the drive's PWL (3 %). In scratch decks with ideal clocks in place of the pi and
+  points) and of the drive's PWL (3 %). Under xtrtol=1 the truncation error adds about 150 steps
+  under 5 ps at the ckbuf's and the delay lines' edges in the 16 ns of pattern, besides the 500
+  after the clock sources' corners. In scratch decks with ideal clocks in place of the pi and
   ckbuf, the load per iteration fell by a third and expansion and parsing from 57 to 22 s. With
   ideal data and error clocks in place of the two delay lines, expansion and parsing took 44 s and
   the load per iteration fell by about a tenth, which is within the spread between runs. We ran
@@ -489,15 +491,18 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | xtrtol 2, trapezoid clocks and drive | 2449 | 238 | 9060 | 15.8 / 4.41 / 4.33 |
   | xtrtol 1 | 3762 | 649 | 12718 | 0.78 / 0.35 / 0.35 |
   | xtrtol 1, behavioural drive | 3761 | 649 | 12712 | 0.78 / 0.35 / 0.35 |
+  | xtrtol 1, 8 ps limit | 3741 | 395 | 12347 | 39.0 / 7.65 / 7.70 |
   | xtrtol 1, 15 ps limit | 3896 | 917 | 13282 | 52.6 / 9.05 / 9.05 |
   | xtrtol 1, trapezoid clocks and drive | 3499 | 848 | 12137 | 15.8 / 3.71 / 3.70 |
   | `chgtol=1e-15` | 3312 | 386 | 11476 | 1.89 / 2.08 / 2.10 |
   | `chgtol=1e-16` | 5387 | 1261 | 17185 | 0.98 / 0.72 / 0.72 |
 
-  The largest shifts of 15 to 190 ps fall on the ckbuf's start-up edge at 2.8 ns, which comes
-  1.7 ns before the buffer toggles steadily. Breakpoints and step control are what is left to
-  trade, and no candidate that keeps every edge within 1 ps takes fewer iterations than the lane's
-  settings, so LANE_SETTINGS are unchanged.
+  The largest shifts of 7 to 190 ps fall on the ckbuf's start-up edge at 2.8 ns and the delay
+  lines' copies of it, which come 1.7 ns before the buffer toggles steadily. From 4.4 ns on, the
+  trapezoid clocks leave clk_d and clk_e 2.1 ps from the first settings, and the 8 ps limit under
+  xtrtol=1 leaves them 0.26 ps. Breakpoints and step control are what is left to trade, and no
+  candidate that keeps every edge within 1 ps takes fewer iterations than the lane's settings, so
+  LANE_SETTINGS are unchanged.
 
 ## Statistical model
 
