@@ -464,10 +464,13 @@ changed. Figures are from the schematic unless an entry says otherwise.
   One resting decision changed and none of the 22 after the first pulse. Only xtrtol=1, the first
   settings' own step control, brings every edge within 1 ps, and it takes 37 % more Newton
   iterations (below).
-- **No cheaper lane settings found (open).** On the same check the lane's run took 163 CPU s, of
-  which 57 s expand and parse the netlist and 122 s is the transient (94 s device load, 10 s
-  factor, 3 s solve, 4 s truncation error). It takes 2593 time points (126 a ns), 9306 Newton
-  iterations and 6 rejected steps. After 4.5 ns two steps in three sit at the 10 ps limit, and
+- **No cheaper lane settings found (open).** On the same check the lane's run took 163 CPU s. By
+  ngspice's own clock, which counts elapsed time, 57 s went to expanding and parsing the netlist
+  and 122 s to the transient (94 s device load, 10 s factor, 3 s solve, 4 s truncation error). It
+  takes 2593 time points (126 a ns), 9306 Newton iterations and 6 rejected steps. The whole lane
+  at tt with these settings and the machine shared took 1287 CPU s (3.57 CPU s a simulated bit)
+  for 23216 points, 87554 iterations and 6 rejected steps, with 993 s of device load, and made no
+  bit error in 304 bits (eye 451.2 mV and 0.876 UI). After 4.5 ns two steps in three sit at the 10 ps limit, and
   the points above the limit's 100 a ns follow the breakpoints of the PULSE clocks (16 % of the
   points) and of the drive's PWL (3 %). Under xtrtol=1 the truncation error adds about 150 steps
   under 5 ps at the ckbuf's and the delay lines' edges in the 16 ns of pattern, besides the 500
