@@ -196,6 +196,30 @@ takes its codes from the logic on each corner's model. The demux bench after the
 With the interpolator at codes 12 to 20 at ss_cold the new buffer's clk steps by 3.9 to 11.3 ps a
 code, where the first buffer's stepped by -2.4 to 31.2 ps (7.8 ps is ideal).
 
+## Delay line and demux with both delay lines
+
+The data-clock delay line and the demux with the shorter late-clock chain were run after the
+corners above, at the crossings most likely to break them: the ckdelay bench (pi held at one
+code, every delay code, both delay lines with the lane's load) at ss_cold and ff_hot_hv_low, and
+the demux bench at ss_cold. The runs were `make crossed BENCH=ckdelay CORNER=ss_cold` and the
+same for the other two, one simulator each, on the schematic.
+
+| corner | range (ps) | largest step (ps) | reversed steps | data clock behind error clock at code 0 (ps) | duty (%) |
+|---|---|---|---|---|---|
+| limit | at least 200 | at most 8 | 0 | none | none |
+| ss_cold | 294.6 | 7.38 | 0 | 16.6 | 49.1 to 51.2 |
+| ff_hot_hv_low | 212.6 | 4.18 | 0 | 11.6 | 49.6 to 51.1 |
+
+| demux at ss_cold | code 0 (ps) | code 63 (ps) |
+|---|---|---|
+| setup to spare, even / odd / retimed | 162.3 / 94.3 / 175.2 | 166.8 / 101.5 / 174.0 |
+| least hold, data / error | 296.6 / 275.4 | 379.5 / 65.2 |
+
+The delay line meets its rows at both corners. The demux misses its setup row at ss_cold by
+5.7 ps on the odd bits at code 0, which go straight from the odd slicers into the phase
+flip-flops. The flip-flop's own setup reads 119.8 ps there against 116.7 ps at ss_hot. It is
+listed as `crossed_demux_setup` in `signoff/pending` and not mended yet.
+
 ## Summary of what failed
 
 - The clock buffer stops toggling at ss_cold below 0.48 Vppd, about 7 % under the interpolator's
@@ -205,3 +229,5 @@ code, where the first buffer's stepped by -2.4 to 31.2 ps (7.8 ps is ideal).
   even retiming covers at ss_hot; the demux could not be timed at ss_cold behind the latched
   buffer.
 - The CTLE's boost at code 15 falls to 14.69 dB at ff_hot_low, 0.69 dB above its row.
+- The demux's odd bits have 94.3 ps of setup to spare at ss_cold at delay code 0, 5.7 ps short of
+  the row (open).
