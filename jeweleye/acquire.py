@@ -9,7 +9,7 @@ from jeweleye.lane import PI_STEPS, UI
 from jeweleye.model import ModelError
 
 MODE = "long"
-TRACK_WORDS = 256  # kept after lock; the codes are read from these words
+TRACK_WORDS = 256  # kept after the delay training; the codes are read from these words
 
 
 @dataclass
@@ -20,6 +20,7 @@ class Acquisition:
     pulse: stateye.Pulse  # slicer input for one +1 symbol at the mode's boost code, launched at t = 0
     cpu_seconds: float
     extract_seconds: dict
+    train_words: int = 0  # from lock to the end of the delay training
 
 
 # CODES AFTER LOCK
@@ -37,19 +38,20 @@ def circular_median(codes, steps=PI_STEPS):
 
 
 def codes_after_lock(trace, acquiring):
-    """Both trims, each phase's dlev, the data-clock delay and the pi code, from lock to the end of the trace.
+    """Both trims, each phase's dlev, the data-clock delay and the pi code, from the end of the delay
+    training to the end of the trace.
 
-    dlev and the pi code are medians over those words. The trims, set by calibration, and the delay
-    code, held in a register, must not move once the loop has locked. Returns the codes and the lock time in words.
+    dlev and the pi code are medians over those words. The trims, set by calibration, and the
+    trained delay code must not move from there on. Returns the codes and the lock time in words.
     """
     lock = model.lock_words(trace, acquiring)
     state = model.column(trace, "state")
     locked = model.column(trace, "locked").astype(bool)
-    first = int(np.nonzero(state == acquiring)[0][0]) + lock
+    if not np.all(locked[int(np.nonzero(state == acquiring)[0][0]) + lock:]):
+        raise ModelError("the CDR lost lock after acquisition")
+    first = model.training_end(trace)
     if locked.size - first < 2:
         raise ModelError("the trace holds no words after lock")
-    if not np.all(locked[first:]):
-        raise ModelError("the CDR lost lock after acquisition")
 
     codes = {}
     for name in ("trim_ev", "trim_od", "data_delay"):
@@ -118,7 +120,8 @@ def measure_corner(header, netlist, workdir):
 
 
 def acquire_codes(data, workdir):
-    """The long mode's plant and the RTL's acquisition on it; returns the codes and the lock time."""
+    """The long mode's plant and the RTL's acquisition and delay training on it; returns the codes,
+    the lock time and the training's words."""
     boost = model.mode_boost(data, MODE)
     pulse = model.mode_pulse(data, MODE)
     simulators = model.Simulators(Path(workdir) / "logic")
@@ -126,7 +129,10 @@ def acquire_codes(data, workdir):
                                          track=TRACK_WORDS, simulators=simulators)
     codes, lock = codes_after_lock(trace, acquiring)
     codes["boost"] = boost
-    return codes, lock
+    words, failed = model.training(trace)
+    if failed:
+        raise ModelError("the delay training found no clean offset")
+    return codes, lock, words
 
 
 def acquire(header, netlist, workdir):
@@ -136,6 +142,6 @@ def acquire(header, netlist, workdir):
                          f"{model.LOOP_DELAY}")
     started = model.cpu_seconds()
     data, seconds = measure_corner(header, netlist, workdir)
-    codes, lock = acquire_codes(data, workdir)
+    codes, lock, words = acquire_codes(data, workdir)
     return Acquisition(codes=codes, lock_words=lock, data=data, pulse=model.mode_pulse(data, MODE),
-                       cpu_seconds=model.cpu_seconds() - started, extract_seconds=seconds)
+                       cpu_seconds=model.cpu_seconds() - started, extract_seconds=seconds, train_words=words)

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from jeweleye import frontend, logic_run
+from jeweleye import frontend, jitter, logic_run, stateye
 from jeweleye.logic_run import (ACQ_LIMIT, ACQUIRING, BOOST, CALIBRATING, DLEV_START, ENABLE, FAILED, LOCK_POINT, MODE,
-                                WAIT, WAITING, LogicRunError)
-from jeweleye.plant import PERIOD, PI_STEPS, PlantConfig, PlantError
+                                TRAINING, WAIT, WAITING, LogicRunError)
+from jeweleye.plant import PERIOD, PI_STEPS, PRBS7_PERIOD, PlantConfig, PlantError, prbs7
 
 STEP = PERIOD / PI_STEPS
 WORD_TIME = 8e-9
@@ -26,6 +26,7 @@ TRIM_STEP = 2.5e-3
 DLEV_STEP = 21e-3
 OFFSETS = (6e-3, -9e-3)  # data slicers, input-referred
 DATA_CLOCK_STEP = 4e-12  # data slicers' clock behind the error slicers', a delay code
+DATA_CLOCK_ZERO = 56  # delay code at which both clocks sample together
 NOISE = 2e-3  # V rms at the slicer input
 RJ = 10e-12
 PJ = 40e-12
@@ -45,11 +46,15 @@ SETTLE_WORDS = 1000  # after lock, before the phase spread is taken
 TRACK_WORDS = SETTLE_WORDS + SPREAD_WORDS
 LOCK_WINDOWS_WORDS = 256  # four 64-word windows
 LATEST_LOCK = 6000
+TRAIN_WORDS = 12000  # allowed for the delay training
 WRAP_TRIES = 3
 PJ_SETTLE = 1000
 
 # STATUS BITS
-FAIL_EV, FAIL_OD, CAL_TIMEOUT, ACQUIRE_TIMEOUT, LOCK_LOST = (1 << 4, 1 << 5, 1 << 6, 1 << 7, 1 << 8)
+FAIL_EV, FAIL_OD, CAL_TIMEOUT, ACQUIRE_TIMEOUT, LOCK_LOST, TRAIN_DONE, TRAIN_FAILED = (
+    1 << 4, 1 << 5, 1 << 6, 1 << 7, 1 << 8, 1 << 9, 1 << 10)
+RESET_DELAY = {"long": 12, "short": 40}  # LOCK_POINT at reset
+CENTRING = STEP / 2 + DATA_CLOCK_STEP  # trained data slicers from the eye centre
 
 
 @dataclass
@@ -79,7 +84,10 @@ def clock_tables(turn=0):
 
 
 def bench_plant(mode="long", turn=0, **changes):
-    codes = np.arange(64)
+    # This plant's MM point lies after its eye centre on both channels, unlike the transistor
+    # lane's, so its data clock may also lead the error clock. The eye centre is then reached from
+    # the reset codes at codes near 41 (long) and 15 (short).
+    codes = np.arange(64) - DATA_CLOCK_ZERO
     clk, clkb = clock_tables(turn)
     config = PlantConfig(
         pulses=pulses(mode), clk_edge=clk, clkb_edge=clkb, decision_delay=(DECISION_DELAY, DECISION_DELAY),
@@ -90,9 +98,7 @@ def bench_plant(mode="long", turn=0, **changes):
 
 
 def setup_writes(mode="long", acquire_limit=None):
-    # This plant's MM point lies after its eye centre on both channels, unlike the transistor
-    # lane's, so the data-clock delay of both modes is written to code 0.
-    writes = [(1, BOOST, (BOOSTS["long"] << 4) | BOOSTS["short"]), (2, WAIT, WAIT_WORDS), (5, LOCK_POINT, 0)]
+    writes = [(1, BOOST, (BOOSTS["long"] << 4) | BOOSTS["short"]), (2, WAIT, WAIT_WORDS)]
     if mode == "short":
         writes.append((3, MODE, 0))
     if acquire_limit is not None:
@@ -117,27 +123,73 @@ def wraps(codes):
     return np.nonzero(np.abs(step) > PI_STEPS // 2)[0] + 1
 
 
-def spread_steps(trace, lock):
-    phase = trace["phase"][lock + SETTLE_WORDS:lock + TRACK_WORDS]
+def trained(trace, lock):
+    """First locked word after the delay training that follows a lock, None if it never ends."""
+    return first((trace["word"] >= lock) & (trace["locked"] == 1) & (trace["state"] != TRAINING))
+
+
+def spread_steps(trace, settled):
+    phase = trace["phase"][settled + SETTLE_WORDS:settled + TRACK_WORDS]
     return float(np.ptp(phase) / STEP)
 
 
 def lock_summary(result, trace):
+    """Lock words from acquisition; returns the lock word and the end of its delay training."""
     start = acquisition_start(trace)
     lock = logic_run.first_lock(trace)
     if start is None or lock is None:
         result.passed = False
         result.notes.append("never locked" if start is not None else "never reached acquisition")
-        return None
+        return None, None
     result.figures["lock_words"] = lock - start
-    return lock
+    settled = trained(trace, lock)
+    if settled is None:
+        result.passed = False
+        result.notes.append("delay training never ended")
+        return None, None
+    result.figures["train_words"] = settled - lock
+    return lock, settled
+
+
+def pulse(mode):
+    step, t0, voltage = pulses(mode)[BOOSTS[mode]]
+    return stateye.Pulse(dt=step, t0=t0, v=np.asarray(voltage))
+
+
+def eye_centre(mode):
+    """Centre of the analytic plant's opening under ISI and RJ, from the pulse peak."""
+    response = pulse(mode)
+    patterns, crossings = stateye.edge_crossings(response, prbs7(PRBS7_PERIOD))
+    left, right = jitter.opening(jitter.convolve(jitter.isi(patterns, crossings), jitter.gaussian(RJ)), PERIOD / 2)
+    return 0.5 * (left + right) - response.peak()
+
+
+def centred(result, trace, settled, mode, status_bits=TRAIN_DONE):
+    """The trained data slicers' mean phase, even and odd, against the eye centre."""
+    status = int(trace["status"][-1])
+    if status & (TRAIN_DONE | TRAIN_FAILED) != status_bits:
+        result.passed = False
+        result.notes.append(f"status {status:#x} after training")
+    phase = trace["phase"][settled + SETTLE_WORDS:] + DUTY_ERROR / 2 - eye_centre(mode)
+    offset = float(np.median((phase + PERIOD / 4) % (PERIOD / 2) - PERIOD / 4))
+    result.figures["trained_code"] = int(trace["data_delay"][-1])
+    result.figures["centre_offset_ps"] = 1e12 * offset
+    if abs(offset) > CENTRING:
+        result.passed = False
+        result.notes.append(f"trained data slicers {1e12 * offset:.1f} ps from the eye centre")
 
 
 def held_after(result, trace, lock, words=None, searched=False):
-    stop = len(trace["word"]) if words is None else lock + words
+    """Lock held from the lock word to this many words after its delay training, checker clean."""
+    settled = trained(trace, lock)
+    if settled is None:
+        result.passed = False
+        result.notes.append("delay training never ended")
+        return
+    stop = len(trace["word"]) if words is None else settled + words
     if len(trace["word"]) < stop:
         result.passed = False
-        result.notes.append(f"ran {len(trace['word']) - lock} words after lock, short of {words}")
+        result.notes.append(f"ran {len(trace['word']) - settled} words after training, short of {words}")
     if not np.all(trace["locked"][lock:stop]):
         result.passed = False
         result.notes.append(f"lost lock at word {lock + first(trace['locked'][lock:stop] == 0)}")
@@ -154,13 +206,19 @@ def held_after(result, trace, lock, words=None, searched=False):
 
 # CASES
 
-def lock_and_track(context, name, mode):
+def lock_and_track(context, name, mode, ppm=0.0):
+    """Lock, delay training onto the eye centre, then tracking with the checker clean."""
     result = Result(name, True)
-    trace = context.run(bench_plant(mode), LATEST_LOCK + TRACK_WORDS, setup_writes(mode), stop_after_lock=TRACK_WORDS)
-    lock = lock_summary(result, trace)
+    searched = ppm != 0
+    words = (3 * ACQUIRE_LIMIT if searched else LATEST_LOCK) + TRAIN_WORDS
+    track = SEARCH_TRACK_WORDS if searched else TRACK_WORDS
+    trace = context.run(bench_plant(mode, ppm=ppm), words + track, setup_writes(mode), stop_after_lock=track)
+    lock, settled = lock_summary(result, trace)
     if lock is not None:
-        held_after(result, trace, lock, TRACK_WORDS)
-        result.figures["phase_spread_steps"] = spread_steps(trace, lock)
+        held_after(result, trace, lock, track, searched=searched)
+        centred(result, trace, settled, mode)
+        if not searched:
+            result.figures["phase_spread_steps"] = spread_steps(trace, settled)
     return result
 
 
@@ -175,34 +233,36 @@ def frequency_offset(context, name, ppm):
     """Relock lands with a pi wrap inside its windows and holds over two more wraps.
 
     Where the first lock lands follows from the loop's own settling, so the case writes the boost
-    register (with its own value) once locked, and times that write so that the relock, which
-    starts from the held code, lands across the wrap.
+    register (with its own value) once locked and trained, and times that write so that the
+    relock, which starts from the held code, lands across the wrap.
     """
     result = Result(name, True)
     config = bench_plant("long", ppm=ppm)
     boost = (BOOSTS["long"] << 4) | BOOSTS["short"]
-    trace = context.run(config, LATEST_LOCK, setup_writes(), stop_after_lock=0)
+    trace = context.run(config, LATEST_LOCK + TRAIN_WORDS, setup_writes(), stop_after_lock=0)
     first_lock = logic_run.first_lock(trace)
-    if first_lock is None:
+    first_settled = None if first_lock is None else trained(trace, first_lock)
+    if first_settled is None:
         result.passed = False
-        result.notes.append("never locked")
+        result.notes.append("never locked and trained")
         return result
 
-    write = first_lock + SETTLE_WORDS
+    write = first_settled + SETTLE_WORDS
     for attempt in range(WRAP_TRIES):
         writes = setup_writes() + [(write, BOOST, boost)]
-        trace = context.run(config, write + LATEST_LOCK + TRACK_WORDS, writes)
+        trace = context.run(config, write + LATEST_LOCK + TRAIN_WORDS + TRACK_WORDS, writes, stop_after_lock=TRACK_WORDS)
         relock = relock_word(trace, write)
-        if relock is None or relock + TRACK_WORDS > len(trace["word"]):
+        settled = None if relock is None else trained(trace, relock)
+        if settled is None or settled + TRACK_WORDS > len(trace["word"]):
             result.passed = False
-            result.notes.append(f"no relock after the write at word {write}")
+            result.notes.append(f"no relock and training after the write at word {write}")
             return result
         crossings = wraps(trace["code"])
         if np.any((crossings > relock - LOCK_WINDOWS_WORDS) & (crossings <= relock)):
             break
         # Move the write so that the code halfway through the relock windows sits at the wrap.
         unwrapped = np.unwrap(trace["code"].astype(float), period=PI_STEPS)
-        rate = (unwrapped[write] - unwrapped[first_lock]) / (write - first_lock)
+        rate = (unwrapped[write] - unwrapped[first_settled]) / (write - first_settled)
         middle = trace["code"][relock - LOCK_WINDOWS_WORDS // 2]
         distance = (middle + 0.5) if rate < 0 else (PI_STEPS - 0.5 - middle)
         write += int(round(distance / abs(rate)))
@@ -213,25 +273,26 @@ def frequency_offset(context, name, ppm):
     result.notes.append(f"relock across the wrap after a boost write at word {write}")
     result.figures["lock_words"] = first_lock - acquisition_start(trace)
     result.figures["relock_words"] = relock - write
-    held_after(result, trace, first_lock, write - first_lock)
+    held_after(result, trace, first_lock, write - first_settled)
     held_after(result, trace, relock, TRACK_WORDS)
-    later = crossings[crossings > relock]
-    result.figures["wraps_after_relock"] = int(later.size)
+    later = crossings[crossings > settled]
+    result.figures["wraps_after_training"] = int(later.size)
     if later.size < 2:
         result.passed = False
-        result.notes.append(f"only {later.size} wraps after relock")
-    result.figures["phase_spread_steps"] = spread_steps(trace, relock)
+        result.notes.append(f"only {later.size} wraps after the relock's training")
+    result.figures["phase_spread_steps"] = spread_steps(trace, settled)
     return result
 
 
 def frequency_search(context, name, ppm):
     """Short channel against the vote's bias: lock after the integral's restart below zero."""
     result = Result(name, True)
-    trace = context.run(bench_plant("short", ppm=ppm), 3 * ACQUIRE_LIMIT, setup_writes("short"),
-                        stop_after_lock=SEARCH_TRACK_WORDS)
-    lock = lock_summary(result, trace)
+    trace = context.run(bench_plant("short", ppm=ppm), 3 * ACQUIRE_LIMIT + TRAIN_WORDS + SEARCH_TRACK_WORDS,
+                        setup_writes("short"), stop_after_lock=SEARCH_TRACK_WORDS)
+    lock, settled = lock_summary(result, trace)
     if lock is not None:
         held_after(result, trace, lock, SEARCH_TRACK_WORDS, searched=True)
+        centred(result, trace, settled, "short")
         result.figures["acquire_timeout"] = int(trace["status"][-1]) >> 7 & 1
     return result
 
@@ -282,9 +343,9 @@ def boost_write(context):
         result.passed = False
         result.notes.append("never locked before the write")
         return result
-    write_word = lock + 300
+    write_word = lock + 300  # during the delay training
     writes = writes + [(write_word, BOOST, ((BOOSTS["long"] + 1) << 4) | BOOSTS["short"])]
-    trace = context.run(bench_plant("long"), write_word + LATEST_LOCK, writes, stop_after_lock=None)
+    trace = context.run(bench_plant("long"), write_word + LATEST_LOCK + TRAIN_WORDS, writes, stop_after_lock=SETTLE_WORDS)
     after = trace["word"] > write_word
     calibrating = first(after & (trace["state"] == CALIBRATING))
     if calibrating is None or calibrating > write_word + 4:
@@ -340,12 +401,13 @@ def startup_wait(context):
 def swing_left(context, result, frequency):
     """Phase swing at the PJ frequency after lock, on the long channel with 40 ps pp of PJ there."""
     config = bench_plant("long", pj_pp=PJ, pj_frequency=frequency)
-    trace = context.run(config, LATEST_LOCK + PJ_SETTLE + 4000, setup_writes(), stop_after_lock=PJ_SETTLE + 4000)
-    lock = lock_summary(result, trace)
+    trace = context.run(config, LATEST_LOCK + TRAIN_WORDS + PJ_SETTLE + 4000, setup_writes(),
+                        stop_after_lock=PJ_SETTLE + 4000)
+    lock, settled = lock_summary(result, trace)
     if lock is None:
         return None
     held_after(result, trace, lock, PJ_SETTLE + 4000)
-    return swing_at(trace["phase"][lock + PJ_SETTLE:], frequency)
+    return swing_at(trace["phase"][settled + PJ_SETTLE:], frequency)
 
 
 def residual_pj(context):
@@ -376,6 +438,37 @@ def swing_at(phase, frequency):
                              np.ones_like(time_), time_])
     fit = np.linalg.lstsq(basis, phase, rcond=None)[0]
     return 2 * float(np.hypot(fit[0], fit[1]))
+
+
+def training_fails(context, name, config, silent_after=None):
+    """Training that finds no clean offset sets its status bit and keeps the register's code.
+
+    With silent_after, the input falls silent that many words after lock, found first from a run
+    without training; the checker sees no error in silence, so the scan reaches its limit.
+    """
+    result = Result(name, True)
+    if silent_after is not None:
+        untrained = context.run(config, LATEST_LOCK, setup_writes() + [(4, ENABLE, 0xF)], stop_after_lock=0)
+        lock = logic_run.first_lock(untrained)
+        if lock is None:
+            result.passed = False
+            result.notes.append("never locked")
+            return result
+        sent = np.tile(prbs7(PRBS7_PERIOD), 16 * (lock + silent_after) // PRBS7_PERIOD + 1)
+        config = replace(config, pattern="bits", bits=np.concatenate([sent, np.zeros(16 * 2 * TRAIN_WORDS, np.int8)]))
+    trace = context.run(config, LATEST_LOCK + TRAIN_WORDS, setup_writes(), stop_after_lock=SETTLE_WORDS)
+    lock, settled = lock_summary(result, trace)
+    if lock is None:
+        return result
+    status = int(trace["status"][settled])
+    if status & (TRAIN_DONE | TRAIN_FAILED) != TRAIN_DONE | TRAIN_FAILED:
+        result.passed = False
+        result.notes.append(f"status {status:#x} lacks the training's failure")
+    codes = set(int(code) for code in trace["data_delay"][lock:])
+    if codes != {RESET_DELAY["long"]}:
+        result.passed = False
+        result.notes.append(f"data-clock delay codes {sorted(codes)} after lock, not the register's alone")
+    return result
 
 
 def reset_case(context):
@@ -421,6 +514,10 @@ def cases(context):
     return [
         lambda: lock_and_track(context, "long_0ppm", "long"),
         lambda: lock_and_track(context, "short_0ppm", "short"),
+        lambda: lock_and_track(context, "train_long_plus200ppm", "long", 200.0),
+        lambda: lock_and_track(context, "train_long_minus200ppm", "long", -200.0),
+        lambda: lock_and_track(context, "train_short_minus200ppm", "short", -200.0),
+        lambda: training_fails(context, "train_silent_after_lock", bench_plant("long"), silent_after=20),
         lambda: frequency_search(context, "short_plus200ppm", 200.0),
         lambda: frequency_offset(context, "long_plus200ppm", 200.0),
         lambda: frequency_offset(context, "long_minus200ppm", -200.0),
@@ -481,6 +578,12 @@ def main(argv=None):
     left = by_name["crossover"].figures.get("pj_left_at_0p6mhz")
     if left is not None:
         print(f"pj_left_at_0p6mhz = {left:.2f}")
+    offsets = [abs(result.figures["centre_offset_ps"]) for result in results if "centre_offset_ps" in result.figures]
+    if offsets:
+        print(f"train_centre_offset_worst_ps = {max(offsets):.1f}")
+    words = by_name["long_0ppm"].figures.get("train_words")
+    if words is not None:
+        print(f"train_words = {words}")
     print(f"words_simulated = {context.words}")
     print(f"bench_cpu_seconds = {cpu_seconds() - started:.1f}")
     return 0

@@ -19,7 +19,7 @@ UNITS = 32
 MODE, BOOST, LOCK_POINT, WAIT, ENABLE, DLEV_START, ACQ_LIMIT, STATUS, ERRORS, CODES = range(10)
 
 # STATES
-WAITING, CALIBRATING, SETTLING, ACQUIRING, TRACKING, FAILED = range(6)
+WAITING, CALIBRATING, SETTLING, ACQUIRING, TRACKING, FAILED, TRAINING = range(7)
 
 TRACE = ("word", "code", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "data_delay", "state",
          "locked", "status", "errors", "phase", "bit_index")

@@ -15,6 +15,7 @@ import numpy as np
 from jeweleye import channel, jitter, measure, stateye
 from jeweleye.jitter import JitterError
 from jeweleye.lane import CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, UI
+from jeweleye.logic_run import TRAINING
 from jeweleye.plant import DELAY_CODES
 from jeweleye.stateye import EyeError, Pulse
 
@@ -33,8 +34,10 @@ PPM_CASES = (0, 200, -200)
 # the short channel at -200 ppm slipped at a false frequency until its first search and locked after
 # about 9600 words, so a run allows three time-outs, as the logic bench does.
 ACQUIRE_WORDS = 3 * 4096
-TRACK_WORDS = 2200  # kept after lock, 80 periods of the PJ after settling
-SETTLE_WORDS = 200  # dropped after lock before the phase is read
+TRAIN_WORDS = 12000  # allowed for the delay training after lock
+TRACK_WORDS = 2200  # kept after training, 80 periods of the PJ after settling
+SETTLE_WORDS = 200  # dropped after training before the phase is read
+TRAIN_FAILED = 1 << 10  # status bit
 STARTUP_WAIT = 64  # words, as the plant has no coupling capacitors to charge
 PLANT_SEED = 1
 SIMULATORS = 3  # Icarus runs at once
@@ -276,8 +279,27 @@ def lock_words(trace, acquiring):
     return int(found[0])
 
 
+def training_end(trace):
+    """First locked word after the delay training, or the lock word where none ran."""
+    locked = column(trace, "locked").astype(bool)
+    state = column(trace, "state")
+    if state.size != locked.size:
+        raise ModelError("the logic trace's columns differ in length")
+    found = np.nonzero(locked & (state != TRAINING))[0]
+    if found.size == 0:
+        raise ModelError("the delay training did not end within the run" if locked.any() else "the CDR never locked")
+    return int(found[0])
+
+
+def training(trace):
+    """Words from lock to the end of the delay training, and whether it found no clean offset."""
+    end = training_end(trace)
+    lock = int(np.argmax(column(trace, "locked").astype(bool)))
+    return end - lock, bool(int(column(trace, "status")[end]) & TRAIN_FAILED)
+
+
 def tracking(trace, data, pulse, ppm, mode=""):
-    """Residual PJ, phase spread and mean phase of the data slicers after lock.
+    """Residual PJ, phase spread and mean phase of the data slicers after the delay training.
 
     The plant's true phase is the even data slicer's decision instant from the peak of the
     pulse of the bit it samples, PJ included, so what the CDR leaves of the PJ is the 5 MHz
@@ -291,7 +313,7 @@ def tracking(trace, data, pulse, ppm, mode=""):
         raise ModelError("the logic trace's columns differ in length")
     if not lock.any():
         raise ModelError(f"the CDR did not lock in the {mode} {ppm} ppm run within {lock.size} words")
-    first = int(np.argmax(lock)) + SETTLE_WORDS
+    first = training_end(trace) + SETTLE_WORDS
     if phase.size - first < 4 * WORD:
         raise ModelError(f"the {ppm} ppm run holds too few words after lock")
     if not np.all(lock[first:]):
@@ -302,7 +324,7 @@ def tracking(trace, data, pulse, ppm, mode=""):
     code = code[first:]
     delays = column(trace, "data_delay").astype(int)[first:]
     if np.any(delays != delays[0]):
-        raise ModelError(f"the data-clock delay code moved in the {mode} {ppm} ppm run after lock")
+        raise ModelError(f"the data-clock delay code moved in the {mode} {ppm} ppm run after training")
     delay_code = int(delays[0])
     dcd = np.array([dcd_width(data, each, delay_code) for each in range(PI_STEPS)])
     reference = stateye.frame(pulse, float(np.median(phase[first:])))
@@ -563,13 +585,13 @@ class Simulators:
 def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
     """The RTL in Icarus around this corner's plant; returns the trace, a column a signal.
 
-    With track, the run stops that many words after lock. Returns the trace and the state
-    code of acquisition.
+    With track, the run stops that many words after the delay training ends. Returns the trace
+    and the state code of acquisition.
     """
     from jeweleye import logic_run
 
     runner, folder = simulators.runner() if simulators else (None, None)
-    words = ACQUIRE_WORDS + (track or 0)
+    words = ACQUIRE_WORDS + TRAIN_WORDS + (track or 0)
     trace = logic_run.run(plant_config(data, mode, pulses, ppm, pj), words,
                           writes=register_writes(logic_run, data, mode), stop_after_lock=track,
                           folder=folder, runner=runner)
@@ -597,6 +619,11 @@ def run_loops(data, pulses, workdir):
     loops = {mode: [tracking(traces[mode, ppm][0], data, mode_pulse(data, mode), ppm, mode) for ppm in PPM_CASES]
              for mode in MODES}
     searches = {f"lock_words_{mode}_{ppm_name(ppm)}": lock_words(*traces[mode, ppm]) for mode, ppm in traces}
+    for (mode, ppm), (trace, _) in traces.items():
+        words, failed = training(trace)
+        searches[f"train_words_{mode}_{ppm_name(ppm)}"] = words
+        searches[f"train_failed_{mode}_{ppm_name(ppm)}"] = int(failed)
+        searches[f"data_delay_code_{mode}_{ppm_name(ppm)}"] = int(column(trace, "data_delay")[-1])
     return lock, loops, searches, lock_trace
 
 

@@ -22,6 +22,7 @@ module cdr_mm #(
     input  logic [15:0] err_word,
     input  logic        hold,
     input  logic        track,       // locked, so the loop takes its narrow gains
+    input  logic        freeze,      // phase advanced by the mean rate alone, dlev held
     input  logic        integral_load,
     input  logic [1:0]  integral_start, // 0, +INT_SEED or -INT_SEED
     input  logic        dlev_adapt,
@@ -144,6 +145,7 @@ module cdr_mm #(
     logic [PHASE_BITS-1:0] phase;
     logic [PHASE_BITS-1:0] proportional;
     logic [PHASE_BITS-1:0] proportional_step;
+    logic signed [17:0]    rate;        // mean phase step a word, for a frozen phase
 
     assign integral_step     = track ? 18'(TRACK_INT_STEP) : 18'(INT_STEP);
     assign proportional_step = PHASE_BITS'(1) << (FRACTION - PROP_SHIFT);
@@ -176,6 +178,8 @@ module cdr_mm #(
                 2'd2:    integral <= -18'(INT_SEED);
                 default: integral <= '0;
             endcase
+        end else if (freeze) begin
+            phase <= phase + PHASE_BITS'(rate);
         end else if (!hold) begin
             integral <= integral_next;
             phase    <= phase + proportional + PHASE_BITS'(integral_next);
@@ -183,6 +187,30 @@ module cdr_mm #(
     end
 
     assign code = phase[PHASE_BITS-1 -: 7];
+
+    // MEAN RATE
+    // A frozen phase advances by the mean step of the last 256 words rather than by the integral,
+    // because near lock the proportional path still carries part of the frequency offset. 200 ppm
+    // moves 51 steps in 256 words, inside the half turn that a wrapped difference can tell.
+    logic [7:0]            rate_words;
+    logic [PHASE_BITS-1:0] rate_mark;
+    logic [PHASE_BITS-1:0] rate_span;
+
+    assign rate_span = phase - rate_mark;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rate_words <= '0;
+            rate_mark  <= '0;
+            rate       <= '0;
+        end else begin
+            rate_words <= rate_words + 8'd1;
+            if (rate_words == 8'd255) begin
+                rate_mark <= phase;
+                rate      <= 18'(signed'(rate_span) >>> 8);
+            end
+        end
+    end
 
     // DLEV ADAPTATION
     // Net e votes at d = +1 gather in an accumulator, so dlev dithers by about one code at the
@@ -208,7 +236,7 @@ module cdr_mm #(
                 level_sum[phase_index] <= '0;
                 level[phase_index]     <= dlev_start;
             end
-        end else if (!hold && dlev_adapt) begin
+        end else if (!hold && !freeze && dlev_adapt) begin
             for (int phase_index = 0; phase_index < 2; phase_index++) begin
                 if (level_next[phase_index] >= 8'sd32) begin
                     level_sum[phase_index] <= '0;

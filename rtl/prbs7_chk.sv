@@ -7,6 +7,7 @@ module prbs7_chk (
     input  logic [15:0] d_word,   // bit 0 is the earliest bit
     input  logic        count_en,
     input  logic        clear,
+    output logic        word_error,  // a mismatch in this word, counted or not
     output logic [15:0] errors
 );
 
@@ -23,6 +24,8 @@ module prbs7_chk (
         for (int bit_index = 0; bit_index < 16; bit_index++)
             mismatch[bit_index] = stream[bit_index + 7] ^ stream[bit_index + 1] ^ stream[bit_index];
     end
+
+    assign word_error = |mismatch;
 
     // WORD COUNT
     logic [4:0] word_errors;

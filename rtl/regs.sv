@@ -12,20 +12,23 @@ module regs (
     output logic [31:0] read_data,
 
     output logic [3:0]  boost,
-    output logic [5:0]  data_delay,    // data-clock delay code of the mode in use
+    output logic [5:0]  data_delay,    // LOCK_POINT code of the mode in use
     output logic [20:0] startup_wait,
     output logic        seq_enable,
     output logic        cdr_enable,
     output logic        dlev_enable,
     output logic        checker_enable,
+    output logic        train_enable,
     output logic [5:0]  dlev_start,
     output logic [15:0] acquire_limit,
     output logic        restart,       // a write to MODE or BOOST
+    output logic        delay_clear,   // a write to MODE, BOOST or LOCK_POINT
     output logic        clear_errors,
 
     input  logic [15:0] status,
     input  logic [15:0] errors,
     input  logic [6:0]  pi_code,
+    input  logic [5:0]  delay_code,    // data-clock delay code in use, trained or not
     input  logic [5:0]  dlev_ev,
     input  logic [5:0]  dlev_od
 );
@@ -44,8 +47,8 @@ module regs (
 
     // LOCK POINT
     // The MM loop holds the error slicers where h1 crosses zero, ahead of the eye centre, so the
-    // data slicers' clock runs this many delay codes behind theirs. The codes were chosen on the
-    // statistical model at the three sign-off corners.
+    // data slicers' clock runs this many delay codes behind theirs. Training starts from these codes,
+    // which were chosen on the statistical model at the three sign-off corners.
     localparam logic [5:0] DELAY_LONG  = 6'd12;
     localparam logic [5:0] DELAY_SHORT = 6'd40;
 
@@ -54,7 +57,7 @@ module regs (
     logic [3:0] boost_long;
     logic [5:0] delay_short;
     logic [5:0] delay_long;
-    logic [3:0] enables;
+    logic [4:0] enables;
 
     assign boost          = mode_long ? boost_long : boost_short;
     assign data_delay     = mode_long ? delay_long : delay_short;
@@ -62,6 +65,7 @@ module regs (
     assign cdr_enable     = enables[1];
     assign dlev_enable    = enables[2];
     assign checker_enable = enables[3];
+    assign train_enable   = enables[4];
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
@@ -72,13 +76,15 @@ module regs (
             delay_long    <= DELAY_LONG;
             delay_short   <= DELAY_SHORT;
             startup_wait  <= 21'h100000;
-            enables       <= 4'hF;
+            enables       <= 5'h1F;
             dlev_start    <= 6'd44;
             acquire_limit <= 16'd4096;
             restart       <= 1'b0;
             clear_errors  <= 1'b0;
+            delay_clear   <= 1'b0;
         end else begin
             restart      <= write_enable && (address == MODE || address == BOOST);
+            delay_clear  <= write_enable && (address == MODE || address == BOOST || address == LOCK_POINT);
             clear_errors <= write_enable && address == ERRORS;
             if (write_enable) begin
                 case (address)
@@ -86,7 +92,7 @@ module regs (
                     BOOST:      {boost_long, boost_short} <= write_data[7:0];
                     LOCK_POINT: {delay_short, delay_long} <= {write_data[13:8], write_data[5:0]};
                     WAIT:       startup_wait <= write_data[20:0];
-                    ENABLE:     enables <= write_data[3:0];
+                    ENABLE:     enables <= write_data[4:0];
                     DLEV_START: dlev_start <= write_data[5:0];
                     ACQ_LIMIT:  acquire_limit <= write_data[15:0];
                     default: ;
@@ -105,12 +111,12 @@ module regs (
                 BOOST:      read_data <= {24'd0, boost_long, boost_short};
                 LOCK_POINT: read_data <= {18'd0, delay_short, 2'd0, delay_long};
                 WAIT:       read_data <= {11'd0, startup_wait};
-                ENABLE:     read_data <= {28'd0, enables};
+                ENABLE:     read_data <= {27'd0, enables};
                 DLEV_START: read_data <= {26'd0, dlev_start};
                 ACQ_LIMIT:  read_data <= {16'd0, acquire_limit};
                 STATUS:     read_data <= {16'd0, status};
                 ERRORS:     read_data <= {16'd0, errors};
-                CODES:      read_data <= {10'd0, dlev_od, 2'd0, dlev_ev, 1'd0, pi_code};
+                CODES:      read_data <= {2'd0, delay_code, 2'd0, dlev_od, 2'd0, dlev_ev, 1'd0, pi_code};
                 default:    read_data <= '0;
             endcase
         end

@@ -54,10 +54,11 @@ module rx_logic (
 
     // REGISTERS
     logic [20:0] startup_wait;
-    logic        seq_enable, cdr_enable, dlev_enable, checker_enable;
+    logic        seq_enable, cdr_enable, dlev_enable, checker_enable, train_enable;
     logic [5:0]  dlev_start;
     logic [15:0] acquire_limit;
-    logic        restart, clear_errors;
+    logic        restart, clear_errors, delay_clear;
+    logic [5:0]  lock_point;
     logic [15:0] errors;
     logic [6:0]  pi_code;
 
@@ -69,19 +70,22 @@ module rx_logic (
         .write_enable   (reg_write_enable),
         .read_data      (reg_read_data),
         .boost          (boost),
-        .data_delay     (data_delay),
+        .data_delay     (lock_point),
         .startup_wait   (startup_wait),
         .seq_enable     (seq_enable),
         .cdr_enable     (cdr_enable),
         .dlev_enable    (dlev_enable),
         .checker_enable (checker_enable),
+        .train_enable   (train_enable),
         .dlev_start     (dlev_start),
         .acquire_limit  (acquire_limit),
         .restart        (restart),
+        .delay_clear    (delay_clear),
         .clear_errors   (clear_errors),
         .status         (status),
         .errors         (errors),
         .pi_code        (pi_code),
+        .delay_code     (data_delay),
         .dlev_ev        (dlev_ev),
         .dlev_od        (dlev_od)
     );
@@ -91,7 +95,7 @@ module rx_logic (
     logic [3:0]         informative_ev, informative_od;
     logic [3:0]         e_high_ev, e_high_od, e_low_ev, e_low_od;
     logic signed [17:0] integral;
-    logic               seq_hold, dlev_load, integral_load, locked;
+    logic               seq_hold, dlev_load, integral_load, locked, freeze;
     logic [1:0]         integral_start;
 
     cdr_mm cdr (
@@ -101,6 +105,7 @@ module rx_logic (
         .err_word       (err_word),
         .hold           (seq_hold || !cdr_enable),
         .track          (locked),
+        .freeze         (freeze),
         .integral_load  (integral_load),
         .integral_start (integral_start),
         .dlev_adapt     (dlev_enable),
@@ -120,6 +125,9 @@ module rx_logic (
     );
 
     // SEQUENCER
+    logic signed [6:0] train_offset;
+    logic              word_error, train_end;
+
     seq sequencer (
         .clk            (clk125),
         .rst_n          (rst_word_n),
@@ -138,6 +146,10 @@ module rx_logic (
         .integral       (integral),
         .dlev_ev        (dlev_ev),
         .dlev_od        (dlev_od),
+        .train_enable   (train_enable),
+        .word_error     (word_error),
+        .lock_point     (lock_point),
+        .delay_clear    (delay_clear),
         .cal            (cal),
         .trim_ev        (trim_ev),
         .trim_od        (trim_od),
@@ -146,24 +158,29 @@ module rx_logic (
         .integral_load  (integral_load),
         .integral_start (integral_start),
         .locked         (locked),
+        .freeze         (freeze),
+        .train_offset   (train_offset),
+        .data_delay     (data_delay),
+        .train_end      (train_end),
         .status         (status)
     );
 
     // CHECKER
     prbs7_chk prbs (
-        .clk      (clk125),
-        .rst_n    (rst_word_n),
-        .d_word   (d_word),
-        .count_en (checker_enable && locked),
-        .clear    (clear_errors),
-        .errors   (errors)
+        .clk        (clk125),
+        .rst_n      (rst_word_n),
+        .d_word     (d_word),
+        .count_en   (checker_enable && locked),
+        .clear      (clear_errors || train_end),
+        .word_error (word_error),
+        .errors     (errors)
     );
 
     // INTERPOLATOR CONTROLS
     pi_decode decode (
         .clk   (clk125),
         .rst_n (rst_word_n),
-        .code  (pi_code),
+        .code  (pi_code + 7'(train_offset)),
         .ctrl  (ctrl)
     );
 

@@ -12,7 +12,12 @@ module seq #(
     parameter int LOCK_EACH_SIGN   = 8,    // fewest samples of each e sign at d = +1 in each phase
     parameter int DLEV_FLOOR       = 36,   // lowest dlev code that counts as a data level
     parameter int LOCK_WINDOWS     = 4,    // passing windows in a row to declare lock
-    parameter int LOSS_WINDOWS     = 8     // failing windows in a row to drop lock
+    parameter int LOSS_WINDOWS     = 8,    // failing windows in a row to drop lock
+    parameter int TRAIN_SETTLE     = 8,    // words after an offset step before counting, D plus margin
+    parameter int TRAIN_COUNT      = 16,   // words counted at each offset, two PRBS7 periods
+    parameter int TRAIN_RUN        = 128,  // words the CDR runs between scans
+    parameter int SCAN_LIMIT       = 48,   // largest offset in pi steps; clean there means no edge
+    parameter int DELAY_RATIO      = 29    // pi step over twice the nominal delay step, in 32nds
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -32,6 +37,10 @@ module seq #(
     input  logic signed [17:0] integral,
     input  logic [5:0]  dlev_ev,
     input  logic [5:0]  dlev_od,
+    input  logic        train_enable,
+    input  logic        word_error,      // the checker found a mismatch in this word
+    input  logic [5:0]  lock_point,      // the register's delay code of the mode in use
+    input  logic        delay_clear,     // a write to MODE, BOOST or LOCK_POINT
 
     output logic        cal,
     output logic [5:0]  trim_ev,
@@ -41,6 +50,10 @@ module seq #(
     output logic        integral_load,
     output logic [1:0]  integral_start,
     output logic        locked,
+    output logic        freeze,
+    output logic signed [6:0] train_offset, // pi steps added to the CDR's code
+    output logic [5:0]  data_delay,
+    output logic        train_end,
     output logic [15:0] status
 );
 
@@ -51,7 +64,8 @@ module seq #(
         SETTLE  = 3'd2,
         ACQUIRE = 3'd3,
         TRACK   = 3'd4,
-        FAILED  = 3'd5
+        FAILED  = 3'd5,
+        TRAIN   = 3'd6
     } state_t;
 
     state_t      state;
@@ -59,9 +73,12 @@ module seq #(
     logic        fail_ev, fail_od;
     logic        cal_timeout, acquire_timeout, lock_lost;
 
-    assign hold   = !(state == ACQUIRE || state == TRACK);
-    assign locked = state == TRACK;
-    assign status = {7'd0, lock_lost, acquire_timeout, cal_timeout, fail_od, fail_ev, locked, state};
+    logic        trained, train_done, train_fail;
+
+    assign hold   = !(state == ACQUIRE || state == TRACK || state == TRAIN);
+    assign locked = state == TRACK || state == TRAIN;
+    assign status = {5'd0, train_fail, train_done, lock_lost, acquire_timeout, cal_timeout, fail_od, fail_ev,
+                     locked, state};
 
     // TRIM SEARCH
     // Successive approximation from the top bit. With cal asserted the slicer sees only its own
@@ -144,6 +161,54 @@ module seq #(
         end
     end
 
+    // DELAY TRAINING
+    // The data slicers and the checker serve as the eye monitor here, not the error slicer, because
+    // the eye that must be centred is the data slicers' own, behind their delay line. With the CDR's
+    // phase frozen, the pi code is stepped outward on each side until the checker sees errors, and
+    // the delay code moves by the mean of the last clean offsets. A frozen phase still advances at
+    // the loop's mean rate, so a frequency offset stays followed. Training starts and ends with the
+    // CDR running.
+    localparam int STEP_OFFSET = TRAIN_SETTLE + TRAIN_COUNT;
+    localparam int STEP_HOLD   = 8;
+    localparam int STEP_WORDS  = STEP_OFFSET + STEP_HOLD + 8;
+
+    logic        scanning, scan_left, last_round, limit_clean, scan_dirty;
+    logic [5:0]  scan_words;
+    logic signed [6:0]  offset;
+    logic [1:0]  round;
+    logic signed [6:0]  right_edge, left_edge;
+    logic signed [7:0]  edge_sum;
+    logic signed [8:0]  edge_total, edges;
+    logic signed [13:0] scaled, move;
+    logic               averaged;
+    logic signed [7:0]  moved_delay;
+    logic [5:0]  trained_delay;
+    logic        step_done, step_dirty, no_clean;
+
+    // Each step holds the CDR until the loop delay has passed after the offset returns to zero, so
+    // that it never sees votes from an offset code, and then lets it run a few words to take out
+    // the drift of the frozen words.
+    assign freeze       = state == TRAIN
+                       && (scanning ? scan_words < 6'(STEP_OFFSET + STEP_HOLD) : timer < 21'(STEP_HOLD));
+    assign train_offset = state == TRAIN && scanning && scan_words < 6'(STEP_OFFSET) ? offset : 7'sd0;
+    assign data_delay   = trained ? trained_delay : lock_point;
+    assign step_done    = scan_words == 6'(STEP_OFFSET - 1);
+    assign step_dirty   = scan_dirty
+                       || (word_error && scan_words >= 6'(TRAIN_SETTLE) && scan_words < 6'(STEP_OFFSET));
+
+    // Half the sum of the edges is the eye centre in pi steps, then scaled to delay codes. Rounds 0
+    // and 1 move the code, the second only if the first moved it, since the real delay step differs
+    // from the nominal one by up to 25 %. Rounds 2 and 3 scan at the same code and move it once by
+    // their mean, because each edge found is uncertain by about a step.
+    assign averaged    = round == 2'd3;
+    assign left_edge   = step_dirty ? offset + 7'sd1 : offset;
+    assign edge_sum    = 8'(right_edge) + 8'(left_edge);
+    assign edges       = 9'(edge_sum) + (averaged ? edge_total : 9'sd0);
+    assign scaled      = 14'(edges) * 14'(DELAY_RATIO);
+    assign move        = averaged ? (scaled + 14'sd32) >>> 6 : (scaled + 14'sd16) >>> 5;
+    assign moved_delay = 8'({2'b00, data_delay}) + 8'(move);
+    assign no_clean    = limit_clean || !step_dirty || (right_edge == 7'sd0 && left_edge == 7'sd0);
+
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -168,10 +233,26 @@ module seq #(
             dlev_load       <= 1'b0;
             integral_load   <= 1'b0;
             integral_start  <= 2'd0;
+            scanning        <= 1'b0;
+            scan_left       <= 1'b0;
+            scan_dirty      <= 1'b0;
+            scan_words      <= '0;
+            round           <= '0;
+            edge_total      <= '0;
+            last_round      <= 1'b0;
+            limit_clean     <= 1'b0;
+            right_edge      <= '0;
+            offset          <= '0;
+            trained_delay   <= '0;
+            trained         <= 1'b0;
+            train_done      <= 1'b0;
+            train_fail      <= 1'b0;
+            train_end       <= 1'b0;
         end else begin
             dlev_load     <= 1'b0;
             integral_load <= 1'b0;
-            timer     <= timer + 21'd1;
+            train_end     <= 1'b0;
+            timer         <= timer + 21'd1;
 
             if (restart && state != WAIT) begin
                 // recalibrate with the CDR held
@@ -191,6 +272,11 @@ module seq #(
                 cal_timeout     <= 1'b0;
                 acquire_timeout <= 1'b0;
                 lock_lost       <= 1'b0;
+                scanning        <= 1'b0;
+                offset          <= '0;
+                trained         <= 1'b0;
+                train_done      <= 1'b0;
+                train_fail      <= 1'b0;
             end else begin
                 case (state)
                     WAIT: begin
@@ -261,9 +347,18 @@ module seq #(
                     ACQUIRE: begin
                         if (window_end) begin
                             if (window_pass && pass_count == 4'(LOCK_WINDOWS - 1)) begin
-                                state      <= TRACK;
-                                timer      <= '0;
-                                fail_count <= '0;
+                                state        <= TRACK;
+                                timer        <= '0;
+                                fail_count   <= '0;
+                                scanning     <= 1'b0;
+                                scan_dirty   <= 1'b0;
+                                scan_words   <= '0;
+                                round        <= '0;
+                                last_round   <= 1'b0;
+                                train_done   <= 1'b0;
+                                train_fail   <= 1'b0;
+                                if (train_enable)
+                                    state <= TRAIN;
                             end
                             pass_count <= window_pass ? pass_count + 4'd1 : '0;
                         end
@@ -293,8 +388,62 @@ module seq #(
                         end
                     end
 
+                    TRAIN: begin
+                        if (scanning) begin
+                            scan_words <= scan_words == 6'(STEP_WORDS - 1) ? 6'd0 : scan_words + 6'd1;
+                            scan_dirty <= step_dirty;
+                            if (step_done) begin
+                                scan_dirty <= 1'b0;
+                                if (!scan_left) begin
+                                    if (step_dirty || offset == 7'(SCAN_LIMIT)) begin
+                                        right_edge   <= step_dirty ? offset - 7'sd1 : offset;
+                                        limit_clean  <= !step_dirty;
+                                        scan_left    <= 1'b1;
+                                        offset       <= -7'sd1;
+                                    end else
+                                        offset <= offset + 7'sd1;
+                                end else if (step_dirty || offset == -7'(SCAN_LIMIT)) begin
+                                    scanning     <= 1'b0;
+                                    scan_words   <= '0;
+                                    timer        <= '0;
+                                    round        <= round == 2'd0 && move == 14'sd0 ? 2'd2 : round + 2'd1;
+                                    edge_total   <= 9'(edge_sum);
+                                    last_round   <= no_clean || averaged;
+                                    if (no_clean) begin
+                                        trained    <= 1'b0;
+                                        train_fail <= 1'b1;
+                                    end else if (round != 2'd2) begin
+                                        trained       <= 1'b1;
+                                        trained_delay <= moved_delay < 8'sd0 ? 6'd0
+                                                       : moved_delay > 8'sd63 ? 6'd63 : moved_delay[5:0];
+                                    end
+                                end else
+                                    offset <= offset - 7'sd1;
+                            end
+                        end else if (timer >= 21'(TRAIN_RUN)) begin
+                            timer <= '0;
+                            if (last_round) begin
+                                state      <= TRACK;
+                                fail_count <= '0;
+                                train_done <= 1'b1;
+                                train_end  <= 1'b1;
+                            end else begin
+                                scanning    <= 1'b1;
+                                scan_left   <= 1'b0;
+                                limit_clean <= 1'b0;
+                                offset      <= 7'sd1;
+                            end
+                        end
+                    end
+
                     default: timer <= '0;
                 endcase
+            end
+
+            if (delay_clear) begin
+                trained    <= 1'b0;
+                train_done <= 1'b0;
+                train_fail <= 1'b0;
             end
         end
     end

@@ -467,6 +467,22 @@ def test_codes_after_lock_refuse_a_delay_code_that_moves():
         acquire.codes_after_lock(trace, logic_run.ACQUIRING)
 
 
+def test_codes_after_lock_take_the_trained_code():
+    trace = acquisition_trace(dlev_after=(60, 60, 40, 40, 40), codes_after=(90, 90, 0, 0, 0))
+    trace["state"][30:32] = [logic_run.TRAINING] * 2
+    trace["data_delay"][31:] = [17] * (len(trace["data_delay"]) - 31)
+    codes, lock = acquire.codes_after_lock(trace, logic_run.ACQUIRING)
+    assert lock == 20
+    assert (codes["delay"], codes["dlev_ev"], codes["pi"]) == (17, 40, 0)
+
+
+def test_codes_after_lock_refuse_a_training_that_never_ends():
+    trace = acquisition_trace()
+    trace["state"][30:] = [logic_run.TRAINING] * (len(trace["state"]) - 30)
+    with pytest.raises(ModelError):
+        acquire.codes_after_lock(trace, logic_run.ACQUIRING)
+
+
 def test_codes_after_lock_refuse_a_trim_that_moves():
     trace = acquisition_trace()
     trace["trim_od"][-1] = 36

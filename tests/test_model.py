@@ -61,7 +61,7 @@ def still_loop(phase=PEAK, residual=0.0, ppm=0):
     return model.Loop(residual_pj=residual, spread=np.zeros(8), mean_phase=phase, ppm=ppm)
 
 
-ACQUIRING = 3
+ACQUIRING, TRACKING, TRAINING = 3, 4, 6
 
 
 def word_trace(phase, code, lock_from=100, state=None, delay=0):
@@ -184,6 +184,41 @@ def test_tracking_with_a_broken_trace_fails(change):
         trace["code"][500] = 128
     with pytest.raises(ModelError):
         model.tracking(trace, corner(), model.mode_pulse(corner(), "long"), 0)
+
+
+def trained_trace(words=1200, lock_from=100, train_until=500):
+    """Lock at lock_from, delay training to train_until with the phase scanned and the code moved."""
+    index = np.arange(words)
+    phase = np.where((index >= lock_from) & (index < train_until), PEAK + 60 * PS, PEAK)
+    state = np.where(index < lock_from, ACQUIRING, np.where(index < train_until, TRAINING, TRACKING))
+    trace = word_trace(phase, np.full(words, 9), lock_from=lock_from, state=state, delay=12)
+    trace["data_delay"][lock_from + 200:] = 20
+    trace["status"] = np.zeros(words, int)
+    return trace
+
+
+def test_tracking_starts_after_the_delay_training():
+    loop = model.tracking(trained_trace(), corner(), model.mode_pulse(corner(), "long"), 0)
+    assert loop.delay_code == 20
+    assert loop.mean_phase == pytest.approx(PEAK, abs=0.01 * PS)
+
+
+def test_tracking_fails_when_the_training_never_ends():
+    with pytest.raises(ModelError):
+        model.tracking(trained_trace(train_until=2000), corner(), model.mode_pulse(corner(), "long"), 0)
+
+
+@pytest.mark.parametrize("failed", [False, True])
+def test_training_words_and_failure(failed):
+    trace = trained_trace()
+    trace["status"][500:] = model.TRAIN_FAILED if failed else 0
+    assert model.training(trace) == (400, failed)
+
+
+def test_training_words_without_training_are_zero():
+    trace = word_trace(np.full(300, PEAK), np.full(300, 9), state=[ACQUIRING] * 100 + [TRACKING] * 200)
+    trace["status"] = np.zeros(300, int)
+    assert model.training(trace) == (0, False)
 
 
 def test_lock_words_count_from_acquisition():

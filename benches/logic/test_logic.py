@@ -85,10 +85,14 @@ async def closed_loop(dut):
         for name in logic_run.TRACE:
             columns[name].append(row[name])
 
-        if locked_at is None and row["locked"]:
+        # The run's length after lock counts from the last entry into tracking, after the delay
+        # training, once every register write is done.
+        if not (row["locked"] and row["state"] == logic_run.TRACKING):
+            locked_at = None
+        elif locked_at is None:
             locked_at = word
         stop = job.get("stop_after_lock")
-        if stop is not None and locked_at is not None and word >= locked_at + stop:
+        if stop is not None and locked_at is not None and not writes and word >= locked_at + stop:
             break
 
     save_result({name: np.asarray(values) for name, values in columns.items()})

@@ -25,8 +25,9 @@ bathtub centre depending on channel and corner. The data slicers and the demux a
 clocked by a 6-bit switched-capacitor delay line (`circuits/ckdelay.sp`, 3 to 5 ps a code, 204 to
 287 ps of range), and the error slicers by a copy of it with its code tied to 0, so the data
 slicers trail the error slicers by the line's step from code 0 alone. The LOCK_POINT register
-holds one code per mode (12 for the long channel, 40 for the short one), chosen on the model at the
-three corners, and mode selects between them.
+holds one starting code per mode (12 for the long channel, 40 for the short one). After each lock a
+training step in seq scans the data slicers' eye with the pi code and moves the delay code onto its
+centre at the corner and mode in use (see "Logic").
 
 ## Results
 
@@ -86,7 +87,7 @@ both DACs at every code, the clk edge at every pi code and the data-clock delay 
 code from one stepped run, and the slicers' decision delays), runs the RTL in Icarus on that
 corner's plant, and builds the bathtub from RJ, DCD, ISI, the residual PJ, the pi INL and the CDR's
 own phase spread. The plant samples the error slicers at their own instant and the data slicers
-later by the delay of the code that LOCK_POINT holds. The rate of 1e-12 is an estimate with 10 ps
+later by the delay of the code that the logic holds once its delay training has ended. The rate of 1e-12 is an estimate with 10 ps
 rms RJ and 40 ps pp of PJ at 5 MHz, at 0 and +-200 ppm. Figures from `signoff sim
 signoff/jeweleye.toml model --corner X` as part of the same CI run:
 
@@ -129,20 +130,42 @@ pattern and is released on the second word clock. The demux's rstn comes from th
   of each sign of e at d = +1, and both dlev codes are 36 or more. Four passing windows declare
   lock and eight failing ones drop it. A write to MODE or BOOST sends seq back to calibration with
   the CDR held.
+- After lock, seq trains the data-clock delay (state 6, lock stays asserted). It uses the data
+  slicers and the PRBS7 checker as the eye monitor, not the error slicer, because the eye that must
+  be centred is the data slicers' own, behind their delay line. With the CDR's phase frozen, a
+  signed offset is added to the code that pi_decode receives and stepped outward from +1 and from
+  -1, one pi step (7.8 ps) at a time. Each offset is held for 8 words to pass the loop delay and
+  then for 16 counted words (two PRBS7 periods); any checker mismatch marks it. The last clean
+  offsets R and L give the eye centre at (R + L) / 2 pi steps from the data slicers, and the delay
+  code moves by that times 29/16, the pi step over the nominal delay step of 4.3 ps, clamped to 0
+  to 63. A frozen phase still advances at the loop's mean step over the last 256 words, so a
+  frequency offset stays followed, and the CDR is held for 8 more words after each offset and then
+  runs for 8, so it never acts on votes taken at an offset code.
+- Training runs up to four rounds of both scans, with 128 words of the CDR running before each
+  and after the last.
+  The first two rounds move the code (the second only if the first moved it), because the real
+  delay step differs from 4.3 ps by up to 25 %. The last two scan at the same code and move it once
+  by their mean, because each edge found is uncertain by about a step. A round in which neither
+  side has a clean offset, or a side is still clean 48 steps out (a silent input looks clean to the
+  checker), fails the training, and the register's code is kept. Either way the checker's count is
+  cleared when training ends and tracking starts. Lock is not judged while training. A whole
+  training takes 8,000 to 10,000 words (65 to 80 us). The trained code stays until a write to MODE,
+  BOOST or LOCK_POINT or a restart, and a later lock trains again from the code in use. ENABLE bit 4
+  turns training off.
 - prbs7_chk synchronises itself to the word and counts errors while locked in a saturating counter.
 
 | address | register | bits | reset | meaning |
 |---|---|---|---|---|
 | 0 | MODE | [0] | 1 | 1 long, 0 short channel; a write recalibrates |
 | 1 | BOOST | [3:0] short, [7:4] long | 0x40 | boost code of each mode; a write recalibrates |
-| 2 | LOCK_POINT | [5:0] long, [13:8] short | 0x280C | data-clock delay code of each mode; the data slicers and the demux are clocked this far behind the error slicers |
+| 2 | LOCK_POINT | [5:0] long, [13:8] short | 0x280C | data-clock delay code of each mode before training, and kept when training fails or is off; a write clears the trained code |
 | 3 | WAIT | [20:0] | 0x100000 | start-up wait in words |
-| 4 | ENABLE | [0] seq, [1] CDR, [2] dlev adaptation, [3] checker | 0xF | enables |
+| 4 | ENABLE | [0] seq, [1] CDR, [2] dlev adaptation, [3] checker, [4] delay training | 0x1F | enables |
 | 5 | DLEV_START | [5:0] | 44 | dlev of both phases when the wait ends |
 | 6 | ACQ_LIMIT | [15:0] | 4096 | acquisition time-out in words |
-| 7 | STATUS (read only) | [2:0] state (0 wait, 1 cal, 2 settle, 3 acquire, 4 track, 5 failed), [3] lock, [4] cal fail even, [5] cal fail odd, [6] cal time-out, [7] acquisition time-out, [8] lock lost | 0 | status |
+| 7 | STATUS (read only) | [2:0] state (0 wait, 1 cal, 2 settle, 3 acquire, 4 track, 5 failed, 6 train), [3] lock, [4] cal fail even, [5] cal fail odd, [6] cal time-out, [7] acquisition time-out, [8] lock lost, [9] training done, [10] training found no clean offset | 0 | status |
 | 8 | ERRORS (read only, a write clears) | [15:0] | 0 | PRBS7 errors while locked, saturating |
-| 9 | CODES (read only) | [6:0] pi code, [13:8] dlev_ev, [21:16] dlev_od | | loop codes |
+| 9 | CODES (read only) | [6:0] pi code, [13:8] dlev_ev, [21:16] dlev_od, [29:24] data-clock delay code in use | | loop codes |
 
 The logic bench (`make logic`, `python3 -m jeweleye.logic`) runs the RTL in Icarus under cocotb
 around a plant built from the channel and an analytic CTLE alone, with 10 ps RJ and 40 ps pp of PJ
@@ -214,15 +237,14 @@ sign-off.
 The lane bench finds its own codes at its corner before the transistor run. It runs the
 extraction's lane subset (the long channel's pulse at boost 4, the clk edge and the data-clock
 delay at every code, the decision sweep and both DAC tables), builds the long mode's plant and runs
-the RTL's acquisition on it in Icarus (0 ppm, 10 ps rms RJ, no PJ, seed 1) to lock and 256 words
-beyond. It takes both trims, the dlev of each phase and the pi code (medians after lock) and the
-delay code that LOCK_POINT holds, ties them to the lane's pins, and prints them with the flight
+the RTL's acquisition on it in Icarus (0 ppm, 10 ps rms RJ, no PJ, seed 1) to lock, through the
+delay training and 256 words beyond. It takes both trims, the dlev of each phase and the pi code
+(medians after training) and the trained delay code, ties them to the lane's pins, and prints them with the flight
 time, which it measures in its own small deck. `make lane-settings` alone runs fixed mid codes.
 
 ## What is not built yet
 
-The training step in seq that would find the delay code at each corner, the OpenROAD flow, the
-interpolator's layout, and two of the four planted faults (a circuit slip that moves a row of the
+The OpenROAD flow, the interpolator's layout, and two of the four planted faults (a circuit slip that moves a row of the
 model, and the layout fault). These parts, every figure still missed and the reason for each are
 listed in `signoff/pending`. The design review and what covers each finding are in
 `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.

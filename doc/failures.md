@@ -311,6 +311,20 @@ changed. Figures are from the schematic unless an entry says otherwise.
   at +200 ppm after one time-out, in 3392 to 4160 words with a 3000-word limit and in 4992 to
   5056 words with the reset limit.
 
+- **Delay training drifted while frozen.** The first training froze the phase and kept adding
+  the integral, and the scan's right side reached 48 steps while the code moved only 6, because
+  near lock the integral held about -0.04 step a word that the proportional path cancelled. A
+  frozen phase now advances at the loop's mean step over the last 256 words, and the CDR runs for
+  a few words between offsets.
+- **Checker errors carried into the next offset.** The words of an offset still in the pipeline
+  after it returned to zero were counted against the next offset, so the first step on the left
+  always looked dirty and the code moved 20 the wrong way. Only the 16 counted words of each offset
+  are judged now.
+- **Trained code wandered by 5 codes.** With one scan a round, rounds at codes 16 and 21 on the
+  long channel put the centre 4 codes apart, because each edge found moves by about a step with
+  the CDR's dither and the RJ. The last two rounds now scan at the same code and move it once by
+  their mean.
+
 ## Slicers
 
 - **Hysteresis of 17 mV.** The threshold followed the last bit because the NAND SR latch loaded the
@@ -484,6 +498,13 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **Data slicers on the MM point.** The plant sampled data and error slicers at the same instant,
   the data slicers' decision delay. The error slicers now sample at their own measured instant,
   and the data slicers later by the data-clock delay of the code that the logic holds.
+- **One delay code per mode missed the centring.** With LOCK_POINT at 12 (long) and 40 (short),
+  the data slicers' mean phase less the bathtub centre was -20.4, -13.1 and +18.7 ps on the long
+  channel and +1.9, +34.0 and -17.0 ps on the short one at tt, ss_hot and ff_cold, against 20 ps.
+  The delay line's step grows about 1.4 times from ff_cold to ss_hot while the MM point's lead on
+  the eye centre does not follow it. The codes wanted were near 17, 15 and 7 (long) and 40, 33 and
+  45 (short). seq now trains the delay code after each lock, with the data slicers and the checker
+  as the eye monitor, and LOCK_POINT is only its starting point.
 
 
 ## Model extraction
