@@ -87,18 +87,21 @@ def bench_plant(mode="long", turn=0, **changes):
     # This plant's MM point lies after its eye centre on both channels, unlike the transistor
     # lane's, so its data clock may also lead the error clock. The eye centre is then reached from
     # the reset codes at codes near 41 (long) and 15 (short).
-    codes = np.arange(64) - DATA_CLOCK_ZERO
+    codes = np.arange(64)
     clk, clkb = clock_tables(turn)
     config = PlantConfig(
         pulses=pulses(mode), clk_edge=clk, clkb_edge=clkb, decision_delay=(DECISION_DELAY, DECISION_DELAY),
         trim_dac=((codes - 32) * TRIM_STEP,) * 2, dlev_dac=((codes - 32) * DLEV_STEP,) * 2,
-        slicer_offset=OFFSETS, data_clock_delay=(codes * DATA_CLOCK_STEP,) * 2,
+        slicer_offset=OFFSETS, data_clock_delay=((codes - DATA_CLOCK_ZERO) * DATA_CLOCK_STEP,) * 2,
         rj_rms=RJ, noise_rms=NOISE, seed=11)
     return replace(config, **changes)
 
 
-def setup_writes(mode="long", acquire_limit=None):
+def setup_writes(mode="long", acquire_limit=None, training=True):
+    # Cases about the loop alone turn the delay training off, which keeps the bench short.
     writes = [(1, BOOST, (BOOSTS["long"] << 4) | BOOSTS["short"]), (2, WAIT, WAIT_WORDS)]
+    if not training:
+        writes.append((6, ENABLE, 0xF))
     if mode == "short":
         writes.append((3, MODE, 0))
     if acquire_limit is not None:
@@ -233,13 +236,13 @@ def frequency_offset(context, name, ppm):
     """Relock lands with a pi wrap inside its windows and holds over two more wraps.
 
     Where the first lock lands follows from the loop's own settling, so the case writes the boost
-    register (with its own value) once locked and trained, and times that write so that the
-    relock, which starts from the held code, lands across the wrap.
+    register (with its own value) once locked, and times that write so that the relock, which
+    starts from the held code, lands across the wrap. The delay training is off.
     """
     result = Result(name, True)
     config = bench_plant("long", ppm=ppm)
     boost = (BOOSTS["long"] << 4) | BOOSTS["short"]
-    trace = context.run(config, LATEST_LOCK + TRAIN_WORDS, setup_writes(), stop_after_lock=0)
+    trace = context.run(config, LATEST_LOCK, setup_writes(training=False), stop_after_lock=0)
     first_lock = logic_run.first_lock(trace)
     first_settled = None if first_lock is None else trained(trace, first_lock)
     if first_settled is None:
@@ -249,8 +252,8 @@ def frequency_offset(context, name, ppm):
 
     write = first_settled + SETTLE_WORDS
     for attempt in range(WRAP_TRIES):
-        writes = setup_writes() + [(write, BOOST, boost)]
-        trace = context.run(config, write + LATEST_LOCK + TRAIN_WORDS + TRACK_WORDS, writes, stop_after_lock=TRACK_WORDS)
+        writes = setup_writes(training=False) + [(write, BOOST, boost)]
+        trace = context.run(config, write + LATEST_LOCK + TRACK_WORDS, writes, stop_after_lock=TRACK_WORDS)
         relock = relock_word(trace, write)
         settled = None if relock is None else trained(trace, relock)
         if settled is None or settled + TRACK_WORDS > len(trace["word"]):
@@ -276,10 +279,10 @@ def frequency_offset(context, name, ppm):
     held_after(result, trace, first_lock, write - first_settled)
     held_after(result, trace, relock, TRACK_WORDS)
     later = crossings[crossings > settled]
-    result.figures["wraps_after_training"] = int(later.size)
+    result.figures["wraps_after_relock"] = int(later.size)
     if later.size < 2:
         result.passed = False
-        result.notes.append(f"only {later.size} wraps after the relock's training")
+        result.notes.append(f"only {later.size} wraps after relock")
     result.figures["phase_spread_steps"] = spread_steps(trace, settled)
     return result
 
@@ -401,7 +404,7 @@ def startup_wait(context):
 def swing_left(context, result, frequency):
     """Phase swing at the PJ frequency after lock, on the long channel with 40 ps pp of PJ there."""
     config = bench_plant("long", pj_pp=PJ, pj_frequency=frequency)
-    trace = context.run(config, LATEST_LOCK + TRAIN_WORDS + PJ_SETTLE + 4000, setup_writes(),
+    trace = context.run(config, LATEST_LOCK + PJ_SETTLE + 4000, setup_writes(training=False),
                         stop_after_lock=PJ_SETTLE + 4000)
     lock, settled = lock_summary(result, trace)
     if lock is None:

@@ -40,7 +40,7 @@ SETTLE_WORDS = 200  # dropped after training before the phase is read
 TRAIN_FAILED = 1 << 10  # status bit
 STARTUP_WAIT = 64  # words, as the plant has no coupling capacitors to charge
 PLANT_SEED = 1
-SIMULATORS = 3  # Icarus runs at once
+SIMULATORS = 2  # Icarus runs at once, as many as the extraction runs ngspice
 
 # PLANT PIPELINE
 # The bench writes each word to the logic as two bytes, and the first bit of a word reaches the pi

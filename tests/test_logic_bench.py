@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jeweleye import logic, logic_run
+from jeweleye import logic, logic_run, stateye
 
 UNITS = 32
 
@@ -58,6 +58,31 @@ def test_phase_spread_skips_the_settling_words():
     phase[logic.SETTLE_WORDS + 10] = 3 * logic.STEP
     phase[logic.SETTLE_WORDS + 20] = -1 * logic.STEP
     assert logic.spread_steps({"phase": phase}, 0) == pytest.approx(4.0)
+
+
+def training_trace(train_from=10, train_until=30, words=50):
+    word = np.arange(words)
+    state = np.where(word < train_from, logic_run.ACQUIRING,
+                     np.where(word < train_until, logic_run.TRAINING, logic_run.TRACKING))
+    return {"word": word, "locked": (word >= train_from).astype(int), "state": state}
+
+
+def test_training_ends_at_the_first_locked_word_out_of_it():
+    assert logic.trained(training_trace(), 10) == 30
+
+
+def test_training_that_never_ends_has_no_end():
+    assert logic.trained(training_trace(train_until=60), 10) is None
+
+
+def test_centring_allows_half_a_pi_step_and_one_delay_code():
+    assert logic.CENTRING == pytest.approx(logic.STEP / 2 + 4e-12)
+
+
+def test_eye_centre_of_the_bench_plant_lies_before_its_mm_point():
+    for mode in ("long", "short"):
+        response = logic.pulse(mode)
+        assert logic.eye_centre(mode) < stateye.mm_zero(response) - response.peak()
 
 
 # RESET IN ICARUS

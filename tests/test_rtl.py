@@ -222,3 +222,11 @@ def test_delay_code_follows_mode_and_register(tmp_path):
     assert found["written_short"] == 5
     assert found["written_long"] == 33
     assert found["written_register"] == (5 << 8) | 33
+
+
+def test_lock_point_write_clears_the_trained_code_without_a_restart(tmp_path):
+    found = figures(run_icarus(tmp_path, [ROOT / "tests/cases/regs_delay_tb.sv", ROOT / "rtl/regs.sv"], "regs"))
+    assert found["reset_train_enable"] == 1
+    assert (found["mode_restarts"], found["mode_clears"]) == (1, 1)
+    assert (found["lock_point_restarts"], found["lock_point_clears"]) == (1, 2)
+    assert found["codes_delay"] == 21

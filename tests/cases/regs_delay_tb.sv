@@ -1,4 +1,4 @@
-// Register test: the data-clock delay code follows the mode and the LOCK_POINT register.
+// Register test: the data-clock delay code follows the mode and the LOCK_POINT register, whose writes clear a trained code.
 `timescale 1ns / 1ps
 
 module regs_delay_tb;
@@ -10,17 +10,24 @@ module regs_delay_tb;
     logic        write_enable = 0;
     logic [31:0] read_data;
     logic [5:0]  data_delay;
+    logic        restart, delay_clear, train_enable;
+    int          restarts = 0, clears = 0;
 
     regs dut (
         .clk (clk), .rst_n (rst_n), .address (address), .write_data (write_data),
         .write_enable (write_enable), .read_data (read_data),
         .boost (), .data_delay (data_delay), .startup_wait (), .seq_enable (), .cdr_enable (),
-        .dlev_enable (), .checker_enable (), .dlev_start (), .acquire_limit (), .restart (),
-        .clear_errors (), .status (16'd0), .errors (16'd0), .pi_code (7'd0), .dlev_ev (6'd0),
-        .dlev_od (6'd0)
+        .dlev_enable (), .checker_enable (), .train_enable (train_enable), .dlev_start (), .acquire_limit (),
+        .restart (restart), .delay_clear (delay_clear), .clear_errors (), .status (16'd0), .errors (16'd0),
+        .pi_code (7'd0), .delay_code (6'd21), .dlev_ev (6'd0), .dlev_od (6'd0)
     );
 
     always #4 clk = ~clk;
+
+    always @(posedge clk) begin
+        restarts += restart;
+        clears   += delay_clear;
+    end
 
     task automatic write(input logic [3:0] where, input logic [31:0] value);
         @(negedge clk);
@@ -46,17 +53,24 @@ module regs_delay_tb;
         $display("reset_long = %0d", data_delay);
         read(4'd2, value);
         $display("reset_register = %0d", value);
+        $display("reset_train_enable = %0d", train_enable);
         write(4'd0, 0);
         @(negedge clk);
         $display("reset_short = %0d", data_delay);
+        $display("mode_restarts = %0d", restarts);
+        $display("mode_clears = %0d", clears);
         write(4'd2, {18'd0, 6'd5, 2'd3, 6'd33});
         @(negedge clk);
         $display("written_short = %0d", data_delay);
+        $display("lock_point_restarts = %0d", restarts);
+        $display("lock_point_clears = %0d", clears);
         write(4'd0, 1);
         @(negedge clk);
         $display("written_long = %0d", data_delay);
         read(4'd2, value);
         $display("written_register = %0d", value);
+        read(4'd9, value);
+        $display("codes_delay = %0d", value[29:24]);
         $finish;
     end
 

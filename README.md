@@ -135,16 +135,15 @@ pattern and is released on the second word clock. The demux's rstn comes from th
   be centred is the data slicers' own, behind their delay line. With the CDR's phase frozen, a
   signed offset is added to the code that pi_decode receives and stepped outward from +1 and from
   -1, one pi step (7.8 ps) at a time. Each offset is held for 8 words to pass the loop delay and
-  then for 16 counted words (two PRBS7 periods); any checker mismatch marks it. The last clean
+  then for 16 counted words (two PRBS7 periods), and any checker mismatch in those marks it. The last clean
   offsets R and L give the eye centre at (R + L) / 2 pi steps from the data slicers, and the delay
   code moves by that times 29/16, the pi step over the nominal delay step of 4.3 ps, clamped to 0
   to 63. A frozen phase still advances at the loop's mean step over the last 256 words, so a
   frequency offset stays followed, and the CDR is held for 8 more words after each offset and then
   runs for 8, so it never acts on votes taken at an offset code.
 - Training runs up to four rounds of both scans, with 128 words of the CDR running before each
-  and after the last.
-  The first two rounds move the code (the second only if the first moved it), because the real
-  delay step differs from 4.3 ps by up to 25 %. The last two scan at the same code and move it once
+  and after the last. The first two rounds move the code, and the second runs only if the first
+  moved it, because the real delay step differs from 4.3 ps by up to 25 %. The last two scan at the same code and move it once
   by their mean, because each edge found is uncertain by about a step. A round in which neither
   side has a clean offset, or a side is still clean 48 steps out (a silent input looks clean to the
   checker), fails the training, and the register's code is kept. Either way the checker's count is
@@ -153,6 +152,7 @@ pattern and is released on the second word clock. The demux's rstn comes from th
   BOOST or LOCK_POINT or a restart, and a later lock trains again from the code in use. ENABLE bit 4
   turns training off.
 - prbs7_chk synchronises itself to the word and counts errors while locked in a saturating counter.
+  It flags every word with a mismatch to seq, counted or not.
 
 | address | register | bits | reset | meaning |
 |---|---|---|---|---|
