@@ -158,11 +158,12 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - The data slicers' mean sampling phase within 0.04 UI of the bathtub centre, by the boost
        of each mode, a fixed data-clock delay or a training step, weighed on the model.
      - Built: a 6-bit delay line (``circuits/ckdelay.sp``) clocks the data slicers and the demux,
-       a copy of it at code 0 clocks the error slicers, and ``LOCK_POINT`` holds one code per mode
-       (12 long, 40 short), chosen on the model. The ``ckdelay`` bench gives the table at every
-       code, the model bench prints the lock point, the centre and the margin at its corner, and
-       the lane prints ``sample_offset_ui``. The training step in seq is not built (pending
-       ``lock_point_lever``).
+       a copy of it at code 0 clocks the error slicers, ``LOCK_POINT`` holds a starting code per
+       mode (12 long, 40 short), and a training step in seq moves the code onto the data slicers'
+       own eye centre after each lock. The ``ckdelay`` bench gives the table at every code, the
+       logic bench checks the trained phase against its plant's eye centre at 0 and +-200 ppm, the
+       model bench prints the trained code, the lock point, the centre and the margin at its
+       corner, and the lane prints ``sample_offset_ui``.
    * - DR16
      - The error slicer's threshold reached 273 mV at tt and 230 mV at ff_cold behind the real
        ckbuf, against data levels up to 417 mV and CTLE limiting near 590 mV.

@@ -27,6 +27,7 @@ DLEV_STEP = 21e-3
 OFFSETS = (6e-3, -9e-3)  # data slicers, input-referred
 DATA_CLOCK_STEP = 4e-12  # data slicers' clock behind the error slicers', a delay code
 DATA_CLOCK_ZERO = 56  # delay code at which both clocks sample together
+SAME_CLOCKS = (DATA_CLOCK_ZERO << 8) | DATA_CLOCK_ZERO  # LOCK_POINT of both modes at that code
 NOISE = 2e-3  # V rms at the slicer input
 RJ = 10e-12
 PJ = 40e-12
@@ -98,10 +99,11 @@ def bench_plant(mode="long", turn=0, **changes):
 
 
 def setup_writes(mode="long", acquire_limit=None, training=True):
-    # Cases about the loop alone turn the delay training off, which keeps the bench short.
+    # Cases about the loop alone turn the delay training off, which keeps the bench short, and
+    # write the code at which the data slicers sample with the error slicers, as the loop was tuned.
     writes = [(1, BOOST, (BOOSTS["long"] << 4) | BOOSTS["short"]), (2, WAIT, WAIT_WORDS)]
     if not training:
-        writes.append((6, ENABLE, 0xF))
+        writes += [(5, LOCK_POINT, SAME_CLOCKS), (6, ENABLE, 0xF)]
     if mode == "short":
         writes.append((3, MODE, 0))
     if acquire_limit is not None:
@@ -339,7 +341,7 @@ def never_locks(context, name, config, extra_writes=()):
 def boost_write(context):
     """A boost write while tracking recalibrates with the CDR held, then locks again."""
     result = Result("boost_write", True)
-    writes = setup_writes()
+    writes = setup_writes() + [(5, LOCK_POINT, SAME_CLOCKS)]
     first_trace = context.run(bench_plant("long"), LATEST_LOCK, writes, stop_after_lock=0)
     lock = logic_run.first_lock(first_trace)
     if lock is None:
@@ -361,8 +363,9 @@ def boost_write(context):
         result.passed = False
         result.notes.append("never returned to acquisition")
         return result
-    # the CDR held: code and dlev stand still from the write until acquisition restarts
-    span = slice(calibrating, restart)
+    # The CDR is held, so code and dlev stand still from the write until acquisition restarts. The
+    # pins follow the training's offset one word late, through pi_decode's register.
+    span = slice(calibrating + 1, restart)
     for name in ("code", "dlev_ev", "dlev_od"):
         if np.ptp(trace[name][span]) != 0:
             result.passed = False

@@ -181,11 +181,18 @@ commit 060ed82 (2026-12-21):
 | residual of 40 ps pp PJ at 5 MHz (ps pp) | | 41.4 |
 | words simulated / bench CPU time | | 111,200 / 217 s |
 
-The cases are lock and track at 0 ppm on both channels, +-200 ppm on the long channel with a relock
-across the pi wrap held over 26 more wraps, +200 ppm on the short channel, calibration that cannot
-succeed, a silent input, a 1010 clock pattern and a distant starting dlev (none locks, and the
-time-out status is set), a boost write while tracking, the start-up wait, the 5 MHz PJ and
-crossover cases, and reset with clk250 stopped. The short channel at +200 ppm locks only after one
+The bench plant's MM point lies after its eye centre, unlike the transistor lane's, so its data
+clock leads the error clock by 224 ps at delay code 0 and steps 4 ps a code. The eye centre then
+lies near code 41 (long) and 15 (short), inside the range from the reset codes. The cases are lock,
+delay training and tracking at 0 ppm on both channels and at +-200 ppm on the long channel and
+-200 ppm on the short one, each with the trained data slicers' mean phase within half a pi step
+and one delay code (7.9 ps) of the plant's eye centre under ISI and RJ and the checker clean
+afterwards. Further cases are +-200 ppm on the long channel with a relock across the pi wrap held
+over 26 more wraps (training off), +200 ppm on the short channel (trained), an input that falls
+silent after lock (the training fails, its status bit is set and the register's code stays),
+calibration that cannot succeed, a silent input, a 1010 clock pattern and a distant starting dlev (none locks, and the
+time-out status is set), a boost write during the training, the start-up wait, the 5 MHz PJ and
+crossover cases (training off), and reset with clk250 stopped. The short channel at +200 ppm locks only after one
 acquisition time-out (5056 words), and the first lock at +-200 ppm is not steered across the wrap;
 a boost write starts the relock that lands there.
 
