@@ -70,7 +70,8 @@ def word_trace(phase, code, lock_from=100, state=None, delay=0):
     locked = np.arange(words) >= lock_from
     return {"word": np.arange(words), "phase": phase - PEAK, "code": code, "locked": locked,
             "dlev_ev": np.full(words, 40), "dlev_od": np.full(words, 40), "data_delay": np.full(words, delay),
-            "state": np.array(state if state is not None else [ACQUIRING] * words)}
+            "state": np.array(state if state is not None else [ACQUIRING] * words),
+            "status": np.zeros(words, int)}
 
 
 # CLOCK INSTANTS AND DCD
@@ -193,7 +194,6 @@ def trained_trace(words=1200, lock_from=100, train_until=500):
     state = np.where(index < lock_from, ACQUIRING, np.where(index < train_until, TRAINING, TRACKING))
     trace = word_trace(phase, np.full(words, 9), lock_from=lock_from, state=state, delay=12)
     trace["data_delay"][lock_from + 200:] = 20
-    trace["status"] = np.zeros(words, int)
     return trace
 
 
@@ -217,7 +217,6 @@ def test_training_words_and_failure(failed):
 
 def test_training_words_without_training_are_zero():
     trace = word_trace(np.full(300, PEAK), np.full(300, 9), state=[ACQUIRING] * 100 + [TRACKING] * 200)
-    trace["status"] = np.zeros(300, int)
     assert model.training(trace) == (0, False)
 
 
@@ -458,6 +457,7 @@ def test_main_prints_every_row_figure(monkeypatch, tmp_path, capsys):
     for name in ("timing_margin_long_ui", "timing_margin_short_ui", "dlev_span_margin_mv", "lock_words"):
         assert math.isfinite(float(printed[name])), name
     assert int(printed["lock_words"]) == 100
+    assert (int(printed["train_words_long_0ppm"]), int(printed["train_failed_short_minus200ppm"])) == (0, 0)
     assert int(printed["loop_delay_words"]) == 6
     assert float(printed["cpu_extract_front_end_seconds"]) == 1.0
     plots = json.loads((tmp_path / "run" / "plots.json").read_text())
