@@ -170,16 +170,19 @@ pattern and is released on the second word clock. The demux's rstn comes from th
 The logic bench (`make logic`, `python3 -m jeweleye.logic`) runs the RTL in Icarus under cocotb
 around a plant built from the channel and an analytic CTLE alone, with 10 ps RJ and 40 ps pp of PJ
 at 5 MHz where a case calls for jitter. From `signoff sim signoff/jeweleye.toml logic` at
-commit 060ed82 (2026-12-21):
+commit feeb2f5 (2026-12-21):
 
 | figure | limit | value |
 |---|---|---|
-| failed cases | 0 | 0 of 14 |
+| failed cases | 0 | 0 of 18 |
 | unknown outputs after reset with clk250 stopped | 0 | 0 |
 | lock words, long channel, 0 ppm | | 448 |
-| phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 3.02 / 4.30 / 4.30 |
+| training words, long channel, 0 ppm | | 9421 |
+| trained data slicers from the eye centre, worst of six cases (ps) | 7.9 | 6.7 |
+| trained codes, long 0 / +200 / -200 ppm, short 0 / +200 / -200 ppm | | 41 / 37 / 40, 15 / 12 / 13 |
+| phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.00 / 4.30 / 4.30 |
 | residual of 40 ps pp PJ at 5 MHz (ps pp) | | 41.4 |
-| words simulated / bench CPU time | | 111,200 / 217 s |
+| words simulated / bench CPU time | | 203,180 / 375 s |
 
 The bench plant's MM point lies after its eye centre, unlike the transistor lane's, so its data
 clock leads the error clock by 224 ps at delay code 0 and steps 4 ps a code. The eye centre then
@@ -188,13 +191,17 @@ delay training and tracking at 0 ppm on both channels and at +-200 ppm on the lo
 -200 ppm on the short one, each with the trained data slicers' mean phase within half a pi step
 and one delay code (7.9 ps) of the plant's eye centre under ISI and RJ and the checker clean
 afterwards. Further cases are +-200 ppm on the long channel with a relock across the pi wrap held
-over 26 more wraps (training off), +200 ppm on the short channel (trained), an input that falls
+over 17 more wraps (training off), +200 ppm on the short channel (trained), an input that falls
 silent after lock (the training fails, its status bit is set and the register's code stays),
 calibration that cannot succeed, a silent input, a 1010 clock pattern and a distant starting dlev (none locks, and the
 time-out status is set), a boost write during the training, the start-up wait, the 5 MHz PJ and
-crossover cases (training off), and reset with clk250 stopped. The short channel at +200 ppm locks only after one
-acquisition time-out (5056 words), and the first lock at +-200 ppm is not steered across the wrap;
-a boost write starts the relock that lands there.
+crossover cases (training off), and reset with clk250 stopped. The data slicers' decisions feed
+the MM votes, so where they sample changes the acquisition. From the reset codes the short channel
+at +200 ppm locked in 896 words with no time-out, while the long channel at -200 ppm, whose data
+slicers then sample 176 ps ahead of the error slicers, locked only after two time-outs (9664
+words). With both on the same instant the long channel locked in 1024 words at -200 ppm. The first
+lock at +-200 ppm is not steered across the wrap, and a boost write starts the relock that lands
+there.
 
 ## Using it
 
