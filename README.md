@@ -123,8 +123,8 @@ taken at the worst offset, as the rows are.
 | training words, fewest and most of the six runs | | 8181 and 9621 | 6548 and 9461 |
 | model part (CPU s) | 300 (plan) | 1401 | 1764 |
 
-At tt only the logic part was run (the closed-loop runs and the figures on the tt extraction of
-the model bench run at a933470, not a signoff run). It gave trained codes of 17 / 16 / 18 (long)
+At tt only the logic part was run, on the corner data of an earlier tt model bench run with the
+same circuits (the closed-loop runs and the figures, not a signoff run). It gave trained codes of 17 / 16 / 18 (long)
 and 40 / 40 / 40 (short), margins of 0.249 and 0.297 UI, and mean phases +3.9 and +1.4 ps from the
 bathtub centre, after 8541 to 9341 training words.
 No training run failed. The bench still weighs the other levers and prints each one's lock point
