@@ -36,8 +36,11 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - D = 6 words stated in ``rtl/cdr_mm.sv``, proportional step 1/8 a word. The logic bench
        prints the phase spread (3.0 steps peak to peak at 0 ppm, 4.3 at +-200 ppm, over the
        budget's 0.023 UI, pending ``cdr_phase_spread``) and the residual 5 MHz PJ (41 ps of
-       40 ps). The model bench and the delay fault are not built yet (pending ``model``,
-       ``fault_cdr_delay``).
+       40 ps). ``make cdr-delay-fault CORNER=ss_hot`` runs the model bench on a copy with one
+       more word of delay in cdr_mm (``tests/faults/cdr_loop_delay.patch``): timing_margin_long
+       moved from 0.2174 to 0.2074 UI, the phase spread from 29.1 to 30.8 ps peak to peak and the
+       lock from 896 to 1024 words, and the trained delay code from 14 to 16 (model). The row
+       stays met, so the patch is a recorded run and not a ``[[fault]]`` of the configuration.
    * - DR3
      - Linear weights on near-sine quadrature phases leave 11 ps of INL.
      - eats the timing slack
