@@ -214,9 +214,12 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - CI over its time
      - KLU, ``xtrtol=7``, a 10 ps step limit, abstol 1e-10 and vntol 1e-5 (the 20 ps limit moved
        clk edges by 3 ps).
-     - ``make lane-settings`` compares clk edges on a short lane (within 0.54 ps); the lane prints
-       ``lane_seconds`` and ``cpu_seconds_per_bit`` (2.74 at tt in a whole CI run with every core
-       busy, against 2.5, pending ``lane_cpu_per_bit``); CI prints each bench's time.
+     - ``make lane-settings`` compares the clk, clk_d and clk_e edges and the decisions of a
+       short lane under both settings (clk within 1.04 ps, clk_d and clk_e within 1.81 ps, all on
+       the clock buffer's start-up edge, against 1 ps); the lane prints ``lane_seconds``,
+       ``cpu_seconds_per_bit`` and ngspice's own counters (3.30 CPU s a bit at tt in the CI run
+       of f2494b7 with both delay lines, against 2.5, pending ``lane_cpu_per_bit`` with ten
+       settings tried); CI prints each bench's time.
    * - DR22
      - The lane printed stored tt values (flight time, decision delay, main cursor, dlev step) as
        measured at every corner.
@@ -254,14 +257,17 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - CI over its limit
      - clk edges at every code from one stepped transient, decision delay from one swept run.
      - ``jeweleye/pi_phase.py`` and ``jeweleye/extract.py``; the same stepped run gives the
-       data-clock delay at every code. The 5 CPU minutes a corner are not met (pending
+       data-clock delay at every code, with only the demux cells on its clocks as load. The
+       5 CPU minutes a corner are not met (1142 to 1277 CPU s in the CI run of f2494b7, pending
        ``model_cpu``).
    * - DR28
      - The CI budget did not close on 2 cores.
      - CI refused on a 2-core machine
      - A CPU table per bench, and the lane's model part only acquires.
-     - CI prints each bench's time; the whole CI run on a clean clone of 686a5ff took 3211 s on 8
-       cores, over the 35 minutes (pending ``ci_wall_time``). Its run on 2 cores is not measured.
+     - CI prints each bench's time; the whole CI run on a clean clone of f2494b7 took 4340 s on 8
+       cores (2415 s for the rows and 1914 s for the three planted faults, the DAC slip rerunning
+       the model bench at every corner), over the 35 minutes (pending ``ci_wall_time``). Its run
+       on 2 cores is not measured.
    * - DR29
      - A first-and-last window check cannot fail while the bits pass, since a start error decays
        alike in both windows.

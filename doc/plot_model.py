@@ -53,7 +53,7 @@ def training(plots, output):
         axes.grid(alpha=0.3)
     dlev_axes.set_xlabel("word (lock dashed)")
     dlev_axes.legend(fontsize=7, loc="lower right")
-    code_axes.set_title("Acquisition at tt, long channel, RTL on the model's plant", fontsize=9)
+    code_axes.set_title("Acquisition and delay training at tt, long channel, RTL on the model's plant", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

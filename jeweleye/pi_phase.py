@@ -12,7 +12,7 @@ STEP = PERIOD / CODES
 CODE_TIME = 2e-9
 # The clock buffer's AC-coupled inputs settle with a time constant of about 75 ns, so the first
 # codes read up to 1.3 ps late at ss_hot. Waiting 60 ns instead of 10 ns halved the error at code 0
-# and cost a fifth more CPU time, so the run keeps the short wait and prints the code-0 repeat.
+# and cost a fifth more CPU time, so the run keeps the short wait and reports the code-0 repeat.
 START = 10e-9
 CK0_CROSS = 0.25e-9  # ck0 rises from 0.9 V at 0.2 ns with a 100 ps edge, so it crosses 1.2 V here
 PIN_EDGE = 100e-12

@@ -39,46 +39,42 @@ run.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | lane, schematic |
 | bits compared / simulated | at least 254 | 304 / 360 | 288 / 360 | 304 / 360 | lane, schematic |
-| word bits unlike the slicers' own decisions, error / data | 0 | 0 / 0 | 0 / 0 | 0 / 0 | lane, schematic |
-| eye height at the slicer input (mV) | at least 60 at ss_hot | 451.2 | 566.9 | 337.2 | lane, schematic |
+| word bits unlike the error slicers' own decisions | 0 | 0 | 0 | 0 | lane, schematic |
+| eye height at the slicer input (mV) | at least 60 at ss_hot | 449.0 | 562.3 | 337.5 | lane, schematic |
 | eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.876 | 0.855 | 0.871 | lane, schematic |
-| model against lane eye height at the data slicers' phase (%) | at most 20 | 0.55 | 2.05 | 0.13 | lane, model and schematic |
-| mean slicer input over each PRBS7 period against the model (mV) | at most 5 | 1.25 | 1.43 | 1.05 | lane, model and schematic |
-| latency, pad to word register (UI) | at most 56 | 24.3 | 24.5 | 24.3 | lane, schematic |
-| energy per bit (pJ) | at most 5 (stretch) | 4.69 | 4.32 | 5.15 | lane, schematic |
-| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.044 | 0.043 | 0.033 | lane, schematic |
-| codes found: trims, dlev, pi, delay | | 31/31, 41/40, 3, 12 | 31/31, 40/40, 100, 12 | 32/32, 40/40, 30, 12 | lane's model part, model |
-| lane CPU time (CPU s a simulated bit) | 2.5 at tt (design review) | 3.88 | 3.56 | 3.85 | lane |
-| data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.4, 4.61 | 286.6, 7.40 | 205.0, 4.08 | ckdelay bench, schematic |
-| data clock behind the error clock at code 0 (ps) | | 13.5 | 16.4 | 11.3 | ckdelay bench, schematic |
-| demux setup to spare, every capture, codes 0 and 63 (ps) | at least 100 | 201.5 | 63.3 | 256.4 | demux bench, schematic |
-| demux least hold, codes 0 and 63 (ps) | at least 0 | 130.0 | 51.9 | 204.9 | demux bench, schematic |
+| model against lane eye height at the data slicers' phase (%) | at most 20 | 0.62 | 2.13 | 0.79 | lane, model and schematic |
+| mean slicer input over each PRBS7 period against the model (mV) | at most 5 | 1.25 | 1.44 | 1.05 | lane, model and schematic |
+| latency, pad to word register (UI) | at most 56 | 24.4 | 24.5 | 24.2 | lane, schematic |
+| energy per bit (pJ) | at most 5 (stretch) | 4.71 | 4.31 | 5.11 | lane, schematic |
+| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.004 | 0.025 | 0.029 | lane, schematic |
+| codes found: trims, dlev, pi, trained delay | | 31/31, 41/40, 3, 17 | 31/31, 40/41, 100, 14 | 32/32, 40/40, 29, 6 | lane's model part, model |
+| lane CPU time (CPU s a simulated bit) | 2.5 at tt (design review) | 3.30 | 3.24 | 3.39 | lane |
+| data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.2, 4.80 | 287.8, 7.99 | 204.4, 4.35 | model bench's stepped run, schematic |
+| data clock behind the error clock at code 0 (ps) | | 13.0 | 16.0 | 11.0 | model bench's stepped run, schematic |
+| demux setup to spare, every capture, codes 0 and 63 (ps) | at least 100 | 200.4 | 114.5 | 260.9 | demux bench, schematic |
+| demux least hold, codes 0 and 63 (ps) | at least 0 | 141.6 | 51.9 | 214.4 | demux bench, schematic |
 | error slicer threshold, code 32 / code 63 (mV) | at most 20 / at least 725 | 0.06 / 1002 | 4.39 / 1081 | 3.60 / 786 | dac bench, schematic |
 | data trim reach below / above zero, largest step (mV) | at least 70 each way, step at most 8 | 106 / 105, 3.5 | 137 / 133, 5.1 | 90 / 88, 3.1 | dac bench, schematic |
-| timing margin, long / short channel (UI) | at least 0.15 each | 0.215 / 0.296 | 0.195 / 0.209 | 0.221 / 0.262 | model bench, model |
+| timing margin, long / short channel (UI) | at least 0.15 each | 0.249 / 0.297 | 0.203 / 0.268 | 0.249 / 0.290 | model bench, model |
 | dlev span margin (mV) | at least 0 | 370.3 | 380.0 | 230.4 | model bench, model |
 | lock words, long channel | at most 2000 (stretch) | 256 | 896 | 896 | model bench, model |
 
 The CTLE, input and slicer circuits did not change in this step; their rows (boost, return loss,
 trimmed offset) are printed by the same CI run and are in its log, not repeated here.
 
-Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit 686a5ff
-(2026-12-21): 425 tests passed, SIGNOFF OPEN with exit 0, in 3211 s of wall time on 8 cores,
-against the 35 minutes of the architecture's budget. The lane runs every block of the data path as transistors and the RTL in
-Icarus through d_cosim, with the codes that the logic found on its own corner's model (see "Lane
-codes"). It compares every bit of the received data and error words with the slicers' own
-decisions, and the demux bench times every capture behind the real slicers, clock buffer and both
-delay lines at delay codes 0 and 63, with one decision in three 1 to 4 mV from its threshold. The
-two planted faults (a CTLE degeneration resistor at a tenth of its length, caught by
-ctle_boost_max, and a pi code accumulator that clamps instead of wrapping, caught by logic_bench)
-were both caught in that run. A third, the error DAC's side resistors drawn at 22 um instead of
-64.8 um, is aimed at dlev_span and was not part of that run. Model bench runs with it gave
-dlev_span margins of -127.8, 24.9 and -163.8 mV at tt, ss_hot and ff_cold. The pi bench
-(`make pi`) was not run with the refitted weights; its INL figures in `signoff/pending` come from
-the model bench's stepped run.
+Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit f2494b7
+(2026-12-21): 462 tests passed, SIGNOFF OPEN with exit 0, in 4340 s of wall time on 8 cores, against the
+35 minutes of the architecture's budget (the rows of the specification took 2415 s of it and the
+three planted faults the rest). The lane runs every block of the data path as transistors and the
+RTL in Icarus through d_cosim, with the codes that the logic found on its own corner's model,
+delay training included (see "Lane codes"). It compares every bit of the received data and error
+words with the slicers' own decisions, and the demux bench times every capture behind the real
+slicers, clock buffer and both delay lines at delay codes 0 and 63, with one decision in three 1
+to 4 mV from its threshold. The three planted faults were all caught in that run: a CTLE degeneration resistor at a tenth of its length (ctle_boost_max), a pi code accumulator that clamps instead of wrapping (logic_bench), and the error DAC's side resistors drawn at 22 um instead of 64.8 um (dlev_span, -127.8 mV at tt and -163.8 mV at ff_cold on the model, 24.9 mV at ss_hot). The pi bench (`make pi`) was not run with the refitted
+weights; its INL figures in `signoff/pending` come from the model bench's stepped run.
 
 Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.05 mW, pi 1.67 mW,
-ckbuf and both delay lines 2.57 mW, demux 0.47 mW, bias 0.19 mW, 9.38 mW in all.
+ckbuf and both delay lines 2.63 mW, demux 0.46 mW, bias 0.19 mW, 9.43 mW in all.
 
 ![channel loss](doc/channel_loss.png) ![eye](doc/eye_tt_long.png)
 
@@ -92,43 +88,29 @@ corner's plant, and builds the bathtub from RJ, DCD, ISI, the residual PJ, the p
 own phase spread. The plant samples the error slicers at their own instant and the data slicers
 later by the delay of the code that the logic holds once its delay training has ended. The rate of 1e-12 is an estimate with 10 ps
 rms RJ and 40 ps pp of PJ at 5 MHz, at 0 and +-200 ppm. Figures from `signoff sim
-signoff/jeweleye.toml model --corner X` as part of the same CI run:
+signoff/jeweleye.toml model --corner X` as part of the same CI run. The codes are those held after
+training in each of the three frequency-offset runs, and the other figures are taken at the worst
+offset, as the rows are.
 
 | figure (model) | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| timing margin, long channel (UI) | at least 0.15 | 0.215 | 0.195 | 0.221 |
-| timing margin, short channel (UI) | at least 0.15 (0.3 stretch) | 0.296 | 0.209 | 0.262 |
+| timing margin, long channel (UI) | at least 0.15 | 0.249 | 0.203 | 0.249 |
+| timing margin, short channel (UI) | at least 0.15 (0.3 stretch) | 0.297 | 0.268 | 0.290 |
 | dlev span margin (mV) | at least 0 | 370.3 | 380.0 | 230.4 |
 | lock words, long channel, 0 ppm | at most 2000 (stretch) | 256 | 896 | 896 |
-| data slicers behind the error slicers, long / short (ps) | | 68.5 / 179.8 | 77.9 / 212.1 | 56.7 / 147.3 |
-| mean sampling phase from the bathtub centre, long / short (UI) | 0.04 (design review) | 0.041 / 0.004 | 0.026 / 0.068 | 0.037 / 0.034 |
+| trained code, long channel, 0 / +200 / -200 ppm | | 17 / 16 / 18 | 12 / 13 / 14 | 9 / 9 / 8 |
+| trained code, short channel, 0 / +200 / -200 ppm | | 40 / 40 / 40 | 34 / 33 / 34 | 45 / 44 / 44 |
+| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | +3.9 / +1.3 | -11.9 / +4.6 | -5.8 / -2.3 |
+| the same, long / short (UI) | 0.04 (design review) | 0.008 / 0.003 | 0.024 / 0.009 | 0.012 / 0.005 |
+| training words, fewest and most of the six runs | | 8541 and 9341 | 8141 and 9701 | 8781 and 9461 |
 | pi INL (ps) | | 5.9 | 18.1 | 10.1 |
-| model part (CPU s) | 300 (plan) | 1596 | 1456 | 1684 |
+| model part (CPU s) | 300 (plan) | 1214 | 1142 | 1277 |
 
-These figures come from the fixed LOCK_POINT codes, before the delay training was built. Both
-margin rows were met with one delay code per mode, but the centring of 0.04 UI was missed on the
-long channel at tt (0.041 UI) and on the short one at ss_hot (0.068 UI), because the delay line's
-step grows about 1.4 times from ff_cold to ss_hot while the short channel's lead stays near 175 ps.
-
-With the training in seq, the model bench (`signoff sim signoff/jeweleye.toml model --corner X` at
-commit 92ed1a6, one run at each corner) gave the figures below. The codes are
-those held after training in each of the three frequency-offset runs, and the other figures are
-taken at the worst offset, as the rows are.
-
-| figure (model, trained delay code) | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| trained code, long channel, 0 / +200 / -200 ppm | | 17 / 16 / 18 | 14 / 13 / 14 | 8 / 9 / 7 |
-| trained code, short channel, 0 / +200 / -200 ppm | | 40 / 40 / 40 | 34 / 32 / 35 | 44 / 45 / 43 |
-| timing margin, long / short channel (UI) | at least 0.15 | 0.249 / 0.297 | 0.217 / 0.260 | 0.242 / 0.281 |
-| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | +3.9 / +1.4 | -0.7 / +9.2 | -9.0 / -5.7 |
-| the same, long / short (UI) | 0.04 (design review) | 0.008 / 0.003 | 0.001 / 0.018 | 0.018 / 0.011 |
-| lock words, long channel, 0 ppm | at most 2000 (stretch) | 256 | 896 | 896 |
-| training words, fewest and most of the six runs | | 8541 and 9341 | 8181 and 9621 | 6548 and 9461 |
-| model part (CPU s) | 300 (plan) | 1501 | 1401 | 1764 |
-
-No training run failed. The bench still weighs the other levers and prints each one's lock point
-and margin. The lane bench was not rerun with the training, so the lane rows above still hold the
-code 12 of the CI run.
+With one fixed code per mode (12 long, 40 short, the LOCK_POINT reset values) the same bench had
+missed the centring on the long channel at tt (0.041 UI) and on the short one at ss_hot
+(0.068 UI), because the delay line's step grows about 1.4 times from ff_cold to ss_hot while the
+leads do not follow it. No training run failed. The bench still weighs the other levers and prints
+each one's lock point and margin.
 
 ![bathtubs](doc/bathtub_tt.png) ![training](doc/training_tt.png)
 
@@ -237,11 +219,11 @@ make test
 `make lane` installs the Python packages, builds the channel's SPICE view and the RTL, and runs the
 lane bench at tt through `signoff sim` (its model part and then the transistor lane, about 45 minutes on two cores). `make test` installs the
 packages, builds everything from source and runs pytest. CI runs `bash .ci/run` (also
-`make check`), which calls `make test`, then `signoff run` on `signoff/jeweleye.toml`, prints each
-bench run's time and then `signoff/pending`.
+`make check`), which builds, runs `make test` beside `signoff run` on `signoff/jeweleye.toml`
+(both must pass), prints each bench run's time and then `signoff/pending`.
 
 Other targets, each at `CORNER=tt` unless given: `make model`, `make logic`, `make pi`, `make dac`,
-`make demux`, `make ckdelay`, `make extract`, `make startup`, `make lane-settings` (clk, clk_d
+`make demux`, `make ckdelay`, `make extract`, `make startup`, `make cdr-delay-fault` (the model bench on a copy with one more word of loop delay), `make lane-settings` (clk, clk_d
 and clk_e edges and the decisions of a short lane under the first and the current simulator
 settings, with fixed mid codes), `make pi-fit` (refits the pi unit weights over the three
 corners), `make demux-deck` (rewrites

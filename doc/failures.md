@@ -596,8 +596,9 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the start and at the end of the run. With a 60 ns wait it read 2.85 ps apart, codes 1 to 50
   moved 1.0 to 1.3 ps earlier and codes above 96 less than 0.05 ps, for 19 % more CPU time
   (636 CPU s, the stepped run alone with the wait changed, schematic). Settling to 0.3 ps would need about
-  230 ns, so the run keeps its 10 ns wait and the model prints the code-0 repeat
-  (`clk_code0_repeat_ps`). The bias is part of the INL figures until the run starts settled.
+  230 ns, so the run keeps its 10 ns wait. The extraction bench prints the code-0 repeat
+  (`clk_code0_repeat_ps`); the model bench does not print it yet. The bias is part of the INL
+  figures until the run starts settled.
 - **Limiting run decayed on one side.** The first overdrive started at its negative level, so the
   operating point charged the coupling capacitors to it and the pads swung between zero and twice
   the drive. The positive half fell from 600 to 100 mV within 1.5 ns at boost 15. The overdrive
@@ -721,3 +722,16 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | tt | 503.6 | 631.4 | -127.8 | 3 |
   | ss_hot | 725.7 | 700.9 | 24.9 | 10 |
   | ff_cold | 392.1 | 555.9 | -163.8 | 0 |
+
+## CI time
+
+- **CI over its 35 minutes (open).** The whole CI run of 686a5ff took 3211 s on 8 cores. We cut
+  the stepped interpolator run's load to the demux cells on its clocks (a third of that run), moved
+  the delay line's rows onto the model bench's stepped run so that the ckdelay bench (about
+  1000 CPU s a corner) no longer runs in CI, and let pytest run beside signoff. The lane's own
+  simulator settings could not be made cheaper (see "Lane"). In the CI run of f2494b7 the rows of
+  the specification took 2415 s, the three lanes 2218 to 2412 s each (about 1000 CPU s of model
+  part and 1170 to 1220 CPU s of transistor lane), and the planted faults 1914 s more,
+  because the DAC slip reruns the model bench at all three corners (940 to 990 s each, two at a
+  time, then the third). The whole run took 4340 s.
+
