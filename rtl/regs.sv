@@ -12,7 +12,7 @@ module regs (
     output logic [31:0] read_data,
 
     output logic [3:0]  boost,
-    output logic [5:0]  data_delay,    // LOCK_POINT code of the mode in use
+    output logic [5:0]  lock_point,    // LOCK_POINT code of the mode in use
     output logic [20:0] startup_wait,
     output logic        seq_enable,
     output logic        cdr_enable,
@@ -60,7 +60,7 @@ module regs (
     logic [4:0] enables;
 
     assign boost          = mode_long ? boost_long : boost_short;
-    assign data_delay     = mode_long ? delay_long : delay_short;
+    assign lock_point     = mode_long ? delay_long : delay_short;
     assign seq_enable     = enables[0];
     assign cdr_enable     = enables[1];
     assign dlev_enable    = enables[2];

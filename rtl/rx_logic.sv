@@ -70,7 +70,7 @@ module rx_logic (
         .write_enable   (reg_write_enable),
         .read_data      (reg_read_data),
         .boost          (boost),
-        .data_delay     (lock_point),
+        .lock_point     (lock_point),
         .startup_wait   (startup_wait),
         .seq_enable     (seq_enable),
         .cdr_enable     (cdr_enable),

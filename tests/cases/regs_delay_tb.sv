@@ -16,7 +16,7 @@ module regs_delay_tb;
     regs dut (
         .clk (clk), .rst_n (rst_n), .address (address), .write_data (write_data),
         .write_enable (write_enable), .read_data (read_data),
-        .boost (), .data_delay (data_delay), .startup_wait (), .seq_enable (), .cdr_enable (),
+        .boost (), .lock_point (data_delay), .startup_wait (), .seq_enable (), .cdr_enable (),
         .dlev_enable (), .checker_enable (), .train_enable (train_enable), .dlev_start (), .acquire_limit (),
         .restart (restart), .delay_clear (delay_clear), .clear_errors (), .status (16'd0), .errors (16'd0),
         .pi_code (7'd0), .delay_code (6'd21), .dlev_ev (6'd0), .dlev_od (6'd0)
