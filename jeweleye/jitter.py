@@ -216,7 +216,10 @@ def interpolator_inl(edges, period):
 
 
 def inl(edges, period, step=STEP):
-    """Every code equally likely, as the code walks through all of them at a frequency offset."""
+    """Every code equally likely, as the code walks through all of them at a frequency offset.
+
+    The lines are offsets of the sampling instant, so an edge distribution takes them mirrored.
+    """
     deviation = interpolator_inl(edges, period)
     return lines(deviation, np.ones(deviation.size), step)
 

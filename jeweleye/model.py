@@ -345,13 +345,14 @@ def tracking(trace, data, pulse, ppm, mode=""):
 def edge(data, pulse, code, loop):
     """Crossing-time distribution of the left edge as the data slicers see it.
 
-    A late sampling instant acts as an early edge, so the measured spread enters mirrored.
+    A late sampling instant acts as an early edge, so the measured spread and the pi's INL,
+    both offsets of the sampling instant, enter mirrored.
     """
     patterns, crossings = stateye.edge_crossings(pulse, PRBS7)
     terms = [jitter.isi(patterns, crossings),
              jitter.gaussian(RJ_RMS),
              jitter.dual_dirac(dcd_width(data, code, loop.delay_code)),
-             jitter.inl(table(data, None, "clk_edge", PI_STEPS), PERIOD),
+             jitter.inl(table(data, None, "clk_edge", PI_STEPS), PERIOD).mirrored(),
              jitter.arcsine(loop.residual_pj),
              jitter.histogram(loop.spread).mirrored()]
     return jitter.convolve(*terms)

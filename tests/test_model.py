@@ -31,10 +31,10 @@ def cursor_table(cursors, delay=0.0):
     return {"dt": DT, "t0": 0.0, "v": np.interp(time, corners, levels).tolist()}
 
 
-def corner(long=(0.0, 0.3, 0.0), short=(0.0, 0.4, 0.0), clkb_late=0.0, bow=0.0, delay_skew=0.0):
+def corner(long=(0.0, 0.3, 0.0), short=(0.0, 0.4, 0.0), clkb_late=0.0, bow=0.0, delay_skew=0.0, late_quadrant=0.0):
     codes = np.arange(128)
     delay = 40 * PS + np.arange(64) * 4 * PS
-    clk = (100 * PS + codes * PI_STEP + bow * np.sin(2 * np.pi * codes / 128)) % (2 * UI)
+    clk = (100 * PS + codes * PI_STEP + bow * np.sin(2 * np.pi * codes / 128) + late_quadrant * (codes < 32)) % (2 * UI)
     dac = (np.arange(64) - 32) * 21e-3  # offset binary, code 32 at zero
     return SimpleNamespace(
         corner="tt", vdd=1.8, temp=27,
@@ -259,6 +259,54 @@ def test_margin_takes_the_worst_frequency_offset(order):
     found = model.timing(data, model.mode_pulse(data, "long"), [loops[i] for i in order])
     assert found["loop"].ppm == 200
     assert found["margin"] < UI / 2 - 7.034 * model.RJ_RMS - 30 * PS
+
+
+def test_inl_enters_the_edge_mirrored():
+    # codes 0 to 31 sample 18 ps late: the instants lie 13.5 ps late a quarter of the time and
+    # 4.5 ps early otherwise, which as edges moves the bathtub centre early
+    data = corner(late_quadrant=18 * PS)
+    found = model.timing(data, model.mode_pulse(data, "long"), [still_loop()])
+    assert (found["centre"] - PEAK) / PS == pytest.approx(-3.72, abs=0.05)
+
+
+def test_margin_with_dcd_alone():
+    # 40 ps of dual-Dirac DCD with 10 ps RJ, centred
+    data = corner(clkb_late=40 * PS)
+    found = model.timing(data, model.mode_pulse(data, "long"), [still_loop()])
+    assert found["margin"] / PS == pytest.approx(160.63, abs=0.05)
+    assert (found["centre"] - PEAK) / PS == pytest.approx(0.0, abs=0.05)
+
+
+def test_margin_with_residual_pj_alone():
+    # 40 ps pp arcsine with 10 ps RJ, centred; a quadrature of the same tail gives 162.83 ps
+    data = corner()
+    found = model.timing(data, model.mode_pulse(data, "long"), [still_loop(residual=40 * PS)])
+    assert found["margin"] / PS == pytest.approx(162.83, abs=0.1)
+
+
+def test_margin_takes_the_data_slicers_dcd():
+    # the odd delay table runs 40 ps behind the even one above code 0, so the data slicers carry
+    # 40 ps of DCD that the error slicers lack
+    data = corner(delay_skew=40 * PS)
+    loop = model.Loop(residual_pj=0.0, spread=np.zeros(8), mean_phase=PEAK, ppm=0, delay_code=40)
+    found = model.timing(data, model.mode_pulse(data, "long"), [loop])
+    assert found["margin"] / PS == pytest.approx(160.63, abs=0.05)
+
+
+def test_margin_takes_the_lock_code_with_its_delay_code():
+    # clkb is 40 ps late only near the code that holds the data slicers on the mean phase at
+    # delay code 40; without the delay code the lock code lands 40 codes earlier, outside it
+    data = corner()
+    pulse = model.mode_pulse(data, "long")
+    code = model.lock_code(data, pulse, PEAK, 40)
+    assert model.lock_code(data, pulse, PEAK) not in range(code - 8, code + 9)
+    clkb = np.asarray(data.clkb_edge)
+    near = np.abs(np.arange(128) - code) <= 8
+    data.clkb_edge = ((clkb + 40 * PS * near) % (2 * UI)).tolist()
+    loop = model.Loop(residual_pj=0.0, spread=np.zeros(8), mean_phase=PEAK, ppm=0, delay_code=40)
+    found = model.timing(data, pulse, [loop])
+    assert found["code"] in range(code - 8, code + 9)
+    assert found["margin"] / PS == pytest.approx(160.63, abs=0.05)
 
 
 def test_dcd_and_pj_narrow_the_opening():
