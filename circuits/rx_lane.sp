@@ -56,8 +56,8 @@ cw_clkb clkb vss 24f  $ 120 um
 
 * ERROR CLOCK
 * A copy of the delay line with its code tied to 0 clocks the error slicers, so the data slicers
-* trail them by the line's step from code 0 alone, not by its whole delay (130 ps at tt, 358 ps
-* at ss_hot).
+* trail them by the line's step from code 0 alone, not by its whole delay (258 ps at tt, 337 ps
+* at ss_hot and 204 ps at ff_cold in the ckdelay bench).
 xckdelay_e clk clkb clk_e clkb_e vss vss vss vss vss vss vdd_ckbuf vss ckdelay
 cw_clk_e clk_e vss 10f  $ 50 um, ckdelay copy to error slicers
 cw_clkb_e clkb_e vss 10f  $ 50 um

@@ -151,7 +151,10 @@ wrapper outside the project, not committed) and got:
 The bracket now starts at 1.2 times the ref difference, with one more bisection step so its
 resolution stays finer than before. The dac bench at ff_rc_high then gave 4.66 mV at code 32,
 979.1 mV at code 63, a trim reach of 110.0 and 107.8 mV and a largest trim step of 3.88 mV, and at
-tt the same figures as before (0.06 mV, 1011.3 mV, 105.9 and 103.9 mV, 3.64 mV). FS_COLD_LINE
+tt the same figures as before (0.06 mV, 1011.3 mV, 105.9 and 103.9 mV, 3.64 mV). At fs_cold_high
+(`make crossed BENCH=dac CORNER=fs_cold_high`, run again on the circuits of the current lane) it
+gave 7.14 mV at code 32, 918.6 mV at code 63, a trim reach of 94.9 and 93.0 mV and a largest trim
+step of 4.04 mV, and every dac row is met there.
 
 At ff_rc_high the two phases also differ more than elsewhere at code 63 (1121 mV even, 981 mV
 odd, against 785 and 832 mV at ff_cold). Both are well above the row.
