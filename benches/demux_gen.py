@@ -5,8 +5,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jeweleye.measure import prbs7  # noqa: E402
 
-SWITCH = 124e-9  # the delay code steps from 0 to the top code here
-STOP = 188e-9
+SWITCH = 40e-9  # the delay code steps from 0 to the top code here
+STOP = 104e-9
+PATTERN_SKIP = 84  # pattern cycles passed over at the code step
 SETTLE_CYCLES = 4  # cycles after the code step that no check uses
 TOP_CODE = 63
 CLOCK_DELAY = 0.476e-9  # midway between clk at ff_cold (0.36 ns) and ss_hot (0.59 ns)
@@ -21,7 +22,9 @@ SMALL = (1e-3, 4e-3)  # slow decisions, two sizes so that at least one beats the
 CM = 1.15  # CTLE output common mode
 
 SWEEP_FIRST = 4  # clk cycle of the first setup trial
-SWEEP_CYCLES = 116
+SWEEP_TRIALS = 116
+SWEEP_CYCLES = 29  # trials a replica flip-flop takes
+REPLICAS = (("su", "su"), ("su_twin", "su"), ("su_b", "su_b"), ("su_b_twin", "su_b"))  # flip-flop, its chain
 LEAD_FIRST = 370e-12
 LEAD_STEP = 5e-12
 
@@ -29,8 +32,9 @@ LEAD_STEP = 5e-12
 SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(clkb_d)", "v(clk250)",
           "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
           "v(xdemux.d_od_b)", "v(xdemux.e_od_b)", "v(xdemux.a_n)", "v(xdemux.b_n)", "v(xdemux.a_p)",
-          "v(xdemux.clkb_late)", "v(xdemux.ed)", "v(xdemux.ee)", "v(su_d)", "v(su_ckp)", "v(su_q)",
+          "v(xdemux.clkb_late)", "v(xdemux.ed)", "v(xdemux.ee)", "v(su_ckp)", "v(su_b_ckp)",
           "i(vdd_demux)", "i(vdd_ckbuf)", "i(vdd_ckdelay)", "i(vdd_ckdelay_e)"]
+         + [f"v({flop}_{pin})" for flop, _ in REPLICAS for pin in ("d", "q")]
          + [f"v(d{k})" for k in range(8)] + [f"v(err{k})" for k in range(8)])
 
 
@@ -54,6 +58,22 @@ def code_at(t):
     return 0 if t < SWITCH else TOP_CODE
 
 
+def pattern_levels(cycles):
+    """Levels of the cycles the bench runs, taken from the pattern with PATTERN_SKIP cycles left out at the code step.
+
+    The skip is a whole number of the 12 cycles over which the byte position and the slow
+    decisions repeat, so code 63 is timed on pattern cycles 128 to 182 with the same levels, slow
+    decisions and byte positions at every run.
+    """
+    switch = int(round(SWITCH / 1e-9)) - FIRST_BIT
+    pattern = slicer_levels(cycles + PATTERN_SKIP)
+    levels = []
+    for cycle in range(cycles):
+        start = 2 * (cycle if cycle < switch else cycle + PATTERN_SKIP)
+        levels += pattern[start:start + 2]
+    return levels
+
+
 def input_points(levels, phase, delayed):
     """One slicer's input, each level held for a whole clock period centred on its sampling edge.
 
@@ -66,32 +86,43 @@ def input_points(levels, phase, delayed):
         sample += DATA_DELAY[code_at(sample)] if delayed else ERROR_DELAY
         start = sample - 0.5e-9
         points += [(start - INPUT_EDGE / 2, points[-1][1]), (start + INPUT_EDGE / 2, level)]
-    return points
+    return points + [(STOP + 1e-9, points[-1][1])]
 
 
-def setup_points():
-    """Replica data input: one edge a cycle, each 5 ps closer to the next late clkb rise, alternating in sign."""
-    points, level = [(0.0, 0)], 0
-    for trial in range(SWEEP_CYCLES):
-        late_rise = (SWEEP_FIRST + trial + 0.5) * 1e-9 + CLOCK_DELAY + DATA_DELAY[0] + LATE_DELAY
+def setup_points(first_trial=0):
+    """One replica's data input: one edge a cycle, each 5 ps closer to the next late clkb rise, alternating in sign.
+
+    Even trials rise and odd trials fall, so a replica whose first trial is odd starts high.
+    """
+    level = first_trial % 2
+    points = [(0.0, level)]
+    for cycle in range(SWEEP_CYCLES):
+        trial = first_trial + cycle
+        late_rise = (SWEEP_FIRST + cycle + 0.5) * 1e-9 + CLOCK_DELAY + DATA_DELAY[0] + LATE_DELAY
         edge = late_rise - (LEAD_FIRST - trial * LEAD_STEP)
         points += [(edge - INPUT_EDGE / 2, level), (edge + INPUT_EDGE / 2, 1 - level)]
         level = 1 - level
-    return points
+    return points + [(STOP + 1e-9, level)]
 
 
 def pwl(name, plus, minus, points):
-    words = [f"{t * 1e9:.4f}n {value}" for t, value in points]
-    lines = [f"{name} {plus} {minus} pwl("]
+    """A B source that follows the points.
+
+    A pwl V source would put two breakpoints into the run at every corner, and each costs a few
+    short time steps. The B source sets none, so the 20 ps step limit alone paces the run. Its
+    function holds the last value only because a point is placed past the stop time.
+    """
+    words = [f"{t * 1e9:.4f}n, {value}" for t, value in points]
+    lines = [f"{name} {plus} {minus} V=pwl(time,"]
     for start in range(0, len(words), 6):
-        lines.append("+ " + " ".join(words[start:start + 6]))
+        lines.append("+ " + ", ".join(words[start:start + 6]) + ("," if start + 6 < len(words) else ""))
     lines.append("+ )")
     return lines
 
 
 def deck():
     cycles = int(STOP / 1e-9) - FIRST_BIT - 1
-    levels = slicer_levels(cycles)
+    levels = pattern_levels(cycles)
     lines = ["demux capture behind the real slicers, ckbuf, ckdelay at delay codes 0 and 63 and its copy at code 0: "
              "setup to spare, hold, bytes against the slicers' own decisions, clock-to-output delay, duty and power",
              "* Written by benches/demux_gen.py. Edit the generator and rerun it.",
@@ -147,8 +178,8 @@ def deck():
         for phase, name in enumerate(("ev", "od")):
             node = f"{kind}_{name}"
             points = input_points(levels, phase, delayed)
-            lines += pwl(f"Vin_{node}_p", f"src_{node}_p", "cm_in", [(t, f"{v / 2:.5g}") for t, v in points])
-            lines += pwl(f"Vin_{node}_n", f"src_{node}_n", "cm_in", [(t, f"{-v / 2:.5g}") for t, v in points])
+            lines += pwl(f"Bin_{node}_p", f"src_{node}_p", "cm_in", [(t, f"{v / 2:.5g}") for t, v in points])
+            lines += pwl(f"Bin_{node}_n", f"src_{node}_n", "cm_in", [(t, f"{-v / 2:.5g}") for t, v in points])
             lines += [f"Rin_{node}_p src_{node}_p in_{node}_p 480",
                       f"Rin_{node}_n src_{node}_n in_{node}_n 480",
                       f"cw_in_{node}_p in_{node}_p vss 24f                        $ 120 um",
@@ -185,21 +216,24 @@ def deck():
     lines += ["Cl_clk250 clk250 vss 25f                                $ logic input and 100 um of wire",
               "",
               "* SETUP REPLICA",
-              "* A copy of the even capture flip-flop behind its own copy of the demux's late clock chain, with",
-              "* its data edge stepped 5 ps closer to the late clkb each cycle at delay code 0. A second",
-              "* flip-flop and the wire give the chain the demux's load. The chain adds one inverter input to",
-              "* clk_d and clkb_d."]
-    lines += pwl("Vsu_d", "su_src", "vss", [(t, "{vdd}" if level else "0") for t, level in setup_points()])
-    lines += ["Rsu_d su_src su_d 1k                                    $ slicer latch output resistance",
-              "cw_su_d su_d vss 8f                                     $ 40 um",
-              "Xsu_late clk_d clkb_d su_ckn su_ckp vdd_load vss demux_late",
-              "cw_su_ckn su_ckn vss 4f                                 $ 20 um",
-              "cw_su_ckp su_ckp vss 4f                                 $ 20 um",
-              "Xsu su_d su_ckp su_ckn su_q vdd_load vss demux_dff",
-              "Xsu_twin vss su_ckp su_ckn su_twin vdd_load vss demux_dff",
-              "Xsu_load su_q su_load vdd_load vss demux_inv",
-              "Xsu_load2 su_q su_load2 vdd_load vss demux_inv",
-              "",
+              "* Four copies of the even capture flip-flop, two behind each of two copies of the demux's late",
+              "* clock chain, so each chain carries the load of the demux's own pair. Their data edges step 5 ps",
+              "* closer to the late clkb each cycle at delay code 0, each copy over its own quarter of the leads,",
+              "* so one cycle serves four trials. Each chain adds one inverter input to clk_d and clkb_d."]
+    for index, (flop, chain) in enumerate(REPLICAS):
+        points = [(t, "{vdd}" if level else "0") for t, level in setup_points(index * SWEEP_CYCLES)]
+        lines += pwl(f"B{flop}_d", f"{flop}_src", "vss", points)
+        lines += [f"R{flop}_d {flop}_src {flop}_d 1k  $ slicer latch output resistance",
+                  f"cw_{flop}_d {flop}_d vss 8f  $ 40 um"]
+    for chain in dict.fromkeys(chain for _, chain in REPLICAS):
+        lines += [f"X{chain}_late clk_d clkb_d {chain}_ckn {chain}_ckp vdd_load vss demux_late",
+                  f"cw_{chain}_ckn {chain}_ckn vss 4f  $ 20 um",
+                  f"cw_{chain}_ckp {chain}_ckp vss 4f  $ 20 um"]
+    for flop, chain in REPLICAS:
+        lines += [f"X{flop} {flop}_d {chain}_ckp {chain}_ckn {flop}_q vdd_load vss demux_dff",
+                  f"X{flop}_load {flop}_q {flop}_load vdd_load vss demux_inv",
+                  f"X{flop}_load2 {flop}_q {flop}_load2 vdd_load vss demux_inv"]
+    lines += ["",
               "* The block benches' reltol of 1e-4 is kept for offsets. A timing bench needs no more than",
               "* ngspice's default, which halves the run.",
               ".options klu reltol=1e-3",
@@ -358,6 +392,16 @@ if setup gt -0.5
 end""".strip("\n").splitlines()
 
 
+def replica_branch(command, indent=""):
+    """The command on the replica flip-flop that runs the trial."""
+    lines = []
+    for index, (flop, chain) in enumerate(REPLICAS):
+        lines += [f"{indent}  if trial ge {index * SWEEP_CYCLES} and trial lt {(index + 1) * SWEEP_CYCLES}",
+                  f"{indent}    " + command.format(flop=flop, chain=chain),
+                  f"{indent}  end"]
+    return "\n".join(lines)
+
+
 def control_lines(cycles):
     (_, first_a, last_a, _), (_, first_b, last_b, _) = segments()
     head = f"""
@@ -399,6 +443,7 @@ let tcq_ref_r = 0
 let tcq_ref_f = 0
 let tcq_ref = 0
 let parity = 0
+let trial = 0
 let setup = -1
 let lead_pass_1 = 1
 let lead_pass_2 = 1
@@ -408,29 +453,30 @@ let failed = 0
 * The setup time is how far the data led the clock in the last trial that captured, of the same edge as the first trial
 * that did not, where a capture must land within 10 % of the clock-to-output delay of the first
 * trial of that edge. Taking the same-edge trial keeps the figure within one 10 ps step above the
-* true value, on the safe side. The sweep runs at delay code 0, and the same setup time serves
-* both codes, because the driver stage that shapes the clk_d edge is the same at every code.
-let n = 0
-while n lt {SWEEP_CYCLES}
-  let m = n + 1
-  meas tran tdx when v(su_d)=$&vh cross=$&m
+* true value, on the safe side. Every replica is judged against the first replica's first two
+* trials. The sweep runs at delay code 0, and the same setup time serves both codes, because the
+* driver stage that shapes the clk_d edge is the same at every code.
+let trial = 0
+while trial lt {SWEEP_TRIALS}
+  let m = trial - {SWEEP_CYCLES} * floor(trial / {SWEEP_CYCLES}) + 1
+{replica_branch("meas tran tdx when v({flop}_d)=$&vh cross=$&m")}
   let tnext = tdx - 0.1e-9
-  meas tran tcb when v(su_ckp)=$&vh rise=1 td=$&tnext
+{replica_branch("meas tran tcb when v({chain}_ckp)=$&vh rise=1 td=$&tnext")}
   let lead = tcb - tdx
   let tq = tcb + 0.45e-9
-  meas tran qv find v(su_q) at=$&tq
-  let parity = n - 2 * floor(n / 2)
+{replica_branch("meas tran qv find v({flop}_q) at=$&tq")}
+  let parity = trial - 2 * floor(trial / 2)
   let q_new = qv gt vh
   let d_new = 1 - parity
   let tcq = 1
   if q_new eq d_new
-    meas tran tqx when v(su_q)=$&vh cross=1 td=$&tcb
+{replica_branch("meas tran tqx when v({flop}_q)=$&vh cross=1 td=$&tcb", "  ")}
     let tcq = tqx - tcb
   end
-  if n eq 0
+  if trial eq 0
     let tcq_ref_r = tcq
   end
-  if n eq 1
+  if trial eq 1
     let tcq_ref_f = tcq
   end
   let tcq_ref = parity eq 0 ? tcq_ref_r : tcq_ref_f
@@ -442,7 +488,7 @@ while n lt {SWEEP_CYCLES}
   end
   let lead_pass_2 = lead_pass_1
   let lead_pass_1 = lead
-  let n = n + 1
+  let trial = trial + 1
 end
 if failed eq 0
   echo "the setup sweep found no failing trial"
@@ -568,7 +614,7 @@ let ckbuf_power_mw = -icbuf * vh * 2 * 1e3
 print ckbuf_duty_pct ckbuf_skew_ps ckbuf_power_mw
 
 * CKDELAY DUTY AND POWER AT EACH CODE
-meas tran ckd_r1 when v(clk_d)=$&vh rise=1 td=100n
+meas tran ckd_r1 when v(clk_d)=$&vh rise=1 td=30n
 meas tran ckd_f1 when v(clk_d)=$&vh fall=1 td=$&ckd_r1
 meas tran ckd_r2 when v(clk_d)=$&vh rise=1 td=$&ckd_f1
 meas tran ickd avg i(Vdd_ckdelay) from=30n to={SWITCH * 1e9:.0f}n
