@@ -5,9 +5,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jeweleye.measure import prbs7  # noqa: E402
 
-SWITCH = 40e-9  # the delay code steps from 0 to the top code here
-STOP = 104e-9
-PATTERN_SKIP = 84  # pattern cycles passed over at the code step
+SWITCH = 64e-9  # the delay code steps from 0 to the top code here
+STOP = 110e-9
+PATTERN_SKIP = 60  # pattern cycles passed over at the code step
 SETTLE_CYCLES = 4  # cycles after the code step that no check uses
 TOP_CODE = 63
 CLOCK_DELAY = 0.476e-9  # midway between clk at ff_cold (0.36 ns) and ss_hot (0.59 ns)
@@ -23,8 +23,8 @@ CM = 1.15  # CTLE output common mode
 
 SWEEP_FIRST = 4  # clk cycle of the first setup trial
 SWEEP_TRIALS = 116
-SWEEP_CYCLES = 29  # trials a replica flip-flop takes
-REPLICAS = (("su", "su"), ("su_twin", "su"), ("su_b", "su_b"), ("su_b_twin", "su_b"))  # flip-flop, its chain
+SWEEP_CYCLES = 58  # trials a replica flip-flop takes
+REPLICAS = (("su", "su"), ("su_twin", "su"))  # flip-flop, its chain
 LEAD_FIRST = 370e-12
 LEAD_STEP = 5e-12
 
@@ -32,7 +32,7 @@ LEAD_STEP = 5e-12
 SAVED = (["v(half)", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(clkb_d)", "v(clk250)",
           "v(d_ev)", "v(d_od)", "v(e_ev)", "v(e_od)",
           "v(xdemux.d_od_b)", "v(xdemux.e_od_b)", "v(xdemux.a_n)", "v(xdemux.b_n)", "v(xdemux.a_p)",
-          "v(xdemux.clkb_late)", "v(xdemux.ed)", "v(xdemux.ee)", "v(su_ckp)", "v(su_b_ckp)",
+          "v(xdemux.clkb_late)", "v(xdemux.ed)", "v(xdemux.ee)", "v(su_ckp)",
           "i(vdd_demux)", "i(vdd_ckbuf)", "i(vdd_ckdelay)", "i(vdd_ckdelay_e)"]
          + [f"v({flop}_{pin})" for flop, _ in REPLICAS for pin in ("d", "q")]
          + [f"v(d{k})" for k in range(8)] + [f"v(err{k})" for k in range(8)])
@@ -62,7 +62,7 @@ def pattern_levels(cycles):
     """Levels of the cycles the bench runs, taken from the pattern with PATTERN_SKIP cycles left out at the code step.
 
     The skip is a whole number of the 12 cycles over which the byte position and the slow
-    decisions repeat, so code 63 is timed on pattern cycles 128 to 182 with the same levels, slow
+    decisions repeat, so code 63 is timed from pattern cycle 128 on with the same levels, slow
     decisions and byte positions at every run.
     """
     switch = int(round(SWITCH / 1e-9)) - FIRST_BIT
@@ -105,12 +105,12 @@ def setup_points(first_trial=0):
     return points + [(STOP + 1e-9, level)]
 
 
-def pwl(name, plus, minus, points):
+def behavioural_pwl(name, plus, minus, points):
     """A B source that follows the points.
 
-    A pwl V source would put two breakpoints into the run at every corner, and each costs a few
-    short time steps. The B source sets none, so the 20 ps step limit alone paces the run. Its
-    function holds the last value only because a point is placed past the stop time.
+    A pwl V source puts a breakpoint into the run at every corner, and each costs a few short time
+    steps. The B source sets none. Its function runs on along the last segment after the last
+    point, so every caller ends with a point past the stop time.
     """
     words = [f"{t * 1e9:.4f}n, {value}" for t, value in points]
     lines = [f"{name} {plus} {minus} V=pwl(time,"]
@@ -178,8 +178,8 @@ def deck():
         for phase, name in enumerate(("ev", "od")):
             node = f"{kind}_{name}"
             points = input_points(levels, phase, delayed)
-            lines += pwl(f"Bin_{node}_p", f"src_{node}_p", "cm_in", [(t, f"{v / 2:.5g}") for t, v in points])
-            lines += pwl(f"Bin_{node}_n", f"src_{node}_n", "cm_in", [(t, f"{-v / 2:.5g}") for t, v in points])
+            lines += behavioural_pwl(f"Bin_{node}_p", f"src_{node}_p", "cm_in", [(t, f"{v / 2:.5g}") for t, v in points])
+            lines += behavioural_pwl(f"Bin_{node}_n", f"src_{node}_n", "cm_in", [(t, f"{-v / 2:.5g}") for t, v in points])
             lines += [f"Rin_{node}_p src_{node}_p in_{node}_p 480",
                       f"Rin_{node}_n src_{node}_n in_{node}_n 480",
                       f"cw_in_{node}_p in_{node}_p vss 24f                        $ 120 um",
@@ -216,13 +216,13 @@ def deck():
     lines += ["Cl_clk250 clk250 vss 25f                                $ logic input and 100 um of wire",
               "",
               "* SETUP REPLICA",
-              "* Four copies of the even capture flip-flop, two behind each of two copies of the demux's late",
-              "* clock chain, so each chain carries the load of the demux's own pair. Their data edges step 5 ps",
-              "* closer to the late clkb each cycle at delay code 0, each copy over its own quarter of the leads,",
-              "* so one cycle serves four trials. Each chain adds one inverter input to clk_d and clkb_d."]
+              "* Two copies of the even capture flip-flop behind one copy of the demux's late clock chain, which",
+              "* they load as the demux's own pair does. Their data edges step 5 ps closer to the late clkb each",
+              "* cycle at delay code 0, the first copy over the first half of the leads and the second over the",
+              "* rest, so one cycle serves two trials. The chain adds one inverter input to clk_d and clkb_d."]
     for index, (flop, chain) in enumerate(REPLICAS):
         points = [(t, "{vdd}" if level else "0") for t, level in setup_points(index * SWEEP_CYCLES)]
-        lines += pwl(f"B{flop}_d", f"{flop}_src", "vss", points)
+        lines += behavioural_pwl(f"B{flop}_d", f"{flop}_src", "vss", points)
         lines += [f"R{flop}_d {flop}_src {flop}_d 1k  $ slicer latch output resistance",
                   f"cw_{flop}_d {flop}_d vss 8f  $ 40 um"]
     for chain in dict.fromkeys(chain for _, chain in REPLICAS):
