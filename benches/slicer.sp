@@ -97,10 +97,8 @@ let supply = 0
 let raw_mv = 0
 let err_mv = 0
 let trimmed_mv = 0
-
-* TRIM PIN LEVEL
-op
-let supply = v(vdd_dut)
+let first_ones = 0
+let known = 0
 
 * The ckbuf is AC coupled and its first edges after the operating point come early, so a
 * decision is the one made at the third rising clk edge (about 2.74 ns at tt). It is read at
@@ -120,7 +118,11 @@ repeat 8
   alter verr_p = $&err_test/2
   alter verr_n = -$&err_test/2
   tran 20p 3.52n
+  let supply = v(vdd_dut)[0]
   linearize v(q) v(e_ev)
+  if test eq 0
+    let first_ones = v(q)[175] > supply/2
+  end
   if v(q)[175] > supply/2
     let high = test
   else
@@ -147,7 +149,8 @@ end
 
 * TRIM SEARCH
 * Successive approximation from the MSB at zero test offset. A bit is kept when the slicer
-* still reads ones, because a higher code raises the threshold.
+* still reads ones, because a higher code raises the threshold. The first trial, code 32 at zero
+* offset, is the circuit of the first raw step, so its decision is taken from there.
 alter voffset_p = 0
 alter voffset_n = 0
 alter verr_p = 0
@@ -156,25 +159,33 @@ let code = 0
 let weight = 32
 repeat 6
   let trial = code + weight
-  let rest = trial
-  let bit = 0
-  repeat 6
-    let half = floor(rest/2)
-    let level = (rest - 2*half)*supply
-    alter vtrim$&bit = $&level
-    let rest = half
-    let bit = bit + 1
-  end
-  tran 20p 3.52n
-  linearize v(q)
-  if v(q)[175] > supply/2
-    let code = trial
+  if trial eq 32
+    if first_ones
+      let code = trial
+    end
+  else
+    let rest = trial
+    let bit = 0
+    repeat 6
+      let half = floor(rest/2)
+      let level = (rest - 2*half)*supply
+      alter vtrim$&bit = $&level
+      let rest = half
+      let bit = bit + 1
+    end
+    tran 20p 3.52n
+    linearize v(q)
+    if v(q)[175] > supply/2
+      let code = trial
+    end
   end
   let weight = weight/2
 end
 echo "trim_code = $&code"
 
 * RESIDUAL OFFSET AT THE FINAL CODE
+* The first step, zero offset at the final code, repeats the trial that kept that code, which read
+* ones. It is run only when no trial was kept.
 let rest = code
 let bit = 0
 repeat 6
@@ -186,16 +197,22 @@ repeat 6
 end
 let low = -0.024
 let high = 0.024
+let known = code > 0
 repeat 6
   let test = (low + high)/2
-  alter voffset_p = $&test/2
-  alter voffset_n = -$&test/2
-  tran 20p 3.52n
-  linearize v(q)
-  if v(q)[175] > supply/2
+  if known
     let high = test
+    let known = 0
   else
-    let low = test
+    alter voffset_p = $&test/2
+    alter voffset_n = -$&test/2
+    tran 20p 3.52n
+    linearize v(q)
+    if v(q)[175] > supply/2
+      let high = test
+    else
+      let low = test
+    end
   end
 end
 let trimmed_mv = abs(low + high)/2*1000
