@@ -121,7 +121,7 @@ repeat 8
   let supply = v(vdd_dut)[0]
   linearize v(q) v(e_ev)
   if test eq 0
-    let first_ones = v(q)[175] > supply/2
+    let first_ones = v(q)[175] gt supply/2
   end
   if v(q)[175] > supply/2
     let high = test
@@ -197,7 +197,7 @@ repeat 6
 end
 let low = -0.024
 let high = 0.024
-let known = code > 0
+let known = code gt 0
 repeat 6
   let test = (low + high)/2
   if known
