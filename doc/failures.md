@@ -180,6 +180,13 @@ changed. Figures are from the schematic unless an entry says otherwise.
   shorten the clock delay by 65 ps at tt and 146 ps at ss_hot, which the lane's typical codes
   cannot absorb. They go in with the codes found per corner on the model (doc/crossed_corners.md).
 
+- **Slow levels reach one phase each (open).** The bench alternates its slow levels between 1 and
+  4 mV, but one decision in three is slow and the phases alternate, so every slow decision of the
+  even slicers is 1 mV and every slow decision of the odd slicers is 4 mV. The odd captures, which
+  set the setup row, are never timed behind a 1 mV decision. At ff_cold only 28 of the 40 slow
+  data decisions and 16 of the 40 slow error decisions at code 0 make their slicer toggle (57 and
+  39 of 80 in the longer run), because the slicer's own threshold lies beyond the level.
+
 ## Data clock delay
 
 - **Capacitors switched from their source and drain.** The first bank hung MOS capacitors on each
@@ -735,3 +742,65 @@ changed. Figures are from the schematic unless an entry says otherwise.
   because the DAC slip reruns the model bench at all three corners (940 to 990 s each, two at a
   time, then the third). The whole run took 4340 s.
 
+- **Demux bench over its CPU budget.** The bench simulated 188 ns a corner. Code 0 took 124 ns,
+  as long as the 116 setup trials of its one replica flip-flop, and code 63 took 64 ns. The run
+  cost 619, 584 and 644 CPU s at tt, ss_hot and ff_cold against a budget of 300. We made three
+  cuts.
+
+  - The second flip-flop on the replica's late chain was there only as load. It now runs the
+    second half of the trials, so each cycle serves two trials and the chain's load is unchanged.
+    The leads (370 ps down to -205 ps in 5 ps steps) and the two reference trials are as before,
+    and code 0 now takes 64 ns.
+  - Code 63 is timed on 37 cycles instead of 55. The level pattern skips 60 cycles at the code
+    step, a whole number of the 12 cycles over which byte position and slow decisions repeat, so
+    the timed cycles are pattern cycles 128 to 164 with the levels they always had.
+  - The slicer inputs and the replica data are B sources. The pwl V sources set about ten
+    breakpoints a nanosecond, and the run spent about 40 % of its time points on them.
+
+  The run is now 110 ns with 5522 time points at tt (15733 before).
+
+  | corner | CPU s before | CPU s after |
+  |---|---|---|
+  | tt | 619 | 285 |
+  | ss_hot | 584 | 247 |
+  | ff_cold | 644 | 286 |
+
+  Figures from the demux bench on the schematic, no mismatch, before and after:
+
+  | figure (ps) | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | flop setup time | 87.7 to 87.5 | 116.7 to 118.0 | 65.8 to 71.9 |
+  | even spare, code 0 | 260.4 to 258.1 | 192.7 to 193.3 | 369.9 to 305.9 |
+  | odd spare, code 0 | 200.4 to 200.7 | 114.5 to 115.4 | 263.1 to 249.0 |
+  | retimed spare, code 0 | 267.4 to 268.7 | 174.3 to 173.8 | 330.3 to 323.2 |
+  | even spare, code 63 | 270.8 to 254.0 | 195.1 to 193.2 | 371.2 to 367.5 |
+  | odd spare, code 63 | 210.9 to 205.9 | 124.3 to 119.6 | 260.9 to 258.3 |
+  | retimed spare, code 63 | 266.5 to 266.1 | 164.7 to 165.1 | 329.9 to 323.6 |
+  | even hold, code 0 | 454.7 to 456.5 | 442.4 to 442.6 | 466.4 to 465.5 |
+  | odd hold, code 0 | 324.3 to 326.2 | 270.4 to 269.9 | 364.1 to 369.8 |
+  | retimed hold, code 0 | 405.6 to 405.4 | 372.7 to 372.2 | 423.3 to 424.8 |
+  | even hold, code 63 | 200.0 to 202.8 | 145.2 to 144.7 | 258.8 to 263.1 |
+  | odd hold, code 63 | 141.6 to 144.6 | 51.9 to 52.1 | 214.4 to 216.8 |
+  | retimed hold, code 63 | 400.9 to 402.2 | 358.8 to 361.9 | 422.2 to 422.6 |
+  | setup_spare_ps (row) | 200.4 to 200.7 | 114.5 to 115.4 | 260.9 to 249.0 |
+  | least_hold_ps (row) | 141.6 to 144.6 | 51.9 to 52.1 | 214.4 to 216.8 |
+  | slicer_delay_max_ps | 359.0 to 367.0 | 465.2 to 467.2 | 266.9 to 281.3 |
+
+  Every capture is still timed at both codes, both rows pass at every corner, and the bytes
+  checked (42 before, 22 now) still match the slicers' decisions with no error. Clock delays moved
+  by less than 0.7 ps, duty by less than 0.03 %, and the ckdelay and ckbuf power by less than
+  0.1 %. The demux power is averaged over a shorter stretch of data and moved by up to 4 %.
+
+  The tolerance of 1 ps is not met. Every timing figure above moved by more than 1 ps at one
+  corner or more, the worst by 64 ps (even spare at code 0, ff_cold), and the ff_cold setup time
+  moved by one trial step. The spares are set by decisions 1 or 4 mV from 0 V on slicers whose
+  own thresholds at code 32 lie a few millivolts from 0 V (4.39 mV at ss_hot), so the slowest
+  decisions resolve from a fraction of a millivolt and their delay follows the integration error
+  of the regeneration. In the old deck the other phase's input corners fell 20 to 70 ps after
+  each slicer's sampling edge, during its regeneration, and gave it short time steps. The B
+  sources took those away. The old deck is not repeatable to 1 ps either. A pwl source on a node of its own, which
+  changes nothing but the time steps, moved the least hold by 1.2 ps and the even spare at code 0
+  by 1.3 ps at tt. A mixed deck (pwl slicer inputs, B replica sources, two replica chains, 92 ns)
+  took 343 CPU s at tt, so the budget cannot be kept with the breakpoints. A bench that times
+  decisions this close to the threshold needs its time step held short around the sampling
+  edges, or its figures will not repeat.
