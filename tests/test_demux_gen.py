@@ -48,7 +48,7 @@ def test_setup_trials_step_toward_the_late_clock(generator):
     assert steps == pytest.approx([generator.LEAD_STEP] * len(steps), abs=0.1e-12)
 
 
-def test_sweep_spans_the_same_leads_as_one_flip_flop_did(generator):
+def test_sweep_spans_leads_from_370_down_to_minus_205_ps(generator):
     leads = [lead for _, lead in trial_edges(generator)]
     assert leads[0] == pytest.approx(370e-12, abs=0.1e-12)
     assert leads[-1] == pytest.approx(-205e-12, abs=0.1e-12)
@@ -105,3 +105,13 @@ def test_behavioural_source_lists_every_point(generator):
     text = " ".join(line.lstrip("+ ") for line in lines)
     assert text.startswith("Bx a b V=pwl(time,")
     assert "0.0000n, 0, 1.0000n, 0, 1.0500n, {vdd}, 2.0000n, {vdd} )" in text
+
+
+def test_each_trial_is_measured_on_its_own_replica(generator):
+    lines = generator.replica_branch("meas tran qv find v({flop}_q) at=$&tq").splitlines()
+    assert lines == ["  if trial ge 0 and trial lt 58",
+                     "    meas tran qv find v(su_q) at=$&tq",
+                     "  end",
+                     "  if trial ge 58 and trial lt 116",
+                     "    meas tran qv find v(su_twin_q) at=$&tq",
+                     "  end"]
