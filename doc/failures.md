@@ -804,3 +804,33 @@ changed. Figures are from the schematic unless an entry says otherwise.
   took 343 CPU s at tt, so the budget cannot be kept with the breakpoints. A bench that times
   decisions this close to the threshold needs its time step held short around the sampling
   edges, or its figures will not repeat.
+- **Slicer mismatch samples over their CPU budget (open).** Each sample ran one operating point
+  for the trim pin level and 20 transients of 3.52 ns, each from its own operating point: eight
+  for the raw offsets, six for the trim search and six for the residual offset. Two of them
+  repeated a circuit already simulated. The trim search's first trial (code 32, zero offset) is
+  the first raw step, and the residual search's first step (zero offset at the final code) is the
+  trial that kept that code. Both decisions are now taken from those runs, and the supply for the
+  trim pins is read from the first transient. A sample now runs 18 transients and nothing else.
+
+  | corner | CPU s before (20 samples) | CPU s after |
+  |---|---|---|
+  | tt | 604 | 539 |
+  | ss_hot | 510 | 510 |
+  | ff_cold | 682 | 633 |
+  | all | 1796 | 1682 |
+
+  Every one of the 60 samples gives the same raw offset, error slicer offset, trim code and
+  trimmed offset as before (slicer bench, schematic, mismatch samples 1 to 20 at each corner). The
+  cut removes about 11 % of ngspice's iterations (ss_hot sample 3 went from 26,846 to 23,801),
+  but CPU time on this shared machine moves by more than that. Run back to back, that sample
+  took 30.6 and 26.0 CPU s before and 27.1 and 26.5 s after, so the ss_hot run shows no gain.
+  The budget of 1000 CPU s is not met, and the runs here cost 45 % more than the 1240 CPU s listed
+  under Budgets in the architecture. Two more cuts were tried and dropped:
+
+  - Reading the decision at the second rising clk edge (2.52 ns runs) cut a quarter of the
+    iterations, but the data slicer's raw offset moved by 1 mV in all six tt samples tried and
+    two of their trim codes changed, because the ckbuf is still settling then.
+  - Going straight to gmin stepping (option noopiter) saved 7 % of the iterations of tt sample 1,
+    whose operating points all need gmin stepping, but other samples converge directly on most of
+    their runs (tt sample 7 needed gmin stepping once in 21), and the transients were no longer
+    bit for bit the same.
