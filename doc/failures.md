@@ -796,9 +796,9 @@ changed. Figures are from the schematic unless an entry says otherwise.
   moved by one trial step. The spares are set by decisions 1 or 4 mV from 0 V on slicers whose
   own thresholds at code 32 lie a few millivolts from 0 V (4.39 mV at ss_hot), so the slowest
   decisions resolve from a fraction of a millivolt and their delay follows the integration error
-  of the regeneration. In the old deck the other phase's input corners fell 20 to 70 ps after
-  each slicer's sampling edge, during its regeneration, and gave it short time steps. The B
-  sources took those away. The old deck is not repeatable to 1 ps either. A pwl source on a node of its own, which
+  of the regeneration. In the old deck, at tt and ff_cold, the other phase's input corners fell
+  20 to 190 ps after each slicer's sampling edge, while a slow decision was still regenerating,
+  and gave it short time steps. The B sources took those away. The old deck is not repeatable to 1 ps either. A pwl source on a node of its own, which
   changes nothing but the time steps, moved the least hold by 1.2 ps and the even spare at code 0
   by 1.3 ps at tt. A mixed deck (pwl slicer inputs, B replica sources, two replica chains, 92 ns)
   took 343 CPU s at tt, so the budget cannot be kept with the breakpoints. A bench that times
