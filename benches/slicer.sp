@@ -121,6 +121,7 @@ repeat 8
   let supply = v(vdd_dut)[0]
   linearize v(q) v(e_ev)
   if test eq 0
+    * Inside let a > would send the output to a file, so the comparison is written gt.
     let first_ones = v(q)[175] gt supply/2
   end
   if v(q)[175] > supply/2
