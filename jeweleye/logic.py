@@ -8,8 +8,9 @@ import numpy as np
 
 from jeweleye import frontend, jitter, logic_run, stateye
 from jeweleye.logic_run import (ACQ_LIMIT, ACQUIRING, BOOST, CALIBRATING, DLEV_START, ENABLE, FAILED, LOCK_POINT, MODE,
-                                TRAINING, WAIT, WAITING, LogicRunError)
-from jeweleye.plant import PERIOD, PI_STEPS, PRBS7_PERIOD, PlantConfig, PlantError, prbs7
+                                POLARITY, TRACKING, TRAINING, WAIT, WAITING, LogicRunError)
+from jeweleye.plant import (PERIOD, PI_STEPS, PRBS7_PERIOD, PRBS15_PERIOD, WORD_BITS, Plant, PlantConfig, PlantError,
+                            prbs7, prbs15)
 
 STEP = PERIOD / PI_STEPS
 WORD_TIME = 8e-9
@@ -50,10 +51,22 @@ LATEST_LOCK = 6000
 TRAIN_WORDS = 12000  # allowed for the delay training
 WRAP_TRIES = 3
 PJ_SETTLE = 1000
+WIDE_TRACK_WORDS = 1200  # nearly three pi wraps at 300 ppm
+TRAINED_BY = 11000  # word by which a lock at 0 ppm has trained, where a case changes the input
+AFTER_TRAINING_WORDS = 1500
+SLIP_WORD = 2000  # rate step, long after lock with the training off
+SLIP_PPM = 300.0
+SLIP_WORDS = 4000  # run after the step
+DISABLE_WORD = 2300  # inside the first scan of a lock at +200 ppm from the same-instant code
+DISABLED_WORDS = 400
+# Words from the plant's decisions to the logic's word output, searched. The word register has no
+# framing, so its word may also start a byte into the plant's.
+WORD_LATENCY = range(10)
 
 # STATUS BITS
-FAIL_EV, FAIL_OD, CAL_TIMEOUT, ACQUIRE_TIMEOUT, LOCK_LOST, TRAIN_DONE, TRAIN_FAILED = (
-    1 << 4, 1 << 5, 1 << 6, 1 << 7, 1 << 8, 1 << 9, 1 << 10)
+FAIL_EV, FAIL_OD, CAL_TIMEOUT, ACQUIRE_TIMEOUT, LOCK_LOST, TRAIN_DONE, TRAIN_FAILED, TRAIN_SKIPPED = (
+    1 << 4, 1 << 5, 1 << 6, 1 << 7, 1 << 8, 1 << 9, 1 << 10, 1 << 11)
+CHECKER_LOCKED, CHECKER_INVERTED = 1 << 12, 1 << 13
 RESET_DELAY = {"long": 12, "short": 40}  # LOCK_POINT at reset
 CENTRING = STEP / 2 + DATA_CLOCK_STEP  # trained data slicers from the eye centre
 
@@ -98,12 +111,14 @@ def bench_plant(mode="long", turn=0, **changes):
     return replace(config, **changes)
 
 
-def setup_writes(mode="long", acquire_limit=None, training=True):
+def setup_writes(mode="long", acquire_limit=None, training=True, same_clocks=False):
     # Cases about the loop alone turn the delay training off, which keeps the bench short, and
     # write the code at which the data slicers sample with the error slicers, as the loop was tuned.
     writes = [(1, BOOST, (BOOSTS["long"] << 4) | BOOSTS["short"]), (2, WAIT, WAIT_WORDS)]
+    if not training or same_clocks:
+        writes.append((5, LOCK_POINT, SAME_CLOCKS))
     if not training:
-        writes += [(5, LOCK_POINT, SAME_CLOCKS), (6, ENABLE, 0xF)]
+        writes.append((6, ENABLE, 0xF))
     if mode == "short":
         writes.append((3, MODE, 0))
     if acquire_limit is not None:
@@ -172,7 +187,7 @@ def eye_centre(mode):
 def centred(result, trace, settled, mode, status_bits=TRAIN_DONE):
     """The trained data slicers' mean phase, even and odd, against the eye centre."""
     status = int(trace["status"][-1])
-    if status & (TRAIN_DONE | TRAIN_FAILED) != status_bits:
+    if status & (TRAIN_DONE | TRAIN_FAILED | TRAIN_SKIPPED) != status_bits:
         result.passed = False
         result.notes.append(f"status {status:#x} after training")
     phase = trace["phase"][settled + SETTLE_WORDS:] + DUTY_ERROR / 2 - eye_centre(mode)
@@ -184,8 +199,46 @@ def centred(result, trace, settled, mode, status_bits=TRAIN_DONE):
         result.notes.append(f"trained data slicers {1e12 * offset:.1f} ps from the eye centre")
 
 
-def held_after(result, trace, lock, words=None, searched=False):
-    """Lock held from the lock word to this many words after its delay training, checker clean."""
+def sent_words(plant, first):
+    """The words of sent bits that start at these symbol indices, bit 0 the earliest."""
+    if plant.period_bits is None:
+        return np.zeros(first.size, np.int64)
+    index = np.mod(first[:, None] + np.arange(WORD_BITS), plant.period_bits.size)
+    return plant.period_bits[index].astype(np.int64) @ logic_run.BIT_WEIGHTS
+
+
+def word_mismatches(trace, config, start, stop, inverted=False):
+    """Words from start to stop that differ from the bits the plant sent, at the best latency."""
+    plant = Plant(config)
+    data = trace["data"][start:stop].astype(np.int64)
+    index = trace["bit_index"]
+    best = None
+    for latency in WORD_LATENCY:
+        if start - latency < 0:
+            break
+        for byte in (0, 8):
+            first = index[start - latency:stop - latency].astype(np.int64) + byte
+            sent = sent_words(plant, first)
+            if inverted:
+                sent ^= 0xFFFF
+            wrong = int(np.count_nonzero(sent != data))
+            best = wrong if best is None else min(best, wrong)
+    return data.size if best is None else best
+
+
+def words_sent(result, trace, config, start, stop=None, inverted=False):
+    stop = len(trace["word"]) if stop is None else stop
+    wrong = word_mismatches(trace, config, start, stop, inverted)
+    result.figures.setdefault("word_mismatches", 0)
+    result.figures["word_mismatches"] += wrong
+    if wrong or stop <= start:
+        result.passed = False
+        result.notes.append(f"{wrong} of {stop - start} words from word {start} differ from the bits sent")
+
+
+def held_after(result, trace, lock, words=None, searched=False, config=None):
+    """Lock held from the lock word to this many words after its delay training, checker clean and
+    the words equal to the bits sent."""
     settled = trained(trace, lock)
     if settled is None:
         result.passed = False
@@ -207,6 +260,8 @@ def held_after(result, trace, lock, words=None, searched=False):
     if status & (ACQUIRE_TIMEOUT | LOCK_LOST | CAL_TIMEOUT) & ~allowed:
         result.passed = False
         result.notes.append(f"status {status:#x} holds a time-out or lost lock")
+    if config is not None:
+        words_sent(result, trace, config, settled, min(stop, len(trace["word"])))
 
 
 # CASES
@@ -217,10 +272,11 @@ def lock_and_track(context, name, mode, ppm=0.0):
     searched = ppm != 0
     words = (3 * ACQUIRE_LIMIT if searched else LATEST_LOCK) + TRAIN_WORDS
     track = SEARCH_TRACK_WORDS if searched else TRACK_WORDS
-    trace = context.run(bench_plant(mode, ppm=ppm), words + track, setup_writes(mode), stop_after_lock=track)
+    config = bench_plant(mode, ppm=ppm)
+    trace = context.run(config, words + track, setup_writes(mode), stop_after_lock=track)
     lock, settled = lock_summary(result, trace)
     if lock is not None:
-        held_after(result, trace, lock, track, searched=searched)
+        held_after(result, trace, lock, track, searched=searched, config=config)
         centred(result, trace, settled, mode)
         if not searched:
             result.figures["phase_spread_steps"] = spread_steps(trace, settled)
@@ -278,8 +334,8 @@ def frequency_offset(context, name, ppm):
     result.notes.append(f"relock across the wrap after a boost write at word {write}")
     result.figures["lock_words"] = first_lock - acquisition_start(trace)
     result.figures["relock_words"] = relock - write
-    held_after(result, trace, first_lock, write - first_settled)
-    held_after(result, trace, relock, TRACK_WORDS)
+    held_after(result, trace, first_lock, write - first_settled, config=config)
+    held_after(result, trace, relock, TRACK_WORDS, config=config)
     later = crossings[crossings > settled]
     result.figures["wraps_after_relock"] = int(later.size)
     if later.size < 2:
@@ -292,11 +348,12 @@ def frequency_offset(context, name, ppm):
 def frequency_search(context, name, ppm):
     """Short channel against the vote's bias: lock after the integral's restart below zero."""
     result = Result(name, True)
-    trace = context.run(bench_plant("short", ppm=ppm), 3 * ACQUIRE_LIMIT + TRAIN_WORDS + SEARCH_TRACK_WORDS,
+    config = bench_plant("short", ppm=ppm)
+    trace = context.run(config, 3 * ACQUIRE_LIMIT + TRAIN_WORDS + SEARCH_TRACK_WORDS,
                         setup_writes("short"), stop_after_lock=SEARCH_TRACK_WORDS)
     lock, settled = lock_summary(result, trace)
     if lock is not None:
-        held_after(result, trace, lock, SEARCH_TRACK_WORDS, searched=True)
+        held_after(result, trace, lock, SEARCH_TRACK_WORDS, searched=True, config=config)
         centred(result, trace, settled, "short")
         result.figures["acquire_timeout"] = int(trace["status"][-1]) >> 7 & 1
     return result
@@ -412,7 +469,7 @@ def swing_left(context, result, frequency):
     lock, settled = lock_summary(result, trace)
     if lock is None:
         return None
-    held_after(result, trace, lock, PJ_SETTLE + 4000)
+    held_after(result, trace, lock, PJ_SETTLE + 4000, config=config)
     return swing_at(trace["phase"][settled + PJ_SETTLE:], frequency)
 
 
@@ -477,6 +534,199 @@ def training_fails(context, name, config, silent_after=None):
     return result
 
 
+def wide_offset(context, name, ppm):
+    """Lock and tracking at a wide offset with training off, checker clean over two pi wraps."""
+    result = Result(name, True)
+    config = bench_plant("long", ppm=ppm)
+    trace = context.run(config, 3 * ACQUIRE_LIMIT + WIDE_TRACK_WORDS, setup_writes(training=False),
+                        stop_after_lock=WIDE_TRACK_WORDS)
+    lock, settled = lock_summary(result, trace)
+    if lock is None:
+        return result
+    held_after(result, trace, lock, WIDE_TRACK_WORDS, searched=True, config=config)
+    later = wraps(trace["code"])
+    result.figures["wraps_after_lock"] = int(np.count_nonzero(later > settled))
+    if result.figures["wraps_after_lock"] < 2:
+        result.passed = False
+        result.notes.append(f"only {result.figures['wraps_after_lock']} pi wraps after lock")
+    return result
+
+
+def lock_on_timeout(context):
+    """The acquisition time-out falls in the word whose window declares lock, and lock wins."""
+    result = Result("lock_on_timeout_word", True)
+    config = bench_plant("long")
+    reference = context.run(config, LATEST_LOCK, setup_writes(training=False), stop_after_lock=0)
+    start, lock = acquisition_start(reference), logic_run.first_lock(reference)
+    if start is None or lock is None:
+        result.passed = False
+        result.notes.append("the reference run never locked")
+        return result
+
+    # The trace shows the state registered at each word, so lock is declared in the word before.
+    limit = lock - 1 - start
+    trace = context.run(config, lock + TRACK_WORDS, setup_writes(acquire_limit=limit, training=False),
+                        stop_after_lock=SPREAD_WORDS)
+    result.figures["acquire_limit"] = limit
+    if logic_run.first_lock(trace) != lock:
+        result.passed = False
+        result.notes.append(f"locked at word {logic_run.first_lock(trace)}, not at {lock} as without the time-out")
+    held_after(result, trace, lock, SPREAD_WORDS, config=config)
+    return result
+
+
+def forced_slip(context):
+    """A step of the sender's rate that the tracking loop cannot follow without slipping drops lock."""
+    result = Result("forced_slip", True)
+    config = bench_plant("long", step_time=SLIP_WORD * WORD_TIME, step_ppm=SLIP_PPM)
+    trace = context.run(config, SLIP_WORD + SLIP_WORDS, setup_writes(training=False))
+    if trace["state"][SLIP_WORD] != TRACKING:
+        result.passed = False
+        result.notes.append(f"not tracking at the rate step, state {trace['state'][SLIP_WORD]}")
+        return result
+    lost = first(trace["locked"][SLIP_WORD:] == 0)
+    if lost is None:
+        result.passed = False
+        result.notes.append(f"lock held for {SLIP_WORDS} words after a {SLIP_PPM:.0f} ppm step")
+        return result
+    result.figures["words_to_drop"] = lost
+    if not int(trace["status"][-1]) & LOCK_LOST:
+        result.passed = False
+        result.notes.append("lock-lost status not set")
+    relock = first((trace["word"] > SLIP_WORD + lost) & (trace["locked"] == 1))
+    if relock is None:
+        result.notes.append("no relock within the run")
+    else:
+        result.figures["relock_words"] = relock - SLIP_WORD - lost
+    return result
+
+
+def disabled_in_training(context):
+    """ENABLE's CDR bit cleared during the scan: the training stops, the phase and the code stay."""
+    result = Result("cdr_disabled_in_training", True)
+    config = bench_plant("long", ppm=200.0)
+    writes = setup_writes(same_clocks=True) + [(DISABLE_WORD, ENABLE, 0x1D)]
+    trace = context.run(config, DISABLE_WORD + DISABLED_WORDS, writes)
+    if trace["state"][DISABLE_WORD] != TRAINING:
+        result.passed = False
+        result.notes.append(f"not training at the write, state {trace['state'][DISABLE_WORD]}")
+        return result
+
+    # The write lands one word later and pi_decode's register adds one more.
+    after = slice(DISABLE_WORD + 3, None)
+    if np.any(trace["state"][after] == TRAINING):
+        result.passed = False
+        result.notes.append("training went on with the CDR disabled")
+    moved = int(np.count_nonzero(np.diff(trace["code"][after])))
+    result.figures["code_moves_disabled"] = moved
+    if moved:
+        result.passed = False
+        result.notes.append(f"the pi code moved {moved} times with the CDR disabled")
+    delays = set(int(code) for code in trace["data_delay"][DISABLE_WORD:])
+    if len(delays) != 1:
+        result.passed = False
+        result.notes.append(f"data-clock delay codes {sorted(delays)} after the write")
+    if not int(trace["status"][-1]) & TRAIN_SKIPPED:
+        result.passed = False
+        result.notes.append(f"status {int(trace['status'][-1]):#x} lacks the stopped training")
+    return result
+
+
+def switched_input(first_words, tail, inverted=False):
+    """PRBS7 for a whole number of periods covering these words, then the given tail of bits."""
+    periods = WORD_BITS * first_words // PRBS7_PERIOD + 1
+    head = np.tile(prbs7(PRBS7_PERIOD), periods)
+    if inverted:
+        head = 1 - head
+    return np.concatenate([head, tail]).astype(np.int8)
+
+
+def traffic_after_training(context):
+    """PRBS7 switched to PRBS15 while tracking: lock stays, no scan, the words equal the bits sent."""
+    result = Result("prbs15_while_tracking", True)
+    bits = switched_input(TRAINED_BY, prbs15(PRBS15_PERIOD))
+    config = bench_plant("long", pattern="bits", bits=bits)
+    trace = context.run(config, TRAINED_BY + AFTER_TRAINING_WORDS, setup_writes())
+    lock = logic_run.first_lock(trace)
+    settled = None if lock is None else trained(trace, lock)
+    if settled is None or settled >= TRAINED_BY:
+        result.passed = False
+        result.notes.append("not locked and trained before the switch")
+        return result
+    if not np.all(trace["locked"][lock:]):
+        result.passed = False
+        result.notes.append(f"lost lock at word {lock + first(trace['locked'][lock:] == 0)}")
+    if np.any(trace["state"][settled:] != TRACKING):
+        result.passed = False
+        result.notes.append("left tracking after the switch")
+    status = int(trace["status"][-1])
+    if status & (TRAIN_SKIPPED | LOCK_LOST):
+        result.passed = False
+        result.notes.append(f"status {status:#x} after the switch")
+    words_sent(result, trace, config, settled)
+    return result
+
+
+def mode_write_on_traffic(context):
+    """Trained on the short channel, then MODE set to long under PRBS15: LOCK_POINT's long code, no scan."""
+    result = Result("mode_write_under_prbs15", True)
+    bits = switched_input(TRAINED_BY, prbs15(PRBS15_PERIOD))
+    config = bench_plant("short", pattern="bits", bits=bits)
+    writes = setup_writes("short") + [(TRAINED_BY, MODE, 1)]
+    trace = context.run(config, TRAINED_BY + LATEST_LOCK, writes, stop_after_lock=SETTLE_WORDS)
+    lock = logic_run.first_lock(trace)
+    settled = None if lock is None else trained(trace, lock)
+    if settled is None or settled >= TRAINED_BY:
+        result.passed = False
+        result.notes.append("not locked and trained on the short channel before the write")
+        return result
+    result.figures["trained_code_short"] = int(trace["data_delay"][TRAINED_BY - 1])
+    relock = first((trace["word"] > TRAINED_BY) & (trace["state"] == ACQUIRING))
+    relock = None if relock is None else first((trace["word"] > relock) & (trace["locked"] == 1))
+    if relock is None:
+        result.passed = False
+        result.notes.append("no relock after the MODE write")
+        return result
+    codes = set(int(code) for code in trace["data_delay"][relock:])
+    result.figures["code_after_relock"] = min(codes)
+    if codes != {RESET_DELAY["long"]}:
+        result.passed = False
+        result.notes.append(f"data-clock delay codes {sorted(codes)} after the relock, not LOCK_POINT's long code")
+    status = int(trace["status"][-1])
+    if not status & TRAIN_SKIPPED or status & TRAIN_FAILED:
+        result.passed = False
+        result.notes.append(f"status {status:#x} lacks the skipped training alone")
+    if not trace["locked"][-1]:
+        result.passed = False
+        result.notes.append("not locked at the end")
+    return result
+
+
+def inverted_pair(context):
+    """Inverted PRBS7 trains, STATUS shows the polarity, and the invert bit restores the word."""
+    result = Result("inverted_prbs7", True)
+    sent = 1 - prbs7(PRBS7_PERIOD)
+    config = bench_plant("long", pattern="bits", bits=sent)
+    writes = setup_writes() + [(TRAINED_BY, POLARITY, 1)]
+    trace = context.run(config, TRAINED_BY + AFTER_TRAINING_WORDS, writes)
+    lock = logic_run.first_lock(trace)
+    settled = None if lock is None else trained(trace, lock)
+    if settled is None or settled >= TRAINED_BY:
+        result.passed = False
+        result.notes.append("not locked and trained before the invert write")
+        return result
+    if not int(trace["status"][TRAINED_BY]) & CHECKER_INVERTED:
+        result.passed = False
+        result.notes.append(f"status {int(trace['status'][TRAINED_BY]):#x} lacks the inverted polarity")
+    centred(result, trace, settled, "long")
+    words_sent(result, trace, config, settled, TRAINED_BY)
+    words_sent(result, trace, config, TRAINED_BY + 3, inverted=True)
+    if int(trace["errors"][TRAINED_BY]):
+        result.passed = False
+        result.notes.append(f"{int(trace['errors'][TRAINED_BY])} checker errors after training")
+    return result
+
+
 def reset_case(context):
     result = Result("reset_clock_stopped", True)
     found = logic_run.reset_check(context.folder, context.runner)
@@ -536,6 +786,16 @@ def cases(context):
         lambda: residual_pj(context),
         lambda: crossover(context),
         lambda: reset_case(context),
+        lambda: wide_offset(context, "long_plus300ppm", 300.0),
+        lambda: wide_offset(context, "long_minus300ppm", -300.0),
+        lambda: lock_and_track(context, "train_long_plus250ppm", "long", 250.0),
+        lambda: lock_and_track(context, "train_long_minus250ppm", "long", -250.0),
+        lambda: lock_on_timeout(context),
+        lambda: forced_slip(context),
+        lambda: disabled_in_training(context),
+        lambda: traffic_after_training(context),
+        lambda: mode_write_on_traffic(context),
+        lambda: inverted_pair(context),
     ]
 
 

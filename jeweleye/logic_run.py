@@ -1,6 +1,7 @@
 import os
 import pickle
 import tempfile
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -16,13 +17,19 @@ TOP = "logic_tb"
 UNITS = 32
 
 # REGISTER MAP
-MODE, BOOST, LOCK_POINT, WAIT, ENABLE, DLEV_START, ACQ_LIMIT, STATUS, ERRORS, CODES = range(10)
+MODE, BOOST, LOCK_POINT, WAIT, ENABLE, DLEV_START, ACQ_LIMIT, STATUS, ERRORS, CODES, POLARITY = range(11)
 
 # STATES
 WAITING, CALIBRATING, SETTLING, ACQUIRING, TRACKING, FAILED, TRAINING = range(7)
 
 TRACE = ("word", "code", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "data_delay", "state",
-         "locked", "status", "errors", "phase", "bit_index")
+         "locked", "status", "errors", "phase", "bit_index", "data")
+
+# MONITOR FIELDS
+# (name, lowest bit, width) in logic_tb's monitor vector
+MONITOR = (("ctrl", 0, 128), ("data", 128, 16), ("status", 144, 16), ("errors", 160, 16), ("data_delay", 176, 6),
+           ("dlev_od", 182, 6), ("dlev_ev", 188, 6), ("trim_od", 194, 6), ("trim_ev", 200, 6), ("cal", 206, 1),
+           ("boost", 207, 4))
 
 
 class LogicRunError(RuntimeError):
@@ -31,6 +38,7 @@ class LogicRunError(RuntimeError):
 
 # PIN DECODE
 
+@lru_cache(maxsize=1024)
 def code_from_ctrl(ctrl):
     """pi code from the 128 interpolator pins, ctrl[32 pair + unit]; raises on an illegal pattern."""
     units = [[(ctrl >> (UNITS * pair + unit)) & 1 for unit in range(UNITS)] for pair in range(4)]
@@ -45,21 +53,25 @@ def code_from_ctrl(ctrl):
     raise LogicRunError("the interpolator pins hold no legal code")
 
 
+BIT_WEIGHTS = 1 << np.arange(16, dtype=np.int64)
+
+
 def pack(bits):
-    return int(sum(int(bit) << index for index, bit in enumerate(bits)))
+    return int(np.asarray(bits, dtype=np.int64) @ BIT_WEIGHTS[:len(bits)])
+
+
+def unpack_monitor(value):
+    return {name: (value >> low) & ((1 << width) - 1) for name, low, width in MONITOR}
 
 
 def read_outputs(dut):
     """The logic's outputs as plant controls and a trace row, read at a word-clock edge."""
     try:
-        ctrl = int(dut.ctrl.value)
-        row = {name: int(getattr(dut, name).value) for name in
-               ("boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "data_delay", "status")}
-        errors = int(dut.reg_read_data.value) & 0xFFFF
+        row = unpack_monitor(int(dut.monitor.value))
     except ValueError as error:
         raise LogicRunError(f"an output of the logic is unknown: {error}")
-    code = code_from_ctrl(ctrl)
-    row.update(code=code, errors=errors, state=row["status"] & 7, locked=(row["status"] >> 3) & 1)
+    code = code_from_ctrl(row.pop("ctrl"))
+    row.update(code=code, state=row["status"] & 7, locked=(row["status"] >> 3) & 1)
     controls = Controls(code=code, boost=row["boost"], cal=bool(row["cal"]), trim_ev=row["trim_ev"],
                         trim_od=row["trim_od"], dlev_ev=row["dlev_ev"], dlev_od=row["dlev_od"],
                         delay=row["data_delay"])

@@ -12,6 +12,7 @@ WORD_BITS = 16
 CK0_FIRST_EDGE = 250e-12  # ck0 through 1.2 V, then every PERIOD
 PATTERN_START = 4.5e-9
 PRBS7_PERIOD = 127
+PRBS15_PERIOD = 32767
 PATTERNS = ("prbs7", "clock", "silent", "bits")
 
 
@@ -32,6 +33,8 @@ class PlantConfig:
     pattern: str = "prbs7"
     bits: np.ndarray = None  # the sent bits when pattern is "bits", repeated
     ppm: float = 0.0  # sender faster than the receiver's clock when positive
+    step_time: float = None  # s after the pattern starts, where the sender's rate steps
+    step_ppm: float = 0.0  # sender's offset from then on
     rj_rms: float = 0.0
     pj_pp: float = 0.0
     pj_frequency: float = 5e6
@@ -99,7 +102,10 @@ def checked(config):
         bits = np.asarray(config.bits)
         if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
             raise PlantError("a given pattern must be a list of zeros and ones")
-    for name in ("ui", "rj_rms", "pj_pp", "pj_frequency", "noise_rms", "ppm", "data_delay"):
+    names = ["ui", "rj_rms", "pj_pp", "pj_frequency", "noise_rms", "ppm", "data_delay", "step_ppm"]
+    if config.step_time is not None:
+        names.append("step_time")
+    for name in names:
         value = getattr(config, name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
             raise PlantError(f"{name} must be a number, got {value!r}")
@@ -131,6 +137,16 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
+def prbs15(count, seed=0x7FFF):
+    state = seed & 0x7FFF
+    bits = np.empty(count, dtype=np.int8)
+    for n in range(count):
+        bit = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | bit) & 0x7FFF
+        bits[n] = bit
+    return bits
+
+
 # PLANT
 
 class Plant:
@@ -141,6 +157,7 @@ class Plant:
         c = self.config
         self.rng = np.random.default_rng(c.seed)
         self.sender_ui = c.ui / (1 + 1e-6 * c.ppm)
+        self.step_stretch = (1 + 1e-6 * c.step_ppm) / (1 + 1e-6 * c.ppm) - 1
         self.pj_start = self.rng.uniform(0, 2 * np.pi)
 
         # clock phase of code 0's clk edge, unwrapped from here on
@@ -185,12 +202,19 @@ class Plant:
         c = self.config
         return 0.5 * c.pj_pp * np.sin(2 * np.pi * c.pj_frequency * time + self.pj_start)
 
+    def sender_time(self, since_start):
+        """Time since the pattern started, on the sender's clock before any rate step."""
+        c = self.config
+        if c.step_time is None:
+            return since_start
+        return since_start + self.step_stretch * np.maximum(since_start - c.step_time, 0.0)
+
     # SLICER INPUT
     def slicer_input(self, times, boost):
         if boost not in self.pulses:
             raise PlantError(f"the plant has no pulse response for boost code {boost}")
         step, t0, voltage = self.pulses[boost]
-        since_start = times - PATTERN_START - self.config.data_delay - self.jitter(times)
+        since_start = self.sender_time(times - PATTERN_START - self.config.data_delay - self.jitter(times))
         newest = np.floor((since_start - t0) / self.sender_ui).astype(int)
         taps = int(np.ceil(voltage.size * step / self.sender_ui)) + 1
         index = newest[:, None] - np.arange(taps)[None, :]
@@ -248,8 +272,8 @@ class Plant:
         if applied.cal:
             signal = data_signal = np.zeros(WORD_BITS)
         else:
-            signal = self.slicer_input(times, int(applied.boost))
-            data_signal = self.slicer_input(times + lag, int(applied.boost))
+            both = self.slicer_input(np.concatenate([times, times + lag]), int(applied.boost))
+            signal, data_signal = both[:WORD_BITS], both[WORD_BITS:]
         noise = c.noise_rms * self.rng.standard_normal(WORD_BITS)
         signal = signal + noise
         data_signal = data_signal + noise
@@ -265,7 +289,7 @@ class Plant:
 
         # true phase of the first even data sample against the cursor of the symbol it takes
         cursor = self.cursor_delay.get(int(applied.boost), next(iter(self.cursor_delay.values())))
-        start = ideal[0] + lag[0] - PATTERN_START - c.data_delay - self.jitter(ideal[0]) - cursor
+        start = self.sender_time(ideal[0] + lag[0] - PATTERN_START - c.data_delay - self.jitter(ideal[0])) - cursor
         phase = start - WORD_BITS * self.word_index * self.sender_ui
         self.history.append((self.word_index, applied.code, phase,
                              WORD_BITS * self.word_index + int(np.floor(phase / self.sender_ui + 0.5))))

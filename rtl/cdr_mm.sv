@@ -12,7 +12,7 @@ module cdr_mm #(
     parameter int PROP_SHIFT       = 3,    // proportional step 1/8 of a pi step a word
     parameter int INT_STEP         = 32,   // integral step 2^-11 of a pi step a word, per word
     parameter int TRACK_INT_STEP   = 8,    // 2^-13 of a step a word once locked
-    parameter int INT_LIMIT        = 16384, // integral limit 0.25 step a word, 250 ppm
+    parameter int INT_LIMIT        = 32768, // integral limit 0.5 step a word, 490 ppm
     parameter int INT_DEADBAND     = 3,    // smallest word vote sum that moves the integral
     parameter int INT_SEED         = 9830  // 0.15 step a word, where a frequency search starts
 ) (
@@ -22,7 +22,7 @@ module cdr_mm #(
     input  logic [15:0] err_word,
     input  logic        hold,
     input  logic        track,       // locked, so the loop takes its narrow gains
-    input  logic        freeze,      // phase advanced by the mean rate alone, dlev held
+    input  logic        freeze,      // phase advanced by the mean rate alone, dlev held, unless held
     input  logic        integral_load,
     input  logic [1:0]  integral_start, // 0, +INT_SEED or -INT_SEED
     input  logic        dlev_adapt,
@@ -143,12 +143,12 @@ module cdr_mm #(
     logic signed [17:0] integral_step;
     logic signed [17:0] integral_next;
     logic [PHASE_BITS-1:0] phase;
-    logic [PHASE_BITS-1:0] proportional;
-    logic [PHASE_BITS-1:0] proportional_step;
+    logic signed [17:0]    proportional;
+    logic signed [17:0]    proportional_step;
     logic signed [17:0]    rate;        // mean phase step a word, for a frozen phase
 
     assign integral_step     = track ? 18'(TRACK_INT_STEP) : 18'(INT_STEP);
-    assign proportional_step = PHASE_BITS'(1) << (FRACTION - PROP_SHIFT);
+    assign proportional_step = 18'sd1 <<< (FRACTION - PROP_SHIFT);
 
     always_comb begin
         integral_next = integral;
@@ -168,6 +168,15 @@ module cdr_mm #(
             proportional = -proportional_step;
     end
 
+    // Hold wins over freeze, so a frozen phase stands still while the CDR is disabled.
+    logic signed [17:0] phase_step;
+
+    always_comb begin
+        phase_step = '0;
+        if (!integral_load && !hold)
+            phase_step = freeze ? rate : proportional + integral_next;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integral <= '0;
@@ -178,11 +187,10 @@ module cdr_mm #(
                 2'd2:    integral <= -18'(INT_SEED);
                 default: integral <= '0;
             endcase
-        end else if (freeze) begin
-            phase <= phase + PHASE_BITS'(rate);
         end else if (!hold) begin
-            integral <= integral_next;
-            phase    <= phase + proportional + PHASE_BITS'(integral_next);
+            if (!freeze)
+                integral <= integral_next;
+            phase <= phase + PHASE_BITS'(phase_step);
         end
     end
 
@@ -190,25 +198,26 @@ module cdr_mm #(
 
     // MEAN RATE
     // A frozen phase advances by the mean step of the last 256 words rather than by the integral,
-    // because near lock the proportional path still carries part of the frequency offset. 200 ppm
-    // moves 51 steps in 256 words, inside the half turn that a wrapped difference can tell.
-    logic [7:0]            rate_words;
-    logic [PHASE_BITS-1:0] rate_mark;
-    logic [PHASE_BITS-1:0] rate_span;
+    // because near lock the proportional path still carries part of the frequency offset. The mean
+    // comes from a signed sum of the steps taken, which cannot wrap as a code difference would.
+    logic [7:0]         rate_words;
+    logic signed [25:0] rate_sum;
+    logic signed [25:0] rate_total;
 
-    assign rate_span = phase - rate_mark;
+    assign rate_total = rate_sum + 26'(phase_step);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rate_words <= '0;
-            rate_mark  <= '0;
+            rate_sum   <= '0;
             rate       <= '0;
         end else begin
             rate_words <= rate_words + 8'd1;
             if (rate_words == 8'd255) begin
-                rate_mark <= phase;
-                rate      <= 18'(signed'(rate_span) >>> 8);
-            end
+                rate_sum <= '0;
+                rate     <= 18'(rate_total >>> 8);
+            end else
+                rate_sum <= rate_total;
         end
     end
 

@@ -24,6 +24,7 @@ module regs (
     output logic        restart,       // a write to MODE or BOOST
     output logic        delay_clear,   // a write to MODE, BOOST or LOCK_POINT
     output logic        clear_errors,
+    output logic        invert,        // invert the received word, for a swapped pair
 
     input  logic [15:0] status,
     input  logic [15:0] errors,
@@ -44,6 +45,7 @@ module regs (
     localparam logic [3:0] STATUS     = 4'd7;
     localparam logic [3:0] ERRORS     = 4'd8;
     localparam logic [3:0] CODES      = 4'd9;
+    localparam logic [3:0] POLARITY   = 4'd10;
 
     // LOCK POINT
     // The MM loop holds the error slicers where h1 crosses zero, ahead of the eye centre, so the
@@ -82,6 +84,7 @@ module regs (
             restart       <= 1'b0;
             clear_errors  <= 1'b0;
             delay_clear   <= 1'b0;
+            invert        <= 1'b0;
         end else begin
             restart      <= write_enable && (address == MODE || address == BOOST);
             delay_clear  <= write_enable && (address == MODE || address == BOOST || address == LOCK_POINT);
@@ -95,6 +98,7 @@ module regs (
                     ENABLE:     enables <= write_data[4:0];
                     DLEV_START: dlev_start <= write_data[5:0];
                     ACQ_LIMIT:  acquire_limit <= write_data[15:0];
+                    POLARITY:   invert <= write_data[0];
                     default: ;
                 endcase
             end
@@ -117,6 +121,7 @@ module regs (
                 STATUS:     read_data <= {16'd0, status};
                 ERRORS:     read_data <= {16'd0, errors};
                 CODES:      read_data <= {2'd0, delay_code, 2'd0, dlev_od, 2'd0, dlev_ev, 1'd0, pi_code};
+                POLARITY:   read_data <= {31'd0, invert};
                 default:    read_data <= '0;
             endcase
         end

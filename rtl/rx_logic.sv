@@ -13,6 +13,7 @@ module rx_logic (
     output logic [31:0]  reg_read_data,
 
     output logic         clk125,
+    output logic [15:0]  word,        // bit 0 is the earliest bit
     output logic [127:0] ctrl,
     output logic [3:0]   boost,
     output logic         cal,
@@ -28,7 +29,7 @@ module rx_logic (
     logic [15:0] d_word;
     logic [15:0] err_word;
 
-    word_2to1 word (
+    word_2to1 assembly (
         .clk250   (clk250),
         .rst_n    (rst_n),
         .d_byte   (d_byte),
@@ -57,7 +58,7 @@ module rx_logic (
     logic        seq_enable, cdr_enable, dlev_enable, checker_enable, train_enable;
     logic [5:0]  dlev_start;
     logic [15:0] acquire_limit;
-    logic        restart, clear_errors, delay_clear;
+    logic        restart, clear_errors, delay_clear, invert;
     logic [5:0]  lock_point;
     logic [15:0] errors;
     logic [6:0]  pi_code;
@@ -82,6 +83,7 @@ module rx_logic (
         .restart        (restart),
         .delay_clear    (delay_clear),
         .clear_errors   (clear_errors),
+        .invert         (invert),
         .status         (status),
         .errors         (errors),
         .pi_code        (pi_code),
@@ -126,7 +128,10 @@ module rx_logic (
 
     // SEQUENCER
     logic signed [6:0] train_offset;
-    logic              word_error, train_end;
+    logic              word_error, train_end, checker_locked, inverted;
+    logic [11:0]       seq_status;
+
+    assign status = {2'd0, inverted, checker_locked, seq_status};
 
     seq sequencer (
         .clk            (clk125),
@@ -147,6 +152,7 @@ module rx_logic (
         .dlev_ev        (dlev_ev),
         .dlev_od        (dlev_od),
         .train_enable   (train_enable),
+        .cdr_enable     (cdr_enable),
         .word_error     (word_error),
         .lock_point     (lock_point),
         .delay_clear    (delay_clear),
@@ -162,7 +168,7 @@ module rx_logic (
         .train_offset   (train_offset),
         .data_delay     (data_delay),
         .train_end      (train_end),
-        .status         (status)
+        .status         (seq_status)
     );
 
     // CHECKER
@@ -173,8 +179,14 @@ module rx_logic (
         .count_en   (checker_enable && locked),
         .clear      (clear_errors || train_end),
         .word_error (word_error),
+        .locked     (checker_locked),
+        .inverted   (inverted),
         .errors     (errors)
     );
+
+    // RECEIVED WORD
+    // The word leaves straight from the word register, so inverting it adds no latency.
+    assign word = d_word ^ {16{invert}};
 
     // INTERPOLATOR CONTROLS
     pi_decode decode (

@@ -8,6 +8,8 @@ module seq #(
     parameter int WINDOW           = 64,   // words in one lock window
     parameter int LOCK_VOTES       = 48,   // largest magnitude of the window's vote sum
     parameter int LOCK_DRIFT       = 512,  // integral change over a window, half a step over the next
+    parameter int TRACK_DRIFT      = 256,  // the same once locked, half of what the tracking step allows
+    parameter int TRACK_STEERING   = 32,   // largest net of early and late words in a window once locked
     parameter int LOCK_INFORMATIVE = 32,   // fewest informative samples in each phase
     parameter int LOCK_EACH_SIGN   = 8,    // fewest samples of each e sign at d = +1 in each phase
     parameter int DLEV_FLOOR       = 36,   // lowest dlev code that counts as a data level
@@ -38,7 +40,8 @@ module seq #(
     input  logic [5:0]  dlev_ev,
     input  logic [5:0]  dlev_od,
     input  logic        train_enable,
-    input  logic        word_error,      // the checker found a mismatch in this word
+    input  logic        cdr_enable,
+    input  logic        word_error,      // the checker is unlocked or found a mismatch in this word
     input  logic [5:0]  lock_point,      // the register's delay code of the mode in use
     input  logic        delay_clear,     // a write to MODE, BOOST or LOCK_POINT
 
@@ -54,7 +57,7 @@ module seq #(
     output logic signed [6:0] train_offset, // pi steps added to the CDR's code
     output logic [5:0]  data_delay,
     output logic        train_end,
-    output logic [15:0] status
+    output logic [11:0] status
 );
 
     // STATES
@@ -73,11 +76,11 @@ module seq #(
     logic        fail_ev, fail_od;
     logic        cal_timeout, acquire_timeout, lock_lost;
 
-    logic        trained, train_done, train_fail;
+    logic        trained, train_done, train_fail, train_skip;
 
     assign hold   = !(state == ACQUIRE || state == TRACK || state == TRAIN);
     assign locked = state == TRACK || state == TRAIN;
-    assign status = {5'd0, train_fail, train_done, lock_lost, acquire_timeout, cal_timeout, fail_od, fail_ev,
+    assign status = {train_skip, train_fail, train_done, lock_lost, acquire_timeout, cal_timeout, fail_od, fail_ev,
                      locked, state};
 
     // TRIM SEARCH
@@ -110,28 +113,43 @@ module seq #(
     // LOCK WINDOW
     logic [6:0]  window_words;
     logic signed [11:0] window_votes;
+    logic signed [7:0]  window_steering;
     logic [9:0]  window_informative_ev, window_informative_od;
     logic [9:0]  window_high_ev, window_high_od, window_low_ev, window_low_od;
     logic signed [17:0] window_integral;
     logic [3:0]  pass_count, fail_count;
-    logic        window_end, window_pass;
-    logic signed [18:0] drift;
+    logic        window_end, window_pass, lock_declared;
+    logic signed [18:0] drift, drift_limit;
 
-    assign window_end = window_words == 7'(WINDOW - 1);
-    assign drift      = 19'(integral) - 19'(window_integral);
+    // TRACK judges the integral's drift against a limit below the tracking step times the window,
+    // which a loop chasing a step of frequency exceeds. A loop that slips against a wrong integral
+    // can keep its votes and integral balanced over a window, but its proportional path then pushes
+    // one way for most of the window, which the steering limit catches. At lock the words are
+    // nearly as often early as late.
+    logic tracking_window;
 
-    assign window_pass = (window_votes <= 12'(LOCK_VOTES)) && (window_votes >= -12'(LOCK_VOTES))
-                      && (drift <= 19'(LOCK_DRIFT)) && (drift >= -19'(LOCK_DRIFT))
+    assign window_end      = window_words == 7'(WINDOW - 1);
+    assign drift           = 19'(integral) - 19'(window_integral);
+    assign drift_limit     = state == TRACK ? 19'(TRACK_DRIFT) : 19'(LOCK_DRIFT);
+    assign tracking_window = state != TRACK
+                          || (window_steering <= 8'(TRACK_STEERING) && window_steering >= -8'(TRACK_STEERING));
+
+    assign window_pass = tracking_window
+                      && (window_votes <= 12'(LOCK_VOTES)) && (window_votes >= -12'(LOCK_VOTES))
+                      && (drift <= drift_limit) && (drift >= -drift_limit)
                       && (window_informative_ev >= 10'(LOCK_INFORMATIVE))
                       && (window_informative_od >= 10'(LOCK_INFORMATIVE))
                       && (window_high_ev >= 10'(LOCK_EACH_SIGN)) && (window_low_ev >= 10'(LOCK_EACH_SIGN))
                       && (window_high_od >= 10'(LOCK_EACH_SIGN)) && (window_low_od >= 10'(LOCK_EACH_SIGN))
                       && (dlev_ev >= 6'(DLEV_FLOOR)) && (dlev_od >= 6'(DLEV_FLOOR));
 
+    assign lock_declared = window_end && window_pass && pass_count == 4'(LOCK_WINDOWS - 1);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_words          <= '0;
             window_votes          <= '0;
+            window_steering       <= '0;
             window_informative_ev <= '0;
             window_informative_od <= '0;
             window_high_ev        <= '0;
@@ -142,6 +160,7 @@ module seq #(
         end else if (hold || window_end) begin
             window_words          <= '0;
             window_votes          <= '0;
+            window_steering       <= '0;
             window_informative_ev <= '0;
             window_informative_od <= '0;
             window_high_ev        <= '0;
@@ -152,6 +171,7 @@ module seq #(
         end else begin
             window_words          <= window_words + 7'd1;
             window_votes          <= window_votes + 12'(votes);
+            window_steering       <= window_steering + (votes > 0 ? 8'sd1 : votes < 0 ? -8'sd1 : 8'sd0);
             window_informative_ev <= window_informative_ev + 10'(informative_ev);
             window_informative_od <= window_informative_od + 10'(informative_od);
             window_high_ev        <= window_high_ev + 10'(e_high_ev);
@@ -167,7 +187,9 @@ module seq #(
     // phase frozen, the pi code is stepped outward on each side until the checker sees errors, and
     // the delay code moves by the mean of the last clean offsets. A frozen phase still advances at
     // the loop's mean rate, so a frequency offset stays followed. Training starts and ends with the
-    // CDR running.
+    // CDR running. Each scan opens with offset 0, and a checker that is not clean there (no PRBS7,
+    // or the loop not settled) ends the training with the code in use, because scanning live
+    // traffic would move the code at random.
     localparam int STEP_OFFSET = TRAIN_SETTLE + TRAIN_COUNT;
     localparam int STEP_HOLD   = 8;
     localparam int STEP_WORDS  = STEP_OFFSET + STEP_HOLD + 8;
@@ -188,7 +210,7 @@ module seq #(
     // Each step holds the CDR until the loop delay has passed after the offset returns to zero, so
     // that it never sees votes from an offset code, and then lets it run a few words to take out
     // the drift of the frozen words.
-    assign freeze       = state == TRAIN
+    assign freeze       = state == TRAIN && cdr_enable
                        && (scanning ? scan_words < 6'(STEP_OFFSET + STEP_HOLD) : timer < 21'(STEP_HOLD));
     assign train_offset = state == TRAIN && scanning && scan_words < 6'(STEP_OFFSET) ? offset : 7'sd0;
     assign data_delay   = trained ? trained_delay : lock_point;
@@ -247,6 +269,7 @@ module seq #(
             trained         <= 1'b0;
             train_done      <= 1'b0;
             train_fail      <= 1'b0;
+            train_skip      <= 1'b0;
             train_end       <= 1'b0;
         end else begin
             dlev_load     <= 1'b0;
@@ -277,6 +300,7 @@ module seq #(
                 trained         <= 1'b0;
                 train_done      <= 1'b0;
                 train_fail      <= 1'b0;
+                train_skip      <= 1'b0;
             end else begin
                 case (state)
                     WAIT: begin
@@ -346,7 +370,7 @@ module seq #(
 
                     ACQUIRE: begin
                         if (window_end) begin
-                            if (window_pass && pass_count == 4'(LOCK_WINDOWS - 1)) begin
+                            if (lock_declared) begin
                                 state        <= TRACK;
                                 timer        <= '0;
                                 fail_count   <= '0;
@@ -357,12 +381,14 @@ module seq #(
                                 last_round   <= 1'b0;
                                 train_done   <= 1'b0;
                                 train_fail   <= 1'b0;
+                                train_skip   <= 1'b0;
                                 if (train_enable)
                                     state <= TRAIN;
                             end
                             pass_count <= window_pass ? pass_count + 4'd1 : '0;
                         end
-                        if (timer >= 21'(acquire_limit)) begin
+                        // A window that declares lock in the time-out's word wins.
+                        if (timer >= 21'(acquire_limit) && !lock_declared) begin
                             // Restart the integral at -0.15 step a word, then +0.15, then 0. While
                             // cycles slip, the vote is positive over more of the UI and can hold
                             // the integral at a false frequency above the true one, so the start
@@ -376,6 +402,8 @@ module seq #(
                         end
                     end
 
+                    // A passing window takes one failure back rather than clearing them, because a
+                    // slipping loop passes now and then as the phase error swings through zero.
                     TRACK: begin
                         if (window_end) begin
                             if (!window_pass && fail_count == 4'(LOSS_WINDOWS - 1)) begin
@@ -384,17 +412,37 @@ module seq #(
                                 timer      <= '0;
                                 pass_count <= '0;
                             end
-                            fail_count <= window_pass ? '0 : fail_count + 4'd1;
+                            if (!window_pass)
+                                fail_count <= fail_count + 4'd1;
+                            else if (fail_count != '0)
+                                fail_count <= fail_count - 4'd1;
                         end
                     end
 
                     TRAIN: begin
-                        if (scanning) begin
+                        if (!cdr_enable) begin
+                            // stop with the code in use
+                            state      <= TRACK;
+                            timer      <= '0;
+                            fail_count <= '0;
+                            scanning   <= 1'b0;
+                            train_skip <= 1'b1;
+                            train_done <= 1'b1;
+                            train_end  <= 1'b1;
+                        end else if (scanning) begin
                             scan_words <= scan_words == 6'(STEP_WORDS - 1) ? 6'd0 : scan_words + 6'd1;
                             scan_dirty <= step_dirty;
                             if (step_done) begin
                                 scan_dirty <= 1'b0;
-                                if (!scan_left) begin
+                                if (!scan_left && offset == 7'sd0 && step_dirty) begin
+                                    state      <= TRACK;
+                                    timer      <= '0;
+                                    fail_count <= '0;
+                                    scanning   <= 1'b0;
+                                    train_skip <= 1'b1;
+                                    train_done <= 1'b1;
+                                    train_end  <= 1'b1;
+                                end else if (!scan_left) begin
                                     if (step_dirty || offset == 7'(SCAN_LIMIT)) begin
                                         right_edge   <= step_dirty ? offset - 7'sd1 : offset;
                                         limit_clean  <= !step_dirty;
@@ -409,10 +457,9 @@ module seq #(
                                     round        <= round == 2'd0 && move == 14'sd0 ? 2'd2 : round + 2'd1;
                                     edge_total   <= 9'(edge_sum);
                                     last_round   <= no_clean || averaged;
-                                    if (no_clean) begin
-                                        trained    <= 1'b0;
+                                    if (no_clean)
                                         train_fail <= 1'b1;
-                                    end else if (round != 2'd2) begin
+                                    else if (round != 2'd2) begin
                                         trained       <= 1'b1;
                                         trained_delay <= moved_delay < 8'sd0 ? 6'd0
                                                        : moved_delay > 8'sd63 ? 6'd63 : moved_delay[5:0];
@@ -431,7 +478,7 @@ module seq #(
                                 scanning    <= 1'b1;
                                 scan_left   <= 1'b0;
                                 limit_clean <= 1'b0;
-                                offset      <= 7'sd1;
+                                offset      <= 7'sd0;
                             end
                         end
                     end
@@ -444,6 +491,7 @@ module seq #(
                 trained    <= 1'b0;
                 train_done <= 1'b0;
                 train_fail <= 1'b0;
+                train_skip <= 1'b0;
             end
         end
     end

@@ -13,6 +13,7 @@ module logic_tb (
     output logic [31:0]  reg_read_data,
 
     output logic         clk125,
+    output logic [15:0]  word,
     output logic [127:0] ctrl,
     output logic [3:0]   boost,
     output logic         cal,
@@ -21,8 +22,13 @@ module logic_tb (
     output logic [5:0]   dlev_ev,
     output logic [5:0]   dlev_od,
     output logic [5:0]   data_delay,
-    output logic [15:0]  status
+    output logic [15:0]  status,
+    output logic [210:0] monitor    // every output the plant loop reads, in one value
 );
+
+    // MONITOR
+    assign monitor = {boost, cal, trim_ev, trim_od, dlev_ev, dlev_od, data_delay, reg_read_data[15:0], status,
+                      word, ctrl};
 
     // BYTE LAUNCH
     // The low byte goes out at the edge where clk125 falls and the high byte where it rises, so
@@ -53,6 +59,7 @@ module logic_tb (
         .reg_write_enable (reg_write_enable),
         .reg_read_data    (reg_read_data),
         .clk125           (clk125),
+        .word             (word),
         .ctrl             (ctrl),
         .boost            (boost),
         .cal              (cal),

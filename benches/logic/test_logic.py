@@ -9,7 +9,8 @@ from cocotb.triggers import RisingEdge, Timer
 from jeweleye import logic_run
 from jeweleye.plant import Plant
 
-OUTPUTS = ("clk125", "ctrl", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "data_delay", "status", "reg_read_data")
+WORD_NS = 8
+OUTPUTS = ("clk125", "word", "ctrl", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "data_delay", "status", "reg_read_data")
 
 
 def load_job():
@@ -52,16 +53,21 @@ async def closed_loop(dut):
     dut.rst_n.value = 0
     dut.clk250.value = 0
     await Timer(20, unit="ns")
-    Clock(dut.clk250, 4, unit="ns").start(start_high=False)
+    Clock(dut.clk250, 4, unit="ns", impl="gpi").start(start_high=False)
     await Timer(10, unit="ns")
     dut.rst_n.value = 1
 
+    # Read 1 ns after each word-clock edge, as the slicers see the outputs from this word on. After
+    # the first edge the clock is periodic, so one timer a word replaces the edge and the timer.
+    await RisingEdge(dut.clk125)
+    await Timer(1, unit="ns")
+
     columns = {name: [] for name in logic_run.TRACE}
     locked_at = None
+    writing = False
     for word in range(job["words"]):
-        # Read after the edge's updates, as the slicers see them from this word on.
-        await RisingEdge(dut.clk125)
-        await Timer(1, unit="ns")
+        if word:
+            await Timer(WORD_NS, unit="ns")
         controls, row = logic_run.read_outputs(dut)
         data, error = plant.word(controls)
         dut.plant_d.value = logic_run.pack(data)
@@ -72,13 +78,15 @@ async def closed_loop(dut):
             dut.reg_address.value = address
             dut.reg_write_data.value = value
             dut.reg_write_enable.value = 1
+            writing = True
             if not writes[word]:
                 del writes[word]
             else:
                 writes[word + 1] = writes.pop(word) + writes.get(word + 1, [])
-        else:
+        elif writing:
             dut.reg_address.value = logic_run.ERRORS
             dut.reg_write_enable.value = 0
+            writing = False
 
         word_index, code, phase, bit_index = plant.history[-1]
         row.update(word=word, phase=phase, bit_index=bit_index)
@@ -116,7 +124,7 @@ async def reset_test(dut):
     await Timer(20, unit="ns")
     released = unknown_bits(dut)
 
-    Clock(dut.clk250, 4, unit="ns").start(start_high=False)
+    Clock(dut.clk250, 4, unit="ns", impl="gpi").start(start_high=False)
     running = 0
     for word in range(64):
         await RisingEdge(dut.clk125)
