@@ -54,6 +54,7 @@ PJ_SETTLE = 1000
 WIDE_TRACK_WORDS = 1200  # nearly three pi wraps at 300 ppm
 TRAINED_BY = 11000  # word by which a lock at 0 ppm has trained, where a case changes the input
 AFTER_TRAINING_WORDS = 1500
+RELOCK_WORDS = 3000  # calibration, acquisition and the offset-0 check after a MODE write
 SLIP_WORD = 2000  # rate step, long after lock with the training off
 SLIP_PPM = 300.0
 SLIP_WORDS = 4000  # run after the step
@@ -672,8 +673,10 @@ def mode_write_on_traffic(context):
     result = Result("mode_write_under_prbs15", True)
     bits = switched_input(TRAINED_BY, prbs15(PRBS15_PERIOD))
     config = bench_plant("short", pattern="bits", bits=bits)
-    writes = setup_writes("short") + [(TRAINED_BY, MODE, 1)]
-    trace = context.run(config, TRAINED_BY + LATEST_LOCK, writes, stop_after_lock=SETTLE_WORDS)
+
+    # The plant keeps the short channel, so the long mode gets the short one's boost code.
+    writes = setup_writes("short") + [(7, BOOST, (BOOSTS["short"] << 4) | BOOSTS["short"]), (TRAINED_BY, MODE, 1)]
+    trace = context.run(config, TRAINED_BY + RELOCK_WORDS, writes)
     lock = logic_run.first_lock(trace)
     settled = None if lock is None else trained(trace, lock)
     if settled is None or settled >= TRAINED_BY:
