@@ -131,7 +131,7 @@ def acquire_codes(data, workdir):
     codes["boost"] = boost
     words, failed = model.training(trace)
     if failed:
-        raise ModelError("the delay training found no clean offset")
+        raise ModelError("the delay training found no clean offset or was skipped")
     return codes, lock, words
 
 

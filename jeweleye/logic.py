@@ -321,18 +321,21 @@ def frequency_offset(context, name, ppm):
             return result
         crossings = wraps(trace["code"])
         if np.any((crossings > relock - LOCK_WINDOWS_WORDS) & (crossings <= relock)):
+            result.notes.append(f"relock across the wrap after a boost write at word {write}")
             break
+        if attempt + 1 == WRAP_TRIES:
+            result.passed = False
+            result.notes.append(f"relock never landed across the wrap in {WRAP_TRIES} tries, the last write "
+                                f"at word {write}")
+            break
+
         # Move the write so that the code halfway through the relock windows sits at the wrap.
         unwrapped = np.unwrap(trace["code"].astype(float), period=PI_STEPS)
         rate = (unwrapped[write] - unwrapped[first_settled]) / (write - first_settled)
         middle = trace["code"][relock - LOCK_WINDOWS_WORDS // 2]
         distance = (middle + 0.5) if rate < 0 else (PI_STEPS - 0.5 - middle)
         write += int(round(distance / abs(rate)))
-    else:
-        result.passed = False
-        result.notes.append(f"relock never landed across the wrap in {WRAP_TRIES} tries")
 
-    result.notes.append(f"relock across the wrap after a boost write at word {write}")
     result.figures["lock_words"] = first_lock - acquisition_start(trace)
     result.figures["relock_words"] = relock - write
     held_after(result, trace, first_lock, write - first_settled, config=config)

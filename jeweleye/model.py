@@ -38,6 +38,7 @@ TRAIN_WORDS = 12000  # allowed for the delay training after lock
 TRACK_WORDS = 2200  # kept after training, 80 periods of the PJ after settling
 SETTLE_WORDS = 200  # dropped after training before the phase is read
 TRAIN_FAILED = 1 << 10  # status bit
+TRAIN_SKIPPED = 1 << 11  # status bit, the checker was not clean at offset 0
 STARTUP_WAIT = 64  # words, as the plant has no coupling capacitors to charge
 PLANT_SEED = 1
 SIMULATORS = 2  # Icarus runs at once, as many as the extraction runs ngspice
@@ -292,10 +293,11 @@ def training_end(trace):
 
 
 def training(trace):
-    """Words from lock to the end of the delay training, and whether it found no clean offset."""
+    """Words from lock to the end of the delay training, and whether it found no clean offset or
+    was skipped."""
     end = training_end(trace)
     lock = int(np.argmax(column(trace, "locked").astype(bool)))
-    return end - lock, bool(int(column(trace, "status")[end]) & TRAIN_FAILED)
+    return end - lock, bool(int(column(trace, "status")[end]) & (TRAIN_FAILED | TRAIN_SKIPPED))
 
 
 def tracking(trace, data, pulse, ppm, mode=""):

@@ -8,7 +8,6 @@ module seq #(
     parameter int WINDOW           = 64,   // words in one lock window
     parameter int LOCK_VOTES       = 48,   // largest magnitude of the window's vote sum
     parameter int LOCK_DRIFT       = 512,  // integral change over a window, half a step over the next
-    parameter int TRACK_DRIFT      = 256,  // the same once locked, half of what the tracking step allows
     parameter int TRACK_STEERING   = 32,   // largest net of early and late words in a window once locked
     parameter int LOCK_INFORMATIVE = 32,   // fewest informative samples in each phase
     parameter int LOCK_EACH_SIGN   = 8,    // fewest samples of each e sign at d = +1 in each phase
@@ -119,24 +118,23 @@ module seq #(
     logic signed [17:0] window_integral;
     logic [3:0]  pass_count, fail_count;
     logic        window_end, window_pass, lock_declared;
-    logic signed [18:0] drift, drift_limit;
+    logic signed [18:0] drift;
 
-    // TRACK judges the integral's drift against a limit below the tracking step times the window,
-    // which a loop chasing a step of frequency exceeds. A loop that slips against a wrong integral
-    // can keep its votes and integral balanced over a window, but its proportional path then pushes
-    // one way for most of the window, which the steering limit catches. At lock the words are
-    // nearly as often early as late.
-    logic tracking_window;
+    // Once locked the integral's step times the window equals LOCK_DRIFT, so its drift cannot fail
+    // a window, and TRACK judges the phase's own drift instead. A loop that slips against a wrong
+    // integral can keep its votes and integral balanced over a window, but its proportional path
+    // then pushes one way for most of the window. At lock the words are nearly as often early as
+    // late, and an integral still settling after lock moves without steering the phase.
+    logic loop_steady;
 
-    assign window_end      = window_words == 7'(WINDOW - 1);
-    assign drift           = 19'(integral) - 19'(window_integral);
-    assign drift_limit     = state == TRACK ? 19'(TRACK_DRIFT) : 19'(LOCK_DRIFT);
-    assign tracking_window = state != TRACK
-                          || (window_steering <= 8'(TRACK_STEERING) && window_steering >= -8'(TRACK_STEERING));
+    assign window_end  = window_words == 7'(WINDOW - 1);
+    assign drift       = 19'(integral) - 19'(window_integral);
+    assign loop_steady = state == TRACK
+                       ? window_steering <= 8'(TRACK_STEERING) && window_steering >= -8'(TRACK_STEERING)
+                       : drift <= 19'(LOCK_DRIFT) && drift >= -19'(LOCK_DRIFT);
 
-    assign window_pass = tracking_window
+    assign window_pass = loop_steady
                       && (window_votes <= 12'(LOCK_VOTES)) && (window_votes >= -12'(LOCK_VOTES))
-                      && (drift <= drift_limit) && (drift >= -drift_limit)
                       && (window_informative_ev >= 10'(LOCK_INFORMATIVE))
                       && (window_informative_od >= 10'(LOCK_INFORMATIVE))
                       && (window_high_ev >= 10'(LOCK_EACH_SIGN)) && (window_low_ev >= 10'(LOCK_EACH_SIGN))

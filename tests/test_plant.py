@@ -3,8 +3,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from jeweleye.plant import (CK0_FIRST_EDGE, PATTERN_START, PERIOD, PI_STEPS, UI, Controls, Plant, PlantConfig,
-                            PlantError, prbs7)
+from jeweleye.plant import (CK0_FIRST_EDGE, PATTERN_START, PERIOD, PI_STEPS, PRBS15_PERIOD, UI, Controls, Plant,
+                            PlantConfig, PlantError, prbs7, prbs15)
 
 STEP = PERIOD / PI_STEPS
 LEVEL = 0.3
@@ -114,6 +114,15 @@ def test_sender_ahead_moves_the_phase_later_by_its_ppm():
     assert np.diff(phases) == pytest.approx(np.full(10, per_word), rel=1e-6)
 
 
+def test_rate_step_moves_the_phase_at_the_new_offset():
+    step_time = 6 * 16 * UI
+    plant = Plant(config(ppm=0.0, step_time=step_time, step_ppm=-300.0))
+    _, phases, _ = walk(plant, [126] * 14)
+    per_word = 16 * UI * (1 - 1 / (1 - 300e-6))
+    assert np.diff(phases[:5]) == pytest.approx(np.zeros(4), abs=1e-16)
+    assert np.diff(phases[9:]) == pytest.approx(np.full(4, per_word), rel=1e-3)
+
+
 def test_periodic_jitter_swings_its_peak_to_peak():
     plant = Plant(config(pj_pp=40e-12, pj_frequency=5e6))
     _, phases, _ = walk(plant, [126] * 50)
@@ -124,6 +133,14 @@ def test_prbs7_repeats_after_127_bits():
     bits = prbs7(254)
     assert np.array_equal(bits[:127], bits[127:])
     assert bits[:127].sum() == 64
+
+
+def test_prbs15_repeats_after_its_period_and_differs_from_prbs7():
+    bits = prbs15(PRBS15_PERIOD + 200)
+    assert np.array_equal(bits[:200], bits[PRBS15_PERIOD:])
+    assert bits[:PRBS15_PERIOD].sum() == 16384
+    stream = bits[:400].astype(int)
+    assert np.any(stream[7:] ^ stream[1:-6] ^ stream[:-7])
 
 
 # INPUTS THAT MUST FAIL
@@ -140,6 +157,8 @@ def test_prbs7_repeats_after_127_bits():
     {"decision_words": -1},
     {"rj_rms": -1e-12},
     {"ppm": "200"},
+    {"step_time": "later"},
+    {"step_ppm": np.nan},
     {"data_clock_delay": (np.zeros(63), np.zeros(63))},
     {"data_clock_delay": (np.zeros(64), np.full(64, np.nan))},
 ])

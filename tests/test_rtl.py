@@ -230,3 +230,35 @@ def test_lock_point_write_clears_the_trained_code_without_a_restart(tmp_path):
     assert (found["mode_restarts"], found["mode_clears"]) == (1, 1)
     assert (found["lock_point_restarts"], found["lock_point_clears"]) == (1, 2)
     assert found["codes_delay"] == 21
+
+
+def test_polarity_register_inverts_without_a_restart(tmp_path):
+    found = figures(run_icarus(tmp_path, [ROOT / "tests/cases/regs_delay_tb.sv", ROOT / "rtl/regs.sv"], "regs"))
+    assert (found["reset_invert"], found["written_invert"], found["polarity_register"]) == (0, 1, 1)
+    assert found["polarity_restarts"] == 2
+
+
+# PRBS7 CHECKER
+
+@pytest.fixture(scope="module")
+def checker(tmp_path_factory):
+    return figures(run_icarus(tmp_path_factory.mktemp("checker"),
+                              [ROOT / "tests/cases/prbs7_chk_tb.sv", ROOT / "rtl/prbs7_chk.sv"], "checker"))
+
+
+def test_checker_locks_to_true_prbs7(checker):
+    assert checker["true_locked_words"] == 36
+    assert checker["true_inverted"] == 0
+    assert checker["true_error_words"] == 5
+
+
+def test_checker_locks_to_inverted_prbs7_and_shows_it(checker):
+    assert checker["inverted_locked_words"] == 36
+    assert checker["inverted_inverted"] == 1
+    assert checker["inverted_error_words"] == 5
+
+
+def test_checker_drops_prbs15_and_never_takes_a_constant(checker):
+    assert checker["prbs15_locked_words"] == 3
+    assert checker["prbs15_error_words"] == 200
+    assert checker["constant_locked_words"] == 3

@@ -1,4 +1,4 @@
-// Register test: the data-clock delay code follows the mode and the LOCK_POINT register, whose writes clear a trained code.
+// Register test: the delay code follows the mode and LOCK_POINT, whose writes clear a trained code, and POLARITY inverts.
 `timescale 1ns / 1ps
 
 module regs_delay_tb;
@@ -10,7 +10,7 @@ module regs_delay_tb;
     logic        write_enable = 0;
     logic [31:0] read_data;
     logic [5:0]  data_delay;
-    logic        restart, delay_clear, train_enable;
+    logic        restart, delay_clear, train_enable, invert;
     int          restarts = 0, clears = 0;
 
     regs dut (
@@ -18,7 +18,7 @@ module regs_delay_tb;
         .write_enable (write_enable), .read_data (read_data),
         .boost (), .lock_point (data_delay), .startup_wait (), .seq_enable (), .cdr_enable (),
         .dlev_enable (), .checker_enable (), .train_enable (train_enable), .dlev_start (), .acquire_limit (),
-        .restart (restart), .delay_clear (delay_clear), .clear_errors (), .status (16'd0), .errors (16'd0),
+        .restart (restart), .delay_clear (delay_clear), .clear_errors (), .invert (invert), .status (16'd0), .errors (16'd0),
         .pi_code (7'd0), .delay_code (6'd21), .dlev_ev (6'd0), .dlev_od (6'd0)
     );
 
@@ -71,6 +71,12 @@ module regs_delay_tb;
         $display("written_register = %0d", value);
         read(4'd9, value);
         $display("codes_delay = %0d", value[29:24]);
+        $display("reset_invert = %0d", invert);
+        write(4'd10, 1);
+        read(4'd10, value);
+        $display("written_invert = %0d", invert);
+        $display("polarity_register = %0d", value);
+        $display("polarity_restarts = %0d", restarts);
         $finish;
     end
 
