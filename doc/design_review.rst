@@ -283,3 +283,75 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - Lock also needs informative samples (d[n-1] differs from d[n+1] at d[n] = +1) in each
        window.
      - Logic bench case ``clock_pattern``: no lock and the acquisition time-out status.
+   * - DR31
+     - The CDR's mean rate for a frozen phase came from a modulo-128 code difference over 256
+       words, which reads only up to 64 steps (0.25 step a word), so training at +240 ppm ended
+       with a wrong code and no failure bit.
+     - a wrong code reported as good
+     - The rate is a signed sum of the steps applied over 256 words, in a 26-bit register that
+       cannot wrap at any rate the integral allows.
+     - Logic bench cases ``train_long_plus250ppm`` and ``train_long_minus250ppm``. At +250 ppm
+       the trained data slicers sit 2.2 ps from the eye centre. At -250 ppm they sit 10.6 ps from
+       it against 7.9, with neither failure bit set, so the case is a listed miss.
+   * - DR32
+     - Beyond +-250 ppm the loop never locked, and at -300 ppm it settled on a rate of the wrong
+       sign, because the integral was limited at 0.25 step a word.
+     - no guard band over the 200 ppm design point
+     - The integral's limit is 0.5 step a word (490 ppm).
+     - Logic bench cases ``long_plus300ppm`` and ``long_minus300ppm`` (training off). They lock in
+       5056 and 2432 words and hold over three pi wraps with no checker error, and their words
+       equal the bits sent.
+   * - DR33
+     - Delay training needed true-polarity PRBS7, and a failed retrain discarded the trained code.
+     - the lane de-centres itself on live traffic
+     - The checker locks to either polarity. A scan starts only when the checker is clean at
+       offset 0, otherwise the training is skipped with the code in use and STATUS bit 11 set. A
+       failed training keeps the code in use.
+     - Logic bench cases ``prbs15_while_tracking``, ``inverted_prbs7`` and
+       ``mode_write_under_prbs15``; ``tests/test_rtl.py`` checks the checker's lock on both
+       polarities and its refusal of PRBS15.
+   * - DR34
+     - Lock and the acquisition time-out could fire in one word, and a slipping lock was never
+       dropped, because TRACK's drift limit equalled its integral step times the window.
+     - a lane that reports lock while it slips
+     - The time-out yields to a window that declares lock in its word. TRACK judges the net of
+       words steered early and late (within +-32 of 64), and a passing window takes back one
+       failure rather than clearing the count.
+     - Logic bench cases ``lock_on_timeout_word`` (time-out set to the lock word, lock at the
+       same word, no time-out status, words equal the bits sent) and ``forced_slip`` (a +300 ppm
+       step of the sender's rate while tracking drops lock after 1023 words).
+   * - DR35
+     - rx_logic had no data output, so the synthesised IP delivered no word.
+     - the IP does not do its job
+     - rx_logic outputs the 16-bit word beside the word clock.
+     - The reset test lists the word among the outputs checked for unknowns, and every case
+       judged error-free compares the words with the bits the plant sent.
+   * - DR36
+     - Freeze took precedence over hold, so with ENABLE bit 1 cleared during training the frozen
+       phase kept moving.
+     - a register write corrupts training
+     - A hold wins over the freeze, and training stops with the code in use when the CDR is
+       disabled.
+     - Logic bench case ``cdr_disabled_in_training`` at +200 ppm: no pi code move while disabled,
+       training left, one delay code from the write on, STATUS bit 11 set.
+   * - DR48
+     - A host moving from PRBS7 to traffic would drop lock and rescan live data if checker errors
+       dropped lock.
+     - every start of traffic toggles lock
+     - The checker's errors never drop lock, and a scan needs the checker clean at offset 0.
+     - Logic bench case ``prbs15_while_tracking``: lock held, no scan, the words equal the bits
+       sent across the switch.
+   * - DR49
+     - Keeping a failed training's code across a MODE or BOOST write would keep the other mode's
+       delay.
+     - binding margin rows on the untrained case
+     - A MODE or BOOST write clears the trained code, so the new mode's LOCK_POINT code is used
+       for the relock.
+     - Logic bench case ``mode_write_under_prbs15``: trained short (code 14), then MODE long under
+       PRBS15, the relock holds code 12 with STATUS bit 11 set.
+   * - DR52
+     - A checker that locks to either polarity hides a swapped pair.
+     - the only on-chip sign of a swapped pair lost
+     - STATUS bit 13 shows the polarity, and POLARITY bit 0 inverts the received word.
+     - Logic bench case ``inverted_prbs7``: training centres within 4.1 ps, bit 13 set, the words
+       equal the inverted bits sent before the write and the true PRBS7 after it.

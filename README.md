@@ -117,95 +117,138 @@ each one's lock point and margin.
 ## Logic
 
 rtl/rx_logic.sv holds word_2to1, cdr_mm, seq, prbs7_chk, regs and pi_decode on the word clock,
-which word_2to1 divides from clk250. Reset is asserted asynchronously, puts pi_decode on code 0's
-pattern and is released on the second word clock. The demux's rstn comes from the IP's reset pin.
+which word_2to1 divides from clk250. Its outputs are the 16-bit received word (bit 0 the earliest)
+and the word clock, lock, the analog controls and the register port. Reset is asserted
+asynchronously, puts pi_decode on code 0's pattern and is released on the second word clock. The
+demux's rstn comes from the IP's reset pin.
 
 - cdr_mm sums the MM votes e[n](d[n-1] - d[n+1]) at d[n] = +1 over a word and drives a 7-bit phase
   accumulator with 16 fraction bits, which wraps modulo 128. The proportional step is 1/8 of a pi
   step a word on the sign of the vote sum, below 1/(D + 1) for the stated loop delay D = 6 words.
   The integral moves 2^-11 of a step a word while acquiring and 2^-13 once locked, only on vote sums
-  of 3 or more, and saturates at 0.25 step a word (250 ppm). Each acquisition time-out restarts the
+  of 3 or more, and saturates at 0.5 step a word (490 ppm). Each acquisition time-out restarts the
   integral at -0.15, +0.15 and 0 step a word in turn. dlev adapts sign-sign on every d = +1 sample
   of its phase, one code per 32 net votes.
 - seq waits (WAIT, 2^20 words after reset), calibrates each data slicer with cal asserted by a
   6-bit successive approximation (8 settling and 8 counted words a bit, failure when the code ends
-  at 0 or 63), acquires and tracks. A 64-word window passes when the vote sum is within +-48, the
-  integral moves by at most 1/128 step a word, each phase has at least 32 informative samples and 8
-  of each sign of e at d = +1, and both dlev codes are 36 or more. Four passing windows declare
-  lock and eight failing ones drop it. A write to MODE or BOOST sends seq back to calibration with
-  the CDR held.
+  at 0 or 63), acquires and tracks. While acquiring, a 64-word window passes when the vote sum is
+  within +-48, the integral moves by at most 1/128 step a word, each phase has at least 32
+  informative samples and 8 of each sign of e at d = +1, and both dlev codes are 36 or more. Four
+  passing windows in a row declare lock, and a window that does so in the word of the acquisition
+  time-out wins over the time-out.
+- While tracking, the integral's drift cannot fail a window, because its narrow step times 64
+  words equals the acquisition limit. The window instead needs the words steered early and late
+  to net within +-32 of its 64, along with the vote, sample and dlev rules above. A loop that
+  slips pushes its phase one way for most of a window. A failing window adds one to a count and a
+  passing one takes one back, and lock is dropped when the count reaches eight. The checker's
+  errors never drop lock.
+- A write to MODE or BOOST sends seq back to calibration with the CDR held, and the new mode's
+  LOCK_POINT code is then used until a training moves it.
 - After lock, seq trains the data-clock delay (state 6, lock stays asserted). It uses the data
   slicers and the PRBS7 checker as the eye monitor, not the error slicer, because the eye that must
   be centred is the data slicers' own, behind their delay line. With the CDR's phase frozen, a
-  signed offset is added to the code that pi_decode receives and stepped outward from +1 and from
+  signed offset is added to the code that pi_decode receives and stepped outward from 0 and from
   -1, one pi step (7.8 ps) at a time. Each offset is held for 8 words to pass the loop delay and
-  then for 16 counted words (two PRBS7 periods), and any checker mismatch in those marks it. The last clean
-  offsets R and L give the eye centre at (R + L) / 2 pi steps from the data slicers, and the delay
-  code moves by that times 29/16, the pi step over the nominal delay step of 4.3 ps, clamped to 0
-  to 63. A frozen phase still advances at the loop's mean step over the last 256 words, so a
-  frequency offset stays followed, and the CDR is held for 8 more words after each offset and then
-  runs for 8, so it never acts on votes taken at an offset code.
+  then for 16 counted words (two PRBS7 periods), and a checker mismatch or an unlocked checker in
+  those marks it. The last clean offsets R and L give the eye centre at (R + L) / 2 pi steps from
+  the data slicers, and the delay code moves by that times 29/16, the pi step over the nominal delay
+  step of 4.3 ps, clamped to 0 to 63. A frozen phase still advances at the loop's mean step over the
+  last 256 words, taken from a signed sum of the steps applied, so a frequency offset stays
+  followed. The CDR is held for 8 more words after each offset and then runs for 8, so it never
+  acts on votes taken at an offset code.
 - Training runs up to four rounds of both scans, with 128 words of the CDR running before each
   and after the last. The first two rounds move the code, and the second runs only if the first
-  moved it, because the real delay step differs from 4.3 ps by up to 25 %. The last two scan at the same code and move it once
-  by their mean, because each edge found is uncertain by about a step. A round in which neither
-  side has a clean offset, or a side is still clean 48 steps out (a silent input looks clean to the
-  checker), fails the training, and the register's code is kept. Either way the checker's count is
-  cleared when training ends and tracking starts. Lock is not judged while training. A whole
-  training takes 8,000 to 10,000 words (65 to 80 us). The trained code stays until a write to MODE,
-  BOOST or LOCK_POINT or a restart, and a later lock trains again from the code in use. ENABLE bit 4
-  turns training off.
-- prbs7_chk synchronises itself to the word and counts errors while locked in a saturating counter.
-  It flags every word with a mismatch to seq, counted or not.
+  moved it, because the real delay step differs from 4.3 ps by up to 25 %. The last two scan at the
+  same code and move it once by their mean, because each edge found is uncertain by about a step.
+  Lock is not judged while training. A whole training takes 8,000 to 10,000 words (65 to 80 us).
+- A training ends early and keeps the delay code in use in three cases. If the checker is not
+  clean at offset 0 (no PRBS7 from the host, either polarity), the scan is skipped and STATUS bit 11
+  is set. If ENABLE bit 1 (CDR) is cleared, training stops at once with bit 11 set, and the frozen
+  phase stands still, because a hold always wins over the freeze. If a round has no clean offset
+  on either side, or a side is still clean 48 steps out (a silent input looks clean to the
+  checker), bit 10 is set. Either way the checker's count is cleared when training ends. The
+  trained code stays until a write to MODE, BOOST or LOCK_POINT or a restart, and a later lock
+  trains again from the code in use. ENABLE bit 4 turns training off.
+- prbs7_chk checks each bit against bits n-6 and n-7 of the received stream. It locks after four
+  clean words in a row at one polarity (a constant word does not count) and unlocks after four
+  words in a row with a mismatch. STATUS shows the lock and the polarity. It counts mismatches
+  against the polarity of its last lock while the CDR is locked, in a saturating counter.
+- POLARITY bit 0 inverts the received word at the output, for a pair swapped on the board. It
+  does not change what the CDR, the checker or STATUS see.
+
+Training needs PRBS7 of either polarity from the host for about 80 us after each lock. A host
+that cannot send PRBS7 should write LOCK_POINT with the delay code of each mode (the reset codes,
+or codes trained on another lane or at test) before it enables seq or writes MODE. The lane then
+locks and tracks at that code, and STATUS bit 11 shows that the training was skipped. A host that
+trains on PRBS7 and then moves to traffic keeps its trained code through any relock in the same
+mode and boost.
 
 | address | register | bits | reset | meaning |
 |---|---|---|---|---|
-| 0 | MODE | [0] | 1 | 1 long, 0 short channel; a write recalibrates |
-| 1 | BOOST | [3:0] short, [7:4] long | 0x40 | boost code of each mode; a write recalibrates |
-| 2 | LOCK_POINT | [5:0] long, [13:8] short | 0x280C | data-clock delay code of each mode before training, and kept when training fails or is off; a write clears the trained code |
+| 0 | MODE | [0] | 1 | 1 long, 0 short channel; a write recalibrates and reloads LOCK_POINT's code |
+| 1 | BOOST | [3:0] short, [7:4] long | 0x40 | boost code of each mode; a write recalibrates and reloads LOCK_POINT's code |
+| 2 | LOCK_POINT | [5:0] long, [13:8] short | 0x280C | data-clock delay code of each mode before training; a write clears the trained code |
 | 3 | WAIT | [20:0] | 0x100000 | start-up wait in words |
 | 4 | ENABLE | [0] seq, [1] CDR, [2] dlev adaptation, [3] checker, [4] delay training | 0x1F | enables |
 | 5 | DLEV_START | [5:0] | 44 | dlev of both phases when the wait ends |
 | 6 | ACQ_LIMIT | [15:0] | 4096 | acquisition time-out in words |
-| 7 | STATUS (read only) | [2:0] state (0 wait, 1 cal, 2 settle, 3 acquire, 4 track, 5 failed, 6 train), [3] lock, [4] cal fail even, [5] cal fail odd, [6] cal time-out, [7] acquisition time-out, [8] lock lost, [9] training done, [10] training found no clean offset | 0 | status |
-| 8 | ERRORS (read only, a write clears) | [15:0] | 0 | PRBS7 errors while locked, saturating |
+| 7 | STATUS (read only) | [2:0] state (0 wait, 1 cal, 2 settle, 3 acquire, 4 track, 5 failed, 6 train), [3] lock, [4] cal fail even, [5] cal fail odd, [6] cal time-out, [7] acquisition time-out, [8] lock lost, [9] training ended, [10] training found no clean offset, [11] training skipped or stopped, [12] checker locked, [13] checker locked to inverted PRBS7 | 0 | status |
+| 8 | ERRORS (read only, a write clears) | [15:0] | 0 | checker mismatches while locked, saturating |
 | 9 | CODES (read only) | [6:0] pi code, [13:8] dlev_ev, [21:16] dlev_od, [29:24] data-clock delay code in use | | loop codes |
+| 10 | POLARITY | [0] | 0 | invert the received word |
 
 The logic bench (`make logic`, `python3 -m jeweleye.logic`) runs the RTL in Icarus under cocotb
 around a plant built from the channel and an analytic CTLE alone, with 10 ps RJ and 40 ps pp of PJ
-at 5 MHz where a case calls for jitter. From `signoff sim signoff/jeweleye.toml logic` at
-commit feeb2f5 (2026-12-21):
+at 5 MHz where a case calls for jitter. Every case judged error-free also compares the logic's
+words with the bits the plant sent. From `signoff sim signoff/jeweleye.toml logic` on the work
+that added the word output and the checker's polarity:
 
 | figure | limit | value |
 |---|---|---|
-| failed cases | 0 | 0 of 18 |
+| failed cases | 0 | 2 of 28 (`long_plus200ppm`, `train_long_minus250ppm`) |
 | unknown outputs after reset with clk250 stopped | 0 | 0 |
 | lock words, long channel, 0 ppm | | 448 |
-| training words, long channel, 0 ppm | | 9421 |
-| trained data slicers from the eye centre, worst of six cases (ps) | 7.9 | 6.7 |
-| trained codes, long 0 / +200 / -200 ppm, short 0 / +200 / -200 ppm | | 41 / 37 / 40, 15 / 12 / 13 |
-| phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.00 / 4.30 / 4.30 |
+| training words, long channel, 0 ppm | | 9461 |
+| trained data slicers from the eye centre, worst of the trained cases (ps) | 7.9 | 10.6 (-250 ppm), 4.3 without it |
+| trained codes, long 0 / +200 / -200 / +250 / -250 ppm | | 41 / 39 / 42 / 40 / 40 |
+| trained codes, short 0 / +200 / -200 ppm | | 14 / 13 / 13 |
+| lock words, long channel, +300 / -300 ppm (training off) | | 5056 / 2432 |
+| words from a +300 ppm rate step to lock lost | | 1023 |
+| phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.00 / 3.77 / 4.30 |
 | residual of 40 ps pp PJ at 5 MHz (ps pp) | | 41.4 |
-| words simulated / bench CPU time | | 203,180 / 375 s |
+| words simulated / bench CPU time | | 338,543 / 468 s |
 
 The bench plant's MM point lies after its eye centre, unlike the transistor lane's, so its data
 clock leads the error clock by 224 ps at delay code 0 and steps 4 ps a code. The eye centre then
-lies near code 41 (long) and 15 (short), inside the range from the reset codes. The cases are lock,
-delay training and tracking at 0 ppm on both channels and at +-200 ppm on the long channel and
--200 ppm on the short one, each with the trained data slicers' mean phase within half a pi step
-and one delay code (7.9 ps) of the plant's eye centre under ISI and RJ and the checker clean
-afterwards. Further cases are +-200 ppm on the long channel with a relock across the pi wrap held
-over 17 more wraps (training off), +200 ppm on the short channel (trained), an input that falls
-silent after lock (the training fails, its status bit is set and the register's code stays),
-calibration that cannot succeed, a silent input, a 1010 clock pattern and a distant starting dlev (none locks, and the
-time-out status is set), a boost write during the training, the start-up wait, the 5 MHz PJ and
-crossover cases (training off), and reset with clk250 stopped. The data slicers' decisions feed
-the MM votes, so where they sample changes the acquisition. From the reset codes the short channel
-at +200 ppm locked in 896 words with no time-out, while the long channel at -200 ppm, whose data
-slicers then sample 176 ps ahead of the error slicers, locked only after two time-outs (9664
-words). With both on the same instant the long channel locked in 1024 words at -200 ppm. The first
-lock at +-200 ppm is not steered across the wrap, and a boost write starts the relock that lands
-there.
+lies near code 41 (long) and 15 (short), inside the range from the reset codes.
+
+The main cases are lock, delay training and tracking at 0 ppm on both channels, at +-200 and
++-250 ppm on the long channel and at -200 ppm on the short one. Each needs the trained data
+slicers' mean phase within half a pi step and one delay code (7.9 ps) of the plant's eye centre
+under ISI and RJ, the checker clean and the words equal to the bits sent. The long channel at
++-300 ppm (training off) must lock and hold over two pi wraps. Further cases are:
+
+- +-200 ppm on the long channel with a relock across the pi wrap held over 17 more wraps
+  (training off), and +200 ppm on the short channel (trained);
+- an input that falls silent after lock (the training fails, its status bit is set and the
+  register's code stays);
+- calibration that cannot succeed, a silent input, a 1010 clock pattern and a distant starting
+  dlev (none locks, and the time-out status is set);
+- a boost write during the training, the start-up wait, the 5 MHz PJ and crossover cases
+  (training off), and reset with clk250 stopped, which checks the word among the outputs;
+- the acquisition time-out set to the word that declares lock (lock wins), a +300 ppm step of
+  the sender's rate while tracking (lock is dropped), and ENABLE's CDR bit cleared during training
+  at +200 ppm (training stops, the pi code and the delay code stay);
+- PRBS7 switched to PRBS15 while tracking (lock stays, no scan, the words equal the bits sent),
+  a lane trained on the short channel and then switched to long under PRBS15 (LOCK_POINT's code 12
+  and STATUS bit 11), and inverted PRBS7 (trained, STATUS bit 13, and POLARITY restores the word).
+
+Two cases miss. At -250 ppm the trained data slicers sit 10.6 ps ahead of the eye centre, and at
++200 ppm the boost write's relock did not land across the pi wrap in three tries, although lock
+held and the words equalled the bits sent. The data slicers' decisions feed the MM votes, so
+where they sample changes the acquisition. From the reset codes the long channel at -200 ppm,
+whose data slicers then sample 176 ps ahead of the error slicers, locked only after two time-outs
+(9344 words), against 1024 words with both on the same instant.
 
 ## Using it
 

@@ -350,6 +350,25 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the CDR's dither and the RJ. The last two rounds now scan at the same code and move it once by
   their mean.
 
+- **Words compared a byte off.** The first comparison of the logic's words with the bits the plant
+  sent found every word wrong at every latency. The word register has no framing, so its word
+  starts a byte into the plant's. The comparison now searches the latency and both byte offsets,
+  and its tests show that one wrong bit makes one wrong word.
+- **No relock after a MODE write on the short plant.** The bench plant keeps one channel, so after
+  MODE = long the logic drove the long mode's boost 8 into the short channel and did not lock
+  within 2,900 words under PRBS15. The case now writes the short channel's boost for both modes,
+  because what it tests is the delay code that the write reloads.
+- **Relock across the wrap at +200 ppm (open).** With the tracking rule judged on the phase's
+  steering, the case ``long_plus200ppm`` locks in 1344 words and holds with its words equal to
+  the bits sent, but the boost write's relock did not land across the pi wrap in three tries (the
+  last write at word 3205). A fourth try cost 87 CPU s for the case and did not land either, because
+  the step that moves the write stopped at word 3442 in both of its last tries.
+- **Trained 10.6 ps early at -250 ppm (open).** The case ``train_long_minus250ppm`` locks after
+  two acquisition time-outs (9280 words) and trains to code 40. Over the 3000 tracking words the
+  data slicers sit 8 to 15 ps ahead of the eye centre in 250-word medians, so the offset is
+  steady and not a settling tail. At +250 ppm the same case ends 2.2 ps from the centre. The cause
+  is not found yet.
+
 ## Slicers
 
 - **Hysteresis of 17 mV.** The threshold followed the last bit because the NAND SR latch loaded the
@@ -724,6 +743,22 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ff_cold | 392.1 | 555.9 | -163.8 | 0 |
 
 ## CI time
+
+- **Logic plant loop.** We cut the cocotb loop's cost per word, which the logic bench and the
+  model's closed loops share. The plant now evaluates the error and data slicers' inputs in one
+  call, the bench reads one 211-bit monitor vector instead of eleven outputs, the pin decode is
+  memoised, and the clock runs in the simulator (cocotb's GPI clock) with one 8 ns timer a word
+  instead of a Python clock, an edge and a timer. On a 3000-word run of the long channel at 0 ppm
+  (training off, less a 200-word run to take out the start-up) the cost went from 1.34 to 0.82
+  CPU ms a word. The start-up of each simulation, about 3.3 CPU s, is unchanged. The plant's
+  decisions over 2000 words with RJ are bit for bit the same before and after. The RTL changed in
+  the same work, so the bench's figures are not a like-for-like proof of the cut, but the lock
+  words (448), PJ residual (41.4 ps) and crossover figure (0.99) of the older cases are unchanged.
+  The whole logic bench went from 390 CPU s (18 cases,
+  203,180 words) to the figure in the README with 28 cases, both measured on the same machine,
+  where the CI table gives 173 for the first. The model bench at tt (schematic) spent 118.6 CPU s
+  in its seven closed loops after the change. We have no figure from before on this machine, and
+  ss_hot and ff_cold were not run.
 
 - **CI over its 35 minutes (open).** The whole CI run of 686a5ff took 3211 s on 8 cores. We cut
   the stepped interpolator run's load to the demux cells on its clocks (a third of that run), moved
