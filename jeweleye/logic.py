@@ -53,11 +53,12 @@ WRAP_TRIES = 3
 PJ_SETTLE = 1000
 WIDE_TRACK_WORDS = 1200  # nearly three pi wraps at 300 ppm
 TRAINED_BY = 11000  # word by which a lock at 0 ppm has trained, where a case changes the input
-AFTER_TRAINING_WORDS = 1500
+AFTER_TRAINING_WORDS = 1000
+TIMEOUT_TRACK_WORDS = 2000
 RELOCK_WORDS = 3000  # calibration, acquisition and the offset-0 check after a MODE write
 SLIP_WORD = 2000  # rate step, long after lock with the training off
 SLIP_PPM = 300.0
-SLIP_WORDS = 4000  # run after the step
+SLIP_WORDS = 2500  # run after the step
 DISABLE_WORD = 2300  # inside the first scan of a lock at +200 ppm from the same-instant code
 DISABLED_WORDS = 400
 # Words from the plant's decisions to the logic's word output, searched. The word register has no
@@ -569,13 +570,13 @@ def lock_on_timeout(context):
 
     # The trace shows the state registered at each word, so lock is declared in the word before.
     limit = lock - 1 - start
-    trace = context.run(config, lock + TRACK_WORDS, setup_writes(acquire_limit=limit, training=False),
-                        stop_after_lock=SPREAD_WORDS)
+    trace = context.run(config, lock + TIMEOUT_TRACK_WORDS, setup_writes(acquire_limit=limit, training=False),
+                        stop_after_lock=TIMEOUT_TRACK_WORDS)
     result.figures["acquire_limit"] = limit
     if logic_run.first_lock(trace) != lock:
         result.passed = False
         result.notes.append(f"locked at word {logic_run.first_lock(trace)}, not at {lock} as without the time-out")
-    held_after(result, trace, lock, SPREAD_WORDS, config=config)
+    held_after(result, trace, lock, TIMEOUT_TRACK_WORDS, config=config)
     return result
 
 

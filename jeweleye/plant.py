@@ -173,6 +173,7 @@ class Plant:
             self.period_bits = np.asarray(c.bits, dtype=np.int8)
         else:
             self.period_bits = None
+        self.period_symbols = None if self.period_bits is None else 2.0 * self.period_bits - 1.0
 
         self.pulses = {}
         for boost, (step, t0, voltage) in c.pulses.items():
@@ -190,8 +191,7 @@ class Plant:
         index = np.asarray(index)
         if self.period_bits is None:
             return np.zeros(index.shape)
-        bits = self.period_bits[np.mod(index, self.period_bits.size)]
-        return np.where(index >= 0, 2.0 * bits - 1.0, 0.0)
+        return np.where(index >= 0, self.period_symbols[np.mod(index, self.period_bits.size)], 0.0)
 
     def sent_bits(self, first, count):
         if self.period_bits is None:
@@ -200,6 +200,8 @@ class Plant:
 
     def jitter(self, time):
         c = self.config
+        if not c.pj_pp:
+            return 0.0
         return 0.5 * c.pj_pp * np.sin(2 * np.pi * c.pj_frequency * time + self.pj_start)
 
     def sender_time(self, since_start):
