@@ -124,7 +124,7 @@ module seq #(
     // a window, and TRACK judges the phase's own drift instead. A loop that slips against a wrong
     // integral can keep its votes and integral balanced over a window, but its proportional path
     // then pushes one way for most of the window. At lock the words are nearly as often early as
-    // late, and an integral still settling after lock moves without steering the phase.
+    // late.
     logic loop_steady;
 
     assign window_end  = window_words == 7'(WINDOW - 1);

@@ -216,7 +216,7 @@ that added the word output and the checker's polarity:
 | words from a +300 ppm rate step to lock lost | | 1023 |
 | phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.00 / 3.77 / 4.30 |
 | residual of 40 ps pp PJ at 5 MHz (ps pp) | | 41.4 |
-| words simulated / bench CPU time | | 338,543 / 468 s |
+| words simulated / bench CPU time | | 328,042 / 417 s |
 
 The bench plant's MM point lies after its eye centre, unlike the transistor lane's, so its data
 clock leads the error clock by 224 ps at delay code 0 and steps 4 ps a code. The eye centre then

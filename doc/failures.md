@@ -755,10 +755,11 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the same work, so the bench's figures are not a like-for-like proof of the cut, but the lock
   words (448), PJ residual (41.4 ps) and crossover figure (0.99) of the older cases are unchanged.
   The whole logic bench went from 390 CPU s (18 cases,
-  203,180 words) to the figure in the README with 28 cases, both measured on the same machine,
-  where the CI table gives 173 for the first. The model bench at tt (schematic) spent 118.6 CPU s
-  in its seven closed loops after the change. We have no figure from before on this machine, and
-  ss_hot and ff_cold were not run.
+  203,180 words) to 417 CPU s (28 cases, 328,042 words), both measured on the same machine, where
+  the CI table gives 173 for the first. A plant that keeps its symbol table and skips a zero PJ
+  cut a further 0.05 ms a word with the same decisions. The model bench at tt (schematic), run
+  before that last step, spent 118.6 CPU s in its seven closed loops. We have no figure from
+  before the cut on this machine, and ss_hot and ff_cold were not run.
 
 - **CI over its 35 minutes (open).** The whole CI run of 686a5ff took 3211 s on 8 cores. We cut
   the stepped interpolator run's load to the demux cells on its clocks (a third of that run), moved
