@@ -68,7 +68,7 @@ WORD_LATENCY = range(10)
 # STATUS BITS
 FAIL_EV, FAIL_OD, CAL_TIMEOUT, ACQUIRE_TIMEOUT, LOCK_LOST, TRAIN_DONE, TRAIN_FAILED, TRAIN_SKIPPED = (
     1 << 4, 1 << 5, 1 << 6, 1 << 7, 1 << 8, 1 << 9, 1 << 10, 1 << 11)
-CHECKER_LOCKED, CHECKER_INVERTED = 1 << 12, 1 << 13
+CHECKER_INVERTED = 1 << 13
 RESET_DELAY = {"long": 12, "short": 40}  # LOCK_POINT at reset
 CENTRING = STEP / 2 + DATA_CLOCK_STEP  # trained data slicers from the eye centre
 
