@@ -31,7 +31,7 @@ def main():
     nominal = lane.PATTERN_START + codes["cursor_delay"]
     ui = lane.UI
     first, last = 16, int((t[-1] - nominal) / ui) - 2
-    bits = measure.prbs7(lane.PATTERN_BITS)[first:last]
+    bits = measure.prbs7(lane.pattern_bits(codes["flight"]))[first:last]
     eye = measure.eye(t, y, bits, nominal + first * ui, ui)
 
     # fold two UI around every nominal sampling instant

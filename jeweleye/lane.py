@@ -30,7 +30,9 @@ TRIM_ZERO = 32
 BOOST_LONG = 4  # least ISI on the long channel at tt; code 15 over-equalizes it (h(+2) near -0.36 h(0))
 
 PATTERN_START = 4.5e-9
-PATTERN_BITS = 360
+COMPARED_BITS = 254
+LATENCY_ALLOWANCE = 28  # UI from a word's first bit at the pad to its word-clock edge, 24.2 to 24.5 measured
+WORD_READ = 1e-9  # a word is read this long after its clock edge
 FLIGHT_STOP = 40e-9
 REST_WINDOW = 2e-9  # slicer input read before the first bit's pulse begins
 
@@ -519,12 +521,31 @@ def prbs_drive(bits):
     return list(zip(times, 2.0 * bits - 1.0))
 
 
+def pattern_bits(flight):
+    """Bits to send so that bit COMPARED_BITS - 1 is read from its word at any word alignment.
+
+    At worst that bit opens its word, whose clock edge then comes LATENCY_ALLOWANCE after the bit
+    reaches the pad, and the word is read WORD_READ later. The run stops with the last bit sent, so a
+    lane slower than the allowance compares fewer bits and fails.
+    """
+    if not 0 < flight < 1e-6:
+        raise LaneError(f"flight time {flight!r} s is not a channel's")
+    return COMPARED_BITS + LATENCY_ALLOWANCE + math.ceil((flight + WORD_READ) / UI)
+
+
+def lane_run(codes, flight):
+    sent = measure.prbs7(pattern_bits(flight))
+    run = Run(name="lane", stop=PATTERN_START + sent.size * UI, codes=codes, drive=prbs_drive(sent),
+              saves=WORD_SAVES)
+    return run, sent
+
+
 def received_words(wave, vdd, prefix="w"):
     edges = clock_edges(wave, "v(wclk)", vdd, RESET_RELEASE)
-    edges = edges[edges < wave["time"][-1] - 1e-9]
+    edges = edges[edges < wave["time"][-1] - WORD_READ]
     if edges.size == 0:
         raise LaneError("the word clock never ran")
-    words = np.array([measure.sample(wave["time"], wave[f"v({prefix}{k})"], edges + 1e-9) > vdd / 2
+    words = np.array([measure.sample(wave["time"], wave[f"v({prefix}{k})"], edges + WORD_READ) > vdd / 2
                       for k in range(16)]).T.astype(np.int8)
     return edges, words
 
@@ -612,26 +633,31 @@ def period_means(t, y, start, stop, ui=UI, period=measure.PRBS7_PERIOD):
 
 
 def compare_words(sent, edges, words, flight):
-    """Find the bit alignment with the lowest latency that matches, skipping the first word."""
+    """Find the bit alignment with the lowest latency that matches, over every word bit that carries the pattern.
+
+    Returns (shift, errors, compared, first word), where stream bit i holds sent bit i + shift and the
+    first word is the first whose every bit carries the pattern.
+    """
     received = words.reshape(-1)
     newest = math.floor((edges[0] - PATTERN_START - flight) / UI)
     best = None
     for shift in range(newest, newest - measure.PRBS7_PERIOD, -1):
-        first_word = max(0, math.ceil(-shift / 16)) + 1
-        start = 16 * first_word
-        if start >= received.size:
-            continue
         try:
-            found = measure.compare_bits(sent, received[start:], shifts=[start + shift], min_overlap=254)
+            found = measure.compare_bits(sent, received, shifts=[shift], min_overlap=measure.PRBS7_PERIOD)
         except MeasureError:
             continue
         errors, compared = found[1], found[2]
         if best is None or errors * best[2] < best[1] * compared:
-            best = (shift, errors, compared, first_word)
+            best = (shift, errors, compared)
     if best is None:
-        raise LaneError("no bits could be compared")
-    return best
-
+        raise LaneError("no alignment holds a whole PRBS7 period")
+    shift, errors, compared = best
+    if compared < COMPARED_BITS:
+        raise LaneError(f"the words hold {compared} bits of the pattern, fewer than {COMPARED_BITS}")
+    first_word = max(0, math.ceil(-shift / 16))
+    if first_word >= len(edges):
+        raise LaneError("no whole word carries the pattern")
+    return shift, errors, compared, first_word
 
 
 def lane_figures(setup, wave, sent, flight, found, phase_now):
@@ -698,7 +724,7 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     e_edges, e_decisions = slicer_stream(wave, vdd, "e", RESET_RELEASE)
     d_edges, d_decisions, e_decisions = paired_decisions(d_edges, d_decisions, e_edges, e_decisions)
     index = np.arange(words.size)
-    usable = (index >= 16 * first_word) & (index + shift >= 0) & (index + shift < sent.size)
+    usable = (index + shift >= 0) & (index + shift < sent.size)
     _, d_misses, e_misses, checked = word_decision_check(edges, words, err_words, d_edges, d_decisions,
                                                          e_decisions, usable)
     figures["d_bit_mismatches"] = d_misses
@@ -797,9 +823,7 @@ def run_lane(args):
         dict(codes, lock_words=found.lock_words, flight=flight, cursor_delay=found.pulse.peak(),
              decision_delay=found.data.decision_delay), indent=1) + "\n")
 
-    sent = measure.prbs7(PATTERN_BITS)
-    stop = PATTERN_START + PATTERN_BITS * UI
-    run = Run(name="lane", stop=stop, codes=codes, drive=prbs_drive(sent), saves=WORD_SAVES)
+    run, sent = lane_run(codes, flight)
     wave = simulate(setup, run)
     phase_now = {}
     for phase, clock in (("ev", "v(xlane.clk)"), ("od", "v(xlane.clkb)")):
@@ -823,7 +847,7 @@ def run_lane(args):
     for name, value in wave["effort"].items():
         figures[f"lane_{name}"] = value
     figures["lane_seconds"] = wave["seconds"]
-    figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / PATTERN_BITS
+    figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / sent.size
     figures["bench_seconds"] = time.time() - started
     return figures
 

@@ -51,6 +51,66 @@ def test_word_clock_off_by_one_word_changes_latency():
     assert latency == pytest.approx(56, abs=1e-6)
 
 
+def test_compare_words_counts_the_first_pattern_bits_of_a_partial_word():
+    sent = measure.prbs7(360)
+    edges, words = words_with_latency(sent, -37, 24, 22)
+    shift, errors, compared, first_word = lane.compare_words(sent, edges, words, FLIGHT)
+    assert (shift, errors, first_word) == (-37, 0, 3)
+    assert compared == 22 * 16 - 37
+
+
+def test_compare_words_counts_an_error_in_the_partial_word():
+    sent = measure.prbs7(360)
+    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(38,))
+    assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-37, 1)
+
+
+def test_compare_words_with_too_few_bits_fails():
+    sent = measure.prbs7(360)
+    edges, words = words_with_latency(sent, -37, 24, 18)
+    with pytest.raises(LaneError, match="254"):
+        lane.compare_words(sent, edges, words, FLIGHT)
+
+
+def words_read_by_the_stop(sent, shift, latency_ui, flight):
+    """The words that a run of sent.size bits reads, bit i of the stream holding sent[i + shift]."""
+    stop = lane.PATTERN_START + sent.size * UI
+    count = 0
+    while lane.PATTERN_START + flight + (16 * count + shift + latency_ui) * UI < stop - lane.WORD_READ:
+        count += 1
+    return words_with_latency(sent, shift, latency_ui + (flight - FLIGHT) / UI, count)
+
+
+@pytest.mark.parametrize("offset", range(16))
+def test_pattern_bits_compare_254_at_every_word_alignment(offset):
+    flight = 9.3e-9
+    sent = measure.prbs7(lane.pattern_bits(flight))
+    edges, words = words_read_by_the_stop(sent, -48 + offset, lane.LATENCY_ALLOWANCE - 0.01, flight)
+    shift, errors, compared, _ = lane.compare_words(sent, edges, words, flight)
+    assert (shift, errors) == (-48 + offset, 0)
+    assert lane.COMPARED_BITS <= compared < lane.COMPARED_BITS + 18
+
+
+def test_pattern_bits_follow_the_flight_time():
+    assert lane.pattern_bits(9.3e-9) == 254 + lane.LATENCY_ALLOWANCE + 21
+    assert lane.pattern_bits(9.6e-9) == 254 + lane.LATENCY_ALLOWANCE + 22
+
+
+@pytest.mark.parametrize("flight", [0.0, -1e-9, float("nan"), 2e-6])
+def test_pattern_bits_refuse_a_flight_time_that_is_no_channel(flight):
+    with pytest.raises(LaneError):
+        lane.pattern_bits(flight)
+
+
+def test_a_latency_past_the_allowance_fails_the_compare():
+    # at shift -35 the last bit needed opens its word, which the stop then cuts off
+    flight = 9.3e-9
+    sent = measure.prbs7(lane.pattern_bits(flight))
+    edges, words = words_read_by_the_stop(sent, -35, lane.LATENCY_ALLOWANCE + 2, flight)
+    with pytest.raises(LaneError):
+        lane.compare_words(sent, edges, words, flight)
+
+
 def test_compare_words_without_the_pattern_fails():
     sent = measure.prbs7(360)
     edges = lane.PATTERN_START + FLIGHT + 16 * UI * np.arange(22)
