@@ -522,15 +522,17 @@ def prbs_drive(bits):
 
 
 def pattern_bits(flight):
-    """Bits to send so that bit COMPARED_BITS - 1 is read from its word at any word alignment.
+    """Bits to send so that the words compared hold COMPARED_BITS at any word alignment.
 
-    At worst that bit opens its word, whose clock edge then comes LATENCY_ALLOWANCE after the bit
-    reaches the pad, and the word is read WORD_READ later. The run stops with the last bit sent, so a
-    lane slower than the allowance compares fewer bits and fails.
+    At worst the first word compared starts with bit 31, and the last one needed then starts with
+    bit 271. Its clock edge comes LATENCY_ALLOWANCE after that bit reaches the pad, and the word is
+    read WORD_READ later. The run stops with the last bit sent, so a lane slower than the allowance
+    compares fewer bits and fails.
     """
     if not 0 < flight < 1e-6:
         raise LaneError(f"flight time {flight!r} s is not a channel's")
-    return COMPARED_BITS + LATENCY_ALLOWANCE + math.ceil((flight + WORD_READ) / UI)
+    last_word_start = 16 * (math.ceil(COMPARED_BITS / 16) + 1) - 1
+    return last_word_start + 1 + LATENCY_ALLOWANCE + math.ceil((flight + WORD_READ) / UI)
 
 
 def lane_run(codes, flight):
@@ -633,31 +635,33 @@ def period_means(t, y, start, stop, ui=UI, period=measure.PRBS7_PERIOD):
 
 
 def compare_words(sent, edges, words, flight):
-    """Find the bit alignment with the lowest latency that matches, over every word bit that carries the pattern.
+    """Find the bit alignment with the lowest latency that matches, skipping the first whole word.
 
-    Returns (shift, errors, compared, first word), where stream bit i holds sent bit i + shift and the
-    first word is the first whose every bit carries the pattern.
+    The pi takes its code at a word clock edge near the pattern's arrival and settles over the next
+    few nanoseconds, so the first bits can be sampled off phase. Returns (shift, errors, compared,
+    first word compared), where stream bit i holds sent bit i + shift.
     """
     received = words.reshape(-1)
     newest = math.floor((edges[0] - PATTERN_START - flight) / UI)
     best = None
     for shift in range(newest, newest - measure.PRBS7_PERIOD, -1):
+        first_word = max(0, math.ceil(-shift / 16)) + 1
+        start = 16 * first_word
+        if start >= received.size:
+            continue
         try:
-            found = measure.compare_bits(sent, received, shifts=[shift], min_overlap=measure.PRBS7_PERIOD)
+            found = measure.compare_bits(sent, received[start:], shifts=[start + shift],
+                                         min_overlap=measure.PRBS7_PERIOD)
         except MeasureError:
             continue
         errors, compared = found[1], found[2]
         if best is None or errors * best[2] < best[1] * compared:
-            best = (shift, errors, compared)
+            best = (shift, errors, compared, first_word)
     if best is None:
         raise LaneError("no alignment holds a whole PRBS7 period")
-    shift, errors, compared = best
-    if compared < COMPARED_BITS:
-        raise LaneError(f"the words hold {compared} bits of the pattern, fewer than {COMPARED_BITS}")
-    first_word = max(0, math.ceil(-shift / 16))
-    if first_word >= len(edges):
-        raise LaneError("no whole word carries the pattern")
-    return shift, errors, compared, first_word
+    if best[2] < COMPARED_BITS:
+        raise LaneError(f"the words hold {best[2]} bits of the pattern after the first, fewer than {COMPARED_BITS}")
+    return best
 
 
 def lane_figures(setup, wave, sent, flight, found, phase_now):
@@ -724,7 +728,7 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     e_edges, e_decisions = slicer_stream(wave, vdd, "e", RESET_RELEASE)
     d_edges, d_decisions, e_decisions = paired_decisions(d_edges, d_decisions, e_edges, e_decisions)
     index = np.arange(words.size)
-    usable = (index + shift >= 0) & (index + shift < sent.size)
+    usable = (index >= 16 * first_word) & (index + shift >= 0) & (index + shift < sent.size)
     _, d_misses, e_misses, checked = word_decision_check(edges, words, err_words, d_edges, d_decisions,
                                                          e_decisions, usable)
     figures["d_bit_mismatches"] = d_misses

@@ -51,23 +51,25 @@ def test_word_clock_off_by_one_word_changes_latency():
     assert latency == pytest.approx(56, abs=1e-6)
 
 
-def test_compare_words_counts_the_first_pattern_bits_of_a_partial_word():
+def test_compare_words_skips_the_first_whole_word():
     sent = measure.prbs7(360)
     edges, words = words_with_latency(sent, -37, 24, 22)
     shift, errors, compared, first_word = lane.compare_words(sent, edges, words, FLIGHT)
-    assert (shift, errors, first_word) == (-37, 0, 3)
-    assert compared == 22 * 16 - 37
+    assert (shift, errors, first_word) == (-37, 0, 4)
+    assert compared == 22 * 16 - 64
 
 
-def test_compare_words_counts_an_error_in_the_partial_word():
+def test_compare_words_ignores_errors_before_the_first_word_compared():
     sent = measure.prbs7(360)
-    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(38,))
+    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(38, 50, 63))
+    assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-37, 0)
+    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(64,))
     assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-37, 1)
 
 
 def test_compare_words_with_too_few_bits_fails():
     sent = measure.prbs7(360)
-    edges, words = words_with_latency(sent, -37, 24, 18)
+    edges, words = words_with_latency(sent, -37, 24, 19)
     with pytest.raises(LaneError, match="254"):
         lane.compare_words(sent, edges, words, FLIGHT)
 
@@ -88,12 +90,12 @@ def test_pattern_bits_compare_254_at_every_word_alignment(offset):
     edges, words = words_read_by_the_stop(sent, -48 + offset, lane.LATENCY_ALLOWANCE - 0.01, flight)
     shift, errors, compared, _ = lane.compare_words(sent, edges, words, flight)
     assert (shift, errors) == (-48 + offset, 0)
-    assert lane.COMPARED_BITS <= compared < lane.COMPARED_BITS + 18
+    assert lane.COMPARED_BITS <= compared <= 16 * 18
 
 
 def test_pattern_bits_follow_the_flight_time():
-    assert lane.pattern_bits(9.3e-9) == 254 + lane.LATENCY_ALLOWANCE + 21
-    assert lane.pattern_bits(9.6e-9) == 254 + lane.LATENCY_ALLOWANCE + 22
+    assert lane.pattern_bits(9.3e-9) == 272 + lane.LATENCY_ALLOWANCE + 21
+    assert lane.pattern_bits(9.6e-9) == 272 + lane.LATENCY_ALLOWANCE + 22
 
 
 @pytest.mark.parametrize("flight", [0.0, -1e-9, float("nan"), 2e-6])
@@ -103,10 +105,10 @@ def test_pattern_bits_refuse_a_flight_time_that_is_no_channel(flight):
 
 
 def test_a_latency_past_the_allowance_fails_the_compare():
-    # at shift -35 the last bit needed opens its word, which the stop then cuts off
+    # at shift -33 the first word compared starts with bit 31, the worst alignment
     flight = 9.3e-9
     sent = measure.prbs7(lane.pattern_bits(flight))
-    edges, words = words_read_by_the_stop(sent, -35, lane.LATENCY_ALLOWANCE + 2, flight)
+    edges, words = words_read_by_the_stop(sent, -33, lane.LATENCY_ALLOWANCE + 2, flight)
     with pytest.raises(LaneError):
         lane.compare_words(sent, edges, words, flight)
 
