@@ -660,7 +660,8 @@ def compare_words(sent, edges, words, flight):
     if best is None:
         raise LaneError("no alignment holds a whole PRBS7 period")
     if best[2] < COMPARED_BITS:
-        raise LaneError(f"the words hold {best[2]} bits of the pattern after the first, fewer than {COMPARED_BITS}")
+        raise LaneError(f"the words after the first hold {best[2]} bits of the pattern, "
+                        f"fewer than {COMPARED_BITS}")
     return best
 
 
