@@ -546,6 +546,53 @@ changed. Figures are from the schematic unless an entry says otherwise.
   candidate that keeps every edge within 1 ps takes fewer iterations than the lane's settings, so
   LANE_SETTINGS are unchanged.
 
+- **The lane ran past its last readable word.** The lane sent 360 PRBS7 bits and compared 304 at
+  tt and ff_cold and 288 at ss_hot. Of the 56 to 72 bits left over, the last 30 to 45 were still in
+  the channel or the word pipeline when the run stopped, and up to a word clock period went to a
+  word that could not be read. The lane now sends `pattern_bits(flight)` bits, so that the word
+  that completes 254 compared bits is read at the worst word alignment. At that alignment the first
+  word compared starts with bit 31 and the last one needed with bit 271. To that we add
+  LATENCY_ALLOWANCE of 28 UI (the lanes measure 24.2 to 24.5 UI) and the flight time with the 1 ns
+  word read, rounded up to whole UI. With the channel's 9.99 ns flight the lane sends 322 bits and
+  stops at 165.5 ns instead of 184.5 ns. A lane whose latency passes the allowance compares fewer
+  than 254 bits, and the compare then fails with that count rather than printing it.
+- **First bits wrong at ss_hot when the first word was compared.** On the way we also compared
+  the first word that carries the pattern, which would have saved 16 more bits. At ss_hot that
+  word held three bit errors (bits 0, 6 and 8), and the words still matched the slicers'
+  decisions. The pi takes its code at a word clock edge near the pattern's arrival, and at ss_hot
+  (code 100) the clk phase moves by 214 ps between 17.1 and 19.0 ns and is still 35 ps from its
+  final phase at 21 ns. The first whole word of the pattern is skipped again, as before, and the
+  bit count above allows for it. tt and ff_cold made no error in that word.
+
+  We reran each corner's transistor deck from a scratch script before and after, with the codes of
+  the CI run of f2494b7 (tt: trims 31/31, dlev 41/40, pi 3, delay 17; ss_hot: 31/31, 40/41, pi 100,
+  delay 14; ff_cold: 32/32, 40/40, pi 29, delay 6; boost 4), the corner's header from an input
+  bench run and the lane's own cells (schematic, one ngspice a run, the machine shared at a load of
+  7 to 9 on 8 cores). Up to the new stop both runs take the same time steps, so the clk, clk_d and
+  clk_e edges agree to 0.00 ps and none of the 629 to 652 decisions changes. The eye below was read
+  at a nominal instant found by a scan of the waveform, not at the model's pulse peak, so it is
+  comparable only within a row. Errors, latency, err mismatches and eye are the same before and
+  after, and the energy is taken over the shorter run.
+
+  | corner | CPU s, 360 bits | CPU s, 322 bits | Newton iterations, before / after | bits compared, before / after | bit errors | latency (UI) | err mismatches | eye (mV) | energy (pJ/bit), before / after |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt | 1219 | 1114 | 88170 / 79021 | 304 / 256 | 0 | 24.35 | 0 | 449.0 | 4.715 / 4.713 |
+  | ss_hot | 1116 | 1000 | 82277 / 73688 | 288 / 256 | 0 | 24.51 | 0 | 562.3 | 4.315 / 4.312 |
+  | ff_cold | 1280 | 1068 | 91454 / 81983 | 304 / 272 | 0 | 24.22 | 0 | 337.5 | 5.105 / 5.102 |
+
+  The Newton iterations fall by 10.4 % at every corner and the CPU time by 8.6 to 16.6 %, the spread
+  being the shared machine's. That is short of the 800 CPU s that the budget allows. The run cannot
+  be much shorter. The pi takes its code between 11 and 19 ns, the 254 bits take 127 ns after the
+  skipped word, and the last word needs its 24 UI of latency, so about 160 ns must be simulated, and
+  a simulated ns costs 5.5 to 6.1 CPU s on the shared machine (tt and ss_hot, from the two run
+  lengths). A profile of the first 12 ns at tt put 0.17 % of the samples in XSPICE's digital models,
+  so the bridges cost nothing that a setting could win back. Of the fixed cost, 40 to 62 s of each
+  run (ngspice's elapsed clock) is the expansion of the kit's transistor models, whose bins ngspice
+  copies into every transistor instance. A header whose models_fet.spice kept only the bins that the
+  lane's sizes can select (31, 11, 12 and 1 of 48, 48, 40 and 42) brought a 0.2 ns run at tt from
+  43.2 to 14.6 CPU s, with no bin missing, but it is not in the lane, because it was not run through
+  the whole lane at the three corners.
+
 ## Statistical model
 
 - **INL read back at half its size.** A sine bow of 3 ps over the 128 pi codes came back as 1.6 ps,
