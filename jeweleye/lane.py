@@ -30,7 +30,9 @@ TRIM_ZERO = 32
 BOOST_LONG = 4  # least ISI on the long channel at tt; code 15 over-equalizes it (h(+2) near -0.36 h(0))
 
 PATTERN_START = 4.5e-9
-PATTERN_BITS = 360
+COMPARED_BITS = 254
+LATENCY_ALLOWANCE = 28  # UI from a word's first bit at the pad to its word-clock edge, 24.2 to 24.5 measured
+WORD_READ = 1e-9  # a word is read this long after its clock edge
 FLIGHT_STOP = 40e-9
 REST_WINDOW = 2e-9  # slicer input read before the first bit's pulse begins
 
@@ -519,12 +521,33 @@ def prbs_drive(bits):
     return list(zip(times, 2.0 * bits - 1.0))
 
 
+def pattern_bits(flight):
+    """Bits to send so that the words compared hold COMPARED_BITS at any word alignment.
+
+    At worst the first word compared starts with bit 31, and the last one needed then starts with
+    bit 271. Its clock edge comes LATENCY_ALLOWANCE after that bit reaches the pad, and the word is
+    read WORD_READ later. The run stops with the last bit sent, so a lane slower than the allowance
+    compares fewer bits and fails.
+    """
+    if not 0 < flight < 1e-6:
+        raise LaneError(f"flight time {flight!r} s is not a channel's")
+    last_word_start = 16 * (math.ceil(COMPARED_BITS / 16) + 1) - 1
+    return last_word_start + 1 + LATENCY_ALLOWANCE + math.ceil((flight + WORD_READ) / UI)
+
+
+def lane_run(codes, flight):
+    sent = measure.prbs7(pattern_bits(flight))
+    run = Run(name="lane", stop=PATTERN_START + sent.size * UI, codes=codes, drive=prbs_drive(sent),
+              saves=WORD_SAVES)
+    return run, sent
+
+
 def received_words(wave, vdd, prefix="w"):
     edges = clock_edges(wave, "v(wclk)", vdd, RESET_RELEASE)
-    edges = edges[edges < wave["time"][-1] - 1e-9]
+    edges = edges[edges < wave["time"][-1] - WORD_READ]
     if edges.size == 0:
         raise LaneError("the word clock never ran")
-    words = np.array([measure.sample(wave["time"], wave[f"v({prefix}{k})"], edges + 1e-9) > vdd / 2
+    words = np.array([measure.sample(wave["time"], wave[f"v({prefix}{k})"], edges + WORD_READ) > vdd / 2
                       for k in range(16)]).T.astype(np.int8)
     return edges, words
 
@@ -612,7 +635,12 @@ def period_means(t, y, start, stop, ui=UI, period=measure.PRBS7_PERIOD):
 
 
 def compare_words(sent, edges, words, flight):
-    """Find the bit alignment with the lowest latency that matches, skipping the first word."""
+    """Find the bit alignment with the lowest latency that matches, skipping the first whole word.
+
+    The pi takes its code at a word clock edge near the pattern's arrival and settles over the next
+    few nanoseconds, so the first bits can be sampled off phase. Returns (shift, errors, compared,
+    first word compared), where stream bit i holds sent bit i + shift.
+    """
     received = words.reshape(-1)
     newest = math.floor((edges[0] - PATTERN_START - flight) / UI)
     best = None
@@ -622,16 +650,19 @@ def compare_words(sent, edges, words, flight):
         if start >= received.size:
             continue
         try:
-            found = measure.compare_bits(sent, received[start:], shifts=[start + shift], min_overlap=254)
+            found = measure.compare_bits(sent, received[start:], shifts=[start + shift],
+                                         min_overlap=measure.PRBS7_PERIOD)
         except MeasureError:
             continue
         errors, compared = found[1], found[2]
         if best is None or errors * best[2] < best[1] * compared:
             best = (shift, errors, compared, first_word)
     if best is None:
-        raise LaneError("no bits could be compared")
+        raise LaneError("no alignment holds a whole PRBS7 period")
+    if best[2] < COMPARED_BITS:
+        raise LaneError(f"the words after the first hold {best[2]} bits of the pattern, "
+                        f"fewer than {COMPARED_BITS}")
     return best
-
 
 
 def lane_figures(setup, wave, sent, flight, found, phase_now):
@@ -797,9 +828,7 @@ def run_lane(args):
         dict(codes, lock_words=found.lock_words, flight=flight, cursor_delay=found.pulse.peak(),
              decision_delay=found.data.decision_delay), indent=1) + "\n")
 
-    sent = measure.prbs7(PATTERN_BITS)
-    stop = PATTERN_START + PATTERN_BITS * UI
-    run = Run(name="lane", stop=stop, codes=codes, drive=prbs_drive(sent), saves=WORD_SAVES)
+    run, sent = lane_run(codes, flight)
     wave = simulate(setup, run)
     phase_now = {}
     for phase, clock in (("ev", "v(xlane.clk)"), ("od", "v(xlane.clkb)")):
@@ -823,7 +852,7 @@ def run_lane(args):
     for name, value in wave["effort"].items():
         figures[f"lane_{name}"] = value
     figures["lane_seconds"] = wave["seconds"]
-    figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / PATTERN_BITS
+    figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / sent.size
     figures["bench_seconds"] = time.time() - started
     return figures
 
