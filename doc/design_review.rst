@@ -88,8 +88,10 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
    * - DR8
      - 300 UI cannot compare 254 bits once the first word, pipeline and flight time are counted.
      - blocks prbs_bits
-     - 360 UI a lane; faults aimed at short benches, never at the lane.
-     - The lane prints ``bits_simulated`` and ``bits_compared``; CI prints each bench's time.
+     - 322 UI a lane, from the flight time, a 28 UI latency allowance and the first word
+       skipped; faults aimed at short benches, never at the lane.
+     - The lane prints ``bits_simulated`` and ``bits_compared`` and fails when the words hold
+       fewer than 254 bits; CI prints each bench's time and its own CPU total.
    * - DR9
      - The power plan was over its stretch row (10.3 mW).
      - minor
