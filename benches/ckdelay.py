@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from jeweleye.ckdelay import CELLS, DelayError, figures, tabulate  # noqa: E402
+from jeweleye import pi_phase  # noqa: E402
+from jeweleye.ckdelay import CELLS, DelayError, delay_run, figures  # noqa: E402
 
 
 def fail(message):
@@ -25,12 +26,18 @@ def main():
     if os.environ.get("SIGNOFF_NETLIST"):
         netlists = [Path(os.environ["SIGNOFF_NETLIST"])]
     else:
-        netlists = [ROOT / f"circuits/{cell}.sp" for cell in CELLS]
+        netlists = [ROOT / f"circuits/{cell}.sp" for cell in dict.fromkeys(CELLS + pi_phase.CELLS)]
 
+    # The delay run places its edges where the INL run put them, so that run comes first.
     try:
-        table = tabulate(args.header, netlists, args.out)
-        found = figures(table)
-    except DelayError as error:
+        inl = pi_phase.inl_run(args.header, netlists, Path(args.out) / "inl", jobs=1)
+        found = delay_run(args.header, netlists, Path(args.out) / "delay", inl)
+        table = {"ev": found["data_clock_delay_ev"], "od": found["data_clock_delay_od"],
+                 "copy_ev": found["copy_delay_ev"], "copy_od": found["copy_delay_od"],
+                 "duty_ev": found["data_clock_duty_ev"], "duty_od": found["data_clock_duty_od"],
+                 "power": found["power"]}
+        line = figures(table)
+    except (DelayError, pi_phase.PhaseError) as error:
         fail(str(error))
 
     # PER CODE
@@ -47,27 +54,31 @@ def main():
     print("\n".join(rows))
 
     # FIGURES
-    # Every figure is from the schematic: pi at a fixed code, bias, ckbuf, ckdelay and its copy at
-    # code 0 as transistors, loaded by two error slicers on clk_e and clkb_e, and by two data
-    # slicers and the demux on clk_d and clkb_d. The range and steps are taken behind clk and clkb.
-    print(f"delay_code0_ps = {found['delay_code0'] * 1e12:.2f}")
-    print(f"copy_delay_ps = {found['copy_delay'] * 1e12:.2f}")
-    print(f"copy_spread_ps = {found['copy_spread'] * 1e12:.2f}")
-    print(f"behind_clk_e_code0_ps = {found['behind_copy_code0'] * 1e12:.2f}")
-    print(f"behind_clk_e_least_ps = {found['behind_copy_least'] * 1e12:.2f}")
-    print(f"behind_clk_e_top_ps = {found['behind_copy_top'] * 1e12:.2f}")
-    print(f"range_behind_clk_e_ps = {found['range_behind_copy'] * 1e12:.2f}")
-    print(f"step_max_behind_clk_e_ps = {found['step_max_behind_copy'] * 1e12:.2f}")
-    print(f"range_ps = {found['range'] * 1e12:.2f}")
-    print(f"step_max_ps = {found['step_max'] * 1e12:.2f}")
-    print(f"step_min_ps = {found['step_min'] * 1e12:.2f}")
-    print(f"reversed_steps = {found['reversed_steps']}")
-    print(f"even_odd_ps = {found['even_odd'] * 1e12:.2f}")
-    print(f"duty_min_pct = {found['duty_min'] * 100:.2f}")
-    print(f"duty_max_pct = {found['duty_max'] * 100:.2f}")
-    print(f"power_mw = {found['power_mean'] * 1e3:.3f}")
-    print(f"power_max_mw = {found['power_max'] * 1e3:.3f}")
-    print(f"cpu_s = {table['cpu_seconds']:.1f}")
+    # Every figure is from the schematic. The INL run has the pi, bias and ckbuf as transistors. The
+    # delay run drives the ckbuf through the pi's output impedance at the INL run's phase and swing,
+    # and has ckdelay and its copy at code 0 as transistors, loaded by two error slicers on clk_e
+    # and clkb_e, and by two data slicers and the demux cells on clk_d and clkb_d. Each code is the
+    # mean of the two windows that held it, and the range and steps are taken behind clk and clkb.
+    print(f"delay_code0_ps = {line['delay_code0'] * 1e12:.2f}")
+    print(f"copy_delay_ps = {line['copy_delay'] * 1e12:.2f}")
+    print(f"copy_spread_ps = {line['copy_spread'] * 1e12:.2f}")
+    print(f"behind_clk_e_code0_ps = {line['behind_copy_code0'] * 1e12:.2f}")
+    print(f"behind_clk_e_least_ps = {line['behind_copy_least'] * 1e12:.2f}")
+    print(f"behind_clk_e_top_ps = {line['behind_copy_top'] * 1e12:.2f}")
+    print(f"range_behind_clk_e_ps = {line['range_behind_copy'] * 1e12:.2f}")
+    print(f"step_max_behind_clk_e_ps = {line['step_max_behind_copy'] * 1e12:.2f}")
+    print(f"range_ps = {line['range'] * 1e12:.2f}")
+    print(f"step_max_ps = {line['step_max'] * 1e12:.2f}")
+    print(f"step_min_ps = {line['step_min'] * 1e12:.2f}")
+    print(f"reversed_steps = {line['reversed_steps']}")
+    print(f"even_odd_ps = {line['even_odd'] * 1e12:.2f}")
+    print(f"duty_min_pct = {line['duty_min'] * 100:.2f}")
+    print(f"duty_max_pct = {line['duty_max'] * 100:.2f}")
+    print(f"power_mw = {line['power_mean'] * 1e3:.3f}")
+    print(f"power_max_mw = {line['power_max'] * 1e3:.3f}")
+    print(f"clk_from_inl_run_ps = {found['clk_offset'] * 1e12:.2f}")
+    print(f"inl_cpu_s = {inl['cpu_seconds']:.1f}")
+    print(f"cpu_s = {found['cpu_seconds']:.1f}")
 
 
 if __name__ == "__main__":

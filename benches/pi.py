@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from jeweleye.pi_phase import CELLS, PERIOD, PhaseError, measure_edges  # noqa: E402
+from jeweleye.pi_phase import CELLS, PERIOD, PhaseError, inl_run  # noqa: E402
 
 
 def fail(message):
@@ -31,7 +31,7 @@ def main():
         netlists = [ROOT / f"circuits/{cell}.sp" for cell in CELLS]
 
     try:
-        found = measure_edges(args.header, netlists, args.out, jobs=args.jobs)
+        found = inl_run(args.header, netlists, args.out, jobs=args.jobs)
     except PhaseError as error:
         fail(str(error))
 
@@ -45,8 +45,8 @@ def main():
               f"{found['clk_duty'][code]:6.3f}")
 
     # FIGURES
-    # Every figure is from the schematic: pi, bias and ckbuf as transistors, loaded by two data
-    # slicers, two error slicers and the demux cells on the data clock.
+    # Every figure is from the schematic: pi, bias and ckbuf as transistors, loaded by the first
+    # stages of both delay lines.
     clkb_offset = (found["clkb_edge"] - found["clk_edge"]) % PERIOD
     print(f"inl_ps = {np.abs(found['clk_inl']).max() * 1e12:.2f}")
     print(f"dnl_ps = {np.abs(found['clk_dnl']).max() * 1e12:.2f}")

@@ -10,7 +10,7 @@ from scipy.optimize import linprog
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from jeweleye.pi_phase import CELLS, CODES, PERIOD, STEP, PhaseError, measure_edges  # noqa: E402
+from jeweleye.pi_phase import CELLS, CODES, PERIOD, STEP, PhaseError, inl_run  # noqa: E402
 
 UNITS = 32
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -129,7 +129,7 @@ def measure(headers, weights, folder, codes):
     found = {}
     for corner in CORNERS:
         try:
-            found[corner] = measure_edges(headers[corner], netlists, folder / corner, codes=codes)
+            found[corner] = inl_run(headers[corner], netlists, folder / corner, codes=codes)
         except PhaseError as error:
             raise SystemExit(f"{folder.name} at {corner}: {error}")
     return found

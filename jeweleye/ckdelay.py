@@ -1,27 +1,36 @@
+import math
+import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from jeweleye import pi_phase
-from jeweleye.pi_phase import crossings
+from jeweleye.pi_phase import CK0_CROSS, CODE_TIME, PERIOD, START, TAIL, crossings, delay_sources, delay_table
 
 ROOT = Path(__file__).resolve().parent.parent
-BITS = 6
-CODES = 2 ** BITS
-PERIOD = 1e-9
-CODE_TIME = 2e-9
-START = 10e-9  # the ckbuf's coupling capacitors and vbn settle from the operating point first
-SETTLE = 0.3e-9  # from a code step to the first clk edge that may be timed; the bit drivers settle well within it
-PIN_EDGE = 100e-12
-MAX_STEP = 10e-12
-TAIL = 1.5e-9  # the last code is held past its window, so its timed edge has a period to pair in
+BITS = pi_phase.DELAY_BITS
+CODES = pi_phase.DELAY_CODES
+MAX_STEP = 16e-12
+SETTLE = 0.3e-9  # from a code step to the first source edge that may be timed; the code buffers settle within it
+READ_FROM = PERIOD  # delayed edges are read from here after each step, as the stepped pi run read them
+# The driver puts the first clkb fall 0.33 ns after each step. Then the clk_d edge read at every
+# code follows the clkb fall 1.33 ns after the step and the clkb_d edge the clk fall at 0.83 ns,
+# from code 0 to code 63 at every corner (line delays of 0.2 to 0.64 ns), so no code is read on
+# another cycle than its neighbours.
+SOURCE_AT = 0.33e-9
 DECK = ROOT / "benches/ckdelay.sp"
-CELLS = ("ckdelay", "pi", "bias", "ckbuf", "slicer_data", "slicer_err", "demux")
-COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(clkb_d)", "i(vckdelay)", "v(vdd_ckdelay)")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+CELLS = ("bias", "ckbuf", "ckdelay", "slicer_data", "slicer_err", "demux")
+COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(clkb_d)", "i(vckdelay)",
+           "v(vdd_ckdelay)")
+# The driver's 700 ohm and the capacitance at the clock buffer's input make a pole near 1 GHz, as
+# at the interpolator's output. The source is 1.41 times larger, so the buffer's input swings about
+# as far as in the INL run. Its lead was set on the tt delay run, where clkb fell 18 ps early with
+# an eighth of a period.
+DRIVE_LEAD = PERIOD / 8 - 18e-12
+DRIVE_GAIN = math.sqrt(2)
+SPICEINIT = pi_phase.SPICEINIT
 
 
 class DelayError(RuntimeError):
@@ -30,36 +39,31 @@ class DelayError(RuntimeError):
 
 # DECK
 
-def pin_sources(codes=range(CODES), start=START, code_time=CODE_TIME):
-    """delay0 to delay5 as PWL sources through 1 kohm, one code every code_time from start."""
-    codes = list(codes)
-    lines = []
-    for bit in range(BITS):
-        levels = [(code >> bit) & 1 for code in codes]
-        points = [f"0 {{vdd*{levels[0]}}}"]
-        for index in range(1, len(codes)):
-            if levels[index] != levels[index - 1]:
-                t = start + index * code_time
-                points.append(f"{t:.4e} {{vdd*{levels[index - 1]}}}")
-                points.append(f"{t + PIN_EDGE:.4e} {{vdd*{levels[index]}}}")
-        lines.append(f"Vdelay{bit} drive{bit} 0 PWL({' '.join(points)})")
-        lines.append(f"Rdelay{bit} drive{bit} delay{bit} 1k")
-    return lines
+def drive_phase(inl):
+    """Where the driver's differential source crosses zero rising, in seconds after ck0.
+
+    The INL run gives the clock buffer's lag from its input crossing to the clkb fall at code 0,
+    and the source is placed so that clkb falls SOURCE_AT after every code step.
+    """
+    lag = (float(inl["clkb_fall"][0]) - float(inl["out_edge"][0])) % PERIOD
+    return (SOURCE_AT - CK0_CROSS - lag - DRIVE_LEAD) % PERIOD
 
 
-def write_deck(folder, header, netlists, max_step=MAX_STEP):
+def write_deck(folder, header, netlists, phase, swing, common, max_step=MAX_STEP):
     body = DECK.read_text().splitlines()
     stop = START + CODES * CODE_TIME + TAIL
     deck = [body[0], f".include {header}"]
     deck += [f".include {netlist}" for netlist in netlists]
+    deck += [f".param common={common:.4f} swing={DRIVE_GAIN * swing:.4f} phase={1e9 * (phase + CK0_CROSS):.6f}"]
     deck += body[1:]
-    deck += pin_sources()
+    deck += delay_sources(CODES)
     deck += [".control",
              "save " + " ".join(COLUMNS[1:]),
-             f"tran 2p {stop:.4e} 0 {max_step:.0e}",
+             f"tran 2p {stop:.4e} 0 {max_step:.3g}",
              "set wr_singlescale",
              "set wr_vecnames",
              "wrdata ckdelay_wave.txt " + " ".join(COLUMNS[1:]),
+             "rusage everything",
              ".endc", ".end"]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -76,91 +80,119 @@ def read_waveform(path, stop):
         raise DelayError(str(error)) from None
 
 
-# EDGES
+def settled_delays(source, delayed, count, start=START, code_time=CODE_TIME, read_from=READ_FROM):
+    """Delay of each code's first delayed edge from read_from after its step behind the source edge before it.
 
-def paired_delays(source, delayed, begin, end, period=PERIOD):
-    """Delay of each delayed rising edge behind the source edge before it, from begin to end.
-
-    Every source period from begin on must hold exactly one delayed edge, so a skipped or doubled
-    edge anywhere fails rather than pairing with the wrong cycle.
+    The source edge must come after the code settled and the delayed edge before the next step, so
+    each reading holds one code.
     """
-    source = source[(source >= begin) & (source < end)]
-    if len(source) < 2:
-        raise DelayError(f"fewer than two source edges from {begin:.4e} s to {end:.4e} s")
-    if np.max(np.diff(source)) > 1.5 * period or np.min(np.diff(source)) < 0.5 * period:
-        raise DelayError("the source clock skipped or doubled an edge")
-    delays = []
-    for first, second in zip(source[:-1], source[1:]):
-        inside = delayed[(delayed > first) & (delayed <= second)]
-        if len(inside) != 1:
-            raise DelayError(f"{len(inside)} delayed edges in the period from {first:.4e} s")
-        delays.append(inside[0] - first)
-    return source[:-1], np.array(delays)
-
-
-def code_delays(source, delayed, count, start=START, code_time=CODE_TIME, settle=SETTLE):
-    """One delay a code, from the last pair of edges that lies wholly between its settling and the next step."""
-    stop = start + count * code_time + PERIOD
-    times, delays = paired_delays(source, delayed, start, stop)
     found = []
     for index in range(count):
-        begin = start + index * code_time + settle
-        end = start + (index + 1) * code_time
-        inside = (times >= begin) & (times + delays < end)
-        if not np.any(inside):
-            raise DelayError(f"code {index}: no pair of edges between its settling and the next step")
-        found.append(delays[inside][-1])
+        step = start + index * code_time
+        after = delayed[(delayed >= step + read_from) & (delayed < step + code_time)]
+        if not len(after):
+            raise DelayError(f"code {index}: no delayed edge between {1e9 * read_from:.2f} ns and the next step")
+        before = source[source < after[0]]
+        if not len(before) or after[0] - before[-1] >= PERIOD:
+            raise DelayError(f"code {index}: no source edge within a period before the delayed edge")
+        if before[-1] < step + SETTLE:
+            raise DelayError(f"code {index}: the source edge comes before the code settled")
+        found.append(after[0] - before[-1])
     return np.array(found)
 
 
-def code_duty(rises, falls, count, start=START, code_time=CODE_TIME, settle=SETTLE, period=PERIOD):
-    """High time over the period, from the last whole pulse in each code's window."""
-    try:
-        return pi_phase.window_duty(rises, falls, count, start, code_time, settle, period)
-    except pi_phase.PhaseError as error:
-        raise DelayError(str(error)) from None
-
-
-def code_power(t, current, supply, count, start=START, code_time=CODE_TIME, settle=SETTLE, period=PERIOD):
-    """Mean power over one whole period in each code's window."""
+def window_power(t, current, supply, count):
     power = []
     for index in range(count):
-        begin = start + index * code_time + settle
-        inside = (t >= begin) & (t <= begin + period)
+        begin = START + index * CODE_TIME + SETTLE
+        inside = (t >= begin) & (t <= begin + PERIOD)
         power.append(-np.trapezoid(current[inside] * supply[inside], t[inside]) / np.ptp(t[inside]))
     return np.array(power)
 
 
-def measure(wave, count=CODES):
-    """Delays, duty and power of every code from one stepped waveform.
+def path_delays(wave, count=CODES):
+    """Each line's delay from its own input edge at every code.
 
-    clk_e and clkb_e are timed behind clk and clkb like the delayed clocks, so a data clock that
-    lands a few ps before its error clock still pairs with the right cycle.
+    clk_d is clkb through five inversions, so its rise follows a clkb fall, and clkb_d follows clk.
+    The error clocks are timed the same way, and each clock's fall path gives its duty.
     """
     t = wave["time"]
     level = np.mean(wave["v(vdd_ckdelay)"]) / 2
-    edges = {name: (crossings(t, wave[f"v({name})"], level), crossings(t, wave[f"v({name})"], level, False))
-             for name in ("clk", "clkb", "clk_e", "clkb_e", "clk_d", "clkb_d")}
+    edge = {}
+    for name in ("clk", "clkb", "clk_e", "clkb_e", "clk_d", "clkb_d"):
+        edge[name] = crossings(t, wave[f"v({name})"], level)
+        edge[name + "_fall"] = crossings(t, wave[f"v({name})"], level, rising=False)
     return {
-        "ev": code_delays(edges["clk"][0], edges["clk_d"][0], count),
-        "od": code_delays(edges["clkb"][0], edges["clkb_d"][0], count),
-        "copy_ev": code_delays(edges["clk"][0], edges["clk_e"][0], count),
-        "copy_od": code_delays(edges["clkb"][0], edges["clkb_e"][0], count),
-        "duty_ev": code_duty(*edges["clk_d"], count),
-        "duty_od": code_duty(*edges["clkb_d"], count),
-        "power": code_power(t, wave["i(vckdelay)"], wave["v(vdd_ckdelay)"], count),
+        "rise_ev": settled_delays(edge["clkb_fall"], edge["clk_d"], count),
+        "rise_od": settled_delays(edge["clk_fall"], edge["clkb_d"], count),
+        "fall_ev": settled_delays(edge["clkb"], edge["clk_d_fall"], count),
+        "fall_od": settled_delays(edge["clk"], edge["clkb_d_fall"], count),
+        "copy_ev": settled_delays(edge["clkb_fall"], edge["clk_e"], count),
+        "copy_od": settled_delays(edge["clk_fall"], edge["clkb_e"], count),
+        "source": np.array([edge["clkb_fall"][edge["clkb_fall"] >= START + index * CODE_TIME][0]
+                            - START - index * CODE_TIME for index in range(count)]),
+        "power": window_power(t, wave["i(vckdelay)"], wave["v(vdd_ckdelay)"], count),
     }
+
+
+# TABLES
+
+def centred(values):
+    return (np.asarray(values, dtype=float) + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def delay_figures(paths, inl):
+    """The delay lines as the stepped pi would read them, from the INL run's clocks and the delay run's lines.
+
+    Window i of the stepped sequence holds pi code i modulo 128 and delay code i modulo 64, over
+    codes 0 to 127 and back to 0. Its delay behind clk is the INL run's clkb fall behind clk at
+    that pi code plus the line's delay behind that clkb fall, and likewise for clkb and the error
+    clocks. The tables are means over the windows that held each code.
+    """
+    try:
+        windows = np.arange(pi_phase.CODES + 1)
+        pi_codes = windows % pi_phase.CODES
+        clocks = {name: np.asarray(inl[name], dtype=float)[pi_codes]
+                  for name in ("clk_edge", "clkb_edge", "clk_fall", "clkb_fall")}
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise DelayError(f"the INL run's figures are incomplete: {error}") from None
+    if not all(np.all(np.isfinite(values)) for values in clocks.values()):
+        raise DelayError("the INL run's figures hold values that are not finite")
+    codes = windows % CODES
+    if any(np.shape(paths[name]) != (CODES,) for name in ("rise_ev", "rise_od", "fall_ev", "fall_od",
+                                                          "copy_ev", "copy_od")):
+        raise DelayError(f"the delay run needs one reading of each of {CODES} codes")
+    skew = {"ev": centred(clocks["clkb_fall"] - clocks["clk_edge"]),
+            "od": centred(clocks["clk_fall"] - clocks["clkb_edge"])}
+    low = {"ev": (clocks["clkb_edge"] - clocks["clkb_fall"]) % PERIOD,
+           "od": (clocks["clk_edge"] - clocks["clk_fall"]) % PERIOD}
+
+    result = {}
+    for phase in ("ev", "od"):
+        rise = np.asarray(paths[f"rise_{phase}"])[codes]
+        fall = np.asarray(paths[f"fall_{phase}"])[codes]
+        data = skew[phase] + rise
+        duty = (low[phase] + fall - rise) / PERIOD
+        copies = skew[phase] + np.asarray(paths[f"copy_{phase}"])[codes]
+        result[f"data_clock_delay_{phase}"] = delay_table(data, windows)
+        result[f"data_clock_duty_{phase}"] = delay_table(duty, windows)
+        result[f"copy_delay_{phase}"] = delay_table(copies, windows)
+        result[f"error_clock_delay_{phase}"] = float(np.mean(copies))
+        result[f"data_clock_runs_{phase}"] = [data]
+        result[f"data_clock_duty_runs_{phase}"] = [duty]
+    result["power"] = np.asarray(paths["power"], dtype=float)
+    return result
 
 
 # SIMULATION
 
-def tabulate(header, netlists, workdir, max_step=MAX_STEP):
-    """Delay of clk_d behind clk (ev) and of clkb_d behind clkb (od) at every code, in seconds.
+def delay_run(header, netlists, workdir, inl, max_step=MAX_STEP):
+    """The delay run: both delay lines with their own loads, stepped through every delay code once.
 
-    One transient steps the code every 2 ns with the ckbuf driven by the interpolator at a fixed
-    code and the lane's load on every clock. Also gives the delay of the copy at code 0 (clk_e
-    behind clk, clkb_e behind clkb), the duty of clk_d and clkb_d, the block's power at every code
-    and the CPU time of the run.
+    A bench driver with the interpolator's source impedance, swing and code-0 phase from the INL
+    run's figures in inl drives the clock buffer. Every code is held for 2 ns. Returns the figures
+    of delay_figures, how far the first clkb fall after a step landed from SOURCE_AT, and the CPU
+    seconds of the run.
     """
     header = Path(header).resolve()
     netlists = [Path(netlist).resolve() for netlist in netlists]
@@ -173,23 +205,32 @@ def tabulate(header, netlists, workdir, max_step=MAX_STEP):
     absent = [cell for cell in CELLS if not re.search(rf"^\s*\.subckt\s+{cell}\s", cells, re.M)]
     if absent:
         raise DelayError(f"the netlists lack {', '.join(absent)}")
+    try:
+        phase = drive_phase(inl)
+        swing = float(inl["swing"][0])
+        common = float(np.mean(inl["common"]))
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise DelayError(f"the INL run's figures are incomplete: {error}") from None
+    if not all(math.isfinite(value) for value in (phase, swing, common)):
+        raise DelayError("the INL run's figures hold values that are not finite")
 
     for old in ("ckdelay_wave.txt", "run.log"):
         (workdir / old).unlink(missing_ok=True)
-    stop = write_deck(workdir, header, netlists, max_step)
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    stop = write_deck(workdir, header, netlists, phase, swing, common, max_step)
     with open(workdir / "run.log", "w") as log:
-        job = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        job = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(job.pid, 0)
     text = (workdir / "run.log").read_text()
-    if job.returncode != 0:
-        raise DelayError(f"ngspice exited with {job.returncode} in {workdir}")
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise DelayError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} in {workdir}")
     if re.search(r"\berror\b|aborted|timestep too small", text, re.I):
         raise DelayError(f"ngspice reported a failure in {workdir}")
 
-    found = measure(read_waveform(workdir / "ckdelay_wave.txt", stop))
-    found["cpu_seconds"] = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
-    return {name: value.tolist() if isinstance(value, np.ndarray) else value for name, value in found.items()}
+    paths = path_delays(read_waveform(workdir / "ckdelay_wave.txt", stop))
+    result = delay_figures(paths, inl)
+    result["source_offset"] = float(np.max(np.abs(paths["source"] - SOURCE_AT)))
+    result["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    return result
 
 
 # FIGURES

@@ -51,13 +51,14 @@ LIMIT_HALF_PERIOD = 2e-9
 LIMIT_STOP = 9e-9
 LIMIT_BOOST = 15
 
-# INTERPOLATOR RUN
-# All 128 codes go in one run. Split in two at once, the run took 346 s of wall time instead of
-# 591 s at tt, but the second half starts from its operating point at code 64, and its clk and
-# clkb edges stayed up to 2.4 and 4.3 ps off the one-run edges over the next 30 codes, because the
-# clock buffer's input coupling takes some 80 ns to settle. On codes 0 to 8 at tt, trapezoidal clocks
-# with a 16 ps limit put the clk edges within 0.75 ps of pulse clocks with a 20 ps limit and within
-# 0.97 ps of a 10 ps limit, in 77 % of the time of the former.
+# INTERPOLATOR RUNS
+# All 128 codes go in one INL run. Split in two at once, the stepped run took 346 s of wall time
+# instead of 591 s at tt, but the second half starts from its operating point at code 64, and its
+# clk and clkb edges stayed up to 2.4 and 4.3 ps off the one-run edges over the next 30 codes,
+# because the clock buffer's input coupling takes some 80 ns to settle. On codes 0 to 8 at tt,
+# trapezoidal clocks with a 16 ps limit put the clk edges within 0.75 ps of pulse clocks with a
+# 20 ps limit and within 0.97 ps of a 10 ps limit, in 77 % of the time of the former. The delay
+# run keeps the same limit.
 PI_PARTS = 1
 PI_MAX_STEP = 16e-12
 
@@ -728,35 +729,42 @@ def sweep_figures(wave, rises, falls, vdd):
 
 
 def interpolator_edges(setup):
-    """clk and clkb edges from ck0 at every pi code, from the interpolator's stepped transient."""
-    from jeweleye import pi_phase
-    found = pi_phase.measure_edges(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=PI_PARTS,
-                                   max_step=PI_MAX_STEP)
+    """clk and clkb edges from ck0 at every pi code from the INL run, and the delay lines from the delay run.
+
+    The delay run follows the INL run's phase at every window, so it starts once that run is read.
+    """
+    from jeweleye import ckdelay, pi_phase
+    found = pi_phase.inl_run(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=PI_PARTS,
+                             max_step=PI_MAX_STEP)
     edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
              for name in ("clk_edge", "clkb_edge")}
+    try:
+        lines = ckdelay.delay_run(setup.header, [setup.netlist], setup.workdir / "ckdelay", found, max_step=PI_MAX_STEP)
+    except ckdelay.DelayError as error:
+        raise ExtractError(f"delay run: {error}") from None
     for phase in ("ev", "od"):
-        if f"data_clock_delay_{phase}" not in found:
-            raise ExtractError("the interpolator's run gave no data-clock delay table")
-    lags = {phase: numbers([float(x) for x in found[f"data_clock_delay_{phase}"]], f"data_clock_delay.{phase}",
+        if f"data_clock_delay_{phase}" not in lines:
+            raise ExtractError("the delay run gave no data-clock delay table")
+    lags = {phase: numbers([float(x) for x in lines[f"data_clock_delay_{phase}"]], f"data_clock_delay.{phase}",
                            DELAY_CODES, 0.0, PERIOD) for phase in ("ev", "od")}
-    if any(f"error_clock_delay_{phase}" not in found for phase in ("ev", "od")):
-        raise ExtractError("the interpolator's run gave no error-clock delay")
-    copy = {phase: number(found[f"error_clock_delay_{phase}"], f"error_clock_delay.{phase}", 0.0, PERIOD)
+    if any(f"error_clock_delay_{phase}" not in lines for phase in ("ev", "od")):
+        raise ExtractError("the delay run gave no error-clock delay")
+    copy = {phase: number(lines[f"error_clock_delay_{phase}"], f"error_clock_delay.{phase}", 0.0, PERIOD)
             for phase in ("ev", "od")}
     for name in ("data_clock_runs", "data_clock_duty_runs"):
-        if any(f"{name}_{phase}" not in found for phase in ("ev", "od")):
-            raise ExtractError(f"the interpolator's run gave no {name.replace('_', ' ')} by window")
+        if any(f"{name}_{phase}" not in lines for phase in ("ev", "od")):
+            raise ExtractError(f"the delay run gave no {name.replace('_', ' ')} by window")
     passes = {phase: [numbers([float(x) for x in run], f"data_clock_runs.{phase}", low=0.0, high=PERIOD)
-                      for run in found[f"data_clock_runs_{phase}"]] for phase in ("ev", "od")}
+                      for run in lines[f"data_clock_runs_{phase}"]] for phase in ("ev", "od")}
     duty = {phase: [numbers([float(x) for x in run], f"data_clock_duty_runs.{phase}", low=0.0, high=1.0)
-                    for run in found[f"data_clock_duty_runs_{phase}"]] for phase in ("ev", "od")}
+                    for run in lines[f"data_clock_duty_runs_{phase}"]] for phase in ("ev", "od")}
     return {**edges, "data_clock_delay": lags, "error_clock_delay": copy, "data_clock_runs": passes,
             "data_clock_duty": duty, "stepped_duty": float(np.mean(found["clk_duty"])), "repeat": found["repeat"],
-            "seconds": found["cpu_seconds"]}
+            "seconds": found["cpu_seconds"] + lines["cpu_seconds"]}
 
 
 def delay_line_figures(edges):
-    """The data-clock delay line's figures from the interpolator's run, worse clock where there is one.
+    """The data-clock delay line's figures from the delay run, worse clock where there is one.
 
     Window i of a run holds delay code i modulo 64. The range is read in every pass from code 0 to
     code 63 and the steps between every two windows of adjacent codes, each reading on its own,
@@ -773,7 +781,7 @@ def delay_line_figures(edges):
             steps += list(np.diff(run)[adjacent])
         duty += [value for run in edges["data_clock_duty"][phase] for value in run]
     if not ranges:
-        raise ExtractError("no run of the interpolator held every delay code in order")
+        raise ExtractError("no run of the delay line held every delay code in order")
     steps = np.array(steps)
     table = edges["data_clock_delay"]
     return {"ckdelay_range_ps": 1e12 * float(min(ranges)),

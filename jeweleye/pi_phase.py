@@ -21,17 +21,11 @@ PIN_EDGE = 100e-12
 # slot, but the edge taken lies within a step of the window centre, before the next code arrives.
 TAIL = PERIOD
 MAX_STEP = 10e-12  # edges within 0.22 ps of 5 ps steps over fifteen codes, in 57 % of the time
-CELLS = ("pi", "bias", "ckbuf", "ckdelay", "slicer_data", "slicer_err", "demux")
+CELLS = ("pi", "bias", "ckbuf", "ckdelay")
 COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd_pi)",
            "i(vckbuf)", "v(vdd_ckbuf)")
-DELAY_COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_d)", "v(clkb_d)", "v(clk_e)", "v(clkb_e)", "v(vdd_ckbuf)")
 DELAY_CODES = 64
 DELAY_BITS = 6
-# A settled window is one period long, so a pulse that ends on the next step is whole on neither
-# side. The duty's span runs 50 ps past the step. The delayed edges there still hold the window's
-# codes, because the pins take 100 ps to move and reach the delay line's switches through two
-# inverters. At tt the clk_d pulse of code 127 ended 12 ps past the step.
-DUTY_SLACK = 50e-12
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -117,14 +111,12 @@ def write_deck(folder, header, netlists, rows, max_step=MAX_STEP):
     deck += body[1:]
     deck += pin_sources(rows)
     deck += delay_sources(len(rows))
-    saved = list(dict.fromkeys(COLUMNS[1:] + DELAY_COLUMNS[1:]))
     deck += [".control",
-             "save " + " ".join(saved),
+             "save " + " ".join(COLUMNS[1:]),
              f"tran 2p {stop:.4e} 0 {max_step:.3g}",
              "set wr_singlescale",
              "set wr_vecnames",
              "wrdata pi_wave.txt " + " ".join(COLUMNS[1:]),
-             "wrdata delay_wave.txt " + " ".join(DELAY_COLUMNS[1:]),
              "rusage everything",
              ".endc", ".end"]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
@@ -190,25 +182,6 @@ def window_edges(edges, count, start=START, code_time=CODE_TIME, settle=PERIOD, 
     return np.array(found)
 
 
-def window_delays(edges, delayed, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD):
-    """Delay of each window's first delayed edge after its settle time behind the input edge it follows.
-
-    That edge comes at least one settle time after the code changed and before the next change,
-    and the delay line holds under one period, so the input edge just before it is its own.
-    """
-    found = []
-    for index in range(count):
-        begin = start + index * code_time + settle
-        after = delayed[delayed >= begin]
-        if not len(after):
-            raise PhaseError(f"code window {index}: no delayed edge")
-        before = edges[edges <= after[0]]
-        if not len(before) or not 0 < after[0] - before[-1] < period:
-            raise PhaseError(f"code window {index}: no input edge within one period before the delayed edge")
-        found.append(after[0] - before[-1])
-    return np.array(found)
-
-
 def delay_table(values, windows):
     """Mean of each delay code over the windows that held it; window i of a run holds code i modulo 64."""
     values = np.asarray(values, dtype=float)
@@ -217,32 +190,6 @@ def delay_table(values, windows):
     if missing:
         raise PhaseError(f"the windows hold no delay code {missing[0]}, so there is no table of all {DELAY_CODES}")
     return np.array([np.mean(values[codes == code]) for code in range(DELAY_CODES)])
-
-
-def window_duty(rises, falls, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD, slack=0.0):
-    """High time over the period, from the last whole high pulse between each window's settling and the next step.
-
-    Where that span holds no whole high pulse it holds a whole low one, and the duty is the rest
-    of the period. slack widens the span past the next step.
-    """
-    duty = []
-    for index in range(count):
-        begin = start + index * code_time + settle
-        end = start + (index + 1) * code_time + slack
-        rise = rises[(rises >= begin) & (rises < end)]
-        fall = falls[(falls >= begin) & (falls < end)]
-        highs = [after - before for before in rise for after in fall[fall > before][:1]]
-        lows = [after - before for before in fall for after in rise[rise > before][:1]]
-        if highs:
-            high = highs[-1]
-        elif lows:
-            high = period - lows[-1]
-        else:
-            raise PhaseError(f"code window {index}: no whole pulse between its settling and the next step")
-        if not 0 < high < period:
-            raise PhaseError(f"code window {index}: a pulse of {high:.4e} s in a period of {period:.4e} s")
-        duty.append(high / period)
-    return np.array(duty)
 
 
 def window_stats(t, v, count, start=START, code_time=CODE_TIME, settle=PERIOD, period=PERIOD):
@@ -302,13 +249,11 @@ def check_part(folder, job, log, stop):
         raise PhaseError(f"ngspice exited with {job.returncode} in {folder}")
     if re.search(r"\berror\b|aborted|timestep too small", text, re.I):
         raise PhaseError(f"ngspice reported a failure in {folder}")
-    wave = read_waveform(folder / "pi_wave.txt", stop)
-    wave["delay"] = read_waveform(folder / "delay_wave.txt", stop, DELAY_COLUMNS)
-    return wave, usage.ru_utime + usage.ru_stime
+    return read_waveform(folder / "pi_wave.txt", stop), usage.ru_utime + usage.ru_stime
 
 
-def measure_edges(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP):
-    """clk and clkb edges from ck0 at every pi code, with the lane's load, at one corner.
+def inl_run(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP):
+    """The INL run: clk and clkb edges from ck0 at every pi code, with the lane's load, at one corner.
 
     jobs transients run at once, each stepping one run of consecutive codes every 2 ns. codes
     (first, last) limits the runs to that range, last included, and then no linearity is given.
@@ -354,36 +299,23 @@ def part_figures(wave, count):
         "clk_edge": window_edges(crossings(t, wave["v(clk)"], level), count, stop=t[-1]),
         "clkb_edge": window_edges(crossings(t, wave["v(clkb)"], level), count, stop=t[-1]),
         "clk_fall": window_edges(crossings(t, wave["v(clk)"], level, rising=False), count, stop=t[-1]),
+        "clkb_fall": window_edges(crossings(t, wave["v(clkb)"], level, rising=False), count, stop=t[-1]),
         "out_edge": window_edges(crossings(t, differential, 0.0), count, stop=t[-1]),
     }
     part["swing"], _ = window_stats(t, differential, count)
     _, part["common"] = window_stats(t, (wave["v(out_p)"] + wave["v(out_n)"]) / 2, count)
-
-    delay_wave = wave["delay"]
-    for phase, clock in (("ev", "clk"), ("od", "clkb")):
-        edges = crossings(delay_wave["time"], delay_wave[f"v({clock})"], level)
-        delayed = crossings(delay_wave["time"], delay_wave[f"v({clock}_d)"], level)
-        falls = crossings(delay_wave["time"], delay_wave[f"v({clock}_d)"], level, rising=False)
-        copy = crossings(delay_wave["time"], delay_wave[f"v({clock}_e)"], level)
-        part[f"data_clock_delay_{phase}"] = window_delays(edges, delayed, count)
-        part[f"error_clock_delay_{phase}"] = window_delays(edges, copy, count)
-        part[f"data_clock_duty_{phase}"] = window_duty(delayed, falls, count, slack=DUTY_SLACK)
     return part, mean_power(t, wave["i(vpi)"], wave["v(vdd_pi)"]), mean_power(t, wave["i(vckbuf)"], wave["v(vdd_ckbuf)"])
 
 
 def edge_figures(waves, limited=False):
-    """Every figure of the stepped runs; waves holds (codes, waveform) of each run.
+    """Every figure of the INL runs; waves holds (codes, waveform) of each run.
 
     The first code of a run comes from the operating point. A code is read in the window of the
     run that steps into it where there is one, and the two readings of its clk edge are compared.
-    The delay tables are taken over the same windows, each by the delay code it held, so a split
-    into runs of 64 codes reads every pair of pi and delay code as one run does. Every window's
-    data-clock delay and duty are also given run by run, in window order. limited marks runs over
-    part of the codes, whose first code counts as measured and which get no linearity.
+    limited marks runs over part of the codes, whose first code counts as measured and which get
+    no linearity.
     """
-    names = ("clk_edge", "clkb_edge", "clk_fall", "out_edge", "swing", "common")
-    delays = ("data_clock_delay_ev", "data_clock_delay_od", "error_clock_delay_ev", "error_clock_delay_od",
-              "data_clock_duty_ev", "data_clock_duty_od")
+    names = ("clk_edge", "clkb_edge", "clk_fall", "clkb_fall", "out_edge", "swing", "common")
     parts, powers, ckbuf_powers = [], [], []
     for run, wave in waves:
         part, power, ckbuf_power = part_figures(wave, len(run))
@@ -409,20 +341,6 @@ def edge_figures(waves, limited=False):
             repeat.append(abs((difference + PERIOD / 2) % PERIOD - PERIOD / 2))
     if np.any(np.isnan(figures["clk_edge"][measured])):
         raise PhaseError("a code was not measured")
-
-    # DELAY LINES
-    windows = [read[code] for code in measured]
-    readings = {name: np.array([parts[number][name][index] for number, index in windows]) for name in delays}
-    held = [index for _, index in windows]
-    if set(np.array(held) % DELAY_CODES) == set(range(DELAY_CODES)):
-        for name in delays:
-            if not name.startswith("error"):
-                figures[name] = delay_table(readings[name], held)
-    for phase in ("ev", "od"):
-        figures[f"error_clock_delay_{phase}"] = float(np.mean(readings[f"error_clock_delay_{phase}"]))
-        figures[f"data_clock_runs_{phase}"] = [parts[number][f"data_clock_delay_{phase}"] for number in range(len(parts))]
-        figures[f"data_clock_duty_runs_{phase}"] = [parts[number][f"data_clock_duty_{phase}"]
-                                                    for number in range(len(parts))]
 
     figures.update(
         codes=np.array(measured),

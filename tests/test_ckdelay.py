@@ -1,12 +1,15 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from jeweleye.ckdelay import (CODE_TIME, PERIOD, START, DelayError, code_delays, crossings, figures, measure,
-                              paired_delays, pin_sources, read_waveform)
+from jeweleye import ckdelay
+from jeweleye.ckdelay import (CODE_TIME, PERIOD, START, DelayError, crossings, delay_figures, drive_phase, figures,
+                              path_delays, read_waveform, settled_delays)
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 RAMP = 40e-12
 VDD = 1.8
 PHASE = 0.47e-9  # clk rises this long after each whole nanosecond
@@ -62,10 +65,16 @@ LINE = 50e-12 + np.arange(8) * 4e-12
 
 # DELAYS
 
+def measure(wave, count):
+    found = path_delays(wave, count)
+    return {"ev": found["rise_ev"], "od": found["rise_od"], **found}
+
+
 def test_delay_of_every_code():
     found = measure(stepped_wave(LINE, LINE + 1.5e-12), count=8)
     assert np.allclose(found["ev"], LINE, atol=0.05e-12)
     assert np.allclose(found["od"], LINE + 1.5e-12, atol=0.05e-12)
+    assert np.allclose(found["source"], PHASE, atol=0.05e-12)
 
 
 def test_step_of_twice_the_size_reads_twice():
@@ -79,12 +88,12 @@ def test_delay_longer_than_half_a_period():
     assert np.allclose(found["ev"], delays, atol=0.05e-12)
 
 
-def test_rising_edges_are_timed_not_the_falling_ones():
-    # clk_d is high for 30 % of the period, so its falling edge is 200 ps early against clk's
-    found = measure(stepped_wave(LINE, LINE, duty_ev=0.3), count=8)
+def test_falling_edges_give_the_fall_path():
+    # clk_d is high for 55 % of the period, so it falls 50 ps later behind the clkb rise than it rises
+    found = measure(stepped_wave(LINE, LINE, duty_ev=0.55), count=8)
     assert np.allclose(found["ev"], LINE, atol=0.05e-12)
-    assert np.allclose(found["duty_ev"], 0.3, atol=1e-4)
-    assert np.allclose(found["duty_od"], 0.5, atol=1e-4)
+    assert np.allclose(found["fall_ev"], LINE + 50e-12, atol=0.05e-12)
+    assert np.allclose(found["fall_od"], LINE, atol=0.05e-12)
 
 
 def test_even_and_odd_are_not_swapped():
@@ -92,21 +101,10 @@ def test_even_and_odd_are_not_swapped():
     assert np.allclose(found["od"] - found["ev"], 20e-12, atol=0.05e-12)
 
 
-def test_copy_delay_and_data_clock_behind_it():
+def test_copy_delay_of_both_clocks():
     found = measure(stepped_wave(LINE, LINE + 1.5e-12, copy_ev=45e-12, copy_od=61e-12), count=8)
     assert np.allclose(found["copy_ev"], 45e-12, atol=0.05e-12)
     assert np.allclose(found["copy_od"], 61e-12, atol=0.05e-12)
-    assert np.allclose(found["ev"] - found["copy_ev"], LINE - 45e-12, atol=0.05e-12)
-    assert np.allclose(found["od"] - found["copy_od"], LINE + 1.5e-12 - 61e-12, atol=0.05e-12)
-
-
-def test_data_clock_ahead_of_its_copy_pairs_with_the_same_cycle():
-    # clk_d leads clk_e by 6 ps at code 0, which a pairing of clk_d against clk_e would read as 994 ps
-    found = measure(stepped_wave(LINE, LINE, copy_ev=56e-12, copy_od=56e-12), count=8)
-    figure = figures({name: found[name] for name in ("ev", "od", "copy_ev", "copy_od", "duty_ev", "duty_od",
-                                                     "power")})
-    assert figure["behind_copy_code0"] == pytest.approx(-6e-12, abs=0.05e-12)
-    assert figure["behind_copy_least"] == pytest.approx(-6e-12, abs=0.05e-12)
 
 
 def test_power_of_each_code():
@@ -116,22 +114,127 @@ def test_power_of_each_code():
 
 
 def test_skipped_edge_fails():
-    with pytest.raises(DelayError, match="0 delayed edges"):
-        measure(stepped_wave(LINE, LINE, drop=START + 3 * CODE_TIME + 1e-9), count=8)
+    with pytest.raises(DelayError, match="code 3: no delayed edge"):
+        measure(stepped_wave(LINE, LINE, drop=START + 3 * CODE_TIME + 1.5e-9), count=8)
 
 
-def test_skipped_source_edge_fails():
-    t = np.arange(0, 5e-9, 1e-12)
-    source = np.array([0.5e-9, 1.5e-9, 3.5e-9])
-    with pytest.raises(DelayError, match="skipped"):
-        paired_delays(source, source + 50e-12, 0, 5e-9)
+def test_source_edge_before_the_code_settled_fails():
+    source = START + np.array([0.2e-9, 1.2e-9, 2.5e-9, 3.5e-9])
+    with pytest.raises(DelayError, match="code 0: the source edge comes before the code settled"):
+        settled_delays(source, source + 850e-12, 2)
 
 
-def test_code_with_no_whole_pair_fails():
-    # a delay that leaves every delayed edge past the next code step
-    source = np.arange(0.2e-9, 8e-9, PERIOD) + START
-    with pytest.raises(DelayError, match="code 0"):
-        code_delays(source, source + 990e-12, 2)
+def test_delayed_edge_is_read_from_one_period_after_the_step():
+    source = START + np.array([0.5e-9, 1.5e-9])
+    found = settled_delays(source, np.array([source[0] + 50e-12, source[1] + 52e-12]), 1)
+    assert found == pytest.approx([52e-12])
+
+
+def test_delay_past_a_period_fails():
+    source = START + np.array([0.35e-9, 2.35e-9])
+    with pytest.raises(DelayError, match="within a period"):
+        settled_delays(source, START + np.array([1.4e-9, 3.4e-9]), 2)
+
+
+# TABLES
+
+def inl_clocks(skew=3e-12, low=0.49):
+    """clk rising at 100 ps plus one step a code, clkb falling skew later and rising low periods after that."""
+    clk = (100e-12 + np.arange(128) * PERIOD / 128) % PERIOD
+    clkb_fall = (clk + skew) % PERIOD
+    return {"clk_edge": clk, "clk_fall": (clk + 0.5 * PERIOD) % PERIOD, "clkb_fall": clkb_fall,
+            "clkb_edge": (clkb_fall + low * PERIOD) % PERIOD}
+
+
+def line_paths(ev, od):
+    return {"rise_ev": ev, "rise_od": od, "fall_ev": ev + 1e-12, "fall_od": od,
+            "copy_ev": np.full(64, 250e-12), "copy_od": np.full(64, 251e-12), "power": np.full(64, 1e-3)}
+
+
+def test_table_adds_the_clock_skew_to_the_line():
+    ev = 260e-12 + 4e-12 * np.arange(64)
+    found = delay_figures(line_paths(ev, ev + 2e-12), inl_clocks(skew=3e-12))
+    assert found["data_clock_delay_ev"] == pytest.approx(ev + 3e-12, abs=0.001e-12)
+    # clkb_d follows the clk fall, which comes 0.01 period less 3 ps after the clkb rise
+    assert found["data_clock_delay_od"] == pytest.approx(ev + 2e-12 + 0.01 * PERIOD - 3e-12, abs=0.001e-12)
+    assert found["error_clock_delay_ev"] == pytest.approx(253e-12, abs=0.001e-12)
+    assert found["copy_delay_ev"] == pytest.approx(np.full(64, 253e-12), abs=0.001e-12)
+
+
+def test_clkb_falling_before_clk_gives_a_smaller_delay():
+    ev = 260e-12 + 4e-12 * np.arange(64)
+    early = delay_figures(line_paths(ev, ev), inl_clocks(skew=-3e-12))
+    late = delay_figures(line_paths(ev, ev), inl_clocks(skew=3e-12))
+    assert late["data_clock_delay_ev"] - early["data_clock_delay_ev"] == pytest.approx(np.full(64, 6e-12), abs=0.001e-12)
+
+
+def test_windows_follow_the_pi_codes_of_the_stepped_run():
+    # clkb falls 2 ps after clk from pi code 64 on, so the second pass reads 2 ps longer
+    ev = 260e-12 + 4e-12 * np.arange(64)
+    clocks = inl_clocks(skew=0.0)
+    clocks["clkb_fall"][64:] += 2e-12
+    found = delay_figures(line_paths(ev, ev), clocks)
+    run = found["data_clock_runs_ev"][0]
+    assert len(found["data_clock_runs_ev"]) == 1 and len(run) == 129
+    assert run[:64] == pytest.approx(ev, abs=0.001e-12)
+    assert run[64:128] == pytest.approx(ev + 2e-12, abs=0.001e-12)
+    assert run[128] == pytest.approx(ev[0], abs=0.001e-12)
+    assert found["data_clock_delay_ev"][1:] == pytest.approx(ev[1:] + 1e-12, abs=0.001e-12)
+
+
+def test_duty_from_the_source_low_time_and_both_paths():
+    ev = 260e-12 + 4e-12 * np.arange(64)
+    found = delay_figures(line_paths(ev, ev), inl_clocks(low=0.49))
+    # clk_d is high from the clkb fall plus the rise path to the clkb rise plus the fall path, 1 ps longer
+    assert found["data_clock_duty_ev"] == pytest.approx(np.full(64, 0.49 + 0.001), abs=1e-6)
+    assert found["data_clock_duty_od"] == pytest.approx(np.full(64, 0.5), abs=1e-6)
+
+
+def test_tables_refuse_incomplete_runs():
+    ev = 260e-12 + 4e-12 * np.arange(64)
+    clocks = inl_clocks()
+    del clocks["clkb_fall"]
+    with pytest.raises(DelayError, match="incomplete"):
+        delay_figures(line_paths(ev, ev), clocks)
+    clocks = inl_clocks()
+    clocks["clk_edge"][7] = float("nan")
+    with pytest.raises(DelayError, match="not finite"):
+        delay_figures(line_paths(ev, ev), clocks)
+    short = line_paths(ev, ev)
+    short["rise_od"] = short["rise_od"][:63]
+    with pytest.raises(DelayError, match="one reading"):
+        delay_figures(short, inl_clocks())
+
+
+# DRIVER
+
+def test_driver_places_the_clkb_fall_after_each_step():
+    inl = {"clkb_fall": [0.7e-9], "out_edge": [0.55e-9]}
+    phase = drive_phase(inl)
+    # the buffer lags its input by 150 ps, so the input crosses at 230 ps after a whole ns
+    crossing = (phase + ckdelay.DRIVE_LEAD + 0.25e-9) % PERIOD
+    assert crossing == pytest.approx(ckdelay.SOURCE_AT - 150e-12, abs=0.001e-12)
+
+
+def test_delay_run_refuses_incomplete_inl_figures(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("\n".join(f".subckt {cell} a b\n.ends" for cell in ckdelay.CELLS) + "\n")
+    with pytest.raises(DelayError, match="incomplete"):
+        ckdelay.delay_run(header, [netlist], tmp_path / "run", {"out_edge": [0.1e-9], "swing": [0.8], "common": [1.4]})
+    inl = {"out_edge": [0.1e-9], "clkb_fall": [0.3e-9], "swing": [float("nan")], "common": [1.4]}
+    with pytest.raises(DelayError, match="not finite"):
+        ckdelay.delay_run(header, [netlist], tmp_path / "run", inl)
+
+
+def test_delay_run_needs_every_cell(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt ckbuf a b\n.ends\n")
+    with pytest.raises(DelayError, match="lack bias"):
+        ckdelay.delay_run(header, [netlist], tmp_path / "run", {})
 
 
 def test_crossings_interpolate():
@@ -233,17 +336,6 @@ def test_incomplete_table_fails():
         figures(broken)
 
 
-# CODE PINS
-
-def test_pins_step_through_every_code_in_binary():
-    lines = pin_sources(range(4), start=0.0, code_time=1e-9)
-    assert lines[1] == "Rdelay0 drive0 delay0 1k"
-    assert lines[0] == ("Vdelay0 drive0 0 PWL(0 {vdd*0} 1.0000e-09 {vdd*0} 1.1000e-09 {vdd*1} "
-                        "2.0000e-09 {vdd*1} 2.1000e-09 {vdd*0} 3.0000e-09 {vdd*0} 3.1000e-09 {vdd*1})")
-    assert lines[2] == "Vdelay1 drive1 0 PWL(0 {vdd*0} 2.0000e-09 {vdd*0} 2.1000e-09 {vdd*1})"
-    assert lines[10] == "Vdelay5 drive5 0 PWL(0 {vdd*0})"
-
-
 # WAVEFORM FILES
 
 def test_good_waveform_reads_by_name():
@@ -267,14 +359,39 @@ def test_waveform_that_stops_early_fails():
 
 # BENCH DECK
 
-def test_bench_holds_the_interpolator_at_code_16():
-    # code 32q + k puts units 0 to k-1 on pair q+1 and the others on pair q
-    expected = [0] * 128
-    for unit in range(32):
-        expected[32 * (1 if unit < 16 else 0) + unit] = 1
-    tied = [None] * 128
-    for line in (Path(__file__).parent.parent / "benches/ckdelay.sp").read_text().splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0].startswith("Rc") and words[2] == f"c{words[0][2:]}":
-            tied[int(words[0][2:])] = 1 if words[1] == "code_one" else 0
-    assert tied == expected
+def clock_cells(text, cell, clocks):
+    """Instances of a subcircuit with a pin on one of the clocks: name, cell, and each clock pin's place."""
+    from jeweleye.extract import elements
+
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I).group(0)
+    found = {}
+    for line in elements(body)[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0].lower() != "x":
+            continue
+        nodes, model = [word.lower() for word in words[1:-1]], words[-1].lower()
+        places = {place: clocks[node] for place, node in enumerate(nodes) if node in clocks}
+        if places:
+            found[words[0].lower()] = (model, places)
+    return found
+
+
+def test_deck_places_every_demux_cell_on_the_data_clock():
+    demux = (ROOT / "circuits/demux.sp").read_text()
+    expected = clock_cells(demux, "demux", {"clk": "clk", "clkb": "clkb"})
+    late = expected.pop("xlate")
+    assert late[0] == "demux_late"
+    expected.update(clock_cells(demux, "demux_late", {"clk": "clk", "clkb": "clkb"}))
+    deck = ".subckt deck\n" + (ROOT / "benches/ckdelay.sp").read_text().split("\n", 1)[1] + "\n.ends\n"
+    placed = {name: cell for name, cell in clock_cells(deck, "deck", {"clk_d": "clk", "clkb_d": "clkb"}).items()
+              if cell[0].startswith("demux")}
+    assert placed == expected
+    assert set(placed) == {"xca", "xcb", "xp1", "xn1"}
+
+
+def test_deck_clocks_every_slicer_from_its_own_line():
+    deck = ".subckt deck\n" + (ROOT / "benches/ckdelay.sp").read_text().split("\n", 1)[1] + "\n.ends\n"
+    clocks = {"clk_d": "clk_d", "clkb_d": "clkb_d", "clk_e": "clk_e", "clkb_e": "clkb_e"}
+    slicers = {name: cell for name, cell in clock_cells(deck, "deck", clocks).items() if cell[0].startswith("slicer")}
+    assert slicers == {"xdata_ev": ("slicer_data", {2: "clk_d"}), "xdata_od": ("slicer_data", {2: "clkb_d"}),
+                       "xerr_ev": ("slicer_err", {2: "clk_e"}), "xerr_od": ("slicer_err", {2: "clkb_e"})}

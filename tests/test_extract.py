@@ -345,32 +345,43 @@ def test_data_clock_delay_round_trips(tmp_path):
 
 # DELAY LINE FROM THE INTERPOLATOR'S RUN
 
-def stepped_found(ev=None, od=None):
+def inl_found():
+    return {"clk_edge": np.full(128, 1e-10), "clkb_edge": np.full(128, 6e-10), "clk_duty": np.full(128, 0.5),
+            "repeat": 0.0, "cpu_seconds": 100.0}
+
+
+def delay_found(ev=None, od=None):
     codes = np.arange(64)
-    return {"clk_edge": np.full(128, 1e-10), "clkb_edge": np.full(128, 6e-10), "clk_duty": np.full(128, 0.5), "repeat": 0.0,
-            "data_clock_delay_ev": 100e-12 + 4e-12 * codes if ev is None else ev,
+    return {"data_clock_delay_ev": 100e-12 + 4e-12 * codes if ev is None else ev,
             "data_clock_delay_od": 102e-12 + 4e-12 * codes if od is None else od,
             "error_clock_delay_ev": 90e-12, "error_clock_delay_od": 91e-12,
-            "data_clock_runs_ev": [100e-12 + 4e-12 * (np.arange(65) % 64), 100e-12 + 4e-12 * (np.arange(65) % 64)],
-            "data_clock_runs_od": [102e-12 + 4e-12 * (np.arange(65) % 64), 102e-12 + 4e-12 * (np.arange(65) % 64)],
-            "data_clock_duty_runs_ev": [0.5 + 0.0005 * (np.arange(65) % 64)] * 2,
-            "data_clock_duty_runs_od": [np.full(65, 0.49)] * 2,
-            "cpu_seconds": 400.0}
+            "data_clock_runs_ev": [100e-12 + 4e-12 * (np.arange(129) % 64)],
+            "data_clock_runs_od": [102e-12 + 4e-12 * (np.arange(129) % 64)],
+            "data_clock_duty_runs_ev": [0.5 + 0.0005 * (np.arange(129) % 64)],
+            "data_clock_duty_runs_od": [np.full(129, 0.49)],
+            "cpu_seconds": 50.0}
 
 
-def test_interpolator_run_gives_the_delay_line(monkeypatch, tmp_path):
-    from jeweleye import pi_phase
+def test_interpolator_runs_give_the_delay_line(monkeypatch, tmp_path):
+    from jeweleye import ckdelay, pi_phase
 
     asked = {}
 
-    def measure_edges(header, netlists, workdir, **options):
+    def inl_run(header, netlists, workdir, **options):
         asked.update(options)
-        return stepped_found()
+        return inl_found()
 
-    monkeypatch.setattr(pi_phase, "measure_edges", measure_edges)
+    def delay_run(header, netlists, workdir, inl, **options):
+        asked["inl"] = inl
+        return delay_found()
+
+    monkeypatch.setattr(pi_phase, "inl_run", inl_run)
+    monkeypatch.setattr(ckdelay, "delay_run", delay_run)
     setup = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", workdir=tmp_path)
     edges = extract.interpolator_edges(setup)
     assert asked["jobs"] == extract.PI_PARTS == 1
+    assert asked["inl"]["cpu_seconds"] == 100.0
+    assert edges["seconds"] == pytest.approx(150.0)
     found = extract.delay_line_figures(edges)
     assert found["ckdelay_range_ps"] == pytest.approx(252.0)
     assert found["ckdelay_step_max_ps"] == pytest.approx(4.0)
@@ -412,12 +423,13 @@ def test_delay_line_takes_the_worse_pass_not_the_mean():
     assert found["ckdelay_behind_clk_e_code0_ps"] == pytest.approx(10.0)
 
 
-def test_interpolator_run_without_the_duty_table_fails(monkeypatch, tmp_path):
-    from jeweleye import pi_phase
+def test_delay_run_without_the_duty_table_fails(monkeypatch, tmp_path):
+    from jeweleye import ckdelay, pi_phase
 
-    found = stepped_found()
+    found = delay_found()
     del found["data_clock_duty_runs_od"]
-    monkeypatch.setattr(pi_phase, "measure_edges", lambda *args, **options: found)
+    monkeypatch.setattr(pi_phase, "inl_run", lambda *args, **options: inl_found())
+    monkeypatch.setattr(ckdelay, "delay_run", lambda *args, **options: found)
     setup = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", workdir=tmp_path)
     with pytest.raises(ExtractError, match="duty"):
         extract.interpolator_edges(setup)

@@ -238,31 +238,6 @@ def test_edge_one_ps_from_a_window_end_is_found_once(jump):
 
 # DATA-CLOCK DELAY
 
-def delay_train(count, delay_of_code, phase=0.3e-9):
-    """Input edges every period and delayed ones behind them, the delay code stepping with each window."""
-    stop = pi_phase.START + count * pi_phase.CODE_TIME + pi_phase.PERIOD
-    edges = np.arange(phase, stop, pi_phase.PERIOD)
-    window = np.clip(((edges - pi_phase.START) // pi_phase.CODE_TIME).astype(int), 0, count - 1)
-    delayed = edges + np.array([delay_of_code(index % pi_phase.DELAY_CODES) for index in window])
-    return edges, delayed
-
-
-@pytest.mark.parametrize("base", [40e-12, 700e-12])
-def test_delay_table_of_a_known_line(base):
-    count = 129
-    edges, delayed = delay_train(count, lambda code: base + 4e-12 * code)
-    delays = pi_phase.window_delays(edges, delayed, count)
-    table = pi_phase.delay_table(delays, np.arange(count))
-    assert table == pytest.approx(base + 4e-12 * np.arange(64), abs=1e-15)
-
-
-def test_delay_without_delayed_edges_fails():
-    count = 129
-    edges, delayed = delay_train(count, lambda code: 50e-12)
-    with pytest.raises(pi_phase.PhaseError):
-        pi_phase.window_delays(edges, delayed[delayed < 100e-9], count)
-
-
 def test_delay_table_needs_every_code():
     with pytest.raises(pi_phase.PhaseError, match="no delay code 40"):
         pi_phase.delay_table(np.zeros(40), np.arange(40))
@@ -276,38 +251,19 @@ def test_delay_table_from_windows_of_two_runs():
     assert pi_phase.delay_table(values, windows) == pytest.approx(1e-12 * (np.arange(64) + 0.5), abs=1e-18)
 
 
-# DUTY
-
-def test_duty_of_each_window_from_a_whole_high_or_low_pulse():
-    count = 4
-    rises = np.arange(START + 0.3e-9, START + count * CODE_TIME + 2e-9, PERIOD)
-    duty = np.array([0.45, 0.5, 0.55, 0.6])
-    window = np.clip(((rises - START) // CODE_TIME).astype(int), 0, count - 1)
-    falls = rises + duty[window] * PERIOD
-    assert pi_phase.window_duty(rises, falls, count) == pytest.approx(duty, abs=1e-12)
-    # a clock that rises just after the window opens and falls after it closes leaves a whole low pulse
-    assert pi_phase.window_duty(rises + 0.65e-9, falls + 0.65e-9, count) == pytest.approx(duty, abs=1e-12)
-
-
-def test_window_without_a_whole_pulse_fails():
-    with pytest.raises(PhaseError, match="window 0: no whole pulse"):
-        pi_phase.window_duty(np.array([START + 1.1e-9]), np.array([START + 5e-9]), 1)
-
-
 # SPLIT RUNS
 
-def stepped_waves(run, phase_of_code, delay_of_code, resolution=2e-12):
-    """The interpolator run's two waveforms for one run of pi codes, the delay code stepping with its windows."""
+def stepped_waves(run, phase_of_code, resolution=2e-12):
+    """The INL run's waveform for one run of pi codes."""
     count = len(run)
     stop = START + count * CODE_TIME + TAIL
     t = np.arange(0.0, stop + resolution, resolution)
 
     def train(offset):
-        """Edges offset after ck0 at the pi code in force at each, and the delay of the delay code in force."""
+        """Edges offset after ck0 at the pi code in force at each."""
         base = CK0_CROSS + offset + PERIOD * np.arange(int(START / PERIOD) - 2, int(stop / PERIOD) + 1)
         guess = base + np.array([phase_of_code(run[index]) for index in window(base)])
-        edges = base + np.array([phase_of_code(run[index]) for index in window(guess)])
-        return edges, np.array([delay_of_code(index % pi_phase.DELAY_CODES) for index in window(edges)])
+        return base + np.array([phase_of_code(run[index]) for index in window(guess)])
 
     def window(instants):
         # a code reaches the edges 100 ps after its step, as the pins take that long to move
@@ -320,17 +276,13 @@ def stepped_waves(run, phase_of_code, delay_of_code, resolution=2e-12):
             corners_v += [0.0, VDD, VDD, 0.0]
         return np.interp(t, corners_t, corners_v)
 
-    rises, delay = train(0.0)
-    falls, delay_b = train(PERIOD / 2)
+    rises = train(0.0)
+    falls = train(PERIOD / 2)
     clk, clkb = clock(rises, PERIOD / 2), clock(falls, PERIOD / 2)
     supply = np.full(len(t), VDD)
     wave = {"time": t, "v(out_p)": clk, "v(out_n)": VDD - clk, "v(clk)": clk, "v(clkb)": clkb,
             "i(vpi)": np.full(len(t), -1e-3), "v(vdd_pi)": supply, "i(vckbuf)": np.full(len(t), -2e-3),
             "v(vdd_ckbuf)": supply}
-    wave["delay"] = {"time": t, "v(clk)": clk, "v(clkb)": clkb,
-                     "v(clk_d)": clock(rises + delay, 0.52 * PERIOD), "v(clkb_d)": clock(falls + delay_b, 0.48 * PERIOD),
-                     "v(clk_e)": clock(rises + 30e-12, PERIOD / 2), "v(clkb_e)": clock(falls + 31e-12, PERIOD / 2),
-                     "v(vdd_ckbuf)": supply}
     return wave
 
 
@@ -338,33 +290,22 @@ def test_two_runs_read_the_same_figures_as_one():
     def phase(code):
         return 100e-12 + code * STEP
 
-    def delay(code):
-        return 40e-12 + 4e-12 * code + 0.1e-12 * (code % 3)
-
-    one = pi_phase.edge_figures([(run, stepped_waves(run, phase, delay)) for run in code_runs(1)])
-    two = pi_phase.edge_figures([(run, stepped_waves(run, phase, delay)) for run in code_runs(2)])
+    one = pi_phase.edge_figures([(run, stepped_waves(run, phase)) for run in code_runs(1)])
+    two = pi_phase.edge_figures([(run, stepped_waves(run, phase)) for run in code_runs(2)])
     for found in (one, two):
         assert found["clk_edge"] == pytest.approx((100e-12 + np.arange(CODES) * STEP) % PERIOD, abs=0.01e-12)
-        assert found["data_clock_delay_ev"] == pytest.approx(delay(np.arange(64)), abs=0.01e-12)
-        assert found["data_clock_delay_od"] == pytest.approx(delay(np.arange(64)), abs=0.01e-12)
-        assert found["error_clock_delay_ev"] == pytest.approx(30e-12, abs=0.01e-12)
-        assert found["error_clock_delay_od"] == pytest.approx(31e-12, abs=0.01e-12)
-        assert found["data_clock_duty_ev"] == pytest.approx(np.full(64, 0.52), abs=1e-5)
-        assert found["data_clock_duty_od"] == pytest.approx(np.full(64, 0.48), abs=1e-5)
+        assert found["clkb_edge"] == pytest.approx((600e-12 + np.arange(CODES) * STEP) % PERIOD, abs=0.01e-12)
         assert found["repeat"] < 0.01e-12
     assert list(one["codes"]) == list(two["codes"]) == list(range(CODES))
 
 
-def test_runs_that_miss_a_delay_code_give_no_table():
+def test_limited_run_counts_its_first_code():
     def phase(code):
         return 100e-12 + code * STEP
 
-    runs = code_runs(1, 0, 40)
-    found = pi_phase.edge_figures([(run, stepped_waves(run, phase, lambda code: 50e-12)) for run in runs],
-                                  limited=True)
-    assert "data_clock_delay_ev" not in found and "data_clock_duty_od" not in found
-    assert found["error_clock_delay_ev"] == pytest.approx(30e-12, abs=0.01e-12)
+    found = pi_phase.edge_figures([(run, stepped_waves(run, phase)) for run in code_runs(1, 0, 40)], limited=True)
     assert list(found["codes"]) == list(range(41))
+    assert "clk_inl" not in found
 
 
 # DECK
@@ -386,14 +327,15 @@ def clock_cells(text, cell, clocks):
     return found
 
 
-def test_deck_places_every_demux_cell_on_the_data_clock():
-    demux = (ROOT / "circuits/demux.sp").read_text()
-    expected = clock_cells(demux, "demux", {"clk": "clk", "clkb": "clkb"})
-    late = expected.pop("xlate")
-    assert late[0] == "demux_late"
-    expected.update(clock_cells(demux, "demux_late", {"clk": "clk", "clkb": "clkb"}))
-    deck = ".subckt deck\n" + (ROOT / "benches/pi.sp").read_text().split("\n", 1)[1] + "\n.ends\n"
-    placed = {name: cell for name, cell in clock_cells(deck, "deck", {"clk_d": "clk", "clkb_d": "clkb"}).items()
-              if cell[0].startswith("demux")}
-    assert placed == expected
-    assert set(placed) == {"xca", "xcb", "xp1", "xn1"}
+def test_deck_loads_clk_and_clkb_with_the_first_stage_of_both_lines():
+    path = (ROOT / "circuits/ckdelay.sp").read_text()
+    line = clock_cells(path, "ckdelay_path", {"in": "in"})
+    assert line == {"x1": ("ckdelay_inv", {0: "in"})}
+    text = (ROOT / "benches/pi.sp").read_text()
+    stand_in = clock_cells(text, "ckdelay_input", {"clk": "clk", "clkb": "clkb"})
+    assert stand_in == {"xp1": ("ckdelay_inv", {0: "clkb"}), "xn1": ("ckdelay_inv", {0: "clk"})}
+    top = re.sub(r"^\.subckt.*?^\.ends\s\S+", "", text.split("\n", 1)[1], flags=re.M | re.S | re.I)
+    lines = clock_cells(".subckt deck\n" + top + "\n.ends\n", "deck", {"clk": "clk", "clkb": "clkb"})
+    assert lines == {"xckbuf": ("ckbuf", {2: "clk", 3: "clkb"}),
+                     "xckdelay_e": ("ckdelay_input", {0: "clk", 1: "clkb"}),
+                     "xckdelay": ("ckdelay_input", {0: "clk", 1: "clkb"})}
