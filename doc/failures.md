@@ -596,7 +596,8 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the start and at the end of the run. With a 60 ns wait it read 2.85 ps apart, codes 1 to 50
   moved 1.0 to 1.3 ps earlier and codes above 96 less than 0.05 ps, for 19 % more CPU time
   (636 CPU s, the stepped run alone with the wait changed, schematic). Settling to 0.3 ps would need about
-  230 ns, so the run keeps its 10 ns wait. The extraction bench prints the code-0 repeat
+  230 ns, so the run keeps its 10 ns wait, and the INL run that replaced it keeps it too (2.68,
+  5.46 and 2.78 ps at tt, ss_hot and ff_cold). The extraction bench prints the code-0 repeat
   (`clk_code0_repeat_ps`); the model bench does not print it yet. The bias is part of the INL
   figures until the run starts settled.
 - **Limiting run decayed on one side.** The first overdrive started at its negative level, so the
@@ -723,6 +724,49 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ss_hot | 725.7 | 700.9 | 24.9 | 10 |
   | ff_cold | 392.1 | 555.9 | -163.8 | 0 |
 
+- **Stepped pi run split into an INL run and a delay run (delay figures open).** The stepped run
+  carried about 1,000 transistors for 267 ns, although clk and clkb see only the first inverter of
+  each delay line. It is now two runs.
+  - The INL run keeps the pi, bias and ckbuf, the 2 ns code slot, the 10 ns start, the 16 ps limit
+    and all 129 windows. Each delay line is replaced by its first inverter, its load bank and the
+    next inverter, and the data line's bank still steps with the pi code. The pi bench, pi_fit and
+    the extraction take their clk edges from it.
+  - The delay run drops the pi. A sine through the pi's 700 ohm loads and 100 fF, at the INL run's
+    code-0 swing and common mode, drives the ckbuf, and both lines keep their slicers and demux
+    cells. Each delay code is held for 2 ns and read once. clk_d follows clkb and clkb_d follows clk
+    through five inversions, so each window's delay behind clk is the INL run's clkb fall behind clk
+    at that window's pi code plus the line's delay behind that clkb fall. The error clocks and the
+    duty are taken the same way.
+
+  We compared both against the old stepped run on the same corner files (schematic, scratch
+  scripts calling the run functions, one ngspice thread each, a shared machine). The INL figures
+  hold within tolerance, apart from a few codes at ff_cold where the pi's own output crossing
+  (out_edge, ahead of the load) moved by as much as clk did:
+
+  | corner | clk edge | clkb edge | clk fall | out_edge | stepped duty (%) | clk_code0_repeat_ps | INL at clk |
+  |---|---|---|---|---|---|---|---|
+  | tt | within 0.14 ps | within 0.11 ps | within 0.07 ps | within 0.04 ps | 50.078, 50.078 | 2.68, 2.68 | 5.94, 5.93 ps |
+  | ss_hot | within 0.08 ps | within 0.12 ps | within 0.13 ps | within 0.02 ps | 49.919, 49.920 | 5.45, 5.46 | 18.13, 18.12 ps |
+  | ff_cold | within 0.44 ps (8 codes over 0.2) | within 0.52 ps | within 0.61 ps | within 0.47 ps | 50.351, 50.352 | 2.85, 2.78 | 10.10, 10.08 ps |
+
+  The delay figures do not hold within 0.2 ps. The tables moved by up to 0.52, 1.98 and 0.94 ps at
+  tt, ss_hot and ff_cold (0.5 ps early on average at ss_hot), the error clocks by up to 0.24 ps
+  and the clk_d duty table by up to 0.27, 0.57 and 0.10 %. The old run met every delay code at two pi codes, and the
+  demux divider's state at the timed edge changed with the pi phase, so its own two passes already
+  differed by up to 0.47 ps at tt and 1.9 ps at ss_hot. The new run reads one state a code.
+
+  | corner | ckdelay_range_ps | ckdelay_step_max_ps | ckdelay_step_min_ps | behind clk_e at code 0 (ps) | duty (%) |
+  |---|---|---|---|---|---|
+  | tt | 248.21, 248.15 | 4.80, 4.95 | 2.99, 2.93 | 13.00, 12.79 | 49.28 to 51.74, 49.47 to 51.54 |
+  | ss_hot | 287.79, 287.38 | 7.99, 7.03 | 2.06, 2.67 | 16.04, 16.13 | 49.64 to 54.65, 50.00 to 54.12 |
+  | ff_cold | 204.39, 205.28 | 4.35, 4.65 | 1.81, 1.11 | 10.96, 10.58 | 48.74 to 50.77, 48.97 to 50.33 |
+
+  Each pair is the old run and then the new one. No step reversed in either. The step at ss_hot
+  fell by 0.96 ps and the range at ff_cold rose by 0.89 ps, both away from their limits, so these
+  rows must not be read as new margin until the delay run meets every divider state that the lane
+  meets. A hold of 3 ns with two readings of each code would cover two states of both clocks for
+  about half as much CPU again.
+
 ## CI time
 
 - **CI over its 35 minutes (open).** The whole CI run of 686a5ff took 3211 s on 8 cores. We cut
@@ -734,4 +778,8 @@ changed. Figures are from the schematic unless an entry says otherwise.
   part and 1170 to 1220 CPU s of transistor lane), and the planted faults 1914 s more,
   because the DAC slip reruns the model bench at all three corners (940 to 990 s each, two at a
   time, then the third). The whole run took 4340 s.
-
+- **Stepped pi run split in two.** The old stepped run took 634, 613 and 676 CPU s at tt, ss_hot and
+  ff_cold on a shared machine. The INL run took 236, 196 and 209 s and the delay run 183, 158 and
+  185 s on the same corner files, 419, 354 and 394 s together, which is still above the 170 s a
+  corner that the model part's budget needs. The INL run still steps 129 windows of 2 ns and the
+  delay run 64, so a shorter slot is the next lever. See "Model extraction" for the figures.
