@@ -751,9 +751,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
 
   The delay figures do not hold within 0.2 ps. The tables moved by up to 0.52, 1.98 and 0.94 ps at
   tt, ss_hot and ff_cold (0.5 ps early on average at ss_hot), the error clocks by up to 0.24 ps
-  and the clk_d duty table by up to 0.27, 0.57 and 0.10 %. The old run met every delay code at two pi codes, and the
-  demux divider's state at the timed edge changed with the pi phase, so its own two passes already
-  differed by up to 0.47 ps at tt and 1.9 ps at ss_hot. The new run reads one state a code.
+  and the clk_d duty table by up to 0.27, 0.57 and 0.10 %. The old run met every delay code at
+  two pi codes, and its own two passes already differed by up to 0.47 ps at tt and 1.9 ps at
+  ss_hot. Part of this is the demux divider. In a scratch run of the delay deck that held codes 32
+  to 63 for 6 ns each (schematic, tt and ss_hot), clk_d behind the clkb fall repeats every four
+  cycles from the second cycle after a step, over 1.0 ps peak to peak at both corners, and clkb_d
+  over 0.5 and 0.3 ps. The first cycle after a step reads up to 0.8 ps off the four-cycle mean.
+  The old run timed each window on whichever cycle the pi phase gave, and the new run times clk_d
+  on the second cycle and clkb_d on the first. That spread does not explain the old run's
+  readings above code 33 at ss_hot. Taken on the line alone (clkb fall to clk_d, clk fall to
+  clkb_d), they lie up to 2.4 ps away from the new run's, mostly later, in both passes and for
+  both clocks, while below code 33 the two agree within about 0.2 ps. The cause is not found.
 
   | corner | ckdelay_range_ps | ckdelay_step_max_ps | ckdelay_step_min_ps | behind clk_e at code 0 (ps) | duty (%) |
   |---|---|---|---|---|---|
@@ -764,8 +772,9 @@ changed. Figures are from the schematic unless an entry says otherwise.
   Each pair is the old run and then the new one. No step reversed in either. The step at ss_hot
   fell by 0.96 ps and the range at ff_cold rose by 0.89 ps, both away from their limits, so these
   rows must not be read as new margin until the delay run meets every divider state that the lane
-  meets. A hold of 3 ns with two readings of each code would cover two states of both clocks for
-  about half as much CPU again.
+  meets. That needs a hold of 5 ns a code, which costs about as much as the old stepped run. The
+  table should then be the mean over the four states, with their spread given as a figure of its
+  own.
 
 ## CI time
 
