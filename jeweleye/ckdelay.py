@@ -10,16 +10,14 @@ from jeweleye import pi_phase
 from jeweleye.pi_phase import CK0_CROSS, CODE_TIME, PERIOD, START, TAIL, crossings, delay_sources, delay_table
 
 ROOT = Path(__file__).resolve().parent.parent
-BITS = pi_phase.DELAY_BITS
 CODES = pi_phase.DELAY_CODES
 MAX_STEP = 16e-12
 SETTLE = 0.3e-9  # from a code step to the first source edge that may be timed; the code buffers settle within it
-READ_FROM = PERIOD  # delayed edges are read from here after each step, as the stepped pi run read them
-# The driver puts the first clkb fall 0.33 ns after each step. Then the clk_d edge read at every
-# code follows the clkb fall 1.33 ns after the step and the clkb_d edge the clk fall at 0.83 ns,
-# from code 0 to code 63 at every corner (line delays of 0.2 to 0.64 ns), so no code is read on
-# another cycle than its neighbours.
-SOURCE_AT = 0.33e-9
+# The driver aims the first clkb fall 0.4 ns after each step, and it landed within 60 ps of that at
+# every corner. Every code is then timed on the first cycle after it settled, clk_d behind a clkb
+# fall near 0.4 ns and clkb_d behind a clk fall near 0.9 ns, and both end before the next step
+# with line delays of up to 0.64 ns. A later cycle would not fit in 2 ns for clkb_d.
+SOURCE_AT = 0.4e-9
 DECK = ROOT / "benches/ckdelay.sp"
 CELLS = ("bias", "ckbuf", "ckdelay", "slicer_data", "slicer_err", "demux")
 COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(clkb_d)", "i(vckdelay)",
@@ -80,24 +78,24 @@ def read_waveform(path, stop):
         raise DelayError(str(error)) from None
 
 
-def settled_delays(source, delayed, count, start=START, code_time=CODE_TIME, read_from=READ_FROM):
-    """Delay of each code's first delayed edge from read_from after its step behind the source edge before it.
+def settled_delays(source, delayed, count, start=START, code_time=CODE_TIME, settle=SETTLE):
+    """Delay of the delayed edge that follows each code's first source edge after the code settled.
 
-    The source edge must come after the code settled and the delayed edge before the next step, so
-    each reading holds one code.
+    The delayed edge must come within a period and before the next step, so each reading holds
+    one code.
     """
     found = []
     for index in range(count):
         step = start + index * code_time
-        after = delayed[(delayed >= step + read_from) & (delayed < step + code_time)]
-        if not len(after):
-            raise DelayError(f"code {index}: no delayed edge between {1e9 * read_from:.2f} ns and the next step")
-        before = source[source < after[0]]
-        if not len(before) or after[0] - before[-1] >= PERIOD:
-            raise DelayError(f"code {index}: no source edge within a period before the delayed edge")
-        if before[-1] < step + SETTLE:
-            raise DelayError(f"code {index}: the source edge comes before the code settled")
-        found.append(after[0] - before[-1])
+        edges = source[(source >= step + settle) & (source < step + code_time)]
+        if not len(edges):
+            raise DelayError(f"code {index}: no source edge between its settling and the next step")
+        after = delayed[delayed > edges[0]]
+        if not len(after) or after[0] - edges[0] >= PERIOD:
+            raise DelayError(f"code {index}: no delayed edge within a period of the source edge")
+        if after[0] >= step + code_time:
+            raise DelayError(f"code {index}: the delayed edge falls after the next step")
+        found.append(after[0] - edges[0])
     return np.array(found)
 
 

@@ -93,7 +93,8 @@ def test_falling_edges_give_the_fall_path():
     found = measure(stepped_wave(LINE, LINE, duty_ev=0.55), count=8)
     assert np.allclose(found["ev"], LINE, atol=0.05e-12)
     assert np.allclose(found["fall_ev"], LINE + 50e-12, atol=0.05e-12)
-    assert np.allclose(found["fall_od"], LINE, atol=0.05e-12)
+    steady = measure(stepped_wave(np.full(8, 60e-12), np.full(8, 60e-12), duty_od=0.45), count=8)
+    assert np.allclose(steady["fall_od"], 10e-12, atol=0.05e-12)
 
 
 def test_even_and_odd_are_not_swapped():
@@ -115,19 +116,25 @@ def test_power_of_each_code():
 
 def test_skipped_edge_fails():
     with pytest.raises(DelayError, match="code 3: no delayed edge"):
-        measure(stepped_wave(LINE, LINE, drop=START + 3 * CODE_TIME + 1.5e-9), count=8)
+        measure(stepped_wave(LINE, LINE, drop=START + 3 * CODE_TIME + 0.5e-9), count=8)
 
 
-def test_source_edge_before_the_code_settled_fails():
-    source = START + np.array([0.2e-9, 1.2e-9, 2.5e-9, 3.5e-9])
-    with pytest.raises(DelayError, match="code 0: the source edge comes before the code settled"):
-        settled_delays(source, source + 850e-12, 2)
-
-
-def test_delayed_edge_is_read_from_one_period_after_the_step():
-    source = START + np.array([0.5e-9, 1.5e-9])
+def test_first_source_edge_after_settling_is_read():
+    source = START + np.array([0.2e-9, 1.2e-9])
     found = settled_delays(source, np.array([source[0] + 50e-12, source[1] + 52e-12]), 1)
     assert found == pytest.approx([52e-12])
+
+
+def test_code_without_a_settled_source_edge_fails():
+    source = START + np.array([0.2e-9, 2.5e-9])
+    with pytest.raises(DelayError, match="code 0: no source edge"):
+        settled_delays(source, source + 50e-12, 2)
+
+
+def test_delayed_edge_after_the_next_step_fails():
+    source = START + np.array([1.7e-9, 3.5e-9])
+    with pytest.raises(DelayError, match="code 0: the delayed edge falls after the next step"):
+        settled_delays(source, source + 400e-12, 2)
 
 
 def test_delay_past_a_period_fails():
