@@ -733,7 +733,8 @@ changed. Figures are from the schematic unless an entry says otherwise.
     the extraction take their clk edges from it.
   - The delay run drops the pi. A sine through the pi's 700 ohm loads and 100 fF, at the INL run's
     code-0 swing and common mode, drives the ckbuf, and both lines keep their slicers and demux
-    cells. Each delay code is held for 2 ns and read once. clk_d follows clkb and clkb_d follows clk
+    cells. Each delay code is held for 2 ns and timed on the first cycle after it settles (clkb
+    falls about 0.4 ns after the step). clk_d follows clkb and clkb_d follows clk
     through five inversions, so each window's delay behind clk is the INL run's clkb fall behind clk
     at that window's pi code plus the line's delay behind that clkb fall. The error clocks and the
     duty are taken the same way.
@@ -749,32 +750,40 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ss_hot | within 0.08 ps | within 0.12 ps | within 0.13 ps | within 0.02 ps | 49.919, 49.920 | 5.45, 5.46 | 18.13, 18.12 ps |
   | ff_cold | within 0.44 ps (8 codes over 0.2) | within 0.52 ps | within 0.61 ps | within 0.47 ps | 50.351, 50.352 | 2.85, 2.78 | 10.10, 10.08 ps |
 
-  The delay figures do not hold within 0.2 ps. The tables moved by up to 0.52, 1.98 and 0.94 ps at
-  tt, ss_hot and ff_cold (0.5 ps early on average at ss_hot), the error clocks by up to 0.24 ps
-  and the clk_d duty table by up to 0.27, 0.57 and 0.10 %. The old run met every delay code at
+  The delay figures do not hold within 0.2 ps. The tables moved by up to 0.92, 1.99 and 0.73 ps at
+  tt, ss_hot and ff_cold (0.4 to 0.5 ps early on average at ss_hot), the error clocks by up to
+  0.17 ps and the clk_d duty table by up to 0.30, 0.50 and 0.18 %. The old run met every delay code at
   two pi codes, and its own two passes already differed by up to 0.47 ps at tt and 1.9 ps at
   ss_hot. Part of this is the demux divider. In a scratch run of the delay deck that held codes 32
   to 63 for 6 ns each (schematic, tt and ss_hot), clk_d behind the clkb fall repeats every four
   cycles from the second cycle after a step, over 1.0 ps peak to peak at both corners, and clkb_d
   over 0.5 and 0.3 ps. The first cycle after a step reads up to 0.8 ps off the four-cycle mean.
-  The old run timed each window on whichever cycle the pi phase gave, and the new run times clk_d
-  on the second cycle and clkb_d on the first. That spread does not explain the old run's
+  The old run timed each window on whichever cycle the pi phase gave, and the new run times both
+  clocks on the first cycle. That spread does not explain the old run's
   readings above code 33 at ss_hot. Taken on the line alone (clkb fall to clk_d, clk fall to
   clkb_d), they lie up to 2.4 ps away from the new run's, mostly later, in both passes and for
   both clocks, while below code 33 the two agree within about 0.2 ps. The cause is not found.
 
   | corner | ckdelay_range_ps | ckdelay_step_max_ps | ckdelay_step_min_ps | behind clk_e at code 0 (ps) | duty (%) |
   |---|---|---|---|---|---|
-  | tt | 248.21, 248.15 | 4.80, 4.95 | 2.99, 2.93 | 13.00, 12.79 | 49.28 to 51.74, 49.47 to 51.54 |
-  | ss_hot | 287.79, 287.38 | 7.99, 7.03 | 2.06, 2.67 | 16.04, 16.13 | 49.64 to 54.65, 50.00 to 54.12 |
-  | ff_cold | 204.39, 205.28 | 4.35, 4.65 | 1.81, 1.11 | 10.96, 10.58 | 48.74 to 50.77, 48.97 to 50.33 |
+  | tt | 248.21, 248.12 | 4.80, 4.91 | 2.99, 3.01 | 13.00, 12.84 | 49.28 to 51.74, 49.45 to 51.53 |
+  | ss_hot | 287.79, 287.20 | 7.99, 7.57 | 2.06, 2.69 | 16.04, 16.46 | 49.64 to 54.65, 49.96 to 54.11 |
+  | ff_cold | 204.39, 204.98 | 4.35, 4.39 | 1.81, 1.50 | 10.96, 10.56 | 48.74 to 50.77, 48.96 to 50.33 |
 
   Each pair is the old run and then the new one. No step reversed in either. The step at ss_hot
-  fell by 0.96 ps and the range at ff_cold rose by 0.89 ps, both away from their limits, so these
+  fell by 0.42 ps and the range at ff_cold rose by 0.59 ps, both away from their limits, so these
   rows must not be read as new margin until the delay run meets every divider state that the lane
   meets. That needs a hold of 5 ns a code, which costs about as much as the old stepped run. The
   table should then be the mean over the four states, with their spread given as a figure of its
   own.
+
+- **Delay run read the top codes on another cycle at ss_hot.** The first delay run timed each
+  delayed edge from 1 ns after the step, with clkb aimed 0.33 ns after it, so that clk_d was read
+  on the second cycle. The driver's placement of clkb moves with corner (the sine's lag through
+  the 700 ohm and the buffer's input differs from the pi's), and at ss_hot clkb fell 54 ps later
+  than at tt. Above a line delay of 0.62 ns the edge read then belonged to the first cycle, in
+  another divider state, and the largest step read 7.03 ps. Every code is now timed on the first
+  cycle after it settles, which fits at every corner, and the step reads 7.57 ps.
 
 ## CI time
 
@@ -788,7 +797,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   because the DAC slip reruns the model bench at all three corners (940 to 990 s each, two at a
   time, then the third). The whole run took 4340 s.
 - **Stepped pi run split in two.** The old stepped run took 634, 613 and 676 CPU s at tt, ss_hot and
-  ff_cold on a shared machine. The INL run took 236, 196 and 209 s and the delay run 183, 158 and
-  185 s on the same corner files, 419, 354 and 394 s together, which is still above the 170 s a
+  ff_cold on a shared machine. The INL run took 236, 196 and 209 s and the delay run 163, 177 and
+  205 s on the same corner files, 399, 373 and 414 s together, which is still above the 170 s a
   corner that the model part's budget needs. The INL run still steps 129 windows of 2 ns and the
   delay run 64, so a shorter slot is the next lever. See "Model extraction" for the figures.
