@@ -55,10 +55,11 @@ def main():
 
     # FIGURES
     # Every figure is from the schematic. The INL run has the pi, bias and ckbuf as transistors. The
-    # delay run drives the ckbuf through the pi's output impedance at the INL run's phase and swing,
+    # delay run drives the ckbuf through the pi's output impedance at the INL run's code-0 swing,
     # and has ckdelay and its copy at code 0 as transistors, loaded by two error slicers on clk_e
     # and clkb_e, and by two data slicers and the demux cells on clk_d and clkb_d. Each code is the
-    # mean of the two windows that held it, and the range and steps are taken behind clk and clkb.
+    # line's delay plus the INL run's clk to clkb skew, averaged over the pi codes that met it, and
+    # the range and steps are taken behind clk and clkb.
     print(f"delay_code0_ps = {line['delay_code0'] * 1e12:.2f}")
     print(f"copy_delay_ps = {line['copy_delay'] * 1e12:.2f}")
     print(f"copy_spread_ps = {line['copy_spread'] * 1e12:.2f}")
@@ -76,7 +77,7 @@ def main():
     print(f"duty_max_pct = {line['duty_max'] * 100:.2f}")
     print(f"power_mw = {line['power_mean'] * 1e3:.3f}")
     print(f"power_max_mw = {line['power_max'] * 1e3:.3f}")
-    print(f"clk_from_inl_run_ps = {found['clk_offset'] * 1e12:.2f}")
+    print(f"clkb_fall_from_aim_ps = {found['source_offset'] * 1e12:.2f}")
     print(f"inl_cpu_s = {inl['cpu_seconds']:.1f}")
     print(f"cpu_s = {found['cpu_seconds']:.1f}")
 
