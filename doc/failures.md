@@ -785,6 +785,48 @@ changed. Figures are from the schematic unless an entry says otherwise.
   another divider state, and the largest step read 7.03 ps. Every code is now timed on the first
   cycle after it settles, which fits at every corner, and the step reads 7.57 ps.
 
+- **A shorter code slot moved the INL run's edges by several ps.** We tried two slots in place of
+  the INL run's 2 ns, each with the 128 codes and the wrap in one transient. Every code change was
+  placed at a fixed distance from the pi output's crossings of its own code.
+  - 1 ns. A code lasted one period and one step (1.0078 ns), so each change fell at the same place
+    relative to its edges. The rising crossing came 0.45 to 0.53 ns after the change and the falling
+    one at most 25 ps after the next change began.
+  - 1.5 ns. A code lasted one and a half periods and one step, so the first crossing after a change
+    was rising and falling in turn, 0.55 to 0.63 ns after it, and the second came 0.37 to 0.45 ns
+    ahead of the next change.
+
+  Against the 2 ns INL run on the same corner files (schematic, scratch scripts calling the run
+  function, 16 ps step limit, one ngspice thread each, a shared machine), the largest differences
+  at any code were:
+
+  | corner | slot | clk edge (ps) | clkb edge (ps) | clkb fall (ps) | stepped duty (%) | INL at clk (ps) | clk_code0_repeat_ps | CPU s |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 2 ns | | | | 50.078 | 5.93 | 2.68 | 236 |
+  | tt | 1 ns | 6.28 | 7.28 | 6.39 | 50.443 | 4.25 | 5.67 | 123 |
+  | tt | 1.5 ns | 4.74 | 4.46 | 4.37 | 50.113 | 5.20 | 4.31 | 161 |
+  | ss_hot | 2 ns | | | | 49.920 | 18.12 | 5.46 | 196 |
+  | ss_hot | 1 ns | 6.33 | 10.31 | 6.09 | 50.416 | 19.67 | 5.56 | 115 |
+  | ss_hot | 1.5 ns | 9.95 | 9.98 | 9.95 | 49.964 | 17.34 | 2.29 | 150 |
+  | ff_cold | 2 ns | | | | 50.352 | 10.08 | 2.78 | 209 |
+  | ff_cold | 1 ns | 6.52 | 5.02 | 6.81 | 50.681 | 11.44 | 6.64 | 117 |
+  | ff_cold | 1.5 ns | 5.93 | 5.84 | 5.79 | 50.372 | 11.24 | 6.33 | 169 |
+
+  Both miss the 0.2 ps by a factor of 20 or more, and the code-0 repeat grew at tt and ff_cold, so
+  the INL run keeps its 2 ns slot. Two causes showed in the 1.5 ns run at tt.
+  - The pi output's own crossing, read 0.55 to 0.6 ns after a change, lay up to 2.3 ps from the
+    2 ns run in the middle of each quadrant. Read about 1.1 ns after the change (the odd codes) it
+    lay within 0.5 ps.
+  - The clock buffer adds its own history. Where the pi crossing agreed, clk still moved by up to
+    2 ps, and at ss_hot, where the buffer takes 0.50 ns, the second edge of each code came after
+    the next change and moved by up to 10 ps.
+
+  The 2 ns run reads each clk edge 1 to 2 ns after its change, which leaves the pi crossing about
+  1 ns to settle, half a period to the other crossing and the buffer's delay before the next
+  change. A slot that keeps the edges within 0.2 ps is therefore not much shorter than 2 ns. The
+  run's shorter length also matters, because the clock buffer's 75 ns input coupling then settles
+  over fewer codes, and the early codes would differ from the 2 ns run even with every code
+  settled.
+
 ## CI time
 
 - **CI over its 35 minutes (open).** The whole CI run of 686a5ff took 3211 s on 8 cores. We cut
