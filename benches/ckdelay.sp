@@ -34,7 +34,7 @@ cw_clk_e clk_e 0 10f  $ 50 um, ckdelay copy to error slicers
 cw_clkb_e clkb_e 0 10f  $ 50 um
 
 * DATA CLOCK DELAY
-* Its code steps every 2 ns (delay0 to delay5 through 1 kohm).
+* Its code steps every 4 ns (delay0 to delay5 through 1 kohm), once per cycle of the demux divider.
 Xckdelay clk clkb clk_d clkb_d delay0 delay1 delay2 delay3 delay4 delay5 vdd_ckdelay 0 ckdelay
 cw_clk_d clk_d 0 20f  $ 100 um, ckdelay to data slicers and demux
 cw_clkb_d clkb_d 0 20f  $ 100 um

@@ -7,16 +7,21 @@ from pathlib import Path
 import numpy as np
 
 from jeweleye import pi_phase
-from jeweleye.pi_phase import CK0_CROSS, CODE_TIME, PERIOD, START, TAIL, crossings, delay_sources, delay_table
+from jeweleye.pi_phase import CK0_CROSS, PERIOD, START, crossings, delay_sources, delay_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = pi_phase.DELAY_CODES
 MAX_STEP = 16e-12
-SETTLE = 0.3e-9  # from a code step to the first source edge that may be timed; the code buffers settle within it
+# Each code is held for four clock cycles, so every code is timed in the same state of the demux's
+# four-cycle divider. With a 2 ns hold adjacent codes fell in alternate states, and each step carried
+# up to about 1 ps of the divider's pattern on clk_d.
+CODE_TIME = 4e-9
+TAIL = PERIOD
 # The driver aims the first clkb fall 0.4 ns after each step, and it landed within 60 ps of that at
-# every corner. Every code is then timed on the first cycle after it settled, clk_d behind a clkb
-# fall near 0.4 ns and clkb_d behind a clk fall near 0.9 ns, and both end before the next step
-# with line delays of up to 0.64 ns. A later cycle would not fit in 2 ns for clkb_d.
+# every corner. Every code is timed on the second cycle after its step, clk_d behind a clkb fall
+# near 1.4 ns and clkb_d behind a clk fall near 1.9 ns, because the first cycle still read up to
+# 0.8 ps off the same divider state four cycles later.
+SETTLE = 1.3e-9  # from a code step to the first source edge that may be timed
 SOURCE_AT = 0.4e-9
 DECK = ROOT / "benches/ckdelay.sp"
 CELLS = ("bias", "ckbuf", "ckdelay", "slicer_data", "slicer_err", "demux")
@@ -54,7 +59,7 @@ def write_deck(folder, header, netlists, phase, swing, common, max_step=MAX_STEP
     deck += [f".include {netlist}" for netlist in netlists]
     deck += [f".param common={common:.4f} swing={DRIVE_GAIN * swing:.4f} phase={1e9 * (phase + CK0_CROSS):.6f}"]
     deck += body[1:]
-    deck += delay_sources(CODES)
+    deck += delay_sources(CODES, CODE_TIME)
     deck += [".control",
              "save " + " ".join(COLUMNS[1:]),
              f"tran 2p {stop:.4e} 0 {max_step:.3g}",
@@ -188,7 +193,7 @@ def delay_run(header, netlists, workdir, inl, max_step=MAX_STEP):
     """The delay run: both delay lines with their own loads, stepped through every delay code once.
 
     A bench driver with the interpolator's source impedance, swing and code-0 phase from the INL
-    run's figures in inl drives the clock buffer. Every code is held for 2 ns. Returns the figures
+    run's figures in inl drives the clock buffer. Every code is held for CODE_TIME. Returns the figures
     of delay_figures, how far the first clkb fall after a step landed from SOURCE_AT, and the CPU
     seconds of the run.
     """

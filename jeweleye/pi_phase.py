@@ -75,17 +75,18 @@ def decode_table(workdir):
 
 # DECK
 
-def step_sources(rows, source, drive, pin):
+def step_sources(rows, source, drive, pin, code_time=CODE_TIME):
     """A PWL for each pin that moves only when its bit changes, through 1 kohm like the lane's drivers.
 
-    rows[i] holds every pin's bit from window i; source, drive and pin name a pin's parts by index.
+    rows[i] holds every pin's bit from window i, which begins at START + i * code_time; source,
+    drive and pin name a pin's parts by index.
     """
     lines = []
     for bit in range(len(rows[0])):
         points = [f"0 {{vdd*{rows[0][bit]}}}"]
         for index in range(1, len(rows)):
             if rows[index][bit] != rows[index - 1][bit]:
-                t = START + index * CODE_TIME
+                t = START + index * code_time
                 points.append(f"{t:.4e} {{vdd*{rows[index - 1][bit]}}}")
                 points.append(f"{t + PIN_EDGE:.4e} {{vdd*{rows[index][bit]}}}")
         lines.append(f"V{source}{bit} {drive}{bit} 0 PWL({' '.join(points)})")
@@ -97,10 +98,10 @@ def pin_sources(rows):
     return step_sources(rows, "c", "drive", "c")
 
 
-def delay_sources(count):
-    """The data-clock delay code steps with the pi code, so window i holds delay code i modulo 64."""
+def delay_sources(count, code_time=CODE_TIME):
+    """Window i holds delay code i modulo 64, so in the INL run the delay code steps with the pi code."""
     rows = [[(index % DELAY_CODES) >> bit & 1 for bit in range(DELAY_BITS)] for index in range(count)]
-    return step_sources(rows, "delay", "drive_delay", "delay")
+    return step_sources(rows, "delay", "drive_delay", "delay", code_time)
 
 
 def write_deck(folder, header, netlists, rows, max_step=MAX_STEP):

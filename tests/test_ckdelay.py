@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from jeweleye import ckdelay
-from jeweleye.ckdelay import (CODE_TIME, PERIOD, START, DelayError, crossings, delay_figures, drive_phase, figures,
+from jeweleye.ckdelay import (CODE_TIME, PERIOD, SETTLE, START, DelayError, crossings, delay_figures, drive_phase, figures,
                               path_delays, read_waveform, settled_delays)
 
 CASES = Path(__file__).parent / "cases"
@@ -26,7 +26,7 @@ def clock(t, rises, high):
 
 def stepped_wave(delay_ev, delay_od, duty_ev=0.5, duty_od=0.5, power=None, resolution=1e-12, drop=None,
                  copy_ev=40e-12, copy_od=40e-12):
-    """clk, clkb, the error clocks and the delayed clocks, the code stepping every 2 ns from START.
+    """clk, clkb, the error clocks and the delayed clocks, the code stepping every CODE_TIME from START.
 
     A delayed edge takes the delay of the code in force when its source edge rises. drop removes
     the clk_d pulse that follows the clk edge nearest that instant.
@@ -116,31 +116,31 @@ def test_power_of_each_code():
 
 def test_skipped_edge_fails():
     with pytest.raises(DelayError, match="code 3: no delayed edge"):
-        measure(stepped_wave(LINE, LINE, drop=START + 3 * CODE_TIME + 0.5e-9), count=8)
+        measure(stepped_wave(LINE, LINE, drop=START + 3 * CODE_TIME + SETTLE + 0.2e-9), count=8)
 
 
 def test_first_source_edge_after_settling_is_read():
-    source = START + np.array([0.2e-9, 1.2e-9])
+    source = START + SETTLE + np.array([-0.1e-9, 0.9e-9])
     found = settled_delays(source, np.array([source[0] + 50e-12, source[1] + 52e-12]), 1)
     assert found == pytest.approx([52e-12])
 
 
 def test_code_without_a_settled_source_edge_fails():
-    source = START + np.array([0.2e-9, 2.5e-9])
+    source = START + np.array([SETTLE - 0.1e-9, CODE_TIME + 0.5e-9])
     with pytest.raises(DelayError, match="code 0: no source edge"):
         settled_delays(source, source + 50e-12, 2)
 
 
 def test_delayed_edge_after_the_next_step_fails():
-    source = START + np.array([1.7e-9, 3.5e-9])
+    source = START + np.array([CODE_TIME - 0.3e-9, CODE_TIME + 1.5e-9])
     with pytest.raises(DelayError, match="code 0: the delayed edge falls after the next step"):
         settled_delays(source, source + 400e-12, 2)
 
 
 def test_delay_past_a_period_fails():
-    source = START + np.array([0.35e-9, 2.35e-9])
+    source = START + SETTLE + np.array([0.05e-9, CODE_TIME + 0.05e-9])
     with pytest.raises(DelayError, match="within a period"):
-        settled_delays(source, START + np.array([1.4e-9, 3.4e-9]), 2)
+        settled_delays(source, source + 1.05e-9, 2)
 
 
 # TABLES
