@@ -402,3 +402,11 @@ def test_deck_clocks_every_slicer_from_its_own_line():
     slicers = {name: cell for name, cell in clock_cells(deck, "deck", clocks).items() if cell[0].startswith("slicer")}
     assert slicers == {"xdata_ev": ("slicer_data", {2: "clk_d"}), "xdata_od": ("slicer_data", {2: "clkb_d"}),
                        "xerr_ev": ("slicer_err", {2: "clk_e"}), "xerr_od": ("slicer_err", {2: "clkb_e"})}
+
+
+def test_delay_code_steps_once_per_divider_cycle():
+    assert CODE_TIME == pytest.approx(4 * PERIOD)
+    bit0 = next(line for line in ckdelay.delay_sources(4, CODE_TIME) if line.startswith("Vdelay0 "))
+    times = [float(word) for word in re.findall(r"([0-9.e+-]+) \{vdd\*", bit0)]
+    changes = START + np.array([1, 2, 3]) * CODE_TIME
+    assert times[1:] == pytest.approx(np.ravel(np.column_stack([changes, changes + 100e-12])), abs=1e-15)
