@@ -206,8 +206,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   ss_hot (up to 1.7 times the median) and smaller at ff_cold. The unit capacitor was shortened from
   0.4 to 0.25 um, which brings the largest step to 7.4 ps at ss_hot.
 - **Alternate steps differ by about 1 ps.** The demux's divider loads clk_d and clkb_d differently
-  on alternate cycles, and with the code stepped every 2 ns consecutive codes are timed in
-  alternate divider phases. The pattern is real in the lane too, so the bench keeps it.
+  on alternate cycles, and with the code stepped every 2 ns consecutive codes were timed in
+  alternate divider states. The delay run now holds each code for four cycles, so every code is
+  timed in the same state. The steps into odd and into even codes still differ by about 0.3 ps on
+  both clocks, which is the line's own bit 0 (see "Model extraction").
 - **Code-0 delay far above the aim.** Code 0 is 275, 358 and 217 ps at tt, ss_hot and
   ff_cold against an aim of 60 ps at tt. A bare three-inverter chain driving two data slicers, the
   demux and 100 um already takes about 130 ps at tt in this kit, and every open switch adds its
@@ -827,6 +829,45 @@ changed. Figures are from the schematic unless an entry says otherwise.
   over fewer codes, and the early codes would differ from the 2 ns run even with every code
   settled.
 
+- **Delay run timed in one divider state.** With a 2 ns hold, adjacent delay codes were timed in
+  alternate states of the demux's four-cycle divider, so every step carried part of the divider's
+  pattern. Each code is now held for 4 ns, four cycles of clk_d, and timed on the second cycle
+  after its step (clk_d behind a clkb fall near 1.4 ns, clkb_d behind a clk fall near 1.9 ns),
+  because the first cycle still read up to 0.8 ps off the same state four cycles later and the
+  second within 0.24 ps (scratch run holding codes 32 to 63 for 6 ns each, tt and ss_hot). The mean
+  of the four states would need a hold of at least five cycles, so one state costs less. We expect
+  one state to sit a nearly fixed offset from the four-state mean, within about half the pattern's
+  1 ps peak to peak, which the range and steps would not see. That offset was not checked over
+  every code.
+
+  The delay run's figures (schematic, scratch script calling the run function with the 2 ns INL
+  run's figures of the same corner files, 16 ps step limit, one ngspice thread, a shared machine),
+  against today's 2 ns delay run and the old stepped run. The alternation is the mean step into odd
+  codes less the mean step into even codes, for clk_d and then clkb_d.
+
+  | corner | run | ckdelay_range_ps | ckdelay_step_max_ps | ckdelay_step_min_ps | table range (ps) | table largest step (ps) | behind clk_e at code 0 (ps) | duty (%) | alternation (ps) | CPU s |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | tt | old stepped | 248.21 | 4.80 | 2.99 | 248.24 | 4.73 | 13.00 | 49.28 to 51.74 | -1.23, 0.30 | 634 |
+  | tt | 2 ns delay | 248.12 | 4.91 | 3.01 | 248.17 | 4.77 | 12.84 | 49.45 to 51.53 | -0.80, 0.14 | 163 |
+  | tt | 4 ns delay | 248.38 | 4.51 | 3.20 | 248.40 | 4.50 | 13.18 | 49.48 to 51.54 | 0.27, 0.35 | 249 |
+  | ss_hot | old stepped | 287.79 | 7.99 | 2.06 | 288.88 | 6.99 | 16.04 | 49.64 to 54.65 | 1.13, -0.71 | 613 |
+  | ss_hot | 2 ns delay | 287.20 | 7.57 | 2.69 | 287.30 | 7.52 | 16.46 | 49.96 to 54.11 | -1.73, -0.64 | 177 |
+  | ss_hot | 4 ns delay | 287.46 | 6.76 | 3.30 | 287.56 | 6.73 | 16.15 | 50.01 to 54.08 | -0.33, -0.33 | 236 |
+  | ff_cold | old stepped | 204.39 | 4.35 | 1.81 | 204.56 | 4.21 | 10.96 | 48.74 to 50.77 | -0.72, 0.58 | 676 |
+  | ff_cold | 2 ns delay | 204.98 | 4.39 | 1.50 | 205.01 | 4.36 | 10.56 | 48.96 to 50.33 | -0.63, 0.08 | 205 |
+  | ff_cold | 4 ns delay | 204.99 | 4.00 | 1.85 | 205.02 | 3.95 | 10.88 | 48.97 to 50.34 | 0.36, 0.34 | 297 |
+
+  The old stepped run's CPU seconds cover its whole run, clk edges included. Against the 2 ns delay
+  run the clk_d table moved by up to 0.84, 1.69 and 1.11 ps at tt, ss_hot and ff_cold and the
+  clkb_d table by up to 0.38, 0.31 and 0.93 ps, with the duty table within 0.28 %. The error
+  clocks moved by less than 0.41 ps. The largest step fell at every corner, by 0.81 ps at ss_hot,
+  and the least step rose, so the divider had been widening both. The two clocks now alternate
+  alike, which leaves about 0.3 ps to the line's bit 0.
+
+  The run now costs 59 to 92 CPU s more a corner. With the INL run, the interpolator and delay
+  line take 485, 432 and 506 CPU s at tt, ss_hot and ff_cold, against 399, 373 and 414 s before,
+  which leaves no room in the model part's 450 s for the sweep, DAC tables, front end and RTL.
+
 ## CI time
 
 - **CI over its 35 minutes (open).** The whole CI run of 686a5ff took 3211 s on 8 cores. We cut
@@ -843,3 +884,8 @@ changed. Figures are from the schematic unless an entry says otherwise.
   205 s on the same corner files, 399, 373 and 414 s together, which is still above the 170 s a
   corner that the model part's budget needs. The INL run still steps 129 windows of 2 ns and the
   delay run 64, so a shorter slot is the next lever. See "Model extraction" for the figures.
+- **No shorter slot for the INL run, and a longer hold for the delay run (open).** A 1 ns slot
+  (115 to 123 CPU s) and a 1.5 ns slot (150 to 169 CPU s) moved the INL run's edges by 4.4 to
+  10.3 ps, so the INL run keeps 2 ns and its 196 to 236 s. The delay run now holds each code for
+  4 ns to stay in one divider state and takes 236 to 297 s instead of 163 to 205 s. Both are in
+  "Model extraction".
