@@ -888,4 +888,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   (115 to 123 CPU s) and a 1.5 ns slot (150 to 169 CPU s) moved the INL run's edges by 4.4 to
   10.3 ps, so the INL run keeps 2 ns and its 196 to 236 s. The delay run now holds each code for
   4 ns to stay in one divider state and takes 236 to 297 s instead of 163 to 205 s. Both are in
-  "Model extraction".
+  "Model extraction". In a model bench run at tt (`signoff sim signoff/jeweleye.toml model
+  --corner tt`, schematic) the two runs took 469 CPU s and the whole model part 1029 s, and the
+  delay rows came out as in the scratch run (range 248.38 ps, largest step 4.51 ps, no reversed
+  step). ss_hot and ff_cold were not run through the model bench.
