@@ -213,8 +213,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   ss_hot (up to 1.7 times the median) and smaller at ff_cold. The unit capacitor was shortened from
   0.4 to 0.25 um, which brings the largest step to 7.4 ps at ss_hot.
 - **Alternate steps differ by about 1 ps.** The demux's divider loads clk_d and clkb_d differently
-  on alternate cycles, and with the code stepped every 2 ns consecutive codes are timed in
-  alternate divider phases. The pattern is real in the lane too, so the bench keeps it.
+  on alternate cycles, and with the code stepped every 2 ns consecutive codes were timed in
+  alternate divider states. The delay run now holds each code for four cycles, so every code is
+  timed in the same state. The steps into odd and into even codes still differ by about 0.3 ps on
+  both clocks, which is the line's own bit 0 (see "Model extraction").
 - **Code-0 delay far above the aim.** Code 0 is 275, 358 and 217 ps at tt, ss_hot and
   ff_cold against an aim of 60 ps at tt. A bare three-inverter chain driving two data slicers, the
   demux and 100 um already takes about 130 ps at tt in this kit, and every open switch adds its
@@ -669,7 +671,8 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the start and at the end of the run. With a 60 ns wait it read 2.85 ps apart, codes 1 to 50
   moved 1.0 to 1.3 ps earlier and codes above 96 less than 0.05 ps, for 19 % more CPU time
   (636 CPU s, the stepped run alone with the wait changed, schematic). Settling to 0.3 ps would need about
-  230 ns, so the run keeps its 10 ns wait. The extraction bench prints the code-0 repeat
+  230 ns, so the run keeps its 10 ns wait, and the INL run that replaced it keeps it too (2.68,
+  5.46 and 2.78 ps at tt, ss_hot and ff_cold). The extraction bench prints the code-0 repeat
   (`clk_code0_repeat_ps`); the model bench does not print it yet. The bias is part of the INL
   figures until the run starts settled.
 - **Limiting run decayed on one side.** The first overdrive started at its negative level, so the
@@ -796,6 +799,148 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ss_hot | 725.7 | 700.9 | 24.9 | 10 |
   | ff_cold | 392.1 | 555.9 | -163.8 | 0 |
 
+- **Stepped pi run split into an INL run and a delay run (delay figures open).** The stepped run
+  carried about 1,000 transistors for 267 ns, although clk and clkb see only the first inverter of
+  each delay line. It is now two runs.
+  - The INL run keeps the pi, bias and ckbuf, the 2 ns code slot, the 10 ns start, the 16 ps limit
+    and all 129 windows. Each delay line is replaced by its first inverter, its load bank and the
+    next inverter, and the data line's bank still steps with the pi code. The pi bench, pi_fit and
+    the extraction take their clk edges from it.
+  - The delay run drops the pi. A sine through the pi's 700 ohm loads and 100 fF, at the INL run's
+    code-0 swing and common mode, drives the ckbuf, and both lines keep their slicers and demux
+    cells. Each delay code is held for 2 ns and timed on the first cycle after it settles (clkb
+    falls about 0.4 ns after the step). clk_d follows clkb and clkb_d follows clk
+    through five inversions, so each window's delay behind clk is the INL run's clkb fall behind clk
+    at that window's pi code plus the line's delay behind that clkb fall. The error clocks and the
+    duty are taken the same way.
+
+  We compared both against the old stepped run on the same corner files (schematic, scratch
+  scripts calling the run functions, one ngspice thread each, a shared machine). The INL figures
+  hold within tolerance, apart from a few codes at ff_cold where the pi's own output crossing
+  (out_edge, ahead of the load) moved by as much as clk did:
+
+  | corner | clk edge | clkb edge | clk fall | out_edge | stepped duty (%) | clk_code0_repeat_ps | INL at clk |
+  |---|---|---|---|---|---|---|---|
+  | tt | within 0.14 ps | within 0.11 ps | within 0.07 ps | within 0.04 ps | 50.078, 50.078 | 2.68, 2.68 | 5.94, 5.93 ps |
+  | ss_hot | within 0.08 ps | within 0.12 ps | within 0.13 ps | within 0.02 ps | 49.919, 49.920 | 5.45, 5.46 | 18.13, 18.12 ps |
+  | ff_cold | within 0.44 ps (8 codes over 0.2) | within 0.52 ps | within 0.61 ps | within 0.47 ps | 50.351, 50.352 | 2.85, 2.78 | 10.10, 10.08 ps |
+
+  The delay figures do not hold within 0.2 ps. The tables moved by up to 0.92, 1.99 and 0.73 ps at
+  tt, ss_hot and ff_cold (0.4 to 0.5 ps early on average at ss_hot), the error clocks by up to
+  0.17 ps and the clk_d duty table by up to 0.30, 0.50 and 0.18 %. The old run met every delay code at
+  two pi codes, and its own two passes already differed by up to 0.47 ps at tt and 1.9 ps at
+  ss_hot. Part of this is the demux divider. In a scratch run of the delay deck that held codes 32
+  to 63 for 6 ns each (schematic, tt and ss_hot), clk_d behind the clkb fall repeats every four
+  cycles from the second cycle after a step, over 1.0 ps peak to peak at both corners, and clkb_d
+  over 0.5 and 0.3 ps. The first cycle after a step reads up to 0.8 ps off the four-cycle mean.
+  The old run timed each window on whichever cycle the pi phase gave, and the new run times both
+  clocks on the first cycle. That spread does not explain the old run's
+  readings above code 33 at ss_hot. Taken on the line alone (clkb fall to clk_d, clk fall to
+  clkb_d), they lie up to 2.4 ps away from the new run's, mostly later, in both passes and for
+  both clocks, while below code 33 the two agree within about 0.2 ps. The cause is not found.
+
+  | corner | ckdelay_range_ps | ckdelay_step_max_ps | ckdelay_step_min_ps | behind clk_e at code 0 (ps) | duty (%) |
+  |---|---|---|---|---|---|
+  | tt | 248.21, 248.12 | 4.80, 4.91 | 2.99, 3.01 | 13.00, 12.84 | 49.28 to 51.74, 49.45 to 51.53 |
+  | ss_hot | 287.79, 287.20 | 7.99, 7.57 | 2.06, 2.69 | 16.04, 16.46 | 49.64 to 54.65, 49.96 to 54.11 |
+  | ff_cold | 204.39, 204.98 | 4.35, 4.39 | 1.81, 1.50 | 10.96, 10.56 | 48.74 to 50.77, 48.96 to 50.33 |
+
+  Each pair is the old run and then the new one. No step reversed in either. The step at ss_hot
+  fell by 0.42 ps and the range at ff_cold rose by 0.59 ps, both away from their limits, so these
+  rows must not be read as new margin until the delay run meets every divider state that the lane
+  meets. That needs a hold of 5 ns a code, which costs about as much as the old stepped run. The
+  table should then be the mean over the four states, with their spread given as a figure of its
+  own.
+
+- **Delay run read the top codes on another cycle at ss_hot.** The first delay run timed each
+  delayed edge from 1 ns after the step, with clkb aimed 0.33 ns after it, so that clk_d was read
+  on the second cycle. The driver's placement of clkb moves with corner (the sine's lag through
+  the 700 ohm and the buffer's input differs from the pi's), and at ss_hot clkb fell 54 ps later
+  than at tt. Above a line delay of 0.62 ns the edge read then belonged to the first cycle, in
+  another divider state, and the largest step read 7.03 ps. Every code is now timed on the first
+  cycle after it settles, which fits at every corner, and the step reads 7.57 ps.
+
+- **A shorter code slot moved the INL run's edges by several ps.** We tried two slots in place of
+  the INL run's 2 ns, each with the 128 codes and the wrap in one transient. Every code change was
+  placed at a fixed distance from the pi output's crossings of its own code.
+  - 1 ns. A code lasted one period and one step (1.0078 ns), so each change fell at the same place
+    relative to its edges. The rising crossing came 0.45 to 0.53 ns after the change and the falling
+    one at most 25 ps after the next change began.
+  - 1.5 ns. A code lasted one and a half periods and one step, so the first crossing after a change
+    was rising and falling in turn, 0.55 to 0.63 ns after it, and the second came 0.37 to 0.45 ns
+    ahead of the next change.
+
+  Against the 2 ns INL run on the same corner files (schematic, scratch scripts calling the run
+  function, 16 ps step limit, one ngspice thread each, a shared machine), the largest differences
+  at any code were:
+
+  | corner | slot | clk edge (ps) | clkb edge (ps) | clkb fall (ps) | stepped duty (%) | INL at clk (ps) | clk_code0_repeat_ps | CPU s |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 2 ns | | | | 50.078 | 5.93 | 2.68 | 236 |
+  | tt | 1 ns | 6.28 | 7.28 | 6.39 | 50.443 | 4.25 | 5.67 | 123 |
+  | tt | 1.5 ns | 4.74 | 4.46 | 4.37 | 50.113 | 5.20 | 4.31 | 161 |
+  | ss_hot | 2 ns | | | | 49.920 | 18.12 | 5.46 | 196 |
+  | ss_hot | 1 ns | 6.33 | 10.31 | 6.09 | 50.416 | 19.67 | 5.56 | 115 |
+  | ss_hot | 1.5 ns | 9.95 | 9.98 | 9.95 | 49.964 | 17.34 | 2.29 | 150 |
+  | ff_cold | 2 ns | | | | 50.352 | 10.08 | 2.78 | 209 |
+  | ff_cold | 1 ns | 6.52 | 5.02 | 6.81 | 50.681 | 11.44 | 6.64 | 117 |
+  | ff_cold | 1.5 ns | 5.93 | 5.84 | 5.79 | 50.372 | 11.24 | 6.33 | 169 |
+
+  Both miss the 0.2 ps by a factor of 20 or more, and the code-0 repeat grew at tt and ff_cold, so
+  the INL run keeps its 2 ns slot. Two causes showed in the 1.5 ns run at tt.
+  - The pi output's own crossing, read 0.55 to 0.6 ns after a change, lay up to 2.3 ps from the
+    2 ns run in the middle of each quadrant. Read about 1.1 ns after the change (the odd codes) it
+    lay within 0.5 ps.
+  - The clock buffer adds its own history. Where the pi crossing agreed, clk still moved by up to
+    2 ps, and at ss_hot, where the buffer takes 0.50 ns, the second edge of each code came after
+    the next change and moved by up to 10 ps.
+
+  The 2 ns run reads each clk edge 1 to 2 ns after its change, which leaves the pi crossing about
+  1 ns to settle, half a period to the other crossing and the buffer's delay before the next
+  change. A slot that keeps the edges within 0.2 ps is therefore not much shorter than 2 ns. The
+  run's shorter length also matters, because the clock buffer's 75 ns input coupling then settles
+  over fewer codes, and the early codes would differ from the 2 ns run even with every code
+  settled.
+
+- **Delay run timed in one divider state.** With a 2 ns hold, adjacent delay codes were timed in
+  alternate states of the demux's four-cycle divider, so every step carried part of the divider's
+  pattern. Each code is now held for 4 ns, four cycles of clk_d, and timed on the second cycle
+  after its step (clk_d behind a clkb fall near 1.4 ns, clkb_d behind a clk fall near 1.9 ns),
+  because the first cycle still read up to 0.8 ps off the same state four cycles later and the
+  second within 0.24 ps (scratch run holding codes 32 to 63 for 6 ns each, tt and ss_hot). The mean
+  of the four states would need a hold of at least five cycles, so one state costs less. We expect
+  one state to sit a nearly fixed offset from the four-state mean, within about half the pattern's
+  1 ps peak to peak, which the range and steps would not see. That offset was not checked over
+  every code.
+
+  The delay run's figures (schematic, scratch script calling the run function with the 2 ns INL
+  run's figures of the same corner files, 16 ps step limit, one ngspice thread, a shared machine),
+  against today's 2 ns delay run and the old stepped run. The alternation is the mean step into odd
+  codes less the mean step into even codes, for clk_d and then clkb_d.
+
+  | corner | run | ckdelay_range_ps | ckdelay_step_max_ps | ckdelay_step_min_ps | table range (ps) | table largest step (ps) | behind clk_e at code 0 (ps) | duty (%) | alternation (ps) | CPU s |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | tt | old stepped | 248.21 | 4.80 | 2.99 | 248.24 | 4.73 | 13.00 | 49.28 to 51.74 | -1.23, 0.30 | 634 |
+  | tt | 2 ns delay | 248.12 | 4.91 | 3.01 | 248.17 | 4.77 | 12.84 | 49.45 to 51.53 | -0.80, 0.14 | 163 |
+  | tt | 4 ns delay | 248.38 | 4.51 | 3.20 | 248.40 | 4.50 | 13.18 | 49.48 to 51.54 | 0.27, 0.35 | 249 |
+  | ss_hot | old stepped | 287.79 | 7.99 | 2.06 | 288.88 | 6.99 | 16.04 | 49.64 to 54.65 | 1.13, -0.71 | 613 |
+  | ss_hot | 2 ns delay | 287.20 | 7.57 | 2.69 | 287.30 | 7.52 | 16.46 | 49.96 to 54.11 | -1.73, -0.64 | 177 |
+  | ss_hot | 4 ns delay | 287.46 | 6.76 | 3.30 | 287.56 | 6.73 | 16.15 | 50.01 to 54.08 | -0.33, -0.33 | 236 |
+  | ff_cold | old stepped | 204.39 | 4.35 | 1.81 | 204.56 | 4.21 | 10.96 | 48.74 to 50.77 | -0.72, 0.58 | 676 |
+  | ff_cold | 2 ns delay | 204.98 | 4.39 | 1.50 | 205.01 | 4.36 | 10.56 | 48.96 to 50.33 | -0.63, 0.08 | 205 |
+  | ff_cold | 4 ns delay | 204.99 | 4.00 | 1.85 | 205.02 | 3.95 | 10.88 | 48.97 to 50.34 | 0.36, 0.34 | 297 |
+
+  The old stepped run's CPU seconds cover its whole run, clk edges included. Against the 2 ns delay
+  run the clk_d table moved by up to 0.84, 1.69 and 1.11 ps at tt, ss_hot and ff_cold and the
+  clkb_d table by up to 0.38, 0.31 and 0.93 ps, with the duty table within 0.28 %. The error
+  clocks moved by less than 0.41 ps. The largest step fell at every corner, by 0.81 ps at ss_hot,
+  and the least step rose, so the divider had been widening both. The two clocks now alternate
+  alike, which leaves about 0.3 ps to the line's bit 0.
+
+  The run now costs 59 to 92 CPU s more a corner. With the INL run, the interpolator and delay
+  line take 485, 432 and 506 CPU s at tt, ss_hot and ff_cold, against 399, 373 and 414 s before,
+  which leaves no room in the model part's 450 s for the sweep, DAC tables, front end and RTL.
+
 ## CI time
 
 - **Logic plant loop.** We cut the cocotb loop's cost per word, which the logic bench and the
@@ -917,3 +1062,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
     whose operating points all need gmin stepping, but other samples converge directly on most of
     their runs (tt sample 7 needed gmin stepping once in 21), and the transients were no longer
     bit for bit the same.
+
+- **Stepped pi run split in two.** The old stepped run took 634, 613 and 676 CPU s at tt, ss_hot and
+  ff_cold on a shared machine. The INL run took 236, 196 and 209 s and the delay run 163, 177 and
+  205 s on the same corner files, 399, 373 and 414 s together, which is still above the 170 s a
+  corner that the model part's budget needs. The INL run still steps 129 windows of 2 ns and the
+  delay run 64, so a shorter slot is the next lever. See "Model extraction" for the figures.
+- **No shorter slot for the INL run, and a longer hold for the delay run (open).** A 1 ns slot
+  (115 to 123 CPU s) and a 1.5 ns slot (150 to 169 CPU s) moved the INL run's edges by 4.4 to
+  10.3 ps, so the INL run keeps 2 ns and its 196 to 236 s. The delay run now holds each code for
+  4 ns to stay in one divider state and takes 236 to 297 s instead of 163 to 205 s. Both are in
+  "Model extraction". In a model bench run at tt (`signoff sim signoff/jeweleye.toml model
+  --corner tt`, schematic) the two runs took 469 CPU s and the whole model part 1029 s, and the
+  delay rows came out as in the scratch run (range 248.38 ps, largest step 4.51 ps, no reversed
+  step). ss_hot and ff_cold were not run through the model bench.
