@@ -723,6 +723,53 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ss_hot | 725.7 | 700.9 | 24.9 | 10 |
   | ff_cold | 392.1 | 555.9 | -163.8 | 0 |
 
+- **Decision sweep not cut (open).** The sweep takes 204 to 281 CPU s a corner here against
+  about 60 s wanted, and a cut must keep the decision delays within 0.2 ps of a fine sweep. We
+  tried two cuts and kept neither, because no run of this deck reproduces its decision delays to
+  0.2 ps. Every run below is the sweep deck alone on the schematic, with the corner's header and
+  the cell netlist, aimed from the clock edges of a short run of the same deck rather than from
+  the interpolator run, on a machine loaded with other runs.
+  - A bisection in one transient. The control section pauses the run after each phase's
+    decisions (`stop when time`, `resume`), reads both slicers, measures the slicer-input crossing
+    and its clk edge with `meas`, and moves the next pulse edge with `alter` on the driver's PWL.
+    One cycle at the aim and 19 probes replace 35 offsets. At tt it took 171 CPU s instead of
+    233 s and put the four decision delays 0.65 to 1.41 ps from the fine sweep.
+  - The same 3 ps sweep over 21 offsets centred 6 ps early instead of 35 offsets. The error
+    slicers decide 15 to 20 ps ahead of the data slicers, and every flip at the three corners lay
+    between -24 and +6 ps of the aim. It took 161, 138 and 218 CPU s at tt, ss_hot and ff_cold
+    (233, 204 and 281 s before). Cal offsets stayed within 0.007 mV, the duty within 0.005 % and
+    the sweep's clock delay within 0.04 ps at tt and ff_cold and 0.27 ps at ss_hot, but a decision
+    delay moved by up to 3.25 ps, one step of the sweep.
+
+  Decision delays from clk in ps. The fine sweep steps 0.25 ps over 2.5 ps either side of the
+  data slicers' instants in one run and of the error slicers' in another.
+
+  | corner | slicer | fine sweep | 35 offsets (today) | 21 offsets | bisection |
+  |---|---|---|---|---|---|
+  | tt | data ev | 300.10 | 298.88 | 298.75 | 301.21 |
+  | tt | data od | 300.44 | 302.25 | 299.00 | 301.85 |
+  | tt | error ev | 282.45 | 283.75 | 283.38 | 283.10 |
+  | tt | error od | 282.12 | 280.88 | 283.88 | 282.83 |
+  | ss_hot | data ev | 401.19 | 400.75 | 400.50 | |
+  | ss_hot | data od | 401.16 | 400.50 | 400.25 | |
+  | ss_hot | error ev | 383.52 | 382.88 | 382.25 | |
+  | ss_hot | error od | 383.96 | 382.63 | 385.38 | |
+
+  Today's sweep lies 0.44 to 1.81 ps from the fine sweep, as its 3 ps step allows. The fine sweep
+  itself is not good to 0.2 ps. The same deck with 60 extra stops every 0.5 ns and no other
+  change moved the even data delay by 0.50 ps and the odd one by 0.10 ps, so the 20 ps step limit
+  and reltol of 1e-3 leave about 0.5 ps of numerical spread. A 0.2 ps proof needs tighter
+  numerics first, and we have not run the deck with a smaller step limit. The bisection also moved its
+  pulses by up to 25 ps from one cycle to the next, and the pulse before a probe shifted the
+  probe's crossing by up to 2 ps. Probing the data slicers first and the error slicers after them
+  kept those shifts small near the end. The sweep is unchanged.
+- **ngspice control traps met in the bisection.** `compose` reads its values as one expression,
+  so `1e-8 -0.4` is a difference and a continuation line is a sum. Each value must be bracketed
+  and the vector kept on one line. A PWL altered in a paused run sets no breakpoints of its own,
+  so the run steps across its corners unless a stop is placed on each. `$&` prints six
+  significant digits, which is 0.1 ps at 10 to 40 ns. `meas` works in a paused run, and a
+  `stop when time` condition fires once.
+
 ## CI time
 
 - **CI over its 35 minutes (open).** The whole CI run of 686a5ff took 3211 s on 8 cores. We cut
