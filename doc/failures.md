@@ -741,8 +741,8 @@ changed. Figures are from the schematic unless an entry says otherwise.
     the sweep's clock delay within 0.04 ps at tt and ff_cold and 0.27 ps at ss_hot, but a decision
     delay moved by up to 3.25 ps, one step of the sweep.
 
-  Decision delays from clk in ps. The fine sweep steps 0.25 ps over 2.5 ps either side of the
-  data slicers' instants in one run and of the error slicers' in another.
+  Decision delays from clk in ps. The fine sweep steps 0.25 ps over 2.5 ps (3.5 ps at ff_cold)
+  either side of the data slicers' instants in one run and of the error slicers' in another.
 
   | corner | slicer | fine sweep | 35 offsets (today) | 21 offsets | bisection |
   |---|---|---|---|---|---|
@@ -754,15 +754,30 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ss_hot | data od | 401.16 | 400.50 | 400.25 | |
   | ss_hot | error ev | 383.52 | 382.88 | 382.25 | |
   | ss_hot | error od | 383.96 | 382.63 | 385.38 | |
+  | ff_cold | data ev | 233.23 | 234.38 | 234.13 | |
+  | ff_cold | data od | 233.08 | 231.88 | 231.88 | |
 
-  Today's sweep lies 0.44 to 1.81 ps from the fine sweep, as its 3 ps step allows. The fine sweep
-  itself is not good to 0.2 ps. The same deck with 60 extra stops every 0.5 ns and no other
-  change moved the even data delay by 0.50 ps and the odd one by 0.10 ps, so the 20 ps step limit
-  and reltol of 1e-3 leave about 0.5 ps of numerical spread. A 0.2 ps proof needs tighter
-  numerics first, and we have not run the deck with a smaller step limit. The bisection also moved its
-  pulses by up to 25 ps from one cycle to the next, and the pulse before a probe shifted the
-  probe's crossing by up to 2 ps. Probing the data slicers first and the error slicers after them
-  kept those shifts small near the end. The sweep is unchanged.
+  Today's sweep lies 0.44 to 1.81 ps from the fine sweep, as its 3 ps step allows. At ff_cold the
+  fine sweep left one and two decisions of the data slicers inconsistent with any single delay. In
+  the extract bench at tt, aimed from the interpolator run's clk edge 4.7 ps earlier than ours,
+  the same sweep gave 300.63, 300.00, 282.50 and 281.75 ps in 257 CPU s.
+
+  The fine sweep itself is not good to 0.2 ps. On the data slicers at tt:
+
+  | fine sweep at tt | data ev | data od |
+  |---|---|---|
+  | 20 ps step limit | 300.10 | 300.44 |
+  | 20 ps, 60 extra stops every 0.5 ns | 300.61 | 300.54 |
+  | 10 ps step limit | 299.15 | 299.43 |
+  | 10 ps, 60 extra stops every 0.5 ns | 299.05 | 299.60 |
+
+  The stops change nothing but the time steps, so the deck's 20 ps limit and reltol of 1e-3 leave
+  about 0.5 ps of numerical spread and about 1 ps of bias against a 10 ps limit. A 0.2 ps proof
+  needs the tighter numerics first, in the reference and in the cut alike.
+
+  The bisection also moved its pulses by up to 25 ps from one cycle to the next, and the pulse
+  before a probe shifted the probe's crossing by up to 2 ps. Probing the data slicers first and
+  the error slicers after them kept those shifts small near the end. The sweep is unchanged.
 - **ngspice control traps met in the bisection.** `compose` reads its values as one expression,
   so `1e-8 -0.4` is a difference and a continuation line is a sum. Each value must be bracketed
   and the vector kept on one line. A PWL altered in a paused run sets no breakpoints of its own,
