@@ -735,7 +735,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
     One cycle at the aim and 19 probes replace 35 offsets. At tt it took 171 CPU s instead of
     233 s and put the four decision delays 0.65 to 1.41 ps from the fine sweep.
   - The same 3 ps sweep over 21 offsets centred 6 ps early instead of 35 offsets. The error
-    slicers decide 15 to 20 ps ahead of the data slicers, and every flip at the three corners lay
+    slicers decide 14 to 18 ps ahead of the data slicers, and every flip at the three corners lay
     between -24 and +6 ps of the aim. It took 161, 138 and 218 CPU s at tt, ss_hot and ff_cold
     (233, 204 and 281 s before). Cal offsets stayed within 0.007 mV, the duty within 0.005 % and
     the sweep's clock delay within 0.04 ps at tt and ff_cold and 0.27 ps at ss_hot, but a decision
@@ -756,8 +756,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ss_hot | error od | 383.96 | 382.63 | 385.38 | |
   | ff_cold | data ev | 233.23 | 234.38 | 234.13 | |
   | ff_cold | data od | 233.08 | 231.88 | 231.88 | |
+  | ff_cold | error ev | 219.21 | 219.25 | 219.25 | |
+  | ff_cold | error od | 218.80 | 219.75 | 219.63 | |
 
-  Today's sweep lies 0.44 to 1.81 ps from the fine sweep, as its 3 ps step allows. At ff_cold the
+  Today's sweep lies 0.04 to 1.81 ps from the fine sweep, as its 3 ps step allows. At ff_cold the
   fine sweep left one and two decisions of the data slicers inconsistent with any single delay. In
   the extract bench at tt, aimed from the interpolator run's clk edge 4.7 ps earlier than ours,
   the same sweep gave 300.63, 300.00, 282.50 and 281.75 ps in 257 CPU s.
