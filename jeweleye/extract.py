@@ -69,9 +69,13 @@ SWEEP_HOLD = 10e-9  # driver steps to -1 here, two cycles ahead of the first swe
 SWEEP_FIRST_CYCLE = 12
 FRONT_END_GUESS = 60e-12  # pad edge to slicer-input crossing without a channel, for placing the sweep
 DECISION_GUESS = 35e-12
-SWEEP_STEP = 3e-12
-SWEEP_HALF = 15  # steps either side of the aim
-SWEEP_OFFSETS = SWEEP_STEP * np.arange(-SWEEP_HALF, SWEEP_HALF + 1)
+# The error slicers decide 14 to 18 ps ahead of the data slicers, and every decision at the three
+# corners flipped between 24 ps before and 6 ps after the aim. The window runs from 36 ps before
+# to 24 ps after it, because the interpolator run's clk edge can lie about 5 ps off this deck's.
+SWEEP_STEP = 2.5e-12
+SWEEP_HALF = 12  # steps either side of the window's centre
+SWEEP_CENTRE = -6e-12
+SWEEP_OFFSETS = SWEEP_CENTRE + SWEEP_STEP * np.arange(-SWEEP_HALF, SWEEP_HALF + 1)
 SWEEP_SPAN = 600e-12  # instants searched either side of clk, past the delay lines' 360 ps at ss_hot
 SWEEP_TOLERANCE = 5e-12  # widest interval of consistent delays that counts as found
 SWEEP_MAX_STEP = 20e-12
@@ -836,15 +840,11 @@ def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, l
         beside = pool.submit(others)
         edges = interpolator_edges(setup)
         # Both slicers sample about one delay line behind clk, the error slicers' line lighter loaded,
-        # so the sweep is aimed between the two and widened by half their difference.
-        lines = {phase: (edges["data_clock_delay"][phase][0], edges["error_clock_delay"][phase])
-                 for phase in ("ev", "od")}
-        apart = max(abs(data - error) for data, error in lines.values())
-        widen = SWEEP_STEP * math.ceil(apart / 2 / SWEEP_STEP)
-        offsets = SWEEP_STEP * np.arange(-SWEEP_HALF - widen / SWEEP_STEP, SWEEP_HALF + widen / SWEEP_STEP + 0.5)
-        aim = {phase: 0.5 * sum(pair) for phase, pair in lines.items()}
+        # so the sweep is aimed between the two.
+        aim = {phase: 0.5 * (edges["data_clock_delay"][phase][0] + edges["error_clock_delay"][phase])
+               for phase in ("ev", "od")}
         sweep = decision_sweep(setup, mode_boost["long"], edges["clk_edge"][SWEEP_PI_CODE] + aim["ev"],
-                               edges["clkb_edge"][SWEEP_PI_CODE] + aim["od"], offsets)
+                               edges["clkb_edge"][SWEEP_PI_CODE] + aim["od"])
         fronts, dac = beside.result()
 
     seconds = {"front_end": sum(fronts[channel]["seconds"] for channel in measured), "pi_phase": edges["seconds"],

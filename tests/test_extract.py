@@ -177,6 +177,15 @@ def test_sweep_instants_follow_the_clock():
     assert later[0][0] == pytest.approx(rises[0] - 0.5e-9)
 
 
+
+def test_sweep_window_covers_both_slicers_with_room():
+    offsets = np.asarray(extract.SWEEP_OFFSETS)
+    assert np.allclose(np.diff(offsets), extract.SWEEP_STEP)
+    assert extract.SWEEP_STEP <= 2.5e-12
+    assert offsets[0] <= -24e-12 - 10e-12
+    assert offsets[-1] >= 6e-12 + 10e-12
+
+
 # CODES AND DECKS
 
 def test_pi_pins():
