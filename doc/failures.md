@@ -743,7 +743,12 @@ changed. Figures are from the schematic unless an entry says otherwise.
 
   Every run below is the sweep deck alone on the schematic (`decision_sweep`) with the corner's
   header and the cell netlist, aimed from the clock edges of a short run of the same deck, at boost
-  4, with other runs on the machine. The model and lane benches were not rerun with the change.
+  4, with other runs on the machine. After the change the model bench ran once at tt
+  (`signoff sim signoff/jeweleye.toml model --corner tt`), aimed from the interpolator run. Its
+  sweep took 198 CPU s (257 s for the 35 offsets in the extract bench at tt) and gave decision
+  delays of 299.25, 299.13, 281.50 and 281.25 ps, 0.85 to 1.32 ps from the fine sweep, with cal
+  offsets of 0.413 and 0.429 mV. The model bench at ss_hot and ff_cold and the lane bench were not
+  rerun.
 
   Decision delays from clk in ps:
 
