@@ -941,6 +941,93 @@ changed. Figures are from the schematic unless an entry says otherwise.
   line take 485, 432 and 506 CPU s at tt, ss_hot and ff_cold, against 399, 373 and 414 s before,
   which leaves no room in the model part's 450 s for the sweep, DAC tables, front end and RTL.
 
+- **Decision sweep cut to 25 offsets.** The sweep deck ran 35 offsets 3 ps apart at every corner
+  (31 around the aim, widened by half the distance between the data and error clocks) and took
+  204 to 281 CPU s. It now runs 25 offsets 2.5 ps apart, from 36 ps before to 24 ps after the aim,
+  with no widening. Every decision at the three corners flipped between 24 ps before and 6 ps
+  after the aim, and the interpolator run's clk edge, from which the extraction aims, lay 4.7 ps
+  off this deck's at tt, so the window leaves at least 12 ps on either side.
+
+  A 3 ps sweep resolves a decision instant only to about half a step, and the fine sweep we compare
+  against (0.25 ps steps, data and error slicers in separate runs) moves by 0.5 ps with the time
+  steps alone. A 0.2 ps proof is therefore not possible on this deck, and we accepted a cut when,
+  at tt, ss_hot and ff_cold:
+  - each of the four decision delays lies within 1.81 ps of the fine sweep, the worst of the 3 ps
+    sweep at any corner,
+  - the mean distance of the four from the fine sweep is no more than the 3 ps sweep's at that
+    corner plus 0.25 ps,
+  - the cal offsets lie within 0.5 mV, the sweep's clock delay within 0.3 ps and the duty within
+    0.1 % of the 3 ps sweep.
+
+  Every run below is the sweep deck alone on the schematic (`decision_sweep`) with the corner's
+  header and the cell netlist, aimed from the clock edges of a short run of the same deck, at boost
+  4, with other runs on the machine. After the change the model bench ran once at tt
+  (`signoff sim signoff/jeweleye.toml model --corner tt`), aimed from the interpolator run. Its
+  sweep took 198 CPU s (257 s for the 35 offsets in the extract bench at tt) and gave decision
+  delays of 299.25, 299.13, 281.50 and 281.25 ps, 0.85 to 1.32 ps from the fine sweep, with cal
+  offsets of 0.413 and 0.429 mV. The model bench at ss_hot and ff_cold and the lane bench were not
+  rerun.
+
+  Decision delays from clk in ps:
+
+  | corner | slicer | fine sweep | 35 offsets, 3 ps | 25 offsets, 2.5 ps |
+  |---|---|---|---|---|
+  | tt | data ev | 300.10 | 298.87 | 301.12 |
+  | tt | data od | 300.44 | 302.25 | 298.87 |
+  | tt | error ev | 282.45 | 283.75 | 283.12 |
+  | tt | error od | 282.12 | 280.87 | 281.00 |
+  | ss_hot | data ev | 401.19 | 400.75 | 402.00 |
+  | ss_hot | data od | 401.15 | 400.50 | 401.62 |
+  | ss_hot | error ev | 383.52 | 382.87 | 384.25 |
+  | ss_hot | error od | 383.96 | 382.62 | 384.12 |
+  | ff_cold | data ev | 233.23 | 234.37 | 232.87 |
+  | ff_cold | data od | 233.07 | 231.87 | 233.00 |
+  | ff_cold | error ev | 219.21 | 219.25 | 219.75 |
+  | ff_cold | error od | 218.80 | 219.75 | 217.87 |
+
+  The sweep's clock delay is clk_d behind clk in ps, ev and od, and the clk edge is its mean phase
+  from ck0 over the swept cycles. Distances are to the fine sweep, mean and worst of the four.
+
+  | corner | CPU s before | CPU s after | distance before (ps) | distance after (ps) | cal before (mV) | cal after (mV) | clock delay before | clock delay after | duty before (%) | duty after (%) | clk edge before | clk edge after |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | tt | 233 | 158 | 1.39 / 1.81 | 1.10 / 1.57 | 0.413, 0.424 | 0.413, 0.429 | 267.35, 267.39 | 267.37, 267.36 | 49.980 | 49.975 | 737.59 | 737.72 |
+  | ss_hot | 204 | 131 | 0.77 / 1.34 | 0.54 / 0.81 | 0.699, 0.660 | 0.731, 0.685 | 348.54, 348.53 | 348.80, 348.80 | 49.820 | 49.822 | 887.95 | 888.21 |
+  | ff_cold | 281 | 185 | 0.83 / 1.20 | 0.47 / 0.93 | 0.338, 0.361 | 0.353, 0.350 | 209.26, 209.27 | 209.23, 209.27 | 50.198 | 50.199 | 630.11 | 630.20 |
+
+  The sweep is still above the 100 CPU s a corner we wanted. We tried the following and kept none:
+  - 21 offsets 3 ps apart over the same window took 161, 138 and 218 CPU s, but its mean distance
+    at ss_hot was 1.07 ps against 1.02 ps allowed.
+  - 25 offsets 2 ps apart, from 30 ps before to 18 ps after the aim, took 145, 119 and 196 CPU s and
+    met every limit but the sweep's clock delay at ss_hot (0.43 ps). The delay of clk_d behind clk
+    wanders by about 1 ps from cycle to cycle with the decisions around it (347.5 to 349.6 ps at
+    ss_hot), so its mean depends on where the flips sit in the window. The 2.5 ps window met the
+    limit there with 0.27 ps, which is little margin.
+  - A bench driver in place of the pi took 74 to 77 CPU s for 21 offsets. Two antiphase sines, with
+    the pi's common-mode second harmonic and differential third harmonic added, drove the clock
+    buffer through the kit's 700 ohm load resistors and the pi's output capacitor. A 6 ns run of
+    the clock buffer alone (about 1 CPU s) trimmed them to the pi's code-0 output, which matched
+    to 1 mV of swing and 0.15 ps of crossing at tt and ss_hot, and the clk edge stayed within
+    1.3 ps. The cal reading
+    moved by 1.56 mV at tt, because the pi's units also load and kick vbn (with the whole pi back on
+    vbn and its outputs on dummy loads it came back within 0.06 mV). Without the pi's clock sources
+    the deck also took other time steps, and the sweep's clock delay moved by 3.8 ps at ss_hot with a
+    20 ps step limit. With 10 ps it stayed within 0.07 ps at ss_hot but moved by 1.2 ps at tt.
+  - One unit of weight 32 in place of the 32 units at code 0 took 60 CPU s at ss_hot, but put the
+    clk edge 13 ps early. The kit's threshold shift and model bins depend on the device width, so a
+    merged unit is not the same device.
+  - A bisection in one transient (`stop when time`, `resume`, `alter` on the driver's PWL) took
+    171 CPU s at tt instead of 233 s and put the decision delays 0.65 to 1.41 ps from the fine
+    sweep. The pulse before each probe moved the probe's crossing by up to 2 ps.
+
+  A shorter start was not tried. The clock buffer first toggles about 5.4 ns into the run at
+  ss_hot and cal is read from 6 ns, so the first swept cycle could move by about 1 ns at most.
+- **ngspice control traps met in the bisection.** `compose` reads its values as one expression,
+  so `1e-8 -0.4` is a difference and a continuation line is a sum. Each value must be bracketed
+  and the vector kept on one line. A PWL altered in a paused run sets no breakpoints of its own,
+  so the run steps across its corners unless a stop is placed on each. `$&` prints six
+  significant digits, which is 0.1 ps at 10 to 40 ns. `meas` works in a paused run, and a
+  `stop when time` condition fires once.
+
 ## CI time
 
 - **Logic plant loop.** We cut the cocotb loop's cost per word, which the logic bench and the
