@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from jeweleye import model, stateye
-from jeweleye.lane import PI_STEPS, UI
+from jeweleye.constants import PI_STEPS, UI
 from jeweleye.model import ModelError
 
 MODE = "long"

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from jeweleye import pi_phase
+from jeweleye.deck import SPICEINIT
 from jeweleye.pi_phase import CK0_CROSS, PERIOD, START, crossings, delay_sources, delay_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,7 +34,6 @@ COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(
 # an eighth of a period.
 DRIVE_LEAD = PERIOD / 8 - 18e-12
 DRIVE_GAIN = math.sqrt(2)
-SPICEINIT = pi_phase.SPICEINIT
 
 
 class DelayError(RuntimeError):

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from jeweleye.deck import SPICEINIT
+
 CODES = 64
 ZERO = 32
 # Each round bisects both error slicers at one code and both data slicers at another
@@ -31,7 +33,6 @@ TRAN_STEP = 20e-12
 TRAN_STOP = 3.02e-9
 DELAY_OVERDRIVE = 0.005
 DELAY_STOP = 4.02e-9
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
 class DacError(RuntimeError):

@@ -13,23 +13,18 @@ from pathlib import Path
 
 import numpy as np
 
-from jeweleye import lane, measure
+from jeweleye import deck, measure
+from jeweleye.constants import BOOST_LONG, CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEPS, TRIM_ZERO, UI
 from jeweleye.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-UI = lane.UI
-PERIOD = lane.PERIOD
-EDGE = lane.EDGE
-DRIVE = lane.DRIVE
-PI_STEPS = lane.PI_STEPS
 CODES = 64
 DELAY_CODES = 64
 BOOST_CODES = 16
-TRIM_ZERO = lane.TRIM_ZERO
 
 CHANNELS = ("long", "short")
 SCOPES = {"full": CHANNELS, "lane": ("long",)}  # channels whose pulses each scope measures
-MODE_BOOST = {"long": lane.BOOST_LONG, "short": 1}
+MODE_BOOST = {"long": BOOST_LONG, "short": 1}
 # Transient pulses at the codes where the zero of h1 crosses the pulse peak. Above them the lock
 # point only moves further ahead, and the model takes the small-signal pulse there.
 SWEEP_BOOST = {"long": range(2, 6), "short": range(0, 3)}
@@ -85,8 +80,8 @@ DUTY_FROM = 12e-9
 # No deck here uses KLU. With it the sweep deck stopped at its first step at tt (time step too
 # small), and the long pulse deck aborted on exit at ss_hot, both with the static-threshold slicers.
 # The sweep and pulse decks take the lane's abstol and vntol.
-SPICEINIT = lane.SPICEINIT
-TOLERANCES = f"abstol={lane.LANE_SETTINGS.abstol:g} vntol={lane.LANE_SETTINGS.vntol:g}"
+SPICEINIT = deck.SPICEINIT
+TOLERANCES = f"abstol={deck.LANE_SETTINGS.abstol:g} vntol={deck.LANE_SETTINGS.vntol:g}"
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf", "ckdelay")
 FRONT_END = ("xpad_p", "xpad_n", "xterm", "xbias", "xctle", "xdata_ev", "xdata_od", "xerr_ev", "xerr_od")
 CLOCKED = FRONT_END + ("xpi", "xckbuf", "xckdelay_e", "xckdelay")
@@ -397,7 +392,7 @@ def lane_part(text, keep, name, extra=()):
 
     ports = [port for port in header if port.lower() in nets]
     ports += [net for net in extra if net.lower() in nets and net not in ports]
-    subckt = [lane.wrap([".subckt", name] + ports)] + kept + [f".ends {name}"]
+    subckt = [deck.wrap([".subckt", name] + ports)] + kept + [f".ends {name}"]
     return "\n".join(subckt) + "\n", ports
 
 
@@ -421,8 +416,8 @@ def environment(channels):
 
 
 def setup_for(header, netlist, workdir, channels):
-    header = lane.required_file(header, "corner header").resolve()
-    netlist = lane.required_file(netlist, "cell netlist").resolve()
+    header = deck.required_file(header, "corner header").resolve()
+    netlist = deck.required_file(netlist, "cell netlist").resolve()
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     text = header.read_text()
@@ -434,11 +429,11 @@ def setup_for(header, netlist, workdir, channels):
     absent = [cell for cell in CELLS if not re.search(rf"^\s*\.subckt\s+{cell}\s", cells, re.M)]
     if absent:
         raise ExtractError(f"cell netlist lacks {', '.join(absent)}")
-    paths = {channel: lane.required_file(ROOT / path, f"{channel} channel model").resolve()
+    paths = {channel: deck.required_file(ROOT / path, f"{channel} channel model").resolve()
              for channel, path in channels.items()}
     corner = os.environ.get("SIGNOFF_CORNER") or header.read_text().splitlines()[0].lstrip("* ").strip() or "unnamed"
     return Setup(header=header, netlist=netlist, workdir=workdir, corner=corner, vdd=float(vdd.group(1)),
-                 temp=float(temp.group(1)), rx_lane=lane.required_file(ROOT / "circuits/rx_lane.sp", "lane wiring").resolve(),
+                 temp=float(temp.group(1)), rx_lane=deck.required_file(ROOT / "circuits/rx_lane.sp", "lane wiring").resolve(),
                  channels=paths)
 
 
@@ -454,7 +449,7 @@ def tie_ports(setup, ports, codes, held_low=()):
         elif low == "iref":
             lines += ["iref vdd_iref iref 100u", "riref vdd_iref iref 10meg"]
         elif re.fullmatch(r"ck(0|90|180|270)", low):
-            delay = lane.CK0_DELAY + int(low[2:]) / 360 * PERIOD
+            delay = CK0_DELAY + int(low[2:]) / 360 * PERIOD
             lines.append(f"vsrc_{low} src_{low} 0 pulse(0.9 1.5 {delay:.4e} {EDGE:.4e} {EDGE:.4e} "
                          f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})")
             lines.append(f"r_{low} src_{low} {low} 50")
@@ -471,7 +466,7 @@ def tie_ports(setup, ports, codes, held_low=()):
 def part_call(name, ports):
     nodes = ["pad_p" if p.lower() == "in_p" else "pad_n" if p.lower() == "in_n" else "0" if p.lower() == "vss" else p
              for p in ports]
-    return lane.wrap(["xfe"] + nodes + [name])
+    return deck.wrap(["xfe"] + nodes + [name])
 
 
 def control_codes(setup, boost=None, trim=TRIM_ZERO, dlev=TRIM_ZERO, pi=None, cal=False):
@@ -496,7 +491,7 @@ def driver_lines(points, ac=False):
     lines = []
     for side, sign in (("p", 1.0), ("n", -1.0)):
         source = [f"vdrv_{side}", f"drv_{side}", "0", "dc 0"] + ([f"ac {0.5 * sign:g}"] if ac else [])
-        lines.append(lane.wrap(source + lane.pwl([(t, sign * DRIVE * level) for t, level in points])))
+        lines.append(deck.wrap(source + deck.pwl([(t, sign * DRIVE * level) for t, level in points])))
     return lines
 
 
@@ -517,7 +512,7 @@ def pulse_deck(setup, channel, boosts, with_ac):
     held = ("clk_e", "clkb_e", "clk_d", "clkb_d")
     part, ports = lane_part(setup.rx_lane.read_text(), FRONT_END, "extract_front", extra=held)
     stop = PULSE_STOP[channel]
-    drive = lane.symbol_points([1.0, 0.0], [LAUNCH, LAUNCH + UI])
+    drive = deck.symbol_points([1.0, 0.0], [LAUNCH, LAUNCH + UI])
     lines = [f"jeweleye extraction, front end through the {channel} channel at {setup.corner}",
              f".include {setup.header}", f".include {setup.netlist}", f".include {setup.channels[channel]}",
              "", part, "* SUPPLIES, CODES AND HELD CLOCKS"]
@@ -571,7 +566,7 @@ def sweep_instants(clk_phase, clkb_phase, offsets=SWEEP_OFFSETS):
     odd_after = (clkb_phase - clk_phase) % PERIOD
     rises, falls = [], []
     for k, offset in enumerate(offsets):
-        instant = lane.ck0_edge(SWEEP_FIRST_CYCLE + k) + clk_phase + lead + offset
+        instant = measure.ck0_edge(SWEEP_FIRST_CYCLE + k) + clk_phase + lead + offset
         rises.append(instant)
         falls.append(instant + odd_after)
     return rises, falls
@@ -581,7 +576,7 @@ def sweep_deck(setup, boost, clk_phase, clkb_phase, offsets=SWEEP_OFFSETS):
     part, ports = lane_part(setup.rx_lane.read_text(), CLOCKED, "extract_clocked")
     rises, falls = sweep_instants(clk_phase, clkb_phase, offsets)
     events = sorted([(SWEEP_HOLD, -1.0)] + [(t, 1.0) for t in rises] + [(t, -1.0) for t in falls])
-    points = lane.symbol_points([s for _, s in events], [t for t, _ in events])
+    points = deck.symbol_points([s for _, s in events], [t for t, _ in events])
     stop = falls[-1] + 1.5e-9
     vdd = setup.vdd
     # cal is held for the first few cycles, so the same run also gives what the trim search reads
@@ -703,27 +698,27 @@ def sweep_figures(wave, rises, falls, vdd):
     """Decision delays, the cal reading and the duty cycle from the sweep run."""
     t, y = wave["time"], wave["y"]
     start, stop = rises[0] - UI, falls[-1] + UI
-    out_rises, out_falls = lane.pulse_crossings(wave, start - UI)
+    out_rises, out_falls = measure.pulse_crossings(wave, start - UI)
     result = {"decision_delay": {}, "err_decision_delay": {}, "sweep_clock_delay": {}, "spread": {}, "cal_offset": {}}
     for phase, clock, data, error in (("ev", "v(xfe.clk)", "v(xfe.d_ev)", "v(xfe.e_ev)"),
                                       ("od", "v(xfe.clkb)", "v(xfe.d_od)", "v(xfe.e_od)")):
         # Each slicer is read after its own delay line's clock and timed from clk.
-        clk_edges = lane.clock_edges(wave, clock, vdd, start - PERIOD)
-        delayed, held = lane.decisions(wave, clock.replace(")", "_d)"), data, vdd, start, stop)
+        clk_edges = measure.clock_edges(wave, clock, vdd, start - PERIOD)
+        delayed, held = measure.decisions(wave, clock.replace(")", "_d)"), data, vdd, start, stop)
         edges = source_edges(clk_edges, delayed)
         if edges.size < len(rises) - 1:
             raise ExtractError(f"sweep: too few {phase} decisions")
         result["sweep_clock_delay"][phase] = float(np.mean(delayed - edges))
-        delay, spread = lane.decision_delay(edges, held, out_rises, out_falls, span=SWEEP_SPAN)
+        delay, spread = measure.decision_delay(edges, held, out_rises, out_falls, span=SWEEP_SPAN)
         if spread > SWEEP_TOLERANCE:
             raise ExtractError(f"sweep: the {phase} decision instant is known only within {1e12 * spread:.1f} ps")
         result["decision_delay"][phase] = delay
         result["spread"][phase] = spread
-        delayed, held = lane.decisions(wave, clock.replace(")", "_e)"), error, vdd, start, stop)
+        delayed, held = measure.decisions(wave, clock.replace(")", "_e)"), error, vdd, start, stop)
         edges = source_edges(clk_edges, delayed)
-        result["err_decision_delay"][phase] = lane.decision_delay(edges, held, out_rises, out_falls, span=SWEEP_SPAN)[0]
+        result["err_decision_delay"][phase] = measure.decision_delay(edges, held, out_rises, out_falls, span=SWEEP_SPAN)[0]
 
-        cal_edges = lane.clock_edges(wave, clock, vdd, CAL_FROM)
+        cal_edges = measure.clock_edges(wave, clock, vdd, CAL_FROM)
         cal_edges = cal_edges[cal_edges + delay < CAL_UNTIL]
         if cal_edges.size < 2:
             raise ExtractError("sweep: too few clock edges while cal is asserted")

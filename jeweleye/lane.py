@@ -13,21 +13,16 @@ from pathlib import Path
 
 import numpy as np
 
-from jeweleye import measure
-from jeweleye.measure import MeasureError
+from jeweleye import acquire, measure
+from jeweleye.constants import BOOST_LONG, CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEPS, TRIM_ZERO, UI
+from jeweleye.deck import (FIRST_SETTINGS, LANE_SETTINGS, SPICEINIT, DeckError, Settings, pwl, required_file,
+                           symbol_points, wrap)
+from jeweleye.measure import (DECISION_HOLD, MeasureError, ck0_edge, clock_edges, decisions, phase_from_ck0,
+                              wrap_phase)
 
 ROOT = Path(__file__).resolve().parent.parent
-UI = 500e-12
-PERIOD = 2 * UI
-PI_STEPS = 128
-PI_STEP = PERIOD / PI_STEPS
-EDGE = 100e-12
-CK0_DELAY = 200e-12  # ck0 crosses 1.2 V at CK0_DELAY + EDGE / 2 and every period after
-DRIVE = 0.4  # source voltage a side, so 800 mVppd across 100 ohm
 RESET_FALL = 0.2e-9
 RESET_RELEASE = 1e-9
-TRIM_ZERO = 32
-BOOST_LONG = 4  # least ISI on the long channel at tt; code 15 over-equalizes it (h(+2) near -0.36 h(0))
 
 PATTERN_START = 4.5e-9
 COMPARED_BITS = 254
@@ -39,27 +34,10 @@ REST_WINDOW = 2e-9  # slicer input read before the first bit's pulse begins
 BLOCKS = ("pad", "bias", "ctle", "slicer", "pi", "ckbuf", "demux")
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf", "demux")
 COSIM_BITS = 32  # ngspice's Icarus bridge carries no more than this in one port
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
-class LaneError(RuntimeError):
+class LaneError(DeckError):
     pass
-
-
-@dataclass(frozen=True)
-class Settings:
-    solver: str = "klu"
-    xtrtol: int = 7  # XSPICE devices otherwise cut trtol to 1 and reject many steps
-    max_step: float = 10e-12
-    abstol: float = 1e-10
-    vntol: float = 1e-5
-
-
-# A 20 ps step limit moved clk edges by 3 ps against the first lane's settings, and 10 ps with the
-# looser abstol and vntol kept them within 0.6 ps at less CPU time. Behind the delay lines clk_d and
-# clk_e move by up to 1.8 ps, and only xtrtol=1 holds them within 1 ps, at 37 % more iterations.
-LANE_SETTINGS = Settings()
-FIRST_SETTINGS = Settings(solver="sparse", xtrtol=None, max_step=10e-12, abstol=None, vntol=None)
 
 
 # INPUTS
@@ -78,13 +56,6 @@ class Setup:
     pi_pins: int
     ports: tuple  # of rx_lane, in order
     vvp: Path = None
-
-
-def required_file(path, what):
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise LaneError(f"{what} {path} is missing")
-    return path
 
 
 def environment(args):
@@ -169,37 +140,6 @@ def compile_logic(setup):
 
 
 # DECK
-
-def wrap(words, width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
-
-
-def pwl(points):
-    words = ["pwl("]
-    for t, v in points:
-        words.append(f"{t:.6e} {v:.6g}")
-    words.append(")")
-    return words
-
-
-def symbol_points(symbols, times):
-    """Points of an NRZ drive whose level changes at the given instants, edges centred on them."""
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for t, symbol in zip(times, symbols):
-        if symbol == level:
-            continue
-        points += [(t - EDGE / 2, level), (t + EDGE / 2, symbol)]
-        level = symbol
-    return points
-
 
 def bits_code(name, value, width, vdd):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 1 << width:
@@ -443,75 +383,9 @@ def flight_time(setup):
 
 # DECISIONS
 
-DECISION_HOLD = 0.6e-9  # a decision is read this long after its clock edge
 # Each slicer is read after its own clock: the data slicers' delayed one and the error slicers' copy at code 0.
 SLICER_OUTPUTS = (("v(xlane.clk_d)", "v(xlane.d_ev)"), ("v(xlane.clkb_d)", "v(xlane.d_od)"),
                   ("v(xlane.clk_e)", "v(xlane.e_ev)"), ("v(xlane.clkb_e)", "v(xlane.e_od)"))
-
-def clock_edges(wave, name, vdd, after=0.0):
-    edges = measure.crossings(wave["time"], wave[name], vdd / 2, rising=True)
-    return edges[edges > after]
-
-
-def decisions(wave, clock, output, vdd, after, before=None):
-    """Edge times of a slicer clock and the decision held 0.6 ns after each edge."""
-    before = wave["time"][-1] - 0.7e-9 if before is None else before
-    edges = clock_edges(wave, clock, vdd, after)
-    edges = edges[edges < before]
-    held = measure.sample(wave["time"], wave[output], edges + DECISION_HOLD) > vdd / 2
-    return edges, held.astype(int)
-
-
-def ck0_edge(n):
-    return CK0_DELAY + EDGE / 2 + n * PERIOD
-
-
-def phase_from_ck0(t):
-    return (t - ck0_edge(0)) % PERIOD
-
-
-def wrap_phase(x, period=PERIOD):
-    return (x + period / 2) % period - period / 2
-
-
-# DECISION INSTANT
-
-def pulse_crossings(wave, after):
-    rises = measure.crossings(wave["time"], wave["y"], 0.0, rising=True)
-    falls = measure.crossings(wave["time"], wave["y"], 0.0, rising=False)
-    return rises[rises > after], falls[falls > after]
-
-
-def decision_delay(edges, held, rises, falls, span=300e-12, step=0.25e-12, max_spread=10e-12):
-    """Delay from a clock edge to the instant whose sign the slicer decides.
-
-    Every decision says whether the slicer input was above zero at edge +
-    delay; the delays consistent with all of them form an interval whose
-    middle is returned together with its width. A sweep whose decisions never
-    change, or whose interval is wider than max_spread, tells nothing and raises.
-    """
-    held = np.asarray(held)
-    if held.size == 0 or held.min() == held.max():
-        raise LaneError("no decision of the sweep flips, so the decision instant is unknown")
-    candidates = np.arange(-span, span, step)
-    misses = np.zeros(candidates.size, dtype=int)
-    for edge, bit in zip(edges, held):
-        instants = edge + candidates
-        last_rise = np.searchsorted(rises, instants) - 1
-        last_fall = np.searchsorted(falls, instants) - 1
-        rise_time = np.where(last_rise >= 0, rises[np.maximum(last_rise, 0)], -np.inf)
-        fall_time = np.where(last_fall >= 0, falls[np.maximum(last_fall, 0)], -np.inf)
-        misses += (rise_time > fall_time).astype(int) != bit
-    best = misses.min()
-    good = candidates[misses == best]
-    if best > 0:
-        print(f"# decision delay leaves {best} inconsistent decisions", file=sys.stderr)
-    runs = np.split(good, np.nonzero(np.diff(good) > 1.5 * step)[0] + 1)
-    widest = max(runs, key=len)
-    spread = float(widest[-1] - widest[0] + step)
-    if spread > max_spread:
-        raise LaneError(f"decision instant known only within {1e12 * spread:.1f} ps")
-    return float(0.5 * (widest[0] + widest[-1])), spread
 
 
 # MAIN RUN
@@ -697,9 +571,6 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     figures["sample_offset_ui"] = max(figures["sample_offset_ev_ui"], figures["sample_offset_od_ui"])
 
     # whole PRBS7 periods of the pattern, bit-aligned at the slicer input, against the model
-    # acquire imports the model, which imports this module, so it is imported here.
-    from jeweleye import acquire
-
     arrival = PATTERN_START + pulse.t0
     figures["pad_diff_at_start_mv"] = 1e3 * float(wave["v(pad_p)"][0] - wave["v(pad_n)"][0])
     figures["rest_diff_mv"] = 1e3 * window_mean(t, y, arrival - REST_WINDOW, arrival)
@@ -817,8 +688,6 @@ def run_lane(args):
         print("lane_settings runs fixed mid codes, not codes found by the logic: "
               + ", ".join(f"{name} {value}" for name, value in MID_CODES.items()), file=sys.stderr)
         return settings_check(setup, dict(MID_CODES), args.settings_check)
-
-    from jeweleye import acquire
 
     started = time.time()
     found = acquire.acquire(setup.header, setup.netlist, setup.workdir / "model")

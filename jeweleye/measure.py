@@ -1,7 +1,10 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+from jeweleye.constants import CK0_DELAY, EDGE, PERIOD
 
 PRBS7_SEED = 0x7F  # all seven register bits set
 PRBS7_PERIOD = 127
@@ -224,3 +227,74 @@ def mean_power(t, current, voltage, t_start, t_stop):
     times = np.concatenate(([t_start], t[inside], [t_stop]))
     values = np.interp(times, t, current)
     return voltage * float(np.trapezoid(values, times)) / (t_stop - t_start)
+
+
+# CLOCKS AND DECISIONS
+
+DECISION_HOLD = 0.6e-9  # a decision is read this long after its clock edge
+
+
+def clock_edges(wave, name, vdd, after=0.0):
+    edges = crossings(wave["time"], wave[name], vdd / 2, rising=True)
+    return edges[edges > after]
+
+
+def decisions(wave, clock, output, vdd, after, before=None):
+    """Edge times of a slicer clock and the decision held 0.6 ns after each edge."""
+    before = wave["time"][-1] - 0.7e-9 if before is None else before
+    edges = clock_edges(wave, clock, vdd, after)
+    edges = edges[edges < before]
+    held = sample(wave["time"], wave[output], edges + DECISION_HOLD) > vdd / 2
+    return edges, held.astype(int)
+
+
+def ck0_edge(n):
+    return CK0_DELAY + EDGE / 2 + n * PERIOD
+
+
+def phase_from_ck0(t):
+    return (t - ck0_edge(0)) % PERIOD
+
+
+def wrap_phase(x, period=PERIOD):
+    return (x + period / 2) % period - period / 2
+
+
+# DECISION INSTANT
+
+def pulse_crossings(wave, after):
+    rises = crossings(wave["time"], wave["y"], 0.0, rising=True)
+    falls = crossings(wave["time"], wave["y"], 0.0, rising=False)
+    return rises[rises > after], falls[falls > after]
+
+
+def decision_delay(edges, held, rises, falls, span=300e-12, step=0.25e-12, max_spread=10e-12):
+    """Delay from a clock edge to the instant whose sign the slicer decides.
+
+    Every decision says whether the slicer input was above zero at edge +
+    delay; the delays consistent with all of them form an interval whose
+    middle is returned together with its width. A sweep whose decisions never
+    change, or whose interval is wider than max_spread, tells nothing and raises.
+    """
+    held = np.asarray(held)
+    if held.size == 0 or held.min() == held.max():
+        raise MeasureError("no decision of the sweep flips, so the decision instant is unknown")
+    candidates = np.arange(-span, span, step)
+    misses = np.zeros(candidates.size, dtype=int)
+    for edge, bit in zip(edges, held):
+        instants = edge + candidates
+        last_rise = np.searchsorted(rises, instants) - 1
+        last_fall = np.searchsorted(falls, instants) - 1
+        rise_time = np.where(last_rise >= 0, rises[np.maximum(last_rise, 0)], -np.inf)
+        fall_time = np.where(last_fall >= 0, falls[np.maximum(last_fall, 0)], -np.inf)
+        misses += (rise_time > fall_time).astype(int) != bit
+    best = misses.min()
+    good = candidates[misses == best]
+    if best > 0:
+        print(f"# decision delay leaves {best} inconsistent decisions", file=sys.stderr)
+    runs = np.split(good, np.nonzero(np.diff(good) > 1.5 * step)[0] + 1)
+    widest = max(runs, key=len)
+    spread = float(widest[-1] - widest[0] + step)
+    if spread > max_spread:
+        raise MeasureError(f"decision instant known only within {1e12 * spread:.1f} ps")
+    return float(0.5 * (widest[0] + widest[-1])), spread

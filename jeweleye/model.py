@@ -14,7 +14,7 @@ import numpy as np
 
 from jeweleye import channel, jitter, measure, stateye
 from jeweleye.jitter import JitterError
-from jeweleye.lane import CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, UI
+from jeweleye.constants import CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, UI
 from jeweleye.logic_run import TRAINING
 from jeweleye.plant import DELAY_CODES
 from jeweleye.stateye import EyeError, Pulse

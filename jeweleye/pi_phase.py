@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from jeweleye.deck import SPICEINIT
+
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 128
 PERIOD = 1e-9
@@ -26,7 +28,6 @@ COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd
            "i(vckbuf)", "v(vdd_ckbuf)")
 DELAY_CODES = 64
 DELAY_BITS = 6
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
 class PhaseError(RuntimeError):

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from jeweleye import extract, lane
+from jeweleye import extract, measure
 from jeweleye.extract import ExtractError
 
 CASES = Path(__file__).parent / "cases"
@@ -168,7 +168,7 @@ def test_limit_swing_takes_either_sign():
 
 def test_sweep_instants_follow_the_clock():
     rises, falls = extract.sweep_instants(0.8e-9, 0.3e-9)
-    offsets = [rise - lane.ck0_edge(extract.SWEEP_FIRST_CYCLE + k) - 0.8e-9 for k, rise in enumerate(rises)]
+    offsets = [rise - measure.ck0_edge(extract.SWEEP_FIRST_CYCLE + k) - 0.8e-9 for k, rise in enumerate(rises)]
     lead = extract.DECISION_GUESS - extract.FRONT_END_GUESS
     assert np.allclose(np.array(offsets) - lead, extract.SWEEP_OFFSETS)
     assert np.allclose(np.array(falls) - np.array(rises), 0.5e-9)

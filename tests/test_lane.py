@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from jeweleye import acquire, lane, logic_run, measure
+from jeweleye.deck import DeckError
 from jeweleye.lane import LaneError, UI
 from jeweleye.measure import MeasureError
 from jeweleye.model import ModelError
@@ -181,35 +182,35 @@ def decision_sweep(true_delay, count=17, step=2e-12):
 
 def test_decision_delay_known_answer():
     edges, held, rises, falls = decision_sweep(21e-12)
-    delay, spread = lane.decision_delay(edges, held, rises, falls)
+    delay, spread = measure.decision_delay(edges, held, rises, falls)
     assert delay == pytest.approx(21e-12, abs=1.5e-12)
     assert spread <= 3e-12
 
 
 def test_decision_delay_follows_a_negative_delay():
     edges, held, rises, falls = decision_sweep(-35e-12)
-    assert lane.decision_delay(edges, held, rises, falls)[0] == pytest.approx(-35e-12, abs=1.5e-12)
+    assert measure.decision_delay(edges, held, rises, falls)[0] == pytest.approx(-35e-12, abs=1.5e-12)
 
 
 def test_decision_delay_with_swapped_edges_is_not_the_answer():
     edges, held, rises, falls = decision_sweep(21e-12)
     try:
-        delay, _ = lane.decision_delay(edges, held, falls, rises)
-    except LaneError:
+        delay, _ = measure.decision_delay(edges, held, falls, rises)
+    except MeasureError:
         return
     assert abs(delay - 21e-12) > 5e-12
 
 
 def test_decision_delay_without_a_flip_fails():
     edges, held, rises, falls = decision_sweep(21e-12)
-    with pytest.raises(LaneError):
-        lane.decision_delay(edges, np.ones_like(held), rises, falls)
+    with pytest.raises(MeasureError):
+        measure.decision_delay(edges, np.ones_like(held), rises, falls)
 
 
 def test_decision_delay_with_a_wide_spread_fails():
     edges, held, rises, falls = decision_sweep(21e-12, step=20e-12)
-    with pytest.raises(LaneError):
-        lane.decision_delay(edges, held, rises, falls)
+    with pytest.raises(MeasureError):
+        measure.decision_delay(edges, held, rises, falls)
 
 
 # PATTERN PERIODS
@@ -531,7 +532,7 @@ def settings_wave(bits, shift=0.0, flipped=()):
     for k, (clock, output) in enumerate(lane.SLICER_OUTPUTS):
         delay = shift if "clk_d" in clock or "clkb_d" in clock else 0.0
         wave[clock] = 0.9 + 0.9 * np.clip(10 * np.sin(2 * np.pi * (t - 0.3e-9 - k % 2 * UI - delay) / lane.PERIOD), -1, 1)
-        edges = lane.clock_edges(wave, clock, 1.8)
+        edges = measure.clock_edges(wave, clock, 1.8)
         held = np.zeros_like(t)
         for n, edge in enumerate(edges):
             level = 1.8 if np.interp(edge, t, y) > 0 else 0.0
@@ -742,7 +743,7 @@ def test_model_part_asks_for_the_lane_subset(tmp_path, monkeypatch):
 def test_model_part_fails_without_its_inputs(tmp_path):
     from jeweleye.extract import ExtractError
 
-    with pytest.raises((ExtractError, LaneError)):
+    with pytest.raises((ExtractError, DeckError)):
         acquire.measure_corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 

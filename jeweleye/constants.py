@@ -1,0 +1,9 @@
+UI = 500e-12
+PERIOD = 2 * UI
+PI_STEPS = 128
+PI_STEP = PERIOD / PI_STEPS
+EDGE = 100e-12
+CK0_DELAY = 200e-12  # ck0 crosses 1.2 V at CK0_DELAY + EDGE / 2 and every period after
+DRIVE = 0.4  # source voltage a side, so 800 mVppd across 100 ohm
+TRIM_ZERO = 32
+BOOST_LONG = 4  # least ISI on the long channel at tt; code 15 over-equalizes it (h(+2) near -0.36 h(0))
