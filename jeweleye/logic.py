@@ -49,7 +49,7 @@ TRACK_WORDS = SETTLE_WORDS + SPREAD_WORDS
 LOCK_WINDOWS_WORDS = 256  # four 64-word windows
 LATEST_LOCK = 6000
 TRAIN_WORDS = 12000  # allowed for the delay training
-WRAP_TRIES = 3
+WRAP_TRIES = 6  # short tries that stop at the relock
 PJ_SETTLE = 1000
 WIDE_TRACK_WORDS = 1200  # nearly three pi wraps at 300 ppm
 TRAINED_BY = 11000  # word by which a lock at 0 ppm has trained, where a case changes the input
@@ -186,14 +186,32 @@ def eye_centre(mode):
     return 0.5 * (left + right) - response.peak()
 
 
-def centred(result, trace, settled, mode, status_bits=TRAIN_DONE):
-    """The trained data slicers' mean phase, even and odd, against the eye centre."""
+def centre_offset(phase, mode, config):
+    """Median of the data slicers' phase, even and odd, from the eye centre of the sent symbol.
+
+    The plant's phase counts in the sender's time from the cursor of a symbol many symbols back
+    after a slipping acquisition, so it is wrapped at the sender's symbol, not at the receiver's UI.
+    """
+    phase = np.asarray(phase, float)
+    if phase.size == 0:
+        raise ValueError("no phase to measure the centring on")
+    symbol = config.ui / (1 + 1e-6 * config.ppm)
+    phase = phase + DUTY_ERROR / 2 - eye_centre(mode)
+    return float(np.median((phase + symbol / 2) % symbol - symbol / 2))
+
+
+def centred(result, trace, settled, config, mode, status_bits=TRAIN_DONE):
+    """The trained data slicers' mean phase against the eye centre."""
     status = int(trace["status"][-1])
     if status & (TRAIN_DONE | TRAIN_FAILED | TRAIN_SKIPPED) != status_bits:
         result.passed = False
         result.notes.append(f"status {status:#x} after training")
-    phase = trace["phase"][settled + SETTLE_WORDS:] + DUTY_ERROR / 2 - eye_centre(mode)
-    offset = float(np.median((phase + PERIOD / 4) % (PERIOD / 2) - PERIOD / 4))
+    tracked = trace["phase"][settled + SETTLE_WORDS:]
+    if not tracked.size:
+        result.passed = False
+        result.notes.append("no tracking words after training to measure the centring on")
+        return
+    offset = centre_offset(tracked, mode, config)
     result.figures["trained_code"] = int(trace["data_delay"][-1])
     result.figures["centre_offset_ps"] = 1e12 * offset
     if abs(offset) > CENTRING:
@@ -279,7 +297,7 @@ def lock_and_track(context, name, mode, ppm=0.0):
     lock, settled = lock_summary(result, trace)
     if lock is not None:
         held_after(result, trace, lock, track, searched=searched, config=config)
-        centred(result, trace, settled, mode)
+        centred(result, trace, settled, config, mode)
         if not searched:
             result.figures["phase_spread_steps"] = spread_steps(trace, settled)
     return result
@@ -310,24 +328,25 @@ def frequency_offset(context, name, ppm):
         result.notes.append("never locked and trained")
         return result
 
+    # STEERING
+    # A relock takes 555 words from the write on most starts and a few windows more on others, so
+    # one prediction from the last try can step over the wrap. The tries stop at the relock, which
+    # keeps them cheap, and only the write that landed runs on over the wraps.
     write = first_settled + SETTLE_WORDS
+    landed = False
     for attempt in range(WRAP_TRIES):
         writes = setup_writes(training=False) + [(write, BOOST, boost)]
-        trace = context.run(config, write + LATEST_LOCK + TRACK_WORDS, writes, stop_after_lock=TRACK_WORDS)
+        # The count after lock restarts at the relock, but the words before the write takes effect
+        # must not end the run.
+        trace = context.run(config, write + LATEST_LOCK, writes, stop_after_lock=write - first_lock + 16)
         relock = relock_word(trace, write)
-        settled = None if relock is None else trained(trace, relock)
-        if settled is None or settled + TRACK_WORDS > len(trace["word"]):
+        if relock is None:
             result.passed = False
-            result.notes.append(f"no relock and training after the write at word {write}")
+            result.notes.append(f"no relock after the write at word {write}")
             return result
         crossings = wraps(trace["code"])
         if np.any((crossings > relock - LOCK_WINDOWS_WORDS) & (crossings <= relock)):
-            result.notes.append(f"relock across the wrap after a boost write at word {write}")
-            break
-        if attempt + 1 == WRAP_TRIES:
-            result.passed = False
-            result.notes.append(f"relock never landed across the wrap in {WRAP_TRIES} tries, the last write "
-                                f"at word {write}")
+            landed = True
             break
 
         # Move the write so that the code halfway through the relock windows sits at the wrap.
@@ -336,6 +355,26 @@ def frequency_offset(context, name, ppm):
         middle = trace["code"][relock - LOCK_WINDOWS_WORDS // 2]
         distance = (middle + 0.5) if rate < 0 else (PI_STEPS - 0.5 - middle)
         write += int(round(distance / abs(rate)))
+
+    if not landed:
+        result.passed = False
+        result.notes.append(f"relock never landed across the wrap in {WRAP_TRIES} tries, the last write at word {write}")
+        return result
+
+    writes = setup_writes(training=False) + [(write, BOOST, boost)]
+    trace = context.run(config, write + LATEST_LOCK + TRACK_WORDS, writes, stop_after_lock=TRACK_WORDS)
+    relock = relock_word(trace, write)
+    settled = None if relock is None else trained(trace, relock)
+    if settled is None or settled + TRACK_WORDS > len(trace["word"]):
+        result.passed = False
+        result.notes.append(f"no relock and training after the write at word {write}")
+        return result
+    crossings = wraps(trace["code"])
+    if np.any((crossings > relock - LOCK_WINDOWS_WORDS) & (crossings <= relock)):
+        result.notes.append(f"relock across the wrap after a boost write at word {write}")
+    else:
+        result.passed = False
+        result.notes.append(f"relock after the write at word {write} did not land across the wrap on the long run")
 
     result.figures["lock_words"] = first_lock - acquisition_start(trace)
     result.figures["relock_words"] = relock - write
@@ -359,7 +398,7 @@ def frequency_search(context, name, ppm):
     lock, settled = lock_summary(result, trace)
     if lock is not None:
         held_after(result, trace, lock, SEARCH_TRACK_WORDS, searched=True, config=config)
-        centred(result, trace, settled, "short")
+        centred(result, trace, settled, config, "short")
         result.figures["acquire_timeout"] = int(trace["status"][-1]) >> 7 & 1
     return result
 
@@ -725,7 +764,7 @@ def inverted_pair(context):
     if not int(trace["status"][TRAINED_BY]) & CHECKER_INVERTED:
         result.passed = False
         result.notes.append(f"status {int(trace['status'][TRAINED_BY]):#x} lacks the inverted polarity")
-    centred(result, trace, settled, "long")
+    centred(result, trace, settled, config, "long")
     words_sent(result, trace, config, settled, TRAINED_BY)
     words_sent(result, trace, config, TRAINED_BY + 3, inverted=True)
     if int(trace["errors"][TRAINED_BY]):

@@ -80,6 +80,40 @@ def test_centring_allows_half_a_pi_step_and_one_delay_code():
     assert logic.CENTRING == pytest.approx(logic.STEP / 2 + 4e-12)
 
 
+def phase_at(offset, mode, ppm, symbols):
+    """Plant phase that lies this far after the eye centre of a symbol this many symbols away."""
+    symbol = logic.bench_plant(mode, ppm=ppm).ui / (1 + 1e-6 * ppm)
+    return logic.eye_centre(mode) - logic.DUTY_ERROR / 2 + offset + symbols * symbol
+
+
+@pytest.mark.parametrize("ppm", [-250.0, 0.0, 250.0])
+@pytest.mark.parametrize("symbols", [-100, 0, 100])
+def test_centre_offset_wraps_at_the_sent_symbol(ppm, symbols):
+    config = logic.bench_plant("long", ppm=ppm)
+    phase = np.full(8, phase_at(3e-12, "long", ppm, symbols))
+    assert logic.centre_offset(phase, "long", config) == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_centre_offset_keeps_its_sign():
+    config = logic.bench_plant("long", ppm=-250.0)
+    early = np.full(8, phase_at(-6e-12, "long", -250.0, -100))
+    late = np.full(8, phase_at(6e-12, "long", -250.0, -100))
+    assert logic.centre_offset(early, "long", config) == pytest.approx(-6e-12, abs=0.05e-12)
+    assert logic.centre_offset(late, "long", config) == pytest.approx(6e-12, abs=0.05e-12)
+
+
+def test_centre_offset_of_no_words_fails():
+    with pytest.raises(ValueError):
+        logic.centre_offset(np.array([]), "long", logic.bench_plant("long"))
+
+
+def test_centring_without_tracking_words_fails():
+    result = logic.Result("case", True)
+    trace = {"status": np.array([logic.TRAIN_DONE]), "phase": np.zeros(10), "data_delay": np.array([40])}
+    logic.centred(result, trace, 5, logic.bench_plant("long"), "long")
+    assert not result.passed
+
+
 def test_eye_centre_of_the_bench_plant_lies_before_its_mm_point():
     for mode in ("long", "short"):
         response = logic.pulse(mode)

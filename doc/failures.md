@@ -358,16 +358,22 @@ changed. Figures are from the schematic unless an entry says otherwise.
   MODE = long the logic drove the long mode's boost 8 into the short channel and did not lock
   within 2,900 words under PRBS15. The case now writes the short channel's boost for both modes,
   because what it tests is the delay code that the write reloads.
-- **Relock across the wrap at +200 ppm (open).** With the tracking rule judged on the phase's
-  steering, the case ``long_plus200ppm`` locks in 1344 words and holds with its words equal to
-  the bits sent, but the boost write's relock did not land across the pi wrap in three tries (the
-  last write at word 3205). A fourth try cost 87 CPU s for the case and did not land either, because
-  the step that moves the write stopped at word 3442 in both of its last tries.
-- **Trained 10.6 ps early at -250 ppm (open).** The case ``train_long_minus250ppm`` locks after
-  two acquisition time-outs (9280 words) and trains to code 40. Over the 3000 tracking words the
-  data slicers sit 8 to 15 ps ahead of the eye centre in 250-word medians, so the offset is
-  steady and not a settling tail. At +250 ppm the same case ends 2.2 ps from the centre. The cause
-  is not found yet.
+- **Relock across the wrap at +200 ppm.** With the tracking rule judged on the phase's steering,
+  the case ``long_plus200ppm`` locked and held with its words equal to the bits sent, but the
+  boost write's relock did not land across the pi wrap in three tries. The relock takes 555 words
+  from the write on most starts and 250 to 400 more on others, where a few windows fail before
+  four pass in a row. Each try predicted the next write from the last relock's timing, so a try
+  with the long relock sent the next write past the wrap. The tries now stop at the relock and
+  may be six, and only the write that landed runs on over the 17 wraps. The case then landed at
+  word 3829, with 555 relock words.
+- **Trained 10.6 ps early at -250 ppm was a bench error.** The case ``train_long_minus250ppm``
+  locks after two acquisition time-outs (9280 words), and the loop slips 100 cycles while it
+  searches. The plant's phase counts in the sender's time from a symbol that many cycles back,
+  but the bench wrapped it at the receiver's UI, which put it 100 times 0.125 ps (12.5 ps) early.
+  The scans in the trace show the data slicers' clean offsets centred on the tracking phase
+  within a step, and the plant alone gives the same edges at +250 and -250 ppm. The bench now
+  wraps the phase at the sent symbol. At +250 ppm, which locks after 26 slipped cycles, the same
+  correction moves the figure from 2.2 to -1.0 ps. The RTL is unchanged.
 
 ## Slicers
 
