@@ -290,9 +290,11 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - a wrong code reported as good
      - The rate is a signed sum of the steps applied over 256 words, in a 26-bit register that
        cannot wrap at any rate the integral allows.
-     - Logic bench cases ``train_long_plus250ppm`` and ``train_long_minus250ppm``. At +250 ppm
-       the trained data slicers sit 2.2 ps from the eye centre. At -250 ppm they sit 10.6 ps from
-       it against 7.9, with neither failure bit set, so the case is a listed miss.
+     - Logic bench cases ``train_long_plus250ppm`` and ``train_long_minus250ppm``, with the
+       centring measured at the sent symbol. The trained data slicers sit -1.0 ps and 1.9 ps
+       from the eye centre against 7.9. The -250 ppm case had read 10.6 ps because the bench
+       wrapped the phase at the receiver's UI after 100 slipped cycles. The same correction
+       shows ``train_long_minus200ppm`` 8.6 ps from the centre, a listed miss.
    * - DR32
      - Beyond +-250 ppm the loop never locked, and at -300 ppm it settled on a rate of the wrong
        sign, because the integral was limited at 0.25 step a word.

@@ -200,23 +200,25 @@ mode and boost.
 The logic bench (`make logic`, `python3 -m jeweleye.logic`) runs the RTL in Icarus under cocotb
 around a plant built from the channel and an analytic CTLE alone, with 10 ps RJ and 40 ps pp of PJ
 at 5 MHz where a case calls for jitter. Every case judged error-free also compares the logic's
-words with the bits the plant sent. From `signoff sim signoff/jeweleye.toml logic` on the work
-that added the word output and the checker's polarity:
+words with the bits the plant sent. The trained centring is measured at the sent symbol, because
+the plant's phase counts in the sender's time. From `signoff sim signoff/jeweleye.toml logic` after
+that correction and the cheaper steering of the relock across the wrap:
 
 | figure | limit | value |
 |---|---|---|
-| failed cases | 0 | 2 of 28 (`long_plus200ppm`, `train_long_minus250ppm`) |
+| failed cases | 0 | 1 of 28 (`train_long_minus200ppm`) |
 | unknown outputs after reset with clk250 stopped | 0 | 0 |
 | lock words, long channel, 0 ppm | | 448 |
 | training words, long channel, 0 ppm | | 9461 |
-| trained data slicers from the eye centre, worst of the trained cases (ps) | 7.9 | 10.6 (-250 ppm), 4.3 without it |
+| trained data slicers from the eye centre, worst of the trained cases (ps) | 7.9 | 8.6 (-200 ppm), 4.3 without it |
 | trained codes, long 0 / +200 / -200 / +250 / -250 ppm | | 41 / 39 / 42 / 40 / 40 |
 | trained codes, short 0 / +200 / -200 ppm | | 14 / 13 / 13 |
 | lock words, long channel, +300 / -300 ppm (training off) | | 5056 / 2432 |
 | words from a +300 ppm rate step to lock lost | | 1023 |
-| phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.00 / 3.77 / 4.30 |
+| trained data slicers from the eye centre, long +250 / -250 ppm (ps) | | -1.0 / 1.9 |
+| phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.00 / 5.72 / 4.30 |
 | residual of 40 ps pp PJ at 5 MHz (ps pp) | | 41.4 |
-| words simulated / bench CPU time | | 328,042 / 417 s |
+| words simulated / bench CPU time | | 330,910 / 458 s |
 
 The bench plant's MM point lies after its eye centre, unlike the transistor lane's, so its data
 clock leads the error clock by 224 ps at delay code 0 and steps 4 ps a code. The eye centre then
@@ -243,12 +245,23 @@ under ISI and RJ, the checker clean and the words equal to the bits sent. The lo
   a lane trained on the short channel and then switched to long under PRBS15 (LOCK_POINT's code 12
   and STATUS bit 11), and inverted PRBS7 (trained, STATUS bit 13, and POLARITY restores the word).
 
-Two cases miss. At -250 ppm the trained data slicers sit 10.6 ps ahead of the eye centre, and at
-+200 ppm the boost write's relock did not land across the pi wrap in three tries, although lock
-held and the words equalled the bits sent. The data slicers' decisions feed the MM votes, so
-where they sample changes the acquisition. From the reset codes the long channel at -200 ppm,
-whose data slicers then sample 176 ps ahead of the error slicers, locked only after two time-outs
-(9344 words), against 1024 words with both on the same instant.
+One case misses. At -200 ppm the lane locks after two acquisition time-outs and trains to code 42,
+and over the 3000 tracking words the data slicers move from 6 to about 9 ps after the eye centre
+in 250-word medians. The integral has probably not settled by the end of the training, as at
+-250 ppm, where it held 0.233 step a word against a mean rate of 0.256, so the loop tracks at a
+phase that drifts from the one the scans measured. The case passed before only
+because the bench wrapped the phase at the receiver's UI, which after the 94 cycles slipped in
+its acquisition put the data slicers 9.4 ps earlier than they were (-1.2 ps).
+
+The data slicers' decisions feed the MM votes, so where they sample changes the acquisition.
+From the reset codes the long channel at -200 ppm, whose data slicers then sample 176 ps ahead of
+the error slicers, locked only after two time-outs (9344 words), against 1024 words with both on
+the same instant.
+
+The relock across the wrap takes 555 words from the boost write on most starts and a few windows
+more on others. The bench's tries stop at the relock and move the write by the last relock's
+timing, and only the write that landed runs on over the wraps. At +200 ppm it landed at word
+3829 and at -200 ppm at the first write (word 2231).
 
 ## Using it
 

@@ -374,6 +374,15 @@ changed. Figures are from the schematic unless an entry says otherwise.
   within a step, and the plant alone gives the same edges at +250 and -250 ppm. The bench now
   wraps the phase at the sent symbol. At +250 ppm, which locks after 26 slipped cycles, the same
   correction moves the figure from 2.2 to -1.0 ps. The RTL is unchanged.
+- **Trained 8.6 ps late at -200 ppm (open).** The same correction shows that
+  ``train_long_minus200ppm``, which slips 94 cycles before it locks, sat 8.6 ps after the eye
+  centre and not 1.2 ps before it, with the trained code at 42. In 250-word medians the data
+  slicers move from 5.9 ps just after the training to about 9 ps over the 3000 tracking words.
+  At -250 ppm the integral held 0.233 step a word against a mean rate of 0.256 through the
+  training and crept up by 300 LSB over the tracking words, so the proportional path carried the
+  rest with a phase bias. The same is likely at -200 ppm, where the loop then tracks at a phase
+  that drifts from the one the scans measured. A longer CDR run before the last two scans is
+  the likely mend and has not been tried.
 
 ## Slicers
 
