@@ -381,8 +381,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   At -250 ppm the integral held 0.233 step a word against a mean rate of 0.256 through the
   training and crept up by 300 LSB over the tracking words, so the proportional path carried the
   rest with a phase bias. The same is likely at -200 ppm, where the loop then tracks at a phase
-  that drifts from the one the scans measured. A longer CDR run before the last two scans is
-  the likely mend and has not been tried.
+  that drifts from the one the scans measured. Loading the integral with the mean rate on every
+  frozen word was tried on the two cases alone. It put them -5.5 ps (-200 ppm) and -4.1 ps
+  (-250 ppm) from the centre, both at code 37, but the whole bench, the model bench and the
+  fault patches have not been run with it, so the RTL keeps the integral frozen.
 
 ## Slicers
 
