@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it and recomputed its budgets, and the plan was fixed where a case failed. A second
 reading of the plan and the specification added DR10 to DR14; those were found by reading, and we
-ran the shortest simulation that would show each where its part exists. No limit was eased.
+ran the shortest simulation that would show each where its part exists. The first lane and the
+trained lane were read the same way (DR15 to DR30 and DR31 to DR52), each finding with a short
+run or a reading of recorded figures. No limit was eased.
 
 A finding whose covering test does not exist yet keeps a row on ``signoff/pending`` until it does.
 
@@ -338,6 +340,84 @@ faults. Each finding below keeps its failing case and the test or run that now c
        disabled.
      - Logic bench case ``cdr_disabled_in_training`` at +200 ppm: no pi code move while disabled,
        training left, one delay code from the write on, STATUS bit 11 set.
+   * - DR37
+     - The pi's INL entered the bathtub unmirrored, while the CDR spread entered mirrored, so one
+       quadrant 18 ps late moved the centre 3.72 ps the wrong way.
+     - margin rows optimistic by up to 0.015 UI
+     - INL lines, being offsets of the sampling instant, enter the edge distribution mirrored.
+     - ``tests/test_model.py::test_inl_enters_the_edge_mirrored``: codes 0 to 31 18 ps late put
+       the centre at -3.72 ps. It failed with the INL unmirrored (the change applied once and
+       reverted).
+   * - DR38
+     - Margin tests passed with a factor of 2 or 0.5 on DCD or residual PJ, the error slicers'
+       DCD in place of the data slicers', or a lock code found without the delay code.
+     - wrong margins can pass
+     - Pinned answers.
+     - ``tests/test_model.py``: 40 ps of DCD with 10 ps RJ, centred, gives 160.63 ps; 40 ps pp of
+       residual PJ gives 162.83 ps (a quadrature of the same tail gives 162.829 ps); odd delay
+       table 40 ps behind the even one gives 160.63 ps; clkb late only near the code that holds
+       the data slicers at delay code 40 gives 160.63 ps. Each of the six slips named in the
+       finding was applied to ``jeweleye/model.py`` once, and reverted, and made at least one of
+       these tests fail.
+   * - DR39
+     - The calibration offset has opposite signs in the extraction and in the plant, so a +10 mV
+       reading trims the plant to code 28 and the transistor slicer to code 36.
+     - trims off by the CTLE offset twice over
+     - One convention, the offset taken as a signal at the slicer input.
+     - Not built (pending ``cal_offset_sign``).
+   * - DR40
+     - The slicers' output latch pulls q up only through its keeper, so a 0 decision arrives 85 to
+       90 ps after a 1.
+     - sets the demux's setup spare
+     - Push-pull output latch.
+     - Not built (pending ``slicer_latch``).
+   * - DR41
+     - The demux bench places its slow decisions 1 and 4 mV from 0 V, not from each slicer's
+       threshold, and fails nothing on an untoggled decision.
+     - the setup row does not cover what it says
+     - Each slicer's threshold bisected in the bench, slow decisions at +-0.03, +-0.1 and +-1 mV
+       from it, every decision checked, late or wrong ones a project row.
+     - Not built (pending ``demux_slow_decisions``). The bench's CPU was cut first (285, 247 and
+       286 CPU s a corner), and its near-threshold spares do not repeat to 1 ps between decks
+       that differ only in their time steps (pending ``demux_repeatability``).
+   * - DR42
+     - The DAC tables are read before the threshold refs settle (tau 3 to 9 ns).
+     - dac rows, trims and model tables off by up to about 7 mV
+     - Tables read after 5 tau or from the periodic state, carries bisected.
+     - Not built (pending ``dac_settle``).
+   * - DR43
+     - The data-clock delay meets its step and range rows by hundredths, with no wire loads on its
+       internal nets and no supply term.
+     - rows that any parasitic breaks, an unbudgeted jitter term
+     - Re-weighted or segmented upper bits, wire loads, a +-5 % supply step in the ckdelay bench
+       and the term in the model.
+     - Not built (pending ``ckdelay_margin`` and ``ckdelay_supply``). The delay run now times
+       every code in one divider state of the demux, which took 0.8 ps of the divider's pattern
+       out of the steps (largest step 6.76 ps at ss_hot in a scratch run, 7.99 ps before).
+   * - DR44
+     - Energy per bit is 5.11 pJ at ff_cold, and the error clock's copy of the delay line draws
+       0.72 to 0.83 mW only to cancel the line's code-0 delay.
+     - stretch row missed at ff_cold
+     - A shorter code-0 delay and a cheaper copy.
+     - Not built (pending ``energy_ff_cold``).
+   * - DR45
+     - The slicer mismatch bench clocks both slicers on one edge, where the lane's data clock
+       trails the error clock by 38 to 170 ps inside the error slicer's kickback.
+     - the trimmed-offset row is not judged under lane conditions
+     - Bench clocked as the lane, or calibration after training.
+     - Not built (pending ``slicer_bench_timing``).
+   * - DR46
+     - CI does not fit a 2-core machine.
+     - nothing lands on such a machine
+     - CPU budget per bench, and CI prints its CPU total.
+     - ``.ci/run`` prints the user and system CPU of everything it starts, and its wall time,
+       each against its budget. The figures of the last run are in the README and, while over
+       budget, in pending ``ci_cpu_time``.
+   * - DR47
+     - The training trace shows pi offsets of -1 as code 127 and leaves out the delay code.
+     - the plot cannot be read
+     - Signed offset, delay code, dlev and state against words.
+     - Not built (pending ``training_plot``).
    * - DR48
      - A host moving from PRBS7 to traffic would drop lock and rescan live data if checker errors
        dropped lock.
@@ -353,6 +433,19 @@ faults. Each finding below keeps its failing case and the test or run that now c
        for the relock.
      - Logic bench case ``mode_write_under_prbs15``: trained short (code 14), then MODE long under
        PRBS15, the relock holds code 12 with STATUS bit 11 set.
+   * - DR50
+     - The plan said the lane's model part ran only the acquisition, which would leave the
+       transistor lane at LOCK_POINT's code.
+     - the trained code unproved on transistors
+     - The lane's model part runs the acquisition and the delay training, as built.
+     - The lane prints ``code_delay`` (the trained code) and ``sample_offset_ui``.
+   * - DR51
+     - A 300 CPU s model part cannot hold its runs.
+     - the CPU table would not close
+     - Model part 450 CPU s with the decision sweep cut, layout fault aimed at LVS, 9,500 CPU s
+       in all now and 11,500 at release.
+     - The model part now runs an INL run and a delay run in place of the stepped run, and a
+       narrower decision sweep. It stays over 450 CPU s a corner (pending ``model_cpu``).
    * - DR52
      - A checker that locks to either polarity hides a swapped pair.
      - the only on-chip sign of a swapped pair lost

@@ -276,7 +276,9 @@ make test
 lane bench at tt through `signoff sim` (its model part and then the transistor lane, about 45 minutes on two cores). `make test` installs the
 packages, builds everything from source and runs pytest. CI runs `bash .ci/run` (also
 `make check`), which builds, runs `make test` beside `signoff run` on `signoff/jeweleye.toml`
-(both must pass), prints each bench run's time and then `signoff/pending`.
+(both must pass), prints each bench run's time and `signoff/pending`, and ends with the user and
+system CPU time of everything it started and its own wall time, each beside its budget (9,500 CPU s,
+and 35 minutes on 8 cores).
 
 Other targets, each at `CORNER=tt` unless given: `make model`, `make logic`, `make pi`, `make dac`,
 `make demux`, `make ckdelay`, `make extract`, `make startup`, `make cdr-delay-fault` (the model bench on a copy with one more word of loop delay), `make lane-settings` (clk, clk_d
@@ -301,7 +303,7 @@ sign-off.
 | `circuits/` | one hand-written subcircuit a block, and `rx_lane.sp`, which only wires them |
 | `benches/` | ngspice decks (`input`, `ctle`, `slicer`, `startup`, `demux` and its generator, `pi`, `ckdelay`), the pi weight fit, the logic's cocotb bench and the RTL co-simulation notes |
 | `rtl/` | the logic (`rx_logic` and its modules) and the lane's d_cosim wrapper `lane_logic` |
-| `jeweleye/` | `channel.py`, `lane.py` and its model part `acquire.py`, `measure.py`; the model: `extract.py`, `dac.py`, `pi_phase.py`, `ckdelay.py`, `frontend.py`, `plant.py`, `jitter.py`, `stateye.py`, `model.py`; the logic's runner and bench (`logic_run.py`, `logic.py`) |
+| `jeweleye/` | `constants.py` (the lane's UI, clock and drive), `deck.py` (simulator settings and deck text), `measure.py` (waveform measurements), `channel.py`; the model: `extract.py`, `dac.py`, `pi_phase.py`, `ckdelay.py`, `frontend.py`, `plant.py`, `jitter.py`, `stateye.py`, `model.py`; `acquire.py` (the lane's model part) and `lane.py`; the logic's runner and bench (`logic_run.py`, `logic.py`). Imports run one way, in that order. |
 | `tests/` | pytest, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `corners/` | the crossed-corner configuration, which CI does not run |
