@@ -171,14 +171,6 @@ module cdr_mm #(
     // Hold wins over freeze, so a frozen phase stands still while the CDR is disabled.
     logic signed [17:0] phase_step;
 
-    // The integral takes the mean rate while the phase is frozen. Near lock the proportional path
-    // carries part of the offset, and left there it held the data slicers about 8 ps off the
-    // trained centre at -200 ppm once the loop ran again.
-    logic signed [17:0] rate_limited;
-
-    assign rate_limited = rate > 18'(INT_LIMIT) ? 18'(INT_LIMIT)
-                        : rate < -18'(INT_LIMIT) ? -18'(INT_LIMIT) : rate;
-
     always_comb begin
         phase_step = '0;
         if (!integral_load && !hold)
@@ -196,9 +188,7 @@ module cdr_mm #(
                 default: integral <= '0;
             endcase
         end else if (!hold) begin
-            if (freeze)
-                integral <= rate_limited;
-            else
+            if (!freeze)
                 integral <= integral_next;
             phase <= phase + PHASE_BITS'(phase_step);
         end

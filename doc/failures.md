@@ -392,8 +392,11 @@ changed. Figures are from the schematic unless an entry says otherwise.
   rest with a phase bias. The same is likely at -200 ppm, where the loop then tracks at a phase
   that drifts from the one the scans measured. Loading the integral with the mean rate on every
   frozen word was tried on the two cases alone. It put them -5.5 ps (-200 ppm) and -4.1 ps
-  (-250 ppm) from the centre, both at code 37, but the whole bench, the model bench and the
-  fault patches have not been run with it, so the RTL keeps the integral frozen.
+  (-250 ppm) from the centre, both at code 37. On the whole logic bench (`signoff sim
+  signoff/jeweleye.toml logic`) it then moved two cases that had passed past the 7.9 ps limit
+  (long_0ppm at -11.7 ps and train_long_plus200ppm at -11.8 ps, every long case training to code
+  37), so it was taken out again and the RTL keeps the integral frozen. train_long_minus200ppm
+  stays a listed miss at 8.6 ps.
 
 ## Slicers
 
