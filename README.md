@@ -38,26 +38,27 @@ run.
 | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | lane, schematic |
-| bits compared / simulated | at least 254 | 304 / 360 | 288 / 360 | 304 / 360 | lane, schematic |
+| bits compared / simulated | at least 254 | 256 / 322 | 256 / 322 | 272 / 322 | lane, schematic |
 | word bits unlike the error slicers' own decisions | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input (mV) | at least 60 at ss_hot | 449.0 | 562.3 | 337.5 | lane, schematic |
+| eye height at the slicer input (mV) | at least 60 at ss_hot | 449.2 | 562.3 | 337.1 | lane, schematic |
 | eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.876 | 0.855 | 0.871 | lane, schematic |
-| model against lane eye height at the data slicers' phase (%) | at most 20 | 0.62 | 2.13 | 0.79 | lane, model and schematic |
+| model against lane eye height at the data slicers' phase (%) | at most 20 | 0.83 | 2.13 | 0.88 | lane, model and schematic |
 | mean slicer input over each PRBS7 period against the model (mV) | at most 5 | 1.25 | 1.44 | 1.05 | lane, model and schematic |
 | latency, pad to word register (UI) | at most 56 | 24.4 | 24.5 | 24.2 | lane, schematic |
-| energy per bit (pJ) | at most 5 (stretch) | 4.71 | 4.31 | 5.11 | lane, schematic |
-| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.004 | 0.025 | 0.029 | lane, schematic |
-| codes found: trims, dlev, pi, trained delay | | 31/31, 41/40, 3, 17 | 31/31, 40/41, 100, 14 | 32/32, 40/40, 29, 6 | lane's model part, model |
-| lane CPU time (CPU s a simulated bit) | 2.5 at tt (design review) | 3.30 | 3.24 | 3.39 | lane |
-| data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.2, 4.80 | 287.8, 7.99 | 204.4, 4.35 | model bench's stepped run, schematic |
-| data clock behind the error clock at code 0 (ps) | | 13.0 | 16.0 | 11.0 | model bench's stepped run, schematic |
-| demux setup to spare, every capture, codes 0 and 63 (ps) | at least 100 | 200.4 | 114.5 | 260.9 | demux bench, schematic |
-| demux least hold, codes 0 and 63 (ps) | at least 0 | 141.6 | 51.9 | 214.4 | demux bench, schematic |
+| energy per bit (pJ) | at most 5 (stretch) | 4.75 | 4.31 | 5.11 | lane, schematic |
+| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.006 | 0.024 | 0.021 | lane, schematic |
+| codes found: trims, dlev, pi, trained delay | | 31/31, 40/40, 3, 18 | 31/31, 40/41, 100, 14 | 32/32, 40/40, 29, 7 | lane's model part, model |
+| transistor lane CPU time (CPU s) | 800 (architecture) | 1047 | 999 | 1074 | lane |
+| lane's model part CPU time (CPU s) | 450 (architecture) | 799 | 738 | 866 | lane |
+| data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.4, 4.51 | 287.5, 6.76 | 205.0, 4.00 | model bench's delay run, schematic |
+| data clock behind the error clock at code 0 (ps) | | 13.2 | 16.1 | 10.9 | model bench's delay run, schematic |
+| demux setup to spare, every capture, codes 0 and 63 (ps) | at least 100 | 200.7 | 115.4 | 249.0 | demux bench, schematic |
+| demux least hold, codes 0 and 63 (ps) | at least 0 | 144.6 | 52.1 | 216.8 | demux bench, schematic |
 | error slicer threshold, code 32 / code 63 (mV) | at most 20 / at least 725 | 0.06 / 1002 | 4.39 / 1081 | 3.60 / 786 | dac bench, schematic |
 | data trim reach below / above zero, largest step (mV) | at least 70 each way, step at most 8 | 106 / 105, 3.5 | 137 / 133, 5.1 | 90 / 88, 3.1 | dac bench, schematic |
-| timing margin, long / short channel (UI) | at least 0.15 each | 0.249 / 0.297 | 0.203 / 0.268 | 0.249 / 0.290 | model bench, model |
+| timing margin, long / short channel (UI) | at least 0.15 each | 0.239 / 0.294 | 0.196 / 0.262 | 0.257 / 0.287 | model bench, model |
 | dlev span margin (mV) | at least 0 | 370.3 | 380.0 | 230.4 | model bench, model |
-| lock words, long channel | at most 2000 (stretch) | 256 | 896 | 896 | model bench, model |
+| lock words, long channel | at most 2000 (stretch) | 256 | 1024 | 896 | model bench, model |
 
 The CTLE, input and slicer circuits did not change in this step; their rows (boost, return loss,
 trimmed offset) are printed by the same CI run and are in its log, not repeated here.
@@ -73,8 +74,8 @@ slicers, clock buffer and both delay lines at delay codes 0 and 63, with one dec
 to 4 mV from its threshold. The three planted faults were all caught in that run: a CTLE degeneration resistor at a tenth of its length (ctle_boost_max), a pi code accumulator that clamps instead of wrapping (logic_bench), and the error DAC's side resistors drawn at 22 um instead of 64.8 um (dlev_span, -127.8 mV at tt and -163.8 mV at ff_cold on the model, 24.9 mV at ss_hot). The pi bench (`make pi`) was not run with the refitted
 weights; its INL figures in `signoff/pending` come from the model bench's stepped run.
 
-Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.05 mW, pi 1.67 mW,
-ckbuf and both delay lines 2.63 mW, demux 0.46 mW, bias 0.19 mW, 9.43 mW in all.
+Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.08 mW, pi 1.67 mW,
+ckbuf and both delay lines 2.65 mW, demux 0.49 mW, bias 0.19 mW, 9.50 mW in all.
 
 ![channel loss](doc/channel_loss.png) ![eye](doc/eye_tt_long.png)
 
@@ -82,8 +83,8 @@ ckbuf and both delay lines 2.63 mW, demux 0.46 mW, bias 0.19 mW, 9.43 mW in all.
 
 The model bench (`make model CORNER=x`, `python3 -m jeweleye.model`) measures the blocks at its
 corner (front-end pulses for both channels, the ac gain at every boost code, the limiting swing,
-both DACs at every code, the clk edge at every pi code and the data-clock delay at every delay
-code from one stepped run, and the slicers' decision delays), runs the RTL in Icarus on that
+both DACs at every code, the clk edge at every pi code from the INL run, the data-clock delay at
+every delay code from the delay run, and the slicers' decision delays from a sweep of 25 offsets), runs the RTL in Icarus on that
 corner's plant, and builds the bathtub from RJ, DCD, ISI, the residual PJ, the pi INL and the CDR's
 own phase spread. The plant samples the error slicers at their own instant and the data slicers
 later by the delay of the code that the logic holds once its delay training has ended. The rate of 1e-12 is an estimate with 10 ps
@@ -94,17 +95,17 @@ offset, as the rows are.
 
 | figure (model) | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| timing margin, long channel (UI) | at least 0.15 | 0.249 | 0.203 | 0.249 |
-| timing margin, short channel (UI) | at least 0.15 (0.3 stretch) | 0.297 | 0.268 | 0.290 |
+| timing margin, long channel (UI) | at least 0.15 | 0.239 | 0.196 | 0.257 |
+| timing margin, short channel (UI) | at least 0.15 (0.3 stretch) | 0.294 | 0.262 | 0.287 |
 | dlev span margin (mV) | at least 0 | 370.3 | 380.0 | 230.4 |
-| lock words, long channel, 0 ppm | at most 2000 (stretch) | 256 | 896 | 896 |
-| trained code, long channel, 0 / +200 / -200 ppm | | 17 / 16 / 18 | 12 / 13 / 14 | 9 / 9 / 8 |
-| trained code, short channel, 0 / +200 / -200 ppm | | 40 / 40 / 40 | 34 / 33 / 34 | 45 / 44 / 44 |
-| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | +3.9 / +1.3 | -11.9 / +4.6 | -5.8 / -2.3 |
-| the same, long / short (UI) | 0.04 (design review) | 0.008 / 0.003 | 0.024 / 0.009 | 0.012 / 0.005 |
-| training words, fewest and most of the six runs | | 8541 and 9341 | 8141 and 9701 | 8781 and 9461 |
+| lock words, long channel, 0 ppm | at most 2000 (stretch) | 256 | 1024 | 896 |
+| trained code, long channel, 0 / +200 / -200 ppm | | 16 / 17 / 15 | 12 / 13 / 13 | 8 / 9 / 9 |
+| trained code, short channel, 0 / +200 / -200 ppm | | 39 / 40 / 39 | 32 / 32 / 33 | 46 / 44 / 45 |
+| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | -8.2 / -4.4 | -14.9 / -7.5 | +1.5 / +6.1 |
+| the same, long / short (UI) | 0.04 (design review) | 0.016 / 0.009 | 0.030 / 0.015 | 0.003 / 0.012 |
+| training words, fewest and most of the six runs | | 8741 and 9541 | 8261 and 9621 | 8781 and 9581 |
 | pi INL (ps) | | 5.9 | 18.1 | 10.1 |
-| model part (CPU s) | 300 (plan) | 1214 | 1142 | 1277 |
+| model part (CPU s): INL and delay runs, sweep, DAC tables, front end, RTL on the plant | 450 (architecture) | 998: 532, 182, 104, 69, 108 | 907: 484, 159, 100, 61, 100 | 1031: 541, 203, 107, 62, 116 |
 
 With one fixed code per mode (12 long, 40 short, the LOCK_POINT reset values) the same bench had
 missed the centring on the long channel at tt (0.041 UI) and on the short one at ss_hot
