@@ -1183,3 +1183,26 @@ changed. Figures are from the schematic unless an entry says otherwise.
   --corner tt`, schematic) the two runs took 469 CPU s and the whole model part 1029 s, and the
   delay rows came out as in the scratch run (range 248.38 ps, largest step 4.51 ps, no reversed
   step). ss_hot and ff_cold were not run through the model bench.
+- **CI still over its CPU and wall-time budgets (open).** The whole CI run on a clean clone of
+  ec9b284 passed (SIGNOFF OPEN, exit 0) in 3333 s of wall time on 8 cores: 1990 s for the rows and
+  1333 s for the planted faults. Its CPU line read 0 s, because `.ci/run` took bash's `times`
+  through a pipeline, whose subshell has no children; `.ci/run` now reads it in its own shell and
+  fails when it cannot. The benches' own figures in that run, each with every core busy, against
+  the budgets of the architecture:
+
+  | work | tt | ss_hot | ff_cold | budget |
+  |---|---|---|---|---|
+  | model bench, CPU s (INL and delay runs, sweep, DAC tables, front end, RTL) | 998 (532, 182, 104, 69, 108) | 907 (484, 159, 100, 61, 100) | 1031 (541, 203, 107, 62, 116) | 450 |
+  | lane's model part, CPU s | 799 | 738 | 866 | 450 |
+  | transistor lane, CPU s (322 bits, 256 / 256 / 272 compared) | 1047 | 999 | 1074 | 800 |
+  | demux bench, s of wall time | 332 | 239 | 313 | 300 |
+  | lane bench, s of wall time | 1910 | 1797 | 1989 | |
+
+  The 60 slicer samples took 1753 s of wall time in all (budget 1000 CPU s) and the logic bench
+  444 CPU s for its 28 cases (budget 200). In the CI run of f2494b7 the model part had taken 1214,
+  1142 and 1277 CPU s and the transistor lane 1170 to 1220, so the model part fell by about a fifth
+  and the transistor lane by about a tenth. Every figure of the runs above was taken with eight
+  simulators on eight cores, where the same deck costs up to 45 % more CPU time than on a quiet
+  machine (see the slicer entry above), so these figures do not compare with the architecture's
+  table one for one. The wall time is set by the longest lane (1989 s) and then by the faults'
+  three model benches, which run side by side after the rows.
