@@ -25,9 +25,10 @@ A finding whose covering test does not exist yet keeps a row on ``signoff/pendin
      - blocks logic_bench, cdr_lock
      - Lock from the loop (votes over 64 words within a threshold, integral moving at most one
        step), code differences signed modulo 128.
-     - Logic bench cases ``long_plus200ppm`` and ``long_minus200ppm``: relock across the wrap,
-       held over 26 more wraps with no checker error. The first lock is not steered across the
-       wrap; a boost write starts the relock that lands there. The short channel at +200 ppm
+     - Logic bench cases ``long_plus200ppm`` and ``long_minus200ppm``: a boost write at word
+       3829 (+200 ppm) and 2231 (-200 ppm) starts a relock of 555 words that lands across the
+       wrap, held over 17 more wraps with no checker error and the words equal to the bits sent
+       (CI run of ec9b284). The first lock is not steered across the wrap. The short channel at +200 ppm
        locks only after one acquisition time-out (5056 words, pending ``cdr_short_ppm``).
    * - DR2
      - One-step bang-bang dither with a loop delay of 3 to 5 words, plus 5 MHz PJ peaking, takes

@@ -60,19 +60,26 @@ run.
 | dlev span margin (mV) | at least 0 | 370.3 | 380.0 | 230.4 | model bench, model |
 | lock words, long channel | at most 2000 (stretch) | 256 | 1024 | 896 | model bench, model |
 
-The CTLE, input and slicer circuits did not change in this step; their rows (boost, return loss,
-trimmed offset) are printed by the same CI run and are in its log, not repeated here.
+The CTLE, input and slicer circuits did not change in this step. In the same CI run their rows gave,
+worst over the three corners, 17.04 dB of boost at code 15 (at least 14), -0.41 dB at code 0 (at
+most 3), -20.7 dB of return loss (at most -10) and 9.4 mV of trimmed offset over 20 mismatch
+samples a corner (at most 12), with a raw offset sigma of 15.8 to 17.3 mV.
 
-Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit f2494b7
-(2026-12-21): 462 tests passed, SIGNOFF OPEN with exit 0, in 4340 s of wall time on 8 cores, against the
-35 minutes of the architecture's budget (the rows of the specification took 2415 s of it and the
-three planted faults the rest). The lane runs every block of the data path as transistors and the
+Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit ec9b284
+(2026-12-21): 532 tests passed, SIGNOFF OPEN with exit 0, in 3333 s of wall time on 8 cores, against the
+35 minutes of the architecture's budget (the rows of the specification took 1990 s of it and the
+three planted faults 1333 s). Its CPU line read 0 s, because `.ci/run` then took bash's `times`
+through a pipeline; CI_CPU_SENTENCE The lane runs every block of the data path as transistors and the
 RTL in Icarus through d_cosim, with the codes that the logic found on its own corner's model,
 delay training included (see "Lane codes"). It compares every bit of the received data and error
 words with the slicers' own decisions, and the demux bench times every capture behind the real
 slicers, clock buffer and both delay lines at delay codes 0 and 63, with one decision in three 1
-to 4 mV from its threshold. The three planted faults were all caught in that run: a CTLE degeneration resistor at a tenth of its length (ctle_boost_max), a pi code accumulator that clamps instead of wrapping (logic_bench), and the error DAC's side resistors drawn at 22 um instead of 64.8 um (dlev_span, -127.8 mV at tt and -163.8 mV at ff_cold on the model, 24.9 mV at ss_hot). The pi bench (`make pi`) was not run with the refitted
-weights; its INL figures in `signoff/pending` come from the model bench's stepped run.
+to 4 mV from its threshold. Two of the three planted faults were caught in that run: a CTLE
+degeneration resistor at a tenth of its length (ctle_boost_max) and the error DAC's side resistors
+drawn at 22 um instead of 64.8 um (dlev_span). The third, a pi code accumulator that clamps instead
+of wrapping, cannot be judged while the logic bench misses one case without it (train_long_minus200ppm,
+8.6 ps from the eye centre against 7.9), so both stand in `signoff/pending`. The pi bench
+(`make pi`) was not run; its INL figures in `signoff/pending` come from the model bench's INL run.
 
 Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.08 mW, pi 1.67 mW,
 ckbuf and both delay lines 2.65 mW, demux 0.49 mW, bias 0.19 mW, 9.50 mW in all.
