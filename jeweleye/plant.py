@@ -127,24 +127,24 @@ def signed_steps(start, stop):
     return (stop - start + PI_STEPS // 2) % PI_STEPS - PI_STEPS // 2
 
 
-def prbs7(count, seed=0x7F):
-    state = seed & 0x7F
+def prbs(count, length, seed):
+    """Bits of x^length + x^(length-1) + 1 from a register whose newest bit is bit 0."""
+    mask = (1 << length) - 1
+    state = seed & mask
     bits = np.empty(count, dtype=np.int8)
     for n in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (length - 1)) ^ (state >> (length - 2))) & 1
+        state = ((state << 1) | bit) & mask
         bits[n] = bit
     return bits
+
+
+def prbs7(count, seed=0x7F):
+    return prbs(count, 7, seed)
 
 
 def prbs15(count, seed=0x7FFF):
-    state = seed & 0x7FFF
-    bits = np.empty(count, dtype=np.int8)
-    for n in range(count):
-        bit = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | bit) & 0x7FFF
-        bits[n] = bit
-    return bits
+    return prbs(count, 15, seed)
 
 
 # PLANT
