@@ -69,7 +69,10 @@ Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clon
 (2026-12-21): 532 tests passed, SIGNOFF OPEN with exit 0, in 3333 s of wall time on 8 cores, against the
 35 minutes of the architecture's budget (the rows of the specification took 1990 s of it and the
 three planted faults 1333 s). Its CPU line read 0 s, because `.ci/run` then took bash's `times`
-through a pipeline; CI_CPU_SENTENCE The lane runs every block of the data path as transistors and the
+through a pipeline. With that mended, the same CI on a clean clone of acc6b0b (the figures and
+plots above are from ec9b284, which differs only in `.ci/run` and documents) passed in 3165 s of wall
+time and 14,666 CPU s (user 14,559 s, system 107 s), against 35 minutes and 9,500 CPU s (both listed
+in `signoff/pending`). The lane runs every block of the data path as transistors and the
 RTL in Icarus through d_cosim, with the codes that the logic found on its own corner's model,
 delay training included (see "Lane codes"). It compares every bit of the received data and error
 words with the slicers' own decisions, and the demux bench times every capture behind the real
@@ -281,7 +284,7 @@ make test
 ```
 
 `make lane` installs the Python packages, builds the channel's SPICE view and the RTL, and runs the
-lane bench at tt through `signoff sim` (its model part and then the transistor lane, about 45 minutes on two cores). `make test` installs the
+lane bench at tt through `signoff sim` (its model part and then the transistor lane, about 35 minutes on two cores). `make test` installs the
 packages, builds everything from source and runs pytest. CI runs `bash .ci/run` (also
 `make check`), which builds, runs `make test` beside `signoff run` on `signoff/jeweleye.toml`
 (both must pass), prints each bench run's time and `signoff/pending`, and ends with the user and

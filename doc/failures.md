@@ -1206,3 +1206,6 @@ changed. Figures are from the schematic unless an entry says otherwise.
   machine (see the slicer entry above), so these figures do not compare with the architecture's
   table one for one. The wall time is set by the longest lane (1989 s) and then by the faults'
   three model benches, which run side by side after the rows.
+
+  With `.ci/run` mended, the same CI on a clean clone of acc6b0b passed in 3165 s of wall time
+  (rows 1952 s, faults 1207 s) and 14,666 CPU s (user 14,559 s, system 107 s), against 9,500 CPU s.
