@@ -8,6 +8,8 @@ from jeweleye import ckdelay
 from jeweleye.ckdelay import (CODE_TIME, PERIOD, SETTLE, START, DelayError, crossings, delay_figures, drive_phase, figures,
                               path_delays, read_waveform, settled_delays)
 
+from test_pi_phase import clock_cells
+
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
 RAMP = 40e-12
@@ -365,23 +367,6 @@ def test_waveform_that_stops_early_fails():
 
 
 # BENCH DECK
-
-def clock_cells(text, cell, clocks):
-    """Instances of a subcircuit with a pin on one of the clocks: name, cell, and each clock pin's place."""
-    from jeweleye.extract import elements
-
-    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I).group(0)
-    found = {}
-    for line in elements(body)[1:]:
-        words = [word for word in line.split() if "=" not in word]
-        if words[0][0].lower() != "x":
-            continue
-        nodes, model = [word.lower() for word in words[1:-1]], words[-1].lower()
-        places = {place: clocks[node] for place, node in enumerate(nodes) if node in clocks}
-        if places:
-            found[words[0].lower()] = (model, places)
-    return found
-
 
 def test_deck_places_every_demux_cell_on_the_data_clock():
     demux = (ROOT / "circuits/demux.sp").read_text()
