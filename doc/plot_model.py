@@ -1,6 +1,7 @@
 """Generates doc/bathtub_tt.png and doc/training_tt.png from the model bench's run at the typical
 corner (python3 -m jeweleye.model: the statistical model built from the schematic block benches,
-and the RTL in Icarus on that corner's plant). The bathtubs are estimates from the model.
+and the RTL in Icarus on that corner's plant). The bathtubs are estimates from the model. The
+training trace draws the pi offset, the data-clock delay code, dlev and the state against words.
 
 Usage: python3 doc/plot_model.py [RUN_FOLDER] [OUTPUT_FOLDER]
 RUN_FOLDER is the bench's work folder and defaults to build/signoff/jeweleye.sim.model/spec/model/tt.
@@ -37,23 +38,39 @@ def bathtubs(plots, output):
     figure.savefig(output)
 
 
+STATE_NAMES = ("wait", "cal", "settle", "acquire", "track", "failed", "train")
+
+
+def signed_offset(codes, steps=128):
+    """pi code unwrapped over its 128-step wrap, as steps from the first word's code."""
+    moves = (np.diff(codes) + steps // 2) % steps - steps // 2
+    return np.concatenate(([0.0], np.cumsum(moves)))
+
+
 def training(plots, output):
     trace = plots["training"]
     word = np.asarray(trace["word"])
-    figure, (code_axes, dlev_axes) = plt.subplots(2, 1, figsize=(4.5, 3.6), dpi=80, sharex=True)
-    code_axes.plot(word, trace["code"], color="tab:blue", lw=0.8)
-    code_axes.set_ylabel("pi code")
-    dlev_axes.plot(word, trace["dlev_ev"], color="tab:green", lw=0.8, label="dlev even")
-    dlev_axes.plot(word, trace["dlev_od"], color="tab:purple", lw=0.8, label="dlev odd")
-    dlev_axes.set_ylabel("dlev code")
+    figure, panels = plt.subplots(4, 1, figsize=(4.5, 5.6), dpi=80, sharex=True)
+    pi_axes, delay_axes, dlev_axes, state_axes = panels
+
+    pi_axes.plot(word, signed_offset(np.asarray(trace["code"], dtype=int)), color="tab:blue", lw=0.8)
+    pi_axes.set_ylabel("pi offset\n(steps)", fontsize=8)
+    delay_axes.plot(word, trace["data_delay"], color="tab:orange", lw=0.8)
+    delay_axes.set_ylabel("delay code", fontsize=8)
+    dlev_axes.plot(word, trace["dlev_ev"], color="tab:green", lw=0.8, label="even")
+    dlev_axes.plot(word, trace["dlev_od"], color="tab:purple", lw=0.8, label="odd")
+    dlev_axes.set_ylabel("dlev code", fontsize=8)
+    dlev_axes.legend(fontsize=7, loc="lower right")
+    state_axes.step(word, trace["state"], where="post", color="black", lw=0.8)
+    state_axes.set_yticks(range(len(STATE_NAMES)), STATE_NAMES, fontsize=6)
+    state_axes.set_xlabel("word (lock dashed)")
+
     locked = np.nonzero(np.asarray(trace["locked"]) > 0)[0]
-    for axes in (code_axes, dlev_axes):
+    for axes in panels:
         if locked.size:
             axes.axvline(word[locked[0]], color="tab:red", lw=0.8, ls="--")
         axes.grid(alpha=0.3)
-    dlev_axes.set_xlabel("word (lock dashed)")
-    dlev_axes.legend(fontsize=7, loc="lower right")
-    code_axes.set_title("Acquisition and delay training at tt, long channel, RTL on the model's plant", fontsize=9)
+    pi_axes.set_title("Training at tt, long channel, RTL on the model's plant", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -649,7 +649,7 @@ def run_model():
     plots = {}
     figures = corner_figures(data, loops, lock, pulses, plots)
     plots["training"] = {name: column(lock_trace, name).astype(float).tolist()
-                         for name in ("word", "code", "dlev_ev", "dlev_od", "state", "locked")}
+                         for name in ("word", "code", "data_delay", "dlev_ev", "dlev_od", "state", "locked")}
     (workdir / "plots.json").write_text(json.dumps(plots))
     figures.update(searches)
     figures.update(delay_line)
