@@ -29,7 +29,10 @@ cw_clk clk 0 24f  $ 120 um, ckbuf to both delay lines
 cw_clkb clkb 0 24f  $ 120 um
 
 * ERROR CLOCK
-Xckdelay_e clk clkb clk_e clkb_e 0 0 0 0 0 0 vdd_ckdelay_e 0 ckdelay
+* The copy is ckdelay_held, the line at code 0 without its code buffers and without the MOS
+* capacitors behind its open switches, which never move. Its clock pins and every node of its
+* paths see the same devices as in the line itself.
+Xckdelay_e clk clkb clk_e clkb_e 0 0 0 0 0 0 vdd_ckdelay_e 0 ckdelay_held
 cw_clk_e clk_e 0 10f  $ 50 um, ckdelay copy to error slicers
 cw_clkb_e clkb_e 0 10f  $ 50 um
 
@@ -50,7 +53,10 @@ cw_ctle_p ctle_p 0 24f  $ 120 um
 cw_ctle_n ctle_n 0 24f  $ 120 um
 
 * DAC CODES
-* Trim and dlev pins at code 32 (offset binary zero), each through 1 kohm as in the lane.
+* Trim and dlev pins at code 32 (offset binary zero), each through 1 kohm as in the lane. The
+* slicers are held stand-ins at the same code: each DAC unit source is wired to the reference
+* it steers to, and the switches and bit complements are left out. Against the whole slicers
+* the delays moved by less than 0.001 ps.
 Vcode_one code_one 0 {vdd}
 Rtrim_ev0 0 trim_ev0 1k
 Rtrim_ev1 0 trim_ev1 1k
@@ -78,10 +84,10 @@ Rdlev_od4 0 dlev_od4 1k
 Rdlev_od5 code_one dlev_od5 1k
 
 * SLICERS
-Xdata_ev ctle_p ctle_n clk_d d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn vdd_load 0 slicer_data
-Xdata_od ctle_p ctle_n clkb_d d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn vdd_load 0 slicer_data
-Xerr_ev ctle_p ctle_n clk_e e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn vdd_load 0 slicer_err
-Xerr_od ctle_p ctle_n clkb_e e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn vdd_load 0 slicer_err
+Xdata_ev ctle_p ctle_n clk_d d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn vdd_load 0 slicer_data_held
+Xdata_od ctle_p ctle_n clkb_d d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn vdd_load 0 slicer_data_held
+Xerr_ev ctle_p ctle_n clk_e e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn vdd_load 0 slicer_err_held
+Xerr_od ctle_p ctle_n clkb_e e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn vdd_load 0 slicer_err_held
 cw_d_ev d_ev 0 8f  $ 40 um, slicer to demux
 cw_d_od d_od 0 8f  $ 40 um
 cw_e_ev e_ev 0 8f  $ 40 um
@@ -109,7 +115,7 @@ Xn1 clk_d clk_1 vdd_load 0 demux_inv
 Xn2 clk_1 clk_2 vdd_load 0 demux_inv l=0.35
 
 * Trapezoidal integration and ngspice's default reltol of 1e-3 after the header's 1e-4, with
-* KLU, as in the INL run.
-.option reltol=1e-3 klu
+* KLU and the lane's abstol and vntol, as in the INL run.
+.option reltol=1e-3 klu abstol=1e-10 vntol=1e-5
 
 * CONTROL PINS

@@ -61,6 +61,8 @@ Xckdelay clk clkb delay0 delay1 delay2 delay3 delay4 delay5 vdd_ckbuf 0 ckdelay_
 * Trapezoidal integration, because Gear's damping moved the clk edge by 3.6 to 4.5 ps against
 * trapezoidal steps over fifteen codes. reltol goes back to ngspice's default of 1e-3 after the
 * header's 1e-4, and KLU is used, which cut 40 ns of this deck from over 500 s to 304 s.
-.option reltol=1e-3 klu
+* abstol and vntol are the lane's, which take about 5 % fewer Newton iterations at the same time
+* points. Device bypass (12 ps) and a larger gmin (2 ps) moved the edges too far.
+.option reltol=1e-3 klu abstol=1e-10 vntol=1e-5
 
 * CONTROL PINS

@@ -34,10 +34,136 @@ COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(
 # an eighth of a period.
 DRIVE_LEAD = PERIOD / 8 - 18e-12
 DRIVE_GAIN = math.sqrt(2)
+SLICER_CODE = 32  # every trim and dlev pin of the deck, offset binary zero
 
 
 class DelayError(RuntimeError):
     pass
+
+
+# STAND-INS
+
+def netlist_lines(text):
+    """Element lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(text, cell):
+    """The element lines of one subcircuit, its .subckt line first and .ends last."""
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not found:
+        raise DelayError(f"the netlists hold no subcircuit {cell}")
+    return netlist_lines(found.group(0))
+
+
+def held_slicer(text, cell, code=SLICER_CODE):
+    """The slicer with its DAC held at one code: every unit source wired to the reference it steers to.
+
+    The switches, the bit complements and the fixed unit's switch are dropped. Their gates never
+    move in the delay run, and each closed switch only passes its source's current on.
+    """
+    lines = subcircuit(text, cell)
+    ports = lines[0].split()[2:]
+    pins = [port for port in ports if re.fullmatch(r"(trim|dlev)[0-5]", port)]
+    if len(pins) != 6:
+        raise DelayError(f"{cell} has no six code pins")
+    level = {pin: (code >> int(pin[-1])) & 1 for pin in pins}
+    level.update({f"cb{bit}": 1 - ((code >> bit) & 1) for bit in range(6)})
+    level["vdd"] = 1
+
+    switches = {f"xmt{bit}{side}" for bit in range(6) for side in "np"} | {"xmup"}
+    complements = {f"xmi{bit}{side}" for bit in range(6) for side in "np"}
+    names = {line.split()[0].lower() for line in lines[1:-1]}
+    if not switches <= names or not complements <= names:
+        raise DelayError(f"{cell} does not hold the DAC switches and bit complements of a held stand-in")
+    into = {}
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0].lower() not in switches:
+            continue
+        drain, gate, source = (word.lower() for word in words[1:4])
+        if gate not in level:
+            raise DelayError(f"{cell}: switch {words[0]} has its gate on {gate}, not a code pin")
+        if level[gate]:
+            if source in into:
+                raise DelayError(f"{cell}: two closed switches on {source}")
+            into[source] = drain
+    held = [f".subckt {cell}_held {' '.join(ports)}"]
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0].lower() in switches | complements:
+            continue
+        held.append(" ".join([words[0]] + [into.get(word.lower(), word) for word in words[1:]]))
+    if any(source in " ".join(held).lower().split() for source in into):
+        raise DelayError(f"{cell}: a unit source is still on its switch node")
+    held.append(f".ends {cell}_held")
+    return held
+
+
+def instance_cell(words):
+    """The subcircuit an instance line calls: its last word that sets no parameter."""
+    return [word for word in words if "=" not in word][-1].lower()
+
+
+def renamed(words, names):
+    """An instance line with its subcircuit replaced by names[cell], where there is one."""
+    cell = instance_cell(words)
+    return [names.get(cell, word) if word.lower() == cell and "=" not in word else word for word in words]
+
+
+def held_line(text):
+    """The delay line held at code 0, as its copy for the error slicers is.
+
+    The code buffers are dropped and the banks' switch gates tied to vss. Each open switch keeps
+    its drain on the line, and the MOS capacitor behind it is dropped, because its node never moves.
+    """
+    line = subcircuit(text, "ckdelay")
+    path = subcircuit(text, "ckdelay_path")
+    buffers = {f"x{stage}{bit}" for stage in "fe" for bit in range(6)}
+    if not buffers <= {entry.split()[0].lower() for entry in line[1:-1]}:
+        raise DelayError("ckdelay does not hold the code buffers of a held stand-in")
+    held = []
+
+    # BANKS
+    banks = {}
+    for words in (entry.split() for entry in path[1:-1]):
+        cell = instance_cell(words)
+        if cell.startswith("ckdelay_bank") and cell not in banks:
+            banks[cell] = f"{cell}_held"
+            bank = subcircuit(text, cell)
+            pins = [port.lower() for port in bank[0].split()[2:] if re.fullmatch(r"e[0-5]", port, re.I)]
+            devices = [entry.split() for entry in bank[1:-1]]
+            behind = {device[3].lower() for device in devices if device[2].lower() in pins}
+            caps = [device for device in devices if device[2].lower() in behind]
+            if not pins or len(caps) != len(behind):
+                raise DelayError(f"{cell} has no MOS capacitor behind each switch")
+            held.append(" ".join([".subckt", banks[cell]] + bank[0].split()[2:]))
+            held += [" ".join(device) for device in devices if device not in caps]
+            held.append(f".ends {banks[cell]}")
+    if not banks:
+        raise DelayError("ckdelay_path holds no load bank")
+
+    # PATH AND LINE
+    held.append(" ".join([".subckt", "ckdelay_path_held"] + path[0].split()[2:]))
+    held += [" ".join(renamed(entry.split(), banks)) for entry in path[1:-1]]
+    held.append(".ends ckdelay_path_held")
+    held.append(" ".join([".subckt", "ckdelay_held"] + line[0].split()[2:]))
+    for words in (entry.split() for entry in line[1:-1]):
+        if words[0].lower() in buffers:
+            continue
+        words = ["vss" if re.fullmatch(r"e[0-5]", word, re.I) else word for word in words]
+        held.append(" ".join(renamed(words, {"ckdelay_path": "ckdelay_path_held"})))
+    held.append(".ends ckdelay_held")
+    return held
 
 
 # DECK
@@ -52,11 +178,21 @@ def drive_phase(inl):
     return (SOURCE_AT - CK0_CROSS - lag - DRIVE_LEAD) % PERIOD
 
 
+def stand_ins(netlists):
+    """Subcircuits of the parts that hold still through the run, taken from the cells themselves."""
+    text = "\n".join(Path(netlist).read_text() for netlist in netlists)
+    return held_slicer(text, "slicer_data") + held_slicer(text, "slicer_err") + held_line(text)
+
+
 def write_deck(folder, header, netlists, phase, swing, common, max_step=MAX_STEP):
     body = DECK.read_text().splitlines()
+    copies = [line for line in body if re.search(r"\sckdelay_held\s*$", line, re.I)]
+    if not copies or any(line.split()[5:11] != ["0"] * 6 for line in copies):
+        raise DelayError(f"{DECK.name} must hold every ckdelay_held copy at code 0")
     stop = START + CODES * CODE_TIME + TAIL
     deck = [body[0], f".include {header}"]
     deck += [f".include {netlist}" for netlist in netlists]
+    deck += stand_ins(netlists)
     deck += [f".param common={common:.4f} swing={DRIVE_GAIN * swing:.4f} phase={1e9 * (phase + CK0_CROSS):.6f}"]
     deck += body[1:]
     deck += delay_sources(CODES, CODE_TIME)

@@ -385,8 +385,8 @@ def test_deck_clocks_every_slicer_from_its_own_line():
     deck = ".subckt deck\n" + (ROOT / "benches/ckdelay.sp").read_text().split("\n", 1)[1] + "\n.ends\n"
     clocks = {"clk_d": "clk_d", "clkb_d": "clkb_d", "clk_e": "clk_e", "clkb_e": "clkb_e"}
     slicers = {name: cell for name, cell in clock_cells(deck, "deck", clocks).items() if cell[0].startswith("slicer")}
-    assert slicers == {"xdata_ev": ("slicer_data", {2: "clk_d"}), "xdata_od": ("slicer_data", {2: "clkb_d"}),
-                       "xerr_ev": ("slicer_err", {2: "clk_e"}), "xerr_od": ("slicer_err", {2: "clkb_e"})}
+    assert slicers == {"xdata_ev": ("slicer_data_held", {2: "clk_d"}), "xdata_od": ("slicer_data_held", {2: "clkb_d"}),
+                       "xerr_ev": ("slicer_err_held", {2: "clk_e"}), "xerr_od": ("slicer_err_held", {2: "clkb_e"})}
 
 
 def test_delay_code_steps_once_per_divider_cycle():
@@ -395,3 +395,87 @@ def test_delay_code_steps_once_per_divider_cycle():
     times = [float(word) for word in re.findall(r"([0-9.e+-]+) \{vdd\*", bit0)]
     changes = START + np.array([1, 2, 3]) * CODE_TIME
     assert times[1:] == pytest.approx(np.ravel(np.column_stack([changes, changes + 100e-12])), abs=1e-15)
+
+
+# STAND-INS
+
+def devices(lines):
+    return {line.split()[0].lower(): [word.lower() for word in line.split()[1:]] for line in lines[1:-1]}
+
+
+def test_held_slicer_wires_each_source_to_its_reference_at_code_32():
+    held = ckdelay.held_slicer((ROOT / "circuits/slicer_data.sp").read_text(), "slicer_data")
+    assert held[0].split()[1] == "slicer_data_held" and held[-1] == ".ends slicer_data_held"
+    found = devices(held)
+    assert not [name for name in found if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)]
+    assert found["xms5"][0] == "ref_n"
+    assert [found[name][0] for name in ("xmu0", "xms0", "xms1", "xms2", "xms3", "xms4")] == ["ref_p"] * 6
+    assert not any(word.startswith("src") for words in found.values() for word in words)
+
+
+def test_held_slicer_follows_the_code_either_way():
+    text = (ROOT / "circuits/slicer_err.sp").read_text()
+    low = devices(ckdelay.held_slicer(text, "slicer_err", code=31))
+    high = devices(ckdelay.held_slicer(text, "slicer_err", code=33))
+    assert [low[f"xms{bit}"][0] for bit in range(6)] == ["ref_n"] * 5 + ["ref_p"]
+    assert [high[f"xms{bit}"][0] for bit in range(6)] == ["ref_n"] + ["ref_p"] * 4 + ["ref_n"]
+    assert low["xmu0"][0] == high["xmu0"][0] == "ref_p"
+
+
+def test_held_slicer_keeps_every_device_on_the_clock_and_the_core():
+    text = (ROOT / "circuits/slicer_err.sp").read_text()
+    whole = devices(ckdelay.subcircuit(text, "slicer_err"))
+    held = devices(ckdelay.held_slicer(text, "slicer_err"))
+    on_clock = {name for name, words in whole.items() if "clk" in words[:4]}
+    assert on_clock == {"xmtail", "xmron", "xmrop", "xmrdn", "xmrdp"}
+    kept = set(whole) - {name for name in whole if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)}
+    assert set(held) == kept
+    assert all(held[name] == whole[name] for name in kept if not re.fullmatch(r"xm(s[0-5]|u0)", name))
+
+
+def test_held_slicer_refuses_a_slicer_without_every_switch():
+    with pytest.raises(DelayError, match="DAC switches"):
+        ckdelay.held_slicer((CASES / "slicer_err_no_switch.sp").read_text(), "slicer_err")
+    with pytest.raises(DelayError, match="no subcircuit slicer_data"):
+        ckdelay.held_slicer((CASES / "slicer_err_no_switch.sp").read_text(), "slicer_data")
+
+
+def test_held_line_drops_buffers_and_the_capacitors_behind_open_switches():
+    text = (ROOT / "circuits/ckdelay.sp").read_text()
+    held = ckdelay.held_line(text)
+    cells = {line.split()[1]: index for index, line in enumerate(held) if line.startswith(".subckt")}
+    assert set(cells) == {"ckdelay_bank_held", "ckdelay_bank_upper_held", "ckdelay_bank_last_held",
+                          "ckdelay_path_held", "ckdelay_held"}
+    for cell in ("ckdelay_bank", "ckdelay_bank_upper", "ckdelay_bank_last"):
+        whole = devices(ckdelay.subcircuit(text, cell))
+        start = cells[f"{cell}_held"]
+        bank = devices(held[start:held.index(f".ends {cell}_held") + 1])
+        assert set(bank) == {name for name in whole if name.startswith("xms")}
+        assert all(bank[name] == whole[name] for name in bank)
+    top = devices(held[cells["ckdelay_held"]:])
+    assert top == {"xp": ["clkb", "clk_d"] + ["vss"] * 6 + ["vdd", "vss", "ckdelay_path_held"],
+                   "xn": ["clk", "clkb_d"] + ["vss"] * 6 + ["vdd", "vss", "ckdelay_path_held"]}
+    path = devices(held[cells["ckdelay_path_held"]:held.index(".ends ckdelay_path_held") + 1])
+    cells = {name: ckdelay.instance_cell(words) for name, words in path.items()}
+    assert [cells[name] for name in ("x1", "x2", "x3", "x4")] == ["ckdelay_inv"] * 4
+    assert [cells[name] for name in ("xb1", "xb2", "xb3", "xb4")] == [
+        "ckdelay_bank_held", "ckdelay_bank_held", "ckdelay_bank_upper_held", "ckdelay_bank_last_held"]
+
+
+def test_held_line_refuses_a_bank_without_its_capacitors():
+    with pytest.raises(DelayError, match="MOS capacitor"):
+        ckdelay.held_line((CASES / "ckdelay_bank_no_capacitor.sp").read_text())
+
+
+def test_deck_holds_the_copy_at_code_0(tmp_path, monkeypatch):
+    netlists = [ROOT / f"circuits/{cell}.sp" for cell in ("slicer_data", "slicer_err", "ckdelay")]
+    stop = ckdelay.write_deck(tmp_path, tmp_path / "header.spice", netlists, 0.1e-9, 0.5, 1.4)
+    deck = (tmp_path / "run.sp").read_text()
+    assert stop == pytest.approx(START + ckdelay.CODES * CODE_TIME + PERIOD)
+    for cell in ("slicer_data_held", "slicer_err_held", "ckdelay_held"):
+        assert len(re.findall(rf"^\.subckt {cell} ", deck, re.M)) == 1
+    moved = tmp_path / "moved.sp"
+    moved.write_text(ckdelay.DECK.read_text().replace("clk_e clkb_e 0 0 0 0 0 0", "clk_e clkb_e 0 0 0 0 0 delay5"))
+    monkeypatch.setattr(ckdelay, "DECK", moved)
+    with pytest.raises(DelayError, match="code 0"):
+        ckdelay.write_deck(tmp_path, tmp_path / "header.spice", netlists, 0.1e-9, 0.5, 1.4)
