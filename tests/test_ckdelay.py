@@ -479,3 +479,8 @@ def test_deck_holds_the_copy_at_code_0(tmp_path, monkeypatch):
     monkeypatch.setattr(ckdelay, "DECK", moved)
     with pytest.raises(DelayError, match="code 0"):
         ckdelay.write_deck(tmp_path, tmp_path / "header.spice", netlists, 0.1e-9, 0.5, 1.4)
+
+
+def test_both_clock_decks_take_the_same_solver_options():
+    options = [re.findall(r"^\.option .*$", (ROOT / f"benches/{deck}.sp").read_text(), re.M) for deck in ("pi", "ckdelay")]
+    assert options[0] == options[1] == [".option reltol=1e-3 klu abstol=1e-10 vntol=1e-5"]

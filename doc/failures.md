@@ -1209,3 +1209,66 @@ changed. Figures are from the schematic unless an entry says otherwise.
 
   With `.ci/run` mended, the same CI on a clean clone of acc6b0b passed in 3165 s of wall time
   (rows 1952 s, faults 1207 s) and 14,666 CPU s (user 14,559 s, system 107 s), against 9,500 CPU s.
+
+- **INL and delay runs: held stand-ins and the lane's tolerances (open).** In the CI runs of ec9b284
+  and acc6b0b the two runs took about 500 CPU s of the model bench's 1000 at tt, against 450 s for
+  the whole model part. We cut devices from the delay run and Newton iterations from both runs, and left their
+  time lines as they were, because a shorter INL slot or delay hold had already moved the figures
+  by picoseconds (entries above).
+  - The delay run's four slicers are held stand-ins at DAC code 32. Each DAC unit source is wired
+    straight to the reference its switch steers it to, and the 12 switches, 12 bit complements and
+    the fixed unit's switch of each slicer are left out (100 transistors). Every device on the
+    clock pin and in the StrongARM core is unchanged.
+  - The error slicers' copy of the line is held at code 0. Its code buffers are left out, its bank
+    gates are tied to vss, and the MOS capacitor behind each open switch is left out, while the
+    switch itself stays on the line (68 transistors).
+  - Both stand-ins are written from the cells' own netlists at every run, so a change to the slicer
+    or the line carries over. A cell without the expected switches, complements or capacitors
+    stops the run. The delay deck went from 585 to 417 transistors and 3288 to 2384 equations.
+  - Both decks take the lane's abstol (1e-10) and vntol (1e-5). This took 3.6 to 4.7 % fewer
+    iterations in the INL run and 1.4 to 3.2 % fewer in the delay run, on the same time points.
+
+  We compared every figure against today's runs on the same corner files (schematic, a scratch
+  script calling `inl_run` and `delay_run` with the model bench's settings, one job and a 16 ps
+  limit, on the header and cell netlist of the model bench folder). Largest differences at any
+  code:
+
+  | corner | clk, clkb edge (ps) | clk, clkb fall (ps) | delay tables ev, od (ps) | copy tables (ps) | duty tables (%) | stepped duty (%) | clk_code0_repeat_ps |
+  |---|---|---|---|---|---|---|---|
+  | tt | 0.093, 0.085 | 0.080, 0.112 | 0.021, 0.018 | 0.028 | 0.005 | 50.078, 50.078 | 2.68, 2.69 |
+  | ss_hot | 0.083, 0.049 | 0.054, 0.093 | 0.018, 0.024 | 0.028 | 0.007 | 49.920, 49.921 | 5.46, 5.49 |
+  | ff_cold | 0.049, 0.041 | 0.041, 0.050 | 0.013, 0.012 | 0.025 | 0.003 | 50.352, 50.352 | 2.78, 2.78 |
+
+  The delay rows, before and after:
+
+  | corner | ckdelay_range_ps | ckdelay_step_max_ps | ckdelay_step_min_ps | reversed steps | behind clk_e at code 0 (ps) | duty (%) |
+  |---|---|---|---|---|---|---|
+  | tt | 248.38, 248.38 | 4.51, 4.51 | 3.20, 3.20 | 0, 0 | 13.18, 13.16 | 49.48 to 51.54, 49.48 to 51.54 |
+  | ss_hot | 287.46, 287.46 | 6.76, 6.76 | 3.30, 3.29 | 0, 0 | 16.15, 16.14 | 50.01 to 54.08, 50.01 to 54.08 |
+  | ff_cold | 204.99, 204.98 | 4.00, 3.99 | 1.85, 1.85 | 0, 0 | 10.88, 10.88 | 48.97 to 50.34, 48.97 to 50.34 |
+
+  The INL at clk stayed at 5.93, 18.12 to 18.13 and 10.08 to 10.09 ps. The error clocks moved by
+  less than 0.02 ps and the line's power by less than 0.01 %.
+
+  CPU seconds, INL run and delay run. CPU time on this machine moves by a third with the load (the
+  same 16-code INL deck took 30.3 and 36.7 CPU s in two runs), so the iterations are given too.
+
+  | corner | before | after | INL iterations | delay iterations |
+  |---|---|---|---|---|
+  | tt | 239, 324 | 196, 171 | 67,909 to 64,738 | 76,901 to 74,980 |
+  | ss_hot | 235, 298 | 171, 149 | 63,926 to 61,623 | 72,377 to 71,344 |
+  | ff_cold | 245, 314 | 155, 145 | 70,156 to 67,618 | 81,376 to 78,775 |
+
+  The 200 CPU s we aimed at for both runs is not met. The INL run alone costs 155 to 196 s, because
+  its 1664 interpolator transistors are solved at 17,591 time points that the 16 ps limit sets,
+  and every change of step, integration or device evaluation we tried moved its edges by more than
+  0.2 ps. The delay run holds every code for four cycles to stay in one divider state, and a
+  shorter hold cannot keep that state. Tried and dropped, each against the same runs:
+  - Device bypass (`bypass=1`) moved the INL run's edges by up to 11.8 ps on codes 0 to 15 at tt.
+    In the delay run it saved about a tenth of the time but moved the delays by up to 0.10 ps.
+  - gmin of 1e-10 moved the INL edges by 2.1 ps, and abstol 1e-9 with vntol 1e-4 saved 8 % of the
+    iterations but moved them by 0.13 ps (codes 0 to 15, tt).
+  - A 24 ps step limit in the delay run moved the delays by 3.3 ps (12 codes, tt).
+  - Holding the slicers' output latches on the rails (their keepers left out) moved nothing, but
+    saves only 16 transistors and would tie the stand-in to the deck's one decision, so it was not
+    kept.
