@@ -1212,9 +1212,9 @@ changed. Figures are from the schematic unless an entry says otherwise.
 
 - **INL and delay runs: held stand-ins and the lane's tolerances (open).** In the CI runs of ec9b284
   and acc6b0b the two runs took about 500 CPU s of the model bench's 1000 at tt, against 450 s for
-  the whole model part. We cut devices from the delay run and Newton iterations from both runs, and left their
-  time lines as they were, because a shorter INL slot or delay hold had already moved the figures
-  by picoseconds (entries above).
+  the whole model part. We cut devices from the delay run and Newton iterations from both runs,
+  and left their time lines as they were, because a shorter INL slot or delay hold had already
+  moved the figures by picoseconds (entries above).
   - The delay run's four slicers are held stand-ins at DAC code 32. Each DAC unit source is wired
     straight to the reference its switch steers it to, and the 12 switches, 12 bit complements and
     the fixed unit's switch of each slicer are left out (100 transistors). Every device on the
@@ -1250,25 +1250,36 @@ changed. Figures are from the schematic unless an entry says otherwise.
   The INL at clk stayed at 5.93, 18.12 to 18.13 and 10.08 to 10.09 ps. The error clocks moved by
   less than 0.02 ps and the line's power by less than 0.01 %.
 
-  CPU seconds, INL run and delay run. CPU time on this machine moves by a third with the load (the
-  same 16-code INL deck took 30.3 and 36.7 CPU s in two runs), so the iterations are given too.
+  CPU seconds of the INL and delay runs. Each corner's runs before and after were started side by
+  side, so that both saw the same load, because CPU time on this machine moves by a third with the
+  load (the same 16-code INL deck took 30.3 and 36.7 CPU s in two runs). The iterations are the
+  same in every run of a deck.
 
-  | corner | before | after | INL iterations | delay iterations |
+  | corner | before: INL, delay, both | after: INL, delay, both | INL iterations | delay iterations |
   |---|---|---|---|---|
-  | tt | 239, 324 | 196, 171 | 67,909 to 64,738 | 76,901 to 74,980 |
-  | ss_hot | 235, 298 | 171, 149 | 63,926 to 61,623 | 72,377 to 71,344 |
-  | ff_cold | 245, 314 | 155, 145 | 70,156 to 67,618 | 81,376 to 78,775 |
+  | tt | 131, 186, 317 | 124, 110, 234 | 67,909 to 64,738 | 76,901 to 74,980 |
+  | ss_hot | 147, 199, 346 | 142, 118, 260 | 63,926 to 61,623 | 72,377 to 71,344 |
+  | ff_cold | 156, 216, 372 | 162, 144, 306 | 70,156 to 67,618 | 81,376 to 78,775 |
 
-  The 200 CPU s we aimed at for both runs is not met. The INL run alone costs 155 to 196 s, because
-  its 1664 interpolator transistors are solved at 17,591 time points that the 16 ps limit sets,
-  and every change of step, integration or device evaluation we tried moved its edges by more than
-  0.2 ps. The delay run holds every code for four cycles to stay in one divider state, and a
-  shorter hold cannot keep that state. Tried and dropped, each against the same runs:
+  In the first runs, two corners at a time under a heavier load, both runs together went from 563
+  to 368, 533 to 320 and 559 to 300 CPU s. Afterwards the model bench ran once at tt on the new
+  decks (`signoff sim signoff/jeweleye.toml model --corner tt`, schematic, a shared machine). It
+  gave the same delay rows (248.38 ps, 4.51 ps, no reversed step) and an INL of 5.93 ps, and took
+  264 CPU s for the two runs and 572 CPU s for the whole model part. The model bench at ss_hot
+  and ff_cold and the lane bench were not rerun.
+
+  The 200 CPU s we aimed at for both runs is not met. The INL run alone costs 124 to 196 s, because
+  its 1664 interpolator transistors are solved at 17,591 time points that the 16 ps limit sets, and
+  the changes of step, integration or device evaluation that would save more moved its edges too
+  far. The delay run holds every code for four cycles to stay in one divider state, and a shorter
+  hold cannot keep that state. Tried and dropped, each against the same runs:
   - Device bypass (`bypass=1`) moved the INL run's edges by up to 11.8 ps on codes 0 to 15 at tt.
     In the delay run it saved about a tenth of the time but moved the delays by up to 0.10 ps.
-  - gmin of 1e-10 moved the INL edges by 2.1 ps, and abstol 1e-9 with vntol 1e-4 saved 8 % of the
-    iterations but moved them by 0.13 ps (codes 0 to 15, tt).
-  - A 24 ps step limit in the delay run moved the delays by 3.3 ps (12 codes, tt).
+  - gmin of 1e-10 moved the INL edges by 2.1 ps. abstol 1e-9 with vntol 1e-4 took 8 % fewer
+    iterations than the old settings (5 % with the lane's) but moved the edges by 0.13 ps on codes
+    0 to 15 at tt, too much of the 0.2 ps for 128 codes at three corners.
+  - A 24 ps step limit in the delay run took a fifth fewer iterations and moved the delays by
+    3.3 ps (12 codes, tt).
   - Holding the slicers' output latches on the rails (their keepers left out) moved nothing, but
     saves only 16 transistors and would tie the stand-in to the deck's one decision, so it was not
     kept.
