@@ -184,11 +184,27 @@ def stand_ins(netlists):
     return held_slicer(text, "slicer_data") + held_slicer(text, "slicer_err") + held_line(text)
 
 
+def pin_codes(body):
+    """The code that the deck's resistors put on each slicer's trim or dlev pins."""
+    codes = {}
+    for words in (line.split() for line in body):
+        if len(words) < 3 or words[0][0].lower() != "r":
+            continue
+        found = re.fullmatch(r"((?:trim|dlev)_(?:ev|od))([0-5])", words[2].lower())
+        if found:
+            bit = int(words[1].lower() == "code_one") << int(found.group(2))
+            codes[found.group(1)] = codes.get(found.group(1), 0) + bit
+    return codes
+
+
 def write_deck(folder, header, netlists, phase, swing, common, max_step=MAX_STEP):
     body = DECK.read_text().splitlines()
     copies = [line for line in body if re.search(r"\sckdelay_held\s*$", line, re.I)]
     if not copies or any(line.split()[5:11] != ["0"] * 6 for line in copies):
         raise DelayError(f"{DECK.name} must hold every ckdelay_held copy at code 0")
+    codes = pin_codes(body)
+    if sorted(codes) != ["dlev_ev", "dlev_od", "trim_ev", "trim_od"] or set(codes.values()) != {SLICER_CODE}:
+        raise DelayError(f"{DECK.name} must set every slicer's DAC pins to code {SLICER_CODE}, as its stand-in holds")
     stop = START + CODES * CODE_TIME + TAIL
     deck = [body[0], f".include {header}"]
     deck += [f".include {netlist}" for netlist in netlists]

@@ -484,3 +484,15 @@ def test_deck_holds_the_copy_at_code_0(tmp_path, monkeypatch):
 def test_both_clock_decks_take_the_same_solver_options():
     options = [re.findall(r"^\.option .*$", (ROOT / f"benches/{deck}.sp").read_text(), re.M) for deck in ("pi", "ckdelay")]
     assert options[0] == options[1] == [".option reltol=1e-3 klu abstol=1e-10 vntol=1e-5"]
+
+
+def test_deck_sets_every_slicer_pin_to_the_held_code(tmp_path, monkeypatch):
+    assert ckdelay.pin_codes(ckdelay.DECK.read_text().splitlines()) == {
+        "trim_ev": 32, "trim_od": 32, "dlev_ev": 32, "dlev_od": 32}
+    assert ckdelay.pin_codes(["Rdlev_od1 code_one dlev_od1 1k", "Rdlev_od5 0 dlev_od5 1k"]) == {"dlev_od": 2}
+    netlists = [ROOT / f"circuits/{cell}.sp" for cell in ("slicer_data", "slicer_err", "ckdelay")]
+    moved = tmp_path / "moved.sp"
+    moved.write_text(ckdelay.DECK.read_text().replace("Rdlev_od0 0 dlev_od0 1k", "Rdlev_od0 code_one dlev_od0 1k"))
+    monkeypatch.setattr(ckdelay, "DECK", moved)
+    with pytest.raises(DelayError, match="code 32"):
+        ckdelay.write_deck(tmp_path, tmp_path / "header.spice", netlists, 0.1e-9, 0.5, 1.4)
