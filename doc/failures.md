@@ -1228,10 +1228,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   - Both decks take the lane's abstol (1e-10) and vntol (1e-5). This took 3.6 to 4.7 % fewer
     iterations in the INL run and 1.4 to 3.2 % fewer in the delay run, on the same time points.
 
-  We compared every figure against today's runs on the same corner files (schematic, a scratch
-  script calling `inl_run` and `delay_run` with the model bench's settings, one job and a 16 ps
-  limit, on the header and cell netlist of the model bench folder). Largest differences at any
-  code:
+  We compared every figure against the previous decks on the same corner files (schematic, a
+  scratch script calling `inl_run` and `delay_run` with the model bench's settings, one job and a
+  16 ps limit, on the header and cell netlist of the model bench folder). The first five columns
+  are the largest differences at any code, the last two are before and after:
 
   | corner | clk, clkb edge (ps) | clk, clkb fall (ps) | delay tables ev, od (ps) | copy tables (ps) | duty tables (%) | stepped duty (%) | clk_code0_repeat_ps |
   |---|---|---|---|---|---|---|---|
