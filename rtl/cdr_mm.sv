@@ -14,7 +14,7 @@ module cdr_mm #(
     parameter int TRACK_INT_STEP   = 8,    // 2^-13 of a step a word once locked
     parameter int INT_LIMIT        = 32768, // integral limit 0.5 step a word, 490 ppm
     parameter int INT_DEADBAND     = 3,    // smallest word vote sum that moves the integral
-    parameter int INT_SEED         = 9830  // 0.15 step a word, where a frequency search starts
+    parameter int INT_SEED         = 13107 // 0.2 step a word, where a frequency search starts
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -25,6 +25,7 @@ module cdr_mm #(
     input  logic        freeze,      // phase advanced by the mean rate alone, dlev held, unless held
     input  logic        integral_load,
     input  logic [1:0]  integral_start, // 0, +INT_SEED or -INT_SEED
+    input  logic        settle,      // locked, with the acquisition's integral step
     input  logic        dlev_adapt,
     input  logic        dlev_load,
     input  logic [5:0]  dlev_start,
@@ -147,7 +148,7 @@ module cdr_mm #(
     logic signed [17:0]    proportional_step;
     logic signed [17:0]    rate;        // mean phase step a word, for a frozen phase
 
-    assign integral_step     = track ? 18'(TRACK_INT_STEP) : 18'(INT_STEP);
+    assign integral_step     = track && !settle ? 18'(TRACK_INT_STEP) : 18'(INT_STEP);
     assign proportional_step = 18'sd1 <<< (FRACTION - PROP_SHIFT);
 
     always_comb begin

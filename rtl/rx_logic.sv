@@ -97,7 +97,7 @@ module rx_logic (
     logic [3:0]         informative_ev, informative_od;
     logic [3:0]         e_high_ev, e_high_od, e_low_ev, e_low_od;
     logic signed [17:0] integral;
-    logic               seq_hold, dlev_load, integral_load, locked, freeze;
+    logic               seq_hold, dlev_load, integral_load, locked, freeze, settle;
     logic [1:0]         integral_start;
 
     cdr_mm cdr (
@@ -110,6 +110,7 @@ module rx_logic (
         .freeze         (freeze),
         .integral_load  (integral_load),
         .integral_start (integral_start),
+        .settle         (settle),
         .dlev_adapt     (dlev_enable),
         .dlev_load      (dlev_load),
         .dlev_start     (dlev_start),
@@ -163,6 +164,7 @@ module rx_logic (
         .dlev_load      (dlev_load),
         .integral_load  (integral_load),
         .integral_start (integral_start),
+        .settle         (settle),
         .locked         (locked),
         .freeze         (freeze),
         .train_offset   (train_offset),

@@ -17,6 +17,7 @@ module seq #(
     parameter int TRAIN_SETTLE     = 8,    // words after an offset step before counting, D plus margin
     parameter int TRAIN_COUNT      = 16,   // words counted at each offset, two PRBS7 periods
     parameter int TRAIN_RUN        = 128,  // words the CDR runs between scans
+    parameter int TRAIN_SETTLE_RUN = 2048, // words the CDR runs before the first scan
     parameter int SCAN_LIMIT       = 48,   // largest offset in pi steps; clean there means no edge
     parameter int DELAY_RATIO      = 29    // pi step over twice the nominal delay step, in 32nds
 ) (
@@ -53,6 +54,7 @@ module seq #(
     output logic [1:0]  integral_start,
     output logic        locked,
     output logic        freeze,
+    output logic        settle,          // the integral takes its acquisition step before the first scan
     output logic signed [6:0] train_offset, // pi steps added to the CDR's code
     output logic [5:0]  data_delay,
     output logic        train_end,
@@ -210,6 +212,13 @@ module seq #(
     // the drift of the frozen words.
     assign freeze       = state == TRAIN && cdr_enable
                        && (scanning ? scan_words < 6'(STEP_OFFSET + STEP_HOLD) : timer < 21'(STEP_HOLD));
+
+    // The integral has not settled at lock, and near lock the vote moves so little with the phase
+    // that an integral 100 LSB off holds the phase about two steps away. The CDR therefore runs
+    // 2048 words with the acquisition's integral step before the first scan, so that the scans see
+    // the phase that the loop keeps afterwards.
+    assign settle       = state == TRAIN && !scanning && round == 2'd0;
+
     assign train_offset = state == TRAIN && scanning && scan_words < 6'(STEP_OFFSET) ? offset : 7'sd0;
     assign data_delay   = trained ? trained_delay : lock_point;
     assign step_done    = scan_words == 6'(STEP_OFFSET - 1);
@@ -465,7 +474,7 @@ module seq #(
                                 end else
                                     offset <= offset - 7'sd1;
                             end
-                        end else if (timer >= 21'(TRAIN_RUN)) begin
+                        end else if (timer >= (settle ? 21'(TRAIN_SETTLE_RUN) : 21'(TRAIN_RUN))) begin
                             timer <= '0;
                             if (last_round) begin
                                 state      <= TRACK;
