@@ -15,7 +15,7 @@ POLES = (5e9, 3e9)  # Hz
 BOOST_FREQUENCY = 1e9  # Hz
 BOOST_ENDS = (-0.5, 17.5)  # dB at codes 0 and 15
 BOOST_CODES = 16
-LIMIT_SWING = 0.59  # V, peak differential at the slicer input
+LIMIT_SWING = 0.59  # V, peak differential at the slicer input, applied by the plant to the summed pulses
 
 # GRID
 STEP = 2e-12
@@ -73,11 +73,6 @@ def pad_spectrum(mode):
     return time, frequency, np.fft.rfft(pad)
 
 
-def limited(voltage):
-    """Static compression of the CTLE output toward its limiting swing."""
-    return LIMIT_SWING * np.tanh(np.asarray(voltage) / LIMIT_SWING)
-
-
 def trimmed(time, voltage):
     peak = int(np.argmax(voltage))
     first = max(0, peak - round(KEEP_BEFORE / STEP))
@@ -89,13 +84,14 @@ def trimmed(time, voltage):
 def pulse_responses(mode, codes=range(BOOST_CODES)):
     """Slicer-input pulse of one +1 symbol at each boost code, as {code: (dt, t0, v)}.
 
-    t0 counts from the symbol's launch, so the channel's flight time is inside it.
+    t0 counts from the symbol's launch, so the channel's flight time is inside it. The pulses are
+    linear, because the CTLE limits the sum of every symbol's pulse, not each pulse alone.
     """
     time, frequency, pad = pad_spectrum(mode)
     responses = {}
     for code in codes:
         linear = np.fft.irfft(pad * ctle_gain(frequency, code), time.size)
-        t0, voltage = trimmed(time, limited(linear))
+        t0, voltage = trimmed(time, linear)
         responses[int(code)] = (STEP, t0, voltage)
     return responses
 

@@ -28,7 +28,7 @@ class PlantConfig:
     decision_delay: tuple  # (even, odd) from the clock edge to the error slicers' sampling instant
     trim_dac: tuple  # (even, odd) [64] data-slicer threshold per trim code
     dlev_dac: tuple  # (even, odd) [64] error-slicer threshold per dlev code
-    slicer_offset: tuple  # (even, odd) input-referred, what cal sees at trim code 32
+    slicer_offset: tuple  # (even, odd) slicer-input difference with cal asserted, a signal as extract reads it
     ui: float = UI
     pattern: str = "prbs7"
     bits: np.ndarray = None  # the sent bits when pattern is "bits", repeated
@@ -39,6 +39,7 @@ class PlantConfig:
     pj_pp: float = 0.0
     pj_frequency: float = 5e6
     noise_rms: float = 0.0
+    limit_swing: float = None  # V, the CTLE's limiting of the summed pulses; None where the pulses hold it already
     decision_words: int = 1  # words from sampling to the bytes at the logic's input
     code_words: int = 0  # words from the logic's outputs to the slicers
     data_delay: float = 0.0  # s, moves the whole pattern later
@@ -111,6 +112,10 @@ def checked(config):
             raise PlantError(f"{name} must be a number, got {value!r}")
     if config.ui <= 0 or min(config.rj_rms, config.pj_pp, config.noise_rms) < 0 or config.pj_frequency <= 0:
         raise PlantError("ui and pj_frequency must be positive, and jitter and noise not negative")
+    if config.limit_swing is not None and (isinstance(config.limit_swing, bool)
+                                           or not isinstance(config.limit_swing, (int, float))
+                                           or not np.isfinite(config.limit_swing) or config.limit_swing <= 0):
+        raise PlantError(f"limit_swing must be a positive number or None, got {config.limit_swing!r}")
     for name in ("decision_words", "code_words"):
         value = getattr(config, name)
         if not isinstance(value, int) or value < 0:
@@ -180,6 +185,13 @@ class Plant:
             voltage = np.asarray(voltage, float)
             self.pulses[int(boost)] = (float(step), float(t0), voltage)
         self.cursor_delay = {boost: t0 + step * int(np.argmax(v)) for boost, (step, t0, v) in self.pulses.items()}
+        self.tap_index = {boost: np.arange(int(np.ceil(v.size * step / self.sender_ui)) + 1)[None, :]
+                          for boost, (step, t0, v) in self.pulses.items()}
+
+        # tables of the controls, so that a word looks them up
+        self.data_lag = [np.tile([even, odd], WORD_BITS // 2) for even, odd in zip(*c.data_clock_delay)]
+        self.data_thresholds = {}
+        self.error_thresholds = {}
 
         self.pending_controls = deque()
         self.pending_words = deque((np.zeros(WORD_BITS, np.int8), np.zeros(WORD_BITS, np.int8))
@@ -191,6 +203,8 @@ class Plant:
         index = np.asarray(index)
         if self.period_bits is None:
             return np.zeros(index.shape)
+        if index.min() >= 0:
+            return self.period_symbols[index % self.period_bits.size]
         return np.where(index >= 0, self.period_symbols[np.mod(index, self.period_bits.size)], 0.0)
 
     def sent_bits(self, first, count):
@@ -218,15 +232,17 @@ class Plant:
         step, t0, voltage = self.pulses[boost]
         since_start = self.sender_time(times - PATTERN_START - self.config.data_delay - self.jitter(times))
         newest = np.floor((since_start - t0) / self.sender_ui).astype(int)
-        taps = int(np.ceil(voltage.size * step / self.sender_ui)) + 1
-        index = newest[:, None] - np.arange(taps)[None, :]
+        index = newest[:, None] - self.tap_index[boost]
         position = (since_start[:, None] - index * self.sender_ui - t0) / step
         whole = np.floor(position).astype(int)
         inside = (whole >= 0) & (whole < voltage.size - 1)
-        whole = np.clip(whole, 0, voltage.size - 2)
+        whole = np.minimum(np.maximum(whole, 0), voltage.size - 2)
         fraction = position - whole
         response = np.where(inside, voltage[whole] * (1 - fraction) + voltage[whole + 1] * fraction, 0.0)
-        return (self.symbols(index) * response).sum(axis=1)
+        total = (self.symbols(index) * response).sum(axis=1)
+        if self.config.limit_swing is None:
+            return total
+        return self.config.limit_swing * np.tanh(total / self.config.limit_swing)
 
     # CLOCK
     def move_code(self, code):
@@ -248,6 +264,29 @@ class Plant:
         times[1::2] = edges + odd_offset + c.decision_delay[1]
         return times
 
+    # THRESHOLDS
+    def data_threshold(self, trim_ev, trim_od):
+        key = (int(trim_ev), int(trim_od))
+        if key not in self.data_thresholds:
+            c = self.config
+            threshold = np.empty(WORD_BITS)
+            # The offset is a signal at the slicer input, so it lowers the threshold that the
+            # signal alone must cross.
+            threshold[0::2] = c.trim_dac[0][trim_ev] - c.slicer_offset[0]
+            threshold[1::2] = c.trim_dac[1][trim_od] - c.slicer_offset[1]
+            self.data_thresholds[key] = threshold
+        return self.data_thresholds[key]
+
+    def error_threshold(self, dlev_ev, dlev_od):
+        key = (int(dlev_ev), int(dlev_od))
+        if key not in self.error_thresholds:
+            c = self.config
+            threshold = np.empty(WORD_BITS)
+            threshold[0::2] = c.dlev_dac[0][dlev_ev]
+            threshold[1::2] = c.dlev_dac[1][dlev_od]
+            self.error_thresholds[key] = threshold
+        return self.error_thresholds[key]
+
     # ONE WORD
     def word(self, controls):
         """Decisions (data, error) of the next word reaching the logic, bit 0 the earliest."""
@@ -266,9 +305,7 @@ class Plant:
         self.move_code(applied.code)
 
         # The data slicers share the error slicers' clock jitter and sample later by the delay.
-        lag = np.empty(WORD_BITS)
-        lag[0::2] = c.data_clock_delay[0][applied.delay]
-        lag[1::2] = c.data_clock_delay[1][applied.delay]
+        lag = self.data_lag[applied.delay]
         ideal = self.sample_times(self.word_index)
         times = ideal + c.rj_rms * self.rng.standard_normal(WORD_BITS)
         if applied.cal:
@@ -280,12 +317,8 @@ class Plant:
         signal = signal + noise
         data_signal = data_signal + noise
 
-        data_threshold = np.empty(WORD_BITS)
-        data_threshold[0::2] = c.trim_dac[0][applied.trim_ev] + c.slicer_offset[0]
-        data_threshold[1::2] = c.trim_dac[1][applied.trim_od] + c.slicer_offset[1]
-        error_threshold = np.empty(WORD_BITS)
-        error_threshold[0::2] = c.dlev_dac[0][applied.dlev_ev]
-        error_threshold[1::2] = c.dlev_dac[1][applied.dlev_od]
+        data_threshold = self.data_threshold(applied.trim_ev, applied.trim_od)
+        error_threshold = self.error_threshold(applied.dlev_ev, applied.dlev_od)
         data = (data_signal > data_threshold).astype(np.int8)
         error = (signal > error_threshold).astype(np.int8)
 

@@ -44,10 +44,13 @@ def test_illegal_boost_code_fails(code):
         frontend.ctle_gain(1e9, code)
 
 
-def test_limiting_is_linear_when_small_and_stops_at_the_swing():
-    assert frontend.limited(0.01) == pytest.approx(0.01, rel=1e-3)
-    assert frontend.limited(5.0) == pytest.approx(frontend.LIMIT_SWING, rel=1e-6)
-    assert frontend.limited(-5.0) == pytest.approx(-frontend.LIMIT_SWING, rel=1e-6)
+def test_pulses_are_not_limited_one_by_one(short_pulses):
+    # The CTLE limits the sum of the pulses, which the plant does, so each pulse stays linear.
+    time, frequency, pad = frontend.pad_spectrum("short")
+    linear = np.fft.irfft(pad * frontend.ctle_gain(frequency, 0), time.size)
+    step, t0, voltage = short_pulses[0]
+    assert voltage.max() == pytest.approx(linear.max(), rel=1e-12)
+    assert voltage.max() > frontend.LIMIT_SWING * np.tanh(linear.max() / frontend.LIMIT_SWING) * 1.01
 
 
 # PULSE RESPONSES
@@ -55,7 +58,7 @@ def test_limiting_is_linear_when_small_and_stops_at_the_swing():
 def test_pulse_area_is_the_drive_times_the_dc_path(long_pulses):
     """A 1 UI pulse's area is the symbol's at the pad, times the channel and CTLE at DC.
 
-    Limiting and the trimmed tail take a few percent.
+    The trimmed tail takes a few percent.
     """
     step, t0, voltage = long_pulses[0]
     through = abs(channel.channel_network(np.array([0.0]), "long").s[0, 1, 0])
@@ -66,6 +69,10 @@ def test_pulse_area_is_the_drive_times_the_dc_path(long_pulses):
 def test_long_channel_arrives_later_and_lower(long_pulses, short_pulses):
     long_time, long_peak = frontend.main_cursor(long_pulses[0])
     short_time, short_peak = frontend.main_cursor(short_pulses[0])
+
+    # a symbol alone reaches the slicer through the CTLE's limiting
+    long_peak, short_peak = (frontend.LIMIT_SWING * np.tanh(peak / frontend.LIMIT_SWING)
+                             for peak in (long_peak, short_peak))
     flight = channel.trace_delay("long") - channel.trace_delay("short")
     assert long_time - short_time == pytest.approx(flight, abs=0.5e-9)
     assert 0.3 < short_peak < 0.5

@@ -87,9 +87,38 @@ def test_error_slicer_reads_one_only_below_the_data_level():
 
 def test_calibration_sees_only_the_offset():
     plant = Plant(config(slicer_offset=(10e-3, -10e-3)))
-    for trim_ev, trim_od, even, odd in ((32, 32, 0, 1), (26, 38, 1, 0), (30, 34, 0, 1)):
+    for trim_ev, trim_od, even, odd in ((32, 32, 1, 0), (38, 26, 0, 1), (34, 30, 1, 0)):
         (data, _), = walk(plant, [126], cal=True, trim_ev=trim_ev, trim_od=trim_od)[0]
         assert list(data[0::2]) == [even] * 8 and list(data[1::2]) == [odd] * 8, (trim_ev, trim_od)
+
+
+def trim_search(plant):
+    """seq's search with cal asserted: a bit is kept while most of a phase's decisions are ones."""
+    found = [0, 0]
+    for bit in range(5, -1, -1):
+        trial = [code | 1 << bit for code in found]
+        (data, _), = walk(plant, [126], cal=True, trim_ev=trial[0], trim_od=trial[1])[0]
+        for phase in (0, 1):
+            if data[phase::2].sum() > 4:
+                found[phase] = trial[phase]
+    return found
+
+
+@pytest.mark.parametrize("offset, codes", [(11e-3, [36, 27]), (-11e-3, [27, 36])])
+def test_cal_reading_trims_to_the_transistor_slicers_side(offset, codes):
+    # extract reads the cal offset as the slicer-input difference with cal asserted. A positive
+    # signal there must be cancelled by a threshold above zero, so the trim ends above code 32,
+    # as on the transistor slicer (2.5 mV a code here, so 11 mV trims to code 36).
+    assert trim_search(Plant(config(slicer_offset=(offset, -offset)))) == codes
+
+
+@pytest.mark.parametrize("limit, expected", [(None, LEVEL), (0.2, 0.2 * np.tanh(LEVEL / 0.2))])
+def test_front_end_limits_the_sum_of_the_pulses(limit, expected):
+    # Ones in a row sum to LEVEL at every instant, while each pulse alone is below LEVEL between
+    # cursors, so limiting each pulse would read higher there than limiting their sum.
+    plant = Plant(config(pattern="bits", bits=np.ones(8, np.int8), limit_swing=limit))
+    times = PATTERN_START + 2e-9 + 40 * UI + np.linspace(0, 3 * UI, 13)
+    assert plant.slicer_input(times, 4) == pytest.approx(np.full(times.size, expected), abs=1e-9)
 
 
 def test_data_clock_delay_moves_only_the_data_slicers():
@@ -159,6 +188,8 @@ def test_prbs15_repeats_after_its_period_and_differs_from_prbs7():
     {"ppm": "200"},
     {"step_time": "later"},
     {"step_ppm": np.nan},
+    {"limit_swing": 0.0},
+    {"limit_swing": "0.59"},
     {"data_clock_delay": (np.zeros(63), np.zeros(63))},
     {"data_clock_delay": (np.zeros(64), np.full(64, np.nan))},
 ])
