@@ -52,14 +52,14 @@ TRAIN_WORDS = 12000  # allowed for the delay training
 WRAP_TRIES = 6  # short tries that stop at the relock
 PJ_SETTLE = 1000
 WIDE_TRACK_WORDS = 1200  # nearly three pi wraps at 300 ppm
-TRAINED_BY = 11000  # word by which a lock at 0 ppm has trained, where a case changes the input
+TRAINED_BY = 16500  # word by which a lock at 0 ppm has trained, where a case changes the input
 AFTER_TRAINING_WORDS = 1000
 TIMEOUT_TRACK_WORDS = 2000
-RELOCK_WORDS = 3000  # calibration, acquisition and the offset-0 check after a MODE write
+RELOCK_WORDS = 5000  # calibration, acquisition, the settling run and the offset-0 check after a MODE write
 SLIP_WORD = 2000  # rate step, long after lock with the training off
 SLIP_PPM = 300.0
 SLIP_WORDS = 2500  # run after the step
-DISABLE_WORD = 2300  # inside the first scan of a lock at +200 ppm from the same-instant code
+DISABLE_WORD = 4220  # inside the first scan of a lock at +200 ppm from the same-instant code
 DISABLED_WORDS = 400
 # Words from the plant's decisions to the logic's word output, searched. The word register has no
 # framing, so its word may also start a byte into the plant's.
@@ -109,7 +109,7 @@ def bench_plant(mode="long", turn=0, **changes):
         pulses=pulses(mode), clk_edge=clk, clkb_edge=clkb, decision_delay=(DECISION_DELAY, DECISION_DELAY),
         trim_dac=((codes - 32) * TRIM_STEP,) * 2, dlev_dac=((codes - 32) * DLEV_STEP,) * 2,
         slicer_offset=OFFSETS, data_clock_delay=((codes - DATA_CLOCK_ZERO) * DATA_CLOCK_STEP,) * 2,
-        rj_rms=RJ, noise_rms=NOISE, seed=11)
+        rj_rms=RJ, noise_rms=NOISE, limit_swing=frontend.LIMIT_SWING, seed=11)
     return replace(config, **changes)
 
 
@@ -714,7 +714,9 @@ def traffic_after_training(context):
 def mode_write_on_traffic(context):
     """Trained on the short channel, then MODE set to long under PRBS15: LOCK_POINT's long code, no scan."""
     result = Result("mode_write_under_prbs15", True)
-    bits = switched_input(TRAINED_BY, prbs15(PRBS15_PERIOD))
+
+    # PRBS15 for longer than the relock, whose training runs the settling words before its check
+    bits = switched_input(TRAINED_BY, np.tile(prbs15(PRBS15_PERIOD), 3))
     config = bench_plant("short", pattern="bits", bits=bits)
 
     # The plant keeps the short channel, so the long mode gets the short one's boost code.
@@ -775,7 +777,7 @@ def inverted_pair(context):
 
 def reset_case(context):
     result = Result("reset_clock_stopped", True)
-    found = logic_run.reset_check(context.folder, context.runner)
+    found = logic_run.reset_check(context.folder)
     unknown = found["during"] + found["released"] + found["running"]
     result.figures["reset_unknown_outputs"] = unknown
     if unknown:
@@ -797,16 +799,21 @@ def cpu_seconds():
 
 
 class Context:
+    """The bench's closed loops, one after another in one Verilator simulator."""
+
     def __init__(self, folder):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.runner = logic_run.build(self.folder)
+        self.server = logic_run.Server(logic_run.build(self.folder, "verilator"), self.folder)
         self.words = 0
 
     def run(self, config, words, writes, stop_after_lock=None):
-        trace = logic_run.run(config, words, writes, stop_after_lock, self.folder, self.runner)
+        trace = self.server.run(config, words, writes, stop_after_lock)
         self.words += len(trace["word"])
         return trace
+
+    def close(self):
+        self.server.close()
 
 
 def cases(context):
@@ -858,12 +865,13 @@ def main(argv=None):
         return 1
 
     results = []
-    for case in cases(context):
-        try:
+    try:
+        for case in cases(context):
             results.append(case())
-        except (LogicRunError, PlantError) as error:
-            print(f"logic bench could not run a case: {error}", file=sys.stderr)
-            return 1
+        context.close()
+    except (LogicRunError, PlantError) as error:
+        print(f"logic bench could not run a case: {error}", file=sys.stderr)
+        return 1
 
     figures = {}
     for result in results:

@@ -1,6 +1,9 @@
 import os
 import pickle
+import shutil
+import socket
 import tempfile
+import threading
 from functools import lru_cache
 from pathlib import Path
 
@@ -15,6 +18,13 @@ BENCH = ROOT / "benches/logic"
 TESTBENCH = BENCH / "logic_tb.sv"
 TOP = "logic_tb"
 UNITS = 32
+
+# SIMULATORS
+# Verilator gives the same words as Icarus for less CPU a word but costs about 28 CPU s to build,
+# so only a bench of many words should ask for it. The reset test always runs in Icarus, because
+# Verilator has no unknown state to find.
+SIMULATORS = {"icarus": [], "verilator": ["-Wno-fatal"]}
+SIMULATOR = "icarus"
 
 # REGISTER MAP
 MODE, BOOST, LOCK_POINT, WAIT, ENABLE, DLEV_START, ACQ_LIMIT, STATUS, ERRORS, CODES, POLARITY = range(11)
@@ -80,12 +90,17 @@ def read_outputs(dut):
 
 # SIMULATION
 
-def build(folder):
-    from cocotb_tools.runner import get_runner
-    runner = get_runner("icarus")
+def build(folder, simulator=SIMULATOR):
+    from cocotb_tools import runner as runners
+
+    if simulator not in SIMULATORS:
+        raise LogicRunError(f"the logic runs in {' or '.join(SIMULATORS)}, not {simulator!r}")
+    # one compile job, as the bench runs on one core
+    runners.MAX_PARALLEL_BUILD_JOBS = 1
+    runner = runners.get_runner(simulator)
     runner.build(sources=[ROOT / path for path in RTL] + [TESTBENCH], hdl_toplevel=TOP,
                  build_dir=Path(folder), timescale=("1ns", "1ps"), always=True,
-                 log_file=Path(folder) / "build.log")
+                 build_args=SIMULATORS[simulator], log_file=Path(folder) / "build.log")
     return runner
 
 
@@ -113,8 +128,7 @@ def simulate(runner, folder, testcase, job):
         return pickle.load(stream)
 
 
-def run(config, words, writes=(), stop_after_lock=None, folder=None, runner=None):
-    """Run the RTL closed around a plant; returns the trace, one entry a word."""
+def closed_loop_job(config, words, writes, stop_after_lock):
     if not isinstance(config, PlantConfig):
         raise LogicRunError(f"the logic runs around a PlantConfig, got {type(config).__name__}")
     if not isinstance(words, int) or words <= 0:
@@ -122,16 +136,106 @@ def run(config, words, writes=(), stop_after_lock=None, folder=None, runner=None
     for entry in writes:
         if len(entry) != 3 or not all(isinstance(value, int) for value in entry):
             raise LogicRunError(f"a register write is (word, address, data), got {entry!r}")
+    return {"config": config, "words": words, "writes": sorted(writes), "stop_after_lock": stop_after_lock}
+
+
+def run(config, words, writes=(), stop_after_lock=None, folder=None, runner=None):
+    """Run the RTL closed around a plant; returns the trace, one entry a word."""
+    job = closed_loop_job(config, words, writes, stop_after_lock)
     folder = Path(folder or tempfile.mkdtemp(prefix="logic_"))
     runner = runner or build(folder)
-    job = {"config": config, "words": words, "writes": sorted(writes), "stop_after_lock": stop_after_lock}
     return simulate(runner, folder, "closed_loop", job)
 
 
-def reset_check(folder=None, runner=None):
-    folder = Path(folder or tempfile.mkdtemp(prefix="logic_"))
-    runner = runner or build(folder)
-    return simulate(runner, folder, "reset_test", {})
+class Server:
+    """One simulator that runs closed loops one after another, each from its own reset.
+
+    A new simulator costs about 2 CPU s to start, as much as 3000 words. Each loop gives the same
+    trace as in a simulator of its own (the tests run one both ways).
+    """
+
+    def __init__(self, runner, folder):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.count = 0
+        self.error = None
+
+        # a short path, as a socket's name is limited to about 100 characters
+        self.socket_folder = Path(tempfile.mkdtemp(prefix="logic_"))
+        address = str(self.socket_folder / "loops")
+        listener = socket.socket(socket.AF_UNIX, socket.SOCK_STREAM)
+        listener.bind(address)
+        listener.listen(1)
+        environment = {"JEWELEYE_SOCKET": address,
+                       "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), str(BENCH),
+                                                                   os.environ.get("PYTHONPATH")])),
+                       "COCOTB_LOG_LEVEL": "WARNING"}
+        results = self.folder / "served.xml"
+
+        def serve():
+            try:
+                runner.test(test_module="test_logic", hdl_toplevel=TOP, testcase="served_loops", test_dir=BENCH,
+                            build_dir=self.folder, extra_env=environment, seed=1, results_xml=str(results),
+                            log_file=self.folder / "served.log")
+                if results.read_text().count("<failure"):
+                    self.error = "its test failed"
+            except Exception as error:
+                self.error = str(error)
+            finally:
+                # A simulator that never connected would leave accept waiting, so connect once here.
+                # The bench then reads an empty answer and fails.
+                try:
+                    with socket.socket(socket.AF_UNIX, socket.SOCK_STREAM) as late:
+                        late.connect(address)
+                except OSError:
+                    pass
+
+        self.thread = threading.Thread(target=serve, daemon=True)
+        self.thread.start()
+        self.connection, _ = listener.accept()
+        listener.close()
+        self.stream = self.connection.makefile("rw")
+
+    def run(self, config, words, writes=(), stop_after_lock=None):
+        job = closed_loop_job(config, words, writes, stop_after_lock)
+        self.count += 1
+        job_path = self.folder / f"served{self.count}.job"
+        job["result"] = str(job_path.with_suffix(".result"))
+        with open(job_path, "wb") as stream:
+            pickle.dump(job, stream)
+        try:
+            self.stream.write(f"{job_path}\n")
+            self.stream.flush()
+            answer = self.stream.readline().strip()
+        except OSError as error:
+            answer = ""
+            self.error = self.error or str(error)
+        if answer != job["result"]:
+            # the simulator has closed its end, so it is ending
+            self.thread.join()
+            log = self.folder / "served.log"
+            tail = log.read_text()[-2000:] if log.exists() else ""
+            raise LogicRunError(f"the simulator stopped in closed loop {self.count}: {self.error}\n{tail}")
+        with open(job["result"], "rb") as stream:
+            return pickle.load(stream)
+
+    def close(self):
+        """Ends the simulator; raises if it failed."""
+        for handle in (self.stream, self.connection):
+            try:
+                handle.close()
+            except OSError:
+                pass
+        self.thread.join()
+        shutil.rmtree(self.socket_folder, ignore_errors=True)
+        if self.error:
+            raise LogicRunError(f"the simulator of the closed loops failed: {self.error}")
+
+
+def reset_check(folder=None):
+    """The reset test, always in Icarus."""
+    folder = Path(folder or tempfile.mkdtemp(prefix="logic_")) / "icarus"
+    return simulate(build(folder, "icarus"), folder, "reset_test", {})
 
 
 def first_lock(trace):

@@ -1,5 +1,6 @@
 import os
 import pickle
+import socket
 
 import cocotb
 import numpy as np
@@ -41,19 +42,24 @@ def idle_inputs(dut):
 
 # CLOSED LOOP
 
-@cocotb.test()
-async def closed_loop(dut):
-    job = load_job()
+async def loop(dut, job, clock=None):
+    """One closed loop from reset; returns the trace and the clock left running."""
     plant = Plant(job["config"])
     writes = {}
     for word, address, data in job["writes"]:
         writes.setdefault(word, []).append((address, data))
 
+    # A loop after another one first stops the clock in reset, so that every loop starts from the
+    # same reset and clock phase as the first one in a new simulator.
     idle_inputs(dut)
     dut.rst_n.value = 0
+    if clock is not None:
+        await Timer(1, unit="ns")
+        clock.stop()
     dut.clk250.value = 0
     await Timer(20, unit="ns")
-    Clock(dut.clk250, 4, unit="ns", impl="gpi").start(start_high=False)
+    clock = Clock(dut.clk250, 4, unit="ns", impl="gpi")
+    clock.start(start_high=False)
     await Timer(10, unit="ns")
     dut.rst_n.value = 1
 
@@ -103,7 +109,31 @@ async def closed_loop(dut):
         if stop is not None and locked_at is not None and not writes and word >= locked_at + stop:
             break
 
-    save_result({name: np.asarray(values) for name, values in columns.items()})
+    return {name: np.asarray(values) for name, values in columns.items()}, clock
+
+
+@cocotb.test()
+async def closed_loop(dut):
+    trace, _ = await loop(dut, load_job())
+    save_result(trace)
+
+
+@cocotb.test()
+async def served_loops(dut):
+    """Closed loops one after another, each job's path read from the bench's socket and answered
+    there with its result's path once saved."""
+    clock = None
+    with socket.socket(socket.AF_UNIX, socket.SOCK_STREAM) as connection:
+        connection.connect(os.environ["JEWELEYE_SOCKET"])
+        stream = connection.makefile("rw")
+        while job_path := stream.readline().strip():
+            with open(job_path, "rb") as handle:
+                job = pickle.load(handle)
+            trace, clock = await loop(dut, job, clock)
+            with open(job["result"], "wb") as handle:
+                pickle.dump(trace, handle)
+            stream.write(job["result"] + "\n")
+            stream.flush()
 
 
 # RESET
