@@ -128,6 +128,57 @@ def test_reset_with_the_clock_stopped_leaves_no_unknown_output(tmp_path):
     assert found["reset_ctrl"] == "0" * 96 + "1" * 32
 
 
+# SIMULATORS
+
+LOOP_WORDS = 600  # through calibration into acquisition
+
+
+def loops():
+    writes = logic.setup_writes(training=False)
+    return [(logic.bench_plant("long", ppm=200.0), writes), (logic.bench_plant("short", seed=3), writes)]
+
+
+def assert_same_traces(first, second):
+    assert first.keys() == second.keys()
+    for name in first:
+        assert np.array_equal(first[name], second[name]), name
+
+
+def test_served_loops_equal_loops_in_their_own_simulators(tmp_path):
+    # The second loop follows one on another channel, so any state left from it would show.
+    runner = logic_run.build(tmp_path, "icarus")
+    alone = [logic_run.run(config, LOOP_WORDS, writes, folder=tmp_path, runner=runner) for config, writes in loops()]
+    server = logic_run.Server(runner, tmp_path)
+    served = [server.run(config, LOOP_WORDS, writes) for config, writes in loops()]
+    server.close()
+    for first, second in zip(alone, served):
+        assert first["state"][-1] == logic_run.ACQUIRING
+        assert_same_traces(first, second)
+
+
+def test_verilator_gives_the_words_of_icarus(tmp_path):
+    config, writes = loops()[0]
+    traces = [logic_run.run(config, LOOP_WORDS, writes, folder=tmp_path / simulator,
+                            runner=logic_run.build(tmp_path / simulator, simulator))
+              for simulator in ("icarus", "verilator")]
+    assert_same_traces(*traces)
+
+
+def test_a_loop_that_fails_in_the_simulator_fails_the_server(tmp_path):
+    # the plant has no pulse for the boost code that the logic drives
+    config = logic.bench_plant("long", pulses={3: logic.pulses("long")[3]})
+    server = logic_run.Server(logic_run.build(tmp_path, "icarus"), tmp_path)
+    with pytest.raises(logic_run.LogicRunError):
+        server.run(config, LOOP_WORDS, logic.setup_writes())
+    with pytest.raises(logic_run.LogicRunError):
+        server.close()
+
+
+def test_unknown_simulator_fails(tmp_path):
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.build(tmp_path, "xcelium")
+
+
 # WORDS AGAINST THE BITS SENT
 
 def sent_trace(latency=3, byte=8, words=300, inverted=False):
