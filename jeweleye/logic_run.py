@@ -20,7 +20,7 @@ TOP = "logic_tb"
 UNITS = 32
 
 # SIMULATORS
-# Verilator gives the same words as Icarus for less CPU a word but costs about 16 CPU s to build,
+# Verilator gives the same words as Icarus for less CPU a word but costs about 22 to 28 CPU s to build,
 # so only a bench of many words should ask for it. The reset test always runs in Icarus, because
 # Verilator has no unknown state to find.
 SIMULATORS = {"icarus": [], "verilator": ["-Wno-fatal"]}
@@ -95,24 +95,12 @@ def build(folder, simulator=SIMULATOR):
 
     if simulator not in SIMULATORS:
         raise LogicRunError(f"the logic runs in {' or '.join(SIMULATORS)}, not {simulator!r}")
-    # One compile job, as the bench runs on one core. Verilator's C++ is compiled without
-    # optimisation, which builds in 16 CPU s instead of 28 and costs nothing that shows a word,
-    # because the loop's time goes to Python. Its make takes that from MAKEFLAGS.
+    # one compile job, as the bench runs on one core
     runners.MAX_PARALLEL_BUILD_JOBS = 1
     runner = runners.get_runner(simulator)
-    flags = os.environ.get("MAKEFLAGS")
-    if simulator == "verilator":
-        os.environ["MAKEFLAGS"] = " ".join(filter(None, [flags, "OPT_FAST=-O0 OPT_GLOBAL=-O0"]))
-    try:
-        runner.build(sources=[ROOT / path for path in RTL] + [TESTBENCH], hdl_toplevel=TOP,
-                     build_dir=Path(folder), timescale=("1ns", "1ps"), always=True,
-                     build_args=SIMULATORS[simulator], log_file=Path(folder) / "build.log")
-    finally:
-        if simulator == "verilator":
-            if flags is None:
-                del os.environ["MAKEFLAGS"]
-            else:
-                os.environ["MAKEFLAGS"] = flags
+    runner.build(sources=[ROOT / path for path in RTL] + [TESTBENCH], hdl_toplevel=TOP,
+                 build_dir=Path(folder), timescale=("1ns", "1ps"), always=True,
+                 build_args=SIMULATORS[simulator], log_file=Path(folder) / "build.log")
     return runner
 
 
