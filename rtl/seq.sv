@@ -396,11 +396,11 @@ module seq #(
                         end
                         // A window that declares lock in the time-out's word wins.
                         if (timer >= 21'(acquire_limit) && !lock_declared) begin
-                            // Restart the integral at -0.15 step a word, then +0.15, then 0. While
+                            // Restart the integral at -0.2 step a word, then +0.2, then 0. While
                             // cycles slip, the vote is positive over more of the UI and can hold
                             // the integral at a false frequency above the true one, so the start
                             // below zero comes first. One of the three lies within the proportional
-                            // path's reach of any offset up to 250 ppm.
+                            // path's reach of any offset up to 317 ppm.
                             acquire_timeout <= 1'b1;
                             integral_load   <= 1'b1;
                             integral_start  <= integral_start == 2'd0 ? 2'd2 : integral_start - 2'd1;
