@@ -296,18 +296,22 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - The rate is a signed sum of the steps applied over 256 words, in a 26-bit register that
        cannot wrap at any rate the integral allows.
      - Logic bench cases ``train_long_plus250ppm`` and ``train_long_minus250ppm``, with the
-       centring measured at the sent symbol. The trained data slicers sit -1.0 ps and 1.9 ps
+       centring measured at the sent symbol. The trained data slicers sit -3.9 ps and -3.0 ps
        from the eye centre against 7.9. The -250 ppm case had read 10.6 ps because the bench
        wrapped the phase at the receiver's UI after 100 slipped cycles. The same correction
-       shows ``train_long_minus200ppm`` 8.6 ps from the centre, a listed miss.
+       showed ``train_long_minus200ppm`` 8.6 ps from the centre, because the integral had not
+       settled when the scans ran. seq now runs the CDR 2048 words with the acquisition's
+       integral step before the first scan, and the case trains to -1.7 ps.
    * - DR32
      - Beyond +-250 ppm the loop never locked, and at -300 ppm it settled on a rate of the wrong
        sign, because the integral was limited at 0.25 step a word.
      - no guard band over the 200 ppm design point
-     - The integral's limit is 0.5 step a word (490 ppm).
+     - The integral's limit is 0.5 step a word (490 ppm). The time-outs restart the integral at
+       -0.2, +0.2 and 0 step a word, which with the proportional path's 0.125 covers 317 ppm.
      - Logic bench cases ``long_plus300ppm`` and ``long_minus300ppm`` (training off). They lock in
-       5056 and 2432 words and hold over three pi wraps with no checker error, and their words
-       equal the bits sent.
+       4864 and 1856 words and hold over three pi wraps with no checker error, and their words
+       equal the bits sent. With restarts at +-0.15, ``train_long_minus250ppm`` never locked once
+       the plant's offset sign was corrected (DR39).
    * - DR33
      - Delay training needed true-polarity PRBS7, and a failed retrain discarded the trained code.
      - the lane de-centres itself on live traffic
@@ -326,7 +330,7 @@ faults. Each finding below keeps its failing case and the test or run that now c
        failure rather than clearing the count.
      - Logic bench cases ``lock_on_timeout_word`` (time-out set to the lock word, lock at the
        same word, no time-out status, words equal the bits sent) and ``forced_slip`` (a +300 ppm
-       step of the sender's rate while tracking drops lock after 1023 words).
+       step of the sender's rate while tracking drops lock after 767 words).
    * - DR35
      - rx_logic had no data output, so the synthesised IP delivered no word.
      - the IP does not do its job
@@ -365,7 +369,10 @@ faults. Each finding below keeps its failing case and the test or run that now c
        reading trims the plant to code 28 and the transistor slicer to code 36.
      - trims off by the CTLE offset twice over
      - One convention, the offset taken as a signal at the slicer input.
-     - Not built (pending ``cal_offset_sign``).
+     - The plant's data threshold is the trim DAC's less the cal offset.
+       ``tests/test_plant.py::test_cal_reading_trims_to_the_transistor_slicers_side``: seq's
+       search on the plant trims +11 mV to code 36 and -11 mV to code 27 at 2.5 mV a code; with
+       the old sign both fail.
    * - DR40
      - The slicers' output latch pulls q up only through its keeper, so a 0 decision arrives 85 to
        90 ps after a 1.
@@ -451,5 +458,5 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - A checker that locks to either polarity hides a swapped pair.
      - the only on-chip sign of a swapped pair lost
      - STATUS bit 13 shows the polarity, and POLARITY bit 0 inverts the received word.
-     - Logic bench case ``inverted_prbs7``: training centres within 4.1 ps, bit 13 set, the words
+     - Logic bench case ``inverted_prbs7``: training centres within 0.2 ps, bit 13 set, the words
        equal the inverted bits sent before the write and the true PRBS7 after it.

@@ -138,7 +138,8 @@ demux's rstn comes from the IP's reset pin.
   step a word on the sign of the vote sum, below 1/(D + 1) for the stated loop delay D = 6 words.
   The integral moves 2^-11 of a step a word while acquiring and 2^-13 once locked, only on vote sums
   of 3 or more, and saturates at 0.5 step a word (490 ppm). Each acquisition time-out restarts the
-  integral at -0.15, +0.15 and 0 step a word in turn. dlev adapts sign-sign on every d = +1 sample
+  integral at -0.2, +0.2 and 0 step a word in turn, which with the proportional path's reach of
+  0.125 covers any rate up to 0.325 step a word (317 ppm). dlev adapts sign-sign on every d = +1 sample
   of its phase, one code per 32 net votes.
 - seq waits (WAIT, 2^20 words after reset), calibrates each data slicer with cal asserted by a
   6-bit successive approximation (8 settling and 8 counted words a bit, failure when the code ends
@@ -168,10 +169,13 @@ demux's rstn comes from the IP's reset pin.
   followed. The CDR is held for 8 more words after each offset and then runs for 8, so it never
   acts on votes taken at an offset code.
 - Training runs up to four rounds of both scans, with 128 words of the CDR running before each
-  and after the last. The first two rounds move the code, and the second runs only if the first
-  moved it, because the real delay step differs from 4.3 ps by up to 25 %. The last two scan at the
-  same code and move it once by their mean, because each edge found is uncertain by about a step.
-  Lock is not judged while training. A whole training takes 8,000 to 10,000 words (65 to 80 us).
+  and after the last. Before the first round the CDR runs 2048 words with the acquisition's
+  integral step (2^-11), because the integral has not settled at lock, and near lock an integral
+  0.0015 step a word off holds the phase about two pi steps away from where tracking keeps it.
+  The first two rounds move the code, and the second runs only if the first moved it, because the
+  real delay step differs from 4.3 ps by up to 25 %. The last two scan at the same code and move
+  it once by their mean, because each edge found is uncertain by about a step. Lock is not judged
+  while training. A whole training takes 13,000 to 14,000 words (105 to 112 us).
 - A training ends early and keeps the delay code in use in three cases. If the checker is not
   clean at offset 0 (no PRBS7 from the host, either polarity), the scan is skipped and STATUS bit 11
   is set. If ENABLE bit 1 (CDR) is cleared, training stops at once with bit 11 set, and the frozen
@@ -187,7 +191,8 @@ demux's rstn comes from the IP's reset pin.
 - POLARITY bit 0 inverts the received word at the output, for a pair swapped on the board. It
   does not change what the CDR, the checker or STATUS see.
 
-Training needs PRBS7 of either polarity from the host for about 80 us after each lock. A host
+Training needs PRBS7 of either polarity from the host for about 112 us after each lock. On live
+traffic the skip comes after the 2048 settling words (16 us). A host
 that cannot send PRBS7 should write LOCK_POINT with the delay code of each mode (the reset codes,
 or codes trained on another lane or at test) before it enables seq or writes MODE. The lane then
 locks and tracks at that code, and STATUS bit 11 shows that the training was skipped. A host that
@@ -208,32 +213,34 @@ mode and boost.
 | 9 | CODES (read only) | [6:0] pi code, [13:8] dlev_ev, [21:16] dlev_od, [29:24] data-clock delay code in use | | loop codes |
 | 10 | POLARITY | [0] | 0 | invert the received word |
 
-The logic bench (`make logic`, `python3 -m jeweleye.logic`) runs the RTL in Icarus under cocotb
-around a plant built from the channel and an analytic CTLE alone, with 10 ps RJ and 40 ps pp of PJ
-at 5 MHz where a case calls for jitter. Every case judged error-free also compares the logic's
-words with the bits the plant sent. The trained centring is measured at the sent symbol, because
-the plant's phase counts in the sender's time. From `signoff sim signoff/jeweleye.toml logic` after
-that correction and the cheaper steering of the relock across the wrap:
+The logic bench (`make logic`, `python3 -m jeweleye.logic`) runs the RTL under cocotb around a
+plant built from the channel and an analytic CTLE alone, whose limiting acts on the sum of the
+pulses, with 10 ps RJ and 40 ps pp of PJ at 5 MHz where a case calls for jitter. Its closed loops
+run one after another in one Verilator simulator, which gives the same words as Icarus, and each
+starts from its own reset. The reset test runs in Icarus, whose unknown state it needs. Every case
+judged error-free also compares the logic's words with the bits the plant sent. The trained
+centring is measured at the sent symbol, because the plant's phase counts in the sender's time.
+From `signoff sim signoff/jeweleye.toml logic`:
 
 | figure | limit | value |
 |---|---|---|
-| failed cases | 0 | 1 of 28 (`train_long_minus200ppm`) |
+| failed cases | 0 | 0 of 28 |
 | unknown outputs after reset with clk250 stopped | 0 | 0 |
 | lock words, long channel, 0 ppm | | 448 |
-| training words, long channel, 0 ppm | | 9461 |
-| trained data slicers from the eye centre, worst of the trained cases (ps) | 7.9 | 8.6 (-200 ppm), 4.3 without it |
-| trained codes, long 0 / +200 / -200 / +250 / -250 ppm | | 41 / 39 / 42 / 40 / 40 |
+| training words, long channel, 0 ppm | | 13501 |
+| trained data slicers from the eye centre, worst of the trained cases (ps) | 7.9 | 4.6 (short, +200 ppm) |
+| trained codes, long 0 / +200 / -200 / +250 / -250 ppm | | 39 / 39 / 38 / 38 / 38 |
 | trained codes, short 0 / +200 / -200 ppm | | 14 / 13 / 13 |
-| lock words, long channel, +300 / -300 ppm (training off) | | 5056 / 2432 |
-| words from a +300 ppm rate step to lock lost | | 1023 |
-| trained data slicers from the eye centre, long +250 / -250 ppm (ps) | | -1.0 / 1.9 |
-| phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.00 / 5.72 / 4.30 |
-| residual of 40 ps pp PJ at 5 MHz (ps pp) | | 41.4 |
-| words simulated / bench CPU time | | 330,910 / 458 s |
+| trained data slicers from the eye centre, long 0 / +200 / -200 / +250 / -250 ppm (ps) | | 4.5 / -0.7 / -1.7 / -3.9 / -3.0 |
+| lock words, long channel, +300 / -300 ppm (training off) | | 4864 / 1856 |
+| words from a +300 ppm rate step to lock lost | | 767 |
+| phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.98 / 5.31 / 4.66 |
+| residual of 40 ps pp PJ at 5 MHz (ps pp) | | 41.0 |
+| words simulated / bench CPU time | 200 CPU s (architecture) | 360,490 / 156 s |
 
 The bench plant's MM point lies after its eye centre, unlike the transistor lane's, so its data
 clock leads the error clock by 224 ps at delay code 0 and steps 4 ps a code. The eye centre then
-lies near code 41 (long) and 15 (short), inside the range from the reset codes.
+lies near code 39 (long) and 14 (short), inside the range from the reset codes.
 
 The main cases are lock, delay training and tracking at 0 ppm on both channels, at +-200 and
 +-250 ppm on the long channel and at -200 ppm on the short one. Each needs the trained data
@@ -256,23 +263,20 @@ under ISI and RJ, the checker clean and the words equal to the bits sent. The lo
   a lane trained on the short channel and then switched to long under PRBS15 (LOCK_POINT's code 12
   and STATUS bit 11), and inverted PRBS7 (trained, STATUS bit 13, and POLARITY restores the word).
 
-One case misses. At -200 ppm the lane locks after two acquisition time-outs and trains to code 42,
-and over the 3000 tracking words the data slicers move from 6 to about 9 ps after the eye centre
-in 250-word medians. The integral has probably not settled by the end of the training, as at
--250 ppm, where it held 0.233 step a word against a mean rate of 0.256, so the loop tracks at a
-phase that drifts from the one the scans measured. The case passed before only
-because the bench wrapped the phase at the receiver's UI, which after the 94 cycles slipped in
-its acquisition put the data slicers 9.4 ps earlier than they were (-1.2 ps).
+At -200 ppm the lane had trained 8.6 ps after the eye centre. It locks after two acquisition
+time-outs with the integral about 0.015 step a word short of where tracking settles it, and the
+narrow integral step closed that gap only over more than 10,000 words, so the scans measured at one
+phase and the loop tracked at another. The settling run before the first scan mends it (-1.7 ps).
 
 The data slicers' decisions feed the MM votes, so where they sample changes the acquisition.
 From the reset codes the long channel at -200 ppm, whose data slicers then sample 176 ps ahead of
-the error slicers, locked only after two time-outs (9344 words), against 1024 words with both on
+the error slicers, locks only after two time-outs (8576 words), against 1024 words with both on
 the same instant.
 
 The relock across the wrap takes 555 words from the boost write on most starts and a few windows
 more on others. The bench's tries stop at the relock and move the write by the last relock's
 timing, and only the write that landed runs on over the wraps. At +200 ppm it landed at word
-3829 and at -200 ppm at the first write (word 2231).
+2551 and at -200 ppm at the first write (word 2231).
 
 ## Using it
 

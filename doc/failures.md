@@ -383,7 +383,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   within a step, and the plant alone gives the same edges at +250 and -250 ppm. The bench now
   wraps the phase at the sent symbol. At +250 ppm, which locks after 26 slipped cycles, the same
   correction moves the figure from 2.2 to -1.0 ps. The RTL is unchanged.
-- **Trained 8.6 ps late at -200 ppm (open).** The same correction shows that
+- **Trained 8.6 ps late at -200 ppm.** The same correction shows that
   ``train_long_minus200ppm``, which slips 94 cycles before it locks, sat 8.6 ps after the eye
   centre and not 1.2 ps before it, with the trained code at 42. In 250-word medians the data
   slicers move from 5.9 ps just after the training to about 9 ps over the 3000 tracking words.
@@ -396,7 +396,48 @@ changed. Figures are from the schematic unless an entry says otherwise.
   signoff/jeweleye.toml logic`) it then moved two cases that had passed past the 7.9 ps limit
   (long_0ppm at -11.7 ps and train_long_plus200ppm at -11.8 ps, every long case training to code
   37), so it was taken out again and the RTL keeps the integral frozen. train_long_minus200ppm
-  stays a listed miss at 8.6 ps.
+  stayed a listed miss at 8.6 ps until the next entry.
+- **Integral not settled when the scans ran (mended).** We traced cdr_mm's integral and phase
+  accumulator on ``train_long_minus200ppm``. The loop locks after two acquisition time-outs with
+  the integral at 11,366 (in 2^-16 of a step a word), about 1,000 below where tracking settles it
+  (near 12,340, against a mean rate of 13,400 to 13,600, the rest carried by the proportional
+  path). The narrow step of 2^-13 on clear votes closed that gap only over more than 10,000
+  words, and more slowly still in training, where the integral moves only in the running words.
+  Near lock the vote moves so little with the phase that about 100 of integral error holds the
+  phase two pi steps off. The scans therefore measured at one phase, and tracking moved away
+  from it (6.5 to 10.2 ps after the eye centre in 500-word medians). At 0 ppm the integral held
+  about -1,000 against a rate of 0, so the offset is there at every rate. seq now runs the CDR
+  for 2048 words with the acquisition's integral step before the first scan (1024 words first
+  gave 7.2 ps at -200 ppm and -7.6 ps at +200 ppm). The integral then reached 12,200 to 12,350
+  before the scans, and on the whole bench the case trains to code 38 at -1.7 ps. A training now
+  takes 13,100 to 13,900 words on the bench plant instead of 9,100 to 9,500. Two other changes
+  were tried on the cases alone and dropped:
+
+  - The integral loaded with the 256-word mean rate at lock. At 0 ppm the loop locks while its
+    phase still moves, and the loaded rate (-3,800) was further off than the integral itself
+    (-2,560), so long_0ppm trained 11.7 ps late.
+  - Every vote, not only clear ones, moving the integral once locked, so that both paths balance
+    at one phase and the integral settles on the mean rate. The phase then wandered more (2.95
+    pi steps peak to peak at 0 ppm against 2.0), and with the settling run train_long_plus200ppm
+    trained -8.3 ps from the centre.
+
+  The centring still depends on the phase's slow wander near lock, by a few ps between runs that
+  differ only in the plant's noise. In these runs the worst trained case went from 4.6 to 7.7 ps
+  with the settling unchanged.
+- **Lock lost at -250 ppm with the plant's offset sign corrected.** With the cal offset taken as
+  a signal at the slicer input (design review DR39), the trims and so the slicers' small
+  residual offsets changed, and ``train_long_minus250ppm`` never locked in 27,288 words. Each
+  frequency search from +0.15 step a word drifted down to the integral's negative limit, where
+  0.256 was needed. The proportional path reaches only 0.125 a word, so a start 0.106 from the
+  rate left little room for the slipping vote's bias. The searches now start from +-0.2 step a
+  word, which with 0 covers any rate up to 0.325 step a word (317 ppm) with the proportional
+  path's reach. The case then locked at the second search (8,896 words on the whole bench).
+- **Switched-input cases ran out of words.** The 2048-word settling run moved the end of training
+  past word 11,000, where ``prbs15_while_tracking``, ``mode_write_under_prbs15`` and
+  ``inverted_prbs7`` change the input, so the input now changes at word 16,500. The MODE write's
+  relock also runs its settling run before the check at offset 0 finds PRBS15, and the 2048-word
+  PRBS15 tail had already wrapped back to PRBS7 there, so that training scanned and moved the
+  code to 13. That case now sends three PRBS15 periods and runs 5,000 words after the write.
 
 ## Slicers
 
@@ -1066,6 +1107,44 @@ changed. Figures are from the schematic unless an entry says otherwise.
   cut a further 0.05 ms a word with the same decisions. The model bench at tt (schematic), run
   before that last step, spent 118.6 CPU s in its seven closed loops. We have no figure from
   before the cut on this machine, and ss_hot and ff_cold were not run.
+
+- **Logic bench in one Verilator simulator.** The logic bench took 432 CPU s for 330,909 words in
+  the CI run of ec9b284, against 200. We made three cuts, none of which moves a word of any case.
+  Every figure here is from the bench plant, on this machine with a load average of 6 to 9 on
+  its 8 cores.
+
+  - The closed loops run in Verilator instead of Icarus. Over a 3000-word run of the long
+    channel at +200 ppm (training off) every column of the trace, the words among them, is the
+    same in both, and the run cost 4.05 CPU s against 5.19, with 1.91 against 2.32 for a
+    200-word run. The build costs 22 to 28 CPU s against 0.2. The reset test stays in Icarus,
+    because Verilator has no unknown state to find. A build without C++ optimisation took 16 CPU s
+    but ran 24,000 words at 0.55 CPU ms a word against 0.41, so it was dropped.
+  - The plant looks up its thresholds, delay lags and tap indices once and skips the zero
+    padding of its symbols. Over 16,000 words in four plants (long at +200 ppm, long at -250 ppm
+    with 40 ps pp of PJ, short and long at 0 ppm, with random codes and trims and cal asserted
+    now and then) the decisions and the phase history are bit for bit the same as before, at
+    0.254 CPU ms a word against 0.300.
+  - Every closed loop of the bench runs in one simulator, which restarts the clock in reset for
+    each loop, instead of starting a simulator for each (about 2 CPU s each, over 40 of them).
+    On the whole bench every case printed the same figures both ways, and the bench took
+    141.7 CPU s against 236.3 s for 361,040 and 359,040 words (one case ran 2,000 words longer in
+    the served run). The tests run two loops both ways, the second on another channel.
+
+  | run of the logic bench (`signoff sim signoff/jeweleye.toml logic`) | words | CPU s |
+  |---|---|---|
+  | CI run of ec9b284, Icarus, a simulator a loop | 330,909 | 432 |
+  | this machine, same simulators, the RTL with its settling run | 367,750 | 435.7 |
+  | Verilator and the plant cut, a simulator a loop | 359,040 | 236.3 |
+  | Verilator, the plant cut, one simulator | 361,040 | 141.7 |
+  | the same after the plant's offset sign and limiting of the summed pulses | 360,490 | 156.0 |
+
+  The training's settling run added about 2,000 words to each trained lock, and the
+  switched-input cases 5,500 to 7,500 more, so the bench simulates 9 % more words than in
+  ec9b284. No case was shortened. The model bench's and lane's closed loops keep Icarus, with a
+  simulator each, because a Verilator build costs more than their 15,000 to 26,000 words save,
+  and they gain the plant cut alone. The model bench's RTL on the plant at tt is under "Model
+  bench after the logic changes" below. ss_hot and ff_cold were not run, and the plant cut was
+  proved on the bench plant, not on the corners' extracted plants.
 
 - **CI over its 35 minutes (open).** The whole CI run of 686a5ff took 3211 s on 8 cores. We cut
   the stepped interpolator run's load to the demux cells on its clocks (a third of that run), moved
