@@ -236,7 +236,7 @@ From `signoff sim signoff/jeweleye.toml logic`:
 | words from a +300 ppm rate step to lock lost | | 767 |
 | phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.98 / 5.31 / 4.66 |
 | residual of 40 ps pp PJ at 5 MHz (ps pp) | | 41.0 |
-| words simulated / bench CPU time | 200 CPU s (architecture) | 360,490 / 156 s |
+| words simulated / bench CPU time | 200 CPU s (architecture) | 364,490 / 179 s |
 
 The bench plant's MM point lies after its eye centre, unlike the transistor lane's, so its data
 clock leads the error clock by 224 ps at delay code 0 and steps 4 ps a code. The eye centre then

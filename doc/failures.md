@@ -1137,14 +1137,39 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | Verilator and the plant cut, a simulator a loop | 359,040 | 236.3 |
   | Verilator, the plant cut, one simulator | 361,040 | 141.7 |
   | the same after the plant's offset sign and limiting of the summed pulses | 360,490 | 156.0 |
+  | the same with the training's word allowance at 16,000 | 364,490 | 179.3 |
 
-  The training's settling run added about 2,000 words to each trained lock, and the
-  switched-input cases 5,500 to 7,500 more, so the bench simulates 9 % more words than in
-  ec9b284. No case was shortened. The model bench's and lane's closed loops keep Icarus, with a
+  Two runs of the same code and words cost 156.0 and 166.5 CPU s, so the machine's load moves
+  the figure by several percent. The training's settling run added about 2,000 words to each
+  trained lock, and the switched-input cases 5,500 to 7,500 more, so the bench simulates 10 %
+  more words than in ec9b284. No case was shortened. The model bench's and lane's closed loops keep Icarus, with a
   simulator each, because a Verilator build costs more than their 15,000 to 26,000 words save,
   and they gain the plant cut alone. The model bench's RTL on the plant at tt is under "Model
   bench after the logic changes" below. ss_hot and ff_cold were not run, and the plant cut was
   proved on the bench plant, not on the corners' extracted plants.
+
+- **Model bench after the logic changes.** The model bench at tt (`signoff sim
+  signoff/jeweleye.toml model --corner tt`, schematic block benches, on two cores of the loaded
+  machine) ran with the settling run, the new search starts, the plant's offset sign and the
+  plant cut. Its seven closed loops (RTL in Icarus on the corner's plant, a simulator each) took
+  95.7 CPU s, against 108 in the CI run of ec9b284 and 114 in the brief's figure, while each
+  trained run simulated about 3,000 words more. The whole bench took 652.7 CPU s (extraction
+  555.4, of which the INL and delay runs 325.4, the sweep 118.7, the DAC tables 66.5 and the
+  front end 44.0). Because the RTL changed in the same step, its figures moved for that reason
+  and not through the plant cut, which leaves every decision as it was:
+
+  | figure (model bench, tt) | CI run of ec9b284 | after |
+  |---|---|---|
+  | timing margin, long / short channel (UI) | 0.239 / 0.294 | 0.2459 / 0.2925 |
+  | dlev span margin (mV) | 370.3 | 370.3 |
+  | lock words, long channel, 0 ppm | 256 | 256 |
+  | trained code, long channel, 0 / +200 / -200 ppm | 16 / 17 / 15 | 15 / 17 / 17 |
+  | trained code, short channel, 0 / +200 / -200 ppm | 39 / 40 / 39 | 39 / 40 / 41 |
+  | mean sampling phase less the bathtub centre, long / short (ps) | -8.2 / -4.4 | -7.1 / -5.4 |
+  | training words, fewest and most of the six runs | 8741 and 9541 | 10988 and 13341 |
+  | lock words of the six runs, long 0 / +200 / -200, short 0 / +200 / -200 ppm | not listed | 256 / 1088 / 1024, 960 / 832 / 896 |
+
+  ss_hot and ff_cold were not run, nor the lane bench, whose model part runs the same RTL.
 
 - **CI over its 35 minutes (open).** The whole CI run of 686a5ff took 3211 s on 8 cores. We cut
   the stepped interpolator run's load to the demux cells on its clocks (a third of that run), moved
