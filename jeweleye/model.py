@@ -34,7 +34,7 @@ PPM_CASES = (0, 200, -200)
 # the short channel at -200 ppm slipped at a false frequency until its first search and locked after
 # about 9600 words, so a run allows three time-outs, as the logic bench does.
 ACQUIRE_WORDS = 3 * 4096
-TRAIN_WORDS = 12000  # allowed for the delay training after lock
+TRAIN_WORDS = 16000  # allowed for the delay training after lock (13,900 the longest on the bench plant)
 TRACK_WORDS = 2200  # kept after training, 80 periods of the PJ after settling
 SETTLE_WORDS = 200  # dropped after training before the phase is read
 TRAIN_FAILED = 1 << 10  # status bit

@@ -306,8 +306,8 @@ RUN=folder` (redraws the eye from a lane run) and `make model-plots RUN=folder` 
 the acquisition trace from a model run).
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim and Icarus bridge,
-Icarus Verilog 13, Python 3.11 with the packages in `requirements.txt` (cocotb among them), and
-`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
+Icarus Verilog 13, Verilator 5 (the logic bench's closed loops), Python 3.11 with the packages in
+`requirements.txt` (cocotb among them), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list and is not a
 sign-off.
 
