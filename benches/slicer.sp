@@ -87,7 +87,6 @@ let err_low = 0
 let err_high = 0
 let err_test = 0
 let code = 0
-let weight = 0
 let trial = 0
 let rest = 0
 let half = 0
@@ -98,45 +97,138 @@ let raw_mv = 0
 let err_mv = 0
 let trimmed_mv = 0
 let first_ones = 0
+let last = 0
+let ones = 0
+let err_ones = 0
+let code_ones = 0
+let code_zeros = 64
+let step = 1
+let gallop = 1
+let grid_zeros = 0
+let grid_ones = 64
+let index = 0
 let known = 0
+let moves = 0
+let early = 100
+let next = 0
+let waiting = 0
+let ready = 0
+let skip = 1
+let redo = 1
+let count = 0
 
 * The ckbuf is AC coupled and its first edges after the operating point come early, so a
-* decision is the one made at the third rising clk edge (about 2.74 ns at tt). It is read at
-* 3.5 ns (point 175 of the 20 ps grid), after the slowest decision and ahead of the next edge at
-* every corner. Every trial is its own transient from a fresh operating point.
+* decision is the one made at the third rising clk edge (about 2.72 ns at tt, 2.83 ns at ss_hot,
+* 2.64 ns at ff_cold). Every trial is its own transient from a fresh operating point.
+
+* DECISION STOPS
+* Each transient is paused by point count somewhere in the precharge before the third edge
+* (after 1.9 ns, clk low and all four StrongARM outputs high), and only then are the stops on
+* the decision armed, so that they cannot fire at the first two edges. A run stops at the first
+* point where clk is high, both StrongARMs have regenerated and both output latches agree with
+* them, and the decisions are read there. The latches hold through the precharge that follows,
+* so the reading is the one that q gives at 3.5 ns. A run that never meets a stop goes on to
+* 3.52 ns and is read at 3.5 ns (point 175 of the 20 ps grid). A stop on time would place a
+* breakpoint and change the time steps, and pausing by point count and resuming does not, so
+* every run follows the time steps of a run to 3.52 ns until it stops. ngspice reports each
+* pause as an interrupted transient, which is expected here.
 
 * RAW OFFSETS AT TRIM AND DLEV CODE 32
-let low = -0.128
-let high = 0.128
-let err_low = -0.128
-let err_high = 0.128
-repeat 8
-  let test = (low + high)/2
-  let err_test = (err_low + err_high)/2
-  alter voffset_p = $&test/2
-  alter voffset_n = -$&test/2
-  alter verr_p = $&err_test/2
-  alter verr_n = -$&err_test/2
-  tran 20p 3.52n
-  let supply = v(vdd_dut)[0]
-  linearize v(q) v(e_ev)
-  if test eq 0
-    * Inside let a > would send the output to a file, so the comparison is written gt.
-    let first_ones = v(q)[175] gt supply/2
+* The slicers share the CTLE output and can move each other's decisions near threshold, so
+* both bisections keep their pairing of test offsets run by run. The second step (64 mV on the
+* far side of zero from the first) is taken as read back towards zero for both slicers, which
+* holds whenever both offsets come out within 56 mV. Otherwise the bisections are run again
+* with every step simulated.
+let skip = 1
+let redo = 1
+while redo
+  let low = -0.128
+  let high = 0.128
+  let err_low = -0.128
+  let err_high = 0.128
+  let count = 0
+  repeat 8
+    let count = count + 1
+    let test = (low + high)/2
+    let err_test = (err_low + err_high)/2
+    if skip*(count eq 2)
+      if test lt 0
+        let low = test
+      else
+        let high = test
+      end
+      if err_test lt 0
+        let err_low = err_test
+      else
+        let err_high = err_test
+      end
+    else
+      alter voffset_p = $&test/2
+      alter voffset_n = -$&test/2
+      alter verr_p = $&err_test/2
+      alter verr_n = -$&err_test/2
+      delete all
+      stop after $&early
+      tran 20p 3.52n
+      set runplot = $curplot
+      let last = length(time) - 1
+      let waiting = time[last] lt 3.5e-9
+      while waiting
+        let ready = (time[last] gt 1.9e-9)*(v(clk)[last] lt 0.1)*(v(xdut.on)[last] gt 1.7)*(v(xdut.op)[last] gt 1.7)*(v(xerr_ev.on)[last] gt 1.7)*(v(xerr_ev.op)[last] gt 1.7)
+        delete all
+        if ready
+          let early = last - 15
+          stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
+          stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
+          stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
+          stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
+          let waiting = 0
+        else
+          if time[last] lt 2.6e-9
+            let next = last + 6
+            stop after $&next
+          else
+            let waiting = 0
+          end
+        end
+        resume
+        setplot $runplot
+        let last = length(time) - 1
+        if time[last] ge 3.5e-9
+          let waiting = 0
+        end
+      end
+      let supply = v(vdd_dut)[0]
+      let last = length(time) - 1
+      if time[last] lt 3.5e-9
+        * Inside let a > would send the output to a file, so the comparison is written gt.
+        let ones = v(q)[last] gt supply/2
+        let err_ones = v(e_ev)[last] gt supply/2
+      else
+        linearize v(q) v(e_ev)
+        let ones = v(q)[175] gt supply/2
+        let err_ones = v(e_ev)[175] gt supply/2
+      end
+      if test eq 0
+        let first_ones = ones
+      end
+      if ones
+        let high = test
+      else
+        let low = test
+      end
+      if err_ones
+        let err_high = err_test
+      else
+        let err_low = err_test
+      end
+    end
   end
-  if v(q)[175] > supply/2
-    let high = test
-  else
-    let low = test
-  end
-  if v(e_ev)[175] > supply/2
-    let err_high = err_test
-  else
-    let err_low = err_test
-  end
+  let raw_mv = (low + high)/2*1000
+  let err_mv = (err_low + err_high)/2*1000
+  let redo = skip*((abs(raw_mv) ge 56) + (abs(err_mv) ge 56) gt 0)
+  let skip = 0
 end
-let raw_mv = (low + high)/2*1000
-let err_mv = (err_low + err_high)/2*1000
 if abs(raw_mv) < 127
   echo "offset_raw_mv = $&raw_mv"
 else
@@ -149,21 +241,26 @@ else
 end
 
 * TRIM SEARCH
-* Successive approximation from the MSB at zero test offset. A bit is kept when the slicer
-* still reads ones, because a higher code raises the threshold. The first trial, code 32 at zero
-* offset, is the circuit of the first raw step, so its decision is taken from there.
+* seq's successive approximation keeps the highest code that still reads ones at zero offset,
+* because a higher code raises the threshold. That code is found here as the boundary between a
+* code that reads ones and the next one up that reads zeros. Code 0 counts as ones and code 64
+* as zeros, as in the successive approximation, which never tries code 0. The search starts
+* at the code that the raw offset predicts with 4.5 mV a code, steps away from it by 1, 2, 4
+* codes until the boundary is bracketed, then bisects. Code 32 at zero offset is the circuit
+* of the first raw step, so its decision is taken from there.
 alter voffset_p = 0
 alter voffset_n = 0
 alter verr_p = 0
 alter verr_n = 0
-let code = 0
-let weight = 32
-repeat 6
-  let trial = code + weight
+let trial = ceil(32 - raw_mv/4.5) - 1
+let trial = (trial gt 63)*63 + (trial lt 1)*1 + (trial le 63)*(trial ge 1)*trial
+let code_ones = 0
+let code_zeros = 64
+let step = 1
+let gallop = 1
+while code_zeros - code_ones gt 1
   if trial eq 32
-    if first_ones
-      let code = trial
-    end
+    let ones = first_ones
   else
     let rest = trial
     let bit = 0
@@ -174,19 +271,82 @@ repeat 6
       let rest = half
       let bit = bit + 1
     end
+    delete all
+    stop after $&early
     tran 20p 3.52n
-    linearize v(q)
-    if v(q)[175] > supply/2
-      let code = trial
+    set runplot = $curplot
+    let last = length(time) - 1
+    let waiting = time[last] lt 3.5e-9
+    while waiting
+      let ready = (time[last] gt 1.9e-9)*(v(clk)[last] lt 0.1)*(v(xdut.on)[last] gt 1.7)*(v(xdut.op)[last] gt 1.7)*(v(xerr_ev.on)[last] gt 1.7)*(v(xerr_ev.op)[last] gt 1.7)
+      delete all
+      if ready
+        let early = last - 15
+        stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
+        stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
+        stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
+        stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
+        let waiting = 0
+      else
+        if time[last] lt 2.6e-9
+          let next = last + 6
+          stop after $&next
+        else
+          let waiting = 0
+        end
+      end
+      resume
+      setplot $runplot
+      let last = length(time) - 1
+      if time[last] ge 3.5e-9
+        let waiting = 0
+      end
+    end
+    let last = length(time) - 1
+    if time[last] lt 3.5e-9
+      let ones = v(q)[last] gt supply/2
+    else
+      linearize v(q)
+      let ones = v(q)[175] gt supply/2
     end
   end
-  let weight = weight/2
+  if ones
+    if gallop
+      if code_zeros lt 64
+        let gallop = 0
+      end
+    end
+    let code_ones = trial
+  else
+    if gallop
+      if code_ones gt 0
+        let gallop = 0
+      end
+    end
+    let code_zeros = trial
+  end
+  if gallop
+    if ones
+      let trial = code_ones + step
+    else
+      let trial = code_zeros - step
+    end
+    let step = 2*step
+    let trial = (trial gt code_zeros - 1)*(code_zeros - 1) + (trial lt code_ones + 1)*(code_ones + 1) + (trial le code_zeros - 1)*(trial ge code_ones + 1)*trial
+  else
+    let trial = floor((code_ones + code_zeros)/2)
+  end
 end
+let code = code_ones
 echo "trim_code = $&code"
 
 * RESIDUAL OFFSET AT THE FINAL CODE
-* The first step, zero offset at the final code, repeats the trial that kept that code, which read
-* ones. It is run only when no trial was kept.
+* The bisection over +-24 mV in 0.75 mV steps is replaced by a search for the same step of
+* its grid (-24 mV + 0.75 mV times index, index 0 to 64), between the highest grid point that
+* reads zeros and the lowest that reads ones. The end points count as zeros and ones, as in the
+* bisection, which never tries them. The search starts at zero offset and then tries 3, 6, 12
+* and 24 mV below or above it before it bisects. Zero offset at the final code is the trial that kept
+* that code, which read ones, so it is run only when no code read ones.
 let rest = code
 let bit = 0
 repeat 6
@@ -196,27 +356,97 @@ repeat 6
   let rest = half
   let bit = bit + 1
 end
-let low = -0.024
-let high = 0.024
-let known = code gt 0
-repeat 6
-  let test = (low + high)/2
-  if known
-    let high = test
-    let known = 0
+let grid_zeros = 0
+let grid_ones = 64
+let index = 32
+let step = 4
+let moves = 0
+let gallop = 1
+while grid_ones - grid_zeros gt 1
+  if code gt 0
+    if index eq 32
+      let ones = 1
+      let known = 1
+    else
+      let known = 0
+    end
   else
+    let known = 0
+  end
+  if known eq 0
+    let test = (index*0.75 - 24)/1000
     alter voffset_p = $&test/2
     alter voffset_n = -$&test/2
+    delete all
+    stop after $&early
     tran 20p 3.52n
-    linearize v(q)
-    if v(q)[175] > supply/2
-      let high = test
+    set runplot = $curplot
+    let last = length(time) - 1
+    let waiting = time[last] lt 3.5e-9
+    while waiting
+      let ready = (time[last] gt 1.9e-9)*(v(clk)[last] lt 0.1)*(v(xdut.on)[last] gt 1.7)*(v(xdut.op)[last] gt 1.7)*(v(xerr_ev.on)[last] gt 1.7)*(v(xerr_ev.op)[last] gt 1.7)
+      delete all
+      if ready
+        let early = last - 15
+        stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
+        stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
+        stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
+        stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
+        let waiting = 0
+      else
+        if time[last] lt 2.6e-9
+          let next = last + 6
+          stop after $&next
+        else
+          let waiting = 0
+        end
+      end
+      resume
+      setplot $runplot
+      let last = length(time) - 1
+      if time[last] ge 3.5e-9
+        let waiting = 0
+      end
+    end
+    let last = length(time) - 1
+    if time[last] lt 3.5e-9
+      let ones = v(q)[last] gt supply/2
     else
-      let low = test
+      linearize v(q)
+      let ones = v(q)[175] gt supply/2
     end
   end
+  if ones
+    if gallop
+      if grid_zeros gt 0
+        let gallop = 0
+      end
+    end
+    let grid_ones = index
+  else
+    if gallop
+      if grid_ones lt 64
+        let gallop = 0
+      end
+    end
+    let grid_zeros = index
+  end
+  if gallop
+    if ones
+      let index = grid_ones - step
+    else
+      let index = grid_zeros + step
+    end
+    if moves gt 0
+      let step = 2*step
+    end
+    let moves = moves + 1
+    let index = (index gt grid_ones - 1)*(grid_ones - 1) + (index lt grid_zeros + 1)*(grid_zeros + 1) + (index le grid_ones - 1)*(index ge grid_zeros + 1)*index
+  else
+    let index = floor((grid_zeros + grid_ones)/2)
+  end
 end
-let trimmed_mv = abs(low + high)/2*1000
+let trimmed_mv = abs(grid_zeros + grid_ones - 64)*0.75/2
 if trimmed_mv < 23
   echo "offset_trimmed_mv = $&trimmed_mv"
 else
