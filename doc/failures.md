@@ -450,6 +450,15 @@ changed. Figures are from the schematic unless an entry says otherwise.
   against 451.3 ps. The slicer rows are met there, but the demux's even captures, already short of
   setup at ss_hot, lose another 29 ps. The demux timing must also be checked at ss_cold.
 
+- **Decisions near threshold follow the time steps.** With a breakpoint at 2.45 ns, which
+  changes nothing but the time steps, 14 of the 60 mismatch samples moved by one bisection step.
+  In tt sample 20 the data slicer at -12 mV, 1.5 mV above the threshold that the bisection had
+  found, stayed near balance for about 200 ps after the third edge, and it read ones in the full
+  run and zeros with the breakpoint. We think the error slicer, which decided at -28 mV in the
+  same run, moved it there through the CTLE output, but this was not traced. The raw and trimmed
+  figures therefore repeat only to about 1 mV between decks that differ in their time steps, and
+  a cut of this bench must keep the time steps of every run it keeps.
+
 ## Lane
 
 - **Time step too small at the channel input.** A T line without `rel=10` in the first stand-in
@@ -1169,6 +1178,77 @@ changed. Figures are from the schematic unless an entry says otherwise.
     whose operating points all need gmin stepping, but other samples converge directly on most of
     their runs (tt sample 7 needed gmin stepping once in 21), and the transients were no longer
     bit for bit the same.
+
+- **Slicer mismatch samples: shorter searches and transients (open).** Each sample ran 18
+  transients of 3.52 ns, and the decision of the third clk edge was read at 3.5 ns. Four cuts
+  now take it to about 12.8 transients, most of them stopped at the decision:
+
+  - The raw bisections skip their second step. It tries 64 mV on the far side of zero from the
+    first step, and it reads back towards zero for both slicers whenever both offsets come out
+    within 56 mV, 8 mV clear of it. The later steps then pair the same test offsets as before.
+    A sample with either offset at 56 mV or beyond runs both bisections again with every step.
+  - The trim search starts from the raw offset. seq's successive approximation keeps the highest
+    code that reads ones at zero offset. The bench now finds that code as the boundary between a
+    code that reads ones and the next one up that reads zeros, starting at the code that the raw
+    offset predicts at 4.5 mV a code and stepping 1, 2 and 4 codes away before it bisects. With a
+    monotonic trim DAC this is the same code, and every code tried is the same circuit as a trial
+    of the old search. It takes about 2.3 transients where the old search took 5.
+  - The residual search looks for the same 0.75 mV step of the old bisection's grid, trying 3, 6,
+    12 and 24 mV below zero before it bisects, since the residual lies within one trim step of
+    zero. About 3.5 transients where the bisection took 5.
+  - Each transient stops at the decision. It is paused by point count in the precharge before
+    the third edge, and stops are then armed on clk high, both StrongARMs regenerated and both
+    output latches agreeing with them. Up to the stop the run follows exactly the time steps of
+    a full run (checked point for point on tt sample 20), and the latches hold what q gives at
+    3.5 ns. At tt the stop comes about 0.5 ns before the end of the run.
+
+  The raw bisections keep the pairing of data and error test offsets in every run they simulate,
+  because the two slicers share the CTLE output and a decision near threshold can depend on the
+  other slicer's test offset (see the Slicers section).
+
+  We ran the old and the new deck back to back on samples 1 to 5 of each corner, one run at a
+  time with the machine's other 7 cores busy (load about 8), and the new deck alone on all 60
+  samples the same way (slicer bench, schematic, the CI run's corner files and seeds):
+
+  | corner | old deck, samples 1 to 5: CPU s / iterations | new deck, samples 1 to 5: CPU s / iterations | new deck, 20 samples: CPU s |
+  |---|---|---|---|
+  | tt | 86.3 / 123,091 | 59.3 / 70,269 | 264.0 |
+  | ss_hot | 83.2 / 108,337 | 59.3 / 74,304 | 216.8 |
+  | ff_cold | 106.4 / 146,140 | 70.3 / 89,124 | 269.1 |
+  | all | 275.9 / 377,568 | 188.9 / 233,697 | 749.9 |
+
+  The new deck takes 0.68 of the old deck's CPU time and 0.62 of its iterations. A sample runs
+  12.6, 13.0 and 12.8 transients on average at tt, ss_hot and ff_cold, against 18. At ss_hot about
+  three transients a sample run to 3.52 ns, because a latch that falls to 0 finishes after clk
+  has fallen and no stop is met. The stops save fewer iterations than the shorter searches, and
+  on tt sample 1 they cut only about 5 % of the CPU time (11.2 and 11.7 CPU s against 11.7 and
+  12.3 without them, back to back). The operating points are about a fifth of the analysis time
+  in samples that need gmin stepping (2.4 of 12.6 s at tt sample 1) and are not cut.
+
+  Here the 60 samples took 750 CPU s against 1000. The old deck takes 1.46 times as long as the
+  new one, and in the CI run of acc6b0b it took 1682 CPU s, so at that run's load the new deck
+  would take about 1150 CPU s. The budget is met on this machine at this load but not yet shown
+  in CI.
+
+  Every one of the 60 samples gives the same raw offset, error slicer offset, trim code and
+  trimmed offset as the CI run of acc6b0b, so the rows are unchanged: raw sigma 15.808, 17.331 and
+  16.401 mV, error slicer sigma 22.393, 24.392 and 22.189 mV at tt, ss_hot and ff_cold, and the
+  worst trimmed offset 9.375 mV (ss_hot sample 5). The tests run the deck's searches on ideal
+  comparators against seq's bisections and successive approximation. Tried and dropped:
+
+  - Stops with a time condition (`stop when time > 2.45n ...`) to skip the first two edges.
+    ngspice places a breakpoint at that time, which changes the time steps from there on. Figures
+    of 14 of the 60 samples moved by 1 mV (0.75 mV for trimmed offsets), and two trim codes
+    changed (tt sample 14 from 39 to 38, ff_cold sample 7 from 34 to 35), for 1035 CPU s in all.
+  - KLU for the transients. It saved 4 % on the first runs of tt sample 1, and the time steps
+    changed (198 points to the stop instead of 201), so it was not carried on.
+  - Limiting the vectors kept (`save`) to the eight that the searches read. No change in CPU
+    time on tt sample 3.
+  - The CTLE with cal asserted as a fixed source. Its output carries both slicers' kickback,
+    which the raw offsets depend on, and no ideal source may stand between the blocks.
+  - Holding the operating point between transients. ngspice builds every transient's operating
+    point from the devices' initial junction guesses, and uic would start from zero node
+    voltages, so no way was found that keeps the time steps.
 
 - **Stepped pi run split in two.** The old stepped run took 634, 613 and 676 CPU s at tt, ss_hot and
   ff_cold on a shared machine. The INL run took 236, 196 and 209 s and the delay run 163, 177 and
