@@ -122,16 +122,13 @@ let count = 0
 * 2.64 ns at ff_cold). Every trial is its own transient from a fresh operating point.
 
 * DECISION STOPS
-* Each transient is paused by point count somewhere in the precharge before the third edge
-* (after 1.9 ns, clk low and all four StrongARM outputs high), and only then are the stops on
-* the decision armed, so that they cannot fire at the first two edges. A run stops at the first
-* point where clk is high, both StrongARMs have regenerated and both output latches agree with
-* them, and the decisions are read there. The latches hold through the precharge that follows,
-* so the reading is the one that q gives at 3.5 ns. A run that never meets a stop goes on to
-* 3.52 ns and is read at 3.5 ns (point 175 of the 20 ps grid). A stop on time would place a
-* breakpoint and change the time steps, and pausing by point count and resuming does not, so
-* every run follows the time steps of a run to 3.52 ns until it stops. ngspice reports each
-* pause as an interrupted transient, which is expected here.
+* Each transient is paused by point count in the precharge before the third edge (after 1.9 ns,
+* clk low, all four StrongARM outputs high). Only then are stops armed on clk high, both
+* StrongARMs regenerated and both latches agreeing with them, so the first two edges cannot stop
+* a run. The latches hold what q gives at 3.5 ns. A run that meets no stop is read at 3.5 ns
+* (point 175 of the 20 ps grid). Never stop on time: it places a breakpoint, and the time steps
+* change and with them decisions near threshold. ngspice reports each pause as an interrupted
+* transient.
 
 * RAW OFFSETS AT TRIM AND DLEV CODE 32
 * The slicers share the CTLE output and can move each other's decisions near threshold, so
@@ -341,12 +338,12 @@ let code = code_ones
 echo "trim_code = $&code"
 
 * RESIDUAL OFFSET AT THE FINAL CODE
-* The bisection over +-24 mV in 0.75 mV steps is replaced by a search for the same step of
-* its grid (-24 mV + 0.75 mV times index, index 0 to 64), between the highest grid point that
-* reads zeros and the lowest that reads ones. The end points count as zeros and ones, as in the
-* bisection, which never tries them. The search starts at zero offset and then tries 3, 6, 12
-* and 24 mV below or above it before it bisects. Zero offset at the final code is the trial that kept
-* that code, which read ones, so it is run only when no code read ones.
+* seq bisects over +-24 mV in 0.75 mV steps. The same step of its grid (-24 mV + 0.75 mV times
+* index, index 0 to 64) is found here between the highest grid point that reads zeros and the
+* lowest that reads ones. The end points count as zeros and ones, as in the bisection, which
+* never tries them. The search starts at zero offset and tries 3, 6, 12 and 24 mV below or above
+* it before it bisects. Zero offset at the final code is the trial that kept that code, which
+* read ones, so it is run only when no code read ones.
 let rest = code
 let bit = 0
 repeat 6
