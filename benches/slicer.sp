@@ -128,7 +128,8 @@ let count = 0
 * a run. The latches hold what q gives at 3.5 ns. A run that meets no stop is read at 3.5 ns
 * (point 175 of the 20 ps grid). Never stop on time: it places a breakpoint, and the time steps
 * change and with them decisions near threshold. ngspice reports each pause as an interrupted
-* transient.
+* transient, and the first pause of a run as "Too many iterations without convergence" as well,
+* which here is no failure.
 
 * RAW OFFSETS AT TRIM AND DLEV CODE 32
 * The slicers share the CTLE output and can move each other's decisions near threshold, so
