@@ -1225,6 +1225,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   12.3 without them, back to back). The operating points are about a fifth of the analysis time
   in samples that need gmin stepping (2.4 of 12.6 s at tt sample 1) and are not cut.
 
+  Run through signoff one sample at a time (`signoff sim signoff/jeweleye.toml slicer --corner
+  C -j 1`), the three corners took 254, 247 and 264 CPU s at tt, ss_hot and ff_cold, 765 in all
+  with signoff's own work, and every sample and row came out as below.
+
   Here the 60 samples took 750 CPU s against 1000. The old deck takes 1.46 times as long as the
   new one, and in the CI run of acc6b0b it took 1682 CPU s, so at that run's load the new deck
   would take about 1150 CPU s. The budget is met on this machine at this load but not yet shown
