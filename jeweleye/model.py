@@ -5,8 +5,8 @@ import os
 import re
 import resource
 import sys
+import tempfile
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,7 +41,6 @@ TRAIN_FAILED = 1 << 10  # status bit
 TRAIN_SKIPPED = 1 << 11  # status bit, the checker was not clean at offset 0
 STARTUP_WAIT = 64  # words, as the plant has no coupling capacitors to charge
 PLANT_SEED = 1
-SIMULATORS = 2  # Icarus runs at once, as many as the extraction runs ngspice
 
 # PLANT PIPELINE
 # The bench writes each word to the logic as two bytes, and the first bit of a word reaches the pi
@@ -584,6 +583,34 @@ class Simulators:
             self.local.runner = logic_run.build(folder)
         return self.local.runner, self.local.folder
 
+    def run(self, config, words, writes, stop_after_lock):
+        from jeweleye import logic_run
+
+        runner, folder = self.runner()
+        return logic_run.run(config, words, writes=writes, stop_after_lock=stop_after_lock, folder=folder,
+                             runner=runner)
+
+    def close(self):
+        pass
+
+
+class VerilatorLoops:
+    """The closed loops one after another in one Verilator simulator, which gives the same trace as
+    Icarus. Its build costs about 25 CPU s, so it pays only for the model bench's seven loops."""
+
+    def __init__(self, folder):
+        from jeweleye import logic_run
+
+        folder = Path(folder) / "verilator"
+        folder.mkdir(parents=True, exist_ok=True)
+        self.server = logic_run.Server(logic_run.build(folder, "verilator"), folder)
+
+    def run(self, config, words, writes, stop_after_lock):
+        return self.server.run(config, words, writes, stop_after_lock)
+
+    def close(self):
+        self.server.close()
+
 
 def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
     """The RTL in Icarus around this corner's plant; returns the trace, a column a signal.
@@ -593,11 +620,10 @@ def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
     """
     from jeweleye import logic_run
 
-    runner, folder = simulators.runner() if simulators else (None, None)
+    simulators = simulators or Simulators(Path(tempfile.mkdtemp(prefix="logic_")))
     words = ACQUIRE_WORDS + TRAIN_WORDS + (track or 0)
-    trace = logic_run.run(plant_config(data, mode, pulses, ppm, pj), words,
-                          writes=register_writes(logic_run, data, mode), stop_after_lock=track,
-                          folder=folder, runner=runner)
+    trace = simulators.run(plant_config(data, mode, pulses, ppm, pj), words, register_writes(logic_run, data, mode),
+                           track)
     return trace, logic_run.ACQUIRING
 
 
@@ -609,16 +635,15 @@ def cpu_seconds():
 
 
 def run_loops(data, pulses, workdir):
-    """The lock run and the tracking runs of both modes, SIMULATORS at a time."""
-    simulators = Simulators(workdir / "logic")
-    with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
-        lock_run = pool.submit(closed_loop, data, "long", pulses["long"], track=0, simulators=simulators)
-        runs = {(mode, ppm): pool.submit(closed_loop, data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS,
-                                         simulators)
-                for mode in MODES for ppm in PPM_CASES}
-        lock_trace, acquiring = lock_run.result()
+    """The lock run and the tracking runs of both modes, one after another in one simulator."""
+    simulators = VerilatorLoops(workdir / "logic")
+    try:
+        lock_trace, acquiring = closed_loop(data, "long", pulses["long"], track=0, simulators=simulators)
         lock = lock_words(lock_trace, acquiring)
-        traces = {key: run.result() for key, run in runs.items()}
+        traces = {(mode, ppm): closed_loop(data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS, simulators)
+                  for mode in MODES for ppm in PPM_CASES}
+    finally:
+        simulators.close()
     loops = {mode: [tracking(traces[mode, ppm][0], data, mode_pulse(data, mode), ppm, mode) for ppm in PPM_CASES]
              for mode in MODES}
     searches = {f"lock_words_{mode}_{ppm_name(ppm)}": lock_words(*traces[mode, ppm]) for mode, ppm in traces}

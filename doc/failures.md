@@ -1157,6 +1157,14 @@ changed. Figures are from the schematic unless an entry says otherwise.
   bench after the logic changes" below. ss_hot and ff_cold were not run, and the plant cut was
   proved on the bench plant, not on the corners' extracted plants.
 
+- **Model bench's closed loops in one Verilator simulator.** The model bench's seven closed loops
+  (the lock run and the six tracking runs, 111,183 words at tt) now run one after another in one
+  Verilator simulator, as the logic bench's do, in place of two Icarus simulators side by side. On
+  the plant of a model bench run at tt (schematic block benches) every column of all seven traces
+  is the same in both simulators. The model bench at tt spent 107.8 CPU s in its loops with Icarus
+  and 97.3 with Verilator, its build included, in two runs of the same code on the loaded machine.
+  The lane's single acquisition run keeps Icarus, where the build would cost more than it saves.
+
 - **Model bench after the logic changes.** The model bench at tt (`signoff sim
   signoff/jeweleye.toml model --corner tt`, schematic block benches, on two cores of the loaded
   machine) ran with the settling run, the new search starts, the plant's offset sign and the
