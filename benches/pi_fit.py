@@ -135,6 +135,11 @@ def measure(headers, weights, folder, codes):
     return found
 
 
+def worst_inl(found):
+    """Largest INL magnitude at clk over the corners of a run over every code."""
+    return max(float(np.abs(figures["clk_inl"]).max()) for figures in found.values())
+
+
 def report(name, weights, found):
     for corner, figures in found.items():
         text = f"{name} {corner}: "
@@ -155,6 +160,8 @@ def main():
     parser.add_argument("--header", action="append", required=True, metavar="CORNER=PATH",
                         help="signoff's model header of each corner")
     parser.add_argument("--rounds", type=int, default=1, help="refits after the first measurement")
+    parser.add_argument("--full-rounds", type=int, default=0,
+                        help="refits over every code of the last check, each checked again")
     parser.add_argument("--out", default="build/pi_fit")
     parser.add_argument("--write", action="store_true", help="put the best weights into circuits/pi.sp")
     args = parser.parse_args()
@@ -188,6 +195,22 @@ def main():
     worst, weights = best
     found = measure(headers, weights, work / "check", None)
     report("check", weights, found)
+    best = (worst_inl(found), weights)
+
+    # FULL ROUNDS
+    # The quadrants are not alike to a picosecond, so a full round refits to all four quadrants of
+    # the last check at every corner and checks the new weights over every code.
+    for round_number in range(1, args.full_rounds + 1):
+        curves = [quadrant_curves(figures["clk_edge"]) for figures in found.values()]
+        weights, predicted = refit(weights, curves)
+        print(f"full {round_number}: predicted inl_ps = {predicted * 1e12:.2f}", flush=True)
+        found = measure(headers, weights, work / f"full{round_number}", None)
+        report(f"full {round_number}", weights, found)
+        if worst_inl(found) < best[0]:
+            best = (worst_inl(found), weights)
+
+    worst, weights = best
+    print(f"kept weights, inl_ps = {worst * 1e12:.2f} at the worst corner", flush=True)
     if args.write:
         (ROOT / "circuits/pi.sp").write_text(write_weights(source, weights))
 

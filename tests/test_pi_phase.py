@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -339,3 +340,60 @@ def test_deck_loads_clk_and_clkb_with_the_first_stage_of_both_lines():
     assert lines == {"xckbuf": ("ckbuf", {2: "clk", 3: "clkb"}),
                      "xckdelay_e": ("ckdelay_input", {0: "clk", 1: "clkb"}),
                      "xckdelay": ("ckdelay_input", {0: "clk", 1: "clkb"})}
+
+
+# WEIGHT FIT
+
+def fit_module():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("pi_fit", ROOT / "benches/pi_fit.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_fit_keeps_the_worse_corner(order):
+    inl = {"tt": np.array([1.0, -2.5, 0.5]) * 1e-12, "ss_hot": np.array([-4.0, 3.0, 0.0]) * 1e-12}
+    found = {corner: {"clk_inl": inl[corner]} for corner in order}
+    assert fit_module().worst_inl(found) == pytest.approx(4.0e-12, abs=1e-16)
+
+
+def test_fit_refuses_a_run_without_inl():
+    with pytest.raises(KeyError):
+        fit_module().worst_inl({"tt": {"clk_edge": np.zeros(CODES)}})
+
+
+@pytest.mark.parametrize("bows, kept", [((3e-12, 1e-12), "full"), ((1e-12, 3e-12), "check")])
+def test_fit_writes_the_weights_of_the_better_full_run(tmp_path, monkeypatch, capsys, bows, kept):
+    fit = fit_module()
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits/pi.sp").write_text((ROOT / "circuits/pi.sp").read_text())
+    monkeypatch.setattr(fit, "ROOT", tmp_path)
+    headers = []
+    for corner in fit.CORNERS:
+        (tmp_path / f"{corner}.spice").write_text(".param vdd=1.8\n")
+        headers += ["--header", f"{corner}={tmp_path / corner}.spice"]
+    runs = []
+
+    def measure(headers, weights, folder, codes):
+        bow = 0.0 if codes is not None else bows[sum(name != "round0" for name in runs)]
+        runs.append(folder.name)
+        edges = 100e-12 + np.arange(CODES) * STEP + bow * np.sin(2 * np.pi * np.arange(CODES) / 32)
+        figures = {"clk_edge": edges % PERIOD, "power": 1e-3, "cpu_seconds": 1.0}
+        if codes is None:
+            inl, dnl = linearity(figures["clk_edge"])
+            figures.update(clk_inl=inl, clk_dnl=dnl, mean_step=STEP)
+        return {corner: figures for corner in fit.CORNERS}
+
+    monkeypatch.setattr(fit, "measure", measure)
+    monkeypatch.setattr(sys, "argv", ["pi_fit.py", "--rounds", "0", "--full-rounds", "1", "--write",
+                                      "--out", str(tmp_path / "fit")] + headers)
+    fit.main()
+    printed = capsys.readouterr().out
+    assert runs == ["round0", "check", "full1"]
+    assert "kept weights, inl_ps = 1.00" in printed
+    line = next(text for text in printed.splitlines() if text.startswith(f"{kept} ") and " weights " in text)
+    assert fit.read_weights((tmp_path / "circuits/pi.sp").read_text()) == pytest.approx(
+        [float(word) for word in line.split(" weights ")[1].split()], abs=1e-3)

@@ -101,6 +101,25 @@ changed. Figures are from the schematic unless an entry says otherwise.
   over the first quadrant (benches/pi_fit.py's fit, the three corners run side by side) gave 3.3,
   14.8 and 10.8 ps, and those weights are in circuits/pi.sp. A second refit was predicted at
   12.9 ps and was not run.
+- **Clock buffer's swing-dependent delay cut with a limiter (attempt 1, missed).** The ckbuf's
+  inverters now sit behind two resistor-loaded pairs (Clock buffer, below), and the pi's unit
+  current was cut by a tenth with its load raised to keep the swing. Over the first quadrant clk
+  then followed the pi output within about 1.5 ps at tt and ff_cold and 4.7 ps at ss_hot. One
+  refit over codes 0 to 32 left 2.90, 4.83 and 4.87 ps of INL at tt, ss_hot and ff_cold over all
+  128 codes (benches/pi_fit.py check run, schematic). The pi output itself now made most of the
+  difference between corners: refitted on its own, its phase would have kept 5.4 ps of INL.
+- **Pairs compressed the gate swing by corner (attempt 2, missed at ss_hot).** With 2 kohm in
+  front of each clock phase the gates swung well past the pairs' overdrive at ff_cold, where res
+  and cap are low, and much less at ss_hot. The pairs therefore compressed by corner, and the
+  bend of a quadrant's phase at the pi output differed by up to 8.7 ps between those two corners
+  (code 5). About 3 kohm (l=8) keeps the pairs nearer linear at every corner. The swing lost was
+  won back with a 930 ohm load and 72 fF across in place of 760 ohm and 90 fF, and the common
+  mode fell to 1.28 V at ss_hot. A pi bench over the first quadrant predicted 1.95 ps from one
+  refit, against 3.73 ps with 4.3 kohm, where the smaller swing made the ckbuf the larger error.
+  The refit gave 1.32, 1.66 and 1.79 ps over codes 0 to 32 but 2.86, 4.89 and 2.93 ps over all
+  128 codes (pi_fit check run, schematic). At ss_hot the clk edge still moved 7.5 ps against the
+  pi output within a quadrant on the smaller swing, and the fourth quadrant sat 2.6 to 3.0 ps
+  below the other three, an offset that the weights, the same in every quadrant, cannot remove.
 
 ## Clock buffer and demux
 
