@@ -120,6 +120,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
   128 codes (pi_fit check run, schematic). At ss_hot the clk edge still moved 7.5 ps against the
   pi output within a quadrant on the smaller swing, and the fourth quadrant sat 2.6 to 3.0 ps
   below the other three, an offset that the weights, the same in every quadrant, cannot remove.
+- **Weights refitted over every code (attempt 3, met).** One full round of benches/pi_fit.py
+  refits to all four quadrants of the check at the three corners, so the weights balance the
+  quadrants against each other as well as the corners. Over all 128 codes at clk with the lane's
+  load the INL is 2.60, 2.61 and 2.61 ps at tt, ss_hot and ff_cold and the DNL 1.23, 2.40 and
+  1.15 ps (pi_fit's full round, two runs of 64 codes with a 10 ps step limit, schematic). Run as
+  the model bench runs it (one run of 128 codes, 16 ps limit) the same circuits give 2.40, 2.58
+  and 2.50 ps of INL and 1.46, 1.95 and 1.24 ps of DNL, where the circuits before attempt 1 gave
+  5.93, 18.12 and 10.08 ps of INL and 3.34, 8.45 and 3.39 ps of DNL. The pi and the ckbuf draw
+  1.489 and 1.296 mW at tt in that run, 1.364 and 1.135 mW at ss_hot and 1.624 and 1.514 mW at
+  ff_cold, against 1.670 and 1.141, 1.537 and 0.971, and 1.812 and 1.403 mW before, so the two
+  together draw 0.03, 0.01 and 0.08 mW less. The clk duty stays within 49.4 to 50.6 %.
 
 ## Clock buffer and demux
 
@@ -205,6 +216,42 @@ changed. Figures are from the schematic unless an entry says otherwise.
   set the setup row, are never timed behind a 1 mV decision. At ff_cold only 28 of the 40 slow
   data decisions and 16 of the 40 slow error decisions at code 0 make their slicer toggle (57 and
   39 of 80 in the longer run), because the slicer's own threshold lies beyond the level.
+- **Clock buffer delay followed its input swing.** From a 1 GHz sine behind 350 ohm a side and
+  100 fF across, into the lane's clock load, the clk edge of the buffer with low-Vt class-A stages
+  moved by the spans below as the swing changed. Each class-A inverter took 90 to 110 ps, and a
+  stage that slow passes its input's slope on as delay, which the interpolator's weights could
+  cancel at one corner only. Two resistor-loaded nfet pairs now come first (lvt W=4 L=0.15,
+  4.6 kohm loads, tails mirrored from a 46 kohm reference at 62 uA each at tt), and the first two
+  inverters are standard devices at minimum length behind a 32 fF coupling capacitor. A pair is
+  linear about its crossing, so its zero crossing does not move with the swing, and the inverters
+  get steeper edges. The tails are current sources, so each output's common mode at the crossing
+  equals its mean, where the self-biased inverter slices.
+
+  | corner | clk delay at 0.45 / 0.65 / 0.85 Vppd, before (ps) | after (ps) | span before / after (ps) | buffer power before / after (mW) |
+  |---|---|---|---|---|
+  | tt | 498.8 / 465.4 / 445.4 | 453.3 / 447.4 / 444.0 | 53.3 / 9.3 | 1.055 / 1.212 |
+  | ss_hot | 617.8 / 575.6 / 549.6 | 607.0 / 599.0 / 594.6 | 68.2 / 12.4 | 0.891 / 1.063 |
+  | ff_cold | 414.8 / 388.4 / 372.4 | 335.3 / 332.1 / 330.2 | 42.3 / 5.1 | 1.312 / 1.414 |
+
+  The delay is counted from the source's zero crossing. The pi's swing now spans about 0.53 to
+  0.69 Vppd at tt, 0.41 to 0.51 at ss_hot and 0.63 to 0.85 at ff_cold, and the buffer's extra
+  power is paid by the pi (Phase interpolator, attempt 3).
+
+  Things tried on the way, on the same bench at tt unless noted:
+  - Resistor tails in place of the current sources gave a span of 11.8 ps against 9.7 ps (0.45
+    to 0.85 Vppd, drain areas not yet drawn).
+  - Dropping one inverter, so that the self-biased stage drove the cross-coupled pair at y, gave
+    20.5 ps, because a latch's switching time follows its drive.
+  - Without the coupling pairs the duty fell to 42 %.
+  - A third pair cut the span at ss_hot from 7.9 to 5.4 ps (0.45 to 0.65 Vppd) for 0.09 mW more.
+    It was left out, because the pi and ckbuf together must not draw more than before.
+
+  At ss_cold the buffer still toggles every cycle at 0.08 Vppd on this bench, with a duty of
+  48.7 % (none at 0.06), where the buffer with class-A stages gave no edge at 0.08. The pi's
+  smallest swing there is 0.46 Vppd and the clk duty 49.3 to 50.2 % over all codes (INL run as
+  the model bench runs it, crossed corner, schematic). The lane's clock load is 36 fF a side
+  (24 fF of wire and the first inverter of both delay lines, from the charge of a full swing at
+  each of the three corners), not the 75 fF that the driver's comment named.
 
 ## Data clock delay
 
