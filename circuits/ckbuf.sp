@@ -4,7 +4,7 @@
 * The input is AC coupled into an inverter held at its own trip point, so the limiter's common
 * mode does not bear on the duty cycle.
 .subckt ckbuf_half in y yx z zx yo vdd vss
-XCc in x sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                        $ about 32 fF, twice the first stage's input with its Miller part
+XCc in x sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                        $ about 32 fF
 XMfn x vdd a vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ always-on feedback gate, long so it barely loads the first stage
 XMfp x vss a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -40,14 +40,14 @@ XRb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=45                            
 XMb nb nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ mirror diode, long for matching with the tails
 
 * LIMITER
-* Two resistor-loaded pairs with current-source tails. The inverters that follow were slower on
-* the smaller mid-quadrant swing of the interpolator, by 15 ps at tt and 27 ps at ss_hot. A pair
-* is linear about its crossing, so its zero crossing does not move with the input swing, and two
-* of them hand the inverters edges steep enough that their own delay hardly moves either. A
-* constant tail current also keeps each output's common mode at the crossing equal to its mean,
-* where the AC-coupled inverter slices.
+* Two resistor-loaded pairs with current-source tails. The inverters alone were slower on the
+* smaller mid-quadrant swing of the interpolator, by 15 ps at tt and 27 ps at ss_hot. A pair is
+* linear about its crossing, so its zero crossing does not move with the input swing, and two of
+* them steepen the edges into the inverters: the clk edge now moves 9 ps at tt between 0.45 and
+* 0.85 Vppd where it moved 53 ps. A constant tail current also keeps each output's common mode at
+* the crossing equal to its mean, where the AC-coupled inverter slices.
 XMt0 t0 nb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ three times the diode, 62 uA at tt, 53 at ss_hot, 75 at ff_cold
-XM0a l0n in_p t0 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ low-Vt, keeps the tail in saturation at the interpolator's 1.3 V common mode
+XM0a l0n in_p t0 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ low-Vt, leaves the tail 0.3 V above its saturation voltage at the interpolator's 1.28 V common mode at ss_hot
 XM0b l0p in_n t0 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XRl0a vdd l0n vss sky130_fd_pr__res_high_po w=1 l=13                                  $ about 4.6 kohm, 0.29 V a side when switched
 XRl0b vdd l0p vss sky130_fd_pr__res_high_po w=1 l=13
