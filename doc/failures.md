@@ -120,9 +120,12 @@ changed. Figures are from the schematic unless an entry says otherwise.
   128 codes (pi_fit check run, schematic). At ss_hot the clk edge still moved 7.5 ps against the
   pi output within a quadrant on the smaller swing, and the fourth quadrant sat 2.6 to 3.0 ps
   below the other three, an offset that the weights, the same in every quadrant, cannot remove.
-- **Weights refitted over every code (attempt 3, met).** One full round of benches/pi_fit.py
+- **Weights refitted over every code (attempt 3, met).** A full round of benches/pi_fit.py
   refits to all four quadrants of the check at the three corners, so the weights balance the
-  quadrants against each other as well as the corners. Over all 128 codes at clk with the lane's
+  quadrants against each other as well as the corners. This round was run from the check of
+  attempt 2 with pi_fit's own refit, measure and report called from a short script, because the
+  --full-rounds option was written while that check ran; the option itself is tested on synthetic
+  edges only. Over all 128 codes at clk with the lane's
   load the INL is 2.60, 2.61 and 2.61 ps at tt, ss_hot and ff_cold and the DNL 1.23, 2.40 and
   1.15 ps (pi_fit's full round, two runs of 64 codes with a 10 ps step limit, schematic). Run as
   the model bench runs it (one run of 128 codes, 16 ps limit) the same circuits give 2.40, 2.58
