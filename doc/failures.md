@@ -133,7 +133,13 @@ changed. Figures are from the schematic unless an entry says otherwise.
   5.93, 18.12 and 10.08 ps of INL and 3.34, 8.45 and 3.39 ps of DNL. The pi and the ckbuf draw
   1.489 and 1.296 mW at tt in that run, 1.364 and 1.135 mW at ss_hot and 1.624 and 1.514 mW at
   ff_cold, against 1.670 and 1.141, 1.537 and 0.971, and 1.812 and 1.403 mW before, so the two
-  together draw 0.03, 0.01 and 0.08 mW less. The clk duty stays within 49.4 to 50.6 %.
+  together draw 0.03, 0.01 and 0.08 mW less. The clk duty stays within 49.4 to 50.6 %. The pi
+  bench (make pi) repeats the full round's figures at each corner: INL 2.60, 2.61 and 2.61 ps,
+  DNL 1.23, 2.40 and 1.15 ps, in 433, 297 and 306 CPU s on a shared machine (378 CPU s at tt
+  before). The model bench at tt then gave 0.257 and 0.303 UI of timing margin on the long and
+  short channel (0.239 and 0.294 before), and the lane at tt compared 272 bits with no error at
+  4.73 pJ/bit (4.75 before), the pi drawing 1.49 mW and the ckbuf with both delay lines 2.79 mW
+  against 1.67 and 2.65 mW.
 
 ## Clock buffer and demux
 
