@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jeweleye.deck import SPICEINIT
+from jeweleye.deck import SPICEINIT, bench_header
 
 CODES = 64
 ZERO = 32
@@ -527,7 +527,8 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/dac")).resolve()
     extras = {}
     try:
-        tables = tabulate(os.environ["SIGNOFF_HEADER"], netlist, workdir, jobs=args.jobs, extras=extras)
+        header = bench_header(os.environ["SIGNOFF_HEADER"], [netlist], workdir)
+        tables = tabulate(header, netlist, workdir, jobs=args.jobs, extras=extras)
     except DacError as error:
         print(f"dac: {error}", file=sys.stderr)
         return 1
