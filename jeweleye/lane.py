@@ -26,7 +26,9 @@ RESET_RELEASE = 1e-9
 
 PATTERN_START = 4.5e-9
 COMPARED_BITS = 254
-LATENCY_ALLOWANCE = 28  # UI from a word's first bit at the pad to its word-clock edge, 24.2 to 24.5 measured
+COMPARED_WORDS = math.ceil(COMPARED_BITS / 16)
+SETTLE_WORDS = 3  # word clocks from the pi's code step to the first word compared
+LATEST_CODE_STEP = 30e-9  # first word clock edge; 11.4 to 17.0 ns in the lanes so far
 WORD_READ = 1e-9  # a word is read this long after its clock edge
 FLIGHT_STOP = 40e-9
 REST_WINDOW = 2e-9  # slicer input read before the first bit's pulse begins
@@ -180,6 +182,7 @@ class Run:
     drive: list  # (instant, symbol) changes of the differential drive
     saves: tuple = ()
     settings: Settings = LANE_SETTINGS
+    word_edges: int = 0  # when set, the run stops WORD_READ after this many word clock edges past the first
 
 
 def deck_text(setup, run):
@@ -241,14 +244,33 @@ def deck_text(setup, run):
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if settings.xtrtol is not None:
         lines.append(f"set xtrtol={settings.xtrtol}")
-    lines += ["save " + " ".join(run.saves + tuple(f"i(vs_{b})" for b in BLOCKS + ("iref",))),
-              f"tran 1p {run.stop:.4e} 0 {settings.max_step:.0e}", "rusage everything",
+    lines.append("save " + " ".join(run.saves + tuple(f"i(vs_{b})" for b in BLOCKS + ("iref",))))
+    if run.word_edges:
+        lines.append(f"stop when v(wclk) > {vdd / 2:g}")
+    lines.append(f"tran 1p {run.stop:.4e} 0 {settings.max_step:.0e}")
+    if run.word_edges:
+        lines += word_stop_lines(run, vdd)
+    lines += ["rusage everything",
               "let y = v(xlane.ctle_p) - v(xlane.ctle_n)"]
     for block in BLOCKS + ("iref",):
         lines.append(f"let i_{block} = i(vs_{block})")
     names = ["y"] + [name for name in waveform_names(run) if name != "y"]
     lines += [wrap(["wrdata", f"{run.name}.txt"] + names), "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def word_stop_lines(run, vdd):
+    """Control lines that pause at each word clock edge and end the run WORD_READ after the last one counted.
+
+    The tran above pauses at the first edge. A pause does not change ngspice's time steps, so the run
+    is the same as one to the fixed stop up to its end. A run that reaches its stop first ends there."""
+    lines = [f"let last_time = {run.stop:.4e}", f"repeat {run.word_edges}"]
+    for direction in ("<", ">"):
+        lines += ["  if time[length(time) - 1] < last_time", "    delete all",
+                  f"    stop when v(wclk) {direction} {vdd / 2:g}", "    resume", "  end"]
+    lines += ["end", f"let stop_at = time[length(time) - 1] + {WORD_READ:.4e}", "if stop_at < last_time",
+              "  delete all", "  stop when time > $&stop_at", "  resume", "end"]
+    return lines
 
 
 def waveform_names(run):
@@ -330,7 +352,11 @@ def simulate(setup, run):
 
     wall = time.time()
     status, cpu, log = ngspice(folder, deck.name)
-    wave = checked_wave(run.name, status, log, waveform, run.stop)
+    wave = checked_wave(run.name, status, log, waveform, 0.0 if run.word_edges else run.stop)
+    if run.word_edges:
+        end = word_stop(wave, run, setup.vdd)
+        if wave["time"][-1] < end * 0.999:
+            raise LaneError(f"ngspice {run.name} stopped at {wave['time'][-1]:.3e} s, before {end:.3e} s")
     wave["seconds"] = time.time() - wall
     wave["cpu_seconds"] = cpu
     wave["effort"] = simulator_effort(log)
@@ -343,6 +369,14 @@ EFFORT = (("timepoints", "Transient timepoints"), ("rejected_timepoints", "Rejec
           ("newton_iterations", "Transient iterations"), ("expansion_seconds", "Subckt and Param expansion time"),
           ("parse_seconds", "Netlist parsing time"), ("transient_seconds", "Transient analysis time"),
           ("load_seconds", "Transient load time"))
+
+
+def word_stop(wave, run, vdd):
+    """Where a run that counts word clock edges must end: WORD_READ past the last edge it counts, or its stop."""
+    edges = clock_edges(wave, "v(wclk)", vdd, RESET_RELEASE)
+    if edges.size > run.word_edges:
+        return min(run.stop, edges[run.word_edges] + WORD_READ)
+    return run.stop
 
 
 def simulator_effort(log):
@@ -397,23 +431,24 @@ def prbs_drive(bits):
 
 
 def pattern_bits(flight):
-    """Bits to send so that the words compared hold COMPARED_BITS at any word alignment.
+    """Bits to send so that the pattern lasts until the last word compared is read.
 
-    At worst the first word compared starts with bit 31, and the last one needed then starts with
-    bit 271. Its clock edge comes LATENCY_ALLOWANCE after that bit reaches the pad, and the word is
-    read WORD_READ later. The run stops with the last bit sent, so a lane slower than the allowance
-    compares fewer bits and fails.
+    The run ends WORD_READ after the word clock edge of that word, SETTLE_WORDS + COMPARED_WORDS - 1
+    word clocks after the code step. The pattern covers a code step as late as LATEST_CODE_STEP with
+    one word clock to spare, because the code step can stretch the first word clock period (by
+    0.79 ns at ss_hot). A later code step, or a pattern that reaches the words compared late, leaves
+    fewer bits and the compare fails.
     """
     if not 0 < flight < 1e-6:
         raise LaneError(f"flight time {flight!r} s is not a channel's")
-    last_word_start = 16 * (math.ceil(COMPARED_BITS / 16) + 1) - 1
-    return last_word_start + 1 + LATENCY_ALLOWANCE + math.ceil((flight + WORD_READ) / UI)
+    last_read = LATEST_CODE_STEP + (SETTLE_WORDS + COMPARED_WORDS) * 16 * UI + WORD_READ
+    return math.ceil((last_read - PATTERN_START) / UI)
 
 
 def lane_run(codes, flight):
     sent = measure.prbs7(pattern_bits(flight))
     run = Run(name="lane", stop=PATTERN_START + sent.size * UI, codes=codes, drive=prbs_drive(sent),
-              saves=WORD_SAVES)
+              saves=WORD_SAVES, word_edges=SETTLE_WORDS + COMPARED_WORDS - 1)
     return run, sent
 
 
@@ -510,20 +545,22 @@ def period_means(t, y, start, stop, ui=UI, period=measure.PRBS7_PERIOD):
 
 
 def compare_words(sent, edges, words, flight):
-    """Find the bit alignment with the lowest latency that matches, skipping the first whole word.
+    """Find the bit alignment with the lowest latency that matches, from word SETTLE_WORDS on.
 
-    The pi takes its code at a word clock edge near the pattern's arrival and settles over the next
-    few nanoseconds, so the first bits can be sampled off phase. Returns (shift, errors, compared,
-    first word compared), where stream bit i holds sent bit i + shift.
+    edges[0] is the first word clock edge, where the pi takes its code. The clk phase then settles
+    over a few nanoseconds (at ss_hot it moves 0.22 ns and is within 9 ps of its end after 7 ns),
+    and the first bit compared is sampled about 12 ns after the step. Bits that arrived before the
+    pattern are not compared. Returns (shift, errors, compared, first word compared), where stream
+    bit i holds sent bit i + shift.
     """
     received = words.reshape(-1)
     newest = math.floor((edges[0] - PATTERN_START - flight) / UI)
+    first_word = SETTLE_WORDS
+    start = 16 * first_word
+    if received.size - start < COMPARED_BITS:
+        raise LaneError(f"the run read {words.shape[0]} words, {first_word + COMPARED_WORDS} needed")
     best = None
     for shift in range(newest, newest - measure.PRBS7_PERIOD, -1):
-        first_word = max(0, math.ceil(-shift / 16)) + 1
-        start = 16 * first_word
-        if start >= received.size:
-            continue
         try:
             found = measure.compare_bits(sent, received[start:], shifts=[start + shift],
                                          min_overlap=measure.PRBS7_PERIOD)
@@ -535,8 +572,7 @@ def compare_words(sent, edges, words, flight):
     if best is None:
         raise LaneError("no alignment holds a whole PRBS7 period")
     if best[2] < COMPARED_BITS:
-        raise LaneError(f"the words after the first hold {best[2]} bits of the pattern, "
-                        f"fewer than {COMPARED_BITS}")
+        raise LaneError(f"the words compared hold {best[2]} bits of the pattern, fewer than {COMPARED_BITS}")
     return best
 
 
@@ -551,7 +587,7 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     shift, errors, compared, first_word = compare_words(sent, edges, words, flight)
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
-    figures["bits_simulated"] = int(sent.size)
+    figures["bits_simulated"] = bits_launched(sent, t[-1])
     figures["latency_ui"] = measure.latency(edges[first_word], 16 * first_word + shift, PATTERN_START, flight, UI)
 
     # eye at the slicer input over every bit that has fully arrived
@@ -619,6 +655,10 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     figures["power_total_mw"] = 1e3 * total
     figures["energy_pj_per_bit"] = 1e12 * total * UI
     return figures
+
+
+def bits_launched(sent, end):
+    return int(min(sent.size, math.ceil((end - PATTERN_START) / UI)))
 
 
 def window_mean(t, y, start, stop):
@@ -722,7 +762,7 @@ def run_lane(args):
     for name, value in wave["effort"].items():
         figures[f"lane_{name}"] = value
     figures["lane_seconds"] = wave["seconds"]
-    figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / sent.size
+    figures["cpu_seconds_per_bit"] = wave["cpu_seconds"] / figures["bits_simulated"]
     figures["bench_seconds"] = time.time() - started
     return figures
 

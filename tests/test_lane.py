@@ -37,7 +37,7 @@ def test_compare_words_finds_40_ui_latency():
 
 def test_compare_words_counts_planted_errors():
     sent = measure.prbs7(360)
-    edges, words = words_with_latency(sent, -3, 40, 22, corrupt=(40, 41, 200))
+    edges, words = words_with_latency(sent, -3, 40, 22, corrupt=(50, 51, 200))
     assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-3, 3)
 
 
@@ -52,66 +52,81 @@ def test_word_clock_off_by_one_word_changes_latency():
     assert latency == pytest.approx(56, abs=1e-6)
 
 
-def test_compare_words_skips_the_first_whole_word():
+def test_compare_words_starts_settle_words_after_the_code_step():
     sent = measure.prbs7(360)
     edges, words = words_with_latency(sent, -37, 24, 22)
     shift, errors, compared, first_word = lane.compare_words(sent, edges, words, FLIGHT)
-    assert (shift, errors, first_word) == (-37, 0, 4)
-    assert compared == 22 * 16 - 64
+    assert (shift, errors, first_word) == (-37, 0, lane.SETTLE_WORDS)
+    assert compared == 22 * 16 - 16 * lane.SETTLE_WORDS
 
 
 def test_compare_words_ignores_errors_before_the_first_word_compared():
     sent = measure.prbs7(360)
-    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(38, 50, 63))
+    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(38, 40, 47))
     assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-37, 0)
-    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(64,))
+    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(48,))
     assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-37, 1)
 
 
-def test_compare_words_with_too_few_bits_fails():
+def test_compare_words_with_too_few_words_fails():
     sent = measure.prbs7(360)
-    edges, words = words_with_latency(sent, -37, 24, 19)
-    with pytest.raises(LaneError, match="254"):
+    edges, words = words_with_latency(sent, -37, 24, lane.SETTLE_WORDS + lane.COMPARED_WORDS - 1)
+    with pytest.raises(LaneError, match="words"):
         lane.compare_words(sent, edges, words, FLIGHT)
 
 
-def words_read_by_the_stop(sent, shift, latency_ui, flight):
-    """The words that a run of sent.size bits reads, bit i of the stream holding sent[i + shift]."""
-    stop = lane.PATTERN_START + sent.size * UI
-    count = 0
-    while lane.PATTERN_START + flight + (16 * count + shift + latency_ui) * UI < stop - lane.WORD_READ:
-        count += 1
-    return words_with_latency(sent, shift, latency_ui + (flight - FLIGHT) / UI, count)
+def test_a_pattern_that_reaches_the_words_compared_late_fails():
+    # word 3 then starts 12 bits ahead of the pattern, which leaves 244 bits in 19 words
+    sent = measure.prbs7(360)
+    edges, words = words_with_latency(sent, -60, 24, lane.SETTLE_WORDS + lane.COMPARED_WORDS)
+    with pytest.raises(LaneError, match="244 bits of the pattern, fewer than 254"):
+        lane.compare_words(sent, edges, words, FLIGHT)
+
+
+def words_of_run(sent, code_step, latency_ui, flight):
+    """Words that a lane run reads when its first word clock edge comes at code_step.
+
+    The run stops WORD_READ after the word clock edge it counts to, or at the end of the pattern."""
+    stop = min(lane.PATTERN_START + sent.size * UI,
+               code_step + (lane.SETTLE_WORDS + lane.COMPARED_WORDS - 1) * 16 * UI + lane.WORD_READ)
+    count = int(np.floor((stop - lane.WORD_READ - code_step) / (16 * UI) + 1e-9)) + 1
+    shift = round((code_step - latency_ui * UI - lane.PATTERN_START - flight) / UI)
+    edges, words = words_with_latency(sent, shift, latency_ui + (flight - FLIGHT) / UI, count)
+    assert edges[0] == pytest.approx(code_step, abs=UI)
+    return shift, edges, words
 
 
 @pytest.mark.parametrize("offset", range(16))
-def test_pattern_bits_compare_254_at_every_word_alignment(offset):
+def test_the_run_compares_254_bits_at_every_word_alignment(offset):
     flight = 9.3e-9
     sent = measure.prbs7(lane.pattern_bits(flight))
-    edges, words = words_read_by_the_stop(sent, -48 + offset, lane.LATENCY_ALLOWANCE - 0.01, flight)
-    shift, errors, compared, _ = lane.compare_words(sent, edges, words, flight)
-    assert (shift, errors) == (-48 + offset, 0)
-    assert lane.COMPARED_BITS <= compared <= 16 * 18
+    shift, edges, words = words_of_run(sent, 11e-9 + offset * UI, 24.5, flight)
+    assert lane.compare_words(sent, edges, words, flight)[:3] == (shift, 0, 256)
 
 
-def test_pattern_bits_follow_the_flight_time():
-    assert lane.pattern_bits(9.3e-9) == 272 + lane.LATENCY_ALLOWANCE + 21
-    assert lane.pattern_bits(9.6e-9) == 272 + lane.LATENCY_ALLOWANCE + 22
+def test_the_pattern_lasts_for_the_latest_code_step():
+    flight = 9.3e-9
+    sent = measure.prbs7(lane.pattern_bits(flight))
+    shift, edges, words = words_of_run(sent, lane.LATEST_CODE_STEP, 24.5, flight)
+    assert lane.compare_words(sent, edges, words, flight)[:3] == (shift, 0, 256)
+    # one word clock to spare, for a first word clock period that the code step stretches
+    shift, edges, words = words_of_run(sent, lane.LATEST_CODE_STEP + 16 * UI, 24.5, flight)
+    assert lane.compare_words(sent, edges, words, flight)[:3] == (shift, 0, 256)
+    shift, edges, words = words_of_run(sent, lane.LATEST_CODE_STEP + 32 * UI, 24.5, flight)
+    with pytest.raises(LaneError):
+        lane.compare_words(sent, edges, words, flight)
+
+
+def test_pattern_bits_reach_the_last_word_read():
+    last_read = lane.LATEST_CODE_STEP + 19 * 16 * UI + lane.WORD_READ
+    end = lane.PATTERN_START + lane.pattern_bits(9.3e-9) * UI
+    assert last_read <= end < last_read + UI
 
 
 @pytest.mark.parametrize("flight", [0.0, -1e-9, float("nan"), 2e-6])
 def test_pattern_bits_refuse_a_flight_time_that_is_no_channel(flight):
     with pytest.raises(LaneError):
         lane.pattern_bits(flight)
-
-
-def test_a_latency_past_the_allowance_fails_the_compare():
-    # at shift -33 the first word compared starts with bit 31, the worst alignment
-    flight = 9.3e-9
-    sent = measure.prbs7(lane.pattern_bits(flight))
-    edges, words = words_read_by_the_stop(sent, -33, lane.LATENCY_ALLOWANCE + 2, flight)
-    with pytest.raises(LaneError):
-        lane.compare_words(sent, edges, words, flight)
 
 
 def test_compare_words_without_the_pattern_fails():
@@ -516,6 +531,43 @@ def test_simulator_effort_refuses_a_missing_counter(tmp_path):
         lane.simulator_effort(tmp_path / "run.log")
 
 
+def test_lane_run_stops_at_the_last_word_compared(tmp_path):
+    run, sent = lane.lane_run(lane_run().codes, FLIGHT)
+    deck = lane.deck_text(deck_setup(tmp_path), run)
+    control = deck.split(".control\n")[1]
+    assert run.word_edges == 18 and sent.size == lane.pattern_bits(FLIGHT)
+    assert control.index("stop when v(wclk) > 0.9\ntran 1p 1.8300e-07 0 1e-11\n") < control.index("repeat 18\n")
+    assert control.count("resume") == 3 and control.count("stop when v(wclk) < 0.9") == 1
+    assert "let stop_at = time[length(time) - 1] + 1.0000e-09\nif stop_at < last_time\n" in control
+    assert control.index("rusage everything") > control.rindex("resume")
+
+
+def test_a_fixed_run_has_no_pause(tmp_path):
+    deck = lane.deck_text(deck_setup(tmp_path), lane_run())
+    assert "stop when" not in deck and "resume" not in deck
+
+
+def word_clock_wave(first_edge, count, end):
+    t = np.arange(0, end, 10e-12)
+    edges = first_edge + 8e-9 * np.arange(count)
+    level = np.zeros_like(t)
+    for edge in edges:
+        level[(t >= edge) & (t < edge + 4e-9)] = 1.8
+    return {"time": t, "v(wclk)": level}
+
+
+def test_word_stop_is_a_read_past_the_edge_counted():
+    run = lane.Run(name="lane", stop=183e-9, codes={}, drive=[], word_edges=18)
+    wave = word_clock_wave(13.66e-9, 20, 170e-9)
+    assert lane.word_stop(wave, run, 1.8) == pytest.approx(13.66e-9 + 18 * 8e-9 + lane.WORD_READ, abs=20e-12)
+
+
+def test_word_stop_without_enough_edges_is_the_run_stop():
+    run = lane.Run(name="lane", stop=183e-9, codes={}, drive=[], word_edges=18)
+    assert lane.word_stop(word_clock_wave(40e-9, 18, 183e-9), run, 1.8) == 183e-9
+    assert lane.word_stop(word_clock_wave(40e-9, 0, 183e-9), run, 1.8) == 183e-9
+
+
 def test_lane_deck_reports_its_effort(tmp_path):
     deck = lane.deck_text(deck_setup(tmp_path), lane_run())
     assert "tran 1p 3.0000e-08 0 1e-11\nrusage everything\n" in deck
@@ -761,3 +813,9 @@ def test_paired_decisions_with_a_gap_fail():
     data = np.delete(errors + 60e-12, 4)
     with pytest.raises(LaneError):
         lane.paired_decisions(data, np.zeros(9, int), errors, np.zeros(10, int))
+
+
+def test_bits_launched_stop_at_the_run_end():
+    sent = measure.prbs7(357)
+    assert lane.bits_launched(sent, lane.PATTERN_START + 300.2 * UI) == 301
+    assert lane.bits_launched(sent, 200e-9) == 357
