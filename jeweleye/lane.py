@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from jeweleye import acquire, measure
-from jeweleye.constants import BOOST_LONG, CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEPS, TRIM_ZERO, UI
+from jeweleye.constants import BOOST_LONG, CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, TRIM_ZERO, UI
 from jeweleye.deck import (FIRST_SETTINGS, LANE_SETTINGS, SPICEINIT, DeckError, Settings, bench_header, pwl,
                            required_file, symbol_points, wrap)
 from jeweleye.measure import (DECISION_HOLD, MeasureError, ck0_edge, clock_edges, decisions, phase_from_ck0,
@@ -638,11 +638,13 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     d_edges, d_decisions, e_decisions = paired_decisions(d_edges, d_decisions, e_edges, e_decisions)
     index = np.arange(words.size)
     usable = (index >= 16 * first_word) & (index + shift >= 0) & (index + shift < sent.size)
-    _, d_misses, e_misses, checked = word_decision_check(edges, words, err_words, d_edges, d_decisions,
-                                                         e_decisions, usable)
+    decision_shift, d_misses, e_misses, checked = word_decision_check(edges, words, err_words, d_edges, d_decisions,
+                                                                      e_decisions, usable)
     figures["d_bit_mismatches"] = d_misses
     figures["err_bit_mismatches"] = e_misses
     figures["err_bits_compared"] = checked
+    spread = compared_phase_spread(wave, vdd, d_edges[np.nonzero(usable)[0] + decision_shift])
+    figures["compared_phase_spread_ps"] = 1e12 * spread
 
     start = PATTERN_START + flight
     total = 0.0
@@ -655,6 +657,22 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     figures["power_total_mw"] = 1e3 * total
     figures["energy_pj_per_bit"] = 1e12 * total * UI
     return figures
+
+
+def compared_phase_spread(wave, vdd, decision_edges):
+    """Largest move of the data slicers' clock phase over the bits compared, refused past one pi step.
+
+    The compare needs the pi settled from its code step, so that every bit is taken at the lane's
+    own sampling phase."""
+    first, last = decision_edges.min(), decision_edges.max()
+    spread = 0.0
+    for clock in ("v(xlane.clk_d)", "v(xlane.clkb_d)"):
+        edges = clock_edges(wave, clock, vdd, first - UI / 2)
+        spread = max(spread, measure.phase_spread(edges[edges <= last + UI / 2]))
+    if spread > PI_STEP:
+        raise LaneError(f"the data clock phase moves {1e12 * spread:.1f} ps over the bits compared, more than a "
+                        f"pi step ({1e12 * PI_STEP:.1f} ps)")
+    return spread
 
 
 def bits_launched(sent, end):

@@ -260,6 +260,15 @@ def wrap_phase(x, period=PERIOD):
     return (x + period / 2) % period - period / 2
 
 
+def phase_spread(edges, period=PERIOD):
+    """Largest distance of an edge's phase from ck0 to the median phase of all of them, wrapped."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise MeasureError("a phase spread needs two clock edges or more")
+    offsets = wrap_phase(phase_from_ck0(edges) - phase_from_ck0(edges[0]), period)
+    return float(np.abs(offsets - np.median(offsets)).max())
+
+
 # DECISION INSTANT
 
 def pulse_crossings(wave, after):

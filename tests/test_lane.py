@@ -819,3 +819,40 @@ def test_bits_launched_stop_at_the_run_end():
     sent = measure.prbs7(357)
     assert lane.bits_launched(sent, lane.PATTERN_START + 300.2 * UI) == 301
     assert lane.bits_launched(sent, 200e-9) == 357
+
+
+# CLOCK PHASE OVER THE BITS COMPARED
+
+def data_clock_wave(step, tau, end=60e-9):
+    """clk_d and clkb_d whose phase from ck0 decays from 300 ps + step to 300 ps after a code step at 10 ns."""
+    cycles = np.arange(int(end / lane.PERIOD) - 1)
+    rises = {}
+    for name, offset in (("v(xlane.clk_d)", 0.0), ("v(xlane.clkb_d)", UI)):
+        phase = 300e-12 + offset + step * np.exp(-np.clip(cycles * lane.PERIOD - 10e-9, 0, None) / tau)
+        rises[name] = measure.ck0_edge(cycles) + phase
+    # ramps of 20 ps with a point at each corner, so that the crossings come out exact
+    t = np.unique(np.concatenate([[0.0, end]] + [r + d for r in rises.values() for d in (-10e-12, 10e-12, UI - 10e-12,
+                                                                                        UI + 10e-12)]))
+    wave = {"time": t}
+    for name, rise in rises.items():
+        level = np.zeros_like(t)
+        for edge in rise:
+            level += np.interp(t, [edge - 10e-12, edge + 10e-12, edge + UI - 10e-12, edge + UI + 10e-12],
+                               [0, 1.8, 1.8, 0], left=0, right=0)
+        wave[name] = level
+    return wave
+
+
+def test_compared_phase_spread_known_answer():
+    wave = data_clock_wave(60e-12, 2e-9)
+    # bits from 20 ns on: the first of them, on clkb_d at 20.05 ns, is 60 ps e^-4.5 = 0.67 ps from the end
+    spread = lane.compared_phase_spread(wave, 1.8, np.array([20e-9, 50e-9]))
+    assert spread == pytest.approx(60e-12 * np.exp(-4.5), abs=0.02e-12)
+
+
+def test_compared_phase_spread_refuses_bits_taken_while_the_pi_settles():
+    wave = data_clock_wave(60e-12, 2e-9)
+    with pytest.raises(LaneError, match="more than a pi step"):
+        lane.compared_phase_spread(wave, 1.8, np.array([14e-9, 50e-9]))
+    with pytest.raises(LaneError, match="more than a pi step"):
+        lane.compared_phase_spread(data_clock_wave(-60e-12, 2e-9), 1.8, np.array([14e-9, 50e-9]))

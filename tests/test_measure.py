@@ -236,3 +236,36 @@ def test_read_wrdata():
 def test_read_wrdata_rejects(name):
     with pytest.raises(MeasureError):
         measure.read_wrdata(CASES / name)
+
+
+# PHASE SPREAD
+
+def settling_edges(start_phase, step, tau, count=60):
+    """Rising edges one period apart whose phase from ck0 decays from start_phase + step to start_phase."""
+    n = np.arange(count)
+    phase = start_phase + step * np.exp(-n * measure.PERIOD / tau)
+    return measure.ck0_edge(20 + n) + phase
+
+
+def test_phase_spread_known_answer():
+    # 20 ps left after the step, against a median within 0.02 ps of the settled phase
+    edges = settling_edges(300e-12, 20e-12, 2e-9)
+    assert measure.phase_spread(edges) == pytest.approx(20e-12, abs=0.05e-12)
+    assert measure.phase_spread(edges[8:]) == pytest.approx(20e-12 * np.exp(-4), abs=0.05e-12)
+
+
+def test_phase_spread_is_the_same_for_a_step_either_way():
+    up, down = settling_edges(300e-12, 20e-12, 2e-9), settling_edges(300e-12, -20e-12, 2e-9)
+    assert measure.phase_spread(up) == pytest.approx(measure.phase_spread(down), abs=1e-15)
+    assert measure.phase_spread(up[::-1]) == pytest.approx(measure.phase_spread(up), abs=1e-15)
+
+
+def test_phase_spread_across_the_wrap():
+    edges = settling_edges(measure.PERIOD - 3e-12, 8e-12, 2e-9)
+    assert measure.phase_spread(edges) == pytest.approx(8e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [1e-9, float("nan")]])
+def test_phase_spread_refuses_too_few_edges(edges):
+    with pytest.raises(MeasureError):
+        measure.phase_spread(edges)
