@@ -641,6 +641,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
   43.2 to 14.6 CPU s, with no bin missing, but it is not in the lane, because it was not run through
   the whole lane at the three corners.
 
+- **Words compared counted from the code step.** The lane compared from the second whole word
+  of the pattern, so where the pattern fell against the word clock decided how many bits the run
+  needed, and the run had to allow for the worst alignment (322 bits for 256 to 272 compared). The
+  pi takes its code at the first word clock edge, which comes at 11.4 to 17.0 ns, and in the CI run
+  of acc6b0b the second whole word was the one clocked three word clocks after that edge at every
+  corner. The compare now starts at that word by rule (`SETTLE_WORDS`), and ngspice pauses at each
+  word clock edge and ends the run 1 ns after the eighteenth past the first, so 16 words are always
+  read. The lane also prints how far the data clock phase moves over the bits compared
+  (`compared_phase_spread_ps`, 1.78, 2.45 and 0.73 ps at tt, ss_hot and ff_cold) and fails past one
+  pi step (7.8 ps). The figures are in "CI time".
+
 ## Statistical model
 
 - **INL read back at half its size.** A sine bow of 3 ps over the 128 pi codes came back as 1.6 ps,
@@ -1209,3 +1220,56 @@ changed. Figures are from the schematic unless an entry says otherwise.
 
   With `.ci/run` mended, the same CI on a clean clone of acc6b0b passed in 3165 s of wall time
   (rows 1952 s, faults 1207 s) and 14,666 CPU s (user 14,559 s, system 107 s), against 9,500 CPU s.
+
+- **Transistor lane over its 800 CPU s (open).** We made two cuts and proved them on the
+  transistor decks of the CI run of acc6b0b (codes, cells and header of each corner, schematic),
+  rerun alone from a scratch script through the lane's own deck writer, one ngspice at a time on
+  the shared machine.
+
+  - The lane runs on a copy of the corner header, written in its run folder, whose models_fet.spice
+    holds only the families and bins that the cells, rx_lane and the DAC fixture's loads can select
+    (31, 11, 12 and 1 bins of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt, the other
+    18 families dropped). Sizes written with subcircuit parameters (the pi's unit weights) are
+    worked out, and a family with a size that cannot be is kept whole. The model, extract, dac,
+    ckdelay and pi benches take the same copy. At tt the whole lane's waveform file came out byte
+    for byte the same as the CI run's, so every figure is the same to the last digit, and so did
+    the front-end deck of the lane's model part (pulse_long_4.txt). ngspice's expansion and parsing
+    went from 35.6 and 18.7 s to 20.0 and 10.1 s, and the run from 1053 to 938 CPU s, with the
+    same 20,825 time points and 79,660 iterations.
+  - The run stops 1 ns after the word clock edge of its last compared word (see "Lane"), so it
+    simulates 158.7, 162.8 and 156.6 ns instead of 165.5 ns. Up to that stop the waveforms match
+    the CI run's in every saved vector and every sample, but for the two points at the stop
+    itself. The pauses at the word clock edges do not change the time steps.
+
+  | corner | CPU s, CI run / after | time points | Newton iterations | bits compared | eye (mV) | eye at the slicers' phase (mV) | period means (mV) | energy (pJ/bit) |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 1053 / 715 | 20825 / 19972 | 79660 / 76359 | 256 / 256 | 449.21 / 449.21 | 433.54 / 433.54 | -0.861, 2.508 / same | 4.7480 / 4.7466 |
+  | ss_hot | 998 / 656 | 20851 / 20511 | 73688 / 72468 | 256 / 256 | 562.29 / 562.29 | 546.11 / 546.11 | -0.307, 2.989 / same | 4.3121 / 4.3127 |
+  | ff_cold | 1065 / 695 | 20831 / 19714 | 81630 / 77233 | 272 / 256 | 337.15 / 337.15 | 324.41 / 324.41 | -1.148, 2.167 / same | 5.1085 / 5.1090 |
+
+  The clk, clk_d, clk_e and word clock edges agree to 0.000 ps, none of the 616 decisions a corner
+  changes, no bit error is found, the d and err words still match the slicers, and the latency is
+  unchanged (24.37, 24.51 and 24.22 UI). ff_cold compares 256 bits where it had 272, because the
+  run no longer reads a 17th word. The energy moves by at most 0.0014 pJ because it is averaged
+  over a shorter run. The CPU times are not like for like: the CI runs had every core busy and
+  spent 9.9 to 10.2 ms of device load an iteration, the runs after 6.9 to 7.3 ms with the machine
+  at a load of 7 to 9. The cuts themselves removed 1.7 to 5.4 % of the iterations and about 25 s
+  of set-up, so at the CI run's load the lane would take about 950 to 980 CPU s a corner. Whether
+  the next CI run meets 800 depends on its load.
+
+  Tried and dropped on the same decks:
+
+  - A behavioural drive (a B source with `pwl(time, ...)` in place of the two pwl sources) took
+    5046 time points to 40 ns at tt against 5031, with edges unchanged to 0.001 ps, so the drive's
+    breakpoints cost nothing.
+  - Behavioural trapezoid clocks, as in the pi bench, cut the time points to 40 ns at tt from 5031
+    to 4293 and the iterations by about 11 %, but after the pattern arrives they moved clk by
+    0.29 ps, clk_d by 0.52 ps and clk_e by 0.38 ps, and the slicer input by up to 1.0 mV (clkb by
+    14.2 ps on the clock buffer's start-up edge), against 0.2 ps.
+  - Holding all four clock sources at 1.5 V through the operating point, so that the pi starts at
+    its running common mode, did not start the clock buffer earlier at ss_hot. Its first two clk
+    edges came at 1.40 and 7.20 ns (0.65 and 7.34 ns before), and the first word clock edge at
+    16.95 ns against 16.96 ns (25 ns run).
+  - Comparing from the second word clock after the code step would save 8 ns a corner, but at
+    ss_hot its first bit is taken at 21.4 ns, while the data clock phase still moves by 36.4 ps over
+    the bits compared. tt and ff_cold would move by 3.7 and 0.8 ps.
