@@ -1243,13 +1243,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
 
   | corner | CPU s, CI run / after | time points | Newton iterations | bits compared | eye (mV) | eye at the slicers' phase (mV) | period means (mV) | energy (pJ/bit) |
   |---|---|---|---|---|---|---|---|---|
-  | tt | 1053 / 715 | 20825 / 19972 | 79660 / 76359 | 256 / 256 | 449.21 / 449.21 | 433.54 / 433.54 | -0.861, 2.508 / same | 4.7480 / 4.7466 |
-  | ss_hot | 998 / 656 | 20851 / 20511 | 73688 / 72468 | 256 / 256 | 562.29 / 562.29 | 546.11 / 546.11 | -0.307, 2.989 / same | 4.3121 / 4.3127 |
-  | ff_cold | 1065 / 695 | 20831 / 19714 | 81630 / 77233 | 272 / 256 | 337.15 / 337.15 | 324.41 / 324.41 | -1.148, 2.167 / same | 5.1085 / 5.1090 |
+  | tt | 1053 / 715 | 20825 / 19972 | 79660 / 76359 | 256 / 256 | 449.21 / 449.21 | 433.542 / 433.536 | -0.861, 2.508 / same | 4.7480 / 4.7466 |
+  | ss_hot | 998 / 656 | 20851 / 20511 | 73688 / 72468 | 256 / 256 | 562.29 / 562.29 | 546.112 / 546.112 | -0.307, 2.989 / same | 4.3121 / 4.3127 |
+  | ff_cold | 1065 / 695 | 20831 / 19714 | 81630 / 77233 | 272 / 256 | 337.15 / 337.15 | 324.412 / 324.410 | -1.148, 2.167 / same | 5.1085 / 5.1090 |
 
-  The clk, clk_d, clk_e and word clock edges agree to 0.000 ps, none of the 616 decisions a corner
-  changes, no bit error is found, the d and err words still match the slicers, and the latency is
-  unchanged (24.37, 24.51 and 24.22 UI). ff_cold compares 256 bits where it had 272, because the
+  The figures after are the lane's own, from its figure code run on the new waveforms with the CI
+  run's model part (corner.json and codes). The clk, clk_d, clk_e and word clock edges agree to
+  0.000 ps, none of the 616 decisions a corner changes, no bit error is found, the d and err words
+  still match the slicers, and the latency, sample offsets, period means and their model values
+  are unchanged (24.37, 24.51 and 24.22 UI). The data slicers' phase is a median over the run, so
+  it moved by 0.01 to 0.02 ps, and the eye at that phase by at most 0.006 mV, the model's eye by
+  0.006 mV. ff_cold compares 256 bits where it had 272, because the
   run no longer reads a 17th word. The energy moves by at most 0.0014 pJ because it is averaged
   over a shorter run. The CPU times are not like for like: the CI runs had every core busy and
   spent 9.9 to 10.2 ms of device load an iteration, the runs after 6.9 to 7.3 ms with the machine
