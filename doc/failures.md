@@ -1261,6 +1261,13 @@ changed. Figures are from the schematic unless an entry says otherwise.
   of set-up, so at the CI run's load the lane would take about 950 to 980 CPU s a corner. Whether
   the next CI run meets 800 depends on its load.
 
+  A whole lane bench at tt through `signoff sim` on this branch (model part and transistor lane,
+  one core shared with another run for part of the time) met every row. Its model part wrote a
+  corner.json byte for byte the same as the CI run's and found the same codes, its transistor lane
+  took the same 19,972 time points and 76,359 iterations as the scratch run and printed the same
+  figures, and it cost 798 CPU s of model part (800 in the CI run) and 856 CPU s of transistor lane.
+  ss_hot and ff_cold were not run through the bench.
+
   Tried and dropped on the same decks:
 
   - A behavioural drive (a B source with `pwl(time, ...)` in place of the two pwl sources) took
