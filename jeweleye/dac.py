@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +12,11 @@ from jeweleye.deck import SPICEINIT
 
 CODES = 64
 ZERO = 32
-# Each round bisects both error slicers at one code and both data slicers at another
-ROUNDS = ((32, 32), (16, 0), (40, 16), (48, 48), (56, 56), (63, 63))
+# Bisected codes. The data DAC's are taken on both sides of its three upper carries, where its
+# largest step lies. The error DAC waits about 25 ns for its refs after every code change, so it
+# keeps its six codes.
+ERR_CODES = (16, 32, 40, 48, 56, 63)
+TRIM_CODES = (0, 15, 16, 31, 32, 47, 48, 56, 63)
 STEPS = 8
 SLICERS = ("err_ev", "err_od", "trim_ev", "trim_od")
 CELLS = ("bias", "ctle", "slicer_data", "slicer_err", "ckbuf")
@@ -26,13 +28,31 @@ BRACKET_MARGIN = 0.015  # V, covers the offset where the ref difference is near 
 MOVES = 4  # searches past an end before a threshold counts as missing
 OVERLAP_STEPS = 4
 
-# The decision of the second clock edge of each phase is read just before its next edge
+# EARLY READING
+# The old tables read the decision of the second clock edge of each phase just before its next
+# edge, from a fresh operating point. The dac bench still does so at one pair of codes, beside
+# the settled thresholds.
+EARLY = (56, 0)
 READ_EVEN = 2.5e-9
 READ_ODD = 3.0e-9
 TRAN_STEP = 20e-12
 TRAN_STOP = 3.02e-9
 DELAY_OVERDRIVE = 0.005
 DELAY_STOP = 4.02e-9
+
+# SETTLED READING
+# The refs settle over 3 to 9 ns after the operating point, because the pairs' charge moves them
+# away from their .op values, so every search runs in one transient after a first settle. A code
+# change then waits for the group's ref difference to settle from its step, and a step of the
+# bisection takes one clock cycle of each phase, with each input changed and read while its
+# clock is low.
+SLOT = 1e-9
+PAUSE = {"ev": 0.5e-9, "od": 1.0e-9}
+FIRST_SETTLE = 45e-9
+SETTLE_TAU = {"err": 4e-9, "trim": 1e-9}  # ref difference, above the 3 ns seen at tt
+SETTLE_LEFT = 100e-6  # V of ref difference left from a code step
+SETUP_GUARD = 50e-12  # no clock edge this soon after an input change
+READ_GUARD = 50e-12  # and no output change this soon before a read
 
 
 class DacError(RuntimeError):
@@ -189,9 +209,17 @@ def moved(first_low, first_high, side):
     return first_high - overlap, first_high - overlap + width
 
 
+def group_of(name):
+    return "err" if name.startswith("err") else "trim"
+
+
+def searched_codes(name):
+    return ERR_CODES if group_of(name) == "err" else TRIM_CODES
+
+
 def first_brackets(diffs):
-    return {pair: {name: bracket(diffs[name][pair[0] if name.startswith("err") else pair[1]]) for name in SLICERS}
-            for pair in ROUNDS}
+    """Bracket of every search, keyed by (slicer, code)."""
+    return {(name, code): bracket(diffs[name][code]) for name in SLICERS for code in searched_codes(name)}
 
 
 def bisection_lines(err, trim, brackets, vdd):
@@ -225,8 +253,8 @@ def bisection_lines(err, trim, brackets, vdd):
 
 
 def delay_lines(vdd):
-    # The test offsets still hold the code-32 thresholds here. The swing sources toggle the
-    # inputs by the overdrive every cycle, changing while the clock is low.
+    # The test offsets hold the settled code-32 thresholds. The swing sources toggle the inputs
+    # by the overdrive every cycle, changing while the clock is low.
     lines = ["* DECISION DELAY AT CODE 32", set_code(ZERO, ZERO)]
     for name in SLICERS:
         lines.append(f"let test_{name} = zero_{name}")
@@ -249,15 +277,100 @@ def delay_lines(vdd):
     return lines
 
 
-def deck_text(header, netlists, vdd, rounds, brackets, delay):
-    control = [".control", "set num_threads=1"]
+def settle_time(group, step):
+    """Wait after a code change whose ref difference moves by step volts."""
+    if abs(step) <= SETTLE_LEFT:
+        return 0.0
+    return SETTLE_TAU[group] * math.log(abs(step) / SETTLE_LEFT)
+
+
+def plan(searches, diffs, vdd):
+    """Pause instants of one settled run and what happens at each.
+
+    searches maps (slicer, code) to the bracket of its bisection. Each group of slicers (error,
+    data) takes its codes in rising order. Returns {instant in ps: [control lines]}, the starting
+    code of each group and the instant of the last pause.
+    """
+    events = {}
+
+    def at(instant, lines):
+        events.setdefault(round(instant * 1e12), []).extend(lines)
+
+    start, last = {}, 0.0
+    for group in ("err", "trim"):
+        names = [name for name in SLICERS if group_of(name) == group]
+        codes = sorted({code for name, code in searches if name in names})
+        if not codes:
+            continue
+        start[group] = codes[0]
+        ready, done, previous = FIRST_SETTLE, None, None
+        for code in codes:
+            if previous is not None:
+                step = max(abs(diffs[name][code] - diffs[name][previous]) for name in names)
+                ready = done + settle_time(group, step)
+                # the inputs wait near their thresholds, so the bisection starts from the state it ends in
+                lines = [f"alter vcode_{group} = {code}"]
+                for name in names:
+                    if (name, code) in searches:
+                        lines += [f"let test_{name} = {sum(searches[(name, code)]) / 2:.6f}"] + apply_tests([name])
+                at(done, lines)
+            first = math.ceil(ready / SLOT - 1e-6)
+            for name in names:
+                if (name, code) not in searches:
+                    continue
+                low, high = searches[(name, code)]
+                for step in range(STEPS + 1):
+                    lines = []
+                    if step == 0:
+                        lines += [f"let low_{name} = {low:.6f}", f"let high_{name} = {high:.6f}"]
+                    else:
+                        lines += [f"if v(q_{name})[last] > {vdd / 2:g}",
+                                  f"  let high_{name} = test_{name}", "else", f"  let low_{name} = test_{name}", "end"]
+                    if step < STEPS:
+                        lines += [f"let test_{name} = (low_{name} + high_{name})/2"] + apply_tests([name])
+                    else:
+                        lines += [f"let diff_{name} = v(x{name}.ref_p)[last] - v(x{name}.ref_n)[last]",
+                                  f'echo "search {name} {code} $&low_{name} $&high_{name} {low:.6f} {high:.6f} $&diff_{name}"']
+                        if code == ZERO:
+                            lines.append(f"let zero_{name} = (low_{name} + high_{name})/2")
+                    at((first + step) * SLOT + PAUSE[name[-2:]], lines)
+            done = (first + STEPS) * SLOT + PAUSE["od"]
+            previous = code
+        last = max(last, done)
+    return events, start, last
+
+
+def settled_lines(searches, diffs, vdd):
+    events, start, last = plan(searches, diffs, vdd)
+    lines = ["* SETTLED SEARCHES"]
+    for group, code in start.items():
+        lines.append(f"alter vcode_{group} = {code}")
+        for name in SLICERS:
+            if group_of(name) == group and (name, code) in searches:
+                lines += [f"let test_{name} = {sum(searches[(name, code)]) / 2:.6f}"] + apply_tests([name])
+    lines.append("save v(clk) v(clkb) " + " ".join(f"v(q_{name}) v(x{name}.ref_p) v(x{name}.ref_n)" for name in SLICERS))
+    lines += [f"stop when time = {instant * 1e-12:.6e}" for instant in sorted(events)]
+    lines.append(f"tran {TRAN_STEP:g} {last + SLOT / 2:.6e}")
+    for instant in sorted(events):
+        lines.append("let last = length(time) - 1")
+        lines += events[instant]
+        lines.append("resume")
+    lines.append("wrdata settled.txt v(clk) v(clkb) " + " ".join(f"v(q_{name})" for name in SLICERS))
+    lines += ["destroy all", "delete all"]
+    return lines
+
+
+def deck_text(header, netlists, vdd, searches, diffs, early=None, delay=False):
+    """One run: the early bisection at one pair of codes if asked, the settled searches, the delay run if asked."""
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name in SLICERS:
         control.append(f"let test_{name} = 0")
         for kind in ("diff", "low", "high", "first_low", "first_high", "zero", "delay"):
             control.append(f"let {kind}_{name} = 0")
     control.append("let power = 0")
-    for err, trim in rounds:
-        control += bisection_lines(err, trim, brackets[(err, trim)], vdd)
+    if early:
+        control += bisection_lines(early[0], early[1], early[2], vdd)
+    control += settled_lines(searches, diffs, vdd)
     if delay:
         control += delay_lines(vdd)
     control += ['echo "done"', ".endc", ".end", ""]
@@ -267,14 +380,21 @@ def deck_text(header, netlists, vdd, rounds, brackets, delay):
 # RESULTS
 
 def parse_log(text):
+    """ref lines by code, early thresholds by code pair, searches by (slicer, code), delay and power."""
     ref = {}
     bisected = {}
+    searches = {}
     delay = None
     power = None
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("ref", "threshold", "delay", "power"):
+        if not words or words[0] not in ("ref", "threshold", "search", "delay", "power"):
             continue
+        if words[0] == "search":
+            if len(words) != 8 or words[1] not in SLICERS:
+                raise DacError(f"short line: {line.strip()}")
+            words = [words[0]] + words[2:]
+            name = line.split()[1]
         try:
             numbers = [float(word) for word in words[1:]]
         except ValueError as error:
@@ -290,6 +410,8 @@ def parse_log(text):
                 raise DacError(f"short line: {line.strip()}")
             bisected[(int(numbers[0]), int(numbers[1]))] = [numbers[2 + 4 * index:6 + 4 * index]
                                                             for index in range(len(SLICERS))]
+        elif words[0] == "search":
+            searches[(name, int(numbers[0]))] = numbers[1:]
         elif words[0] == "delay":
             if len(numbers) != len(SLICERS):
                 raise DacError(f"short line: {line.strip()}")
@@ -298,7 +420,7 @@ def parse_log(text):
             power = numbers[0]
     if "done" not in text.split():
         raise DacError("the run did not finish")
-    return ref, bisected, delay, power
+    return ref, bisected, searches, delay, power
 
 
 def bracket_end(low, high, first_low, first_high):
@@ -439,7 +561,50 @@ def run_deck(workdir, name, text):
     return log, usage.ru_utime + usage.ru_stime
 
 
-def tabulate(header, netlists, workdir, jobs=1, extras=None, usage=None):
+def check_timing(wave, searches, diffs, vdd):
+    """The settled run's pauses must fall while each phase's clock is low, after its decision."""
+    events, _, _ = plan(searches, diffs, vdd)
+    t = wave["time"]
+    for phase, clock in (("ev", "v(clk)"), ("od", "v(clkb)")):
+        pauses = np.array(sorted(instant * 1e-12 for instant in events
+                                 if abs((instant * 1e-12 - PAUSE[phase]) / SLOT - round((instant * 1e-12 - PAUSE[phase]) / SLOT)) < 1e-6))
+        edges = crossings(t, wave[clock], vdd / 2, rising=True)
+        outputs = np.concatenate([crossings(t, wave[f"v(q_{name})"], vdd / 2) for name in SLICERS if name.endswith(phase)])
+        if pauses.size == 0:
+            continue
+        if edges.size < 2:
+            raise DacError(f"the {phase} clock does not toggle in the settled run")
+        for pause in pauses:
+            if np.any((edges >= pause) & (edges < pause + SETUP_GUARD)):
+                raise DacError(f"a {phase} clock edge follows the input change at {pause * 1e9:.2f} ns too closely")
+            if np.any((outputs > pause - READ_GUARD) & (outputs <= pause)):
+                raise DacError(f"a {phase} decision is still moving at its read at {pause * 1e9:.2f} ns")
+
+
+def crossings(t, y, level, rising=None):
+    above = y > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - y[index]) / (y[index + 1] - y[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def read_wave(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DacError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        rows = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError:
+        raise DacError(f"{path} is garbled") from None
+    if len(lines) < 3 or rows.ndim != 2 or rows.shape[1] != len(lines[0]) or not np.all(np.isfinite(rows)):
+        raise DacError(f"{path} is garbled")
+    return {name.lower(): rows[:, index] for index, name in enumerate(lines[0])}
+
+
+def tabulate(header, netlists, workdir, extras=None, usage=None):
     """Both DAC tables of every slicer; usage, a dict, receives the CPU seconds of the runs."""
     if isinstance(netlists, (str, Path)):
         netlists = [netlists]
@@ -450,69 +615,62 @@ def tabulate(header, netlists, workdir, jobs=1, extras=None, usage=None):
 
     # REF DIFFERENCES
     log, seconds = run_deck(workdir, "dac_sweep", sweep_text(header, netlists, vdd))
-    ref, _, _, _ = parse_log(log)
+    ref = parse_log(log)[0]
     if sorted(ref) != list(range(CODES)):
         raise DacError("ref differences missing for some codes")
     diffs = {name: [ref[code][index] for code in range(CODES)] for index, name in enumerate(SLICERS)}
 
-    # BISECTIONS
+    # SEARCHES
     # A search that ends at an end of its bracket is run again with its bracket moved past that
-    # end. Only those rounds are rerun, and the other slicers of a round keep their first bracket.
+    # end, in a settled run of its own. The first run also gives the bench's early reading and
+    # the decision delay.
     first = first_brackets(diffs)
-    measured = {"seconds": seconds, "delay": None, "power": None, "decks": 0}
+    measured = {"seconds": seconds, "delay": None, "power": None, "decks": 0, "early": None, "diff": {}}
 
     def search(pending):
-        rounds = [pair for pair in ROUNDS if any(key[0] == pair for key in pending)]
-        count = max(1, min(jobs, len(rounds)))
-        shares = [rounds[index::count] for index in range(count)]
-        label = "dac" if measured["decks"] == 0 else f"dac_move{measured['decks']}_"
+        label = "dac" if measured["decks"] == 0 else f"dac_move{measured['decks']}"
+        opening = measured["decks"] == 0 and extras is not None
         measured["decks"] += 1
-        texts = []
-        for share in shares:
-            brackets = {pair: {name: pending.get((pair, name), first[pair][name]) for name in SLICERS} for pair in share}
-            texts.append(deck_text(header, netlists, vdd, share, brackets,
-                                   delay=extras is not None and (ZERO, ZERO) in share))
-        with ThreadPoolExecutor(max_workers=count) as pool:
-            runs = list(pool.map(lambda item: run_deck(workdir, f"{label}{item[0]}", item[1]), enumerate(texts)))
-        measured["seconds"] += sum(cpu for _, cpu in runs)
-        results = {}
-        for log, _ in runs:
-            _, bisected, delay, power = parse_log(log)
-            measured["delay"] = delay if delay is not None else measured["delay"]
-            measured["power"] = power if power is not None else measured["power"]
-            for pair, values in bisected.items():
-                for index, name in enumerate(SLICERS):
-                    if (pair, name) in pending:
-                        results[(pair, name)] = values[index]
-        if set(results) != set(pending):
+        early = None
+        if opening:
+            early = (*EARLY, {name: first[(name, EARLY[0] if group_of(name) == "err" else EARLY[1])] for name in SLICERS})
+        text = deck_text(header, netlists, vdd, pending, diffs, early=early, delay=opening)
+        log, cpu = run_deck(workdir, label, text)
+        measured["seconds"] += cpu
+        _, bisected, found, delay, power = parse_log(log)
+        check_timing(read_wave(Path(workdir) / label / "settled.txt"), pending, diffs, vdd)
+        if opening:
+            if EARLY not in bisected or delay is None or power is None:
+                raise DacError("the first run gave no early reading, delay or power")
+            measured.update(early=dict(zip(SLICERS, bisected[EARLY])), delay=delay, power=power)
+        if set(found) != set(pending):
             raise DacError("bisections missing for some codes")
-        return results
+        measured["diff"].update({key: values[4] for key, values in found.items()})
+        return {key: values[:4] for key, values in found.items()}
 
-    everything = {(pair, name): first[pair][name] for pair in ROUNDS for name in SLICERS}
-    thresholds, moves = settle(search(everything), search)
-    seconds, delay, power = measured["seconds"], measured["delay"], measured["power"]
+    thresholds, moves = settle(search(first), search)
     tables = {}
     found = {}
     for name in SLICERS:
-        group = 0 if name.startswith("err") else 1
-        found[name] = {pair[group]: thresholds[(pair, name)] for pair in ROUNDS}
+        found[name] = {code: thresholds[(name, code)] for code in searched_codes(name)}
         table = interpolate(diffs[name], list(found[name]), list(found[name].values()))
         check_monotonic(table, name)
         tables[name] = [float(value) for value in table]
     if usage is not None:
-        usage["seconds"] = seconds
+        usage["seconds"] = measured["seconds"]
     if extras is not None:
         extras["bisected"] = found
-        extras["delay"] = dict(zip(SLICERS, delay)) if delay else None
-        extras["power"] = power
+        extras["delay"] = dict(zip(SLICERS, measured["delay"]))
+        extras["power"] = measured["power"]
         extras["moves"] = moves
+        extras["early"] = {name: (bisected_threshold(*measured["early"][name]),
+                                  found[name][EARLY[0] if group_of(name) == "err" else EARLY[1]]) for name in SLICERS}
     return tables
 
 
 def main():
     parser = argparse.ArgumentParser(description="slicer DAC tables at the corner in $SIGNOFF_HEADER")
-    parser.add_argument("--jobs", type=int, default=1)
-    args = parser.parse_args()
+    parser.parse_args()
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         print(f"dac: {', '.join(missing)} not set", file=sys.stderr)
@@ -527,7 +685,7 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/dac")).resolve()
     extras = {}
     try:
-        tables = tabulate(os.environ["SIGNOFF_HEADER"], netlist, workdir, jobs=args.jobs, extras=extras)
+        tables = tabulate(os.environ["SIGNOFF_HEADER"], netlist, workdir, extras=extras)
     except DacError as error:
         print(f"dac: {error}", file=sys.stderr)
         return 1
@@ -550,6 +708,14 @@ def main():
         print(f"data_delay_ps = {max(extras['delay']['trim_ev'], extras['delay']['trim_od']) * 1e12:.1f}")
     if extras["power"] is not None:
         print(f"slicer_power_mw = {extras['power'] * 1e3:.3f}")
+
+    # EARLY AND SETTLED READINGS
+    print(f"# thresholds (mV) at error code {EARLY[0]} and trim code {EARLY[1]}: read early, 2.5 and 3 ns "
+          "after a fresh operating point, and settled")
+    for name in SLICERS:
+        early, settled = extras["early"][name]
+        print(f"{name}_early_mv = {early * 1e3:.2f}")
+        print(f"{name}_settled_mv = {settled * 1e3:.2f}")
     return 0
 
 

@@ -148,10 +148,112 @@ def test_settle_raises_on_a_missing_result():
 def test_first_decks_keep_their_brackets():
     diffs = {name: list((CODES - 32) * 0.0114) for name in dac.SLICERS}
     first = dac.first_brackets(diffs)
-    lines = dac.bisection_lines(63, 63, first[(63, 63)], 1.8)
+    events, _, _ = dac.plan(first, diffs, 1.8)
+    lines = [line for block in events.values() for line in block]
     low, high = dac.bracket(diffs["err_ev"][63])
     assert f"let low_err_ev = {low:.6f}" in lines
     assert f"let high_err_ev = {high:.6f}" in lines
+
+
+# SETTLED SEARCHES
+
+def ramp_diffs(err_step=0.015, trim_step=0.0008):
+    return {name: list((CODES - 32) * (err_step if name.startswith("err") else trim_step)) for name in dac.SLICERS}
+
+
+def test_every_code_searched_on_both_phases():
+    first = dac.first_brackets(ramp_diffs())
+    assert {code for name, code in first if name == "err_od"} == set(dac.ERR_CODES)
+    assert {code for name, code in first if name == "trim_ev"} == set(dac.TRIM_CODES)
+    # the data DAC is searched on both sides of its upper carries
+    assert {15, 16, 31, 32, 47, 48} <= set(dac.TRIM_CODES)
+
+
+def test_settle_time_known_answer():
+    # 120 mV of ref difference settled to 0.1 mV takes ln(1200) time constants
+    assert dac.settle_time("err", 0.120) == pytest.approx(4e-9 * np.log(1200))
+    assert dac.settle_time("err", -0.120) == dac.settle_time("err", 0.120)
+    assert dac.settle_time("trim", 0.120) == pytest.approx(1e-9 * np.log(1200))
+    assert dac.settle_time("err", 0.0) == 0.0
+
+
+def test_plan_places_steps_at_each_phase_pause():
+    diffs = ramp_diffs()
+    searches = {("err_ev", 32): (-0.015, 0.015), ("err_ev", 40): (0.1, 0.3), ("trim_od", 0): (-0.04, 0.0)}
+    events, start, last = dac.plan(searches, diffs, 1.8)
+    assert start == {"err": 32, "trim": 0}
+    instants = sorted(events)
+
+    # first search starts after the first settle, one step a clock period on the even pause
+    first = round(dac.FIRST_SETTLE * 1e12)
+    assert first + 500 in instants and first + 500 + 8000 in instants
+    # the odd slicer's steps fall half a period later
+    assert first + 1000 in instants and first + 1000 + 8000 in instants
+
+    # the code change waits for the error refs before the second search
+    done = first + 8000 + 1000
+    assert "alter vcode_err = 40" in events[done]
+    wait = dac.settle_time("err", 8 * 0.015)
+    second = int(np.ceil((done * 1e-12 + wait) / dac.SLOT - 1e-6)) * 1000 + 500
+    assert "let low_err_ev = 0.100000" in events[second]
+    assert not any("low_err_ev" in line for instant in instants if done < instant < second for line in events[instant])
+    assert last == pytest.approx((second + 8000 + 500) * 1e-12)
+
+
+def test_plan_reads_before_it_moves_the_input():
+    diffs = ramp_diffs()
+    events, _, _ = dac.plan({("trim_ev", 63): (0.0, 0.05)}, diffs, 1.8)
+    steps = [events[instant] for instant in sorted(events)]
+    assert len(steps) == dac.STEPS + 1
+    middle = steps[3]
+    assert middle.index("if v(q_trim_ev)[last] > 0.9") < middle.index("let test_trim_ev = (low_trim_ev + high_trim_ev)/2")
+    assert any(line.startswith('echo "search trim_ev 63') for line in steps[-1])
+    assert not any(line.startswith("alter") for line in steps[-1])
+
+
+def clocked_wave(clock_phase, output_after, stop=60e-9, dt=5e-12):
+    # clk rises at clock_phase into each ns and clkb half a period later; q changes output_after an edge
+    t = np.arange(0.0, stop, dt)
+    phase = (t - clock_phase) % 1e-9
+    wave = {"time": t, "v(clk)": np.where(phase < 0.5e-9, 1.8, 0.0), "v(clkb)": np.where(phase >= 0.5e-9, 1.8, 0.0)}
+    for name in dac.SLICERS:
+        shift = 0.0 if name.endswith("ev") else 0.5e-9
+        flips = ((t - clock_phase - shift - output_after) % 2e-9) < 1e-9
+        wave[f"v(q_{name})"] = np.where(flips, 1.8, 0.0)
+    return wave
+
+
+def test_timing_check_passes_a_clock_between_the_pauses():
+    diffs = ramp_diffs()
+    searches = {("err_ev", 32): (-0.015, 0.015), ("trim_od", 32): (-0.015, 0.015)}
+    dac.check_timing(clocked_wave(0.7e-9, 0.3e-9), searches, diffs, 1.8)
+
+
+def test_timing_check_fails_an_edge_just_after_an_input_change():
+    diffs = ramp_diffs()
+    searches = {("err_ev", 32): (-0.015, 0.015)}
+    with pytest.raises(DacError, match="follows the input change"):
+        dac.check_timing(clocked_wave(0.52e-9, 0.3e-9), searches, diffs, 1.8)
+
+
+def test_timing_check_fails_a_late_decision():
+    diffs = ramp_diffs()
+    searches = {("trim_od", 32): (-0.015, 0.015)}
+    with pytest.raises(DacError, match="still moving"):
+        dac.check_timing(clocked_wave(0.7e-9, 0.78e-9), searches, diffs, 1.8)
+
+
+def test_search_lines_parse_and_garbled_ones_fail():
+    text = "search err_ev 40 0.26119 0.262106 0.129314 0.363760 0.120956\nsearch trim_od 0 -0.1295 -0.1290 -0.1644 -0.0468 -0.0546\ndone\n"
+    _, _, found, _, _ = dac.parse_log(text)
+    assert found[("err_ev", 40)] == pytest.approx([0.26119, 0.262106, 0.129314, 0.363760, 0.120956])
+    assert found[("trim_od", 0)][0] == pytest.approx(-0.1295)
+    for bad in ("search err_ev 40 0.26119 0.262106 0.129314 0.363760\ndone\n",
+                "search err_xx 40 0.26119 0.262106 0.129314 0.363760 0.1\ndone\n",
+                "search err_ev 40 0.26119 nan 0.129314 0.363760 0.1\ndone\n",
+                "search err_ev 40 0.26119 0.262106 0.129314 0.363760 0.1\n"):
+        with pytest.raises(DacError):
+            dac.parse_log(bad)
 
 
 # FIGURES
@@ -181,11 +283,11 @@ def test_figures_take_the_largest_step():
 # LOGS
 
 def test_sweep_log_reads_every_code():
-    ref, bisected, delay, power = dac.parse_log((CASES / "dac_sweep_good.txt").read_text())
+    ref, bisected, searches, delay, power = dac.parse_log((CASES / "dac_sweep_good.txt").read_text())
     assert sorted(ref) == list(range(64))
     assert ref[63][0] == pytest.approx(31 * 0.0114)
     assert ref[0][2] == pytest.approx(-32 * 0.0014)
-    assert bisected == {} and delay is None and power is None
+    assert bisected == {} and searches == {} and delay is None and power is None
 
 
 def test_garbled_or_truncated_log_fails():
@@ -221,7 +323,7 @@ echo "done"
 
 def test_run_deck_returns_its_log_and_cpu(tmp_path):
     log, seconds = dac.run_deck(tmp_path, "divider", DIVIDER)
-    ref, _, _, _ = dac.parse_log(log)
+    ref = dac.parse_log(log)[0]
     assert ref[0] == pytest.approx([0.9] * 4)
     assert 0.0 <= seconds < 10.0
     assert (tmp_path / "divider" / "divider.log").read_text() == log
