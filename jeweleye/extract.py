@@ -31,13 +31,21 @@ SWEEP_BOOST = {"long": range(2, 6), "short": range(0, 3)}
 
 # PULSE RUNS
 LAUNCH = 1e-9
-PULSE_STOP = {"long": 20e-9, "short": 13e-9}  # the long trace alone delays the pulse by about 9.1 ns
+# The long trace alone delays the pulse by about 9.1 ns. Each run ends about 0.5 ns after the
+# window it keeps (peaks near 10.9 and 3.4 ns at tt), and a late peak fails the window.
+PULSE_STOP = {"long": 19.5e-9, "short": 12e-9}
 PULSE_DT = 5e-12
 PULSE_BEFORE = 1.5e-9  # window kept ahead of the peak
 PULSE_AFTER = 8e-9  # and after it, 16 UI of tail
 # A 15 ps limit kept the long channel's pulses within 0.55 mV of 10 ps at tt in 67 % of the time,
 # but moved the short channel's faster pulse at boost 2 by 2.0 mV.
 PULSE_MAX_STEP = {"long": 15e-12, "short": 10e-12}
+
+# The pulse decks hold every slicer clock low, so the slicers' output latches and buffers never
+# move and sit behind the precharged outputs, away from the CTLE's load. The decks leave them out.
+HELD_LATCH = ("xmsp", "xmsn", "xmrp", "xmrn", "xmls", "xmlr", "xmkp1", "xmkn1", "xmkp2", "xmkn2",
+              "xmqp", "xmqn", "xmqbp", "xmqbn")
+SLICER_CELLS = ("slicer_data", "slicer_err")
 
 # SMALL-SIGNAL AND LIMITING RUNS
 AC_SWEEP = "dec 20 1e6 2e10"
@@ -507,10 +515,42 @@ def overdrive_points():
     return points
 
 
+def held_slicers(text):
+    """The slicer cells without their output latch and buffers, named {cell}_held."""
+    cells = []
+    for cell in SLICER_CELLS:
+        found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not found:
+            raise ExtractError(f"no .subckt {cell} in the cell netlist")
+        lines = elements(found.group(0))
+        header, body = lines[0].split(), lines[1:-1]
+        kept = [line for line in body if line.split()[0].lower() not in HELD_LATCH]
+        if len(body) - len(kept) != len(HELD_LATCH):
+            raise ExtractError(f"{cell} no longer holds the output latch the pulse decks leave out")
+        cells += [deck.wrap([".subckt", f"{cell}_held"] + header[2:])] + kept + [f".ends {cell}_held"]
+    return "\n".join(cells) + "\n"
+
+
+def held_part(part):
+    """The front part with each slicer swapped for its held copy, its outputs and their wires on vss."""
+    lines = []
+    for line in elements(part):
+        words = line.split()
+        if words[-1].lower() in SLICER_CELLS:
+            words[4:6] = [words[-2], words[-2]]  # q and qb, no longer driven
+            words[-1] = f"{words[-1]}_held"
+        lines.append(words)
+    used = {word.lower() for words in lines if words[0][0].lower() not in "cr." for word in words[1:]}
+    used |= {word.lower() for word in lines[0][2:]}
+    kept = [words for words in lines if words[0][0].lower() not in "cr" or all(node.lower() in used for node in words[1:3])]
+    return "\n".join(deck.wrap(words) for words in kept) + "\n"
+
+
 def pulse_deck(setup, channel, boosts, with_ac):
     """Pulse responses of one channel at each boost code; the short deck also carries the ac and limiting runs."""
     held = ("clk_e", "clkb_e", "clk_d", "clkb_d")
     part, ports = lane_part(setup.rx_lane.read_text(), FRONT_END, "extract_front", extra=held)
+    part = held_slicers(setup.netlist.read_text()) + held_part(part)
     stop = PULSE_STOP[channel]
     drive = deck.symbol_points([1.0, 0.0], [LAUNCH, LAUNCH + UI])
     lines = [f"jeweleye extraction, front end through the {channel} channel at {setup.corner}",
@@ -799,7 +839,7 @@ def dac_tables(setup):
     """Thresholds of both DACs at every code, referred to the slicer input."""
     from jeweleye import dac
     usage = {}
-    found = dac.tabulate(setup.header, [setup.netlist], setup.workdir / "dac", jobs=1, usage=usage)
+    found = dac.tabulate(setup.header, [setup.netlist], setup.workdir / "dac", usage=usage)
     tables = {name: numbers([float(x) for x in found[name]], f"dac.{name}", CODES)
               for name in ("err_ev", "err_od", "trim_ev", "trim_od")}
     return {"tables": tables, "seconds": usage["seconds"]}

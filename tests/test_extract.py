@@ -231,6 +231,49 @@ def test_lane_part_of_a_missing_instance_fails():
         extract.lane_part(WIRING.replace("rx_lane", "other"), ["xa"], "part")
 
 
+def slicer_cell(name, extra=""):
+    latch = "\n".join(f"{device} a b c vss nfet w=1 l=0.15" for device in extract.HELD_LATCH)
+    return (f".subckt {name} in_p in_n clk q qb t0 vbn vdd vss\nXMtail tail clk vss vss nfet w=6 l=0.15\n"
+            f"XMinp dn in_p tail vss nfet w=5\n+ l=0.25\n{latch}\n{extra}.ends {name}\n")
+
+
+def test_held_slicers_drop_only_the_output_latch():
+    text = extract.held_slicers(slicer_cell("slicer_data") + slicer_cell("slicer_err"))
+    assert ".subckt slicer_data_held in_p in_n clk q qb t0 vbn vdd vss" in text
+    assert ".ends slicer_err_held" in text
+    assert "XMinp dn in_p tail vss nfet w=5 l=0.25" in text
+    assert not any(device in text.lower() for device in ("xmls ", "xmkp1 ", "xmqbn "))
+    assert text.count("XMtail") == 2
+
+
+def test_held_slicers_fail_on_a_changed_slicer():
+    with pytest.raises(ExtractError, match="slicer_err"):
+        extract.held_slicers(slicer_cell("slicer_data"))
+    renamed = slicer_cell("slicer_err").replace("xmkp1 ", "xmkeep ")
+    assert renamed != slicer_cell("slicer_err")
+    with pytest.raises(ExtractError, match="output latch"):
+        extract.held_slicers(slicer_cell("slicer_data") + renamed)
+
+
+FRONT = """.subckt part ctle_p ctle_n clk_d vbn vdd vss
+xctle ctle_p ctle_n vbn vdd vss ctle
+xdata_ev ctle_p ctle_n clk_d d_ev dq_ev t0 vbn
++ vdd vss slicer_data
+cw_ctle_p ctle_p vss 24f
+cw_d_ev d_ev vss 8f
+cw_clk_d clk_d vss 20f
+.ends part
+"""
+
+
+def test_held_part_moves_outputs_to_vss_and_drops_their_wires():
+    text = extract.held_part(FRONT)
+    assert "xdata_ev ctle_p ctle_n clk_d vss vss t0 vbn vdd vss slicer_data_held" in text.replace("\n+", "")
+    assert "cw_d_ev" not in text and "d_ev" not in text and "dq_ev" not in text
+    assert "cw_ctle_p ctle_p vss 24f" in text and "cw_clk_d clk_d vss 20f" in text
+    assert "xctle ctle_p ctle_n vbn vdd vss ctle" in text
+
+
 def test_read_ac(tmp_path):
     path = tmp_path / "ac.txt"
     path.write_text(" frequency gain gain\n 1e6 1.0 -0.01\n 1e9 4.0 -2.0\n")
