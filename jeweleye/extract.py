@@ -84,10 +84,15 @@ SWEEP_SPAN = 600e-12  # instants searched either side of clk, past the delay lin
 SWEEP_TOLERANCE = 5e-12  # widest interval of consistent delays that counts as found
 SWEEP_MAX_STEP = 20e-12
 DUTY_FROM = 12e-9
+# At delay code 0 every switch of the delay lines' load banks is open, and the MOS capacitors
+# behind them only follow their switches' leakage. The sweep deck leaves them out. Its clk_d and
+# clk_e edges moved by 0.001 ps.
+DELAY_BANKS = ("ckdelay_bank", "ckdelay_bank_upper", "ckdelay_bank_last")
+DELAY_CELLS = DELAY_BANKS + ("ckdelay_path", "ckdelay")
 
-# No deck here uses KLU. With it the sweep deck stopped at its first step at tt (time step too
-# small), and the long pulse deck aborted on exit at ss_hot, both with the static-threshold slicers.
-# The sweep and pulse decks take the lane's abstol and vntol.
+# The sweep deck uses KLU and the others do not. KLU once stopped the sweep deck at its first step
+# at tt (time step too small), before the decks took the lane's abstol and vntol, and the long
+# pulse deck aborted on exit at ss_hot with it.
 SPICEINIT = deck.SPICEINIT
 TOLERANCES = f"abstol={deck.LANE_SETTINGS.abstol:g} vntol={deck.LANE_SETTINGS.vntol:g}"
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf", "ckdelay")
@@ -546,6 +551,38 @@ def held_part(part):
     return "\n".join(deck.wrap(words) for words in kept) + "\n"
 
 
+def held_delay_lines(text):
+    """The delay line and its parts without the MOS capacitors of its load banks, named {cell}_held."""
+    cells = []
+    for cell in DELAY_CELLS:
+        found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not found:
+            raise ExtractError(f"no .subckt {cell} in the cell netlist")
+        lines = elements(found.group(0))
+        body = [line.split() for line in lines[1:-1]]
+        kept = [words for words in body if not (cell in DELAY_BANKS and words[0].lower().startswith("xmc"))]
+        if cell in DELAY_BANKS and (len(kept) * 2 != len(body) or not kept):
+            raise ExtractError(f"{cell} no longer pairs each switch with one MOS capacitor")
+        for words in kept:
+            if words[0][0].lower() == "x" and words[-1].lower() in DELAY_CELLS:
+                words[-1] = f"{words[-1]}_held"
+        header = lines[0].split()
+        cells += [deck.wrap([".subckt", f"{cell}_held"] + header[2:])] + [" ".join(words) for words in kept]
+        cells.append(f".ends {cell}_held")
+    return "\n".join(cells) + "\n"
+
+
+def swap_cells(part, cells):
+    """The part with every instance of the named cells swapped for its held copy."""
+    lines = []
+    for line in elements(part):
+        words = line.split()
+        if words[0][0].lower() == "x" and words[-1].lower() in cells:
+            words[-1] = f"{words[-1]}_held"
+        lines.append(deck.wrap(words))
+    return "\n".join(lines) + "\n"
+
+
 def pulse_deck(setup, channel, boosts, with_ac):
     """Pulse responses of one channel at each boost code; the short deck also carries the ac and limiting runs."""
     held = ("clk_e", "clkb_e", "clk_d", "clkb_d")
@@ -614,6 +651,7 @@ def sweep_instants(clk_phase, clkb_phase, offsets=SWEEP_OFFSETS):
 
 def sweep_deck(setup, boost, clk_phase, clkb_phase, offsets=SWEEP_OFFSETS):
     part, ports = lane_part(setup.rx_lane.read_text(), CLOCKED, "extract_clocked")
+    part = held_delay_lines(setup.netlist.read_text()) + swap_cells(part, ("ckdelay",))
     rises, falls = sweep_instants(clk_phase, clkb_phase, offsets)
     events = sorted([(SWEEP_HOLD, -1.0)] + [(t, 1.0) for t in rises] + [(t, -1.0) for t in falls])
     points = deck.symbol_points([s for _, s in events], [t for t, _ in events])
@@ -631,7 +669,7 @@ def sweep_deck(setup, boost, clk_phase, clkb_phase, offsets=SWEEP_OFFSETS):
               "", "* Gear and a 1 Gohm shunt, as in the lane, because the idle pi units leave floating nodes.",
               "* With the default abstol and vntol the run crept through its first 0.2 ns in 0.1 ps steps",
               "* of 24 Newton iterations each, which cost 650 of its 790 CPU s at tt.",
-              f".option method=gear rshunt=1e9 reltol=1e-3 {TOLERANCES}",
+              f".option method=gear rshunt=1e9 reltol=1e-3 {TOLERANCES}", ".options klu",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(xfe.ctle_p) v(xfe.ctle_n) v(xfe.clk) v(xfe.clkb) v(xfe.clk_d) v(xfe.clkb_d) v(xfe.clk_e) v(xfe.clkb_e)",
               "save v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",

@@ -255,6 +255,44 @@ def test_held_slicers_fail_on_a_changed_slicer():
         extract.held_slicers(slicer_cell("slicer_data") + renamed)
 
 
+def delay_cells(bank_extra=""):
+    bank = (".subckt {name} n e1 e2 vss\nXMs1 n e1 m1 vss nfet w=0.42\nXMc1 vss m1 vss vss nfet w=0.42\n"
+            "XMs2 n e2 m2 vss nfet w=0.84\nXMc2 vss m2 vss vss nfet w=0.84\n{extra}.ends {name}\n")
+    banks = "".join(bank.format(name=name, extra=bank_extra if name == "ckdelay_bank" else "")
+                    for name in extract.DELAY_BANKS)
+    path = (".subckt ckdelay_path in out e1 e2 vdd vss\nX1 in n1 vdd vss ckdelay_inv\nXb1 n1 e1 e2 vss ckdelay_bank\n"
+            "Xb3 n1 e1 e2 vss ckdelay_bank_upper\nXb4 n1 e1 e2 vss ckdelay_bank_last\nXMop out n1 vdd vdd pfet w=6.6\n"
+            ".ends ckdelay_path\n")
+    top = (".subckt ckdelay clk clkb clk_d clkb_d d1 d2 vdd vss\nXf1 d1 e1 vdd vss ckdelay_inv\n"
+           "Xp clkb clk_d e1 e2 vdd vss ckdelay_path\n.ends ckdelay\n")
+    return banks + path + top
+
+
+def test_held_delay_lines_drop_only_the_bank_capacitors():
+    text = extract.held_delay_lines(delay_cells())
+    assert "XMc" not in text
+    assert text.count("XMs1 n e1 m1 vss nfet w=0.42") == 3
+    assert ".subckt ckdelay_held clk clkb clk_d clkb_d d1 d2 vdd vss" in text
+    assert "Xb1 n1 e1 e2 vss ckdelay_bank_held" in text and "Xb4 n1 e1 e2 vss ckdelay_bank_last_held" in text
+    assert "Xp clkb clk_d e1 e2 vdd vss ckdelay_path_held" in text
+    # cells outside the line keep their names
+    assert "X1 in n1 vdd vss ckdelay_inv\n" in text and "XMop out n1 vdd vdd pfet w=6.6" in text
+
+
+def test_held_delay_lines_fail_on_a_changed_bank():
+    with pytest.raises(ExtractError, match="ckdelay_bank"):
+        extract.held_delay_lines(delay_cells(bank_extra="XMs3 n e2 m3 vss nfet w=1.68\n"))
+    with pytest.raises(ExtractError, match="ckdelay_path"):
+        extract.held_delay_lines(delay_cells().replace(".subckt ckdelay_path", ".subckt other_path"))
+
+
+def test_swap_cells_renames_only_the_named_instances():
+    part = ".subckt part clk clkb\nxckdelay clk clkb a b c d vdd vss ckdelay\nxckbuf p n clk clkb vdd vss ckbuf\n.ends part\n"
+    text = extract.swap_cells(part, ("ckdelay",))
+    assert "xckdelay clk clkb a b c d vdd vss ckdelay_held" in text
+    assert "xckbuf p n clk clkb vdd vss ckbuf\n" in text
+
+
 FRONT = """.subckt part ctle_p ctle_n clk_d vbn vdd vss
 xctle ctle_p ctle_n vbn vdd vss ctle
 xdata_ev ctle_p ctle_n clk_d d_ev dq_ev t0 vbn
