@@ -39,6 +39,7 @@ TRAN_STEP = 20e-12
 TRAN_STOP = 3.02e-9
 DELAY_OVERDRIVE = 0.005
 DELAY_STOP = 4.02e-9
+DELAY_SETTLE = 44e-9
 
 # SETTLED READING
 # The refs settle over 3 to 9 ns after the operating point, because the pairs' charge moves them
@@ -253,8 +254,9 @@ def bisection_lines(err, trim, brackets, vdd):
 
 
 def delay_lines(vdd):
-    # The test offsets hold the settled code-32 thresholds. The swing sources toggle the inputs
-    # by the overdrive every cycle, changing while the clock is low.
+    # The test offsets hold the settled code-32 thresholds, so the run settles before its edges
+    # are timed, as the searches do. The swing sources toggle the inputs by the overdrive every
+    # cycle, changing while the clock is low, and the wait is a whole number of their periods.
     lines = ["* DECISION DELAY AT CODE 32", set_code(ZERO, ZERO)]
     for name in SLICERS:
         lines.append(f"let test_{name} = zero_{name}")
@@ -262,14 +264,15 @@ def delay_lines(vdd):
     for name in SLICERS:
         start = 0.45e-9 if name.endswith("ev") else 0.95e-9
         lines.append(f"alter @vswing_{name}[pulse] = [ {-DELAY_OVERDRIVE} {DELAY_OVERDRIVE} {start:g} 20p 20p 980p 2n ]")
-    lines.append(f"tran {TRAN_STEP:g} {DELAY_STOP:g}")
+    stop = DELAY_SETTLE + DELAY_STOP
+    lines.append(f"tran {TRAN_STEP:g} {stop:g}")
     for name in SLICERS:
         clock = "clk" if name.endswith("ev") else "clkb"
-        after = 2.6e-9 if name.endswith("ev") else 3.1e-9
+        after = DELAY_SETTLE + (2.6e-9 if name.endswith("ev") else 3.1e-9)
         lines.append(f"meas tran edge_{name} when v({clock})={vdd / 2} rise=1 td={after:g}")
         lines.append(f"meas tran out_{name} when v(q_{name})={vdd / 2} cross=1 td={after:g}")
         lines.append(f"let delay_{name} = out_{name} - edge_{name}")
-    lines.append(f"meas tran supply avg i(vdd_slicer) from={DELAY_STOP - 2.02e-9:g} to={DELAY_STOP - 0.02e-9:g}")
+    lines.append(f"meas tran supply avg i(vdd_slicer) from={stop - 2.02e-9:g} to={stop - 0.02e-9:g}")
     lines.append("let power = -supply*" + f"{vdd}")
     values = " ".join(f"$&delay_{name}" for name in SLICERS)
     lines.append(f'echo "delay {values}"')
