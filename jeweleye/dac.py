@@ -44,10 +44,11 @@ DELAY_SETTLE = 44e-9
 # SETTLED READING
 # The refs settle over 3 to 9 ns after the operating point, because the pairs' charge moves them
 # away from their .op values, so every search runs in one transient after a first settle. A code
-# change then waits for the group's ref difference to settle from its step, and a step of the
-# bisection takes one clock cycle of each phase, with each input changed and read while its
-# clock is low.
-SLOT = 1e-9
+# change then waits for the group's ref difference to settle from its step. Each input is changed
+# and read while its clock is low, and a step of the bisection lasts two clock cycles and reads
+# the second decision. The first decision after a change read the error slicer's threshold 46 mV
+# high at code 56 at ff_cold, on the even phase only.
+SLOT = 2e-9
 PAUSE = {"ev": 0.5e-9, "od": 1.0e-9}
 FIRST_SETTLE = 45e-9
 SETTLE_TAU = {"err": 4e-9, "trim": 1e-9}  # ref difference, above the 3 ns seen at tt

@@ -183,21 +183,25 @@ def test_plan_places_steps_at_each_phase_pause():
     events, start, last = dac.plan(searches, diffs, 1.8)
     assert start == {"err": 32, "trim": 0}
     instants = sorted(events)
+    slot = round(dac.SLOT * 1e12)
+    steps = dac.STEPS * slot
 
-    # first search starts after the first settle, one step a clock period on the even pause
-    first = round(dac.FIRST_SETTLE * 1e12)
-    assert first + 500 in instants and first + 500 + 8000 in instants
-    # the odd slicer's steps fall half a period later
-    assert first + 1000 in instants and first + 1000 + 8000 in instants
+    # the first search starts on the first slot after the first settle, one step a slot
+    first = int(np.ceil(dac.FIRST_SETTLE / dac.SLOT - 1e-6)) * slot
+    assert first >= round(dac.FIRST_SETTLE * 1e12)
+    assert first + 500 in instants and first + 500 + steps in instants
+    assert first + 500 + slot // 2 not in instants
+    # the odd slicer's steps fall half a clock period later
+    assert first + 1000 in instants and first + 1000 + steps in instants
 
     # the code change waits for the error refs before the second search
-    done = first + 8000 + 1000
+    done = first + steps + 1000
     assert "alter vcode_err = 40" in events[done]
     wait = dac.settle_time("err", 8 * 0.015)
-    second = int(np.ceil((done * 1e-12 + wait) / dac.SLOT - 1e-6)) * 1000 + 500
+    second = int(np.ceil((done * 1e-12 + wait) / dac.SLOT - 1e-6)) * slot + 500
     assert "let low_err_ev = 0.100000" in events[second]
     assert not any("low_err_ev" in line for instant in instants if done < instant < second for line in events[instant])
-    assert last == pytest.approx((second + 8000 + 500) * 1e-12)
+    assert last == pytest.approx((second + steps + 500) * 1e-12)
 
 
 def test_plan_reads_before_it_moves_the_input():
