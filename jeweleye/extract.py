@@ -90,9 +90,9 @@ DUTY_FROM = 12e-9
 DELAY_BANKS = ("ckdelay_bank", "ckdelay_bank_upper", "ckdelay_bank_last")
 DELAY_CELLS = DELAY_BANKS + ("ckdelay_path", "ckdelay")
 
-# The sweep deck uses KLU and the others do not. KLU once stopped the sweep deck at its first step
-# at tt (time step too small), before the decks took the lane's abstol and vntol, and the long
-# pulse deck aborted on exit at ss_hot with it.
+# No deck here uses KLU. With it the sweep deck stopped at its first step (time step too small)
+# at tt and ss_hot, and the long pulse deck aborted on exit at ss_hot, both with the
+# static-threshold slicers. The sweep and pulse decks take the lane's abstol and vntol.
 SPICEINIT = deck.SPICEINIT
 TOLERANCES = f"abstol={deck.LANE_SETTINGS.abstol:g} vntol={deck.LANE_SETTINGS.vntol:g}"
 CELLS = ("pad_esd", "term", "bias", "ctle", "slicer_data", "slicer_err", "pi", "ckbuf", "ckdelay")
@@ -669,7 +669,7 @@ def sweep_deck(setup, boost, clk_phase, clkb_phase, offsets=SWEEP_OFFSETS):
               "", "* Gear and a 1 Gohm shunt, as in the lane, because the idle pi units leave floating nodes.",
               "* With the default abstol and vntol the run crept through its first 0.2 ns in 0.1 ps steps",
               "* of 24 Newton iterations each, which cost 650 of its 790 CPU s at tt.",
-              f".option method=gear rshunt=1e9 reltol=1e-3 {TOLERANCES}", ".options klu",
+              f".option method=gear rshunt=1e9 reltol=1e-3 {TOLERANCES}",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(xfe.ctle_p) v(xfe.ctle_n) v(xfe.clk) v(xfe.clkb) v(xfe.clk_d) v(xfe.clkb_d) v(xfe.clk_e) v(xfe.clkb_e)",
               "save v(xfe.d_ev) v(xfe.d_od) v(xfe.e_ev) v(xfe.e_od)",
