@@ -687,9 +687,9 @@ def main():
             print(f"dac: cell netlist lacks {', '.join(absent)}", file=sys.stderr)
             return 1
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/dac")).resolve()
-    extras = {}
+    extras, usage = {}, {}
     try:
-        tables = tabulate(os.environ["SIGNOFF_HEADER"], netlist, workdir, extras=extras)
+        tables = tabulate(os.environ["SIGNOFF_HEADER"], netlist, workdir, extras=extras, usage=usage)
     except DacError as error:
         print(f"dac: {error}", file=sys.stderr)
         return 1
@@ -712,6 +712,7 @@ def main():
         print(f"data_delay_ps = {max(extras['delay']['trim_ev'], extras['delay']['trim_od']) * 1e12:.1f}")
     if extras["power"] is not None:
         print(f"slicer_power_mw = {extras['power'] * 1e3:.3f}")
+    print(f"dac_cpu_seconds = {usage['seconds']:.1f}")
 
     # EARLY AND SETTLED READINGS
     print(f"# thresholds (mV) at error code {EARLY[0]} and trim code {EARLY[1]}: read early, 2.5 and 3 ns "
