@@ -385,7 +385,12 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - The DAC tables are read before the threshold refs settle (tau 3 to 9 ns).
      - dac rows, trims and model tables off by up to about 7 mV
      - Tables read after 5 tau or from the periodic state, carries bisected.
-     - Not built (pending ``dac_settle``).
+     - Built. Every bisection runs in one transient after a 45 ns settle, waits for the refs after
+       each code change and reads the second decision after each step. The data DAC is bisected
+       on both sides of its carries into codes 16, 32 and 48. Read early, the thresholds lay up to
+       57 mV (error DAC, code 56) and 31 mV (data DAC, code 0) from the settled ones, which the
+       dac bench prints side by side. Every dac row stays met at tt, ss_hot and ff_cold (dac
+       bench, schematic; largest trim step 6.21 mV at ss_hot, 5.07 before).
    * - DR43
      - The data-clock delay meets its step and range rows by hundredths, with no wire loads on its
        internal nets and no supply term.

@@ -439,6 +439,45 @@ changed. Figures are from the schematic unless an entry says otherwise.
   stepping at almost every point. The ref differences now come from one slicer of each kind with
   clk held low (13 s at tt), because without mismatch every slicer of a kind has the same DAC.
 
+- **DAC tables read before the refs settled.** The tables bisected each code from a fresh
+  operating point and read the decision 2.5 and 3 ns after it. The pairs' charge moves the refs
+  away from their .op values, and they settle with about 3.3 ns for the error DAC's ref difference
+  (a step from code 32 to 40 at tt) and about 9 ns for the common mode of both DACs. Read early,
+  the error thresholds at code 56 lay up to 57 mV and the data thresholds at trim code 0 up to
+  31 mV from their settled values (table below).
+
+  Every bisection now runs in one transient. Both groups of slicers wait 45 ns after the
+  operating point, and a code change waits 4 ns times the natural log of the ref-difference step
+  over 0.1 mV (25 to 31 ns for the error DAC). Each step changes a slicer's input while its clock
+  is low and reads the second decision after it, two clock cycles later. With one cycle a step
+  the first decision after a change read the even error slicer 46 mV high at code 56 at ff_cold
+  (666.84 mV against 618.63 mV on the odd phase), while two cycles a step and a bisection from
+  fresh operating points, each read 44 ns after its own, agree within one step of the search
+  (620.92 and 618.63 mV, data slicers -106.88 and -106.45 mV). The run checks on its own waveforms
+  that no clock edge comes within 50 ps after an input change and no output moves within 50 ps
+  before a read. The data DAC is now bisected on both sides of its carries into codes 16, 32 and
+  48 (codes 0, 15, 16, 31, 32, 47, 48, 56 and 63), the error DAC at its six codes as before. The
+  dac bench prints the early and settled thresholds at error code 56 and trim code 0, and times
+  its decisions 44 ns into their run.
+
+  dac bench at each corner (`signoff sim signoff/jeweleye.toml dac --corner X`, schematic). The
+  rows before are from the old code run on the same corner files; early and settled are ev and od.
+
+  | corner | dac_err_low (mV) | dac_err_top (mV) | dac_trim_reach_neg (mV) | dac_trim_reach_pos (mV) | dac_trim_step (mV) | error code 56, early / settled (mV) | trim code 0, early / settled (mV) | bench CPU s after |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 0.06 to 1.00 | 1001.65 to 1043.40 | 106.31 to 128.81 | 104.78 to 125.42 | 3.49 to 4.36 | 813.68, 816.19 / 841.32, 841.32 | -104.93, -105.39 / -128.81, -128.81 | 136.5 |
+  | ss_hot | 4.39 to 2.85 | 1080.81 to 1111.30 | 136.80 to 168.02 | 133.33 to 162.90 | 5.07 to 6.21 | 923.53, 920.86 / 958.16, 947.51 | -137.76, -137.76 / -168.50, -168.02 | 126.0 |
+  | ff_cold | 3.60 to 4.63 | 786.29 to 818.69 | 89.71 to 109.46 | 88.39 to 107.68 | 3.12 to 4.79 | 600.26, 680.62 / 625.52, 623.22 | -86.27, -86.27 / -110.32, -109.46 | 145.0 |
+
+  Every row stays met. The settled thresholds are larger in magnitude at every corner, and the
+  largest trim step grew with them (6.21 mV at ss_hot against 8 allowed). The decision delays of
+  the bench moved by up to 10 ps (475.9 to 465.9 ps for the error slicers at ss_hot), because they
+  are now timed around the settled code-32 threshold after the same settle. The thresholds also
+  follow what the other group of slicers reads. At ff_cold the table run, with the data slicers at
+  trim code 63 while the error slicers searched code 56, read 625.52 and 623.22 mV there, 4.6 mV
+  above the run that held the data slicers at trim code 0. The early readings were not
+  consistent between phases either: 600.26 and 680.62 mV at ff_cold.
+
 - **DAC bench stops at ff_rc_high and fs_cold_high (open).** At these crossed corners (fast
   nfets at 0 C with high res) the dac bench exits with its threshold at the end of the bracket, so
   its rows get no value. The bracket spans 1.8 to 2.9 times the ref difference, and the top error
@@ -1209,3 +1248,49 @@ changed. Figures are from the schematic unless an entry says otherwise.
 
   With `.ci/run` mended, the same CI on a clean clone of acc6b0b passed in 3165 s of wall time
   (rows 1952 s, faults 1207 s) and 14,666 CPU s (user 14,559 s, system 107 s), against 9,500 CPU s.
+
+- **Front end: slicer output latches left out of the pulse decks.** The pulse decks hold every
+  slicer clock low, so each slicer's output latch and buffers (14 of its 59 devices) never move
+  and sit behind outputs precharged to vdd. The decks now take copies of the two slicer cells
+  without them, with q and qb on vss and their wires dropped. Each pulse run also stops 0.5 ns
+  after the window it keeps (19.5 and 12 ns instead of 20 and 13 ns), and a later peak fails the
+  window instead of passing. Both decks alone on the same corner files (schematic, a scratch
+  script calling `front_end`, one core shared with other runs), before and after:
+
+  | corner | CPU s before | CPU s after | worst pulse sample | main, pre and post cursors | zero of h1 | ac gain, relative | limiting swing (mV) |
+  |---|---|---|---|---|---|---|---|
+  | tt | 43.6 | 35.4 | 0.35 mV | within 0.07, 0.02 and 0.06 mV | within 0.10 ps | 1.8e-6 | 631.37, 631.35 |
+  | ss_hot | 35.2 | 25.8 | 0.27 mV | within 0.12, 0.07 and 0.03 mV | within 0.07 ps | 1.3e-6 | 700.82, 700.82 |
+  | ff_cold | 38.4 | 29.4 | 0.13 mV | within 0.03, 0.00 and 0.01 mV | within 0.05 ps | 2.2e-6 | 555.89, 555.89 |
+
+  The worst sample is the largest difference at any point of the seven pulses' windows. The long
+  channel's pulse at boost 4 gave a main cursor of 286.70 and 286.69 mV at tt, 382.41 and
+  382.44 mV at ss_hot and 216.02 mV both times at ff_cold. We did not take these cuts:
+  - One transient for the four long-channel pulses, with the boost code changed between them,
+    would skip three of the four 9 ns flights down the trace, but the long pulse still holds
+    1.3 mV 8 ns after its peak at tt, so each window would carry its neighbour's tail.
+  - The ac runs cost about 0.5 CPU s a code. Only code 2 is never read by the model, and only while
+    the transient pulses keep their codes, so all 16 stay. Fewer frequency points would move every
+    ac pulse the model builds.
+  - KLU was not tried in the pulse decks, where it once corrupted the long deck's heap at ss_hot.
+
+- **Decision sweep: bank capacitors of the delay lines left out, KLU dropped.** The sweep times
+  the data slicers at delay code 0, where every switch of the delay lines' load banks is open.
+  The MOS capacitors behind those switches (88 of the deck's devices, 22 a path) then follow only
+  their switches' leakage, and the sweep deck now takes copies of both delay lines without them.
+  The sweep deck alone on the same corner files (schematic, a scratch script calling
+  `decision_sweep` with the same aim before and after, one core shared with other runs), before
+  and after:
+
+SWEEP_TABLE
+
+  With KLU added the deck stopped at its first step at tt and ss_hot (time step too small) with
+  the capacitors left out, although with them it had run at tt (104.7 CPU s, decisions unchanged,
+  cal within 0.012 mV). A solver that fails on a small change of the circuit is no cut, so the
+  deck keeps the default solver. In the DAC deck KLU failed gmin and source stepping at the
+  operating point and fell back to a transient operating point; we stopped it after 280 CPU s.
+
+- **DAC tables: the settled reading costs more (open).** The tables now settle before they are
+  read (see "Slicers"). The error DAC's six codes take 45 ns of first settle, five code changes of
+  25 to 31 ns and six searches of 17 ns, about 290 ns in one transient against 48 runs of 3 ns from
+  their own operating points before. DAC_CPU
