@@ -310,9 +310,9 @@ def plan(searches, diffs, vdd):
         ready, done, previous = FIRST_SETTLE, None, None
         for code in codes:
             if previous is not None:
-                step = max(abs(diffs[name][code] - diffs[name][previous]) for name in names)
-                ready = done + settle_time(group, step)
-                # the inputs wait near their thresholds, so the bisection starts from the state it ends in
+                moved = max(abs(diffs[name][code] - diffs[name][previous]) for name in names)
+                ready = done + settle_time(group, moved)
+                # inputs wait at their brackets' centres while the refs settle
                 lines = [f"alter vcode_{group} = {code}"]
                 for name in names:
                     if (name, code) in searches:

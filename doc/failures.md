@@ -451,9 +451,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   over 0.1 mV (25 to 31 ns for the error DAC). Each step changes a slicer's input while its clock
   is low and reads the second decision after it, two clock cycles later. With one cycle a step
   the first decision after a change read the even error slicer 46 mV high at code 56 at ff_cold
-  (666.84 mV against 618.63 mV on the odd phase), while two cycles a step and a bisection from
-  fresh operating points, each read 44 ns after its own, agree within one step of the search
-  (620.92 and 618.63 mV, data slicers -106.88 and -106.45 mV). The run checks on its own waveforms
+  (666.84 mV against 618.63 mV on the odd phase, data slicers held at trim code 0). Two cycles a
+  step gave 620.92 and 618.63 mV there and -106.88 mV for the data slicers, and a bisection from
+  fresh operating points, each read 44 ns after its own, gave the same error thresholds and
+  -106.45 mV. The run checks on its own waveforms
   that no clock edge comes within 50 ps after an input change and no output moves within 50 ps
   before a read. The data DAC is now bisected on both sides of its carries into codes 16, 32 and
   48 (codes 0, 15, 16, 31, 32, 47, 48, 56 and 63), the error DAC at its six codes as before. The
@@ -475,7 +476,9 @@ changed. Figures are from the schematic unless an entry says otherwise.
   are now timed around the settled code-32 threshold after the same settle. The thresholds also
   follow what the other group of slicers reads. At ff_cold the table run, with the data slicers at
   trim code 63 while the error slicers searched code 56, read 625.52 and 623.22 mV there, 4.6 mV
-  above the run that held the data slicers at trim code 0. The early readings were not
+  above the runs that held the data slicers at trim code 0. At tt the bisection from fresh
+  operating points read 836.29 mV at error code 56 and -126.98 mV at trim code 0 on both phases,
+  and the table run 841.32 and -128.81 mV. The early readings were not
   consistent between phases either: 600.26 and 680.62 mV at ff_cold.
 
 - **DAC bench stops at ff_rc_high and fs_cold_high (open).** At these crossed corners (fast
@@ -1282,7 +1285,18 @@ changed. Figures are from the schematic unless an entry says otherwise.
   `decision_sweep` with the same aim before and after, one core shared with other runs), before
   and after:
 
-SWEEP_TABLE
+  | corner | CPU s before | CPU s after | data slicers ev, od (ps) | error slicers ev, od (ps) | sweep clock delay ev, od (ps) | cal ev, od (mV) | duty (%) |
+  |---|---|---|---|---|---|---|---|
+  | tt | 122.6 | 103.4 | 301.375, 299.125 both | 281.375, 281.250 both | 267.254, 267.364 and 267.254, 267.365 | 0.4132, 0.4287 both | 49.9740, 49.9739 |
+  | ss_hot | 127.4 | 82.2 | 400.875, 401.000 both | 383.500, 383.500 both | 348.732, 348.796 and 348.730, 348.793 | 0.7023, 0.6708 both | 49.8242 both |
+  | ff_cold | 162.9 | 124.3 | 233.125, 233.625 both | 220.625, 218.250 both | 209.160, 209.319 and 209.160, 209.318 | 0.3505, 0.3442 both | 50.2023, 50.2005 |
+
+  The decision delays are those of the 2.5 ps sweep, and every spread stayed as it was, so the
+  sweep's own distances to its fine sweep are unchanged. The aims at ss_hot and ff_cold (1228 and
+  834 ps from ck0, clkb 502.9 ps later) were taken from the sweep's recorded clk edges and clock
+  delays, not from an interpolator run. The same deck before the cut took 191 CPU s inside the model
+  bench at tt, beside the model part's other runs on one shared core, so CPU figures from
+  different loads do not compare.
 
   With KLU added the deck stopped at its first step at tt and ss_hot (time step too small) with
   the capacitors left out, although with them it had run at tt (104.7 CPU s, decisions unchanged,
