@@ -310,8 +310,8 @@ def plan(searches, diffs, vdd):
         ready, done, previous = FIRST_SETTLE, None, None
         for code in codes:
             if previous is not None:
-                moved = max(abs(diffs[name][code] - diffs[name][previous]) for name in names)
-                ready = done + settle_time(group, moved)
+                shift = max(abs(diffs[name][code] - diffs[name][previous]) for name in names)
+                ready = done + settle_time(group, shift)
                 # inputs wait at their brackets' centres while the refs settle
                 lines = [f"alter vcode_{group} = {code}"]
                 for name in names:
