@@ -1294,9 +1294,9 @@ changed. Figures are from the schematic unless an entry says otherwise.
   The decision delays are those of the 2.5 ps sweep, and every spread stayed as it was, so the
   sweep's own distances to its fine sweep are unchanged. The aims at ss_hot and ff_cold (1228 and
   834 ps from ck0, clkb 502.9 ps later) were taken from the sweep's recorded clk edges and clock
-  delays, not from an interpolator run. The same deck before the cut took 191 CPU s inside the model
-  bench at tt, beside the model part's other runs on one shared core, so CPU figures from
-  different loads do not compare.
+  delays, not from an interpolator run. A second run of the old deck at tt took 141.3 CPU s, so one
+  figure can move by 15 % with the machine's load, and inside the model bench at tt, beside the
+  model part's other runs on one shared core, it took 191 CPU s.
 
   With KLU added the deck stopped at its first step at tt and ss_hot (time step too small) with
   the capacitors left out, although with them it had run at tt (104.7 CPU s, decisions unchanged,
@@ -1307,4 +1307,19 @@ changed. Figures are from the schematic unless an entry says otherwise.
 - **DAC tables: the settled reading costs more (open).** The tables now settle before they are
   read (see "Slicers"). The error DAC's six codes take 45 ns of first settle, five code changes of
   25 to 31 ns and six searches of 17 ns, about 290 ns in one transient against 48 runs of 3 ns from
-  their own operating points before. DAC_CPU
+  their own operating points before. The old tables alone took 92.1 CPU s at tt
+  in a scratch run. The dac bench, which adds an early bisection and its decision timing, took
+  136.5, 126.0 and 145.0 CPU s at tt, ss_hot and ff_cold, against about 240 CPU s in all that the
+  architecture gives the dac, ctle and input benches together. Other settings were not tried on
+  the settled run.
+
+  In the model bench at tt (`signoff sim signoff/jeweleye.toml model --corner tt`, schematic,
+  every run of this work on one core shared with other runs) the three parts took 98.9, 191.2 and
+  138.9 CPU s before (front end, sweep, DAC tables, 429 in all) and 32.2, 156.6 and 135.3 CPU s
+  after (324 in all), against the 200 we aimed at. The interpolator and delay runs, which did not
+  change, took 616 and 434 CPU s in the two runs, so the machine's load moved every figure. The
+  rows stayed met: timing_margin_long 0.2391 to 0.2509 UI, timing_margin_short 0.2937 to
+  0.2934 UI, dlev_span 370.3 to 412.0 mV (top threshold 1001.7 to 1043.4 mV), cdr_lock 256 words
+  both times, and the delay rows unchanged. The lock code of the long mode moved from 2 to 67 and
+  its trained delay code from 15 to 16, with the settled trim and dlev tables. ss_hot and ff_cold
+  were not run through the model bench, and the lane bench was not run.
