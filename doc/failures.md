@@ -1302,7 +1302,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   the capacitors left out, although with them it had run at tt (104.7 CPU s, decisions unchanged,
   cal within 0.012 mV). A solver that fails on a small change of the circuit is no cut, so the
   deck keeps the default solver. In the DAC deck KLU failed gmin and source stepping at the
-  operating point and fell back to a transient operating point; we stopped it after 280 CPU s.
+  operating point and fell back to a transient operating point, and we stopped it after 280 CPU s.
 
 - **DAC tables: the settled reading costs more (open).** The tables now settle before they are
   read (see "Slicers"). The error DAC's six codes take 45 ns of first settle, five code changes of
