@@ -85,8 +85,8 @@ SWEEP_TOLERANCE = 5e-12  # widest interval of consistent delays that counts as f
 SWEEP_MAX_STEP = 20e-12
 DUTY_FROM = 12e-9
 # At delay code 0 every switch of the delay lines' load banks is open, and the MOS capacitors
-# behind them only follow their switches' leakage. The sweep deck leaves them out. Its clk_d and
-# clk_e edges moved by 0.001 ps.
+# behind them only follow their switches' leakage. The sweep deck, which holds code 0, leaves them
+# out. Its clock delays moved by 0.003 ps at most and its decisions not at all.
 DELAY_BANKS = ("ckdelay_bank", "ckdelay_bank_upper", "ckdelay_bank_last")
 DELAY_CELLS = DELAY_BANKS + ("ckdelay_path", "ckdelay")
 
@@ -520,14 +520,19 @@ def overdrive_points():
     return points
 
 
+def cell_lines(text, cell):
+    """Element lines of one subcircuit of the cell netlist, .subckt and .ends included."""
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise ExtractError(f"no .subckt {cell} in the cell netlist")
+    return elements(found.group(0))
+
+
 def held_slicers(text):
     """The slicer cells without their output latch and buffers, named {cell}_held."""
     cells = []
     for cell in SLICER_CELLS:
-        found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise ExtractError(f"no .subckt {cell} in the cell netlist")
-        lines = elements(found.group(0))
+        lines = cell_lines(text, cell)
         header, body = lines[0].split(), lines[1:-1]
         kept = [line for line in body if line.split()[0].lower() not in HELD_LATCH]
         if len(body) - len(kept) != len(HELD_LATCH):
@@ -555,10 +560,7 @@ def held_delay_lines(text):
     """The delay line and its parts without the MOS capacitors of its load banks, named {cell}_held."""
     cells = []
     for cell in DELAY_CELLS:
-        found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise ExtractError(f"no .subckt {cell} in the cell netlist")
-        lines = elements(found.group(0))
+        lines = cell_lines(text, cell)
         body = [line.split() for line in lines[1:-1]]
         kept = [words for words in body if not (cell in DELAY_BANKS and words[0].lower().startswith("xmc"))]
         if cell in DELAY_BANKS and (len(kept) * 2 != len(body) or not kept):
