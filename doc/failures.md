@@ -1321,5 +1321,8 @@ changed. Figures are from the schematic unless an entry says otherwise.
   rows stayed met: timing_margin_long 0.2391 to 0.2509 UI, timing_margin_short 0.2937 to
   0.2934 UI, dlev_span 370.3 to 412.0 mV (top threshold 1001.7 to 1043.4 mV), cdr_lock 256 words
   both times, and the delay rows unchanged. The lock code of the long mode moved from 2 to 67 and
-  its trained delay code from 15 to 16, with the settled trim and dlev tables. ss_hot and ff_cold
-  were not run through the model bench, and the lane bench was not run.
+  its trained delay code from 15 to 16, with the settled trim and dlev tables. In one model bench
+  run at ss_hot after the changes the three parts took 69.7, 123.1 and 216.3 CPU s, the DAC tables
+  beside the interpolator run on the same core, and every row was met (timing_margin_long
+  0.2015 UI, timing_margin_short 0.255 UI, dlev_span 410.5 mV, cdr_lock 960 words, the delay rows
+  as before). ff_cold was not run through the model bench, and the lane bench was not run.
