@@ -231,6 +231,87 @@ def test_lane_part_of_a_missing_instance_fails():
         extract.lane_part(WIRING.replace("rx_lane", "other"), ["xa"], "part")
 
 
+def slicer_cell(name, extra=""):
+    latch = "\n".join(f"{device} a b c vss nfet w=1 l=0.15" for device in extract.HELD_LATCH)
+    return (f".subckt {name} in_p in_n clk q qb t0 vbn vdd vss\nXMtail tail clk vss vss nfet w=6 l=0.15\n"
+            f"XMinp dn in_p tail vss nfet w=5\n+ l=0.25\n{latch}\n{extra}.ends {name}\n")
+
+
+def test_held_slicers_drop_only_the_output_latch():
+    text = extract.held_slicers(slicer_cell("slicer_data") + slicer_cell("slicer_err"))
+    assert ".subckt slicer_data_held in_p in_n clk q qb t0 vbn vdd vss" in text
+    assert ".ends slicer_err_held" in text
+    assert "XMinp dn in_p tail vss nfet w=5 l=0.25" in text
+    assert not any(device in text.lower() for device in ("xmls ", "xmkp1 ", "xmqbn "))
+    assert text.count("XMtail") == 2
+
+
+def test_held_slicers_fail_on_a_changed_slicer():
+    with pytest.raises(ExtractError, match="slicer_err"):
+        extract.held_slicers(slicer_cell("slicer_data"))
+    renamed = slicer_cell("slicer_err").replace("xmkp1 ", "xmkeep ")
+    assert renamed != slicer_cell("slicer_err")
+    with pytest.raises(ExtractError, match="output latch"):
+        extract.held_slicers(slicer_cell("slicer_data") + renamed)
+
+
+def delay_cells(bank_extra=""):
+    bank = (".subckt {name} n e1 e2 vss\nXMs1 n e1 m1 vss nfet w=0.42\nXMc1 vss m1 vss vss nfet w=0.42\n"
+            "XMs2 n e2 m2 vss nfet w=0.84\nXMc2 vss m2 vss vss nfet w=0.84\n{extra}.ends {name}\n")
+    banks = "".join(bank.format(name=name, extra=bank_extra if name == "ckdelay_bank" else "")
+                    for name in extract.DELAY_BANKS)
+    path = (".subckt ckdelay_path in out e1 e2 vdd vss\nX1 in n1 vdd vss ckdelay_inv\nXb1 n1 e1 e2 vss ckdelay_bank\n"
+            "Xb3 n1 e1 e2 vss ckdelay_bank_upper\nXb4 n1 e1 e2 vss ckdelay_bank_last\nXMop out n1 vdd vdd pfet w=6.6\n"
+            ".ends ckdelay_path\n")
+    top = (".subckt ckdelay clk clkb clk_d clkb_d d1 d2 vdd vss\nXf1 d1 e1 vdd vss ckdelay_inv\n"
+           "Xp clkb clk_d e1 e2 vdd vss ckdelay_path\n.ends ckdelay\n")
+    return banks + path + top
+
+
+def test_held_delay_lines_drop_only_the_bank_capacitors():
+    text = extract.held_delay_lines(delay_cells())
+    assert "XMc" not in text
+    assert text.count("XMs1 n e1 m1 vss nfet w=0.42") == 3
+    assert ".subckt ckdelay_held clk clkb clk_d clkb_d d1 d2 vdd vss" in text
+    assert "Xb1 n1 e1 e2 vss ckdelay_bank_held" in text and "Xb4 n1 e1 e2 vss ckdelay_bank_last_held" in text
+    assert "Xp clkb clk_d e1 e2 vdd vss ckdelay_path_held" in text
+    # cells outside the line keep their names
+    assert "X1 in n1 vdd vss ckdelay_inv\n" in text and "XMop out n1 vdd vdd pfet w=6.6" in text
+
+
+def test_held_delay_lines_fail_on_a_changed_bank():
+    with pytest.raises(ExtractError, match="ckdelay_bank"):
+        extract.held_delay_lines(delay_cells(bank_extra="XMs3 n e2 m3 vss nfet w=1.68\n"))
+    with pytest.raises(ExtractError, match="ckdelay_path"):
+        extract.held_delay_lines(delay_cells().replace(".subckt ckdelay_path", ".subckt other_path"))
+
+
+def test_swap_cells_renames_only_the_named_instances():
+    part = ".subckt part clk clkb\nxckdelay clk clkb a b c d vdd vss ckdelay\nxckbuf p n clk clkb vdd vss ckbuf\n.ends part\n"
+    text = extract.swap_cells(part, ("ckdelay",))
+    assert "xckdelay clk clkb a b c d vdd vss ckdelay_held" in text
+    assert "xckbuf p n clk clkb vdd vss ckbuf\n" in text
+
+
+FRONT = """.subckt part ctle_p ctle_n clk_d vbn vdd vss
+xctle ctle_p ctle_n vbn vdd vss ctle
+xdata_ev ctle_p ctle_n clk_d d_ev dq_ev t0 vbn
++ vdd vss slicer_data
+cw_ctle_p ctle_p vss 24f
+cw_d_ev d_ev vss 8f
+cw_clk_d clk_d vss 20f
+.ends part
+"""
+
+
+def test_held_part_moves_outputs_to_vss_and_drops_their_wires():
+    text = extract.held_part(FRONT)
+    assert "xdata_ev ctle_p ctle_n clk_d vss vss t0 vbn vdd vss slicer_data_held" in text.replace("\n+", "")
+    assert "cw_d_ev" not in text and "d_ev" not in text and "dq_ev" not in text
+    assert "cw_ctle_p ctle_p vss 24f" in text and "cw_clk_d clk_d vss 20f" in text
+    assert "xctle ctle_p ctle_n vbn vdd vss ctle" in text
+
+
 def test_read_ac(tmp_path):
     path = tmp_path / "ac.txt"
     path.write_text(" frequency gain gain\n 1e6 1.0 -0.01\n 1e9 4.0 -2.0\n")
