@@ -601,17 +601,20 @@ class VerilatorLoops:
     Icarus. Its build costs about 25 CPU s, so it pays only for the model bench's seven loops."""
 
     def __init__(self, folder):
-        from jeweleye import logic_run
-
-        folder = Path(folder) / "verilator"
-        folder.mkdir(parents=True, exist_ok=True)
-        self.server = logic_run.Server(logic_run.build(folder, "verilator"), folder)
+        self.folder = Path(folder) / "verilator"
+        self.server = None
 
     def run(self, config, words, writes, stop_after_lock):
+        from jeweleye import logic_run
+
+        if self.server is None:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.server = logic_run.Server(logic_run.build(self.folder, "verilator"), self.folder)
         return self.server.run(config, words, writes, stop_after_lock)
 
     def close(self):
-        self.server.close()
+        if self.server is not None:
+            self.server.close()
 
 
 def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
