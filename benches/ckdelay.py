@@ -8,7 +8,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jeweleye import pi_phase  # noqa: E402
-from jeweleye.deck import bench_header  # noqa: E402
 from jeweleye.ckdelay import CELLS, DelayError, delay_run, figures  # noqa: E402
 
 
@@ -31,7 +30,6 @@ def main():
 
     # The delay run places its edges where the INL run put them, so that run comes first.
     try:
-        args.header = bench_header(args.header, netlists, args.out)
         inl = pi_phase.inl_run(args.header, netlists, Path(args.out) / "inl", jobs=1)
         found = delay_run(args.header, netlists, Path(args.out) / "delay", inl)
         table = {"ev": found["data_clock_delay_ev"], "od": found["data_clock_delay_od"],

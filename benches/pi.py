@@ -9,7 +9,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from jeweleye.deck import bench_header  # noqa: E402
 from jeweleye.pi_phase import CELLS, PERIOD, PhaseError, inl_run  # noqa: E402
 
 
@@ -32,7 +31,7 @@ def main():
         netlists = [ROOT / f"circuits/{cell}.sp" for cell in CELLS]
 
     try:
-        found = inl_run(bench_header(args.header, netlists, args.out), netlists, args.out, jobs=args.jobs)
+        found = inl_run(args.header, netlists, args.out, jobs=args.jobs)
     except PhaseError as error:
         fail(str(error))
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jeweleye.deck import SPICEINIT, bench_header
+from jeweleye.deck import SPICEINIT
 
 CODES = 64
 ZERO = 32
@@ -689,8 +689,7 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/dac")).resolve()
     extras, usage = {}, {}
     try:
-        header = bench_header(os.environ["SIGNOFF_HEADER"], [netlist], workdir)
-        tables = tabulate(header, netlist, workdir, extras=extras, usage=usage)
+        tables = tabulate(os.environ["SIGNOFF_HEADER"], netlist, workdir, extras=extras, usage=usage)
     except DacError as error:
         print(f"dac: {error}", file=sys.stderr)
         return 1

@@ -1004,8 +1004,7 @@ def main(argv=None):
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
             if not os.environ.get(name):
                 raise ExtractError(f"{name} not set")
-        header = deck.bench_header(os.environ["SIGNOFF_HEADER"], [os.environ["SIGNOFF_NETLIST"]], os.environ["SIGNOFF_DIR"])
-        data, seconds, extra = run(header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+        data, seconds, extra = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
                                     channels={"long": args.long, "short": args.short},
                                     boosts={"long": args.sweep_long, "short": args.sweep_short},
                                     mode_boost={"long": args.boost_long, "short": args.boost_short}, lane=args.lane)

@@ -15,7 +15,6 @@ import numpy as np
 from jeweleye import channel, jitter, measure, stateye
 from jeweleye.jitter import JitterError
 from jeweleye.constants import CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, UI
-from jeweleye.deck import bench_header
 from jeweleye.logic_run import TRAINING
 from jeweleye.plant import DELAY_CODES
 from jeweleye.stateye import EyeError, Pulse
@@ -524,8 +523,7 @@ def measure_corner(workdir):
 
     folder = workdir / "extract"
     folder.mkdir(exist_ok=True)
-    header = bench_header(os.environ["SIGNOFF_HEADER"], [os.environ["SIGNOFF_NETLIST"]], workdir)
-    data, seconds, extra = extract.run(header, os.environ["SIGNOFF_NETLIST"], folder)
+    data, seconds, extra = extract.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
     return data, seconds, extra["delay_line"]
 
 
