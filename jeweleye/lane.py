@@ -15,8 +15,8 @@ import numpy as np
 
 from jeweleye import acquire, measure
 from jeweleye.constants import BOOST_LONG, CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, TRIM_ZERO, UI
-from jeweleye.deck import (FIRST_SETTINGS, LANE_SETTINGS, SPICEINIT, DeckError, Settings, bench_header, pwl,
-                           required_file, symbol_points, wrap)
+from jeweleye.deck import (FIRST_SETTINGS, LANE_SETTINGS, SPICEINIT, DeckError, Settings, pwl, required_file,
+                           symbol_points, wrap)
 from jeweleye.measure import (DECISION_HOLD, MeasureError, ck0_edge, clock_edges, decisions, phase_from_ck0,
                               wrap_phase)
 
@@ -79,7 +79,6 @@ def environment(args):
     ports = tuple(subckt_line(rx_lane.read_text(), "rx_lane").split())
     pi_pins = sum(1 for port in ports if re.fullmatch(r"c\d+", port))
     rtl = [required_file(Path(path) if Path(path).is_absolute() else ROOT / path, "RTL source") for path in args.rtl]
-    header = bench_header(header, [netlist, rx_lane], workdir)
     return Setup(header=header.resolve(), netlist=netlist.resolve(), workdir=workdir,
                  corner=os.environ.get("SIGNOFF_CORNER", "unnamed"), vdd=float(vdd_text),
                  channel=required_file(ROOT / args.channel, "channel model").resolve(),
