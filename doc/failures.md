@@ -1608,21 +1608,20 @@ changed. Figures are from the schematic unless an entry says otherwise.
     saves only 16 transistors and would tie the stand-in to the deck's one decision, so it was not
     kept.
 
-- **Transistor lane over its 800 CPU s (open).** We made two cuts and proved them on the
+- **Transistor lane over its 800 CPU s (open).** We tried two cuts, kept one, and proved them on the
   transistor decks of the CI run of acc6b0b (codes, cells and header of each corner, schematic),
   rerun alone from a scratch script through the lane's own deck writer, one ngspice at a time on
   the shared machine.
 
-  - The lane runs on a copy of the corner header, written in its run folder, whose models_fet.spice
-    holds only the families and bins that the cells, rx_lane and the DAC fixture's loads can select
-    (31, 11, 12 and 1 bins of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt, the other
-    18 families dropped). Sizes written with subcircuit parameters (the pi's unit weights) are
-    worked out, and a family with a size that cannot be is kept whole. The model, extract, dac,
-    ckdelay and pi benches take the same copy. At tt the whole lane's waveform file came out byte
-    for byte the same as the CI run's, so every figure is the same to the last digit, and so did
-    the front-end deck of the lane's model part (pulse_long_4.txt). ngspice's expansion and parsing
-    went from 35.6 and 18.7 s to 20.0 and 10.1 s, and the run from 1053 to 938 CPU s, with the
-    same 20,825 time points and 79,660 iterations.
+  - A copy of the corner header whose models_fet.spice held only the families and bins that the
+    cells, rx_lane and the DAC fixture's loads can select (31, 11, 12 and 1 bins of nfet_01v8,
+    pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt, the other 18 families dropped) gave, at tt, a lane
+    waveform file byte for byte the same as the CI run's, and cut ngspice's expansion and parsing
+    from 35.6 and 18.7 s to 20.0 and 10.1 s. It was taken out again before it reached CI: in the
+    model bench at ff_cold the short channel's front-end deck crashed ngspice (segmentation fault)
+    on its second transient, after an alter of the boost sources, with the trimmed copy, and ran
+    to its end with the kit's whole file (the same deck run both ways by hand). The crash was not
+    traced, so no bench takes the copy.
   - The run stops 1 ns after the word clock edge of its last compared word (see "Lane"), so it
     simulates 158.7, 162.8 and 156.6 ns instead of 165.5 ns. Up to that stop the waveforms match
     the CI run's in every saved vector and every sample, but for the two points at the stop
@@ -1645,7 +1644,8 @@ changed. Figures are from the schematic unless an entry says otherwise.
   over a shorter run. The CPU times are not like for like: the CI runs had every core busy and
   spent 9.9 to 10.2 ms of device load an iteration, the runs after 6.9 to 7.3 ms with the machine
   at a load of 7 to 9. The cuts themselves removed 1.7 to 5.4 % of the iterations and about 25 s
-  of set-up, so at the CI run's load the lane would take about 950 to 980 CPU s a corner. Whether
+  of set-up (the trimmed copy's, since taken out), so at the CI run's load the lane would take about
+  950 to 980 CPU s a corner, and some 25 s more without the copy. Whether
   the next CI run meets 800 depends on its load.
 
   A whole lane bench at tt through `signoff sim` on this branch (model part and transistor lane,
