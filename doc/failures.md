@@ -378,6 +378,19 @@ changed. Figures are from the schematic unless an entry says otherwise.
   truncation error, not by the limit. The run's length is set by the setup sweep, whose 116 trials
   must reach the failing lead from ff_cold to ss_hot at code 0, and by the 54 cycles at code 63.
 
+- **Slow decisions timed from each slicer's own threshold (not kept yet).** A rebuilt demux bench
+  bisected each slicer's two thresholds (after a 0 and after a 1, to 0.005 mV) inside its pattern,
+  placed slow levels at +-0.03, +-0.1 and +-1 mV from them at codes 0 and 63, read every decision
+  0.9 ns after its edge, and bisected the flip-flop setup instead of sweeping it. It gave a setup
+  spare of 221.6, 66.2 and 295.8 ps, a least hold of 54.9, -51.5 and 155.3 ps and 24, 14 and 20
+  wrong decisions at tt, ss_hot and ff_cold, and -2.0 ps of setup spare at ss_cold (schematic,
+  demux bench runs at each corner). The slowest decision it timed at ss_hot was a 0 at -0.03 mV,
+  601 ps after its clock, which is the slicer latch's slow 0 (DR40). The wrong decisions were
+  levels within 0.1 mV that repeated the previous decision, so the thresholds moved by more than
+  0.1 mV between the bisection and the pattern, and the negative hold came from an odd error bit
+  at code 63 rising just after a 1 mV 0 decision. Neither was traced, so the rebuilt bench is not
+  in the project yet and the current bench still sets the rows.
+
 ## Logic in the simulator
 
 - **Co-simulation hang.** ngspice spun forever at the first change of a 161-bit output port,
