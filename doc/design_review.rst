@@ -430,7 +430,9 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - The training trace shows pi offsets of -1 as code 127 and leaves out the delay code.
      - the plot cannot be read
      - Signed offset, delay code, dlev and state against words.
-     - Not built (pending ``training_plot``).
+     - ``doc/plot_model.py`` draws the pi code unwrapped over its wrap as steps from the first
+       word, the data-clock delay code, dlev of both phases and the state against words, from
+       the model bench's trace, which now keeps the delay code (``doc/training_tt.png``).
    * - DR48
      - A host moving from PRBS7 to traffic would drop lock and rescan live data if checker errors
        dropped lock.
