@@ -267,11 +267,13 @@ def delay_lines(vdd):
         lines.append(f"alter @vswing_{name}[pulse] = [ {-DELAY_OVERDRIVE} {DELAY_OVERDRIVE} {start:g} 20p 20p 980p 2n ]")
     stop = DELAY_SETTLE + DELAY_STOP
     lines.append(f"tran {TRAN_STEP:g} {stop:g}")
+    # Each edge is looked for from 0.4 ns ahead of where the clock's delay puts it, since that
+    # delay moves with the corner, and each decision from its own edge.
     for name in SLICERS:
         clock = "clk" if name.endswith("ev") else "clkb"
-        after = DELAY_SETTLE + (2.6e-9 if name.endswith("ev") else 3.1e-9)
+        after = DELAY_SETTLE + (2.2e-9 if name.endswith("ev") else 2.7e-9)
         lines.append(f"meas tran edge_{name} when v({clock})={vdd / 2} rise=1 td={after:g}")
-        lines.append(f"meas tran out_{name} when v(q_{name})={vdd / 2} cross=1 td={after:g}")
+        lines.append(f"meas tran out_{name} when v(q_{name})={vdd / 2} cross=1 td=$&edge_{name}")
         lines.append(f"let delay_{name} = out_{name} - edge_{name}")
     lines.append(f"meas tran supply avg i(vdd_slicer) from={stop - 2.02e-9:g} to={stop - 0.02e-9:g}")
     lines.append("let power = -supply*" + f"{vdd}")

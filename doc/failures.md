@@ -378,6 +378,16 @@ changed. Figures are from the schematic unless an entry says otherwise.
   truncation error, not by the limit. The run's length is set by the setup sweep, whose 116 trials
   must reach the failing lead from ff_cold to ss_hot at code 0, and by the 54 cycles at code 63.
 
+- **Benches timed for the old clock buffer.** The clock buffer with its limiter puts clk 0.28 ns
+  behind the pi's input clocks at ff_cold and 0.55 ns at ss_hot, where the class-A buffer took
+  0.36 and 0.59 ns. Two benches had that delay built in. The demux bench's setup sweep, placed
+  from the midway delay, never reached a failing lead at ff_cold (no flop setup found), and the dac
+  bench looked for the decision edge at ff_cold from a few ps after it and failed its measure.
+  demux_gen.py now takes 0.413 ns, midway between the new figures, and the dac bench looks for
+  each edge from 0.4 ns ahead and for each decision from its own edge. The demux bench then gave
+  200.6, 114.9 and 257.0 ps of setup to spare and 139.4, 53.0 and 217.3 ps of hold at tt, ss_hot
+  and ff_cold, and the dac bench met every row at ss_hot and ff_cold (schematic).
+
 - **Slow decisions timed from each slicer's own threshold (not kept yet).** A rebuilt demux bench
   bisected each slicer's two thresholds (after a 0 and after a 1, to 0.005 mV) inside its pattern,
   placed slow levels at +-0.03, +-0.1 and +-1 mV from them at codes 0 and 63, read every decision
