@@ -882,6 +882,9 @@ def dac_tables(setup):
     found = dac.tabulate(setup.header, [setup.netlist], setup.workdir / "dac", usage=usage)
     tables = {name: numbers([float(x) for x in found[name]], f"dac.{name}", CODES)
               for name in ("err_ev", "err_od", "trim_ev", "trim_od")}
+    if usage["close_reads"]:
+        print(f"extract: {usage['close_reads']} DAC bisection reads came within "
+              f"{dac.READ_GUARD * 1e12:.0f} ps of their decision", file=sys.stderr)
     return {"tables": tables, "seconds": usage["seconds"]}
 
 

@@ -240,11 +240,11 @@ def test_timing_check_fails_an_edge_just_after_an_input_change():
         dac.check_timing(clocked_wave(0.52e-9, 0.3e-9), searches, diffs, 1.8)
 
 
-def test_timing_check_fails_a_late_decision():
+def test_timing_check_counts_a_decision_close_to_its_read():
     diffs = ramp_diffs()
     searches = {("trim_od", 32): (-0.015, 0.015)}
-    with pytest.raises(DacError, match="still moving"):
-        dac.check_timing(clocked_wave(0.7e-9, 0.78e-9), searches, diffs, 1.8)
+    assert dac.check_timing(clocked_wave(0.7e-9, 0.3e-9), searches, diffs, 1.8) == 0
+    assert dac.check_timing(clocked_wave(0.7e-9, 0.78e-9), searches, diffs, 1.8) > 0
 
 
 def test_search_lines_parse_and_garbled_ones_fail():
