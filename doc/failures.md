@@ -620,6 +620,17 @@ changed. Figures are from the schematic unless an entry says otherwise.
   and the table run 841.32 and -128.81 mV. The early readings were not
   consistent between phases either: 600.26 and 680.62 mV at ff_cold.
 
+- **Settled DAC run refused a slow decision under the planted fault.** The settled run checked
+  that no decision crossed its threshold within 50 ps before its read, and stopped otherwise. In
+  CI on a clean clone of 61e5c83 the planted fault err_dac_load_length (the error DAC's side
+  resistors drawn at a third of their length) drove a bisection step at ss_hot within a few
+  microvolts of the threshold, whose slow decision crossed just before its read, so the model
+  bench stopped there and signoff could not judge the fault (dlev_span fell to -72.4 and -180.5 mV
+  at tt and ff_cold as it should). Such a read still takes the crossed value, so the run now
+  counts these reads (the dac bench prints close_reads, the model part writes a line to its log)
+  and refuses only a clock edge that follows an input change too closely. None of the unfaulted
+  runs of that CI had such a read, so their tables are unchanged.
+
 - **DAC bench stops at ff_rc_high and fs_cold_high (open).** At these crossed corners (fast
   nfets at 0 C with high res) the dac bench exits with its threshold at the end of the bracket, so
   its rows get no value. The bracket spans 1.8 to 2.9 times the ref difference, and the top error
