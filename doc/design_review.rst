@@ -387,7 +387,10 @@ faults. Each finding below keeps its failing case and the test or run that now c
        from it, every decision checked, late or wrong ones a project row.
      - Not built (pending ``demux_slow_decisions``). The bench's CPU was cut first (285, 247 and
        286 CPU s a corner), and its near-threshold spares do not repeat to 1 ps between decks
-       that differ only in their time steps (pending ``demux_repeatability``).
+       that differ only in their time steps (pending ``demux_repeatability``). A rebuilt bench
+       with each slicer's thresholds bisected in its pattern gave 66.2 ps of setup to spare and
+       -51.5 ps of hold at ss_hot and wrong decisions within 0.1 mV of threshold at every corner,
+       and is not kept until those are traced (Design failures).
    * - DR42
      - The DAC tables are read before the threshold refs settle (tau 3 to 9 ns).
      - dac rows, trims and model tables off by up to about 7 mV
@@ -460,7 +463,11 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - Model part 450 CPU s with the decision sweep cut, layout fault aimed at LVS, 9,500 CPU s
        in all now and 11,500 at release.
      - The model part now runs an INL run and a delay run in place of the stepped run, and a
-       narrower decision sweep. It stays over 450 CPU s a corner (pending ``model_cpu``).
+       narrower decision sweep. The delay run holds the slicers' DACs and the code-0 copy's bank
+       still as stand-ins, the pulse decks leave out the slicers' output latches, the sweep leaves
+       out the delay lines' bank capacitors, and the closed loops run in one Verilator simulator.
+       It stays over 450 CPU s a corner (MODEL_CPU CPU s in the model bench of the CI run of
+       6548f8a, pending ``model_cpu``), in part because the DAC tables are now read settled.
    * - DR52
      - A checker that locks to either polarity hides a swapped pair.
      - the only on-chip sign of a swapped pair lost

@@ -38,54 +38,51 @@ run.
 | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | lane, schematic |
-| bits compared / simulated | at least 254 | 256 / 322 | 256 / 322 | 272 / 322 | lane, schematic |
+| bits compared / simulated | at least 254 | 256 / 305 | 256 / 306 | 256 / 305 | lane, schematic |
 | word bits unlike the error slicers' own decisions | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input (mV) | at least 60 at ss_hot | 449.2 | 562.3 | 337.1 | lane, schematic |
+| eye height at the slicer input (mV) | at least 60 at ss_hot | 449.1 | 565.1 | 338.9 | lane, schematic |
 | eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.876 | 0.855 | 0.871 | lane, schematic |
-| model against lane eye height at the data slicers' phase (%) | at most 20 | 0.83 | 2.13 | 0.88 | lane, model and schematic |
-| mean slicer input over each PRBS7 period against the model (mV) | at most 5 | 1.25 | 1.44 | 1.05 | lane, model and schematic |
+| model against lane eye height at the data slicers' phase (%) | at most 20 | 0.46 | 2.03 | 0.96 | lane, model and schematic |
+| mean slicer input over each PRBS7 period against the model (mV) | at most 5 | 1.24 | 1.43 | 1.06 | lane, model and schematic |
 | latency, pad to word register (UI) | at most 56 | 24.4 | 24.5 | 24.2 | lane, schematic |
-| energy per bit (pJ) | at most 5 (stretch) | 4.75 | 4.31 | 5.11 | lane, schematic |
-| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.006 | 0.024 | 0.021 | lane, schematic |
-| codes found: trims, dlev, pi, trained delay | | 31/31, 40/40, 3, 18 | 31/31, 40/41, 100, 14 | 32/32, 40/40, 29, 7 | lane's model part, model |
-| transistor lane CPU time (CPU s) | 800 (architecture) | 1047 | 999 | 1074 | lane |
-| lane's model part CPU time (CPU s) | 450 (architecture) | 799 | 738 | 866 | lane |
-| data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.4, 4.51 | 287.5, 6.76 | 205.0, 4.00 | model bench's delay run, schematic |
-| data clock behind the error clock at code 0 (ps) | | 13.2 | 16.1 | 10.9 | model bench's delay run, schematic |
-| demux setup to spare, every capture, codes 0 and 63 (ps) | at least 100 | 200.7 | 115.4 | 249.0 | demux bench, schematic |
-| demux least hold, codes 0 and 63 (ps) | at least 0 | 144.6 | 52.1 | 216.8 | demux bench, schematic |
-| error slicer threshold, code 32 / code 63 (mV) | at most 20 / at least 725 | 0.06 / 1002 | 4.39 / 1081 | 3.60 / 786 | dac bench, schematic |
-| data trim reach below / above zero, largest step (mV) | at least 70 each way, step at most 8 | 106 / 105, 3.5 | 137 / 133, 5.1 | 90 / 88, 3.1 | dac bench, schematic |
-| timing margin, long / short channel (UI) | at least 0.15 each | 0.239 / 0.294 | 0.196 / 0.262 | 0.257 / 0.287 | model bench, model |
-| dlev span margin (mV) | at least 0 | 370.3 | 380.0 | 230.4 | model bench, model |
-| lock words, long channel | at most 2000 (stretch) | 256 | 1024 | 896 | model bench, model |
+| energy per bit (pJ) | at most 5 (stretch) | 4.72 | 4.32 | 5.08 | lane, schematic |
+| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.011 | 0.037 | 0.041 | lane, schematic |
+| codes found: trims, dlev, pi, trained delay | | 32/32, 40/40, 1, 15 | 32/32, 40/40, 30, 13 | 32/32, 40/40, 29, 9 | lane's model part, model |
+| transistor lane CPU time (CPU s) | 800 (architecture) | TL_TT | TL_SS | TL_FF | lane |
+| lane's model part CPU time (CPU s) | 450 (architecture) | LM_TT | LM_SS | LM_FF | lane |
+| data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.2, 4.50 | 287.2, 6.77 | 205.1, 4.02 | model bench's delay run, schematic |
+| data clock behind the error clock at code 0 (ps) | | 13.5 | 16.0 | 11.0 | model bench's delay run, schematic |
+| demux setup to spare, every capture, codes 0 and 63 (ps) | at least 100 | 200.6 | 114.9 | 257.0 | demux bench, schematic |
+| demux least hold, codes 0 and 63 (ps) | at least 0 | 139.4 | 53.0 | 217.3 | demux bench, schematic |
+| error slicer threshold, code 32 / code 63 (mV) | at most 20 / at least 725 | 0.76 / 1027 | 2.85 / 1135 | 3.99 / 939 | dac bench, schematic, settled |
+| data trim reach below / above zero, largest step (mV) | at least 70 each way, step at most 8 | 131 / 128, 4.4 | 168 / 162, 6.3 | 115 / 112, 4.7 | dac bench, schematic, settled |
+| timing margin, long / short channel (UI) | at least 0.15 each | 0.253 / 0.303 | 0.228 / 0.299 | 0.263 / 0.293 | model bench, model |
+| dlev span margin (mV) | at least 0 | 396.0 | 434.3 | 383.6 | model bench, model |
+| lock words, long channel | at most 2000 (stretch) | 256 | 768 | 960 | model bench, model |
+| pi INL at clk with the lane's load (ps) | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 | model bench's INL run, schematic |
 
-The CTLE, input and slicer circuits did not change in this step. In the same CI run their rows gave,
-worst over the three corners, 17.04 dB of boost at code 15 (at least 14), -0.41 dB at code 0 (at
-most 3), -20.7 dB of return loss (at most -10) and 9.4 mV of trimmed offset over 20 mismatch
-samples a corner (at most 12), with a raw offset sigma of 15.8 to 17.3 mV.
+In the same CI run the CTLE, input and slicer rows gave, worst over the three corners, CTLE_ROWS.
 
-Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit ec9b284
-(2026-12-21): 532 tests passed, SIGNOFF OPEN with exit 0, in 3333 s of wall time on 8 cores, against the
-35 minutes of the architecture's budget (the rows of the specification took 1990 s of it and the
-three planted faults 1333 s). Its CPU line read 0 s, because `.ci/run` then took bash's `times`
-through a pipeline. With that mended, the same CI on a clean clone of acc6b0b (the figures and
-plots above are from ec9b284, which differs only in `.ci/run` and documents) passed in 3165 s of wall
-time and 14,666 CPU s (user 14,559 s, system 107 s), against 35 minutes and 9,500 CPU s (both listed
-in `signoff/pending`). The lane runs every block of the data path as transistors and the
+Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit 6548f8a
+(2026-12-22): TESTS tests passed, SIGNOFF OPEN with exit 0, in WALL s of wall time on 8 cores and
+CPU CPU s (user USER s, system SYS s), against the architecture's 35 minutes and 9,500 CPU s
+(both listed in `signoff/pending`). The rows of the specification took ROWS s of the wall time and
+the three planted faults FAULTS s. The lane runs every block of the data path as transistors and the
 RTL in Icarus through d_cosim, with the codes that the logic found on its own corner's model,
 delay training included (see "Lane codes"). It compares every bit of the received data and error
 words with the slicers' own decisions, and the demux bench times every capture behind the real
 slicers, clock buffer and both delay lines at delay codes 0 and 63, with one decision in three 1
-to 4 mV from its threshold. Two of the three planted faults were caught in that run: a CTLE
-degeneration resistor at a tenth of its length (ctle_boost_max) and the error DAC's side resistors
-drawn at 22 um instead of 64.8 um (dlev_span). The third, a pi code accumulator that clamps instead
-of wrapping, cannot be judged while the logic bench misses one case without it (train_long_minus200ppm,
-8.6 ps from the eye centre against 7.9), so both stand in `signoff/pending`. The pi bench
-(`make pi`) was not run; its INL figures in `signoff/pending` come from the model bench's INL run.
+to 4 mV from its threshold. Two of the three planted faults were caught: a CTLE degeneration
+resistor at a tenth of its length (ctle_boost_max) and a pi code accumulator that clamps instead of
+wrapping (logic_bench). The third, the error DAC's side resistors drawn at 22 um instead of 64.8 um,
+drives dlev_span below zero at tt and ff_cold, but at ss_hot the settled DAC tables find the
+faulted threshold beyond their bisection bracket and the model bench stops, so the fault stands in
+`signoff/pending`. The pi bench (`make pi`, which CI does not run) gave 2.60, 2.61 and 2.61 ps of INL
+and 1.23, 2.40 and 1.15 ps of DNL over all 128 codes at tt, ss_hot and ff_cold (schematic, before
+the CI run, on the same circuits).
 
-Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.08 mW, pi 1.67 mW,
-ckbuf and both delay lines 2.65 mW, demux 0.49 mW, bias 0.19 mW, 9.50 mW in all.
+Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.08 mW, pi 1.49 mW,
+ckbuf and both delay lines 2.76 mW, demux 0.49 mW, bias 0.19 mW, 9.43 mW in all.
 
 ![channel loss](doc/channel_loss.png) ![eye](doc/eye_tt_long.png)
 
@@ -94,7 +91,7 @@ ckbuf and both delay lines 2.65 mW, demux 0.49 mW, bias 0.19 mW, 9.50 mW in all.
 The model bench (`make model CORNER=x`, `python3 -m jeweleye.model`) measures the blocks at its
 corner (front-end pulses for both channels, the ac gain at every boost code, the limiting swing,
 both DACs at every code, the clk edge at every pi code from the INL run, the data-clock delay at
-every delay code from the delay run, and the slicers' decision delays from a sweep of 25 offsets), runs the RTL in Icarus on that
+every delay code from the delay run, and the slicers' decision delays from a sweep of 25 offsets), runs the RTL in Verilator on that
 corner's plant, and builds the bathtub from RJ, DCD, ISI, the residual PJ, the pi INL and the CDR's
 own phase spread. The plant samples the error slicers at their own instant and the data slicers
 later by the delay of the code that the logic holds once its delay training has ended. The rate of 1e-12 is an estimate with 10 ps
@@ -105,17 +102,17 @@ offset, as the rows are.
 
 | figure (model) | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| timing margin, long channel (UI) | at least 0.15 | 0.239 | 0.196 | 0.257 |
-| timing margin, short channel (UI) | at least 0.15 (0.3 stretch) | 0.294 | 0.262 | 0.287 |
-| dlev span margin (mV) | at least 0 | 370.3 | 380.0 | 230.4 |
-| lock words, long channel, 0 ppm | at most 2000 (stretch) | 256 | 1024 | 896 |
-| trained code, long channel, 0 / +200 / -200 ppm | | 16 / 17 / 15 | 12 / 13 / 13 | 8 / 9 / 9 |
-| trained code, short channel, 0 / +200 / -200 ppm | | 39 / 40 / 39 | 32 / 32 / 33 | 46 / 44 / 45 |
-| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | -8.2 / -4.4 | -14.9 / -7.5 | +1.5 / +6.1 |
-| the same, long / short (UI) | 0.04 (design review) | 0.016 / 0.009 | 0.030 / 0.015 | 0.003 / 0.012 |
-| training words, fewest and most of the six runs | | 8741 and 9541 | 8261 and 9621 | 8781 and 9581 |
-| pi INL (ps) | | 5.9 | 18.1 | 10.1 |
-| model part (CPU s): INL and delay runs, sweep, DAC tables, front end, RTL on the plant | 450 (architecture) | 998: 532, 182, 104, 69, 108 | 907: 484, 159, 100, 61, 100 | 1031: 541, 203, 107, 62, 116 |
+| timing margin, long channel (UI) | at least 0.15 | 0.253 | 0.228 | 0.263 |
+| timing margin, short channel (UI) | at least 0.15 (0.3 stretch) | 0.303 | 0.299 | 0.293 |
+| dlev span margin (mV) | at least 0 | 396.0 | 434.3 | 383.6 |
+| lock words, long channel, 0 ppm | at most 2000 (stretch) | 256 | 768 | 960 |
+| trained code, long channel, 0 / +200 / -200 ppm | | 16 / 15 / 15 | 16 / 15 / 13 | 12 / 12 / 10 |
+| trained code, short channel, 0 / +200 / -200 ppm | | 39 / 40 / 40 | 33 / 33 / 34 | 45 / 45 / 42 |
+| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | CPS_TT | CPS_SS | CPS_FF |
+| the same, long / short (UI) | 0.04 (design review) | CUI_TT | CUI_SS | CUI_FF |
+| training words, fewest and most of the six runs | | 10908 and 13221 | 12141 and 13461 | 10708 and 13301 |
+| pi INL (ps) | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 |
+| model part (CPU s): INL and delay runs, sweep, DAC tables, front end, RTL on the plant | 450 (architecture) | MP_TT | MP_SS | MP_FF |
 
 With one fixed code per mode (12 long, 40 short, the LOCK_POINT reset values) the same bench had
 missed the centring on the long channel at tt (0.041 UI) and on the short one at ss_hot

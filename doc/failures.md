@@ -629,7 +629,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   at tt and ff_cold as it should). Such a read still takes the crossed value, so the run now
   counts these reads (the dac bench prints close_reads, the model part writes a line to its log)
   and refuses only a clock edge that follows an input change too closely. None of the unfaulted
-  runs of that CI had such a read, so their tables are unchanged.
+  runs of that CI had such a read, so their tables are unchanged. The faulted dac bench at ss_hot
+  then stopped at the next hurdle: its threshold lay beyond the end of the bisection bracket, also
+  after the bracket was moved once (0.1466 to 0.4054 V). The fault stays open until the bracket
+  can follow a threshold past its end (dac bench on a patched copy, ss_hot, schematic).
 
 - **DAC bench stops at ff_rc_high and fs_cold_high (open).** At these crossed corners (fast
   nfets at 0 C with high res) the dac bench exits with its threshold at the end of the bracket, so
