@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from jeweleye import pi_phase
-from jeweleye.deck import SPICEINIT
+from jeweleye.deck import SPICEINIT, netlist_lines
 from jeweleye.pi_phase import CK0_CROSS, PERIOD, START, crossings, delay_sources, delay_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,20 +42,6 @@ class DelayError(RuntimeError):
 
 
 # STAND-INS
-
-def netlist_lines(text):
-    """Element lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
 
 def subcircuit(text, cell):
     """The element lines of one subcircuit, its .subckt line first and .ends last."""

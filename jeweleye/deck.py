@@ -48,6 +48,20 @@ def wrap(words, width=100):
     return "\n".join(lines)
 
 
+def netlist_lines(text):
+    """Element lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
 def pwl(points):
     words = ["pwl("]
     for t, v in points:

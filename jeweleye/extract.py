@@ -15,6 +15,7 @@ import numpy as np
 
 from jeweleye import deck, measure
 from jeweleye.constants import BOOST_LONG, CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEPS, TRIM_ZERO, UI
+from jeweleye.deck import netlist_lines
 from jeweleye.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -360,20 +361,6 @@ def code_levels(prefix, code, width, vdd):
     return {f"{prefix}{k}": vdd if (code >> k) & 1 else 0.0 for k in range(width)}
 
 
-def elements(text):
-    """Element lines of a netlist body, continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def lane_part(text, keep, name, extra=()):
     """A subcircuit of the instances named in keep, taken from rx_lane with their wire capacitors.
 
@@ -383,7 +370,7 @@ def lane_part(text, keep, name, extra=()):
     found = re.search(r"^\.subckt\s+rx_lane\s(.*?)^\.ends", text, re.M | re.S | re.I)
     if not found:
         raise ExtractError("no .subckt rx_lane in the lane wiring")
-    lines = elements(found.group(1))
+    lines = netlist_lines(found.group(1))
     header = lines[0].split()
     body = lines[1:]
 
@@ -525,7 +512,7 @@ def cell_lines(text, cell):
     found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
     if not found:
         raise ExtractError(f"no .subckt {cell} in the cell netlist")
-    return elements(found.group(0))
+    return netlist_lines(found.group(0))
 
 
 def held_slicers(text):
@@ -544,7 +531,7 @@ def held_slicers(text):
 def held_part(part):
     """The front part with each slicer swapped for its held copy, its outputs and their wires on vss."""
     lines = []
-    for line in elements(part):
+    for line in netlist_lines(part):
         words = line.split()
         if words[-1].lower() in SLICER_CELLS:
             words[4:6] = [words[-2], words[-2]]  # q and qb, no longer driven
@@ -577,7 +564,7 @@ def held_delay_lines(text):
 def swap_cells(part, cells):
     """The part with every instance of the named cells swapped for its held copy."""
     lines = []
-    for line in elements(part):
+    for line in netlist_lines(part):
         words = line.split()
         if words[0][0].lower() == "x" and words[-1].lower() in cells:
             words[-1] = f"{words[-1]}_held"

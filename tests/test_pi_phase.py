@@ -313,11 +313,11 @@ def test_limited_run_counts_its_first_code():
 
 def clock_cells(text, cell, clocks):
     """Instances of a subcircuit with a pin on one of the clocks: name, cell, and each clock pin's place."""
-    from jeweleye.extract import elements
+    from jeweleye.deck import netlist_lines
 
     body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I).group(0)
     found = {}
-    for line in elements(body)[1:]:
+    for line in netlist_lines(body)[1:]:
         words = [word for word in line.split() if "=" not in word]
         if words[0][0].lower() != "x":
             continue
