@@ -466,8 +466,8 @@ faults. Each finding below keeps its failing case and the test or run that now c
        narrower decision sweep. The delay run holds the slicers' DACs and the code-0 copy's bank
        still as stand-ins, the pulse decks leave out the slicers' output latches, the sweep leaves
        out the delay lines' bank capacitors, and the closed loops run in one Verilator simulator.
-       It stays over 450 CPU s a corner (MODEL_CPU CPU s in the model bench of the CI run of
-       6548f8a, pending ``model_cpu``), in part because the DAC tables are now read settled.
+       It stays over 450 CPU s a corner (709, 678 and 742 CPU s in the model bench of the CI run of
+       e60f945, pending ``model_cpu``), in part because the DAC tables are now read settled.
    * - DR52
      - A checker that locks to either polarity hides a swapped pair.
      - the only on-chip sign of a swapped pair lost

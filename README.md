@@ -48,8 +48,8 @@ run.
 | energy per bit (pJ) | at most 5 (stretch) | 4.72 | 4.32 | 5.08 | lane, schematic |
 | sampling instant from the eye centre (UI) | 0.05 (design review) | 0.011 | 0.037 | 0.041 | lane, schematic |
 | codes found: trims, dlev, pi, trained delay | | 32/32, 40/40, 1, 15 | 32/32, 40/40, 30, 13 | 32/32, 40/40, 29, 9 | lane's model part, model |
-| transistor lane CPU time (CPU s) | 800 (architecture) | TL_TT | TL_SS | TL_FF | lane |
-| lane's model part CPU time (CPU s) | 450 (architecture) | LM_TT | LM_SS | LM_FF | lane |
+| transistor lane CPU time (CPU s) | 800 (architecture) | 876 | 822 | 906 | lane |
+| lane's model part CPU time (CPU s) | 450 (architecture) | 614 | 573 | 638 | lane |
 | data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.2, 4.50 | 287.2, 6.77 | 205.1, 4.02 | model bench's delay run, schematic |
 | data clock behind the error clock at code 0 (ps) | | 13.5 | 16.0 | 11.0 | model bench's delay run, schematic |
 | demux setup to spare, every capture, codes 0 and 63 (ps) | at least 100 | 200.6 | 114.9 | 257.0 | demux bench, schematic |
@@ -61,23 +61,23 @@ run.
 | lock words, long channel | at most 2000 (stretch) | 256 | 768 | 960 | model bench, model |
 | pi INL at clk with the lane's load (ps) | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 | model bench's INL run, schematic |
 
-In the same CI run the CTLE, input and slicer rows gave, worst over the three corners, CTLE_ROWS.
+In the same CI run the CTLE, input and slicer rows gave, worst over the three corners, 17.04 dB of boost at code 15 (at least 14), -0.41 dB at code 0 (at most 3), -20.7 dB of return loss (at most -10) and 7.1 mV of trimmed offset over 20 mismatch samples a corner (at most 12), with a raw offset sigma of 25.8 to 28.6 mV (15.8 to 17.3 before the clock buffer's limiter and the slicer bench's shorter searches, not traced).
 
-Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit 6548f8a
-(2026-12-22): TESTS tests passed, SIGNOFF OPEN with exit 0, in WALL s of wall time on 8 cores and
-CPU CPU s (user USER s, system SYS s), against the architecture's 35 minutes and 9,500 CPU s
-(both listed in `signoff/pending`). The rows of the specification took ROWS s of the wall time and
-the three planted faults FAULTS s. The lane runs every block of the data path as transistors and the
+Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit e60f945
+(2026-12-22): 599 tests passed, in 2537 s of wall time on 8 cores and 11,198 CPU s (user
+11,102 s, system 96 s), against the architecture's 35 minutes and 9,500 CPU s (both listed in
+`signoff/pending`). The rows of the specification took 1567 s of the wall time and the planted
+faults 963 s. That run ended SIGNOFF FAIL for one reason only: `signoff/pending` still listed the
+error-DAC fault, which the run caught, and a pending row under which nothing fails is an error.
+The row was then removed and CI was not run again. The lane runs every block of the data path as transistors and the
 RTL in Icarus through d_cosim, with the codes that the logic found on its own corner's model,
 delay training included (see "Lane codes"). It compares every bit of the received data and error
 words with the slicers' own decisions, and the demux bench times every capture behind the real
 slicers, clock buffer and both delay lines at delay codes 0 and 63, with one decision in three 1
-to 4 mV from its threshold. Two of the three planted faults were caught: a CTLE degeneration
-resistor at a tenth of its length (ctle_boost_max) and a pi code accumulator that clamps instead of
-wrapping (logic_bench). The third, the error DAC's side resistors drawn at 22 um instead of 64.8 um,
-drives dlev_span below zero at tt and ff_cold, but at ss_hot the settled DAC tables find the
-faulted threshold beyond their bisection bracket and the model bench stops, so the fault stands in
-`signoff/pending`. The pi bench (`make pi`, which CI does not run) gave 2.60, 2.61 and 2.61 ps of INL
+to 4 mV from its threshold. All three planted faults were caught: a CTLE degeneration resistor at a tenth of its length
+(ctle_boost_max), the error DAC's side resistors drawn at 22 um instead of 64.8 um (dlev_span,
+-72.4 and -180.5 mV at tt and ff_cold) and a pi code accumulator that clamps instead of wrapping
+(logic_bench). The pi bench (`make pi`, which CI does not run) gave 2.60, 2.61 and 2.61 ps of INL
 and 1.23, 2.40 and 1.15 ps of DNL over all 128 codes at tt, ss_hot and ff_cold (schematic, before
 the CI run, on the same circuits).
 
@@ -108,11 +108,11 @@ offset, as the rows are.
 | lock words, long channel, 0 ppm | at most 2000 (stretch) | 256 | 768 | 960 |
 | trained code, long channel, 0 / +200 / -200 ppm | | 16 / 15 / 15 | 16 / 15 / 13 | 12 / 12 / 10 |
 | trained code, short channel, 0 / +200 / -200 ppm | | 39 / 40 / 40 | 33 / 33 / 34 | 45 / 45 / 42 |
-| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | CPS_TT | CPS_SS | CPS_FF |
-| the same, long / short (UI) | 0.04 (design review) | CUI_TT | CUI_SS | CUI_FF |
+| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | -4.6 / +1.6 | -10.0 / -3.9 | +5.0 / -7.5 |
+| the same, long / short (UI) | 0.04 (design review) | 0.009 / 0.003 | 0.020 / 0.008 | 0.010 / 0.015 |
 | training words, fewest and most of the six runs | | 10908 and 13221 | 12141 and 13461 | 10708 and 13301 |
 | pi INL (ps) | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 |
-| model part (CPU s): INL and delay runs, sweep, DAC tables, front end, RTL on the plant | 450 (architecture) | MP_TT | MP_SS | MP_FF |
+| model part (CPU s): INL and delay runs, sweep, DAC tables, front end, RTL on the plant | 450 (architecture) | 709: 318, 121, 158, 38, 73 | 678: 313, 109, 144, 32, 77 | 742: 323, 158, 155, 32, 71 |
 
 With one fixed code per mode (12 long, 40 short, the LOCK_POINT reset values) the same bench had
 missed the centring on the long channel at tt (0.041 UI) and on the short one at ss_hot

@@ -631,8 +631,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   and refuses only a clock edge that follows an input change too closely. None of the unfaulted
   runs of that CI had such a read, so their tables are unchanged. The faulted dac bench at ss_hot
   then stopped at the next hurdle: its threshold lay beyond the end of the bisection bracket, also
-  after the bracket was moved once (0.1466 to 0.4054 V). The fault stays open until the bracket
-  can follow a threshold past its end (dac bench on a patched copy, ss_hot, schematic).
+  after the bracket was moved once (0.1466 to 0.4054 V, dac bench on a patched copy, ss_hot,
+  schematic). The model bench's own DAC tables did not stop there: in CI on a clean clone of
+  e60f945 the faulted model bench gave dlev_span -72.4, 38.8 and -180.5 mV at tt, ss_hot and
+  ff_cold, so the fault is caught. The dac bench's bracket past its end stays open.
 
 - **DAC bench stops at ff_rc_high and fs_cold_high (open).** At these crossed corners (fast
   nfets at 0 C with high res) the dac bench exits with its threshold at the end of the bracket, so
