@@ -1336,7 +1336,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   signoff/jeweleye.toml model --corner tt`, schematic block benches, on two cores of the loaded
   machine) ran with the settling run, the new search starts, the plant's offset sign and the
   plant cut. Its seven closed loops (RTL in Icarus on the corner's plant, a simulator each) took
-  95.7 CPU s, against 108 in the CI run of ec9b284 and 114 in the brief's figure, while each
+  95.7 CPU s, against 108 in the CI run of ec9b284, while each
   trained run simulated about 3,000 words more. The whole bench took 652.7 CPU s (extraction
   555.4, of which the INL and delay runs 325.4, the sweep 118.7, the DAC tables 66.5 and the
   front end 44.0). Because the RTL changed in the same step, its figures moved for that reason
