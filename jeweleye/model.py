@@ -616,7 +616,7 @@ class VerilatorLoops:
 
 
 def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
-    """The RTL in Icarus around this corner's plant; returns the trace, a column a signal.
+    """The RTL around this corner's plant, in Verilator or Icarus; returns the trace, a column a signal.
 
     With track, the run stops that many words after the delay training ends. Returns the trace
     and the state code of acquisition.
