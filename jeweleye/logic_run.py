@@ -20,7 +20,7 @@ TOP = "logic_tb"
 UNITS = 32
 
 # SIMULATORS
-# Verilator gives the same words as Icarus for less CPU a word but costs about 22 to 28 CPU s to build,
+# Verilator gives the same words as Icarus for half the CPU a word but costs about 15 CPU s to build,
 # so only a bench of many words should ask for it. The reset test always runs in Icarus, because
 # Verilator has no unknown state to find.
 SIMULATORS = {"icarus": [], "verilator": ["-Wno-fatal"]}
@@ -64,28 +64,103 @@ def code_from_ctrl(ctrl):
 
 
 BIT_WEIGHTS = 1 << np.arange(16, dtype=np.int64)
+CONTROLS = ("ctrl", "data_delay", "dlev_od", "dlev_ev", "trim_od", "trim_ev", "cal", "boost")
+CONTROL_BITS = sum(((1 << width) - 1) << low for name, low, width in MONITOR if name in CONTROLS)
+STATUS_LOW = next(low for name, low, _ in MONITOR if name == "status")
 
 
 def pack(bits):
     return int(np.asarray(bits, dtype=np.int64) @ BIT_WEIGHTS[:len(bits)])
 
 
+_packed = {}
+
+
+def pack_word(bits):
+    """pack() of 16 decisions, looked up by their bytes once seen."""
+    key = np.asarray(bits, dtype=np.int8).tobytes()
+    value = _packed.get(key)
+    if value is None:
+        if len(key) != 16:
+            raise LogicRunError(f"a word holds 16 decisions, got {len(key)}")
+        value = _packed[key] = pack(bits)
+    return value
+
+
+def pack_decisions(data, error):
+    """logic_tb's decisions input: data in bits 0 to 15 and error in 16 to 31, bit 0 the earliest."""
+    return pack_word(data) | pack_word(error) << 16
+
+
 def unpack_monitor(value):
     return {name: (value >> low) & ((1 << width) - 1) for name, low, width in MONITOR}
 
 
-def read_outputs(dut):
-    """The logic's outputs as plant controls and a trace row, read at a word-clock edge."""
+def monitor_value(handle):
+    """logic_tb's monitor vector as a whole number; raises where a bit is unknown."""
     try:
-        row = unpack_monitor(int(dut.monitor.value))
+        return int(handle.value)
     except ValueError as error:
-        raise LogicRunError(f"an output of the logic is unknown: {error}")
-    code = code_from_ctrl(row.pop("ctrl"))
-    row.update(code=code, state=row["status"] & 7, locked=(row["status"] >> 3) & 1)
-    controls = Controls(code=code, boost=row["boost"], cal=bool(row["cal"]), trim_ev=row["trim_ev"],
-                        trim_od=row["trim_od"], dlev_ev=row["dlev_ev"], dlev_od=row["dlev_od"],
-                        delay=row["data_delay"])
-    return controls, row
+        raise LogicRunError(f"an output of the logic is unknown: {error}") from None
+
+
+@lru_cache(maxsize=4096)
+def controls_from_monitor(bits):
+    """Plant controls from the monitor's CONTROL_BITS, which change far less often than the word."""
+    row = unpack_monitor(bits)
+    return Controls(code=code_from_ctrl(row["ctrl"]), boost=row["boost"], cal=bool(row["cal"]),
+                    trim_ev=row["trim_ev"], trim_od=row["trim_od"], dlev_ev=row["dlev_ev"],
+                    dlev_od=row["dlev_od"], delay=row["data_delay"])
+
+
+def controls(value):
+    return controls_from_monitor(value & CONTROL_BITS)
+
+
+def state_and_lock(value):
+    status = value >> STATUS_LOW
+    return status & 7, (status >> 3) & 1
+
+
+def trace_columns(values, phases, bit_indices):
+    """The trace, one array a TRACE name, from each word's monitor value and the plant's phase and
+    symbol index of that word."""
+    if not len(values) == len(phases) == len(bit_indices):
+        raise LogicRunError("the trace's monitor values, phases and symbol indices differ in length")
+    fields = {name: [(value >> low) & ((1 << width) - 1) for value in values] for name, low, width in MONITOR
+              if name != "ctrl"}
+    fields.update(word=list(range(len(values))), code=[controls(value).code for value in values],
+                  state=[status & 7 for status in fields["status"]],
+                  locked=[(status >> 3) & 1 for status in fields["status"]], phase=phases, bit_index=bit_indices)
+    return {name: np.asarray(fields[name]) for name in TRACE}
+
+
+# VERILATOR BUILD
+# cocotb's runner makes every signal public and compiles Verilator's runtime in five units, which
+# took about 28 CPU s. Only logic_tb's ports are made public here, and the runtime and cocotb's main
+# loop are compiled as one unit, so their headers are parsed once. The model is compiled at -O1,
+# which costs what -O0 does and runs as fast as -Os, and the runtime at Verilator's -Os, because its
+# VPI calls run in every word.
+PUBLIC = '`verilator_config\npublic_flat_rw -module "logic_tb" -var "*"\n'
+RUNTIME = ("verilated.cpp", "verilated_dpi.cpp", "verilated_vpi.cpp", "verilated_threads.cpp")
+OPTIMISATION = ("OPT_FAST=-O1", "OPT_GLOBAL=-Os")
+
+
+def verilator_runner():
+    from cocotb_tools import config, runner as runners
+
+    class Verilator(runners.Verilator):
+        def _build_command(self):
+            verilate, make = super()._build_command()
+            folder = Path(self.build_dir)
+            (folder / "ports.vlt").write_text(PUBLIC)
+            main = config.share_dir / "lib" / "verilator" / "verilator.cpp"
+            (folder / "runtime.cpp").write_text("".join(f'#include "{name}"\n' for name in [*RUNTIME, main]))
+            verilate = [arg for arg in verilate if arg != "--public-flat-rw"] + [str(folder / "ports.vlt")]
+            return [verilate, make + ["VM_GLOBAL_FAST=runtime", "VM_GLOBAL_SLOW=", "VM_USER_CLASSES=",
+                                      *OPTIMISATION]]
+
+    return Verilator()
 
 
 # SIMULATION
@@ -97,7 +172,7 @@ def build(folder, simulator=SIMULATOR):
         raise LogicRunError(f"the logic runs in {' or '.join(SIMULATORS)}, not {simulator!r}")
     # one compile job, as the bench runs on one core
     runners.MAX_PARALLEL_BUILD_JOBS = 1
-    runner = runners.get_runner(simulator)
+    runner = verilator_runner() if simulator == "verilator" else runners.get_runner(simulator)
     runner.build(sources=[ROOT / path for path in RTL] + [TESTBENCH], hdl_toplevel=TOP,
                  build_dir=Path(folder), timescale=("1ns", "1ps"), always=True,
                  build_args=SIMULATORS[simulator], log_file=Path(folder) / "build.log")

@@ -39,6 +39,79 @@ def test_pack_puts_the_earliest_bit_at_zero():
     assert logic_run.pack([0, 1] + [0] * 14) == 2
 
 
+def test_decisions_put_data_below_error():
+    data = np.array([1] + [0] * 15, np.int8)
+    error = np.array([0] * 15 + [1], np.int8)
+    assert logic_run.pack_decisions(data, error) == 1 | 1 << 31
+    assert logic_run.pack_decisions(error, data) == 1 << 15 | 1 << 16
+    # a second look-up of the same words gives the same value
+    assert logic_run.pack_decisions(data, error) == 1 | 1 << 31
+
+
+def test_decisions_of_a_short_word_fail():
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.pack_decisions(np.zeros(15, np.int8), np.zeros(16, np.int8))
+
+
+# MONITOR
+
+def monitor(**fields):
+    value = 0
+    for name, low, width in logic_run.MONITOR:
+        field = fields.get(name, 0)
+        assert 0 <= field < 1 << width
+        value |= field << low
+    return value
+
+
+CONTROLS = dict(ctrl=decode_pattern(77), boost=9, cal=1, trim_ev=3, trim_od=60, dlev_ev=41, dlev_od=17,
+                data_delay=22)
+
+
+def test_controls_come_from_their_own_fields():
+    found = logic_run.controls(monitor(**CONTROLS))
+    assert (found.code, found.boost, found.cal, found.trim_ev, found.trim_od, found.dlev_ev, found.dlev_od,
+            found.delay) == (77, 9, True, 3, 60, 41, 17, 22)
+
+
+def test_controls_ignore_the_word_status_and_errors():
+    first = logic_run.controls(monitor(**CONTROLS))
+    later = logic_run.controls(monitor(**CONTROLS, data=0xBEEF, status=0x2FF, errors=1234))
+    assert later == first
+    other = logic_run.controls(monitor(**dict(CONTROLS, dlev_od=18)))
+    assert other.dlev_od == 18 and other.dlev_ev == 41
+
+
+def test_controls_of_illegal_pins_fail():
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.controls(monitor(**dict(CONTROLS, ctrl=decode_pattern(77) | 1)))
+
+
+def test_state_and_lock_from_the_status_field():
+    assert logic_run.state_and_lock(monitor(status=logic_run.TRACKING | 1 << 3 | 1 << 9)) == (logic_run.TRACKING, 1)
+    assert logic_run.state_and_lock(monitor(status=logic_run.TRAINING, data=0xFFFF)) == (logic_run.TRAINING, 0)
+
+
+def test_trace_columns_of_two_words():
+    values = [monitor(**CONTROLS, data=0x1234, status=logic_run.ACQUIRING, errors=5),
+              monitor(**dict(CONTROLS, ctrl=decode_pattern(78), trim_ev=4), data=0x8001,
+                      status=logic_run.TRACKING | 1 << 3, errors=6)]
+    trace = logic_run.trace_columns(values, [1e-12, -2e-12], [7, 23])
+    assert tuple(trace) == logic_run.TRACE
+    expected = {"word": [0, 1], "code": [77, 78], "boost": [9, 9], "cal": [1, 1], "trim_ev": [3, 4],
+                "trim_od": [60, 60], "dlev_ev": [41, 41], "dlev_od": [17, 17], "data_delay": [22, 22],
+                "state": [logic_run.ACQUIRING, logic_run.TRACKING], "locked": [0, 1],
+                "status": [logic_run.ACQUIRING, logic_run.TRACKING | 1 << 3], "errors": [5, 6],
+                "phase": [1e-12, -2e-12], "bit_index": [7, 23], "data": [0x1234, 0x8001]}
+    for name, column in expected.items():
+        assert trace[name].tolist() == column, name
+
+
+def test_trace_columns_of_unequal_lengths_fail():
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.trace_columns([monitor(**CONTROLS)] * 2, [0.0], [0, 16])
+
+
 # BENCH MEASUREMENTS
 
 def test_swing_of_a_known_sine():
@@ -162,6 +235,13 @@ def test_verilator_gives_the_words_of_icarus(tmp_path):
                             runner=logic_run.build(tmp_path / simulator, simulator))
               for simulator in ("icarus", "verilator")]
     assert_same_traces(*traces)
+
+    # the runtime in one unit, and only the bench's ports public
+    built = tmp_path / "verilator"
+    assert (built / "runtime.o").exists() and not (built / "verilated_vpi.o").exists()
+    assert "public_flat_rw" in (built / "ports.vlt").read_text()
+    command = (built / "Vtop__verFiles.dat").read_text().splitlines()[1]
+    assert "ports.vlt" in command and "--public-flat-rw" not in command
 
 
 def test_a_loop_that_fails_in_the_simulator_fails_the_server(tmp_path):

@@ -4,8 +4,7 @@
 module logic_tb (
     input  logic         clk250,
     input  logic         rst_n,
-    input  logic [15:0]  plant_d,   // written by the bench on every rising clk125
-    input  logic [15:0]  plant_e,
+    input  logic [31:0]  decisions, // error word above the data word, written on every rising clk125
 
     input  logic [3:0]   reg_address,
     input  logic [31:0]  reg_write_data,
@@ -41,11 +40,11 @@ module logic_tb (
             d_byte   <= '0;
             err_byte <= '0;
         end else if (clk125) begin
-            d_byte   <= plant_d[7:0];
-            err_byte <= plant_e[7:0];
+            d_byte   <= decisions[7:0];
+            err_byte <= decisions[23:16];
         end else begin
-            d_byte   <= plant_d[15:8];
-            err_byte <= plant_e[15:8];
+            d_byte   <= decisions[15:8];
+            err_byte <= decisions[31:24];
         end
     end
 

@@ -3,7 +3,6 @@ import pickle
 import socket
 
 import cocotb
-import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
@@ -33,8 +32,7 @@ def unknown_bits(dut):
 
 
 def idle_inputs(dut):
-    dut.plant_d.value = 0
-    dut.plant_e.value = 0
+    dut.decisions.value = 0
     dut.reg_address.value = logic_run.ERRORS
     dut.reg_write_data.value = 0
     dut.reg_write_enable.value = 0
@@ -68,21 +66,24 @@ async def loop(dut, job, clock=None):
     await RisingEdge(dut.clk125)
     await Timer(1, unit="ns")
 
-    columns = {name: [] for name in logic_run.TRACE}
+    # Each word keeps its monitor value alone, and the trace's columns are unpacked at the end.
+    monitor, decisions = dut.monitor, dut.decisions
+    word_timer = Timer(WORD_NS, unit="ns")
+    values, phases, bit_indices = [], [], []
+    stop = job.get("stop_after_lock")
     locked_at = None
     writing = False
     for word in range(job["words"]):
         if word:
-            await Timer(WORD_NS, unit="ns")
-        controls, row = logic_run.read_outputs(dut)
-        data, error = plant.word(controls)
-        dut.plant_d.value = logic_run.pack(data)
-        dut.plant_e.value = logic_run.pack(error)
+            await word_timer
+        value = logic_run.monitor_value(monitor)
+        data, error = plant.word(logic_run.controls(value))
+        decisions.value = logic_run.pack_decisions(data, error)
 
         if word in writes:
-            address, value = writes[word].pop(0)
+            address, register_data = writes[word].pop(0)
             dut.reg_address.value = address
-            dut.reg_write_data.value = value
+            dut.reg_write_data.value = register_data
             dut.reg_write_enable.value = 1
             writing = True
             if not writes[word]:
@@ -94,22 +95,22 @@ async def loop(dut, job, clock=None):
             dut.reg_write_enable.value = 0
             writing = False
 
-        word_index, code, phase, bit_index = plant.history[-1]
-        row.update(word=word, phase=phase, bit_index=bit_index)
-        for name in logic_run.TRACE:
-            columns[name].append(row[name])
+        _, _, phase, bit_index = plant.history[-1]
+        values.append(value)
+        phases.append(phase)
+        bit_indices.append(bit_index)
 
         # The run's length after lock counts from the last entry into tracking, after the delay
         # training, once every register write is done.
-        if not (row["locked"] and row["state"] == logic_run.TRACKING):
+        state, locked = logic_run.state_and_lock(value)
+        if not (locked and state == logic_run.TRACKING):
             locked_at = None
         elif locked_at is None:
             locked_at = word
-        stop = job.get("stop_after_lock")
         if stop is not None and locked_at is not None and not writes and word >= locked_at + stop:
             break
 
-    return {name: np.asarray(values) for name, values in columns.items()}, clock
+    return logic_run.trace_columns(values, phases, bit_indices), clock
 
 
 @cocotb.test()
@@ -160,7 +161,7 @@ async def reset_test(dut):
         await RisingEdge(dut.clk125)
         await Timer(1, unit="ns")
         running = max(running, unknown_bits(dut))
-        dut.plant_d.value = (0x5A3C * (word + 1)) & 0xFFFF
-        dut.plant_e.value = (0x1F2E * (word + 3)) & 0xFFFF
+        data, error = (0x5A3C * (word + 1)) & 0xFFFF, (0x1F2E * (word + 3)) & 0xFFFF
+        dut.decisions.value = error << 16 | data
 
     save_result({"during": during, "released": released, "running": running, "reset_ctrl": reset_ctrl})

@@ -18,8 +18,7 @@ module loop_delay_tb;
     logic_tb bench (
         .clk250           (clk250),
         .rst_n            (rst_n),
-        .plant_d          (plant_d),
-        .plant_e          (plant_e),
+        .decisions        ({plant_e, plant_d}),
         .reg_address      (4'd8),
         .reg_write_data   (32'd0),
         .reg_write_enable (1'b0),
