@@ -98,10 +98,13 @@ def unpack_monitor(value):
 
 def monitor_value(handle):
     """logic_tb's monitor vector as a whole number; raises where a bit is unknown."""
+    # The simulator's bit string is read straight from cocotb's handle (as in cocotb 2.1), because
+    # building a LogicArray from it cost more than the rest of the read.
+    bits = handle._handle.get_signal_val_binstr()
     try:
-        return int(handle.value)
-    except ValueError as error:
-        raise LogicRunError(f"an output of the logic is unknown: {error}") from None
+        return int(bits, 2)
+    except ValueError:
+        raise LogicRunError(f"an output of the logic is unknown: {bits}") from None
 
 
 @lru_cache(maxsize=4096)

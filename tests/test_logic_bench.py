@@ -68,6 +68,28 @@ CONTROLS = dict(ctrl=decode_pattern(77), boost=9, cal=1, trim_ev=3, trim_od=60, 
                 data_delay=22)
 
 
+class Handle:
+    """Stands in for a cocotb handle whose simulator object gives this bit string."""
+
+    def __init__(self, bits):
+        self._handle = self
+        self.bits = bits
+
+    def get_signal_val_binstr(self):
+        return self.bits
+
+
+def test_monitor_value_reads_the_bit_string_msb_first():
+    assert logic_run.monitor_value(Handle("1" + "0" * 209 + "1")) == 1 << 210 | 1
+    assert logic_run.monitor_value(Handle("0110")) == 6
+
+
+@pytest.mark.parametrize("bits", ["01X1", "Z" * 211, ""])
+def test_an_unknown_or_missing_monitor_bit_fails(bits):
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.monitor_value(Handle(bits))
+
+
 def test_controls_come_from_their_own_fields():
     found = logic_run.controls(monitor(**CONTROLS))
     assert (found.code, found.boost, found.cal, found.trim_ev, found.trim_od, found.dlev_ev, found.dlev_od,
