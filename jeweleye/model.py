@@ -596,7 +596,8 @@ class Simulators:
 
 class VerilatorLoops:
     """The closed loops one after another in one Verilator simulator, which gives the same trace as
-    Icarus. Its build costs about 25 CPU s, so it pays only for the model bench's seven loops."""
+    Icarus. Its build costs about 20 CPU s and saves about 0.7 CPU ms a word, so it pays for the
+    model bench's seven loops (about 110,000 words) but not for the lane's one (about 14,000)."""
 
     def __init__(self, folder):
         self.folder = Path(folder) / "verilator"
