@@ -1785,3 +1785,51 @@ changed. Figures are from the schematic unless an entry says otherwise.
   beside the interpolator run on the same core, and every row was met (timing_margin_long
   0.2015 UI, timing_margin_short 0.255 UI, dlev_span 410.5 mV, cdr_lock 960 words, the delay rows
   as before). ff_cold was not run through the model bench, and the lane bench was not run.
+
+- **Closed loops: a cheaper Verilator build and word loop.** In the CI run of e60f945 the model
+  bench's seven closed loops took 73, 77 and 71 CPU s at tt, ss_hot and ff_cold, and the logic bench
+  209 CPU s for its 28 cases, against about 35 and 170 that we aimed at. Almost all of a loop's
+  time is Python inside the simulator. A sampled profile (perf) of a 6000-word loop put about 2 %
+  of the simulator's time in the Verilated model and its runtime, and cProfile put two thirds of
+  the loop's Python time in the plant's word before the cuts and three quarters after. We made
+  four cuts, none of which moves a word of any trace.
+
+  - The Verilator build (verilating, compiling and linking, one job) took 26 to 31 CPU s, because
+    cocotb's runner makes every signal public and compiles Verilator's runtime in five units at
+    -Os. Only logic_tb's ports are now public (a control file in place of --public-flat-rw), the
+    runtime and cocotb's main loop are compiled as one unit at -Os, so their headers are parsed
+    once, and the model is compiled at -O1, which costs no more than -O0. The build takes 19 to
+    20 CPU s. A runtime at -O0 compiles about 2.5 CPU s faster but made the runtime's share of a
+    loop five times larger (5.2 % of the samples against 1.1 %), so it was not kept.
+  - The bench drives the data and error words through one 32-bit input (decisions) instead of
+    two, and packs each word through a table of the words already seen.
+  - The monitor is read as the simulator's bit string without a LogicArray, and the plant's
+    controls are decoded once for each value that the monitor's control fields take (the word,
+    status and error count change every word, the controls seldom). Each word keeps its monitor
+    value, and the trace's columns are unpacked when the loop ends.
+  - The word timer is made once a loop.
+
+  Every figure below is from this machine with a load of 7 to 10 on its 8 cores, each pair run
+  back to back. The model bench's loops were run by a scratch script calling `run_loops` on the
+  corner.json of a model bench run at that corner (schematic block benches), the build included.
+
+  | run | words | CPU s before | CPU s after |
+  |---|---|---|---|
+  | Verilator build alone, two runs each | | 25.8, 30.6 | 19.0, 20.3 |
+  | model bench's seven loops, tt | 105,957 | 87.4 | 64.5 |
+  | model bench's seven loops, ss_hot | 110,343 | 89.7 | 54.8 |
+  | model bench's seven loops, ff_cold | 111,486 | 99.3 | 67.1 |
+  | logic bench (`signoff sim signoff/jeweleye.toml logic`) | 364,487 | 210.7 | 149.0 |
+  | lane's acquisition and training in Icarus, on the tt corner.json above | 13,945 | 16.7 | 16.1 |
+
+  Every column of every trace is the same before and after, word for word: the seven loops at
+  each corner, the lane's loop and all 35 loops of the logic bench's 28 cases. The model's lock
+  words, training words and trained delay codes of every run are unchanged, and the logic bench
+  printed the same figures and passed all 28 cases both times. With the planted fault
+  tests/faults/logic_code_modulo.patch applied to a copy, the logic bench missed 16 of its 28
+  cases, so the fault is still caught.
+
+  The model bench's loops are not at 35 CPU s. The plant's word costs about 0.3 CPU ms on this
+  machine, about 33 CPU s of the 110,000 words alone, so a further cut has to come from the plant.
+  The lane keeps Icarus for its single loop, because Verilator saves about 0.75 CPU ms a word,
+  about 10 CPU s over its 14,000 words, against a 20 CPU s build.
