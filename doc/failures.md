@@ -1822,12 +1822,33 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | logic bench (`signoff sim signoff/jeweleye.toml logic`) | 364,487 | 210.7 | 149.0 |
   | lane's acquisition and training in Icarus, on the tt corner.json above | 13,945 | 16.7 | 16.1 |
 
+  A third pair at tt, both runs pinned to one core as the benches were, took 98.4 and 67.8 CPU s.
+  CPU time on this machine moves by a third with its load (two runs of the same 6000-word loop took
+  2.5 and 4.3 s), so we also counted the simulator's instructions (valgrind's cachegrind) over a
+  loop on the bench plant (long channel, +200 ppm, training off). A 2200-word loop less a 200-word
+  one took 819,000 instructions a word before and 701,000 after, 14 % fewer.
+
   Every column of every trace is the same before and after, word for word: the seven loops at
   each corner, the lane's loop and all 35 loops of the logic bench's 28 cases. The model's lock
   words, training words and trained delay codes of every run are unchanged, and the logic bench
   printed the same figures and passed all 28 cases both times. With the planted fault
   tests/faults/logic_code_modulo.patch applied to a copy, the logic bench missed 16 of its 28
   cases, so the fault is still caught.
+
+  The model bench itself ran at every corner before and after (`signoff sim
+  signoff/jeweleye.toml model --corner C`, schematic, pinned to one core, each pair about 40
+  minutes apart). It wrote the same corner.json and printed the same figures and rows at each
+  corner, and its loops took these CPU s:
+
+  | corner | logic_cpu_seconds before | after |
+  |---|---|---|
+  | tt | 68.3 | 68.1 |
+  | ss_hot | 97.2 | 65.8 |
+  | ff_cold | 80.0 | 68.8 |
+
+  These pairs are not like for like, because the machine's load moved between them (the
+  extraction of the same corner took 932 and 1000 CPU s at tt, 959 and 788 at ss_hot, 882 and
+  916 at ff_cold).
 
   The model bench's loops are not at 35 CPU s. The plant's word costs about 0.3 CPU ms on this
   machine, about 33 CPU s of the 110,000 words alone, so a further cut has to come from the plant.
