@@ -45,6 +45,7 @@ cw_clkb_d clkb_d 0 20f  $ 100 um
 * SLICER INPUTS
 * The CTLE output is held at its common mode with a fixed 100 mV difference behind its 480 ohm
 * loads, so every slicer decides the same way at each edge and never sits at metastability.
+* The held slicers take that decision from Vin_p and Vin_n, so both keep plain levels.
 Vin_p hold_p 0 1.2
 Vin_n hold_n 0 1.1
 Rin_p hold_p ctle_p 480
@@ -84,14 +85,14 @@ Rdlev_od4 0 dlev_od4 1k
 Rdlev_od5 code_one dlev_od5 1k
 
 * SLICERS
+* Each output latch is held on the rails of that one decision, its set and reset stages still on
+* the StrongARM's outputs, and the keepers and output buffers are left out with the outputs' wires,
+* because nothing in them moves after the first edge. Against the latch as drawn the delay tables
+* moved by 0.013 ps at most at tt.
 Xdata_ev ctle_p ctle_n clk_d d_ev dq_ev trim_ev0 trim_ev1 trim_ev2 trim_ev3 trim_ev4 trim_ev5 vbn vdd_load 0 slicer_data_held
 Xdata_od ctle_p ctle_n clkb_d d_od dq_od trim_od0 trim_od1 trim_od2 trim_od3 trim_od4 trim_od5 vbn vdd_load 0 slicer_data_held
 Xerr_ev ctle_p ctle_n clk_e e_ev eq_ev dlev_ev0 dlev_ev1 dlev_ev2 dlev_ev3 dlev_ev4 dlev_ev5 vbn vdd_load 0 slicer_err_held
 Xerr_od ctle_p ctle_n clkb_e e_od eq_od dlev_od0 dlev_od1 dlev_od2 dlev_od3 dlev_od4 dlev_od5 vbn vdd_load 0 slicer_err_held
-cw_d_ev d_ev 0 8f  $ 40 um, slicer to demux
-cw_d_od d_od 0 8f  $ 40 um
-cw_e_ev e_ev 0 8f  $ 40 um
-cw_e_od e_od 0 8f  $ 40 um
 
 * DEMUX CLOCK LOAD
 * Only the demux cells whose gates sit on clk_d and clkb_d are placed: the Johnson counter and the

@@ -35,6 +35,8 @@ COLUMNS = ("time", "v(clk)", "v(clkb)", "v(clk_e)", "v(clkb_e)", "v(clk_d)", "v(
 DRIVE_LEAD = PERIOD / 8 - 18e-12
 DRIVE_GAIN = math.sqrt(2)
 SLICER_CODE = 32  # every trim and dlev pin of the deck, offset binary zero
+LATCH = ("xmkp1", "xmkn1", "xmkp2", "xmkn2")
+OUTPUT = ("xmqp", "xmqn", "xmqbp", "xmqbn")
 
 
 class DelayError(RuntimeError):
@@ -51,13 +53,18 @@ def subcircuit(text, cell):
     return netlist_lines(found.group(0))
 
 
-def held_slicer(text, cell, code=SLICER_CODE):
+def held_slicer(text, cell, code=SLICER_CODE, decision=None):
     """The slicer with its DAC held at one code: every unit source wired to the reference it steers to.
 
     The switches, the bit complements and the fixed unit's switch are dropped. Their gates never
-    move in the delay run, and each closed switch only passes its source's current on.
+    move in the delay run, and each closed switch only passes its source's current on. With a
+    decision (1 for q high) the output latch is held too: its two nodes go onto the rails that
+    decision leaves them on, and the keepers and output buffers, which then never move, are
+    dropped. The latch's set and reset stages stay on the StrongARM's outputs.
     """
     lines = subcircuit(text, cell)
+    if decision is not None:
+        lines = held_latch(lines, cell, decision)
     ports = lines[0].split()[2:]
     pins = [port for port in ports if re.fullmatch(r"(trim|dlev)[0-5]", port)]
     if len(pins) != 6:
@@ -93,6 +100,28 @@ def held_slicer(text, cell, code=SLICER_CODE):
         raise DelayError(f"{cell}: a unit source is still on its switch node")
     held.append(f".ends {cell}_held")
     return held
+
+
+def held_latch(lines, cell, decision):
+    """A slicer's element lines with its output latch on the rails of one decision.
+
+    hold_b is the node that the set side pulls down, and q follows its complement, so q high
+    leaves hold_b on vss and hold on vdd.
+    """
+    found = {line.split()[0].lower(): [word.lower() for word in line.split()[1:]] for line in lines[1:-1]}
+    if not set(LATCH) | set(OUTPUT) | {"xmls", "xmlr"} <= set(found):
+        raise DelayError(f"{cell} does not hold the output latch of a held stand-in")
+    hold_b, hold = found["xmls"][0], found["xmlr"][0]
+    if {found[name][0] for name in LATCH} != {hold, hold_b} or found["xmqp"][1] != hold_b:
+        raise DelayError(f"{cell}: the keepers and buffers do not sit on the latch's two nodes")
+    rails = {hold: "vdd", hold_b: "vss"} if decision else {hold: "vss", hold_b: "vdd"}
+    held = [lines[0]]
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0].lower() in LATCH + OUTPUT:
+            continue
+        held.append(" ".join([words[0]] + [rails.get(word.lower(), word) for word in words[1:]]))
+    return held + [lines[-1]]
 
 
 def instance_cell(words):
@@ -164,10 +193,25 @@ def drive_phase(inl):
     return (SOURCE_AT - CK0_CROSS - lag - DRIVE_LEAD) % PERIOD
 
 
-def stand_ins(netlists):
+def stand_ins(netlists, decision):
     """Subcircuits of the parts that hold still through the run, taken from the cells themselves."""
     text = "\n".join(Path(netlist).read_text() for netlist in netlists)
-    return held_slicer(text, "slicer_data") + held_slicer(text, "slicer_err") + held_line(text)
+    return (held_slicer(text, "slicer_data", decision=decision) + held_slicer(text, "slicer_err", decision=decision)
+            + held_line(text))
+
+
+def input_decision(body):
+    """The decision every slicer takes from the deck's fixed input difference: 1 with in_p above in_n."""
+    levels = {}
+    for words in (line.split() for line in body):
+        if len(words) == 4 and words[0].lower() in ("vin_p", "vin_n"):
+            try:
+                levels[words[0].lower()] = float(words[3])
+            except ValueError:
+                raise DelayError(f"{DECK.name}: {words[0]} has no plain level") from None
+    if len(levels) != 2 or levels["vin_p"] == levels["vin_n"]:
+        raise DelayError(f"{DECK.name} must hold the slicer inputs apart with Vin_p and Vin_n")
+    return int(levels["vin_p"] > levels["vin_n"])
 
 
 def pin_codes(body):
@@ -194,7 +238,7 @@ def write_deck(folder, header, netlists, phase, swing, common, max_step=MAX_STEP
     stop = START + CODES * CODE_TIME + TAIL
     deck = [body[0], f".include {header}"]
     deck += [f".include {netlist}" for netlist in netlists]
-    deck += stand_ins(netlists)
+    deck += stand_ins(netlists, input_decision(body))
     deck += [f".param common={common:.4f} swing={DRIVE_GAIN * swing:.4f} phase={1e9 * (phase + CK0_CROSS):.6f}"]
     deck += body[1:]
     deck += delay_sources(CODES, CODE_TIME)
@@ -330,10 +374,19 @@ def delay_figures(paths, inl):
 def delay_run(header, netlists, workdir, inl, max_step=MAX_STEP):
     """The delay run: both delay lines with their own loads, stepped through every delay code once.
 
-    A bench driver with the interpolator's source impedance, swing and code-0 phase from the INL
-    run's figures in inl drives the clock buffer. Every code is held for CODE_TIME. Returns the figures
-    of delay_figures, how far the first clkb fall after a step landed from SOURCE_AT, and the CPU
-    seconds of the run.
+    A bench driver with the interpolator's source impedance, swing, common mode and code-0 phase
+    from the INL run's first window (inl["first"]) drives the clock buffer. Every code is held for
+    CODE_TIME. Returns the figures of delay_figures, how far the first clkb fall after a step landed
+    from SOURCE_AT, and the CPU seconds of the run.
+    """
+    first = inl.get("first") if isinstance(inl, dict) else None
+    return finish_delay_run(start_delay_run(header, netlists, workdir, first, max_step), inl)
+
+
+def start_delay_run(header, netlists, workdir, first, max_step=MAX_STEP):
+    """Starts the delay run from the figures of the INL run's first window and returns at once.
+
+    The INL run's other windows are not needed until finish_delay_run, so the two can run side by side.
     """
     header = Path(header).resolve()
     netlists = [Path(netlist).resolve() for netlist in netlists]
@@ -346,10 +399,12 @@ def delay_run(header, netlists, workdir, inl, max_step=MAX_STEP):
     absent = [cell for cell in CELLS if not re.search(rf"^\s*\.subckt\s+{cell}\s", cells, re.M)]
     if absent:
         raise DelayError(f"the netlists lack {', '.join(absent)}")
+    if first is None:
+        raise DelayError("the INL run's figures are incomplete: no first window")
     try:
-        phase = drive_phase(inl)
-        swing = float(inl["swing"][0])
-        common = float(np.mean(inl["common"]))
+        phase = drive_phase(first)
+        swing = float(first["swing"][0])
+        common = float(first["common"][0])
     except (KeyError, IndexError, TypeError, ValueError) as error:
         raise DelayError(f"the INL run's figures are incomplete: {error}") from None
     if not all(math.isfinite(value) for value in (phase, swing, common)):
@@ -358,20 +413,38 @@ def delay_run(header, netlists, workdir, inl, max_step=MAX_STEP):
     for old in ("ckdelay_wave.txt", "run.log"):
         (workdir / old).unlink(missing_ok=True)
     stop = write_deck(workdir, header, netlists, phase, swing, common, max_step)
-    with open(workdir / "run.log", "w") as log:
-        job = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    log = open(workdir / "run.log", "w")
+    job = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    return {"job": job, "log": log, "workdir": workdir, "stop": stop}
+
+
+def finish_delay_run(started, inl):
+    """Waits for a started delay run and gives its figures against the whole INL run's clocks."""
+    job, workdir = started["job"], started["workdir"]
+    try:
         _, status, usage = os.wait4(job.pid, 0)
+    finally:
+        started["log"].close()
+    job.returncode = os.waitstatus_to_exitcode(status)
     text = (workdir / "run.log").read_text()
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise DelayError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} in {workdir}")
+    if job.returncode != 0:
+        raise DelayError(f"ngspice exited with {job.returncode} in {workdir}")
     if re.search(r"\berror\b|aborted|timestep too small", text, re.I):
         raise DelayError(f"ngspice reported a failure in {workdir}")
 
-    paths = path_delays(read_waveform(workdir / "ckdelay_wave.txt", stop))
+    paths = path_delays(read_waveform(workdir / "ckdelay_wave.txt", started["stop"]))
     result = delay_figures(paths, inl)
     result["source_offset"] = float(np.max(np.abs(paths["source"] - SOURCE_AT)))
     result["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     return result
+
+
+def stop_delay_run(started):
+    """Ends a started delay run that is no longer wanted."""
+    if started["job"].poll() is None:
+        started["job"].kill()
+        started["job"].wait()
+    started["log"].close()
 
 
 # FIGURES

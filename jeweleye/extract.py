@@ -797,17 +797,30 @@ def sweep_figures(wave, rises, falls, vdd):
 def interpolator_edges(setup):
     """clk and clkb edges from ck0 at every pi code from the INL run, and the delay lines from the delay run.
 
-    The delay run follows the INL run's phase at every window, so it starts once that run is read.
+    The delay run's driver takes the INL run's first window, so it starts as soon as the INL run has
+    passed that window and runs beside it. Its table follows the INL run's phase at every window,
+    so it is read once both have ended.
     """
     from jeweleye import ckdelay, pi_phase
-    found = pi_phase.inl_run(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=PI_PARTS,
-                             max_step=PI_MAX_STEP)
-    edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
-             for name in ("clk_edge", "clkb_edge")}
+    started = []
+
+    def start(first):
+        started.append(ckdelay.start_delay_run(setup.header, [setup.netlist], setup.workdir / "ckdelay", first,
+                                               max_step=PI_MAX_STEP))
+
     try:
-        lines = ckdelay.delay_run(setup.header, [setup.netlist], setup.workdir / "ckdelay", found, max_step=PI_MAX_STEP)
+        found = pi_phase.inl_run(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=PI_PARTS,
+                                 max_step=PI_MAX_STEP, head=start)
+        if not started:
+            raise ExtractError("the INL run never started the delay run")
+        edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
+                 for name in ("clk_edge", "clkb_edge")}
+        lines = ckdelay.finish_delay_run(started[0], found)
     except ckdelay.DelayError as error:
         raise ExtractError(f"delay run: {error}") from None
+    finally:
+        for run in started:
+            ckdelay.stop_delay_run(run)
     for phase in ("ev", "od"):
         if f"data_clock_delay_{phase}" not in lines:
             raise ExtractError("the delay run gave no data-clock delay table")

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,10 @@ COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd
            "i(vckbuf)", "v(vdd_ckbuf)")
 DELAY_CODES = 64
 DELAY_BITS = 6
+# The run pauses once after this many time points, about 17 ns in, and writes what it has so far,
+# which holds the whole window of the first code, so the delay run can start from it beside this
+# one. The pause counts points and sets no breakpoint, so the time steps are those of a run without it.
+HEAD_POINTS = 1100
 
 
 class PhaseError(RuntimeError):
@@ -105,7 +110,8 @@ def delay_sources(count, code_time=CODE_TIME):
     return step_sources(rows, "delay", "drive_delay", "delay", code_time)
 
 
-def write_deck(folder, header, netlists, rows, max_step=MAX_STEP):
+def write_deck(folder, header, netlists, rows, max_step=MAX_STEP, head=False):
+    """The deck of one run; with head set it also writes pi_head.txt once HEAD_POINTS are taken."""
     body = (ROOT / "benches/pi.sp").read_text().splitlines()
     stop = START + len(rows) * CODE_TIME + TAIL
     deck = [body[0], f".include {header}"]
@@ -115,10 +121,18 @@ def write_deck(folder, header, netlists, rows, max_step=MAX_STEP):
     deck += delay_sources(len(rows))
     deck += [".control",
              "save " + " ".join(COLUMNS[1:]),
-             f"tran 2p {stop:.4e} 0 {max_step:.3g}",
              "set wr_singlescale",
-             "set wr_vecnames",
-             "wrdata pi_wave.txt " + " ".join(COLUMNS[1:]),
+             "set wr_vecnames"]
+    if head:
+        # The head is written under another name and then renamed, so it is never read half written.
+        deck += [f"stop after {HEAD_POINTS}",
+                 f"tran 2p {stop:.4e} 0 {max_step:.3g}",
+                 "wrdata pi_head.part " + " ".join(COLUMNS[1:]),
+                 "shell mv pi_head.part pi_head.txt",
+                 "resume"]
+    else:
+        deck.append(f"tran 2p {stop:.4e} 0 {max_step:.3g}")
+    deck += ["wrdata pi_wave.txt " + " ".join(COLUMNS[1:]),
              "rusage everything",
              ".endc", ".end"]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
@@ -231,11 +245,11 @@ def linearity(edges, step=STEP, period=PERIOD):
 
 # SIMULATION
 
-def run_part(folder, header, netlists, rows, max_step=MAX_STEP):
+def run_part(folder, header, netlists, rows, max_step=MAX_STEP, head=False):
     folder.mkdir(parents=True, exist_ok=True)
-    for old in ("pi_wave.txt", "run.log"):
+    for old in ("pi_wave.txt", "pi_head.txt", "pi_head.part", "run.log"):
         (folder / old).unlink(missing_ok=True)
-    stop = write_deck(folder, header, netlists, rows, max_step)
+    stop = write_deck(folder, header, netlists, rows, max_step, head)
     log = open(folder / "run.log", "w")
     job = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return job, log, stop
@@ -254,11 +268,29 @@ def check_part(folder, job, log, stop):
     return read_waveform(folder / "pi_wave.txt", stop), usage.ru_utime + usage.ru_stime
 
 
-def inl_run(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP):
+def wait_for_head(folder, job):
+    """The waveform that a run wrote at its pause, once it is there; a run that ends first fails."""
+    while not (folder / "pi_head.txt").is_file():
+        if job.poll() is not None:
+            raise PhaseError(f"the run in {folder} ended before it wrote its first window")
+        time.sleep(0.2)
+    wave = read_waveform(folder / "pi_head.txt", 0.0)
+    return first_window(wave)
+
+
+def first_window(wave):
+    """The figures of a run's first window, from a waveform that may stop short of the run's end."""
+    part, _, _ = part_figures(wave, 1)
+    return {name: values[:1] for name, values in part.items()}
+
+
+def inl_run(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP, head=None):
     """The INL run: clk and clkb edges from ck0 at every pi code, with the lane's load, at one corner.
 
     jobs transients run at once, each stepping one run of consecutive codes every 2 ns. codes
     (first, last) limits the runs to that range, last included, and then no linearity is given.
+    head, where given, is called with the figures of the first run's first window as soon as the
+    run has passed it, while the runs go on.
     """
     header = Path(header).resolve()
     netlists = [Path(netlist).resolve() for netlist in netlists]
@@ -275,9 +307,13 @@ def inl_run(header, netlists, workdir, jobs=2, codes=None, max_step=MAX_STEP):
     table = decode_table(workdir)
     runs = code_runs(jobs) if codes is None else code_runs(jobs, codes[0], codes[1])
     started = [(workdir / f"codes{part}", run,
-                *run_part(workdir / f"codes{part}", header, netlists, [table[code] for code in run], max_step))
+                *run_part(workdir / f"codes{part}", header, netlists, [table[code] for code in run], max_step,
+                          head is not None and part == 0))
                for part, run in enumerate(runs)]
     try:
+        if head is not None:
+            folder, _, job, _, _ = started[0]
+            head(wait_for_head(folder, job))
         checked = [(run, *check_part(folder, job, log, stop)) for folder, run, job, log, stop in started]
     finally:
         for _, _, job, log, _ in started:
@@ -347,7 +383,8 @@ def edge_figures(waves, limited=False):
     figures.update(
         codes=np.array(measured),
         power=float(np.mean(powers)), ckbuf_power=float(np.mean(ckbuf_powers)),
-        repeat=float(max(repeat)) if repeat else 0.0)
+        repeat=float(max(repeat)) if repeat else 0.0,
+        first={name: parts[0][name][:1] for name in names})
     figures["clk_duty"] = ((figures["clk_fall"] - figures["clk_edge"]) % PERIOD) / PERIOD
     if limited:
         return figures

@@ -231,10 +231,13 @@ def test_delay_run_refuses_incomplete_inl_figures(tmp_path):
     header.write_text("* header\n")
     netlist.write_text("\n".join(f".subckt {cell} a b\n.ends" for cell in ckdelay.CELLS) + "\n")
     with pytest.raises(DelayError, match="incomplete"):
-        ckdelay.delay_run(header, [netlist], tmp_path / "run", {"out_edge": [0.1e-9], "swing": [0.8], "common": [1.4]})
-    inl = {"out_edge": [0.1e-9], "clkb_fall": [0.3e-9], "swing": [float("nan")], "common": [1.4]}
+        ckdelay.delay_run(header, [netlist], tmp_path / "run",
+                          {"first": {"out_edge": [0.1e-9], "swing": [0.8], "common": [1.4]}})
+    first = {"out_edge": [0.1e-9], "clkb_fall": [0.3e-9], "swing": [float("nan")], "common": [1.4]}
     with pytest.raises(DelayError, match="not finite"):
-        ckdelay.delay_run(header, [netlist], tmp_path / "run", inl)
+        ckdelay.delay_run(header, [netlist], tmp_path / "run", {"first": first})
+    with pytest.raises(DelayError, match="no first window"):
+        ckdelay.delay_run(header, [netlist], tmp_path / "run", {name: values for name, values in first.items()})
 
 
 def test_delay_run_needs_every_cell(tmp_path):
@@ -496,3 +499,39 @@ def test_deck_sets_every_slicer_pin_to_the_held_code(tmp_path, monkeypatch):
     monkeypatch.setattr(ckdelay, "DECK", moved)
     with pytest.raises(DelayError, match="code 32"):
         ckdelay.write_deck(tmp_path, tmp_path / "header.spice", netlists, 0.1e-9, 0.5, 1.4)
+
+
+def test_held_latch_puts_its_nodes_on_the_rails_of_the_decision():
+    text = (ROOT / "circuits/slicer_data.sp").read_text()
+    whole = devices(ckdelay.subcircuit(text, "slicer_data"))
+    high = devices(ckdelay.held_slicer(text, "slicer_data", decision=1))
+    low = devices(ckdelay.held_slicer(text, "slicer_data", decision=0))
+    for held in (high, low):
+        assert not set(ckdelay.LATCH + ckdelay.OUTPUT) & set(held)
+        assert not any(node in ("hold", "hold_b") for words in held.values() for node in words)
+        assert {name for name in set(whole) - set(held)} == set(ckdelay.LATCH + ckdelay.OUTPUT) | {
+            name for name in whole if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)}
+    assert high["xmls"][0] == "vss" and high["xmlr"][0] == "vdd"
+    assert low["xmls"][0] == "vdd" and low["xmlr"][0] == "vss"
+    for name in ("xmtail", "xmron", "xmrop", "xmrdn", "xmrdp", "xmsp", "xmsn", "xmrp", "xmrn"):
+        assert high[name] == low[name] == whole[name]
+
+
+def test_held_latch_refuses_a_buffer_off_the_latch():
+    with pytest.raises(DelayError, match="keepers and buffers"):
+        ckdelay.held_slicer((CASES / "slicer_data_buffer_on_hold.sp").read_text(), "slicer_data", decision=1)
+    with pytest.raises(DelayError, match="output latch"):
+        ckdelay.held_slicer((CASES / "slicer_err_no_switch.sp").read_text().replace("XMkp2", "* XMkp2"),
+                            "slicer_err", decision=1)
+
+
+def test_deck_decision_follows_its_input_difference():
+    body = ckdelay.DECK.read_text().splitlines()
+    assert ckdelay.input_decision(body) == 1
+    assert ckdelay.input_decision(["Vin_p hold_p 0 1.1", "Vin_n hold_n 0 1.2"]) == 0
+    with pytest.raises(DelayError, match="apart"):
+        ckdelay.input_decision(["Vin_p hold_p 0 1.2", "Vin_n hold_n 0 1.2"])
+    with pytest.raises(DelayError, match="apart"):
+        ckdelay.input_decision(["Vin_p hold_p 0 1.2"])
+    with pytest.raises(DelayError, match="plain level"):
+        ckdelay.input_decision(["Vin_p hold_p 0 {vdd}", "Vin_n hold_n 0 1.2"])

@@ -455,21 +455,33 @@ def delay_found(ev=None, od=None):
 def test_interpolator_runs_give_the_delay_line(monkeypatch, tmp_path):
     from jeweleye import ckdelay, pi_phase
 
-    asked = {}
+    asked = {"order": []}
 
-    def inl_run(header, netlists, workdir, **options):
+    def inl_run(header, netlists, workdir, head=None, **options):
         asked.update(options)
+        head({"clkb_fall": [0.3e-9]})
+        asked["order"].append("inl ended")
         return inl_found()
 
-    def delay_run(header, netlists, workdir, inl, **options):
+    def start_delay_run(header, netlists, workdir, first, **options):
+        asked["first"] = first
+        asked["order"].append("delay started")
+        return {"run": 1}
+
+    def finish_delay_run(started, inl):
         asked["inl"] = inl
+        asked["order"].append("delay read")
         return delay_found()
 
     monkeypatch.setattr(pi_phase, "inl_run", inl_run)
-    monkeypatch.setattr(ckdelay, "delay_run", delay_run)
+    monkeypatch.setattr(ckdelay, "start_delay_run", start_delay_run)
+    monkeypatch.setattr(ckdelay, "finish_delay_run", finish_delay_run)
+    monkeypatch.setattr(ckdelay, "stop_delay_run", lambda started: asked["order"].append("delay stopped"))
     setup = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", workdir=tmp_path)
     edges = extract.interpolator_edges(setup)
     assert asked["jobs"] == extract.PI_PARTS == 1
+    assert asked["first"] == {"clkb_fall": [0.3e-9]}
+    assert asked["order"] == ["delay started", "inl ended", "delay read", "delay stopped"]
     assert asked["inl"]["cpu_seconds"] == 100.0
     assert edges["seconds"] == pytest.approx(150.0)
     found = extract.delay_line_figures(edges)
@@ -518,8 +530,37 @@ def test_delay_run_without_the_duty_table_fails(monkeypatch, tmp_path):
 
     found = delay_found()
     del found["data_clock_duty_runs_od"]
-    monkeypatch.setattr(pi_phase, "inl_run", lambda *args, **options: inl_found())
-    monkeypatch.setattr(ckdelay, "delay_run", lambda *args, **options: found)
+    monkeypatch.setattr(pi_phase, "inl_run", lambda *args, head=None, **options: head({}) or inl_found())
+    monkeypatch.setattr(ckdelay, "start_delay_run", lambda *args, **options: {})
+    monkeypatch.setattr(ckdelay, "finish_delay_run", lambda *args: found)
+    monkeypatch.setattr(ckdelay, "stop_delay_run", lambda started: None)
     setup = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", workdir=tmp_path)
     with pytest.raises(ExtractError, match="duty"):
+        extract.interpolator_edges(setup)
+
+
+def test_delay_run_is_stopped_when_the_inl_run_fails(monkeypatch, tmp_path):
+    from jeweleye import ckdelay, pi_phase
+
+    stopped = []
+
+    def inl_run(*args, head=None, **options):
+        head({})
+        raise pi_phase.PhaseError("code window 7: 2 edges instead of one")
+
+    monkeypatch.setattr(pi_phase, "inl_run", inl_run)
+    monkeypatch.setattr(ckdelay, "start_delay_run", lambda *args, **options: {"run": 1})
+    monkeypatch.setattr(ckdelay, "stop_delay_run", stopped.append)
+    setup = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", workdir=tmp_path)
+    with pytest.raises(pi_phase.PhaseError, match="window 7"):
+        extract.interpolator_edges(setup)
+    assert stopped == [{"run": 1}]
+
+
+def test_inl_run_that_never_starts_the_delay_run_fails(monkeypatch, tmp_path):
+    from jeweleye import pi_phase
+
+    monkeypatch.setattr(pi_phase, "inl_run", lambda *args, **options: inl_found())
+    setup = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", workdir=tmp_path)
+    with pytest.raises(ExtractError, match="never started"):
         extract.interpolator_edges(setup)

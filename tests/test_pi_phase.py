@@ -309,6 +309,55 @@ def test_limited_run_counts_its_first_code():
     assert "clk_inl" not in found
 
 
+# FIRST WINDOW
+
+def test_first_window_of_the_head_is_that_of_the_whole_run():
+    def phase(code):
+        return 100e-12 + code * STEP + (3e-12 if code == 5 else 0.0)
+
+    run = code_runs(1)[0]
+    wave = stepped_waves(run, phase)
+    whole = pi_phase.edge_figures([(run, wave)])
+    head = {name: values[wave["time"] < START + 3 * CODE_TIME] for name, values in wave.items()}
+    first = pi_phase.first_window(head)
+    assert set(first) == set(whole["first"]) >= {"clk_edge", "clkb_fall", "out_edge", "swing", "common"}
+    for name in first:
+        assert first[name] == pytest.approx(whole["first"][name], abs=1e-18)
+    assert first["clk_edge"][0] == pytest.approx(100e-12, abs=0.01e-12)
+    assert first["clkb_fall"][0] == pytest.approx(100e-12, abs=0.01e-12)
+
+
+def test_head_that_stops_inside_the_first_window_fails():
+    run = code_runs(1)[0]
+    wave = stepped_waves(run, lambda code: 100e-12 + code * STEP)
+    head = {name: values[wave["time"] < START + PERIOD + 0.3e-9] for name, values in wave.items()}
+    with pytest.raises(PhaseError, match="past the run"):
+        pi_phase.first_window(head)
+
+
+def test_run_that_ends_without_its_head_fails(tmp_path):
+    class Ended:
+        def poll(self):
+            return 0
+
+    with pytest.raises(PhaseError, match="before it wrote its first window"):
+        pi_phase.wait_for_head(tmp_path, Ended())
+
+
+def test_head_is_written_at_a_point_count_without_a_breakpoint(tmp_path):
+    rows = [[0] * CODES, [1] + [0] * (CODES - 1)]
+    pi_phase.write_deck(tmp_path, tmp_path / "header.spice", [], rows, head=True)
+    control = (tmp_path / "run.sp").read_text().split(".control\n")[1].splitlines()
+    start = control.index(f"stop after {pi_phase.HEAD_POINTS}")
+    assert control[start + 1].startswith("tran ")
+    assert control[start + 2:start + 5] == ["wrdata pi_head.part " + " ".join(pi_phase.COLUMNS[1:]),
+                                            "shell mv pi_head.part pi_head.txt", "resume"]
+    assert not [line for line in control if line.startswith("stop when")]
+    pi_phase.write_deck(tmp_path, tmp_path / "header.spice", [], rows)
+    control = (tmp_path / "run.sp").read_text().split(".control\n")[1]
+    assert "stop" not in control and "pi_head" not in control
+
+
 # DECK
 
 def clock_cells(text, cell, clocks):
