@@ -55,12 +55,13 @@ def main():
 
     # FIGURES
     # Every figure is from the schematic. The INL run has the pi, bias and ckbuf as transistors. The
-    # delay run drives the ckbuf through the pi's output impedance at the INL run's code-0 swing,
-    # and has ckdelay and its copy at code 0 as transistors, loaded by two error slicers on clk_e
-    # and clkb_e, and by two data slicers and the demux cells on clk_d and clkb_d. The slicers'
-    # DACs and the copy's code buffers and open bank units hold still and are held stand-ins. Each
-    # code is the line's delay plus the INL run's clk to clkb skew, averaged over the pi codes that
-    # met it, and the range and steps are taken behind clk and clkb.
+    # delay run drives the ckbuf through the pi's output impedance at the swing of the INL run's
+    # first window, and has ckdelay and its copy at code 0 as transistors, loaded by two error
+    # slicers on clk_e and clkb_e, and by two data slicers and the demux cells on clk_d and clkb_d.
+    # The slicers' DACs and output latches and the copy's code buffers and open bank units hold
+    # still and are held stand-ins. Each code is the line's delay plus the INL run's clk to clkb
+    # skew, averaged over the pi codes that met it, and the range and steps are taken behind clk
+    # and clkb.
     print(f"delay_code0_ps = {line['delay_code0'] * 1e12:.2f}")
     print(f"copy_delay_ps = {line['copy_delay'] * 1e12:.2f}")
     print(f"copy_spread_ps = {line['copy_spread'] * 1e12:.2f}")

@@ -62,7 +62,8 @@ LIMIT_BOOST = 15
 # because the clock buffer's input coupling takes some 80 ns to settle. On codes 0 to 8 at tt,
 # trapezoidal clocks with a 16 ps limit put the clk edges within 0.75 ps of pulse clocks with a
 # 20 ps limit and within 0.97 ps of a 10 ps limit, in 77 % of the time of the former. The delay
-# run keeps the same limit.
+# run keeps the same limit, and it runs beside the INL run from that run's first window, so the two
+# take two simulators at once.
 PI_PARTS = 1
 PI_MAX_STEP = 16e-12
 
