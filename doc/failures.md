@@ -1785,3 +1785,69 @@ changed. Figures are from the schematic unless an entry says otherwise.
   beside the interpolator run on the same core, and every row was met (timing_margin_long
   0.2015 UI, timing_margin_short 0.255 UI, dlev_span 410.5 mV, cdr_lock 960 words, the delay rows
   as before). ff_cold was not run through the model bench, and the lane bench was not run.
+
+- **INL and delay runs: held slicer latches, and the delay run beside the INL run (open).** In the
+  CI run of e60f945 the two runs took 318, 313 and 323 CPU s at tt, ss_hot and ff_cold, and we
+  aimed at about 170. We kept two changes.
+  - The delay run's four slicer stand-ins also hold their output latch. Every slicer in that deck
+    takes the same decision at every edge (q high, because Vin_p sits above Vin_n), so hold and
+    hold_b are put on the rails that decision leaves them on, and the keepers, the output buffers
+    and the outputs' 8 fF wires are left out. The set and reset stages stay on the StrongARM's
+    outputs. The deck went from 417 to 385 transistors and from 2431 to 2255 equations. The
+    stand-in takes the decision from the deck's own Vin_p and Vin_n and refuses a deck without them.
+  - The delay run starts beside the INL run. The INL run pauses once after 1100 time points
+    (about 17 ns, past its first window), writes its waveform so far and goes on. The delay run's
+    driver takes its swing, common mode and phase from that first window, where it used to wait for
+    the code-0 reading at the end of the run (window 128) and the mean common mode of all windows.
+    The pause counts points and sets no breakpoint. The INL waveform came out byte for byte the same
+    as before at all three corners, with the same time points and Newton iterations.
+
+  We compared both runs before and after on the same corner files (schematic, a scratch script
+  calling `interpolator_edges` as the model bench does, one ngspice thread each). The INL figures
+  did not move at all: clk, clkb and out edges, INL (2.41, 2.59 and 2.50 ps) and DNL (1.46, 1.94
+  and 1.24 ps) are the same to the last digit. The first four columns below are the largest
+  differences at any code, the others before and after:
+
+  | corner | delay tables (ps) | copy tables (ps) | duty tables (%) | error clock (ps) | ckdelay_range_ps | ckdelay_step_max_ps | ckdelay_step_min_ps | behind clk_e at code 0 (ps) | duty (%) |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt | 0.037 | 0.020 | 0.005 | 0.015 | 248.20, 248.23 | 4.50, 4.51 | 3.21, 3.19 | 13.50, 13.50 | 49.54 to 51.19, same |
+  | ss_hot | 0.070 | 0.025 | 0.010 | 0.018 | 287.19, 287.14 | 6.77, 6.79 | 3.20, 3.24 | 16.01, 15.97 | 50.35 to 54.12, same |
+  | ff_cold | 0.157 | 0.159 | 0.015 | 0.107 | 205.15, 205.19 | 4.02, 3.99 | 1.84, 1.83 | 11.04, 10.92 | 48.94 to 49.95, same |
+
+  No step reversed. At tt the held latch alone, driven as before, moved the delay tables by
+  0.013 ps, so the rest of the difference there comes from the driver. Its swing from the first
+  window is 1.2 %, 0.2 % and 1.8 % below the swing at the end of the run at tt, ss_hot and ff_cold,
+  because the interpolator is still settling 12 ns after the operating point. The latch alone was
+  not run at ss_hot and ff_cold.
+
+  CPU seconds of the delay run, the old and the new deck started together at each corner on the
+  same INL figures so that both saw the same load (the machine's other cores were busy):
+
+  | corner | CPU s before | CPU s after | Newton iterations before, after |
+  |---|---|---|---|
+  | tt | 193.8 | 174.5 | 75,140, 74,470 |
+  | ss_hot | 185.6 | 172.2 | 71,626, 71,511 |
+  | ff_cold | 224.8 | 203.3 | 79,338, 78,058 |
+
+  The INL run is the same deck and took 197 to 253 CPU s here. Side by side both runs took 283,
+  265 and 233 s of wall time, where one after the other they would take the sum of the two, about
+  450 s at tt. The model bench now runs up to three simulators at once (the front end or DAC tables,
+  the INL run and the delay run).
+
+  The 170 CPU s we aimed at is not met, and it cannot be met while the INL edges hold within
+  0.2 ps. The INL run alone took about 182 CPU s at tt in CI (318 less the delay run's 136). It
+  solves 519 transistors, 416 of them in the interpolator, at 17,591 time points with 3.76 Newton
+  iterations each, and each of those is held by the figures. The points are set by the 16 ps limit
+  and the 2 ns slot (a 20 ps limit moved the edges by 0.5 to 1.0 ps, a 1.5 ns slot by 4 to 10 ps,
+  both above). Every unit of the interpolator moves at some code, so none of it can be held. The
+  only part of that deck that holds still is the load banks of the code-0 copy's stand-in, 12
+  transistors. Tried and dropped on the same corner files at tt:
+  - Device bypass in the delay run moved the delay tables by 0.31 ps.
+  - abstol 1e-9 and vntol 1e-4 in the INL run moved the edges by up to 0.19 ps and the DNL by
+    0.32 ps, for 4.5 % fewer iterations. In the delay run they held the tables within 0.09 ps but
+    saved only 1.4 % of the iterations.
+  - A shorter delay hold. A code needs two clock cycles before it is timed and the divider has
+    four states, so a 3 ns hold would need the divider reset at every code. That reset must fall
+    between the timed clkb_d edge and the next clk_d edge, a window of about 0.35 ns that moves
+    with the line's own delay (0.21 to 0.63 ns over the codes and corners), so no fixed pulse fits
+    every code. It was not built.
