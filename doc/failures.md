@@ -1814,11 +1814,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ss_hot | 0.070 | 0.025 | 0.010 | 0.018 | 287.19, 287.14 | 6.77, 6.79 | 3.20, 3.24 | 16.01, 15.97 | 50.35 to 54.12, same |
   | ff_cold | 0.157 | 0.159 | 0.015 | 0.107 | 205.15, 205.19 | 4.02, 3.99 | 1.84, 1.83 | 11.04, 10.92 | 48.94 to 49.95, same |
 
-  No step reversed. At tt the held latch alone, driven as before, moved the delay tables by
-  0.013 ps, so the rest of the difference there comes from the driver. Its swing from the first
-  window is 1.2 %, 0.2 % and 1.8 % below the swing at the end of the run at tt, ss_hot and ff_cold,
-  because the interpolator is still settling 12 ns after the operating point. The latch alone was
-  not run at ss_hot and ff_cold.
+  No step reversed. The held latch alone, driven as before, moved the delay tables by 0.013 ps at
+  tt and 0.003 ps at ff_cold (not run at ss_hot), so the rest comes from the driver. Its swing from
+  the first window is 1.2 %, 0.2 % and 1.8 % below the swing at the end of the run at tt, ss_hot
+  and ff_cold, because the interpolator is still settling 12 ns after the operating point.
 
   CPU seconds of the delay run, the old and the new deck started together at each corner on the
   same INL figures so that both saw the same load (the machine's other cores were busy):
