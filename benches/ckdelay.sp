@@ -57,7 +57,8 @@ cw_ctle_n ctle_n 0 24f  $ 120 um
 * Trim and dlev pins at code 32 (offset binary zero), each through 1 kohm as in the lane. The
 * slicers are held stand-ins at the same code: each DAC unit source is wired to the reference
 * it steers to, and the switches and bit complements are left out. Against the whole slicers
-* no delay moved by 0.001 ps or more (12 codes at tt).
+* no delay moved by 0.001 ps or more (12 codes at tt). At this code each reference draws 32 unit
+* fingers, so one copy of the 32-finger source feeds each, in place of the six on ref_p.
 Vcode_one code_one 0 {vdd}
 Rtrim_ev0 0 trim_ev0 1k
 Rtrim_ev1 0 trim_ev1 1k

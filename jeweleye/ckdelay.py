@@ -98,8 +98,34 @@ def held_slicer(text, cell, code=SLICER_CODE, decision=None):
         held.append(" ".join([words[0]] + [into.get(word.lower(), word) for word in words[1:]]))
     if any(source in " ".join(held).lower().split() for source in into):
         raise DelayError(f"{cell}: a unit source is still on its switch node")
+    held = balanced_sources(held)
     held.append(f".ends {cell}_held")
     return held
+
+
+def fingers(words):
+    found = [word.split("=")[1] for word in words if word.lower().startswith("nf=")]
+    return int(found[0]) if found else 1
+
+
+def balanced_sources(held):
+    """A held slicer whose references draw equal currents, each from one copy of its widest unit source.
+
+    At the balanced code each reference takes as many unit fingers as the widest source has, so
+    one copy of that source stands in for the sources wired to each reference. At any other code
+    the sources are left as they are.
+    """
+    sources = [line.split() for line in held[1:] if re.fullmatch(r"xm(u0|s[0-5])", line.split()[0], re.I)]
+    widest = max(sources, key=fingers)
+    groups = {}
+    for words in sources:
+        groups.setdefault(words[1].lower(), []).append(words)
+    if any(sum(fingers(words) for words in group) != fingers(widest) for group in groups.values()):
+        return held
+    kept = [line for line in held if line.split() not in sources]
+    for node in groups:
+        kept.append(" ".join([f"XMsrc_{node}", node] + widest[2:]))
+    return kept
 
 
 def held_latch(lines, cell, decision):

@@ -406,14 +406,28 @@ def devices(lines):
     return {line.split()[0].lower(): [word.lower() for word in line.split()[1:]] for line in lines[1:-1]}
 
 
-def test_held_slicer_wires_each_source_to_its_reference_at_code_32():
-    held = ckdelay.held_slicer((ROOT / "circuits/slicer_data.sp").read_text(), "slicer_data")
+def test_held_slicer_feeds_each_reference_from_one_copy_of_the_widest_source_at_code_32():
+    text = (ROOT / "circuits/slicer_data.sp").read_text()
+    held = ckdelay.held_slicer(text, "slicer_data")
     assert held[0].split()[1] == "slicer_data_held" and held[-1] == ".ends slicer_data_held"
     found = devices(held)
-    assert not [name for name in found if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)]
-    assert found["xms5"][0] == "ref_n"
-    assert [found[name][0] for name in ("xmu0", "xms0", "xms1", "xms2", "xms3", "xms4")] == ["ref_p"] * 6
+    widest = devices(ckdelay.subcircuit(text, "slicer_data"))["xms5"]
+    assert not [name for name in found if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up|u0|s[0-5])", name)]
+    assert found["xmsrc_ref_p"] == ["ref_p"] + widest[1:]
+    assert found["xmsrc_ref_n"] == ["ref_n"] + widest[1:]
+    assert "nf=32" in widest
     assert not any(word.startswith("src") for words in found.values() for word in words)
+
+
+def test_balanced_sources_need_equal_fingers_on_each_reference():
+    head, tail = [".subckt toy ref_p ref_n vbn vss"], [".ends toy"]
+    wide = "XMs5 ref_n vbn vss vss nfet W=4 L=16 nf=4"
+    even = head + ["XMu0 ref_p vbn vss vss nfet W=1 L=16", "XMs1 ref_p vbn vss vss nfet W=3 L=16 nf=3", wide] + tail
+    merged = devices(ckdelay.balanced_sources(even[:-1]) + tail)
+    assert merged == {"xmsrc_ref_p": ["ref_p", "vbn", "vss", "vss", "nfet", "w=4", "l=16", "nf=4"],
+                      "xmsrc_ref_n": ["ref_n", "vbn", "vss", "vss", "nfet", "w=4", "l=16", "nf=4"]}
+    uneven = head + ["XMu0 ref_p vbn vss vss nfet W=1 L=16", "XMs1 ref_p vbn vss vss nfet W=2 L=16 nf=2", wide] + tail
+    assert ckdelay.balanced_sources(uneven[:-1]) == uneven[:-1]
 
 
 def test_held_slicer_follows_the_code_either_way():
@@ -431,9 +445,10 @@ def test_held_slicer_keeps_every_device_on_the_clock_and_the_core():
     held = devices(ckdelay.held_slicer(text, "slicer_err"))
     on_clock = {name for name, words in whole.items() if "clk" in words[:4]}
     assert on_clock == {"xmtail", "xmron", "xmrop", "xmrdn", "xmrdp"}
-    kept = set(whole) - {name for name in whole if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)}
-    assert set(held) == kept
-    assert all(held[name] == whole[name] for name in kept if not re.fullmatch(r"xm(s[0-5]|u0)", name))
+    sources = {name for name in whole if re.fullmatch(r"xm(s[0-5]|u0)", name)}
+    kept = set(whole) - sources - {name for name in whole if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)}
+    assert set(held) == kept | {"xmsrc_ref_p", "xmsrc_ref_n"}
+    assert all(held[name] == whole[name] for name in kept)
 
 
 def test_held_slicer_refuses_a_slicer_without_every_switch():
@@ -510,7 +525,7 @@ def test_held_latch_puts_its_nodes_on_the_rails_of_the_decision():
         assert not set(ckdelay.LATCH + ckdelay.OUTPUT) & set(held)
         assert not any(node in ("hold", "hold_b") for words in held.values() for node in words)
         assert {name for name in set(whole) - set(held)} == set(ckdelay.LATCH + ckdelay.OUTPUT) | {
-            name for name in whole if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)}
+            name for name in whole if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up|u0|s[0-5])", name)}
     assert high["xmls"][0] == "vss" and high["xmlr"][0] == "vdd"
     assert low["xmls"][0] == "vdd" and low["xmlr"][0] == "vss"
     for name in ("xmtail", "xmron", "xmrop", "xmrdn", "xmrdp", "xmsp", "xmsn", "xmrp", "xmrn"):
