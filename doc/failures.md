@@ -1786,52 +1786,80 @@ changed. Figures are from the schematic unless an entry says otherwise.
   0.2015 UI, timing_margin_short 0.255 UI, dlev_span 410.5 mV, cdr_lock 960 words, the delay rows
   as before). ff_cold was not run through the model bench, and the lane bench was not run.
 
-- **INL and delay runs: held slicer latches, and the delay run beside the INL run (open).** In the
+- **INL and delay runs: more held stand-ins, and the delay run beside the INL run (open).** In the
   CI run of e60f945 the two runs took 318, 313 and 323 CPU s at tt, ss_hot and ff_cold, and we
-  aimed at about 170. We kept two changes.
-  - The delay run's four slicer stand-ins also hold their output latch. Every slicer in that deck
-    takes the same decision at every edge (q high, because Vin_p sits above Vin_n), so hold and
-    hold_b are put on the rails that decision leaves them on, and the keepers, the output buffers
-    and the outputs' 8 fF wires are left out. The set and reset stages stay on the StrongARM's
-    outputs. The deck went from 417 to 385 transistors and from 2431 to 2255 equations. The
-    stand-in takes the decision from the deck's own Vin_p and Vin_n and refuses a deck without them.
-  - The delay run starts beside the INL run. The INL run pauses once after 1100 time points
-    (about 17 ns, past its first window), writes its waveform so far and goes on. The delay run's
-    driver takes its swing, common mode and phase from that first window, where it used to wait for
-    the code-0 reading at the end of the run (window 128) and the mean common mode of all windows.
-    The pause counts points and sets no breakpoint. The INL waveform came out byte for byte the same
-    as before at all three corners, with the same time points and Newton iterations.
+  aimed at about 170. We kept three changes, all in the delay run or in how it is started.
+  - The four slicer stand-ins also hold their output latch. Every slicer in the delay deck takes
+    the same decision at every edge (q high, because Vin_p sits above Vin_n), so hold and hold_b
+    are put on the rails that decision leaves them on, and the keepers, the output buffers and the
+    outputs' 8 fF wires are left out. The set and reset stages stay on the StrongARM's outputs.
+    The stand-in takes the decision from the deck's own Vin_p and Vin_n and refuses a deck without
+    them.
+  - At code 32 each slicer reference draws 32 unit fingers, six sources on ref_p and one on ref_n.
+    One copy of the 32-finger source now feeds each reference. At any other code the sources stay
+    as they are.
+  - The delay run starts beside the INL run. The INL run pauses once after 1100 time points (about
+    17 ns, past its first window), writes its waveform so far and goes on. The delay run's driver
+    takes its swing, common mode and phase from that first window, where it used to wait for the
+    code-0 reading at the end of the run (window 128) and the mean common mode of all windows.
+    The pause counts points and sets no breakpoint.
+
+  The delay deck went from 417 to 365 transistors and from 2431 to 2155 equations. The INL deck
+  did not change. Its waveform came out byte for byte the same as before at all three corners,
+  with the same time points and Newton iterations, so the clk, clkb and out edges, the INL (2.41,
+  2.59 and 2.50 ps) and the DNL (1.46, 1.94 and 1.24 ps) did not move at all.
 
   We compared both runs before and after on the same corner files (schematic, a scratch script
-  calling `interpolator_edges` as the model bench does, one ngspice thread each). The INL figures
-  did not move at all: clk, clkb and out edges, INL (2.41, 2.59 and 2.50 ps) and DNL (1.46, 1.94
-  and 1.24 ps) are the same to the last digit. The first four columns below are the largest
-  differences at any code, the others before and after:
+  calling `interpolator_edges` as the model bench does, and the delay run alone on the same INL
+  figures, one ngspice thread each). The first four columns are the largest differences at any
+  code, the others before and after:
 
   | corner | delay tables (ps) | copy tables (ps) | duty tables (%) | error clock (ps) | ckdelay_range_ps | ckdelay_step_max_ps | ckdelay_step_min_ps | behind clk_e at code 0 (ps) | duty (%) |
   |---|---|---|---|---|---|---|---|---|---|
   | tt | 0.037 | 0.020 | 0.005 | 0.015 | 248.20, 248.23 | 4.50, 4.51 | 3.21, 3.19 | 13.50, 13.50 | 49.54 to 51.19, same |
-  | ss_hot | 0.070 | 0.025 | 0.010 | 0.018 | 287.19, 287.14 | 6.77, 6.79 | 3.20, 3.24 | 16.01, 15.97 | 50.35 to 54.12, same |
-  | ff_cold | 0.157 | 0.159 | 0.015 | 0.107 | 205.15, 205.19 | 4.02, 3.99 | 1.84, 1.83 | 11.04, 10.92 | 48.94 to 49.95, same |
+  | ss_hot | 0.070 | 0.025 | 0.009 | 0.018 | 287.19, 287.14 | 6.77, 6.79 | 3.20, 3.24 | 16.01, 15.97 | 50.35 to 54.12, same |
+  | ff_cold | 0.157 | 0.161 | 0.015 | 0.109 | 205.15, 205.18 | 4.02, 3.99 | 1.84, 1.83 | 11.04, 10.92 | 48.94 to 49.95, same |
 
-  No step reversed. The held latch alone, driven as before, moved the delay tables by 0.013 ps at
-  tt and 0.003 ps at ff_cold (not run at ss_hot), so the rest comes from the driver. Its swing from
-  the first window is 1.2 %, 0.2 % and 1.8 % below the swing at the end of the run at tt, ss_hot
-  and ff_cold, because the interpolator is still settling 12 ns after the operating point.
+  No step reversed. Most of each difference comes from the driver. The held latch alone, driven as
+  before, moved the delay tables by 0.013 ps at tt and 0.003 ps at ff_cold (not run at ss_hot),
+  and the shared source then moved nothing by more than 0.005 ps at any corner. The swing of the
+  first window is 1.2 %, 0.2 % and 1.8 % below that at the end of the run at tt, ss_hot and
+  ff_cold, because the interpolator is still settling 12 ns after the operating point.
 
   CPU seconds of the delay run, the old and the new deck started together at each corner on the
-  same INL figures so that both saw the same load (the machine's other cores were busy):
+  same INL figures, with the machine's other cores busy:
 
   | corner | CPU s before | CPU s after | Newton iterations before, after |
   |---|---|---|---|
-  | tt | 193.8 | 174.5 | 75,140, 74,470 |
-  | ss_hot | 185.6 | 172.2 | 71,626, 71,511 |
-  | ff_cold | 224.8 | 203.3 | 79,338, 78,058 |
+  | tt | 196.4 | 166.9 | 75,140, 74,470 |
+  | ss_hot | 193.5 | 139.2 | 71,626, 71,471 |
+  | ff_cold | 182.2 | 152.0 | 79,338, 78,090 |
 
-  The INL run is the same deck and took 197 to 253 CPU s here. Side by side both runs took 283,
-  265 and 233 s of wall time, where one after the other they would take the sum of the two, about
-  450 s at tt. The model bench now runs up to three simulators at once (the front end or DAC tables,
-  the INL run and the delay run).
+  The transistors fell by 12.5 % and the iterations by 0.2 to 1.6 %, so about 13 % less CPU time
+  is what to expect under an even load. In an earlier pair with the held latch alone the cut was
+  10.0, 7.2 and 9.6 %, and the two runs of a pair do not always see the same load, so the pairs
+  above spread from 15 to 28 %. The INL run is the same deck and took 197 to 260 CPU s here.
+  Side by side the two runs took 283, 265 and 233 s of wall time, where one after the
+  other they would take the sum of the two, about 450 s at tt. The model bench now runs up to
+  three simulators at once (the front end or DAC tables, the INL run and the delay run).
+
+  The model bench at tt (`signoff sim signoff/jeweleye.toml model --corner tt`, schematic, before
+  and after on the same two cores, the after run before the shared source) met every row both times, with dlev_span 396.0 mV, 256 lock
+  words and the delay rows above, but its closed loops came out otherwise: timing_margin_long
+  0.2533 to 0.2511 UI, timing_margin_short 0.3029 to 0.2999 UI, the long channel's trained delay
+  code 15 to 17 (16 to 17 and 15 to 17 in the 0 and -200 ppm runs), and the short channel's lock
+  words at 0 and +200 ppm 960 and 896 to 1216 and 1024. The decision sweep is aimed from the code-0 delay and the error
+  clock, which moved by up to 0.04 ps, and its decision delays then moved by 0.125 ps, its cal
+  offset by 0.001 mV. We ran the model's loops and figures again from the stored corner data. The
+  before data gave every figure of the before bench. The before data with only the new delay
+  tables gave the same margins, lock words and codes as before, and moved the continuous figures
+  by at most 0.013 ps and 0.003 mV (data_clock_delay_long_ps 80.668 to 80.681). The before data
+  with only the new sweep gave every margin, lock word and code of the after bench. The loops'
+  outcomes follow a 0.1 ps change of the decision delay, not the tables. The bench's CPU figures
+  do not compare. In the after run three simulators shared the two cores for most of the
+  extraction, and every part, the unchanged front end and DAC tables too, took 40 to 50 % more
+  CPU time than before (INL and delay runs 333 and 483 CPU s). ss_hot and ff_cold were not run
+  through the model bench, nor was the lane bench.
 
   The 170 CPU s we aimed at is not met, and it cannot be met while the INL edges hold within
   0.2 ps. The INL run alone took about 182 CPU s at tt in CI (318 less the delay run's 136). It
