@@ -62,7 +62,8 @@ LIMIT_BOOST = 15
 # because the clock buffer's input coupling takes some 80 ns to settle. On codes 0 to 8 at tt,
 # trapezoidal clocks with a 16 ps limit put the clk edges within 0.75 ps of pulse clocks with a
 # 20 ps limit and within 0.97 ps of a 10 ps limit, in 77 % of the time of the former. The delay
-# run keeps the same limit.
+# run keeps the same limit, and it runs beside the INL run from that run's first window, so the two
+# take two simulators at once.
 PI_PARTS = 1
 PI_MAX_STEP = 16e-12
 
@@ -797,17 +798,30 @@ def sweep_figures(wave, rises, falls, vdd):
 def interpolator_edges(setup):
     """clk and clkb edges from ck0 at every pi code from the INL run, and the delay lines from the delay run.
 
-    The delay run follows the INL run's phase at every window, so it starts once that run is read.
+    The delay run's driver takes the INL run's first window, so it starts as soon as the INL run has
+    passed that window and runs beside it. Its table follows the INL run's phase at every window,
+    so it is read once both have ended.
     """
     from jeweleye import ckdelay, pi_phase
-    found = pi_phase.inl_run(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=PI_PARTS,
-                             max_step=PI_MAX_STEP)
-    edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
-             for name in ("clk_edge", "clkb_edge")}
+    started = []
+
+    def start(first):
+        started.append(ckdelay.start_delay_run(setup.header, [setup.netlist], setup.workdir / "ckdelay", first,
+                                               max_step=PI_MAX_STEP))
+
     try:
-        lines = ckdelay.delay_run(setup.header, [setup.netlist], setup.workdir / "ckdelay", found, max_step=PI_MAX_STEP)
+        found = pi_phase.inl_run(setup.header, [setup.netlist], setup.workdir / "pi_phase", jobs=PI_PARTS,
+                                 max_step=PI_MAX_STEP, head=start)
+        if not started:
+            raise ExtractError("the INL run never started the delay run")
+        edges = {name: numbers([float(x) for x in found[name]], name, PI_STEPS, 0.0, PERIOD)
+                 for name in ("clk_edge", "clkb_edge")}
+        lines = ckdelay.finish_delay_run(started[0], found)
     except ckdelay.DelayError as error:
         raise ExtractError(f"delay run: {error}") from None
+    finally:
+        for run in started:
+            ckdelay.stop_delay_run(run)
     for phase in ("ev", "od"):
         if f"data_clock_delay_{phase}" not in lines:
             raise ExtractError("the delay run gave no data-clock delay table")
@@ -901,10 +915,10 @@ def run(header, netlist, workdir, channels=None, boosts=None, mode_boost=None, l
     children_start = children_seconds()
 
     # The interpolator's run is by far the longest, so the pulse decks and the DAC tables run
-    # beside it, one at a time. The sweep needs the clk phase of its code and follows the
-    # interpolator, so no more than two simulators run at once. Keep it at three or less with
-    # PI_PARTS above one, because CI runs every corner's model and lane benches side by side on
-    # eight cores, and more would only wait for a core.
+    # beside it, one at a time, and the delay run starts beside it from its first window. The
+    # sweep needs the clk phase of its code and follows both, so no more than three simulators
+    # run at once. Keep it there, because CI runs every corner's model and lane benches side by
+    # side on eight cores, and more would only wait for a core.
     def others():
         fronts = {channel: front_end(setup, channel, boosts[channel], channel == "short") for channel in measured}
         return fronts, dac_tables(setup)

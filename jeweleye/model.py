@@ -699,7 +699,7 @@ def main(argv=None):
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     print(f"figures of the statistical model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, built from "
-          "schematic block benches at that corner and the RTL in Icarus on its plant; the 1e-12 rate is an "
+          "schematic block benches at that corner and the RTL in Verilator on its plant; the 1e-12 rate is an "
           "estimate with the RJ, PJ and frequency offsets printed", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {round(value, 4):g}" if isinstance(value, float) else f"{name} = {value}")

@@ -231,10 +231,13 @@ def test_delay_run_refuses_incomplete_inl_figures(tmp_path):
     header.write_text("* header\n")
     netlist.write_text("\n".join(f".subckt {cell} a b\n.ends" for cell in ckdelay.CELLS) + "\n")
     with pytest.raises(DelayError, match="incomplete"):
-        ckdelay.delay_run(header, [netlist], tmp_path / "run", {"out_edge": [0.1e-9], "swing": [0.8], "common": [1.4]})
-    inl = {"out_edge": [0.1e-9], "clkb_fall": [0.3e-9], "swing": [float("nan")], "common": [1.4]}
+        ckdelay.delay_run(header, [netlist], tmp_path / "run",
+                          {"first": {"out_edge": [0.1e-9], "swing": [0.8], "common": [1.4]}})
+    first = {"out_edge": [0.1e-9], "clkb_fall": [0.3e-9], "swing": [float("nan")], "common": [1.4]}
     with pytest.raises(DelayError, match="not finite"):
-        ckdelay.delay_run(header, [netlist], tmp_path / "run", inl)
+        ckdelay.delay_run(header, [netlist], tmp_path / "run", {"first": first})
+    with pytest.raises(DelayError, match="no first window"):
+        ckdelay.delay_run(header, [netlist], tmp_path / "run", {name: values for name, values in first.items()})
 
 
 def test_delay_run_needs_every_cell(tmp_path):
@@ -403,14 +406,28 @@ def devices(lines):
     return {line.split()[0].lower(): [word.lower() for word in line.split()[1:]] for line in lines[1:-1]}
 
 
-def test_held_slicer_wires_each_source_to_its_reference_at_code_32():
-    held = ckdelay.held_slicer((ROOT / "circuits/slicer_data.sp").read_text(), "slicer_data")
+def test_held_slicer_feeds_each_reference_from_one_copy_of_the_widest_source_at_code_32():
+    text = (ROOT / "circuits/slicer_data.sp").read_text()
+    held = ckdelay.held_slicer(text, "slicer_data")
     assert held[0].split()[1] == "slicer_data_held" and held[-1] == ".ends slicer_data_held"
     found = devices(held)
-    assert not [name for name in found if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)]
-    assert found["xms5"][0] == "ref_n"
-    assert [found[name][0] for name in ("xmu0", "xms0", "xms1", "xms2", "xms3", "xms4")] == ["ref_p"] * 6
+    widest = devices(ckdelay.subcircuit(text, "slicer_data"))["xms5"]
+    assert not [name for name in found if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up|u0|s[0-5])", name)]
+    assert found["xmsrc_ref_p"] == ["ref_p"] + widest[1:]
+    assert found["xmsrc_ref_n"] == ["ref_n"] + widest[1:]
+    assert "nf=32" in widest
     assert not any(word.startswith("src") for words in found.values() for word in words)
+
+
+def test_balanced_sources_need_equal_fingers_on_each_reference():
+    head, tail = [".subckt toy ref_p ref_n vbn vss"], [".ends toy"]
+    wide = "XMs5 ref_n vbn vss vss nfet W=4 L=16 nf=4"
+    even = head + ["XMu0 ref_p vbn vss vss nfet W=1 L=16", "XMs1 ref_p vbn vss vss nfet W=3 L=16 nf=3", wide] + tail
+    merged = devices(ckdelay.balanced_sources(even[:-1]) + tail)
+    assert merged == {"xmsrc_ref_p": ["ref_p", "vbn", "vss", "vss", "nfet", "w=4", "l=16", "nf=4"],
+                      "xmsrc_ref_n": ["ref_n", "vbn", "vss", "vss", "nfet", "w=4", "l=16", "nf=4"]}
+    uneven = head + ["XMu0 ref_p vbn vss vss nfet W=1 L=16", "XMs1 ref_p vbn vss vss nfet W=2 L=16 nf=2", wide] + tail
+    assert ckdelay.balanced_sources(uneven[:-1]) == uneven[:-1]
 
 
 def test_held_slicer_follows_the_code_either_way():
@@ -428,9 +445,10 @@ def test_held_slicer_keeps_every_device_on_the_clock_and_the_core():
     held = devices(ckdelay.held_slicer(text, "slicer_err"))
     on_clock = {name for name, words in whole.items() if "clk" in words[:4]}
     assert on_clock == {"xmtail", "xmron", "xmrop", "xmrdn", "xmrdp"}
-    kept = set(whole) - {name for name in whole if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)}
-    assert set(held) == kept
-    assert all(held[name] == whole[name] for name in kept if not re.fullmatch(r"xm(s[0-5]|u0)", name))
+    sources = {name for name in whole if re.fullmatch(r"xm(s[0-5]|u0)", name)}
+    kept = set(whole) - sources - {name for name in whole if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up)", name)}
+    assert set(held) == kept | {"xmsrc_ref_p", "xmsrc_ref_n"}
+    assert all(held[name] == whole[name] for name in kept)
 
 
 def test_held_slicer_refuses_a_slicer_without_every_switch():
@@ -496,3 +514,39 @@ def test_deck_sets_every_slicer_pin_to_the_held_code(tmp_path, monkeypatch):
     monkeypatch.setattr(ckdelay, "DECK", moved)
     with pytest.raises(DelayError, match="code 32"):
         ckdelay.write_deck(tmp_path, tmp_path / "header.spice", netlists, 0.1e-9, 0.5, 1.4)
+
+
+def test_held_latch_puts_its_nodes_on_the_rails_of_the_decision():
+    text = (ROOT / "circuits/slicer_data.sp").read_text()
+    whole = devices(ckdelay.subcircuit(text, "slicer_data"))
+    high = devices(ckdelay.held_slicer(text, "slicer_data", decision=1))
+    low = devices(ckdelay.held_slicer(text, "slicer_data", decision=0))
+    for held in (high, low):
+        assert not set(ckdelay.LATCH + ckdelay.OUTPUT) & set(held)
+        assert not any(node in ("hold", "hold_b") for words in held.values() for node in words)
+        assert {name for name in set(whole) - set(held)} == set(ckdelay.LATCH + ckdelay.OUTPUT) | {
+            name for name in whole if re.fullmatch(r"xm(t[0-5][np]|i[0-5][np]|up|u0|s[0-5])", name)}
+    assert high["xmls"][0] == "vss" and high["xmlr"][0] == "vdd"
+    assert low["xmls"][0] == "vdd" and low["xmlr"][0] == "vss"
+    for name in ("xmtail", "xmron", "xmrop", "xmrdn", "xmrdp", "xmsp", "xmsn", "xmrp", "xmrn"):
+        assert high[name] == low[name] == whole[name]
+
+
+def test_held_latch_refuses_a_buffer_off_the_latch():
+    with pytest.raises(DelayError, match="keepers and buffers"):
+        ckdelay.held_slicer((CASES / "slicer_data_buffer_on_hold.sp").read_text(), "slicer_data", decision=1)
+    with pytest.raises(DelayError, match="output latch"):
+        ckdelay.held_slicer((CASES / "slicer_err_no_switch.sp").read_text().replace("XMkp2", "* XMkp2"),
+                            "slicer_err", decision=1)
+
+
+def test_deck_decision_follows_its_input_difference():
+    body = ckdelay.DECK.read_text().splitlines()
+    assert ckdelay.input_decision(body) == 1
+    assert ckdelay.input_decision(["Vin_p hold_p 0 1.1", "Vin_n hold_n 0 1.2"]) == 0
+    with pytest.raises(DelayError, match="apart"):
+        ckdelay.input_decision(["Vin_p hold_p 0 1.2", "Vin_n hold_n 0 1.2"])
+    with pytest.raises(DelayError, match="apart"):
+        ckdelay.input_decision(["Vin_p hold_p 0 1.2"])
+    with pytest.raises(DelayError, match="plain level"):
+        ckdelay.input_decision(["Vin_p hold_p 0 {vdd}", "Vin_n hold_n 0 1.2"])
