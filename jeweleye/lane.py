@@ -14,9 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from jeweleye import acquire, measure
+from jeweleye.ckdelay import DelayError, held_slicer, subcircuit
 from jeweleye.constants import BOOST_LONG, CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, TRIM_ZERO, UI
-from jeweleye.deck import (FIRST_SETTINGS, LANE_SETTINGS, SPICEINIT, DeckError, Settings, pwl, required_file,
-                           symbol_points, wrap)
+from jeweleye.deck import (FIRST_SETTINGS, LANE_SETTINGS, SPICEINIT, DeckError, Settings, netlist_lines, pwl,
+                           required_file, symbol_points, wrap)
 from jeweleye.measure import (DECISION_HOLD, MeasureError, ck0_edge, clock_edges, decisions, phase_from_ck0,
                               wrap_phase)
 
@@ -24,10 +25,14 @@ ROOT = Path(__file__).resolve().parent.parent
 RESET_FALL = 0.2e-9
 RESET_RELEASE = 1e-9
 
-PATTERN_START = 4.5e-9
+# The pattern starts whole clock periods ahead of the first word compared, so its edges share the
+# clock sources' corners and add no breakpoints. It reaches the pads about 5 ns before the first bit
+# compared.
+PATTERN_START = 0.5e-9
 COMPARED_BITS = 254
 COMPARED_WORDS = math.ceil(COMPARED_BITS / 16)
-SETTLE_WORDS = 3  # word clocks from the pi's code step to the first word compared
+SETTLE_WORDS = 2  # word clocks from the pi's code step to the first word compared
+SETTINGS_START = 4.5e-9  # pattern start of the settings check's short lane
 LATEST_CODE_STEP = 30e-9  # first word clock edge; 11.4 to 17.0 ns in the lanes so far
 WORD_READ = 1e-9  # a word is read this long after its clock edge
 FLIGHT_STOP = 40e-9
@@ -182,14 +187,16 @@ class Run:
     saves: tuple = ()
     settings: Settings = LANE_SETTINGS
     word_edges: int = 0  # when set, the run stops WORD_READ after this many word clock edges past the first
+    held: bool = True  # the DACs and delay lines held at their codes (see STAND-INS)
 
 
-def deck_text(setup, run):
+def deck_text(setup, run, wiring=None):
+    """The lane deck; wiring is the rx_lane file to include, the cell's own unless given."""
     vdd = setup.vdd
     lines = [f"jeweleye lane {run.name} at {setup.corner}",
              f".include {setup.header}",
              f".include {setup.netlist}",
-             f".include {setup.rx_lane}",
+             f".include {wiring or setup.rx_lane}",
              f".include {setup.channel}"]
 
     lines += ["", "* SUPPLIES", "vdd vdd 0 {vdd}"]
@@ -307,6 +314,163 @@ def logic_lines(setup, code):
     return lines
 
 
+# STAND-INS
+
+# Cells whose code pins never move in a lane run, with the name of those pins. Each instance is
+# replaced by a copy held at the code on its pins: every DAC unit source wired to the reference it
+# steers to, and the delay line without its code buffers and without the MOS capacitor behind each
+# open switch. Every device on a clock, a signal or a switched node stays.
+HELD_PINS = {"slicer_data": "trim", "slicer_err": "dlev", "ckdelay": "delay"}
+CODE_BITS = 6
+
+
+def pin_levels(codes):
+    """Level of every lane node that a code source drives, and of vss."""
+    levels = {"vss": 0}
+    for prefix, width in CODE_PINS:
+        for k in range(width):
+            levels[f"{prefix}{k}"] = (codes[prefix] >> k) & 1
+    return levels
+
+
+def instance_code(words, ports, prefix, levels):
+    """The code that an instance line's nodes put on the cell's pins prefix0 to prefix5."""
+    nodes = dict(zip((port.lower() for port in ports), (word.lower() for word in words[1:])))
+    code = 0
+    for bit in range(CODE_BITS):
+        node = nodes.get(f"{prefix}{bit}")
+        if node not in levels:
+            raise LaneError(f"{words[0]}: pin {prefix}{bit} is on {node}, which no code source drives")
+        code |= levels[node] << bit
+    return code
+
+
+def held_cell_name(cell, code):
+    return f"{cell}_held{code}"
+
+
+def held_delay_line(text, code):
+    """The delay line held at one code.
+
+    Each code buffer keeps only its last stage, whose input goes to the rail it would hold, so every
+    switch gate is still driven through an inverter. Gates tied straight to the rails put clk_d
+    0.14 ps late at ss_hot, because the closed switches' channel charge then reached an ideal node.
+    The MOS capacitor behind each open switch is left out, because its node never moves; every switch
+    keeps its drain on the line.
+    """
+    line = subcircuit(text, "ckdelay")
+    path = subcircuit(text, "ckdelay_path")
+    entries = [entry.split() for entry in line[1:-1]]
+    level = {f"delay{bit}": (code >> bit) & 1 for bit in range(CODE_BITS)}
+    buffers = {}
+    for _ in entries:
+        for words in entries:
+            source, drain = words[1].lower(), words[2].lower()
+            if instance_cell(words) == "ckdelay_inv" and source in level and words[0].lower() not in buffers:
+                level[drain] = 1 - level[source]
+                buffers[words[0].lower()] = source
+    path_ports = [port.lower() for port in path[0].split()[2:]]
+    paths = [words for words in entries if instance_cell(words) == "ckdelay_path"]
+    if not paths:
+        raise DelayError("ckdelay holds no ckdelay_path")
+    gate_nodes = {word.lower() for words in paths for port, word in zip(path_ports, words[1:])
+                  if re.fullmatch(r"e[0-5]", port)}
+    last = {name for name, words in ((words[0].lower(), words) for words in entries)
+            if name in buffers and words[2].lower() in gate_nodes}
+    if len(last) < CODE_BITS or not gate_nodes <= set(level):
+        raise DelayError("ckdelay has no inverter buffers from its code pins to its switch gates")
+    rails = {name: ("vdd" if level[source] else "vss") for name, source in buffers.items() if name in last}
+
+    # BANKS
+    path_levels = None
+    for words in paths:
+        found = {port: level[node.lower()] for port, node in zip(path_ports, words[1:]) if node.lower() in gate_nodes}
+        if path_levels not in (None, found):
+            raise DelayError("the two paths of ckdelay see different codes")
+        path_levels = found
+    held, banks = [], {}
+    path_entries = [entry.split() for entry in path[1:-1]]
+    for words in path_entries:
+        cell = instance_cell(words)
+        if not cell.startswith("ckdelay_bank"):
+            continue
+        bank = subcircuit(text, cell)
+        bank_ports = [port.lower() for port in bank[0].split()[2:]]
+        on = {port: path_levels[node.lower()] for port, node in zip(bank_ports, words[1:])
+              if node.lower() in path_levels}
+        key = (cell, tuple(sorted(on.items())))
+        if key in banks:
+            continue
+        variants = sum(1 for other, _ in banks if other == cell)
+        banks[key] = f"{cell}_held{code}" + (f"_{variants}" if variants else "")
+        devices = [entry.split() for entry in bank[1:-1]]
+        behind = {device[3].lower() for device in devices if device[2].lower() in on and not on[device[2].lower()]}
+        caps = [device for device in devices if device[2].lower() in behind]
+        if len(caps) != len(behind):
+            raise DelayError(f"{cell} has no MOS capacitor behind each switch")
+        held.append(" ".join([".subckt", banks[key]] + bank[0].split()[2:]))
+        held += [" ".join(device) for device in devices if device not in caps]
+        held.append(f".ends {banks[key]}")
+    if not banks:
+        raise DelayError("ckdelay_path holds no load bank")
+
+    # PATH AND LINE
+    path_name, line_name = held_cell_name("ckdelay_path", code), held_cell_name("ckdelay", code)
+    held.append(" ".join([".subckt", path_name] + path[0].split()[2:]))
+    for words in path_entries:
+        cell = instance_cell(words)
+        if cell.startswith("ckdelay_bank"):
+            bank_ports = [port.lower() for port in subcircuit(text, cell)[0].split()[2:]]
+            on = {port: path_levels[node.lower()] for port, node in zip(bank_ports, words[1:])
+                  if node.lower() in path_levels}
+            words = words[:-1] + [banks[(cell, tuple(sorted(on.items())))]]
+        held.append(" ".join(words))
+    held.append(f".ends {path_name}")
+    held.append(" ".join([".subckt", line_name] + line[0].split()[2:]))
+    for words in entries:
+        name = words[0].lower()
+        if name in buffers and name not in last:
+            continue
+        if name in last:
+            words = [words[0], rails[name]] + words[2:]
+        if instance_cell(words) == "ckdelay_path":
+            words = words[:-1] + [path_name]
+        held.append(" ".join(words))
+    held.append(f".ends {line_name}")
+    return held
+
+
+def instance_cell(words):
+    return [word for word in words if "=" not in word][-1].lower()
+
+
+def held_lane(setup, codes):
+    """rx_lane with every instance of a HELD_PINS cell replaced by its copy at the code on its pins."""
+    cells = setup.netlist.read_text()
+    wiring = netlist_lines(setup.rx_lane.read_text())
+    levels = pin_levels(codes)
+    held, written, lane = [], set(), []
+    for line in wiring:
+        words = line.split()
+        cell = instance_cell(words) if words[0][0].lower() == "x" else None
+        if cell in HELD_PINS:
+            ports = subcircuit(cells, cell)[0].split()[2:]
+            code = instance_code(words, ports, HELD_PINS[cell], levels)
+            name = held_cell_name(cell, code)
+            if name not in written:
+                if cell == "ckdelay":
+                    held += held_delay_line(cells, code)
+                else:
+                    copy = held_slicer(cells, cell, code)
+                    held += [f".subckt {name} {' '.join(copy[0].split()[2:])}"] + copy[1:-1] + [f".ends {name}"]
+                written.add(name)
+            words = words[:-1] + [name]
+        lane.append(wrap(words))
+    if not written:
+        raise LaneError("rx_lane holds none of the cells that the lane holds at their codes")
+    return held + lane
+
+
 # SIMULATION
 
 SIMULATION_SLOTS = threading.BoundedSemaphore(2)
@@ -344,8 +508,12 @@ def simulate(setup, run):
     folder = setup.workdir / run.name
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    wiring = None
+    if run.held:
+        wiring = folder / "rx_lane_held.sp"
+        wiring.write_text("\n".join(held_lane(setup, run.codes)) + "\n")
     deck = folder / f"{run.name}.sp"
-    deck.write_text(deck_text(setup, run))
+    deck.write_text(deck_text(setup, run, wiring))
     waveform = folder / f"{run.name}.txt"
     waveform.unlink(missing_ok=True)
 
@@ -424,8 +592,8 @@ SLICER_OUTPUTS = (("v(xlane.clk_d)", "v(xlane.d_ev)"), ("v(xlane.clkb_d)", "v(xl
 
 # MAIN RUN
 
-def prbs_drive(bits):
-    times = PATTERN_START + np.arange(bits.size) * UI
+def prbs_drive(bits, start=PATTERN_START):
+    times = start + np.arange(bits.size) * UI
     return list(zip(times, 2.0 * bits - 1.0))
 
 
@@ -645,12 +813,13 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     spread = compared_phase_spread(wave, vdd, d_edges[np.nonzero(usable)[0] + decision_shift])
     figures["compared_phase_spread_ps"] = 1e12 * spread
 
-    start = PATTERN_START + flight
+    # energy over the word clock periods that deliver the words compared
+    start, stop = edges[first_word - 1], edges[-1]
     total = 0.0
     for block in BLOCKS:
-        power = measure.mean_power(t, wave[f"i_{block}"], vdd, start, t[-1])
+        power = measure.mean_power(t, wave[f"i_{block}"], vdd, start, stop)
         if block == "bias":
-            power += measure.mean_power(t, wave["i_iref"], vdd, start, t[-1])
+            power += measure.mean_power(t, wave["i_iref"], vdd, start, stop)
         figures[f"power_{block}_mw"] = 1e3 * power
         total += power
     figures["power_total_mw"] = 1e3 * total
@@ -757,10 +926,7 @@ def run_lane(args):
 
     run, sent = lane_run(codes, flight)
     wave = simulate(setup, run)
-    phase_now = {}
-    for phase, clock in (("ev", "v(xlane.clk)"), ("od", "v(xlane.clkb)")):
-        edges = clock_edges(wave, clock, setup.vdd, PATTERN_START)
-        phase_now[phase] = float(np.median(phase_from_ck0(edges)))
+    phase_now = settled_phases(wave, setup.vdd)
 
     figures = {f"code_{name}": int(codes[name])
                for name in ("trim_ev", "trim_od", "dlev_ev", "dlev_od", "pi", "boost", "delay")}
@@ -784,12 +950,24 @@ def run_lane(args):
     return figures
 
 
+def settled_phases(wave, vdd):
+    """Median clk and clkb phase from ck0 over the word clock periods of the words compared."""
+    words = clock_edges(wave, "v(wclk)", vdd, RESET_RELEASE)
+    if words.size <= SETTLE_WORDS:
+        raise LaneError(f"the word clock ran {words.size} edges, fewer than the {SETTLE_WORDS + 1} of a compare")
+    phases = {}
+    for phase, clock in (("ev", "v(xlane.clk)"), ("od", "v(xlane.clkb)")):
+        edges = clock_edges(wave, clock, vdd, words[SETTLE_WORDS - 1])
+        phases[phase] = float(np.median(phase_from_ck0(edges)))
+    return phases
+
+
 def settings_check(setup, codes, bits):
     """The same short lane under the first lane's simulator settings and under the lane's own."""
     sent = measure.prbs7(bits)
-    stop = PATTERN_START + bits * UI
-    runs = [Run(name=f"short_{label}", stop=stop, codes=codes, drive=prbs_drive(sent), saves=BASE_SAVES,
-                settings=settings)
+    stop = SETTINGS_START + bits * UI
+    runs = [Run(name=f"short_{label}", stop=stop, codes=codes, drive=prbs_drive(sent, SETTINGS_START),
+                saves=BASE_SAVES, settings=settings)
             for label, settings in (("first", FIRST_SETTINGS), ("lane", LANE_SETTINGS))]
     with ThreadPoolExecutor(max_workers=2) as pool:
         first, lane = pool.map(lambda run: simulate(setup, run), runs)
@@ -812,7 +990,7 @@ ARRIVAL_LEVEL = 0.05  # slicer input that marks the first pulse at the slicers
 
 def edge_shifts(first, other, vdd, bits):
     """Largest rising-edge shift of each slicer clock pair after the reset, against the first settings."""
-    stop = PATTERN_START + bits * UI
+    stop = SETTINGS_START + bits * UI
     figures = {}
     for label, clocks in SETTINGS_CLOCKS:
         shifts = []
@@ -833,14 +1011,14 @@ def changed_decisions(first, other, vdd):
 
     Until the first pulse reaches the slicers they sample an input within a fraction of a millivolt
     of zero, so those decisions are also counted on their own."""
-    loud = np.nonzero((first["time"] > PATTERN_START) & (np.abs(first["y"]) > ARRIVAL_LEVEL))[0]
+    loud = np.nonzero((first["time"] > SETTINGS_START) & (np.abs(first["y"]) > ARRIVAL_LEVEL))[0]
     if loud.size == 0:
         raise LaneError(f"the slicer input never leaves {1e3 * ARRIVAL_LEVEL:g} mV in the short lane")
     arrival = first["time"][loud[0]]
     counts = {"decisions_changed": 0, "decisions_compared": 0, "resting_decisions_changed": 0,
               "resting_decisions_compared": 0}
     for clock, output in SLICER_OUTPUTS:
-        edges, held_first = decisions(first, clock, output, vdd, PATTERN_START)
+        edges, held_first = decisions(first, clock, output, vdd, SETTINGS_START)
         held_other = measure.sample(other["time"], other[output], edges + DECISION_HOLD) > vdd / 2
         changed = held_first != held_other
         resting = edges < arrival

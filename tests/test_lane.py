@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from jeweleye import acquire, lane, logic_run, measure
+from jeweleye import acquire, ckdelay, lane, logic_run, measure
 from jeweleye.deck import DeckError
 from jeweleye.lane import LaneError, UI
 from jeweleye.measure import MeasureError
@@ -54,18 +54,18 @@ def test_word_clock_off_by_one_word_changes_latency():
 
 def test_compare_words_starts_settle_words_after_the_code_step():
     sent = measure.prbs7(360)
-    edges, words = words_with_latency(sent, -37, 24, 22)
+    edges, words = words_with_latency(sent, -22, 24, 22)
     shift, errors, compared, first_word = lane.compare_words(sent, edges, words, FLIGHT)
-    assert (shift, errors, first_word) == (-37, 0, lane.SETTLE_WORDS)
+    assert (shift, errors, first_word) == (-22, 0, lane.SETTLE_WORDS)
     assert compared == 22 * 16 - 16 * lane.SETTLE_WORDS
 
 
 def test_compare_words_ignores_errors_before_the_first_word_compared():
     sent = measure.prbs7(360)
-    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(38, 40, 47))
-    assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-37, 0)
-    edges, words = words_with_latency(sent, -37, 24, 22, corrupt=(48,))
-    assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-37, 1)
+    edges, words = words_with_latency(sent, -22, 24, 22, corrupt=(22, 24, 31))
+    assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-22, 0)
+    edges, words = words_with_latency(sent, -22, 24, 22, corrupt=(32,))
+    assert lane.compare_words(sent, edges, words, FLIGHT)[:2] == (-22, 1)
 
 
 def test_compare_words_with_too_few_words_fails():
@@ -76,9 +76,9 @@ def test_compare_words_with_too_few_words_fails():
 
 
 def test_a_pattern_that_reaches_the_words_compared_late_fails():
-    # word 3 then starts 12 bits ahead of the pattern, which leaves 244 bits in 19 words
+    # word 2 then starts 12 bits ahead of the pattern, which leaves 244 bits in 18 words
     sent = measure.prbs7(360)
-    edges, words = words_with_latency(sent, -60, 24, lane.SETTLE_WORDS + lane.COMPARED_WORDS)
+    edges, words = words_with_latency(sent, -44, 24, lane.SETTLE_WORDS + lane.COMPARED_WORDS)
     with pytest.raises(LaneError, match="244 bits of the pattern, fewer than 254"):
         lane.compare_words(sent, edges, words, FLIGHT)
 
@@ -118,7 +118,7 @@ def test_the_pattern_lasts_for_the_latest_code_step():
 
 
 def test_pattern_bits_reach_the_last_word_read():
-    last_read = lane.LATEST_CODE_STEP + 19 * 16 * UI + lane.WORD_READ
+    last_read = lane.LATEST_CODE_STEP + 18 * 16 * UI + lane.WORD_READ
     end = lane.PATTERN_START + lane.pattern_bits(9.3e-9) * UI
     assert last_read <= end < last_read + UI
 
@@ -535,8 +535,8 @@ def test_lane_run_stops_at_the_last_word_compared(tmp_path):
     run, sent = lane.lane_run(lane_run().codes, FLIGHT)
     deck = lane.deck_text(deck_setup(tmp_path), run)
     control = deck.split(".control\n")[1]
-    assert run.word_edges == 18 and sent.size == lane.pattern_bits(FLIGHT)
-    assert control.index("stop when v(wclk) > 0.9\ntran 1p 1.8300e-07 0 1e-11\n") < control.index("repeat 18\n")
+    assert run.word_edges == 17 and sent.size == lane.pattern_bits(FLIGHT)
+    assert control.index("stop when v(wclk) > 0.9\ntran 1p 1.7500e-07 0 1e-11\n") < control.index("repeat 17\n")
     assert control.count("resume") == 3 and control.count("stop when v(wclk) < 0.9") == 1
     assert "let stop_at = time[length(time) - 1] + 1.0000e-09\nif stop_at < last_time\n" in control
     assert control.index("rusage everything") > control.rindex("resume")
@@ -577,7 +577,7 @@ def test_lane_deck_reports_its_effort(tmp_path):
 
 def settings_wave(bits, shift=0.0, flipped=()):
     """Short lane with square slicer clocks, a slicer input that wakes at ARRIVAL and decisions that follow it."""
-    t = np.arange(0, lane.PATTERN_START + bits * UI, 1e-12)
+    t = np.arange(0, lane.SETTINGS_START + bits * UI, 1e-12)
     wave = {"time": t}
     y = np.where(t > ARRIVAL, 0.2 * np.sign(np.sin(2 * np.pi * t / (4 * UI)) + 1e-9), 1e-5)
     wave["y"] = y
@@ -856,3 +856,114 @@ def test_compared_phase_spread_refuses_bits_taken_while_the_pi_settles():
         lane.compared_phase_spread(wave, 1.8, np.array([14e-9, 50e-9]))
     with pytest.raises(LaneError, match="more than a pi step"):
         lane.compared_phase_spread(data_clock_wave(-60e-12, 2e-9), 1.8, np.array([14e-9, 50e-9]))
+
+
+# STAND-INS
+
+CASES = lane.ROOT / "tests/cases"
+HELD_CODES = {"boost": 4, "trim_ev": 31, "trim_od": 33, "dlev_ev": 44, "dlev_od": 20, "delay": 9, "pi": 27}
+
+
+def cell_setup(tmp_path, wiring=lane.ROOT / "circuits/rx_lane.sp"):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((lane.ROOT / f"circuits/{cell}.sp").read_text()
+                               for cell in ("slicer_data", "slicer_err", "ckdelay")))
+    setup = deck_setup(tmp_path)
+    setup.netlist, setup.rx_lane = cells, wiring
+    return setup
+
+
+def cell_devices(lines, cell):
+    start = next(index for index, line in enumerate(lines) if re.match(rf"\.subckt {cell} ", line))
+    end = lines.index(f".ends {cell}", start)
+    return {line.split()[0].lower(): [word.lower() for word in line.split()[1:]] for line in lines[start + 1:end]}
+
+
+def wiring_instances(lines):
+    text = "\n".join(lines).split(".subckt rx_lane ")[1].replace("\n+", " ")
+    return {line.split()[0]: line.split()[-1] for line in text.splitlines()[1:] if line.startswith("x")}
+
+
+def test_held_lane_holds_each_coded_cell_at_the_code_on_its_pins(tmp_path):
+    held = lane.held_lane(cell_setup(tmp_path), HELD_CODES)
+    instances = wiring_instances(held)
+    coded = ("xdata_ev", "xdata_od", "xerr_ev", "xerr_od", "xckdelay_e", "xckdelay")
+    assert {name: instances[name] for name in coded} == {
+        "xdata_ev": "slicer_data_held31", "xdata_od": "slicer_data_held33", "xerr_ev": "slicer_err_held44",
+        "xerr_od": "slicer_err_held20", "xckdelay_e": "ckdelay_held0", "xckdelay": "ckdelay_held9"}
+    assert {instances[name] for name in ("xpi", "xckbuf", "xctle", "xdemux", "xbias")} == {
+        "pi", "ckbuf", "ctle", "demux", "bias"}
+    names = [line.split()[1] for line in held if line.startswith(".subckt")]
+    assert len(names) == len(set(names))
+    # bit 5 of trim 31 is low and of trim 33 high, so each copy steers its largest source the other way
+    assert cell_devices(held, "slicer_data_held31")["xms5"][0] == "ref_p"
+    assert cell_devices(held, "slicer_data_held33")["xms5"][0] == "ref_n"
+    assert cell_devices(held, "slicer_err_held20")["xms4"][0] == "ref_n"
+
+
+def test_held_delay_line_drives_each_switch_gate_from_its_bit():
+    text = (lane.ROOT / "circuits/ckdelay.sp").read_text()
+    held = lane.held_delay_line(text, 9)
+    top = cell_devices(held, "ckdelay_held9")
+    whole = {line.split()[0].lower(): line.lower().split()[1:] for line in ckdelay.subcircuit(text, "ckdelay")[1:-1]}
+    # code 9 is 001001, so the last stages of bits 0 and 3 take vss and drive their gates high
+    rails = ["vss", "vdd", "vdd", "vss", "vdd", "vdd"]
+    assert {name: words[0] for name, words in top.items() if name.startswith("xe")} == {
+        f"xe{bit}": rail for bit, rail in enumerate(rails)}
+    assert all(top[f"xe{bit}"][1:] == whole[f"xe{bit}"][1:] for bit in range(6))
+    assert not [name for name in top if name.startswith("xf")]
+    assert top["xp"] == whole["xp"][:-1] + ["ckdelay_path_held9"]
+    assert top["xn"] == whole["xn"][:-1] + ["ckdelay_path_held9"]
+    bank = cell_devices(held, "ckdelay_bank_held9")
+    assert {name for name in bank if name.startswith("xmc")} == {"xmc0", "xmc3"}
+    assert {name for name in bank if name.startswith("xms")} == {f"xms{bit}" for bit in range(6)}
+    upper = cell_devices(held, "ckdelay_bank_upper_held9")
+    assert {name for name in upper if name.startswith("xmc")} == {"xmc3"}
+    path = cell_devices(held, "ckdelay_path_held9")
+    assert [path[name][-1] for name in ("xb1", "xb2", "xb3", "xb4")] == [
+        "ckdelay_bank_held9", "ckdelay_bank_held9", "ckdelay_bank_upper_held9", "ckdelay_bank_last_held9"]
+
+
+def test_held_delay_line_at_code_0_keeps_the_model_part_banks():
+    text = (lane.ROOT / "circuits/ckdelay.sp").read_text()
+    ours, theirs = lane.held_delay_line(text, 0), ckdelay.held_line(text)
+    for cell in ("ckdelay_bank", "ckdelay_bank_upper", "ckdelay_bank_last"):
+        assert cell_devices(ours, f"{cell}_held0") == cell_devices(theirs, f"{cell}_held")
+    assert {words[0] for name, words in cell_devices(ours, "ckdelay_held0").items() if name.startswith("xe")} == {"vdd"}
+
+
+def test_held_delay_line_refuses_a_bank_without_its_capacitors():
+    with pytest.raises(RuntimeError, match="MOS capacitor"):
+        lane.held_delay_line((CASES / "ckdelay_bank_no_capacitor.sp").read_text(), 0)
+
+
+def test_held_delay_line_refuses_a_line_without_code_buffers():
+    text = (lane.ROOT / "circuits/ckdelay.sp").read_text()
+    unbuffered = re.sub(r"^Xe[0-5] .*$", "", text, flags=re.M | re.I)
+    with pytest.raises(RuntimeError, match="buffers"):
+        lane.held_delay_line(unbuffered, 9)
+
+
+def test_instance_code_reads_each_pin_and_refuses_an_undriven_one():
+    levels = lane.pin_levels(HELD_CODES)
+    ports = ["in_p", "clk"] + [f"trim{bit}" for bit in range(6)]
+    words = ["xa", "ctle_p", "clk_d"] + [f"trim_ev{bit}" for bit in range(6)] + ["slicer_data"]
+    assert lane.instance_code(words, ports, "trim", levels) == 31
+    swapped = words[:3] + [f"trim_ev{bit}" for bit in (5, 1, 2, 3, 4, 0)] + words[-1:]
+    assert lane.instance_code(swapped, ports, "trim", levels) == 0b111110
+    assert lane.instance_code(words[:3] + ["vss"] * 6 + words[-1:], ports, "trim", levels) == 0
+    with pytest.raises(LaneError, match="trim3"):
+        lane.instance_code(words[:6] + ["spare"] + words[7:], ports, "trim", levels)
+
+
+def test_held_lane_without_a_coded_cell_fails(tmp_path):
+    wiring = tmp_path / "rx_lane.sp"
+    wiring.write_text(".subckt rx_lane a b vss\nr1 a b 1k\n.ends\n")
+    with pytest.raises(LaneError, match="none of the cells"):
+        lane.held_lane(cell_setup(tmp_path, wiring), HELD_CODES)
+
+
+def test_deck_includes_the_held_wiring(tmp_path):
+    wiring = tmp_path / "rx_lane_held.sp"
+    deck = lane.deck_text(deck_setup(tmp_path), lane_run(), wiring)
+    assert f".include {wiring}\n" in deck and ".include " + str(tmp_path / "rx_lane.sp") not in deck
