@@ -25,9 +25,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RESET_FALL = 0.2e-9
 RESET_RELEASE = 1e-9
 
-# The pattern starts whole clock periods ahead of the first word compared, so its edges share the
-# clock sources' corners and add no breakpoints. It reaches the pads about 5 ns before the first bit
-# compared.
+# The drive's edges fall on the clock sources' corners and add no breakpoints. The pattern reaches
+# the pads about 5 ns ahead of the first bit compared, so the eye is read from bit 16 on, where the
+# pulse's whole tail is in.
 PATTERN_START = 0.5e-9
 COMPARED_BITS = 254
 COMPARED_WORDS = math.ceil(COMPARED_BITS / 16)
@@ -318,8 +318,8 @@ def logic_lines(setup, code):
 
 # Cells whose code pins never move in a lane run, with the name of those pins. Each instance is
 # replaced by a copy held at the code on its pins: every DAC unit source wired to the reference it
-# steers to, and the delay line without its code buffers and without the MOS capacitor behind each
-# open switch. Every device on a clock, a signal or a switched node stays.
+# steers to, and the delay line without the first stage of its code buffers and without the MOS
+# capacitor behind each open switch. Every device on a clock, a signal or a switched node stays.
 HELD_PINS = {"slicer_data": "trim", "slicer_err": "dlev", "ckdelay": "delay"}
 CODE_BITS = 6
 
@@ -714,11 +714,11 @@ def period_means(t, y, start, stop, ui=UI, period=measure.PRBS7_PERIOD):
 def compare_words(sent, edges, words, flight):
     """Find the bit alignment with the lowest latency that matches, from word SETTLE_WORDS on.
 
-    edges[0] is the first word clock edge, where the pi takes its code. The clk phase then settles
-    over a few nanoseconds (at ss_hot it moves 0.22 ns and is within 9 ps of its end after 7 ns),
-    and the first bit compared is sampled about 12 ns after the step. Bits that arrived before the
-    pattern are not compared. Returns (shift, errors, compared, first word compared), where stream
-    bit i holds sent bit i + shift.
+    edges[0] is the first word clock edge, where the pi takes its code. The data clock phase is
+    within 2 ps of its end 2.5 ns after the step at every corner, and the first bit compared is
+    sampled 4.3 to 4.7 ns after it. Bits that arrived before the pattern are not compared.
+    Returns (shift, errors, compared, first word compared), where stream bit i holds sent bit
+    i + shift.
     """
     received = words.reshape(-1)
     newest = math.floor((edges[0] - PATTERN_START - flight) / UI)
@@ -813,18 +813,27 @@ def lane_figures(setup, wave, sent, flight, found, phase_now):
     spread = compared_phase_spread(wave, vdd, d_edges[np.nonzero(usable)[0] + decision_shift])
     figures["compared_phase_spread_ps"] = 1e12 * spread
 
-    # energy over the word clock periods that deliver the words compared
-    start, stop = edges[first_word - 1], edges[-1]
-    total = 0.0
-    for block in BLOCKS:
-        power = measure.mean_power(t, wave[f"i_{block}"], vdd, start, stop)
-        if block == "bias":
-            power += measure.mean_power(t, wave["i_iref"], vdd, start, stop)
+    powers = compared_powers(wave, vdd, edges, first_word)
+    for block, power in powers.items():
         figures[f"power_{block}_mw"] = 1e3 * power
-        total += power
-    figures["power_total_mw"] = 1e3 * total
-    figures["energy_pj_per_bit"] = 1e12 * total * UI
+    figures["power_total_mw"] = 1e3 * sum(powers.values())
+    figures["energy_pj_per_bit"] = 1e12 * sum(powers.values()) * UI
     return figures
+
+
+def compared_powers(wave, vdd, word_edges, first_word):
+    """Mean power of each block over the word clock periods that deliver the words compared, the
+    reference current counted with the bias."""
+    if not 1 <= first_word < len(word_edges) - 1:
+        raise LaneError(f"no word clock period ahead of word {first_word} of {len(word_edges)}")
+    start, stop = word_edges[first_word - 1], word_edges[-1]
+    t = wave["time"]
+    powers = {}
+    for block in BLOCKS:
+        powers[block] = measure.mean_power(t, wave[f"i_{block}"], vdd, start, stop)
+        if block == "bias":
+            powers[block] += measure.mean_power(t, wave["i_iref"], vdd, start, stop)
+    return powers
 
 
 def compared_phase_spread(wave, vdd, decision_edges):

@@ -967,3 +967,60 @@ def test_deck_includes_the_held_wiring(tmp_path):
     wiring = tmp_path / "rx_lane_held.sp"
     deck = lane.deck_text(deck_setup(tmp_path), lane_run(), wiring)
     assert f".include {wiring}\n" in deck and ".include " + str(tmp_path / "rx_lane.sp") not in deck
+
+
+# SETTLED PHASE AND ENERGY
+
+def word_clock_run(phases, word_edges, end=60e-9):
+    """clk and clkb with a rising edge every period at phases(t) after ck0, and a word clock."""
+    t = np.arange(0, end, 1e-12)
+    wave = {"time": t}
+    for name, offset in (("v(xlane.clk)", 0.0), ("v(xlane.clkb)", UI)):
+        rises = measure.ck0_edge(np.arange(int(end / lane.PERIOD))) + offset
+        rises = rises + phases(rises)
+        level = np.zeros_like(t)
+        for rise in rises:
+            level[(t >= rise) & (t < rise + UI)] = 1.8
+        wave[name] = level
+    level = np.zeros_like(t)
+    for edge in word_edges:
+        level[(t >= edge) & (t < edge + 4e-9)] = 1.8
+    wave["v(wclk)"] = level
+    return wave
+
+
+def test_settled_phases_are_read_after_the_word_clock_before_the_compare():
+    words = 12e-9 + 8e-9 * np.arange(6)
+    # 200 ps until 20 ns, then 300 ps: only edges past word clock SETTLE_WORDS - 1 count
+    wave = word_clock_run(lambda rise: np.where(rise < 20.5e-9, 200e-12, 300e-12), words)
+    phases = lane.settled_phases(wave, 1.8)
+    assert phases["ev"] == pytest.approx(300e-12, abs=2e-12)
+    assert phases["od"] == pytest.approx(300e-12 + UI, abs=2e-12)
+
+
+def test_settled_phases_need_the_word_clock():
+    wave = word_clock_run(lambda rise: 0 * rise + 200e-12, [12e-9])
+    with pytest.raises(LaneError, match="word clock"):
+        lane.settled_phases(wave, 1.8)
+
+
+def test_compared_powers_cover_the_word_clock_periods_of_the_compare():
+    t = np.arange(0, 40e-9, 10e-12)
+    edges = np.array([4e-9, 12e-9, 20e-9, 28e-9, 36e-9])
+    wave = {"time": t, "i_iref": np.full_like(t, 100e-6)}
+    for block in lane.BLOCKS:
+        wave[f"i_{block}"] = np.where(t < edges[1], 5e-3, 1e-3)
+    powers = lane.compared_powers(wave, 1.8, edges, 2)
+    assert powers["ctle"] == pytest.approx(1.8e-3, rel=1e-3)
+    assert powers["bias"] == pytest.approx(1.8e-3 + 0.18e-3, rel=1e-3)
+    # a window one word clock earlier takes in the start-up current
+    assert lane.compared_powers(wave, 1.8, edges, 1)["ctle"] > 2.5e-3
+
+
+def test_compared_powers_refuse_a_compare_without_a_period_ahead():
+    t = np.arange(0, 40e-9, 10e-12)
+    wave = {"time": t, "i_iref": np.zeros_like(t), **{f"i_{block}": np.zeros_like(t) for block in lane.BLOCKS}}
+    with pytest.raises(LaneError):
+        lane.compared_powers(wave, 1.8, np.array([4e-9, 12e-9, 20e-9]), 0)
+    with pytest.raises(MeasureError):
+        lane.compared_powers({**wave, "time": t[:100]}, 1.8, np.array([4e-9, 12e-9, 20e-9]), 1)

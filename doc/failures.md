@@ -1785,3 +1785,97 @@ changed. Figures are from the schematic unless an entry says otherwise.
   beside the interpolator run on the same core, and every row was met (timing_margin_long
   0.2015 UI, timing_margin_short 0.255 UI, dlev_span 410.5 mV, cdr_lock 960 words, the delay rows
   as before). ff_cold was not run through the model bench, and the lane bench was not run.
+
+- **Transistor lane: DACs and delay lines held at their codes, and a shorter start (open at
+  ff_cold).** The lane took 876, 822 and 906 CPU s at tt, ss_hot and ff_cold in the CI run of
+  e60f945, against 800. In that run's tt waveform every 5 ns holds 125 time points, from the
+  operating point to the stop, and every step is either the 10 ps limit or one of the 1, 2, 4 and
+  8 ps steps that follow a breakpoint. The truncation error never set a step. The four clock
+  sources place 8 breakpoints a ns and the drive's edges fall on the same instants, so those
+  short steps are 24 of the 124 points a ns. ngspice keeps one step limit for the whole transient
+  (a stop and resume does not change it), so a coarser limit ahead of the compared words would
+  need a second transient from a saved state, which the logic running in Icarus rules out. The
+  breakpoints belong to the clock sources, whose trapezoid replacement was dropped (entry above).
+  We therefore cut devices and nanoseconds:
+
+  - The four slicers' DACs are held at their codes as in the model part's delay run: every unit
+    source is wired to the reference its switch steers it to, and the switches, bit complements
+    and fixed unit's switch are left out. Each delay line keeps the last stage of every code
+    buffer, with its input on the rail it would see, and loses the first stage and the MOS
+    capacitor behind each open switch. The lane writes its own copy of rx_lane with these cells
+    into the run folder at every run, and reads each copy's code from the lane nodes on its pins,
+    so a swapped code pin in rx_lane still reaches the copy. 1356, 1348 and 1340 of the lane's
+    1540 transistors remain at the CI run's codes. A first cut that tied the switch gates straight
+    to the rails put clk_d 0.14 ps late at ss_hot, because the closed switches' channel charge then
+    reached an ideal node, so the last buffer stage stays.
+  - With the limiter in the clock buffer the data clock phase is within 2 ps of its final value
+    2.5 ns after the pi's code step at every corner (4.7 ps at 14.0 ns at ss_hot, step at 12.0 ns,
+    CI run of e60f945). The second word after the step holds bits sampled 4.3 to 4.7 ns after it,
+    so the compare now starts there (SETTLE_WORDS 2 in place of 3). The pattern starts at 0.5 ns in
+    place of 4.5 ns, four clock periods earlier, so every bit keeps its sampling phase and the
+    drive's edges still fall on the clock sources' breakpoints. The run ends 8 ns earlier (297 or
+    298 bits simulated in place of 305 or 306). The first compared bit now has 5 ns of pattern
+    ahead of it where it had 9 ns, so bits 10 to 15 miss up to 13, 16 and 11 mV of the pulse's
+    tail at tt, ss_hot and ff_cold. The eye is still read from bit 16 on, and bits 18 to 265, all
+    compared, hold every PRBS7 pattern with the pulse's whole tail. The settings check keeps its pattern at
+    4.5 ns.
+  - The energy is averaged over the 16 word clock periods that deliver the compared words, in
+    place of from the pattern's arrival at the pads to the end of the run. On the CI run's own
+    waveforms the new window gives 4.7231, 4.3275 and 5.0814 pJ/bit against 4.7157, 4.3222 and
+    5.0762.
+
+  We ran the transistor lane from a scratch script through the lane's own deck writer and figure
+  code, on each corner's header, cells, codes and corner.json from the CI run of e60f945
+  (schematic, one ngspice a run, two runs at a time on a machine at a load of 7 to 10 on 8 cores).
+  The old code, run the same way, reproduced the CI run's time points, iterations and figures
+  exactly. Whole lane, before and after:
+
+  | corner | bit errors | bits compared / simulated | eye (mV) | eye width (UI) | energy (pJ/bit) | model agreement (%) | period mean gap (mV) | phase spread over the compare (ps) |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 0 / 0 | 256 / 305, 256 / 297 | 449.088 / 449.119 | 0.8760 / 0.8761 | 4.7157 / 4.7219 | 0.459 / 0.472 | 1.244 / 1.253 | 0.71 / 1.13 |
+  | ss_hot | 0 / 0 | 256 / 306, 256 / 298 | 565.133 / 565.139 | 0.8553 / 0.8553 | 4.3222 / 4.3267 | 2.031 / 2.044 | 1.427 / 1.445 | 1.21 / 2.30 |
+  | ff_cold | 0 / 0 | 256 / 305, 256 / 297 | 338.899 / 338.856 | 0.8712 / 0.8712 | 5.0762 / 5.0801 | 0.956 / 0.952 | 1.056 / 1.064 | 0.99 / 1.36 |
+
+  The data and error words still match the slicers (0 mismatches at every corner), and the
+  latency and the sample offsets are unchanged (24.35, 24.49 and 24.21 UI). The phase spread
+  grows because the compare now starts 8 ns after the code step, and stays far inside its 7.8 ps.
+
+  The stand-ins were also run alone at tt and ff_cold, with the old pattern start, so that every
+  edge can be set against the CI run's at the same instant. The whole cut was compared the same
+  way for the clocks, and with the slicer input and decisions taken 4 ns earlier in the new run,
+  where each bit now is. Largest clock edge differences from 1 ns on (and from 18 ns on, past the
+  code step), and decisions changed:
+
+  | run | clk (ps) | clk_d (ps) | clk_e (ps) | mean shift, any clock, from 18 ns (ps) | decisions changed |
+  |---|---|---|---|---|---|
+  | tt, stand-ins alone | 0.018 | 0.029 | 0.014 | 0.006 | 0 of 550 |
+  | ff_cold, stand-ins alone | 0.166 | 0.362 | 0.195 | 0.002 | 1 of 550 |
+  | tt, whole cut | 0.222 (0.005) | 0.204 (0.034) | 0.462 (0.026) | 0.005 | 0 of 534 |
+  | ss_hot, whole cut | 0.115 (0.040) | 0.133 (0.128) | 0.139 (0.045) | 0.001 | 0 of 536 |
+  | ff_cold, whole cut | 0.828 (0.220) | 0.434 (0.263) | 0.450 (0.206) | 0.003 | 1 of 534 |
+
+  The 0.2 ps aim is met at tt and ss_hot from 18 ns on, and missed at ff_cold and, once the
+  pattern moves, before 18 ns. No clock moves on average. At ff_cold 13 of the 930 edges moved by
+  more than 0.1 ps with the stand-ins alone, and within 0.3 ns ahead of each of them the two runs'
+  time points lie 3 to 5 ps apart, where everywhere else they agree. The runs part first at
+  69.46 ns around an XSPICE event. An event is taken at the first time point past a crossing, so a
+  slight change of the analog solution can move it by a whole step, and the short steps after it
+  then fall elsewhere. The decision that changed is the even error slicer's at 129.29 ns. Its input
+  there differs by 1.3 uV between the runs (214.636 and 214.637 mV), so it sat on the threshold.
+  With the pattern moved, the code step's events move too, and the clock phase while the pi
+  settles differs by up to 0.8 ps before the compare starts.
+
+  CPU seconds of the transistor lane. Each run shared the machine with one other run of ours and
+  with other work at a load of 7 to 10, so the CPU figures are not like for like; the time points
+  and iterations are.
+
+  | corner | CPU s, before / after | time points | Newton iterations |
+  |---|---|---|---|
+  | tt | 1049 / 912 (867 with the stand-ins alone, beside the old deck) | 19723 / 18717 | 75816 / 71317 |
+  | ss_hot | 978 / 802 | 19799 / 18793 | 70421 / 65910 |
+  | ff_cold | 1148 / 865 | 20255 / 19192 | 79550 / 75359 |
+
+  The iterations fall by 5.3 to 6.4 %, and the stand-ins alone took 17 % off the CPU time at tt
+  beside the old deck with the same time points. Scaled by the ratios above the CI run's 876, 822
+  and 906 CPU s would become about 690 to 760, 670 and 680; the next CI run gives the figure. The
+  cost of the saved outputs (56 vectors a point and the wrdata file) was not measured.
