@@ -1840,7 +1840,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   latency and the sample offsets are unchanged (24.35, 24.49 and 24.21 UI). The phase spread
   grows because the compare now starts 8 ns after the code step, and stays far inside its 7.8 ps.
 
-  The stand-ins were also run alone at tt and ff_cold, with the old pattern start, so that every
+  The stand-ins were also run alone at every corner, with the old pattern start, so that every
   edge can be set against the CI run's at the same instant. The whole cut was compared the same
   way for the clocks, and with the slicer input and decisions taken 4 ns earlier in the new run,
   where each bit now is. Largest clock edge differences from 1 ns on (and from 18 ns on, past the
@@ -1849,6 +1849,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | run | clk (ps) | clk_d (ps) | clk_e (ps) | mean shift, any clock, from 18 ns (ps) | decisions changed |
   |---|---|---|---|---|---|
   | tt, stand-ins alone | 0.018 | 0.029 | 0.014 | 0.006 | 0 of 550 |
+  | ss_hot, stand-ins alone | 0.034 | 0.119 | 0.035 | 0.001 | 0 of 552 |
   | ff_cold, stand-ins alone | 0.166 | 0.362 | 0.195 | 0.002 | 1 of 550 |
   | tt, whole cut | 0.222 (0.005) | 0.204 (0.034) | 0.462 (0.026) | 0.005 | 0 of 534 |
   | ss_hot, whole cut | 0.115 (0.040) | 0.133 (0.128) | 0.139 (0.045) | 0.001 | 0 of 536 |
@@ -1863,7 +1864,10 @@ changed. Figures are from the schematic unless an entry says otherwise.
   then fall elsewhere. The decision that changed is the even error slicer's at 129.29 ns. Its input
   there differs by 1.3 uV between the runs (214.636 and 214.637 mV), so it sat on the threshold.
   With the pattern moved, the code step's events move too, and the clock phase while the pi
-  settles differs by up to 0.8 ps before the compare starts.
+  settles differs by up to 0.8 ps before the compare starts. As a check on that account we ran the
+  old deck at ff_cold with the vbn wire capacitor 1 % larger (80.8 fF). It took the same 20255 time
+  points, kept every edge within 0.007 ps and changed no decision, so that change moved no event,
+  and the check neither confirms nor rules out the account. The ff_cold miss stays open.
 
   CPU seconds of the transistor lane. Each run shared the machine with one other run of ours and
   with other work at a load of 7 to 10, so the CPU figures are not like for like; the time points
