@@ -78,28 +78,48 @@ cw_e_ev e_ev 0 8f  $ 40 um
 .control
 set num_threads=1
 
-* Every loop variable is made here, before the first transient, so that it lives in the const
-* plot and keeps its value when each new transient becomes the current plot.
+* Every variable is made here, before the transient, so that it lives in the const plot.
+* CYCLES: FIRST PAUSE, PAUSES IN ALL, FROM A TEST OFFSET CHANGE TO ITS READING, FROM A CODE CHANGE
+let first = 20
+let pauses = 120
+let test_wait = 2
+let code_wait = 3
+let cycle = 0
+let settle = 0
+let settled = 0
+let count = 0
+let mean_now = 0
+let mean_before = 0
+let common0 = 0
+let common1 = 0
+let common2 = 0
+let common3 = 0
+let common4 = 0
+let common5 = 0
+let instant = 0
+let last = 0
+let supply = 0
+let late = 0
+let short = 0
+let wait = 0
 let low = 0
 let high = 0
 let test = 0
 let err_low = 0
 let err_high = 0
 let err_test = 0
-let code = 0
+let ones = 0
+let err_ones = 0
+let first_ones = 0
+let raw_mv = 0
+let err_mv = 0
+let code = 32
 let trial = 0
+let applied = 32
 let rest = 0
 let half = 0
 let bit = 0
 let level = 0
-let supply = 0
-let raw_mv = 0
-let err_mv = 0
-let trimmed_mv = 0
-let first_ones = 0
-let last = 0
-let ones = 0
-let err_ones = 0
 let code_ones = 0
 let code_zeros = 64
 let step = 1
@@ -109,134 +129,114 @@ let grid_ones = 64
 let index = 0
 let known = 0
 let moves = 0
-let early = 100
-let next = 0
-let waiting = 0
-let ready = 0
-let skip = 1
-let redo = 1
-let count = 0
+let trimmed_mv = 0
 
-* The ckbuf is AC coupled and its first edges after the operating point come early, so a
-* decision is the one made at the third rising clk edge (about 2.72 ns at tt, 2.83 ns at ss_hot,
-* 2.64 ns at ff_cold). Every trial is its own transient from a fresh operating point.
+* ONE SETTLED RUN
+* The data slicer's threshold follows the common mode of its trim refs, which swings by about
+* 90 mV within each clock cycle and settles to its periodic state with a time constant of 7 to
+* 12 ns. A run starts 35 to 60 mV off that state, to either side depending on whether the ckbuf
+* leaves the operating point with clk high or low, and a reading at the third edge was off by up
+* to a fifth of the offset. Every search therefore runs in one transient, after the refs settle. The run pauses once a cycle, 0.5 ns after each zero crossing of the
+* stand-in, when clk is low at every corner and 0.1 ns or more ahead of its next rising edge. An
+* input or a code is changed at a pause and read at a later one from q, which the latch holds
+* until the next edge, so each reading follows a decision made at the same input.
+let cycle = first
+repeat $&pauses
+  let instant = cycle*1e-9 + 0.5e-9
+  stop when time = $&instant
+  let cycle = cycle + 1
+end
+let instant = (first + pauses)*1e-9
+tran 20p $&instant
+let cycle = first
+let last = length(time) - 1
+let supply = v(vdd_dut)[0]
+let late = v(clk)[last] gt supply/2
 
-* DECISION STOPS
-* Each transient is paused by point count in the precharge before the third edge (after 1.9 ns,
-* clk low, all four StrongARM outputs high). Only then are stops armed on clk high, both
-* StrongARMs regenerated and both latches agreeing with them, so the first two edges cannot stop
-* a run. The latches hold what q gives at 3.5 ns. A run that meets no stop is read at 3.5 ns
-* (point 175 of the 20 ps grid). Never stop on time: it places a breakpoint, and the time steps
-* change and with them decisions near threshold. ngspice reports each pause as an interrupted
-* transient, and the first pause of a run as "Too many iterations without convergence" as well,
-* which here is no failure.
-
-* RAW OFFSETS AT TRIM AND DLEV CODE 32
-* The slicers share the CTLE output and can move each other's decisions near threshold, so
-* both bisections keep their pairing of test offsets run by run. The second step (64 mV on the
-* far side of zero from the first) is taken as read back towards zero for both slicers, which
-* holds whenever both offsets come out within 56 mV. Otherwise the bisections are run again
-* with every step simulated.
-let skip = 1
-let redo = 1
-while redo
-  let low = -0.128
-  let high = 0.128
-  let err_low = -0.128
-  let err_high = 0.128
-  let count = 0
-  repeat 8
-    let count = count + 1
-    let test = (low + high)/2
-    let err_test = (err_low + err_high)/2
-    if skip*(count eq 2)
-      if test lt 0
-        let low = test
-      else
-        let high = test
-      end
-      if err_test lt 0
-        let err_low = err_test
-      else
-        let err_high = err_test
-      end
-    else
-      alter voffset_p = $&test/2
-      alter voffset_n = -$&test/2
-      alter verr_p = $&err_test/2
-      alter verr_n = -$&err_test/2
-      delete all
-      stop after $&early
-      tran 20p 3.52n
-      set runplot = $curplot
-      let last = length(time) - 1
-      let waiting = time[last] lt 3.5e-9
-      while waiting
-        let ready = (time[last] gt 1.9e-9)*(v(clk)[last] lt 0.1)*(v(xdut.on)[last] gt 1.7)*(v(xdut.op)[last] gt 1.7)*(v(xerr_ev.on)[last] gt 1.7)*(v(xerr_ev.op)[last] gt 1.7)
-        delete all
-        if ready
-          let early = last - 15
-          stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
-          stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
-          stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
-          stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
-          let waiting = 0
-        else
-          if time[last] lt 2.6e-9
-            let next = last + 6
-            stop after $&next
-          else
-            let waiting = 0
-          end
-        end
-        resume
-        setplot $runplot
-        let last = length(time) - 1
-        if time[last] ge 3.5e-9
-          let waiting = 0
-        end
-      end
-      let supply = v(vdd_dut)[0]
-      let last = length(time) - 1
-      if time[last] lt 3.5e-9
-        * Inside let a > would send the output to a file, so the comparison is written gt.
-        let ones = v(q)[last] gt supply/2
-        let err_ones = v(e_ev)[last] gt supply/2
-      else
-        linearize v(q) v(e_ev)
-        let ones = v(q)[175] gt supply/2
-        let err_ones = v(e_ev)[175] gt supply/2
-      end
-      if test eq 0
-        let first_ones = ones
-      end
-      if ones
-        let high = test
-      else
-        let low = test
-      end
-      if err_ones
-        let err_high = err_test
-      else
-        let err_low = err_test
-      end
+* SETTLE
+* The refs count as settled once the mean of their common mode over two pauses moves by less
+* than 0.1 mV in four cycles, which leaves about 0.3 mV of it at a 12 ns time constant. Two
+* pauses are averaged because a slicer near its threshold at zero offset alternates its
+* decisions and kicks the refs by a little more or less each cycle.
+let common0 = (v(xdut.ref_p)[last] + v(xdut.ref_n)[last])/2
+while settled eq 0
+  if cycle lt first + pauses - 1
+    resume
+    let cycle = cycle + 1
+    let last = length(time) - 1
+    let late = late + (v(clk)[last] gt supply/2)
+  else
+    let short = 1
+    let settled = 1
+  end
+  let common5 = common4
+  let common4 = common3
+  let common3 = common2
+  let common2 = common1
+  let common1 = common0
+  let common0 = (v(xdut.ref_p)[last] + v(xdut.ref_n)[last])/2
+  let count = count + 1
+  if count ge 5
+    let mean_now = (common0 + common1)/2
+    let mean_before = (common4 + common5)/2
+    if abs(mean_now - mean_before) lt 100e-6
+      let settled = 1
     end
   end
-  let raw_mv = (low + high)/2*1000
-  let err_mv = (err_low + err_high)/2*1000
-  let redo = skip*((abs(raw_mv) ge 56) + (abs(err_mv) ge 56) gt 0)
-  let skip = 0
 end
-if abs(raw_mv) < 127
-  echo "offset_raw_mv = $&raw_mv"
-else
-  echo "raw offset beyond the +-128 mV search range"
+let settle = cycle
+
+* RAW OFFSETS AT TRIM AND DLEV CODE 32
+* Both slicers sit at zero test offset through the settle, so the first step is read at once.
+* Their bisections run side by side on the shared CTLE output.
+let low = -0.128
+let high = 0.128
+let err_low = -0.128
+let err_high = 0.128
+repeat 8
+  let test = (low + high)/2
+  let err_test = (err_low + err_high)/2
+  if test ne 0
+    alter voffset_p = $&test/2
+    alter voffset_n = -$&test/2
+    alter verr_p = $&err_test/2
+    alter verr_n = -$&err_test/2
+    let wait = test_wait
+    while wait gt 0
+      if cycle lt first + pauses - 1
+        resume
+        let cycle = cycle + 1
+        let last = length(time) - 1
+        let late = late + (v(clk)[last] gt supply/2)
+      else
+        let short = 1
+      end
+      let wait = wait - 1
+    end
+  end
+  * Inside let a > would send the output to a file, so the comparison is written gt.
+  let ones = v(q)[last] gt supply/2
+  let err_ones = v(e_ev)[last] gt supply/2
+  if test eq 0
+    let first_ones = ones
+  end
+  if ones
+    let high = test
+  else
+    let low = test
+  end
+  if err_ones
+    let err_high = err_test
+  else
+    let err_low = err_test
+  end
 end
-if abs(err_mv) < 127
-  echo "err_offset_raw_mv = $&err_mv"
-else
-  echo "error slicer offset beyond the +-128 mV search range"
-end
+let raw_mv = (low + high)/2*1000
+let err_mv = (err_low + err_high)/2*1000
+alter voffset_p = 0
+alter voffset_n = 0
+alter verr_p = 0
+alter verr_n = 0
 
 * TRIM SEARCH
 * seq's successive approximation keeps the highest code that still reads ones at zero offset,
@@ -244,18 +244,12 @@ end
 * code that reads ones and the next one up that reads zeros. Code 0 counts as ones and code 64
 * as zeros, as in the successive approximation, which never tries code 0. The search starts
 * at the code that the raw offset predicts with 4.5 mV a code, steps away from it by 1, 2, 4
-* codes until the boundary is bracketed, then bisects. Code 32 at zero offset is the circuit
-* of the first raw step, so its decision is taken from there.
-alter voffset_p = 0
-alter voffset_n = 0
-alter verr_p = 0
-alter verr_n = 0
+* codes until the boundary is bracketed, then bisects. Code 32 at zero offset was the first raw
+* step. A code is held for three cycles, which leaves its ref difference settled to well under
+* 0.1 mV.
 let trial = ceil(32 - raw_mv/4.5) - 1
 let trial = (trial gt 63)*63 + (trial lt 1)*1 + (trial le 63)*(trial ge 1)*trial
-let code_ones = 0
-let code_zeros = 64
-let step = 1
-let gallop = 1
+let applied = 32
 while code_zeros - code_ones gt 1
   if trial eq 32
     let ones = first_ones
@@ -269,44 +263,20 @@ while code_zeros - code_ones gt 1
       let rest = half
       let bit = bit + 1
     end
-    delete all
-    stop after $&early
-    tran 20p 3.52n
-    set runplot = $curplot
-    let last = length(time) - 1
-    let waiting = time[last] lt 3.5e-9
-    while waiting
-      let ready = (time[last] gt 1.9e-9)*(v(clk)[last] lt 0.1)*(v(xdut.on)[last] gt 1.7)*(v(xdut.op)[last] gt 1.7)*(v(xerr_ev.on)[last] gt 1.7)*(v(xerr_ev.op)[last] gt 1.7)
-      delete all
-      if ready
-        let early = last - 15
-        stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
-        stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
-        stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
-        stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
-        let waiting = 0
+    let applied = trial
+    let wait = code_wait
+    while wait gt 0
+      if cycle lt first + pauses - 1
+        resume
+        let cycle = cycle + 1
+        let last = length(time) - 1
+        let late = late + (v(clk)[last] gt supply/2)
       else
-        if time[last] lt 2.6e-9
-          let next = last + 6
-          stop after $&next
-        else
-          let waiting = 0
-        end
+        let short = 1
       end
-      resume
-      setplot $runplot
-      let last = length(time) - 1
-      if time[last] ge 3.5e-9
-        let waiting = 0
-      end
+      let wait = wait - 1
     end
-    let last = length(time) - 1
-    if time[last] lt 3.5e-9
-      let ones = v(q)[last] gt supply/2
-    else
-      linearize v(q)
-      let ones = v(q)[175] gt supply/2
-    end
+    let ones = v(q)[last] gt supply/2
   end
   if ones
     if gallop
@@ -336,83 +306,62 @@ while code_zeros - code_ones gt 1
   end
 end
 let code = code_ones
-echo "trim_code = $&code"
 
 * RESIDUAL OFFSET AT THE FINAL CODE
 * seq bisects over +-24 mV in 0.75 mV steps. The same step of its grid (-24 mV + 0.75 mV times
 * index, index 0 to 64) is found here between the highest grid point that reads zeros and the
 * lowest that reads ones. The end points count as zeros and ones, as in the bisection, which
 * never tries them. The search starts at zero offset and tries 3, 6, 12 and 24 mV below or above
-* it before it bisects. Zero offset at the final code is the trial that kept that code, which
-* read ones, so it is run only when no code read ones.
-let rest = code
-let bit = 0
-repeat 6
-  let half = floor(rest/2)
-  let level = (rest - 2*half)*supply
-  alter vtrim$&bit = $&level
-  let rest = half
-  let bit = bit + 1
+* it before it bisects. Zero offset at the final code read ones when the code was kept, so it is
+* run only when no code read ones.
+if code ne applied
+  let rest = code
+  let bit = 0
+  repeat 6
+    let half = floor(rest/2)
+    let level = (rest - 2*half)*supply
+    alter vtrim$&bit = $&level
+    let rest = half
+    let bit = bit + 1
+  end
+  let applied = code
+  let wait = code_wait - test_wait
+  while wait gt 0
+    if cycle lt first + pauses - 1
+      resume
+      let cycle = cycle + 1
+      let last = length(time) - 1
+      let late = late + (v(clk)[last] gt supply/2)
+    else
+      let short = 1
+    end
+    let wait = wait - 1
+  end
 end
-let grid_zeros = 0
-let grid_ones = 64
 let index = 32
 let step = 4
-let moves = 0
 let gallop = 1
+let known = code gt 0
 while grid_ones - grid_zeros gt 1
-  if code gt 0
-    if index eq 32
-      let ones = 1
-      let known = 1
-    else
-      let known = 0
-    end
+  if known*(index eq 32)
+    let ones = 1
   else
-    let known = 0
-  end
-  if known eq 0
     let test = (index*0.75 - 24)/1000
     alter voffset_p = $&test/2
     alter voffset_n = -$&test/2
-    delete all
-    stop after $&early
-    tran 20p 3.52n
-    set runplot = $curplot
-    let last = length(time) - 1
-    let waiting = time[last] lt 3.5e-9
-    while waiting
-      let ready = (time[last] gt 1.9e-9)*(v(clk)[last] lt 0.1)*(v(xdut.on)[last] gt 1.7)*(v(xdut.op)[last] gt 1.7)*(v(xerr_ev.on)[last] gt 1.7)*(v(xerr_ev.op)[last] gt 1.7)
-      delete all
-      if ready
-        let early = last - 15
-        stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
-        stop when v(clk) > 0.9 when v(xdut.on) < 0.1 when v(q) > 1.7 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
-        stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.on) < 0.1 when v(e_ev) > 1.7
-        stop when v(clk) > 0.9 when v(xdut.op) < 0.1 when v(q) < 0.1 when v(xerr_ev.op) < 0.1 when v(e_ev) < 0.1
-        let waiting = 0
+    let wait = test_wait
+    while wait gt 0
+      if cycle lt first + pauses - 1
+        resume
+        let cycle = cycle + 1
+        let last = length(time) - 1
+        let late = late + (v(clk)[last] gt supply/2)
       else
-        if time[last] lt 2.6e-9
-          let next = last + 6
-          stop after $&next
-        else
-          let waiting = 0
-        end
+        let short = 1
       end
-      resume
-      setplot $runplot
-      let last = length(time) - 1
-      if time[last] ge 3.5e-9
-        let waiting = 0
-      end
+      let wait = wait - 1
     end
-    let last = length(time) - 1
-    if time[last] lt 3.5e-9
-      let ones = v(q)[last] gt supply/2
-    else
-      linearize v(q)
-      let ones = v(q)[175] gt supply/2
-    end
+    let ones = v(q)[last] gt supply/2
   end
   if ones
     if gallop
@@ -445,10 +394,30 @@ while grid_ones - grid_zeros gt 1
   end
 end
 let trimmed_mv = abs(grid_zeros + grid_ones - 64)*0.75/2
-if trimmed_mv < 23
-  echo "offset_trimmed_mv = $&trimmed_mv"
+
+* FIGURES
+* A run that paused with clk high or ran out of pauses gives no offsets, so its rows fail.
+let cycle = cycle - settle
+echo "settled after $&settle cycles, readings took $&cycle cycles more, $&late pauses with clk high"
+if late + short gt 0
+  echo "pause timing broken or pauses used up, no offsets"
 else
-  echo "residual offset beyond the +-24 mV search range"
+  echo "trim_code = $&code"
+  if abs(raw_mv) < 127
+    echo "offset_raw_mv = $&raw_mv"
+  else
+    echo "raw offset beyond the +-128 mV search range"
+  end
+  if abs(err_mv) < 127
+    echo "err_offset_raw_mv = $&err_mv"
+  else
+    echo "error slicer offset beyond the +-128 mV search range"
+  end
+  if trimmed_mv < 23
+    echo "offset_trimmed_mv = $&trimmed_mv"
+  else
+    echo "residual offset beyond the +-24 mV search range"
+  end
 end
 .endc
 .end
