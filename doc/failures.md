@@ -656,6 +656,69 @@ changed. Figures are from the schematic unless an entry says otherwise.
   figures therefore repeat only to about 1 mV between decks that differ in their time steps, and
   a cut of this bench must keep the time steps of every run it keeps.
 
+- **Raw offset read before the trim refs settled (mended).** The raw offset sigma of CTLE and
+  data slicer went from 15.8 to 17.3 mV in the CI run of ec9b284 to 25.8 to 28.6 mV in that of
+  e60f945. Two things changed in between: the clock buffer gained its two-pair limiter, and the
+  slicer bench got its shorter searches and decision stops. We ran the old and the new bench on
+  both clock buffers (tt sample 1 on both, and tt samples 14 and 18 and ss_hot sample 1 on the new
+  buffer): the two benches gave the same four figures every time, so the searches moved nothing.
+  The limiter moved every sample, in two ways.
+
+  - Mismatch is drawn in the order of the deck, so a device added ahead of others changes their
+    draws. One transistor added at the top of the deck changed all four figures of tt sample 1,
+    and one added at its end changed none. The limiter's twelve devices come ahead of both
+    slicers, so every sample got new slicer draws (the bias and CTLE keep theirs). With the old
+    clock buffer moved behind the slicers, so that they keep the new draws, the 20 tt samples gave
+    a raw sigma of 22.75 mV against 15.81 with the old draws, and 21.64 against 22.39 mV for the
+    error slicer. Two sets of 20 draws can differ this much.
+  - The rest came from reading the decision at the third clock edge, 2.7 ns after the operating
+    point. The data slicer's threshold follows the common mode of its trim refs, because the
+    threshold pair's gain against the signal pair does. That common mode swings by about 90 mV
+    within each cycle, and the cycle mean of the periodic state lies close to the operating
+    point's value. The first clock transition kicks it by the whole swing rather than half of
+    it, so the following cycles sit 35 to 45 mV above the periodic state when the ckbuf leaves the
+    operating point with clk high (the first transition is a precharge) and below it with clk low.
+    It then settles with a time constant of about 9 ns at tt, 12 ns at ss_hot and 7 ns at ff_cold.
+    Read early, most offsets came out 10 to 20 % too large with clk high and too small with clk
+    low.
+    Which way the ckbuf starts is set by its own mismatch, so the limiter changed it for half of
+    the samples. Where both clock buffers started the same way (9 of the 20 tt samples), the raw
+    offsets agreed within 1 mV. Where they did not, 8 of the 11 differed by 3 to 16 mV (tt sample
+    18: 68.5 mV with clk high, 52.5 mV with clk low, 60.5 mV settled). The error slicer moved by
+    1 mV at most, and trim codes by one code at most.
+
+  The early reading was a bench artefact, and it was there before the limiter too. Every search now
+  runs in one transient per sample. The run pauses once a cycle, 0.5 ns after each zero crossing
+  of the stand-in, which is in the low phase of clk at all three corners, and the bench refuses
+  the run if clk is high at any pause. The readings start once the mean of the refs' common mode
+  over two pauses moves by less than 0.1 mV in four cycles (53 to 56 cycles at tt, 60 to 66 at
+  ss_hot, 45 to 47 at ff_cold). A test offset is read two cycles after it is set, and a trim code
+  three cycles after it is set, so that every reading follows a decision at the same input. The
+  searches are those of the old bench, and a test runs them on ideal comparators against seq's.
+  On tt sample 1 fixed settles of 30, 40 and 60 cycles gave the same figures, but on ss_hot
+  sample 1 a 30-cycle settle read -46.5 mV against -43.5 mV after 60 cycles or the rule above.
+
+  Slicer bench, schematic, 20 samples a corner, the e60f945 deck against the settled deck on the
+  same corner files and seeds:
+
+  | corner | raw sigma (mV) | error slicer sigma (mV) | worst trimmed (mV) | largest raw move (mV) | trim codes moved by one |
+  |---|---|---|---|---|---|
+  | tt | 25.83 / 23.90 | 21.82 / 21.85 | 4.875 / 4.875 | 8.0 | 6 |
+  | ss_hot | 28.59 / 26.46 | 25.67 / 25.58 | 7.125 / 6.375 | 11.0 | 6 |
+  | ff_cold | 26.11 / 23.49 | 21.62 / 21.55 | 4.875 / 4.125 | 9.0 | 4 |
+
+  The settled figures are the circuit's raw offset for these draws at the lane's steady clocking.
+  They are well above the 8 mV planned, mostly from the threshold pair. At ss_hot several samples
+  trim to 6.375 mV, because seq keeps the highest code that reads ones and the settled trim step
+  there is about 6.1 mV (ss_hot sample 4: -12.1, -6.1 and +0.1 mV at codes 31, 32 and 33).
+
+  The slow common mode belongs to the circuit: the trim refs reach vdd through the 28 kohm top
+  resistor with 130 fF on each side. A data slicer read within about 50 ns of its clock starting,
+  or of any pause of the clock, is off by up to a fifth of its offset. A settled slicer held within
+  about 0.5 mV of its threshold alternates its decisions, so its threshold depends on its last
+  decision by a fraction of a millivolt. Holding a trim code for two cycles instead of three moved
+  the trimmed offset of tt sample 1 from 1.875 to 0.375 mV.
+
 ## Lane
 
 - **Time step too small at the channel input.** A T line without `rel=10` in the first stand-in
@@ -1533,6 +1596,37 @@ changed. Figures are from the schematic unless an entry says otherwise.
     point from the devices' initial junction guesses, and uic would start from zero node
     voltages, so no way was found that keeps the time steps.
 
+- **Slicer mismatch samples settled: CPU up (open).** The samples now run one transient each,
+  which waits for the trim refs to settle before any reading (see "Slicers"). A sample simulates
+  70 to 105 clock cycles: 45 to 66 of settle and 24 to 39 of readings. The e60f945 deck ran 11 to
+  22 transients of up to 3.5 ns. Both decks were run through signoff on this machine one corner
+  at a time (`signoff sim signoff/jeweleye.toml slicer --corner C -j 2`, schematic, load average
+  7 to 9 on its 8 cores), with user and system CPU seconds:
+
+  | corner | e60f945 deck (CPU s) | settled deck (CPU s) |
+  |---|---|---|
+  | tt | 387 | 686 |
+  | ss_hot | 424 | 631 |
+  | ff_cold | 460 | 843 |
+  | all | 1271 | 2160 |
+
+  The figures moved as listed under "Slicers", because the old ones were early readings. The
+  budget of 1000 CPU s is not met, and the settle alone costs more than it. Cuts tried on the
+  settled deck and not kept:
+
+  - The settle at reltol 1e-3, with 1e-4 restored for the readings: 13.4 and 15.6 CPU s against
+    20.1 and 24.4 on tt samples 1 and 14 (30-cycle settle, codes held two cycles), but the raw
+    offset of tt sample 14 moved from -24.5 to -28.5 mV and its trim code from 37 to 38. The refs
+    settle to another state at the looser tolerance and must settle again at the tighter one.
+  - A fixed settle of 30 cycles: the same figures as the settle rule on tt samples 1, 10, 11 and
+    12, but -46.5 mV against -43.5 mV on ss_hot sample 1.
+  - Trim codes held two cycles instead of three: the trimmed offset of tt sample 1 moved from
+    1.875 to 0.375 mV.
+
+  A looser settle rule was not tried, since 2.5 mV of common mode left at ss_hot moved a raw
+  offset by 3 mV. The next levers are refs whose common mode settles in a few cycles (a circuit
+  change) or a run that starts the refs at their periodic state, for example from a short first
+  run and an initial condition, which was not tried.
 - **Stepped pi run split in two.** The old stepped run took 634, 613 and 676 CPU s at tt, ss_hot and
   ff_cold on a shared machine. The INL run took 236, 196 and 209 s and the delay run 163, 177 and
   205 s on the same corner files, 399, 373 and 414 s together, which is still above the 170 s a
