@@ -672,17 +672,16 @@ changed. Figures are from the schematic unless an entry says otherwise.
     a raw sigma of 22.75 mV against 15.81 with the old draws, and 21.64 against 22.39 mV for the
     error slicer. Two sets of 20 draws can differ this much.
   - The rest came from reading the decision at the third clock edge, 2.7 ns after the operating
-    point. The data slicer's threshold follows the common mode of its trim refs, because the
-    threshold pair's gain against the signal pair does. That common mode swings by about 90 mV
-    within each cycle, and the cycle mean of the periodic state lies close to the operating
-    point's value. The first clock transition kicks it by the whole swing rather than half of
-    it, so the following cycles sit 35 to 45 mV above the periodic state when the ckbuf leaves the
-    operating point with clk high (the first transition is a precharge) and below it with clk low.
-    It then settles with a time constant of about 9 ns at tt, 12 ns at ss_hot and 7 ns at ff_cold.
-    Read early, most offsets came out 10 to 20 % too large with clk high and too small with clk
-    low.
-    Which way the ckbuf starts is set by its own mismatch, so the limiter changed it for half of
-    the samples. Where both clock buffers started the same way (9 of the 20 tt samples), the raw
+    point. The data slicer's threshold follows the common mode of its trim refs, most likely
+    through the gain of the threshold pair against the signal pair. That common mode swings by
+    about 90 mV within each cycle, and at tt the cycle mean of its periodic state lies close to
+    the operating point's value. The first clock transition kicks it by the whole swing rather
+    than half of it, so at tt the following cycles sit 35 to 45 mV above the periodic state when
+    the ckbuf leaves the operating point with clk high (the first transition is a precharge) and
+    below it with clk low. It then settles with a time constant of about 9 ns at tt, 12 ns at
+    ss_hot and 7 ns at ff_cold. Read early, most offsets came out 10 to 20 % too large with clk
+    high and too small with clk low. Which way the ckbuf starts is set by its own mismatch, so the
+    limiter changed it for half of the samples. Where both clock buffers started the same way (9 of the 20 tt samples), the raw
     offsets agreed within 1 mV. Where they did not, 8 of the 11 differed by 3 to 16 mV (tt sample
     18: 68.5 mV with clk high, 52.5 mV with clk low, 60.5 mV settled). The error slicer moved by
     1 mV at most, and trim codes by one code at most.
@@ -696,7 +695,11 @@ changed. Figures are from the schematic unless an entry says otherwise.
   three cycles after it is set, so that every reading follows a decision at the same input. The
   searches are those of the old bench, and a test runs them on ideal comparators against seq's.
   On tt sample 1 fixed settles of 30, 40 and 60 cycles gave the same figures, but on ss_hot
-  sample 1 a 30-cycle settle read -46.5 mV against -43.5 mV after 60 cycles or the rule above.
+  sample 1 a 30-cycle settle read -46.5 mV against -43.5 mV after 60 cycles or the rule above. A
+  rule four times tighter (0.025 mV, reached 10 to 17 cycles later) gave the same raw offsets,
+  error slicer offsets and trim codes on samples 1 and 18 of ff_cold and ss_hot and samples 14
+  and 18 of tt, the same trimmed offsets on five of them, and 0.375 against 1.125 mV on ff_cold
+  sample 18.
 
   Slicer bench, schematic, 20 samples a corner, the e60f945 deck against the settled deck on the
   same corner files and seeds:
@@ -708,13 +711,13 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ff_cold | 26.11 / 23.49 | 21.62 / 21.55 | 4.875 / 4.125 | 9.0 | 4 |
 
   The settled figures are the circuit's raw offset for these draws at the lane's steady clocking.
-  They are well above the 8 mV planned, mostly from the threshold pair. At ss_hot several samples
+  They are well above the 8 mV planned. At ss_hot several samples
   trim to 6.375 mV, because seq keeps the highest code that reads ones and the settled trim step
   there is about 6.1 mV (ss_hot sample 4: -12.1, -6.1 and +0.1 mV at codes 31, 32 and 33).
 
   The slow common mode belongs to the circuit: the trim refs reach vdd through the 28 kohm top
-  resistor with 130 fF on each side. A data slicer read within about 50 ns of its clock starting,
-  or of any pause of the clock, is off by up to a fifth of its offset. A settled slicer held within
+  resistor with 130 fF on each side. A data slicer read within about 50 ns of its clock starting
+  is off by up to a fifth of its offset. A settled slicer held within
   about 0.5 mV of its threshold alternates its decisions, so its threshold depends on its last
   decision by a fraction of a millivolt. Holding a trim code for two cycles instead of three moved
   the trimmed offset of tt sample 1 from 1.875 to 0.375 mV.
@@ -1598,7 +1601,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
 
 - **Slicer mismatch samples settled: CPU up (open).** The samples now run one transient each,
   which waits for the trim refs to settle before any reading (see "Slicers"). A sample simulates
-  70 to 105 clock cycles: 45 to 66 of settle and 24 to 39 of readings. The e60f945 deck ran 11 to
+  69 to 105 clock cycles: 45 to 66 of settle and 24 to 39 of readings. The e60f945 deck ran 11 to
   22 transients of up to 3.5 ns. Both decks were run through signoff on this machine one corner
   at a time (`signoff sim signoff/jeweleye.toml slicer --corner C -j 2`, schematic, load average
   7 to 9 on its 8 cores), with user and system CPU seconds:
