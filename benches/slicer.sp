@@ -101,6 +101,7 @@ let last = 0
 let supply = 0
 let late = 0
 let short = 0
+let found = 0
 let wait = 0
 let low = 0
 let high = 0
@@ -152,6 +153,7 @@ let cycle = first
 let last = length(time) - 1
 let supply = v(vdd_dut)[0]
 let late = v(clk)[last] gt supply/2
+let found = length(v(xdut.ref_p))*length(v(xdut.ref_n)) gt 0
 
 * SETTLE
 * The refs count as settled once the mean of their common mode over two pauses moves by less
@@ -396,11 +398,12 @@ end
 let trimmed_mv = abs(grid_zeros + grid_ones - 64)*0.75/2
 
 * FIGURES
-* A run that paused with clk high or ran out of pauses gives no offsets, so its rows fail.
+* A run that paused with clk high, ran out of pauses or found no trim refs gives no offsets, so
+* its rows fail.
 let cycle = cycle - settle
 echo "settled after $&settle cycles, readings took $&cycle cycles more, $&late pauses with clk high"
-if late + short gt 0
-  echo "pause timing broken or pauses used up, no offsets"
+if late + short + (found eq 0) gt 0
+  echo "pause timing broken, pauses used up or trim refs missing, no offsets"
 else
   echo "trim_code = $&code"
   if abs(raw_mv) < 127

@@ -117,7 +117,7 @@ def test_pause_with_clk_high_gives_no_figures(tmp_path):
     toy = (CASES / "slicer_toy.sp").read_text().replace("pulse(0 1.8 0.7n", "pulse(0 1.8 0.3n")
     result, figures = run_deck(tmp_path, 7.3e-3, -23.2e-3, 4.5e-3, netlist=toy)
     assert cycles(result)[1] > 0
-    assert "pause timing broken or pauses used up, no offsets" in result.stdout
+    assert "pause timing broken, pauses used up or trim refs missing, no offsets" in result.stdout
     assert figures == {}
 
 
@@ -134,7 +134,14 @@ def test_settle_follows_the_refs(tmp_path):
 def test_refs_that_never_settle_give_no_figures(tmp_path):
     toy = (CASES / "slicer_toy.sp").read_text().replace("40m*exp(-time/tref)", "1e6*time")
     result, figures = run_deck(tmp_path, 7.3e-3, -23.2e-3, 4.5e-3, netlist=toy)
-    assert "pause timing broken or pauses used up, no offsets" in result.stdout
+    assert "pause timing broken, pauses used up or trim refs missing, no offsets" in result.stdout
+    assert figures == {}
+
+
+def test_missing_refs_give_no_figures(tmp_path):
+    toy = re.sub(r"(?m)^Bref_[pn] .*\n", "", (CASES / "slicer_toy.sp").read_text())
+    result, figures = run_deck(tmp_path, 7.3e-3, -23.2e-3, 4.5e-3, netlist=toy)
+    assert "pause timing broken, pauses used up or trim refs missing, no offsets" in result.stdout
     assert figures == {}
 
 
@@ -142,7 +149,7 @@ def test_pauses_used_up_gives_no_figures(tmp_path):
     bench = (ROOT / "benches" / "slicer.sp").read_text()
     control = bench[bench.index(".control"):].replace("let pauses = 120", "let pauses = 40")
     result, figures = run_deck(tmp_path, 7.3e-3, -23.2e-3, 4.5e-3, control=control)
-    assert "pause timing broken or pauses used up, no offsets" in result.stdout
+    assert "pause timing broken, pauses used up or trim refs missing, no offsets" in result.stdout
     assert figures == {}
 
 
