@@ -670,7 +670,7 @@ changed. Figures are from the schematic unless an entry says otherwise.
     slicers, so every sample got new slicer draws (the bias and CTLE keep theirs). With the old
     clock buffer moved behind the slicers, so that they keep the new draws, the 20 tt samples gave
     a raw sigma of 22.75 mV against 15.81 with the old draws, and 21.64 against 22.39 mV for the
-    error slicer. Two sets of 20 draws can differ this much.
+    error slicer.
   - The rest came from reading the decision at the third clock edge, 2.7 ns after the operating
     point. The data slicer's threshold follows the common mode of its trim refs, most likely
     through the gain of the threshold pair against the signal pair. That common mode swings by
@@ -710,8 +710,13 @@ changed. Figures are from the schematic unless an entry says otherwise.
   | ss_hot | 28.59 / 26.46 | 25.67 / 25.58 | 7.125 / 6.375 | 11.0 | 6 |
   | ff_cold | 26.11 / 23.49 | 21.62 / 21.55 | 4.875 / 4.125 | 9.0 | 4 |
 
-  The settled figures are the circuit's raw offset for these draws at the lane's steady clocking.
-  They are well above the 8 mV planned. At ss_hot several samples
+  Settled, the clock buffer makes no difference: with the new draws the 20 tt samples give
+  23.87 mV behind the old clock buffer and 23.90 mV behind the new one, every trim code the same
+  and no raw offset more than 2 mV apart. The old draws behind the old clock buffer give 15.32 mV
+  settled (15.81 mV read early), and seeds 21 to 40 on the present circuits 13.87 mV (22.63 mV for
+  the error slicer). So the rise at tt is the new set of draws, which holds four samples beyond
+  38 mV, and the reading at the third edge added about 2 mV to it. The settled figures are the circuit's raw offset for these
+  draws at the lane's steady clocking, and they are well above the 8 mV planned. At ss_hot several samples
   trim to 6.375 mV, because seq keeps the highest code that reads ones and the settled trim step
   there is about 6.1 mV (ss_hot sample 4: -12.1, -6.1 and +0.1 mV at codes 31, 32 and 33).
 
