@@ -141,6 +141,8 @@ let trimmed_mv = 0
 * stand-in, when clk is low at every corner and 0.1 ns or more ahead of its next rising edge. An
 * input or a code is changed at a pause and read at a later one from q, which the latch holds
 * until the next edge, so each reading follows a decision made at the same input.
+* Only the vectors that the searches read are kept, which cuts the CPU time of these long runs.
+save v(clk) v(q) v(e_ev) v(vdd_dut) v(xdut.ref_p) v(xdut.ref_n)
 let cycle = first
 repeat $&pauses
   let instant = cycle*1e-9 + 0.5e-9

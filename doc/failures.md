@@ -1631,6 +1631,15 @@ changed. Figures are from the schematic unless an entry says otherwise.
   - Trim codes held two cycles instead of three: the trimmed offset of tt sample 1 moved from
     1.875 to 0.375 mV.
 
+  One cut was kept: the settled deck now saves only the six vectors that its searches read. Run
+  side by side on the same sample, the two decks took 32.5 against 34.7 CPU s (tt sample 1),
+  32.9 against 36.2 (ff_cold sample 5) and 28.3 against 38.9 (ff_cold sample 9). All 60 samples
+  then gave the same raw offsets, error slicer offsets, trim codes, trimmed offsets and settle
+  and reading cycle counts as before the cut (slicer bench through signoff, schematic, the same
+  corner files and seeds). The whole run took 660, 607 and 673 CPU s at tt, ss_hot and ff_cold,
+  1940 in all against 2160, with the machine at a load average of 6 to 7 against 7 to 9 before,
+  so part of that difference is the load.
+
   A looser settle rule was not tried, since 2.5 mV of common mode left at ss_hot moved a raw
   offset by 3 mV. The next levers are refs whose common mode settles in a few cycles (a circuit
   change) or a run that starts the refs at their periodic state, for example from a short first
