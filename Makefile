@@ -4,7 +4,7 @@ CONFIG := signoff/jeweleye.toml
 CORNER ?= tt
 RUN ?= build/signoff/jeweleye.sim.lane/spec/lane/tt
 
-.PHONY: all setup channel rtl test lane lane-settings model eye model-plots startup pi pi-fit demux demux-deck ckdelay dac extract crossed logic lint cdr-delay-fault signoff check clean
+.PHONY: all setup channel rtl test lane lane-settings model boost-codes eye model-plots startup pi pi-fit demux demux-deck ckdelay dac extract crossed logic lint cdr-delay-fault signoff check clean
 
 all: channel rtl
 
@@ -42,6 +42,11 @@ lane: setup all
 # STATISTICAL MODEL AT ONE CORNER
 model: setup all
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# Lock, training and words at other boost codes of each mode, on a model bench run's corner data.
+MODEL_RUN ?= build/signoff/jeweleye.sim.model/spec/model/$(CORNER)
+boost-codes: all
+	$(PYTHON) -m jeweleye.model --boost-codes $(MODEL_RUN)
 
 # Short lane with fixed mid codes under the first and the current simulator settings, clock edges and decisions compared.
 lane-settings: all

@@ -6,7 +6,8 @@ cases through it and recomputed its budgets, and the plan was fixed where a case
 reading of the plan and the specification added DR10 to DR14; those were found by reading, and we
 ran the shortest simulation that would show each where its part exists. The first lane and the
 trained lane were read the same way (DR15 to DR30 and DR31 to DR52), each finding with a short
-run or a reading of recorded figures. No limit was eased.
+run or a reading of recorded figures. DR53 came from the logic run from its reset codes around a
+plant built from transistor runs. No limit was eased.
 
 A finding whose covering test does not exist yet keeps a row on ``signoff/pending`` until it does.
 
@@ -474,3 +475,9 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - STATUS bit 13 shows the polarity, and POLARITY bit 0 inverts the received word.
      - Logic bench case ``inverted_prbs7``: training centres within 0.2 ps, bit 13 set, the words
        equal the inverted bits sent before the write and the true PRBS7 after it.
+   * - DR53
+     - The short mode from reset (boost 0, delay code 40) never locks, its MM point lying after
+       the eye centre.
+     - no short mode from reset
+     - BOOST resets the short mode to code 1.
+     - Model bench rows ``short_reset_*`` and ``mode_write_short_*``, every corner.

@@ -9,7 +9,7 @@ import numpy as np
 from jeweleye import frontend, jitter, logic_run, stateye
 from jeweleye.logic_run import (ACQ_LIMIT, ACQUIRING, BOOST, CALIBRATING, DLEV_START, ENABLE, FAILED, LOCK_POINT, MODE,
                                 POLARITY, TRACKING, TRAINING, WAIT, WAITING, LogicRunError)
-from jeweleye.plant import (PERIOD, PI_STEPS, PRBS7_PERIOD, PRBS15_PERIOD, WORD_BITS, Plant, PlantConfig, PlantError,
+from jeweleye.plant import (PERIOD, PI_STEPS, PRBS7_PERIOD, PRBS15_PERIOD, WORD_BITS, PlantConfig, PlantError,
                             prbs7, prbs15)
 
 STEP = PERIOD / PI_STEPS
@@ -61,10 +61,6 @@ SLIP_PPM = 300.0
 SLIP_WORDS = 2500  # run after the step
 DISABLE_WORD = 4220  # inside the first scan of a lock at +200 ppm from the same-instant code
 DISABLED_WORDS = 400
-# Words from the plant's decisions to the logic's word output, searched. The word register has no
-# framing, so its word may also start a byte into the plant's.
-WORD_LATENCY = range(10)
-
 # STATUS BITS
 FAIL_EV, FAIL_OD, CAL_TIMEOUT, ACQUIRE_TIMEOUT, LOCK_LOST, TRAIN_DONE, TRAIN_FAILED, TRAIN_SKIPPED = (
     1 << 4, 1 << 5, 1 << 6, 1 << 7, 1 << 8, 1 << 9, 1 << 10, 1 << 11)
@@ -219,36 +215,9 @@ def centred(result, trace, settled, config, mode, status_bits=TRAIN_DONE):
         result.notes.append(f"trained data slicers {1e12 * offset:.1f} ps from the eye centre")
 
 
-def sent_words(plant, first):
-    """The words of sent bits that start at these symbol indices, bit 0 the earliest."""
-    if plant.period_bits is None:
-        return np.zeros(first.size, np.int64)
-    index = np.mod(first[:, None] + np.arange(WORD_BITS), plant.period_bits.size)
-    return plant.period_bits[index].astype(np.int64) @ logic_run.BIT_WEIGHTS
-
-
-def word_mismatches(trace, config, start, stop, inverted=False):
-    """Words from start to stop that differ from the bits the plant sent, at the best latency."""
-    plant = Plant(config)
-    data = trace["data"][start:stop].astype(np.int64)
-    index = trace["bit_index"]
-    best = None
-    for latency in WORD_LATENCY:
-        if start - latency < 0:
-            break
-        for byte in (0, 8):
-            first = index[start - latency:stop - latency].astype(np.int64) + byte
-            sent = sent_words(plant, first)
-            if inverted:
-                sent ^= 0xFFFF
-            wrong = int(np.count_nonzero(sent != data))
-            best = wrong if best is None else min(best, wrong)
-    return data.size if best is None else best
-
-
 def words_sent(result, trace, config, start, stop=None, inverted=False):
     stop = len(trace["word"]) if stop is None else stop
-    wrong = word_mismatches(trace, config, start, stop, inverted)
+    wrong = logic_run.word_mismatches(trace, config, start, stop, inverted)
     result.figures.setdefault("word_mismatches", 0)
     result.figures["word_mismatches"] += wrong
     if wrong or stop <= start:

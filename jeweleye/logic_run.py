@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jeweleye.plant import PI_STEPS, Controls, PlantConfig
+from jeweleye.plant import PI_STEPS, WORD_BITS, Controls, Plant, PlantConfig
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/rx_logic.sv", "rtl/word_2to1.sv", "rtl/pi_decode.sv", "rtl/cdr_mm.sv", "rtl/seq.sv",
@@ -31,6 +31,10 @@ MODE, BOOST, LOCK_POINT, WAIT, ENABLE, DLEV_START, ACQ_LIMIT, STATUS, ERRORS, CO
 
 # STATES
 WAITING, CALIBRATING, SETTLING, ACQUIRING, TRACKING, FAILED, TRAINING = range(7)
+
+# Words from the plant's decisions to the logic's word output, searched. The word register has no
+# framing, so its word may also start a byte into the plant's.
+WORD_LATENCY = range(10)
 
 TRACE = ("word", "code", "boost", "cal", "trim_ev", "trim_od", "dlev_ev", "dlev_od", "data_delay", "state",
          "locked", "status", "errors", "phase", "bit_index", "data")
@@ -90,6 +94,33 @@ def pack_word(bits):
 def pack_decisions(data, error):
     """logic_tb's decisions input: data in bits 0 to 15 and error in 16 to 31, bit 0 the earliest."""
     return pack_word(data) | pack_word(error) << 16
+
+
+def sent_words(plant, first):
+    """The words of sent bits that start at these symbol indices, bit 0 the earliest."""
+    if plant.period_bits is None:
+        return np.zeros(first.size, np.int64)
+    index = np.mod(first[:, None] + np.arange(WORD_BITS), plant.period_bits.size)
+    return plant.period_bits[index].astype(np.int64) @ BIT_WEIGHTS
+
+
+def word_mismatches(trace, config, start, stop, inverted=False):
+    """Words from start to stop that differ from the bits the plant sent, at the best latency."""
+    plant = Plant(config)
+    data = trace["data"][start:stop].astype(np.int64)
+    index = trace["bit_index"]
+    best = None
+    for latency in WORD_LATENCY:
+        if start - latency < 0:
+            break
+        for byte in (0, 8):
+            first = index[start - latency:stop - latency].astype(np.int64) + byte
+            sent = sent_words(plant, first)
+            if inverted:
+                sent ^= 0xFFFF
+            wrong = int(np.count_nonzero(sent != data))
+            best = wrong if best is None else min(best, wrong)
+    return data.size if best is None else best
 
 
 def unpack_monitor(value):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jeweleye import channel, jitter, measure, stateye
+from jeweleye import channel, jitter, logic_run, measure, stateye
 from jeweleye.jitter import JitterError
 from jeweleye.constants import CK0_DELAY, DRIVE, EDGE, PERIOD, PI_STEP, PI_STEPS, UI
 from jeweleye.logic_run import TRAINING
@@ -41,6 +41,13 @@ TRAIN_FAILED = 1 << 10  # status bit
 TRAIN_SKIPPED = 1 << 11  # status bit, the checker was not clean at offset 0
 STARTUP_WAIT = 64  # words, as the plant has no coupling capacitors to charge
 PLANT_SEED = 1
+
+# RESET-CODE RUNS
+# No run writes BOOST or LOCK_POINT, so the logic drives the register's reset codes. The short mode
+# from reset is the short 0 ppm run, and one more run on the short trace starts in the long mode and
+# writes MODE once that mode has trained.
+MODE_WRITE_WORD = 16500
+RESET_TRACK_WORDS = 1000  # compared with the bits sent, from SETTLE_WORDS after the training
 
 # PLANT PIPELINE
 # The bench writes each word to the logic as two bytes, and the first bit of a word reaches the pi
@@ -552,14 +559,12 @@ def plant_config(data, mode, pulses, ppm, pj):
                        decision_words=DECISION_WORDS, code_words=CODE_WORDS, data_delay=0.0)
 
 
-def register_writes(logic_run, data, mode):
-    """(word, address, data): a short start-up wait, then both boost codes and the mode.
+def register_writes(logic_run, mode):
+    """(word, address, data): a short start-up wait and the mode, from word 1 as the logic bench's.
 
-    Writes start at word 1, as the logic bench's do.
+    BOOST keeps its reset codes, which are the extracted mode codes.
     """
-    boosts = (mode_boost(data, "long") << 4) | mode_boost(data, "short")
-    return [(1, logic_run.WAIT, STARTUP_WAIT), (2, logic_run.BOOST, boosts),
-            (3, logic_run.MODE, int(mode == "long"))]
+    return [(1, logic_run.WAIT, STARTUP_WAIT), (3, logic_run.MODE, int(mode == "long"))]
 
 
 class Simulators:
@@ -626,7 +631,7 @@ def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
 
     simulators = simulators or Simulators(Path(tempfile.mkdtemp(prefix="logic_")))
     words = ACQUIRE_WORDS + TRAIN_WORDS + (track or 0)
-    trace = simulators.run(plant_config(data, mode, pulses, ppm, pj), words, register_writes(logic_run, data, mode),
+    trace = simulators.run(plant_config(data, mode, pulses, ppm, pj), words, register_writes(logic_run, mode),
                            track)
     return trace, logic_run.ACQUIRING
 
@@ -646,8 +651,12 @@ def run_loops(data, pulses, workdir):
         lock = lock_words(lock_trace, acquiring)
         traces = {(mode, ppm): closed_loop(data, mode, pulses[mode], ppm, PJ_PP, TRACK_WORDS, simulators)
                   for mode in MODES for ppm in PPM_CASES}
+        written = mode_write_run(data, pulses["short"], simulators)
     finally:
         simulators.close()
+    short_config = plant_config(data, "short", pulses["short"], 0, PJ_PP)
+    mode_written = register_writes(logic_run, "short")[-1][0]
+    written.update(reset_figures("short_reset", traces["short", 0][0], short_config, mode_written))
     loops = {mode: [tracking(traces[mode, ppm][0], data, mode_pulse(data, mode), ppm, mode) for ppm in PPM_CASES]
              for mode in MODES}
     searches = {f"lock_words_{mode}_{ppm_name(ppm)}": lock_words(*traces[mode, ppm]) for mode, ppm in traces}
@@ -656,7 +665,85 @@ def run_loops(data, pulses, workdir):
         searches[f"train_words_{mode}_{ppm_name(ppm)}"] = words
         searches[f"train_failed_{mode}_{ppm_name(ppm)}"] = int(failed)
         searches[f"data_delay_code_{mode}_{ppm_name(ppm)}"] = int(column(trace, "data_delay")[-1])
+    searches.update(written)
     return lock, loops, searches, lock_trace
+
+
+def reset_figures(name, trace, config, write_word):
+    """Lock, training and words against the bits sent, from the acquisition after the last write."""
+    state, locked = column(trace, "state"), column(trace, "locked").astype(bool)
+    entered = np.nonzero(state[write_word:] == logic_run.ACQUIRING)[0]
+    if entered.size == 0:
+        raise ModelError(f"the {name} run never entered acquisition after word {write_word}")
+    start = write_word + int(entered[0])
+    found = np.nonzero(locked[start:])[0]
+    figures = {f"{name}_boost": int(column(trace, "boost")[-1]),
+               f"{name}_delay_code": int(column(trace, "data_delay")[-1]),
+               f"{name}_locked": int(found.size > 0)}
+    if found.size:
+        figures[f"{name}_lock_words"] = int(found[0])
+        trained = np.nonzero(locked[start:] & (state[start:] == logic_run.TRACKING))[0]
+        end = start + int(trained[0]) if trained.size else state.size
+        status = int(column(trace, "status")[min(end, state.size - 1)])
+        figures[f"{name}_train_failed"] = int(not trained.size or bool(status & (TRAIN_FAILED | TRAIN_SKIPPED)))
+        first = end + SETTLE_WORDS
+    else:
+        # never locked: the figure is every word it acquired for, and the last words are compared
+        figures[f"{name}_lock_words"] = int(state.size - start)
+        figures[f"{name}_train_failed"] = 1
+        first = state.size - RESET_TRACK_WORDS
+    first = min(first, state.size - 1)
+    figures[f"{name}_words_compared"] = state.size - first
+    figures[f"{name}_word_errors"] = logic_run.word_mismatches(trace, config, first, state.size)
+    return figures
+
+
+def mode_write_run(data, pulses, simulators):
+    """A MODE write from long to short on the short trace, once the long mode has trained there."""
+    config = plant_config(data, "short", pulses, 0, PJ_PP)
+    writes = [(1, logic_run.WAIT, STARTUP_WAIT), (MODE_WRITE_WORD, logic_run.MODE, 0)]
+
+    # A run stops by the lock only once it is past every write, so this one keeps its whole length.
+    trace = simulators.run(config, MODE_WRITE_WORD + ACQUIRE_WORDS + TRAIN_WORDS + SETTLE_WORDS + RESET_TRACK_WORDS,
+                           writes, None)
+    state = column(trace, "state")
+    if state.size <= MODE_WRITE_WORD or state[MODE_WRITE_WORD] != logic_run.TRACKING:
+        raise ModelError(f"the long mode had not locked and trained on the short trace by word {MODE_WRITE_WORD}")
+    figures = reset_figures("mode_write_short", trace, config, MODE_WRITE_WORD)
+    figures["mode_write_long_delay_code"] = int(column(trace, "data_delay")[MODE_WRITE_WORD])
+    return figures
+
+
+# BOOST CODES
+# Not part of the model bench: each mode's acquisition and training at other boost codes, on the
+# corner data of a finished run, tells a host which codes it may write.
+BOOST_SWEEP = {"long": range(1, 8), "short": range(0, 5)}
+
+
+def boost_writes(data, mode, code):
+    boosts = {each: mode_boost(data, each) for each in MODES} | {mode: code}
+    return [(1, logic_run.WAIT, STARTUP_WAIT), (2, logic_run.BOOST, boosts["long"] << 4 | boosts["short"]),
+            (3, logic_run.MODE, int(mode == "long"))]
+
+
+def boost_code_runs(data, workdir, codes=BOOST_SWEEP):
+    """One run a boost code of each mode at 0 ppm with the rows' jitter; a row of figures each."""
+    pulses = {mode: boost_pulses(data, mode, pad_pulse(mode)) for mode in MODES}
+    simulators = VerilatorLoops(Path(workdir) / "logic")
+    rows = []
+    try:
+        for mode in MODES:
+            config = plant_config(data, mode, pulses[mode], 0, PJ_PP)
+            for code in codes[mode]:
+                track = SETTLE_WORDS + RESET_TRACK_WORDS
+                writes = boost_writes(data, mode, code)
+                trace = simulators.run(config, ACQUIRE_WORDS + TRAIN_WORDS + track, writes, track)
+                found = reset_figures("run", trace, config, writes[-1][0])
+                rows.append({name.removeprefix("run_"): value for name, value in found.items()}
+                            | {"mode": mode, "boost": code, "pulse": pulses[mode][code][1]})
+    finally:
+        simulators.close()
+    return rows
 
 
 def ppm_name(ppm):
@@ -691,8 +778,28 @@ def run_model():
     return figures
 
 
+def print_boost_codes(run, workdir):
+    from jeweleye import extract
+
+    data = extract.load(Path(run) / "extract" / "corner.json")
+    print("mode boost pulse locked lock_words train_failed delay_code word_errors words_compared")
+    for row in boost_code_runs(data, workdir):
+        print(" ".join(str(row[name]) for name in ("mode", "boost", "pulse", "locked", "lock_words", "train_failed",
+                                                   "delay_code", "word_errors", "words_compared")))
+
+
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m jeweleye.model").parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m jeweleye.model")
+    parser.add_argument("--boost-codes", metavar="RUN",
+                        help="a model bench run's folder: runs the logic at other boost codes on its corner data")
+    args = parser.parse_args(argv)
+    if args.boost_codes:
+        try:
+            print_boost_codes(args.boost_codes, Path(tempfile.mkdtemp(prefix="boost_")))
+        except (ModelError, OSError, RuntimeError, ValueError) as error:
+            print(f"boost code runs failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         figures = run_model()
     except (ModelError, EyeError, JitterError, ImportError, OSError, RuntimeError, ValueError) as error:

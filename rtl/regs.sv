@@ -73,7 +73,7 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode_long     <= 1'b1;
-            boost_short   <= 4'd0;
+            boost_short   <= 4'd1;
             boost_long    <= 4'd4;
             delay_long    <= DELAY_LONG;
             delay_short   <= DELAY_SHORT;

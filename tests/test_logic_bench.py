@@ -288,7 +288,7 @@ def sent_trace(latency=3, byte=8, words=300, inverted=False):
     plant = Plant(config)
     index = 16 * np.arange(words) + 5
     data = np.zeros(words, np.int64)
-    data[latency:] = logic.sent_words(plant, index[:words - latency] + byte)
+    data[latency:] = logic_run.sent_words(plant, index[:words - latency] + byte)
     if inverted:
         data ^= 0xFFFF
     return {"word": np.arange(words), "bit_index": index, "data": data}, config
@@ -296,32 +296,32 @@ def sent_trace(latency=3, byte=8, words=300, inverted=False):
 
 def test_words_equal_to_the_bits_sent_at_any_latency_and_byte():
     trace, config = sent_trace()
-    assert logic.word_mismatches(trace, config, 50, 300) == 0
+    assert logic_run.word_mismatches(trace, config, 50, 300) == 0
     trace, config = sent_trace(latency=6, byte=0)
-    assert logic.word_mismatches(trace, config, 50, 300) == 0
+    assert logic_run.word_mismatches(trace, config, 50, 300) == 0
 
 
 def test_one_wrong_bit_is_one_wrong_word():
     trace, config = sent_trace()
     trace["data"][120] ^= 1 << 9
-    assert logic.word_mismatches(trace, config, 50, 300) == 1
+    assert logic_run.word_mismatches(trace, config, 50, 300) == 1
 
 
 def test_inverted_words_match_only_when_asked():
     trace, config = sent_trace(inverted=True)
-    assert logic.word_mismatches(trace, config, 50, 300) == 250
-    assert logic.word_mismatches(trace, config, 50, 300, inverted=True) == 0
+    assert logic_run.word_mismatches(trace, config, 50, 300) == 250
+    assert logic_run.word_mismatches(trace, config, 50, 300, inverted=True) == 0
 
 
 def test_a_trace_without_words_fails():
     trace, config = sent_trace()
     del trace["data"]
     with pytest.raises(KeyError):
-        logic.word_mismatches(trace, config, 50, 300)
+        logic_run.word_mismatches(trace, config, 50, 300)
 
 
 def test_sent_words_put_the_earliest_bit_at_zero():
     plant = Plant(logic.bench_plant("long"))
     bits = plant.sent_bits(40, 16)
-    assert int(logic.sent_words(plant, np.array([40]))[0]) == logic_run.pack(bits)
-    assert int(logic.sent_words(plant, np.array([41]))[0]) == logic_run.pack(plant.sent_bits(41, 16))
+    assert int(logic_run.sent_words(plant, np.array([40]))[0]) == logic_run.pack(bits)
+    assert int(logic_run.sent_words(plant, np.array([41]))[0]) == logic_run.pack(plant.sent_bits(41, 16))

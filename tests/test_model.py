@@ -9,8 +9,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from jeweleye import jitter, model, stateye
+from jeweleye import jitter, logic_run, model, stateye
 from jeweleye.model import ModelError
+from jeweleye.plant import Plant, PlantConfig
 from jeweleye.stateye import Pulse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,7 +72,8 @@ def word_trace(phase, code, lock_from=100, state=None, delay=0):
     return {"word": np.arange(words), "phase": phase - PEAK, "code": code, "locked": locked,
             "dlev_ev": np.full(words, 40), "dlev_od": np.full(words, 40), "data_delay": np.full(words, delay),
             "state": np.array(state if state is not None else [ACQUIRING] * words),
-            "status": np.zeros(words, int)}
+            "status": np.zeros(words, int), "boost": np.full(words, 1), "data": np.zeros(words, np.int64),
+            "bit_index": 16 * np.arange(words)}
 
 
 # CLOCK INSTANTS AND DCD
@@ -237,6 +239,117 @@ def test_lock_words_without_acquisition_or_lock_fails(state, lock_from):
     trace["state"] = np.array(state)
     with pytest.raises(ModelError):
         model.lock_words(trace, ACQUIRING)
+
+
+# RUNS FROM THE REGISTER'S RESET CODES
+
+def sent_trace_of(config, lock_from=310, train_until=800, words=2000, start=10):
+    """A run that acquires from start, locks, trains and then puts out exactly the bits sent."""
+    plant = Plant(config)
+    state = [1] * start + [ACQUIRING] * (lock_from - start) + [TRAINING] * (train_until - lock_from)
+    state += [TRACKING] * (words - train_until)
+    trace = word_trace(np.full(words, PEAK), np.full(words, 9), lock_from=lock_from, state=state, delay=40)
+    index = 16 * np.arange(words) + 3
+    trace["bit_index"] = index
+    trace["data"] = np.zeros(words, np.int64)
+    trace["data"][2:] = logic_run.sent_words(plant, index[:-2])
+    return trace
+
+
+def bits_plant():
+    codes = np.arange(64)
+    return PlantConfig(pulses={1: (DT, 0.0, np.ones(8))}, clk_edge=np.zeros(128), clkb_edge=np.zeros(128),
+                       decision_delay=(0.0, 0.0), trim_dac=(codes * 1e-3,) * 2, dlev_dac=(codes * 1e-3,) * 2,
+                       slicer_offset=(0.0, 0.0))
+
+
+def test_reset_run_locks_trains_and_carries_the_bits():
+    config = bits_plant()
+    figures = model.reset_figures("short_reset", sent_trace_of(config), config, 3)
+    assert figures["short_reset_lock_words"] == 300
+    assert figures["short_reset_locked"] == 1
+    assert figures["short_reset_train_failed"] == 0
+    assert figures["short_reset_word_errors"] == 0
+    assert figures["short_reset_words_compared"] == 2000 - 800 - model.SETTLE_WORDS
+    assert (figures["short_reset_boost"], figures["short_reset_delay_code"]) == (1, 40)
+
+
+def test_reset_run_counts_from_the_acquisition_after_the_write():
+    config = bits_plant()
+    trace = sent_trace_of(config)
+    trace["state"][:200] = ACQUIRING
+    trace["state"][200:260] = 1
+    assert model.reset_figures("x", trace, config, 200)["x_lock_words"] == 50
+
+
+def test_reset_run_counts_each_wrong_word_after_the_training():
+    config = bits_plant()
+    trace = sent_trace_of(config)
+    trace["data"][[500, 1500, 1600]] ^= 1 << 4
+    assert model.reset_figures("x", trace, config, 3)["x_word_errors"] == 2
+
+
+@pytest.mark.parametrize("bit", [model.TRAIN_FAILED, model.TRAIN_SKIPPED])
+def test_reset_run_with_a_failed_training(bit):
+    config = bits_plant()
+    trace = sent_trace_of(config)
+    trace["status"][800:] = bit
+    assert model.reset_figures("x", trace, config, 3)["x_train_failed"] == 1
+
+
+def test_reset_run_that_never_locks():
+    config = bits_plant()
+    trace = sent_trace_of(config, lock_from=2000, train_until=2000)
+    figures = model.reset_figures("x", trace, config, 3)
+    assert (figures["x_locked"], figures["x_lock_words"], figures["x_train_failed"]) == (0, 1990, 1)
+    assert figures["x_words_compared"] == model.RESET_TRACK_WORDS
+
+
+def test_reset_run_without_acquisition_fails():
+    config = bits_plant()
+    trace = sent_trace_of(config)
+    trace["state"][:] = 1
+    with pytest.raises(ModelError):
+        model.reset_figures("x", trace, config, 3)
+
+
+def test_boost_writes_change_only_the_mode_in_use():
+    data = corner()
+    short = model.boost_writes(data, "short", 3)
+    assert [address for _, address, _ in short] == [logic_run.WAIT, logic_run.BOOST, logic_run.MODE]
+    assert (short[1][2], short[2][2]) == (4 << 4 | 3, 0)
+    long = model.boost_writes(data, "long", 6)
+    assert (long[1][2], long[2][2]) == (6 << 4 | 0, 1)
+
+
+def test_boost_code_runs_give_a_row_a_code(monkeypatch, tmp_path):
+    config = bits_plant()
+    runs = []
+
+    class Loops:
+        def __init__(self, folder):
+            pass
+
+        def run(self, config, words, writes, stop_after_lock):
+            runs.append(writes[1][2])
+            return sent_trace_of(config)
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(model, "VerilatorLoops", Loops)
+    monkeypatch.setattr(model, "plant_config", lambda *args: config)
+    monkeypatch.setattr(model, "pad_pulse", lambda mode: pad())
+    rows = model.boost_code_runs(corner(), tmp_path, {"long": [2, 5], "short": [1]})
+    assert runs == [2 << 4 | 0, 5 << 4 | 0, 4 << 4 | 1]
+    assert [(row["mode"], row["boost"], row["pulse"]) for row in rows] == [("long", 2, "ac"), ("long", 5, "ac"),
+                                                                            ("short", 1, "ac")]
+    assert all(row["locked"] == 1 and row["word_errors"] == 0 and row["lock_words"] == 300 for row in rows)
+
+
+def test_boost_codes_without_a_run_fail(tmp_path, capsys):
+    assert model.main(["--boost-codes", str(tmp_path / "none")]) == 1
+    assert "boost code runs failed" in capsys.readouterr().err
 
 
 # TIMING MARGIN
@@ -501,11 +614,14 @@ def test_main_prints_every_row_figure(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(model, "measure_corner", lambda workdir: (data, {"front_end": 1.0}, delay_line))
     monkeypatch.setattr(model, "pad_pulse", lambda mode: pad())
     monkeypatch.setattr(model, "closed_loop", locked_trace)
+    monkeypatch.setattr(model, "mode_write_run", lambda data, pulses, simulators: {"mode_write_short_lock_words": 320})
     assert model.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for name in ("timing_margin_long_ui", "timing_margin_short_ui", "dlev_span_margin_mv", "lock_words"):
         assert math.isfinite(float(printed[name])), name
     assert int(printed["lock_words"]) == 100
+    assert (int(printed["short_reset_locked"]), int(printed["short_reset_lock_words"])) == (1, 97)
+    assert int(printed["mode_write_short_lock_words"]) == 320
     assert float(printed["ckdelay_range_ps"]) == pytest.approx(248.0)
     assert int(printed["ckdelay_reversed_steps"]) == 0
     assert (int(printed["train_words_long_0ppm"]), int(printed["train_failed_short_minus200ppm"])) == (0, 0)

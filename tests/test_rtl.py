@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from jeweleye.extract import MODE_BOOST
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -222,6 +224,13 @@ def test_delay_code_follows_mode_and_register(tmp_path):
     assert found["written_short"] == 5
     assert found["written_long"] == 33
     assert found["written_register"] == (5 << 8) | 33
+
+
+def test_reset_boost_codes_are_the_models_mode_codes(tmp_path):
+    found = figures(run_icarus(tmp_path, [ROOT / "tests/cases/regs_delay_tb.sv", ROOT / "rtl/regs.sv"], "regs"))
+    assert MODE_BOOST["long"] != MODE_BOOST["short"]
+    assert (found["reset_boost_long"], found["reset_boost_short"]) == (MODE_BOOST["long"], MODE_BOOST["short"])
+    assert found["boost_register"] == (MODE_BOOST["long"] << 4) | MODE_BOOST["short"]
 
 
 def test_lock_point_write_clears_the_trained_code_without_a_restart(tmp_path):

@@ -1,4 +1,4 @@
-// Register test: the delay code follows the mode and LOCK_POINT, whose writes clear a trained code, and POLARITY inverts.
+// Register test: the boost and delay codes follow the mode, LOCK_POINT writes clear a trained code, and POLARITY inverts.
 `timescale 1ns / 1ps
 
 module regs_delay_tb;
@@ -10,13 +10,14 @@ module regs_delay_tb;
     logic        write_enable = 0;
     logic [31:0] read_data;
     logic [5:0]  data_delay;
+    logic [3:0]  boost;
     logic        restart, delay_clear, train_enable, invert;
     int          restarts = 0, clears = 0;
 
     regs dut (
         .clk (clk), .rst_n (rst_n), .address (address), .write_data (write_data),
         .write_enable (write_enable), .read_data (read_data),
-        .boost (), .lock_point (data_delay), .startup_wait (), .seq_enable (), .cdr_enable (),
+        .boost (boost), .lock_point (data_delay), .startup_wait (), .seq_enable (), .cdr_enable (),
         .dlev_enable (), .checker_enable (), .train_enable (train_enable), .dlev_start (), .acquire_limit (),
         .restart (restart), .delay_clear (delay_clear), .clear_errors (), .invert (invert), .status (16'd0), .errors (16'd0),
         .pi_code (7'd0), .delay_code (6'd21), .dlev_ev (6'd0), .dlev_od (6'd0)
@@ -54,9 +55,13 @@ module regs_delay_tb;
         read(4'd2, value);
         $display("reset_register = %0d", value);
         $display("reset_train_enable = %0d", train_enable);
+        $display("reset_boost_long = %0d", boost);
+        read(4'd1, value);
+        $display("boost_register = %0d", value);
         write(4'd0, 0);
         @(negedge clk);
         $display("reset_short = %0d", data_delay);
+        $display("reset_boost_short = %0d", boost);
         $display("mode_restarts = %0d", restarts);
         $display("mode_clears = %0d", clears);
         write(4'd2, {18'd0, 6'd5, 2'd3, 6'd33});

@@ -24,8 +24,9 @@ The MM loop holds the error slicers where h1 crosses zero, which is 0.07 to 0.36
 bathtub centre depending on channel and corner. The data slicers and the demux are therefore
 clocked by a 6-bit switched-capacitor delay line (`circuits/ckdelay.sp`, 3 to 5 ps a code, 204 to
 287 ps of range), and the error slicers by a copy of it with its code tied to 0, so the data
-slicers trail the error slicers by the line's step from code 0 alone. The LOCK_POINT register
-holds one starting code per mode (12 for the long channel, 40 for the short one). After each lock a
+slicers trail the error slicers by the line's step from code 0 alone. BOOST resets to code 4 for
+the long channel and code 1 for the short one, and the LOCK_POINT register holds one starting
+delay code per mode (12 for the long channel, 40 for the short one). After each lock a
 training step in seq scans the data slicers' eye with the pi code and moves the delay code onto its
 centre at the corner and mode in use (see "Logic").
 
@@ -98,7 +99,9 @@ later by the delay of the code that the logic holds once its delay training has 
 rms RJ and 40 ps pp of PJ at 5 MHz, at 0 and +-200 ppm. Figures from `signoff sim
 signoff/jeweleye.toml model --corner X` as part of the same CI run. The codes are those held after
 training in each of the three frequency-offset runs, and the other figures are taken at the worst
-offset, as the rows are.
+offset, as the rows are. No run writes BOOST or LOCK_POINT, so both modes run at the register's
+reset codes (boost 4 on the long channel, boost 1 on the short one). One more run starts in the
+long mode on the short trace and writes MODE to short once that mode has trained.
 
 | figure (model) | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -111,8 +114,15 @@ offset, as the rows are.
 | mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | -4.6 / +1.6 | -10.0 / -3.9 | +5.0 / -7.5 |
 | the same, long / short (UI) | 0.04 (design review) | 0.009 / 0.003 | 0.020 / 0.008 | 0.010 / 0.015 |
 | training words, fewest and most of the six runs | | 10908 and 13221 | 12141 and 13461 | 10708 and 13301 |
+| short mode from reset: lock words, trained code, words wrong | at most 4096, -, 0 | 1216, 39, 0 of 2001 | 256, 33, 0 of 2001 | 256, 44, 0 of 2001 |
+| MODE written from long to short on the short trace: lock words, trained code, words wrong | at most 4096, -, 0 | 320, 39, 0 of 15480 | 768, 35, 0 of 15032 | 384, 45, 0 of 15736 |
 | pi INL (ps) | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 |
 | model part (CPU s): INL and delay runs, sweep, DAC tables, front end, RTL on the plant | 450 (architecture) | 709: 318, 121, 158, 38, 73 | 678: 313, 109, 144, 32, 77 | 742: 323, 158, 155, 32, 71 |
+
+The two reset-code rows come from `signoff sim signoff/jeweleye.toml model` at each corner on the
+same circuits and RTL as the rest of this table, but not from that CI run. Lock words count from
+the start of acquisition, and the words are compared with the bits sent from 200 words after the
+training to the end of the run.
 
 With one fixed code per mode (12 long, 40 short, the LOCK_POINT reset values) the same bench had
 missed the centring on the long channel at tt (0.041 UI) and on the short one at ss_hot
@@ -121,6 +131,36 @@ leads do not follow it. No training run failed. The bench still weighs the other
 each one's lock point and margin.
 
 ![bathtubs](doc/bathtub_tt.png) ![training](doc/training_tt.png)
+
+### Boost codes
+
+Each mode was run through acquisition, delay training and 1,000 more words at boost codes 1 to 7
+(long) and 0 to 4 (short) on the model bench's plant at each corner, at 0 ppm with 10 ps rms RJ
+and 40 ps pp of PJ (`make boost-codes`, on the corner data of the model bench runs above). Codes 2
+to 5 (long) and 0 to 2 (short) take the front end's transient pulses, and the others its
+small-signal response. Each cell gives the trained delay code, or what failed.
+
+| mode, boost code | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| short 0 | no lock in 29,317 words | no lock | no lock |
+| short 1 (reset) | 39 | 33 | 44 |
+| short 2 | 46 | 39 | 55 |
+| short 3 | 49 | 41 | 60 |
+| short 4 | 50 | 39 | 60 |
+| long 1 | training failed, 4487 of 8677 words wrong | training failed, 398 of 1001 words wrong | training failed, 848 of 1001 words wrong |
+| long 2 | 0 | 0 | training failed, 248 of 1001 words wrong |
+| long 3 | 0 | 8 | 0 |
+| long 4 (reset) | 17 | 16 | 13 |
+| long 5 | 20 | 14 | 19 |
+| long 6 | 23 | 11 | 29 |
+| long 7 | 21 | 9 | 30 |
+
+The short mode locks, trains and carries the data at codes 1 to 4 at every corner, and the long
+mode at codes 4 to 7. At short code 0 the MM point lies after the eye centre, where the data
+slicers cannot follow it, so the loop has no lock point. At long codes 2 and 3 a training that
+ends at delay code 0 has reached the end of the line with the eye centre still ahead, so the data
+slicers are not centred there, and at long code 1 (and code 2 at ff_cold) the training fails and
+words are wrong.
 
 ## Logic
 
@@ -199,7 +239,7 @@ mode and boost.
 | address | register | bits | reset | meaning |
 |---|---|---|---|---|
 | 0 | MODE | [0] | 1 | 1 long, 0 short channel; a write recalibrates and reloads LOCK_POINT's code |
-| 1 | BOOST | [3:0] short, [7:4] long | 0x40 | boost code of each mode; a write recalibrates and reloads LOCK_POINT's code |
+| 1 | BOOST | [3:0] short, [7:4] long | 0x41 | boost code of each mode (see "Boost codes"); a write recalibrates and reloads LOCK_POINT's code |
 | 2 | LOCK_POINT | [5:0] long, [13:8] short | 0x280C | data-clock delay code of each mode before training; a write clears the trained code |
 | 3 | WAIT | [20:0] | 0x100000 | start-up wait in words |
 | 4 | ENABLE | [0] seq, [1] CDR, [2] dlev adaptation, [3] checker, [4] delay training | 0x1F | enables |
@@ -293,7 +333,7 @@ system CPU time of everything it started and its own wall time, each beside its 
 and 35 minutes on 8 cores).
 
 Other targets, each at `CORNER=tt` unless given: `make model`, `make logic`, `make pi`, `make dac`,
-`make demux`, `make ckdelay`, `make extract`, `make startup`, `make cdr-delay-fault` (the model bench on a copy with one more word of loop delay), `make lane-settings` (clk, clk_d
+`make demux`, `make ckdelay`, `make extract`, `make startup`, `make boost-codes MODEL_RUN=folder` (each mode at other boost codes on a model bench run's corner data), `make cdr-delay-fault` (the model bench on a copy with one more word of loop delay), `make lane-settings` (clk, clk_d
 and clk_e edges and the decisions of a short lane under the first and the current simulator
 settings, with fixed mid codes), `make pi-fit` (refits the pi unit weights over the three
 corners), `make demux-deck` (rewrites

@@ -537,6 +537,25 @@ changed. Figures are from the schematic unless an entry says otherwise.
   PRBS15 tail had already wrapped back to PRBS7 there, so that training scanned and moved the
   code to 13. That case now sends three PRBS15 periods and runs 5,000 words after the write.
 
+- **No lock in the short mode from reset.** BOOST reset the short mode to code 0, while the model
+  bench and the logic bench wrote code 1 and no bench ran the reset codes. On the short channel at
+  code 0 the MM point lies 41 ps after the pulse peak and 138 ps after the centre of the 0 V eye,
+  which spans -335 to +140 ps from the peak (transient pulse at tt). The delay line can only put
+  the data slicers later, and at LOCK_POINT's code 40 they sampled about 180 ps after the error
+  slicers, beyond the eye's right edge. d[n-1] and d[n+1] in each vote then came from other bits,
+  the vote was early at every phase and the loop had no lock point. The model bench's new runs
+  showed it at all three corners. The short mode from reset did not lock in 29,320 words from the
+  start of acquisition, and 251, 646 and 524 of its last 1,000 words were wrong at tt, ss_hot and
+  ff_cold. A MODE write from long to short, once the long mode had trained on the short trace,
+  gave the same (154, 78 and 112 words wrong). BOOST now resets the short mode to code 1, where the
+  MM point lies 180 ps ahead of the eye centre at tt, as on the long channel. Both runs then lock
+  in 256 to 1,216 words, train with clean offsets to codes 33 to 45 and have no word wrong, and a
+  test ties the register's reset codes to the model's mode codes. The plant superposes the front
+  end's transient pulses, so we checked it against a transistor run of the front end at tt on two
+  PRBS7 periods through the short trace at codes 0 and 1. The waveform lay within 7.1 and
+  12.8 mV rms of the superposed pulses, the 0 V eye edges agreed within 5 ps, and with the data
+  slicers 185 ps late the vote at code 0 was early at every phase in both.
+
 ## Slicers
 
 - **Hysteresis of 17 mV.** The threshold followed the last bit because the NAND SR latch loaded the
