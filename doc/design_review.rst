@@ -223,9 +223,9 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - ``make lane-settings`` compares the clk, clk_d and clk_e edges and the decisions of a
        short lane under both settings (clk within 1.04 ps, clk_d and clk_e within 1.81 ps, all on
        the clock buffer's start-up edge, against 1 ps); the lane prints ``lane_seconds``,
-       ``cpu_seconds_per_bit`` and ngspice's own counters (3.30 CPU s a bit at tt in the CI run
-       of f2494b7 with both delay lines, against 2.5, pending ``lane_cpu_per_bit`` with ten
-       settings tried); CI prints each bench's time.
+       ``cpu_seconds_per_bit`` and ngspice's own counters (2.35, 2.19 and 2.31 CPU s a bit at
+       tt, ss_hot and ff_cold in the CI run of 996912f, against 2.5, after ten settings tried and
+       held stand-ins for the slicer DACs and delay lines); CI prints each bench's time.
    * - DR22
      - The lane printed stored tt values (flight time, decision delay, main cursor, dlev step) as
        measured at every corner.
@@ -270,10 +270,10 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - The CI budget did not close on 2 cores.
      - CI refused on a 2-core machine
      - A CPU table per bench, and the lane's model part only acquires.
-     - CI prints each bench's time; the whole CI run on a clean clone of f2494b7 took 4340 s on 8
-       cores (2415 s for the rows and 1914 s for the three planted faults, the DAC slip rerunning
-       the model bench at every corner), over the 35 minutes (pending ``ci_wall_time``). Its run
-       on 2 cores is not measured.
+     - CI prints each bench's time; the whole CI run on a clean clone of 996912f took 1964 s on 8
+       cores (1312 s for the rows and 641 s for the three planted faults, the DAC slip rerunning
+       the model bench at every corner), within the 35 minutes, and 11,245 CPU s, over the 9,500
+       (pending ``ci_cpu_time``). Its run on 2 cores is not measured.
    * - DR29
      - A first-and-last window check cannot fail while the bits pass, since a start error decays
        alike in both windows.

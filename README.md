@@ -39,51 +39,50 @@ run.
 | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | lane, schematic |
-| bits compared / simulated | at least 254 | 256 / 305 | 256 / 306 | 256 / 305 | lane, schematic |
+| bits compared / simulated | at least 254 | 256 / 297 | 256 / 298 | 256 / 297 | lane, schematic |
 | word bits unlike the error slicers' own decisions | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input (mV) | at least 60 at ss_hot | 449.1 | 565.1 | 338.9 | lane, schematic |
+| eye height at the slicer input (mV) | at least 60 at ss_hot | 449.3 | 565.1 | 337.9 | lane, schematic |
 | eye width at 0 V (UI) | at least 0.4 at ss_hot | 0.876 | 0.855 | 0.871 | lane, schematic |
-| model against lane eye height at the data slicers' phase (%) | at most 20 | 0.46 | 2.03 | 0.96 | lane, model and schematic |
-| mean slicer input over each PRBS7 period against the model (mV) | at most 5 | 1.24 | 1.43 | 1.06 | lane, model and schematic |
-| latency, pad to word register (UI) | at most 56 | 24.4 | 24.5 | 24.2 | lane, schematic |
-| energy per bit (pJ) | at most 5 (stretch) | 4.72 | 4.32 | 5.08 | lane, schematic |
-| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.011 | 0.037 | 0.041 | lane, schematic |
-| codes found: trims, dlev, pi, trained delay | | 32/32, 40/40, 1, 15 | 32/32, 40/40, 30, 13 | 32/32, 40/40, 29, 9 | lane's model part, model |
-| transistor lane CPU time (CPU s) | 800 (architecture) | 876 | 822 | 906 | lane |
-| lane's model part CPU time (CPU s) | 450 (architecture) | 614 | 573 | 638 | lane |
-| data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.2, 4.50 | 287.2, 6.77 | 205.1, 4.02 | model bench's delay run, schematic |
-| data clock behind the error clock at code 0 (ps) | | 13.5 | 16.0 | 11.0 | model bench's delay run, schematic |
+| model against lane eye height at the data slicers' phase (%) | at most 20 | 0.80 | 2.04 | 0.89 | lane, model and schematic |
+| mean slicer input over each PRBS7 period against the model (mV) | at most 5 | 1.25 | 1.44 | 1.06 | lane, model and schematic |
+| latency, pad to word register (UI) | at most 56 | 24.4 | 24.5 | 24.3 | lane, schematic |
+| energy per bit (pJ) | at most 5 (stretch) | 4.73 | 4.33 | 5.11 | lane, schematic |
+| sampling instant from the eye centre (UI) | 0.05 (design review) | 0.003 | 0.036 | 0.003 | lane, schematic |
+| codes found: trims, dlev, pi, trained delay | | 32/32, 40/40, 1, 16 | 32/32, 40/40, 30, 13 | 32/32, 40/40, 30, 12 | lane's model part, model |
+| transistor lane CPU time (CPU s) | 800 (architecture) | 699 | 653 | 686 | lane |
+| lane's model part CPU time (CPU s) | 450 (architecture) | 631 | 589 | 669 | lane |
+| data-clock delay: range, largest step (ps) | at least 200, at most 8 | 248.2, 4.51 | 287.1, 6.79 | 205.2, 3.99 | model bench's delay run, schematic |
+| data clock behind the error clock at code 0 (ps) | | 13.5 | 16.0 | 10.9 | model bench's delay run, schematic |
 | demux setup to spare, every capture, codes 0 and 63 (ps) | at least 100 | 200.6 | 114.9 | 257.0 | demux bench, schematic |
 | demux least hold, codes 0 and 63 (ps) | at least 0 | 139.4 | 53.0 | 217.3 | demux bench, schematic |
 | error slicer threshold, code 32 / code 63 (mV) | at most 20 / at least 725 | 0.76 / 1027 | 2.85 / 1135 | 3.99 / 939 | dac bench, schematic, settled |
 | data trim reach below / above zero, largest step (mV) | at least 70 each way, step at most 8 | 131 / 128, 4.4 | 168 / 162, 6.3 | 115 / 112, 4.7 | dac bench, schematic, settled |
-| timing margin, long / short channel (UI) | at least 0.15 each | 0.253 / 0.303 | 0.228 / 0.299 | 0.263 / 0.293 | model bench, model |
+| timing margin, long / short channel (UI) | at least 0.15 each | 0.251 / 0.300 | 0.228 / 0.299 | 0.261 / 0.286 | model bench, model |
 | dlev span margin (mV) | at least 0 | 396.0 | 434.3 | 383.6 | model bench, model |
 | lock words, long channel | at most 2000 (stretch) | 256 | 768 | 960 | model bench, model |
 | pi INL at clk with the lane's load (ps) | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 | model bench's INL run, schematic |
 
-In the same CI run the CTLE, input and slicer rows gave, worst over the three corners, 17.04 dB of boost at code 15 (at least 14), -0.41 dB at code 0 (at most 3), -20.7 dB of return loss (at most -10) and 7.1 mV of trimmed offset over 20 mismatch samples a corner (at most 12), with a raw offset sigma of 25.8 to 28.6 mV (15.8 to 17.3 before the clock buffer's limiter and the slicer bench's shorter searches, not traced).
+In the same CI run the CTLE, input and slicer rows gave, worst over the three corners, 17.04 dB of boost at code 15 (at least 14), -0.41 dB at code 0 (at most 3), -20.7 dB of return loss (at most -10) and 6.4 mV of trimmed offset over 20 mismatch samples a corner (at most 12), with a raw offset sigma of 23.5 to 26.5 mV, read once the trim refs have settled.
 
-Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit e60f945
-(2026-12-22): 599 tests passed, in 2537 s of wall time on 8 cores and 11,198 CPU s (user
-11,102 s, system 96 s), against the architecture's 35 minutes and 9,500 CPU s (both listed in
-`signoff/pending`). The rows of the specification took 1567 s of the wall time and the planted
-faults 963 s. That run ended SIGNOFF FAIL for one reason only: `signoff/pending` still listed the
-error-DAC fault, which the run caught, and a pending row under which nothing fails is an error.
-The row was then removed and CI was not run again. The lane runs every block of the data path as transistors and the
+Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit 996912f
+(2026-12-23): 649 tests passed, in 1964 s of wall time on 8 cores and 11,245 CPU s (user
+11,147 s, system 98 s), against the architecture's 35 minutes and 9,500 CPU s (the CPU total is
+listed in `signoff/pending`). The rows of the specification took 1312 s of the wall time and the
+planted faults 641 s. The run ended SIGNOFF OPEN, with the OpenROAD flow's rows the only ones
+open. The lane runs every block of the data path as transistors and the
 RTL in Icarus through d_cosim, with the codes that the logic found on its own corner's model,
 delay training included (see "Lane codes"). It compares every bit of the received data and error
 words with the slicers' own decisions, and the demux bench times every capture behind the real
 slicers, clock buffer and both delay lines at delay codes 0 and 63, with one decision in three 1
 to 4 mV from its threshold. All three planted faults were caught: a CTLE degeneration resistor at a tenth of its length
-(ctle_boost_max), the error DAC's side resistors drawn at 22 um instead of 64.8 um (dlev_span,
+(ctle_boost_max, 12.38 dB at ff_cold), the error DAC's side resistors drawn at 22 um instead of 64.8 um (dlev_span,
 -72.4 and -180.5 mV at tt and ff_cold) and a pi code accumulator that clamps instead of wrapping
-(logic_bench). The pi bench (`make pi`, which CI does not run) gave 2.60, 2.61 and 2.61 ps of INL
+(logic_bench, 16 cases failed). The pi bench (`make pi`, which CI does not run) gave 2.60, 2.61 and 2.61 ps of INL
 and 1.23, 2.40 and 1.15 ps of DNL over all 128 codes at tt, ss_hot and ff_cold (schematic, before
 the CI run, on the same circuits).
 
 Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.08 mW, pi 1.49 mW,
-ckbuf and both delay lines 2.76 mW, demux 0.49 mW, bias 0.19 mW, 9.43 mW in all.
+ckbuf and both delay lines 2.77 mW, demux 0.50 mW, bias 0.19 mW, 9.46 mW in all.
 
 ![channel loss](doc/channel_loss.png) ![eye](doc/eye_tt_long.png)
 
@@ -105,24 +104,22 @@ long mode on the short trace and writes MODE to short once that mode has trained
 
 | figure (model) | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| timing margin, long channel (UI) | at least 0.15 | 0.253 | 0.228 | 0.263 |
-| timing margin, short channel (UI) | at least 0.15 (0.3 stretch) | 0.303 | 0.299 | 0.293 |
+| timing margin, long channel (UI) | at least 0.15 | 0.251 | 0.228 | 0.261 |
+| timing margin, short channel (UI) | at least 0.15 (0.3 stretch) | 0.300 | 0.299 | 0.286 |
 | dlev span margin (mV) | at least 0 | 396.0 | 434.3 | 383.6 |
 | lock words, long channel, 0 ppm | at most 2000 (stretch) | 256 | 768 | 960 |
-| trained code, long channel, 0 / +200 / -200 ppm | | 16 / 15 / 15 | 16 / 15 / 13 | 12 / 12 / 10 |
-| trained code, short channel, 0 / +200 / -200 ppm | | 39 / 40 / 40 | 33 / 33 / 34 | 45 / 45 / 42 |
-| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | -4.6 / +1.6 | -10.0 / -3.9 | +5.0 / -7.5 |
-| the same, long / short (UI) | 0.04 (design review) | 0.009 / 0.003 | 0.020 / 0.008 | 0.010 / 0.015 |
-| training words, fewest and most of the six runs | | 10908 and 13221 | 12141 and 13461 | 10708 and 13301 |
+| trained code, long channel, 0 / +200 / -200 ppm | | 17 / 15 / 17 | 16 / 15 / 13 | 13 / 11 / 11 |
+| trained code, short channel, 0 / +200 / -200 ppm | | 39 / 40 / 39 | 33 / 33 / 34 | 44 / 43 / 41 |
+| mean sampling phase less the bathtub centre, long / short (ps) | +-20 (design review) | +5.4 / +3.2 | -10.0 / -3.8 | +5.7 / -10.7 |
+| the same, long / short (UI) | 0.04 (design review) | 0.011 / 0.006 | 0.020 / 0.008 | 0.011 / 0.021 |
+| training words, fewest and most of the six runs | | 11068 and 13301 | 12141 and 13461 | 12581 and 13381 |
 | short mode from reset: lock words, trained code, words wrong | at most 4096, -, 0 | 1216, 39, 0 of 2001 | 256, 33, 0 of 2001 | 256, 44, 0 of 2001 |
 | MODE written from long to short on the short trace: lock words, trained code, words wrong | at most 4096, -, 0 | 320, 39, 0 of 15480 | 768, 35, 0 of 15032 | 384, 45, 0 of 15736 |
 | pi INL (ps) | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 |
-| model part (CPU s): INL and delay runs, sweep, DAC tables, front end, RTL on the plant | 450 (architecture) | 709: 318, 121, 158, 38, 73 | 678: 313, 109, 144, 32, 77 | 742: 323, 158, 155, 32, 71 |
+| model part (CPU s): INL and delay runs, sweep, DAC tables, front end, RTL on the plant | 450 (architecture) | 751: 358, 124, 167, 40, 60 | 685: 313, 115, 157, 34, 63 | 787: 363, 150, 166, 37, 70 |
 
-The two reset-code rows come from `signoff sim signoff/jeweleye.toml model` at each corner on the
-same circuits and RTL as the rest of this table, but not from that CI run. Lock words count from
-the start of acquisition, and the words are compared with the bits sent from 200 words after the
-training to the end of the run.
+In the two reset-code rows, lock words count from the start of acquisition, and the words are
+compared with the bits sent from 200 words after the training to the end of the run.
 
 With one fixed code per mode (12 long, 40 short, the LOCK_POINT reset values) the same bench had
 missed the centring on the long channel at tt (0.041 UI) and on the short one at ss_hot
@@ -134,9 +131,12 @@ each one's lock point and margin.
 
 ### Boost codes
 
-Each mode was run through acquisition, delay training and 1,000 more words at boost codes 1 to 7
+Each mode was run through acquisition, delay training and 1,200 more words at boost codes 1 to 7
 (long) and 0 to 4 (short) on the model bench's plant at each corner, at 0 ppm with 10 ps rms RJ
-and 40 ps pp of PJ (`make boost-codes`, on the corner data of the model bench runs above). Codes 2
+and 40 ps pp of PJ (`make boost-codes`, on the corner data of `signoff sim
+signoff/jeweleye.toml model` runs at each corner on the circuits and RTL of the CI run above,
+whose reset-code figures equal that run's). A code counts where the loop locked, the training ended with clean offsets and
+the last 1,001 words equalled the bits sent. Codes 2
 to 5 (long) and 0 to 2 (short) take the front end's transient pulses, and the others its
 small-signal response. Each cell gives the trained delay code, or what failed.
 
@@ -257,7 +257,7 @@ run one after another in one Verilator simulator, which gives the same words as 
 starts from its own reset. The reset test runs in Icarus, whose unknown state it needs. Every case
 judged error-free also compares the logic's words with the bits the plant sent. The trained
 centring is measured at the sent symbol, because the plant's phase counts in the sender's time.
-From `signoff sim signoff/jeweleye.toml logic`:
+From the logic bench in the CI run of 996912f:
 
 | figure | limit | value |
 |---|---|---|
@@ -273,7 +273,7 @@ From `signoff sim signoff/jeweleye.toml logic`:
 | words from a +300 ppm rate step to lock lost | | 767 |
 | phase spread, code peak to peak over 10,000 words, 0 / +200 / -200 ppm (steps) | | 2.98 / 5.31 / 4.66 |
 | residual of 40 ps pp PJ at 5 MHz (ps pp) | | 41.0 |
-| words simulated / bench CPU time | 200 CPU s (architecture) | 364,490 / 179 s |
+| words simulated / bench CPU time | 200 CPU s (architecture) | 364,487 / 158 s |
 
 The bench plant's MM point lies after its eye centre, unlike the transistor lane's, so its data
 clock leads the error clock by 224 ps at delay code 0 and steps 4 ps a code. The eye centre then
