@@ -61,6 +61,7 @@ SLIP_PPM = 300.0
 SLIP_WORDS = 2500  # run after the step
 DISABLE_WORD = 4220  # inside the first scan of a lock at +200 ppm from the same-instant code
 DISABLED_WORDS = 400
+
 # STATUS BITS
 FAIL_EV, FAIL_OD, CAL_TIMEOUT, ACQUIRE_TIMEOUT, LOCK_LOST, TRAIN_DONE, TRAIN_FAILED, TRAIN_SKIPPED = (
     1 << 4, 1 << 5, 1 << 6, 1 << 7, 1 << 8, 1 << 9, 1 << 10, 1 << 11)
