@@ -559,7 +559,7 @@ def plant_config(data, mode, pulses, ppm, pj):
                        decision_words=DECISION_WORDS, code_words=CODE_WORDS, data_delay=0.0)
 
 
-def register_writes(logic_run, mode):
+def register_writes(mode):
     """(word, address, data): a short start-up wait and the mode, from word 1 as the logic bench's.
 
     BOOST keeps its reset codes, which are the extracted mode codes.
@@ -577,8 +577,6 @@ class Simulators:
         self.count = 0
 
     def runner(self):
-        from jeweleye import logic_run
-
         if not hasattr(self.local, "runner"):
             with self.lock:
                 self.count += 1
@@ -589,8 +587,6 @@ class Simulators:
         return self.local.runner, self.local.folder
 
     def run(self, config, words, writes, stop_after_lock):
-        from jeweleye import logic_run
-
         runner, folder = self.runner()
         return logic_run.run(config, words, writes=writes, stop_after_lock=stop_after_lock, folder=folder,
                              runner=runner)
@@ -602,15 +598,13 @@ class Simulators:
 class VerilatorLoops:
     """The closed loops one after another in one Verilator simulator, which gives the same trace as
     Icarus. Its build costs about 20 CPU s and saves about 0.7 CPU ms a word, so it pays for the
-    model bench's seven loops (about 110,000 words) but not for the lane's one (about 14,000)."""
+    model bench's eight loops (about 156,000 words) but not for the lane's one (about 14,000)."""
 
     def __init__(self, folder):
         self.folder = Path(folder) / "verilator"
         self.server = None
 
     def run(self, config, words, writes, stop_after_lock):
-        from jeweleye import logic_run
-
         if self.server is None:
             self.folder.mkdir(parents=True, exist_ok=True)
             self.server = logic_run.Server(logic_run.build(self.folder, "verilator"), self.folder)
@@ -627,11 +621,9 @@ def closed_loop(data, mode, pulses, ppm=0, pj=0.0, track=None, simulators=None):
     With track, the run stops that many words after the delay training ends. Returns the trace
     and the state code of acquisition.
     """
-    from jeweleye import logic_run
-
     simulators = simulators or Simulators(Path(tempfile.mkdtemp(prefix="logic_")))
     words = ACQUIRE_WORDS + TRAIN_WORDS + (track or 0)
-    trace = simulators.run(plant_config(data, mode, pulses, ppm, pj), words, register_writes(logic_run, mode),
+    trace = simulators.run(plant_config(data, mode, pulses, ppm, pj), words, register_writes(mode),
                            track)
     return trace, logic_run.ACQUIRING
 
@@ -655,7 +647,7 @@ def run_loops(data, pulses, workdir):
     finally:
         simulators.close()
     short_config = plant_config(data, "short", pulses["short"], 0, PJ_PP)
-    mode_written = register_writes(logic_run, "short")[-1][0]
+    mode_written = register_writes("short")[-1][0]
     written.update(reset_figures("short_reset", traces["short", 0][0], short_config, mode_written))
     loops = {mode: [tracking(traces[mode, ppm][0], data, mode_pulse(data, mode), ppm, mode) for ppm in PPM_CASES]
              for mode in MODES}
