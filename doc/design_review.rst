@@ -272,8 +272,9 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - A CPU table per bench, and the lane's model part only acquires.
      - CI prints each bench's time; the whole CI run on a clean clone of 996912f took 1964 s on 8
        cores (1312 s for the rows and 641 s for the three planted faults, the DAC slip rerunning
-       the model bench at every corner), within the 35 minutes, and 11,245 CPU s, over the 9,500
-       (pending ``ci_cpu_time``). Its run on 2 cores is not measured.
+       the model bench at every corner), within the 35 minutes, and 11,245 CPU s, over the 9,500.
+       A run of fe95982 with the same benches took 2308 s and 13,088 CPU s (pending
+       ``ci_wall_time`` and ``ci_cpu_time``). Its run on 2 cores is not measured.
    * - DR29
      - A first-and-last window check cannot fail while the bits pass, since a start error decays
        alike in both windows.

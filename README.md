@@ -66,10 +66,12 @@ In the same CI run the CTLE, input and slicer rows gave, worst over the three co
 
 Every row is from the whole `signoff run` of CI (`bash .ci/run`) on a clean clone of commit 996912f
 (2026-12-23): 649 tests passed, in 1964 s of wall time on 8 cores and 11,245 CPU s (user
-11,147 s, system 98 s), against the architecture's 35 minutes and 9,500 CPU s (the CPU total is
-listed in `signoff/pending`). The rows of the specification took 1312 s of the wall time and the
+11,147 s, system 98 s), against the architecture's 35 minutes and 9,500 CPU s. The rows of the specification took 1312 s of the wall time and the
 planted faults 641 s. The run ended SIGNOFF OPEN, with the OpenROAD flow's rows the only ones
-open. The lane runs every block of the data path as transistors and the
+open. A later CI run on fe95982, which changes no circuit, RTL or bench, took 2308 s and 13,088
+CPU s and gave the same timing margins, trained and lane codes, reset-code figures and bit errors
+(the figures we compared), so the wall time and the CPU total move with the machine's state (both
+listed in `signoff/pending`). The lane runs every block of the data path as transistors and the
 RTL in Icarus through d_cosim, with the codes that the logic found on its own corner's model,
 delay training included (see "Lane codes"). It compares every bit of the received data and error
 words with the slicers' own decisions, and the demux bench times every capture behind the real
