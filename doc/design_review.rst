@@ -482,3 +482,9 @@ faults. Each finding below keeps its failing case and the test or run that now c
      - no short mode from reset
      - BOOST resets the short mode to code 1.
      - Model bench rows ``short_reset_*`` and ``mode_write_short_*``, every corner.
+   * - DR54
+     - No document gave iref's current or the clocks behind the pi INL, which holds for one
+       swing only.
+     - figures not repeatable
+     - The README gives 100 uA into iref and the 0.9 to 1.5 V clocks.
+     - Documents only; no run.

@@ -15,6 +15,11 @@ trace (3 dB at 1 GHz) and a long one (15 dB at 1 GHz).
                             logic at 125 MHz (rx_logic): word_2to1, cdr_mm, seq, prbs7_chk, regs, pi_decode
 ```
 
+iref takes 100 uA, pushed into the pin from the supply; every figure here was run at 100 uA. The
+lane, the pi bench and the model bench's INL run drive the quadrature clocks ck0, ck90, ck180 and
+ck270 as 1 GHz trapezoids of 0.9 to 1.5 V through 50 ohm a side, with 100 ps edges and 400 ps flat
+tops, ck0 crossing 1.2 V first; the pi INL figures hold for that swing only.
+
 Both slicers take a static threshold from a second input pair, twice the width of the signal pair,
 whose gates sit on a current DAC loaded by a copy of the CTLE's output load, so the threshold
 reaches beyond the CTLE's own swing. The demux retimes the even bits on a clock about 260 ps after
@@ -60,7 +65,7 @@ run.
 | timing margin, long / short channel (UI) | at least 0.15 each | 0.251 / 0.300 | 0.228 / 0.299 | 0.261 / 0.286 | model bench, model |
 | dlev span margin (mV) | at least 0 | 396.0 | 434.3 | 383.6 | model bench, model |
 | lock words, long channel | at most 2000 (stretch) | 256 | 768 | 960 | model bench, model |
-| pi INL at clk with the lane's load (ps) | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 | model bench's INL run, schematic |
+| pi INL at clk with the lane's load (ps), with quadrature clocks of 0.9 to 1.5 V through 50 ohm a side and 100 ps edges; the INL holds for that swing only | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 | model bench's INL run, schematic |
 
 In the same CI run the CTLE, input and slicer rows gave, worst over the three corners, 17.04 dB of boost at code 15 (at least 14), -0.41 dB at code 0 (at most 3), -20.7 dB of return loss (at most -10) and 6.4 mV of trimmed offset over 20 mismatch samples a corner (at most 12), with a raw offset sigma of 23.5 to 26.5 mV, read once the trim refs have settled.
 
@@ -81,7 +86,8 @@ to 4 mV from its threshold. All three planted faults were caught: a CTLE degener
 -72.4 and -180.5 mV at tt and ff_cold) and a pi code accumulator that clamps instead of wrapping
 (logic_bench, 16 cases failed). The pi bench (`make pi`, which CI does not run) gave 2.60, 2.61 and 2.61 ps of INL
 and 1.23, 2.40 and 1.15 ps of DNL over all 128 codes at tt, ss_hot and ff_cold (schematic, before
-the CI run, on the same circuits).
+the CI run, on the same circuits), with quadrature clocks of 0.9 to 1.5 V through 50 ohm a side
+and 100 ps edges; the INL holds for that swing only.
 
 Power at tt from the same lane run: CTLE 3.42 mW, four slicers and their DACs 1.08 mW, pi 1.49 mW,
 ckbuf and both delay lines 2.77 mW, demux 0.50 mW, bias 0.19 mW, 9.46 mW in all.
@@ -117,7 +123,7 @@ long mode on the short trace and writes MODE to short once that mode has trained
 | training words, fewest and most of the six runs | | 11068 and 13301 | 12141 and 13461 | 12581 and 13381 |
 | short mode from reset: lock words, trained code, words wrong | at most 4096, -, 0 | 1216, 39, 0 of 2001 | 256, 33, 0 of 2001 | 256, 44, 0 of 2001 |
 | MODE written from long to short on the short trace: lock words, trained code, words wrong | at most 4096, -, 0 | 320, 39, 0 of 15480 | 768, 35, 0 of 15032 | 384, 45, 0 of 15736 |
-| pi INL (ps) | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 |
+| pi INL (ps), with quadrature clocks of 0.9 to 1.5 V through 50 ohm a side and 100 ps edges; the INL holds for that swing only | 4 (architecture, schematic) | 2.41 | 2.59 | 2.50 |
 | model part (CPU s): INL and delay runs, sweep, DAC tables, front end, RTL on the plant | 450 (architecture) | 751: 358, 124, 167, 40, 60 | 685: 313, 115, 157, 34, 63 | 787: 363, 150, 166, 37, 70 |
 
 In the two reset-code rows, lock words count from the start of acquisition, and the words are
